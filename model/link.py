@@ -1,0 +1,87 @@
+import math
+
+import numpy as np
+
+from measure import MeasureError, as_symbols, check_waveform
+
+
+def cursors(t, pulse, ui, t_main):
+    t, pulse = check_waveform(t, pulse)
+    if not ui > 0:
+        raise MeasureError(f"bad ui {ui}")
+    if not t[0] <= t_main <= t[-1]:
+        raise MeasureError(f"main cursor at {t_main:.4g} s lies outside the pulse response")
+
+    # a cursor within a part per million of a UI from either end still counts
+    first = math.ceil((t[0] - t_main) / ui - 1e-6)
+    last = math.floor((t[-1] - t_main) / ui + 1e-6)
+    ks = np.arange(first, last + 1)
+    instants = np.clip(t_main + ks * ui, t[0], t[-1])
+    return ks, np.interp(instants, t, pulse)
+
+
+def pattern_samples(h, ks, bits, baseline):
+    h = np.asarray(h, dtype=float)
+    ks = np.asarray(ks, dtype=int)
+    bits = as_symbols(bits, (0, 1), "pattern bits")
+    if h.shape != ks.shape or len(bits) == 0:
+        raise MeasureError("cursor values and indices differ, or no bits")
+
+    samples = np.full(len(bits), float(baseline))
+    for k, value in zip(ks, h):
+        samples += value * np.roll(bits, k)
+    return samples
+
+
+def _level_groups(samples, levels):
+    levels = as_symbols(levels, (0, 1, 2), "duobinary levels")
+    if levels.shape != samples.shape:
+        raise MeasureError("one duobinary level is needed for every bit")
+    groups = [samples[levels == level] for level in (0, 1, 2)]
+    if any(len(group) == 0 for group in groups):
+        raise MeasureError("a duobinary level never occurs in the pattern")
+    return groups
+
+
+def pattern_eye(t, pulse, baseline, ui, bits, levels, t_main):
+    ks, h = cursors(t, pulse, ui, t_main)
+    samples = pattern_samples(h, ks, bits, baseline)
+    zero, one, two = _level_groups(samples, levels)
+
+    upper = two.min() - one.max()
+    lower = one.min() - zero.max()
+    return {
+        "height": min(upper, lower),
+        "upper": upper,
+        "lower": lower,
+        "thr_high": (two.min() + one.max()) / 2,
+        "thr_low": (one.min() + zero.max()) / 2,
+        "means": (zero.mean(), one.mean(), two.mean()),
+    }
+
+
+def best_phase(t, pulse, baseline, ui, bits, levels, t_from, t_to, step=1e-12):
+    if not t_to > t_from or not step > 0:
+        raise MeasureError(f"empty phase scan {t_from:.4g} to {t_to:.4g} s")
+
+    phases = t_from + step * np.arange(int(math.floor((t_to - t_from) / step + 1e-9)) + 1)
+    heights = np.array([
+        pattern_eye(t, pulse, baseline, ui, bits, levels, phase)["height"]
+        for phase in phases])
+    peak = int(np.argmax(heights))
+    if not heights[peak] > 0:
+        raise MeasureError(
+            f"eye never opens between {t_from:.4g} and {t_to:.4g} s "
+            f"(best height {heights[peak]:.4g})")
+
+    # take the centre of the range above 0.7 of the peak rather than the peak,
+    # because argmax lands on the first point of a flat-topped eye
+    inside = heights > 0.7 * heights[peak]
+    first = peak
+    while first > 0 and inside[first - 1]:
+        first -= 1
+    last = peak
+    while last < len(phases) - 1 and inside[last + 1]:
+        last += 1
+    centre = (phases[first] + phases[last]) / 2
+    return centre, pattern_eye(t, pulse, baseline, ui, bits, levels, centre)

@@ -1,0 +1,134 @@
+import os
+import re
+import subprocess
+import sys
+import time
+
+from measure import MeasureError
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+LANE_PORTS = (
+    ["pd", "iref", "ck0", "ck90", "ck180", "ck270"]
+    + [f"idac{i}" for i in range(7)] + [f"bw{i}" for i in range(3)] + ["vga0", "vga1", "mute"]
+    + [f"thh{i}" for i in range(7)] + [f"thl{i}" for i in range(7)] + [f"thm{i}" for i in range(8)]
+    + [f"trim_{s}_{i}" for s in ["h0", "h1", "h2", "h3", "l0", "l1", "l2", "l3", "m"] for i in range(5)]
+    + ["rst"] + [f"d{i}" for i in range(16)] + [f"mon{i}" for i in range(4)]
+    + ["ck200", "ck100", "vdd", "vss"]
+)
+
+AFE_PORTS = (
+    ["pd", "iref"] + [f"idac{i}" for i in range(7)] + [f"bw{i}" for i in range(3)] + ["vga0", "vga1", "mute"]
+    + [f"thh{i}" for i in range(7)] + [f"thl{i}" for i in range(7)] + [f"thm{i}" for i in range(8)]
+    + ["afe_p", "afe_n", "th_hp", "th_hn", "th_lp", "th_ln", "th_mp", "th_mn", "vdd", "vss"]
+)
+
+RESULT = re.compile(r"^@ (\w+) (\S+)\s*$")
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise MeasureError("environment lacks " + ", ".join(missing))
+    for name in ["SIGNOFF_HEADER", "SIGNOFF_NETLIST"]:
+        if not os.path.isfile(os.environ[name]):
+            raise MeasureError(f"{name} names a missing file: {os.environ[name]}")
+    return {
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "dir": os.environ["SIGNOFF_DIR"],
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "corner": os.environ["SIGNOFF_CORNER"],
+    }
+
+
+def code_bits(code, width):
+    if not 0 <= code < 2 ** width:
+        raise MeasureError(f"code {code} does not fit {width} bits")
+    return [(code >> i) & 1 for i in range(width)]
+
+
+def instance(name, cell, ports, nodes):
+    """nodes maps port names to bench nets; other ports get a net of their own name, vss is ground"""
+    pins = [nodes.get(port, port) for port in ports]
+    pins[ports.index("vss")] = nodes.get("vss", "0")
+    pins[ports.index("vdd")] = nodes.get("vdd", "supply")
+    lines = [name]
+    for start in range(0, len(pins), 12):
+        lines.append("+ " + " ".join(pins[start:start + 12]))
+    lines.append("+ " + cell)
+    return "\n".join(lines)
+
+
+def lane_instance(nodes):
+    unknown = set(nodes) - set(LANE_PORTS)
+    if unknown:
+        raise MeasureError("no lane port named " + ", ".join(sorted(unknown)))
+    return instance("xlane", "rx_lane", LANE_PORTS, nodes)
+
+
+def afe_instance(nodes):
+    """the front end alone, loaded by the lane's nine samplers resting in precharge"""
+    known = {port: nodes[port] for port in nodes if port in AFE_PORTS}
+    lines = [instance("xafe", "rx_afe", AFE_PORTS, known)]
+    thresholds = ["th_hp th_hn"] * 4 + ["th_lp th_ln"] * 4 + ["th_mp th_mn"]
+    for n, pair in enumerate(thresholds):
+        lines.append(f"xload{n} afe_p afe_n {pair} 0 load_q{n} load_qb{n} 0 0 0 0 0 supply 0 sampler")
+    return "\n".join(lines)
+
+
+def deck_text(env, title, body, control):
+    return "\n".join([
+        title,
+        f".include {env['header']}",
+        f".include {env['netlist']}",
+        f".include {ROOT}/spice/lane.spice",
+        body,
+        ".control",
+        "set num_threads=1",
+        control,
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def run(env, name, text):
+    """runs one deck in the bench folder and returns the '@ name value' results it echoed"""
+    deck = os.path.join(env["dir"], name + ".sp")
+    log = os.path.join(env["dir"], name + ".log")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    started = time.time()
+    try:
+        done = subprocess.run(["ngspice", "-b", deck], cwd=env["dir"], capture_output=True, text=True)
+    except FileNotFoundError:
+        raise MeasureError("ngspice is not installed")
+    output = done.stdout + done.stderr
+    with open(log, "w") as handle:
+        handle.write(output)
+    print(f"{name}: ngspice took {time.time() - started:.0f} s", file=sys.stderr)
+    if done.returncode != 0:
+        raise MeasureError(f"ngspice failed on {name} (exit {done.returncode}), see {log}")
+    for line in output.splitlines():
+        lowered = line.lower()
+        if "timestep too small" in lowered or "simulation(s) aborted" in lowered or lowered.startswith("error"):
+            raise MeasureError(f"ngspice aborted {name}: {line.strip()}, see {log}")
+    results = {}
+    for line in output.splitlines():
+        match = RESULT.match(line.strip())
+        if match:
+            try:
+                results[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise MeasureError(f"{name} printed a garbled value: {line.strip()}")
+    return results
+
+
+def need(results, names, deck):
+    missing = [name for name in names if name not in results]
+    if missing:
+        raise MeasureError(f"{deck} gave no value for " + ", ".join(missing))
+    return [results[name] for name in names]
