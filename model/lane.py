@@ -23,22 +23,21 @@ I_ONE = 10 * I_ZERO
 I_MEAN = (I_ZERO + I_ONE) / 2
 EDGE = 100e-12 / 0.8           # 100 ps 10-90 %, as a linear ramp
 CLOCK_EDGE = 50e-12
-SUPPLY_RAMP = 0.5e-9
 MAX_STEP = 20e-12
 
 # run plan
 RESET_END = 2e-9
-DATA_START = 3e-9
-COLLECT_START = 16e-9
+DATA_START = 1e-9
+COLLECT_START = 13e-9
 WORDS = 8
-AFE_SETTLE = 2e-9
-AFE_WINDOW = 7e-9
+FIT_BITS = 160
+FIT_POST = 20
 PULSE_STEP = 25e-12
 MID_CODE_BW = 3
 DEFAULT_VGA = 1
 SWING_LIMIT = 0.22             # largest level kept inside the samplers' linear input range
-APERTURE_STEPS = 33
-APERTURE_SPACING = 6e-12
+APERTURE_STEPS = 17
+APERTURE_SPACING = 8e-12
 
 TARGET_BW = 0.8e9
 
@@ -55,10 +54,7 @@ vhigh high 0 {supply}
 """
 
 STEADY = "{vdd}"
-# the clocked runs power up from zero, because an operating point of the
-# whole lane with its latches and dynamic nodes does not converge reliably
-FAST = ".option klu method=gear"
-POWER_UP = f"pwl(0 0 {SUPPLY_RAMP:.3e} {{vdd}})"
+FAST = ".option klu method=gear bypass=1"
 
 
 def pwl(points):
@@ -184,23 +180,22 @@ def ac_sweep(env, codes, sweep, values):
 
 
 def pulse_response(env, codes):
-    """front end response to one isolated bit at the chosen codes"""
+    """front end response to precoded PRBS7, and the pulse response fitted to it"""
     nodes = static_codes(codes)
-    start = AFE_SETTLE
-    light = pwl([(0, I_ZERO), (start - EDGE / 2, I_ZERO), (start + EDGE / 2, I_ONE),
-                 (start + UI - EDGE / 2, I_ONE), (start + UI + EDGE / 2, I_ZERO)])
-    body = "\n".join([FAR_END.format(supply=STEADY, source=light), spice.afe_instance(nodes)])
+    bits = prbs.precode(prbs.prbs7(FIT_BITS))
+    body = "\n".join([FAR_END.format(supply=STEADY, source=photocurrent(bits, DATA_START)),
+                      spice.afe_instance(nodes)])
+    stop = DATA_START + (FIT_BITS + 1) * UI
     control = ("set wr_singlescale\nset wr_vecnames\n"
-               f"tran 2p {start + AFE_WINDOW:.4e} 0 {PULSE_STEP:.0e}\n"
+               f"tran 2p {stop:.4e} 0 {PULSE_STEP:.0e}\n"
                "wrdata pulse.txt v(afe_p) v(afe_n)\n"
                'echo "@ ran 1"')
-    results = spice.run(env, "pulse", spice.deck_text(env, "sinduo pulse response", body, control))
+    results = spice.run(env, "pulse", spice.deck_text(env, "sinduo front end, precoded prbs7", body, control))
     spice.need(results, ["ran"], "pulse")
     wave = measure.read_wrdata(os.path.join(env["dir"], "pulse.txt"))
-    t = wave["time"]
-    v = wave["v(afe_p)"] - wave["v(afe_n)"]
-    baseline = float(np.interp(start - 0.2e-9, t, v))
-    return {"t": t - start, "pulse": v - baseline, "baseline": baseline}
+    t, pulse, baseline = link.pulse_from_prbs(wave["time"], wave["v(afe_p)"] - wave["v(afe_n)"], bits,
+                                              DATA_START, UI, pre=2, post=FIT_POST)
+    return {"t": t, "pulse": pulse, "baseline": baseline}
 
 
 def model_eye(response, bits, levels, t_main):
@@ -212,20 +207,28 @@ def choose_phase(response, bits, levels):
                            0.0, 3 * UI)
 
 
+def clock_delay(crossing, source_delay):
+    """bench edge (the source's 50 % point) to a later pin crossing, within one period"""
+    source_edge = source_delay + CLOCK_EDGE / 2
+    if crossing < source_edge:
+        raise MeasureError("the pin crosses before the first bench edge")
+    return float((crossing - source_edge) % PERIOD)
+
+
 def clock_path(env, codes):
     """bench edge to each sampler's clock pin, with every load in place"""
     nodes = static_codes(codes)
     delays = [1e-9 + k * UI for k in range(4)]
     nodes.update({"rst": "rst"})
     body = "\n".join([
-        FAR_END.format(supply=POWER_UP, source=f"dc {I_MEAN:.6e}"),
+        FAR_END.format(supply=STEADY, source=f"dc {I_MEAN:.6e}"),
         clock_sources(delays),
         f"vrst rst_source 0 pwl(0 {{vdd}} {RESET_END:.4e} {{vdd}} {RESET_END + 50e-12:.4e} 0)",
         "rrst rst_source rst 100",
         output_loads(), spice.lane_instance(nodes), FAST])
     stop = RESET_END + 3 * PERIOD
     control = ("set wr_singlescale\nset wr_vecnames\n"
-               f"tran 2p {stop:.4e} 0 {MAX_STEP:.0e} uic\n"
+               f"tran 2p {stop:.4e} 0 {MAX_STEP:.0e}\n"
                "wrdata clock_path.txt v(xlane.clk0) v(xlane.clk1) v(xlane.clk2) v(xlane.clk3)\n"
                'echo "@ ran 1"')
     results = spice.run(env, "clock_path", spice.deck_text(env, "sinduo clock path", body, control))
@@ -237,9 +240,17 @@ def clock_path(env, codes):
         late = rising[rising > RESET_END + PERIOD]
         if len(late) < 2:
             raise MeasureError(f"clock phase {k} does not reach its samplers")
-        edge = delays[k] + CLOCK_EDGE / 2 + PERIOD * np.round((late[0] - delays[k]) / PERIOD)
-        path.append(float(late[0] - edge))
+        path.append(clock_delay(late[0], delays[k]))
     return path
+
+
+def step_instant(decided, first, spacing):
+    """instant between the last step seen high and the first seen low, from a row of decisions"""
+    flips = [n for n in range(1, len(decided)) if decided[n - 1] and not decided[n]]
+    if len(decided) < 2 or len(flips) != 1 or not decided[0] or decided[-1]:
+        raise MeasureError(f"sampler aperture not bracketed: decisions {decided}")
+    # each step takes 2 ps to rise, so its midpoint lies 1 ps after its start
+    return first + (flips[0] - 0.5) * spacing + 1e-12
 
 
 def aperture(env, cm, path):
@@ -271,11 +282,7 @@ def aperture(env, cm, path):
     if len(crossing) == 0:
         raise MeasureError("the aperture bench clock never rises")
     decided = [wave[f"v(q{n})"][-1] > env["vdd"] / 2 for n in range(APERTURE_STEPS)]
-    # a step that lands before the instant is seen as high
-    flips = [n for n in range(1, APERTURE_STEPS) if decided[n - 1] and not decided[n]]
-    if len(flips) != 1 or not decided[0] or decided[-1]:
-        raise MeasureError(f"sampler aperture not bracketed: decisions {decided}")
-    at = first + (flips[0] - 0.5) * APERTURE_SPACING + 1e-12
+    at = step_instant(decided, first, APERTURE_SPACING)
     return float(at - crossing[0])
 
 
@@ -284,7 +291,7 @@ def place_clocks(tau, path, sampler_delay):
     delays = []
     for k in range(4):
         edge = DATA_START + k * UI + tau - path[k] - sampler_delay
-        delays.append(float((edge - CLOCK_EDGE / 2) % PERIOD + PERIOD))
+        delays.append(float((edge - CLOCK_EDGE / 2) % PERIOD))
     return delays
 
 
@@ -293,7 +300,7 @@ def lane_run(env, codes, delays, bits):
     nodes.update({"rst": "rst"})
     stop = COLLECT_START + WORDS * 4 * PERIOD + 1e-9
     body = "\n".join([
-        FAR_END.format(supply=POWER_UP, source=photocurrent(bits, DATA_START)),
+        FAR_END.format(supply=STEADY, source=photocurrent(bits, DATA_START)),
         clock_sources(delays),
         f"vrst rst_source 0 pwl(0 {{vdd}} {RESET_END:.4e} {{vdd}} {RESET_END + 50e-12:.4e} 0)",
         "rrst rst_source rst 100",
@@ -301,7 +308,7 @@ def lane_run(env, codes, delays, bits):
     probes = " ".join([f"v(d{i})" for i in range(16)] + ["v(ck200)", "v(xlane.afe_p)", "v(xlane.afe_n)"]
                       + [f"v(xlane.clk{k})" for k in range(4)] + ["i(vsupply)"])
     control = ("set wr_singlescale\nset wr_vecnames\n"
-               f"tran 2p {stop:.4e} 0 {MAX_STEP:.0e} uic\n"
+               f"tran 2p {stop:.4e} 0 {MAX_STEP:.0e}\n"
                f"wrdata lane.txt {probes}\n"
                'echo "@ ran 1"')
     results = spice.run(env, "lane", spice.deck_text(env, "sinduo lane, precoded prbs7", body, control))

@@ -85,3 +85,39 @@ def best_phase(t, pulse, baseline, ui, bits, levels, t_from, t_to, step=1e-12):
         last += 1
     centre = (phases[first] + phases[last]) / 2
     return centre, pattern_eye(t, pulse, baseline, ui, bits, levels, centre)
+
+
+def pulse_from_prbs(t, v, bits, start, ui, pre=2, post=20, step=2e-12):
+    """pulse response and baseline fitted by least squares to the response to a bit sequence
+
+    bits[n] is sent from start + n*ui. For each phase on a step grid, the samples at
+    start + n*ui + phase are fitted as baseline + sum of h[k] * bits[n - k] for k from
+    -pre to post; h[k] at that phase is the pulse response at k*ui + phase.
+    """
+    t, v = check_waveform(t, v)
+    bits = np.asarray(bits, dtype=int)
+    if np.any((bits != 0) & (bits != 1)):
+        raise MeasureError("bits must be 0 or 1")
+    ks = np.arange(-pre, post + 1)
+    rows = np.arange(post, len(bits) - pre)
+    if len(rows) < 3 * len(ks):
+        raise MeasureError(f"{len(bits)} bits are too few to fit {len(ks)} cursors")
+    design = np.column_stack([bits[rows - k] for k in ks] + [np.ones(len(rows))])
+    if np.linalg.matrix_rank(design) < design.shape[1]:
+        raise MeasureError("the bit sequence cannot separate the cursors")
+
+    phases = np.arange(0, ui, step)
+    pulse = np.zeros((len(phases), len(ks)))
+    baselines = np.zeros(len(phases))
+    for i, phase in enumerate(phases):
+        instants = start + rows * ui + phase
+        if instants[0] < t[0] or instants[-1] > t[-1]:
+            raise MeasureError("the waveform does not cover the fitted bits")
+        solution = np.linalg.lstsq(design, np.interp(instants, t, v), rcond=None)[0]
+        pulse[i] = solution[:-1]
+        baselines[i] = solution[-1]
+
+    # order by time: cursor k at phase p lies at k*ui + p
+    times = (ks[None, :] * ui + phases[:, None]).T.ravel()
+    values = pulse.T.ravel()
+    return times, values, float(np.mean(baselines))

@@ -7,7 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
 import prbs
-from link import best_phase, cursors, pattern_eye, pattern_samples
+from link import best_phase, cursors, pattern_eye, pattern_samples, pulse_from_prbs
 from measure import MeasureError
 
 UI = 312.5e-12
@@ -193,3 +193,55 @@ def test_best_phase_dead_pulse():
     t, pulse = cursor_pulse({})
     with pytest.raises(MeasureError):
         best_phase(t, pulse, 0.0, UI, bits, levels, T_MAIN - 0.3 * UI, T_MAIN + 0.3 * UI)
+
+
+# pulse response fitted to a bit sequence
+
+def lowpass_pulse(t, ui, tau):
+    """response of a first-order low pass to a one-UI rectangle starting at 0"""
+    rise = np.where(t > 0, 1 - np.exp(-np.clip(t, 0, None) / tau), 0.0)
+    fall = np.where(t > ui, 1 - np.exp(-np.clip(t - ui, 0, None) / tau), 0.0)
+    return rise - fall
+
+
+def sequence_waveform(bits, start, ui, pulse, baseline, step=1e-12):
+    t = np.arange(0, start + (len(bits) + 2) * ui, step)
+    v = np.full_like(t, baseline)
+    for n, bit in enumerate(bits):
+        if bit:
+            v += pulse(t - start - n * ui)
+    return t, v
+
+
+def test_pulse_from_prbs_recovers_a_known_pulse():
+    ui, tau = 312.5e-12, 200e-12
+    bits = prbs.precode(prbs.prbs7(160))
+    t, v = sequence_waveform(bits, 1e-9, ui, lambda x: 0.1 * lowpass_pulse(x, ui, tau), -0.05)
+    times, pulse, baseline = pulse_from_prbs(t, v, bits, 1e-9, ui, pre=2, post=12, step=5e-12)
+    assert baseline == pytest.approx(-0.05, abs=2e-4)
+    expected = 0.1 * lowpass_pulse(times, ui, tau)
+    assert np.max(np.abs(pulse - expected)) < 1e-3
+    assert np.all(np.diff(times) > 0)
+    # the peak lies at the end of the bit, not a bit early or late
+    assert times[np.argmax(pulse)] == pytest.approx(ui, abs=6e-12)
+
+
+def test_pulse_from_prbs_sign_and_scale():
+    ui, tau = 312.5e-12, 150e-12
+    bits = prbs.precode(prbs.prbs7(160))
+    t, v = sequence_waveform(bits, 1e-9, ui, lambda x: -0.2 * lowpass_pulse(x, ui, tau), 0.1)
+    _, pulse, baseline = pulse_from_prbs(t, v, bits, 1e-9, ui, pre=1, post=10, step=10e-12)
+    assert pulse.min() == pytest.approx(-0.2 * (1 - np.exp(-ui / tau)), rel=0.02)
+    assert baseline == pytest.approx(0.1, abs=5e-4)
+
+
+def test_pulse_from_prbs_refuses():
+    ui = 312.5e-12
+    bits = prbs.precode(prbs.prbs7(160))
+    t, v = sequence_waveform(bits, 1e-9, ui, lambda x: lowpass_pulse(x, ui, 1e-10), 0.0)
+    with pytest.raises(MeasureError):
+        pulse_from_prbs(t, v, bits[:30], 1e-9, ui, post=20)
+    with pytest.raises(MeasureError):
+        pulse_from_prbs(t, v, np.ones(160, dtype=int), 1e-9, ui)
+    with pytest.raises(MeasureError):
+        pulse_from_prbs(t[: len(t) // 2], v[: len(t) // 2], bits, 1e-9, ui)
