@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: test unit signoff lane plots lock clean
+.PHONY: test unit signoff lane benches plots lock clean
 
 test: unit signoff
 
@@ -15,6 +15,11 @@ signoff:
 
 lane:
 	signoff sim signoff/sinduo.toml lane --corner tt
+
+BENCHES := tia_ac afe_ac tdac tdac_step sampler_dc demux clock_path
+
+benches:
+	@for bench in $(BENCHES); do signoff sim signoff/sinduo.toml $$bench --corner tt || exit 1; done
 
 plots:
 	$(PYTHON) model/plots.py build/signoff/sinduo.sim.lane/spec/lane/tt doc

@@ -50,8 +50,8 @@ The plan was reviewed against the specification before any circuit was designed,
    * - 8
      - A binary threshold code stepping from 32 to 31 switches six bits on separately routed lines. With one bit 1 ns early the DAC briefly sees code 0 and moves the threshold by about 40 mV, more than half of a 60 mV eye.
      - high
-     - Each data threshold is to be decoded to unary lines inside tdac and retimed on ck100, so one step switches one element, with a transistor bench of the 32 to 31 step with skewed bits. The first-cut tdac is binary and holds static codes only.
-     - Pending (``tdac-code-step``).
+     - Each data threshold is to be decoded to unary lines inside tdac and retimed on ck100, so one step switches one element. The first-cut tdac is binary and unretimed.
+     - ``tdac_step`` shows the case on the first-cut tdac at tt: the threshold falls from 64 mV to 1 mV for the skew before it settles at 63 mV. The fix is pending (``tdac-code-step``).
    * - 9
      - Traffic that lacks one outer level (the word 0x36363636 after precoding) gives the outer-edge probe no ones, so the estimate climbs and moves the centre above the lowest upper level within about 1 ms.
      - high

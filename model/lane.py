@@ -55,6 +55,9 @@ vhigh high 0 {supply}
 
 STEADY = "{vdd}"
 FAST = ".option klu method=gear bypass=1"
+# at ss the kit's ESD diodes at the input stall gear integration now and then; trapezoidal
+# integration with more iterations a step is slower and is tried only after such a stall
+ROBUST = ".option klu bypass=1 itl4=40"
 
 
 def pwl(points):
@@ -184,7 +187,7 @@ def pulse_response(env, codes):
     nodes = static_codes(codes)
     bits = prbs.precode(prbs.prbs7(FIT_BITS))
     body = "\n".join([FAR_END.format(supply=STEADY, source=photocurrent(bits, DATA_START)),
-                      spice.afe_instance(nodes)])
+                      spice.afe_instance(nodes), FAST])
     stop = DATA_START + (FIT_BITS + 1) * UI
     control = ("set wr_singlescale\nset wr_vecnames\n"
                f"tran 2p {stop:.4e} 0 {PULSE_STEP:.0e}\n"
@@ -299,19 +302,26 @@ def lane_run(env, codes, delays, bits):
     nodes = static_codes(codes)
     nodes.update({"rst": "rst"})
     stop = COLLECT_START + WORDS * 4 * PERIOD + 1e-9
-    body = "\n".join([
-        FAR_END.format(supply=STEADY, source=photocurrent(bits, DATA_START)),
-        clock_sources(delays),
-        f"vrst rst_source 0 pwl(0 {{vdd}} {RESET_END:.4e} {{vdd}} {RESET_END + 50e-12:.4e} 0)",
-        "rrst rst_source rst 100",
-        output_loads(), spice.lane_instance(nodes), FAST])
     probes = " ".join([f"v(d{i})" for i in range(16)] + ["v(ck200)", "v(xlane.afe_p)", "v(xlane.afe_n)"]
                       + [f"v(xlane.clk{k})" for k in range(4)] + ["i(vsupply)"])
     control = ("set wr_singlescale\nset wr_vecnames\n"
                f"tran 2p {stop:.4e} 0 {MAX_STEP:.0e}\n"
                f"wrdata lane.txt {probes}\n"
                'echo "@ ran 1"')
-    results = spice.run(env, "lane", spice.deck_text(env, "sinduo lane, precoded prbs7", body, control))
+    for attempt, options in enumerate([FAST, ROBUST]):
+        body = "\n".join([
+            FAR_END.format(supply=STEADY, source=photocurrent(bits, DATA_START)),
+            clock_sources(delays),
+            f"vrst rst_source 0 pwl(0 {{vdd}} {RESET_END:.4e} {{vdd}} {RESET_END + 50e-12:.4e} 0)",
+            "rrst rst_source rst 100",
+            output_loads(), spice.lane_instance(nodes), options])
+        try:
+            results = spice.run(env, "lane", spice.deck_text(env, "sinduo lane, precoded prbs7", body, control))
+            break
+        except MeasureError as error:
+            if attempt == 1 or "Timestep too small" not in str(error):
+                raise
+            print(f"lane: {error}; trying again with trapezoidal integration", file=sys.stderr)
     spice.need(results, ["ran"], "lane")
     return measure.read_wrdata(os.path.join(env["dir"], "lane.txt")), stop
 

@@ -9,18 +9,12 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
 
-def frontend(run, out):
+
+def frontend(run, folder, out):
     t, pulse, ui = run["pulse_t"], run["pulse"], float(run["ui"])
-    grid = np.arange(-1e-9, t[-1], 1e-12)
-    samples = np.interp(grid, t, pulse)
-    spectrum = np.abs(np.fft.rfft(samples)) * 1e-12
-    f = np.fft.rfftfreq(len(grid), 1e-12)
-    edge = 100e-12 / 0.8
-    shape = ui * np.abs(np.sinc(f * ui)) * np.abs(np.sinc(f * edge))
-    usable = (f > 0) & (f < 0.9 / ui)
-    gain = 20 * np.log10(spectrum[usable] / shape[usable] / (spectrum[0] / shape[0]))
-
     figure, (left, right) = plt.subplots(1, 2, figsize=(9, 3.4))
     left.plot(t * 1e9, pulse * 1e3)
     for k in range(-1, 6):
@@ -28,12 +22,18 @@ def frontend(run, out):
     left.set_xlim(-0.5, 3)
     left.set_xlabel("time after bit start (ns)")
     left.set_ylabel("differential output (mV)")
-    left.set_title("pulse response, one 40 uApp bit")
-    right.semilogx(f[usable] / 1e9, gain)
-    right.axhline(-3, color="0.6", lw=0.6, ls="--")
+    left.set_title("pulse response fitted to PRBS7, 40 uApp")
+
+    for code in range(8):
+        wave = measure.read_wrdata(os.path.join(folder, f"ac_bw{code}.txt"))
+        f, gain = wave["frequency"], wave["gain"]
+        right.semilogx(f / 1e9, gain / 1e3, lw=0.8, label=f"bw {code}")
+    right.axvline(0.8, color="0.6", lw=0.6, ls="--")
+    right.set_xlim(0.01, 10)
     right.set_xlabel("frequency (GHz)")
-    right.set_ylabel("gain (dB, from DC)")
-    right.set_title("photocurrent to sampler input")
+    right.set_ylabel("transimpedance (kOhm, differential)")
+    right.set_title("photodiode to sampler input, by bw code")
+    right.legend(fontsize=6, ncol=2)
     right.grid(True, which="both", lw=0.3)
     figure.tight_layout()
     figure.savefig(os.path.join(out, "frontend_response.png"), dpi=90)
@@ -61,7 +61,7 @@ def main():
     if not os.path.isfile(path):
         sys.exit(f"plots: no lane results in {sys.argv[1]}")
     run = np.load(path)
-    frontend(run, sys.argv[2])
+    frontend(run, sys.argv[1], sys.argv[2])
     eye(run, sys.argv[2])
 
 

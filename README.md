@@ -17,20 +17,24 @@ sinduo is the receive slice of a short-reach IMDD optical link in SKY130 at 1.8 
 
 ## Results
 
-Figures from the transistor lane at the typical corner (tt, 1.80 V, 27 °C) with every block as a schematic, 40 µApp OMA, run by `make lane`. The whole-CI run of every corner prints the same table for ss and ff, and its verdict is the one that counts.
+Figures of the lane bench in `signoff run signoff/sinduo.toml`, with every block a schematic with estimated wire loads, at 40 µApp OMA. Each lane run compares 128 bits of precoded PRBS7 carried through pad, front end, samplers, XOR and demux, so it proves no low error rate. The model figures come from the link model that the lane script fits at the same corner.
 
-| Figure | Value | Limit | Source |
-|---|---|---|---|
-| bit errors, precoded PRBS7 | RESULT_ERRORS | 0 | lane, schematic |
-| bits compared | RESULT_BITS | ≥ 127 | lane, schematic |
-| smaller duobinary eye at the sampler input | RESULT_EYE mV | ≥ 60 mV at ss | lane, schematic |
-| duobinary eye width | RESULT_WIDTH UI | ≥ 0.35 UI at ss | lane, schematic |
-| energy per bit, clock buffers included | RESULT_ENERGY pJ | ≤ 14 pJ | lane, schematic |
-| link model against transistors, eye height | RESULT_MODEL % | ≤ 20 % | lane, model and schematic |
-| front end bandwidth at the chosen code | RESULT_BW GHz | 0.68 to 0.92 GHz | lane, schematic (AC) |
-| threshold DAC common mode error | RESULT_TDAC mV | ≤ 30 mV | tdac, schematic |
+| Figure | tt | ss | ff | Limit | Source |
+|---|---|---|---|---|---|
+| bit errors | 0 | SS_ERRORS | 0 | 0 | lane, schematic |
+| bits compared | 128 | 128 | 128 | ≥ 127 | lane, schematic |
+| smaller duobinary eye at the sampler input (mV) | 67.6 | SS_EYE | 62.0 | ≥ 60 at ss | lane, schematic |
+| duobinary eye width (UI) | 0.82 | SS_WIDTH | 0.71 | ≥ 0.35 at ss | lane, schematic |
+| energy per bit, clock buffers included (pJ) | 4.50 | SS_ENERGY | 6.00 | ≤ 14 at tt | lane, schematic |
+| model eye against the lane eye (%) | 16.4 | SS_MODEL | 41.6 | ≤ 20 | lane, model and schematic |
+| front end −3 dB bandwidth at the chosen code (GHz) | 0.85 | SS_BW | 0.88 | 0.68 to 0.92 after trim | lane, schematic (AC) |
+| threshold DAC common mode error (mV) | 13.4 | 17.9 | 7.9 | ≤ 30 | tdac, schematic |
 
-The lane script chooses the codes (idac, bandwidth, gain, thresholds) from its own link model, standing in for the training logic, which is not built yet. The list of what is not built or not met is `signoff/pending`, printed by every CI run.
+The model eye misses the lane eye by more than 20 % at ff, so that row stays on the pending list. The lane script chooses the codes (idac, bandwidth, gain, thresholds) and places the bench clock edges from its own measurements and link model, standing in for the training logic, which is not built yet. Everything not built or not met is listed in `signoff/pending`, which every CI run prints.
+
+![Front end response](doc/frontend_response.png)
+
+![Typical lane eye](doc/lane_eye.png)
 
 ## Sign-off
 
