@@ -126,7 +126,96 @@ Results
 
 The figures below come from the lane script run at each corner through ``signoff``. Every block is a schematic with estimated wire loads. The lane carries 128 bits of precoded PRBS7 at 40 µApp OMA through the whole transistor lane and compares them with those sent. A run this short proves no low error rate.
 
-RESULTS_TABLE
+.. list-table:: Lane, from the lane bench of ``signoff run`` (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - bit errors in 128 bits
+     - 0
+     - 0
+     - 0
+     - 0
+   * - smaller duobinary eye at the sampler input (mV)
+     - 67.6
+     - 117.0
+     - 62.0
+     - ≥ 60 at ss
+   * - duobinary eye width (UI)
+     - 0.82
+     - 0.80
+     - 0.71
+     - ≥ 0.35 at ss
+   * - energy per bit (pJ)
+     - 4.50
+     - 3.90
+     - 6.00
+     - ≤ 14 at tt
+   * - link model against the lane eye (%)
+     - 16.4
+     - 15.8
+     - 41.6
+     - ≤ 20
+   * - chosen codes: bw, vga, idac, thh, thl
+     - 4, 1, 46, 19, 37
+     - 4, 1, 64, 42, 55
+     - 5, 2, 60, 26, 51
+     -
+   * - bench edge to sampler clock pin (ps), spread of the four phases (ps)
+     - 201, 2.2
+     - 259, 1.8
+     - 156, 2.0
+     -
+   * - sampler aperture after its clock pin (ps)
+     - 40
+     - 50
+     - 30
+     -
+
+.. list-table:: Block benches, from ``signoff sim signoff/sinduo.toml BENCH --corner CORNER`` (schematic)
+   :header-rows: 1
+
+   * - Bench and figure
+     - tt
+     - ss
+     - ff
+   * - tia_ac: bandwidth at codes 4 and 5 (GHz)
+     - 0.77, 0.89
+     - 0.75, 0.85
+     - 0.71, 0.82
+   * - tia_ac: transimpedance at code 4 (kΩ), worst peaking over codes (dB)
+     - 4.72, 0.00
+     - 5.70, 0.03
+     - 3.89, 0.00
+   * - afe_ac: s2d and VGA gain at codes 0 to 3 (dB)
+     - −0.6, 3.4, 7.4, 11.4
+     - 2.5, 5.5, 8.8, 12.4
+     - −2.1, 2.8, 7.3, 11.6
+   * - afe_ac: s2d and VGA bandwidth at codes 0 to 3 (GHz)
+     - 4.1, 3.7, 3.1, 2.6
+     - 3.1, 2.8, 2.4, 2.0
+     - 4.7, 4.7, 4.0, 3.3
+   * - tdac: LSB (mV), common mode error (mV)
+     - 2.00, 13.4
+     - 2.43, 17.9
+     - 1.67, 7.9
+   * - sampler_dc: clock to q for 10 mV (ps), trim range (mV)
+     - 207, ±39
+     - 280, ±40
+     - 155, ±42
+   * - demux: bit order errors in 320 bits from the four divider states, retiming setup and hold (ps)
+     - 0, 1836, 2176
+     - 0, 1895, 2103
+     - 0, 1791, 2233
+   * - clock_path: bench edge to sampler clock pin (ps), spread (ps)
+     - 200, 1.2
+     -
+     -
+
+The VGA misses its 3 GHz bandwidth target at the two highest gain codes, and the clock buffer's edges are 61 ps at tt and 78 ps at ss against a 40 to 60 ps target. No block bench was run at −40 or 125 °C apart from the corners above. The sampler's mismatch run, the link model's BER and ramp, and the trim bench are not built yet.
 
 Training
 --------

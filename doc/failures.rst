@@ -73,4 +73,4 @@ Model against transistors at ff
    At ff the model eye is 87 mV against 64 mV in the lane, 37 % apart against the 20 % allowed, while tt and ss agree within 19 % and 1 %. The model is fitted with the samplers resting in precharge, so the kickback of the clocked samplers onto the shared sampler input is missing from it. This is the first recorded attempt at the row.
 
 Integration stalls at ss
-   At ss the lane transient stopped twice with a time step too small at an ESD diode of the input pad, once at 33 ns and, without device bypass, at 4 ns. The kit's pad diodes carry a series resistance of a few picoohms, whose internal node is very stiff, and gear integration could not step past it. The lane run now falls back to trapezoidal integration with more iterations a step after such a stall, which completed the same deck with no error. The fallback costs about twice the CPU time at that corner.
+   At ss the lane transient stopped twice with a time step too small at an ESD diode of the input pad, once at 33 ns and, without device bypass, at 4 ns. The kit's pad diodes carry a series resistance of a few picoohms, whose internal node is very stiff, and gear integration could not step past it. The whole-lane run now uses trapezoidal integration with up to 40 iterations a step, which completed the same deck with no error. It costs about 1.5 times the CPU time of gear integration.

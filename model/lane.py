@@ -55,8 +55,8 @@ vhigh high 0 {supply}
 
 STEADY = "{vdd}"
 FAST = ".option klu method=gear bypass=1"
-# at ss the kit's ESD diodes at the input stall gear integration now and then; trapezoidal
-# integration with more iterations a step is slower and is tried only after such a stall
+# the whole lane runs with trapezoidal integration and more iterations a step, because
+# at ss the input pad's ESD diodes stall gear integration
 ROBUST = ".option klu bypass=1 itl4=40"
 
 
@@ -308,20 +308,13 @@ def lane_run(env, codes, delays, bits):
                f"tran 2p {stop:.4e} 0 {MAX_STEP:.0e}\n"
                f"wrdata lane.txt {probes}\n"
                'echo "@ ran 1"')
-    for attempt, options in enumerate([FAST, ROBUST]):
-        body = "\n".join([
-            FAR_END.format(supply=STEADY, source=photocurrent(bits, DATA_START)),
-            clock_sources(delays),
-            f"vrst rst_source 0 pwl(0 {{vdd}} {RESET_END:.4e} {{vdd}} {RESET_END + 50e-12:.4e} 0)",
-            "rrst rst_source rst 100",
-            output_loads(), spice.lane_instance(nodes), options])
-        try:
-            results = spice.run(env, "lane", spice.deck_text(env, "sinduo lane, precoded prbs7", body, control))
-            break
-        except MeasureError as error:
-            if attempt == 1 or "Timestep too small" not in str(error):
-                raise
-            print(f"lane: {error}; trying again with trapezoidal integration", file=sys.stderr)
+    body = "\n".join([
+        FAR_END.format(supply=STEADY, source=photocurrent(bits, DATA_START)),
+        clock_sources(delays),
+        f"vrst rst_source 0 pwl(0 {{vdd}} {RESET_END:.4e} {{vdd}} {RESET_END + 50e-12:.4e} 0)",
+        "rrst rst_source rst 100",
+        output_loads(), spice.lane_instance(nodes), ROBUST])
+    results = spice.run(env, "lane", spice.deck_text(env, "sinduo lane, precoded prbs7", body, control))
     spice.need(results, ["ran"], "lane")
     return measure.read_wrdata(os.path.join(env["dir"], "lane.txt")), stop
 

@@ -21,13 +21,13 @@ Figures of the lane bench in `signoff run signoff/sinduo.toml`, with every block
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
-| bit errors | 0 | SS_ERRORS | 0 | 0 | lane, schematic |
+| bit errors | 0 | 0 | 0 | 0 | lane, schematic |
 | bits compared | 128 | 128 | 128 | ≥ 127 | lane, schematic |
-| smaller duobinary eye at the sampler input (mV) | 67.6 | SS_EYE | 62.0 | ≥ 60 at ss | lane, schematic |
-| duobinary eye width (UI) | 0.82 | SS_WIDTH | 0.71 | ≥ 0.35 at ss | lane, schematic |
-| energy per bit, clock buffers included (pJ) | 4.50 | SS_ENERGY | 6.00 | ≤ 14 at tt | lane, schematic |
-| model eye against the lane eye (%) | 16.4 | SS_MODEL | 41.6 | ≤ 20 | lane, model and schematic |
-| front end −3 dB bandwidth at the chosen code (GHz) | 0.85 | SS_BW | 0.88 | 0.68 to 0.92 after trim | lane, schematic (AC) |
+| smaller duobinary eye at the sampler input (mV) | 67.6 | 117.0 | 62.0 | ≥ 60 at ss | lane, schematic |
+| duobinary eye width (UI) | 0.82 | 0.80 | 0.71 | ≥ 0.35 at ss | lane, schematic |
+| energy per bit, clock buffers included (pJ) | 4.50 | 3.90 | 6.00 | ≤ 14 at tt | lane, schematic |
+| model eye against the lane eye (%) | 16.4 | 15.8 | 41.6 | ≤ 20 | lane, model and schematic |
+| front end −3 dB bandwidth at the chosen code (GHz) | 0.85 | 0.84 | 0.88 | 0.68 to 0.92 after trim | lane, schematic (AC) |
 | threshold DAC common mode error (mV) | 13.4 | 17.9 | 7.9 | ≤ 30 | tdac, schematic |
 
 The model eye misses the lane eye by more than 20 % at ff, so that row stays on the pending list. The lane script chooses the codes (idac, bandwidth, gain, thresholds) and places the bench clock edges from its own measurements and link model, standing in for the training logic, which is not built yet. Everything not built or not met is listed in `signoff/pending`, which every CI run prints.
@@ -48,6 +48,8 @@ Two commands do all the set-up:
 |---|---|
 | `make lane` | runs the typical-corner lane (block measurements, link model, code choice and the whole transistor lane) and prints its figures |
 | `make test` | runs the unit tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+
+`make benches` runs the block testbenches at tt (TIA AC at every code, front end AC, threshold DACs and their code step, sampler, demux from each divider state, clock path). No row uses them, so `signoff run` leaves them out. `make plots` redraws the two plots in `doc/` from the last `make lane` run.
 
 The tools are ngspice 45, Python 3 with the packages in `requirements.txt`, and the SKY130 PDK under `$PDK_ROOT`. `.ci/run` installs the Python packages into `build/venv` and calls `make test`.
 
