@@ -140,24 +140,24 @@ The figures below come from the lane script run at each corner through ``signoff
      - 0
      - 0
    * - smaller duobinary eye at the sampler input (mV)
-     - 67.6
+     - 63.9
      - 117.0
-     - 62.0
+     - 59.6
      - ≥ 60 at ss
    * - duobinary eye width (UI)
-     - 0.82
+     - 0.85
      - 0.80
-     - 0.71
+     - 0.79
      - ≥ 0.35 at ss
    * - energy per bit (pJ)
      - 4.50
      - 3.90
-     - 6.00
+     - 6.01
      - ≤ 14 at tt
    * - link model against the lane eye (%)
-     - 16.4
+     - 24.6
      - 15.8
-     - 41.6
+     - 49.4
      - ≤ 20
    * - chosen codes: bw, vga, idac, thh, thl
      - 4, 1, 46, 19, 37

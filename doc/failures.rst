@@ -64,13 +64,13 @@ Operating point of the whole lane
    An operating point of the clocked lane, with its latches and dynamic TSPC nodes, did not converge reliably. Clocked lane runs power up from zero with ``uic`` and a 0.5 ns supply ramp. The front end alone, with its samplers resting in precharge, still converges from an operating point, so characterisation decks use it.
 
 Lane simulation time
-   The first lane with real dummy demux slices and dividers on phases 1 to 3, and a 2 ps maximum step, ran at about 30 CPU seconds a nanosecond. The dummies are now replicas of the clock gates of a demux slice and the divider (``clkload``), the maximum step is 20 ps and the solver is KLU with device bypass. A lane run still costs about 11 CPU minutes a corner, about three times the target.
+   The first lane with real dummy demux slices and dividers on phases 1 to 3, and a 2 ps maximum step, ran at about 30 CPU seconds a nanosecond. The dummies are now replicas of the clock gates of a demux slice and the divider (``clkload``), the maximum step is 20 ps and the solver is KLU with device bypass. A lane run still costs well over the 3 to 4 CPU minutes a corner that it was planned for.
 
 Link model from a single pulse
    The first link model superposed the response to one isolated bit, taken after an operating point. Its baseline was still settling and the single bit drove the front end from its zero level only, so the summed tail moved every model level by about 30 mV and both thresholds landed 30 mV off the transistor eye centres (16 errors in 128 bits at tt). The pulse response is now fitted by least squares to the front end's response to 160 bits of precoded PRBS7, which agrees with a fit to the whole lane within a few mV.
 
 Model against transistors at ff
-   At ff the model eye is 87 mV against 64 mV in the lane, 37 % apart against the 20 % allowed, while tt and ss agree within 19 % and 1 %. The model is fitted with the samplers resting in precharge, so the kickback of the clocked samplers onto the shared sampler input is missing from it. This is the first recorded attempt at the row.
+   With the lane run under trapezoidal integration, the model eye is 80 mV against 64 mV at tt and 89 mV against 60 mV at ff, 25 % and 49 % apart against the 20 % allowed, while ss agrees within 16 %. The model is fitted with the samplers resting in precharge, so the kickback of the clocked samplers onto the shared sampler input is missing from it. This is the first recorded attempt at the row.
 
 Integration stalls at ss
    At ss the lane transient stopped twice with a time step too small at an ESD diode of the input pad, once at 33 ns and, without device bypass, at 4 ns. The kit's pad diodes carry a series resistance of a few picoohms, whose internal node is very stiff, and gear integration could not step past it. The whole-lane run now uses trapezoidal integration with up to 40 iterations a step, which completed the same deck with no error. It costs about 1.5 times the CPU time of gear integration.
