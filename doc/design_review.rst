@@ -15,7 +15,7 @@ The plan was reviewed against the specification before any circuit was designed,
    * - 1
      - Picking the bandwidth code by the widest eye lands anywhere from 0.63 to 0.94 GHz, because the feedback bank sets gain as well as bandwidth and the eye in mV barely changes.
      - high
-     - The code whose response is nearest the 0.8 GHz target is kept, and the eye serves only as a floor. The lane script applies this rule to its measured pulse responses until the training logic exists.
+     - The code whose response is nearest the 0.8 GHz target is kept, and the eye serves only as a floor. The lane script applies this rule to its AC sweep of every code until the training logic exists.
      - ``tia_ac`` (every code), ``lane`` (``afe_bw_ghz_model``); ``trim`` and the logic case with a differing widest-eye code are pending.
    * - 2
      - Rebuilding the precoded sequence in tracking fails for either polarity at start and after any single error, and walks ``thh`` into the middle band within the ramp.
@@ -31,7 +31,7 @@ The plan was reviewed against the specification before any circuit was designed,
      - The bench phase ignored the clock path (100 to 300 ps), and ck0 carried the monitor, its demux slice and the divider, so channels 1 to 3 lost eye at ss.
      - high
      - The lane script measures the path from each bench phase to its samplers' instant at the corner and places the edges by it. ck90, ck180 and ck270 carry dummy copies of the monitor sampler, its demux slice and the divider.
-     - ``lane`` prints ``clock_delay_ps``, ``clock_spread_ps`` and ``sampling_offset_ps`` at every corner; ``prbs_corners``.
+     - ``clock_path``; ``lane`` prints ``clock_delay_ps``, ``clock_spread_ps`` and ``sampling_offset_ps`` at every corner; ``prbs_corners``.
    * - 5
      - Four free-running 1:4 slices start in any of 64 states, and a slice that loads on the ck200 edge races it.
      - medium
