@@ -40,6 +40,7 @@ APERTURE_STEPS = 17
 APERTURE_SPACING = 8e-12
 
 TARGET_BW = 0.8e9
+CODE_WIDTHS = {"idac": 7, "bw": 3, "vga": 2, "thh": 7, "thl": 7, "thm": 8}
 
 # the supply net is not named vdd, because ngspice reads a node named like the
 # vdd parameter as that parameter once it passes into a subcircuit
@@ -91,8 +92,7 @@ def clock_sources(delays):
 def static_codes(codes):
     """lane pins tied high or low for the given codes"""
     nodes = {}
-    widths = {"idac": 7, "bw": 3, "vga": 2, "thh": 7, "thl": 7, "thm": 8}
-    for name, width in widths.items():
+    for name, width in CODE_WIDTHS.items():
         for i, bit in enumerate(spice.code_bits(codes.get(name, 0), width)):
             nodes[f"{name}{i}"] = "high" if bit else "0"
     nodes["mute"] = "0"
@@ -105,16 +105,16 @@ def static_codes(codes):
 def driven_codes(names, codes):
     """lane pins of the named codes driven by sources that .control can alter"""
     nodes, lines = {}, []
-    widths = {"idac": 7, "bw": 3, "vga": 2, "thh": 7, "thl": 7}
     for name in names:
-        for i, bit in enumerate(spice.code_bits(codes.get(name, 0), widths[name])):
+        for i, bit in enumerate(spice.code_bits(codes.get(name, 0), CODE_WIDTHS[name])):
             nodes[f"{name}{i}"] = f"{name}{i}"
             lines.append(f"vc_{name}{i} {name}{i} 0 dc {{{bit}*vdd}}")
     return nodes, "\n".join(lines)
 
 
-def alter_code(name, code, width, vdd):
-    return "\n".join(f"alter vc_{name}{i} dc={bit * vdd}" for i, bit in enumerate(spice.code_bits(code, width)))
+def alter_code(name, code, vdd):
+    bits = spice.code_bits(code, CODE_WIDTHS[name])
+    return "\n".join(f"alter vc_{name}{i} dc={bit * vdd}" for i, bit in enumerate(bits))
 
 
 def output_loads():
@@ -138,9 +138,9 @@ def dc_transfers(env, codes):
               "let th_l = v(th_lp) - v(th_ln)\n")
     idac_codes = list(range(0, 128, 8)) + [127]
     steps = ["op", report, 'echo "@ afe_cm $&afe_cm"', 'echo "@ th_h0 $&th_h"', 'echo "@ th_l0 $&th_l"',
-             alter_code("thh", 64, 7, vdd), alter_code("thl", 64, 7, vdd)]
+             alter_code("thh", 64, vdd), alter_code("thl", 64, vdd)]
     for code in idac_codes:
-        steps += [alter_code("idac", code, 7, vdd), "op", report, f'echo "@ afe{code} $&afe"']
+        steps += [alter_code("idac", code, vdd), "op", report, f'echo "@ afe{code} $&afe"']
     steps += ['echo "@ th_h64 $&th_h"', 'echo "@ th_l64 $&th_l"']
     results = spice.run(env, "dc_transfers", spice.deck_text(env, "sinduo dc transfers", body, "\n".join(steps)))
     cm, h0, h64, l0, l64 = spice.need(results, ["afe_cm", "th_h0", "th_h64", "th_l0", "th_l64"], "dc_transfers")
@@ -159,7 +159,6 @@ def dc_transfers(env, codes):
 def ac_sweep(env, codes, sweep, values):
     """photocurrent to sampler input, small signal, for each code of one field"""
     vdd = env["vdd"]
-    width = {"bw": 3, "vga": 2}[sweep]
     nodes = static_codes(codes)
     driven, sources = driven_codes([sweep], {sweep: values[0]})
     nodes.update(driven)
@@ -167,7 +166,7 @@ def ac_sweep(env, codes, sweep, values):
                       spice.afe_instance(nodes)])
     steps = []
     for value in values:
-        steps += [alter_code(sweep, value, width, vdd), "ac dec 40 1e7 2e10",
+        steps += [alter_code(sweep, value, vdd), "ac dec 40 1e7 2e10",
                   "let gain = mag(v(afe_p) - v(afe_n))",
                   f"wrdata ac_{sweep}{value}.txt gain", 'echo "@ ran_%s%d 1"' % (sweep, value)]
     control = "set wr_singlescale\nset wr_vecnames\n" + "\n".join(steps)
