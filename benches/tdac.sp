@@ -22,9 +22,10 @@ csamp_p afe_p vss 45f       ; nine sampler inputs, estimate
 csamp_n afe_n vss 45f       ; nine sampler inputs, estimate
 
 * high, low and monitor dacs on one code bus
-xth th_hp th_hn d0 d1 d2 d3 d4 d5 d6 vss vbn vbp vdd vss tdac
-xtl th_lp th_ln d0 d1 d2 d3 d4 d5 d6 vdd vbn vbp vdd vss tdac
-xtm th_mp th_mn d0 d1 d2 d3 d4 d5 d6 vss vbn vbp vdd vss tdac
+* ck100 held low leaves the retiming latches transparent, so each operating point sees the code
+xth th_hp th_hn d0 d1 d2 d3 d4 d5 d6 vss vss vbn vbp vdd vss tdac
+xtl th_lp th_ln d0 d1 d2 d3 d4 d5 d6 vdd vss vbn vbp vdd vss tdac
+xtm th_mp th_mn d0 d1 d2 d3 d4 d5 d6 vss vss vbn vbp vdd vss tdac
 cw_thhp th_hp vss 10f       ; wire estimate
 cw_thhn th_hn vss 10f       ; wire estimate
 cw_thlp th_lp vss 10f       ; wire estimate

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before any circuit was designed, and again later from the specification and plan alone. Each finding below was worked as a concrete case. The fix is in the plan, and where the part exists, in the design. A finding whose part is not built yet is marked pending, and its rule stands in ``signoff/pending`` until it is built.
+The plan was reviewed against the specification before any circuit was designed, and twice later from the specification, the plan and, the second time, the built lane's results. Each finding below was worked as a concrete case. The fix is in the plan, and where the part exists, in the design. 
 
 .. list-table::
    :header-rows: 1
@@ -15,18 +15,18 @@ The plan was reviewed against the specification before any circuit was designed,
    * - 1
      - Picking the bandwidth code by the widest eye lands anywhere from 0.63 to 0.94 GHz, because the feedback bank sets gain as well as bandwidth and the eye in mV barely changes.
      - high
-     - The code whose response is nearest the 0.8 GHz target is kept, and the eye serves only as a floor. The lane script applies this rule to its AC sweep of every code until the training logic exists.
-     - ``tia_ac`` (every code), ``lane`` (``afe_bw_ghz_model``); ``trim`` and the logic case with a differing widest-eye code are pending.
+     - The monitor measures the second post-cursor as a fraction of the level spacing at every code, and the logic keeps the code nearest the ``bw_target`` register, whose reset value is the typical model's figure at 0.8 GHz. The eye serves only as a floor.
+     - ``trim`` (``afe_bandwidth`` at every corner and at −40, 27 and 125 °C), the logic cases ``bandwidth_code_nearest_target`` and ``second_postcursor_matches_model``.
    * - 2
      - Rebuilding the precoded sequence in tracking fails for either polarity at start and after any single error, and walks ``thh`` into the middle band within the ramp.
      - high
      - Monitor fractions are conditioned on decoded bits only and compared with their plateau at the eye centre. No sequence is rebuilt.
-     - Pending: ``ramp`` and the logic cases for either precoder state and a flipped bit.
+     - ``ramp`` at every corner, the logic cases ``tracking_from_precoder_state_one`` and ``flipped_bit_after_lock``.
    * - 3
      - A constant stream passed the PRBS checker, the dc search saturated silently at overload, and dark input with a dark-side offset locked.
      - high
      - Runs longer than PRBS7 allows count as errors, the dc step stops with its own cause at either end, and idac works against a fixed 4 µA source so it can correct an offset of either sign.
-     - idac with its 4 µA source is in the lane. The logic cases for overload and dark input are pending.
+     - The logic cases ``constant_stream_never_passes``, ``overload_fails`` and ``dark_input_fails``, each ending with a cause, ``word_valid`` low and no unknown output.
    * - 4
      - The bench phase ignored the clock path (100 to 300 ps), and ck0 carried the monitor, its demux slice and the divider, so channels 1 to 3 lost eye at ss.
      - high
@@ -46,24 +46,49 @@ The plan was reviewed against the specification before any circuit was designed,
      - Trained at −40 °C and ramped to 125 °C, the clock-to-decision delay can drift by about 60 ps against about 55 ps of half eye. A ramp that re-centres the bench edges from each temperature's clock path hides this with a correction no hardware makes.
      - high
      - The ramp holds the bench clock edges at their trained position while every block delay drifts. If the eye cannot absorb the drift, a monitor-based phase error output is added for the host.
-     - Pending with the ``link`` bench (``ramp``).
+     - ``ramp`` at every corner, run with ``sampling = frozen`` in the behavioural lane, so the sampling instants move only with the clock path's own drift.
    * - 8
      - A binary threshold code stepping from 32 to 31 switches six bits on separately routed lines. With one bit 1 ns early the DAC briefly sees code 0 and moves the threshold by about 40 mV, more than half of a 60 mV eye.
      - high
-     - Each data threshold is to be decoded to unary lines inside tdac and retimed on ck100, so one step switches one element. The first-cut tdac is binary and unretimed.
-     - ``tdac_step`` shows the case on the first-cut tdac at tt: the threshold falls from 64 mV to 1 mV for the skew before it settles at 63 mV. The fix is pending (``tdac-code-step``).
+     - The three MSBs are decoded to a thermometer of seven 16-unit elements and the four LSBs stay binary, so the worst step switches five elements. Every decoded line passes a latch that is transparent while ck100 is low, and the logic launches its codes on the rising edge, so the whole step lands at once on the falling edge.
+     - ``tdac_step`` at every corner with the bits skewed by 1 ns in both orders, held by the project's own row ``tdac_glitch`` (at most 0.25 LSB), and the fault ``tdac_latch_clock_swapped``.
    * - 9
      - Traffic that lacks one outer level (the word 0x36363636 after precoding) gives the outer-edge probe no ones, so the estimate climbs and moves the centre above the lowest upper level within about 1 ms.
      - high
      - An outer edge is updated only when the plateau windows before and after the probe agree and hold enough samples of both outer levels. Otherwise that edge and its threshold are held. The word joins the logic bench.
-     - Pending with the logic bench.
+     - The logic cases ``data_word_offset_0`` to ``data_word_offset_3``.
    * - 10
      - rst clears div, which stops ck200 and ck100. A logic reset synchronised to ck100 then never releases, and a logic with synchronous resets gets no clock edge during reset.
      - high
      - rst is driven straight from the host's reset pin, and the logic asserts its reset asynchronously. The logic bench stops ck200 and ck100 whenever rst is asserted.
-     - The lane bench drives rst directly. The logic bench case is pending.
+     - The lane bench drives rst directly, and the logic case ``reset_with_clocks_stopped`` stops ck200 and ck100 while ``rst_n`` is low and counts unknown outputs (``logic_reset``).
+   * - 11
+     - The bandwidth step read decoded bits while ``thh`` was 0 and ``thl`` at full scale, so the post-cursor split by the previous bit read 162 mV at ss against 35 mV, and a threshold search at every code would need 589,824 cycles against the step's 262,144.
+     - high
+     - ``thh`` and ``thl`` are centred coarsely from the monitor's unconditioned ones fraction before the step and again after each code's dc search, which costs about 2,600 cycles.
+     - The logic case ``second_postcursor_matches_model`` (registers 0x18 to 0x1f against the model at every code).
+   * - 12
+     - A gain step after the bandwidth step moved the bandwidth out of its window, because the VGA moves the AFE bandwidth by up to 20 % across its codes.
+     - high
+     - The order is offset, dc, centre, gain, bandwidth, outer-level check, and ``trim`` reports the bandwidth at the final bw and vga codes.
+     - ``afe_bandwidth`` at every corner and temperature.
+   * - 13
+     - The hold rule covered only the outer edges, so traffic that leaves channel 0 without middle samples walks the middle edges toward the middle level, and ``thh`` reaches it after about 45k words at tt. Losing the light after lock does the same.
+     - high
+     - Every edge moves only when the windows before, during and after its probe hold enough samples of the edge's own level, and a loss of signal drops ``word_valid`` and holds every code.
+     - The logic cases ``data_word_offset_0`` to ``data_word_offset_3`` and ``light_lost_and_restored``.
+   * - 14
+     - The lane was asked to run from 20 to 100 µApp, beyond what training can reach at ss.
+     - medium
+     - The datasheet states the OMA range over which training succeeds at each corner, the lane completes without a time-step abort within it, and beyond it training stops with its cause. The pad's ESD diodes are the kit's variants without an internal node.
+     - Training on the model at each corner over a sweep of OMA (datasheet), the lane at the range's ends at tt, the logic case ``overload_fails``.
+   * - 15
+     - The CPU budget of 120 CPU-minutes could not hold once trim, link and the fault reruns were counted.
+     - medium
+     - The budget is 150 CPU-minutes and about 30 minutes on 8 cores, measured per bench. The ramp's conditions are characterised in two decks with pulses from AC sweeps, and an overrun is listed with its figures.
+     - The per-bench CPU table of the CI run in the README.
 
 Risks without a failing case
 ----------------------------
 
-The reviewers also named three risks that depend on sizes. The TIA's peaking at every code and corner is shown by ``tia_ac``. Kickback onto the threshold nets and glitches at a major carry of a threshold code are open until the threshold DACs get their code-step bench (finding 8). DC current of the VGA gm stage in its feedback resistors is avoided by return sources matched to the gm stage, and ``tdac`` holds the common-mode difference to the specification's limit.
+The reviewers also named three risks that depend on sizes. The TIA's peaking at every code and corner is shown by ``tia_ac``. Glitches at a major carry of a threshold code are held by ``tdac_glitch`` (finding 8), and the 4.8 pF MIM decoupling of each threshold output holds the samplers' kickback. DC current of the VGA gm stage in its feedback resistors is avoided by return sources matched to the gm stage, and ``tdac`` holds the common-mode difference to the specification's limit.

@@ -51,6 +51,12 @@ Clocking and demux
 Clock buffer edges limited by self-loading
    A larger final stage did not speed the 61 ps rise of the clock buffer, because its drain capacitance is about half of the load. The edge target is still missed, and the fix is smaller TSPC clock devices.
 
+Threshold DACs
+--------------
+
+Threshold glitch at a major carry
+   The first threshold DAC switched binary-weighted sinks and sources straight from the code bits. In a 32 to 31 step with bit 5 arriving 1 ns before bits 0 to 4, the threshold fell from 64 mV to 1 mV before it settled at 63 mV (tt). When the low bits then switched on, the drains of their sources, which had collapsed to the rails while off, were recharged from the TIA inputs and drove the threshold to 210 mV. ``tdac_step`` gives 95 LSB for that circuit, and 30 LSB for the dip alone. The codes are now held in latches inside the DAC while ck100 is high and released together on its falling edge, and the three upper bits drive a thermometer of seven 16-unit sinks, so one step switches at most five elements. Every sink is steered between the two TIA inputs and never turns off, so its drain does not swing, and a 127-unit pmos source returns the off current. Half-width dummies cancel the charge of the switch gates, a pass gate aligns the two switch drives of an element, and the output capacitors were raised from 0.8 pF to 4.8 pF. The glitch is now 0.05, 0.10 and 0.09 LSB at tt, ss and ff. The returned current differs from that of the sinks by about 2 %, which leaves an offset of −2.0 to −3.5 mV at code 0, with opposite signs for the two signs of the monitor code.
+
 Lane
 ----
 
@@ -66,11 +72,21 @@ Operating point of the whole lane
 Lane simulation time
    The first lane with real dummy demux slices and dividers on phases 1 to 3, and a 2 ps maximum step, ran at about 30 CPU seconds a nanosecond. The dummies are now replicas of the clock gates of a demux slice and the divider (``clkload``), the maximum step is 20 ps and the solver is KLU with device bypass. A lane run still costs well over the 3 to 4 CPU minutes a corner that it was planned for.
 
-Link model from a single pulse
-   The first link model superposed the response to one isolated bit, taken after an operating point. Its baseline was still settling and the single bit drove the front end from its zero level only, so the summed tail moved every model level by about 30 mV and both thresholds landed 30 mV off the transistor eye centres (16 errors in 128 bits at tt). The pulse response is now fitted by least squares to the front end's response to 160 bits of precoded PRBS7, which agrees with a fit to the whole lane within a few mV.
-
-Model against transistors at ff
-   With the lane run under trapezoidal integration, the model eye is 80 mV against 64 mV at tt and 89 mV against 60 mV at ff, 25 % and 49 % apart against the 20 % allowed, while ss agrees within 16 %. The model is fitted with the samplers resting in precharge, so the kickback of the clocked samplers onto the shared sampler input is missing from it. This is the first recorded attempt at the row.
-
 Integration stalls at ss
-   At ss the lane transient stopped twice with a time step too small at an ESD diode of the input pad, once at 33 ns and, without device bypass, at 4 ns. The kit's pad diodes carry a series resistance of a few picoohms, whose internal node is very stiff, and gear integration could not step past it. The whole-lane run now uses trapezoidal integration with up to 40 iterations a step, which completed the same deck with no error. It costs about 1.5 times the CPU time of gear integration.
+   At ss the lane transient stopped twice with a time step too small at an ESD diode of the input pad, once at 33 ns and, without device bypass, at 4 ns. The kit's pad diodes carry a series resistance of under a nanoohm, whose internal node is very stiff, and gear integration could not step past it. The whole-lane run now uses trapezoidal integration with up to 40 iterations a step, which completed the same deck with no error. It costs about 1.5 times the CPU time of gear integration.
+
+Pad diodes on an internal node
+   At tt the lane transient still stalled with a time step too small at a pad diode for some photocurrents above 40 µApp OMA. The plain kit diodes (``diode_pw2nd_05v5`` and ``diode_pd2nw_05v5``) carry a series resistance (rs) of 981 pΩ and 600 pΩ on an internal node. Its conductance is so large that the node is solved at rounding level, which also put a false current into the TIA input. In tia_ac at tt the TIA output sat 60 mV from the value with the diodes removed, and at 80 µApp the idac balance moved by 16 codes (8 µA). The pad now uses the kit's ESD variants (``diode_pw2nd_05v5_esd`` and ``diode_pd2nw_05v5_esd``), which have no internal node and a 1.1 Ω series resistor. Their model multiplies the junction area by 1.54, so each instance is given 23.38 µm² for the same 6 µm square junction. The pad measures 149.7 fF at 0.9 V at tt with either set of diodes, and the TIA output now matches the bench without diodes.
+
+   With the new pad the typical lane (schematic, trapezoidal integration) ran with no abort at 40 and 80 µApp, with no errors in 128 bits. Its transient took 8.7 and 8.1 CPU minutes, where the old pad took 19.3 CPU minutes at 80 µApp, and 16 to 18 minutes a corner at 40 µApp in CI with three corners at once. Gear integration now completes too, in 8.6 CPU minutes at tt and 7.4 at ss. At 90 and 100 µApp the idac cannot cancel the mean photocurrent at tt, so no transient runs there.
+
+Link model
+----------
+
+Link model from a single pulse
+   The first link model superposed the response to one isolated bit, taken after an operating point. Its baseline was still settling and the single bit drove the front end from its zero level only, so the summed tail moved every model level by about 30 mV and both thresholds landed 30 mV off the transistor eye centres (16 errors in 128 bits at tt). The pulse response now comes from the small-signal sweep of each code, by inverse FFT with the spectrum of one UI of light, which needs no operating point to settle, and the levels are corrected from a transient as described below.
+
+Middle level off the linear model
+   With the pulse response superposed, the model eye was 80 mV against 64 mV for the lane at tt and 89 mV against 60 mV at ff, 25 % and 49 % apart, and at tt the upper eye was smaller and the lower one larger than the model put them. Kickback from the clocked samplers was suspected first, but the front end alone shows most of the difference. In a 160-bit precoded PRBS7 transient of the front end with its samplers resting (tt, schematic, bw 4, vga 1, 40 µApp), the least-squares pulse fit leaves 5.8 mV rms at the sampling instant. Grouped by the last three precoded bits, both outer levels sit about 4.6 mV to one side of the fit and the middle level 4.8 mV to the other, so the middle level lies about 9 mV nearer the top level than superposition puts it. Against the pulse from the small-signal sweep, the outer levels also lie 20 to 35 mV nearer the middle, because the single-ended TIA and s2d already compress at 40 µApp. Neither superposition nor the odd soft limit at the VGA output can represent these even-order and compressive terms.
+
+   The model now adds a level correction for each of the eight three-bit histories, the mean residual at the sampling instant of one 136-bit transient of the front end at the trained codes. The samplers rest in that transient. With them clocked at the lane's placement, the corrections agreed with those measured on the whole lane within 3 mV at tt and 4 mV at ff, but the transient cost 390 to 430 CPU seconds, nearly as much as the lane itself, so the resting block is used and the samplers' own share is left out of the model. In lane runs on trained codes with this model (schematic, 128 bits), the model eye is 66.7 mV against 66.1 mV for the lane at tt (bw 3, vga 1), 82.0 mV against 83.6 mV at ff (bw 5, vga 2) and 144.1 mV against 124.7 mV at ss (bw 4, vga 1), where the pulse alone gives 84.5, 101.5 and 153.8 mV. The ss figure, 15.6 % apart, is the closest to the limit. There the lane's middle level after a falling edge lies 12 mV lower and after a rising edge 14 to 18 mV higher than in the resting front end, which is the samplers' share that the model leaves out. A clocked-sampler block is the next step if the margin at ss must grow.

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Writes doc/frontend_response.png and doc/lane_eye.png from a typical lane run folder."""
+import json
 import os
 import sys
 
@@ -14,25 +15,29 @@ import measure  # noqa: E402
 
 
 def frontend(run, folder, out):
-    t, pulse, ui = run["pulse_t"], run["pulse"], float(run["ui"])
+    with open(os.path.join(folder, "params.json")) as handle:
+        params = json.load(handle)
+    bw, vga, ui = int(run["bw"]), int(run["vga"]), float(run["ui"])
+    pulse = params["afe"]["pulse"][f"{bw},{vga}"]
+    t = pulse["t0_s"] + pulse["dt_s"] * np.arange(len(pulse["v_per_a"]))
     figure, (left, right) = plt.subplots(1, 2, figsize=(9, 3.4))
-    left.plot(t * 1e9, pulse * 1e3)
+    left.plot(t * 1e9, 40e-6 * np.asarray(pulse["v_per_a"]) * 1e3)
     for k in range(-1, 6):
         left.axvline((float(run["tau"]) + k * ui) * 1e9, color="0.8", lw=0.6)
     left.set_xlim(-0.5, 3)
     left.set_xlabel("time after bit start (ns)")
     left.set_ylabel("differential output (mV)")
-    left.set_title("pulse response fitted to PRBS7, 40 uApp")
+    left.set_title(f"pulse response from the ac sweep, 40 uApp, bw {bw}")
 
     for code in range(8):
-        wave = measure.read_wrdata(os.path.join(folder, f"ac_bw{code}.txt"))
-        f, gain = wave["frequency"], wave["gain"]
-        right.semilogx(f / 1e9, gain / 1e3, lw=0.8, label=f"bw {code}")
+        wave = measure.read_wrdata(os.path.join(folder, f"ac_{code}_{vga}.txt"))
+        f, gain = wave["frequency"], np.hypot(wave["re_h"], wave["im_h"])
+        right.semilogx(f[1:] / 1e9, gain[1:] / 1e3, lw=0.8, label=f"bw {code}")
     right.axvline(0.8, color="0.6", lw=0.6, ls="--")
-    right.set_xlim(0.01, 10)
+    right.set_xlim(0.1, 10)
     right.set_xlabel("frequency (GHz)")
     right.set_ylabel("transimpedance (kOhm, differential)")
-    right.set_title("photodiode to sampler input, by bw code")
+    right.set_title(f"photodiode to sampler input, vga {vga}")
     right.legend(fontsize=6, ncol=2)
     right.grid(True, which="both", lw=0.3)
     figure.tight_layout()

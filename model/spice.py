@@ -1,5 +1,6 @@
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -8,26 +9,27 @@ from measure import MeasureError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
-LANE_PORTS = (
-    ["pd", "iref", "ck0", "ck90", "ck180", "ck270"]
-    + [f"idac{i}" for i in range(7)] + [f"bw{i}" for i in range(3)] + ["vga0", "vga1", "mute"]
-    + [f"thh{i}" for i in range(7)] + [f"thl{i}" for i in range(7)] + [f"thm{i}" for i in range(8)]
-    + [f"trim_{s}_{i}" for s in ["h0", "h1", "h2", "h3", "l0", "l1", "l2", "l3", "m"] for i in range(5)]
-    + ["rst"] + [f"d{i}" for i in range(16)] + [f"mon{i}" for i in range(4)]
-    + ["ck200", "ck100", "vdd", "vss"]
-)
+def subckt_ports(name, path=os.path.join(ROOT, "spice", "lane.spice")):
+    """port names of a subcircuit, read from its definition"""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    match = re.search(r"^\.subckt\s+" + name + r"\s(.*?)\n(?!\+)", text, re.S | re.M | re.I)
+    if not match:
+        raise MeasureError(f"{path} defines no subcircuit {name}")
+    return match.group(1).replace("\n+", " ").split()
 
-AFE_PORTS = (
-    ["pd", "iref"] + [f"idac{i}" for i in range(7)] + [f"bw{i}" for i in range(3)] + ["vga0", "vga1", "mute"]
-    + [f"thh{i}" for i in range(7)] + [f"thl{i}" for i in range(7)] + [f"thm{i}" for i in range(8)]
-    + ["afe_p", "afe_n", "th_hp", "th_hn", "th_lp", "th_ln", "th_mp", "th_mn", "vdd", "vss"]
-)
+
+LANE_PORTS = subckt_ports("rx_lane")
+AFE_PORTS = subckt_ports("rx_afe")
 
 RESULT = re.compile(r"^@ (\w+) (\S+)\s*$")
 
 
 def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER", "SIGNOFF_TEMP"]
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise MeasureError("environment lacks " + ", ".join(missing))
@@ -40,7 +42,20 @@ def environment():
         "dir": os.environ["SIGNOFF_DIR"],
         "vdd": float(os.environ["SIGNOFF_VDD"]),
         "corner": os.environ["SIGNOFF_CORNER"],
+        "temp": float(os.environ["SIGNOFF_TEMP"]),
+        "temp_override": False,
     }
+
+
+def condition(env, temp=None, vdd=None):
+    """the same corner at another temperature or supply"""
+    changed = dict(env)
+    if temp is not None:
+        changed["temp"] = float(temp)
+        changed["temp_override"] = True
+    if vdd is not None:
+        changed["vdd"] = float(vdd)
+    return changed
 
 
 def code_bits(code, width):
@@ -71,6 +86,9 @@ def lane_instance(nodes):
 def afe_instance(nodes):
     """the front end alone, loaded by the lane's nine samplers resting in precharge"""
     known = {port: nodes[port] for port in nodes if port in AFE_PORTS}
+    # the threshold DACs' retiming latches are transparent while ck100 is low, so it is held low here
+    if "ck100" in AFE_PORTS:
+        known.setdefault("ck100", "0")
     lines = [instance("xafe", "rx_afe", AFE_PORTS, known)]
     thresholds = ["th_hp th_hn"] * 4 + ["th_lp th_ln"] * 4 + ["th_mp th_mn"]
     for n, pair in enumerate(thresholds):
@@ -84,6 +102,7 @@ def deck_text(env, title, body, control):
         f".include {env['header']}",
         f".include {env['netlist']}",
         f".include {ROOT}/spice/lane.spice",
+        f".temp {env['temp']:g}" if env.get("temp_override") else "",
         body,
         ".control",
         "set num_threads=1",
@@ -102,6 +121,7 @@ def run(env, name, text):
     with open(deck, "w") as handle:
         handle.write(text)
     started = time.time()
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     try:
         done = subprocess.run(["ngspice", "-b", deck], cwd=env["dir"], capture_output=True, text=True)
     except FileNotFoundError:
@@ -109,7 +129,8 @@ def run(env, name, text):
     output = done.stdout + done.stderr
     with open(log, "w") as handle:
         handle.write(output)
-    print(f"{name}: ngspice took {time.time() - started:.0f} s", file=sys.stderr)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu
+    print(f"{name}: ngspice took {time.time() - started:.0f} s, {cpu:.0f} CPU s", file=sys.stderr)
     if done.returncode != 0:
         raise MeasureError(f"ngspice failed on {name} (exit {done.returncode}), see {log}")
     for line in output.splitlines():

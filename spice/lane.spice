@@ -1,6 +1,6 @@
 .subckt rx_afe pd iref idac0 idac1 idac2 idac3 idac4 idac5 idac6 bw0 bw1 bw2 vga0 vga1 mute
 + thh0 thh1 thh2 thh3 thh4 thh5 thh6 thl0 thl1 thl2 thl3 thl4 thl5 thl6
-+ thm0 thm1 thm2 thm3 thm4 thm5 thm6 thm7
++ thm0 thm1 thm2 thm3 thm4 thm5 thm6 thm7 ck100
 + afe_p afe_n th_hp th_hn th_lp th_ln th_mp th_mn vdd vss
 
 * input node and bias
@@ -20,9 +20,9 @@ cw_afen afe_n vss 20f          ; wire estimate, runs past nine samplers
 
 * thresholds
 * the low DAC runs with its sign set, so the low samplers slice at minus thl
-xth th_hp th_hn thh0 thh1 thh2 thh3 thh4 thh5 thh6 vss vbn vbp vdd vss tdac
-xtl th_lp th_ln thl0 thl1 thl2 thl3 thl4 thl5 thl6 vdd vbn vbp vdd vss tdac
-xtm th_mp th_mn thm0 thm1 thm2 thm3 thm4 thm5 thm6 thm7 vbn vbp vdd vss tdac
+xth th_hp th_hn thh0 thh1 thh2 thh3 thh4 thh5 thh6 vss ck100 vbn vbp vdd vss tdac
+xtl th_lp th_ln thl0 thl1 thl2 thl3 thl4 thl5 thl6 vdd ck100 vbn vbp vdd vss tdac
+xtm th_mp th_mn thm0 thm1 thm2 thm3 thm4 thm5 thm6 thm7 ck100 vbn vbp vdd vss tdac
 cw_thhp th_hp vss 10f          ; wire estimate, four samplers
 cw_thhn th_hn vss 10f          ; wire estimate, four samplers
 cw_thlp th_lp vss 10f          ; wire estimate, four samplers
@@ -44,7 +44,7 @@ cw_thln th_ln vss 10f          ; wire estimate, four samplers
 * front end and thresholds
 xafe pd iref idac0 idac1 idac2 idac3 idac4 idac5 idac6 bw0 bw1 bw2 vga0 vga1 mute
 + thh0 thh1 thh2 thh3 thh4 thh5 thh6 thl0 thl1 thl2 thl3 thl4 thl5 thl6
-+ thm0 thm1 thm2 thm3 thm4 thm5 thm6 thm7
++ thm0 thm1 thm2 thm3 thm4 thm5 thm6 thm7 ck100
 + afe_p afe_n th_hp th_hn th_lp th_ln th_mp th_mn vdd vss rx_afe
 
 * clock buffers

@@ -1,0 +1,659 @@
+import os
+
+import numpy as np
+
+import measure
+import prbs
+import spice
+from measure import MeasureError
+
+UI = 312.5e-12
+PERIOD = 4 * UI
+EDGE = 100e-12 / 0.8           # 100 ps 10-90 %, as a linear ramp
+CLOCK_EDGE = 50e-12
+MAX_STEP = 20e-12
+
+# far end: 40 uApp OMA at 10 dB extinction ratio
+OMA = 40e-6
+EXTINCTION = 10.0
+I_ZERO = OMA / (EXTINCTION - 1)
+I_ONE = EXTINCTION * I_ZERO
+I_MEAN = (I_ZERO + I_ONE) / 2
+
+CODE_WIDTHS = {"idac": 7, "bw": 3, "vga": 2, "thh": 7, "thl": 7, "thm": 8}
+SAMPLERS = ["h0", "h1", "h2", "h3", "l0", "l1", "l2", "l3", "m"]
+BW_CODES = range(8)
+VGA_CODES = range(4)
+NOMINAL_CODE = (3, 1)
+
+# small-signal sweep on a linear grid, so that the pulse comes from one inverse FFT
+AC_POINTS = 101
+AC_STOP = 10e9
+NOISE_POINTS = 5
+NOISE_START = 1e7
+NOISE_STOP = 1e10
+PULSE_STEP = UI / 32
+PULSE_START = -2 * UI
+PULSE_STOP = 16 * UI
+
+# precoded PRBS7 fit of the front end
+FIT_BITS = 136
+FIT_POST = 20
+HISTORY_FROM = 4
+DATA_START = 1e-9
+TRAN_STEP = 25e-12
+
+APERTURE_STEPS = 13
+APERTURE_SPACING = 8e-12
+APERTURE_GUESS = 40e-12
+SWING_FIT = 0.5
+SAMPLER_LEVELS = 10
+SAMPLER_RANGE = (-0.016, 0.056)
+SAMPLER_PASSES = 2
+TRIM_BITS = (1, 2, 4, 8)
+
+# the supply net is not named vdd, because ngspice reads a node named like the
+# vdd parameter as that parameter once it passes into a subcircuit
+FAR_END = """\
+* far end: photocurrent, photodiode junction, bond wire
+iph 0 pd_anode {source}
+cpd pd_anode 0 120f
+lbond pd_anode pd 250p
+iiref 0 iref dc 10u
+vsupply supply 0 {vdd}
+vhigh high 0 {vdd}
+"""
+
+FAST = ".option klu method=gear bypass=1"
+# the whole lane runs with trapezoidal integration and more iterations a step, because
+# at ss the input pad's ESD diodes stalled gear integration
+ROBUST = ".option klu bypass=1 itl4=40"
+
+
+def far_end(env, source):
+    return FAR_END.format(source=source, vdd=f"{env['vdd']:.6g}")
+
+
+def key(bw, vga):
+    return f"{bw},{vga}"
+
+
+def pwl(points):
+    rows = [f"{t:.6e} {v:.6e}" for t, v in points]
+    return "pwl(\n+ " + "\n+ ".join(rows) + ")"
+
+
+def photocurrent(bits, start, zero=I_ZERO, one=I_ONE):
+    """bits as light, with linear edges centred on the bit boundaries"""
+    levels = np.where(np.asarray(bits) > 0, one, zero)
+    points = [(0.0, zero)]
+    previous = zero
+    for n, level in enumerate(levels):
+        if level != previous:
+            boundary = start + n * UI
+            points += [(boundary - EDGE / 2, previous), (boundary + EDGE / 2, level)]
+            previous = level
+    return pwl(points)
+
+
+def static_codes(codes):
+    """code pins tied high or low; trims at 0 unless given as trim_<sampler>"""
+    nodes = {}
+    for name, width in CODE_WIDTHS.items():
+        for i, bit in enumerate(spice.code_bits(codes.get(name, 0), width)):
+            nodes[f"{name}{i}"] = "high" if bit else "0"
+    nodes["mute"] = "high" if codes.get("mute", 0) else "0"
+    for sampler in SAMPLERS:
+        for i, bit in enumerate(spice.code_bits(codes.get(f"trim_{sampler}", 0), 5)):
+            nodes[f"trim_{sampler}_{i}"] = "high" if bit else "0"
+    return nodes
+
+
+def driven_codes(names, codes, vdd):
+    """code pins driven by sources that .control can alter"""
+    nodes, lines = {}, []
+    for name in names:
+        width = CODE_WIDTHS.get(name, 1)
+        for i, bit in enumerate(spice.code_bits(codes.get(name, 0), width)):
+            pin = f"{name}{i}" if name in CODE_WIDTHS else name
+            nodes[pin] = pin
+            lines.append(f"vc_{pin} {pin} 0 dc {bit * vdd:.6g}")
+    return nodes, "\n".join(lines)
+
+
+def alter_code(name, code, vdd):
+    if name not in CODE_WIDTHS:
+        return f"alter vc_{name} dc={code * vdd:.6g}"
+    bits = spice.code_bits(code, CODE_WIDTHS[name])
+    return "\n".join(f"alter vc_{name}{i} dc={bit * vdd:.6g}" for i, bit in enumerate(bits))
+
+
+def signed_code(value, width):
+    """sign-magnitude code: top bit set for a negative value"""
+    magnitude = abs(int(value))
+    if magnitude >= 2 ** (width - 1):
+        raise MeasureError(f"{value} does not fit a {width}-bit sign-magnitude code")
+    return magnitude | (2 ** (width - 1) if value < 0 else 0)
+
+
+def trim_code(value):
+    return signed_code(value, 5)
+
+
+# dc transfers
+
+def line_fit(x, y):
+    """slope and intercept by least squares"""
+    x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
+    if len(x) < 2 or len(x) != len(y) or np.ptp(x) == 0:
+        raise MeasureError("a line needs two distinct points or more")
+    slope, intercept = np.polyfit(x, y, 1)
+    return float(slope), float(intercept)
+
+
+def balance_code(codes, outputs):
+    """idac code, fractional, where the output crosses zero"""
+    for (low, high), (v_low, v_high) in zip(zip(codes, codes[1:]), zip(outputs, outputs[1:])):
+        if v_low == 0 or (v_low < 0) != (v_high < 0):
+            return low + (high - low) * v_low / (v_low - v_high)
+    raise MeasureError(f"idac cannot cancel the mean photocurrent ({outputs[0]:.3f} V at code {codes[0]}, "
+                       f"{outputs[-1]:.3f} V at code {codes[-1]})")
+
+
+def tanh_swing(current, output, ohms, fit_range):
+    """swing vs of output = vs * tanh(ohms * current / vs), over |ohms * current| <= fit_range"""
+    current, output = np.asarray(current, dtype=float), np.asarray(output, dtype=float)
+    linear = ohms * current
+    inside = np.abs(linear) <= fit_range
+    if inside.sum() < 5:
+        raise MeasureError("too few points of the input sweep inside the fitted range")
+    if np.max(np.abs(output[inside])) < 0.05 * fit_range:
+        raise MeasureError("the output does not follow the input sweep")
+    candidates = np.geomspace(0.05, 20.0, 2000)
+    errors = [np.sum((swing * np.tanh(linear[inside] / swing) - output[inside]) ** 2) for swing in candidates]
+    best = int(np.argmin(errors))
+    return float(candidates[best])
+
+
+def dc_transfers(env, bw=3, vga=3):
+    """idac and threshold DAC transfers, offset, common modes, soft limit and mute at one code"""
+    vdd = env["vdd"]
+    nodes = static_codes({"bw": bw, "vga": vga})
+    driven, sources = driven_codes(["idac", "thh", "thl", "thm", "mute"], {}, vdd)
+    nodes.update(driven)
+
+    # a second idac on its own bias, its output held at the TIA input, measures the sink current
+    probe = ["xbias_probe iref_probe vbn_probe vbp_probe supply 0 bias",
+             "iiref_probe 0 iref_probe dc 10u",
+             "xidac_probe probe idac0 idac1 idac2 idac3 idac4 idac5 idac6 vbn_probe vbp_probe supply 0 idac",
+             "vprobe probe 0 dc 0.9"]
+    body = "\n".join([far_end(env, f"dc {I_MEAN:.6e}"), sources, spice.afe_instance(nodes)] + probe + [".option klu"])
+    report = ("let afe = v(afe_p) - v(afe_n)\n"
+              "let afe_cm = (v(afe_p) + v(afe_n)) / 2\n"
+              "let th_h = v(th_hp) - v(th_hn)\n"
+              "let th_l = v(th_lp) - v(th_ln)\n"
+              "let th_m = v(th_mp) - v(th_mn)\n"
+              "let th_cm = (v(th_hp) + v(th_hn)) / 2\n"
+              "let pd_v = v(pd)\n")
+    steps = ["op", report, 'echo "@ afe_cm $&afe_cm"', 'echo "@ th_cm $&th_cm"']
+
+    threshold_codes = [0, 64, 127]
+    for code in threshold_codes:
+        steps += [alter_code("thh", code, vdd), alter_code("thl", code, vdd), alter_code("thm", code, vdd),
+                  "op", report,
+                  f'echo "@ th_h{code} $&th_h"', f'echo "@ th_l{code} $&th_l"', f'echo "@ th_m{code} $&th_m"']
+    for magnitude in [127]:
+        steps += [alter_code("thm", signed_code(-magnitude, 8), vdd), "op", report,
+                  f'echo "@ th_mneg{magnitude} $&th_m"']
+    steps += [alter_code("thh", 0, vdd), alter_code("thl", 0, vdd), alter_code("thm", 0, vdd)]
+
+    # the TIA input is a virtual ground, so the probe holds the voltage of the first operating point
+    idac_codes = list(range(0, 128, 12)) + [127]
+    steps += ["alter vprobe dc=$&pd_v"]
+    for code in idac_codes:
+        steps += [alter_code("idac", code, vdd), "op", report, "let sink = -i(vprobe)",
+                  f'echo "@ afe{code} $&afe"', f'echo "@ sink{code} $&sink"']
+
+    # soft limit: the input current swept around the balance, set from the code sweep in python
+    steps += ["alter vc_mute dc=%g" % vdd, alter_code("idac", 64, vdd), "op", report, 'echo "@ mute $&afe"',
+              "alter vc_mute dc=0"]
+    text = spice.deck_text(env, "sinduo dc transfers", body, "\n".join(steps))
+    results = spice.run(env, "dc_transfers", text)
+
+    get = lambda names: spice.need(results, names, "dc_transfers")  # noqa: E731
+    afe_cm, th_cm, mute_v = get(["afe_cm", "th_cm", "mute"])
+    high = get([f"th_h{code}" for code in threshold_codes])
+    low = get([f"th_l{code}" for code in threshold_codes])
+    monitor = get([f"th_m{code}" for code in threshold_codes])
+    monitor_negative = get(["th_mneg127"])
+    outputs = get([f"afe{code}" for code in idac_codes])
+    sinks = get([f"sink{code}" for code in idac_codes])
+
+    idac_lsb, idac_zero = line_fit(idac_codes, sinks)
+    if not idac_lsb > 0:
+        raise MeasureError(f"idac sinks less current at higher codes (slope {idac_lsb:.3g} A a code)")
+    high_lsb, high_offset = line_fit(threshold_codes, high)
+    low_lsb, low_offset = line_fit(threshold_codes, low)
+    monitor_lsb, monitor_offset = line_fit(threshold_codes + [-127], monitor + monitor_negative)
+
+    # the idac sweep is also a sweep of the net input current, which gives the soft limit
+    balance = balance_code(idac_codes, outputs)
+    net = I_MEAN - (idac_lsb * np.array(idac_codes) + idac_zero)
+    centre = np.argsort(np.abs(net))[:3]
+    ohms, offset = line_fit(net[centre], np.array(outputs)[centre])
+    swing = tanh_swing(net, np.array(outputs) - offset, ohms, SWING_FIT)
+    return {
+        "afe_cm_v": afe_cm, "th_cm_v": th_cm, "mute_v": mute_v,
+        "idac_lsb_a": idac_lsb, "idac_fixed_a": -idac_zero, "idac_balance": balance,
+        "offset_v": offset, "ohms_dc": ohms, "swing_v": swing,
+        "high": (high_offset, high_lsb), "low": (low_offset, low_lsb), "monitor": (monitor_offset, monitor_lsb),
+        "idac_codes": idac_codes, "idac_outputs": outputs,
+    }
+
+
+# small signal
+
+def ac_responses(env, idac, codes=None):
+    """complex response, photocurrent to the loaded sampler input, for each bw,vga code, with the dc output
+    at the nominal gain"""
+    vdd = env["vdd"]
+    codes = codes or [(bw, vga) for bw in BW_CODES for vga in VGA_CODES]
+    nodes = static_codes({"idac": idac})
+    driven, sources = driven_codes(["bw", "vga"], {"bw": codes[0][0], "vga": codes[0][1]}, vdd)
+    nodes.update(driven)
+    body = "\n".join([far_end(env, f"dc {I_MEAN:.6e} ac 1"), sources, spice.afe_instance(nodes),
+                      ".option klu"])
+    steps = ["set wr_singlescale", "set wr_vecnames"]
+    for bw, vga in codes:
+        steps += [alter_code("bw", bw, vdd), alter_code("vga", vga, vdd)]
+        if vga == NOMINAL_CODE[1]:
+            steps += ["op", "let dc_out = v(afe_p) - v(afe_n)", f'echo "@ dc_{bw}_{vga} $&dc_out"']
+        steps += [f"ac lin {AC_POINTS} 1e3 {AC_STOP:.4e}",
+                  "let re_h = real(v(afe_p) - v(afe_n))", "let im_h = imag(v(afe_p) - v(afe_n))",
+                  f"wrdata ac_{bw}_{vga}.txt re_h im_h", f'echo "@ ac_{bw}_{vga} 1"']
+    results = spice.run(env, "ac", spice.deck_text(env, "sinduo front end ac by code", body, "\n".join(steps)))
+    spice.need(results, [f"ac_{bw}_{vga}" for bw, vga in codes], "ac")
+    responses = {}
+    for bw, vga in codes:
+        wave = measure.read_wrdata(os.path.join(env["dir"], f"ac_{bw}_{vga}.txt"))
+        dc_out = spice.need(results, [f"dc_{bw}_{vga}"], "ac")[0] if vga == NOMINAL_CODE[1] else None
+        responses[(bw, vga)] = (wave["frequency"], wave["re_h"] + 1j * wave["im_h"], dc_out)
+    return responses
+
+
+def output_noise(env, idac, codes=None):
+    """rms noise at the sampler input for each bw,vga code; the deck runs without KLU, which breaks .noise"""
+    vdd = env["vdd"]
+    codes = codes or [(bw, vga) for bw in BW_CODES for vga in VGA_CODES]
+    nodes = static_codes({"idac": idac})
+    driven, sources = driven_codes(["bw", "vga"], {"bw": codes[0][0], "vga": codes[0][1]}, vdd)
+    nodes.update(driven)
+    body = "\n".join([far_end(env, f"dc {I_MEAN:.6e} ac 1"), sources, spice.afe_instance(nodes)])
+    steps = []
+    for bw, vga in codes:
+        steps += [alter_code("bw", bw, vdd), alter_code("vga", vga, vdd),
+                  f"noise v(afe_p,afe_n) iph dec {NOISE_POINTS} {NOISE_START:.3e} {NOISE_STOP:.3e}",
+                  "setplot", f'echo "@ noise_{bw}_{vga} $&onoise_total"']
+    results = spice.run(env, "noise", spice.deck_text(env, "sinduo front end noise by code", body, "\n".join(steps)))
+    noise = {}
+    for bw, vga in codes:
+        value = spice.need(results, [f"noise_{bw}_{vga}"], "noise")[0]
+        if not value > 0:
+            raise MeasureError(f"noise at code {bw},{vga} is {value}")
+        noise[(bw, vga)] = value
+    return noise
+
+
+def noise_codes():
+    """codes whose noise is simulated: every bw code at the nominal gain, every gain at the nominal bw"""
+    bw0, vga0 = NOMINAL_CODE
+    return [(bw, vga0) for bw in BW_CODES] + [(bw0, vga) for vga in VGA_CODES if vga != vga0]
+
+
+def code_noise(measured):
+    """noise of every code from the simulated ones
+
+    The VGA follows the bandwidth-setting TIA and its own noise is small, so a gain code scales
+    the output noise of every bw code alike (within 1 % at tt over all 32 codes).
+    """
+    bw0, vga0 = NOMINAL_CODE
+    return {(bw, vga): measured[(bw, vga0)] * measured[(bw0, vga)] / measured[(bw0, vga0)]
+            for bw in BW_CODES for vga in VGA_CODES}
+
+
+def pulse_spectrum(f, ui=UI, edge=EDGE):
+    """one UI of unit current with linear edges centred on the UI's boundaries, t from its start"""
+    return ui * np.sinc(f * ui) * np.sinc(f * edge) * np.exp(-1j * np.pi * f * ui)
+
+
+def pulse_from_ac(f, h, step=PULSE_STEP, start=PULSE_START, stop=PULSE_STOP, ui=UI, edge=EDGE):
+    """response to one UI of 1 A photocurrent, from the complex response on a uniform grid from near dc"""
+    f = np.asarray(f, dtype=float)
+    h = np.asarray(h, dtype=complex)
+    if len(f) < 8 or f.shape != h.shape:
+        raise MeasureError("the ac response is too short or its columns differ")
+    df = np.diff(f)
+    if np.any(np.abs(df - df.mean()) > 1e-3 * df.mean()) or f[0] > 1e-3 * df.mean():
+        raise MeasureError("the ac response is not on a uniform grid starting near dc")
+    spacing = df.mean()
+    if 1 / spacing < stop - start:
+        raise MeasureError("the ac grid is too coarse for the requested pulse length")
+
+    # one-sided spectrum to a real waveform, zero-padded to the requested step
+    points = int(round(1 / (spacing * step)))
+    spectrum = np.zeros(points // 2 + 1, dtype=complex)
+    spectrum[:len(f)] = h.copy() * pulse_spectrum(f, ui, edge)
+    spectrum[0] = spectrum[0].real
+    wave = np.fft.irfft(spectrum, n=points) * points * spacing
+    t = np.arange(points) * step
+    # times past half the period stand for negative times
+    t = np.where(t >= points * step / 2, t - points * step, t)
+    order = np.argsort(t)
+    t, wave = t[order], wave[order]
+    inside = (t >= start - 1e-15) & (t <= stop + 1e-15)
+    return t[inside], wave[inside]
+
+
+def dc_gain(f, h):
+    return float(np.real(h[0]))
+
+
+def ac_bandwidth(f, h):
+    corner, _ = measure.bandwidth(f, np.abs(h))
+    return corner
+
+
+# clock path and sampler
+
+def clock_sources(delays, vdd):
+    lines = []
+    for k, delay in enumerate(delays):
+        width = PERIOD / 2 - CLOCK_EDGE
+        lines.append(f"vck{k} ck_source{k} 0 pulse(0 {vdd:.6g} {delay:.6e} {CLOCK_EDGE:.3e} "
+                     f"{CLOCK_EDGE:.3e} {width:.6e} {PERIOD:.6e})")
+        lines.append(f"rck{k} ck_source{k} ck{90 * k} 100")
+    return "\n".join(lines)
+
+
+def output_loads():
+    outputs = [f"d{i}" for i in range(16)] + [f"mon{i}" for i in range(4)] + ["ck200", "ck100"]
+    return "\n".join(f"cl_{name} {name} 0 2f" for name in outputs)
+
+
+def clock_delay(crossing, source_delay):
+    """bench edge (the source's 50 % point) to a later pin crossing, within one period"""
+    source_edge = source_delay + CLOCK_EDGE / 2
+    if crossing < source_edge:
+        raise MeasureError("the pin crosses before the first bench edge")
+    return float((crossing - source_edge) % PERIOD)
+
+
+def clock_path(env, codes):
+    """bench edge to each sampler's clock pin, every load in place, first edge of each phase"""
+    vdd = env["vdd"]
+    nodes = static_codes(codes)
+    delays = [0.2e-9 + k * UI for k in range(4)]
+    nodes.update({"rst": "rst"})
+    reset_end = 0.1e-9
+    body = "\n".join([
+        far_end(env, f"dc {I_MEAN:.6e}"),
+        clock_sources(delays, vdd),
+        f"vrst rst_source 0 pwl(0 {vdd:.6g} {reset_end:.4e} {vdd:.6g} {reset_end + 50e-12:.4e} 0)",
+        "rrst rst_source rst 100",
+        output_loads(), spice.lane_instance(nodes), FAST])
+    stop = delays[3] + 2 * UI
+    control = ("set wr_singlescale\nset wr_vecnames\n"
+               f"tran 2p {stop:.4e} 0 {MAX_STEP:.0e}\n"
+               "wrdata clock_path.txt v(xlane.clk0) v(xlane.clk1) v(xlane.clk2) v(xlane.clk3)\n"
+               'echo "@ ran 1"')
+    results = spice.run(env, "clock_path", spice.deck_text(env, "sinduo clock path", body, control))
+    spice.need(results, ["ran"], "clock_path")
+    wave = measure.read_wrdata(os.path.join(env["dir"], "clock_path.txt"))
+    path = []
+    for k in range(4):
+        rising = measure.crossings(wave["time"], wave[f"v(xlane.clk{k})"], vdd / 2, rising=True)
+        late = rising[rising > delays[k]]
+        if len(late) < 1:
+            raise MeasureError(f"clock phase {k} does not reach its samplers")
+        path.append(clock_delay(late[0], delays[k]))
+    return path
+
+
+def step_instant(decided, first, spacing):
+    """instant between the last step seen high and the first seen low, from a row of decisions"""
+    flips = [n for n in range(1, len(decided)) if decided[n - 1] and not decided[n]]
+    if len(decided) < 2 or len(flips) != 1 or not decided[0] or decided[-1]:
+        raise MeasureError(f"sampler aperture not bracketed: decisions {decided}")
+    # each step takes 2 ps to rise, so its midpoint lies 1 ps after its start
+    return first + (flips[0] - 0.5) * spacing + 1e-12
+
+
+def aperture(env, cm, path):
+    """sampling instant of the StrongARM after its clock pin crosses vdd/2"""
+    vdd = env["vdd"]
+    lines = [f"vsupply supply 0 {vdd:.6g}", f"vcm cm 0 dc {cm:.6f}",
+             f"vck ck_source 0 pulse(0 {vdd:.6g} 1n {CLOCK_EDGE:.3e} {CLOCK_EDGE:.3e} "
+             f"{PERIOD / 2 - CLOCK_EDGE:.6e} {PERIOD:.6e})"]
+    # the window follows the clock path, with the instant expected a little after the pin crossing
+    first = 1e-9 + CLOCK_EDGE / 2 + path + APERTURE_GUESS - APERTURE_SPACING * (APERTURE_STEPS - 1) / 2
+    for n in range(APERTURE_STEPS):
+        at = first + n * APERTURE_SPACING
+        lines += [
+            f"rck{n} ck_source ck{n} 100",
+            f"xcb{n} ck{n} clk{n} supply 0 clkbuf",
+            f"cl{n} clk{n} 0 60f",
+            f"vin{n} in{n} 0 pwl(0 {cm - 0.005:.6f} {at:.6e} {cm - 0.005:.6f} {at + 2e-12:.6e} {cm + 0.005:.6f})",
+            f"xs{n} in{n} cm cm cm clk{n} q{n} qb{n} 0 0 0 0 0 supply 0 sampler",
+        ]
+    probes = " ".join(f"v(q{n})" for n in range(APERTURE_STEPS))
+    control = ("set wr_singlescale\nset wr_vecnames\n"
+               f"tran 2p {1e-9 + 0.9 * PERIOD:.4e} 0 10p\n"
+               f"wrdata aperture.txt v(clk0) {probes}\n"
+               'echo "@ ran 1"')
+    lines.append(FAST)
+    results = spice.run(env, "aperture", spice.deck_text(env, "sinduo sampler aperture", "\n".join(lines), control))
+    spice.need(results, ["ran"], "aperture")
+    wave = measure.read_wrdata(os.path.join(env["dir"], "aperture.txt"))
+    t = wave["time"]
+    crossing = measure.crossings(t, wave["v(clk0)"], vdd / 2, rising=True)
+    if len(crossing) == 0:
+        raise MeasureError("the aperture bench clock never rises")
+    decided = [wave[f"v(q{n})"][-1] > vdd / 2 for n in range(APERTURE_STEPS)]
+    at = step_instant(decided, first, APERTURE_SPACING)
+    return float(at - crossing[0])
+
+
+def trip_bracket(levels, decisions):
+    """the two neighbouring levels between which a row of decisions turns from 0 to 1"""
+    levels = np.asarray(levels, dtype=float)
+    decisions = np.asarray(decisions, dtype=bool)
+    if len(levels) < 2 or levels.shape != decisions.shape or np.any(np.diff(levels) <= 0):
+        raise MeasureError("levels must rise and match the decisions")
+    if decisions[0] or not decisions[-1]:
+        raise MeasureError(f"trip point outside {levels[0]:.4f} to {levels[-1]:.4f} V")
+    turns = np.flatnonzero(~decisions[:-1] & decisions[1:])
+    if len(turns) != 1 or np.any(decisions[turns[0] + 1:] != 1) or np.any(decisions[:turns[0] + 1]):
+        raise MeasureError(f"decisions are not monotonic: {decisions.astype(int).tolist()}")
+    return float(levels[turns[0]]), float(levels[turns[0] + 1])
+
+
+def sampler_trips(env, afe_cm, th_cm, magnitudes=TRIM_BITS):
+    """trip point of one sampler at trim code 0 and at each positive magnitude, differential volts
+
+    Each pass holds one input level a clock period and narrows every sampler's bracket
+    ninefold, so two passes reach 0.8 mV.
+    """
+    vdd = env["vdd"]
+    codes = [0] + list(magnitudes)
+    count = len(codes)
+    low = np.full(count, SAMPLER_RANGE[0])
+    high = np.full(count, SAMPLER_RANGE[1])
+    first_edge = 0.5e-9
+    for number in range(SAMPLER_PASSES):
+        levels = [np.linspace(low[n], high[n], SAMPLER_LEVELS) for n in range(count)]
+        lines = [f"vsupply supply 0 {vdd:.6g}", f"vth_p thp 0 dc {th_cm:.6f}", f"vth_n thn 0 dc {th_cm:.6f}",
+                 f"vck ck_source 0 pulse(0 {vdd:.6g} {first_edge - CLOCK_EDGE / 2:.4e} {CLOCK_EDGE:.3e} "
+                 f"{CLOCK_EDGE:.3e} {PERIOD / 2 - CLOCK_EDGE:.6e} {PERIOD:.6e})"]
+        for n, code in enumerate(codes):
+            # level m is held over rising edge m and changes while the clock is low
+            points_p = [(0.0, afe_cm + levels[n][0] / 2)]
+            points_n = [(0.0, afe_cm - levels[n][0] / 2)]
+            for m in range(1, SAMPLER_LEVELS):
+                change = first_edge + (m - 0.5) * PERIOD + PERIOD / 4
+                for at, level in [(change - 10e-12, levels[n][m - 1]), (change + 10e-12, levels[n][m])]:
+                    points_p.append((at, afe_cm + level / 2))
+                    points_n.append((at, afe_cm - level / 2))
+            trims = " ".join("supply" if bit else "0" for bit in spice.code_bits(code, 5))
+            lines += [f"rck{n} ck_source ck{n} 100", f"xcb{n} ck{n} clk{n} supply 0 clkbuf",
+                      f"cl{n} clk{n} 0 60f",
+                      f"vinp{n} inp{n} 0 {pwl(points_p)}", f"vinn{n} inn{n} 0 {pwl(points_n)}",
+                      f"xs{n} inp{n} inn{n} thp thn clk{n} q{n} qb{n} {trims} supply 0 sampler"]
+        stop = first_edge + (SAMPLER_LEVELS - 0.5) * PERIOD + PERIOD / 4
+        probes = " ".join(f"v(q{n})" for n in range(count))
+        control = ("set wr_singlescale\nset wr_vecnames\n"
+                   f"tran 2p {stop:.4e} 0 10p\n"
+                   f"wrdata sampler_{number}.txt {probes}\n"
+                   'echo "@ ran 1"')
+        name = f"sampler_{number}"
+        results = spice.run(env, name, spice.deck_text(env, "sinduo sampler trip points by trim code",
+                                                       "\n".join(lines) + "\n" + FAST, control))
+        spice.need(results, ["ran"], name)
+        wave = measure.read_wrdata(os.path.join(env["dir"], f"{name}.txt"))
+        # decision of edge m read just before the next input change
+        reads = [first_edge + (m + 0.5) * PERIOD + PERIOD / 4 - 20e-12 for m in range(SAMPLER_LEVELS)]
+        for n in range(count):
+            decisions = measure.sample(wave["time"], wave[f"v(q{n})"], reads) > vdd / 2
+            low[n], high[n] = trip_bracket(levels[n], decisions)
+    return dict(zip(codes, (low + high) / 2))
+
+
+def trim_table(trips):
+    """32 trip-point shifts from the shifts of code 0 and of each magnitude bit
+
+    The sampler is symmetric, so a set sign bit moves the trip point by the opposite amount,
+    and the bits of a magnitude are taken to add.
+    """
+    zero = trips[0]
+    bit_shift = {bit: trips[bit] - zero for bit in TRIM_BITS}
+    table = []
+    for code in range(32):
+        shift = sum(bit_shift[bit] for bit in TRIM_BITS if code & bit)
+        table.append(float(-shift if code & 16 else shift))
+    return table
+
+
+# front end transient
+
+def prbs_transient(env, codes, bits=None, name="frontend_prbs"):
+    """front end response to precoded PRBS7, samplers resting; returns time, differential output and the bits"""
+    if bits is None:
+        bits = prbs.precode(prbs.prbs7(FIT_BITS))
+    nodes = static_codes(codes)
+    body = "\n".join([far_end(env, photocurrent(bits, DATA_START)), spice.afe_instance(nodes), FAST])
+    stop = DATA_START + (len(bits) + 1) * UI
+    control = ("set wr_singlescale\nset wr_vecnames\n"
+               f"tran 2p {stop:.4e} 0 {TRAN_STEP:.0e}\n"
+               f"wrdata {name}.txt v(afe_p) v(afe_n)\n"
+               'echo "@ ran 1"')
+    results = spice.run(env, name, spice.deck_text(env, "sinduo front end, precoded prbs7", body, control))
+    spice.need(results, ["ran"], name)
+    wave = measure.read_wrdata(os.path.join(env["dir"], f"{name}.txt"))
+    return wave["time"], wave["v(afe_p)"] - wave["v(afe_n)"], np.asarray(bits)
+
+
+# model equations
+
+def idac_current(params, code):
+    """current taken from the input by the idac"""
+    return params["afe"]["idac_lsb_a"] * code - params["afe"]["idac_fixed_a"]
+
+
+def zero_level_output(params, bw, vga, idac, zero=I_ZERO):
+    """output with the light at its zero level: the behavioural model's dark level plus the zero level's share"""
+    import behaviour
+    dark = behaviour.dc_level(params, behaviour.Light(OMA, 10.0, 0.0), {"bw": bw, "vga": vga, "idac": idac})
+    return dark + params["afe"]["ohms_dc"][key(bw, vga)] * zero
+
+
+def linear_samples(params, bw, vga, idac, bits, instants, start=DATA_START, zero=I_ZERO, one=I_ONE):
+    """linear output at each instant: zero level plus the pulse of every one bit so far"""
+    pulse = params["afe"]["pulse"][key(bw, vga)]
+    t_pulse = pulse["t0_s"] + pulse["dt_s"] * np.arange(len(pulse["v_per_a"]))
+    h = np.asarray(pulse["v_per_a"])
+    bits = np.asarray(bits)
+    instants = np.asarray(instants, dtype=float)
+    values = np.full(len(instants), zero_level_output(params, bw, vga, idac, zero))
+    for n in np.flatnonzero(bits):
+        offset = instants - (start + n * UI)
+        values += (one - zero) * np.interp(offset, t_pulse, h, left=0.0, right=0.0)
+    return values
+
+
+def history_key(bits, n):
+    """last three precoded bits, b[n] b[n-1] b[n-2]"""
+    return f"{bits[n]}{bits[n - 1]}{bits[n - 2]}"
+
+
+def history_table(measured, linear, bits, first):
+    """mean of measured less linear by the last three bits, for bits from index first"""
+    groups = {}
+    for n in range(max(first, 2), len(bits)):
+        groups.setdefault(history_key(bits, n), []).append(measured[n] - linear[n])
+    table = {}
+    for name in [f"{a}{b}{c}" for a in "01" for b in "01" for c in "01"]:
+        if name not in groups:
+            raise MeasureError(f"history {name} never occurs in the fitted bits")
+        table[name] = float(np.mean(groups[name]))
+    return table
+
+
+# the parameter set
+
+def front_end(env, dc):
+    """every per-code figure of the front end, with the dc figures that go with them"""
+    idac = int(round(dc["idac_balance"]))
+    responses = ac_responses(env, idac)
+    noise = code_noise(output_noise(env, idac, noise_codes()))
+    afe = {"pulse": {}, "ohms_dc": {}, "bandwidth_hz": {}, "noise_v_rms": {}, "offset_by_code_v": {}}
+    net = I_MEAN - (dc["idac_lsb_a"] * idac - dc["idac_fixed_a"])
+    for (bw, vga), (f, h, _) in sorted(responses.items()):
+        t, v = pulse_from_ac(f, h)
+        afe["pulse"][key(bw, vga)] = {"t0_s": float(t[0]), "dt_s": PULSE_STEP, "v_per_a": [float(x) for x in v]}
+        afe["ohms_dc"][key(bw, vga)] = dc_gain(f, h)
+        afe["bandwidth_hz"][key(bw, vga)] = ac_bandwidth(f, h)
+        afe["noise_v_rms"][key(bw, vga)] = noise[(bw, vga)]
+
+    # the offset comes from the single-ended TIA and s2d, so a gain code scales it with the transimpedance
+    for bw, vga in responses:
+        nominal = (bw, NOMINAL_CODE[1])
+        offset = responses[nominal][2] - afe["ohms_dc"][key(*nominal)] * net
+        afe["offset_by_code_v"][key(bw, vga)] = offset * afe["ohms_dc"][key(bw, vga)] / afe["ohms_dc"][key(*nominal)]
+    afe.update({name: dc[name] for name in ["swing_v", "idac_lsb_a", "idac_fixed_a", "mute_v"]})
+    afe["offset_v"] = afe["offset_by_code_v"][key(*NOMINAL_CODE)]
+    return afe
+
+
+def parameter_set(env, generator, dc=None, clock=None):
+    """the model parameter set at the corner, history left out"""
+    dc = dc or dc_transfers(env)
+    afe = front_end(env, dc)
+    trips = sampler_trips(env, dc["afe_cm_v"], dc["th_cm_v"])
+    codes = {"idac": int(round(dc["idac_balance"])), "bw": 3, "vga": 1}
+    if clock is None:
+        path = clock_path(env, codes)
+        sampler_delay = aperture(env, dc["afe_cm_v"], float(np.mean(path)))
+        clock = {"path_s": path, "aperture_s": sampler_delay}
+    delays = [p + clock["aperture_s"] for p in clock["path_s"]]
+    mean_delay = float(np.mean(delays))
+    params = {
+        "format": 1,
+        "generator": generator,
+        "corner": env["corner"], "temp_c": env["temp"], "vdd": env["vdd"],
+        "ui_s": UI,
+        "afe": afe,
+        "thresholds": {name: {"offset_v": dc[name][0], "lsb_v": dc[name][1]} for name in ["high", "low", "monitor"]},
+        "samplers": {"offset_v": {name: float(trips[0]) for name in SAMPLERS},
+                     "trim_v": trim_table(trips), "noise_v_rms": 1e-3},
+        "clock": {"phase_s": [d - mean_delay for d in delays], "jitter_s_rms": 2e-12, "delay_s": delays},
+    }
+    return params, dc, clock

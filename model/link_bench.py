@@ -1,0 +1,188 @@
+#!/usr/bin/env python3
+import json
+import os
+import sys
+import time
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import behaviour  # noqa: E402
+import budget  # noqa: E402
+import characterise  # noqa: E402
+import ramp  # noqa: E402
+import spice  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+OMA = characterise.OMA
+SEED = 1
+BATHTUB_STEP = 2e-12
+SCAN_POINTS = 41
+
+
+def training_model():
+    try:
+        import train
+    except ImportError as error:
+        raise MeasureError(f"the training model cannot be loaded: {error}")
+    return train
+
+
+def checked(result, what):
+    """a training result with every field, locked or ended with a cause"""
+    for name in ["codes", "errors", "bits", "locked", "lock_cycle", "instants_s"]:
+        if name not in result:
+            raise MeasureError(f"{what} returned no {name}")
+    if not result["locked"]:
+        if not result.get("cause_text"):
+            raise MeasureError(f"{what} neither locked nor gave a cause")
+        return result
+    if result["lock_cycle"] is None:
+        raise MeasureError(f"{what} locked at no recorded cycle")
+    for name in ["bw", "vga", "idac"]:
+        if name not in result["codes"]:
+            raise MeasureError(f"{what} returned no {name} code")
+    return result
+
+
+def trainer(workdir, sampling):
+    train = training_model()
+
+    def run(params, words, schedule):
+        try:
+            result = train.train(params, workdir, light={"oma": OMA}, track_words=words, schedule=schedule,
+                                 sampling=sampling, seed=SEED)
+        except train.TrainError as error:
+            raise MeasureError(str(error))
+        return checked(result, "training")
+    return run
+
+
+def margin_scan(params, codes, instants):
+    """bathtub against a common shift of the instants, and Q of the weakest edge against OMA"""
+    ui = params["ui_s"]
+    reach = int(ui / 2 / BATHTUB_STEP)
+    offsets = BATHTUB_STEP * np.arange(-reach, reach + 1)
+    rates = budget.bathtub(params, codes, instants, OMA, offsets)
+    light = np.geomspace(5e-6, 80e-6, SCAN_POINTS)
+    q = np.array([budget.estimate(params, codes, instants, oma)["q"] for oma in light])
+    return {"offset_s": offsets, "ber": rates, "oma_a": light, "q": q}
+
+
+def corner_set(env, generator):
+    """the corner's dc transfers, sampler trips and clock path, with no front-end code yet
+
+    Every per-code figure comes from the ramp decks, which measure the corner's own
+    condition among the others.
+    """
+    dc = characterise.dc_transfers(env)
+    trips = characterise.sampler_trips(env, dc["afe_cm_v"], dc["th_cm_v"])
+    path = characterise.clock_path(env, {"idac": int(round(dc["idac_balance"])), "bw": 3, "vga": 1})
+    sampler_delay = characterise.aperture(env, dc["afe_cm_v"], float(np.mean(path)))
+    delays = [value + sampler_delay for value in path]
+    mean_delay = float(np.mean(delays))
+    afe = {table: {} for table in ["pulse", "ohms_dc", "bandwidth_hz", "noise_v_rms", "offset_by_code_v"]}
+    afe.update({name: dc[name] for name in ["offset_v", "swing_v", "idac_lsb_a", "idac_fixed_a", "mute_v"]})
+    return {
+        "format": 1,
+        "generator": generator,
+        "corner": env["corner"], "temp_c": env["temp"], "vdd": env["vdd"],
+        "ui_s": characterise.UI,
+        "afe": afe,
+        "thresholds": {name: {"offset_v": dc[name][0], "lsb_v": dc[name][1]} for name in ["high", "low", "monitor"]},
+        "samplers": {"offset_v": {name: float(trips[0]) for name in characterise.SAMPLERS},
+                     "trim_v": characterise.trim_table(trips), "noise_v_rms": 1e-3},
+        "clock": {"phase_s": [value - mean_delay for value in delays], "jitter_s_rms": 2e-12, "delay_s": delays},
+    }
+
+
+def centred_instants(params, codes):
+    """each channel's instant with the bench edges at the model's eye centre, as training places them"""
+    centre = behaviour.eye_centre(params, codes["bw"], codes["vga"])
+    return [centre + phase for phase in params["clock"]["phase_s"]]
+
+
+def extreme(values):
+    """the value farthest from zero, sign kept"""
+    return max(values.values(), key=abs)
+
+
+def link_bench(env):
+    started = time.process_time() + sum(os.times()[2:4])
+    workdir = env["dir"]
+    generator = f"link bench, {env['corner']} corner, {env['temp']:g} C, {env['vdd']:g} V (schematic)"
+
+    # ramp on tracking alone, trained at -40 C
+    base = corner_set(env, generator)
+    result = ramp.run(env, base, trainer(os.path.join(workdir, "train_ramp"), "frozen"))
+    if not result["locked"]:
+        # the lane carries no data, so the rate is that of a coin and the other figures mean nothing
+        print(f"link: training at {ramp.TRAIN_TEMP:g} C ended with a cause: {result['cause_text']}", file=sys.stderr)
+        cpu = time.process_time() + sum(os.times()[2:4]) - started
+        return [("ber_estimate", 0.5), ("trained", 0), ("cpu_minutes", cpu / 60)]
+    drift = result["drift_s"]
+    span = ramp.TEMPERATURES[-1] - ramp.TEMPERATURES[0]
+    print(f"link: the ramp runs {span:g} C in {ramp.RAMP_WORDS} words, {ramp.ramp_rate():.3g} C/s, far faster than "
+          "any real ramp, so it exercises the tracker's step rate rather than a real rate of drift", file=sys.stderr)
+
+    # peak-distortion budget at the corner's own condition, with the codes trained at -40 C
+    params = result["sets"][(env["temp"], env["vdd"])]
+    with open(os.path.join(workdir, "params.json"), "w") as handle:
+        json.dump(params, handle)
+    codes = result["codes"]
+    instants = centred_instants(params, codes)
+    estimate = budget.estimate(params, codes, instants, OMA)
+    sensitivity = budget.sensitivity(params, codes, instants, OMA)
+    channel, eye, edge = estimate["weakest_edge"]
+    weakest = estimate["channels"][channel]["eyes"][eye]
+    scan = margin_scan(params, codes, instants)
+    np.savez(os.path.join(workdir, "margin.npz"), corner=env["corner"], oma_a=OMA, instants_s=instants,
+             bathtub_offset_s=scan["offset_s"], bathtub_ber=scan["ber"], scan_oma_a=scan["oma_a"],
+             scan_q=scan["q"], ber=estimate["ber"], sensitivity_a=sensitivity)
+    if estimate["floored"]:
+        print(f"link: the estimate lies below {budget.BER_FLOOR:g} and is printed at that floor", file=sys.stderr)
+
+    idac = [result["trained_idac"]] + [value for cycle, value in zip(result["trace"]["cycle"], result["trace"]["idac"])
+                                       if cycle >= result["lock_cycle"]]
+    cpu = time.process_time() + sum(os.times()[2:4]) - started
+    return [
+        ("ber_estimate", estimate["ber"]),
+        ("trained", 1),
+        ("sensitivity_uapp", sensitivity * 1e6),
+        ("ramp_errors", result["errors"]),
+        ("ramp_bits", result["bits"]),
+        ("q_worst", estimate["q"]),
+        ("margin_mv", weakest[f"{edge}_margin_v"] * 1e3),
+        ("eye_opening_mv", min(e["opening_v"] for c in estimate["channels"] for e in c["eyes"].values()) * 1e3),
+        ("afe_noise_mv", estimate["afe_noise_v"] * 1e3),
+        ("sampler_noise_assumed_mv", budget.SAMPLER_NOISE_V * 1e3),
+        ("jitter_assumed_ps", budget.JITTER_S * 1e12),
+        ("offset_and_step_mv", estimate["penalty_v"] * 1e3),
+        ("ber_floor", budget.BER_FLOOR),
+        ("ber_floored", int(estimate["floored"])),
+        ("bw_code", codes["bw"]),
+        ("vga_code", codes["vga"]),
+        ("ramp_c_per_s", ramp.ramp_rate()),
+        ("ramp_drift_ps", 1e12 * max(abs(value) for value in drift.values())),
+        ("ramp_dc_drift_mv", 1e3 * extreme(result["dc_drift_v"][True])),
+        ("ramp_dc_drift_nominal_offset_mv", 1e3 * extreme(result["dc_drift_v"][False])),
+        ("ramp_idac_trained", result["trained_idac"]),
+        ("ramp_idac_low", min(idac)),
+        ("ramp_idac_high", max(idac)),
+        ("cpu_minutes", cpu / 60),
+    ]
+
+
+def main():
+    try:
+        figures = link_bench(spice.environment())
+    except MeasureError as error:
+        print(f"link: {error}", file=sys.stderr)
+        sys.exit(1)
+    for name, value in figures:
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

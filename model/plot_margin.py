@@ -1,0 +1,61 @@
+#!/usr/bin/env python3
+import os
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+FIELDS = ["corner", "oma_a", "bathtub_offset_s", "bathtub_ber", "scan_oma_a", "scan_q", "ber", "sensitivity_a"]
+Q_TARGET = 7.03                # Q of a 1e-12 tail
+
+
+def load(folder):
+    path = os.path.join(folder, "margin.npz")
+    if not os.path.isfile(path):
+        sys.exit(f"plot_margin: no margin figures in {folder}")
+    run = np.load(path)
+    missing = [name for name in FIELDS if name not in run]
+    if missing:
+        sys.exit(f"plot_margin: {path} lacks " + ", ".join(missing))
+    return run
+
+
+def draw(run, out):
+    corner = str(run["corner"])
+    figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.2))
+
+    left.semilogy(run["bathtub_offset_s"] * 1e12, run["bathtub_ber"])
+    left.axhline(1e-12, color="0.6", lw=0.6, ls="--")
+    left.set_ylim(1e-40, 1)
+    left.set_xlabel("shift of every sampling instant (ps)")
+    left.set_ylabel("estimated BER")
+    left.set_title(f"{corner}, {float(run['oma_a']) * 1e6:.0f} uApp (model)")
+    left.grid(True, which="major", lw=0.3)
+
+    right.plot(run["scan_oma_a"] * 1e6, run["scan_q"])
+    right.axhline(Q_TARGET, color="0.6", lw=0.6, ls="--")
+    right.axvline(float(run["sensitivity_a"]) * 1e6, color="0.6", lw=0.6)
+    right.set_xlabel("OMA (uApp)")
+    right.set_ylabel("Q of the weakest edge")
+    right.set_title("1e-12 at %.1f uApp" % (float(run["sensitivity_a"]) * 1e6))
+    right.grid(True, lw=0.3)
+
+    figure.text(0.5, 0.01, "noise from .noise plus 1 mV rms assumed at the sampler, 2 ps rms random jitter",
+                ha="center", fontsize=7)
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    path = os.path.join(out, f"margin_{corner}.png")
+    figure.savefig(path, dpi=90)
+    return path
+
+
+def main():
+    if len(sys.argv) != 3:
+        sys.exit("usage: plot_margin.py RUN_FOLDER OUTPUT_FOLDER")
+    print(draw(load(sys.argv[1]), sys.argv[2]))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,306 @@
+#!/usr/bin/env python3
+import json
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import characterise  # noqa: E402
+import link  # noqa: E402
+import measure  # noqa: E402
+import prbs  # noqa: E402
+import spice  # noqa: E402
+from characterise import DATA_START, PERIOD, UI, key  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+BIT_RATE = 1 / UI
+RESET_END = 2e-9
+# ck100 is high through reset, so the threshold DACs hold their power-up state until its first
+# low phase about 5 ns after reset and then settle for about 5 ns; words are taken after that
+COLLECT_START = 19e-9
+WORDS = 8
+TRIM_NAMES = [f"trim_{name}" for name in characterise.SAMPLERS]
+
+
+def generator(env, command):
+    return (f"model/receiver.py {command}, {env['corner']} corner, {env['temp']:g} C, {env['vdd']:g} V, "
+            f"schematic blocks")
+
+
+def write_params(env, params, name="params.json"):
+    path = os.path.join(env["dir"], name)
+    with open(path, "w") as handle:
+        json.dump(params, handle, indent=1)
+    return path
+
+
+# training on the model
+
+def train_logic(params, workdir, stop="locked"):
+    """codes that the logic finds on the model; a failed or missing training stops the bench"""
+    try:
+        import train
+    except ImportError as error:
+        raise MeasureError(f"the training logic cannot be run: {error}") from error
+    try:
+        result = train.train(params, workdir, stop=stop)
+    except (train.TrainError, MeasureError) as error:
+        raise MeasureError(f"training did not run: {error}") from error
+    return trained_codes(result, stop)
+
+
+def trained_codes(result, stop="locked"):
+    """checked codes and the mean sampling instant from a training result"""
+    if not isinstance(result, dict) or not isinstance(result.get("codes"), dict):
+        raise MeasureError("training returned no table of codes")
+    if result.get("cause", 0) or (stop == "locked" and not result.get("locked")):
+        raise MeasureError(f"training failed in state {result.get('state_name', '?')}: "
+                           f"{result.get('cause_text', 'no cause given')}")
+    codes = {}
+    for name in ["idac", "bw", "vga", "mute", "thh", "thl", "thm"] + TRIM_NAMES:
+        value = result["codes"].get(name)
+        width = characterise.CODE_WIDTHS.get(name, 1 if name == "mute" else 5)
+        if not isinstance(value, (int, np.integer)) or not 0 <= value < 2 ** width:
+            raise MeasureError(f"training gave {name} = {value!r}, not a {width}-bit code")
+        codes[name] = int(value)
+    instants = result.get("instants_s")
+    if not isinstance(instants, list) or len(instants) != 4:
+        raise MeasureError("training gave no sampling instant for each channel")
+    codes["instant_s"] = float(np.mean(instants))
+    return codes
+
+
+# whole lane
+
+def place_clocks(tau, delays):
+    """bench pulse delays that put channel k's mean instant on bits k, k+4, ...
+
+    One common offset is taken off every phase, as a host's clock recovery would, so the
+    spread of the four clock paths stays in the lane as it is in the model.
+    """
+    common = float(np.mean(delays))
+    return [float((DATA_START + k * UI + tau - common - characterise.CLOCK_EDGE / 2) % PERIOD) for k in range(4)]
+
+
+def lane_run(env, codes, delays, bits):
+    vdd = env["vdd"]
+    nodes = characterise.static_codes(codes)
+    nodes.update({"rst": "rst"})
+    stop = COLLECT_START + WORDS * 4 * PERIOD + 1e-9
+    probes = " ".join([f"v(d{i})" for i in range(16)] + ["v(ck200)", "v(xlane.afe_p)", "v(xlane.afe_n)"]
+                      + [f"v(xlane.clk{k})" for k in range(4)] + ["i(vsupply)"])
+    control = ("set wr_singlescale\nset wr_vecnames\n"
+               f"tran 2p {stop:.4e} 0 {characterise.MAX_STEP:.0e}\n"
+               f"wrdata lane.txt {probes}\n"
+               'echo "@ ran 1"')
+    body = "\n".join([
+        characterise.far_end(env, characterise.photocurrent(bits, DATA_START)),
+        characterise.clock_sources(delays, vdd),
+        f"vrst rst_source 0 pwl(0 {vdd:.6g} {RESET_END:.4e} {vdd:.6g} {RESET_END + 50e-12:.4e} 0)",
+        "rrst rst_source rst 100",
+        characterise.output_loads(), spice.lane_instance(nodes), characterise.ROBUST])
+    results = spice.run(env, "lane", spice.deck_text(env, "sinduo lane, precoded prbs7", body, control))
+    spice.need(results, ["ran"], "lane")
+    wave = measure.read_wrdata(os.path.join(env["dir"], "lane.txt"))
+    if wave["time"][-1] < stop * 0.999:
+        raise MeasureError(f"the lane waveform ends at {wave['time'][-1] * 1e9:.2f} ns, before {stop * 1e9:.2f} ns")
+    return wave, stop
+
+
+def supply_current(wave):
+    for name in ["i(vsupply)", "vsupply#branch"]:
+        if name in wave:
+            return wave[name]
+    raise MeasureError("the lane run wrote no supply current")
+
+
+def received_words(wave, vdd, start):
+    t = wave["time"]
+    edges = measure.crossings(t, wave["v(ck200)"], vdd / 2, rising=True)
+    edges = edges[edges > start][:WORDS]
+    if len(edges) < WORDS:
+        raise MeasureError(f"ck200 gave {len(edges)} word strobes after {start * 1e9:.1f} ns, {WORDS} needed")
+    bits = []
+    for edge in edges:
+        for i in range(16):
+            bits.append(int(measure.sample(t, wave[f"v(d{i})"], [edge])[0] > vdd / 2))
+    return np.array(bits)
+
+
+def channel_instants(wave, vdd, sampler_delay, tau, window):
+    """each channel's sampling instants in the window, and their median offset from tau"""
+    t = wave["time"]
+    instants, indices, offsets = [], [], []
+    for k in range(4):
+        edges = measure.crossings(t, wave[f"v(xlane.clk{k})"], vdd / 2, rising=True) + sampler_delay
+        edges = edges[(edges > window[0]) & (edges < window[1])]
+        if len(edges) < 4:
+            raise MeasureError(f"channel {k} sampled {len(edges)} times in the eye window")
+        index = np.round((edges - DATA_START - tau) / UI).astype(int)
+        if np.any(index % 4 != k):
+            raise MeasureError(f"channel {k} samples bits of another channel")
+        instants.append(edges)
+        indices.append(index)
+        offsets.append(float(np.median(edges - DATA_START - index * UI)))
+    return instants, indices, offsets
+
+
+def frontend_history(env, params, codes, tau):
+    """history table at the trained code from one front-end transient, and the check of the pulse
+    fitted to it against the one from the ac sweep"""
+    bw, vga, idac = codes["bw"], codes["vga"], codes["idac"]
+    t, v, bits = characterise.prbs_transient(env, codes)
+    instants = DATA_START + np.arange(len(bits)) * UI + tau
+    first = characterise.HISTORY_FROM
+    measured = measure.sample(t, v, instants)
+    linear = characterise.linear_samples(params, bw, vga, idac, bits, instants)
+    table = characterise.history_table(measured, linear, bits, first)
+    residual = measured[first:] - linear[first:]
+    for n in range(first, len(bits)):
+        residual[n - first] -= table[characterise.history_key(bits, n)]
+
+    # the pulse fitted to the same transient against the one from the ac sweep
+    pulse_t, pulse, _ = link.pulse_from_prbs(t, v, bits, DATA_START, UI, pre=2, post=characterise.FIT_POST)
+    stored = params["afe"]["pulse"][key(bw, vga)]
+    ac_t = stored["t0_s"] + stored["dt_s"] * np.arange(len(stored["v_per_a"]))
+    scale = characterise.I_ONE - characterise.I_ZERO
+    difference = pulse - scale * np.interp(pulse_t, ac_t, stored["v_per_a"])
+    return {"bw": bw, "vga": vga, "v": table}, {
+        "linear_rms_v": float(np.sqrt(np.mean((measured[first:] - linear[first:]) ** 2))),
+        "history_rms_v": float(np.sqrt(np.mean(residual ** 2))),
+        "pulse_check_v": float(np.max(np.abs(difference))),
+        "pulse_peak_v": float(np.max(np.abs(pulse))),
+    }
+
+
+def model_eye_height(params, codes, offsets):
+    """smaller duobinary eye of the behavioural model, each channel at its own instant"""
+    import behaviour
+    light = behaviour.light_from_spec({"oma": characterise.OMA, "extinction_db": 10 * np.log10(characterise.EXTINCTION)})
+    heights = []
+    for levels in behaviour.eye_levels(params, light, codes, np.asarray(offsets)):
+        heights.append(min(levels["top"][0] - levels["middle"][1], levels["middle"][0] - levels["bottom"][1]))
+    return float(min(heights))
+
+
+def lane_history(params, codes, wave, bits, instants, indices):
+    """lane samples less the linear model, by the last three bits, with the rms left after the front end's table"""
+    bw, vga, idac = codes["bw"], codes["vga"], codes["idac"]
+    v = wave["v(xlane.afe_p)"] - wave["v(xlane.afe_n)"]
+    times = np.concatenate(instants)
+    index = np.concatenate(indices)
+    measured = measure.sample(wave["time"], v, times)
+    linear = characterise.linear_samples(params, bw, vga, idac, bits, times)
+    groups = {}
+    for n, residual in zip(index, measured - linear):
+        groups.setdefault(characterise.history_key(bits, n), []).append(residual)
+    table = {name: float(np.mean(values)) for name, values in sorted(groups.items())}
+    frontend = params["afe"]["history"]["v"]
+    left = [measured[i] - linear[i] - frontend[characterise.history_key(bits, n)] for i, n in enumerate(index)]
+    return table, float(np.sqrt(np.mean((measured - linear) ** 2))), float(np.sqrt(np.mean(np.square(left))))
+
+
+def lane_command(env):
+    vdd = env["vdd"]
+    params, dc, clock = characterise.parameter_set(env, generator(env, "lane"))
+    write_params(env, params, "params_trained_on.json")
+
+    # training on the model
+    codes = train_logic(params, os.path.join(env["dir"], "train"))
+    bw, vga, idac = codes["bw"], codes["vga"], codes["idac"]
+    tau = codes["instant_s"]
+
+    # level corrections by bit history at the trained code
+    history, fit = frontend_history(env, params, codes, tau)
+    params["afe"]["history"] = history
+    write_params(env, params)
+
+    # whole lane at the trained codes, edges placed by the clock path and aperture
+    delays = [path + clock["aperture_s"] for path in clock["path_s"]]
+    sources = place_clocks(tau, delays)
+    data = prbs.prbs7(127)
+    sent = prbs.prbs7(int((COLLECT_START + WORDS * 4 * PERIOD + 2e-9 - DATA_START) / UI) + 8)
+    precoded = prbs.precode(sent)
+    levels = prbs.duobinary(precoded)
+    wave, stop = lane_run(env, codes, sources, precoded)
+    t = wave["time"]
+    received = received_words(wave, vdd, COLLECT_START)
+    errors, bits, _ = measure.compare_bits(data, received)
+
+    # eye at each channel's own instant
+    polarity = 1.0 if params["afe"]["ohms_dc"][key(bw, vga)] >= 0 else -1.0
+    v = polarity * (wave["v(xlane.afe_p)"] - wave["v(xlane.afe_n)"])
+    window = (COLLECT_START - 8e-9, stop - UI)
+    instants, indices, offsets = channel_instants(wave, vdd, clock["aperture_s"], tau, window)
+    eye = measure.duobinary_eye(t, v, instants, [levels[index] for index in indices], UI)
+    energy = measure.energy_pj_per_bit(t, supply_current(wave), vdd, BIT_RATE, window[0], window[1])
+    model = model_eye_height(params, codes, offsets)
+    linear_model = model_eye_height(dict(params, afe=dict(params["afe"], history=None)), codes, offsets)
+    model_error = 100.0 if eye["height"] <= 0 else 100 * abs(model - eye["height"]) / eye["height"]
+    lane_table, lane_linear_rms, lane_history_rms = lane_history(params, codes, wave, precoded, instants, indices)
+    with open(os.path.join(env["dir"], "history.json"), "w") as handle:
+        json.dump({"frontend": history["v"], "lane": lane_table, "instant_s": tau}, handle, indent=1)
+
+    np.savez(os.path.join(env["dir"], "lane_eye.npz"), t=t, v=v, instants=np.concatenate(instants), tau=tau,
+             ui=UI, data_start=DATA_START, bw=bw, vga=vga)
+
+    figures = [
+        ("errors", errors), ("bits", bits), ("eye_height_mv", 1e3 * eye["height"]),
+        ("eye_width_ui", eye["width_ui"]), ("energy_pj_per_bit", energy), ("model_error_pct", model_error),
+        ("model_eye_height_mv", 1e3 * model), ("linear_model_eye_height_mv", 1e3 * linear_model),
+        ("frontend_linear_rms_mv", 1e3 * fit["linear_rms_v"]),
+        ("frontend_history_rms_mv", 1e3 * fit["history_rms_v"]),
+        ("pulse_check_mv", 1e3 * fit["pulse_check_v"]),
+        ("lane_linear_rms_mv", 1e3 * lane_linear_rms), ("lane_history_rms_mv", 1e3 * lane_history_rms),
+        ("afe_bw_ghz", params["afe"]["bandwidth_hz"][key(bw, vga)] / 1e9),
+        ("clock_spread_ps", 1e12 * (max(delays) - min(delays))), ("clock_delay_ps", 1e12 * max(delays)),
+        ("sampler_aperture_ps", 1e12 * clock["aperture_s"]),
+        ("sampling_offset_ps", 1e12 * max(abs(offset - tau) for offset in offsets)),
+        ("instant_ps", 1e12 * tau),
+    ]
+    figures += [(f"{name}_code", value) for name, value in codes.items() if name != "instant_s"]
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+
+
+def trim_command(env):
+    # the bandwidth step sees only channel 0's monitor, so the clock path is left out here
+    clock = {"path_s": [0.0] * 4, "aperture_s": 0.0}
+    params, _, _ = characterise.parameter_set(env, generator(env, "trim"), clock=clock)
+    write_params(env, params)
+    codes = train_logic(params, os.path.join(env["dir"], "train"), stop="bandwidth")
+    print(f"afe_bw_ghz = {params['afe']['bandwidth_hz'][key(codes['bw'], codes['vga'])] / 1e9:.6g}")
+    print(f"bw_code = {codes['bw']}")
+    print(f"vga_code = {codes['vga']}")
+
+
+def params_command(env):
+    params, _, _ = characterise.parameter_set(env, generator(env, "params"))
+    write_params(env, params)
+    print(f"afe_codes = {len(params['afe']['pulse'])}")
+
+
+def link_command(env):
+    import link_bench
+    for name, value in link_bench.link_bench(env):
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+
+
+COMMANDS = {"lane": lane_command, "link": link_command, "trim": trim_command, "params": params_command}
+
+
+def main():
+    if len(sys.argv) != 2 or sys.argv[1] not in COMMANDS:
+        print("usage: receiver.py " + "|".join(COMMANDS), file=sys.stderr)
+        sys.exit(2)
+    try:
+        COMMANDS[sys.argv[1]](spice.environment())
+    except MeasureError as error:
+        print(f"{sys.argv[1]}: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,100 @@
+`timescale 1ns/1ps
+
+module register_file #(
+  parameter logic [7:0] BW_TARGET = 8'd35
+) (
+  input  logic        clk,
+  input  logic        rst_n,
+
+  input  logic [5:0]  reg_addr,
+  input  logic [15:0] reg_wdata,
+  input  logic        reg_we,
+  output logic [15:0] reg_rdata,
+
+  output logic        train,
+  output logic        track_en,
+  output logic [7:0]  bw_target,
+
+  input  logic [3:0]  state,
+  input  logic [7:0]  cause,
+  input  logic        locked,
+  input  logic        word_valid,
+  input  logic        signal_lost,
+  input  logic [6:0]  idac,
+  input  logic [2:0]  bw,
+  input  logic [1:0]  vga,
+  input  logic        mute,
+  input  logic [6:0]  thh,
+  input  logic [6:0]  thl,
+  input  logic [7:0]  thm,
+  input  logic [15:0] errors,
+  input  logic [15:0] steps,
+  input  logic [3:0][4:0] trim_h,
+  input  logic [3:0][4:0] trim_l,
+  input  logic [4:0]  trim_m,
+  input  logic [7:0]  level_top,
+  input  logic [7:0]  level_bottom,
+  input  logic [7:0][7:0] h2_fraction
+);
+
+  localparam logic [5:0] AddrCtrl     = 6'h00;
+  localparam logic [5:0] AddrStatus   = 6'h01;
+  localparam logic [5:0] AddrBwTarget = 6'h02;
+  localparam logic [5:0] AddrFront    = 6'h03;
+  localparam logic [5:0] AddrThresh   = 6'h04;
+  localparam logic [5:0] AddrMonitor  = 6'h05;
+  localparam logic [5:0] AddrErrors   = 6'h06;
+  localparam logic [5:0] AddrSteps    = 6'h07;
+  localparam logic [5:0] AddrTrimM    = 6'h10;
+  localparam logic [5:0] AddrLevels   = 6'h11;
+
+  logic       train_q, track_en_q;
+  logic       unused_wdata;
+
+  assign unused_wdata = ^reg_wdata[15:8];
+  logic [7:0] bw_target_q;
+
+  // writable fields, train clears itself after one cycle
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      train_q     <= 1'b0;
+      track_en_q  <= 1'b1;
+      bw_target_q <= BW_TARGET;
+    end else begin
+      train_q <= 1'b0;
+      if (reg_we && reg_addr == AddrCtrl) begin
+        train_q    <= reg_wdata[0];
+        track_en_q <= reg_wdata[1];
+      end
+      if (reg_we && reg_addr == AddrBwTarget) begin
+        bw_target_q <= reg_wdata[7:0];
+      end
+    end
+  end
+
+  assign train     = train_q;
+  assign track_en  = track_en_q;
+  assign bw_target = bw_target_q;
+
+  always_comb begin
+    reg_rdata = '0;
+    unique case (reg_addr)
+      AddrCtrl:     reg_rdata = {14'd0, track_en_q, 1'b0};
+      AddrStatus:   reg_rdata = {1'b0, signal_lost, word_valid, locked, cause, state};
+      AddrBwTarget: reg_rdata = {8'd0, bw_target_q};
+      AddrFront:    reg_rdata = {3'd0, mute, vga, bw, idac};
+      AddrThresh:   reg_rdata = {1'b0, thl, 1'b0, thh};
+      AddrMonitor:  reg_rdata = {8'd0, thm};
+      AddrErrors:   reg_rdata = errors;
+      AddrSteps:    reg_rdata = steps;
+      6'h08, 6'h09, 6'h0a, 6'h0b: reg_rdata = {11'd0, trim_h[reg_addr[1:0]]};
+      6'h0c, 6'h0d, 6'h0e, 6'h0f: reg_rdata = {11'd0, trim_l[reg_addr[1:0]]};
+      AddrTrimM:    reg_rdata = {11'd0, trim_m};
+      AddrLevels:   reg_rdata = {level_bottom, level_top};
+      6'h18, 6'h19, 6'h1a, 6'h1b, 6'h1c, 6'h1d, 6'h1e, 6'h1f:
+        reg_rdata = {8'd0, h2_fraction[reg_addr[2:0]]};
+      default:      reg_rdata = '0;
+    endcase
+  end
+
+endmodule

@@ -1,0 +1,24 @@
+`timescale 1ns/1ps
+
+module reset_sync (
+  input  logic clk,
+  input  logic rst_n,
+  output logic rst_sync_n
+);
+
+  logic [1:0] stage_q;
+
+  // assertion is asynchronous, release waits two clock edges
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      stage_q <= 2'b00;
+    end else begin
+      stage_q <= {stage_q[0], 1'b1};
+    end
+  end
+
+  // gating with the pin keeps the reset asserted even before the first clock
+  // edge, when the stage flops may not have seen an edge of rst_n yet
+  assign rst_sync_n = stage_q[1] & rst_n;
+
+endmodule

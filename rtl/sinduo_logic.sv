@@ -1,0 +1,274 @@
+`timescale 1ns/1ps
+
+module sinduo_logic #(
+  // h2 fraction of the typical model at its 0.8 GHz code (bw 4, vga 1)
+  parameter logic [7:0]  BW_TARGET   = 8'd35,
+  parameter int unsigned SETTLE      = 8,
+  parameter int unsigned LEVEL_LIMIT = 110
+) (
+  input  logic        ck200,
+  input  logic        ck100,
+  input  logic        rst_n,
+
+  input  logic [15:0] d,
+  input  logic [3:0]  mon,
+
+  output logic [6:0]  idac,
+  output logic [2:0]  bw,
+  output logic [1:0]  vga,
+  output logic        mute,
+  output logic [6:0]  thh,
+  output logic [6:0]  thl,
+  output logic [7:0]  thm,
+  output logic [4:0]  trim_h0,
+  output logic [4:0]  trim_h1,
+  output logic [4:0]  trim_h2,
+  output logic [4:0]  trim_h3,
+  output logic [4:0]  trim_l0,
+  output logic [4:0]  trim_l1,
+  output logic [4:0]  trim_l2,
+  output logic [4:0]  trim_l3,
+  output logic [4:0]  trim_m,
+
+  output logic [31:0] word,
+  output logic        word_valid,
+
+  input  logic [5:0]  reg_addr,
+  input  logic [15:0] reg_wdata,
+  input  logic        reg_we,
+  output logic [15:0] reg_rdata
+);
+
+  localparam logic [3:0] StLocked = 4'd9;
+
+  logic        rst100_n, rst200_n;
+  logic [7:0]  mon_word;
+  logic        error_any;
+  logic [5:0]  error_count;
+
+  logic        train, track_en;
+  logic [7:0]  bw_target;
+
+  logic [3:0]  state;
+  logic [7:0]  sequencer_cause, cause;
+  logic [15:0] steps;
+  logic        locked, signal_lost;
+  logic [6:0]  sequencer_idac, tracker_idac;
+  logic        idac_raises;
+  logic [6:0]  sequencer_thh, sequencer_thl, tracker_thh, tracker_thl;
+  logic [7:0]  sequencer_thm, tracker_thm;
+  logic [3:0][4:0] trim_h, trim_l;
+  logic [7:0]  level_top, level_bottom;
+  logic [7:0][7:0] h2_fraction;
+  logic [7:0]  upper_first, upper_last, lower_first, lower_last;
+
+  logic        sequencer_start, tracker_start, meter_start, meter_done;
+  logic [8:0]  sequencer_window, tracker_window, meter_window;
+  logic [2:0]  sequencer_class_a, sequencer_class_b, tracker_class_a, tracker_class_b;
+  logic [2:0]  meter_class_a, meter_class_b;
+  logic [3:0][11:0] channel_ones;
+  logic [12:0] monitor_ones_a, monitor_count_a, monitor_ones_b, monitor_count_b;
+  logic [8:0]  error_words;
+
+  logic [15:0] errors_q;
+  logic        locked_q;
+
+  // reset release per clock
+  reset_sync u_reset_100 (
+    .clk        (ck100),
+    .rst_n,
+    .rst_sync_n (rst100_n)
+  );
+
+  reset_sync u_reset_200 (
+    .clk        (ck200),
+    .rst_n,
+    .rst_sync_n (rst200_n)
+  );
+
+  word_stage u_word_stage (
+    .ck200,
+    .ck100,
+    .rst200_n,
+    .rst100_n,
+    .d,
+    .mon,
+    .word,
+    .mon_word
+  );
+
+  prbs_checker u_checker (
+    .clk         (ck100),
+    .rst_n       (rst100_n),
+    .word,
+    .error_any,
+    .error_count
+  );
+
+  // one meter, owned by the tracker once locked
+  assign locked        = (state == StLocked);
+  assign meter_start   = locked ? tracker_start   : sequencer_start;
+  assign meter_window  = locked ? tracker_window  : sequencer_window;
+  assign meter_class_a = locked ? tracker_class_a : sequencer_class_a;
+  assign meter_class_b = locked ? tracker_class_b : sequencer_class_b;
+
+  density_meter u_meter (
+    .clk             (ck100),
+    .rst_n           (rst100_n),
+    .word,
+    .mon_word,
+    .error_any,
+    .start           (meter_start),
+    .window          (meter_window),
+    .class_a         (meter_class_a),
+    .class_b         (meter_class_b),
+    .done            (meter_done),
+    .channel_ones,
+    .monitor_ones_a,
+    .monitor_count_a,
+    .monitor_ones_b,
+    .monitor_count_b,
+    .error_words
+  );
+
+  training_sequencer #(
+    .SETTLE      (SETTLE),
+    .LEVEL_LIMIT (LEVEL_LIMIT)
+  ) u_sequencer (
+    .clk            (ck100),
+    .rst_n          (rst100_n),
+    .train,
+    .bw_target,
+    .meter_start    (sequencer_start),
+    .meter_window   (sequencer_window),
+    .meter_class_a  (sequencer_class_a),
+    .meter_class_b  (sequencer_class_b),
+    .meter_done,
+    .channel_ones,
+    .monitor_ones_a,
+    .monitor_ones_b,
+    .error_words,
+    .error_any,
+    .state,
+    .cause          (sequencer_cause),
+    .steps,
+    .idac           (sequencer_idac),
+    .bw,
+    .vga,
+    .mute,
+    .thh            (sequencer_thh),
+    .thl            (sequencer_thl),
+    .thm            (sequencer_thm),
+    .trim_h,
+    .trim_l,
+    .trim_m,
+    .level_top,
+    .level_bottom,
+    .h2_fraction,
+    .upper_first,
+    .upper_last,
+    .lower_first,
+    .lower_last,
+    .idac_raises
+  );
+
+  eye_tracker #(
+    .SETTLE (SETTLE)
+  ) u_tracker (
+    .clk             (ck100),
+    .rst_n           (rst100_n),
+    .run             (locked),
+    .track_en,
+    .start_thh       (sequencer_thh),
+    .start_thl       (sequencer_thl),
+    .start_idac      (sequencer_idac),
+    .idac_raises,
+    .upper_first,
+    .upper_last,
+    .lower_first,
+    .lower_last,
+    .word,
+    .error_any,
+    .meter_start     (tracker_start),
+    .meter_window    (tracker_window),
+    .meter_class_a   (tracker_class_a),
+    .meter_class_b   (tracker_class_b),
+    .meter_done,
+    .monitor_ones_a  (monitor_ones_a),
+    .monitor_count_a (monitor_count_a),
+    .monitor_ones_b  (monitor_ones_b),
+    .monitor_count_b (monitor_count_b),
+    .idac            (tracker_idac),
+    .thh             (tracker_thh),
+    .thl             (tracker_thl),
+    .thm             (tracker_thm),
+    .signal_lost
+  );
+
+  assign idac       = locked ? tracker_idac : sequencer_idac;
+  assign thh        = locked ? tracker_thh : sequencer_thh;
+  assign thl        = locked ? tracker_thl : sequencer_thl;
+  assign thm        = locked ? tracker_thm : sequencer_thm;
+  assign word_valid = locked && !signal_lost;
+  // tracking step with no eye while the signal is lost
+  assign cause      = (locked && signal_lost) ? 8'h94 : sequencer_cause;
+
+  assign trim_h0 = trim_h[0];
+  assign trim_h1 = trim_h[1];
+  assign trim_h2 = trim_h[2];
+  assign trim_h3 = trim_h[3];
+  assign trim_l0 = trim_l[0];
+  assign trim_l1 = trim_l[1];
+  assign trim_l2 = trim_l[2];
+  assign trim_l3 = trim_l[3];
+
+  // checker flags since lock, saturating
+  always_ff @(posedge ck100 or negedge rst100_n) begin
+    if (!rst100_n) begin
+      errors_q <= '0;
+      locked_q <= 1'b0;
+    end else begin
+      locked_q <= locked;
+      if (locked && !locked_q) begin
+        errors_q <= '0;
+      end else if (locked && errors_q != '1) begin
+        errors_q <= (17'(errors_q) + 17'(error_count) > 17'hffff) ? '1 : errors_q + 16'(error_count);
+      end
+    end
+  end
+
+  register_file #(
+    .BW_TARGET (BW_TARGET)
+  ) u_registers (
+    .clk          (ck100),
+    .rst_n        (rst100_n),
+    .reg_addr,
+    .reg_wdata,
+    .reg_we,
+    .reg_rdata,
+    .train,
+    .track_en,
+    .bw_target,
+    .state,
+    .cause,
+    .locked,
+    .word_valid,
+    .signal_lost,
+    .idac,
+    .bw,
+    .vga,
+    .mute,
+    .thh,
+    .thl,
+    .thm,
+    .errors       (errors_q),
+    .steps,
+    .trim_h,
+    .trim_l,
+    .trim_m,
+    .level_top,
+    .level_bottom,
+    .h2_fraction
+  );
+
+endmodule

@@ -1,0 +1,203 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+
+import characterise  # noqa: E402
+import prbs  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+UI = characterise.UI
+TAU = 1 / (2 * np.pi * 0.8e9)
+
+
+def first_order(f, ohms=-7500.0, delay=0.0):
+    return ohms / (1 + 2j * np.pi * f * TAU) * np.exp(-2j * np.pi * f * delay)
+
+
+def time_domain_pulse(t, ohms=-7500.0, delay=0.0, step=0.1e-12):
+    """trapezoid of one UI into a first-order low pass, integrated on a fine grid"""
+    edge = characterise.EDGE
+    grid = np.arange(-1e-9, t[-1] + step, step)
+    x = np.clip((grid + edge / 2) / edge, 0, 1) - np.clip((grid - UI + edge / 2) / edge, 0, 1)
+    y = np.zeros_like(grid)
+    for n in range(1, len(grid)):
+        y[n] = y[n - 1] + step * (ohms * x[n - 1] - y[n - 1]) / TAU
+    return np.interp(t - delay, grid, y)
+
+
+def grid(points=101, stop=10e9):
+    return np.linspace(1e3, stop, points)
+
+
+# pulse from the ac response
+
+@pytest.mark.parametrize("delay", [0.0, 150e-12])
+def test_pulse_from_ac_matches_time_domain(delay):
+    f = grid()
+    t, v = characterise.pulse_from_ac(f, first_order(f, delay=delay))
+    expected = time_domain_pulse(t, delay=delay)
+    assert np.max(np.abs(v - expected)) < 0.01 * np.max(np.abs(expected))
+
+    # the peak lies after the UI's start by the delay, and keeps the sign of the gain
+    assert t[np.argmin(v)] == pytest.approx(t[np.argmin(expected)], abs=2 * characterise.PULSE_STEP)
+    assert v.min() < 0 < -v.min()
+
+
+def test_pulse_cursors_add_up_to_the_dc_gain():
+    f = grid()
+    t, v = characterise.pulse_from_ac(f, first_order(f, ohms=3000.0))
+    cursors = np.interp(0.4e-9 + UI * np.arange(-2, 16), t, v)
+    assert cursors.sum() == pytest.approx(3000.0, rel=0.01)
+
+
+@pytest.mark.parametrize("f", [np.linspace(0, 10e9, 5), np.geomspace(1e6, 1e10, 101), np.linspace(1e8, 1e10, 100)])
+def test_pulse_from_ac_needs_a_uniform_grid_from_dc(f):
+    with pytest.raises(MeasureError):
+        characterise.pulse_from_ac(f, first_order(f))
+
+
+def test_bandwidth_of_first_order():
+    f = grid()
+    assert characterise.ac_bandwidth(f, first_order(f)) == pytest.approx(0.8e9, rel=0.02)
+    assert characterise.dc_gain(f, first_order(f)) == pytest.approx(-7500.0, rel=1e-6)
+
+
+# dc transfers
+
+def test_line_fit_and_balance():
+    slope, intercept = characterise.line_fit([0, 10, 20], [1.0, 3.0, 5.0])
+    assert (slope, intercept) == (pytest.approx(0.2), pytest.approx(1.0))
+    assert characterise.balance_code([0, 8, 16], [-0.3, -0.1, 0.1]) == pytest.approx(12.0)
+    assert characterise.balance_code([0, 8, 16], [0.3, 0.1, -0.1]) == pytest.approx(12.0)
+    with pytest.raises(MeasureError):
+        characterise.balance_code([0, 8, 16], [0.3, 0.2, 0.1])
+    with pytest.raises(MeasureError):
+        characterise.line_fit([1, 1], [0, 1])
+
+
+@pytest.mark.parametrize("swing", [0.2, 0.45])
+def test_tanh_swing_recovers_the_limit(swing):
+    current = np.linspace(-40e-6, 40e-6, 33)
+    ohms = -15000.0
+    output = swing * np.tanh(ohms * current / swing)
+    assert characterise.tanh_swing(current, output, ohms, 0.5) == pytest.approx(swing, rel=0.01)
+
+
+def test_tanh_swing_rejects_a_dead_output():
+    current = np.linspace(-40e-6, 40e-6, 33)
+    with pytest.raises(MeasureError):
+        characterise.tanh_swing(current, np.zeros_like(current), -15000.0, 0.5)
+
+
+# sampler trim
+
+def test_trip_bracket():
+    levels = [-0.02, -0.01, 0.0, 0.01]
+    assert characterise.trip_bracket(levels, [0, 0, 1, 1]) == (-0.01, 0.0)
+    for decisions in [[1, 1, 1, 1], [0, 0, 0, 0], [0, 1, 0, 1], [1, 0, 0, 1]]:
+        with pytest.raises(MeasureError):
+            characterise.trip_bracket(levels, decisions)
+
+
+def test_trim_table_signs_and_sums():
+    trips = {0: 0.001, 1: 0.004, 2: 0.007, 4: 0.012, 8: 0.022}
+    table = characterise.trim_table(trips)
+    assert len(table) == 32
+    assert table[0] == 0.0 and table[16] == 0.0
+    assert table[1] == pytest.approx(0.003)
+    assert table[3] == pytest.approx(0.009)
+    assert table[15] == pytest.approx(0.003 + 0.006 + 0.011 + 0.021)
+    assert table[16 + 5] == pytest.approx(-(0.003 + 0.011))
+
+
+def test_signed_codes():
+    assert characterise.trim_code(5) == 5
+    assert characterise.trim_code(-5) == 21
+    assert characterise.signed_code(-127, 8) == 255
+    with pytest.raises(MeasureError):
+        characterise.trim_code(16)
+
+
+# history
+
+def test_history_table_finds_a_level_shift():
+    bits = prbs.precode(prbs.prbs7(160))
+    linear = np.zeros(len(bits))
+    measured = np.where(bits == 1, 0.01, 0.0) + np.where(np.roll(bits, 1) == 1, -0.004, 0.0)
+    table = characterise.history_table(measured, linear, bits, 20)
+    assert table["100"] == pytest.approx(0.01)
+    assert table["010"] == pytest.approx(-0.004)
+    assert table["110"] == pytest.approx(0.006)
+    assert table["000"] == pytest.approx(0.0)
+
+
+def test_history_table_needs_every_history():
+    bits = np.array([0, 1] * 40)
+    with pytest.raises(MeasureError):
+        characterise.history_table(np.zeros(80), np.zeros(80), bits, 2)
+
+
+# deck text
+
+def test_subckt_ports_follow_continuations(tmp_path):
+    import spice
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt block a b\n+ c d\nx1 a b c d other\n.ends block\n")
+    assert spice.subckt_ports("block", str(path)) == ["a", "b", "c", "d"]
+    with pytest.raises(MeasureError):
+        spice.subckt_ports("missing", str(path))
+    with pytest.raises(MeasureError):
+        spice.subckt_ports("block", str(tmp_path / "none.spice"))
+
+
+def test_condition_sets_temperature_and_supply():
+    import spice
+    env = {"header": "h.spice", "netlist": "n.spice", "dir": ".", "vdd": 1.8, "corner": "tt", "temp": 27.0,
+           "temp_override": False}
+    assert ".temp" not in spice.deck_text(env, "title", "", "")
+    hot = spice.condition(env, temp=125, vdd=1.71)
+    assert ".temp 125" in spice.deck_text(hot, "title", "", "")
+    assert "vsupply supply 0 1.71" in characterise.far_end(hot, "dc 0")
+    assert env["vdd"] == 1.8
+
+
+# linear model
+
+def box_params(height=-5000.0, offset=0.01):
+    """a pulse of one UI with flat top, so each sample sees exactly one bit"""
+    step = UI / 32
+    t0 = -UI
+    times = t0 + step * np.arange(128)
+    values = np.where((times >= 0) & (times < UI), height, 0.0)
+    return {"afe": {"pulse": {"3,1": {"t0_s": t0, "dt_s": step, "v_per_a": list(values)}},
+                    "ohms_dc": {"3,1": height}, "offset_v": offset, "idac_lsb_a": 0.5e-6, "idac_fixed_a": 4e-6}}
+
+
+def test_linear_samples_of_a_box_pulse():
+    params = box_params()
+    bits = np.array([0, 1, 1, 0, 1])
+    instants = characterise.DATA_START + (np.arange(5) + 0.5) * UI
+    values = characterise.linear_samples(params, 3, 1, 8, bits, instants)
+    zero = 0.01 + -5000.0 * (characterise.I_ZERO - 0.0)
+    swing = -5000.0 * (characterise.I_ONE - characterise.I_ZERO)
+    assert values == pytest.approx(zero + swing * bits, abs=1e-9)
+
+    # idac takes current from the input, which moves the output against the light
+    lower = characterise.linear_samples(params, 3, 1, 10, bits, instants)
+    assert lower - values == pytest.approx(np.full(5, 5000.0 * 1e-6), abs=1e-9)
+
+
+def test_code_noise_scales_by_gain():
+    measured = {(bw, 1): 1e-3 * (1 + 0.1 * bw) for bw in range(8)}
+    measured.update({(3, 0): 0.8e-3, (3, 2): 2.6e-3, (3, 3): 4.0e-3})
+    noise = characterise.code_noise(measured)
+    assert len(noise) == 32
+    assert noise[(3, 2)] == pytest.approx(2.6e-3)
+    assert noise[(7, 1)] == pytest.approx(1.7e-3)
+    assert noise[(7, 3)] == pytest.approx(1.7e-3 * 4.0 / 1.3)
+    assert noise[(0, 0)] == pytest.approx(1e-3 * 0.8 / 1.3)
+    assert len(characterise.noise_codes()) == 11

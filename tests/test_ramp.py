@@ -1,0 +1,341 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+
+import link_bench
+import ramp
+from measure import MeasureError
+
+WORDS = 1024
+
+
+def small_set(temp, vdd, gain=1000.0, delay=200e-12):
+    return {
+        "corner": "tt", "temp_c": temp, "vdd": vdd, "generator": "test",
+        "afe": {"pulse": {"3,1": {"t0_s": -1e-9, "dt_s": 1e-11, "v_per_a": [0.0, gain, 0.5 * gain]}},
+                "ohms_dc": {"3,1": gain}, "offset_v": 0.001 * temp},
+        "clock": {"phase_s": [0.0, 1e-12], "delay_s": [delay, delay + 1e-12]},
+        "samplers": {"trim_v": [0.003, -0.003]},
+    }
+
+
+def measured_sets(corner="tt"):
+    start, end = ramp.ramp_supplies(corner)
+    sets = {}
+    for vdd, gain in [(start, 1000.0), (end, 800.0)]:
+        for temp, scale in zip(ramp.TEMPERATURES, [1.0, 1.2, 1.6]):
+            sets[(temp, vdd)] = small_set(temp, vdd, gain * scale, 200e-12 * scale)
+    return sets
+
+
+# ramp profile
+
+def test_temperature_profile():
+    assert ramp.ramp_temperature(0, WORDS) == -40
+    assert ramp.ramp_temperature(WORDS // 2, WORDS) == pytest.approx(42.5)
+    assert ramp.ramp_temperature(WORDS, WORDS) == 125
+
+
+@pytest.mark.parametrize("corner, before, after", [("tt", 1.80, 1.71), ("ss", 1.71, 1.80), ("ff", 1.89, 1.80)])
+def test_supply_step_at_mid_ramp(corner, before, after):
+    assert ramp.ramp_supply(0, corner, WORDS) == before
+    assert ramp.ramp_supply(WORDS // 2 - 1, corner, WORDS) == before
+    assert ramp.ramp_supply(WORDS // 2, corner, WORDS) == after
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(MeasureError):
+        ramp.conditions("sf")
+
+
+def test_five_conditions():
+    plan = ramp.conditions("ss")
+
+    # the cold end at the second supply lies before the step, so it is never reached
+    assert len(plan) == 5
+    assert (125.0, 1.71) in plan and (125.0, 1.80) in plan and (27.0, 1.80) in plan
+    assert (-40.0, 1.71) in plan and (-40.0, 1.80) not in plan
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_schedule_needs_only_the_five_conditions(corner):
+    sets = {condition: small_set(*condition) for condition in ramp.conditions(corner)}
+
+    knots = ramp.schedule(sets, corner, 0, WORDS)
+
+    assert len(knots) == 5
+
+
+def test_ramp_rate():
+    # 165 C over 2^15 words at 100 MHz
+    assert ramp.ramp_rate(2 ** 15) == pytest.approx(165 / 327.68e-6)
+
+
+def test_condition_tags_differ_in_sign():
+    assert ramp.tag(-40.0, 1.8) != ramp.tag(40.0, 1.8)
+    assert ramp.tag(27.0, 1.71) != ramp.tag(27.0, 1.8)
+
+
+def test_balance_idac():
+    params = {"afe": {"idac_fixed_a": 4e-6, "idac_lsb_a": 0.5e-6}}
+
+    # 24.4 uA mean photocurrent plus the 4 uA fixed source, at 0.5 uA a code
+    assert ramp.balance_idac(params) == pytest.approx((40e-6 * 11 / 18 + 4e-6) / 0.5e-6)
+
+
+# blending between measured conditions
+
+def test_blend_numbers_lists_and_text():
+    low = {"a": 1.0, "b": [0.0, 2.0], "c": "cold", "d": 3}
+    high = {"a": 3.0, "b": [4.0, 2.0], "c": "hot", "d": 3}
+
+    mixed = ramp.blend(low, high, 0.25)
+
+    assert mixed == {"a": 1.5, "b": [1.0, 2.0], "c": "cold", "d": 3}
+    assert ramp.blend(low, high, 0.75)["c"] == "hot"
+
+
+@pytest.mark.parametrize("low, high", [({"a": 1.0}, {"b": 1.0}), ({"a": [1.0]}, {"a": [1.0, 2.0]})])
+def test_blend_mismatch_fails(low, high):
+    with pytest.raises(MeasureError):
+        ramp.blend(low, high, 0.5)
+
+
+def test_set_between_temperatures():
+    sets = measured_sets()
+
+    # halfway from 27 to 125 C at the first supply: gain 1.2k to 1.6k
+    mixed = ramp.set_at(sets, 76.0, 1.80)
+
+    assert mixed["afe"]["ohms_dc"]["3,1"] == pytest.approx(1400.0)
+    assert mixed["clock"]["delay_s"][0] == pytest.approx(280e-12)
+    assert mixed["temp_c"] == 76.0
+
+
+def test_set_at_other_supply():
+    mixed = ramp.set_at(measured_sets(), -40.0, 1.71)
+
+    assert mixed["afe"]["ohms_dc"]["3,1"] == pytest.approx(800.0)
+
+
+@pytest.mark.parametrize("temp, vdd", [(130.0, 1.80), (27.0, 1.75)])
+def test_set_outside_measured_fails(temp, vdd):
+    with pytest.raises(MeasureError):
+        ramp.set_at(measured_sets(), temp, vdd)
+
+
+def test_schedule_knots():
+    knots = ramp.schedule(measured_sets(), "tt", lock_word=100, words=WORDS)
+    words = [word for word, _ in knots]
+    temps = [params["temp_c"] for _, params in knots]
+    supplies = [params["vdd"] for _, params in knots]
+
+    # -40 C at lock, 27 C, both sides of the step at mid-ramp, 125 C at the end
+    assert words == [100, 100 + round(67 / 165 * WORDS), 100 + WORDS // 2 - 1, 100 + WORDS // 2, 100 + WORDS]
+    assert temps[0] == -40 and temps[1] == pytest.approx(27, abs=0.2) and temps[-1] == 125
+    assert supplies == [1.80, 1.80, 1.80, 1.71, 1.71]
+    assert knots[3][1]["afe"]["ohms_dc"]["3,1"] < knots[2][1]["afe"]["ohms_dc"]["3,1"]
+
+
+def test_ramp_word_of_temperature():
+    assert ramp.ramp_word(-40.0, WORDS) == 0
+    assert ramp.ramp_word(125.0, WORDS) == WORDS
+
+
+# parameter set at a condition
+
+def test_condition_set_replaces_measured_figures():
+    base = small_set(27.0, 1.8)
+    base["afe"]["pulse"]["2,1"] = base["afe"]["pulse"]["3,1"]
+    base["afe"]["history"] = {"bw": 3, "vga": 1, "v": {}}
+    base["afe"]["offset_by_code_v"] = {"3,1": 0.027, "2,1": 0.027}
+    dc = {"offset_v": 0.007, "idac_lsb_a": 0.49e-6, "idac_fixed_a": 4.1e-6,
+          "thresholds": {"high": {"offset_v": 0.001, "lsb_v": 0.002}}}
+    ac = {"ohms_dc": {"3,1": 900.0}, "offset_by_code_v": {"3,1": -0.011}}
+
+    params = ramp.condition_set(base, -40.0, 1.71, dc, ac, drift=-30e-12)
+
+    assert params["afe"]["ohms_dc"] == {"3,1": 900.0}
+    assert params["afe"]["pulse"]["2,1"] == base["afe"]["pulse"]["2,1"]
+    assert params["afe"]["offset_by_code_v"] == {"3,1": -0.011, "2,1": 0.027}
+    assert params["afe"]["offset_v"] == 0.007
+    assert (params["afe"]["idac_lsb_a"], params["afe"]["idac_fixed_a"]) == (0.49e-6, 4.1e-6)
+    assert "history" not in params["afe"]
+    assert params["clock"]["delay_s"] == pytest.approx([170e-12, 171e-12])
+    assert params["clock"]["phase_s"] == pytest.approx([-30e-12, -29e-12])
+    assert (params["temp_c"], params["vdd"]) == (-40.0, 1.71)
+    assert base["clock"]["delay_s"][0] == 200e-12
+
+
+def test_condition_set_fills_an_empty_base():
+    base = small_set(27.0, 1.8)
+    base["afe"] = {"offset_v": 0.0, "idac_lsb_a": 0.5e-6, "idac_fixed_a": 4e-6, "swing_v": 0.3}
+    dc = {"offset_v": 0.007, "idac_lsb_a": 0.49e-6, "idac_fixed_a": 4.1e-6, "thresholds": {}}
+    ac = {"ohms_dc": {"3,1": 900.0}, "offset_by_code_v": {"3,1": -0.011}}
+
+    params = ramp.condition_set(base, -40.0, 1.71, dc, ac, drift=0.0)
+
+    assert params["afe"]["offset_by_code_v"] == {"3,1": -0.011}
+    assert params["afe"]["swing_v"] == 0.3
+    assert "ohms_dc" not in base["afe"]
+
+
+def test_code_offsets_scale_with_transimpedance():
+    ohms = {"2,1": 2000.0, "2,3": 5000.0, "5,1": 1500.0}
+
+    found = ramp.code_offsets({(2, 1): -0.010, (5, 1): 0.004}, ohms, [(2, 1), (2, 3), (5, 1)], nominal_vga=1)
+
+    assert found == pytest.approx({"2,1": -0.010, "2,3": -0.025, "5,1": 0.004})
+
+
+def test_code_offsets_without_the_nominal_gain_fail():
+    with pytest.raises(MeasureError):
+        ramp.code_offsets({(2, 1): -0.010}, {"5,3": 1.0, "5,1": 1.0}, [(5, 3)], nominal_vga=1)
+
+
+def dc_set(offset_by_code):
+    return {"afe": {"offset_v": 0.004, "offset_by_code_v": offset_by_code, "ohms_dc": {"2,1": 2000.0},
+                    "idac_lsb_a": 0.5e-6, "idac_fixed_a": 4e-6}}
+
+
+def test_dc_output_known():
+    params = dc_set({"2,1": -0.010})
+    idac = 50
+
+    # 24.4 uA of light less 21 uA of net sink, through 2 kOhm
+    net = ramp.I_MEAN - (0.5e-6 * idac - 4e-6)
+    assert ramp.dc_output(params, (2, 1), idac) == pytest.approx(-0.010 + 2000.0 * net)
+    assert ramp.dc_output(params, (2, 1), idac, by_code=False) == pytest.approx(0.004 + 2000.0 * net)
+    assert ramp.dc_output(params, (2, 1), idac + 1) == pytest.approx(ramp.dc_output(params, (2, 1), idac) - 1e-3)
+
+
+def test_dc_output_of_an_unmeasured_code_fails():
+    with pytest.raises(MeasureError):
+        ramp.dc_output(dc_set({"3,1": 0.0}), (2, 1), 50)
+
+
+# sampling-instant probes
+
+def test_probe_window_centred():
+    offsets = ramp.probe_offsets(260e-12)
+
+    assert len(offsets) == ramp.PROBES * ramp.CYCLES
+    assert np.mean(offsets) == pytest.approx(260e-12)
+    assert np.allclose(np.diff(offsets), ramp.PROBE_SPACING)
+
+
+def probe_waves(instant, offsets, edges, vdd=1.8):
+    """latch outputs that go high in every cycle whose step came before the instant"""
+    t = np.arange(0, edges[-1] + 1.25e-9, 1e-12)
+    outputs = []
+    for n in range(ramp.PROBES):
+        wave = np.zeros_like(t)
+        for c, edge in enumerate(edges):
+            if offsets[n * len(edges) + c] < instant:
+                wave[(t > edge + 0.5e-9) & (t < edge + 1.1e-9)] = vdd
+        outputs.append(wave)
+    return t, outputs
+
+
+def test_sampling_instant_known():
+    edges = 0.3e-9 + 1.25e-9 * np.arange(ramp.CYCLES)
+    offsets = ramp.probe_offsets(230e-12)
+    t, outputs = probe_waves(231e-12, offsets, edges)
+
+    found = ramp.sampling_instant(t, outputs, edges, offsets, 1.8)
+
+    # bracketed by the neighbouring probes, so read within half a spacing
+    assert abs(found - 231e-12) <= ramp.PROBE_SPACING / 2 + 1e-12
+
+
+def test_sampling_instant_outside_window_fails():
+    edges = 0.3e-9 + 1.25e-9 * np.arange(ramp.CYCLES)
+    offsets = ramp.probe_offsets(230e-12)
+    t, outputs = probe_waves(400e-12, offsets, edges)
+
+    with pytest.raises(MeasureError):
+        ramp.sampling_instant(t, outputs, edges, offsets, 1.8)
+
+
+def test_sampling_instant_needs_every_offset():
+    edges = 0.3e-9 + 1.25e-9 * np.arange(ramp.CYCLES)
+    offsets = ramp.probe_offsets(230e-12)
+    t, outputs = probe_waves(231e-12, offsets, edges)
+
+    with pytest.raises(MeasureError):
+        ramp.sampling_instant(t, outputs[:2], edges, offsets, 1.8)
+
+
+@pytest.mark.parametrize("below, above", [(0.010, -0.006), (-0.006, 0.010)])
+def test_balanced_output(below, above):
+    # net currents of +1 and -3 uA, so zero lies a quarter of the way
+    assert ramp.balanced_output(1e-6, below, -3e-6, above) == pytest.approx(below + (above - below) / 4)
+
+
+def test_balanced_output_needs_two_currents():
+    with pytest.raises(MeasureError):
+        ramp.balanced_output(1e-6, 0.01, 1e-6, 0.02)
+
+
+def test_sampling_instant_tolerates_swap_at_turn():
+    edges = 0.3e-9 + 1.25e-9 * np.arange(ramp.CYCLES)
+    offsets = ramp.probe_offsets(230e-12)
+    t, outputs = probe_waves(231e-12, offsets, edges)
+    caught = int(np.sum(offsets < 231e-12))
+    for index, high in zip((caught - 1, caught), (False, True)):
+        n, c = divmod(index, ramp.CYCLES)
+        window = (t > edges[c] + 0.5e-9) & (t < edges[c] + 1.1e-9)
+        outputs[n][window] = 1.8 if high else 0.0
+
+    found = ramp.sampling_instant(t, outputs, edges, offsets, 1.8)
+
+    assert abs(found - 231e-12) <= ramp.PROBE_SPACING / 2 + 1e-12
+
+
+def test_sampling_instant_stray_decision_fails():
+    edges = 0.3e-9 + 1.25e-9 * np.arange(ramp.CYCLES)
+    offsets = ramp.probe_offsets(230e-12)
+    t, outputs = probe_waves(231e-12, offsets, edges)
+    window = (t > edges[-1] + 0.5e-9) & (t < edges[-1] + 1.1e-9)
+    outputs[-2][window] = 1.8
+
+    with pytest.raises(MeasureError):
+        ramp.sampling_instant(t, outputs, edges, offsets, 1.8)
+
+
+# training results
+
+def training_result(**changes):
+    result = {"codes": {"bw": 3, "vga": 1, "idac": 65}, "errors": 0, "bits": 0, "locked": True,
+              "lock_cycle": 151821, "instants_s": [3.6e-10] * 4, "cause_text": "no cause"}
+    result.update(changes)
+    return result
+
+
+def test_locked_training_accepted():
+    assert link_bench.checked(training_result(), "training")["lock_cycle"] == 151821
+
+
+def test_training_with_a_cause_returned():
+    result = link_bench.checked(training_result(locked=False, lock_cycle=None, cause_text="dc: stuck high"),
+                                "training")
+
+    assert not result["locked"] and result["cause_text"] == "dc: stuck high"
+
+
+@pytest.mark.parametrize("changes", [{"locked": False, "cause_text": ""}, {"lock_cycle": None},
+                                     {"codes": {"bw": 3, "vga": 1}}])
+def test_unlocked_or_incomplete_training_fails(changes):
+    with pytest.raises(MeasureError):
+        link_bench.checked(training_result(**changes), "training")
+
+
+def test_training_without_instants_fails():
+    result = training_result()
+    del result["instants_s"]
+    with pytest.raises(MeasureError):
+        link_bench.checked(result, "training")

@@ -1,0 +1,168 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+
+import characterise  # noqa: E402
+import prbs  # noqa: E402
+import receiver  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+UI = characterise.UI
+
+
+def pwl_points(text):
+    values = [float(token) for token in text.replace("pwl(", "").replace(")", "").replace("+", "").split()]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+# photocurrent
+
+def test_photocurrent_levels_and_edges():
+    t, i = pwl_points(characterise.photocurrent([0, 1, 1, 0], 1e-9))
+    assert i.min() == pytest.approx(characterise.I_ZERO)
+    assert i.max() == pytest.approx(characterise.I_ONE)
+    assert characterise.I_ONE - characterise.I_ZERO == pytest.approx(40e-6)
+    assert characterise.I_ONE / characterise.I_ZERO == pytest.approx(10)
+
+    # half-way points of the two edges lie on the bit boundaries
+    middle = (characterise.I_ZERO + characterise.I_ONE) / 2
+    rising = np.interp(middle, i[:4], t[:4])
+    assert rising == pytest.approx(1e-9 + UI, abs=1e-15)
+    falling = np.interp(-middle, -i[3:], t[3:])
+    assert falling == pytest.approx(1e-9 + 3 * UI, abs=1e-15)
+    assert t[2] - t[1] == pytest.approx(100e-12 / 0.8)
+
+
+# word decoding
+
+def words_waveform(words, vdd=1.8):
+    """d[15:0] changing 2.5 ns after each ck200 rising edge at 5, 10, ... ns"""
+    t = np.arange(0, (len(words) + 2) * 5e-9, 10e-12)
+    ck200 = np.where((t % 5e-9) < 2.5e-9, vdd, 0.0)
+    ck200[t < 4e-9] = 0
+    wave = {"time": t, "v(ck200)": ck200}
+    for i in range(16):
+        values = np.zeros_like(t)
+        for n, word in enumerate(words):
+            values[t >= n * 5e-9 + 2.5e-9] = vdd * word[i]
+        wave[f"v(d{i})"] = values
+    return wave
+
+
+def test_received_words_in_bit_order(monkeypatch):
+    monkeypatch.setattr(receiver, "WORDS", 3)
+    words = [[1] + [0] * 15, [0] * 15 + [1], [1, 1] + [0] * 14, [0] * 16]
+    received = receiver.received_words(words_waveform(words), 1.8, 4.5e-9)
+    # the strobe at 5 ns reads the word that changed at 2.5 ns
+    assert list(received) == words[0] + words[1] + words[2]
+
+
+def test_received_words_too_few_strobes(monkeypatch):
+    monkeypatch.setattr(receiver, "WORDS", 8)
+    with pytest.raises(MeasureError):
+        receiver.received_words(words_waveform([[0] * 16] * 3), 1.8, 4.5e-9)
+
+
+# sampler aperture
+
+def test_step_instant_known_answer():
+    decided = [True, True, True, False, False]
+    assert characterise.step_instant(decided, 1e-9, 8e-12) == pytest.approx(1e-9 + 2.5 * 8e-12 + 1e-12)
+
+
+@pytest.mark.parametrize("decided", [
+    [False, False, False], [True, True, True], [False, True, True, False], [True, False, True, False], [True]])
+def test_step_instant_not_bracketed(decided):
+    with pytest.raises(MeasureError):
+        characterise.step_instant(decided, 1e-9, 8e-12)
+
+
+# clock path and placement
+
+def test_clock_delay_within_a_period():
+    source = 0.3e-9
+    assert characterise.clock_delay(source + characterise.CLOCK_EDGE / 2 + 210e-12, source) == pytest.approx(210e-12)
+    later = source + characterise.CLOCK_EDGE / 2 + 3 * characterise.PERIOD + 700e-12
+    assert characterise.clock_delay(later, source) == pytest.approx(700e-12)
+    with pytest.raises(MeasureError):
+        characterise.clock_delay(source, source)
+
+
+@pytest.mark.parametrize("delays", [[200e-12, 230e-12, 215e-12, 260e-12], [260e-12, 215e-12, 230e-12, 200e-12]])
+def test_place_clocks_keeps_the_spread(delays):
+    tau = 400e-12
+    sources = receiver.place_clocks(tau, delays)
+    mean = np.mean(delays)
+    for k in range(4):
+        assert 0 <= sources[k] < characterise.PERIOD
+        instant = sources[k] + characterise.CLOCK_EDGE / 2 + delays[k]
+        bit = (instant - characterise.DATA_START - tau - (delays[k] - mean)) / UI
+        assert bit == pytest.approx(round(bit), abs=1e-6)
+        assert round(bit) % 4 == k
+
+
+# training result
+
+def result(**changes):
+    codes = {"idac": 60, "bw": 3, "vga": 1, "mute": 0, "thh": 30, "thl": 28, "thm": 130,
+             "trim_h0": 3, "trim_h1": 19, "trim_h2": 0, "trim_h3": 0, "trim_l0": 0, "trim_l1": 0,
+             "trim_l2": 0, "trim_l3": 0, "trim_m": 0}
+    base = {"locked": True, "cause": 0, "cause_text": "none", "state_name": "locked", "codes": codes,
+            "instants_s": [380e-12, 382e-12, 379e-12, 381e-12]}
+    base.update(changes)
+    return base
+
+
+def test_trained_codes_pass_through():
+    codes = receiver.trained_codes(result())
+    assert codes["thm"] == 130 and codes["trim_h1"] == 19 and codes["idac"] == 60
+    assert codes["instant_s"] == pytest.approx(380.5e-12)
+
+
+def test_bandwidth_stop_needs_no_lock():
+    codes = receiver.trained_codes(result(locked=False, state_name="bandwidth"), stop="bandwidth")
+    assert codes["bw"] == 3
+
+
+@pytest.mark.parametrize("changes", [
+    {"locked": False, "cause": 0x24, "cause_text": "dc: stuck at the low end"},
+    {"cause": 0x51},
+    {"codes": {"idac": 60, "bw": 3}},
+    {"codes": dict(result()["codes"], thh=128)},
+    {"codes": dict(result()["codes"], bw="3")},
+])
+def test_trained_codes_refuse_a_failed_or_garbled_result(changes):
+    with pytest.raises(MeasureError):
+        receiver.trained_codes(result(**changes))
+
+
+def test_trained_codes_refuse_a_missing_result():
+    with pytest.raises(MeasureError):
+        receiver.trained_codes(None)
+
+
+# history in the lane
+
+def test_lane_history_recovers_a_level_shift():
+    from test_characterise import box_params
+    params = box_params()
+    bits = prbs.precode(prbs.prbs7(200))
+    t = characterise.DATA_START + np.arange(0, 200 * UI, UI / 8)
+    v = characterise.linear_samples(params, 3, 1, 8, bits, t)
+    index = np.clip(np.floor((t - characterise.DATA_START) / UI).astype(int), 0, len(bits) - 1)
+    v = v + np.where(bits[index] == 1, 0.004, -0.002)
+    wave = {"time": t, "v(xlane.afe_p)": v / 2, "v(xlane.afe_n)": -v / 2}
+    indices = [np.arange(40 + k, 190, 4) for k in range(4)]
+    instants = [characterise.DATA_START + (n + 0.5) * UI for n in indices]
+    params["afe"]["history"] = {"bw": 3, "vga": 1, "v": {f"{a}{b}{c}": (0.004 if a == "1" else -0.002)
+                                                         for a in "01" for b in "01" for c in "01"}}
+    table, linear_rms, history_rms = receiver.lane_history(params, {"bw": 3, "vga": 1, "idac": 8}, wave, bits,
+                                                           instants, indices)
+    assert table["100"] == pytest.approx(0.004, abs=1e-6)
+    assert table["011"] == pytest.approx(-0.002, abs=1e-6)
+    assert 0.002 < linear_rms < 0.004
+    assert history_rms < 1e-6
