@@ -90,7 +90,7 @@ Blocks
    * - Block
      - Circuit
    * - pad
-     - bond pad with kit ESD diodes to both rails, 150 fF with its metal estimate
+     - bond pad with the kit's ESD diode variants to both rails (no internal node), 150 fF with its metal estimate
    * - bias
      - nmos and pmos reference diodes from ``iref``
    * - idac
@@ -102,7 +102,7 @@ Blocks
    * - vga
      - nmos gm pair with replica-matched return sources into two inverter TIAs with one-hot switched feedback
    * - tdac
-     - quarter-size replica of a VGA TIA pair with a steered binary current DAC, outputs decoupled by MIM capacitors
+     - quarter-size replica of a VGA TIA pair. The code is decoded to a thermometer of seven 16-unit elements and four binary LSBs, held in latches that are transparent while ``ck100`` is low, and steered between the two TIA inputs. Each output is decoupled by 4.8 pF of MIM
    * - sampler
      - StrongARM with a differential-difference lvt input, gate-driven capacitor trim on the integrating nodes, buffered NAND SR latch
    * - xor
@@ -116,108 +116,169 @@ Blocks
    * - clkload
      - the clock gates of a demux slice and the divider, on ck90, ck180 and ck270 to match ck0
 
+Training logic
+--------------
+
+The logic (``rtl/sinduo_logic.sv``) takes ``d``, ``mon``, ``ck200``, ``ck100`` and ``rst_n`` and drives every code of the lane. The 16:32 stage runs at 200 MHz and everything else at 100 MHz. Both clocks come from the lane's divider and rise together, so the crossing is synchronous. ``rst_n`` is the host's reset pin. It resets every flop asynchronously and drives the lane's ``rst`` as well, which stops both clocks, so every output is at a known value while the clocks are stopped. Every code is launched on the rising edge of ``ck100``.
+
+.. list-table:: Logic ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - ``ck200``, ``ck100``, ``rst_n``
+     - in
+     - clocks from the lane, reset from the host pin (asserted low)
+   * - ``d[15:0]``, ``mon[3:0]``
+     - in
+     - data and monitor bits from the lane
+   * - ``idac``, ``bw``, ``vga``, ``mute``, ``thh``, ``thl``, ``thm``, ``trim_h0..3``, ``trim_l0..3``, ``trim_m``
+     - out
+     - lane codes, as in the lane's port table
+   * - ``word[31:0]``, ``word_valid``
+     - out
+     - received word at 100 MHz, ``word[0]`` the earliest bit, valid only while locked and the signal is present
+   * - ``reg_addr[5:0]``, ``reg_wdata[15:0]``, ``reg_we``, ``reg_rdata[15:0]``
+     - in, out
+     - register port at 100 MHz, read combinationally
+
+.. list-table:: Registers
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Access
+     - Fields
+   * - 0x00
+     - ctrl
+     - rw
+     - bit 0 restarts training (self-clearing), bit 1 enables tracking (reset 1)
+   * - 0x01
+     - status
+     - ro
+     - [3:0] state, [11:4] cause, [12] locked, [13] ``word_valid``, [14] signal lost
+   * - 0x02
+     - bw_target
+     - rw
+     - second post-cursor fraction that the bandwidth step aims at, unsigned Q0.8, reset value 35 (0.137)
+   * - 0x03
+     - front
+     - ro
+     - [6:0] idac, [9:7] bw, [11:10] vga, [12] mute
+   * - 0x04
+     - thresholds
+     - ro
+     - [6:0] thh, [14:8] thl
+   * - 0x05
+     - monitor
+     - ro
+     - [7:0] thm
+   * - 0x06
+     - errors
+     - ro
+     - PRBS checker flags since lock, saturating
+   * - 0x07
+     - steps
+     - ro
+     - ck100 cycles spent in training divided by 256, saturating
+   * - 0x08 to 0x10
+     - trims
+     - ro
+     - trim_h0 to trim_h3, trim_l0 to trim_l3, trim_m
+   * - 0x11
+     - levels
+     - ro
+     - [7:0] top and [15:8] bottom outer level in monitor codes, two's complement
+   * - 0x18 to 0x1f
+     - h2_fraction
+     - ro
+     - second post-cursor fraction measured at bw 0 to 7, unsigned Q0.8
+
+The reset value of ``bw_target`` is the fraction that the typical parameter set gives at bw 4 and vga 1, the codes whose AFE bandwidth is nearest 0.8 GHz (0.846 GHz).
+
+Training sequence
+^^^^^^^^^^^^^^^^^
+
+Training starts when reset is released and stops at the first failure with a cause. Every step has its own time-out in ``ck100`` cycles. Every measurement waits 8 cycles after a code change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Step
+     - Method
+     - Time-out
+   * - 1
+     - offset
+     - VGA muted, thresholds at 0. The high samplers are trimmed with ``thl`` at full scale, then the low samplers with ``thh`` at full scale, then the monitor, each searching its signed trim for 50 % ones. The four samplers of a kind are searched together.
+     - 2^15
+   * - 2
+     - dc
+     - VGA on, monitor threshold at 0. The ones density is measured at idac 0 and 127, then idac is bisected for the 50 % crossing, in whichever direction idac moves it.
+     - 2^13
+   * - 3
+     - centre
+     - ``thm`` is swept and ``thh`` and ``thl`` are set at the centres of the two plateaus of the monitor's unconditioned ones fraction.
+     - 2^12
+   * - 4
+     - gain
+     - the largest vga code whose outer levels stay within 110 monitor codes
+     - 2^13
+   * - 5
+     - bandwidth
+     - at every bw code, dc and centre again, then the top level's median split by the previous decoded bit. The code whose fraction is nearest ``bw_target`` is kept.
+     - 2^18
+   * - 6
+     - outer check
+     - dc and centre at the final codes, outer levels within 110 monitor codes. While they are not, vga steps down by one code and the check repeats, because the bandwidth step's larger feedback resistors can raise the gain past the range
+     - 2^13
+   * - 7
+     - threshold
+     - both thresholds swept together and then each alone for the error-free range of the PRBS checker, and centred
+     - 2^16
+   * - 8
+     - prbs
+     - 2^16 consecutive error-free words
+     - 2^17
+   * - 9
+     - locked
+     - ``word_valid`` high, tracking runs
+     -
+
+The PRBS checker predicts each bit from x^7 + x^6 + 1 and also flags a run of more than seven ones or six zeros, so a constant stream never passes. A failed training leaves state 15 with ``word_valid`` low. The cause is the failing step in bits [7:4] and the reason in bits [3:0].
+
+.. list-table:: Failure reasons
+   :header-rows: 1
+
+   * - Reason
+     - Meaning
+     - Typical case
+   * - 1
+     - time-out of the step
+     -
+   * - 2
+     - search stuck at the low end of its range (trim at −15, or more than half ones at both ends of idac)
+     - overload beyond the idac range (cause 0x22)
+   * - 3
+     - search stuck at the high end of its range
+     - an input offset beyond the idac range
+   * - 4
+     - no eye found
+     - no light or too weak a signal (cause 0x34 or 0x74)
+   * - 5
+     - outer levels out of range
+     - too strong a signal for every vga code (cause 0x45)
+   * - 6
+     - PRBS errors
+     - errors in the prbs step (cause 0x86)
+
+Tracking
+^^^^^^^^
+
+After lock the monitor probes the four edges of the two eyes in turn, one edge each period of 2^8 words, at one code either side of the edge. Every measurement is conditioned on decoded bits only, middle-level samples (d = 1) for the edges of the middle level and outer samples (d = 0) for the outer levels, and is compared with the plateau of the same fraction measured at the eye centre in the periods before and after. An edge moves only when those windows hold at least 64 samples of the edge's own level and the two plateaus agree. A data threshold moves by at most one code every four periods, and only while both edges of its eye were last measured on enough samples. The precoded sequence is never rebuilt, so either precoder state and any single error are tracked alike. Twice a round of twelve periods a dc window counts the monitor's ones among middle samples at the middle of the middle band. When two counted windows in a row find the middle level off by more than 1/8 of the middle count on the same side, idac steps by one code, at most one code every six periods. A window counts only when it and both plateaus around it hold at least 64 middle samples that agree within 8, and it is held while almost every middle sample falls on one side (a repeated word) unless the thresholds have already moved four codes that way since lock. The loop keeps the middle level at the trip point while the front end's dc output drifts with temperature. When no middle sample arrives in any channel for a period, status bit 14 is set, ``word_valid`` falls and every code is held. Both recover without retraining when the signal returns.
+
 Changes from the published design
 ---------------------------------
 
 sinduo ports the receiver of "A 16-Gb/s −11.6-dBm OMA Sensitivity 0.7-pJ/bit Optical Receiver in 65-nm CMOS Enabled by Duobinary Sampling" (IEEE Journal of Solid-State Circuits, 2021), Sections II and III, to SKY130. The rate is 3.2 Gb/s rather than 16 Gb/s, because SKY130 inverters reach a few GHz of amplifier bandwidth where the 65 nm design had 7 GHz. The front end targets 0.8 GHz, which keeps the published ratio of a quarter of the bit rate. The published receiver corrects offset with a continuous DC offset loop around the VGA. sinduo calibrates the photocurrent, the offsets of the samplers and the thresholds digitally through idac, the trims and the threshold DACs, and leaves a continuous offset loop for later work. The published samplers cascade two sense amplifiers, while sinduo uses one StrongARM at the lower rate.
-
-Results
--------
-
-The figures below come from the lane script run at each corner through ``signoff``. Every block is a schematic with estimated wire loads. The lane carries 128 bits of precoded PRBS7 at 40 µApp OMA through the whole transistor lane and compares them with those sent. A run this short proves no low error rate.
-
-.. list-table:: Lane, from the lane bench of ``signoff run`` (schematic)
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss
-     - ff
-     - Limit
-   * - bit errors in 128 bits
-     - 0
-     - 0
-     - 0
-     - 0
-   * - smaller duobinary eye at the sampler input (mV)
-     - 63.9
-     - 117.0
-     - 59.6
-     - ≥ 60 at ss
-   * - duobinary eye width (UI)
-     - 0.85
-     - 0.80
-     - 0.79
-     - ≥ 0.35 at ss
-   * - energy per bit (pJ)
-     - 4.50
-     - 3.90
-     - 6.01
-     - ≤ 14 at tt
-   * - link model against the lane eye (%)
-     - 24.6
-     - 15.8
-     - 49.4
-     - ≤ 20
-   * - chosen codes: bw, vga, idac, thh, thl
-     - 4, 1, 46, 19, 37
-     - 4, 1, 64, 42, 55
-     - 5, 2, 60, 26, 51
-     -
-   * - bench edge to sampler clock pin (ps), spread of the four phases (ps)
-     - 201, 2.2
-     - 259, 1.8
-     - 156, 2.0
-     -
-   * - sampler aperture after its clock pin (ps)
-     - 40
-     - 50
-     - 30
-     -
-
-.. list-table:: Block benches, from ``signoff sim signoff/sinduo.toml BENCH --corner CORNER`` (schematic)
-   :header-rows: 1
-
-   * - Bench and figure
-     - tt
-     - ss
-     - ff
-   * - tia_ac: bandwidth at codes 4 and 5 (GHz)
-     - 0.77, 0.89
-     - 0.75, 0.85
-     - 0.71, 0.82
-   * - tia_ac: transimpedance at code 4 (kΩ), worst peaking over codes (dB)
-     - 4.72, 0.00
-     - 5.70, 0.03
-     - 3.89, 0.00
-   * - afe_ac: s2d and VGA gain at codes 0 to 3 (dB)
-     - −0.6, 3.4, 7.4, 11.4
-     - 2.5, 5.5, 8.8, 12.4
-     - −2.1, 2.8, 7.3, 11.6
-   * - afe_ac: s2d and VGA bandwidth at codes 0 to 3 (GHz)
-     - 4.1, 3.7, 3.1, 2.6
-     - 3.1, 2.8, 2.4, 2.0
-     - 4.7, 4.7, 4.0, 3.3
-   * - tdac: LSB (mV), common mode error (mV)
-     - 2.00, 13.4
-     - 2.43, 17.9
-     - 1.67, 7.9
-   * - sampler_dc: clock to q for 10 mV (ps), trim range (mV)
-     - 207, ±39
-     - 280, ±40
-     - 155, ±42
-   * - demux: bit order errors in 320 bits from the four divider states, retiming setup and hold (ps)
-     - 0, 1836, 2176
-     - 0, 1895, 2103
-     - 0, 1791, 2233
-   * - clock_path: bench edge to sampler clock pin (ps), spread (ps)
-     - 200, 1.2
-     -
-     -
-
-The VGA misses its 3 GHz bandwidth target at the two highest gain codes, and the clock buffer's edges are 61 ps at tt and 78 ps at ss against a 40 to 60 ps target. No block bench was run at −40 or 125 °C apart from the corners above. The sampler's mismatch run, the link model's BER and ramp, and the trim bench are not built yet.
-
-Training
---------
-
-The training logic is not built yet. Until it is, the lane script chooses the codes from its own measurements at the corner: idac from a sweep of operating points at the mean photocurrent, the bandwidth code nearest 0.8 GHz from an AC sweep, the largest VGA gain that keeps the outer levels within 220 mV, and the thresholds at the centres of the eyes of the link model. It places the bench clock edges at the model's eye centre less the measured clock path and sampler aperture, standing in for the host's clock recovery.

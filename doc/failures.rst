@@ -90,3 +90,27 @@ Middle level off the linear model
    With the pulse response superposed, the model eye was 80 mV against 64 mV for the lane at tt and 89 mV against 60 mV at ff, 25 % and 49 % apart, and at tt the upper eye was smaller and the lower one larger than the model put them. Kickback from the clocked samplers was suspected first, but the front end alone shows most of the difference. In a 160-bit precoded PRBS7 transient of the front end with its samplers resting (tt, schematic, bw 4, vga 1, 40 µApp), the least-squares pulse fit leaves 5.8 mV rms at the sampling instant. Grouped by the last three precoded bits, both outer levels sit about 4.6 mV to one side of the fit and the middle level 4.8 mV to the other, so the middle level lies about 9 mV nearer the top level than superposition puts it. Against the pulse from the small-signal sweep, the outer levels also lie 20 to 35 mV nearer the middle, because the single-ended TIA and s2d already compress at 40 µApp. Neither superposition nor the odd soft limit at the VGA output can represent these even-order and compressive terms.
 
    The model now adds a level correction for each of the eight three-bit histories, the mean residual at the sampling instant of one 136-bit transient of the front end at the trained codes. The samplers rest in that transient. With them clocked at the lane's placement, the corrections agreed with those measured on the whole lane within 3 mV at tt and 4 mV at ff, but the transient cost 390 to 430 CPU seconds, nearly as much as the lane itself, so the resting block is used and the samplers' own share is left out of the model. In lane runs on trained codes with this model (schematic, 128 bits), the model eye is 66.7 mV against 66.1 mV for the lane at tt (bw 3, vga 1), 82.0 mV against 83.6 mV at ff (bw 5, vga 2) and 144.1 mV against 124.7 mV at ss (bw 4, vga 1), where the pulse alone gives 84.5, 101.5 and 153.8 mV. The ss figure, 15.6 % apart, is the closest to the limit. There the lane's middle level after a falling edge lies 12 mV lower and after a rising edge 14 to 18 mV higher than in the resting front end, which is the samplers' share that the model leaves out. A clocked-sampler block is the next step if the margin at ss must grow.
+
+Training logic
+--------------
+
+dc search folded at ss
+   The dc step first watched the data bits with ``thh`` at 0 and ``thl`` at full scale, so that each channel bit was the inverse of its high decision. At ss the outer levels at idac 0 reach −0.62 V, beyond the low threshold at full scale (−0.31 V), so the low samplers also flipped and the XOR folded the density back. The ends of the idac range then read the same side and training stopped with the dc step stuck high. The dc search now reads the monitor at threshold 0, which compares the sampler input with zero at any swing.
+
+Post-cursor registers stuck at full scale
+   The fraction divider did not hold its denominator through its eight cycles, so every ``h2_fraction`` register read 255 and the bandwidth step kept bw 0 on every parameter set. The denominator is now registered at the start of the division. The logic bench case ``second_postcursor_matches_model`` now finds every code within 0.02 of the model.
+
+Bandwidth target set by hand
+   The reset value of ``bw_target`` was first an estimate for a second-order 0.8 GHz response (48, 0.19), which on the typical parameter set kept bw 3 at 0.713 GHz. It is now the fraction that the typical set itself gives at bw 4 and vga 1, the codes nearest 0.8 GHz (35, 0.137).
+
+Repeated word walked the low threshold
+   With the data word 0x36363636 at bit offset 2, channel 0 sees only the middle and top levels. The bottom edge could not be measured and held, while the lower edge of the middle level followed the narrow middle level of that pattern, so ``thl`` moved from 38 to 23 and left 12 to 16 mV inside the PRBS7 eye where 19.4 mV is needed for 1e-12. Each edge now counts samples of its own level (outer samples above the monitor for the top level, below it for the bottom level), and a threshold moves only while both edges of its eye were last measured on at least 64 such samples.
+
+Front-end dc drift in the ramp
+   Trained at −40 °C with idac frozen, the front end's dc output at the trained code drifts by about −95 mV at tt and −80 mV at ff up to 125 °C. That carries the upper eye's centre below zero, where ``thh`` cannot follow, and the first ramps gave 240 errors at tt and 164,861 at ff in 2,097,152 bits. The tracker now holds the middle level at the trip point by idac, from middle samples only, and holds it under traffic that gives one-sided middle samples. With a drift of −95 or +95 mV over 2^16 words on the typical set, no bit was wrong and idac stayed within three codes of the code that the drift needs.
+
+Outer levels too strong after the bandwidth step
+   At ss and −40 °C every bw code is above 0.8 GHz, so the bandwidth step kept bw 0, whose larger feedback resistors raised the gain that the gain step had set at bw 3, and training stopped in the outer-level check as too strong. The check now steps vga down by one code and repeats while the levels are out of range, and stops with its cause only at vga 0.
+
+Thresholds held through reset
+   ``ck100`` is high while the divider is in reset, so the retimed threshold DACs hold their power-up state (about +31 mV) until the first low phase of ``ck100`` and settle by about 12 ns. With words collected from 13 ns the first word at tt had 4 errors in 16 bits. The lane bench now collects from 19 ns. In the product the logic trains for hundreds of microseconds after reset, so the DACs are settled long before any decision is used.

@@ -8,7 +8,6 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-import behaviour  # noqa: E402
 import budget  # noqa: E402
 import characterise  # noqa: E402
 import ramp  # noqa: E402
@@ -97,12 +96,6 @@ def corner_set(env, generator):
     }
 
 
-def centred_instants(params, codes):
-    """each channel's instant with the bench edges at the model's eye centre, as training places them"""
-    centre = behaviour.eye_centre(params, codes["bw"], codes["vga"])
-    return [centre + phase for phase in params["clock"]["phase_s"]]
-
-
 def extreme(values):
     """the value farthest from zero, sign kept"""
     return max(values.values(), key=abs)
@@ -113,25 +106,20 @@ def link_bench(env):
     workdir = env["dir"]
     generator = f"link bench, {env['corner']} corner, {env['temp']:g} C, {env['vdd']:g} V (schematic)"
 
-    # ramp on tracking alone, trained at -40 C
-    base = corner_set(env, generator)
-    result = ramp.run(env, base, trainer(os.path.join(workdir, "train_ramp"), "frozen"))
-    if not result["locked"]:
-        # the lane carries no data, so the rate is that of a coin and the other figures mean nothing
-        print(f"link: training at {ramp.TRAIN_TEMP:g} C ended with a cause: {result['cause_text']}", file=sys.stderr)
-        cpu = time.process_time() + sum(os.times()[2:4]) - started
-        return [("ber_estimate", 0.5), ("trained", 0), ("cpu_minutes", cpu / 60)]
-    drift = result["drift_s"]
-    span = ramp.TEMPERATURES[-1] - ramp.TEMPERATURES[0]
-    print(f"link: the ramp runs {span:g} C in {ramp.RAMP_WORDS} words, {ramp.ramp_rate():.3g} C/s, far faster than "
-          "any real ramp, so it exercises the tracker's step rate rather than a real rate of drift", file=sys.stderr)
-
-    # peak-distortion budget at the corner's own condition, with the codes trained at -40 C
-    params = result["sets"][(env["temp"], env["vdd"])]
+    # every condition, then training at the corner's own, which may end with a cause
+    measured = ramp.measure_conditions(env, corner_set(env, generator))
+    params = measured["corner"]
     with open(os.path.join(workdir, "params.json"), "w") as handle:
         json.dump(params, handle)
-    codes = result["codes"]
-    instants = centred_instants(params, codes)
+    centred = trainer(os.path.join(workdir, "train_corner"), "centre")(params, 0, None)
+    if not centred["locked"]:
+        # the lane carries no data, so the rate is that of a coin and the other figures mean nothing
+        print(f"link: training at the corner ended with a cause: {centred['cause_text']}", file=sys.stderr)
+        cpu = time.process_time() + sum(os.times()[2:4]) - started
+        return [("ber_estimate", 0.5), ("trained", 0), ("cpu_minutes", cpu / 60)]
+    codes, instants = centred["codes"], centred["instants_s"]
+
+    # peak-distortion budget
     estimate = budget.estimate(params, codes, instants, OMA)
     sensitivity = budget.sensitivity(params, codes, instants, OMA)
     channel, eye, edge = estimate["weakest_edge"]
@@ -142,16 +130,10 @@ def link_bench(env):
              scan_q=scan["q"], ber=estimate["ber"], sensitivity_a=sensitivity)
     if estimate["floored"]:
         print(f"link: the estimate lies below {budget.BER_FLOOR:g} and is printed at that floor", file=sys.stderr)
-
-    idac = [result["trained_idac"]] + [value for cycle, value in zip(result["trace"]["cycle"], result["trace"]["idac"])
-                                       if cycle >= result["lock_cycle"]]
-    cpu = time.process_time() + sum(os.times()[2:4]) - started
-    return [
+    figures = [
         ("ber_estimate", estimate["ber"]),
         ("trained", 1),
         ("sensitivity_uapp", sensitivity * 1e6),
-        ("ramp_errors", result["errors"]),
-        ("ramp_bits", result["bits"]),
         ("q_worst", estimate["q"]),
         ("margin_mv", weakest[f"{edge}_margin_v"] * 1e3),
         ("eye_opening_mv", min(e["opening_v"] for c in estimate["channels"] for e in c["eyes"].values()) * 1e3),
@@ -163,8 +145,31 @@ def link_bench(env):
         ("ber_floored", int(estimate["floored"])),
         ("bw_code", codes["bw"]),
         ("vga_code", codes["vga"]),
+    ]
+
+    # ramp on tracking alone, trained at -40 C; at ff the corner's training is that training
+    same = measured["first"] == measured["reference"]
+    result = ramp.run(env, measured, trainer(os.path.join(workdir, "train_ramp"), "frozen"),
+                      trained=centred if same else None)
+    if not result["locked"]:
+        print(f"link: training at {ramp.TRAIN_TEMP:g} C ended with a cause: {result['cause_text']}", file=sys.stderr)
+        cpu = time.process_time() + sum(os.times()[2:4]) - started
+        return figures + [("ramp_trained", 0), ("cpu_minutes", cpu / 60)]
+    span = ramp.TEMPERATURES[-1] - ramp.TEMPERATURES[0]
+    print(f"link: the ramp runs {span:g} C in {ramp.RAMP_WORDS} words, {ramp.ramp_rate():.3g} C/s, far faster than "
+          "any real ramp, so it exercises the tracker's step rate rather than a real rate of drift", file=sys.stderr)
+
+    idac = [result["trained_idac"]] + [value for cycle, value in zip(result["trace"]["cycle"], result["trace"]["idac"])
+                                       if cycle >= result["lock_cycle"]]
+    cpu = time.process_time() + sum(os.times()[2:4]) - started
+    return figures + [
+        ("ramp_errors", result["errors"]),
+        ("ramp_bits", result["bits"]),
+        ("ramp_trained", 1),
+        ("ramp_bw_code", result["codes"]["bw"]),
+        ("ramp_vga_code", result["codes"]["vga"]),
         ("ramp_c_per_s", ramp.ramp_rate()),
-        ("ramp_drift_ps", 1e12 * max(abs(value) for value in drift.values())),
+        ("ramp_drift_ps", 1e12 * max(abs(value) for value in result["drift_s"].values())),
         ("ramp_dc_drift_mv", 1e3 * extreme(result["dc_drift_v"][True])),
         ("ramp_dc_drift_nominal_offset_mv", 1e3 * extreme(result["dc_drift_v"][False])),
         ("ramp_idac_trained", result["trained_idac"]),

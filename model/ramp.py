@@ -88,10 +88,10 @@ def balanced_output(net_below, below, net_above, above):
 def dc_conditions(env, params, plan, bw=3, vga=1, step=8, name="ramp_dc"):
     """idac line, offset, common modes and threshold DAC lines at each condition, in one deck
 
-    A second idac on its own bias, its output held at the TIA input's voltage by a
-    controlled source, gives the sink current at two codes either side of the balance in
-    the same two operating points. The offset scales with the VGA gain, so it is taken by
-    default at the logic's reset codes, where the dc step runs.
+    A second idac on its own bias, held at the TIA input's voltage, gives the sink current
+    at two codes either side of the balance, as the corner's characterisation does. The
+    offset scales with the VGA gain, so it is taken by default at the logic's reset codes,
+    where the dc step runs.
     """
     below = int(min(max(math.floor(balance_idac(params)), 0), 127 - step))
     nodes = characterise.static_codes({"bw": bw, "vga": vga})
@@ -102,17 +102,17 @@ def dc_conditions(env, params, plan, bw=3, vga=1, step=8, name="ramp_dc"):
     probe = ["xbias_probe iref_probe vbn_probe vbp_probe supply 0 bias",
              "iiref_probe 0 iref_probe dc 10u",
              "xidac_probe probe idac0 idac1 idac2 idac3 idac4 idac5 idac6 vbn_probe vbp_probe supply 0 idac",
-             "eprobe probe 0 pd 0 1"]
+             "vprobe probe 0 dc 0.9"]
     body = "\n".join([characterise.far_end(env, f"dc {I_MEAN:.6e}"), sources, spice.afe_instance(nodes)] + probe)
     report = ("let afe = v(afe_p) - v(afe_n)\nlet afe_cm = (v(afe_p) + v(afe_n)) / 2\n"
               "let th_h = v(th_hp) - v(th_hn)\nlet th_l = v(th_lp) - v(th_ln)\n"
               "let th_m = v(th_mp) - v(th_mn)\nlet th_cm = (v(th_hp) + v(th_hn)) / 2\n"
-              "let sink = -i(eprobe)\n")
+              "let pd_v = v(pd)\nlet sink = -i(vprobe)\n")
     steps = []
     for temp, vdd in plan:
         label = tag(temp, vdd)
         codes = {"idac": below, "thh": 0, "thl": 0, "thm": 0}
-        steps += condition_steps(temp, vdd, codes) + ["op", report]
+        steps += condition_steps(temp, vdd, codes) + ["op", report, "alter vprobe dc=$&pd_v", "op", report]
         steps += [f'echo "@ below_{label} $&afe"', f'echo "@ sinkbelow_{label} $&sink"',
                   f'echo "@ cm_{label} $&afe_cm"', f'echo "@ thcm_{label} $&th_cm"',
                   f'echo "@ h0_{label} $&th_h"', f'echo "@ l0_{label} $&th_l"', f'echo "@ m0_{label} $&th_m"']
@@ -151,7 +151,8 @@ def ac_conditions(env, idac, plan, dc, name="ramp_ac", noise_codes=None, offset_
     points to that gain code, and the others scale its offset by their transimpedance,
     because the offset comes from the TIA and s2d ahead of the VGA. noise_codes limits
     .noise in the same way (characterise.code_noise). The noise runs in a deck of its own
-    without KLU, because KLU breaks .noise.
+    without KLU, because KLU breaks .noise. Every plot is destroyed once read to bound the
+    deck's memory, which reached 4 GB at ff with 32 codes.
     """
     first_codes = plan[0][2][0]
     nodes = characterise.static_codes({"idac": idac})
@@ -174,12 +175,12 @@ def ac_conditions(env, idac, plan, dc, name="ramp_ac", noise_codes=None, offset_
             small_signal += [
                 f"ac lin {characterise.AC_POINTS} 1e3 {characterise.AC_STOP:.4e}",
                 "let re_h = real(v(afe_p) - v(afe_n))", "let im_h = imag(v(afe_p) - v(afe_n))",
-                f"wrdata {name}_{label}.txt re_h im_h", f'echo "@ ac_{label} 1"']
+                f"wrdata {name}_{label}.txt re_h im_h", f'echo "@ ac_{label} 1"', "destroy all"]
             if noise_codes is None or (bw, vga) in noise_codes:
                 noise += code_steps + [
                     f"noise v(afe_p,afe_n) iph dec {characterise.NOISE_POINTS} {characterise.NOISE_START:.3e} "
                     f"{characterise.NOISE_STOP:.3e}",
-                    "setplot", f'echo "@ noise_{label} $&onoise_total"']
+                    "setplot", f'echo "@ noise_{label} $&onoise_total"', "destroy all"]
     responses = spice.run(env, name, spice.deck_text(env, "sinduo ramp conditions, ac", "\n".join(circuit + [
         ".option klu"]), "\n".join(small_signal)))
     noises = spice.run(env, f"{name}_noise", spice.deck_text(env, "sinduo ramp conditions, noise",
@@ -231,16 +232,15 @@ def code_offsets(measured, ohms, codes, nominal_vga=None):
     return found
 
 
-def cold_tables(env, idac, condition, dc):
-    """every code at the training condition, as the training needs them
+def every_code_tables(env, idac, plan, dc):
+    """every code at each condition of the plan, in one deck
 
     Operating points run at the nominal gain only and .noise at every bw code of the
     nominal gain and every gain of the nominal bw, as in the corner's characterisation.
     """
     every_code = [(bw, vga) for bw in characterise.BW_CODES for vga in characterise.VGA_CODES]
-    return ac_conditions(env, idac, [(*condition, every_code)], dc, name="ramp_cold",
-                         noise_codes=characterise.noise_codes(),
-                         offset_vga=characterise.NOMINAL_CODE[1])[condition]
+    return ac_conditions(env, idac, [(*condition, every_code) for condition in plan], dc, name="ramp_codes",
+                         noise_codes=characterise.noise_codes(), offset_vga=characterise.NOMINAL_CODE[1])
 
 
 def channel_clock(env, dc, extra):
@@ -464,14 +464,12 @@ def dc_output(params, codes, idac, by_code=True):
     return offset + afe["ohms_dc"][code] * (I_MEAN - (afe["idac_lsb_a"] * idac - afe["idac_fixed_a"]))
 
 
-def run(env, base, trainer):
-    """training at -40 C, then the ramp on tracking alone
+def measure_conditions(env, base):
+    """every figure of the ramp that needs no trained code
 
-    base holds the corner's own figures that no condition measures again. trainer(params,
-    track_words, schedule) trains on params, tracks for track_words words with the
-    schedule's knots in force, and returns what train.train returns. Training runs twice
-    with the same seed, first to find the codes and the lock word that the ramp's knots
-    need, then with the ramp, because the knots are counted from the start of the run.
+    base holds the corner's own figures that no condition measures again. Every code is
+    measured at the training condition and at the corner's own, where the corner's
+    training runs, and both sets are returned with the conditions' dc lines and delays.
     """
     corner = env["corner"]
     start, _ = ramp_supplies(corner)
@@ -481,7 +479,6 @@ def run(env, base, trainer):
         raise MeasureError(f"the corner's own condition {reference} is not one of the ramp's")
     first = (TRAIN_TEMP, start)
 
-    # conditions that need no trained code
     dc = dc_conditions(env, base, plan)
     pins = pin_delays(env, dc, plan)
 
@@ -489,20 +486,40 @@ def run(env, base, trainer):
     aperture = float(np.mean(base["clock"]["delay_s"])) - pins[reference]
     decisions = decision_delays(env, dc, pins, plan, aperture)
 
-    # every code at the training condition
-    cold = cold_tables(env, int(round(balance_idac(base))), first, dc)
-    training = condition_set(base, *first, dc[first], cold, decisions[first] - decisions[reference])
+    codes = every_code_tables(env, int(round(balance_idac(base))), sorted({first, reference}), dc)
+    return {
+        "plan": plan, "first": first, "reference": reference, "dc": dc, "decisions": decisions,
+        "training": condition_set(base, *first, dc[first], codes[first], decisions[first] - decisions[reference]),
+        "corner": condition_set(base, *reference, dc[reference], codes[reference], 0.0),
+    }
+
+
+def run(env, measured, trainer, trained=None):
+    """training at -40 C, then the ramp on tracking alone
+
+    measured is what measure_conditions returns. trainer(params, track_words, schedule)
+    trains on params, tracks for track_words words with the schedule's knots in force, and
+    returns what train.train returns. A training that ends with a cause is returned as it
+    is. Training runs twice with the same seed, first to find the codes and the lock word
+    that the ramp's knots need, then with the ramp, because the knots are counted from the
+    start of the run. trained, a training already run on the same set, stands in for the
+    first.
+    """
+    corner = env["corner"]
+    plan, first, dc, decisions = measured["plan"], measured["first"], measured["dc"], measured["decisions"]
+    training = measured["training"]
 
     # training alone, which may end with a cause
-    trained = trainer(training, 0, None)
+    if trained is None:
+        trained = trainer(training, 0, None)
     if not trained["locked"]:
         return trained
     codes = (trained["codes"]["bw"], trained["codes"]["vga"])
     idac = trained["codes"]["idac"]
 
     # the trained codes at every condition
-    measured = ac_conditions(env, idac, [(temp, vdd, [codes]) for temp, vdd in plan], dc)
-    sets = {condition: condition_set(training, *condition, dc[condition], measured[condition],
+    found = ac_conditions(env, idac, [(temp, vdd, [codes]) for temp, vdd in plan], dc)
+    sets = {condition: condition_set(training, *condition, dc[condition], found[condition],
                                      decisions[condition] - decisions[first])
             for condition in plan}
 
@@ -519,5 +536,4 @@ def run(env, base, trainer):
                   - dc_output(sets[first], codes, idac, by_code) for condition in plan}
         for by_code in (True, False)}
     result["trained_idac"] = idac
-    result["sets"] = sets
     return result

@@ -116,7 +116,7 @@ module training_sequencer #(
   logic [18:0] timer_q;
   logic [23:0] cycles_q;
   logic [4:0]  settle_q;
-  logic        timer_clear, settle_load, settle_done, timeout, training;
+  logic        timer_clear, settle_load, settle_done, timeout, training, retry;
 
   logic        meter_start_d, meter_start_q;
   logic [8:0]  window_d, window_q;
@@ -339,6 +339,7 @@ module training_sequencer #(
     measure_class_a = ClassAll;
     measure_class_b = ClassAll;
     fail            = 1'b0;
+    retry           = 1'b0;
     fail_reason     = '0;
     dc_finished     = 1'b0;
     dc_failed       = 1'b0;
@@ -611,6 +612,12 @@ module training_sequencer #(
             if (!plateaus_ok) begin
               fail        = 1'b1;
               fail_reason = ReasonNoEye;
+            end else if (!levels_ok && vga_q != 2'd0) begin
+              // the kept bw code can raise the gain past what the gain step
+              // allowed, so the check gives up one vga code and starts again
+              vga_d   = vga_q - 2'd1;
+              phase_d = PhDcStart;
+              retry   = 1'b1;
             end else if (!levels_ok) begin
               fail        = 1'b1;
               fail_reason = ReasonLevel;
@@ -875,7 +882,7 @@ module training_sequencer #(
       phase_d    = PhOffsetSetup;
     end
 
-    timer_clear = (step_d != step_q);
+    timer_clear = (step_d != step_q) || retry;
   end
 
   // counters are kept out of the state logic, so that it is evaluated only on events

@@ -339,3 +339,82 @@ def test_training_without_instants_fails():
     del result["instants_s"]
     with pytest.raises(MeasureError):
         link_bench.checked(result, "training")
+
+
+# the ramp around stand-in decks and training
+
+def full_set(temp, vdd, gain=1000.0):
+    params = small_set(temp, vdd, gain)
+    params["afe"].update({"offset_by_code_v": {"3,1": 0.002}, "idac_lsb_a": 0.5e-6, "idac_fixed_a": 4e-6})
+    return params
+
+
+def stand_in(monkeypatch, corner="tt"):
+    plan = ramp.conditions(corner)
+    first = plan[0]
+    dc = {condition: {"offset_v": 0.0, "idac_lsb_a": 0.5e-6, "idac_fixed_a": 4e-6, "thresholds": {}}
+          for condition in plan}
+    measured = {"plan": plan, "first": first, "reference": plan[1], "dc": dc,
+                "decisions": {condition: 1e-12 * n for n, condition in enumerate(plan)},
+                "training": full_set(*first), "corner": full_set(*plan[1])}
+
+    def decks(env, idac, plan, dc, name="ramp_ac", **options):
+        # the front end loses a tenth of its gain a condition
+        return {(temp, vdd): {"ohms_dc": {f"{bw},{vga}": 1000.0 * (0.9 ** n) for bw, vga in codes},
+                              "offset_by_code_v": {f"{bw},{vga}": -0.01 * n for bw, vga in codes}}
+                for n, (temp, vdd, codes) in enumerate(plan)}
+    monkeypatch.setattr(ramp, "ac_conditions", decks)
+    return measured
+
+
+def trainer_of(lock_cycles):
+    calls = []
+
+    def train(params, words, knots):
+        calls.append((words, knots))
+        lock = lock_cycles[len(calls) - 1]
+        return {"locked": lock is not None, "lock_cycle": lock, "cause_text": "dc: stuck high",
+                "codes": {"bw": 3, "vga": 1, "idac": 57}, "errors": 0, "bits": 32 * words}
+    return train, calls
+
+
+def test_ramp_runs_on_knots_from_the_lock(monkeypatch):
+    measured = stand_in(monkeypatch)
+    train, calls = trainer_of([5000, 5000])
+
+    result = ramp.run({"corner": "tt"}, measured, train)
+
+    assert [words for words, _ in calls] == [0, ramp.RAMP_WORDS]
+    knots = calls[1][1]
+    assert [word for word, _ in knots][:3] == [0, 4999, 5000]
+    assert knots[-1][0] == 5000 + ramp.RAMP_WORDS
+    # 0.01 V of offset a condition, at the last one less the first
+    assert result["dc_drift_v"][True][measured["plan"][-1]] < 0
+    assert result["trained_idac"] == 57
+
+
+def test_ramp_stops_at_a_training_cause(monkeypatch):
+    measured = stand_in(monkeypatch)
+    train, calls = trainer_of([None])
+
+    result = ramp.run({"corner": "tt"}, measured, train)
+
+    assert not result["locked"] and len(calls) == 1
+
+
+def test_ramp_reuses_a_training_given(monkeypatch):
+    measured = stand_in(monkeypatch)
+    train, calls = trainer_of([7000])
+    given = {"locked": True, "lock_cycle": 7000, "codes": {"bw": 3, "vga": 1, "idac": 57}}
+
+    ramp.run({"corner": "tt"}, measured, train, trained=given)
+
+    assert len(calls) == 1 and calls[0][0] == ramp.RAMP_WORDS
+
+
+def test_ramp_locking_elsewhere_fails(monkeypatch):
+    measured = stand_in(monkeypatch)
+    train, _ = trainer_of([5000, 5100])
+
+    with pytest.raises(MeasureError):
+        ramp.run({"corner": "tt"}, measured, train)
