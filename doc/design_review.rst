@@ -80,13 +80,38 @@ The plan was reviewed against the specification before any circuit was designed,
    * - 14
      - The lane was asked to run from 20 to 100 µApp, beyond what training can reach at ss.
      - medium
-     - The datasheet states the OMA range over which training succeeds at each corner, the lane completes without a time-step abort within it, and beyond it training stops with its cause. The pad's ESD diodes are the kit's variants without an internal node.
-     - Training on the model at each corner over a sweep of OMA (datasheet), the lane at the range's ends at tt, the logic case ``overload_fails``.
+     - The datasheet states the OMA range over which training succeeds at each corner, the lane completes without a time-step abort within it, and beyond it training stops with its cause.
+     - Training on the model at each corner over a sweep of OMA (datasheet), a lane run at 80 µApp at tt outside CI, the logic case ``overload_fails``.
    * - 15
      - The CPU budget of 120 CPU-minutes could not hold once trim, link and the fault reruns were counted.
      - medium
-     - The budget is 150 CPU-minutes and about 30 minutes on 8 cores, measured per bench. The ramp's conditions are characterised in two decks with pulses from AC sweeps, and an overrun is listed with its figures.
+     - The budget is 150 CPU-minutes and about 30 minutes on 8 cores, measured per bench. The ramp's five conditions are characterised in a few decks with pulses from AC sweeps, the pad's ESD diodes are the kit's variants without an internal node, which halved the lane transient, and an overrun is listed with its figures.
      - The per-bench CPU table of the CI run in the README.
+
+Repairs after the plan
+----------------------
+
+Verification of the built lane changed the design in the places below. Each failure is described in the design failure notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Repair
+     - Reason
+     - Test or run that covers it
+   * - The dc search reads the monitor at threshold 0 instead of the inverted high decisions.
+     - At ss the outer levels pass the low threshold at full scale, so the XOR folded the density and the search stopped at one end.
+     - ``lane``, ``link`` and ``trim`` at ss, where training now locks.
+   * - A dc loop moves idac after lock from middle-level samples.
+     - The front end's dc output drifts by 80 to 135 mV over the ramp at a fixed idac, which carries the upper eye's centre below zero.
+     - ``ramp`` at every corner, the logic cases with the repeated word and the lost light.
+   * - The outer-level check steps vga down while the levels are out of range.
+     - At ss and −40 °C the bandwidth step keeps bw 0, whose gain pushes the outer levels past the samplers' range.
+     - ``afe_bandwidth`` at ss and −40 °C.
+   * - The pad uses the kit's ESD diode variants.
+     - The plain diodes' internal node stalled the lane transient and put a false current into the TIA input.
+     - ``lane`` at every corner, a lane run at 80 µApp at tt outside CI.
 
 Risks without a failing case
 ----------------------------
