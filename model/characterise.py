@@ -270,7 +270,7 @@ def ac_responses(env, idac, codes=None):
             steps += ["op", "let dc_out = v(afe_p) - v(afe_n)", f'echo "@ dc_{bw}_{vga} $&dc_out"']
         steps += [f"ac lin {AC_POINTS} 1e3 {AC_STOP:.4e}",
                   "let re_h = real(v(afe_p) - v(afe_n))", "let im_h = imag(v(afe_p) - v(afe_n))",
-                  f"wrdata ac_{bw}_{vga}.txt re_h im_h", f'echo "@ ac_{bw}_{vga} 1"']
+                  f"wrdata ac_{bw}_{vga}.txt re_h im_h", f'echo "@ ac_{bw}_{vga} 1"', "destroy all"]
     results = spice.run(env, "ac", spice.deck_text(env, "sinduo front end ac by code", body, "\n".join(steps)))
     spice.need(results, [f"ac_{bw}_{vga}" for bw, vga in codes], "ac")
     responses = {}
@@ -549,7 +549,8 @@ def prbs_transient(env, codes, bits=None, name="frontend_prbs"):
     if bits is None:
         bits = prbs.precode(prbs.prbs7(FIT_BITS))
     nodes = static_codes(codes)
-    body = "\n".join([far_end(env, photocurrent(bits, DATA_START)), spice.afe_instance(nodes), FAST])
+    body = "\n".join([far_end(env, photocurrent(bits, DATA_START)), spice.afe_instance(nodes), FAST,
+                      ".save v(afe_p) v(afe_n)"])
     stop = DATA_START + (len(bits) + 1) * UI
     control = ("set wr_singlescale\nset wr_vecnames\n"
                f"tran 2p {stop:.4e} 0 {TRAN_STEP:.0e}\n"

@@ -100,7 +100,9 @@ def lane_run(env, codes, delays, bits):
         characterise.clock_sources(delays, vdd),
         f"vrst rst_source 0 pwl(0 {vdd:.6g} {RESET_END:.4e} {vdd:.6g} {RESET_END + 50e-12:.4e} 0)",
         "rrst rst_source rst 100",
-        characterise.output_loads(), spice.lane_instance(nodes), characterise.ROBUST])
+        characterise.output_loads(), spice.lane_instance(nodes), characterise.ROBUST,
+        # only the probes are kept, because a lane run saving every node took 3 GB
+        f".save {probes}"])
     results = spice.run(env, "lane", spice.deck_text(env, "sinduo lane, precoded prbs7", body, control))
     spice.need(results, ["ran"], "lane")
     wave = measure.read_wrdata(os.path.join(env["dir"], "lane.txt"))
