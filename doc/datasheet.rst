@@ -282,3 +282,232 @@ Changes from the published design
 ---------------------------------
 
 sinduo ports the receiver of "A 16-Gb/s −11.6-dBm OMA Sensitivity 0.7-pJ/bit Optical Receiver in 65-nm CMOS Enabled by Duobinary Sampling" (IEEE Journal of Solid-State Circuits, 2021), Sections II and III, to SKY130. The rate is 3.2 Gb/s rather than 16 Gb/s, because SKY130 inverters reach a few GHz of amplifier bandwidth where the 65 nm design had 7 GHz. The front end targets 0.8 GHz, which keeps the published ratio of a quarter of the bit rate. The published receiver corrects offset with a continuous DC offset loop around the VGA. sinduo calibrates the photocurrent, the offsets of the samplers and the thresholds digitally through idac, the trims and the threshold DACs, and leaves a continuous offset loop for later work. The published samplers cascade two sense amplifiers, while sinduo uses one StrongARM at the lower rate.
+
+Results
+-------
+
+Every figure below comes from one clean-clone run of ``.ci/run`` (``signoff run signoff/sinduo.toml``) on this release, except where a table names another run. Every block is a schematic with estimated wire loads, because no block is drawn yet. The lane carries 128 bits of precoded PRBS7 at 40 µApp OMA through the whole transistor lane on the codes that the logic found on the model at the same corner, and compares them with those sent. A run this short proves no low error rate, and ngspice's devices are silent in a transient.
+
+.. list-table:: Lane, from the ``lane`` bench (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - bit errors in 128 bits
+     - 0
+     - 0
+     - 0
+     - 0
+   * - smaller duobinary eye at the sampler input (mV)
+     - 75.7
+     - 122.9
+     - 85.5
+     - ≥ 60 at ss
+   * - duobinary eye width (UI)
+     - 0.90
+     - 0.80
+     - 0.85
+     - ≥ 0.35 at ss
+   * - energy per bit, clock buffers included (pJ)
+     - 4.57
+     - 3.96
+     - 6.09
+     - ≤ 14 at tt
+   * - model eye (mV) and its difference from the lane eye (%)
+     - 78.0, 3.1
+     - 144.5, 17.6
+     - 85.4, 0.1
+     - ≤ 20 %
+   * - codes found by the logic: idac, bw, vga, thh, thl
+     - 63, 4, 1, 35, 35
+     - 63, 4, 1, 42, 44
+     - 69, 5, 2, 46, 46
+     -
+   * - AFE bandwidth at the trained codes (GHz)
+     - 0.85
+     - 0.84
+     - 0.88
+     -
+   * - bench edge to sampler decision (ps), spread of the four phases (ps)
+     - 233, 0.8
+     - 302, 1.4
+     - 180, 2.1
+     -
+
+The trims found by the logic are 1 on every high sampler and the monitor and 0 on every low sampler at all three corners. The model's eye at ss is the closest to its limit. The model leaves out the clocked samplers' own effect on the middle level, which is largest at ss (see the design failure notes).
+
+.. list-table:: Link model, from the ``link`` bench (model, from block runs of the schematic at the corner)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - BER estimate at 40 µApp
+     - < 1e-40
+     - < 1e-40
+     - < 1e-40
+     - ≤ 1e-12 at ss
+   * - Q of the weakest eye edge, its margin (mV)
+     - 14.4, 44.2
+     - 15.5, 72.3
+     - 13.4, 46.8
+     -
+   * - AFE noise at the sampler (mV rms)
+     - 2.5
+     - 4.0
+     - 2.7
+     -
+   * - sensitivity at 1e-12 (µApp OMA)
+     - 18.8
+     - 17.4
+     - 18.3
+     - ≤ 30 (stretch)
+   * - ramp errors in 2,097,152 bits
+     - 0
+     - 229,649
+     - 0
+     - 0
+   * - idac over the ramp
+     - 53 to 73
+     - 53
+     - 69 to 101
+     -
+   * - dc drift of the front end at the trained code over the ramp (mV)
+     - −135
+     - −80
+     - −112
+     -
+
+The BER estimate is a peak-distortion analysis at each channel's sampling instant, with the input-referred noise of a .noise run at the corner, 1 mV rms of sampler noise and 2 ps rms of random jitter (both assumed), half a trim step of residual offset and half an LSB of threshold quantisation. Estimates below 1e-40 are printed as 1e-40. The ramp trains at −40 °C and runs 2^16 words from −40 to 125 °C with a supply step of 0.09 V at mid-ramp (1.80 to 1.71 V at tt, 1.71 to 1.80 V at ss, 1.89 to 1.80 V at ff), with the bench clock edges held where training left them and block figures measured at −40, 27 and 125 °C at the first supply and at 27 and 125 °C at the second (the supply steps above 27 °C, so the cold end is never reached at the second supply), blended linearly along the ramp. That is 165 °C in 655 µs, far faster than any real ramp, so the run exercises the tracker's step rate rather than a real rate of drift. At ss the ramp fails: trained at −40 °C, where every bw code lies between 0.69 and 1.33 GHz, the logic keeps bw 0, which falls to 0.38 GHz at 125 °C and closes the eye. That row stays open.
+
+.. list-table:: AFE bandwidth after training, from the ``trim`` bench (schematic)
+   :header-rows: 1
+
+   * - Corner
+     - −40 °C
+     - 27 °C
+     - 125 °C
+   * - tt (GHz, bw and vga codes)
+     - 0.90 (3, 2)
+     - 0.85 (4, 1)
+     - 0.82 (5, 2)
+   * - ss
+     - 0.89 (0, 1)
+     - 0.71 (1, 1)
+     - 0.84 (4, 1)
+   * - ff
+     - 0.88 (5, 2)
+     - 0.81 (5, 2)
+     - 0.89 (7, 2)
+
+The limit is 0.68 to 0.92 GHz.
+
+.. list-table:: Block benches in ``signoff run`` (schematic)
+   :header-rows: 1
+
+   * - Bench and figure
+     - Result
+     - Limit
+   * - ``sampler``: offset after trim, worst of 30 mismatch samples at tt
+     - 1.45 mV
+     - ≤ 12 mV
+   * - ``sampler``: offset sigma before trim
+     - 12.94 mV
+     - reported
+   * - ``tdac``: common mode against the AFE output, tt, ss, ff
+     - 12.6, 17.5, 6.5 mV
+     - ≤ 30 mV
+   * - ``tdac_step``: glitch of a 32 to 31 step with the bits skewed by 1 ns, tt, ss, ff
+     - 0.05, 0.10, 0.09 LSB
+     - ≤ 0.25 LSB
+   * - ``logic``: failed checks, cases, unknown output bits after reset
+     - 0, 15, 0
+     - 0, ≥ 4, 0
+
+Trainable input range
+^^^^^^^^^^^^^^^^^^^^^
+
+Training succeeds over the OMA range below, from training on the model with the parameter set of the ``params`` bench at each corner (schematic blocks) and the logic of this release, at 10 dB extinction ratio. Beyond the range training stops with the cause given. The upper end is set by the idac range (63.5 µA against the mean photocurrent) and by the outer levels at vga 0, the lower end by the eye.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trains from
+     - Trains up to
+     - Below the range
+     - Above the range
+   * - tt
+     - 10 µApp (lowest tried)
+     - 80 µApp
+     -
+     - 100 µApp: dc stuck low (0x22)
+   * - ss
+     - 15 µApp
+     - 60 µApp
+     - 10 µApp: PRBS errors (0x86)
+     - 80 µApp: gain too strong (0x45), 100 µApp: dc stuck low (0x22)
+   * - ff
+     - 10 µApp (lowest tried)
+     - 80 µApp
+     -
+     - 100 µApp: dc stuck low (0x22)
+
+The whole transistor lane was run at tt at 40 and 80 µApp and at ss and ff at 40 µApp, each with no time-step abort and no bit error in 128 bits. The lane was not run at the ends of the ss and ff ranges.
+
+Logic bench
+^^^^^^^^^^^
+
+The ``logic`` bench runs the logic in Icarus, through cocotb, around the behavioural lane built from the typical parameter set in ``tests/cases/typical.json``. Every case checks itself.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - What is checked
+   * - ``normal_training_locks``
+     - lock at 40 µApp, then 2^14 words error-free with ``word_valid`` high and every threshold inside the PRBS7 eye by 7.03 σ of the model noise
+   * - ``tracking_from_precoder_state_one``
+     - the same with the far end's precoder started in the other state
+   * - ``too_weak_signal_fails``, ``dark_input_fails``, ``overload_fails``
+     - a signal too weak to train, no light with a 10 mV dark-side offset, and 200 µApp each end with a cause, ``word_valid`` low and no unknown output
+   * - ``constant_stream_never_passes``
+     - a constant stream never passes the PRBS check
+   * - ``flipped_bit_after_lock``
+     - one decoded bit flipped after lock moves no threshold out of the eye
+   * - ``data_word_offset_0`` to ``data_word_offset_3``
+     - the data word 0x36363636, precoded at the far end, for 2^16 words after lock at each of the four bit offsets against the word boundary: every threshold stays inside the PRBS7 eye and stops moving
+   * - ``light_lost_and_restored``
+     - ``word_valid`` falls within 1024 words of losing the light, every code holds, and the lane carries data again without retraining
+   * - ``bandwidth_code_nearest_target``
+     - on a parameter set whose widest-eye code differs from its 0.8 GHz code, the logic keeps the code nearest ``bw_target``
+   * - ``second_postcursor_matches_model``
+     - registers 0x18 to 0x1f against the model's own fraction at every bw code
+   * - ``reset_with_clocks_stopped``
+     - ``rst_n`` asserted between clock edges with ``ck200`` and ``ck100`` stopped, no unknown output during reset or after release
+
+The loss of signal is detected after a whole period without a middle sample, so up to 512 words of wrong data can be flagged valid after the light is lost.
+
+Crossed corners
+^^^^^^^^^^^^^^^
+
+Each block's shortest bench was run once outside CI at slow and cold (ss, 1.71 V, −40 °C), fast and hot at low supply (ff, 1.71 V, 125 °C) and with passives against transistors (ss with res and cap low, ff with res and cap high, at 27 °C). The demux and the clock path work at every crossing. The misses below are listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Miss
+   * - ff, res and cap high
+     - the TIA's widest code reaches 0.67 GHz, below the 0.68 GHz floor of the bandwidth row
+   * - ss, 1.71 V, −40 °C
+     - the s2d and VGA starve (21 µA and 0.17 mA), the VGA gain falls by 5 to 9 dB and its bandwidth to 1.1 to 1.4 GHz, the TIA peaks by 1.21 dB at code 7, the sampler trim spans ±23 mV, and the threshold DAC settles slowly with 3.6 LSB of INL
+   * - ss, res and cap low
+     - the TIA peaks by 1.67 dB at codes 6 and 7, the sampler trim spans ±30 mV, and the threshold step glitch is 0.28 LSB
+   * - ff, 1.71 V, 125 °C
+     - the threshold step glitch is 0.50 LSB
