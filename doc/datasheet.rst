@@ -1,7 +1,7 @@
 sinduo datasheet
 ================
 
-sinduo is a 3.2 Gb/s NRZ optical receiver slice in SKY130 for the receive side of a short-reach IMDD module. Photodiode current enters through a bond pad, a three-stage inverter TIA with a trimmed feedback bank limits the front end to about 0.8 GHz, and the single-ended output is made differential and amplified by a VGA. Four quarter-rate channels, clocked by 800 MHz phases 312.5 ps apart, each slice the upper and lower duobinary eyes with two StrongARM samplers. A DCVS XOR decodes the precoded data, and a TSPC 1:4 demux in each channel delivers 16 bits at 200 MHz. A monitor sampler with its own threshold DAC and demux slice watches the eye on phase 0 and never touches the data.
+sinduo is a 3.2 Gb/s NRZ optical receiver slice in SKY130 for the receive side of a short-reach IMDD module. Photodiode current enters through a bond pad, a three-stage inverter TIA with a trimmed feedback bank limits the front end to about 0.8 GHz, and the single-ended output is made differential and amplified by a VGA. Four quarter-rate channels, clocked by 800 MHz phases 312.5 ps apart, each slice the upper and lower duobinary eyes with two StrongARM samplers. A DCVS XOR decodes the precoded data, and a TSPC 1:4 demux in each channel delivers 16 bits at 200 MHz. A monitor sampler with its own threshold DAC and demux slice watches the eye on phase 0 and never touches the data. The training logic builds the 32-bit word at 100 MHz, trains every code of the lane from reset with the monitor and a PRBS checker, and tracks drift after lock.
 
 Operating conditions
 --------------------

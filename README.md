@@ -39,7 +39,7 @@ Figures of one clean-clone CI run of this release (`signoff run signoff/sinduo.t
 | threshold glitch of a skewed code step (LSB) | 0.05 | 0.10 | 0.09 | ≤ 0.25 | tdac_step, schematic |
 | logic bench: failed checks, cases, unknown bits after reset | 0, 15, 0 | | | 0, ≥ 4, 0 | logic, Icarus |
 
-The BER estimate assumes the .noise figure at the corner plus 1 mV rms of sampler noise and 2 ps rms of random jitter, and is printed at a floor of 1e-40. The ramp fails at ss, where the logic trains at −40 °C on the slowest bandwidth code and nothing revisits that code as the front end slows by half toward 125 °C. That row stays in `signoff/pending` with its three attempts, and so does everything else not met or not built: the OpenROAD flow of the logic, the TIA layout with its configuration and fault, and the misses found at crossed corners outside CI. The datasheet, `doc/datasheet.rst`, holds the registers, the training sequence, the trainable OMA range at each corner and the full results.
+The BER estimate assumes the .noise figure at the corner plus 1 mV rms of sampler noise and 2 ps rms of random jitter, and is printed at a floor of 1e-40. The ramp fails at ss, where the logic trains at −40 °C on the slowest bandwidth code and nothing revisits that code as the front end slows by half toward 125 °C. That row stays in `signoff/pending` with its three attempts, and so does everything else not met or not built: the OpenROAD flow of the logic, the TIA layout with its configuration and fault, and the misses found at crossed corners outside CI. The datasheet holds the registers, the training sequence, the trainable OMA range at each corner and the full results.
 
 The CI run took 28 minutes on 8 cores (1,684 s, with 448 s of fault reruns). Its CPU time by bench is below, in CPU minutes. The ngspice figures are the CPU seconds that each deck logged, the link figures the bench's own count, and the training in Icarus inside lane and trim is taken from the logic bench's lock case (about 0.5 minute a training, 0.3 minute to the bandwidth step). The sampler and tdac figures come from separate runs of the same decks, because signoff keeps no time for a deck.
 
