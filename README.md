@@ -77,7 +77,7 @@ Two commands do all the set-up. Each makes `build/venv` with the packages of `re
 | `make lane` | runs the typical-corner lane: block measurements, the link model, training by the logic in Icarus around the model, and the whole transistor lane on the codes that the logic found |
 | `make test` | runs the unit tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
-`make logic` runs the logic bench alone, `make benches` the block testbenches at tt (no row uses them except `tdac_step`, `tdac` and `sampler`), and `make cases` regenerates the typical parameter set in `tests/cases/typical.json` from the `params` bench at tt. `make plots` redraws the front-end and eye plots in `doc/` from the last `make lane` run, and `model/plot_training.py` and `model/plot_margin.py` draw the training trace and the margin plot from a training result and a link run.
+`make logic` runs the logic bench alone, `make benches` the block testbenches at tt (of these, rows use only `tdac` and `tdac_step`), and `make cases` regenerates the typical parameter set in `tests/cases/typical.json` from the `params` bench at tt. `make plots` redraws the front-end and eye plots in `doc/` from the last `make lane` run, and `model/plot_training.py` and `model/plot_margin.py` draw the training trace and the margin plot from a training result and a link run.
 
 The tools are ngspice 45, Icarus Verilog 13, Python 3 with the packages in `requirements.txt`, and the SKY130 PDK under `$PDK_ROOT`. `.ci/run` installs make, Icarus and the Python venv module where they are missing and calls `make test`.
 
