@@ -80,6 +80,9 @@ Pad diodes on an internal node
 
    With the new pad the typical lane (schematic, trapezoidal integration) ran with no abort at 40 and 80 µApp, with no errors in 128 bits. Its transient took 8.7 and 8.1 CPU minutes, where the old pad took 19.3 CPU minutes at 80 µApp, and 16 to 18 minutes a corner at 40 µApp in CI with three corners at once. Gear integration now completes too, in 8.6 CPU minutes at tt and 7.4 at ss. At 90 and 100 µApp the idac cannot cancel the mean photocurrent at tt, so no transient runs there.
 
+Runs killed for memory in CI
+   In the first clean-clone CI run, the ngspice runs of the lane at ss and of the trim bench at ss and −40 °C were killed by the kernel for lack of memory. Each deck of 32 AC sweeps kept every node's vector of every sweep (3.6 to 4.2 GB), and each lane transient kept every node (about 3 GB), with up to eight runs and the fault reruns sharing 24 GB. The AC deck now frees each code's plot once written, and the lane and front-end transients save only the vectors that they write. The next CI run peaked at about 14 GB and no run was killed.
+
 Link model
 ----------
 

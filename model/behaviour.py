@@ -4,7 +4,6 @@ import math
 
 import numpy as np
 
-import link
 import prbs
 from measure import MeasureError
 

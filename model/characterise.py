@@ -564,11 +564,6 @@ def prbs_transient(env, codes, bits=None, name="frontend_prbs"):
 
 # model equations
 
-def idac_current(params, code):
-    """current taken from the input by the idac"""
-    return params["afe"]["idac_lsb_a"] * code - params["afe"]["idac_fixed_a"]
-
-
 def zero_level_output(params, bw, vga, idac, zero=I_ZERO):
     """output with the light at its zero level: the behavioural model's dark level plus the zero level's share"""
     import behaviour
