@@ -640,8 +640,13 @@ def parameter_set(env, generator, dc=None, clock=None):
         sampler_delay = aperture(env, dc["afe_cm_v"], float(np.mean(path)))
         clock = {"path_s": path, "aperture_s": sampler_delay}
     delays = [p + clock["aperture_s"] for p in clock["path_s"]]
+    return assemble(env, generator, afe, dc, trips, delays), dc, clock
+
+
+def assemble(env, generator, afe, dc, trips, delays):
+    """the parameter set from its measured parts"""
     mean_delay = float(np.mean(delays))
-    params = {
+    return {
         "format": 1,
         "generator": generator,
         "corner": env["corner"], "temp_c": env["temp"], "vdd": env["vdd"],
@@ -652,4 +657,3 @@ def parameter_set(env, generator, dc=None, clock=None):
                      "trim_v": trim_table(trips), "noise_v_rms": 1e-3},
         "clock": {"phase_s": [d - mean_delay for d in delays], "jitter_s_rms": 2e-12, "delay_s": delays},
     }
-    return params, dc, clock

@@ -80,20 +80,9 @@ def corner_set(env, generator):
     path = characterise.clock_path(env, {"idac": int(round(dc["idac_balance"])), "bw": 3, "vga": 1})
     sampler_delay = characterise.aperture(env, dc["afe_cm_v"], float(np.mean(path)))
     delays = [value + sampler_delay for value in path]
-    mean_delay = float(np.mean(delays))
     afe = {table: {} for table in ["pulse", "ohms_dc", "bandwidth_hz", "noise_v_rms", "offset_by_code_v"]}
     afe.update({name: dc[name] for name in ["offset_v", "swing_v", "idac_lsb_a", "idac_fixed_a", "mute_v"]})
-    return {
-        "format": 1,
-        "generator": generator,
-        "corner": env["corner"], "temp_c": env["temp"], "vdd": env["vdd"],
-        "ui_s": characterise.UI,
-        "afe": afe,
-        "thresholds": {name: {"offset_v": dc[name][0], "lsb_v": dc[name][1]} for name in ["high", "low", "monitor"]},
-        "samplers": {"offset_v": {name: float(trips[0]) for name in characterise.SAMPLERS},
-                     "trim_v": characterise.trim_table(trips), "noise_v_rms": 1e-3},
-        "clock": {"phase_s": [value - mean_delay for value in delays], "jitter_s_rms": 2e-12, "delay_s": delays},
-    }
+    return characterise.assemble(env, generator, afe, dc, trips, delays)
 
 
 def extreme(values):
