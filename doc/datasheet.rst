@@ -286,7 +286,7 @@ sinduo ports the receiver of "A 16-Gb/s −11.6-dBm OMA Sensitivity 0.7-pJ/bit O
 Results
 -------
 
-Every figure below comes from one clean-clone run of ``.ci/run`` (``signoff run signoff/sinduo.toml``) of commit fdeffae, the last commit before this release that changed a circuit, a bench or the logic, except where a table names another run. Every block is a schematic with estimated wire loads, because no block is drawn yet. The lane carries 128 bits of precoded PRBS7 at 40 µApp OMA through the whole transistor lane on the codes that the logic found on the model at the same corner, and compares them with those sent. A run this short proves no low error rate, and ngspice's devices are silent in a transient.
+Every figure below comes from one clean-clone run of ``.ci/run`` (``signoff run signoff/sinduo.toml``) of commit fdeffae. The later commits change documents, drop unused model code and merge two copies of the parameter-set assembly, with the same results, except where a table names another run. Every block is a schematic with estimated wire loads, because no block is drawn yet. The lane carries 128 bits of precoded PRBS7 at 40 µApp OMA through the whole transistor lane on the codes that the logic found on the model at the same corner, and compares them with those sent. A run this short proves no low error rate, and ngspice's devices are silent in a transient.
 
 .. list-table:: Lane, from the ``lane`` bench (schematic)
    :header-rows: 1

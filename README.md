@@ -20,7 +20,7 @@ sinduo is the receive slice of a short-reach IMDD optical link in SKY130 at 1.8 
 
 ## Results
 
-Figures of one clean-clone CI run (`signoff run signoff/sinduo.toml`) of commit fdeffae, the last commit before this release that changed a circuit, a bench or the logic, at 40 µApp OMA and 10 dB extinction ratio. Every block is a schematic with estimated wire loads, because no block is drawn yet, so the eye rows, which the specification sets on the extracted TIA, stand on the schematic. The lane carries 128 bits of precoded PRBS7 through pad, front end, samplers, XOR and demux on the codes that the logic found by training on the model at the same corner, so it proves no low error rate. The link figures are estimates of the model, built from block simulations at the corner.
+Figures of one clean-clone CI run (`signoff run signoff/sinduo.toml`) of commit fdeffae. The later commits change documents, drop unused model code and merge two copies of the parameter-set assembly, with the same results, at 40 µApp OMA and 10 dB extinction ratio. Every block is a schematic with estimated wire loads, because no block is drawn yet, so the eye rows, which the specification sets on the extracted TIA, stand on the schematic. The lane carries 128 bits of precoded PRBS7 through pad, front end, samplers, XOR and demux on the codes that the logic found by training on the model at the same corner, so it proves no low error rate. The link figures are estimates of the model, built from block simulations at the corner.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
