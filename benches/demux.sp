@@ -121,6 +121,10 @@ set errors = 0
 set compared = 0
 set setup = 1
 set hold = 1
+set out_early = 1
+set out_late = 0
+set skew_early = 1
+set skew_late = -1
 
 * the divider is in state (3 + run) mod 4 when the second reset pulse arrives
 foreach run 0 1 2 3
@@ -187,6 +191,44 @@ foreach run 0 1 2 3
     end
   end
 
+* output delay to the logic, from a falling ck200 edge to each bit's change,
+* interpolated between time points; bits that hold their value add nothing
+  foreach slice d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 mon0 mon1 mon2 mon3
+    let wave = v($slice)
+    let high = wave gt half
+    let change = abs(high[1,points-1] - high[0,points-2]) gt 0.5
+    let step = wave[1,points-1] - wave[0,points-2] + (1 - change)
+    let cross = time[0,points-2] + (half - wave[0,points-2]) * (later - time[0,points-2]) / step
+    foreach edge 2 3 4 5
+      meas tran tfall when v(ck200)=$&half fall=$edge td=10.7n
+      let window = change * (cross gt tfall) * (cross lt tfall + 2.5e-9)
+      if vecmax(window) gt 0.5
+        let late = vecmax(cross * window) - tfall
+        let early = vecmin(cross * window + 1 - window) - tfall
+        if late gt $out_late
+          set out_late = "$&late"
+        end
+        if early lt $out_early
+          set out_early = "$&early"
+        end
+      end
+    end
+  end
+
+* ck100 against the ck200 edge it rises with
+  foreach edge 1 2
+    meas tran trise100 when v(ck100)=$&half rise=$edge td=10.7n
+    let from = trise100 - 1e-9
+    meas tran trise200 when v(ck200)=$&half rise=1 td=$&from
+    let skew = trise100 - trise200
+    if skew gt $skew_late
+      set skew_late = "$&skew"
+    end
+    if skew lt $skew_early
+      set skew_early = "$&skew"
+    end
+  end
+
 * clock path and supply currents, first run
   if $run eq 0
     let low = 0.1 * $supply
@@ -248,6 +290,14 @@ echo "demux_order_errors = $errors"
 echo "demux_bits = $compared"
 echo "demux_setup_ps = $&setup_ps"
 echo "demux_hold_ps = $&hold_ps"
+let out_early_ps = $out_early * 1e12
+let out_late_ps = $out_late * 1e12
+let skew_early_ps = $skew_early * 1e12
+let skew_late_ps = $skew_late * 1e12
+echo "demux_out_early_ps = $&out_early_ps"
+echo "demux_out_late_ps = $&out_late_ps"
+echo "ck100_skew_early_ps = $&skew_early_ps"
+echo "ck100_skew_late_ps = $&skew_late_ps"
 echo "clkbuf_delay_ps = $clock_delay"
 echo "clkbuf_slew_ps = $clock_slew"
 echo "clkbuf_spread_ps = $clock_spread"
