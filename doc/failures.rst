@@ -124,6 +124,9 @@ Post-cursor registers stuck at full scale
 Bandwidth target set by hand
    The reset value of ``bw_target`` was first an estimate for a second-order 0.8 GHz response (48, 0.19), which on the typical parameter set kept bw 3 at 0.713 GHz. It is now the fraction that the typical set itself gives at bw 4 and vga 1, the codes nearest 0.8 GHz (35, 0.137).
 
+Post-cursor read short at the slow codes
+   With the typical parameter set remade on the extracted TIA, the logic bench read 0.328 at bw 0 against the model's 0.476 (``second_postcursor_matches_model``). The bandwidth step measures every code at the vga code that the gain step set, and at bw 0 and vga 2 the top level's upper median lies near 143 monitor codes, beyond the full scale of 127, so the median search stopped at 127. The search now takes its reference at threshold 0, which counts every top-level sample, and searches from 0. A code whose upper median reaches full scale reads 0xff and is left out of the choice. On the remade set bw 0 and 1 read full scale and the other codes are within 0.012 of the model. The reset value of ``bw_target`` stays 35, which on the remade set lies between bw 4 (0.73 GHz at vga 1, 0.160) and bw 5 (0.86 GHz, 0.094).
+
 Repeated word walked the low threshold
    With the data word 0x36363636 at bit offset 2, channel 0 sees only the middle and top levels. The bottom edge could not be measured and held, while the lower edge of the middle level followed the narrow middle level of that pattern, so ``thl`` moved from 38 to 23 and left 12 to 16 mV inside the PRBS7 eye where 19.4 mV is needed for 1e-12. Each edge now counts samples of its own level (outer samples above the monitor for the top level, below it for the bottom level), and a threshold moves only while both edges of its eye were last measured on at least 64 such samples.
 

@@ -26,8 +26,10 @@ TRIM_NAMES = [f"trim_{name}" for name in characterise.SAMPLERS]
 
 
 def generator(env, command):
-    return (f"model/receiver.py {command}, {env['corner']} corner, {env['temp']:g} C, {env['vdd']:g} V, "
-            f"schematic blocks")
+    extracted = spice.extracted_cells(env["netlist"])
+    netlist = (f"extracted {', '.join(extracted)}, other blocks schematic" if extracted
+               else "schematic blocks")
+    return f"model/receiver.py {command}, {env['corner']} corner, {env['temp']:g} C, {env['vdd']:g} V, {netlist}"
 
 
 def write_params(env, params, name="params.json"):

@@ -47,6 +47,17 @@ def environment():
     }
 
 
+def extracted_cells(netlist):
+    """cells that signoff took from a layout, from the netlist's own cell labels"""
+    names = []
+    with open(netlist) as handle:
+        for line in handle:
+            match = re.match(r"^\* (\w+), extracted by ", line)
+            if match:
+                names.append(match.group(1))
+    return names
+
+
 def condition(env, temp=None, vdd=None):
     """the same corner at another temperature or supply"""
     changed = dict(env)

@@ -1,7 +1,7 @@
 `timescale 1ns/1ps
 
 module sinduo_logic #(
-  // h2 fraction of the typical model at its 0.8 GHz code (bw 4, vga 1)
+  // h2 fraction between bw 4 and bw 5 of the typical model at vga 1, about 0.78 GHz
   parameter logic [7:0]  BW_TARGET   = 8'd35,
   parameter int unsigned SETTLE      = 8,
   parameter int unsigned LEVEL_LIMIT = 110

@@ -604,7 +604,7 @@ module training_sequencer #(
             if (plateaus_ok && levels_found) begin
               thh_d           = 7'(upper_centre);
               thl_d           = 7'(-lower_centre);
-              thm_d           = upper_centre;
+              thm_d           = '0;
               measure         = 1'b1;
               measure_return  = PhH2Start;
               measure_window  = WindowH2;
@@ -673,7 +673,12 @@ module training_sequencer #(
           search_low_d = thm_q[6:0] + 7'd1;
         end
         if (search_low_d == search_high_d) begin
-          if (!split_q) begin
+          // an upper median at full scale is clipped by the monitor range, so the
+          // code is left without a valid fraction rather than given too small a one
+          if (!split_q && search_low_d == 7'd127) begin
+            h2_d[bw_q] = 8'hff;
+            phase_d    = PhBwNext;
+          end else if (!split_q) begin
             median_d     = search_low_d;
             split_d      = 1'b1;
             median_start = 1'b1;
@@ -829,9 +834,9 @@ module training_sequencer #(
       default: ;
     endcase
 
-    // median search from thh to full scale, one measurement at the middle of the window each step
+    // median search from zero to full scale, one measurement at the middle of the window each step
     if (median_start) begin
-      search_low_d  = thh_q;
+      search_low_d  = '0;
       search_high_d = 7'd127;
     end
     if (median_start || median_step) begin

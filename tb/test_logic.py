@@ -29,6 +29,8 @@ Q_BER = 7.03
 LOSS_WORDS = 1 << 10
 FRACTION_TOLERANCE = 0.04
 FRACTION_RELATIVE = 0.1
+SATURATED = 0xff
+SATURATION_MARGIN = 0.1
 BANDWIDTH_TARGET_HZ = 0.8e9
 
 
@@ -329,7 +331,8 @@ async def second_postcursor_matches_model(dut):
     findings = Findings()
     findings.expect(result["state"] in (closed_loop.THRESHOLD, closed_loop.THRESHOLD + 1, closed_loop.LOCKED),
                     f"training stopped in {result['state_name']} ({result['cause_text']})")
-    measured, model = [], []
+    target = (result["registers"]["0x02"] or 0) / 256
+    measured, model, saturated = [], [], []
     for bw in range(8):
         value = result["registers"][f"0x{0x18 + bw:02x}"]
         instant = behaviour.eye_centre(params, bw, vga) + params["clock"]["phase_s"][0]
@@ -339,12 +342,24 @@ async def second_postcursor_matches_model(dut):
         if value is None:
             findings.expect(False, f"register 0x{0x18 + bw:02x} is unknown")
             continue
+        if value == SATURATED:
+            saturated.append(bw)
+            continue
         limit = FRACTION_TOLERANCE + FRACTION_RELATIVE * abs(expected)
         findings.expect(abs(value / 256 - expected) <= limit,
                         f"bw {bw}: measured {value / 256:.3f}, model {expected:.3f}")
+
+    # the top level can pass the monitor's full scale only at the slow codes, far from the target
+    read = [model[bw] for bw in range(8) if bw not in saturated and measured[bw] is not None]
+    findings.expect(len(read) >= 4, f"only {len(read)} codes were read")
+    for bw in saturated:
+        findings.expect(model[bw] > max(read, default=1.0) and model[bw] > target + SATURATION_MARGIN,
+                        f"bw {bw} read as saturated, model {model[bw]:.3f}, target {target:.3f}")
     record("second_postcursor_matches_model",
-           "measured " + " ".join("unknown" if value is None else f"{value:.3f}" for value in measured)
-           + ", model " + " ".join(f"{value:.3f}" for value in model), vga=vga, measured=measured, model=model)
+           "measured " + " ".join("unknown" if value is None else "full scale" if bw in saturated
+                                  else f"{value:.3f}" for bw, value in enumerate(measured))
+           + ", model " + " ".join(f"{value:.3f}" for value in model), vga=vga, measured=measured, model=model,
+           saturated=saturated)
     findings.conclude()
 
 

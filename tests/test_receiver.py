@@ -176,3 +176,29 @@ def test_children_cpu_counts_a_finished_child():
                    check=True)
     spent = receiver.children_cpu_s() - start
     assert 0.25 < spent < 1.5
+
+
+# generator label
+
+def generator_of(tmp_path, text):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(text)
+    env = {"netlist": str(netlist), "corner": "ss", "temp": 125.0, "vdd": 1.71}
+    return receiver.generator(env, "params")
+
+
+def test_generator_names_the_extracted_cell(tmp_path):
+    label = generator_of(tmp_path, "* The cells of bench params\n* tia, extracted by Magic\n.subckt tia in out\n"
+                                   ".ends\n* pad\n.subckt pad io\n.ends\n")
+    assert label == "model/receiver.py params, ss corner, 125 C, 1.71 V, extracted tia, other blocks schematic"
+
+
+def test_generator_all_schematic(tmp_path):
+    label = generator_of(tmp_path, "* The cells of bench params\n* tia\n.subckt tia in out\n.ends\n")
+    assert label.endswith("1.71 V, schematic blocks")
+
+
+def test_generator_missing_netlist(tmp_path):
+    env = {"netlist": str(tmp_path / "absent.spice"), "corner": "tt", "temp": 27.0, "vdd": 1.8}
+    with pytest.raises(OSError):
+        receiver.generator(env, "params")
