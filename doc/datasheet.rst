@@ -123,7 +123,7 @@ The TIA is the one block drawn so far. ``layout/tia.tcl`` places the kit's Magic
 
 The kit gives no electromigration rule, so the layout takes 0.65 mA/µm on metal 1 and 2 and 1.5 mA/µm on metal 3, the estimates published for this metal stack. At ff the TIA draws 2.56 mA. From an operating point of the extracted TIA at ff, run once outside CI, no source or drain column carries more than 0.61 mA/µm of its strap's width. Via currents were not checked against any rule. Each rail is 4.5 µm of metal 1. Every source and drain column of the amplifier has vias along its whole length and a metal 2 strap as wide as its finger pitch allows (0.34 µm for the nfets and 0.5 µm for the pfets), and the finger counts keep each column within its strap. The out and n2 tracks are 0.8 and 0.6 µm wide where they carry their stage's current. Both rails lie under the row, so no strap from a device to its track crosses a rail.
 
-``signoff/tia.toml`` holds the block alone at tt, ss and ff. It requires zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match against ``spice/tia.spice``, and the capacitance-only extraction (305 fF of wiring, 80 fF of it between the rails), on which the ``tia_peaking`` row holds the closed-loop peaking at every bandwidth code to 1 dB. Its bench loads the TIA as in the lane: the photodiode and bond wire, 155 fF for the pad and idac at code 57, and 15 fF for the s2d input. Every bench of ``signoff/sinduo.toml`` that holds the TIA simulates this extraction.
+``signoff/tia.toml`` holds the block alone at tt, ss and ff. It requires zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match against ``spice/tia.spice``, and the capacitance-only extraction (305 fF of wiring, 80 fF of it between the rails), on which the ``tia_peaking`` row holds the closed-loop peaking at every bandwidth code to 1 dB. Its bench loads the TIA as in the lane: the photodiode and bond wire, 155 fF for the pad and idac at code 57, and 15 fF for the s2d input. The 155 fF is the typical figure. An ac run of the pad, bias and idac at code 57, driven at the TIA's input operating point and made once outside CI, gives 155, 164 and 145 fF at tt, ss and ff between 1 and 2 GHz, and ``tia_peaking`` with those loads at ss and ff (``signoff sim`` on commit a336401) gives 0.67 and 0.00 dB. Every bench of ``signoff/sinduo.toml`` that holds the TIA simulates this extraction.
 
 .. list-table:: TIA −3 dB bandwidth (GHz) at codes 0, 3, 5 and 7, and the worst peaking (dB), from ``signoff sim`` runs of ``tia_peaking`` on commit a1e5d51
    :header-rows: 1
@@ -220,9 +220,9 @@ The logic (``rtl/sinduo_logic.sv``) takes ``d``, ``mon``, ``ck200``, ``ck100`` a
    * - 0x18 to 0x1f
      - h2_fraction
      - ro
-     - second post-cursor fraction measured at bw 0 to 7, unsigned Q0.8
+     - second post-cursor fraction measured at bw 0 to 7, unsigned Q0.8. 0xff where the top level passed the monitor's full scale or too few outer samples arrived, and such a code is never chosen
 
-The reset value of ``bw_target`` is the fraction that the typical parameter set gives at bw 4 and vga 1, the codes whose AFE bandwidth is nearest 0.8 GHz (0.846 GHz).
+The reset value of ``bw_target`` lies between the fractions that the typical parameter set gives at bw 4 and bw 5 at vga 1 (0.160 at 0.73 GHz and 0.094 at 0.86 GHz), about 0.78 GHz by interpolation.
 
 Training sequence
 ^^^^^^^^^^^^^^^^^
@@ -525,7 +525,7 @@ With the schematic TIA of the previous release, the whole transistor lane was ru
 Logic bench
 ^^^^^^^^^^^
 
-The ``logic`` bench runs the logic in Icarus, through cocotb, around the behavioural lane built from the typical parameter set in ``tests/cases/typical.json``. That set was made by the ``params`` bench at tt with the schematic TIA and is kept as a fixed input. Every case checks itself.
+The ``logic`` bench runs the logic in Icarus, through cocotb, around the behavioural lane built from the typical parameter set in ``tests/cases/typical.json``. That set is made by the ``params`` bench at tt with the extracted TIA (``make cases``) and is kept as a fixed input. Every case checks itself.
 
 .. list-table::
    :header-rows: 1
@@ -549,7 +549,7 @@ The ``logic`` bench runs the logic in Icarus, through cocotb, around the behavio
    * - ``bandwidth_code_nearest_target``
      - on a parameter set whose widest-eye code differs from its 0.8 GHz code, the logic keeps the code nearest ``bw_target``
    * - ``second_postcursor_matches_model``
-     - registers 0x18 to 0x1f against the model's own fraction at every bw code
+     - registers 0x18 to 0x1f against the model's own fraction at every bw code, within 0.04 and 10 %. A full-scale reading (0xff) passes only at a code whose model fraction exceeds that of every code read and the target by 0.1, and at least four codes must be read
    * - ``reset_with_clocks_stopped``
      - ``rst_n`` asserted between clock edges with ``ck200`` and ``ck100`` stopped, no unknown output during reset or after release
 

@@ -125,6 +125,40 @@ Verification of the built lane changed the design in the places below. Each fail
      - The specification sets the eye rows on the extracted TIA.
      - ``signoff/tia.toml`` (DRC, LVS, ``tia_peaking`` at tt, ss and ff, the layout fault) and every bench of ``signoff/sinduo.toml`` that holds the TIA.
 
+Findings on the drawn TIA
+-------------------------
+
+The TIA layout and its place in the lane were reviewed after the first clean-clone run with the extraction. Each finding has a severity, a disposition, and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Finding
+     - Severity
+     - Fix or disposition
+     - Test or run that covers it
+   * - The extracted TIA peaks by 1.44 dB at code 7 at ss, 1.71 V and −40 °C, and by 2.45 dB at ss with res and cap low, against 1 dB.
+     - medium
+     - Open. Widening stage 1 by 1.6 instead of 1.3 brought the ss cold peaking to 0.75 dB in a netlist experiment, but every finger count and lane figure would have to be remade.
+     - ``tia_peaking`` at the crossed corners outside CI, listed in ``signoff/pending`` as ``crossed-ss-tia-peaking``.
+   * - ``tia_peaking`` loads the TIA input with 155 fF, the pad and idac measured at tt only.
+     - low
+     - The pad, bias and idac at code 57 were measured at ss and ff as well (164 and 145 fF), and the peaking with those loads stays under 1 dB (0.67 and 0.00 dB).
+     - An ac run of the pad and idac at each corner and ``signoff sim`` of ``tia_peaking`` at ss and ff, outside CI (datasheet, TIA layout).
+   * - The current in each source and drain column was checked once, by a script outside the project, and via currents not at all.
+     - low
+     - The kit has no electromigration rule. The figures and the limits assumed are stated in the datasheet, with the via currents named as unchecked.
+     - The operating point of the extracted TIA at ff, outside CI.
+   * - ``benches/tia_peaking.sp`` repeats the code loop of ``benches/tia_ac.sp``.
+     - low
+     - Both are kept. ``tia_ac`` keeps the real pad, idac and bias at the input for the lane's block set, while ``tia_peaking`` must hold the TIA alone for its own configuration.
+     - ``tia_ac`` in ``signoff/sinduo.toml`` and ``tia_peaking`` in ``signoff/tia.toml``, in every CI run.
+   * - The device row leaves a gap of about 5 µm under the bank's right end, and the block is 97.5 µm wide against a 58 µm bank.
+     - low
+     - Kept. It costs area only, and the TIA is 4,185 µm² of a lane whose other blocks are not drawn.
+     - DRC and LVS of ``signoff/tia.toml``.
+
 Risks without a failing case
 ----------------------------
 
