@@ -79,6 +79,12 @@ module eye_tracker #(
   logic              dc_valid_d, dc_valid_q;
   logic [1:0]        dc_last_d, dc_last_q;
 
+  // probe and dc outcomes, registered a cycle before they are applied
+  logic              judged_q;
+  logic              edge_step_q, probe_counted_q;
+  logic [7:0]        edge_moved_q;
+  logic              dc_step_q, dc_high_q, dc_low_q, dc_down_q;
+
   logic              dc_agree, dc_populated, dc_spread, dc_high, dc_low, dc_down;
   logic [12:0]       dc_least, dc_minority;
   logic signed [14:0] dc_deviation, dc_margin;
@@ -277,29 +283,31 @@ module eye_tracker #(
       meter_start_d = 1'b1;
     end
 
-    if (meter_done) begin
+    // the meter holds its counts until its next window ends, so its outcome is
+    // judged in the cycle after it is done, with the comparisons registered
+    if (judged_q) begin
       if (slot_plateau) begin
         // a probe that moved its edge is repeated on the same side, one that
         // held switches side, so a drifting edge is followed at every visit
-        if (probe_valid_q && before_valid_q && agree && populated && !hold) begin
-          if (edge_moved != edge_value && edge_allowed) begin
-            edge_d[probe_edge_q] = 8'(edge_moved);
+        if (probe_valid_q && before_valid_q && probe_counted_q && !hold) begin
+          if (edge_step_q) begin
+            edge_d[probe_edge_q] = edge_moved_q;
           end else begin
             side_d[probe_edge_q] = !side_q[probe_edge_q];
           end
         end
         if (probe_valid_q && before_valid_q && !hold) begin
-          fresh_d[probe_edge_q] = agree && populated;
+          fresh_d[probe_edge_q] = probe_counted_q;
         end
         // idac moves one code once two dc windows in a row, each with enough
         // middle samples and steady traffic, found the level off the same side
         if (dc_valid_q && before_valid_q && !hold) begin
-          if (dc_agree && dc_populated && (dc_spread || dc_confirmed) && (dc_high || dc_low)) begin
-            dc_last_d = {dc_high, dc_low};
-            if (dc_last_q == {dc_high, dc_low}) begin
-              if (dc_down && idac_q != 7'd0) begin
+          if (dc_step_q) begin
+            dc_last_d = {dc_high_q, dc_low_q};
+            if (dc_last_q == {dc_high_q, dc_low_q}) begin
+              if (dc_down_q && idac_q != 7'd0) begin
                 idac_d = idac_q - 7'd1;
-              end else if (!dc_down && idac_q != 7'd127) begin
+              end else if (!dc_down_q && idac_q != 7'd127) begin
                 idac_d = idac_q + 7'd1;
               end
             end
@@ -452,6 +460,28 @@ module eye_tracker #(
       dc_count_q     <= dc_count_d;
       dc_valid_q     <= dc_valid_d;
       dc_last_q      <= dc_last_d;
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      judged_q        <= 1'b0;
+      edge_step_q     <= 1'b0;
+      probe_counted_q <= 1'b0;
+      edge_moved_q    <= '0;
+      dc_step_q       <= 1'b0;
+      dc_high_q       <= 1'b0;
+      dc_low_q        <= 1'b0;
+      dc_down_q       <= 1'b0;
+    end else begin
+      judged_q        <= meter_done;
+      edge_step_q     <= edge_moved != edge_value && edge_allowed;
+      probe_counted_q <= agree && populated;
+      edge_moved_q    <= 8'(edge_moved);
+      dc_step_q       <= dc_agree && dc_populated && (dc_spread || dc_confirmed) && (dc_high || dc_low);
+      dc_high_q       <= dc_high;
+      dc_low_q        <= dc_low;
+      dc_down_q       <= dc_down;
     end
   end
 
