@@ -168,7 +168,7 @@ The logic (``rtl/sinduo_logic.sv``) takes ``d``, ``mon``, ``ck200``, ``ck100`` a
      - received word at 100 MHz, ``word[0]`` the earliest bit, valid only while locked and the signal is present
    * - ``reg_addr[5:0]``, ``reg_wdata[15:0]``, ``reg_we``, ``reg_rdata[15:0]``
      - in, out
-     - register port at 100 MHz, read combinationally
+     - register port at 100 MHz. Read data is registered and follows the address by one ``ck100`` cycle
 
 .. list-table:: Registers
    :header-rows: 1
@@ -494,7 +494,7 @@ The CI run took 1,678 s on 8 cores with 409 s of fault reruns, and about 137 CPU
 Trainable input range
 ^^^^^^^^^^^^^^^^^^^^^
 
-Training succeeds over the OMA range below, from training on the model with the parameter set of the ``params`` bench at each corner (every block a schematic, the TIA too) and the logic of the previous release, at 10 dB extinction ratio. The range was not run again with the extracted TIA or the bandwidth step's top-code repair. Beyond the range training stops with the cause given. The upper end is set by the idac range (63.5 µA against the mean photocurrent) and by the outer levels at vga 0, the lower end by the eye.
+Training succeeds over the OMA range below, at 10 dB extinction ratio, from ``make range`` on commit d45759b (outside CI): the ``params`` bench at each corner with the extracted TIA, then training on the model at 10, 15, 20, 30, 40, 60, 80 and 100 µApp. Beyond the range training stops with the cause given. The upper end is set by the idac range (63.5 µA against the mean photocurrent) and by the outer levels at vga 0.
 
 .. list-table::
    :header-rows: 1
@@ -502,25 +502,21 @@ Training succeeds over the OMA range below, from training on the model with the 
    * - Corner
      - Trains from
      - Trains up to
-     - Below the range
      - Above the range
    * - tt
      - 10 µApp (lowest tried)
      - 80 µApp
-     -
      - 100 µApp: dc stuck low (0x22)
    * - ss
-     - 15 µApp
+     - 10 µApp (lowest tried)
      - 60 µApp
-     - 10 µApp: PRBS errors (0x86)
      - 80 µApp: gain too strong (0x45), 100 µApp: dc stuck low (0x22)
    * - ff
      - 10 µApp (lowest tried)
      - 80 µApp
-     -
      - 100 µApp: dc stuck low (0x22)
 
-With the schematic TIA of the previous release, the whole transistor lane was run at tt at 40 and 80 µApp and at ss and ff at 40 µApp, each with no time-step abort and no bit error in 128 bits. The lane was not run at the ends of the ss and ff ranges.
+With the schematic TIA of an earlier release, training at ss stopped at 10 µApp with PRBS errors (0x86), and the other ends were as above. With the schematic TIA of the previous release, the whole transistor lane was run at tt at 40 and 80 µApp and at ss and ff at 40 µApp, each with no time-step abort and no bit error in 128 bits. The lane was not run at the ends of the ss and ff ranges.
 
 Logic bench
 ^^^^^^^^^^^

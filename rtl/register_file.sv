@@ -48,11 +48,12 @@ module register_file #(
   localparam logic [5:0] AddrTrimM    = 6'h10;
   localparam logic [5:0] AddrLevels   = 6'h11;
 
-  logic       train_q, track_en_q;
-  logic       unused_wdata;
+  logic        train_q, track_en_q;
+  logic [15:0] rdata_d, rdata_q;
+  logic        unused_wdata;
 
   assign unused_wdata = ^reg_wdata[15:8];
-  logic [7:0] bw_target_q;
+  logic [7:0]  bw_target_q;
 
   // writable fields, train clears itself after one cycle
   always_ff @(posedge clk or negedge rst_n) begin
@@ -77,24 +78,35 @@ module register_file #(
   assign bw_target = bw_target_q;
 
   always_comb begin
-    reg_rdata = '0;
+    rdata_d = '0;
     unique case (reg_addr)
-      AddrCtrl:     reg_rdata = {14'd0, track_en_q, 1'b0};
-      AddrStatus:   reg_rdata = {1'b0, signal_lost, word_valid, locked, cause, state};
-      AddrBwTarget: reg_rdata = {8'd0, bw_target_q};
-      AddrFront:    reg_rdata = {3'd0, mute, vga, bw, idac};
-      AddrThresh:   reg_rdata = {1'b0, thl, 1'b0, thh};
-      AddrMonitor:  reg_rdata = {8'd0, thm};
-      AddrErrors:   reg_rdata = errors;
-      AddrSteps:    reg_rdata = steps;
-      6'h08, 6'h09, 6'h0a, 6'h0b: reg_rdata = {11'd0, trim_h[reg_addr[1:0]]};
-      6'h0c, 6'h0d, 6'h0e, 6'h0f: reg_rdata = {11'd0, trim_l[reg_addr[1:0]]};
-      AddrTrimM:    reg_rdata = {11'd0, trim_m};
-      AddrLevels:   reg_rdata = {level_bottom, level_top};
+      AddrCtrl:     rdata_d = {14'd0, track_en_q, 1'b0};
+      AddrStatus:   rdata_d = {1'b0, signal_lost, word_valid, locked, cause, state};
+      AddrBwTarget: rdata_d = {8'd0, bw_target_q};
+      AddrFront:    rdata_d = {3'd0, mute, vga, bw, idac};
+      AddrThresh:   rdata_d = {1'b0, thl, 1'b0, thh};
+      AddrMonitor:  rdata_d = {8'd0, thm};
+      AddrErrors:   rdata_d = errors;
+      AddrSteps:    rdata_d = steps;
+      6'h08, 6'h09, 6'h0a, 6'h0b: rdata_d = {11'd0, trim_h[reg_addr[1:0]]};
+      6'h0c, 6'h0d, 6'h0e, 6'h0f: rdata_d = {11'd0, trim_l[reg_addr[1:0]]};
+      AddrTrimM:    rdata_d = {11'd0, trim_m};
+      AddrLevels:   rdata_d = {level_bottom, level_top};
       6'h18, 6'h19, 6'h1a, 6'h1b, 6'h1c, 6'h1d, 6'h1e, 6'h1f:
-        reg_rdata = {8'd0, h2_fraction[reg_addr[2:0]]};
-      default:      reg_rdata = '0;
+        rdata_d = {8'd0, h2_fraction[reg_addr[2:0]]};
+      default:      rdata_d = '0;
     endcase
   end
+
+  // read data is registered, so a read returns the addressed field one cycle later
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      rdata_q <= '0;
+    end else begin
+      rdata_q <= rdata_d;
+    end
+  end
+
+  assign reg_rdata = rdata_q;
 
 endmodule

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 import cocotb
-from cocotb.triggers import Event, FallingEdge, Timer
+from cocotb.triggers import Event, FallingEdge, RisingEdge, Timer
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
@@ -114,16 +114,21 @@ class ClosedLoop:
         self.register_busy = False
 
     async def read_registers(self):
+        # read data follows the address by one ck100 edge
         dut = self.dut
         self.register_busy = True
         values = {}
         for address in REGISTERS:
+            await FallingEdge(dut.ck100)
             dut.reg_addr.value = address
-            await Timer(1, "ps")
+            await RisingEdge(dut.ck100)
+            await Timer(1, "ns")
             value = dut.reg_rdata.value
             values[address] = value.to_unsigned() if value.is_resolvable else None
+        await FallingEdge(dut.ck100)
         dut.reg_addr.value = STATUS
-        await Timer(1, "ps")
+        await RisingEdge(dut.ck100)
+        await Timer(1, "ns")
         self.register_busy = False
         return values
 
