@@ -79,11 +79,28 @@ module eye_tracker #(
   logic              dc_valid_d, dc_valid_q;
   logic [1:0]        dc_last_d, dc_last_q;
 
-  // probe and dc outcomes, registered a cycle before they are applied
-  logic              judged_q;
-  logic              edge_step_q, probe_counted_q;
-  logic [7:0]        edge_moved_q;
-  logic              dc_step_q, dc_high_q, dc_low_q, dc_down_q;
+  // probe and dc outcomes, judged in three registered stages
+  typedef struct packed {
+    logic [12:0] ones_before;
+    logic [12:0] ones_after;
+    logic [12:0] ones_probe;
+    logic [12:0] count_before;
+    logic [12:0] count_after;
+    logic [12:0] count_probe;
+  } probe_counts_t;
+
+  logic [2:0]         judged_q;
+  probe_counts_t      counts_q;
+  logic [12:0]        own_count_q;
+  logic               agree_q;
+  logic signed [14:0] deviation_q;
+  logic               edge_step_q, probe_counted_q;
+  logic [7:0]         edge_moved_q;
+  logic [12:0]        dc_least_q, dc_minority_q;
+  logic               dc_agree_q;
+  logic signed [14:0] dc_deviation_q, dc_margin_q;
+  logic signed [8:0]  dc_followed_q;
+  logic               dc_step_q, dc_high_q, dc_low_q, dc_down_q;
 
   logic              dc_agree, dc_populated, dc_spread, dc_high, dc_low, dc_down;
   logic [12:0]       dc_least, dc_minority;
@@ -161,28 +178,35 @@ module eye_tracker #(
       count_probe  = probe_q.middle_count;
     end
 
-    // own level in both plateaus and the probe: middle samples, or outer samples
-    // above (top) or below (bottom) the monitor. in the probe this counts the
-    // level less the tail that crosses it
+  end
+
+  // own level in both plateaus and the probe: middle samples, or outer samples
+  // above (top) or below (bottom) the monitor. in the probe this counts the
+  // level less the tail that crosses it
+  always_comb begin
     unique case (probe_edge_q)
-      2'd1:    own_count = smaller(smaller(ones_before, ones_after), ones_probe);
-      2'd3:    own_count = smaller(smaller(count_before - ones_before, count_after - ones_after),
-                                   count_probe - ones_probe);
-      default: own_count = smaller(smaller(count_before, count_after), count_probe);
+      2'd1:    own_count = smaller(smaller(counts_q.ones_before, counts_q.ones_after), counts_q.ones_probe);
+      2'd3:    own_count = smaller(smaller(counts_q.count_before - counts_q.ones_before,
+                                           counts_q.count_after - counts_q.ones_after),
+                                   counts_q.count_probe - counts_q.ones_probe);
+      default: own_count = smaller(smaller(counts_q.count_before, counts_q.count_after), counts_q.count_probe);
     endcase
 
-    agree     = difference(ones_before, ones_after) <= 13'(TOLERANCE)
-             && difference(count_before, count_after) <= 13'(TOLERANCE)
-             && difference(count_probe, count_before) <= 13'(TOLERANCE);
-    populated = own_count >= 13'(MIN_CLASS);
+    agree = difference(counts_q.ones_before, counts_q.ones_after) <= 13'(TOLERANCE)
+         && difference(counts_q.count_before, counts_q.count_after) <= 13'(TOLERANCE)
+         && difference(counts_q.count_probe, counts_q.count_before) <= 13'(TOLERANCE);
 
     // twice the deviation from the plateau, counted into the level
-    deviation = 15'(2 * 15'(ones_probe)) - 15'(ones_before) - 15'(ones_after);
+    deviation = 15'(2 * 15'(counts_q.ones_probe)) - 15'(counts_q.ones_before) - 15'(counts_q.ones_after);
     if (probe_edge_q == 2'd1 || probe_edge_q == 2'd2) deviation = -deviation;
-    margin = 15'(own_count >> 4);
+  end
 
-    move_centre = !probe_outer_q && deviation > margin;
-    move_level  = probe_outer_q && deviation <= margin;
+  always_comb begin
+    populated = own_count_q >= 13'(MIN_CLASS);
+    margin    = 15'(own_count_q >> 4);
+
+    move_centre = !probe_outer_q && deviation_q > margin;
+    move_level  = probe_outer_q && deviation_q <= margin;
 
     towards_centre = (probe_edge_q == 2'd0 || probe_edge_q == 2'd3) ? 9'sd1 : -9'sd1;
     edge_value     = 9'(signed'(edge_q[probe_edge_q]));
@@ -209,21 +233,24 @@ module eye_tracker #(
     dc_least     = smaller(smaller(before_q.middle_count, current.middle_count), dc_count_q);
     dc_agree     = difference(before_q.middle_count, current.middle_count) <= 13'(TOLERANCE)
                 && difference(dc_count_q, before_q.middle_count) <= 13'(TOLERANCE);
-    dc_populated = dc_least >= 13'(MIN_CLASS);
     // idac holds when nearly every middle sample falls on one side. a repeated
     // word leaves one narrow middle level, whose offset from the band centre
     // comes from its pattern and not from drift
     dc_minority  = smaller(dc_ones_q, dc_count_q - dc_ones_q);
-    dc_spread    = dc_minority >= (dc_count_q >> DC_SPREAD_SHIFT);
     dc_deviation = 15'(2 * 15'(dc_ones_q)) - 15'(dc_count_q);
     dc_margin    = 15'(dc_count_q >> DC_TOLERANCE_SHIFT);
-    dc_high      = dc_deviation > dc_margin;
-    dc_low       = dc_deviation < -dc_margin;
     // a jump larger than the middle level's spread also saturates the window, so
     // one-sided windows still count once the data thresholds have followed the
     // eyes the same way since lock
     dc_followed  = signed'(9'(thh_q)) - signed'(9'(thl_q)) - spacing_q;
-    dc_confirmed = dc_high ? dc_followed >= Follow : dc_followed <= -Follow;
+  end
+
+  always_comb begin
+    dc_populated = dc_least_q >= 13'(MIN_CLASS);
+    dc_spread    = dc_minority_q >= (dc_count_q >> DC_SPREAD_SHIFT);
+    dc_high      = dc_deviation_q > dc_margin_q;
+    dc_low       = dc_deviation_q < -dc_margin_q;
+    dc_confirmed = dc_high ? dc_followed_q >= Follow : dc_followed_q <= -Follow;
     // a middle level above the reference needs v lowered
     dc_down      = dc_high == idac_raises;
   end
@@ -283,9 +310,9 @@ module eye_tracker #(
       meter_start_d = 1'b1;
     end
 
-    // the meter holds its counts until its next window ends, so its outcome is
-    // judged in the cycle after it is done, with the comparisons registered
-    if (judged_q) begin
+    // the meter holds its counts until its next window ends and nothing else that
+    // the judgement reads moves before it is applied, three cycles after the meter is done
+    if (judged_q[2]) begin
       if (slot_plateau) begin
         // a probe that moved its edge is repeated on the same side, one that
         // held switches side, so a drifting edge is followed at every visit
@@ -465,20 +492,40 @@ module eye_tracker #(
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      judged_q        <= 1'b0;
+      judged_q        <= '0;
+      counts_q        <= '0;
+      own_count_q     <= '0;
+      agree_q         <= 1'b0;
+      deviation_q     <= '0;
       edge_step_q     <= 1'b0;
       probe_counted_q <= 1'b0;
       edge_moved_q    <= '0;
+      dc_least_q      <= '0;
+      dc_minority_q   <= '0;
+      dc_agree_q      <= 1'b0;
+      dc_deviation_q  <= '0;
+      dc_margin_q     <= '0;
+      dc_followed_q   <= '0;
       dc_step_q       <= 1'b0;
       dc_high_q       <= 1'b0;
       dc_low_q        <= 1'b0;
       dc_down_q       <= 1'b0;
     end else begin
-      judged_q        <= meter_done;
+      judged_q        <= run ? {judged_q[1:0], meter_done} : '0;
+      counts_q        <= {ones_before, ones_after, ones_probe, count_before, count_after, count_probe};
+      own_count_q     <= own_count;
+      agree_q         <= agree;
+      deviation_q     <= deviation;
       edge_step_q     <= edge_moved != edge_value && edge_allowed;
-      probe_counted_q <= agree && populated;
+      probe_counted_q <= agree_q && populated;
       edge_moved_q    <= 8'(edge_moved);
-      dc_step_q       <= dc_agree && dc_populated && (dc_spread || dc_confirmed) && (dc_high || dc_low);
+      dc_least_q      <= dc_least;
+      dc_minority_q   <= dc_minority;
+      dc_agree_q      <= dc_agree;
+      dc_deviation_q  <= dc_deviation;
+      dc_margin_q     <= dc_margin;
+      dc_followed_q   <= dc_followed;
+      dc_step_q       <= dc_agree_q && dc_populated && (dc_spread || dc_confirmed) && (dc_high || dc_low);
       dc_high_q       <= dc_high;
       dc_low_q        <= dc_low;
       dc_down_q       <= dc_down;
