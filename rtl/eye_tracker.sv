@@ -79,7 +79,7 @@ module eye_tracker #(
   logic              dc_valid_d, dc_valid_q;
   logic [1:0]        dc_last_d, dc_last_q;
 
-  // probe and dc outcomes, judged in three registered stages
+  // probe and dc outcomes, judged in four registered stages
   typedef struct packed {
     logic [12:0] ones_before;
     logic [12:0] ones_after;
@@ -89,8 +89,10 @@ module eye_tracker #(
     logic [12:0] count_probe;
   } probe_counts_t;
 
-  logic [2:0]         judged_q;
+  logic [3:0]         judged_q;
   probe_counts_t      counts_q;
+  logic [2:0][12:0]   own_levels, own_levels_q, spreads, spreads_q;
+  logic signed [14:0] deviation_early_q;
   logic [12:0]        own_count_q;
   logic               agree_q;
   logic signed [14:0] deviation_q;
@@ -185,20 +187,25 @@ module eye_tracker #(
   // level less the tail that crosses it
   always_comb begin
     unique case (probe_edge_q)
-      2'd1:    own_count = smaller(smaller(counts_q.ones_before, counts_q.ones_after), counts_q.ones_probe);
-      2'd3:    own_count = smaller(smaller(counts_q.count_before - counts_q.ones_before,
-                                           counts_q.count_after - counts_q.ones_after),
-                                   counts_q.count_probe - counts_q.ones_probe);
-      default: own_count = smaller(smaller(counts_q.count_before, counts_q.count_after), counts_q.count_probe);
+      2'd1:    own_levels = {counts_q.ones_before, counts_q.ones_after, counts_q.ones_probe};
+      2'd3:    own_levels = {counts_q.count_before - counts_q.ones_before, counts_q.count_after - counts_q.ones_after,
+                             counts_q.count_probe - counts_q.ones_probe};
+      default: own_levels = {counts_q.count_before, counts_q.count_after, counts_q.count_probe};
     endcase
 
-    agree = difference(counts_q.ones_before, counts_q.ones_after) <= 13'(TOLERANCE)
-         && difference(counts_q.count_before, counts_q.count_after) <= 13'(TOLERANCE)
-         && difference(counts_q.count_probe, counts_q.count_before) <= 13'(TOLERANCE);
+    spreads = {difference(counts_q.ones_before, counts_q.ones_after),
+               difference(counts_q.count_before, counts_q.count_after),
+               difference(counts_q.count_probe, counts_q.count_before)};
 
     // twice the deviation from the plateau, counted into the level
     deviation = 15'(2 * 15'(counts_q.ones_probe)) - 15'(counts_q.ones_before) - 15'(counts_q.ones_after);
     if (probe_edge_q == 2'd1 || probe_edge_q == 2'd2) deviation = -deviation;
+  end
+
+  always_comb begin
+    own_count = smaller(smaller(own_levels_q[0], own_levels_q[1]), own_levels_q[2]);
+    agree     = spreads_q[0] <= 13'(TOLERANCE) && spreads_q[1] <= 13'(TOLERANCE)
+             && spreads_q[2] <= 13'(TOLERANCE);
   end
 
   always_comb begin
@@ -311,8 +318,8 @@ module eye_tracker #(
     end
 
     // the meter holds its counts until its next window ends and nothing else that
-    // the judgement reads moves before it is applied, three cycles after the meter is done
-    if (judged_q[2]) begin
+    // the judgement reads moves before it is applied, four cycles after the meter is done
+    if (judged_q[3]) begin
       if (slot_plateau) begin
         // a probe that moved its edge is repeated on the same side, one that
         // held switches side, so a drifting edge is followed at every visit
@@ -494,6 +501,9 @@ module eye_tracker #(
     if (!rst_n) begin
       judged_q        <= '0;
       counts_q        <= '0;
+      own_levels_q    <= '0;
+      spreads_q       <= '0;
+      deviation_early_q <= '0;
       own_count_q     <= '0;
       agree_q         <= 1'b0;
       deviation_q     <= '0;
@@ -511,11 +521,14 @@ module eye_tracker #(
       dc_low_q        <= 1'b0;
       dc_down_q       <= 1'b0;
     end else begin
-      judged_q        <= run ? {judged_q[1:0], meter_done} : '0;
+      judged_q        <= run ? {judged_q[2:0], meter_done} : '0;
       counts_q        <= {ones_before, ones_after, ones_probe, count_before, count_after, count_probe};
+      own_levels_q    <= own_levels;
+      spreads_q       <= spreads;
+      deviation_early_q <= deviation;
       own_count_q     <= own_count;
       agree_q         <= agree;
-      deviation_q     <= deviation;
+      deviation_q     <= deviation_early_q;
       edge_step_q     <= edge_moved != edge_value && edge_allowed;
       probe_counted_q <= agree_q && populated;
       edge_moved_q    <= 8'(edge_moved);

@@ -72,6 +72,7 @@ module sinduo_logic #(
 
   logic [15:0] errors_q;
   logic        locked_q;
+  logic [5:0]  error_count_q;
 
   // reset release per clock
   reset_sync u_reset_100 (
@@ -225,14 +226,17 @@ module sinduo_logic #(
   // checker flags since lock, saturating
   always_ff @(posedge ck100 or negedge rst100_n) begin
     if (!rst100_n) begin
-      errors_q <= '0;
-      locked_q <= 1'b0;
+      errors_q      <= '0;
+      locked_q      <= 1'b0;
+      error_count_q <= '0;
     end else begin
-      locked_q <= locked;
+      locked_q      <= locked;
+      error_count_q <= error_count;
+      // each word's count is added a cycle later, while it was received locked
       if (locked && !locked_q) begin
         errors_q <= '0;
-      end else if (locked && errors_q != '1) begin
-        errors_q <= (17'(errors_q) + 17'(error_count) > 17'hffff) ? '1 : errors_q + 16'(error_count);
+      end else if (locked && locked_q && errors_q != '1) begin
+        errors_q <= (17'(errors_q) + 17'(error_count_q) > 17'hffff) ? '1 : errors_q + 16'(error_count_q);
       end
     end
   end

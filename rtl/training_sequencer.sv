@@ -103,6 +103,7 @@ module training_sequencer #(
     PhH2Start,
     PhH2Eval,
     PhH2Wait,
+    PhH2Skip,
     PhBwNext,
     PhBwSelect,
     PhThrPoint,
@@ -119,6 +120,8 @@ module training_sequencer #(
   logic [23:0] cycles_q;
   logic [4:0]  settle_q;
   logic        timer_clear, settle_load, settle_done, timeout, training, retry;
+  logic [3:0]  step_last_q;
+  logic        retry_q;
 
   logic        meter_start_d, meter_start_q;
   logic [8:0]  window_d, window_q;
@@ -656,8 +659,7 @@ module training_sequencer #(
         reference_a_d = monitor_ones_a;
         reference_b_d = monitor_ones_b;
         if (monitor_ones_a < MinH2Count || monitor_ones_b < MinH2Count) begin
-          h2_d[bw_q] = 8'hff;
-          phase_d    = PhBwNext;
+          phase_d = PhH2Skip;
         end else begin
           split_d      = 1'b0;
           median_start = 1'b1;
@@ -676,8 +678,7 @@ module training_sequencer #(
           // an upper median at full scale is clipped by the monitor range, so the
           // code is left without a valid fraction rather than given too small a one
           if (!split_q && search_low_d == 7'd127) begin
-            h2_d[bw_q] = 8'hff;
-            phase_d    = PhBwNext;
+            phase_d = PhH2Skip;
           end else if (!split_q) begin
             median_d     = search_low_d;
             split_d      = 1'b1;
@@ -702,6 +703,12 @@ module training_sequencer #(
           h2_valid_d[bw_q] = 1'b1;
           phase_d          = PhBwNext;
         end
+      end
+
+      // a code without a valid fraction is marked a cycle after the decision
+      PhH2Skip: begin
+        h2_d[bw_q] = 8'hff;
+        phase_d    = PhBwNext;
       end
 
       PhBwNext: begin
@@ -856,8 +863,7 @@ module training_sequencer #(
     end
     if (dc_failed) begin
       if (step_q == StBandwidth) begin
-        h2_d[bw_q] = 8'hff;
-        phase_d    = PhBwNext;
+        phase_d = PhH2Skip;
       end else begin
         fail        = 1'b1;
         fail_reason = dc_reason;
@@ -895,13 +901,13 @@ module training_sequencer #(
       h2_valid_d = '0;
       phase_d    = PhOffsetSetup;
     end
-
-    timer_clear = (step_d != step_q) || retry;
   end
 
   // counters are kept out of the state logic, so that it is evaluated only on events
   assign training    = (step_q != StIdle) && (step_q != StLocked) && (step_q != StFailed);
-  assign timeout     = training && (timer_q == timer_limit - 19'd1);
+  // the timer restarts a cycle after its step changes, and cannot time out meanwhile
+  assign timer_clear = (step_q != step_last_q) || retry_q;
+  assign timeout     = training && !timer_clear && (timer_q == timer_limit - 19'd1);
   assign settle_done = (settle_q == '0);
   assign prbs_active = (phase_q == PhPrbs) && settle_done;
   assign prbs_pass   = prbs_active && !error_any && (good_q == 16'hffff);
@@ -909,11 +915,15 @@ module training_sequencer #(
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       timer_q       <= '0;
+      step_last_q   <= StIdle;
+      retry_q       <= 1'b0;
       cycles_q      <= '0;
       settle_q      <= '0;
       good_q        <= '0;
       errors_seen_q <= 1'b0;
     end else begin
+      step_last_q <= step_q;
+      retry_q     <= retry;
       if (timer_clear) begin
         timer_q <= '0;
       end else if (training) begin
