@@ -193,6 +193,8 @@ module training_sequencer #(
   logic [18:0] timer_limit;
   logic [13:0] data_ones;
   logic [13:0] dc_ones;
+  logic [13:0] dc_distance_q, distance_low, distance_high;
+  logic        dc_above_q;
   logic [3:0][12:0] sampler_ones;
   logic        all_converged;
   logic signed [5:0] lane_mid;
@@ -352,6 +354,8 @@ module training_sequencer #(
     retry           = 1'b0;
     fail_reason     = '0;
     dc_finished     = 1'b0;
+    distance_low    = '0;
+    distance_high   = '0;
     dc_failed       = 1'b0;
     dc_reason       = '0;
     divider_start   = 1'b0;
@@ -510,16 +514,19 @@ module training_sequencer #(
       end
 
       PhDcEval: begin
-        if ((dc_ones > HalfDc) == side_q) begin
+        if (dc_above_q == side_q) begin
           search_low_d  = idac_q;
           density_low_d = dc_ones;
+          distance_low  = dc_distance_q;
+          distance_high = distance_dc(density_high_q);
         end else begin
           search_high_d  = idac_q;
           density_high_d = dc_ones;
+          distance_low   = distance_dc(density_low_q);
+          distance_high  = dc_distance_q;
         end
         if (search_high_d - search_low_d == 7'd1) begin
-          idac_d = (distance_dc(density_low_d) <= distance_dc(density_high_d))
-                 ? search_low_d : search_high_d;
+          idac_d = (distance_low <= distance_high) ? search_low_d : search_high_d;
           dc_finished = 1'b1;
         end else begin
           idac_d         = 7'((8'(search_low_d) + 8'(search_high_d)) >> 1);
@@ -917,6 +924,8 @@ module training_sequencer #(
       timer_q       <= '0;
       step_last_q   <= StIdle;
       retry_q       <= 1'b0;
+      dc_above_q    <= 1'b0;
+      dc_distance_q <= '0;
       cycles_q      <= '0;
       settle_q      <= '0;
       good_q        <= '0;
@@ -924,6 +933,9 @@ module training_sequencer #(
     end else begin
       step_last_q <= step_q;
       retry_q     <= retry;
+      // the dc search reads these in the cycle after the meter is done
+      dc_above_q    <= dc_ones > HalfDc;
+      dc_distance_q <= distance_dc(dc_ones);
       if (timer_clear) begin
         timer_q <= '0;
       end else if (training) begin
