@@ -79,7 +79,7 @@ module eye_tracker #(
   logic              dc_valid_d, dc_valid_q;
   logic [1:0]        dc_last_d, dc_last_q;
 
-  // probe and dc outcomes, judged in four registered stages
+  // probe and dc outcomes, judged in five registered stages
   typedef struct packed {
     logic [12:0] ones_before;
     logic [12:0] ones_after;
@@ -89,10 +89,10 @@ module eye_tracker #(
     logic [12:0] count_probe;
   } probe_counts_t;
 
-  logic [3:0]         judged_q;
+  logic [4:0]         judged_q;
   probe_counts_t      counts_q;
-  logic [2:0][12:0]   own_levels, own_levels_q, spreads, spreads_q;
-  logic signed [14:0] deviation_early_q;
+  logic [2:0][12:0]   below, below_q, spreads, spreads_q, spreads_late_q, own_levels, own_levels_q;
+  logic signed [14:0] deviation_sum, deviation_sum_q, deviation_early_q;
   logic [12:0]        own_count_q;
   logic               agree_q;
   logic signed [14:0] deviation_q;
@@ -186,26 +186,31 @@ module eye_tracker #(
   // above (top) or below (bottom) the monitor. in the probe this counts the
   // level less the tail that crosses it
   always_comb begin
-    unique case (probe_edge_q)
-      2'd1:    own_levels = {counts_q.ones_before, counts_q.ones_after, counts_q.ones_probe};
-      2'd3:    own_levels = {counts_q.count_before - counts_q.ones_before, counts_q.count_after - counts_q.ones_after,
-                             counts_q.count_probe - counts_q.ones_probe};
-      default: own_levels = {counts_q.count_before, counts_q.count_after, counts_q.count_probe};
-    endcase
+    below = {counts_q.count_before - counts_q.ones_before, counts_q.count_after - counts_q.ones_after,
+             counts_q.count_probe - counts_q.ones_probe};
 
     spreads = {difference(counts_q.ones_before, counts_q.ones_after),
                difference(counts_q.count_before, counts_q.count_after),
                difference(counts_q.count_probe, counts_q.count_before)};
 
     // twice the deviation from the plateau, counted into the level
-    deviation = 15'(2 * 15'(counts_q.ones_probe)) - 15'(counts_q.ones_before) - 15'(counts_q.ones_after);
-    if (probe_edge_q == 2'd1 || probe_edge_q == 2'd2) deviation = -deviation;
+    deviation_sum = 15'(2 * 15'(counts_q.ones_probe)) - 15'(counts_q.ones_before) - 15'(counts_q.ones_after);
+  end
+
+  always_comb begin
+    unique case (probe_edge_q)
+      2'd1:    own_levels = {counts_q.ones_before, counts_q.ones_after, counts_q.ones_probe};
+      2'd3:    own_levels = below_q;
+      default: own_levels = {counts_q.count_before, counts_q.count_after, counts_q.count_probe};
+    endcase
+
+    deviation = (probe_edge_q == 2'd1 || probe_edge_q == 2'd2) ? -deviation_sum_q : deviation_sum_q;
   end
 
   always_comb begin
     own_count = smaller(smaller(own_levels_q[0], own_levels_q[1]), own_levels_q[2]);
-    agree     = spreads_q[0] <= 13'(TOLERANCE) && spreads_q[1] <= 13'(TOLERANCE)
-             && spreads_q[2] <= 13'(TOLERANCE);
+    agree     = spreads_late_q[0] <= 13'(TOLERANCE) && spreads_late_q[1] <= 13'(TOLERANCE)
+             && spreads_late_q[2] <= 13'(TOLERANCE);
   end
 
   always_comb begin
@@ -318,8 +323,8 @@ module eye_tracker #(
     end
 
     // the meter holds its counts until its next window ends and nothing else that
-    // the judgement reads moves before it is applied, four cycles after the meter is done
-    if (judged_q[3]) begin
+    // the judgement reads moves before it is applied, five cycles after the meter is done
+    if (judged_q[4]) begin
       if (slot_plateau) begin
         // a probe that moved its edge is repeated on the same side, one that
         // held switches side, so a drifting edge is followed at every visit
@@ -501,8 +506,11 @@ module eye_tracker #(
     if (!rst_n) begin
       judged_q        <= '0;
       counts_q        <= '0;
-      own_levels_q    <= '0;
+      below_q         <= '0;
       spreads_q       <= '0;
+      deviation_sum_q <= '0;
+      own_levels_q    <= '0;
+      spreads_late_q  <= '0;
       deviation_early_q <= '0;
       own_count_q     <= '0;
       agree_q         <= 1'b0;
@@ -521,10 +529,13 @@ module eye_tracker #(
       dc_low_q        <= 1'b0;
       dc_down_q       <= 1'b0;
     end else begin
-      judged_q        <= run ? {judged_q[2:0], meter_done} : '0;
+      judged_q        <= run ? {judged_q[3:0], meter_done} : '0;
       counts_q        <= {ones_before, ones_after, ones_probe, count_before, count_after, count_probe};
-      own_levels_q    <= own_levels;
+      below_q         <= below;
       spreads_q       <= spreads;
+      deviation_sum_q <= deviation_sum;
+      own_levels_q    <= own_levels;
+      spreads_late_q  <= spreads_q;
       deviation_early_q <= deviation;
       own_count_q     <= own_count;
       agree_q         <= agree;
