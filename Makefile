@@ -6,7 +6,7 @@ export TMPDIR := /tmp
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup test unit gds layout signoff lane logic cases benches plots lock clean
+.PHONY: setup test unit gds layout signoff lane logic flow cases range benches plots lock clean
 
 test: unit signoff
 
@@ -48,9 +48,25 @@ lane: setup
 logic: setup
 	signoff sim signoff/sinduo.toml logic
 
+flow: setup
+	signoff sim signoff/sinduo.toml flow
+
 cases: setup
 	signoff sim signoff/sinduo.toml params --corner tt --out build/cases
 	cp build/cases/spec/params/tt/params.json tests/cases/typical.json
+
+# training on the model over input amplitude, from the parameter set of each corner
+RANGE_OMA := 10 15 20 30 40 60 80 100
+
+range: setup
+	@for corner in tt ss ff; do \
+	    signoff sim signoff/sinduo.toml params --corner $$corner --out build/range/$$corner >/dev/null || exit 1; \
+	    for oma in $(RANGE_OMA); do \
+	        printf "%s %4s uApp  " $$corner $$oma; \
+	        $(PYTHON) model/train.py build/range/$$corner/spec/params/$$corner/params.json \
+	            build/range/$$corner/oma$$oma --oma $${oma}e-6 | grep -E "^(state|cause) =" | paste -sd " " - || exit 1; \
+	    done; \
+	done
 
 BENCHES := tia_ac afe_ac tdac tdac_step sampler_dc demux clock_path
 
@@ -60,6 +76,8 @@ benches: setup
 plots: setup gds
 	$(PYTHON) model/plots.py build/signoff/sinduo.sim.lane/spec/lane/tt doc
 	$(PYTHON_EXE) layout/plot.py build/tia/tia.gds doc/tia_layout.png
+	$(PYTHON_EXE) layout/plot.py build/signoff/sinduo.sim.flow/spec/flow/tt/orfs/results/sky130hd/sinduo_logic/base/6_final.gds \
+	    doc/logic_layout.png 800
 
 lock:
 	signoff lock

@@ -19,6 +19,8 @@ Operating conditions
      - 3.2 Gb/s NRZ, precoded at the far end (p[k] = d[k] xor p[k−1])
    * - Input
      - photodiode anode through a bond wire, 120 fF junction, 250 pH
+   * - Input amplitude
+     - 10 to 60 µApp OMA at 10 dB extinction ratio
    * - Reference current
      - 10 µA into ``iref``
    * - Clocks
@@ -305,6 +307,69 @@ Tracking
 
 After lock the monitor probes the four edges of the two eyes in turn, one edge each period of 2^8 words, at one code either side of the edge. Every measurement is conditioned on decoded bits only, middle-level samples (d = 1) for the edges of the middle level and outer samples (d = 0) for the outer levels, and is compared with the plateau of the same fraction measured at the eye centre in the periods before and after. An edge moves only when those windows hold at least 64 samples of the edge's own level and the two plateaus agree. A data threshold moves by at most one code every four periods, and only while both edges of its eye were last measured on enough samples. The precoded sequence is never rebuilt, so either precoder state and any single error are tracked alike. Twice a round of twelve periods a dc window counts the monitor's ones among middle samples at the middle of the middle band. When two counted windows in a row find the middle level off by more than 1/8 of the middle count on the same side, idac steps by one code, at most one code every six periods. A window counts only when it and both plateaus around it hold at least 64 middle samples that agree within 8, and it is held while almost every middle sample falls on one side (a repeated word) unless the thresholds have already moved four codes that way since lock. The loop keeps the middle level at the trip point while the front end's dc output drifts with temperature. When no middle sample arrives in any channel for a period, status bit 14 is set, ``word_valid`` falls and every code is held. Both recover without retraining when the signal returns.
 
+Logic implementation
+--------------------
+
+The logic is placed and routed on the sky130hd standard cells by the stock OpenROAD-flow-scripts, driven by ``flow/flow.tcl`` with ``flow/config.mk`` and the constraints in ``flow/sinduo_logic.sdc``. Yosys reads ``rtl/`` through its slang front end. The flow repairs and times two corners, slow (``ss_100C_1v60``) and fast (``ff_n40C_1v95``), the nearest Liberty views at or beyond the lane's ss point (1.71 V, 125 °C) and ff point (1.89 V, −40 °C). No ss view is hotter than 100 °C. Every cell and net delay carries a 5 % derate, early and late. The clock tree is built before timing is repaired, and the port constraints are then read again so that they count from the built tree.
+
+.. list-table:: Interface constraints
+   :header-rows: 1
+
+   * - Constraint
+     - Value
+     - Source
+   * - ``ck200`` and ``ck100``
+     - 5 and 10 ns, rising together
+     - both come from the lane's divider
+   * - ``ck100`` against ``ck200``
+     - rises 12.2 to 14.7 ps earlier
+     - ``demux`` bench at ff and ss
+   * - ``d`` and ``mon`` after the falling edge of ``ck200``
+     - 0.211 ns (min) to 0.403 ns (max)
+     - ``demux`` bench at ff and ss (0.252 to 0.308 ns at tt), with 10 fF on each pin
+   * - lane codes
+     - 5 ns before the next rising edge of ``ck100``
+     - a budget. The threshold DACs retime their codes on ``ck100``
+   * - register port, ``word`` and ``word_valid``
+     - 5 ns in and 5 ns out
+     - a budget, half a ``ck100`` period for the host
+   * - ``rst_n``
+     - at most 10 ns, no hold check
+     - asserted asynchronously and released through two flops in each clock domain
+   * - drive and load at every pin
+     - ``buf_4``, 10 fF
+     - the ``demux`` bench's estimate of a logic pin
+
+.. list-table:: Routed logic, from the ``flow`` bench (``make`` of the flow on commit f6d0a19 with four threads, outside CI)
+   :header-rows: 1
+
+   * - Figure
+     - Result
+     - Limit
+   * - worst setup slack, slow and fast (ns)
+     - 0.299, 1.850
+     - ≥ 0
+   * - worst hold slack, slow and fast (ns)
+     - 0.313, 0.127
+     - ≥ 0
+   * - routing DRC markers and antenna violations
+     - 0
+     - 0
+   * - derate, early and late (%)
+     - 5
+     - ≥ 5
+   * - standard cells without fill and taps, their area (µm²)
+     - 12,139, 109,864
+     -
+   * - core area (µm²)
+     - 243,452
+     -
+   * - power at tt, 1.80 V, 25 °C (mW), and per bit (pJ)
+     - 22.6, 7.07
+     -
+
+Power comes from OpenSTA's vectorless propagation with every input toggling in 10 % of clock cycles and ``rst_n`` held high, on the routed netlist with its extracted parasitics. It is 61 % of the 11.6 pJ per bit of lane and logic together at tt. The lane's energy row counts the lane alone. Clocks and flops take 63 % of the logic's power, because the meter, checker and word stage run on every cycle.
+
 Changes from the published design
 ---------------------------------
 
@@ -516,7 +581,43 @@ Training succeeds over the OMA range below, at 10 dB extinction ratio, from ``ma
      - 80 µApp
      - 100 µApp: dc stuck low (0x22)
 
-With the schematic TIA of an earlier release, training at ss stopped at 10 µApp with PRBS errors (0x86), and the other ends were as above. With the schematic TIA of the previous release, the whole transistor lane was run at tt at 40 and 80 µApp and at ss and ff at 40 µApp, each with no time-step abort and no bit error in 128 bits. The lane was not run at the ends of the ss and ff ranges.
+With the schematic TIA of an earlier release, training at ss stopped at 10 µApp with PRBS errors (0x86), and the other ends were as above.
+
+The whole transistor lane was run at the ends of these ranges on commit d45759b, each from a copy of the project with the far end's OMA changed and ``signoff sim`` of the ``lane`` bench at the corner, outside CI. Each run trains the logic on the model at that OMA and carries 128 bits through the extracted TIA and the schematic blocks.
+
+.. list-table:: Lane at the ends of the range (extracted TIA, other blocks schematic, 128 bits each)
+   :header-rows: 1
+
+   * - Corner and OMA
+     - Bit errors
+     - Eye (mV)
+     - Linear front-end fit (mV rms)
+   * - ss, 10 µApp
+     - 0
+     - 61.4
+     - 6.2
+   * - ss, 60 µApp
+     - 0
+     - 78.3
+     - 21.5
+   * - tt, 60 µApp
+     - 0
+     - 87.3
+     - 34.9
+   * - tt, 80 µApp
+     - 10
+     - 53.4
+     - 43.9
+   * - ff, 60 µApp
+     - 0
+     - 54.0
+     - 37.0
+   * - ff, 80 µApp
+     - 33
+     - 48.4
+     - 65.7
+
+At 80 µApp the transistor eye stays open, but the TIA compresses the top level, and the model's linear front end misses the lane by 44 to 66 mV rms, so the thresholds that training placed on the model do not fit the transistor levels. The lane is therefore specified from 10 to 60 µApp OMA. Whether the logic, training on the transistor lane itself, would find working codes at 80 µApp was not run, because no bench closes the logic's loop around the transistors.
 
 Logic bench
 ^^^^^^^^^^^

@@ -144,3 +144,21 @@ Top code chosen at ss and −40 °C
 
 Thresholds held through reset
    ``ck100`` is high while the divider is in reset, so the retimed threshold DACs hold their power-up state (about +31 mV) until the first low phase of ``ck100`` and settle by about 12 ns. With words collected from 13 ns the first word at tt had 4 errors in 16 bits. The lane bench now collects from 19 ns. In the product the logic trains for hundreds of microseconds after reset, so the DACs are settled long before any decision is used.
+
+Logic implementation
+--------------------
+
+Ripple adders from the platform's adder map
+   With the flow's stock full-adder mapping, every adder and comparator of the tracker became a ripple chain of full-adder cells, and the worst path at the slow corner was 26 ns against 10 ns after placement. The flow's configuration leaves the adder map empty, so that ABC maps the arithmetic for delay.
+
+Floorplan repair on the unbuffered reset
+   About 1,470 endpoints sat at −7.9 ns on the paths from ``rst_n`` at the floorplan, where the synthesised netlist still carried ABC's buffers and repair by sizing alone ran for over six minutes without gain. The configuration removes ABC's buffers, so the flow buffers the reset tree itself.
+
+Tracker judgement too deep for the slow corner
+   In the first runs of the OpenROAD flow the worst setup path at the slow corner (``ss_100C_1v60``) ran from the tracker's probe registers through the count selection, three count differences, the deviation and the edge arithmetic to ``edge_q``, 20 ns against the 10 ns period, and the slack stayed at −8.4 ns after repair. The tracker now judges a probe and a dc window in five registered stages and applies the outcome five cycles after the meter is done. The meter holds its counts until its next window ends and no other input of the judgement moves in between, so the tracker behaves as before, one to five cycles later in a period of 256.
+
+Other slow-corner paths of the logic
+   With the tracker repaired, the flow left the PRBS error total (population count and saturating add in one cycle), the step timer (cleared from the next step of the whole state logic), the bandwidth step's marking of an unmeasured code and the dc search's bisection between −1.2 and −0.1 ns after the clock tree. Each now reads a registered value: the error count of the previous word, the step of the previous cycle, a phase that marks the code a cycle later, and the meter's dc verdict registered when the meter is done. The register port's read data, which went combinationally from ``reg_addr`` to ``reg_rdata`` through both host budgets, is now registered.
+
+Met1 congestion in detailed routing
+   With the platform's even global-routing adjustment, met1 and met2 carried most of the signal wiring and the first detailed routing pass left about 6,500 violations, most of them met1 shorts. Routing took 53 CPU minutes and the whole flow 76 minutes on two threads. The flow's own global-routing script reserves more of met1.

@@ -30,6 +30,6 @@ def main(gds, png, width=1600):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: plot.py LAYOUT.gds IMAGE.png")
-    main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) not in (3, 4):
+        sys.exit("usage: plot.py LAYOUT.gds IMAGE.png [WIDTH]")
+    main(sys.argv[1], sys.argv[2], *(int(value) for value in sys.argv[3:]))

@@ -1,0 +1,56 @@
+CONFIG_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+PROJECT_ROOT := $(abspath $(CONFIG_DIR)/..)
+
+export DESIGN_NAME = sinduo_logic
+export DESIGN_NICKNAME = sinduo_logic
+export PLATFORM = sky130hd
+
+export VERILOG_FILES = $(sort $(wildcard $(PROJECT_ROOT)/rtl/*.sv))
+export SDC_FILE = $(CONFIG_DIR)/sinduo_logic.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# the full-adder cells make every adder and comparator a ripple chain, which is far too slow at ss
+export ADDER_MAP_FILE :=
+
+# abc reads the first -period of the SDC as picoseconds, so ck200's is given here
+export ABC_CLOCK_PERIOD_IN_PS = 5000
+
+# corners
+# the nearest views at or beyond the lane's ss (1.71 V, 125 C) and ff (1.89 V, -40 C) points; no ss view is hotter than 100 C
+LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# floorplan and placement
+# sizing alone cannot mend the unbuffered reset net at floorplan, where repair ran for minutes to no gain
+export REMOVE_ABC_BUFFERS = 1
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY = 0.55
+export TNS_END_PERCENT = 100
+
+# repair margins
+export SETUP_SLACK_MARGIN = 0.05
+export HOLD_SLACK_MARGIN = 0.05
+
+# clock tree
+# repair_timing after the tree stops with ODB-0445 on the default non-default rule
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -apply_ndr none
+
+# global routing
+# the platform's even adjustment loads met1 with most of the signal wiring, which left the
+# detailed router thousands of met1 shorts to mend
+export FASTROUTE_TCL = $(CONFIG_DIR)/fastroute.tcl
+
+# tie cells are padded before every legalisation
+export PRE_DETAIL_PLACE_TCL = $(CONFIG_DIR)/tie_padding.tcl
+export PRE_CTS_TCL = $(CONFIG_DIR)/tie_padding.tcl
+export PRE_GLOBAL_ROUTE_TCL = $(CONFIG_DIR)/tie_padding.tcl
+
+# port budgets follow the built tree, so timing is repaired once the SDC has been read again
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(CONFIG_DIR)/post_cts.tcl
+export SINDUO_SDC = $(SDC_FILE)
+
+# final slack at each corner
+export POST_FINAL_REPORT_TCL = $(CONFIG_DIR)/final_corners.tcl

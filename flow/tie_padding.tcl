@@ -1,0 +1,2 @@
+# a conb_1 beside some cells breaks npc.2, so every tie cell keeps one free site on each side
+set_placement_padding -masters sky130_fd_sc_hd__conb_1 -left 1 -right 1

@@ -73,16 +73,16 @@ The project needs `signoff`, the sign-off command installed on the build machine
 
 ## Use
 
-Two commands do all the set-up. Each makes `build/venv` with the packages of `requirements.txt` first (cocotb among them) and needs ngspice, Icarus Verilog and `signoff` on the path.
+Two commands set up and check the whole design. They need ngspice, Icarus Verilog, Magic, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, Yosys, Tcl, `signoff` and the SKY130 PDK under `$PDK_ROOT`.
 
 | Command | What it does |
 |---|---|
-| `make lane` | runs the typical-corner lane: block measurements, the link model, training by the logic in Icarus around the model, and the whole transistor lane on the codes that the logic found |
+| `make setup` | makes `build/venv` with the packages of `requirements.txt` (cocotb among them) |
 | `make test` | runs the unit tests, draws the TIA, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
-`make gds` draws the TIA with Magic into `build/tia/tia.gds`, and `make layout` also writes its extracted netlist to `build/extracted/tia.spice`. `make logic` runs the logic bench alone, `make benches` the block testbenches at tt (of these, rows use only `tdac` and `tdac_step`), and `make cases` regenerates the typical parameter set in `tests/cases/typical.json` from the `params` bench at tt. `make plots` redraws the front-end and eye plots in `doc/` from the last `make lane` run and the layout plot from the GDS, and `model/plot_training.py` and `model/plot_margin.py` draw the training trace and the margin plot from a training result and a link run.
+`make lane` runs the typical-corner lane alone: block measurements, the link model, training by the logic in Icarus around the model, and the whole transistor lane on the codes that the logic found. `make gds` draws the TIA with Magic into `build/tia/tia.gds`, and `make layout` also writes its extracted netlist to `build/extracted/tia.spice`. `make logic` runs the logic bench alone and `make flow` takes the logic through the OpenROAD flow (`flow/flow.tcl`). `make benches` runs the block testbenches at tt (of these, rows use only `tdac` and `tdac_step`), and `make cases` regenerates the typical parameter set in `tests/cases/typical.json` from the `params` bench at tt. `make plots` redraws the front-end and eye plots in `doc/` from the last `make lane` run and the layout plot from the GDS, and `model/plot_training.py` and `model/plot_margin.py` draw the training trace and the margin plot from a training result and a link run.
 
-The tools are ngspice 45, Icarus Verilog 13, Magic 8.3, Python 3 with the packages in `requirements.txt`, KLayout's Python module for the layout plot, and the SKY130 PDK under `$PDK_ROOT`. `.ci/run` installs make, Icarus and the Python venv module where they are missing and calls `make test`.
+The tools are ngspice 45, Icarus Verilog 13, Magic 8.3, OpenROAD and Yosys as installed with OpenROAD-flow-scripts, Python 3 with the packages in `requirements.txt`, KLayout's Python module for the layout plot, and the SKY130 PDK. `.ci/run` installs make, Icarus, Tcl and the Python venv module where they are missing and calls `make test`.
 
 ## Layout of the repository
 
@@ -92,7 +92,8 @@ The tools are ngspice 45, Icarus Verilog 13, Magic 8.3, Python 3 with the packag
 | `benches/` | ngspice testbenches of single blocks |
 | `layout/` | the Magic script that draws the TIA, and its plot |
 | `rtl/` | the training logic, one module a file, top `sinduo_logic` |
-| `tb/` | the cocotb logic bench around the behavioural lane |
+| `flow/` | the OpenROAD flow script of the logic, its configuration and its constraints |
+| `tb/` | the cocotb logic bench around the behavioural lane, and the flow bench that reads the flow's reports |
 | `model/` | the lane, link and trim script (`receiver.py`), the characterisation, the behavioural lane, the link budget and ramp, the measurements and plots |
 | `signoff/` | the lane's configuration with the locked limits, the TIA's own configuration, and the pending list |
 | `tests/` | unit tests, with `cases/` for inputs written here and `faults/` for the planted faults |
