@@ -340,7 +340,7 @@ The logic is placed and routed on the sky130hd standard cells by the stock OpenR
      - ``buf_4``, 10 fF
      - the ``demux`` bench's estimate of a logic pin
 
-.. list-table:: Routed logic, from the ``flow`` bench (``make`` of the flow on commit f6d0a19 with four threads, outside CI)
+.. list-table:: Routed logic, from the ``flow`` bench (the CI run of commit 80a2e5a, routed layout)
    :header-rows: 1
 
    * - Figure
@@ -378,7 +378,7 @@ sinduo ports the receiver of "A 16-Gb/s −11.6-dBm OMA Sensitivity 0.7-pJ/bit O
 Results
 -------
 
-Every figure below comes from one clean-clone run of ``.ci/run`` (``signoff run`` on ``signoff/sinduo.toml`` and ``signoff/tia.toml``) of commit 9d2e406, except where a table names another run. The TIA is drawn, and every lane, trim and link bench simulates its extraction (capacitance only). Every other block is a schematic with estimated wire loads. The lane carries 128 bits of precoded PRBS7 at 40 µApp OMA through the whole transistor lane on the codes that the logic found on the model at the same corner, and compares them with those sent. A run this short proves no low error rate, and ngspice's devices are silent in a transient.
+Every figure below comes from one clean-clone run of ``.ci/run`` (``signoff run`` on ``signoff/sinduo.toml`` and ``signoff/tia.toml``) of commit 80a2e5a, except where a table names another run. The TIA is drawn, and every lane, trim and link bench simulates its extraction (capacitance only). Every other block is a schematic with estimated wire loads. The lane carries 128 bits of precoded PRBS7 at 40 µApp OMA through the whole transistor lane on the codes that the logic found on the model at the same corner, and compares them with those sent. A run this short proves no low error rate, and ngspice's devices are silent in a transient.
 
 .. list-table:: Lane, from the ``lane`` bench (extracted TIA, other blocks schematic)
    :header-rows: 1
@@ -394,29 +394,29 @@ Every figure below comes from one clean-clone run of ``.ci/run`` (``signoff run`
      - 0
      - 0
    * - smaller duobinary eye at the sampler input (mV)
-     - 120.1
-     - 87.3
-     - 79.7
+     - 120.6
+     - 87.1
+     - 80.5
      - ≥ 60 at ss
    * - duobinary eye width (UI)
-     - 0.86
-     - 0.71
-     - 0.84
+     - 0.87
+     - 0.70
+     - 0.85
      - ≥ 0.35 at ss
    * - energy per bit, clock buffers included (pJ)
-     - 4.52
+     - 4.51
      - 3.91
      - 5.99
      - ≤ 14 at tt
    * - model eye (mV) and its difference from the lane eye (%)
-     - 116.2, 3.3
-     - 82.5, 5.4
-     - 72.5, 9.1
+     - 116.2, 3.6
+     - 82.5, 5.3
+     - 72.2, 10.3
      - ≤ 20 %
    * - codes found by the logic: idac, bw, vga, thh, thl
-     - 60, 4, 2, 53, 52
+     - 60, 4, 2, 51, 52
      - 58, 6, 1, 37, 38
-     - 67, 4, 2, 49, 50
+     - 67, 4, 2, 49, 49
      -
    * - AFE bandwidth at the trained codes (GHz)
      - 0.76
@@ -429,9 +429,9 @@ Every figure below comes from one clean-clone run of ``.ci/run`` (``signoff run`
      - 180, 1.8
      -
 
-The model's eye is within 10 % of the lane's at every corner. The model leaves out the clocked samplers' own effect on the middle level (see the design failure notes).
+The model's eye is within 11 % of the lane's at every corner. The model leaves out the clocked samplers' own effect on the middle level (see the design failure notes).
 
-.. list-table:: Lane and trim before and after extraction. Schematic: ``signoff sim --schematic`` runs of commit a1e5d51, outside CI. Extracted: the CI run.
+.. list-table:: Lane and trim before and after extraction. Schematic: ``signoff sim --schematic`` runs of commit a1e5d51, outside CI. Extracted: the first CI run with the extraction, commit 9d2e406.
    :header-rows: 1
 
    * - Figure
@@ -491,12 +491,12 @@ With the extracted TIA the logic trains one code higher at ss and one code lower
      - ≤ 30 (stretch)
    * - ramp errors in 2,097,152 bits
      - 0
-     - 470,363
+     - 409,912
      - 0
      - 0
    * - idac over the ramp
-     - 50 to 69
-     - 42 to 44
+     - 49 to 68
+     - 44
      - 67 to 96
      -
    * - dc drift of the front end at the trained code over the ramp (mV)
@@ -553,8 +553,11 @@ The limit is 0.68 to 0.92 GHz.
    * - ``logic``: failed checks, cases, unknown output bits after reset
      - 0, 15, 0
      - 0, ≥ 4, 0
+   * - ``flow``: worst setup and hold slack at the slow and fast corners, violations, derate (routed layout)
+     - 0.299 ns, 0.127 ns, 0, 5 %
+     - ≥ 0, ≥ 0, 0, ≥ 5 %
 
-The CI run took 1,678 s on 8 cores with 409 s of fault reruns, and about 137 CPU minutes. A later clean-clone run of commit 6e01c5a, with the same circuits and logic, gave the same figures in 1,464 s. Four faults are planted and each is caught: the tdac latch clock pins swapped (``tdac_glitch``), a PRBS checker tap (``logic_failures``), the pad diode area (``ber`` at ss) and a unit of the TIA's code 1 branch tied to the code 2 line in the layout (LVS of ``signoff/tia.toml``).
+The CI run took CIWALL on 8 cores and about CICPU CPU minutes, of which the OpenROAD flow took 32 minutes and 93 CPU minutes on four threads. Four faults are planted and each is caught: the tdac latch clock pins swapped (``tdac_glitch``), a PRBS checker tap (``logic_failures``), the pad diode area (``ber`` at ss) and a unit of the TIA's code 1 branch tied to the code 2 line in the layout (LVS of ``signoff/tia.toml``).
 
 Trainable input range
 ^^^^^^^^^^^^^^^^^^^^^

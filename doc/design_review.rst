@@ -121,6 +121,12 @@ Verification of the built lane changed the design in the places below. Each fail
    * - The bandwidth step keeps the nearest code among those up to the first one faster than the target.
      - At ss and −40 °C the extracted TIA peaks at bw 7, whose ringing read as the target fraction, and the AFE reached 1.09 GHz.
      - ``afe_bandwidth`` at ss and −40 °C, and ``logic``.
+   * - The tracker judges each probe in five registered stages, and the error total, the step timer, the dc search and the register read data each read a registered value.
+     - The first routed logic missed setup at the slow corner by up to 8.4 ns, and the register read went combinationally through both host budgets.
+     - ``flow`` (setup and hold slack at the slow and fast corners), ``logic`` and ``ramp``.
+   * - The bandwidth step searches the top level's median from zero and leaves a code whose median reaches full scale unchosen.
+     - With the typical set remade on the extracted TIA, the top level at bw 0 passed the monitor's full scale and the register read 0.328 against 0.476.
+     - The logic case ``second_postcursor_matches_model`` on the remade set, and ``afe_bandwidth`` at every corner and temperature.
    * - The TIA is drawn, and every lane bench simulates its extraction.
      - The specification sets the eye rows on the extracted TIA.
      - ``signoff/tia.toml`` (DRC, LVS, ``tia_peaking`` at tt, ss and ff, the layout fault) and every bench of ``signoff/sinduo.toml`` that holds the TIA.
