@@ -47,7 +47,7 @@ The TIA occupies 97.5 µm by 42.7 µm (4,185 µm²) and passes DRC in the kit's 
 
 The logic goes through the stock OpenROAD flow on the sky130hd cells (`flow/flow.tcl`). It has 12,139 standard cells with 109,864 µm² of cell area in a 243,452 µm² core, and it meets setup and hold at the slow (ss, 1.60 V, 100 °C) and fast (ff, 1.95 V, −40 °C) Liberty with a 5 % derate and no routing or antenna violation. Its input constraints come from the demux bench at ss and ff. At tt and 100 MHz it draws 22.6 mW (vectorless, every input toggling in 10 % of cycles), 7.07 pJ per bit, against the lane's 4.51 pJ per bit, so lane and logic together take 11.6 pJ per bit.
 
-The CI run took CIWALL on 8 cores and CICPU CPU minutes in all. Its CPU time by bench is below, in CPU minutes. The lane, trim and link figures are the CPU seconds that their ngspice runs and their own training in Icarus logged, the logic figure is the sum over its cases, and the flow figure is the CPU time of its OpenROAD and Yosys processes. The block decks and the faults log no CPU time, so their figures come from separate runs of the same decks in an earlier release, whose blocks are unchanged. The flow runs on four threads and is now the longest bench.
+In that run `signoff/sinduo.toml` ended SIGNOFF OPEN, with 21 of its 22 rows met and the ss ramp the one open row, and its three faults caught, and `signoff/tia.toml` ended SIGNOFF PASS with its fault caught. The run took 51 minutes (3,056 s, with 435 s of fault reruns) on 8 cores and 238 CPU minutes in all. Its CPU time by bench is below, in CPU minutes. The lane, trim and link figures are the CPU seconds that their ngspice runs and their own training in Icarus logged, the logic figure is the sum over its cases, and the flow figure is the CPU time of its OpenROAD and Yosys processes. The block decks and the faults log no CPU time, so their figures come from separate runs of the same decks in an earlier release, whose blocks are unchanged. The flow runs on four threads and is now the longest bench, so the run is well over the 30 minutes that CI aims at.
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
