@@ -182,9 +182,6 @@ module eye_tracker #(
 
   end
 
-  // own level in both plateaus and the probe: middle samples, or outer samples
-  // above (top) or below (bottom) the monitor. in the probe this counts the
-  // level less the tail that crosses it
   always_comb begin
     below = {counts_q.count_before - counts_q.ones_before, counts_q.count_after - counts_q.ones_after,
              counts_q.count_probe - counts_q.ones_probe};
@@ -197,6 +194,9 @@ module eye_tracker #(
     deviation_sum = 15'(2 * 15'(counts_q.ones_probe)) - 15'(counts_q.ones_before) - 15'(counts_q.ones_after);
   end
 
+  // own level in both plateaus and the probe: middle samples, or outer samples
+  // above (top) or below (bottom) the monitor. in the probe this counts the
+  // level less the tail that crosses it
   always_comb begin
     unique case (probe_edge_q)
       2'd1:    own_levels = {counts_q.ones_before, counts_q.ones_after, counts_q.ones_probe};
