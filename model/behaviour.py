@@ -368,6 +368,26 @@ def trip_point(params, sampler, level, trim):
     return level + samplers["offset_v"][sampler] + samplers["trim_v"][trim]
 
 
+def cancelling_trims(params, margin_v=0.0):
+    """trim steps that the offset step finds on the muted input with every threshold code at 0
+
+    The search keeps the lowest step whose trip point is not below the input. A trip point
+    within margin_v of the input can fall either way, so the range then holds both steps.
+    """
+    mute = params["afe"]["mute_v"]
+    dacs = {"h": "high", "l": "low", "m": "monitor"}
+    steps = {}
+    for sampler in SAMPLERS:
+        level = threshold_level(params, dacs[sampler[0]], 0)
+        trips = [trip_point(params, sampler, level, trim_code(step)) for step in range(-15, 16)]
+
+        def lowest(bound):
+            return next((step for step, trip in zip(range(-15, 16), trips) if trip >= bound), 15)
+
+        steps[sampler] = range(lowest(mute - margin_v), lowest(mute + margin_v) + 1)
+    return steps
+
+
 def trip_points(params, codes):
     high = threshold_level(params, "high", codes["thh"])
     low = threshold_level(params, "low", codes["thl"])
@@ -410,6 +430,24 @@ def eye_levels(params, light, codes, instants):
                        "middle": (groups[1].min(), groups[1].max()),
                        "top": (groups[2].min(), groups[2].max())})
     return result
+
+
+def level_medians(params, light, codes, instants, channel=0, previous=None):
+    """medians of the noiseless bottom, middle and top samples of precoded PRBS7 on one channel,
+    or of those after a decoded bit equal to previous (1 after the middle level)"""
+    stream = Stream(Prbs7())
+    first, count = 4 * PRBS7_PERIOD, 8 * PRBS7_PERIOD
+    v = sample_voltages(params, light, codes, stream, first, count, instants, np.zeros(count))
+    index = np.arange(first, first + count)
+    level = stream.precoded(index) + stream.precoded(index - 1)
+    earlier = stream.precoded(index - 1) + stream.precoded(index - 2)
+    keep = index % 4 == channel
+    if previous is not None:
+        keep &= (earlier == 1) == bool(previous)
+    medians = [float(np.median(v[keep & (level == n)])) for n in (0, 1, 2)]
+    if medians[2] < medians[0]:
+        medians = medians[::-1]
+    return dict(zip(("bottom", "middle", "top"), medians))
 
 
 def photocurrent(light, stream, first_bit, count):

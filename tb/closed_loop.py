@@ -17,7 +17,9 @@ STATES = {0: "idle", 1: "offset", 2: "dc", 3: "centre", 4: "gain", 5: "bandwidth
 REASONS = {0: "none", 1: "time-out", 2: "stuck low", 3: "stuck high", 4: "no eye", 5: "too strong", 6: "errors"}
 LOCKED = 9
 FAILED = 15
+BANDWIDTH = 5
 THRESHOLD = 7
+PRBS = 8
 STATUS = 0x01
 BW_TARGET = 0x02
 REGISTERS = list(range(0x12)) + list(range(0x18, 0x20))
@@ -61,7 +63,7 @@ class ClosedLoop:
 
     def __init__(self, dut, lane, stop="locked", track_words=0, max_words=LONGEST_TRAINING, events=(),
                  bw_target=None):
-        if stop not in ("locked", "bandwidth"):
+        if stop not in ("locked", "bandwidth", "failure"):
             raise ValueError(f"unknown stop {stop}")
         self.dut = dut
         self.lane = lane
@@ -183,6 +185,8 @@ class ClosedLoop:
         self.status = status_fields(value.to_unsigned())
         state = self.status["state"]
         if not self.states or self.states[-1][1] != state:
+            if all(state != seen for _, seen in self.states):
+                self.change_stream(first, [event for event in self.events if event.get("state") == state])
             self.states.append((cycle, state))
 
         if state == LOCKED and self.lock_cycle is None:
@@ -191,11 +195,7 @@ class ClosedLoop:
             if self.lane.sampling == "frozen":
                 self.lane.freeze(codes)
             self.lane.start_schedule(cycle)
-            for event in self.events:
-                bit = first * behaviour.CYCLE_BITS + 32 * event.get("words_after_lock", 0)
-                pattern = behaviour.pattern_from_spec(event["pattern"]) if "pattern" in event else None
-                self.lane.stream.change(bit, pattern=pattern, light=event.get("light"),
-                                        flip=event.get("flip", False))
+            self.change_stream(first, [event for event in self.events if "state" not in event])
             if self.stop == "locked" and self.track_words > 0:
                 self.dut.capture_on.value = 1
 
@@ -208,6 +208,13 @@ class ClosedLoop:
         if cycle >= self.max_words:
             self.timed_out = True
             self.done.set()
+
+    def change_stream(self, first, events):
+        """events in words after lock, or from the first block after their state is first seen"""
+        for event in events:
+            bit = first * behaviour.CYCLE_BITS + 32 * event.get("words_after_lock", 0)
+            pattern = behaviour.pattern_from_spec(event["pattern"]) if "pattern" in event else None
+            self.lane.stream.change(bit, pattern=pattern, light=event.get("light"), flip=event.get("flip", False))
 
     async def capture(self):
         while True:

@@ -22,6 +22,7 @@ CASES = [
     "too_weak_signal_fails",
     "dark_input_fails",
     "overload_fails",
+    "too_strong_signal_fails",
     "constant_stream_never_passes",
     "flipped_bit_after_lock",
     "data_word_offset_0",
@@ -32,9 +33,32 @@ CASES = [
     "bandwidth_code_nearest_target",
     "second_postcursor_matches_model",
     "reset_with_clocks_stopped",
+    "restart_while_locked",
+    "longest_settle_locks",
 ]
 RESET_CASE = "reset_with_clocks_stopped"
+BUILDS = {"longest_settle_locks": {"SETTLE": 31}}
 PARALLEL = 2
+
+
+def build_directory(work, name):
+    parameters = BUILDS.get(name)
+    if not parameters:
+        return work / "build"
+    return work / ("build_" + "_".join(f"{key.lower()}{value}" for key, value in sorted(parameters.items())))
+
+
+def build_with(parameters, build_dir):
+    """a second Icarus build of the bench with its parameters overridden"""
+    build_dir.mkdir(parents=True, exist_ok=True)
+    runner = train.get_runner()
+    log = build_dir / "build.log"
+    try:
+        runner.build(sources=train.logic_sources(), hdl_toplevel=train.TOP, build_dir=build_dir, always=True,
+                     timescale=("1ns", "1ps"), parameters=parameters, log_file=log)
+    except (RuntimeError, SystemExit) as error:
+        text = log.read_text() if log.exists() else ""
+        raise train.TrainError(f"Icarus build with {parameters} failed ({error}):\n{text[-3000:]}") from None
 
 
 def run_case(name, work, params):
@@ -42,7 +66,8 @@ def run_case(name, work, params):
     runner = train.get_runner()
     outcome = {"case": name}
     try:
-        results = train.run_tests(runner, work / "build", work / name, "test_logic", name,
+        build_dir = build_directory(work, name)
+        results = train.run_tests(runner, build_dir, work / name, "test_logic", name,
                                   {"SINDUO_PARAMS": str(params)})
         if name not in results:
             raise train.TrainError(f"the simulator did not report {name}")
@@ -92,18 +117,21 @@ def main():
     if options.run_case:
         return run_case(options.run_case, work, params)
 
-    try:
-        behaviour.load_parameters(params)
-        work.mkdir(parents=True, exist_ok=True)
-        train.build(work / "build")
-    except (train.TrainError, behaviour.ParameterError, OSError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 2
-
     cases = options.case or CASES
     unknown = [name for name in cases if name not in CASES]
     if unknown:
         print(f"error: no such case {', '.join(unknown)}", file=sys.stderr)
+        return 2
+
+    try:
+        behaviour.load_parameters(params)
+        work.mkdir(parents=True, exist_ok=True)
+        train.build(work / "build")
+        for name in cases:
+            if name in BUILDS:
+                build_with(BUILDS[name], build_directory(work, name))
+    except (train.TrainError, behaviour.ParameterError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
         return 2
     with ThreadPoolExecutor(PARALLEL) as pool:
         outcomes = list(pool.map(lambda name: launch(name, work, params), cases))

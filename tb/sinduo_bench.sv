@@ -1,6 +1,8 @@
 `timescale 1ns/1ps
 
-module sinduo_bench;
+module sinduo_bench #(
+  parameter int unsigned SETTLE = 8
+);
   localparam int BLOCK = 4096;
   localparam int ENTRY = 24;
   localparam int CODE_BITS = 80;
@@ -28,7 +30,9 @@ module sinduo_bench;
   wire [31:0] word;
   wire word_valid;
 
-  sinduo_logic logic_under_test (
+  sinduo_logic #(
+    .SETTLE (SETTLE)
+  ) logic_under_test (
     .ck200, .ck100, .rst_n, .d, .mon,
     .idac, .bw, .vga, .mute, .thh, .thl, .thm,
     .trim_h0, .trim_h1, .trim_h2, .trim_h3, .trim_l0, .trim_l1, .trim_l2, .trim_l3, .trim_m,
@@ -40,17 +44,18 @@ module sinduo_bench;
                                 thm, thl, thh, mute, vga, bw, idac};
   wire [CODE_BITS+16+32+1-1:0] outputs = {codes, reg_rdata, word, word_valid};
 
-  // the lane divider is cleared by rst, so both clocks stop low while rst_n is low
+  // rst clears the divider flops at its next input edge, and its output buffers
+  // invert them, so both clocks stop high while rst_n is low
   always #2.5 begin
-    if (rst_n && clocks_on) begin
-      ck200 = ~ck200;
-      if (ck200) ck100 = ~ck100;
+    if (clocks_on) begin
+      if (!rst_n) begin
+        ck200 = 1'b1;
+        ck100 = 1'b1;
+      end else begin
+        ck200 = ~ck200;
+        if (ck200) ck100 = ~ck100;
+      end
     end
-  end
-
-  always @(negedge rst_n) begin
-    ck200 = 1'b0;
-    ck100 = 1'b0;
   end
 
   // lane samples, played from blocks that the model computes for fixed codes

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 import cocotb
-from cocotb.triggers import FallingEdge, RisingEdge, Timer
+from cocotb.triggers import First, FallingEdge, RisingEdge, Timer
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
@@ -29,9 +29,30 @@ Q_BER = 7.03
 LOSS_WORDS = 1 << 10
 FRACTION_TOLERANCE = 0.04
 FRACTION_RELATIVE = 0.1
-SATURATED = 0xff
-SATURATION_MARGIN = 0.1
 BANDWIDTH_TARGET_HZ = 0.8e9
+STRONG_OMA = 80e-6
+STRONG_GAIN = 1.6
+START_BW = 3
+START_VGA = 1
+LEVEL_LIMIT = 110
+SWEEP_STEP = 4
+PLATEAU_CODES = 8
+CAUSE_OVERLOAD = 0x22
+CAUSE_NO_EYE = 0x34
+CAUSE_TOO_STRONG = 0x45
+CAUSE_PRBS_ERRORS = 0x86
+FRACTION_VALID = 1 << 8
+FRACTION_FULL_SCALE = 1 << 9
+MONITOR_FULL_SCALE = 127
+TRIM_MARGIN_V = 0.25e-3
+PERIOD = 256
+TRACKER_WINDOW = 127
+OFFSET_WINDOW = 128
+RESTART_FAR = -PERIOD // 4
+RELOCK_WORDS = 1 << 21
+RESET_CLOCK_LEVELS = "11"
+TRAIN_KEEP_TRACKING = 0x3
+LONGEST_SETTLE = 31
 
 
 def parameters():
@@ -43,13 +64,48 @@ def lane(params=None, oma=OMA, source=None, seed=1):
                           behaviour.stream_from_spec(source or {"pattern": "prbs7"}), seed=seed)
 
 
+def instants_at(params, bw, vga):
+    return behaviour.eye_centre(params, bw, vga) + np.asarray(params["clock"]["phase_s"])
+
+
+def medians(params, light, bw, vga, idac, previous=None):
+    codes = {"bw": bw, "vga": vga, "mute": 0, "idac": idac}
+    return behaviour.level_medians(params, light, codes, instants_at(params, bw, vga), previous=previous)
+
+
+def monitor_trip(params, code):
+    trim = behaviour.cancelling_trims(params)["m"][0]
+    level = behaviour.threshold_level(params, "monitor", code)
+    return behaviour.trip_point(params, "m", level, behaviour.trim_code(trim))
+
+
+def dc_idac(params, light, bw, vga):
+    """idac code at which the dc step puts the middle level on the monitor's zero, None outside its range"""
+    zero = monitor_trip(params, 0)
+    above = [medians(params, light, bw, vga, code)["middle"] > zero for code in (0, 127)]
+    if above[0] == above[1]:
+        return None
+    low, high = 0, 127
+    while high - low > 1:
+        middle = (low + high) // 2
+        if (medians(params, light, bw, vga, middle)["middle"] > zero) == above[1]:
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+def in_codes(params, volts):
+    return volts / params["thresholds"]["monitor"]["lsb_v"]
+
+
 def record(name, summary, **figures):
     """figures of a case for the bench summary, written beside the simulator log"""
     with open(f"{name}.json", "w") as handle:
         json.dump({"summary": summary, **figures}, handle, default=float)
 
 
-def record_run(name, result, loop=None):
+def record_run(name, result, loop=None, model=""):
     if result["state"] == closed_loop.LOCKED:
         summary = (f"locked at word {result['lock_cycle']}, {result['bits']} bits after lock, "
                    f"{result['errors']} errors")
@@ -62,6 +118,8 @@ def record_run(name, result, loop=None):
                         f"{1e3 * margin:.0f} mV left inside the eye")
     else:
         summary = f"{result['state_name']} ({result['cause_text']}) at word {result['cycles']}"
+    if model:
+        summary += f", model {model}"
     record(name, summary, state=result["state"], cause=result["cause"], cycles=result["cycles"],
            bits=result["bits"], errors=result["errors"], codes=result["codes"],
            unknown_outputs=result["unknown_outputs"])
@@ -89,10 +147,11 @@ def expect_lock(findings, result):
         findings.conclude()
 
 
-def expect_clean_failure(findings, result):
+def expect_clean_failure(findings, result, cause):
     findings.expect(result["state"] == closed_loop.FAILED,
                     f"ended in {result['state_name']} after {result['cycles']} cycles, not failed")
-    findings.expect(result["cause"] != 0, "status register shows no cause")
+    findings.expect(result["cause"] == cause, f"cause 0x{result['cause']:02x} ({result['cause_text']}), "
+                                              f"not 0x{cause:02x} ({closed_loop.describe_cause(cause)})")
     findings.expect(result["valid_seen"] == 0 and result["word_valid"] is False, "word_valid was high")
     findings.expect(result["unknown_outputs"] == 0, f"{result['unknown_outputs']} unknown output bits")
 
@@ -174,10 +233,18 @@ async def tracking_from_precoder_state_one(dut):
 @cocotb.test()
 async def too_weak_signal_fails(dut):
     """1 uApp cannot be calibrated, so training stops with a cause and word_valid low"""
+    params = parameters()
+    light = behaviour.Light(WEAK_OMA)
+    levels = medians(params, light, START_BW, START_VGA, dc_idac(params, light, START_BW, START_VGA) or 0)
+    span = in_codes(params, levels["top"] - levels["bottom"])
     _, result, _ = await closed_loop.run(dut, lane(oma=WEAK_OMA))
-    record_run("too_weak_signal_fails", result)
+    record_run("too_weak_signal_fails", result, model=f"levels span {span:.1f} monitor codes")
     findings = Findings()
-    expect_clean_failure(findings, result)
+
+    # all three levels fit inside one centre-step plateau, so no eye can be found there
+    findings.expect(span < PLATEAU_CODES, f"the model's levels span {span:.1f} monitor codes, so the centre "
+                                          f"step could find an eye")
+    expect_clean_failure(findings, result, CAUSE_NO_EYE)
     findings.conclude()
 
 
@@ -186,30 +253,69 @@ async def dark_input_fails(dut):
     """no light and a 10 mV offset toward the dark side"""
     params = parameters()
     dark = behaviour.with_offset(params, DARK_OFFSET_V * behaviour.dark_side(params))
+    idac = dc_idac(dark, behaviour.Light(0.0), START_BW, START_VGA)
     _, result, _ = await closed_loop.run(dut, lane(dark, oma=0.0))
-    record_run("dark_input_fails", result)
+    record_run("dark_input_fails", result, model=f"dc crossing at idac {idac}")
     findings = Findings()
-    expect_clean_failure(findings, result)
+
+    # the offset is inside the idac range, so the dc step passes and the centre step sees one level
+    findings.expect(idac is not None, "the model's dark level never crosses the monitor's zero")
+    expect_clean_failure(findings, result, CAUSE_NO_EYE)
     findings.conclude()
 
 
 @cocotb.test()
 async def overload_fails(dut):
-    """200 uApp needs more idac current than there is, or outer levels beyond the samplers' range"""
+    """200 uApp needs more idac current than there is, so the dc step stops at its low end"""
+    params = parameters()
+    light = behaviour.Light(OVERLOAD_OMA)
+    zero = monitor_trip(params, 0)
+    middle = [medians(params, light, START_BW, START_VGA, code)["middle"] for code in (0, 127)]
     _, result, _ = await closed_loop.run(dut, lane(oma=OVERLOAD_OMA))
-    record_run("overload_fails", result)
+    record_run("overload_fails", result, model=f"middle level {1e3 * min(middle):.0f} to {1e3 * max(middle):.0f} mV "
+                                              f"at idac 0 and 127 against {1e3 * zero:.1f} mV")
     findings = Findings()
-    expect_clean_failure(findings, result)
+
+    findings.expect(max(middle) < zero, f"the model's middle level reaches {1e3 * max(middle):.1f} mV at idac "
+                                        f"0 or 127, not below the monitor's zero ({1e3 * zero:.1f} mV)")
+    expect_clean_failure(findings, result, CAUSE_OVERLOAD)
+    findings.conclude()
+
+
+@cocotb.test()
+async def too_strong_signal_fails(dut):
+    """outer levels beyond the gain step's limit at every vga code, with the mean current inside the idac range"""
+    # the typical front end at its lowest gain keeps the outer levels inside the limit up to the end of the
+    # idac range, so this case raises the gain of bw 3, where the gain step runs
+    params = behaviour.scaled_code(parameters(), START_BW, STRONG_GAIN)
+    light = behaviour.Light(STRONG_OMA)
+    zero = monitor_trip(params, 0)
+    idac = dc_idac(params, light, START_BW, START_VGA)
+    outer = []
+    for vga in range(4):
+        levels = medians(params, light, START_BW, vga, idac or 127)
+        outer.append(in_codes(params, max(levels["top"] - zero, zero - levels["bottom"])))
+    _, result, _ = await closed_loop.run(dut, lane(params, oma=STRONG_OMA))
+    record_run("too_strong_signal_fails", result, model=f"dc crossing at idac {idac}, outer levels "
+               + " ".join(f"{codes:.0f}" for codes in outer) + " monitor codes at vga 0 to 3")
+    findings = Findings()
+
+    findings.expect(idac is not None, "the model's middle level stays on one side over the whole idac range")
+    findings.expect(min(outer) > LEVEL_LIMIT + SWEEP_STEP,
+                    "the model's outer levels reach only " + ", ".join(f"{codes:.0f}" for codes in outer)
+                    + f" monitor codes at vga 0 to 3, against a limit of {LEVEL_LIMIT}")
+    expect_clean_failure(findings, result, CAUSE_TOO_STRONG)
     findings.conclude()
 
 
 @cocotb.test()
 async def constant_stream_never_passes(dut):
-    """light at a constant level, which a self-synchronising checker alone would pass"""
-    _, result, _ = await closed_loop.run(dut, lane(source={"pattern": "constant", "value": 0}))
+    """PRBS7 up to the prbs step and a constant level from there on, which only the run-length rule rejects"""
+    constant = {"state": closed_loop.PRBS, "pattern": {"pattern": "constant", "value": 0}}
+    _, result, _ = await closed_loop.run(dut, lane(), events=[constant])
     record_run("constant_stream_never_passes", result)
     findings = Findings()
-    expect_clean_failure(findings, result)
+    expect_clean_failure(findings, result, CAUSE_PRBS_ERRORS)
     findings.conclude()
 
 
@@ -314,7 +420,7 @@ async def bandwidth_code_nearest_target(dut):
            f"widest eye at {widest}", bw=codes["bw"], vga=codes["vga"], nearest=nearest, widest=widest,
            target=target, fractions=fractions, state=result["state"])
     findings = Findings()
-    findings.expect(result["state"] in (closed_loop.THRESHOLD, closed_loop.THRESHOLD + 1, closed_loop.LOCKED),
+    findings.expect(result["state"] in (closed_loop.THRESHOLD, closed_loop.PRBS, closed_loop.LOCKED),
                     f"training stopped in {result['state_name']} ({result['cause_text']})")
     findings.expect(widest != nearest, f"the model's widest-eye code {widest} is also the target's code")
     findings.expect(codes["bw"] == nearest, f"kept bw {codes['bw']}, the code nearest the target "
@@ -324,48 +430,66 @@ async def bandwidth_code_nearest_target(dut):
 
 @cocotb.test()
 async def second_postcursor_matches_model(dut):
-    """h2 fraction measured at every bandwidth code (registers 0x18 to 0x1f) against the model's own"""
+    """h2 fraction and its flags at every bandwidth code (registers 0x18 to 0x1f) against the model's own"""
     params = parameters()
-    _, result, _ = await closed_loop.run(dut, lane(params), stop="bandwidth")
-    vga = result["codes"]["vga"]
+    loop, result, _ = await closed_loop.run(dut, lane(params), stop="bandwidth")
     findings = Findings()
-    findings.expect(result["state"] in (closed_loop.THRESHOLD, closed_loop.THRESHOLD + 1, closed_loop.LOCKED),
+    findings.expect(result["state"] in (closed_loop.THRESHOLD, closed_loop.PRBS, closed_loop.LOCKED),
                     f"training stopped in {result['state_name']} ({result['cause_text']})")
-    target = (result["registers"]["0x02"] or 0) / 256
-    measured, model, saturated = [], [], []
+
+    # the fractions were measured at the vga code that the bandwidth step ran at
+    ended = min([cycle for cycle, state in result["states"] if state > closed_loop.BANDWIDTH],
+                default=result["cycles"])
+    vga = behaviour.unpack_codes([vector for cycle, vector in loop.trace if cycle < ended][-1])["vga"]
+    full_scale = behaviour.threshold_level(params, "monitor", MONITOR_FULL_SCALE)
+    measured, model, tops, flags = [], [], [], []
     for bw in range(8):
-        value = result["registers"][f"0x{0x18 + bw:02x}"]
         instant = behaviour.eye_centre(params, bw, vga) + params["clock"]["phase_s"][0]
         expected = behaviour.second_postcursor_fraction(params, bw, vga, instant)
+        idac = dc_idac(params, loop.lane.light, bw, vga)
+        top = max(medians(params, loop.lane.light, bw, vga, idac, previous=previous)["top"]
+                  for previous in (0, 1)) if idac is not None else None
         model.append(expected)
-        measured.append(None if value is None else value / 256)
+        tops.append(top)
+        value = result["registers"][f"0x{0x18 + bw:02x}"]
         if value is None:
+            measured.append(None)
+            flags.append("unknown")
             findings.expect(False, f"register 0x{0x18 + bw:02x} is unknown")
             continue
-        if value == SATURATED:
-            saturated.append(bw)
+        fraction = (value & 0xff) / 256
+        valid, full = bool(value & FRACTION_VALID), bool(value & FRACTION_FULL_SCALE)
+        measured.append(fraction if valid else None)
+        flags.append("valid" if valid else "full scale" if full else "none")
+        if valid:
+            limit = FRACTION_TOLERANCE + FRACTION_RELATIVE * abs(expected)
+            findings.expect(abs(fraction - expected) <= limit,
+                            f"bw {bw}: measured {fraction:.3f}, model {expected:.3f}")
             continue
-        limit = FRACTION_TOLERANCE + FRACTION_RELATIVE * abs(expected)
-        findings.expect(abs(value / 256 - expected) <= limit,
-                        f"bw {bw}: measured {value / 256:.3f}, model {expected:.3f}")
+        passes = top is not None and top > full_scale
+        top_text = "no dc crossing" if top is None else f"top level {1e3 * top:.0f} mV"
+        findings.expect(full and passes, f"bw {bw}: no valid fraction (0x{value:04x}, full scale flag {int(full)}), "
+                                         f"model {top_text} against a full scale of {1e3 * full_scale:.0f} mV")
 
-    # the top level can pass the monitor's full scale only at the slow codes, far from the target
-    read = [model[bw] for bw in range(8) if bw not in saturated and measured[bw] is not None]
-    findings.expect(len(read) >= 4, f"only {len(read)} codes were read")
-    for bw in saturated:
-        findings.expect(model[bw] > max(read, default=1.0) and model[bw] > target + SATURATION_MARGIN,
-                        f"bw {bw} read as saturated, model {model[bw]:.3f}, target {target:.3f}")
     record("second_postcursor_matches_model",
-           "measured " + " ".join("unknown" if value is None else "full scale" if bw in saturated
-                                  else f"{value:.3f}" for bw, value in enumerate(measured))
-           + ", model " + " ".join(f"{value:.3f}" for value in model), vga=vga, measured=measured, model=model,
-           saturated=saturated)
+           f"at vga {vga}, measured " + " ".join(flag if value is None else f"{value:.3f}"
+                                                 for flag, value in zip(flags, measured))
+           + ", model " + " ".join(f"{value:.3f}" for value in model) + ", model top level "
+           + " ".join("none" if top is None else f"{1e3 * top:.0f}" for top in tops)
+           + f" mV against {1e3 * full_scale:.0f} mV", vga=vga, measured=measured, flags=flags, model=model,
+           top_v=tops, full_scale_v=full_scale)
     findings.conclude()
+
+
+async def count_unknown(dut, tally):
+    while True:
+        await dut.outputs.value_change
+        tally.append(closed_loop.unknown_bits(dut.outputs.value))
 
 
 @cocotb.test()
 async def reset_with_clocks_stopped(dut):
-    """rst_n asserted between clock edges mid-training stops both clocks, and no output is unknown"""
+    """rst_n asserted between clock edges mid-training stops both clocks high, and no output is unknown"""
     loop = closed_loop.ClosedLoop(dut, lane(), max_words=4096)
     cocotb.start_soon(loop.serve())
     unknown = []
@@ -376,14 +500,16 @@ async def reset_with_clocks_stopped(dut):
         await RisingEdge(dut.ck100)
     await FallingEdge(dut.ck200)
     await Timer(1300, "ps")
+    changes = []
+    watch = cocotb.start_soon(count_unknown(dut, changes))
     dut.rst_n.value = 0
     for delay in (100, 900, 50000):
         await Timer(delay, "ps")
         unknown.append(closed_loop.unknown_bits(dut.outputs.value))
-    stopped = str(dut.ck200.value) == "0" and str(dut.ck100.value) == "0"
+    levels = str(dut.ck200.value) + str(dut.ck100.value)
     edges_before = int(dut.ck100_cycles.value)
     await Timer(100, "ns")
-    stopped = stopped and int(dut.ck100_cycles.value) == edges_before
+    stopped = str(dut.ck200.value) + str(dut.ck100.value) == levels and int(dut.ck100_cycles.value) == edges_before
     unknown.append(closed_loop.unknown_bits(dut.outputs.value))
 
     await Timer(1700, "ps")
@@ -391,15 +517,135 @@ async def reset_with_clocks_stopped(dut):
     before = loop.unknown_outputs
     for _ in range(1000):
         await RisingEdge(dut.ck100)
+    watch.cancel()
     unknown.append(loop.unknown_outputs - before + closed_loop.unknown_bits(dut.outputs.value))
+    unknown.append(sum(changes))
     state = closed_loop.status_fields(int(dut.reg_rdata.value))["state"] if dut.reg_rdata.value.is_resolvable \
         else None
 
     total = int(sum(unknown))
-    record("reset_with_clocks_stopped", f"{total} unknown output bits, clocks stopped {stopped}, state {state} "
-           f"after the release", reset_unknowns=total, clocks_stopped=stopped, state_after=state)
+    record("reset_with_clocks_stopped", f"{total} unknown output bits over {len(changes)} output changes, "
+           f"ck200 and ck100 at {levels[0]} and {levels[1]} in reset, state {state} after the release",
+           reset_unknowns=total, clocks_stopped=stopped, clock_levels=levels, output_changes=len(changes),
+           state_after=state)
     findings = Findings()
     findings.expect(total == 0, f"{total} unknown output bits in or after reset ({unknown})")
     findings.expect(stopped, "ck200 or ck100 kept running while rst_n was low")
+    findings.expect(levels == RESET_CLOCK_LEVELS, f"ck200 and ck100 stopped at {levels[0]} and {levels[1]}, not at "
+                                                  f"the divider's reset levels {RESET_CLOCK_LEVELS}")
     findings.expect(state not in (None, closed_loop.FAILED), f"state {state} after the release")
+    findings.conclude()
+
+
+async def wait_for_lock(dut, loop):
+    """ck100 cycle count at the edge that enters lock, None if training ends otherwise"""
+    await First(RisingEdge(dut.word_valid), loop.done.wait())
+    if loop.done.is_set():
+        return None
+    await Timer(1, "ns")
+    return int(dut.ck100_cycles.value)
+
+
+async def restart_at(dut, loop, cycle):
+    """write train so that the state leaves lock at the ck100 edge that counts cycle"""
+    loop.register_busy = True
+    while int(dut.ck100_cycles.value) < cycle - 2:
+        await FallingEdge(dut.ck100)
+    dut.reg_addr.value = 0x00
+    dut.reg_wdata.value = TRAIN_KEEP_TRACKING
+    dut.reg_we.value = 1
+    await FallingEdge(dut.ck100)
+    dut.reg_we.value = 0
+    dut.reg_addr.value = closed_loop.STATUS
+    await Timer(1, "ns")
+    loop.register_busy = False
+
+
+async def first_trim_step(dut, cycles):
+    """ck100 cycle count at the first offset decision, when trim_h0 leaves 0"""
+    while True:
+        await dut.trim_h0.value_change
+        if dut.trim_h0.value.is_resolvable and int(dut.trim_h0.value) != 0:
+            await Timer(1, "ns")
+            cycles.append(int(dut.ck100_cycles.value))
+            return
+
+
+async def trims_after_offset(dut, loop):
+    """trim steps once the offset step is over, marked by mute falling"""
+    for edge in (RisingEdge, FallingEdge):
+        await First(edge(dut.mute), loop.done.wait())
+        if loop.done.is_set():
+            return None
+    names = [f"trim_{sampler}" for sampler in behaviour.SAMPLERS]
+    codes = {name: int(getattr(dut, name).value) for name in names}
+    return {name[5:]: (-(code & 15) if code & 16 else code) for name, code in codes.items()}
+
+
+@cocotb.test()
+async def restart_while_locked(dut):
+    """training restarted from lock as the tracker's meter window ends, and far from its end"""
+    params = parameters()
+    settle = int(dut.SETTLE.value)
+    expected = behaviour.cancelling_trims(params, TRIM_MARGIN_V)
+    # the sequencer starts its first window SETTLE + 3 cycles after the state leaves lock, and a
+    # tracker window that ends in the two cycles before that start can be taken for its own
+    phases = [settle + 1, settle + 2, RESTART_FAR]
+    loop = closed_loop.ClosedLoop(dut, lane(params), stop="failure", max_words=RELOCK_WORDS)
+    cocotb.start_soon(loop.serve())
+    await loop.reset()
+    findings = Findings()
+    outcomes = []
+
+    for ends_after in phases:
+        locked_at = await wait_for_lock(dut, loop)
+        if locked_at is None:
+            findings.expect(False, f"training before the restart with the window ending {ends_after} cycles "
+                                   f"after it ended in {closed_loop.STATES.get(loop.status['state'])}")
+            break
+
+        # the tracker's window ends on the edge that counts its last word
+        window_end = locked_at + settle + TRACKER_WINDOW + 2
+        while window_end - ends_after <= locked_at + 2:
+            window_end += PERIOD
+        restart = window_end - ends_after
+        decisions = []
+        watch = cocotb.start_soon(first_trim_step(dut, decisions))
+        await restart_at(dut, loop, restart)
+        trims = await trims_after_offset(dut, loop)
+        watch.cancel()
+        if trims is None:
+            findings.expect(False, f"the offset step after the restart with the window ending {ends_after} "
+                                   f"cycles after it never finished")
+            break
+        wrong = {name: step for name, step in trims.items() if step not in expected[name]}
+        delay = decisions[0] - restart if decisions else None
+        outcomes.append({"window_end_after_restart": ends_after, "trims": trims, "first_decision_after": delay})
+
+        # the offset trims of the typical set come out right even from the tracker's counts, because
+        # its PRBS window is balanced, so the time of the first decision is what shows the hazard
+        findings.expect(delay is not None and delay >= OFFSET_WINDOW,
+                        f"window ending {ends_after} cycles after the restart: the first offset decision came "
+                        f"{delay} cycles after the restart, before a window started after it could end")
+        findings.expect(not wrong, f"window ending {ends_after} cycles after the restart: trims "
+                        + ", ".join(f"{name} {step:+d} (model {expected[name][0]:+d})" for name, step in wrong.items()))
+
+    findings.expect(loop.unknown_outputs == 0, f"{loop.unknown_outputs} unknown output bits")
+    summary = "; ".join(f"window ending {outcome['window_end_after_restart']} cycles after the restart: first "
+                        f"decision after {outcome['first_decision_after']} cycles, trims "
+                        + " ".join(f"{step:+d}" for step in outcome["trims"].values()) for outcome in outcomes)
+    record("restart_while_locked", summary + ", model " + " ".join(f"{steps[0]:+d}" for steps in expected.values()),
+           restarts=outcomes, model={name: list(steps) for name, steps in expected.items()})
+    findings.conclude()
+
+
+@cocotb.test()
+async def longest_settle_locks(dut):
+    """the logic built with the largest SETTLE it allows trains and locks on the typical set"""
+    settle = int(dut.SETTLE.value)
+    _, result, _ = await closed_loop.run(dut, lane())
+    record_run("longest_settle_locks", result)
+    findings = Findings()
+    findings.expect(settle == LONGEST_SETTLE, f"the logic was built with SETTLE {settle}, not {LONGEST_SETTLE}")
+    expect_lock(findings, result)
     findings.conclude()
