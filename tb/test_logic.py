@@ -537,6 +537,10 @@ async def reset_with_clocks_stopped(dut):
     findings.conclude()
 
 
+def window_end_text(cycles):
+    return f"window ending {abs(cycles)} cycles {'after' if cycles >= 0 else 'before'} the restart"
+
+
 async def wait_for_lock(dut, loop):
     """ck100 cycle count at the edge that enters lock, None if training ends otherwise"""
     await First(RisingEdge(dut.word_valid), loop.done.wait())
@@ -600,8 +604,8 @@ async def restart_while_locked(dut):
     for ends_after in phases:
         locked_at = await wait_for_lock(dut, loop)
         if locked_at is None:
-            findings.expect(False, f"training before the restart with the window ending {ends_after} cycles "
-                                   f"after it ended in {closed_loop.STATES.get(loop.status['state'])}")
+            findings.expect(False, f"training before the restart with the {window_end_text(ends_after)} ended in "
+                                   f"{closed_loop.STATES.get(loop.status['state'])}")
             break
 
         # the tracker's window ends on the edge that counts its last word
@@ -615,8 +619,8 @@ async def restart_while_locked(dut):
         trims = await trims_after_offset(dut, loop)
         watch.cancel()
         if trims is None:
-            findings.expect(False, f"the offset step after the restart with the window ending {ends_after} "
-                                   f"cycles after it never finished")
+            findings.expect(False, f"the offset step after the restart with the {window_end_text(ends_after)} "
+                                   f"never finished")
             break
         wrong = {name: step for name, step in trims.items() if step not in expected[name]}
         delay = decisions[0] - restart if decisions else None
@@ -625,14 +629,14 @@ async def restart_while_locked(dut):
         # the offset trims of the typical set come out right even from the tracker's counts, because
         # its PRBS window is balanced, so the time of the first decision is what shows the hazard
         findings.expect(delay is not None and delay >= OFFSET_WINDOW,
-                        f"window ending {ends_after} cycles after the restart: the first offset decision came "
-                        f"{delay} cycles after the restart, before a window started after it could end")
-        findings.expect(not wrong, f"window ending {ends_after} cycles after the restart: trims "
+                        f"{window_end_text(ends_after)}: the first offset decision came {delay} cycles after "
+                        f"the restart, before a window started after it could end")
+        findings.expect(not wrong, f"{window_end_text(ends_after)}: trims "
                         + ", ".join(f"{name} {step:+d} (model {expected[name][0]:+d})" for name, step in wrong.items()))
 
     findings.expect(loop.unknown_outputs == 0, f"{loop.unknown_outputs} unknown output bits")
-    summary = "; ".join(f"window ending {outcome['window_end_after_restart']} cycles after the restart: first "
-                        f"decision after {outcome['first_decision_after']} cycles, trims "
+    summary = "; ".join(f"{window_end_text(outcome['window_end_after_restart'])}: first decision after "
+                        f"{outcome['first_decision_after']} cycles, trims "
                         + " ".join(f"{step:+d}" for step in outcome["trims"].values()) for outcome in outcomes)
     record("restart_while_locked", summary + ", model " + " ".join(f"{steps[0]:+d}" for steps in expected.values()),
            restarts=outcomes, model={name: list(steps) for name, steps in expected.items()})

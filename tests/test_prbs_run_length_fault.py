@@ -1,3 +1,4 @@
+import os
 import shutil
 import subprocess
 import sys
@@ -18,8 +19,11 @@ def test_constant_stream_case_catches_a_checker_without_run_length_terms(tmp_pat
     checker = (copy / "rtl" / "prbs_checker.sv").read_text()
     assert "~(stream[38:7]" not in checker and "stream[38:7] ^ stream[31:0] ^ stream[32:1]" in checker
 
+    # cocotb's runner raises on a failed test when it finds pytest's variable, which the bench would
+    # report as a case that could not run, so the bench gets an environment without it
+    environment = {key: value for key, value in os.environ.items() if key != "PYTEST_CURRENT_TEST"}
     bench = subprocess.run([sys.executable, str(copy / "tb" / "logic_bench.py"), "--work", str(tmp_path / "logic"),
-                            "--case", CASE], cwd=copy, capture_output=True, text=True)
+                            "--case", CASE], cwd=copy, env=environment, capture_output=True, text=True)
     lines = bench.stdout.splitlines()
     assert bench.returncode == 0, bench.stdout + bench.stderr
     assert "cases = 1" in lines and "failures = 1" in lines, bench.stdout
