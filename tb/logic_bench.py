@@ -133,6 +133,7 @@ def main():
     except (train.TrainError, behaviour.ParameterError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
+
     with ThreadPoolExecutor(PARALLEL) as pool:
         outcomes = list(pool.map(lambda name: launch(name, work, params), cases))
 
