@@ -4,7 +4,7 @@ module eye_tracker #(
   parameter int unsigned SETTLE             = 8,
   parameter int unsigned MIN_CLASS          = 64,
   parameter int unsigned TOLERANCE          = 8,
-  // idac holds while the middle ones stay within 1/8 of half
+  // idac holds while the middle ones stay close 1/8 of half
   parameter int unsigned DC_TOLERANCE_SHIFT = 2,
   parameter int unsigned DC_SPREAD_SHIFT    = 5,
   parameter int unsigned DC_FOLLOW          = 4
@@ -31,10 +31,10 @@ module eye_tracker #(
   output logic [2:0]  meter_class_a,
   output logic [2:0]  meter_class_b,
   input  logic        meter_done,
-  input  logic [12:0] monitor_ones_a,
-  input  logic [12:0] monitor_count_a,
-  input  logic [12:0] monitor_ones_b,
-  input  logic [12:0] monitor_count_b,
+  input  logic [10:0] monitor_ones_a,
+  input  logic [10:0] monitor_count_a,
+  input  logic [10:0] monitor_ones_b,
+  input  logic [10:0] monitor_count_b,
 
   output logic [6:0]  idac,
   output logic [6:0]  thh,
@@ -46,115 +46,106 @@ module eye_tracker #(
   localparam logic [2:0] ClassMiddle = 3'd1;
   localparam logic [2:0] ClassOuter  = 3'd2;
   localparam logic [8:0] Window      = 9'd127;
-  localparam logic signed [8:0] Follow = 9'(DC_FOLLOW);
+  localparam logic signed [12:0] Tolerance = 13'(TOLERANCE);
+  localparam logic signed [12:0] Follow    = 13'(DC_FOLLOW);
 
-  typedef struct packed {
-    logic [12:0] middle_ones;
-    logic [12:0] middle_count;
-    logic [12:0] outer_ones;
-    logic [12:0] outer_count;
-  } counts_t;
+  typedef enum logic [4:0] {
+    Idle,
+    OnesAgree,
+    CountsAgree,
+    MeasureAgree,
+    LevelBefore,
+    LevelAfter,
+    LeastAfter,
+    LevelMeasure,
+    LeastMeasure,
+    DeviationAfter,
+    DeviationTwice,
+    DeviationBefore,
+    SpreadOnes,
+    Zeros,
+    SpreadZeros,
+    DcDeviation,
+    AboveMargin,
+    BelowMargin,
+    EyeGap,
+    OuterGap,
+    Span,
+    Followed,
+    Apply
+  } step_t;
 
-  logic [7:0]        period_q;
-  logic              period_start, period_end, meter_launch;
-  logic [3:0]        slot_d, slot_q;
-  logic [1:0]        quarter_d, quarter_q;
+  logic [7:0]         period_q;
+  logic               period_start, period_end, meter_launch;
+  logic               ones_seen_q, errors_seen_q;
+  logic [3:0]         slot_d, slot_q;
   // edges: 0 middle upper, 1 top lower, 2 middle lower, 3 bottom upper
-  logic [3:0][7:0]   edge_d, edge_q;
-  logic [3:0]        side_d, side_q;
-  logic [6:0]        thh_d, thh_q, thl_d, thl_q;
-  logic signed [7:0] thm_d, thm_q;
-  logic              meter_start_d, meter_start_q;
-  counts_t           before_d, before_q, probe_d, probe_q;
-  logic              before_valid_d, before_valid_q, probe_valid_d, probe_valid_q;
-  logic [1:0]        probe_edge_d, probe_edge_q;
-  logic [3:0]        fresh_d, fresh_q;
-  logic              probe_outer_d, probe_outer_q;
-  logic              ones_seen_q, errors_seen_q;
-  logic              lost_d, lost_q;
-  logic [6:0]        idac_d, idac_q;
-  logic signed [7:0] reference_d, reference_q;
-  logic signed [8:0] spacing_d, spacing_q;
-  logic [12:0]       dc_ones_d, dc_ones_q, dc_count_d, dc_count_q;
-  logic              dc_valid_d, dc_valid_q;
-  logic [1:0]        dc_last_d, dc_last_q;
+  logic [3:0][7:0]    edge_d, edge_q;
+  logic [3:0]         side_d, side_q;
+  logic [3:0]         fresh_d, fresh_q;
+  logic [6:0]         thh_d, thh_q, thl_d, thl_q;
+  logic signed [7:0]  thm_d, thm_q;
+  logic               meter_start_d, meter_start_q;
+  logic               lost_d, lost_q;
+  logic [6:0]         idac_d, idac_q;
+  logic signed [7:0]  reference_d, reference_q;
+  logic signed [8:0]  spacing_d, spacing_q;
+  logic [1:0]         dc_last_d, dc_last_q;
 
-  // probe and dc outcomes, judged in five registered stages
-  typedef struct packed {
-    logic [12:0] ones_before;
-    logic [12:0] ones_after;
-    logic [12:0] ones_probe;
-    logic [12:0] count_before;
-    logic [12:0] count_after;
-    logic [12:0] count_probe;
-  } probe_counts_t;
+  // counts kept for a later period, each in the one class that it is judged in
+  logic [9:0]         before_ones_d, before_ones_q, before_count_d, before_count_q;
+  logic [9:0]         measure_ones_d, measure_ones_q, measure_count_d, measure_count_q;
+  logic               before_valid_d, before_valid_q, measure_valid_d, measure_valid_q;
 
-  logic [4:0]         judged_q;
-  probe_counts_t      counts_q;
-  logic [2:0][12:0]   below, below_q, spreads, spreads_q, spreads_late_q, own_levels, own_levels_q;
-  logic signed [14:0] deviation_sum, deviation_sum_q, deviation_early_q;
-  logic [12:0]        own_count_q;
-  logic               agree_q;
-  logic signed [14:0] deviation_q;
-  logic               edge_step_q, probe_counted_q;
-  logic [7:0]         edge_moved_q;
-  logic [12:0]        dc_least_q, dc_minority_q;
-  logic               dc_agree_q;
-  logic signed [14:0] dc_deviation_q, dc_margin_q;
-  logic signed [8:0]  dc_followed_q;
-  logic               dc_step_q, dc_high_q, dc_low_q, dc_down_q;
+  // serial judgement
+  step_t              step_d, step_q;
+  logic signed [11:0] total_q;
+  logic [9:0]         level_q;
+  logic               agree_q, above_q, below_q, spread_q, allowed_q, confirmed_q;
 
-  logic              dc_agree, dc_populated, dc_spread, dc_high, dc_low, dc_down;
-  logic [12:0]       dc_least, dc_minority;
-  logic signed [14:0] dc_deviation, dc_margin;
-  logic signed [8:0] dc_followed;
-  logic              dc_confirmed;
+  logic               slot_plateau, slot_dc, slot_outer, judge_dc;
+  logic [1:0]         slot_edge;
+  logic               hold, upper_fresh, lower_fresh;
+  logic               outer, centre_up, rising, moving, populated, counted, dc_step, dc_down;
+  logic [9:0]         capture_ones, capture_count;
+  logic signed [12:0] ones_before, count_before, ones_measure, count_measure;
+  logic signed [12:0] ones_after, count_after, source_ones, source_count;
+  logic signed [12:0] total, level, margin, gap;
+  logic signed [12:0] minuend, subtrahend, difference;
+  logic               negative, close;
+  logic signed [8:0]  upper_sum, lower_sum, thh_twice, low_twice;
+  logic signed [8:0]  thh_level, low_level;
+  logic signed [8:0]  probe_code, probe_step;
 
-  counts_t           current;
-  logic              slot_plateau, slot_lower, slot_dc;
-  logic [1:0]        slot_edge;
-  logic              hold;
-  logic              agree, populated, move_centre, move_level, edge_allowed;
-  logic              upper_fresh, lower_fresh;
-  logic [12:0]       ones_before, ones_after, ones_probe;
-  logic [12:0]       count_before, count_after, count_probe;
-  logic [12:0]       own_count;
-  logic signed [14:0] deviation, margin;
-  logic signed [8:0] edge_value, edge_moved, towards_centre;
-  logic signed [8:0] upper_sum, lower_sum, thh_twice, low_twice;
-  logic signed [8:0] thh_level, low_level;
-  logic signed [8:0] probe_code, probe_step;
-
-  function automatic logic [12:0] difference(input logic [12:0] a, input logic [12:0] b);
-    return (a > b) ? a - b : b - a;
-  endfunction
-
-  function automatic logic [12:0] smaller(input logic [12:0] a, input logic [12:0] b);
-    return (a < b) ? a : b;
+  function automatic logic signed [12:0] edge_code(input logic [7:0] code);
+    return 13'(signed'(code));
   endfunction
 
   // schedule of twelve periods: each edge probe sits between two plateaus of its
-  // own eye, and a dc window follows the last plateau of each eye
+  // own eye, and a dc window follows the last plateau of each eye. slot_edge is
+  // the edge probed in a probe slot and judged in the plateau after it, and
+  // slot_outer is the class in which the counts of the slot are kept
   always_comb begin
-    slot_plateau = 1'b1;
-    slot_lower   = 1'b0;
+    slot_plateau = 1'b0;
     slot_dc      = 1'b0;
+    slot_outer   = 1'b0;
+    judge_dc     = 1'b0;
     slot_edge    = 2'd0;
     unique case (slot_q)
-      4'd1:    begin slot_plateau = 1'b0; slot_edge = 2'd0; end
-      4'd3:    begin slot_plateau = 1'b0; slot_edge = 2'd1; end
-      4'd5:    begin slot_plateau = 1'b0; slot_dc = 1'b1; end
-      4'd6:    slot_lower = 1'b1;
-      4'd7:    begin slot_plateau = 1'b0; slot_edge = 2'd2; slot_lower = 1'b1; end
-      4'd8:    slot_lower = 1'b1;
-      4'd9:    begin slot_plateau = 1'b0; slot_edge = 2'd3; slot_lower = 1'b1; end
-      4'd10:   slot_lower = 1'b1;
-      4'd11:   begin slot_plateau = 1'b0; slot_dc = 1'b1; end
-      default: ;
+      4'd0:    begin slot_plateau = 1'b1; judge_dc = 1'b1; end
+      4'd1:    slot_edge = 2'd0;
+      4'd2:    begin slot_plateau = 1'b1; slot_edge = 2'd0; slot_outer = 1'b1; end
+      4'd3:    begin slot_edge = 2'd1; slot_outer = 1'b1; end
+      4'd4:    begin slot_plateau = 1'b1; slot_edge = 2'd1; end
+      4'd5:    slot_dc = 1'b1;
+      4'd6:    begin slot_plateau = 1'b1; judge_dc = 1'b1; end
+      4'd7:    slot_edge = 2'd2;
+      4'd8:    begin slot_plateau = 1'b1; slot_edge = 2'd2; slot_outer = 1'b1; end
+      4'd9:    begin slot_edge = 2'd3; slot_outer = 1'b1; end
+      4'd10:   begin slot_plateau = 1'b1; slot_edge = 2'd3; end
+      default: slot_dc = 1'b1;
     endcase
   end
-
-  assign current = {monitor_ones_a, monitor_count_a, monitor_ones_b, monitor_count_b};
 
   assign hold = lost_q || !track_en;
 
@@ -162,153 +153,210 @@ module eye_tracker #(
   assign upper_fresh = fresh_q[0] && fresh_q[1];
   assign lower_fresh = fresh_q[2] && fresh_q[3];
 
-  // probe evaluation against the plateaus before and after it
+  // an outer probe moves its edge away from the eye centre
+  assign outer     = side_q[slot_edge];
+  assign centre_up = (slot_edge == 2'd0 || slot_edge == 2'd3);
+  assign rising    = centre_up != outer;
+
+  // operands
+  assign ones_before   = 13'(before_ones_q);
+  assign count_before  = 13'(before_count_q);
+  assign ones_measure  = 13'(measure_ones_q);
+  assign count_measure = 13'(measure_count_q);
+  assign ones_after    = 13'(slot_edge[0] ? monitor_ones_b : monitor_ones_a);
+  assign count_after   = 13'(slot_edge[0] ? monitor_count_b : monitor_count_a);
+  assign capture_ones  = 10'(slot_outer ? monitor_ones_b : monitor_ones_a);
+  assign capture_count = 10'(slot_outer ? monitor_count_b : monitor_count_a);
+  assign total         = 13'(total_q);
+  assign level         = 13'(level_q);
+  assign margin        = judge_dc ? count_measure >> DC_TOLERANCE_SHIFT : level >> 4;
+
   always_comb begin
-    if (probe_edge_q[0]) begin
-      ones_before  = before_q.outer_ones;
-      ones_after   = current.outer_ones;
-      ones_probe   = probe_q.outer_ones;
-      count_before = before_q.outer_count;
-      count_after  = current.outer_count;
-      count_probe  = probe_q.outer_count;
+    unique case (step_q)
+      LevelBefore: begin source_ones = ones_before; source_count = count_before; end
+      LevelAfter:  begin source_ones = ones_after;  source_count = count_after;  end
+      default:     begin source_ones = ones_measure; source_count = count_measure; end
+    endcase
+  end
+
+  // least gap before the move: a moved edge leaves one code of eye, stays on
+  // its side of the other eye and inside the code range
+  always_comb begin
+    if (step_q == EyeGap) begin
+      gap = outer ? 13'sd1 : 13'sd3;
+    end else if (!slot_edge[0]) begin
+      gap = outer ? 13'sd2 : 13'sd0;
     end else begin
-      ones_before  = before_q.middle_ones;
-      ones_after   = current.middle_ones;
-      ones_probe   = probe_q.middle_ones;
-      count_before = before_q.middle_count;
-      count_after  = current.middle_count;
-      count_probe  = probe_q.middle_count;
+      gap = outer ? 13'sd1 : -13'sd1;
     end
-
   end
 
+  // subtract and compare
   always_comb begin
-    below = {counts_q.count_before - counts_q.ones_before, counts_q.count_after - counts_q.ones_after,
-             counts_q.count_probe - counts_q.ones_probe};
-
-    spreads = {difference(counts_q.ones_before, counts_q.ones_after),
-               difference(counts_q.count_before, counts_q.count_after),
-               difference(counts_q.count_probe, counts_q.count_before)};
-
-    // twice the deviation from the plateau, counted into the level
-    deviation_sum = 15'(2 * 15'(counts_q.ones_probe)) - 15'(counts_q.ones_before) - 15'(counts_q.ones_after);
-  end
-
-  // own level in both plateaus and the probe: middle samples, or outer samples
-  // above (top) or below (bottom) the monitor. in the probe this counts the
-  // level less the tail that crosses it
-  always_comb begin
-    unique case (probe_edge_q)
-      2'd1:    own_levels = {counts_q.ones_before, counts_q.ones_after, counts_q.ones_probe};
-      2'd3:    own_levels = below_q;
-      default: own_levels = {counts_q.count_before, counts_q.count_after, counts_q.count_probe};
-    endcase
-
-    deviation = (probe_edge_q == 2'd1 || probe_edge_q == 2'd2) ? -deviation_sum_q : deviation_sum_q;
-  end
-
-  always_comb begin
-    own_count = smaller(smaller(own_levels_q[0], own_levels_q[1]), own_levels_q[2]);
-    agree     = spreads_late_q[0] <= 13'(TOLERANCE) && spreads_late_q[1] <= 13'(TOLERANCE)
-             && spreads_late_q[2] <= 13'(TOLERANCE);
-  end
-
-  always_comb begin
-    populated = own_count_q >= 13'(MIN_CLASS);
-    margin    = 15'(own_count_q >> 4);
-
-    move_centre = !probe_outer_q && deviation_q > margin;
-    move_level  = probe_outer_q && deviation_q <= margin;
-
-    towards_centre = (probe_edge_q == 2'd0 || probe_edge_q == 2'd3) ? 9'sd1 : -9'sd1;
-    edge_value     = 9'(signed'(edge_q[probe_edge_q]));
-    edge_moved     = edge_value;
-    if (move_centre) edge_moved = edge_value + towards_centre;
-    if (move_level)  edge_moved = edge_value - towards_centre;
-
-    // edges keep their order and at least one code of eye
-    unique case (probe_edge_q)
-      2'd0:    edge_allowed = edge_moved < 9'(signed'(edge_q[1])) - 9'sd1
-                           && edge_moved > 9'(signed'(edge_q[2]));
-      2'd1:    edge_allowed = edge_moved > 9'(signed'(edge_q[0])) + 9'sd1
-                           && edge_moved <= 9'sd127;
-      2'd2:    edge_allowed = edge_moved > 9'(signed'(edge_q[3])) + 9'sd1
-                           && edge_moved < 9'(signed'(edge_q[0]));
-      default: edge_allowed = edge_moved < 9'(signed'(edge_q[2])) - 9'sd1
-                           && edge_moved >= -9'sd127;
+    minuend    = '0;
+    subtrahend = '0;
+    unique case (step_q)
+      OnesAgree:       begin minuend = ones_before;   subtrahend = ones_after;   end
+      CountsAgree:     begin minuend = count_before;  subtrahend = count_after;  end
+      MeasureAgree:    begin minuend = count_measure; subtrahend = count_before; end
+      // own level: middle or outer count, outer ones above the monitor on the
+      // top edge and outer samples below it on the bottom edge
+      LevelBefore, LevelAfter, LevelMeasure: begin
+        minuend    = (slot_edge == 2'd1) ? source_ones : source_count;
+        subtrahend = (slot_edge == 2'd3) ? source_ones : '0;
+      end
+      LeastAfter, LeastMeasure: begin minuend = total; subtrahend = level; end
+      DeviationAfter:  begin minuend = ones_after;    subtrahend = ones_measure; end
+      DeviationTwice, DcDeviation: begin minuend = ones_measure; subtrahend = total; end
+      DeviationBefore: begin minuend = total;         subtrahend = ones_before; end
+      SpreadOnes:      begin minuend = ones_measure;  subtrahend = count_measure >> DC_SPREAD_SHIFT; end
+      Zeros:           begin minuend = count_measure; subtrahend = ones_measure; end
+      SpreadZeros:     begin minuend = total;         subtrahend = count_measure >> DC_SPREAD_SHIFT; end
+      AboveMargin:     begin minuend = margin;        subtrahend = total; end
+      BelowMargin:     begin minuend = total;         subtrahend = -margin; end
+      EyeGap: begin
+        minuend    = slot_edge[1] ? edge_code(edge_q[2]) : edge_code(edge_q[1]);
+        subtrahend = slot_edge[1] ? edge_code(edge_q[3]) : edge_code(edge_q[0]);
+      end
+      OuterGap: begin
+        unique case (slot_edge)
+          2'd1:    begin minuend = 13'sd127;            subtrahend = edge_code(edge_q[1]); end
+          2'd3:    begin minuend = edge_code(edge_q[3]); subtrahend = -13'sd127; end
+          default: begin minuend = edge_code(edge_q[0]); subtrahend = edge_code(edge_q[2]); end
+        endcase
+      end
+      Span:            begin minuend = 13'(thh_q);    subtrahend = 13'(thl_q); end
+      Followed:        begin minuend = total;         subtrahend = 13'(spacing_q); end
+      // step of the judged edge
+      Apply: begin
+        minuend    = edge_code(edge_q[slot_edge]);
+        subtrahend = rising ? -13'sd1 : 13'sd1;
+      end
+      default: ;
     endcase
   end
 
-  // dc window against the plateaus around it. the plateaus sit at different
-  // monitor codes, so only their middle-sample counts are compared
-  always_comb begin
-    dc_least     = smaller(smaller(before_q.middle_count, current.middle_count), dc_count_q);
-    dc_agree     = difference(before_q.middle_count, current.middle_count) <= 13'(TOLERANCE)
-                && difference(dc_count_q, before_q.middle_count) <= 13'(TOLERANCE);
-    // idac holds when nearly every middle sample falls on one side. a repeated
-    // word leaves one narrow middle level, whose offset from the band centre
-    // comes from its pattern and not from drift
-    dc_minority  = smaller(dc_ones_q, dc_count_q - dc_ones_q);
-    dc_deviation = 15'(2 * 15'(dc_ones_q)) - 15'(dc_count_q);
-    dc_margin    = 15'(dc_count_q >> DC_TOLERANCE_SHIFT);
-    // a jump larger than the middle level's spread also saturates the window, so
-    // one-sided windows still count once the data thresholds have followed the
-    // eyes the same way since lock
-    dc_followed  = signed'(9'(thh_q)) - signed'(9'(thl_q)) - spacing_q;
+  assign difference = minuend - subtrahend;
+  assign negative   = difference[12];
+  assign close      = difference >= -Tolerance && difference <= Tolerance;
+
+  // total holds a level or the deviation of the probe ones from the plateaus,
+  // twice the probe less both plateaus, or of the dc ones from half the count
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      total_q     <= '0;
+      level_q     <= '0;
+      agree_q     <= 1'b0;
+      above_q     <= 1'b0;
+      below_q     <= 1'b0;
+      spread_q    <= 1'b0;
+      allowed_q   <= 1'b0;
+      confirmed_q <= 1'b0;
+    end else if (meter_done) begin
+      agree_q   <= 1'b1;
+      spread_q  <= 1'b1;
+      allowed_q <= 1'b1;
+    end else begin
+      unique case (step_q)
+        OnesAgree, CountsAgree, MeasureAgree: agree_q <= agree_q && close;
+        LevelBefore: level_q <= 10'(difference);
+        LevelAfter, LevelMeasure, DeviationAfter, DeviationTwice, DeviationBefore,
+        Zeros, DcDeviation, Span: total_q <= 12'(difference);
+        LeastAfter, LeastMeasure: if (negative) level_q <= 10'(total_q);
+        SpreadOnes, SpreadZeros: spread_q <= spread_q && !negative;
+        AboveMargin: above_q <= negative;
+        BelowMargin: below_q <= negative;
+        EyeGap, OuterGap: allowed_q <= allowed_q && difference >= gap;
+        Followed: confirmed_q <= above_q ? difference >= Follow : difference <= -Follow;
+        default: ;
+      endcase
+    end
   end
 
   always_comb begin
-    dc_populated = dc_least_q >= 13'(MIN_CLASS);
-    dc_spread    = dc_minority_q >= (dc_count_q >> DC_SPREAD_SHIFT);
-    dc_high      = dc_deviation_q > dc_margin_q;
-    dc_low       = dc_deviation_q < -dc_margin_q;
-    dc_confirmed = dc_high ? dc_followed_q >= Follow : dc_followed_q <= -Follow;
-    // a middle level above the reference needs v lowered
-    dc_down      = dc_high == idac_raises;
+    unique case (step_q)
+      OnesAgree:       step_d = CountsAgree;
+      CountsAgree:     step_d = MeasureAgree;
+      MeasureAgree:    step_d = LevelBefore;
+      LevelBefore:     step_d = LevelAfter;
+      LevelAfter:      step_d = LeastAfter;
+      LeastAfter:      step_d = LevelMeasure;
+      LevelMeasure:    step_d = LeastMeasure;
+      LeastMeasure:    if (judge_dc) step_d = SpreadOnes; else step_d = DeviationAfter;
+      DeviationAfter:  step_d = DeviationTwice;
+      DeviationTwice:  step_d = DeviationBefore;
+      DeviationBefore: step_d = AboveMargin;
+      SpreadOnes:      step_d = Zeros;
+      Zeros:           step_d = SpreadZeros;
+      SpreadZeros:     step_d = DcDeviation;
+      DcDeviation:     step_d = AboveMargin;
+      AboveMargin:     step_d = BelowMargin;
+      BelowMargin:     if (judge_dc) step_d = Span; else step_d = EyeGap;
+      EyeGap:          step_d = OuterGap;
+      OuterGap:        step_d = Apply;
+      Span:            step_d = Followed;
+      Followed:        step_d = Apply;
+      default:         step_d = Idle;
+    endcase
+
+    // only a plateau judges, probe and dc windows are just kept. the steps read
+    // the meter's counts directly, which it holds only until its next window
+    // starts, and the last step keeps them 16 cycles after the meter is done
+    if (meter_done && !slot_plateau) begin
+      step_d = Apply;
+    end else if (meter_done && judge_dc) begin
+      step_d = CountsAgree;
+    end else if (meter_done) begin
+      step_d = OnesAgree;
+    end
+    if (!run) begin
+      step_d = Idle;
+    end
   end
 
+  assign populated = level_q >= 10'(MIN_CLASS);
+  assign counted   = agree_q && populated;
+  assign moving    = (centre_up ? above_q : below_q) != outer;
+  assign dc_step   = agree_q && populated && (spread_q || confirmed_q) && (above_q || below_q);
+  // a middle level above the reference needs v lowered
+  assign dc_down   = above_q == idac_raises;
+
   always_comb begin
-    slot_d         = slot_q;
-    quarter_d      = quarter_q;
-    edge_d         = edge_q;
-    side_d         = side_q;
-    thh_d          = thh_q;
-    thl_d          = thl_q;
-    thm_d          = thm_q;
-    meter_start_d  = 1'b0;
-    before_d       = before_q;
-    probe_d        = probe_q;
-    before_valid_d = before_valid_q;
-    probe_valid_d  = probe_valid_q;
-    probe_edge_d   = probe_edge_q;
-    probe_outer_d  = probe_outer_q;
-    fresh_d        = fresh_q;
-    lost_d         = lost_q;
-    idac_d         = idac_q;
-    reference_d    = reference_q;
-    spacing_d      = spacing_q;
-    dc_ones_d      = dc_ones_q;
-    dc_count_d     = dc_count_q;
-    dc_valid_d     = dc_valid_q;
-    dc_last_d      = dc_last_q;
-    upper_sum      = 9'(signed'(edge_q[0])) + 9'(signed'(edge_q[1]));
-    lower_sum      = 9'(signed'(edge_q[2])) + 9'(signed'(edge_q[3]));
-    thh_level      = 9'(thh_q);
-    low_level      = 9'sd0 - signed'(9'(thl_q));
-    thh_twice      = 2 * thh_level;
-    low_twice      = 2 * low_level;
-    probe_code     = '0;
-    probe_step     = '0;
+    slot_d          = slot_q;
+    edge_d          = edge_q;
+    side_d          = side_q;
+    fresh_d         = fresh_q;
+    thh_d           = thh_q;
+    thl_d           = thl_q;
+    thm_d           = thm_q;
+    meter_start_d   = 1'b0;
+    lost_d          = lost_q;
+    idac_d          = idac_q;
+    reference_d     = reference_q;
+    spacing_d       = spacing_q;
+    dc_last_d       = dc_last_q;
+    before_ones_d   = before_ones_q;
+    before_count_d  = before_count_q;
+    measure_ones_d  = measure_ones_q;
+    measure_count_d = measure_count_q;
+    before_valid_d  = before_valid_q;
+    measure_valid_d = measure_valid_q;
+    upper_sum       = 9'(signed'(edge_q[0])) + 9'(signed'(edge_q[1]));
+    lower_sum       = 9'(signed'(edge_q[2])) + 9'(signed'(edge_q[3]));
+    thh_level       = 9'(thh_q);
+    low_level       = 9'sd0 - signed'(9'(thl_q));
+    thh_twice       = 2 * thh_level;
+    low_twice       = 2 * low_level;
+    probe_code      = '0;
+    probe_step      = '0;
 
     // monitor placement at the start of each period
     if (period_start) begin
       if (slot_dc) begin
         thm_d = reference_q;
       end else if (slot_plateau) begin
-        thm_d = slot_lower ? -8'(thl_q) : 8'(thh_q);
+        thm_d = (slot_q >= 4'd6) ? -8'(thl_q) : 8'(thh_q);
       end else begin
-        probe_edge_d  = slot_edge;
-        probe_outer_d = side_q[slot_edge];
         probe_code = 9'(signed'(edge_q[slot_edge]));
         probe_step = (slot_edge == 2'd0 || slot_edge == 2'd3) ? 9'sd1 : -9'sd1;
         probe_code = side_q[slot_edge] ? probe_code - probe_step : probe_code + probe_step;
@@ -322,31 +370,30 @@ module eye_tracker #(
       meter_start_d = 1'b1;
     end
 
-    // the meter holds its counts until its next window ends and nothing else that
-    // the judgement reads moves before it is applied, five cycles after the meter is done
-    if (judged_q[4]) begin
+    if (step_q == Apply) begin
       if (slot_plateau) begin
         // a probe that moved its edge is repeated on the same side, one that
         // held switches side, so a drifting edge is followed at every visit
-        if (probe_valid_q && before_valid_q && probe_counted_q && !hold) begin
-          if (edge_step_q) begin
-            edge_d[probe_edge_q] = edge_moved_q;
-          end else begin
-            side_d[probe_edge_q] = !side_q[probe_edge_q];
+        if (measure_valid_q && before_valid_q && !hold && !judge_dc) begin
+          if (counted) begin
+            if (moving && allowed_q) begin
+              edge_d[slot_edge] = 8'(difference);
+            end else begin
+              side_d[slot_edge] = !outer;
+            end
           end
+          fresh_d[slot_edge] = counted;
         end
-        if (probe_valid_q && before_valid_q && !hold) begin
-          fresh_d[probe_edge_q] = probe_counted_q;
-        end
+
         // idac moves one code once two dc windows in a row, each with enough
         // middle samples and steady traffic, found the level off the same side
-        if (dc_valid_q && before_valid_q && !hold) begin
-          if (dc_step_q) begin
-            dc_last_d = {dc_high_q, dc_low_q};
-            if (dc_last_q == {dc_high_q, dc_low_q}) begin
-              if (dc_down_q && idac_q != 7'd0) begin
+        if (measure_valid_q && before_valid_q && !hold && judge_dc) begin
+          if (dc_step) begin
+            dc_last_d = {above_q, below_q};
+            if (dc_last_q == {above_q, below_q}) begin
+              if (dc_down && idac_q != 7'd0) begin
                 idac_d = idac_q - 7'd1;
-              end else if (!dc_down_q && idac_q != 7'd127) begin
+              end else if (!dc_down && idac_q != 7'd127) begin
                 idac_d = idac_q + 7'd1;
               end
             end
@@ -354,37 +401,33 @@ module eye_tracker #(
             dc_last_d = '0;
           end
         end
-        before_d       = current;
-        before_valid_d = 1'b1;
-        probe_valid_d  = 1'b0;
-        dc_valid_d     = 1'b0;
-      end else if (slot_dc) begin
-        dc_ones_d  = current.middle_ones;
-        dc_count_d = current.middle_count;
-        dc_valid_d = before_valid_q;
+
+        before_ones_d   = capture_ones;
+        before_count_d  = capture_count;
+        before_valid_d  = 1'b1;
+        measure_valid_d = 1'b0;
       end else begin
-        probe_d       = current;
-        probe_valid_d = before_valid_q;
+        measure_ones_d  = capture_ones;
+        measure_count_d = capture_count;
+        measure_valid_d = before_valid_q;
       end
     end
 
     // end of period: loss of signal, schedule and threshold steps
     if (period_end) begin
-      slot_d        = (slot_q == 4'd11) ? 4'd0 : slot_q + 4'd1;
-      quarter_d     = quarter_q + 2'd1;
+      slot_d = (slot_q == 4'd11) ? 4'd0 : slot_q + 4'd1;
       if (!ones_seen_q) begin
-        lost_d         = 1'b1;
-        before_valid_d = 1'b0;
-        probe_valid_d  = 1'b0;
-        dc_valid_d     = 1'b0;
-        dc_last_d      = '0;
-        fresh_d        = '0;
+        lost_d          = 1'b1;
+        before_valid_d  = 1'b0;
+        measure_valid_d = 1'b0;
+        dc_last_d       = '0;
+        fresh_d         = '0;
       end else if (lost_q && !errors_seen_q) begin
         lost_d = 1'b0;
       end
-      // a threshold moves only while both edges of its eye were last measured
-      // on enough samples of their own levels
-      if (quarter_q == 2'd3 && !hold && upper_fresh) begin
+      // a threshold moves every fourth period, and only while both edges of its
+      // eye were last measured on enough samples of their own levels
+      if (slot_q[1:0] == 2'd3 && !hold && upper_fresh) begin
         if (thh_twice < upper_sum - 9'sd1 && thh_level + 9'sd1 < 9'(signed'(edge_q[1]))
             && thh_q != 7'd127) begin
           thh_d = thh_q + 7'd1;
@@ -393,7 +436,7 @@ module eye_tracker #(
           thh_d = thh_q - 7'd1;
         end
       end
-      if (quarter_q == 2'd3 && !hold && lower_fresh) begin
+      if (slot_q[1:0] == 2'd3 && !hold && lower_fresh) begin
         if (low_twice < lower_sum - 9'sd1 && low_level + 9'sd1 < 9'(signed'(edge_q[2]))
             && thl_q != 7'd0) begin
           thl_d = thl_q - 7'd1;
@@ -406,30 +449,28 @@ module eye_tracker #(
 
     // tracking starts from the trained codes and the plateau ends of the last sweep
     if (!run) begin
-      slot_d         = '0;
-      quarter_d      = '0;
-      meter_start_d  = 1'b0;
-      before_valid_d = 1'b0;
-      probe_valid_d  = 1'b0;
-      lost_d         = 1'b0;
-      side_d         = '0;
-      fresh_d        = '0;
-      thh_d          = start_thh;
-      thl_d          = start_thl;
-      thm_d          = 8'(start_thh);
-      idac_d         = start_idac;
-      reference_d    = 8'((9'(signed'(upper_first)) + 9'(signed'(lower_last))) >>> 1);
-      spacing_d      = signed'(9'(start_thh)) - signed'(9'(start_thl));
-      dc_valid_d     = 1'b0;
-      dc_last_d      = '0;
-      edge_d[0]      = upper_first;
-      edge_d[1]      = upper_last;
-      edge_d[2]      = lower_last;
-      edge_d[3]      = lower_first;
+      slot_d          = '0;
+      meter_start_d   = 1'b0;
+      before_valid_d  = 1'b0;
+      measure_valid_d = 1'b0;
+      lost_d          = 1'b0;
+      side_d          = '0;
+      fresh_d         = '0;
+      thh_d           = start_thh;
+      thl_d           = start_thl;
+      thm_d           = 8'(start_thh);
+      idac_d          = start_idac;
+      reference_d     = 8'((9'(signed'(upper_first)) + 9'(signed'(lower_last))) >>> 1);
+      spacing_d       = signed'(9'(start_thh)) - signed'(9'(start_thl));
+      dc_last_d       = '0;
+      edge_d[0]       = upper_first;
+      edge_d[1]       = upper_last;
+      edge_d[2]       = lower_last;
+      edge_d[3]       = lower_first;
     end
   end
 
-  // period counter and traffic flags, apart from the update logic
+  // period counter and traffic flags
   assign period_start = run && (period_q == 8'd0);
   assign meter_launch = run && (period_q == 8'(SETTLE));
   assign period_end   = run && (period_q == 8'hff);
@@ -452,107 +493,47 @@ module eye_tracker #(
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      slot_q         <= '0;
-      quarter_q      <= '0;
-      edge_q         <= '0;
-      side_q         <= '0;
-      thh_q          <= '0;
-      thl_q          <= '0;
-      thm_q          <= '0;
-      meter_start_q  <= 1'b0;
-      before_q       <= '0;
-      probe_q        <= '0;
-      before_valid_q <= 1'b0;
-      probe_valid_q  <= 1'b0;
-      probe_edge_q   <= '0;
-      probe_outer_q  <= 1'b0;
-      fresh_q        <= '0;
-      lost_q         <= 1'b0;
-      idac_q         <= '0;
-      reference_q    <= '0;
-      spacing_q      <= '0;
-      dc_ones_q      <= '0;
-      dc_count_q     <= '0;
-      dc_valid_q     <= 1'b0;
-      dc_last_q      <= '0;
+      slot_q          <= '0;
+      edge_q          <= '0;
+      side_q          <= '0;
+      fresh_q         <= '0;
+      thh_q           <= '0;
+      thl_q           <= '0;
+      thm_q           <= '0;
+      meter_start_q   <= 1'b0;
+      lost_q          <= 1'b0;
+      idac_q          <= '0;
+      reference_q     <= '0;
+      spacing_q       <= '0;
+      dc_last_q       <= '0;
+      before_ones_q   <= '0;
+      before_count_q  <= '0;
+      measure_ones_q  <= '0;
+      measure_count_q <= '0;
+      before_valid_q  <= 1'b0;
+      measure_valid_q <= 1'b0;
+      step_q          <= Idle;
     end else begin
-      slot_q         <= slot_d;
-      quarter_q      <= quarter_d;
-      edge_q         <= edge_d;
-      side_q         <= side_d;
-      thh_q          <= thh_d;
-      thl_q          <= thl_d;
-      thm_q          <= thm_d;
-      meter_start_q  <= meter_start_d;
-      before_q       <= before_d;
-      probe_q        <= probe_d;
-      before_valid_q <= before_valid_d;
-      probe_valid_q  <= probe_valid_d;
-      probe_edge_q   <= probe_edge_d;
-      probe_outer_q  <= probe_outer_d;
-      fresh_q        <= fresh_d;
-      lost_q         <= lost_d;
-      idac_q         <= idac_d;
-      reference_q    <= reference_d;
-      spacing_q      <= spacing_d;
-      dc_ones_q      <= dc_ones_d;
-      dc_count_q     <= dc_count_d;
-      dc_valid_q     <= dc_valid_d;
-      dc_last_q      <= dc_last_d;
-    end
-  end
-
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      judged_q        <= '0;
-      counts_q        <= '0;
-      below_q         <= '0;
-      spreads_q       <= '0;
-      deviation_sum_q <= '0;
-      own_levels_q    <= '0;
-      spreads_late_q  <= '0;
-      deviation_early_q <= '0;
-      own_count_q     <= '0;
-      agree_q         <= 1'b0;
-      deviation_q     <= '0;
-      edge_step_q     <= 1'b0;
-      probe_counted_q <= 1'b0;
-      edge_moved_q    <= '0;
-      dc_least_q      <= '0;
-      dc_minority_q   <= '0;
-      dc_agree_q      <= 1'b0;
-      dc_deviation_q  <= '0;
-      dc_margin_q     <= '0;
-      dc_followed_q   <= '0;
-      dc_step_q       <= 1'b0;
-      dc_high_q       <= 1'b0;
-      dc_low_q        <= 1'b0;
-      dc_down_q       <= 1'b0;
-    end else begin
-      judged_q        <= run ? {judged_q[3:0], meter_done} : '0;
-      counts_q        <= {ones_before, ones_after, ones_probe, count_before, count_after, count_probe};
-      below_q         <= below;
-      spreads_q       <= spreads;
-      deviation_sum_q <= deviation_sum;
-      own_levels_q    <= own_levels;
-      spreads_late_q  <= spreads_q;
-      deviation_early_q <= deviation;
-      own_count_q     <= own_count;
-      agree_q         <= agree;
-      deviation_q     <= deviation_early_q;
-      edge_step_q     <= edge_moved != edge_value && edge_allowed;
-      probe_counted_q <= agree_q && populated;
-      edge_moved_q    <= 8'(edge_moved);
-      dc_least_q      <= dc_least;
-      dc_minority_q   <= dc_minority;
-      dc_agree_q      <= dc_agree;
-      dc_deviation_q  <= dc_deviation;
-      dc_margin_q     <= dc_margin;
-      dc_followed_q   <= dc_followed;
-      dc_step_q       <= dc_agree_q && dc_populated && (dc_spread || dc_confirmed) && (dc_high || dc_low);
-      dc_high_q       <= dc_high;
-      dc_low_q        <= dc_low;
-      dc_down_q       <= dc_down;
+      slot_q          <= slot_d;
+      edge_q          <= edge_d;
+      side_q          <= side_d;
+      fresh_q         <= fresh_d;
+      thh_q           <= thh_d;
+      thl_q           <= thl_d;
+      thm_q           <= thm_d;
+      meter_start_q   <= meter_start_d;
+      lost_q          <= lost_d;
+      idac_q          <= idac_d;
+      reference_q     <= reference_d;
+      spacing_q       <= spacing_d;
+      dc_last_q       <= dc_last_d;
+      before_ones_q   <= before_ones_d;
+      before_count_q  <= before_count_d;
+      measure_ones_q  <= measure_ones_d;
+      measure_count_q <= measure_count_d;
+      before_valid_q  <= before_valid_d;
+      measure_valid_q <= measure_valid_d;
+      step_q          <= step_d;
     end
   end
 
