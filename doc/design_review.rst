@@ -165,6 +165,51 @@ The TIA layout and its place in the lane were reviewed after the first clean-clo
      - Kept. It costs area only, and the TIA is 4,185 µm² of a lane whose other blocks are not drawn.
      - DRC and LVS of ``signoff/tia.toml``.
 
+Findings on the built logic
+---------------------------
+
+A reading of the built training logic, its bench and its flow, with a per-module synthesis and a gate-level run after lock, found the faults below. They carry the numbers of the review of the whole built receiver. Its findings 16 to 23 on the front end and 30 to 33 on the link model are not repaired yet and are not listed here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 24
+     - The logic had 1,545 flops and 12,139 routed cells, flop clock pins took 6.7 of 7.25 mW after lock, and the routed logic drew more energy per bit than the lane. Its flow took 93 of the CI run's 238 CPU-minutes.
+     - high
+     - Counts sized to their windows, one offset search that visits the nine samplers in turn, a serial tracker judgement, the training-only registers behind a ``dlclkp`` clock gate after lock, and power from switching activity.
+     - The ``flow`` bench's ``logic_power_mw`` and ``logic_energy_pj`` (held to 1.5 pJ/bit by a project row) and its CPU time, and the CI run's CPU table in the README.
+   * - 25
+     - A restart while locked switched the shared meter to the sequencer without ending the tracker's window. A window ending 9 or 10 cycles later fed the offset step data taken with light on and the VGA unmuted.
+     - medium
+     - The sequencer accepts a count only from a window that it started itself.
+     - The logic case ``restart_while_locked`` (window ends 9 and 10 cycles after the request and one far phase, trims against the model and the time of the first decision).
+   * - 26
+     - ``constant_stream_never_passes`` failed in the centre step and passed without the checker's run-length terms, every clean-failure case accepted any cause, and the second post-cursor check accepted 0xff, which the logic wrote for five reasons.
+     - medium
+     - The constant stream starts in the PRBS step, each failure case expects its own cause, and the h2 registers carry valid and full-scale flags.
+     - The logic cases ``too_weak_signal_fails``, ``dark_input_fails``, ``overload_fails``, ``too_strong_signal_fails``, ``constant_stream_never_passes`` and ``second_postcursor_matches_model``, and the unit test that runs the constant stream on a copy without the run-length terms.
+   * - 27
+     - The lane-code outputs were timed from the ``ck100`` tree's mean arrival with a hold of 0, so a code could reach the threshold DAC latches after they opened.
+     - medium
+     - Output budgets against the ``ck100`` port, with the latches' 100 ps hold.
+     - ``flow`` setup and hold slack at the slow and fast corners.
+   * - 28
+     - A full centre sweep costs 128 × (21 + SETTLE) + 1 cycles, so at SETTLE 11 or more a good training stopped with cause 0x31 or 0x41.
+     - low
+     - Every time-out is derived from SETTLE and the length of its step.
+     - The logic case ``longest_settle_locks`` at SETTLE 31.
+   * - 29
+     - The logic was timed at 100 °C and never at slow and cold, where the supply is low and temperature inversion slows the cells.
+     - low
+     - Setup slack is also reported at ``ss_n40C_1v60``, and the datasheet says how 125 °C is covered.
+     - The ``flow`` bench.
+
 Risks without a failing case
 ----------------------------
 
