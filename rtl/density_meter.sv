@@ -9,17 +9,18 @@ module density_meter (
   input  logic        error_any,
 
   input  logic        start,
-  input  logic [8:0]  window,
+  input  logic [7:0]  window,
+  input  logic        data_select,
+  input  logic [1:0]  channel,
   input  logic [2:0]  class_a,
   input  logic [2:0]  class_b,
 
   output logic        done,
-  output logic [3:0][11:0] channel_ones,
-  output logic [12:0] monitor_ones_a,
-  output logic [12:0] monitor_count_a,
-  output logic [12:0] monitor_ones_b,
-  output logic [12:0] monitor_count_b,
-  output logic [8:0]  error_words
+  output logic [10:0] ones_a,
+  output logic [10:0] count_a,
+  output logic [10:0] ones_b,
+  output logic [10:0] count_b,
+  output logic        error_seen
 );
 
   localparam logic [2:0] ClassAll     = 3'd0;
@@ -28,22 +29,10 @@ module density_meter (
   localparam logic [2:0] ClassOuterP0 = 3'd3;
   localparam logic [2:0] ClassOuterP1 = 3'd4;
 
-  typedef struct packed {
-    logic [3:0][11:0] channel;
-    logic [12:0]      ones_a;
-    logic [12:0]      count_a;
-    logic [12:0]      ones_b;
-    logic [12:0]      count_b;
-    logic [8:0]       errors;
-  } totals_t;
-
   logic        last_bit_q;
-  logic [7:0]  decoded, previous;
+  logic [7:0]  remaining_q;
+  logic [7:0]  decoded, previous, data_bits, sample_a;
   logic [7:0]  mask_a, mask_b;
-  logic        active_q, done_q;
-  logic [8:0]  remaining_q;
-
-  totals_t     totals_q;
 
   function automatic logic [7:0] class_mask(input logic [2:0] select,
                                             input logic [7:0] bits,
@@ -67,89 +56,61 @@ module density_meter (
     return 4'(quads + (quads >> 4));
   endfunction
 
-  // bits at every fourth position, summed nibble by nibble
-  function automatic logic [3:0] count_spaced(input logic [31:0] bits);
-    logic [31:0] sum;
-    sum = bits + (bits >> 4);
-    sum = sum + (sum >> 8);
-    sum = sum + (sum >> 16);
-    return sum[3:0];
-  endfunction
-
   // decoded bit at each monitor instant and the bit one UI earlier
   assign decoded  = {word[28], word[24], word[20], word[16], word[12], word[8], word[4], word[0]};
   assign previous = {word[27], word[23], word[19], word[15], word[11], word[7], word[3], last_bit_q};
 
-  assign mask_a  = class_mask(class_a, decoded, previous);
-  assign mask_b  = class_mask(class_b, decoded, previous);
+  // one data channel sits at every fourth bit of the word
+  always_comb begin
+    for (int i = 0; i < 8; i++) begin
+      data_bits[i] = word[{3'(i), channel}];
+    end
+  end
+
+  assign sample_a = data_select ? data_bits : mon_word;
+
+  assign mask_a = class_mask(class_a, decoded, previous);
+  assign mask_b = class_mask(class_b, decoded, previous);
 
   // window counter
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      active_q    <= 1'b0;
       remaining_q <= '0;
-      done_q      <= 1'b0;
+      done        <= 1'b0;
       last_bit_q  <= 1'b0;
     end else begin
-      done_q     <= 1'b0;
       last_bit_q <= word[31];
+      done       <= 1'b0;
       if (start) begin
-        active_q    <= 1'b1;
         remaining_q <= window;
-      end else if (active_q) begin
-        remaining_q <= remaining_q - 9'd1;
-        if (remaining_q == 9'd1) begin
-          active_q <= 1'b0;
-          done_q   <= 1'b1;
-        end
+      end else if (remaining_q != '0) begin
+        remaining_q <= remaining_q - 8'd1;
+        done        <= (remaining_q == 8'd1);
       end
     end
   end
 
-  // accumulators. the counts are taken here rather than in continuous assignments,
-  // so that Icarus evaluates them once a cycle and only inside a window
+  // totals hold from the end of a window until the next start. the counts are
+  // taken in the process so that Icarus evaluates them once a cycle
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      totals_q <= '0;
+      ones_a     <= '0;
+      count_a    <= '0;
+      ones_b     <= '0;
+      count_b    <= '0;
+      error_seen <= 1'b0;
     end else if (start) begin
-      totals_q <= '0;
-    end else if (active_q) begin
-      totals_q.channel[0] <= totals_q.channel[0] + 12'(count_spaced(word & 32'h1111_1111));
-      totals_q.channel[1] <= totals_q.channel[1] + 12'(count_spaced((word >> 1) & 32'h1111_1111));
-      totals_q.channel[2] <= totals_q.channel[2] + 12'(count_spaced((word >> 2) & 32'h1111_1111));
-      totals_q.channel[3] <= totals_q.channel[3] + 12'(count_spaced((word >> 3) & 32'h1111_1111));
-      totals_q.ones_a     <= totals_q.ones_a + 13'(count8(mon_word & mask_a));
-      totals_q.count_a    <= totals_q.count_a + 13'(count8(mask_a));
-      totals_q.ones_b     <= totals_q.ones_b + 13'(count8(mon_word & mask_b));
-      totals_q.count_b    <= totals_q.count_b + 13'(count8(mask_b));
-      totals_q.errors     <= totals_q.errors + 9'(error_any);
-    end
-  end
-
-  // results, held until the next window ends
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      channel_ones    <= '0;
-      monitor_ones_a  <= '0;
-      monitor_count_a <= '0;
-      monitor_ones_b  <= '0;
-      monitor_count_b <= '0;
-      error_words     <= '0;
-    end else if (done_q) begin
-      channel_ones    <= totals_q.channel;
-      monitor_ones_a  <= totals_q.ones_a;
-      monitor_count_a <= totals_q.count_a;
-      monitor_ones_b  <= totals_q.ones_b;
-      monitor_count_b <= totals_q.count_b;
-      error_words     <= totals_q.errors;
-    end
-  end
-
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      done <= 1'b0;
-    end else begin
-      done <= done_q;
+      ones_a     <= '0;
+      count_a    <= '0;
+      ones_b     <= '0;
+      count_b    <= '0;
+      error_seen <= 1'b0;
+    end else if (remaining_q != '0) begin
+      ones_a     <= ones_a + 11'(count8(sample_a & mask_a));
+      count_a    <= count_a + 11'(count8(mask_a));
+      ones_b     <= ones_b + 11'(count8(mon_word & mask_b));
+      count_b    <= count_b + 11'(count8(mask_b));
+      error_seen <= error_seen | error_any;
     end
   end
 

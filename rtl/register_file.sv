@@ -34,7 +34,9 @@ module register_file #(
   input  logic [4:0]  trim_m,
   input  logic [7:0]  level_top,
   input  logic [7:0]  level_bottom,
-  input  logic [7:0][7:0] h2_fraction
+  input  logic [7:0][7:0] h2_fraction,
+  input  logic [7:0]  h2_valid,
+  input  logic [7:0]  h2_full
 );
 
   localparam logic [5:0] AddrCtrl     = 6'h00;
@@ -93,7 +95,7 @@ module register_file #(
       AddrTrimM:    rdata_d = {11'd0, trim_m};
       AddrLevels:   rdata_d = {level_bottom, level_top};
       6'h18, 6'h19, 6'h1a, 6'h1b, 6'h1c, 6'h1d, 6'h1e, 6'h1f:
-        rdata_d = {8'd0, h2_fraction[reg_addr[2:0]]};
+        rdata_d = {6'd0, h2_full[reg_addr[2:0]], h2_valid[reg_addr[2:0]], h2_fraction[reg_addr[2:0]]};
       default:      rdata_d = '0;
     endcase
   end

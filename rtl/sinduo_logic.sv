@@ -49,6 +49,7 @@ module sinduo_logic #(
   logic        train, track_en;
   logic [7:0]  bw_target;
 
+  logic        ck_train, training_enable, sequencer_busy;
   logic [3:0]  state;
   logic [7:0]  sequencer_cause, cause;
   logic [15:0] steps;
@@ -60,15 +61,19 @@ module sinduo_logic #(
   logic [3:0][4:0] trim_h, trim_l;
   logic [7:0]  level_top, level_bottom;
   logic [7:0][7:0] h2_fraction;
+  logic [7:0]  h2_valid, h2_full;
   logic [7:0]  upper_first, upper_last, lower_first, lower_last;
 
   logic        sequencer_start, tracker_start, meter_start, meter_done;
-  logic [8:0]  sequencer_window, tracker_window, meter_window;
+  logic [7:0]  sequencer_window, meter_window;
+  logic [8:0]  tracker_window;
+  logic        sequencer_data, meter_data;
+  logic [1:0]  sequencer_channel;
   logic [2:0]  sequencer_class_a, sequencer_class_b, tracker_class_a, tracker_class_b;
   logic [2:0]  meter_class_a, meter_class_b;
-  logic [3:0][11:0] channel_ones;
-  logic [12:0] monitor_ones_a, monitor_count_a, monitor_ones_b, monitor_count_b;
-  logic [8:0]  error_words;
+  logic [10:0] ones_a, count_a, ones_b, count_b;
+  logic        error_seen;
+  logic        unused_window;
 
   logic [15:0] errors_q;
   logic        locked_q;
@@ -108,48 +113,63 @@ module sinduo_logic #(
 
   // one meter, owned by the tracker once locked
   assign locked        = (state == StLocked);
-  assign meter_start   = locked ? tracker_start   : sequencer_start;
-  assign meter_window  = locked ? tracker_window  : sequencer_window;
-  assign meter_class_a = locked ? tracker_class_a : sequencer_class_a;
-  assign meter_class_b = locked ? tracker_class_b : sequencer_class_b;
+  assign meter_start   = locked ? tracker_start       : sequencer_start;
+  assign meter_window  = locked ? tracker_window[7:0] : sequencer_window;
+  assign meter_data    = !locked && sequencer_data;
+  assign meter_class_a = locked ? tracker_class_a     : sequencer_class_a;
+  assign meter_class_b = locked ? tracker_class_b     : sequencer_class_b;
+  assign unused_window = tracker_window[8];
 
   density_meter u_meter (
-    .clk             (ck100),
-    .rst_n           (rst100_n),
+    .clk         (ck100),
+    .rst_n       (rst100_n),
     .word,
     .mon_word,
     .error_any,
-    .start           (meter_start),
-    .window          (meter_window),
-    .class_a         (meter_class_a),
-    .class_b         (meter_class_b),
-    .done            (meter_done),
-    .channel_ones,
-    .monitor_ones_a,
-    .monitor_count_a,
-    .monitor_ones_b,
-    .monitor_count_b,
-    .error_words
+    .start       (meter_start),
+    .window      (meter_window),
+    .data_select (meter_data),
+    .channel     (sequencer_channel),
+    .class_a     (meter_class_a),
+    .class_b     (meter_class_b),
+    .done        (meter_done),
+    .ones_a,
+    .count_a,
+    .ones_b,
+    .count_b,
+    .error_seen
+  );
+
+  // the sequencer clock stops once training has ended, and runs again for the
+  // cycle of a restart request
+  assign training_enable = sequencer_busy || train;
+
+  clock_gate u_training_gate (
+    .clk    (ck100),
+    .enable (training_enable),
+    .gclk   (ck_train)
   );
 
   training_sequencer #(
     .SETTLE      (SETTLE),
     .LEVEL_LIMIT (LEVEL_LIMIT)
   ) u_sequencer (
-    .clk            (ck100),
+    .clk            (ck_train),
     .rst_n          (rst100_n),
     .train,
     .bw_target,
     .meter_start    (sequencer_start),
     .meter_window   (sequencer_window),
+    .meter_data     (sequencer_data),
+    .meter_channel  (sequencer_channel),
     .meter_class_a  (sequencer_class_a),
     .meter_class_b  (sequencer_class_b),
     .meter_done,
-    .channel_ones,
-    .monitor_ones_a,
-    .monitor_ones_b,
-    .error_words,
+    .ones_a,
+    .ones_b,
+    .error_seen,
     .error_any,
+    .busy           (sequencer_busy),
     .state,
     .cause          (sequencer_cause),
     .steps,
@@ -166,6 +186,8 @@ module sinduo_logic #(
     .level_top,
     .level_bottom,
     .h2_fraction,
+    .h2_valid,
+    .h2_full,
     .upper_first,
     .upper_last,
     .lower_first,
@@ -195,10 +217,10 @@ module sinduo_logic #(
     .meter_class_a   (tracker_class_a),
     .meter_class_b   (tracker_class_b),
     .meter_done,
-    .monitor_ones_a  (monitor_ones_a),
-    .monitor_count_a (monitor_count_a),
-    .monitor_ones_b  (monitor_ones_b),
-    .monitor_count_b (monitor_count_b),
+    .monitor_ones_a  (ones_a),
+    .monitor_count_a (count_a),
+    .monitor_ones_b  (ones_b),
+    .monitor_count_b (count_b),
     .idac            (tracker_idac),
     .thh             (tracker_thh),
     .thl             (tracker_thl),
@@ -272,7 +294,9 @@ module sinduo_logic #(
     .trim_m,
     .level_top,
     .level_bottom,
-    .h2_fraction
+    .h2_fraction,
+    .h2_valid,
+    .h2_full
   );
 
 endmodule

@@ -11,39 +11,30 @@ module word_stage (
   output logic [7:0]  mon_word
 );
 
-  logic [15:0] late_q, early_q;
-  logic [3:0]  mon_late_q, mon_early_q;
-  logic [31:0] word_q;
-  logic [7:0]  mon_word_q;
+  logic [15:0] half_q;
+  logic [3:0]  mon_half_q;
 
-  // halves at 200 MHz
+  // earlier half at 200 MHz
   always_ff @(posedge ck200 or negedge rst200_n) begin
     if (!rst200_n) begin
-      late_q      <= '0;
-      early_q     <= '0;
-      mon_late_q  <= '0;
-      mon_early_q <= '0;
+      half_q     <= '0;
+      mon_half_q <= '0;
     end else begin
-      late_q      <= d;
-      early_q     <= late_q;
-      mon_late_q  <= mon;
-      mon_early_q <= mon_late_q;
+      half_q     <= d;
+      mon_half_q <= mon;
     end
   end
 
-  // ck100 rises with every other ck200 edge, so this is a synchronous
-  // capture of the two halves completed before that edge
+  // ck100 rises with every other ck200 edge, so the later half is taken from the
+  // pins at the same edge that the earlier one is taken from half_q
   always_ff @(posedge ck100 or negedge rst100_n) begin
     if (!rst100_n) begin
-      word_q     <= '0;
-      mon_word_q <= '0;
+      word     <= '0;
+      mon_word <= '0;
     end else begin
-      word_q     <= {late_q, early_q};
-      mon_word_q <= {mon_late_q, mon_early_q};
+      word     <= {d, half_q};
+      mon_word <= {mon, mon_half_q};
     end
   end
-
-  assign word     = word_q;
-  assign mon_word = mon_word_q;
 
 endmodule
