@@ -50,7 +50,7 @@ module training_sequencer #(
 );
 
   if (SETTLE < 1 || SETTLE > 31) begin : g_settle_range
-    $error("SETTLE must lie in 1 to 31, the range of the settle counter");
+    $fatal(1, "SETTLE must lie in 1 to 31, the range of the settle counter");
   end
 
   // status state codes
@@ -105,36 +105,37 @@ module training_sequencer #(
   localparam int GainPoints     = 64;
   localparam int ThresholdSpan  = 65 + 2 * 128;
 
-  // step time-outs, 5/4 of the longest good run of each step. a measurement costs
-  // its window, the settling and four cycles of start, done and decision
-  localparam int Visit         = SETTLE + 4;
-  localparam int DcCycles      = DcSearch * (WindowDc + Visit) + 2;
-  localparam int CentreCycles  = CentrePoints * (WindowSweep + Visit) + 2;
-  localparam int H2Cycles      = (1 + 2 * MedianSearch) * (WindowH2 + Visit) + 16;
-  localparam int OffsetCycles  = 9 * (TrimSearch * (WindowOffset + Visit) + 2);
-  localparam int GainCycles    = 4 * (GainPoints * (WindowSweep + Visit) + 2);
-  localparam int BwCycles      = 8 * (DcCycles + CentreCycles + H2Cycles) + 8;
-  localparam int OuterCycles   = DcCycles + CentreCycles;
-  localparam int ThrCycles     = ThresholdSpan * (WindowThreshold + Visit) + 4;
-  // two full passes, so that one error early in the step is retried
-  localparam int PrbsCycles    = 2 * (PrbsWords + SETTLE + 2);
+  // longest good run of each step in cycles. a measurement costs its window, the
+  // settling and four cycles of start, done and decision
+  localparam int Visit        = SETTLE + 4;
+  localparam int DcCycles     = DcSearch * (WindowDc + Visit) + 2;
+  localparam int CentreCycles = CentrePoints * (WindowSweep + Visit) + 2;
+  localparam int H2Cycles     = (1 + 2 * MedianSearch) * (WindowH2 + Visit) + 16;
+  localparam int OffsetCycles = 9 * (TrimSearch * (WindowOffset + Visit) + 2);
+  localparam int GainCycles   = 4 * (GainPoints * (WindowSweep + Visit) + 2);
+  localparam int BwCycles     = 8 * (DcCycles + CentreCycles + H2Cycles) + 8;
+  localparam int OuterCycles  = DcCycles + CentreCycles;
+  localparam int ThrCycles    = ThresholdSpan * (WindowThreshold + Visit) + 4;
+  localparam int PrbsCycles   = PrbsWords + SETTLE + 2;
 
-  // the step timer counts 256-cycle ticks of the training cycle count
-  function automatic int ticks(input int cycles, input int margin);
-    return (cycles + cycles * margin / 4) / 256 + 2;
+  // the step timer counts 256-cycle ticks of the training cycle count, and a step
+  // times out at 5/4 of its longest good run. the prbs step allows two passes, so
+  // that one error early in the step is retried
+  function automatic int ticks(input int cycles);
+    return cycles / 256 + 2;
   endfunction
 
-  localparam int LongestTicks = (ticks(PrbsCycles, 0) > ticks(BwCycles, 1)) ? ticks(PrbsCycles, 0)
-                                                                            : ticks(BwCycles, 1);
+  localparam int LongestTicks = (ticks(2 * PrbsCycles) > ticks(BwCycles * 5 / 4)) ? ticks(2 * PrbsCycles)
+                                                                                 : ticks(BwCycles * 5 / 4);
   localparam int TimerBits    = $clog2(LongestTicks + 1);
-  localparam logic [TimerBits-1:0] LimitOffset    = TimerBits'(ticks(OffsetCycles, 1));
-  localparam logic [TimerBits-1:0] LimitDc        = TimerBits'(ticks(DcCycles, 1));
-  localparam logic [TimerBits-1:0] LimitCentre    = TimerBits'(ticks(CentreCycles, 1));
-  localparam logic [TimerBits-1:0] LimitGain      = TimerBits'(ticks(GainCycles, 1));
-  localparam logic [TimerBits-1:0] LimitBandwidth = TimerBits'(ticks(BwCycles, 1));
-  localparam logic [TimerBits-1:0] LimitOuter     = TimerBits'(ticks(OuterCycles, 1));
-  localparam logic [TimerBits-1:0] LimitThreshold = TimerBits'(ticks(ThrCycles, 1));
-  localparam logic [TimerBits-1:0] LimitPrbs      = TimerBits'(ticks(PrbsCycles, 0));
+  localparam logic [TimerBits-1:0] LimitOffset    = TimerBits'(ticks(OffsetCycles * 5 / 4));
+  localparam logic [TimerBits-1:0] LimitDc        = TimerBits'(ticks(DcCycles * 5 / 4));
+  localparam logic [TimerBits-1:0] LimitCentre    = TimerBits'(ticks(CentreCycles * 5 / 4));
+  localparam logic [TimerBits-1:0] LimitGain      = TimerBits'(ticks(GainCycles * 5 / 4));
+  localparam logic [TimerBits-1:0] LimitBandwidth = TimerBits'(ticks(BwCycles * 5 / 4));
+  localparam logic [TimerBits-1:0] LimitOuter     = TimerBits'(ticks(OuterCycles * 5 / 4));
+  localparam logic [TimerBits-1:0] LimitThreshold = TimerBits'(ticks(ThrCycles * 5 / 4));
+  localparam logic [TimerBits-1:0] LimitPrbs      = TimerBits'(ticks(2 * PrbsCycles));
 
   typedef enum logic [4:0] {
     PhIdle,
@@ -179,10 +180,10 @@ module training_sequencer #(
   logic signed [7:0] thm_d, thm_q;
   logic [8:0][4:0] trim_d, trim_q;
 
-  // offset, idac and median searches
-  logic [3:0]  sampler_d, sampler_q;
+  // offset, idac and median searches. index is the sampler in the offset step and
+  // the bw code in the selection
+  logic [3:0]  index_d, index_q;
   logic [6:0]  search_low_d, search_low_q, search_high_d, search_high_q;
-  logic [8:0]  distance_low_d, distance_low_q, distance_high_d, distance_high_q;
   logic        side_d, side_q;
 
   // level sweep
@@ -193,14 +194,14 @@ module training_sequencer #(
   logic signed [7:0] lower_first_d, lower_first_q, lower_last_d, lower_last_q;
   logic signed [7:0] top_d, top_q, bottom_d, bottom_q;
 
-  // second post-cursor
+  // second post-cursor. the dc search keeps the distances of its two ends in the
+  // references, which it never needs at the same time
   logic [10:0] reference_a_d, reference_a_q, reference_b_d, reference_b_q;
   logic        split_d, split_q;
   logic [6:0]  median_d, median_q;
   logic [7:0][7:0] h2_d, h2_q;
   logic [7:0]  h2_valid_d, h2_valid_q, h2_full_d, h2_full_q;
-  logic [2:0]  select_d, select_q, best_code_d, best_code_q;
-  logic        best_valid_d, best_valid_q;
+  logic [2:0]  select, best_code_d, best_code_q;
   logic        faster_seen_d, faster_seen_q;
   logic        divider_start, divider_done;
   logic [6:0]  divider_numerator, divider_denominator;
@@ -208,7 +209,6 @@ module training_sequencer #(
 
   // threshold sweeps over the swept code
   logic [1:0]  mode_d, mode_q;
-  logic [6:0]  last_code_d, last_code_q;
   logic [6:0]  run_start_d, run_start_q, best_start_d, best_start_q, best_end_d, best_end_q;
   logic        in_run_d, in_run_q, run_found_d, run_found_q;
 
@@ -225,7 +225,7 @@ module training_sequencer #(
   logic        dc_finished, dc_failed;
   logic [3:0]  dc_reason;
   logic [9:0]  dc_below;
-  logic [8:0]  dc_distance;
+  logic [10:0] dc_distance;
   logic        dc_above;
   logic [10:0] sampler_ones;
   logic [4:0]  trim_middle;
@@ -237,7 +237,7 @@ module training_sequencer #(
   logic [10:0] median_count, median_reference;
   logic signed [8:0] median_difference;
   logic signed [8:0] base_high, base_low, first_high, last_high;
-  logic [6:0]  swept, run_begin;
+  logic [6:0]  swept, last_code, run_begin;
   logic [7:0]  centre_code, code_sum;
   logic [7:0]  code_distance, best_distance;
 
@@ -268,10 +268,10 @@ module training_sequencer #(
     // threshold (ss), the monitor never does
     dc_below    = DcSamples - ones_a[9:0];
     dc_above    = dc_below > HalfDc;
-    dc_distance = 9'(dc_above ? dc_below - HalfDc : HalfDc - dc_below);
+    dc_distance = 11'(dc_above ? dc_below - HalfDc : HalfDc - dc_below);
 
     // d is the inverse of the high decision while thl is at full scale
-    sampler_ones = (sampler_q < 4'd4) ? OffsetSamples - ones_a : ones_a;
+    sampler_ones = (index_q < 4'd4) ? OffsetSamples - ones_a : ones_a;
 
     upper_centre = 8'((9'(upper_first_q) + 9'(upper_last_q)) >>> 1);
     lower_centre = 8'((9'(lower_first_q) + 9'(lower_last_q)) >>> 1);
@@ -284,6 +284,16 @@ module training_sequencer #(
     levels_ok    = levels_found
                 && (9'(top_q) <= LevelLimit)
                 && (9'(bottom_q) >= -LevelLimit);
+
+    // common shift of thh and thl by at most 32 codes, inside both ranges
+    base_high  = 9'(upper_centre);
+    base_low   = -9'(lower_centre);
+    first_high = base_high - 9'sd32;
+    if (first_high < 0) first_high = '0;
+    if (base_high + base_low - 9'sd127 > first_high) first_high = base_high + base_low - 9'sd127;
+    last_high = base_high + 9'sd32;
+    if (last_high > 9'sd127) last_high = 9'sd127;
+    if (base_high + base_low < last_high) last_high = base_high + base_low;
 
     unique case (step_q)
       StOffset:    timer_limit = LimitOffset;
@@ -312,11 +322,9 @@ module training_sequencer #(
     thl_d           = thl_q;
     thm_d           = thm_q;
     trim_d          = trim_q;
-    sampler_d       = sampler_q;
+    index_d       = index_q;
     search_low_d    = search_low_q;
     search_high_d   = search_high_q;
-    distance_low_d  = distance_low_q;
-    distance_high_d = distance_high_q;
     side_d          = side_q;
     coarse_d        = coarse_q;
     upper_found_d   = upper_found_q;
@@ -336,12 +344,9 @@ module training_sequencer #(
     h2_d            = h2_q;
     h2_valid_d      = h2_valid_q;
     h2_full_d       = h2_full_q;
-    select_d        = select_q;
     best_code_d     = best_code_q;
-    best_valid_d    = best_valid_q;
     faster_seen_d   = faster_seen_q;
     mode_d          = mode_q;
-    last_code_d     = last_code_q;
     run_start_d     = run_start_q;
     best_start_d    = best_start_q;
     best_end_d      = best_end_q;
@@ -369,21 +374,19 @@ module training_sequencer #(
     median_count      = '0;
     median_reference  = '0;
     median_difference = '0;
-    base_high         = '0;
-    base_low          = '0;
-    first_high        = '0;
-    last_high         = '0;
     swept             = '0;
+    last_code         = '0;
     run_begin         = '0;
     centre_code       = '0;
     code_sum          = '0;
     code_distance     = '0;
     best_distance     = '0;
+    select            = '0;
 
     unique case (phase_q)
       PhIdle: begin
         step_d    = StOffset;
-        sampler_d = '0;
+        index_d = '0;
         phase_d   = PhOffsetStart;
       end
 
@@ -406,14 +409,14 @@ module training_sequencer #(
       PhOffsetStart: begin
         mute_d = 1'b1;
         thm_d  = '0;
-        unique case (sampler_q)
+        unique case (index_q)
           4'd0, 4'd1, 4'd2, 4'd3: begin thh_d = 7'd0;   thl_d = 7'd127; end
           4'd4, 4'd5, 4'd6, 4'd7: begin thh_d = 7'd127; thl_d = 7'd0;   end
           default:                begin thh_d = 7'd0;   thl_d = 7'd0;   end
         endcase
         search_low_d      = '0;
         search_high_d     = 7'(TrimTop);
-        trim_d[sampler_q] = '0;
+        trim_d[index_q] = '0;
         measure           = 1'b1;
         measure_return    = PhOffsetEval;
       end
@@ -425,7 +428,7 @@ module training_sequencer #(
         end else begin
           search_low_d = 7'(trim_middle) + 7'd1;
         end
-        trim_d[sampler_q] = 5'((search_low_d + search_high_d) >> 1) - 5'd15;
+        trim_d[index_q] = 5'((search_low_d + search_high_d) >> 1) - 5'd15;
         measure           = 1'b1;
         if (search_low_d == search_high_d) begin
           measure_return = PhOffsetCheck;
@@ -435,7 +438,7 @@ module training_sequencer #(
       end
 
       PhOffsetCheck: begin
-        trim_value = trim_q[sampler_q];
+        trim_value = trim_q[index_q];
         if (trim_value == 5'sd15 && sampler_ones > 11'd640) begin
           fail        = 1'b1;
           fail_reason = ReasonHighEnd;
@@ -444,11 +447,11 @@ module training_sequencer #(
           fail        = 1'b1;
           fail_reason = ReasonLowEnd;
         end
-        if (sampler_q == LastSampler) begin
+        if (index_q == LastSampler) begin
           step_d  = StDc;
           phase_d = PhDcStart;
         end else begin
-          sampler_d = sampler_q + 4'd1;
+          index_d = index_q + 4'd1;
           phase_d   = PhOffsetStart;
         end
       end
@@ -466,14 +469,14 @@ module training_sequencer #(
 
       PhDcLow: begin
         side_d         = dc_above;
-        distance_low_d = dc_distance;
+        reference_a_d  = dc_distance;
         idac_d         = 7'd127;
         measure        = 1'b1;
         measure_return = PhDcHigh;
       end
 
       PhDcHigh: begin
-        distance_high_d = dc_distance;
+        reference_b_d = dc_distance;
         if (side_q == dc_above) begin
           // more than half ones at both ends means the middle level stays
           // below the high trip point over the whole idac range (low end)
@@ -490,14 +493,14 @@ module training_sequencer #(
 
       PhDcEval: begin
         if (dc_above == side_q) begin
-          search_low_d   = idac_q;
-          distance_low_d = dc_distance;
+          search_low_d  = idac_q;
+          reference_a_d = dc_distance;
         end else begin
-          search_high_d   = idac_q;
-          distance_high_d = dc_distance;
+          search_high_d = idac_q;
+          reference_b_d = dc_distance;
         end
         if (search_high_d - search_low_d == 7'd1) begin
-          idac_d      = (distance_low_d <= distance_high_d) ? search_low_d : search_high_d;
+          idac_d      = (reference_a_d <= reference_b_d) ? search_low_d : search_high_d;
           dc_finished = 1'b1;
         end else begin
           idac_d         = 7'((8'(search_low_d) + 8'(search_high_d)) >> 1);
@@ -591,14 +594,6 @@ module training_sequencer #(
             end
           end
           default: begin
-            base_high  = 9'(upper_centre);
-            base_low   = -9'(lower_centre);
-            first_high = base_high - 9'sd32;
-            if (first_high < 0) first_high = '0;
-            if (base_high + base_low - 9'sd127 > first_high) first_high = base_high + base_low - 9'sd127;
-            last_high = base_high + 9'sd32;
-            if (last_high > 9'sd127) last_high = 9'sd127;
-            if (base_high + base_low < last_high) last_high = base_high + base_low;
             if (!plateaus_ok) begin
               fail        = 1'b1;
               fail_reason = ReasonNoEye;
@@ -617,7 +612,6 @@ module training_sequencer #(
               mode_d         = 2'd0;
               thh_d          = 7'(first_high);
               thl_d          = 7'(base_high + base_low - first_high);
-              last_code_d    = 7'(last_high);
               in_run_d       = 1'b0;
               run_found_d    = 1'b0;
               measure        = 1'b1;
@@ -679,8 +673,8 @@ module training_sequencer #(
 
       PhBwNext: begin
         if (bw_q == 3'd7) begin
-          select_d      = 3'd0;
-          best_valid_d  = 1'b0;
+          index_d       = '0;
+          best_code_d   = '0;
           faster_seen_d = 1'b0;
           phase_d       = PhBwSelect;
         end else begin
@@ -693,19 +687,19 @@ module training_sequencer #(
       // one faster than the target are passed over, because a peaking front end
       // rings back into the second post-cursor at its top codes
       PhBwSelect: begin
-        code_distance = distance_to(h2_q[select_q], bw_target);
+        select        = index_q[2:0];
+        code_distance = distance_to(h2_q[select], bw_target);
         best_distance = distance_to(h2_q[best_code_q], bw_target);
-        if (h2_valid_q[select_q] && !faster_seen_q &&
-            (!best_valid_q || code_distance < best_distance)) begin
-          best_valid_d = 1'b1;
-          best_code_d  = select_q;
+        if (h2_valid_q[select] && !faster_seen_q &&
+            (!h2_valid_q[best_code_q] || code_distance < best_distance)) begin
+          best_code_d = select;
         end
-        if (h2_valid_q[select_q] && h2_q[select_q] < bw_target) begin
+        if (h2_valid_q[select] && h2_q[select] < bw_target) begin
           faster_seen_d = 1'b1;
         end
-        select_d = select_q + 3'd1;
-        if (select_q == 3'd7) begin
-          if (best_valid_d) begin
+        index_d = index_q + 4'd1;
+        if (select == 3'd7) begin
+          if (h2_valid_q[best_code_d]) begin
             bw_d    = best_code_d;
             step_d  = StOuter;
             phase_d = PhDcStart;
@@ -719,7 +713,8 @@ module training_sequencer #(
       // threshold: common shift of both, then thh alone, then thl alone, each
       // for the longest error-free run of the swept code
       PhThrEval: begin
-        swept = (mode_q == 2'd2) ? thl_q : thh_q;
+        swept     = (mode_q == 2'd2) ? thl_q : thh_q;
+        last_code = (mode_q == 2'd0) ? 7'(last_high) : 7'd127;
         if (!error_seen) begin
           run_begin   = in_run_q ? run_start_q : swept;
           run_start_d = run_begin;
@@ -732,7 +727,7 @@ module training_sequencer #(
         end else begin
           in_run_d = 1'b0;
         end
-        if (swept == last_code_q) begin
+        if (swept == last_code) begin
           phase_d = PhThrApply;
         end else begin
           unique case (mode_q)
@@ -753,7 +748,6 @@ module training_sequencer #(
         code_sum    = 8'(thh_q) + 8'(thl_q);
         in_run_d    = 1'b0;
         run_found_d = 1'b0;
-        last_code_d = 7'd127;
         if (!run_found_q) begin
           fail        = 1'b1;
           fail_reason = ReasonNoEye;
@@ -842,7 +836,7 @@ module training_sequencer #(
     if (train) begin
       step_d     = StOffset;
       cause_d    = '0;
-      sampler_d  = '0;
+      index_d  = '0;
       idac_d     = '0;
       bw_d       = 3'd3;
       vga_d      = 2'd1;
@@ -863,7 +857,7 @@ module training_sequencer #(
     unique case (return_q)
       PhOffsetEval, PhOffsetCheck: begin
         meter_window = 8'(WindowOffset);
-        meter_data   = (sampler_q != LastSampler);
+        meter_data   = (index_q != LastSampler);
       end
       PhSweepEval: meter_window = 8'(WindowSweep);
       PhH2Start, PhH2Eval: begin
@@ -876,7 +870,7 @@ module training_sequencer #(
     endcase
   end
 
-  assign meter_channel = sampler_q[1:0];
+  assign meter_channel = index_q[1:0];
 
   // counters are kept out of the state logic, so that it is evaluated only on events
   assign training    = (step_q != StIdle) && (step_q != StLocked) && (step_q != StFailed);
@@ -941,11 +935,9 @@ module training_sequencer #(
       thl_q           <= '0;
       thm_q           <= '0;
       trim_q          <= '0;
-      sampler_q       <= '0;
+      index_q       <= '0;
       search_low_q    <= '0;
       search_high_q   <= '0;
-      distance_low_q  <= '0;
-      distance_high_q <= '0;
       side_q          <= 1'b0;
       coarse_q        <= 1'b0;
       upper_found_q   <= 1'b0;
@@ -965,12 +957,9 @@ module training_sequencer #(
       h2_q            <= '1;
       h2_valid_q      <= '0;
       h2_full_q       <= '0;
-      select_q        <= '0;
       best_code_q     <= '0;
-      best_valid_q    <= 1'b0;
       faster_seen_q   <= 1'b0;
       mode_q          <= '0;
-      last_code_q     <= '0;
       run_start_q     <= '0;
       best_start_q    <= '0;
       best_end_q      <= '0;
@@ -990,11 +979,9 @@ module training_sequencer #(
       thl_q           <= thl_d;
       thm_q           <= thm_d;
       trim_q          <= trim_d;
-      sampler_q       <= sampler_d;
+      index_q       <= index_d;
       search_low_q    <= search_low_d;
       search_high_q   <= search_high_d;
-      distance_low_q  <= distance_low_d;
-      distance_high_q <= distance_high_d;
       side_q          <= side_d;
       coarse_q        <= coarse_d;
       upper_found_q   <= upper_found_d;
@@ -1014,12 +1001,9 @@ module training_sequencer #(
       h2_q            <= h2_d;
       h2_valid_q      <= h2_valid_d;
       h2_full_q       <= h2_full_d;
-      select_q        <= select_d;
       best_code_q     <= best_code_d;
-      best_valid_q    <= best_valid_d;
       faster_seen_q   <= faster_seen_d;
       mode_q          <= mode_d;
-      last_code_q     <= last_code_d;
       run_start_q     <= run_start_d;
       best_start_q    <= best_start_d;
       best_end_q      <= best_end_d;
