@@ -33,6 +33,10 @@ module density_meter (
   logic [7:0]  remaining_q;
   logic [7:0]  decoded, previous, data_bits, sample_a;
   logic [7:0]  mask_a, mask_b;
+  // only one bit of each nibble is read
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [31:0] shifted;
+  /* verilator lint_on UNUSEDSIGNAL */
 
   function automatic logic [7:0] class_mask(input logic [2:0] select,
                                             input logic [7:0] bits,
@@ -61,11 +65,9 @@ module density_meter (
   assign previous = {word[27], word[23], word[19], word[15], word[11], word[7], word[3], last_bit_q};
 
   // one data channel sits at every fourth bit of the word
-  always_comb begin
-    for (int i = 0; i < 8; i++) begin
-      data_bits[i] = word[{3'(i), channel}];
-    end
-  end
+  assign shifted   = word >> channel;
+  assign data_bits = {shifted[28], shifted[24], shifted[20], shifted[16],
+                      shifted[12], shifted[8], shifted[4], shifted[0]};
 
   assign sample_a = data_select ? data_bits : mon_word;
 

@@ -196,7 +196,8 @@ module training_sequencer #(
 
   // second post-cursor. the dc search keeps the distances of its two ends in the
   // references, which it never needs at the same time
-  logic [10:0] reference_a_d, reference_a_q, reference_b_d, reference_b_q;
+  logic [10:0] reference_a_q, reference_b_q;
+  logic        load_references, load_distance_low, load_distance_high;
   logic        split_d, split_q;
   logic [6:0]  median_d, median_q;
   logic [7:0][7:0] h2_d, h2_q;
@@ -226,8 +227,11 @@ module training_sequencer #(
   logic [3:0]  dc_reason;
   logic [9:0]  dc_below;
   logic [10:0] dc_distance;
-  logic        dc_above;
+  logic        dc_above, dc_low_nearer;
   logic [10:0] sampler_ones;
+  logic        trim_below_half, trim_high_end, trim_low_end;
+  logic        sweep_upper, sweep_lower, sweep_top, sweep_bottom, sweep_empty;
+  logic        h2_sparse, median_below;
   logic [4:0]  trim_middle;
   logic signed [4:0] trim_value;
   logic signed [7:0] upper_centre, lower_centre;
@@ -261,18 +265,38 @@ module training_sequencer #(
     .quotient    (divider_quotient)
   );
 
-  // measurement views
+  // count views, apart from the state logic so that it wakes only when a decision
+  // changes rather than on every count of a window
   always_comb begin
     // dc density from the monitor at thm 0, taken as samples below zero. the high
     // sampler with thl at full scale folds once an outer level passes the low
     // threshold (ss), the monitor never does
-    dc_below    = DcSamples - ones_a[9:0];
-    dc_above    = dc_below > HalfDc;
-    dc_distance = 11'(dc_above ? dc_below - HalfDc : HalfDc - dc_below);
+    dc_below      = DcSamples - ones_a[9:0];
+    dc_above      = dc_below > HalfDc;
+    dc_distance   = 11'(dc_above ? dc_below - HalfDc : HalfDc - dc_below);
+    dc_low_nearer = (dc_above == side_q) ? (dc_distance <= reference_b_q) : (reference_a_q <= dc_distance);
 
     // d is the inverse of the high decision while thl is at full scale
-    sampler_ones = (index_q < 4'd4) ? OffsetSamples - ones_a : ones_a;
+    sampler_ones    = (index_q < 4'd4) ? OffsetSamples - ones_a : ones_a;
+    trim_below_half = sampler_ones <= HalfOffset;
+    trim_high_end   = sampler_ones > 11'd640;
+    trim_low_end    = sampler_ones < 11'd384;
 
+    sweep_count  = ones_a[7:0];
+    sweep_upper  = sweep_count >= 8'd24 && sweep_count <= 8'd40;
+    sweep_lower  = sweep_count >= 8'd88 && sweep_count <= 8'd104;
+    sweep_top    = sweep_count < 8'd16;
+    sweep_bottom = sweep_count < 8'd112;
+    sweep_empty  = sweep_count == '0;
+
+    h2_sparse        = ones_a < MinH2Count || ones_b < MinH2Count;
+    median_count     = split_q ? ones_b : ones_a;
+    median_reference = split_q ? reference_b_q : reference_a_q;
+    median_below     = {median_count, 1'b0} <= {1'b0, median_reference};
+  end
+
+  // level views
+  always_comb begin
     upper_centre = 8'((9'(upper_first_q) + 9'(upper_last_q)) >>> 1);
     lower_centre = 8'((9'(lower_first_q) + 9'(lower_last_q)) >>> 1);
     plateaus_ok  = upper_found_q && lower_found_q
@@ -337,8 +361,6 @@ module training_sequencer #(
     lower_last_d    = lower_last_q;
     top_d           = top_q;
     bottom_d        = bottom_q;
-    reference_a_d   = reference_a_q;
-    reference_b_d   = reference_b_q;
     split_d         = split_q;
     median_d        = median_q;
     h2_d            = h2_q;
@@ -370,9 +392,9 @@ module training_sequencer #(
     trim_middle       = '0;
     trim_value        = '0;
     thm_next          = '0;
-    sweep_count       = '0;
-    median_count      = '0;
-    median_reference  = '0;
+    load_references    = 1'b0;
+    load_distance_low  = 1'b0;
+    load_distance_high = 1'b0;
     median_difference = '0;
     swept             = '0;
     last_code         = '0;
@@ -423,7 +445,7 @@ module training_sequencer #(
 
       PhOffsetEval: begin
         trim_middle = 5'((search_low_q + search_high_q) >> 1);
-        if (sampler_ones <= HalfOffset) begin
+        if (trim_below_half) begin
           search_high_d = 7'(trim_middle);
         end else begin
           search_low_d = 7'(trim_middle) + 7'd1;
@@ -439,11 +461,11 @@ module training_sequencer #(
 
       PhOffsetCheck: begin
         trim_value = trim_q[index_q];
-        if (trim_value == 5'sd15 && sampler_ones > 11'd640) begin
+        if (trim_value == 5'sd15 && trim_high_end) begin
           fail        = 1'b1;
           fail_reason = ReasonHighEnd;
         end
-        if (trim_value == -5'sd15 && sampler_ones < 11'd384) begin
+        if (trim_value == -5'sd15 && trim_low_end) begin
           fail        = 1'b1;
           fail_reason = ReasonLowEnd;
         end
@@ -468,15 +490,15 @@ module training_sequencer #(
       end
 
       PhDcLow: begin
-        side_d         = dc_above;
-        reference_a_d  = dc_distance;
+        side_d            = dc_above;
+        load_distance_low = 1'b1;
         idac_d         = 7'd127;
         measure        = 1'b1;
         measure_return = PhDcHigh;
       end
 
       PhDcHigh: begin
-        reference_b_d = dc_distance;
+        load_distance_high = 1'b1;
         if (side_q == dc_above) begin
           // more than half ones at both ends means the middle level stays
           // below the high trip point over the whole idac range (low end)
@@ -493,14 +515,14 @@ module training_sequencer #(
 
       PhDcEval: begin
         if (dc_above == side_q) begin
-          search_low_d  = idac_q;
-          reference_a_d = dc_distance;
+          search_low_d      = idac_q;
+          load_distance_low = 1'b1;
         end else begin
-          search_high_d = idac_q;
-          reference_b_d = dc_distance;
+          search_high_d      = idac_q;
+          load_distance_high = 1'b1;
         end
         if (search_high_d - search_low_d == 7'd1) begin
-          idac_d      = (reference_a_d <= reference_b_d) ? search_low_d : search_high_d;
+          idac_d      = dc_low_nearer ? search_low_d : search_high_d;
           dc_finished = 1'b1;
         end else begin
           idac_d         = 7'((8'(search_low_d) + 8'(search_high_d)) >> 1);
@@ -521,28 +543,27 @@ module training_sequencer #(
       end
 
       PhSweepEval: begin
-        sweep_count = ones_a[7:0];
-        if (sweep_count >= 8'd24 && sweep_count <= 8'd40) begin
+        if (sweep_upper) begin
           if (!upper_found_q) upper_first_d = thm_q;
           upper_found_d = 1'b1;
           upper_last_d  = thm_q;
         end
-        if (sweep_count >= 8'd88 && sweep_count <= 8'd104) begin
+        if (sweep_lower) begin
           if (!lower_found_q) lower_first_d = thm_q;
           lower_found_d = 1'b1;
           lower_last_d  = thm_q;
         end
-        if (!top_found_q && sweep_count < 8'd16) begin
+        if (!top_found_q && sweep_top) begin
           top_found_d = 1'b1;
           top_d       = thm_q;
         end
-        if (!bottom_found_q && sweep_count < 8'd112) begin
+        if (!bottom_found_q && sweep_bottom) begin
           bottom_found_d = 1'b1;
           bottom_d       = thm_q;
         end
         // the sweep ends early once every level has been passed
         thm_next = 9'(thm_q) + (coarse_q ? 9'sd4 : 9'sd2);
-        if (thm_next > 9'sd127 || (sweep_count == '0 && top_found_d && upper_found_d && lower_found_d)) begin
+        if (thm_next > 9'sd127 || (sweep_empty && top_found_d && upper_found_d && lower_found_d)) begin
           phase_d = PhSweepDone;
         end else begin
           thm_d          = 8'(thm_next);
@@ -623,9 +644,8 @@ module training_sequencer #(
 
       // second post-cursor: median of the top level after each previous bit
       PhH2Start: begin
-        reference_a_d = ones_a;
-        reference_b_d = ones_b;
-        if (ones_a < MinH2Count || ones_b < MinH2Count) begin
+        load_references = 1'b1;
+        if (h2_sparse) begin
           phase_d = PhBwNext;
         end else begin
           split_d      = 1'b0;
@@ -634,9 +654,7 @@ module training_sequencer #(
       end
 
       PhH2Eval: begin
-        median_count     = split_q ? ones_b : ones_a;
-        median_reference = split_q ? reference_b_q : reference_a_q;
-        if ({median_count, 1'b0} <= {1'b0, median_reference}) begin
+        if (median_below) begin
           search_high_d = thm_q[6:0];
         end else begin
           search_low_d = thm_q[6:0] + 7'd1;
@@ -950,8 +968,6 @@ module training_sequencer #(
       lower_last_q    <= '0;
       top_q           <= '0;
       bottom_q        <= '0;
-      reference_a_q   <= '0;
-      reference_b_q   <= '0;
       split_q         <= 1'b0;
       median_q        <= '0;
       h2_q            <= '1;
@@ -994,8 +1010,6 @@ module training_sequencer #(
       lower_last_q    <= lower_last_d;
       top_q           <= top_d;
       bottom_q        <= bottom_d;
-      reference_a_q   <= reference_a_d;
-      reference_b_q   <= reference_b_d;
       split_q         <= split_d;
       median_q        <= median_d;
       h2_q            <= h2_d;
@@ -1009,6 +1023,20 @@ module training_sequencer #(
       best_end_q      <= best_end_d;
       in_run_q        <= in_run_d;
       run_found_q     <= run_found_d;
+    end
+  end
+
+  // references and dc distances, loaded from the counts
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      reference_a_q <= '0;
+      reference_b_q <= '0;
+    end else if (load_references) begin
+      reference_a_q <= ones_a;
+      reference_b_q <= ones_b;
+    end else begin
+      if (load_distance_low) reference_a_q <= dc_distance;
+      if (load_distance_high) reference_b_q <= dc_distance;
     end
   end
 
