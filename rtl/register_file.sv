@@ -95,7 +95,8 @@ module register_file #(
       AddrTrimM:    rdata_d = {11'd0, trim_m};
       AddrLevels:   rdata_d = {level_bottom, level_top};
       6'h18, 6'h19, 6'h1a, 6'h1b, 6'h1c, 6'h1d, 6'h1e, 6'h1f:
-        rdata_d = {6'd0, h2_full[reg_addr[2:0]], h2_valid[reg_addr[2:0]], h2_fraction[reg_addr[2:0]]};
+        rdata_d = {6'd0, h2_full[reg_addr[2:0]], h2_valid[reg_addr[2:0]],
+                   h2_valid[reg_addr[2:0]] ? h2_fraction[reg_addr[2:0]] : 8'hff};
       default:      rdata_d = '0;
     endcase
   end

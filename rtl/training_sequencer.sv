@@ -86,14 +86,13 @@ module training_sequencer #(
   localparam int WindowH2        = 254;
   localparam int WindowThreshold = 64;
 
-  localparam logic [10:0] OffsetSamples = 11'(8 * WindowOffset);
-  localparam logic [10:0] HalfOffset    = OffsetSamples >> 1;
-  localparam logic [9:0]  DcSamples     = 10'(8 * WindowDc);
-  localparam logic [9:0]  HalfDc        = DcSamples >> 1;
+  localparam logic [10:0] HalfOffset    = 11'(4 * WindowOffset);
+  localparam logic [10:0] DcSamples     = 11'(8 * WindowDc);
+  localparam logic [10:0] HalfDc        = DcSamples >> 1;
   localparam int          MinPlateau    = 4;
   localparam logic signed [8:0] LevelLimit = 9'(LEVEL_LIMIT);
   localparam logic [10:0] MinH2Count    = 11'd16;
-  localparam logic [4:0]  TrimTop       = 5'd30;
+  localparam logic [6:0]  TrimTop       = 7'd30;
   localparam logic [3:0]  LastSampler   = 4'd8;
   localparam int          PrbsWords     = 1 << 16;
 
@@ -118,7 +117,7 @@ module training_sequencer #(
   localparam int ThrCycles    = ThresholdSpan * (WindowThreshold + Visit) + 4;
   localparam int PrbsCycles   = PrbsWords + SETTLE + 2;
 
-  // the step timer counts 256-cycle ticks of the training cycle count, and a step
+  // the step timer counts down 256-cycle ticks of the training cycle count, and a step
   // times out at 5/4 of its longest good run. the prbs step allows two passes, so
   // that one error early in the step is retried
   function automatic int ticks(input int cycles);
@@ -155,7 +154,6 @@ module training_sequencer #(
     PhH2Eval,
     PhH2Wait,
     PhBwNext,
-    PhBwSelect,
     PhThrEval,
     PhThrApply,
     PhPrbs,
@@ -180,9 +178,8 @@ module training_sequencer #(
   logic signed [7:0] thm_d, thm_q;
   logic [8:0][4:0] trim_d, trim_q;
 
-  // offset, idac and median searches. index is the sampler in the offset step and
-  // the bw code in the selection
-  logic [3:0]  index_d, index_q;
+  // offset, idac and median searches
+  logic [3:0]  sampler_d, sampler_q;
   logic [6:0]  search_low_d, search_low_q, search_high_d, search_high_q;
   logic        side_d, side_q;
 
@@ -194,23 +191,24 @@ module training_sequencer #(
   logic signed [7:0] lower_first_d, lower_first_q, lower_last_d, lower_last_q;
   logic signed [7:0] top_d, top_q, bottom_d, bottom_q;
 
-  // second post-cursor. the dc search keeps the distances of its two ends in the
+  // second post-cursor. the dc search keeps the ones at its two ends in the
   // references, which it never needs at the same time
   logic [10:0] reference_a_q, reference_b_q;
-  logic        load_references, load_distance_low, load_distance_high;
+  logic        load_references, load_end_low, load_end_high;
   logic        split_d, split_q;
   logic [6:0]  median_d, median_q;
   logic [7:0][7:0] h2_d, h2_q;
   logic [7:0]  h2_valid_d, h2_valid_q, h2_full_d, h2_full_q;
-  logic [2:0]  select, best_code_d, best_code_q;
-  logic        faster_seen_d, faster_seen_q;
+  logic [2:0]  best_code_d, best_code_q;
+  logic [7:0]  best_distance_d, best_distance_q, quotient_distance;
+  logic        best_valid_d, best_valid_q, faster_seen_d, faster_seen_q;
   logic        divider_start, divider_done;
   logic [6:0]  divider_numerator, divider_denominator;
   logic [7:0]  divider_quotient;
 
-  // threshold sweeps over the swept code
+  // threshold sweeps over the swept code, runs kept as their last code and length
   logic [1:0]  mode_d, mode_q;
-  logic [6:0]  run_start_d, run_start_q, best_start_d, best_start_q, best_end_d, best_end_q;
+  logic [6:0]  run_length_d, run_length_q, best_length_d, best_length_q, best_end_d, best_end_q;
   logic        in_run_d, in_run_q, run_found_d, run_found_q;
 
   // prbs check
@@ -225,30 +223,26 @@ module training_sequencer #(
   logic [3:0]  fail_reason;
   logic        dc_finished, dc_failed;
   logic [3:0]  dc_reason;
-  logic [9:0]  dc_below;
-  logic [10:0] dc_distance;
+  logic [11:0] dc_ends;
   logic        dc_above, dc_low_nearer;
-  logic [10:0] sampler_ones;
   logic        trim_below_half, trim_high_end, trim_low_end;
   logic        sweep_upper, sweep_lower, sweep_top, sweep_bottom, sweep_empty;
   logic        h2_sparse, median_below;
-  logic [4:0]  trim_middle;
-  logic signed [4:0] trim_value;
+  logic [4:0]  trim_middle, trim_level;
   logic signed [7:0] upper_centre, lower_centre;
   logic        plateaus_ok, levels_found, levels_ok;
   logic signed [8:0] thm_next;
   logic [7:0]  sweep_count;
   logic [10:0] median_count, median_reference;
   logic signed [8:0] median_difference;
-  logic signed [8:0] base_high, base_low, first_high, last_high;
-  logic [6:0]  swept, last_code, run_begin;
-  logic [7:0]  centre_code, code_sum;
-  logic [7:0]  code_distance, best_distance;
+  logic [6:0]  base_high, first_high;
+  logic [7:0]  base_sum;
+  logic        shift_end;
+  logic [6:0]  swept, centre_code;
 
-  function automatic logic [4:0] trim_code(input logic signed [4:0] value);
-    logic [3:0] magnitude;
-    magnitude = value[4] ? 4'(-value) : 4'(value);
-    return {value[4], magnitude};
+  // sign and magnitude of a trim held as trim + 15
+  function automatic logic [4:0] trim_code(input logic [4:0] level);
+    return (level >= 5'd15) ? {1'b0, 4'(level - 5'd15)} : {1'b1, 4'(5'd15 - level)};
   endfunction
 
   function automatic logic [7:0] distance_to(input logic [7:0] fraction, input logic [7:0] target);
@@ -268,19 +262,25 @@ module training_sequencer #(
   // count views, apart from the state logic so that it wakes only when a decision
   // changes rather than on every count of a window
   always_comb begin
-    // dc density from the monitor at thm 0, taken as samples below zero. the high
-    // sampler with thl at full scale folds once an outer level passes the low
-    // threshold (ss), the monitor never does
-    dc_below      = DcSamples - ones_a[9:0];
-    dc_above      = dc_below > HalfDc;
-    dc_distance   = 11'(dc_above ? dc_below - HalfDc : HalfDc - dc_below);
-    dc_low_nearer = (dc_above == side_q) ? (dc_distance <= reference_b_q) : (reference_a_q <= dc_distance);
+    // dc density from the monitor at thm 0, above when more than half of the samples
+    // are below zero. the high sampler with thl at full scale folds once an outer
+    // level passes the low threshold (ss), the monitor never does. the end nearer
+    // half is the low one when the ones at both ends add up to the far side of
+    // the whole count, which spares the distances
+    dc_above      = ones_a < HalfDc;
+    dc_ends       = 12'(ones_a) + 12'((dc_above == side_q) ? reference_b_q : reference_a_q);
+    dc_low_nearer = side_q ? (dc_ends >= 12'(DcSamples)) : (dc_ends <= 12'(DcSamples));
 
     // d is the inverse of the high decision while thl is at full scale
-    sampler_ones    = (index_q < 4'd4) ? OffsetSamples - ones_a : ones_a;
-    trim_below_half = sampler_ones <= HalfOffset;
-    trim_high_end   = sampler_ones > 11'd640;
-    trim_low_end    = sampler_ones < 11'd384;
+    if (sampler_q < 4'd4) begin
+      trim_below_half = ones_a >= HalfOffset;
+      trim_high_end   = ones_a < 11'd384;
+      trim_low_end    = ones_a > 11'd640;
+    end else begin
+      trim_below_half = ones_a <= HalfOffset;
+      trim_high_end   = ones_a > 11'd640;
+      trim_low_end    = ones_a < 11'd384;
+    end
 
     sweep_count  = ones_a[7:0];
     sweep_upper  = sweep_count >= 8'd24 && sweep_count <= 8'd40;
@@ -310,26 +310,11 @@ module training_sequencer #(
                 && (9'(bottom_q) >= -LevelLimit);
 
     // common shift of thh and thl by at most 32 codes, inside both ranges
-    base_high  = 9'(upper_centre);
-    base_low   = -9'(lower_centre);
-    first_high = base_high - 9'sd32;
-    if (first_high < 0) first_high = '0;
-    if (base_high + base_low - 9'sd127 > first_high) first_high = base_high + base_low - 9'sd127;
-    last_high = base_high + 9'sd32;
-    if (last_high > 9'sd127) last_high = 9'sd127;
-    if (base_high + base_low < last_high) last_high = base_high + base_low;
-
-    unique case (step_q)
-      StOffset:    timer_limit = LimitOffset;
-      StDc:        timer_limit = LimitDc;
-      StCentre:    timer_limit = LimitCentre;
-      StGain:      timer_limit = LimitGain;
-      StBandwidth: timer_limit = LimitBandwidth;
-      StOuter:     timer_limit = LimitOuter;
-      StThreshold: timer_limit = LimitThreshold;
-      StPrbs:      timer_limit = LimitPrbs;
-      default:     timer_limit = '1;
-    endcase
+    base_high  = 7'(upper_centre);
+    base_sum   = 8'(upper_centre) - 8'(lower_centre);
+    first_high = (base_high >= 7'd32) ? base_high - 7'd32 : '0;
+    if (base_sum > 8'd127 && 7'(base_sum - 8'd127) > first_high) first_high = 7'(base_sum - 8'd127);
+    shift_end  = (thh_q == 7'd127) || (thl_q == '0) || (8'(thh_q) == 8'(base_high) + 8'd32);
   end
 
   always_comb begin
@@ -346,7 +331,7 @@ module training_sequencer #(
     thl_d           = thl_q;
     thm_d           = thm_q;
     trim_d          = trim_q;
-    index_d       = index_q;
+    sampler_d       = sampler_q;
     search_low_d    = search_low_q;
     search_high_d   = search_high_q;
     side_d          = side_q;
@@ -367,10 +352,12 @@ module training_sequencer #(
     h2_valid_d      = h2_valid_q;
     h2_full_d       = h2_full_q;
     best_code_d     = best_code_q;
+    best_distance_d = best_distance_q;
+    best_valid_d    = best_valid_q;
     faster_seen_d   = faster_seen_q;
     mode_d          = mode_q;
-    run_start_d     = run_start_q;
-    best_start_d    = best_start_q;
+    run_length_d    = run_length_q;
+    best_length_d   = best_length_q;
     best_end_d      = best_end_q;
     in_run_d        = in_run_q;
     run_found_d     = run_found_q;
@@ -390,25 +377,20 @@ module training_sequencer #(
     divider_start     = 1'b0;
     divider_numerator = '0;
     trim_middle       = '0;
-    trim_value        = '0;
+    trim_level        = '0;
     thm_next          = '0;
     load_references    = 1'b0;
-    load_distance_low  = 1'b0;
-    load_distance_high = 1'b0;
+    load_end_low  = 1'b0;
+    load_end_high = 1'b0;
     median_difference = '0;
     swept             = '0;
-    last_code         = '0;
-    run_begin         = '0;
     centre_code       = '0;
-    code_sum          = '0;
-    code_distance     = '0;
-    best_distance     = '0;
-    select            = '0;
+    quotient_distance = '0;
 
     unique case (phase_q)
       PhIdle: begin
         step_d    = StOffset;
-        index_d = '0;
+        sampler_d = '0;
         phase_d   = PhOffsetStart;
       end
 
@@ -431,14 +413,14 @@ module training_sequencer #(
       PhOffsetStart: begin
         mute_d = 1'b1;
         thm_d  = '0;
-        unique case (index_q)
+        unique case (sampler_q)
           4'd0, 4'd1, 4'd2, 4'd3: begin thh_d = 7'd0;   thl_d = 7'd127; end
           4'd4, 4'd5, 4'd6, 4'd7: begin thh_d = 7'd127; thl_d = 7'd0;   end
           default:                begin thh_d = 7'd0;   thl_d = 7'd0;   end
         endcase
         search_low_d      = '0;
         search_high_d     = 7'(TrimTop);
-        trim_d[index_q] = '0;
+        trim_d[sampler_q] = '0;
         measure           = 1'b1;
         measure_return    = PhOffsetEval;
       end
@@ -450,7 +432,8 @@ module training_sequencer #(
         end else begin
           search_low_d = 7'(trim_middle) + 7'd1;
         end
-        trim_d[index_q] = 5'((search_low_d + search_high_d) >> 1) - 5'd15;
+        trim_level        = 5'((search_low_d + search_high_d) >> 1);
+        trim_d[sampler_q] = trim_code(trim_level);
         measure           = 1'b1;
         if (search_low_d == search_high_d) begin
           measure_return = PhOffsetCheck;
@@ -460,20 +443,19 @@ module training_sequencer #(
       end
 
       PhOffsetCheck: begin
-        trim_value = trim_q[index_q];
-        if (trim_value == 5'sd15 && trim_high_end) begin
+        if (search_low_q == TrimTop && trim_high_end) begin
           fail        = 1'b1;
           fail_reason = ReasonHighEnd;
         end
-        if (trim_value == -5'sd15 && trim_low_end) begin
+        if (search_low_q == '0 && trim_low_end) begin
           fail        = 1'b1;
           fail_reason = ReasonLowEnd;
         end
-        if (index_q == LastSampler) begin
+        if (sampler_q == LastSampler) begin
           step_d  = StDc;
           phase_d = PhDcStart;
         end else begin
-          index_d = index_q + 4'd1;
+          sampler_d = sampler_q + 4'd1;
           phase_d   = PhOffsetStart;
         end
       end
@@ -491,14 +473,14 @@ module training_sequencer #(
 
       PhDcLow: begin
         side_d            = dc_above;
-        load_distance_low = 1'b1;
+        load_end_low = 1'b1;
         idac_d         = 7'd127;
         measure        = 1'b1;
         measure_return = PhDcHigh;
       end
 
       PhDcHigh: begin
-        load_distance_high = 1'b1;
+        load_end_high = 1'b1;
         if (side_q == dc_above) begin
           // more than half ones at both ends means the middle level stays
           // below the high trip point over the whole idac range (low end)
@@ -516,10 +498,10 @@ module training_sequencer #(
       PhDcEval: begin
         if (dc_above == side_q) begin
           search_low_d      = idac_q;
-          load_distance_low = 1'b1;
+          load_end_low = 1'b1;
         end else begin
           search_high_d      = idac_q;
-          load_distance_high = 1'b1;
+          load_end_high = 1'b1;
         end
         if (search_high_d - search_low_d == 7'd1) begin
           idac_d      = dc_low_nearer ? search_low_d : search_high_d;
@@ -592,9 +574,11 @@ module training_sequencer #(
           end
           StGain: begin
             if (levels_ok) begin
-              step_d  = StBandwidth;
-              bw_d    = 3'd0;
-              phase_d = PhDcStart;
+              step_d        = StBandwidth;
+              bw_d          = 3'd0;
+              best_valid_d  = 1'b0;
+              faster_seen_d = 1'b0;
+              phase_d       = PhDcStart;
             end else if (vga_q != 2'd0) begin
               vga_d   = vga_q - 2'd1;
               phase_d = PhSweepStart;
@@ -631,8 +615,8 @@ module training_sequencer #(
               // both thresholds move together first, so thh + thl stays constant
               step_d         = StThreshold;
               mode_d         = 2'd0;
-              thh_d          = 7'(first_high);
-              thl_d          = 7'(base_high + base_low - first_high);
+              thh_d          = first_high;
+              thl_d          = 7'(base_sum - 8'(first_high));
               in_run_d       = 1'b0;
               run_found_d    = 1'b0;
               measure        = 1'b1;
@@ -681,50 +665,35 @@ module training_sequencer #(
         end
       end
 
+      // nearest fraction to the target, lower code on a tie. codes above the first
+      // one faster than the target are passed over, because a peaking front end
+      // rings back into the second post-cursor at its top codes
       PhH2Wait: begin
         if (divider_done) begin
-          h2_d[bw_q]       = divider_quotient;
-          h2_valid_d[bw_q] = 1'b1;
-          phase_d          = PhBwNext;
+          h2_d[bw_q]        = divider_quotient;
+          h2_valid_d[bw_q]  = 1'b1;
+          quotient_distance = distance_to(divider_quotient, bw_target);
+          if (!faster_seen_q && (!best_valid_q || quotient_distance < best_distance_q)) begin
+            best_valid_d    = 1'b1;
+            best_code_d     = bw_q;
+            best_distance_d = quotient_distance;
+          end
+          if (divider_quotient < bw_target) faster_seen_d = 1'b1;
+          phase_d = PhBwNext;
         end
       end
 
       PhBwNext: begin
-        if (bw_q == 3'd7) begin
-          index_d       = '0;
-          best_code_d   = '0;
-          faster_seen_d = 1'b0;
-          phase_d       = PhBwSelect;
-        end else begin
+        if (bw_q != 3'd7) begin
           bw_d    = bw_q + 3'd1;
           phase_d = PhDcStart;
-        end
-      end
-
-      // nearest fraction to the target, lower code on a tie. codes above the first
-      // one faster than the target are passed over, because a peaking front end
-      // rings back into the second post-cursor at its top codes
-      PhBwSelect: begin
-        select        = index_q[2:0];
-        code_distance = distance_to(h2_q[select], bw_target);
-        best_distance = distance_to(h2_q[best_code_q], bw_target);
-        if (h2_valid_q[select] && !faster_seen_q &&
-            (!h2_valid_q[best_code_q] || code_distance < best_distance)) begin
-          best_code_d = select;
-        end
-        if (h2_valid_q[select] && h2_q[select] < bw_target) begin
-          faster_seen_d = 1'b1;
-        end
-        index_d = index_q + 4'd1;
-        if (select == 3'd7) begin
-          if (h2_valid_q[best_code_d]) begin
-            bw_d    = best_code_d;
-            step_d  = StOuter;
-            phase_d = PhDcStart;
-          end else begin
-            fail        = 1'b1;
-            fail_reason = ReasonNoEye;
-          end
+        end else if (best_valid_q) begin
+          bw_d    = best_code_q;
+          step_d  = StOuter;
+          phase_d = PhDcStart;
+        end else begin
+          fail        = 1'b1;
+          fail_reason = ReasonNoEye;
         end
       end
 
@@ -732,20 +701,18 @@ module training_sequencer #(
       // for the longest error-free run of the swept code
       PhThrEval: begin
         swept     = (mode_q == 2'd2) ? thl_q : thh_q;
-        last_code = (mode_q == 2'd0) ? 7'(last_high) : 7'd127;
         if (!error_seen) begin
-          run_begin   = in_run_q ? run_start_q : swept;
-          run_start_d = run_begin;
-          in_run_d    = 1'b1;
-          if (!run_found_q || swept - run_begin > best_end_q - best_start_q) begin
-            run_found_d  = 1'b1;
-            best_start_d = run_begin;
-            best_end_d   = swept;
+          run_length_d = in_run_q ? run_length_q + 7'd1 : '0;
+          in_run_d     = 1'b1;
+          if (!run_found_q || run_length_d > best_length_q) begin
+            run_found_d   = 1'b1;
+            best_length_d = run_length_d;
+            best_end_d    = swept;
           end
         end else begin
           in_run_d = 1'b0;
         end
-        if (swept == last_code) begin
+        if ((mode_q == 2'd0) ? shift_end : (swept == 7'd127)) begin
           phase_d = PhThrApply;
         end else begin
           unique case (mode_q)
@@ -762,8 +729,8 @@ module training_sequencer #(
       end
 
       PhThrApply: begin
-        centre_code = (8'(best_start_q) + 8'(best_end_q)) >> 1;
-        code_sum    = 8'(thh_q) + 8'(thl_q);
+        // middle of the run, rounded down
+        centre_code = best_end_q - (best_length_q >> 1) - 7'(best_length_q[0]);
         in_run_d    = 1'b0;
         run_found_d = 1'b0;
         if (!run_found_q) begin
@@ -773,20 +740,20 @@ module training_sequencer #(
           unique case (mode_q)
             2'd0: begin
               thh_d          = '0;
-              thl_d          = 7'(code_sum - centre_code);
+              thl_d          = 7'(base_sum - 8'(centre_code));
               mode_d         = 2'd1;
               measure        = 1'b1;
               measure_return = PhThrEval;
             end
             2'd1: begin
-              thh_d          = 7'(centre_code);
+              thh_d          = centre_code;
               thl_d          = '0;
               mode_d         = 2'd2;
               measure        = 1'b1;
               measure_return = PhThrEval;
             end
             default: begin
-              thl_d       = 7'(centre_code);
+              thl_d       = centre_code;
               step_d      = StPrbs;
               settle_load = 1'b1;
               prbs_clear  = 1'b1;
@@ -854,11 +821,10 @@ module training_sequencer #(
     if (train) begin
       step_d     = StOffset;
       cause_d    = '0;
-      index_d  = '0;
+      sampler_d  = '0;
       idac_d     = '0;
       bw_d       = 3'd3;
       vga_d      = 2'd1;
-      h2_d       = '1;
       h2_valid_d = '0;
       h2_full_d  = '0;
       phase_d    = PhOffsetStart;
@@ -875,7 +841,7 @@ module training_sequencer #(
     unique case (return_q)
       PhOffsetEval, PhOffsetCheck: begin
         meter_window = 8'(WindowOffset);
-        meter_data   = (index_q != LastSampler);
+        meter_data   = (sampler_q != LastSampler);
       end
       PhSweepEval: meter_window = 8'(WindowSweep);
       PhH2Start, PhH2Eval: begin
@@ -888,14 +854,14 @@ module training_sequencer #(
     endcase
   end
 
-  assign meter_channel = index_q[1:0];
+  assign meter_channel = sampler_q[1:0];
 
   // counters are kept out of the state logic, so that it is evaluated only on events
   assign training    = (step_q != StIdle) && (step_q != StLocked) && (step_q != StFailed);
-  assign timeout     = training && (timer_q == timer_limit);
+  assign timeout     = training && (timer_q == '0);
   assign settle_done = (settle_q == '0);
   assign prbs_active = (phase_q == PhPrbs) && settle_done;
-  assign prbs_pass   = prbs_active && !error_any && (good_q == 16'hffff);
+  assign prbs_pass   = prbs_active && !error_any && (good_q == '1);
 
   // the low byte of cycles_q cannot saturate within the sum of the time-outs
   always_ff @(posedge clk or negedge rst_n) begin
@@ -907,9 +873,9 @@ module training_sequencer #(
       errors_seen_q <= 1'b0;
     end else begin
       if (timer_restart) begin
-        timer_q <= '0;
+        timer_q <= timer_limit;
       end else if (training && cycles_q[7:0] == 8'hff) begin
-        timer_q <= timer_q + 1'b1;
+        timer_q <= timer_q - 1'b1;
       end
 
       if (train) begin
@@ -931,7 +897,7 @@ module training_sequencer #(
         if (error_any) begin
           good_q        <= '0;
           errors_seen_q <= 1'b1;
-        end else if (good_q != 16'hffff) begin
+        end else begin
           good_q <= good_q + 16'd1;
         end
       end
@@ -953,7 +919,7 @@ module training_sequencer #(
       thl_q           <= '0;
       thm_q           <= '0;
       trim_q          <= '0;
-      index_q       <= '0;
+      sampler_q       <= '0;
       search_low_q    <= '0;
       search_high_q   <= '0;
       side_q          <= 1'b0;
@@ -970,14 +936,16 @@ module training_sequencer #(
       bottom_q        <= '0;
       split_q         <= 1'b0;
       median_q        <= '0;
-      h2_q            <= '1;
+      h2_q            <= '0;
       h2_valid_q      <= '0;
       h2_full_q       <= '0;
       best_code_q     <= '0;
+      best_distance_q <= '0;
+      best_valid_q    <= 1'b0;
       faster_seen_q   <= 1'b0;
       mode_q          <= '0;
-      run_start_q     <= '0;
-      best_start_q    <= '0;
+      run_length_q    <= '0;
+      best_length_q   <= '0;
       best_end_q      <= '0;
       in_run_q        <= 1'b0;
       run_found_q     <= 1'b0;
@@ -995,7 +963,7 @@ module training_sequencer #(
       thl_q           <= thl_d;
       thm_q           <= thm_d;
       trim_q          <= trim_d;
-      index_q       <= index_d;
+      sampler_q       <= sampler_d;
       search_low_q    <= search_low_d;
       search_high_q   <= search_high_d;
       side_q          <= side_d;
@@ -1016,17 +984,34 @@ module training_sequencer #(
       h2_valid_q      <= h2_valid_d;
       h2_full_q       <= h2_full_d;
       best_code_q     <= best_code_d;
+      best_distance_q <= best_distance_d;
+      best_valid_q    <= best_valid_d;
       faster_seen_q   <= faster_seen_d;
       mode_q          <= mode_d;
-      run_start_q     <= run_start_d;
-      best_start_q    <= best_start_d;
+      run_length_q    <= run_length_d;
+      best_length_q   <= best_length_d;
       best_end_q      <= best_end_d;
       in_run_q        <= in_run_d;
       run_found_q     <= run_found_d;
     end
   end
 
-  // references and dc distances, loaded from the counts
+  // time-out of the step being entered
+  always_comb begin
+    unique case (step_d)
+      StOffset:    timer_limit = LimitOffset;
+      StDc:        timer_limit = LimitDc;
+      StCentre:    timer_limit = LimitCentre;
+      StGain:      timer_limit = LimitGain;
+      StBandwidth: timer_limit = LimitBandwidth;
+      StOuter:     timer_limit = LimitOuter;
+      StThreshold: timer_limit = LimitThreshold;
+      StPrbs:      timer_limit = LimitPrbs;
+      default:     timer_limit = '1;
+    endcase
+  end
+
+  // references and dc end counts
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       reference_a_q <= '0;
@@ -1035,8 +1020,8 @@ module training_sequencer #(
       reference_a_q <= ones_a;
       reference_b_q <= ones_b;
     end else begin
-      if (load_distance_low) reference_a_q <= dc_distance;
-      if (load_distance_high) reference_b_q <= dc_distance;
+      if (load_end_low) reference_a_q <= ones_a;
+      if (load_end_high) reference_b_q <= ones_a;
     end
   end
 
@@ -1055,7 +1040,7 @@ module training_sequencer #(
   assign thh           = thh_q;
   assign thl           = thl_q;
   assign thm           = thm_q[7] ? {1'b1, 7'(-thm_q)} : {1'b0, thm_q[6:0]};
-  assign trim_m        = trim_code(trim_q[8]);
+  assign trim_m        = trim_q[8];
   assign level_top     = top_q;
   assign level_bottom  = bottom_q;
   assign h2_fraction   = h2_q;
@@ -1070,8 +1055,8 @@ module training_sequencer #(
 
   always_comb begin
     for (int k = 0; k < 4; k++) begin
-      trim_h[k] = trim_code(trim_q[k]);
-      trim_l[k] = trim_code(trim_q[k + 4]);
+      trim_h[k] = trim_q[k];
+      trim_l[k] = trim_q[k + 4];
     end
   end
 
