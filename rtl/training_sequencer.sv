@@ -259,15 +259,15 @@ module training_sequencer #(
     .quotient    (divider_quotient)
   );
 
-  // count views, apart from the state logic so that it wakes only when a decision
-  // changes rather than on every count of a window
+  // count views, kept apart from the state logic so that Icarus wakes it only when
+  // a decision changes and not on every count of a window
   always_comb begin
     // dc density from the monitor at thm 0, above when more than half of the samples
-    // are below zero. the high sampler with thl at full scale folds once an outer
-    // level passes the low threshold (ss), the monitor never does. the end nearer
-    // half is the low one when the ones at both ends add up to the far side of
-    // the whole count, which spares the distances
+    // fall below zero. the high sampler with thl at full scale folds once an outer
+    // level passes the low threshold (ss), the monitor never does
     dc_above      = ones_a < HalfDc;
+    // the low end is nearer half when the ones at both ends add up to at least the
+    // whole window (low end above) or to at most the whole window (low end below)
     dc_ends       = 12'(ones_a) + 12'((dc_above == side_q) ? reference_b_q : reference_a_q);
     dc_low_nearer = side_q ? (dc_ends >= 12'(DcSamples)) : (dc_ends <= 12'(DcSamples));
 
@@ -863,7 +863,8 @@ module training_sequencer #(
   assign prbs_active = (phase_q == PhPrbs) && settle_done;
   assign prbs_pass   = prbs_active && !error_any && (good_q == '1);
 
-  // the low byte of cycles_q cannot saturate within the sum of the time-outs
+  // the step timer ticks on the low byte of cycles_q, which never saturates within
+  // one training because the time-outs add up to far less than 2^24 cycles
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       timer_q       <= '0;
