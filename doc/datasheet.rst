@@ -222,14 +222,14 @@ The logic (``rtl/sinduo_logic.sv``) takes ``d``, ``mon``, ``ck200``, ``ck100`` a
    * - 0x18 to 0x1f
      - h2_fraction
      - ro
-     - second post-cursor fraction measured at bw 0 to 7, unsigned Q0.8. 0xff where the top level passed the monitor's full scale or too few outer samples arrived, and such a code is never chosen
+     - [7:0] second post-cursor fraction measured at bw 0 to 7, unsigned Q0.8, 0xff where none was measured in this training. [8] valid, set where a fraction was measured. [9] full scale, set where the top level's median reached the monitor's full scale at that code. Only a valid code is ever chosen
 
 The reset value of ``bw_target`` lies between the fractions that the typical parameter set gives at bw 4 and bw 5 at vga 1 (0.160 at 0.73 GHz and 0.094 at 0.86 GHz), about 0.78 GHz by interpolation.
 
 Training sequence
 ^^^^^^^^^^^^^^^^^
 
-Training starts when reset is released and stops at the first failure with a cause. Every step has its own time-out in ``ck100`` cycles. Every measurement waits 8 cycles after a code change.
+Training starts when reset is released and stops at the first failure with a cause. Every measurement waits ``SETTLE`` cycles after a code change (8 by default, 1 to 31 allowed). Every step has its own time-out, derived from ``SETTLE`` and the length of the step's longest good run, so that no allowed setting times out a good training. The time-outs below are those at ``SETTLE`` 8.
 
 .. list-table::
    :header-rows: 1
@@ -240,40 +240,42 @@ Training starts when reset is released and stops at the first failure with a cau
      - Time-out
    * - 1
      - offset
-     - VGA muted, thresholds at 0. The high samplers are trimmed with ``thl`` at full scale, then the low samplers with ``thh`` at full scale, then the monitor, each searching its signed trim for 50 % ones. The four samplers of a kind are searched together.
-     - 2^15
+     - VGA muted, thresholds at 0. The high samplers are trimmed with ``thl`` at full scale, then the low samplers with ``thh`` at full scale, then the monitor, each searching its signed trim for 50 % ones in six windows of 128 words. The nine samplers are searched one at a time (h0 to h3, l0 to l3, monitor), and the step fails at the first sampler stuck at ±15.
+     - 9,984
    * - 2
      - dc
      - VGA on, monitor threshold at 0. The ones density is measured at idac 0 and 127, then idac is bisected for the 50 % crossing, in whichever direction idac moves it.
-     - 2^13
+     - 2,048
    * - 3
      - centre
      - ``thm`` is swept and ``thh`` and ``thl`` are set at the centres of the two plateaus of the monitor's unconditioned ones fraction.
-     - 2^12
+     - 4,864
    * - 4
      - gain
      - the largest vga code whose outer levels stay within 110 monitor codes
-     - 2^13
+     - 9,472
    * - 5
      - bandwidth
      - at every bw code, dc and centre again, then the top level's median split by the previous decoded bit. The code whose fraction is nearest ``bw_target`` is kept, from the codes up to the first one whose fraction is below the target. A front end that peaks at its top codes rings back into the second post-cursor there, which at ss and −40 °C gave bw 7 a fraction equal to the target while bw 2 to 6 read 0.
-     - 2^18
+     - 88,832
    * - 6
      - outer check
      - dc and centre at the final codes, outer levels within 110 monitor codes. While they are not, vga steps down by one code and the check repeats, because the bandwidth step's larger feedback resistors can raise the gain past the range
-     - 2^13
+     - 6,400, restarted at each vga step
    * - 7
      - threshold
      - both thresholds swept together and then each alone for the error-free range of the PRBS checker, and centred
-     - 2^16
+     - 30,976
    * - 8
      - prbs
      - 2^16 consecutive error-free words
-     - 2^17
+     - 131,584
    * - 9
      - locked
      - ``word_valid`` high, tracking runs
      -
+
+A measurement costs its window W plus V = ``SETTLE`` + 4 cycles. The longest good run of each step is 9 (6 (128 + V) + 2) cycles for offset, 9 (127 + V) + 2 for dc, 128 (16 + V) + 2 for centre, 4 (64 (16 + V) + 2) for gain, 8 (dc + centre + 15 (254 + V) + 16) + 8 for bandwidth, dc + centre for the outer check, 321 (64 + V) + 4 for threshold and 2^16 + ``SETTLE`` + 2 for prbs. The time-out is ⌊1.25 run / 256⌋ + 2 ticks of 256 cycles (⌊2 run / 256⌋ + 2 for prbs). The step timer counts the ticks of the training cycle counter, so a time-out fires between one tick before and the end of its limit, and the table gives the end.
 
 The PRBS checker predicts each bit from x^7 + x^6 + 1 and also flags a run of more than seven ones or six zeros, so a constant stream never passes. A failed training leaves state 15 with ``word_valid`` low. The cause is the failing step in bits [7:4] and the reason in bits [3:0].
 
@@ -294,7 +296,7 @@ The PRBS checker predicts each bit from x^7 + x^6 + 1 and also flags a run of mo
      - an input offset beyond the idac range
    * - 4
      - no eye found
-     - no light or too weak a signal (cause 0x34 or 0x74)
+     - no light or too weak a signal (cause 0x34)
    * - 5
      - outer levels out of range
      - too strong a signal for every vga code (cause 0x45)
@@ -636,10 +638,14 @@ The ``logic`` bench runs the logic in Icarus, through cocotb, around the behavio
      - lock at 40 µApp, then 2^14 words error-free with ``word_valid`` high and every threshold inside the PRBS7 eye by 7.03 σ of the model noise
    * - ``tracking_from_precoder_state_one``
      - the same with the far end's precoder started in the other state
-   * - ``too_weak_signal_fails``, ``dark_input_fails``, ``overload_fails``
-     - a signal too weak to train, no light with a 10 mV dark-side offset, and 200 µApp each end with a cause, ``word_valid`` low and no unknown output
+   * - ``too_weak_signal_fails``, ``dark_input_fails``
+     - 1 µApp, and no light with a 10 mV dark-side offset, each end with cause 0x34 (centre, no eye), ``word_valid`` low and no unknown output
+   * - ``overload_fails``
+     - 200 µApp, beyond the idac range, ends with cause 0x22 (dc, stuck low)
+   * - ``too_strong_signal_fails``
+     - 80 µApp on a parameter set whose gain at bw 3 is raised by 1.6, so the outer levels pass 110 monitor codes at every vga code, ends with cause 0x45 (gain, too strong). The typical set has no such amplitude inside the idac range
    * - ``constant_stream_never_passes``
-     - a constant stream never passes the PRBS check
+     - the far end switches from PRBS7 to a constant level once the prbs step starts, and training ends with cause 0x86 (prbs, errors), which only the checker's run-length rule can give. A unit test runs this case alone on a copy of the logic without the run-length terms, where it must fail
    * - ``flipped_bit_after_lock``
      - one decoded bit flipped after lock moves no threshold out of the eye
    * - ``data_word_offset_0`` to ``data_word_offset_3``
@@ -649,9 +655,13 @@ The ``logic`` bench runs the logic in Icarus, through cocotb, around the behavio
    * - ``bandwidth_code_nearest_target``
      - on a parameter set whose widest-eye code differs from its 0.8 GHz code, the logic keeps the code nearest ``bw_target``
    * - ``second_postcursor_matches_model``
-     - registers 0x18 to 0x1f against the model's own fraction at every bw code, within 0.04 and 10 %. A full-scale reading (0xff) passes only at a code whose model fraction exceeds that of every code read and the target by 0.1, and at least four codes must be read
+     - registers 0x18 to 0x1f at every bw code: a valid fraction against the model's own within 0.04 and 10 %, and a code without one only where it reads full scale and the model's top level passes the monitor's full scale (255 mV, the threshold DAC at code 127)
    * - ``reset_with_clocks_stopped``
-     - ``rst_n`` asserted between clock edges with ``ck200`` and ``ck100`` stopped, no unknown output during reset or after release
+     - ``rst_n`` asserted between clock edges, ``ck200`` and ``ck100`` held high through reset as the lane's divider holds them, no unknown output bit at any output change from reset to 1000 cycles after release
+   * - ``restart_while_locked``
+     - training restarted through register 0x00 while locked, with the tracker's window ending 9 and 10 cycles after the request and 64 cycles before it. The first offset decision must come from a window started after the request, and the nine trims must equal the model's cancelling trims
+   * - ``longest_settle_locks``
+     - a second build with ``SETTLE`` 31 trains to lock on the typical set
 
 The loss of signal is detected after a whole period without a middle sample, so up to 512 words of wrong data can be flagged valid after the light is lost.
 
