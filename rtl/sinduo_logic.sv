@@ -76,6 +76,8 @@ module sinduo_logic #(
   logic        unused_window;
 
   logic [15:0] errors_q;
+  logic [6:0]  idac_q, thh_q, thl_q;
+  logic [7:0]  thm_q;
   logic        locked_q;
   logic [5:0]  error_count_q;
 
@@ -228,10 +230,27 @@ module sinduo_logic #(
     .signal_lost
   );
 
-  assign idac       = locked ? tracker_idac : sequencer_idac;
-  assign thh        = locked ? tracker_thh : sequencer_thh;
-  assign thl        = locked ? tracker_thl : sequencer_thl;
-  assign thm        = locked ? tracker_thm : sequencer_thm;
+  // shared lane codes
+  // the threshold DACs and idac take ck100 at the port, ahead of this logic's clock tree, so the
+  // codes that pass the owner mux and the thm sign conversion leave from flops
+  always_ff @(posedge ck100 or negedge rst100_n) begin
+    if (!rst100_n) begin
+      idac_q <= '0;
+      thh_q  <= '0;
+      thl_q  <= '0;
+      thm_q  <= '0;
+    end else begin
+      idac_q <= locked ? tracker_idac : sequencer_idac;
+      thh_q  <= locked ? tracker_thh : sequencer_thh;
+      thl_q  <= locked ? tracker_thl : sequencer_thl;
+      thm_q  <= locked ? tracker_thm : sequencer_thm;
+    end
+  end
+
+  assign idac       = idac_q;
+  assign thh        = thh_q;
+  assign thl        = thl_q;
+  assign thm        = thm_q;
   assign word_valid = locked && !signal_lost;
   // tracking step with no eye while the signal is lost
   assign cause      = (locked && signal_lost) ? 8'h94 : sequencer_cause;
