@@ -166,7 +166,7 @@ module training_sequencer #(
   logic [TimerBits-1:0] timer_q, timer_limit;
   logic [23:0] cycles_q;
   logic [4:0]  settle_q;
-  logic        settle_load, settle_done, timeout, training, retry, timer_restart;
+  logic        settle_load, settle_done, timeout, training, retry, timer_restart, restart_q;
   logic        meter_start_d;
 
   // lane codes
@@ -858,7 +858,8 @@ module training_sequencer #(
 
   // counters are kept out of the state logic, so that it is evaluated only on events
   assign training    = (step_q != StIdle) && (step_q != StLocked) && (step_q != StFailed);
-  assign timeout     = training && (timer_q == '0);
+  // the timer reloads a cycle after its step changes, and cannot time out meanwhile
+  assign timeout     = training && !restart_q && (timer_q == '0);
   assign settle_done = (settle_q == '0);
   assign prbs_active = (phase_q == PhPrbs) && settle_done;
   assign prbs_pass   = prbs_active && !error_any && (good_q == '1);
@@ -868,12 +869,14 @@ module training_sequencer #(
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       timer_q       <= '0;
+      restart_q     <= 1'b0;
       cycles_q      <= '0;
       settle_q      <= '0;
       good_q        <= '0;
       errors_seen_q <= 1'b0;
     end else begin
-      if (timer_restart) begin
+      restart_q <= timer_restart;
+      if (restart_q) begin
         timer_q <= timer_limit;
       end else if (training && cycles_q[7:0] == 8'hff) begin
         timer_q <= timer_q - 1'b1;
@@ -997,9 +1000,9 @@ module training_sequencer #(
     end
   end
 
-  // time-out of the step being entered
+  // time-out of the step just entered
   always_comb begin
-    unique case (step_d)
+    unique case (step_q)
       StOffset:    timer_limit = LimitOffset;
       StDc:        timer_limit = LimitDc;
       StCentre:    timer_limit = LimitCentre;
