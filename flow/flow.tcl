@@ -26,8 +26,11 @@ file mkdir $work
 set env(TMPDIR) /tmp
 set env(WORK_HOME) $work
 
+# threads follow the cores that this process may use
+set cores [exec nproc]
+
 set make [list make -C $env(FLOW_HOME) DESIGN_CONFIG=[file join $project flow config.mk] \
-    WORK_HOME=$work NUM_CORES=4 finish]
+    WORK_HOME=$work NUM_CORES=$cores finish]
 if {[catch {exec {*}$make >@ stdout 2>@ stderr} message]} {
     puts stderr "flow: make failed: $message"
     exit 1
@@ -47,7 +50,17 @@ puts $handle [join [list \
     "report_power -digits 6"] \n]
 close $handle
 set power [file join $reports 6_power_typical.rpt]
-if {[catch {exec openroad -no_init -threads 4 -exit $script > $power 2>@ stderr} message]} {
+if {[catch {exec openroad -no_init -threads $cores -exit $script > $power 2>@ stderr} message]} {
     puts stderr "flow: typical power report failed: $message"
+    exit 1
+}
+
+# setup at the cold slow corner
+set env(RESULTS_DIR) $results
+set env(REPORTS_DIR) $reports
+set env(COLD_LIB_FILE) [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__ss_n40C_1v60.lib]
+set log [file join $work logs $platform $design base 6_cold_corner.log]
+if {[catch {exec openroad -no_init -threads $cores -exit [file join $project flow cold_corner.tcl] > $log 2>@ stderr} message]} {
+    puts stderr "flow: cold corner timing failed: $message"
     exit 1
 }

@@ -33,10 +33,12 @@ set_max_delay 10 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 
 # lane codes
-# half a ck100 period is a budget for the threshold DAC, which retimes its code on ck100 inside
+# the threshold DAC latches take ck100 at the port, not through the tree, and a code bit must
+# not change within 100 ps after its rising edge
+# half a ck100 period is a budget for the DAC ahead of that edge
 set lane_outputs [get_ports {idac[*] bw[*] vga[*] mute thh[*] thl[*] thm[*] trim_*}]
-set_output_delay {*}[at_mean_arrival ck100] -max 5 $lane_outputs
-set_output_delay {*}[at_mean_arrival ck100] -min 0 $lane_outputs
+set_output_delay -clock ck100 -max 5 $lane_outputs
+set_output_delay -clock ck100 -min -0.1 $lane_outputs
 
 # host port
 # half a ck100 period each way is a budget for the host

@@ -56,7 +56,7 @@ def build(build_dir):
     return runner
 
 
-def run_tests(runner, build_dir, test_dir, module, testcase, environment=None, seed=1):
+def run_tests(runner, build_dir, test_dir, module, testcase, environment=None, seed=1, plusargs=()):
     """run cocotb tests of module in their own simulator process; returns {test: (passed, message)}"""
     test_dir = Path(test_dir)
     test_dir.mkdir(parents=True, exist_ok=True)
@@ -67,6 +67,7 @@ def run_tests(runner, build_dir, test_dir, module, testcase, environment=None, s
     try:
         runner.test(test_module=module, hdl_toplevel=TOP, hdl_toplevel_lang="verilog", build_dir=build_dir,
                     test_dir=test_dir, results_xml=str(results), testcase=testcase, seed=seed, log_file=log,
+                    plusargs=list(plusargs),
                     extra_env={"PYTHONDONTWRITEBYTECODE": "1", **(environment or {})})
     except (RuntimeError, SystemExit) as error:
         text = log.read_text() if log.exists() else ""
@@ -96,7 +97,7 @@ def _parameter_file(params, path):
 
 
 def train(params, workdir, light=None, source=None, stop="locked", track_words=0, schedule=None,
-          sampling="centre", seed=1, bw_target=None, events=(), max_words=LONGEST_TRAINING):
+          sampling="centre", seed=1, bw_target=None, events=(), max_words=LONGEST_TRAINING, record=None):
     """train the logic in Icarus around the behavioural lane and return what it reached
 
     params is a parameter set or its file, light and source are dicts as read by
@@ -105,6 +106,7 @@ def train(params, workdir, light=None, source=None, stop="locked", track_words=0
     ck100 cycles from the start of the run, as lock_cycle is, and the first knot holds
     until the logic locks. events are changes of the
     source after lock, as dicts with words_after_lock and one of pattern, light or flip.
+    record names a file that gets the inputs and outputs of the logic on every ck200 edge.
     """
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
@@ -124,7 +126,8 @@ def train(params, workdir, light=None, source=None, stop="locked", track_words=0
 
     runner = build(workdir / "build")
     outcome = run_tests(runner, workdir / "build", workdir, "closed_loop", "train_job",
-                        {"SINDUO_JOB": str(workdir / "job.json")}, seed=seed)
+                        {"SINDUO_JOB": str(workdir / "job.json")}, seed=seed,
+                        plusargs=[f"+record={Path(record).resolve()}"] if record else ())
     passed, message = outcome.get("train_job", (False, "the training test did not run"))
     if not passed:
         raise TrainError(f"training run failed: {message} (see {workdir / 'sim.log'})")

@@ -5,13 +5,33 @@ import resource
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+
 PLATFORM = "sky130hd"
 DESIGN = "sinduo_logic"
 CORNERS = ("slow", "fast")
+COLD_CORNER = "ss_n40c"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+# power from the switching of the routed netlist
+BIT_RATE_GBPS = 3.2
+PARAMS = ROOT / "tests" / "cases" / "typical.json"
+OMA_UAPP = 40
+AFTER_LOCK_CYCLES = 5120
+EDGES_PER_CYCLE = 4
+TRACK_WORDS = AFTER_LOCK_CYCLES + 256
+RECORD_FIELDS = 10
+OUTPUT_NAMES = ("codes", "reg_rdata", "word", "word_valid")
+SCOPE = "netlist_replay/logic_under_test"
+KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
+TYPICAL_LIBERTY = (Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib"
+                   / "sky130_fd_sc_hd__tt_025C_1v80.lib")
+# the replay's own models of these primitives replace the kit's
+SEQUENTIAL_PRIMITIVES = ("DFF_NSR", "DFF_P", "DFF_PR", "DFF_PS", "DLATCH_LP", "DLATCH_P", "DLATCH_PR")
 
 
 class ReportError(Exception):
@@ -61,12 +81,12 @@ def group_slacks(body, where):
     return slacks
 
 
-def corner_slacks(text, check):
+def corner_slacks(text, check, corners=CORNERS):
     """{corner: worst slack in ns} for check 'setup' (max paths) or 'hold' (min paths)"""
     delay = {"setup": "max", "hold": "min"}[check]
     found = sections(text)
     slacks = {}
-    for corner in CORNERS:
+    for corner in corners:
         title = f"finish {corner} report_checks -path_delay {delay} -format slack_only"
         if title not in found:
             raise ReportError(f"corner report has no section '{title}'")
@@ -76,6 +96,13 @@ def corner_slacks(text, check):
 
 def worst_slack(text, check):
     return min(corner_slacks(text, check).values())
+
+
+def setup_slacks(corner_text, cold_text):
+    """setup slack at the flow's corners and at the cold corner, which lies inside the operating range"""
+    slacks = corner_slacks(corner_text, "setup")
+    slacks.update(corner_slacks(cold_text, "setup", (COLD_CORNER,)))
+    return slacks
 
 
 def drc_markers(text):
@@ -180,6 +207,119 @@ def total_power_mw(text):
         raise ReportError(f"power report: cannot parse {rows[0].strip()!r}") from None
 
 
+def energy_pj(power_mw):
+    """energy per bit in pJ of a power in mW at the line rate"""
+    return power_mw / BIT_RATE_GBPS
+
+
+def activity_annotation(text):
+    """(pins annotated from SAIF, pins left unannotated) from report_activity_annotation"""
+    saif = re.findall(r"^saif\s+(\d+)\s*$", text, re.MULTILINE)
+    unannotated = re.findall(r"^unannotated\s+(\d+)\s*$", text, re.MULTILINE)
+    if len(saif) != 1 or len(unannotated) != 1:
+        raise ReportError("power report has no activity annotation table with saif and unannotated rows")
+    if int(saif[0]) == 0:
+        raise ReportError("no pin took its activity from the SAIF file")
+    return int(saif[0]), int(unannotated[0])
+
+
+# recording of the RTL and replay of the netlist
+
+def parse_recording(lines):
+    """(stimulus lines, output fields) from the lines that the RTL bench records on every ck200 edge"""
+    stimulus = []
+    outputs = []
+    pattern = re.compile(r"[01]{3} [01] [0-9a-f]{2} [0-9a-f]{4} [0-9a-f] [0-9a-f]{4}")
+    for number, line in enumerate(lines, 1):
+        fields = line.split()
+        if len(fields) != RECORD_FIELDS:
+            raise ReportError(f"recording line {number}: {len(fields)} fields in {line.strip()!r}")
+        head = " ".join(fields[:6])
+        if not pattern.fullmatch(head):
+            raise ReportError(f"recording line {number}: inputs unknown or garbled in {line.strip()!r}")
+        stimulus.append(head)
+        outputs.append(tuple(fields[6:]))
+    if not stimulus:
+        raise ReportError("recording is empty")
+    if stimulus[0][:3] != "001":
+        raise ReportError("recording does not start at reset release with both clocks low")
+    return stimulus, outputs
+
+
+def lock_line(outputs):
+    """index of the first line with word_valid set"""
+    for index, fields in enumerate(outputs):
+        if fields[-1] == "1":
+            return index
+    raise ReportError("the logic never locked in the recording")
+
+
+def first_mismatch(recorded, replayed):
+    """index of the first line where a known recorded output differs from the replay, or None"""
+    for index, (expected, actual) in enumerate(zip(recorded, replayed)):
+        if expected == actual:
+            continue
+        if len(expected) != len(actual):
+            return index
+        for want, got in zip(expected, actual):
+            if len(want) != len(got):
+                return index
+            if any(digit not in "xXzZ" and digit != other for digit, other in zip(want, got)):
+                return index
+    return None
+
+
+def parse_response(lines):
+    replayed = []
+    for number, line in enumerate(lines, 1):
+        fields = tuple(line.split())
+        if len(fields) != len(OUTPUT_NAMES):
+            raise ReportError(f"replay response line {number}: cannot parse {line.strip()!r}")
+        replayed.append(fields)
+    return replayed
+
+
+SAIF_NET = re.compile(r"(\s*)\((\S+) \(T0 (\d+)\) \(T1 (\d+)\) \(TZ (\d+)\) \(TX (\d+)\) \(TB (\d+)\) \(TC (\d+)\)\)")
+SAIF_DURATION = re.compile(r"\(DURATION (\d+)\)")
+
+
+def saif_window(earlier, later):
+    """SAIF text for the time between two dumps of one simulation, both taken from its start"""
+    earlier_lines = earlier.splitlines()
+    later_lines = later.splitlines()
+    if len(earlier_lines) != len(later_lines):
+        raise ReportError("SAIF dumps differ in length")
+    duration = None
+    window = []
+    for number, (before, after) in enumerate(zip(earlier_lines, later_lines), 1):
+        first = SAIF_DURATION.fullmatch(before.strip())
+        last = SAIF_DURATION.fullmatch(after.strip())
+        if first and last:
+            duration = int(last.group(1)) - int(first.group(1))
+            if duration <= 0:
+                raise ReportError("SAIF window has no duration")
+            window.append(f"(DURATION {duration})")
+            continue
+        first = SAIF_NET.fullmatch(before)
+        last = SAIF_NET.fullmatch(after)
+        if first and last:
+            if first.group(2) != last.group(2) or duration is None:
+                raise ReportError(f"SAIF dumps disagree at line {number}")
+            counts = [int(b) - int(a) for a, b in zip(first.groups()[2:], last.groups()[2:])]
+            high, toggles = counts[1], counts[5]
+            if any(count < 0 for count in counts) or high > duration or any(counts[2:5]):
+                raise ReportError(f"SAIF line {number}: counts do not fit the window: {after.strip()!r}")
+            window.append(f"{last.group(1)}({last.group(2)} (T0 {duration - high}) (T1 {high}) (TZ 0) (TX 0) (TB 0) "
+                          f"(TC {toggles}))")
+            continue
+        if before != after or "(T0" in after or "DURATION" in after:
+            raise ReportError(f"SAIF line {number}: cannot parse {after.strip()!r}")
+        window.append(after)
+    if duration is None:
+        raise ReportError("SAIF dumps have no DURATION")
+    return "\n".join(window) + "\n"
+
+
 def read(path):
     if not path.is_file():
         raise ReportError(f"missing report {path}")
@@ -200,9 +340,130 @@ def run_flow(work):
     return time.time() - start, usage.ru_utime + usage.ru_stime
 
 
+def record_training(work):
+    """train the RTL around the behavioural lane and keep its inputs and outputs on every ck200 edge"""
+    import behaviour
+    import train
+    path = work / "record.txt"
+    try:
+        result = train.train(PARAMS, work / "training", light={"oma": OMA_UAPP * 1e-6}, source={"pattern": "prbs7"},
+                             track_words=TRACK_WORDS, record=path)
+    except (train.TrainError, behaviour.ParameterError) as error:
+        raise ReportError(f"training in Icarus failed: {error}") from None
+    if result["state_name"] != "locked":
+        raise ReportError(f"training ended in state {result['state_name']} ({result['cause_text']})")
+    if not path.is_file():
+        raise ReportError(f"training wrote no recording {path}")
+    with open(path) as handle:
+        return parse_recording(handle)
+
+
+def build_replay(work, netlist, cores):
+    if not KIT_VERILOG.is_dir():
+        raise ReportError(f"no cell models in {KIT_VERILOG}")
+    guards = [f"-DSKY130_FD_SC_HD__UDP_{name}_V" for name in SEQUENTIAL_PRIMITIVES]
+    command = ["verilator", "--binary", "--timing", "--x-initial", "unique", "--x-assign", "unique", "--trace-saif",
+               "--trace-underscore", "-DFUNCTIONAL", "-DUNIT_DELAY=", *guards, "-Wno-fatal", "-Wno-lint",
+               "-Wno-style", "--top-module", "netlist_replay", "-j", str(cores), "--Mdir", str(work / "replay"),
+               str(KIT_VERILOG / "primitives.v"), str(KIT_VERILOG / "sky130_fd_sc_hd.v"), str(netlist),
+               str(ROOT / "tb" / "netlist_replay.sv")]
+    log = work / "replay_build.log"
+    with open(log, "w") as handle:
+        try:
+            completed = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT)
+        except FileNotFoundError:
+            raise ReportError("verilator is not on PATH") from None
+    binary = work / "replay" / "Vnetlist_replay"
+    if completed.returncode != 0 or not binary.is_file():
+        raise ReportError(f"verilator build of the netlist failed, see {log}")
+    return binary
+
+
+def replay(binary, work, name, stop):
+    """replay the first stop lines of the stimulus; returns the SAIF text dumped from the start"""
+    activity = work / f"{name}.saif"
+    response = work / f"{name}.response"
+    log = work / f"{name}.log"
+    for stale in (activity, response):
+        if stale.exists():
+            stale.unlink()
+    command = [str(binary), f"+stimulus={work / 'stimulus.txt'}", f"+response={response}", f"+activity={activity}",
+               f"+stop={stop}", "+verilator+rand+reset+2", "+verilator+seed+1"]
+    with open(log, "w") as handle:
+        completed = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, cwd=work)
+    if completed.returncode != 0 or not activity.is_file() or not response.is_file():
+        raise ReportError(f"netlist replay {name} failed, see {log}")
+    return activity.read_text(), response
+
+
+def window_power(work, results, name, saif):
+    """typical power of the routed netlist with its parasitics under the activity of one window"""
+    activity = work / f"{name}_window.saif"
+    activity.write_text(saif)
+    script = work / f"power_{name}.tcl"
+    script.write_text("\n".join([
+        f"read_liberty {TYPICAL_LIBERTY}",
+        f"read_db {results / '6_final.odb'}",
+        f"read_sdc {results / '6_final.sdc'}",
+        f"read_spef {results / '6_final.spef'}",
+        f"read_saif -scope {SCOPE} {activity}",
+        "report_activity_annotation",
+        "report_power -digits 6",
+    ]) + "\n")
+    report = work / f"power_{name}.rpt"
+    with open(report, "w") as handle:
+        completed = subprocess.run(["openroad", "-no_init", "-exit", str(script)], stdout=handle,
+                                   stderr=subprocess.STDOUT)
+    text = report.read_text(errors="replace")
+    if completed.returncode != 0 or "[ERROR" in text:
+        raise ReportError(f"power of the {name} window failed, see {report}")
+    activity_annotation(text)
+    return total_power_mw(text)
+
+
+def switching_power(work, results, cores):
+    """power after lock and during training from a replay of the recorded training on the routed netlist"""
+    work.mkdir(parents=True, exist_ok=True)
+    stimulus, recorded = record_training(work)
+    lock = lock_line(recorded)
+    end = lock + EDGES_PER_CYCLE * AFTER_LOCK_CYCLES
+    if end > len(stimulus):
+        raise ReportError(f"recording ends {end - len(stimulus)} lines short of {AFTER_LOCK_CYCLES} cycles after lock")
+    (work / "stimulus.txt").write_text("\n".join(stimulus) + "\n")
+
+    binary = build_replay(work, results / "6_final.v", cores)
+    start = time.time()
+    with ThreadPoolExecutor(3) as pool:
+        runs = list(pool.map(lambda run: replay(binary, work, *run), [("release", 0), ("lock", lock), ("end", end)]))
+    replay_s = time.time() - start
+    (release, _), (locked, _), (last, response) = runs
+
+    with open(response) as handle:
+        replayed = parse_response(handle)
+    if len(replayed) != end:
+        raise ReportError(f"replay wrote {len(replayed)} lines for {end}")
+    mismatch = first_mismatch(recorded[:end], replayed)
+    if mismatch is not None:
+        fields = ", ".join(f"{name} {want}/{got}" for name, want, got in
+                           zip(OUTPUT_NAMES, recorded[mismatch], replayed[mismatch]) if want != got)
+        raise ReportError(f"netlist differs from the RTL at ck200 edge {mismatch} (RTL/netlist: {fields})")
+
+    windows = {"training": saif_window(release, locked), "locked": saif_window(locked, last)}
+    with ThreadPoolExecutor(2) as pool:
+        power = dict(zip(windows, pool.map(lambda name: window_power(work, results, name, windows[name]), windows)))
+    return power, lock, replay_s
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def main():
     signoff_dir = os.environ.get("SIGNOFF_DIR")
     work = Path(signoff_dir) / "orfs" if signoff_dir else ROOT / "build" / "flow"
+    cores = len(os.sched_getaffinity(0))
     try:
         wall, cpu = run_flow(work)
         reports = work / "reports" / PLATFORM / DESIGN / "base"
@@ -210,35 +471,52 @@ def main():
         results = work / "results" / PLATFORM / DESIGN / "base"
 
         corners = read(reports / "6_finish_corners.rpt")
-        setup = corner_slacks(corners, "setup")
+        setup = setup_slacks(corners, read(reports / "6_finish_ss_n40c.rpt"))
         hold = corner_slacks(corners, "hold")
         violations = drc_markers(read(reports / "5_route_drc.rpt")) + antenna_violations(read(logs / "5_2_route.log"))
         derate = derate_pct(read(results / "6_final.sdc"))
         cells, area = logic_cells(read(logs / "6_report.log"))
         core = core_area(read(logs / "6_report.json"))
-        power = total_power_mw(read(reports / "6_power_typical.rpt"))
+        vectorless = total_power_mw(read(reports / "6_power_typical.rpt"))
+
+        power_start = cpu_seconds()
+        power, lock, replay_s = switching_power(work / "power", results, cores)
+        power_cpu = cpu_seconds() - power_start
     except ReportError as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
 
+    print(f"power stimulus: training of the RTL in Icarus around the behavioural lane with {PARAMS.name}, "
+          f"{OMA_UAPP} uApp OMA, precoded PRBS7, seed 1, replayed edge by edge on 6_final.v in Verilator "
+          f"with zero-delay cell models (no glitches). Training runs from reset release to lock "
+          f"({lock // EDGES_PER_CYCLE} ck100 cycles), and the after-lock window is the {AFTER_LOCK_CYCLES} "
+          f"ck100 cycles from lock. Power is at the tt Liberty (1.80 V, 25 C) with the routed parasitics.")
     figures = [
         ("setup_slack_ns", f"{min(setup.values()):.4f}"),
         ("hold_slack_ns", f"{min(hold.values()):.4f}"),
         ("violations", f"{violations}"),
         ("derate_pct", f"{round(derate, 6):g}"),
     ]
-    figures += [(f"setup_slack_{corner}_ns", f"{setup[corner]:.4f}") for corner in CORNERS]
+    figures += [(f"setup_slack_{corner}_ns", f"{setup[corner]:.4f}") for corner in (*CORNERS, COLD_CORNER)]
     figures += [(f"hold_slack_{corner}_ns", f"{hold[corner]:.4f}") for corner in CORNERS]
     figures += [
         ("cells", f"{cells}"),
         ("area_um2", f"{area:.0f}"),
         ("core_area_um2", f"{core:.0f}"),
-        ("power_mw", f"{power:.3f}"),
+        ("logic_power_mw", f"{power['locked']:.3f}"),
+        ("logic_energy_pj", f"{energy_pj(power['locked']):.3f}"),
+        ("training_power_mw", f"{power['training']:.3f}"),
+        ("vectorless_power_mw", f"{vectorless:.3f}"),
+        ("power_mw", f"{vectorless:.3f}"),
         ("power_vdd_v", "1.80"),
         ("power_temp_c", "25"),
         ("power_input_activity", "0.1"),
+        ("lock_cycle", f"{lock // EDGES_PER_CYCLE}"),
+        ("replay_s", f"{replay_s:.0f}"),
+        ("power_cpu_s", f"{power_cpu:.0f}"),
         ("wall_s", f"{wall:.0f}"),
         ("cpu_s", f"{cpu:.0f}"),
+        ("flow_cpu_min", f"{cpu / 60:.1f}"),
     ]
     for name, value in figures:
         print(f"{name} = {value}")

@@ -108,4 +108,15 @@ module sinduo_bench #(
       if (capture_count == CAPTURE - 1) capture_full <= ~capture_full;
     end
   end
+
+  // inputs and outputs on every ck200 edge from reset release, kept for a replay of the netlist
+  string record_file;
+  int record = 0;
+
+  initial if ($value$plusargs("record=%s", record_file)) record = $fopen(record_file, "w");
+
+  always @(posedge rst_n or ck200)
+    if (record != 0 && rst_n)
+      $fstrobe(record, "%b%b%b %b %h %h %h %h %h %h %h %b", ck200, ck100, rst_n, reg_we, reg_addr, reg_wdata, mon, d,
+               codes, reg_rdata, word, word_valid);
 endmodule

@@ -128,3 +128,134 @@ def test_power_in_milliwatts():
 def test_garbled_power_raises():
     with pytest.raises(ReportError, match="Total"):
         flow_bench.total_power_mw(case("power_garbled.rpt"))
+
+
+# setup at the cold corner
+
+def test_cold_corner_worst():
+    slacks = flow_bench.setup_slacks(case("corners_slow_setup_fast_hold.rpt"), case("corners_cold_worst.rpt"))
+    assert slacks == {"slow": 0.412, "fast": 1.3, "ss_n40c": 0.286}
+    assert min(slacks.values()) == pytest.approx(0.286)
+
+
+def test_slow_corner_worst_beside_cold():
+    slacks = flow_bench.setup_slacks(case("corners_slow_setup_fast_hold.rpt"), case("corners_cold_best.rpt"))
+    assert min(slacks, key=slacks.get) == "slow"
+    assert min(slacks.values()) == pytest.approx(0.412)
+
+
+def test_fast_corner_worst_beside_cold():
+    slacks = flow_bench.setup_slacks(case("corners_fast_setup_slow_hold.rpt"), case("corners_cold_best.rpt"))
+    assert min(slacks, key=slacks.get) == "fast"
+    assert min(slacks.values()) == pytest.approx(0.325)
+
+
+def test_missing_cold_corner_raises():
+    with pytest.raises(ReportError, match="ss_n40c report_checks -path_delay max"):
+        flow_bench.setup_slacks(case("corners_slow_setup_fast_hold.rpt"), case("corners_slow_setup_fast_hold.rpt"))
+
+
+def test_garbled_cold_corner_raises():
+    with pytest.raises(ReportError, match="0.63.50"):
+        flow_bench.setup_slacks(case("corners_slow_setup_fast_hold.rpt"), case("corners_cold_garbled.rpt"))
+
+
+# power from switching activity
+
+def test_energy_per_bit_from_power():
+    assert flow_bench.energy_pj(4.8) == pytest.approx(1.5)
+    power = flow_bench.total_power_mw(case("power_activity.rpt"))
+    assert power == pytest.approx(2.400025)
+    assert flow_bench.energy_pj(power) == pytest.approx(0.750008, abs=1e-6)
+
+
+def test_annotation_counted():
+    assert flow_bench.activity_annotation(case("power_activity.rpt")) == (20519, 0)
+
+
+def test_power_without_saif_annotation_raises():
+    with pytest.raises(ReportError, match="SAIF"):
+        flow_bench.activity_annotation(case("power_not_annotated.rpt"))
+    with pytest.raises(ReportError, match="annotation table"):
+        flow_bench.activity_annotation(case("power_typical.rpt"))
+
+
+def test_saif_window_between_dumps():
+    window = flow_bench.saif_window(case("activity_lock.saif"), case("activity_end.saif"))
+    assert "(DURATION 400000)" in window
+    assert "(ck100 (T0 200000) (T1 200000) (TZ 0) (TX 0) (TB 0) (TC 80))" in window
+    assert "(Q (T0 100000) (T1 300000) (TZ 0) (TX 0) (TB 0) (TC 10))" in window
+    assert "(INSTANCE u_checker.history_q[0]$_DFF_PN0_" in window
+
+
+def test_saif_window_in_wrong_order_raises():
+    with pytest.raises(ReportError, match="duration"):
+        flow_bench.saif_window(case("activity_end.saif"), case("activity_lock.saif"))
+
+
+def test_saif_window_with_fewer_toggles_raises():
+    with pytest.raises(ReportError, match="do not fit"):
+        flow_bench.saif_window(case("activity_lock.saif"), case("activity_end_fewer_toggles.saif"))
+
+
+def test_garbled_saif_raises():
+    with pytest.raises(ReportError, match="4O0000"):
+        flow_bench.saif_window(case("activity_lock.saif"), case("activity_end_garbled.saif"))
+
+
+# recording and replay
+
+def recording(name):
+    return flow_bench.parse_recording(case(name).splitlines())
+
+
+def test_recording_split_into_stimulus_and_outputs():
+    stimulus, outputs = recording("record.txt")
+    assert len(stimulus) == len(outputs) == 14
+    assert stimulus[6] == "111 0 01 0000 0 f54c"
+    assert outputs[10] == ("0800000421099b466a3c", "0008", "8207f54c", "1")
+    assert flow_bench.lock_line(outputs) == 10
+
+
+def test_recording_without_lock_raises():
+    _, outputs = recording("record_no_lock.txt")
+    with pytest.raises(ReportError, match="never locked"):
+        flow_bench.lock_line(outputs)
+
+
+def test_unknown_input_in_recording_raises():
+    with pytest.raises(ReportError, match="line 5"):
+        recording("record_unknown_input.txt")
+
+
+def test_short_recording_line_raises():
+    with pytest.raises(ReportError, match="line 3"):
+        recording("record_short_line.txt")
+
+
+def test_replay_equal_to_recording():
+    _, outputs = recording("record.txt")
+    assert flow_bench.first_mismatch(outputs, list(outputs)) is None
+
+
+def test_replay_difference_found():
+    _, outputs = recording("record.txt")
+    replayed = list(outputs)
+    replayed[11] = ("0800000421099b466a3c", "0008", "8207f54d", "1")
+    assert flow_bench.first_mismatch(outputs, replayed) == 11
+    replayed[9] = ("08000004210b6b466a3c", "0008", "ee9637b5", "1")
+    assert flow_bench.first_mismatch(outputs, replayed) == 9
+
+
+def test_unknown_recorded_digits_are_not_compared():
+    _, outputs = recording("record.txt")
+    recorded = list(outputs)
+    recorded[12] = ("0800000421099b466a3c", "000x", "8207f54c", "1")
+    replayed = list(outputs)
+    replayed[12] = ("0800000421099b466a3c", "0003", "8207f54c", "1")
+    assert flow_bench.first_mismatch(recorded, replayed) is None
+
+
+def test_garbled_response_raises():
+    with pytest.raises(ReportError, match="line 2"):
+        flow_bench.parse_response(["0800000421099b466a3c 0008 8207f54c 1", "0800000421099b466a3c 0008 1"])
