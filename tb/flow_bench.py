@@ -241,8 +241,8 @@ def parse_recording(lines):
         outputs.append(tuple(fields[6:]))
     if not stimulus:
         raise ReportError("recording is empty")
-    if stimulus[0][:3] != "001":
-        raise ReportError("recording does not start at reset release with both clocks low")
+    if stimulus[0][2] != "1":
+        raise ReportError("recording does not start at reset release")
     return stimulus, outputs
 
 

@@ -49,12 +49,17 @@ module netlist_replay;
     $dumpfile(activity_file);
     $dumpvars(0, logic_under_test);
 
-    // reset held with the clocks stopped
+    // reset held with the clocks stopped where they are at release
+    fields = $fscanf(stimulus, "%b %b %h %h %h %h\n", levels, inputs[42], inputs[41:36], inputs[35:20],
+                     inputs[19:16], inputs[15:0]);
+    ck200 = levels[2];
+    ck100 = levels[1];
     #20;
 
     for (line = 0; line < stop; line++) begin
-      fields = $fscanf(stimulus, "%b %b %h %h %h %h\n", levels, inputs[42], inputs[41:36], inputs[35:20],
-                       inputs[19:16], inputs[15:0]);
+      if (line > 0)
+        fields = $fscanf(stimulus, "%b %b %h %h %h %h\n", levels, inputs[42], inputs[41:36], inputs[35:20],
+                         inputs[19:16], inputs[15:0]);
       if (fields != 6) $fatal(1, "stimulus ends or is garbled at line %0d", line + 1);
       ck200 = levels[2];
       ck100 = levels[1];
