@@ -283,40 +283,64 @@ SAIF_NET = re.compile(r"(\s*)\((\S+) \(T0 (\d+)\) \(T1 (\d+)\) \(TZ (\d+)\) \(TX
 SAIF_DURATION = re.compile(r"\(DURATION (\d+)\)")
 
 
-def saif_window(earlier, later):
-    """SAIF text for the time between two dumps of one simulation, both taken from its start"""
+def saif_window(earlier, later, scope=SCOPE):
+    """SAIF text for the time between two dumps of one simulation, both taken from its start
+
+    Only the nets at and below scope are kept, since the testbench's own variables differ between runs.
+    """
     earlier_lines = earlier.splitlines()
     later_lines = later.splitlines()
     if len(earlier_lines) != len(later_lines):
         raise ReportError("SAIF dumps differ in length")
+    inside = scope.split("/")
     duration = None
+    path = []
+    in_net = keep = False
     window = []
     for number, (before, after) in enumerate(zip(earlier_lines, later_lines), 1):
+        text = after.strip()
         first = SAIF_DURATION.fullmatch(before.strip())
-        last = SAIF_DURATION.fullmatch(after.strip())
+        last = SAIF_DURATION.fullmatch(text)
         if first and last:
             duration = int(last.group(1)) - int(first.group(1))
             if duration <= 0:
                 raise ReportError("SAIF window has no duration")
             window.append(f"(DURATION {duration})")
             continue
-        first = SAIF_NET.fullmatch(before)
-        last = SAIF_NET.fullmatch(after)
-        if first and last:
-            if first.group(2) != last.group(2) or duration is None:
-                raise ReportError(f"SAIF dumps disagree at line {number}")
+        if in_net and text != ")":
+            first = SAIF_NET.fullmatch(before)
+            last = SAIF_NET.fullmatch(after)
+            if not first or not last or first.group(2) != last.group(2):
+                raise ReportError(f"SAIF line {number}: cannot parse {after.strip()!r}")
+            if not keep:
+                continue
             counts = [int(b) - int(a) for a, b in zip(first.groups()[2:], last.groups()[2:])]
             high, toggles = counts[1], counts[5]
-            if any(count < 0 for count in counts) or high > duration or any(counts[2:5]):
-                raise ReportError(f"SAIF line {number}: counts do not fit the window: {after.strip()!r}")
+            if duration is None or any(count < 0 for count in counts) or high > duration or any(counts[2:5]):
+                raise ReportError(f"SAIF line {number}: counts do not fit the window: {text!r}")
             window.append(f"{last.group(1)}({last.group(2)} (T0 {duration - high}) (T1 {high}) (TZ 0) (TX 0) (TB 0) "
                           f"(TC {toggles}))")
             continue
         if before != after or "(T0" in after or "DURATION" in after:
-            raise ReportError(f"SAIF line {number}: cannot parse {after.strip()!r}")
+            raise ReportError(f"SAIF line {number}: cannot parse {text!r}")
+        if text.startswith("(INSTANCE "):
+            path.append(text.split()[1])
+        elif text == "(NET":
+            in_net = True
+            keep = path[:len(inside)] == inside
+            if not keep:
+                continue
+        elif text == ")" and in_net:
+            in_net = False
+            if not keep:
+                continue
+        elif text == ")" and path:
+            path.pop()
         window.append(after)
     if duration is None:
         raise ReportError("SAIF dumps have no DURATION")
+    if path or in_net:
+        raise ReportError("SAIF dumps end inside an instance")
     return "\n".join(window) + "\n"
 
 
@@ -423,6 +447,7 @@ def window_power(work, results, name, saif):
 
 def switching_power(work, results, cores):
     """power after lock and during training from a replay of the recorded training on the routed netlist"""
+    work = work.resolve()
     work.mkdir(parents=True, exist_ok=True)
     stimulus, recorded = record_training(work)
     lock = lock_line(recorded)

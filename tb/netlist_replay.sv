@@ -3,7 +3,7 @@
 module netlist_replay;
   logic ck200 = 1'b0;
   logic ck100 = 1'b0;
-  logic rst_n = 1'b0;
+  logic rst_n = 1'b1;
   logic [15:0] d = '0;
   logic [3:0] mon = '0;
   logic [5:0] reg_addr = '0;
@@ -49,12 +49,15 @@ module netlist_replay;
     $dumpfile(activity_file);
     $dumpvars(0, logic_under_test);
 
-    // reset held with the clocks stopped where they are at release
+    // reset asserted after time 0, since the cells' reset flops act on its edge, and held with the
+    // clocks stopped where they are at release
     fields = $fscanf(stimulus, "%b %b %h %h %h %h\n", levels, inputs[42], inputs[41:36], inputs[35:20],
                      inputs[19:16], inputs[15:0]);
     ck200 = levels[2];
     ck100 = levels[1];
-    #20;
+    #1;
+    rst_n = 1'b0;
+    #19;
 
     for (line = 0; line < stop; line++) begin
       if (line > 0)

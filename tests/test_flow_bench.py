@@ -186,6 +186,7 @@ def test_saif_window_between_dumps():
     assert "(ck100 (T0 200000) (T1 200000) (TZ 0) (TX 0) (TB 0) (TC 80))" in window
     assert "(Q (T0 100000) (T1 300000) (TZ 0) (TX 0) (TB 0) (TC 10))" in window
     assert "(INSTANCE u_checker.history_q[0]$_DFF_PN0_" in window
+    assert "stop" not in window
 
 
 def test_saif_window_in_wrong_order_raises():
