@@ -76,7 +76,7 @@ benches: setup
 plots: setup gds
 	$(PYTHON) model/plots.py build/signoff/sinduo.sim.lane/spec/lane/tt doc
 	$(PYTHON_EXE) layout/plot.py build/tia/tia.gds doc/tia_layout.png
-	$(PYTHON_EXE) layout/plot.py build/signoff/sinduo.sim.flow/spec/flow/tt/orfs/results/sky130hd/sinduo_logic/base/6_final.odb \
+	$(PYTHON) layout/plot.py build/signoff/sinduo.sim.flow/spec/flow/tt/orfs/results/sky130hd/sinduo_logic/base/6_final.odb \
 	    doc/logic_layout.png 800
 
 lock:

@@ -35,7 +35,7 @@ foreach net [$block getNets] {{
     if {{[$term isOutputSignal]}} {{ lappend drivers [[$term getInst] getName] }}
     if {{[$term isInputSignal]}} {{ lappend sinks [[$term getInst] getName] }}
   }}
-  foreach driver $drivers {{ puts $out "net $driver $sinks" }}
+  foreach driver $drivers {{ puts $out "net $driver [join $sinks]" }}
 }}
 close $out
 """
@@ -101,7 +101,7 @@ def modules(cells, drivers):
     while queue:
         name = queue.popleft()
         for driver in drivers.get(name, ()):
-            if driver not in found and driver.startswith("_"):
+            if driver not in found and not cells[driver][0].startswith(PHYSICAL):
                 found[driver] = found[name]
                 queue.append(driver)
     return {name: found.get(name, REST) for name, (master, _) in cells.items() if not master.startswith(PHYSICAL)}
