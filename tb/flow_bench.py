@@ -218,8 +218,8 @@ def activity_annotation(text):
     unannotated = re.findall(r"^unannotated\s+(\d+)\s*$", text, re.MULTILINE)
     if len(saif) != 1 or len(unannotated) != 1:
         raise ReportError("power report has no activity annotation table with saif and unannotated rows")
-    if int(saif[0]) == 0:
-        raise ReportError("no pin took its activity from the SAIF file")
+    if int(saif[0]) == 0 or int(unannotated[0]) != 0:
+        raise ReportError(f"{unannotated[0]} pins took no activity from the SAIF file, {saif[0]} did")
     return int(saif[0]), int(unannotated[0])
 
 

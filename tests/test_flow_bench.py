@@ -176,6 +176,8 @@ def test_annotation_counted():
 def test_power_without_saif_annotation_raises():
     with pytest.raises(ReportError, match="SAIF"):
         flow_bench.activity_annotation(case("power_not_annotated.rpt"))
+    with pytest.raises(ReportError, match="12 pins took no activity"):
+        flow_bench.activity_annotation(case("power_activity.rpt").replace("unannotated     0", "unannotated    12"))
     with pytest.raises(ReportError, match="annotation table"):
         flow_bench.activity_annotation(case("power_typical.rpt"))
 
