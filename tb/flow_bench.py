@@ -213,13 +213,26 @@ def energy_pj(power_mw):
 
 
 def activity_annotation(text):
-    """(pins annotated from SAIF, pins left unannotated) from report_activity_annotation"""
+    """(pins annotated from SAIF, pins left unannotated) from report_activity_annotation -report_unannotated
+
+    The kit's antenna diode has no logic, so its pin is never in the SAIF file and may stay unannotated.
+    """
     saif = re.findall(r"^saif\s+(\d+)\s*$", text, re.MULTILINE)
     unannotated = re.findall(r"^unannotated\s+(\d+)\s*$", text, re.MULTILINE)
     if len(saif) != 1 or len(unannotated) != 1:
         raise ReportError("power report has no activity annotation table with saif and unannotated rows")
-    if int(saif[0]) == 0 or int(unannotated[0]) != 0:
-        raise ReportError(f"{unannotated[0]} pins took no activity from the SAIF file, {saif[0]} did")
+    listed = []
+    if "Unannotated pins:" in text:
+        for line in text.split("Unannotated pins:", 1)[1].splitlines()[1:]:
+            if not line.startswith(" "):
+                break
+            listed.append(line.strip())
+    if len(listed) != int(unannotated[0]):
+        raise ReportError(f"power report lists {len(listed)} unannotated pins for {unannotated[0]}")
+    missing = [pin for pin in listed if not pin.endswith("/DIODE")]
+    if int(saif[0]) == 0 or missing:
+        raise ReportError(f"{len(missing)} pins took no activity from the SAIF file ({' '.join(missing[:5])}), "
+                          f"{saif[0]} did")
     return int(saif[0]), int(unannotated[0])
 
 
@@ -431,7 +444,7 @@ def window_power(work, results, name, saif):
         f"read_sdc {results / '6_final.sdc'}",
         f"read_spef {results / '6_final.spef'}",
         f"read_saif -scope {SCOPE} {activity}",
-        "report_activity_annotation",
+        "report_activity_annotation -report_unannotated",
         "report_power -digits 6",
     ]) + "\n")
     report = work / f"power_{name}.rpt"

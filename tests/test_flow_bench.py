@@ -170,16 +170,26 @@ def test_energy_per_bit_from_power():
 
 
 def test_annotation_counted():
-    assert flow_bench.activity_annotation(case("power_activity.rpt")) == (20519, 0)
+    assert flow_bench.activity_annotation(case("power_activity.rpt")) == (20519, 2)
 
 
 def test_power_without_saif_annotation_raises():
-    with pytest.raises(ReportError, match="SAIF"):
+    with pytest.raises(ReportError, match="3 pins took no activity"):
         flow_bench.activity_annotation(case("power_not_annotated.rpt"))
-    with pytest.raises(ReportError, match="12 pins took no activity"):
-        flow_bench.activity_annotation(case("power_activity.rpt").replace("unannotated     0", "unannotated    12"))
     with pytest.raises(ReportError, match="annotation table"):
         flow_bench.activity_annotation(case("power_typical.rpt"))
+
+
+def test_unannotated_logic_pin_raises():
+    text = case("power_activity.rpt").replace("ANTENNA_2/DIODE", "_0712_/X")
+    with pytest.raises(ReportError, match="1 pins took no activity .*_0712_/X"):
+        flow_bench.activity_annotation(text)
+
+
+def test_unannotated_count_without_its_list_raises():
+    text = case("power_activity.rpt").replace("unannotated     2", "unannotated     3")
+    with pytest.raises(ReportError, match="lists 2 unannotated pins for 3"):
+        flow_bench.activity_annotation(text)
 
 
 def test_saif_window_between_dumps():
