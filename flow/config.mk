@@ -26,7 +26,10 @@ export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 # sizing alone cannot mend the unbuffered reset net at floorplan, where repair ran for minutes to no gain
 export REMOVE_ABC_BUFFERS = 1
 export CORE_UTILIZATION = 40
-export PLACE_DENSITY = 0.55
+export PLACE_DENSITY = 0.60
+# one free site on each side of every cell leaves room to reach its pins on met1
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 export TNS_END_PERCENT = 100
 
 # repair margins
@@ -45,7 +48,8 @@ export FASTROUTE_TCL = $(CONFIG_DIR)/fastroute.tcl
 # tie cells are padded before every legalisation
 export PRE_DETAIL_PLACE_TCL = $(CONFIG_DIR)/tie_padding.tcl
 export PRE_CTS_TCL = $(CONFIG_DIR)/tie_padding.tcl
-export PRE_GLOBAL_ROUTE_TCL = $(CONFIG_DIR)/tie_padding.tcl
+export PRE_GLOBAL_ROUTE_TCL = $(CONFIG_DIR)/pre_global_route.tcl
+export POST_GLOBAL_ROUTE_TCL = $(CONFIG_DIR)/post_global_route.tcl
 
 # port budgets follow the built tree, so timing is repaired once the SDC has been read again
 export SKIP_CTS_REPAIR_TIMING = 1
@@ -54,3 +58,7 @@ export SINDUO_SDC = $(SDC_FILE)
 
 # final slack at each corner
 export POST_FINAL_REPORT_TCL = $(CONFIG_DIR)/final_corners.tcl
+
+# detailed routing
+# one access point for each pin, as in global routing; the other arguments are the stock ones
+export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -min_access_points 1
