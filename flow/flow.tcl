@@ -27,7 +27,8 @@ set env(TMPDIR) /tmp
 set env(WORK_HOME) $work
 
 # threads follow the cores that this process may use
-set cores [exec nproc]
+# nproc alone would read OMP_NUM_THREADS, which sign-off sets to 1 for its simulators
+set cores [exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc]
 
 set make [list make -C $env(FLOW_HOME) DESIGN_CONFIG=[file join $project flow config.mk] \
     WORK_HOME=$work NUM_CORES=$cores finish]
