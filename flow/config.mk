@@ -26,10 +26,7 @@ export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 # sizing alone cannot mend the unbuffered reset net at floorplan, where repair ran for minutes to no gain
 export REMOVE_ABC_BUFFERS = 1
 export CORE_UTILIZATION = 40
-export PLACE_DENSITY = 0.60
-# one free site on each side of every cell leaves room to reach its pins on met1
-export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
-export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+export PLACE_DENSITY = 0.55
 export TNS_END_PERCENT = 100
 
 # repair margins
