@@ -162,3 +162,18 @@ Other slow-corner paths of the logic
 
 Met1 congestion in detailed routing
    With the platform's even global-routing adjustment, met1 and met2 carried most of the signal wiring and the first detailed routing pass left about 6,500 violations, most of them met1 shorts. Routing took 53 CPU minutes and the whole flow 76 minutes on two threads. The flow's own global-routing script reserves more of met1.
+
+Lean logic
+----------
+
+Shared lane codes through the owner mux at the port clock
+   Once the lane codes were timed against the ``ck100`` port, with the threshold DAC latches' 100 ps hold, the path from the tracker's ``thm`` register through the owner mux and the sign-and-magnitude conversion to the ``thm`` pin missed setup at the slow corner by 0.67 ns, because the clock tree's 2.3 ns of insertion delay now counts against the output budget. ``idac``, ``thh``, ``thl`` and ``thm`` now leave from flops of their own in the top level, a cycle after the owner's register.
+
+Step timer reloaded from the next-state logic again
+   The lean sequencer reloaded its step timer when the next step differed from the present one, so the reload select ran through the whole state logic and a carry chain of the level comparison, and the timer missed setup by 1.36 ns at the slow corner after global routing. The same fault had been repaired in the earlier logic. The timer now reloads a cycle after the step changes, from a registered flag, and cannot time out in that cycle.
+
+Pin access in every routing step
+   Global routing and detailed routing each searched at least three access points for every pin, which cost about 10 CPU minutes each on 7,400 cells. Both now take one access point for each pin, and antennas within a margin of their ratio are repaired with diodes on the global routes, so that detailed routing runs once.
+
+Threads under sign-off
+   Sign-off sets ``OMP_NUM_THREADS`` to 1 for its simulators, and ``nproc`` reads it, so the flow ran on one thread under ``signoff sim``. The flow script takes the cores from the process's affinity with that variable removed.
