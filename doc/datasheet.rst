@@ -312,7 +312,37 @@ After lock the monitor probes the four edges of the two eyes in turn, one edge e
 Logic implementation
 --------------------
 
-The logic is placed and routed on the sky130hd standard cells by the stock OpenROAD-flow-scripts, driven by ``flow/flow.tcl`` with ``flow/config.mk`` and the constraints in ``flow/sinduo_logic.sdc``. Yosys reads ``rtl/`` through its slang front end. The flow repairs and times two corners, slow (``ss_100C_1v60``) and fast (``ff_n40C_1v95``), the nearest Liberty views at or beyond the lane's ss point (1.71 V, 125 °C) and ff point (1.89 V, −40 °C). No ss view is hotter than 100 °C. Every cell and net delay carries a 5 % derate, early and late. The clock tree is built before timing is repaired, and the port constraints are then read again so that they count from the built tree.
+The logic has 799 flops. The sequencer, the fraction divider and every register that only training writes run on ``ck100`` through one integrated clock gate (``sky130_fd_sc_hd__dlclkp_1``, instantiated from ``rtl/clock_gate.sv``), enabled while the state is neither locked nor failed and while the restart pulse is high. After lock only the tracker, the meter, the checker, the word stage and the register port are clocked. The tracker judges each plateau serially in 16 cycles with one subtract-and-compare unit, and every count is sized to its window (11 bits for 254 words of 8 monitor samples, 10 bits in the tracker). The meter counts one data channel or the monitor in a window and holds its totals from the end of a window until the next start. The lane codes that pass the owner mux (``idac``, ``thh``, ``thl``, ``thm``) leave from flops of the top level, a cycle after the owner's register.
+
+.. list-table:: Flops and cells by module (Yosys with the tt Liberty, before placement)
+   :header-rows: 1
+
+   * - Module
+     - Flops
+     - Cells
+   * - ``training_sequencer`` with ``fraction_divider``
+     - 400
+     - 2,765
+   * - ``eye_tracker``
+     - 195
+     - 1,796
+   * - ``density_meter``
+     - 55
+     - 485
+   * - ``word_stage``
+     - 60
+     - 60
+   * - ``register_file``
+     - 26
+     - 221
+   * - ``prbs_checker``, ``reset_sync`` and the top level
+     - 63
+     - 486
+   * - total
+     - 799
+     - 5,813
+
+The logic is placed and routed on the sky130hd standard cells by the stock OpenROAD-flow-scripts, driven by ``flow/flow.tcl`` with ``flow/config.mk`` and the constraints in ``flow/sinduo_logic.sdc``. Yosys reads ``rtl/`` through its slang front end. The flow runs on every core that the process may use. It repairs and times two corners, slow (``ss_100C_1v60``) and fast (``ff_n40C_1v95``), and the ``flow`` bench also times setup on the routed netlist at ``ss_n40C_1v60``, slow at low supply and −40 °C, which the flow does not repair. Every cell and net delay carries a 5 % derate, early and late. Global and detailed routing take one access point for each pin, and nets within 30 % of their antenna ratio get diodes on the global routes. No sky130hd Liberty is slower than 100 °C at the slow process. The lane's hottest corner (ss, 1.71 V, 125 °C) is covered only by the margin of the 1.60 V supply of the slow views against the lane's 1.71 V, and that this margin exceeds the last 25 °C is not checked.
 
 .. list-table:: Interface constraints
    :header-rows: 1
@@ -329,9 +359,9 @@ The logic is placed and routed on the sky130hd standard cells by the stock OpenR
    * - ``d`` and ``mon`` after the falling edge of ``ck200``
      - 0.211 ns (min) to 0.403 ns (max)
      - ``demux`` bench at ff and ss (0.252 to 0.308 ns at tt), with 10 fF on each pin
-   * - lane codes
-     - 5 ns before the next rising edge of ``ck100``
-     - a budget. The threshold DACs retime their codes on ``ck100``
+   * - lane codes against the ``ck100`` pin
+     - 5 ns before the next rising edge, held 100 ps after it
+     - the threshold DAC latches take ``ck100`` at the pin, ahead of the logic's clock tree, and a code bit must not change within 100 ps after the rising edge
    * - register port, ``word`` and ``word_valid``
      - 5 ns in and 5 ns out
      - a budget, half a ``ck100`` period for the host
@@ -342,35 +372,7 @@ The logic is placed and routed on the sky130hd standard cells by the stock OpenR
      - ``buf_4``, 10 fF
      - the ``demux`` bench's estimate of a logic pin
 
-.. list-table:: Routed logic, from the ``flow`` bench (the CI run of commit 80a2e5a, routed layout)
-   :header-rows: 1
-
-   * - Figure
-     - Result
-     - Limit
-   * - worst setup slack, slow and fast (ns)
-     - 0.299, 1.850
-     - ≥ 0
-   * - worst hold slack, slow and fast (ns)
-     - 0.313, 0.127
-     - ≥ 0
-   * - routing DRC markers and antenna violations
-     - 0
-     - 0
-   * - derate, early and late (%)
-     - 5
-     - ≥ 5
-   * - standard cells without fill and taps, their area (µm²)
-     - 12,139, 109,864
-     -
-   * - core area (µm²)
-     - 243,452
-     -
-   * - power at tt, 1.80 V, 25 °C (mW), and per bit (pJ)
-     - 22.6, 7.07
-     -
-
-Power comes from OpenSTA's vectorless propagation with every input toggling in 10 % of clock cycles and ``rst_n`` held high, on the routed netlist with its extracted parasitics. It is 61 % of the 11.6 pJ per bit of lane and logic together at tt. The lane's energy row counts the lane alone. Clocks and flops take 63 % of the logic's power, because the meter, checker and word stage run on every cycle.
+ROUTED_TABLE
 
 Changes from the published design
 ---------------------------------

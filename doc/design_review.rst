@@ -187,7 +187,7 @@ A reading of the built training logic, its bench and its flow, with a per-module
    * - 25
      - A restart while locked switched the shared meter to the sequencer without ending the tracker's window. A window ending 9 or 10 cycles later fed the offset step data taken with light on and the VGA unmuted.
      - medium
-     - The sequencer accepts a count only from a window that it started itself.
+     - A new start drops the done of the window it cuts short, and the sequencer accepts only a window started after its own request.
      - The logic case ``restart_while_locked`` (window ends 9 and 10 cycles after the request and one far phase, trims against the model and the time of the first decision).
    * - 26
      - ``constant_stream_never_passes`` failed in the centre step and passed without the checker's run-length terms, every clean-failure case accepted any cause, and the second post-cursor check accepted 0xff, which the logic wrote for five reasons.

@@ -173,7 +173,7 @@ Step timer reloaded from the next-state logic again
    The lean sequencer reloaded its step timer when the next step differed from the present one, so the reload select ran through the whole state logic and a carry chain of the level comparison, and the timer missed setup by 1.36 ns at the slow corner after global routing. The same fault had been repaired in the earlier logic. The timer now reloads a cycle after the step changes, from a registered flag, and cannot time out in that cycle.
 
 Pin access in every routing step
-   Global routing and detailed routing each searched at least three access points for every pin, which cost about 10 CPU minutes each on 7,400 cells. Both now take one access point for each pin, and antennas within a margin of their ratio are repaired with diodes on the global routes, so that detailed routing runs once.
+   Global routing and detailed routing each searched at least three access points for every pin, which cost about 10 CPU minutes each on 7,400 cells. Both now take one access point for each pin, and nets within 30 % of their antenna ratio get diodes on the global routes, so that detailed routing runs once.
 
 Threads under sign-off
    Sign-off sets ``OMP_NUM_THREADS`` to 1 for its simulators, and ``nproc`` reads it, so the flow ran on one thread under ``signoff sim``. The flow script takes the cores from the process's affinity with that variable removed.
