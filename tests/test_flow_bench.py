@@ -150,6 +150,16 @@ def test_fast_corner_worst_beside_cold():
     assert min(slacks.values()) == pytest.approx(0.325)
 
 
+def test_flow_slack_leaves_out_a_worse_cold_corner():
+    slacks = flow_bench.setup_slacks(case("corners_slow_setup_fast_hold.rpt"), case("corners_cold_worst.rpt"))
+    assert flow_bench.flow_setup_slack(slacks) == pytest.approx(0.412)
+
+
+def test_flow_slack_picks_the_worse_flow_corner():
+    assert flow_bench.flow_setup_slack({"slow": -0.2, "fast": 0.3, "ss_n40c": 0.5}) == pytest.approx(-0.2)
+    assert flow_bench.flow_setup_slack({"slow": 0.3, "fast": -0.2, "ss_n40c": 0.5}) == pytest.approx(-0.2)
+
+
 def test_missing_cold_corner_raises():
     with pytest.raises(ReportError, match="ss_n40c report_checks -path_delay max"):
         flow_bench.setup_slacks(case("corners_slow_setup_fast_hold.rpt"), case("corners_slow_setup_fast_hold.rpt"))
