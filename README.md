@@ -20,34 +20,36 @@ sinduo is the receive slice of a short-reach IMDD optical link in SKY130 at 1.8 
 
 ## Results
 
-Figures of one clean-clone CI run (`.ci/run`, which runs `signoff run` on `signoff/sinduo.toml` and `signoff/tia.toml`) of commit 80a2e5a, at 40 µApp OMA and 10 dB extinction ratio. The TIA is drawn, and every lane, trim and link bench simulates its extraction (capacitance only). Every other block is a schematic with estimated wire loads, so signoff's own tables label these rows as schematic. The lane carries 128 bits of precoded PRBS7 through pad, front end, samplers, XOR and demux on the codes that the logic found by training on the model at the same corner, so it proves no low error rate. The link figures are estimates of the model, built from block simulations at the corner.
+Figures of one clean-clone rehearsal of `.ci/run` (which runs `signoff run` on `signoff/sinduo.toml` and `signoff/tia.toml`) on commit 62a2ff2, run as af9f60f, the same tree under an earlier commit message, at 40 µApp OMA and 10 dB extinction ratio. The TIA is drawn, and every lane, trim and link bench simulates its extraction (capacitance only). Every other block is a schematic with estimated wire loads, so signoff's own tables label these rows as schematic. The lane carries 128 bits of precoded PRBS7 through pad, front end, samplers, XOR and demux on the codes that the logic found by training on the model at the same corner, so it proves no low error rate. The link figures are estimates of the model, built from block simulations at the corner.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
 | bit errors in 128 bits | 0 | 0 | 0 | 0 | lane, extracted TIA |
-| smaller duobinary eye at the sampler input (mV) | 120.6 | 87.1 | 80.5 | ≥ 60 at ss | lane, extracted TIA |
-| duobinary eye width (UI) | 0.87 | 0.70 | 0.85 | ≥ 0.35 at ss | lane, extracted TIA |
+| smaller duobinary eye at the sampler input (mV) | 121.4 | 87.5 | 80.2 | ≥ 60 at ss | lane, extracted TIA |
+| duobinary eye width (UI) | 0.86 | 0.70 | 0.85 | ≥ 0.35 at ss | lane, extracted TIA |
 | energy per bit, clock buffers included (pJ) | 4.51 | 3.91 | 5.99 | ≤ 14 at tt | lane, extracted TIA |
-| model eye against the lane eye (%) | 3.6 | 5.3 | 10.3 | ≤ 20 | lane, model and extracted TIA |
-| codes found by the logic: idac, bw, vga, thh, thl | 60, 4, 2, 51, 52 | 58, 6, 1, 37, 38 | 67, 4, 2, 49, 49 | | logic on the model |
-| AFE bandwidth after training at −40, 27, 125 °C (GHz) | 0.76, 0.76, 0.81 | 0.81, 0.81, 0.83 | 0.73, 0.80, 0.75 | 0.68 to 0.92 | trim, extracted TIA |
-| TIA peaking at the worst bandwidth code (dB) | 0.09 | 0.77 | 0.00 | ≤ 1 | tia_peaking, extracted TIA |
+| model eye against the lane eye (%) | 4.1 | 5.7 | 9.5 | ≤ 20 | lane, model and extracted TIA |
+| codes found by the logic: idac, bw, vga, thh, thl | 60, 4, 2, 52, 51 | 58, 6, 1, 37, 37 | 67, 4, 2, 49, 49 | | logic on the model |
+| AFE bandwidth after training at −40, 27, 125 °C (GHz) | 0.76, 0.76, 0.81 | 0.74, 0.81, 0.83 | 0.73, 0.80, 0.75 | 0.68 to 0.92 | trim, extracted TIA |
 | BER estimate at 40 µApp | < 1e-40 | 2.0e-28 | 4.9e-38 | ≤ 1e-12 at ss | link, model |
 | sensitivity at 1e-12 (µApp OMA) | 17.4 | 24.9 | 19.2 | ≤ 30 (stretch) | link, model |
-| errors through the −40 to 125 °C ramp, in 2,097,152 bits | 0 | 409,912 | 0 | 0 | link, model |
+| errors through the −40 to 125 °C ramp, in 2,097,152 bits | 0 | 408,190 | 0 | 0 | link, model |
 | sampler offset after trim, worst of 30 samples (mV) | 1.45 | | | ≤ 12 | sampler, schematic |
 | threshold DAC common mode error (mV) | 12.6 | 17.5 | 6.5 | ≤ 30 | tdac, schematic |
 | threshold glitch of a skewed code step (LSB) | 0.05 | 0.10 | 0.09 | ≤ 0.25 | tdac_step, schematic |
-| logic bench: failed checks, cases, unknown bits after reset | 0, 15, 0 | | | 0, ≥ 4, 0 | logic, Icarus |
-| routed logic: worst setup and hold slack over the slow and fast Liberty (ns) | 0.299, 0.127 | | | ≥ 0 | flow, routed layout |
+| logic bench: failed checks, cases, unknown bits after reset | 0, 18, 0 | | | 0, ≥ 4, 0 | logic, Icarus |
+| routed logic: setup slack at the slow and fast Liberty (ns) | 0.009, 1.805 | | | ≥ 0 | flow, routed layout |
+| routed logic: hold slack at the slow and fast Liberty (ns) | 0.356, 0.079 | | | ≥ 0 | flow, routed layout |
+| routed logic: setup slack at ss, 1.60 V, −40 °C (ns) | −2.00 | | | | flow, routed layout |
 | routed logic: routing and antenna violations, derate (%) | 0, 5 | | | 0, ≥ 5 | flow, routed layout |
-| logic power at 100 MHz (mW) and per bit (pJ) | 22.6, 7.07 | | | | flow, routed layout, vectorless |
+| logic power after lock and in training (mW) | 5.10, 8.27 | | | | flow, routed layout, switching activity |
+| logic energy per bit after lock (pJ) | 1.59 | | | ≤ 1.5 (project row) | flow, routed layout, switching activity |
 
-The TIA occupies 97.5 µm by 42.7 µm (4,185 µm²) and passes DRC in the kit's KLayout deck and Magic's full rules and LVS against its schematic. The extraction lowers its lowest bandwidth code by 15 to 18 %, moves its highest by −8 to +4 %, and raises the peaking at ss from 0.01 to 0.77 dB. On the whole lane, the first run with the extraction (commit 9d2e406) moved the eye at ss from 113.7 to 87.3 mV and at tt from 132.8 to 120.1 mV, and left ff at 79 mV. The datasheet gives these figures for both netlists and says what moved. The BER estimate assumes the .noise figure at the corner plus 1 mV rms of sampler noise and 2 ps rms of random jitter, and is printed at a floor of 1e-40. The ramp fails at ss, where the logic trains at −40 °C on bw 2 and nothing revisits that code as the front end slows by half toward 125 °C. That row stays in `signoff/pending` with its three attempts, and so do the misses found outside CI: the crossed corners, and the lane at 80 µApp, where the codes trained on the model gave bit errors at tt and ff. The lane is specified from 10 to 60 µApp OMA, where it ran without error at every corner.
+The TIA's own configuration (DRC, LVS and its peaking row) is judged in the same run. The TIA occupies 97.5 µm by 42.7 µm (4,185 µm²). The BER estimate assumes the .noise figure at the corner plus 1 mV rms of sampler noise and 2 ps rms of random jitter, and is printed at a floor of 1e-40. The ramp fails at ss, where the logic trains at −40 °C on bw 2 and nothing revisits that code as the front end slows by half toward 125 °C. That row stays in `signoff/pending` with its three attempts, and so do the misses found outside CI: the crossed corners, and the lane at 80 µApp, where the codes trained on the model gave bit errors at tt and ff. The lane is specified from 10 to 60 µApp OMA, and the datasheet lists which ends of that range the transistor lane was run at.
 
-The logic goes through the stock OpenROAD flow on the sky130hd cells (`flow/flow.tcl`). It has 12,139 standard cells with 109,864 µm² of cell area in a 243,452 µm² core, and it meets setup and hold at the slow (ss, 1.60 V, 100 °C) and fast (ff, 1.95 V, −40 °C) Liberty with a 5 % derate and no routing or antenna violation. Its input constraints come from the demux bench at ss and ff. At tt and 100 MHz it draws 22.6 mW (vectorless, every input toggling in 10 % of cycles), 7.07 pJ per bit, against the lane's 4.51 pJ per bit, so lane and logic together take 11.6 pJ per bit.
+The training logic has 799 flops. Its sequencer and every register that only training writes sit behind one integrated clock gate after lock, and the tracker judges serially with one subtract-and-compare unit. It goes through the stock OpenROAD flow on the sky130hd cells (`flow/flow.tcl`) with 8,185 standard cells and 71,671 µm² of cell area in a 141,758 µm² core, meets setup and hold at the slow (ss, 1.60 V, 100 °C) and fast (ff, 1.95 V, −40 °C) Liberty with a 5 % derate, 9 ps of setup slack at the slow corner, and has no routing or antenna violation. At ss, 1.60 V and −40 °C, which the flow does not repair, setup misses by 2.00 ns. Its power comes from the switching activity of the routed netlist with its parasitics, replaying in Verilator the inputs of a training run of the RTL around the typical model at 40 µApp: 8.27 mW from reset release to lock (175,164 `ck100` cycles) and 5.10 mW in the 5,120 cycles after lock, 1.59 pJ per bit, against 13.4 mW by vectorless propagation at 10 % input activity. Lane and logic together take 6.10 pJ per bit after lock at tt. The logic energy misses its 1.5 pJ/bit row, the routed cell count misses the 6,000 aimed at, and the cold slow slack is negative; all three stand in `signoff/pending`.
 
-In that run `signoff/sinduo.toml` ended SIGNOFF OPEN, with 21 of its 22 rows met and the ss ramp the one open row, and its three faults caught, and `signoff/tia.toml` ended SIGNOFF PASS with its fault caught. The run took 51 minutes (3,056 s, with 435 s of fault reruns) on 8 cores and 238 CPU minutes in all. Its CPU time by bench is below, in CPU minutes. The lane, trim and link figures are the CPU seconds that their ngspice runs and their own training in Icarus logged, the logic figure is the sum over its cases, and the flow figure is the CPU time of its OpenROAD and Yosys processes. The block decks and the faults log no CPU time, so their figures come from separate runs of the same decks in an earlier release, whose blocks are unchanged. The flow runs on four threads and is now the longest bench, so the run is well over the 30 minutes that CI aims at.
+RUN_PARAGRAPH
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
