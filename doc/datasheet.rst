@@ -372,7 +372,44 @@ The logic is placed and routed on the sky130hd standard cells by the stock OpenR
      - ``buf_4``, 10 fF
      - the ``demux`` bench's estimate of a logic pin
 
-ROUTED_TABLE
+.. list-table:: Routed logic, from the ``flow`` bench (clean-clone rehearsal of commit 62a2ff2, routed layout)
+   :header-rows: 1
+
+   * - Figure
+     - Result
+     - Limit
+   * - setup slack, slow and fast (ns)
+     - 0.009, 1.805
+     - ≥ 0
+   * - hold slack, slow and fast (ns)
+     - 0.356, 0.079
+     - ≥ 0
+   * - setup slack at ``ss_n40C_1v60`` (ns)
+     - −2.00
+     - not repaired by the flow, listed in ``signoff/pending``
+   * - routing DRC markers and antenna violations
+     - 0
+     - 0
+   * - derate, early and late (%)
+     - 5
+     - ≥ 5
+   * - standard cells without fill and taps, their area (µm²)
+     - 8,185, 71,671
+     - 6,000 cells aimed at, listed in ``signoff/pending``
+   * - core area (µm²)
+     - 141,758
+     -
+   * - power after lock, in training, and vectorless at 10 % input activity (mW)
+     - 5.10, 8.27, 13.42
+     -
+   * - energy per bit after lock (pJ)
+     - 1.59
+     - ≤ 1.5, a project row, listed in ``signoff/pending``
+   * - flow CPU time (minutes)
+     - 47.4
+     - 20 aimed at
+
+Power comes from OpenSTA on the routed netlist with its extracted parasitics at the tt Liberty (1.80 V, 25 °C), with the switching activity of a replay. The ``flow`` bench trains the RTL in Icarus around the behavioural lane built from ``tests/cases/typical.json`` at 40 µApp with precoded PRBS7 (seed 1), records every input of the logic at each ``ck200`` edge, and replays the recording on the routed netlist in Verilator with the kit's zero-delay cell models, so glitches are not counted. The replay must give the same outputs as the RTL at every edge, or the bench fails. The training window runs from reset release to lock (175,164 ``ck100`` cycles) and the locked window is the 5,120 cycles after lock. Lane and logic together take 6.10 pJ per bit after lock at tt. The worst path at ``ss_n40C_1v60`` runs from the sequencer's plateau ends through the centre arithmetic to ``thl``.
 
 Changes from the published design
 ---------------------------------
