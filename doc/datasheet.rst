@@ -598,7 +598,7 @@ The limit is 0.68 to 0.92 GHz.
      - 0.299 ns, 0.127 ns, 0, 5 %
      - ≥ 0, ≥ 0, 0, ≥ 5 %
 
-The CI run ended SIGNOFF OPEN for ``signoff/sinduo.toml`` (21 of 22 rows met, the ss ramp open) and SIGNOFF PASS for ``signoff/tia.toml``. It took 51 minutes (3,056 s, with 435 s of fault reruns) on 8 cores and about 238 CPU minutes, of which the OpenROAD flow took 32 minutes and 93 CPU minutes on four threads. Four faults are planted and each is caught: the tdac latch clock pins swapped (``tdac_glitch``), a PRBS checker tap (``logic_failures``), the pad diode area (``ber`` at ss) and a unit of the TIA's code 1 branch tied to the code 2 line in the layout (LVS of ``signoff/tia.toml``).
+The CI run of commit 80a2e5a ended SIGNOFF OPEN for ``signoff/sinduo.toml`` (21 of 22 rows met, the ss ramp open) and SIGNOFF PASS for ``signoff/tia.toml``. The figures of the lean logic, from the clean-clone rehearsal of commit 62a2ff2, are given under Logic implementation and in the README, with that run's CPU time by bench (208 CPU minutes, 45 minutes on 8 cores). In the rehearsal the lane eye moved by at most 0.8 mV and the model's agreement by at most 0.8 points from those above, the trained AFE bandwidth at ss and −40 °C fell from 0.81 to 0.74 GHz, every other trained bandwidth was unchanged, and the ss ramp gave 408,190 errors.
 
 Trainable input range
 ^^^^^^^^^^^^^^^^^^^^^

@@ -49,21 +49,23 @@ The TIA's own configuration (DRC, LVS and its peaking row) is judged in the same
 
 The training logic has 799 flops. Its sequencer and every register that only training writes sit behind one integrated clock gate after lock, and the tracker judges serially with one subtract-and-compare unit. It goes through the stock OpenROAD flow on the sky130hd cells (`flow/flow.tcl`) with 8,185 standard cells and 71,671 µm² of cell area in a 141,758 µm² core, meets setup and hold at the slow (ss, 1.60 V, 100 °C) and fast (ff, 1.95 V, −40 °C) Liberty with a 5 % derate, 9 ps of setup slack at the slow corner, and has no routing or antenna violation. At ss, 1.60 V and −40 °C, which the flow does not repair, setup misses by 2.00 ns. Its power comes from the switching activity of the routed netlist with its parasitics, replaying in Verilator the inputs of a training run of the RTL around the typical model at 40 µApp: 8.27 mW from reset release to lock (175,164 `ck100` cycles) and 5.10 mW in the 5,120 cycles after lock, 1.59 pJ per bit, against 13.4 mW by vectorless propagation at 10 % input activity. Lane and logic together take 6.10 pJ per bit after lock at tt. The logic energy misses its 1.5 pJ/bit row, the routed cell count misses the 6,000 aimed at, and the cold slow slack is negative; all three stand in `signoff/pending`.
 
-RUN_PARAGRAPH
+In that rehearsal `signoff/sinduo.toml` ended SIGNOFF FAIL on two rows that the commits after it settle: the setup slack row then held the cold slow corner (now printed beside it, the row holding the slow and fast corners as the specification sets it), and the new logic energy row, which now stands in `signoff/pending`. Its three faults were caught, and `signoff/tia.toml` ended SIGNOFF PASS with its fault caught. The rehearsal took 45 minutes (2,675 s) on 8 cores, with a second flow run of another folder sharing the cores, and 208 CPU minutes by `time` over the whole of `.ci/run`. Its CPU time by bench is below. Every process's CPU time and working folder was sampled once a second and booked to the bench of that folder, which misses processes shorter than a second. The flow runs in the flow scripts' own folder, so its figure is the CPU time of the OpenROAD and Yosys processes that the flow bench prints, plus its power replay.
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| lane | tt, ss, ff | 50.6 (ngspice 15.6, 14.3, 19.4, training 1.3) |
-| trim | 3 corners × 3 temperatures | 34.6 (ngspice 32.2, training 2.4) |
-| link | tt, ss, ff | 30.8 |
-| logic | once | 5.3 |
-| flow | once | 93.4 (32 minutes on four threads) |
-| tdac, tdac_step | tt, ss, ff | 3.4 |
-| sampler | 30 mismatch samples | 2.7 |
-| tia_peaking, DRC, LVS, extraction | tt, ss, ff | under 1 |
-| faults | ber at ss, logic, tdac_glitch at three corners, and the TIA layout (5 s) | 11.7 |
+| lane | tt, ss, ff | 52.1 |
+| flow | once | 52.3 (flow 47.4 on eight threads, power replay 4.9) |
+| link | tt, ss, ff | 35.3 |
+| trim | 3 corners × 3 temperatures | 32.2 |
+| logic | once, 18 cases | 8.8 |
+| tdac, tdac_step | tt, ss, ff | 5.0 |
+| sampler | 30 mismatch samples | 2.5 |
+| unit tests, set-up, TIA layout and its configuration | once | 2.9 |
+| faults | ber at ss (8.0), logic (4.8), tdac_glitch at three corners (2.6), the TIA layout | 15.4 |
 
-The plots below come from the same CI run. The front-end response is the pulse from the AC sweep and the AC transimpedance at every bandwidth code (tt, extracted TIA), the eye is the lane's differential sampler input around each channel's sampling instant (tt, extracted TIA), the training trace is the logic's codes against time during the tt lane's training (logic on the model), and the margin plot is the model's bathtub and Q against OMA at ss. They are drawn by `model/plots.py`, `model/plot_training.py` and `model/plot_margin.py`, and the layouts, from `build/tia/tia.gds` and the routed logic of the same run, by `layout/plot.py`.
+The whole run is over the 100 CPU minutes that would let it finish within the hour on a 2-core machine, and the flow is over the 20 CPU minutes aimed at. Both stand in `signoff/pending`.
+
+The plots below come from the same rehearsal. The front-end response is the pulse from the AC sweep and the AC transimpedance at every bandwidth code (tt, extracted TIA), the eye is the lane's differential sampler input around each channel's sampling instant (tt, extracted TIA), the training trace is the logic's codes against time during the tt lane's training (logic on the model), and the margin plot is the model's bathtub and Q against OMA at ss. They are drawn by `model/plots.py`, `model/plot_training.py` and `model/plot_margin.py`, and the layouts, from `build/tia/tia.gds` and the routed logic of the same run, by `layout/plot.py`.
 
 ![Front end response](doc/frontend_response.png)
 
