@@ -183,7 +183,7 @@ A reading of the built training logic, its bench and its flow, with a per-module
      - The logic had 1,545 flops and 12,139 routed cells, flop clock pins took 6.7 of 7.25 mW after lock, and the routed logic drew more energy per bit than the lane. Its flow took 93 of the CI run's 238 CPU-minutes.
      - high
      - Counts sized to their windows, one offset search that visits the nine samplers in turn, a serial tracker judgement, the training-only registers behind a ``dlclkp`` clock gate after lock, and power from switching activity.
-     - The ``flow`` bench's ``logic_power_mw`` and ``logic_energy_pj`` (held to 1.5 pJ/bit by a project row) and its CPU time, and the CI run's CPU table in the README.
+     - The ``flow`` bench's ``logic_power_mw`` and ``logic_energy_pj``, held to 1.5 pJ/bit by a project row that is still missed (1.59) and stands in ``signoff/pending``, the flow's CPU time, and the CPU table in the README.
    * - 25
      - A restart while locked switched the shared meter to the sequencer without ending the tracker's window. A window ending 9 or 10 cycles later fed the offset step data taken with light on and the VGA unmuted.
      - medium
@@ -208,7 +208,7 @@ A reading of the built training logic, its bench and its flow, with a per-module
      - The logic was timed at 100 °C and never at slow and cold, where the supply is low and temperature inversion slows the cells.
      - low
      - Setup slack is also reported at ``ss_n40C_1v60``, and the datasheet says how 125 °C is covered.
-     - The ``flow`` bench.
+     - The ``flow`` bench, which prints −2.00 ns at ``ss_n40C_1v60``, listed in ``signoff/pending``.
 
 Risks without a failing case
 ----------------------------
