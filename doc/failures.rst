@@ -177,3 +177,6 @@ Pin access in every routing step
 
 Threads under sign-off
    Sign-off sets ``OMP_NUM_THREADS`` to 1 for its simulators, and ``nproc`` reads it, so the flow ran on one thread under ``signoff sim``. The flow script takes the cores from the process's affinity with that variable removed.
+
+Gate-level replay through the kit's flop primitives
+   The first replay of the routed netlist in Verilator disagreed with the RTL at the ninth ``ck200`` edge, because the kit's sequential primitives update at once under Verilator, so a chain of three flops passed its data through in one clock. The replay bench models the flops and latches of the netlist with nonblocking updates of its own, and compares every output with the RTL at every edge.
