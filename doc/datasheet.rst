@@ -409,7 +409,7 @@ The logic is placed and routed on the sky130hd standard cells by the stock OpenR
      - 47.4
      - 20 aimed at
 
-Power comes from OpenSTA on the routed netlist with its extracted parasitics at the tt Liberty (1.80 V, 25 °C), with the switching activity of a replay. The ``flow`` bench trains the RTL in Icarus around the behavioural lane built from ``tests/cases/typical.json`` at 40 µApp with precoded PRBS7 (seed 1), records every input of the logic at each ``ck200`` edge, and replays the recording on the routed netlist in Verilator with the kit's zero-delay cell models, so glitches are not counted. The replay must give the same outputs as the RTL at every edge, or the bench fails. The training window runs from reset release to lock (175,164 ``ck100`` cycles) and the locked window is the 5,120 cycles after lock. Lane and logic together take 6.10 pJ per bit after lock at tt. The worst path at ``ss_n40C_1v60`` runs from the sequencer's plateau ends through the centre arithmetic to ``thl``.
+Power comes from OpenSTA on the routed netlist with its extracted parasitics at the tt Liberty (1.80 V, 25 °C), with the switching activity of a replay. The ``flow`` bench trains the RTL in Icarus around the behavioural lane built from ``tests/cases/typical.json`` at 40 µApp with precoded PRBS7 (seed 1), records every input of the logic at each ``ck200`` edge, and replays the recording on the routed netlist in Verilator with the kit's zero-delay models of the logic cells and the bench's own models of the flops and latches, so glitches are not counted. The replay must give the same outputs as the RTL at every edge, or the bench fails. The training window runs from reset release to lock (175,164 ``ck100`` cycles) and the locked window is the 5,120 cycles after lock. Lane and logic together take 6.10 pJ per bit after lock at tt. The worst path at ``ss_n40C_1v60`` runs from the sequencer's plateau ends through the centre arithmetic to ``thl``.
 
 Changes from the published design
 ---------------------------------
