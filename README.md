@@ -85,7 +85,7 @@ The project needs `signoff`, the sign-off command installed on the build machine
 
 ## Use
 
-Two commands set up and check the whole design. They need ngspice, Icarus Verilog, Magic, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, Yosys, Tcl, `signoff` and the SKY130 PDK under `$PDK_ROOT`.
+Two commands set up and check the whole design. They need ngspice, Icarus Verilog, Verilator (for the flow bench's gate-level replay), Magic, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, Yosys, Tcl, `signoff` and the SKY130 PDK under `$PDK_ROOT`.
 
 | Command | What it does |
 |---|---|
