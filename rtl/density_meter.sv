@@ -30,6 +30,7 @@ module density_meter (
   localparam logic [2:0] ClassOuterP1 = 3'd4;
 
   logic        last_bit_q;
+  logic        ck_count, count_enable;
   logic [7:0]  remaining_q;
   logic [7:0]  decoded, previous, data_bits, sample_a;
   logic [7:0]  mask_a, mask_b;
@@ -92,9 +93,18 @@ module density_meter (
     end
   end
 
-  // totals hold from the end of a window until the next start. the counts are
-  // taken in the process so that Icarus evaluates them once a cycle
-  always_ff @(posedge clk or negedge rst_n) begin
+  // totals hold from the end of a window until the next start, so their clock runs
+  // only from a start to the window's last word. the counts are taken in the
+  // process so that Icarus evaluates them once a cycle
+  assign count_enable = start || (remaining_q != '0);
+
+  clock_gate u_count_gate (
+    .clk,
+    .enable (count_enable),
+    .gclk   (ck_count)
+  );
+
+  always_ff @(posedge ck_count or negedge rst_n) begin
     if (!rst_n) begin
       ones_a     <= '0;
       count_a    <= '0;

@@ -113,6 +113,7 @@ module eye_tracker #(
   logic signed [12:0] total, level, margin, gap;
   logic signed [12:0] minuend, subtrahend, difference;
   logic               negative, close;
+  logic               ck_judge, judge_enable;
   logic signed [8:0]  upper_sum, lower_sum, thh_twice, low_twice;
   logic signed [8:0]  thh_level, low_level;
   logic signed [8:0]  probe_code, probe_step;
@@ -240,9 +241,21 @@ module eye_tracker #(
   assign negative   = difference[12];
   assign close      = difference >= -Tolerance && difference <= Tolerance;
 
+  // the judgement, the edges and the codes change only at the ends of a period, at the
+  // meter's launch and result, and through the judging steps, about 22 cycles of each
+  // 256, so their clock runs only then; the period counter and traffic flags stay on clk
+  assign judge_enable = !run || period_start || period_end || meter_launch || meter_start_q
+                        || meter_done || (step_q != Idle);
+
+  clock_gate u_judge_gate (
+    .clk,
+    .enable (judge_enable),
+    .gclk   (ck_judge)
+  );
+
   // total holds a level or the deviation of the probe ones from the plateaus,
   // twice the probe less both plateaus, or of the dc ones from half the count
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge ck_judge or negedge rst_n) begin
     if (!rst_n) begin
       total_q     <= '0;
       level_q     <= '0;
@@ -491,7 +504,7 @@ module eye_tracker #(
     end
   end
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge ck_judge or negedge rst_n) begin
     if (!rst_n) begin
       slot_q          <= '0;
       edge_q          <= '0;
