@@ -9,6 +9,10 @@ export VERILOG_FILES = $(sort $(wildcard $(PROJECT_ROOT)/rtl/*.sv))
 export SDC_FILE = $(CONFIG_DIR)/sinduo_logic.sdc
 export SYNTH_HDL_FRONTEND = slang
 
+# abc's area script: on the same flow the slow corner kept 0.15 ns after repair against -0.31 ns
+# with the speed script, on 14 % less cell area, and the flow took 31 CPU minutes against 45
+export ABC_AREA = 1
+
 # the full-adder cells make every adder and comparator a ripple chain, which is far too slow at ss
 export ADDER_MAP_FILE :=
 
@@ -25,8 +29,11 @@ export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 # floorplan and placement
 # sizing alone cannot mend the unbuffered reset net at floorplan, where repair ran for minutes to no gain
 export REMOVE_ABC_BUFFERS = 1
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY = 0.55
+export CORE_UTILIZATION = 35
+export PLACE_DENSITY = 0.50
+# timing-driven placement inserted 1,167 buffers against its estimate with ideal clocks; without
+# it the repairs after placement, the clock tree and global routing inserted 165, 40 for hold
+export GPL_TIMING_DRIVEN = 0
 export TNS_END_PERCENT = 100
 
 # repair margins
@@ -35,7 +42,10 @@ export HOLD_SLACK_MARGIN = 0.05
 
 # clock tree
 # repair_timing after the tree stops with ODB-0445 on the default non-default rule
-export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -apply_ndr none
+# left to itself the tree is built of clkbuf_16 alone, whose 102 buffers drew 2.0 of the logic's
+# 5.1 mW after lock; built of clkbuf_4 and clkbuf_8 the same logic drew 4.6 mW
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -apply_ndr none \
+    -buf_list {sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8}
 
 # global routing
 # the platform's even adjustment loads met1 with most of the signal wiring, which left the
