@@ -312,7 +312,7 @@ After lock the monitor probes the four edges of the two eyes in turn, one edge e
 Logic implementation
 --------------------
 
-The logic has 799 flops. The sequencer, the fraction divider and every register that only training writes run on ``ck100`` through one integrated clock gate (``sky130_fd_sc_hd__dlclkp_1``, instantiated from ``rtl/clock_gate.sv``), enabled while the state is neither locked nor failed and while the restart pulse is high. After lock only the tracker, the meter, the checker, the word stage and the register port are clocked. The tracker judges each plateau serially in 16 cycles with one subtract-and-compare unit, and every count is sized to its window (11 bits for 254 words of 8 monitor samples, 10 bits in the tracker). The meter counts one data channel or the monitor in a window and holds its totals from the end of a window until the next start. The lane codes that pass the owner mux (``idac``, ``thh``, ``thl``, ``thm``) leave from flops of the top level, a cycle after the owner's register.
+The logic has 799 flops and three integrated clock gates (``sky130_fd_sc_hd__dlclkp_1``, instantiated from ``rtl/clock_gate.sv``). The sequencer, the fraction divider and every register that only training writes run on ``ck100`` through the first, enabled while the state is neither locked nor failed and while the restart pulse is high. The tracker's judgement, edges and codes run through the second, enabled while the tracker is not running, at the start and end of each period, at the meter's launch and result and through the judging steps, at most about 20 cycles of each 256 after lock; its period counter and traffic flags stay on ``ck100``. The meter's totals run through the third, from a window's start to its last word. After lock the checker, the word stage, the register port, the meter's window counter and the tracker's period counter are clocked on every cycle. The tracker judges each plateau serially in 16 cycles with one subtract-and-compare unit, and every count is sized to its window (11 bits for 254 words of 8 monitor samples, 10 bits in the tracker). The meter counts one data channel or the monitor in a window and holds its totals from the end of a window until the next start. The lane codes that pass the owner mux (``idac``, ``thh``, ``thl``, ``thm``) leave from flops of the top level, a cycle after the owner's register.
 
 .. list-table:: Flops and cells by module (Yosys with the tt Liberty, before placement)
    :header-rows: 1
@@ -322,27 +322,27 @@ The logic has 799 flops. The sequencer, the fraction divider and every register 
      - Cells
    * - ``training_sequencer`` with ``fraction_divider``
      - 400
-     - 2,765
-   * - ``eye_tracker``
+     - 2,737
+   * - ``eye_tracker`` with its clock gate
      - 195
-     - 1,796
-   * - ``density_meter``
+     - 1,783
+   * - ``density_meter`` with its clock gate
      - 55
-     - 485
+     - 495
    * - ``word_stage``
      - 60
      - 60
    * - ``register_file``
      - 26
      - 221
-   * - ``prbs_checker``, ``reset_sync`` and the top level
+   * - ``prbs_checker``, ``reset_sync``, the training clock gate and the top level
      - 63
-     - 486
+     - 499
    * - total
      - 799
-     - 5,813
+     - 5,795
 
-The logic is placed and routed on the sky130hd standard cells by the stock OpenROAD-flow-scripts, driven by ``flow/flow.tcl`` with ``flow/config.mk`` and the constraints in ``flow/sinduo_logic.sdc``. Yosys reads ``rtl/`` through its slang front end. The flow runs on every core that the process may use. It repairs and times two corners, slow (``ss_100C_1v60``) and fast (``ff_n40C_1v95``), and the ``flow`` bench also times setup on the routed netlist at ``ss_n40C_1v60``, slow at low supply and −40 °C, which the flow does not repair. Every cell and net delay carries a 5 % derate, early and late. Global and detailed routing take one access point for each pin, and nets within 30 % of their antenna ratio get diodes on the global routes. No sky130hd Liberty of the slow process is hotter than 100 °C, but at these supplies the cells slow down as they cool. In a routed trial of commit 82ab82d the worst register path arrived 14 % earlier at 100 °C than at −40 °C in the slow views at 1.60 V (11.9 against 13.8 ns), and 0.7 % earlier at 100 °C than at 25 °C at the typical corner. The slow views also lie 110 mV below the lane's 1.71 V minimum, and each 10 mV is worth about 2 % of that path's delay (17.3 ns at 1.40 V). The lane's hottest corner (ss, 1.71 V, 125 °C) is therefore taken as covered by the 100 °C, 1.60 V view, a reading of the trend that no Liberty at 125 °C confirms.
+The logic is placed and routed on the sky130hd standard cells by the stock OpenROAD-flow-scripts, driven by ``flow/flow.tcl`` with ``flow/config.mk`` and the constraints in ``flow/sinduo_logic.sdc``. Yosys reads ``rtl/`` through its slang front end. The flow runs on every core that the process may use. It repairs and times two corners, slow (``ss_100C_1v60``) and fast (``ff_n40C_1v95``), and the ``flow`` bench also times setup on the routed netlist at ``ss_n40C_1v60``, slow at low supply and −40 °C, which the flow does not repair. Every cell and net delay carries a 5 % derate, early and late. Global and detailed routing take one access point for each pin, and nets within 50 % of their antenna ratio get diodes on the global routes. Yosys maps with abc's area script, placement is not timing-driven, and the clock tree is built of ``clkbuf_4`` and ``clkbuf_8`` (see the design failure notes, Lean logic). No sky130hd Liberty of the slow process is hotter than 100 °C, but at these supplies the cells slow down as they cool. In a routed trial of commit 82ab82d the worst register path arrived 14 % earlier at 100 °C than at −40 °C in the slow views at 1.60 V (11.9 against 13.8 ns), and 0.7 % earlier at 100 °C than at 25 °C at the typical corner. The slow views also lie 110 mV below the lane's 1.71 V minimum, and each 10 mV is worth about 2 % of that path's delay (17.3 ns at 1.40 V). The lane's hottest corner (ss, 1.71 V, 125 °C) is therefore taken as covered by the 100 °C, 1.60 V view, a reading of the trend that no Liberty at 125 °C confirms.
 
 .. list-table:: Interface constraints
    :header-rows: 1
@@ -372,20 +372,20 @@ The logic is placed and routed on the sky130hd standard cells by the stock OpenR
      - ``buf_4``, 10 fF
      - the ``demux`` bench's estimate of a logic pin
 
-.. list-table:: Routed logic, from the ``flow`` bench (clean-clone rehearsal of commit 62a2ff2, routed layout)
+.. list-table:: Routed logic, from the ``flow`` bench (clean-clone rehearsal of commit 597569c, routed layout)
    :header-rows: 1
 
    * - Figure
      - Result
      - Limit
    * - setup slack, slow and fast (ns)
-     - 0.009, 1.805
+     - 0.278, 1.842
      - ≥ 0
    * - hold slack, slow and fast (ns)
-     - 0.356, 0.079
+     - 0.397, 0.105
      - ≥ 0
    * - setup slack at ``ss_n40C_1v60`` (ns)
-     - −2.00
+     - −0.74
      - not repaired by the flow, listed in ``signoff/pending``
    * - routing DRC markers and antenna violations
      - 0
@@ -394,22 +394,22 @@ The logic is placed and routed on the sky130hd standard cells by the stock OpenR
      - 5
      - ≥ 5
    * - standard cells without fill and taps, their area (µm²)
-     - 8,185, 71,671
+     - 8,182, 60,541
      - 6,000 cells aimed at, listed in ``signoff/pending``
    * - core area (µm²)
-     - 141,758
+     - 150,309
      -
    * - power after lock, in training, and vectorless at 10 % input activity (mW)
-     - 5.10, 8.27, 13.42
+     - 2.67, 7.19, 11.48
      -
    * - energy per bit after lock (pJ)
-     - 1.59
-     - ≤ 1.5, a project row, listed in ``signoff/pending``
+     - 0.83
+     - ≤ 1.5, a project row
    * - flow CPU time (minutes)
-     - 47.4
-     - 20 aimed at
+     - 38.3 on 8 threads in the rehearsal, 24.7 alone on 2 cores
+     - 20 aimed at, listed in ``signoff/pending``
 
-Power comes from OpenSTA on the routed netlist with its extracted parasitics at the tt Liberty (1.80 V, 25 °C), with the switching activity of a replay. The ``flow`` bench trains the RTL in Icarus around the behavioural lane built from ``tests/cases/typical.json`` at 40 µApp with precoded PRBS7 (seed 1), records every input of the logic at each ``ck200`` edge, and replays the recording on the routed netlist in Verilator with the kit's zero-delay models of the logic cells and the bench's own models of the flops and latches, so glitches are not counted. The replay must give the same outputs as the RTL at every edge, or the bench fails. The training window runs from reset release to lock (175,164 ``ck100`` cycles) and the locked window is the 5,120 cycles after lock. Lane and logic together take 6.10 pJ per bit after lock at tt. The worst path at ``ss_n40C_1v60`` runs from the sequencer's plateau ends through the centre arithmetic to ``thl``.
+Power comes from OpenSTA on the routed netlist with its extracted parasitics at the tt Liberty (1.80 V, 25 °C), with the switching activity of a replay. The ``flow`` bench trains the RTL in Icarus around the behavioural lane built from ``tests/cases/typical.json`` at 40 µApp with precoded PRBS7 (seed 1), records every input of the logic at each ``ck200`` edge, and replays the recording on the routed netlist in Verilator with the kit's zero-delay models of the logic cells and the bench's own models of the flops and latches, so glitches are not counted. The replay must give the same outputs as the RTL at every edge, or the bench fails. The training window runs from reset release to lock (175,164 ``ck100`` cycles) and the locked window is the 5,120 cycles after lock. After lock the clock buffers draw 0.87 mW, the word stage's 60 flops 0.53 mW and the named cells of the tracker, meter and register port 0.35 mW. The remaining 0.91 mW is in the checker, the top-level flops and the combinational cells, which the flattened netlist does not name by module. Lane and logic together take 5.35 pJ per bit after lock at tt. The worst path at ``ss_n40C_1v60`` runs from the tracker's slot through its operand mux and subtract-and-compare unit to the gap flag.
 
 Changes from the published design
 ---------------------------------

@@ -180,3 +180,12 @@ Threads under sign-off
 
 Gate-level replay through the kit's flop primitives
    The first replay of the routed netlist in Verilator disagreed with the RTL at the ninth ``ck200`` edge, because the kit's sequential primitives update at once under Verilator, so a chain of three flops passed its data through in one clock. The replay bench models the flops and latches of the netlist with nonblocking updates of its own, and compares every output with the RTL at every edge.
+
+Clock tree of the largest buffers
+   With no buffer list, clock tree synthesis characterised and built the whole tree of ``clkbuf_16``. After lock its 102 buffers drew 2.0 of the logic's 5.1 mW (1.59 pJ per bit against the 1.5 of the energy row), more than the flops they drive. The tree is now built of ``clkbuf_4`` and ``clkbuf_8``, which took the same logic to 4.6 mW, and the tracker's judgement and the meter's totals, which change in about 20 and 128 cycles of each 256, run on clock gates of their own, which took it to 2.7 mW (0.83 pJ per bit).
+
+Buffers of timing-driven placement
+   Timing-driven global placement inserted 1,167 buffers, a sixth of the routed cells, against its estimate of slack with ideal clocks, in which the worst path missed by 4.99 ns. The repairs after the clock tree had to be made anyway. Placement is no longer timing-driven; the repairs after placement, the clock tree and global routing insert about 165 buffers, 40 of them for hold.
+
+Slow corner with abc's speed script
+   Without timing-driven placement, the netlist of abc's speed script ended 0.31 ns short at the slow corner after every repair, and the flow took 44.6 CPU minutes on 2 cores. The area script maps most logic to two-input gates and inverters: 14 % less cell area, +0.15 ns at the slow corner and 31 CPU minutes for the same flow. It gives more cells (8,269 against 7,620 on the same logic), which is one reason the count stays above the 6,000 aimed at.

@@ -242,7 +242,7 @@ module eye_tracker #(
   assign close      = difference >= -Tolerance && difference <= Tolerance;
 
   // the judgement, the edges and the codes change only at the ends of a period, at the
-  // meter's launch and result, and through the judging steps, about 22 cycles of each
+  // meter's launch and result, and through the judging steps, about 20 cycles of each
   // 256, so their clock runs only then; the period counter and traffic flags stay on clk
   assign judge_enable = !run || period_start || period_end || meter_launch || meter_start_q
                         || meter_done || (step_q != Idle);

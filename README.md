@@ -20,7 +20,7 @@ sinduo is the receive slice of a short-reach IMDD optical link in SKY130 at 1.8 
 
 ## Results
 
-Figures of one clean-clone rehearsal of `.ci/run` (which runs `signoff run` on `signoff/sinduo.toml` and `signoff/tia.toml`) on commit 62a2ff2, run as af9f60f, the same tree under an earlier commit message, at 40 µApp OMA and 10 dB extinction ratio. The TIA is drawn, and every lane, trim and link bench simulates its extraction (capacitance only). Every other block is a schematic with estimated wire loads, so signoff's own tables label these rows as schematic. The lane carries 128 bits of precoded PRBS7 through pad, front end, samplers, XOR and demux on the codes that the logic found by training on the model at the same corner, so it proves no low error rate. The link figures are estimates of the model, built from block simulations at the corner.
+Figures of one clean-clone rehearsal of `.ci/run` (which runs `signoff run` on `signoff/sinduo.toml` and `signoff/tia.toml`) on commit 597569c, at 40 µApp OMA and 10 dB extinction ratio. The TIA is drawn, and every lane, trim and link bench simulates its extraction (capacitance only). Every other block is a schematic with estimated wire loads, so signoff's own tables label these rows as schematic. The lane carries 128 bits of precoded PRBS7 through pad, front end, samplers, XOR and demux on the codes that the logic found by training on the model at the same corner, so it proves no low error rate. The link figures are estimates of the model, built from block simulations at the corner.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
@@ -38,30 +38,30 @@ Figures of one clean-clone rehearsal of `.ci/run` (which runs `signoff run` on `
 | threshold DAC common mode error (mV) | 12.6 | 17.5 | 6.5 | ≤ 30 | tdac, schematic |
 | threshold glitch of a skewed code step (LSB) | 0.05 | 0.10 | 0.09 | ≤ 0.25 | tdac_step, schematic |
 | logic bench: failed checks, cases, unknown bits after reset | 0, 18, 0 | | | 0, ≥ 4, 0 | logic, Icarus |
-| routed logic: setup slack at the slow and fast Liberty (ns) | 0.009, 1.805 | | | ≥ 0 | flow, routed layout |
-| routed logic: hold slack at the slow and fast Liberty (ns) | 0.356, 0.079 | | | ≥ 0 | flow, routed layout |
-| routed logic: setup slack at ss, 1.60 V, −40 °C (ns) | −2.00 | | | | flow, routed layout |
+| routed logic: setup slack at the slow and fast Liberty (ns) | 0.278, 1.842 | | | ≥ 0 | flow, routed layout |
+| routed logic: hold slack at the slow and fast Liberty (ns) | 0.397, 0.105 | | | ≥ 0 | flow, routed layout |
+| routed logic: setup slack at ss, 1.60 V, −40 °C (ns) | −0.74 | | | | flow, routed layout |
 | routed logic: routing and antenna violations, derate (%) | 0, 5 | | | 0, ≥ 5 | flow, routed layout |
-| logic power after lock and in training (mW) | 5.10, 8.27 | | | | flow, routed layout, switching activity |
-| logic energy per bit after lock (pJ) | 1.59 | | | ≤ 1.5 (project row) | flow, routed layout, switching activity |
+| logic power after lock and in training (mW) | 2.67, 7.19 | | | | flow, routed layout, switching activity |
+| logic energy per bit after lock (pJ) | 0.83 | | | ≤ 1.5 (project row) | flow, routed layout, switching activity |
 
 The TIA's own configuration (DRC, LVS and its peaking row) is judged in the same run. The TIA occupies 97.5 µm by 42.7 µm (4,185 µm²). The BER estimate assumes the .noise figure at the corner plus 1 mV rms of sampler noise and 2 ps rms of random jitter, and is printed at a floor of 1e-40. The ramp fails at ss, where the logic trains at −40 °C on bw 2 and nothing revisits that code as the front end slows by half toward 125 °C. That row stays in `signoff/pending` with its three attempts, and so do the misses found outside CI: the crossed corners, and the lane at 80 µApp, where the codes trained on the model gave bit errors at tt and ff. The lane is specified from 10 to 60 µApp OMA, and the datasheet lists which ends of that range the transistor lane was run at.
 
-The training logic has 799 flops. Its sequencer and every register that only training writes sit behind one integrated clock gate after lock, and the tracker judges serially with one subtract-and-compare unit. It goes through the stock OpenROAD flow on the sky130hd cells (`flow/flow.tcl`) with 8,185 standard cells and 71,671 µm² of cell area in a 141,758 µm² core, meets setup and hold at the slow (ss, 1.60 V, 100 °C) and fast (ff, 1.95 V, −40 °C) Liberty with a 5 % derate, 9 ps of setup slack at the slow corner, and has no routing or antenna violation. At ss, 1.60 V and −40 °C, which the flow does not repair, setup misses by 2.00 ns. Its power comes from the switching activity of the routed netlist with its parasitics, replaying in Verilator the inputs of a training run of the RTL around the typical model at 40 µApp: 8.27 mW from reset release to lock (175,164 `ck100` cycles) and 5.10 mW in the 5,120 cycles after lock, 1.59 pJ per bit, against 13.4 mW by vectorless propagation at 10 % input activity. Lane and logic together take 6.10 pJ per bit after lock at tt. The logic energy misses its 1.5 pJ/bit row, the routed cell count misses the 6,000 aimed at, and the cold slow slack is negative; all three stand in `signoff/pending`.
+The training logic has 799 flops and three integrated clock gates. After lock the sequencer and every register that only training writes are stopped, the tracker's judgement runs only at the ends of its periods and through its judging steps, and the meter's totals only within a window. The tracker judges serially with one subtract-and-compare unit. The logic goes through the stock OpenROAD flow on the sky130hd cells (`flow/flow.tcl`) with 8,182 standard cells and 60,541 µm² of cell area in a 150,309 µm² core, meets setup and hold at the slow (ss, 1.60 V, 100 °C) and fast (ff, 1.95 V, −40 °C) Liberty with a 5 % derate and 0.28 ns of setup slack at the slow corner, and has no routing or antenna violation. At ss, 1.60 V and −40 °C, which the flow does not repair, setup misses by 0.74 ns. Its power comes from the switching activity of the routed netlist with its parasitics, replaying in Verilator the inputs of a training run of the RTL around the typical model at 40 µApp: 7.19 mW from reset release to lock (175,164 `ck100` cycles) and 2.67 mW in the 5,120 cycles after lock, 0.83 pJ per bit, against 11.5 mW by vectorless propagation at 10 % input activity. Lane and logic together take 5.35 pJ per bit after lock at tt. The routed cell count misses the 6,000 aimed at, the cold slow slack is negative, and the flow took 24.7 CPU minutes against the 20 aimed at when run alone on 2 cores with the same settings (38.3 on the rehearsal's 8 threads); all three stand in `signoff/pending`.
 
-In that rehearsal `signoff/sinduo.toml` ended SIGNOFF FAIL on two rows that the commits after it settle: the setup slack row then held the cold slow corner (now printed beside it, the row holding the slow and fast corners as the specification sets it), and the new logic energy row, which now stands in `signoff/pending`. Its three faults were caught, and `signoff/tia.toml` ended SIGNOFF PASS with its fault caught. The rehearsal took 45 minutes (2,675 s) on 8 cores, with a second flow run of another folder sharing the cores, and 208 CPU minutes by `time` over the whole of `.ci/run`. Its CPU time by bench is below. Every process's CPU time and working folder was sampled once a second and booked to the bench of that folder, which misses processes shorter than a second. The flow runs in the flow scripts' own folder, so its figure is the CPU time of the OpenROAD and Yosys processes that the flow bench prints, plus its power replay.
+In that rehearsal `signoff/sinduo.toml` ended SIGNOFF OPEN, with 22 of its 23 rows met and the ss ramp on the pending list, and its three faults were caught. `signoff/tia.toml` ended SIGNOFF PASS with its fault caught, and `.ci/run` exited 0. The rehearsal took 47 minutes (2,791 s) on 8 cores, with four other simulation runs sharing the cores, and 191 CPU minutes by `time` over the whole of `.ci/run`. Its CPU time by bench is below. Every process's CPU time and working folder was sampled once a second and booked to the bench of that folder, which misses processes shorter than a second. The flow runs in the flow scripts' own folder, so its figure is the CPU time of the OpenROAD and Yosys processes that the flow bench prints, plus its power replay.
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| lane | tt, ss, ff | 52.1 |
-| flow | once | 52.3 (flow 47.4 on eight threads, power replay 4.9) |
-| link | tt, ss, ff | 35.3 |
-| trim | 3 corners × 3 temperatures | 32.2 |
-| logic | once, 18 cases | 8.8 |
-| tdac, tdac_step | tt, ss, ff | 5.0 |
+| lane | tt, ss, ff | 52.3 |
+| flow | once | 41.9 (flow 38.3 on eight threads, power replay 3.6) |
+| trim | 3 corners × 3 temperatures | 36.4 |
+| link | tt, ss, ff | 30.5 |
+| logic | once, 18 cases | 6.8 |
+| tdac, tdac_step | tt, ss, ff | 4.0 |
 | sampler | 30 mismatch samples | 2.5 |
-| unit tests, set-up, TIA layout and its configuration | once | 2.9 |
-| faults | ber at ss (8.0), logic (4.8), tdac_glitch at three corners (2.6), the TIA layout | 15.4 |
+| unit tests, set-up, TIA layout and its configuration | once | 3.0 |
+| faults | pad_diode_area (6.4), prbs_checker_wrong_tap (3.6), tdac_latch_clock_swapped (2.2) | 12.2 |
 
 The whole run is over the 100 CPU minutes that would let it finish within the hour on a 2-core machine, and the flow is over the 20 CPU minutes aimed at. Both stand in `signoff/pending`.
 
