@@ -598,7 +598,7 @@ The limit is 0.68 to 0.92 GHz.
      - 0.299 ns, 0.127 ns, 0, 5 %
      - ≥ 0, ≥ 0, 0, ≥ 5 %
 
-The CI run of commit 80a2e5a ended SIGNOFF OPEN for ``signoff/sinduo.toml`` (21 of 22 rows met, the ss ramp open) and SIGNOFF PASS for ``signoff/tia.toml``. The figures of the lean logic, from the clean-clone rehearsal of commit 62a2ff2, are given under Logic implementation and in the README, with that run's CPU time by bench (208 CPU minutes, 45 minutes on 8 cores). In the rehearsal the lane eye moved by at most 0.8 mV and the model's agreement by at most 0.8 points from those above, the trained AFE bandwidth at ss and −40 °C fell from 0.81 to 0.74 GHz, every other trained bandwidth was unchanged, and the ss ramp gave 408,190 errors.
+The CI run of commit 80a2e5a ended SIGNOFF OPEN for ``signoff/sinduo.toml`` (21 of 22 rows met, the ss ramp open) and SIGNOFF PASS for ``signoff/tia.toml``. The figures of the lean logic with its three clock gates, from the clean-clone rehearsal of commit 597569c, are given under Logic implementation and in the README, with that run's CPU time by bench (191 CPU minutes, 47 minutes on 8 cores shared with four other simulation runs). That rehearsal ended SIGNOFF OPEN for ``signoff/sinduo.toml`` (22 of 23 rows met, the ss ramp open) and SIGNOFF PASS for ``signoff/tia.toml``, and its lane, trim and link figures equal those of the rehearsal of commit 62a2ff2, the first with the lean logic. In that earlier rehearsal the lane eye moved by at most 0.8 mV and the model's agreement by at most 0.8 points from those above, the trained AFE bandwidth at ss and −40 °C fell from 0.81 to 0.74 GHz, every other trained bandwidth was unchanged, and the ss ramp gave 408,190 errors.
 
 Trainable input range
 ^^^^^^^^^^^^^^^^^^^^^
