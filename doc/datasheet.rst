@@ -625,7 +625,7 @@ Training succeeds over the OMA range below, at 10 dB extinction ratio, from ``ma
      - 80 µApp
      - 100 µApp: dc stuck low (0x22)
 
-With the schematic TIA of an earlier release, training at ss stopped at 10 µApp with PRBS errors (0x86), and the other ends were as above.
+With the schematic TIA (range recorded in commit 4794ff4), training at ss stopped at 10 µApp with PRBS errors (0x86), and the other ends were as above.
 
 The whole transistor lane was run at the ends of these ranges on commit d45759b, each from a copy of the project with the far end's OMA changed and ``signoff sim`` of the ``lane`` bench at the corner, outside CI. Each run trains the logic on the model at that OMA and carries 128 bits through the extracted TIA and the schematic blocks.
 

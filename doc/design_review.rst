@@ -21,7 +21,7 @@ The plan was reviewed against the specification before any circuit was designed,
      - Rebuilding the precoded sequence in tracking fails for either polarity at start and after any single error, and walks ``thh`` into the middle band within the ramp.
      - high
      - Monitor fractions are conditioned on decoded bits only and compared with their plateau at the eye centre. No sequence is rebuilt.
-     - ``ramp`` at every corner, the logic cases ``tracking_from_precoder_state_one`` and ``flipped_bit_after_lock``.
+     - ``ramp`` at tt and ff (the ss ramp fails, see ``signoff/pending``), the logic cases ``tracking_from_precoder_state_one`` and ``flipped_bit_after_lock``.
    * - 3
      - A constant stream passed the PRBS checker, the dc search saturated silently at overload, and dark input with a dark-side offset locked.
      - high
@@ -46,7 +46,7 @@ The plan was reviewed against the specification before any circuit was designed,
      - Trained at −40 °C and ramped to 125 °C, the clock-to-decision delay can drift by about 60 ps against about 55 ps of half eye. A ramp that re-centres the bench edges from each temperature's clock path hides this with a correction no hardware makes.
      - high
      - The ramp holds the bench clock edges at their trained position while every block delay drifts. If the eye cannot absorb the drift, a monitor-based phase error output is added for the host.
-     - ``ramp`` at every corner, run with ``sampling = frozen`` in the behavioural lane, so the sampling instants move only with the clock path's own drift.
+     - ``ramp`` at tt and ff (the ss ramp fails, see ``signoff/pending``), run with ``sampling = frozen`` in the behavioural lane, so the sampling instants move only with the clock path's own drift.
    * - 8
      - A binary threshold code stepping from 32 to 31 switches six bits on separately routed lines. With one bit 1 ns early the DAC briefly sees code 0 and moves the threshold by about 40 mV, more than half of a 60 mV eye.
      - high
@@ -81,7 +81,7 @@ The plan was reviewed against the specification before any circuit was designed,
      - The lane was asked to run from 20 to 100 µApp, beyond what training can reach at ss.
      - medium
      - The datasheet states the OMA range over which training succeeds at each corner, the lane completes without a time-step abort within it, and beyond it training stops with its cause.
-     - Training on the model at each corner over a sweep of OMA (datasheet), a lane run at 80 µApp at tt outside CI, the logic case ``overload_fails``.
+     - Training on the model at each corner over a sweep of OMA (datasheet), lane runs at 60 µApp at tt, ss and ff outside CI, the logic case ``overload_fails``.
    * - 15
      - The CPU budget of 120 CPU-minutes could not hold once trim, link and the fault reruns were counted.
      - medium
@@ -105,13 +105,13 @@ Verification of the built lane changed the design in the places below. Each fail
      - ``lane``, ``link`` and ``trim`` at ss, where training now locks.
    * - A dc loop moves idac after lock from middle-level samples.
      - The front end's dc output drifts by 80 to 135 mV over the ramp at a fixed idac, which carries the upper eye's centre below zero.
-     - ``ramp`` at every corner, the logic cases with the repeated word and the lost light.
+     - ``ramp`` at tt and ff (the ss ramp fails, see ``signoff/pending``), the logic cases with the repeated word and the lost light.
    * - The outer-level check steps vga down while the levels are out of range.
      - At ss and −40 °C the bandwidth step keeps bw 0, whose gain pushes the outer levels past the samplers' range.
      - ``afe_bandwidth`` at ss and −40 °C.
    * - The pad uses the kit's ESD diode variants.
      - The plain diodes' internal node stalled the lane transient and put a false current into the TIA input.
-     - ``lane`` at every corner, a lane run at 80 µApp at tt outside CI.
+     - ``lane`` at every corner, lane runs at 60 µApp at tt, ss and ff outside CI.
    * - The dc window's bit count and its half are derived from the window length, the median search of the bandwidth step starts in one place, and the density meter clears its totals as one register.
      - The constants 4064 and 2032 would have gone stale with a new window, and the duplicated blocks could have drifted apart.
      - ``logic``, and a Yosys equivalence proof of the density meter and of the sequencer with the derived bit count against the earlier RTL, run once outside CI. The half, derived afterwards, is 2032 as before.
@@ -123,7 +123,7 @@ Verification of the built lane changed the design in the places below. Each fail
      - ``afe_bandwidth`` at ss and −40 °C, and ``logic``.
    * - The tracker judges each probe in five registered stages, and the error total, the step timer, the dc search and the register read data each read a registered value.
      - The first routed logic missed setup at the slow corner by up to 8.4 ns, and the register read went combinationally through both host budgets.
-     - ``flow`` (setup and hold slack at the slow and fast corners), ``logic`` and ``ramp``.
+     - ``flow`` (setup and hold slack at the slow and fast corners), ``logic`` and ``ramp`` at tt and ff.
    * - The bandwidth step searches the top level's median from zero and leaves a code whose median reaches full scale unchosen.
      - With the typical set remade on the extracted TIA, the top level at bw 0 passed the monitor's full scale and the register read 0.328 against 0.476.
      - The logic case ``second_postcursor_matches_model`` on the remade set, and ``afe_bandwidth`` at every corner and temperature.
