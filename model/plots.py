@@ -11,6 +11,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import characterise  # noqa: E402
 import measure  # noqa: E402
 
 
@@ -44,17 +45,34 @@ def frontend(run, folder, out):
     figure.savefig(os.path.join(out, "frontend_response.png"), dpi=90)
 
 
-def eye(run, out):
+def threshold_volts(params, dac, code):
+    transfer = params["thresholds"][dac]
+    return transfer["offset_v"] + transfer["lsb_v"] * code
+
+
+def eye(run, folder, out):
     t, v, ui = run["t"], run["v"], float(run["ui"])
     instants = np.sort(run["instants"])
-    figure, axis = plt.subplots(figsize=(5, 3.6))
+    with open(os.path.join(folder, "params.json")) as handle:
+        params = json.load(handle)
+    with open(os.path.join(folder, "train", "result.json")) as handle:
+        codes = json.load(handle)["codes"]
+    oma = float(run["oma"]) if "oma" in run else characterise.OMA
+
+    figure, axis = plt.subplots(figsize=(5.4, 3.8))
     offsets = np.arange(-ui, ui, 2e-12)
     for instant in instants:
         axis.plot(offsets * 1e12, np.interp(instant + offsets, t, v) * 1e3, color="tab:blue", lw=0.4, alpha=0.5)
     axis.axvline(0, color="0.5", lw=0.6)
+
+    # data thresholds at the trained codes, through the measured DAC transfer
+    for dac, name, colour in [("high", "thh", "tab:red"), ("low", "thl", "tab:green")]:
+        level = threshold_volts(params, dac, codes[name]) * 1e3
+        axis.axhline(level, color=colour, lw=0.8, ls="--")
+        axis.text(offsets[0] * 1e12 + 4, level + 3, f"{name} {codes[name]}: {level:.1f} mV", color=colour, fontsize=7)
     axis.set_xlabel("time from sampling instant (ps)")
     axis.set_ylabel("sampler input, differential (mV)")
-    axis.set_title("typical lane, duobinary eye (extracted TIA)")
+    axis.set_title(f"{params['corner']} lane, {oma * 1e6:.0f} uApp OMA, {len(instants)} bits (extracted TIA)", fontsize=9)
     figure.tight_layout()
     figure.savefig(os.path.join(out, "lane_eye.png"), dpi=90)
 
@@ -67,7 +85,7 @@ def main():
         sys.exit(f"plots: no lane results in {sys.argv[1]}")
     run = np.load(path)
     frontend(run, sys.argv[1], sys.argv[2])
-    eye(run, sys.argv[2])
+    eye(run, sys.argv[1], sys.argv[2])
 
 
 if __name__ == "__main__":
