@@ -20,6 +20,10 @@ I_ZERO = OMA / (EXTINCTION - 1)
 I_ONE = EXTINCTION * I_ZERO
 I_MEAN = (I_ZERO + I_ONE) / 2
 
+# the lane's light can be moved off OMA for runs outside CI, while the parameter set
+# stays characterised at the mean photocurrent of OMA
+LANE_OMA_VARIABLE = "SINDUO_LANE_OMA_UAPP"
+
 CODE_WIDTHS = {"idac": 7, "bw": 3, "vga": 2, "thh": 7, "thl": 7, "thm": 8}
 SAMPLERS = ["h0", "h1", "h2", "h3", "l0", "l1", "l2", "l3", "m"]
 BW_CODES = range(8)
@@ -83,8 +87,30 @@ def pwl(points):
     return "pwl(\n+ " + "\n+ ".join(rows) + ")"
 
 
-def photocurrent(bits, start, zero=I_ZERO, one=I_ONE):
-    """bits as light, with linear edges centred on the bit boundaries"""
+def lane_oma():
+    """OMA of the lane's far end in A, from SINDUO_LANE_OMA_UAPP when it is set"""
+    text = os.environ.get(LANE_OMA_VARIABLE)
+    if text is None:
+        return OMA
+    try:
+        value = float(text) * 1e-6
+    except ValueError:
+        raise MeasureError(f"{LANE_OMA_VARIABLE}={text!r} is not an OMA in uApp") from None
+    if not np.isfinite(value) or value <= 0:
+        raise MeasureError(f"{LANE_OMA_VARIABLE}={text!r} is not a positive OMA in uApp")
+    return value
+
+
+def light_levels(oma):
+    """zero and one photocurrent at the far end's extinction ratio"""
+    zero = oma / (EXTINCTION - 1)
+    return zero, EXTINCTION * zero
+
+
+def photocurrent(bits, start, zero=None, one=None):
+    """bits as light, with linear edges centred on the bit boundaries, at the lane's OMA unless levels are given"""
+    if zero is None or one is None:
+        zero, one = light_levels(lane_oma())
     levels = np.where(np.asarray(bits) > 0, one, zero)
     points = [(0.0, zero)]
     previous = zero
@@ -544,12 +570,12 @@ def trim_table(trips):
 
 # front end transient
 
-def prbs_transient(env, codes, bits=None, name="frontend_prbs"):
+def prbs_transient(env, codes, bits=None, name="frontend_prbs", zero=None, one=None):
     """front end response to precoded PRBS7, samplers resting; returns time, differential output and the bits"""
     if bits is None:
         bits = prbs.precode(prbs.prbs7(FIT_BITS))
     nodes = static_codes(codes)
-    body = "\n".join([far_end(env, photocurrent(bits, DATA_START)), spice.afe_instance(nodes), FAST,
+    body = "\n".join([far_end(env, photocurrent(bits, DATA_START, zero, one)), spice.afe_instance(nodes), FAST,
                       ".save v(afe_p) v(afe_n)"])
     stop = DATA_START + (len(bits) + 1) * UI
     control = ("set wr_singlescale\nset wr_vecnames\n"

@@ -46,7 +46,7 @@ def children_cpu_s():
     return usage.ru_utime + usage.ru_stime
 
 
-def train_logic(params, workdir, stop="locked"):
+def train_logic(params, workdir, stop="locked", light=None):
     """codes that the logic finds on the model, and the CPU seconds of the Icarus runs
 
     A failed or missing training stops the bench.
@@ -57,7 +57,7 @@ def train_logic(params, workdir, stop="locked"):
         raise MeasureError(f"the training logic cannot be run: {error}") from error
     start = children_cpu_s()
     try:
-        result = train.train(params, workdir, stop=stop)
+        result = train.train(params, workdir, light=light, stop=stop)
     except (train.TrainError, MeasureError) as error:
         raise MeasureError(f"training did not run: {error}") from error
     return trained_codes(result, stop), children_cpu_s() - start
@@ -161,15 +161,16 @@ def channel_instants(wave, vdd, sampler_delay, tau, window):
     return instants, indices, offsets
 
 
-def frontend_history(env, params, codes, tau):
+def frontend_history(env, params, codes, tau, oma=characterise.OMA):
     """history table at the trained code from one front-end transient, and the check of the pulse
     fitted to it against the one from the ac sweep"""
     bw, vga, idac = codes["bw"], codes["vga"], codes["idac"]
-    t, v, bits = characterise.prbs_transient(env, codes)
+    zero, one = characterise.light_levels(oma)
+    t, v, bits = characterise.prbs_transient(env, codes, zero=zero, one=one)
     instants = DATA_START + np.arange(len(bits)) * UI + tau
     first = characterise.HISTORY_FROM
     measured = measure.sample(t, v, instants)
-    linear = characterise.linear_samples(params, bw, vga, idac, bits, instants)
+    linear = characterise.linear_samples(params, bw, vga, idac, bits, instants, zero=zero, one=one)
     table = characterise.history_table(measured, linear, bits, first)
     residual = measured[first:] - linear[first:]
     for n in range(first, len(bits)):
@@ -179,7 +180,7 @@ def frontend_history(env, params, codes, tau):
     pulse_t, pulse, _ = link.pulse_from_prbs(t, v, bits, DATA_START, UI, pre=2, post=characterise.FIT_POST)
     stored = params["afe"]["pulse"][key(bw, vga)]
     ac_t = stored["t0_s"] + stored["dt_s"] * np.arange(len(stored["v_per_a"]))
-    scale = characterise.I_ONE - characterise.I_ZERO
+    scale = one - zero
     difference = pulse - scale * np.interp(pulse_t, ac_t, stored["v_per_a"])
     return {"bw": bw, "vga": vga, "v": table}, {
         "linear_rms_v": float(np.sqrt(np.mean((measured[first:] - linear[first:]) ** 2))),
@@ -189,24 +190,25 @@ def frontend_history(env, params, codes, tau):
     }
 
 
-def model_eye_height(params, codes, offsets):
+def model_eye_height(params, codes, offsets, oma=characterise.OMA):
     """smaller duobinary eye of the behavioural model, each channel at its own instant"""
     import behaviour
-    light = behaviour.light_from_spec({"oma": characterise.OMA, "extinction_db": 10 * np.log10(characterise.EXTINCTION)})
+    light = behaviour.light_from_spec({"oma": oma, "extinction_db": 10 * np.log10(characterise.EXTINCTION)})
     heights = []
     for levels in behaviour.eye_levels(params, light, codes, np.asarray(offsets)):
         heights.append(min(levels["top"][0] - levels["middle"][1], levels["middle"][0] - levels["bottom"][1]))
     return float(min(heights))
 
 
-def lane_history(params, codes, wave, bits, instants, indices):
+def lane_history(params, codes, wave, bits, instants, indices, oma=characterise.OMA):
     """lane samples less the linear model, by the last three bits, with the rms left after the front end's table"""
     bw, vga, idac = codes["bw"], codes["vga"], codes["idac"]
     v = wave["v(xlane.afe_p)"] - wave["v(xlane.afe_n)"]
     times = np.concatenate(instants)
     index = np.concatenate(indices)
     measured = measure.sample(wave["time"], v, times)
-    linear = characterise.linear_samples(params, bw, vga, idac, bits, times)
+    zero, one = characterise.light_levels(oma)
+    linear = characterise.linear_samples(params, bw, vga, idac, bits, times, zero=zero, one=one)
     groups = {}
     for n, residual in zip(index, measured - linear):
         groups.setdefault(characterise.history_key(bits, n), []).append(residual)
@@ -218,16 +220,17 @@ def lane_history(params, codes, wave, bits, instants, indices):
 
 def lane_command(env):
     vdd = env["vdd"]
+    oma = characterise.lane_oma()
     params, dc, clock = characterise.parameter_set(env, generator(env, "lane"))
     write_params(env, params, "params_trained_on.json")
 
     # training on the model
-    codes, training_cpu = train_logic(params, os.path.join(env["dir"], "train"))
+    codes, training_cpu = train_logic(params, os.path.join(env["dir"], "train"), light={"oma": oma})
     bw, vga, idac = codes["bw"], codes["vga"], codes["idac"]
     tau = codes["instant_s"]
 
     # level corrections by bit history at the trained code
-    history, fit = frontend_history(env, params, codes, tau)
+    history, fit = frontend_history(env, params, codes, tau, oma)
     params["afe"]["history"] = history
     write_params(env, params)
 
@@ -250,10 +253,10 @@ def lane_command(env):
     instants, indices, offsets = channel_instants(wave, vdd, clock["aperture_s"], tau, window)
     eye = measure.duobinary_eye(t, v, instants, [levels[index] for index in indices], UI)
     energy = measure.energy_pj_per_bit(t, supply_current(wave), vdd, BIT_RATE, window[0], window[1])
-    model = model_eye_height(params, codes, offsets)
-    linear_model = model_eye_height(dict(params, afe=dict(params["afe"], history=None)), codes, offsets)
+    model = model_eye_height(params, codes, offsets, oma)
+    linear_model = model_eye_height(dict(params, afe=dict(params["afe"], history=None)), codes, offsets, oma)
     model_error = 100.0 if eye["height"] <= 0 else 100 * abs(model - eye["height"]) / eye["height"]
-    lane_table, lane_linear_rms, lane_history_rms = lane_history(params, codes, wave, precoded, instants, indices)
+    lane_table, lane_linear_rms, lane_history_rms = lane_history(params, codes, wave, precoded, instants, indices, oma)
     with open(os.path.join(env["dir"], "history.json"), "w") as handle:
         json.dump({"frontend": history["v"], "lane": lane_table, "instant_s": tau}, handle, indent=1)
 
@@ -272,7 +275,7 @@ def lane_command(env):
         ("clock_spread_ps", 1e12 * (max(delays) - min(delays))), ("clock_delay_ps", 1e12 * max(delays)),
         ("sampler_aperture_ps", 1e12 * clock["aperture_s"]),
         ("sampling_offset_ps", 1e12 * max(abs(offset - tau) for offset in offsets)),
-        ("instant_ps", 1e12 * tau), ("training_cpu_s", training_cpu),
+        ("instant_ps", 1e12 * tau), ("training_cpu_s", training_cpu), ("oma_uapp", 1e6 * oma),
     ]
     figures += [(f"{name}_code", value) for name, value in codes.items() if name != "instant_s"]
     for name, value in figures:

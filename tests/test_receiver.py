@@ -38,6 +38,44 @@ def test_photocurrent_levels_and_edges():
     assert t[2] - t[1] == pytest.approx(100e-12 / 0.8)
 
 
+def test_photocurrent_follows_the_lane_oma(monkeypatch):
+    monkeypatch.setenv(characterise.LANE_OMA_VARIABLE, "20")
+    _, i = pwl_points(characterise.photocurrent([0, 1, 1, 0], 1e-9))
+    assert i.max() - i.min() == pytest.approx(20e-6)
+    assert i.max() / i.min() == pytest.approx(10)
+
+    # levels given by the caller win over the variable
+    _, i = pwl_points(characterise.photocurrent([0, 1, 1, 0], 1e-9, 1e-6, 81e-6))
+    assert (i.min(), i.max()) == pytest.approx((1e-6, 81e-6))
+
+
+# far end's OMA
+
+def test_lane_oma_default(monkeypatch):
+    monkeypatch.delenv(characterise.LANE_OMA_VARIABLE, raising=False)
+    assert characterise.lane_oma() == characterise.OMA == pytest.approx(40e-6)
+
+
+@pytest.mark.parametrize("text, oma", [("20", 20e-6), ("60", 60e-6), ("80.5", 80.5e-6)])
+def test_lane_oma_in_uapp(monkeypatch, text, oma):
+    monkeypatch.setenv(characterise.LANE_OMA_VARIABLE, text)
+    assert characterise.lane_oma() == pytest.approx(oma)
+
+
+@pytest.mark.parametrize("text", ["", "abc", "20e", "0", "-20", "nan", "inf"])
+def test_lane_oma_garbled(monkeypatch, text):
+    monkeypatch.setenv(characterise.LANE_OMA_VARIABLE, text)
+    with pytest.raises(MeasureError):
+        characterise.lane_oma()
+
+
+def test_light_levels_at_ten_to_one():
+    zero, one = characterise.light_levels(60e-6)
+    assert one - zero == pytest.approx(60e-6)
+    assert one / zero == pytest.approx(10)
+    assert characterise.light_levels(characterise.OMA) == pytest.approx((characterise.I_ZERO, characterise.I_ONE))
+
+
 # word decoding
 
 def words_waveform(words, vdd=1.8):
@@ -167,6 +205,40 @@ def test_lane_history_recovers_a_level_shift():
     assert table["011"] == pytest.approx(-0.002, abs=1e-6)
     assert 0.002 < linear_rms < 0.004
     assert history_rms < 1e-6
+
+
+def test_lane_history_at_another_oma():
+    from test_characterise import box_params
+    params = box_params()
+    bits = prbs.precode(prbs.prbs7(200))
+    t = characterise.DATA_START + np.arange(0, 200 * UI, UI / 8)
+    zero, one = characterise.light_levels(20e-6)
+    v = characterise.linear_samples(params, 3, 1, 8, bits, t, zero=zero, one=one)
+    wave = {"time": t, "v(xlane.afe_p)": v / 2, "v(xlane.afe_n)": -v / 2}
+    indices = [np.arange(40 + k, 190, 4) for k in range(4)]
+    instants = [characterise.DATA_START + (n + 0.5) * UI for n in indices]
+    params["afe"]["history"] = {"bw": 3, "vga": 1, "v": {f"{a}{b}{c}": 0.0 for a in "01" for b in "01" for c in "01"}}
+    codes = {"bw": 3, "vga": 1, "idac": 8}
+    _, linear_rms, _ = receiver.lane_history(params, codes, wave, bits, instants, indices, 20e-6)
+    assert linear_rms < 1e-9
+
+    # read at 40 uApp the one level misses by 111 mV and the zero level by 11 mV
+    _, linear_rms, _ = receiver.lane_history(params, codes, wave, bits, instants, indices)
+    assert 0.07 < linear_rms < 0.09
+
+
+# model eye
+
+def test_model_eye_height_scales_with_oma():
+    from test_behaviour import codes, duobinary_set
+    params = duobinary_set()
+    params["afe"]["swing_v"] = 1e3
+    trained = codes(idac=8, bw=3, vga=1)
+    offsets = [UI / 2] * 4
+    # a two-UI box of 2000 V/A puts the eyes 2000 V/A times the OMA apart
+    assert receiver.model_eye_height(params, trained, offsets) == pytest.approx(0.080, rel=1e-6)
+    for oma in (20e-6, 60e-6, 80e-6):
+        assert receiver.model_eye_height(params, trained, offsets, oma) == pytest.approx(2000 * oma, rel=1e-6)
 
 
 def test_children_cpu_counts_a_finished_child():
