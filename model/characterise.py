@@ -1,4 +1,5 @@
 import os
+import re
 
 import numpy as np
 
@@ -175,70 +176,79 @@ def tanh_swing(current, output, ohms, fit_range):
     return float(candidates[best])
 
 
-def dc_transfers(env, bw=3, vga=3):
-    """idac and threshold DAC transfers, offset, common modes, soft limit and mute at one code"""
+def front_end_circuit(env, codes):
+    """the front end with every code pin on a source, and a second idac on its own bias whose output is
+    held at the TIA input, which measures the sink current"""
     vdd = env["vdd"]
-    nodes = static_codes({"bw": bw, "vga": vga})
-    driven, sources = driven_codes(["idac", "thh", "thl", "thm", "mute"], {}, vdd)
+    nodes = static_codes({})
+    driven, sources = driven_codes(["idac", "bw", "vga", "thh", "thl", "thm", "mute"], codes, vdd)
     nodes.update(driven)
-
-    # a second idac on its own bias, its output held at the TIA input, measures the sink current
     probe = ["xbias_probe iref_probe vbn_probe vbp_probe supply 0 bias",
              "iiref_probe 0 iref_probe dc 10u",
              "xidac_probe probe idac0 idac1 idac2 idac3 idac4 idac5 idac6 vbn_probe vbp_probe supply 0 idac",
              "vprobe probe 0 dc 0.9"]
-    body = "\n".join([far_end(env, f"dc {I_MEAN:.6e}"), sources, spice.afe_instance(nodes)] + probe + [".option klu"])
-    report = ("let afe = v(afe_p) - v(afe_n)\n"
-              "let afe_cm = (v(afe_p) + v(afe_n)) / 2\n"
-              "let th_h = v(th_hp) - v(th_hn)\n"
-              "let th_l = v(th_lp) - v(th_ln)\n"
-              "let th_m = v(th_mp) - v(th_mn)\n"
-              "let th_cm = (v(th_hp) + v(th_hn)) / 2\n"
-              "let pd_v = v(pd)\n")
-    steps = ["op", report, 'echo "@ afe_cm $&afe_cm"', 'echo "@ th_cm $&th_cm"']
+    return "\n".join([far_end(env, f"dc {I_MEAN:.6e} ac 1"), sources, spice.afe_instance(nodes)] + probe
+                     + [".option klu"])
 
-    threshold_codes = [0, 64, 127]
-    for code in threshold_codes:
+
+DC_REPORT = ("let afe = v(afe_p) - v(afe_n)\n"
+             "let afe_cm = (v(afe_p) + v(afe_n)) / 2\n"
+             "let th_h = v(th_hp) - v(th_hn)\n"
+             "let th_l = v(th_lp) - v(th_ln)\n"
+             "let th_m = v(th_mp) - v(th_mn)\n"
+             "let th_cm = (v(th_hp) + v(th_hn)) / 2\n"
+             "let pd_v = v(pd)\n")
+DC_CODES = {"bw": 3, "vga": 3}
+THRESHOLD_CODES = [0, 64, 127]
+IDAC_CODES = list(range(0, 128, 12)) + [127]
+
+
+def dc_steps(vdd):
+    """idac and threshold DAC transfers, offset, common modes, soft limit and mute, all at DC_CODES"""
+    steps = ["op", DC_REPORT, 'echo "@ afe_cm $&afe_cm"', 'echo "@ th_cm $&th_cm"']
+    for code in THRESHOLD_CODES:
         steps += [alter_code("thh", code, vdd), alter_code("thl", code, vdd), alter_code("thm", code, vdd),
-                  "op", report,
+                  "op", DC_REPORT,
                   f'echo "@ th_h{code} $&th_h"', f'echo "@ th_l{code} $&th_l"', f'echo "@ th_m{code} $&th_m"']
     for magnitude in [127]:
-        steps += [alter_code("thm", signed_code(-magnitude, 8), vdd), "op", report,
+        steps += [alter_code("thm", signed_code(-magnitude, 8), vdd), "op", DC_REPORT,
                   f'echo "@ th_mneg{magnitude} $&th_m"']
     steps += [alter_code("thh", 0, vdd), alter_code("thl", 0, vdd), alter_code("thm", 0, vdd)]
 
-    # the TIA input is a virtual ground, so the probe holds the voltage of the first operating point
-    idac_codes = list(range(0, 128, 12)) + [127]
+    # the TIA input is a virtual ground, so the probe holds the voltage of the first operating point;
+    # each output is also kept in a variable for the balance search
     steps += ["alter vprobe dc=$&pd_v"]
-    for code in idac_codes:
-        steps += [alter_code("idac", code, vdd), "op", report, "let sink = -i(vprobe)",
-                  f'echo "@ afe{code} $&afe"', f'echo "@ sink{code} $&sink"']
+    for code in IDAC_CODES:
+        steps += [alter_code("idac", code, vdd), "op", DC_REPORT, "let sink = -i(vprobe)",
+                  f'echo "@ afe{code} $&afe"', f'echo "@ sink{code} $&sink"', f'set afe{code} = "$&afe"']
 
     # soft limit: the input current swept around the balance, set from the code sweep in python
-    steps += ["alter vc_mute dc=%g" % vdd, alter_code("idac", 64, vdd), "op", report, 'echo "@ mute $&afe"',
+    steps += ["alter vc_mute dc=%g" % vdd, alter_code("idac", 64, vdd), "op", DC_REPORT, 'echo "@ mute $&afe"',
               "alter vc_mute dc=0"]
-    text = spice.deck_text(env, "sinduo dc transfers", body, "\n".join(steps))
-    results = spice.run(env, "dc_transfers", text)
+    return steps
 
-    get = lambda names: spice.need(results, names, "dc_transfers")  # noqa: E731
+
+def dc_figures(results, deck):
+    """the figures of dc_steps from the values that the deck echoed"""
+    get = lambda names: spice.need(results, names, deck)  # noqa: E731
     afe_cm, th_cm, mute_v = get(["afe_cm", "th_cm", "mute"])
-    high = get([f"th_h{code}" for code in threshold_codes])
-    low = get([f"th_l{code}" for code in threshold_codes])
-    monitor = get([f"th_m{code}" for code in threshold_codes])
+    high = get([f"th_h{code}" for code in THRESHOLD_CODES])
+    low = get([f"th_l{code}" for code in THRESHOLD_CODES])
+    monitor = get([f"th_m{code}" for code in THRESHOLD_CODES])
     monitor_negative = get(["th_mneg127"])
-    outputs = get([f"afe{code}" for code in idac_codes])
-    sinks = get([f"sink{code}" for code in idac_codes])
+    outputs = get([f"afe{code}" for code in IDAC_CODES])
+    sinks = get([f"sink{code}" for code in IDAC_CODES])
 
-    idac_lsb, idac_zero = line_fit(idac_codes, sinks)
+    idac_lsb, idac_zero = line_fit(IDAC_CODES, sinks)
     if not idac_lsb > 0:
         raise MeasureError(f"idac sinks less current at higher codes (slope {idac_lsb:.3g} A a code)")
-    high_lsb, high_offset = line_fit(threshold_codes, high)
-    low_lsb, low_offset = line_fit(threshold_codes, low)
-    monitor_lsb, monitor_offset = line_fit(threshold_codes + [-127], monitor + monitor_negative)
+    high_lsb, high_offset = line_fit(THRESHOLD_CODES, high)
+    low_lsb, low_offset = line_fit(THRESHOLD_CODES, low)
+    monitor_lsb, monitor_offset = line_fit(THRESHOLD_CODES + [-127], monitor + monitor_negative)
 
     # the idac sweep is also a sweep of the net input current, which gives the soft limit
-    balance = balance_code(idac_codes, outputs)
-    net = I_MEAN - (idac_lsb * np.array(idac_codes) + idac_zero)
+    balance = balance_code(IDAC_CODES, outputs)
+    net = I_MEAN - (idac_lsb * np.array(IDAC_CODES) + idac_zero)
     centre = np.argsort(np.abs(net))[:3]
     ohms, offset = line_fit(net[centre], np.array(outputs)[centre])
     swing = tanh_swing(net, np.array(outputs) - offset, ohms, SWING_FIT)
@@ -247,22 +257,46 @@ def dc_transfers(env, bw=3, vga=3):
         "idac_lsb_a": idac_lsb, "idac_fixed_a": -idac_zero, "idac_balance": balance,
         "offset_v": offset, "ohms_dc": ohms, "swing_v": swing,
         "high": (high_offset, high_lsb), "low": (low_offset, low_lsb), "monitor": (monitor_offset, monitor_lsb),
-        "idac_codes": idac_codes, "idac_outputs": outputs,
+        "idac_codes": IDAC_CODES, "idac_outputs": outputs,
     }
+
+
+def dc_transfers(env):
+    """the dc figures alone"""
+    circuit = front_end_circuit(env, DC_CODES)
+    text = spice.deck_text(env, "sinduo dc transfers", circuit, "\n".join(dc_steps(env["vdd"])))
+    return dc_figures(spice.run(env, "dc_transfers", text), "dc_transfers")
 
 
 # small signal
 
-def ac_responses(env, idac, codes=None):
-    """complex response, photocurrent to the loaded sampler input, for each bw,vga code, with the dc output
-    at the nominal gain"""
-    vdd = env["vdd"]
-    codes = codes or [(bw, vga) for bw in BW_CODES for vga in VGA_CODES]
-    nodes = static_codes({"idac": idac})
-    driven, sources = driven_codes(["bw", "vga"], {"bw": codes[0][0], "vga": codes[0][1]}, vdd)
-    nodes.update(driven)
-    body = "\n".join([far_end(env, f"dc {I_MEAN:.6e} ac 1"), sources, spice.afe_instance(nodes),
-                      ".option klu"])
+def balance_steps(vdd):
+    """idac set to the balance of the code sweep, rounded, found as balance_code finds it"""
+    steps = ["let balance = -1"]
+    for low, high in zip(IDAC_CODES, IDAC_CODES[1:]):
+        steps += [f"if (balance lt 0) and (($afe{low} eq 0) or (($afe{low} lt 0) ne ($afe{high} lt 0)))",
+                  f"let balance = {low} + {high - low} * $afe{low} / ($afe{low} - $afe{high})",
+                  "end"]
+    # with no crossing the code stays at 0, and balance_code stops the bench
+    steps += ["let idac = floor(balance + 0.5) * (balance ge 0)", 'echo "@ idac_used $&idac"']
+    for bit in range(CODE_WIDTHS["idac"]):
+        steps += [f"let level = {vdd:.6g} * (floor(idac / {2 ** bit}) - 2 * floor(idac / {2 ** (bit + 1)}))",
+                  f"alter vc_idac{bit} dc=$&level"]
+    return steps
+
+
+def balanced_idac(used, balance):
+    """the idac code that the deck chose, checked against the balance found from its echoed outputs"""
+    if not abs(used - balance) <= 0.5 + 1e-9 or used != int(used):
+        raise MeasureError(f"the deck ran the small-signal analyses at idac {used:g}, the balance is {balance:.3f}")
+    return int(used)
+
+
+def small_signal_steps(codes, noise, vdd):
+    """ac at every code with the operating point at the nominal gain, then .noise at the codes in noise
+
+    .noise runs last under the default solver, because KLU does not support it.
+    """
     steps = ["set wr_singlescale", "set wr_vecnames"]
     for bw, vga in codes:
         steps += [alter_code("bw", bw, vdd), alter_code("vga", vga, vdd)]
@@ -271,33 +305,30 @@ def ac_responses(env, idac, codes=None):
         steps += [f"ac lin {AC_POINTS} 1e3 {AC_STOP:.4e}",
                   "let re_h = real(v(afe_p) - v(afe_n))", "let im_h = imag(v(afe_p) - v(afe_n))",
                   f"wrdata ac_{bw}_{vga}.txt re_h im_h", f'echo "@ ac_{bw}_{vga} 1"', "destroy all"]
-    results = spice.run(env, "ac", spice.deck_text(env, "sinduo front end ac by code", body, "\n".join(steps)))
-    spice.need(results, [f"ac_{bw}_{vga}" for bw, vga in codes], "ac")
+    steps.append("option sparse")
+    for bw, vga in noise:
+        steps += [alter_code("bw", bw, vdd), alter_code("vga", vga, vdd),
+                  f"noise v(afe_p,afe_n) iph dec {NOISE_POINTS} {NOISE_START:.3e} {NOISE_STOP:.3e}",
+                  "setplot", f'echo "@ noise_{bw}_{vga} $&onoise_total"', "destroy all"]
+    return steps
+
+
+def ac_responses(env, results, codes, deck):
+    """complex response, photocurrent to the loaded sampler input, and the dc output at the nominal gain"""
+    spice.need(results, [f"ac_{bw}_{vga}" for bw, vga in codes], deck)
     responses = {}
     for bw, vga in codes:
         wave = measure.read_wrdata(os.path.join(env["dir"], f"ac_{bw}_{vga}.txt"))
-        dc_out = spice.need(results, [f"dc_{bw}_{vga}"], "ac")[0] if vga == NOMINAL_CODE[1] else None
+        dc_out = spice.need(results, [f"dc_{bw}_{vga}"], deck)[0] if vga == NOMINAL_CODE[1] else None
         responses[(bw, vga)] = (wave["frequency"], wave["re_h"] + 1j * wave["im_h"], dc_out)
     return responses
 
 
-def output_noise(env, idac, codes=None):
-    """rms noise at the sampler input for each bw,vga code; the deck runs without KLU, which breaks .noise"""
-    vdd = env["vdd"]
-    codes = codes or [(bw, vga) for bw in BW_CODES for vga in VGA_CODES]
-    nodes = static_codes({"idac": idac})
-    driven, sources = driven_codes(["bw", "vga"], {"bw": codes[0][0], "vga": codes[0][1]}, vdd)
-    nodes.update(driven)
-    body = "\n".join([far_end(env, f"dc {I_MEAN:.6e} ac 1"), sources, spice.afe_instance(nodes)])
-    steps = []
-    for bw, vga in codes:
-        steps += [alter_code("bw", bw, vdd), alter_code("vga", vga, vdd),
-                  f"noise v(afe_p,afe_n) iph dec {NOISE_POINTS} {NOISE_START:.3e} {NOISE_STOP:.3e}",
-                  "setplot", f'echo "@ noise_{bw}_{vga} $&onoise_total"']
-    results = spice.run(env, "noise", spice.deck_text(env, "sinduo front end noise by code", body, "\n".join(steps)))
+def output_noise(results, codes, deck):
+    """rms noise at the sampler input"""
     noise = {}
     for bw, vga in codes:
-        value = spice.need(results, [f"noise_{bw}_{vga}"], "noise")[0]
+        value = spice.need(results, [f"noise_{bw}_{vga}"], deck)[0]
         if not value > 0:
             raise MeasureError(f"noise at code {bw},{vga} is {value}")
         noise[(bw, vga)] = value
@@ -388,35 +419,41 @@ def clock_delay(crossing, source_delay):
     return float((crossing - source_edge) % PERIOD)
 
 
-def clock_path(env, codes):
-    """bench edge to each sampler's clock pin, every load in place, first edge of each phase"""
-    vdd = env["vdd"]
-    nodes = static_codes(codes)
-    delays = [0.2e-9 + k * UI for k in range(4)]
-    nodes.update({"rst": "rst"})
-    reset_end = 0.1e-9
-    body = "\n".join([
-        far_end(env, f"dc {I_MEAN:.6e}"),
-        clock_sources(delays, vdd),
-        f"vrst rst_source 0 pwl(0 {vdd:.6g} {reset_end:.4e} {vdd:.6g} {reset_end + 50e-12:.4e} 0)",
-        "rrst rst_source rst 100",
-        output_loads(), spice.lane_instance(nodes), FAST])
-    stop = delays[3] + 2 * UI
-    control = ("set wr_singlescale\nset wr_vecnames\n"
-               f"tran 2p {stop:.4e} 0 {MAX_STEP:.0e}\n"
-               "wrdata clock_path.txt v(xlane.clk0) v(xlane.clk1) v(xlane.clk2) v(xlane.clk3)\n"
-               'echo "@ ran 1"')
-    results = spice.run(env, "clock_path", spice.deck_text(env, "sinduo clock path", body, control))
-    spice.need(results, ["ran"], "clock_path")
-    wave = measure.read_wrdata(os.path.join(env["dir"], "clock_path.txt"))
-    path = []
-    for k in range(4):
-        rising = measure.crossings(wave["time"], wave[f"v(xlane.clk{k})"], vdd / 2, rising=True)
-        late = rising[rising > delays[k]]
-        if len(late) < 1:
-            raise MeasureError(f"clock phase {k} does not reach its samplers")
-        path.append(clock_delay(late[0], delays[k]))
-    return path
+def lane_without_front_end(path=os.path.join(spice.ROOT, "spice", "lane.spice")):
+    """rx_lane less its front end xafe, as subcircuit rx_clocks, with the front end's outputs as ports"""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    match = re.search(r"^\.subckt\s+rx_lane\s(.*?)^\.ends", text, re.S | re.M | re.I)
+    if not match:
+        raise MeasureError(f"{path} defines no subcircuit rx_lane")
+    lines = match.group(1).replace("\n+", " ").splitlines()
+    ports, body = lines[0].split(), lines[1:]
+    front = [line for line in body if line.split()[:1] == ["xafe"]]
+    if len(front) != 1:
+        raise MeasureError(f"rx_lane in {path} holds {len(front)} instances named xafe, not one")
+    kept = [line for line in body if line is not front[0]]
+    used = set()
+    for line in kept:
+        if line.strip() and not line.lstrip().startswith("*"):
+            used.update(line.split(";")[0].split()[1:])
+    outputs = [net for net in front[0].split()[1:-1] if net not in ports and net in used]
+    ports = [port for port in ports if port in used] + outputs
+    header = [".subckt rx_clocks " + " ".join(ports[:12])]
+    header += ["+ " + " ".join(ports[start:start + 12]) for start in range(12, len(ports), 12)]
+    return ports, "\n".join(header + kept + [".ends rx_clocks"])
+
+
+def front_end_levels(dc):
+    """the front end's outputs at rest: no input signal, thresholds at code 0"""
+    cm, th_cm = dc["afe_cm_v"], dc["th_cm_v"]
+    levels = {"afe_p": cm, "afe_n": cm}
+    for name, letter in [("high", "h"), ("low", "l"), ("monitor", "m")]:
+        offset = dc[name][0]
+        levels.update({f"th_{letter}p": th_cm + offset / 2, f"th_{letter}n": th_cm - offset / 2})
+    return levels
 
 
 def step_instant(decided, first, spacing):
@@ -426,6 +463,46 @@ def step_instant(decided, first, spacing):
         raise MeasureError(f"sampler aperture not bracketed: decisions {decided}")
     # each step takes 2 ps to rise, so its midpoint lies 1 ps after its start
     return first + (flips[0] - 0.5) * spacing + 1e-12
+
+
+def clock_path(env, dc):
+    """bench edge to each sampler's clock pin, first edge of each phase, on the lane less its front end
+
+    The front end's outputs are held at their dc levels, and every load of the four phases
+    is in place.
+    """
+    vdd = env["vdd"]
+    delays = [0.2e-9 + k * UI for k in range(4)]
+    reset_end = 0.1e-9
+    ports, cell = lane_without_front_end()
+    levels = front_end_levels(dc)
+    outputs = [port for port in ports if port.startswith(("afe_", "th_"))]
+    if sorted(outputs) != sorted(levels):
+        raise MeasureError("the lane's front end drives " + ", ".join(outputs) + ", not the nets held here")
+    nodes = {port: "0" for port in ports if port.startswith("trim_")}
+    body = "\n".join([
+        f"vsupply supply 0 {vdd:.6g}",
+        clock_sources(delays, vdd),
+        f"vrst rst_source 0 pwl(0 {vdd:.6g} {reset_end:.4e} {vdd:.6g} {reset_end + 50e-12:.4e} 0)",
+        "rrst rst_source rst 100",
+        output_loads(), cell, spice.instance("xclocks", "rx_clocks", ports, nodes)]
+        + [f"v{net} {net} 0 dc {level:.6f}" for net, level in levels.items()] + [FAST])
+    stop = delays[3] + 2 * UI
+    control = ("set wr_singlescale\nset wr_vecnames\n"
+               f"tran 2p {stop:.4e} 0 {MAX_STEP:.0e}\n"
+               "wrdata clock_path.txt v(xclocks.clk0) v(xclocks.clk1) v(xclocks.clk2) v(xclocks.clk3)\n"
+               'echo "@ ran 1"')
+    results = spice.run(env, "clock_path", spice.deck_text(env, "sinduo clock path", body, control))
+    spice.need(results, ["ran"], "clock_path")
+    wave = measure.read_wrdata(os.path.join(env["dir"], "clock_path.txt"))
+    path = []
+    for k in range(4):
+        rising = measure.crossings(wave["time"], wave[f"v(xclocks.clk{k})"], vdd / 2, rising=True)
+        late = rising[rising > delays[k]]
+        if len(late) < 1:
+            raise MeasureError(f"clock phase {k} does not reach its samplers")
+        path.append(clock_delay(late[0], delays[k]))
+    return path
 
 
 def aperture(env, cm, path):
@@ -477,54 +554,92 @@ def trip_bracket(levels, decisions):
     return float(levels[turns[0]]), float(levels[turns[0] + 1])
 
 
+def agreed(found, used, tolerance, what):
+    """a figure that the deck computed for itself, checked against the one found from its waveforms"""
+    if not abs(found - used) <= tolerance:
+        raise MeasureError(f"{what}: the deck used {used:.6g}, its waveforms give {found:.6g}")
+    return found
+
+
 def sampler_trips(env, afe_cm, th_cm, magnitudes=TRIM_BITS):
     """trip point of one sampler at trim code 0 and at each positive magnitude, differential volts
 
     Each pass holds one input level a clock period and narrows every sampler's bracket
-    ninefold, so two passes reach 0.8 mV.
+    ninefold, so two passes reach 0.8 mV. Every pass runs in one deck, which reads the
+    decisions of a pass and sets the levels of the next itself.
     """
     vdd = env["vdd"]
     codes = [0] + list(magnitudes)
     count = len(codes)
+    first_edge = 0.5e-9
+    stop = first_edge + (SAMPLER_LEVELS - 0.5) * PERIOD + PERIOD / 4
+    # level m is held over rising edge m and changes while the clock is low
+    changes = [first_edge + (m - 0.5) * PERIOD + PERIOD / 4 for m in range(1, SAMPLER_LEVELS)]
+    points = [(0.0, 0)] + [(change + side, m - 1 + (side > 0))
+                           for m, change in enumerate(changes, start=1) for side in (-10e-12, 10e-12)]
+    # decision of edge m read just before the next input change
+    reads = [first_edge + (m + 0.5) * PERIOD + PERIOD / 4 - 20e-12 for m in range(SAMPLER_LEVELS)]
+
+    lines = [f"vsupply supply 0 {vdd:.6g}", f"vth_p thp 0 dc {th_cm:.6f}", f"vth_n thn 0 dc {th_cm:.6f}",
+             f"vck ck_source 0 pulse(0 {vdd:.6g} {first_edge - CLOCK_EDGE / 2:.4e} {CLOCK_EDGE:.3e} "
+             f"{CLOCK_EDGE:.3e} {PERIOD / 2 - CLOCK_EDGE:.6e} {PERIOD:.6e})"]
+    levels = np.linspace(*SAMPLER_RANGE, SAMPLER_LEVELS)
+    for n, code in enumerate(codes):
+        trims = " ".join("supply" if bit else "0" for bit in spice.code_bits(code, 5))
+        lines += [f"rck{n} ck_source ck{n} 100", f"xcb{n} ck{n} clk{n} supply 0 clkbuf",
+                  f"cl{n} clk{n} 0 60f",
+                  f"vinp{n} inp{n} 0 {pwl([(at, afe_cm + levels[m] / 2) for at, m in points])}",
+                  f"vinn{n} inn{n} 0 {pwl([(at, afe_cm - levels[m] / 2) for at, m in points])}",
+                  f"xs{n} inp{n} inn{n} thp thn clk{n} q{n} qb{n} {trims} supply 0 sampler"]
+    lines.append(FAST)
+
+    probes = " ".join(f"v(q{n})" for n in range(count))
+    steps = ["set wr_singlescale", "set wr_vecnames"]
+    for n in range(count):
+        steps += [f"set low{n} = {SAMPLER_RANGE[0]!r}", f"set high{n} = {SAMPLER_RANGE[1]!r}"]
+    for number in range(SAMPLER_PASSES):
+        if number > 0:
+            steps += refine_steps(number, count, afe_cm, points, reads, vdd)
+        steps += [f"tran 2p {stop:.4e} 0 10p", f"wrdata sampler_{number}.txt {probes}"]
+    steps.append('echo "@ ran 1"')
+    results = spice.run(env, "sampler", spice.deck_text(env, "sinduo sampler trip points by trim code",
+                                                        "\n".join(lines), "\n".join(steps)))
+    spice.need(results, ["ran"], "sampler")
+
     low = np.full(count, SAMPLER_RANGE[0])
     high = np.full(count, SAMPLER_RANGE[1])
-    first_edge = 0.5e-9
     for number in range(SAMPLER_PASSES):
-        levels = [np.linspace(low[n], high[n], SAMPLER_LEVELS) for n in range(count)]
-        lines = [f"vsupply supply 0 {vdd:.6g}", f"vth_p thp 0 dc {th_cm:.6f}", f"vth_n thn 0 dc {th_cm:.6f}",
-                 f"vck ck_source 0 pulse(0 {vdd:.6g} {first_edge - CLOCK_EDGE / 2:.4e} {CLOCK_EDGE:.3e} "
-                 f"{CLOCK_EDGE:.3e} {PERIOD / 2 - CLOCK_EDGE:.6e} {PERIOD:.6e})"]
-        for n, code in enumerate(codes):
-            # level m is held over rising edge m and changes while the clock is low
-            points_p = [(0.0, afe_cm + levels[n][0] / 2)]
-            points_n = [(0.0, afe_cm - levels[n][0] / 2)]
-            for m in range(1, SAMPLER_LEVELS):
-                change = first_edge + (m - 0.5) * PERIOD + PERIOD / 4
-                for at, level in [(change - 10e-12, levels[n][m - 1]), (change + 10e-12, levels[n][m])]:
-                    points_p.append((at, afe_cm + level / 2))
-                    points_n.append((at, afe_cm - level / 2))
-            trims = " ".join("supply" if bit else "0" for bit in spice.code_bits(code, 5))
-            lines += [f"rck{n} ck_source ck{n} 100", f"xcb{n} ck{n} clk{n} supply 0 clkbuf",
-                      f"cl{n} clk{n} 0 60f",
-                      f"vinp{n} inp{n} 0 {pwl(points_p)}", f"vinn{n} inn{n} 0 {pwl(points_n)}",
-                      f"xs{n} inp{n} inn{n} thp thn clk{n} q{n} qb{n} {trims} supply 0 sampler"]
-        stop = first_edge + (SAMPLER_LEVELS - 0.5) * PERIOD + PERIOD / 4
-        probes = " ".join(f"v(q{n})" for n in range(count))
-        control = ("set wr_singlescale\nset wr_vecnames\n"
-                   f"tran 2p {stop:.4e} 0 10p\n"
-                   f"wrdata sampler_{number}.txt {probes}\n"
-                   'echo "@ ran 1"')
-        name = f"sampler_{number}"
-        results = spice.run(env, name, spice.deck_text(env, "sinduo sampler trip points by trim code",
-                                                       "\n".join(lines) + "\n" + FAST, control))
-        spice.need(results, ["ran"], name)
-        wave = measure.read_wrdata(os.path.join(env["dir"], f"{name}.txt"))
-        # decision of edge m read just before the next input change
-        reads = [first_edge + (m + 0.5) * PERIOD + PERIOD / 4 - 20e-12 for m in range(SAMPLER_LEVELS)]
+        wave = measure.read_wrdata(os.path.join(env["dir"], f"sampler_{number}.txt"))
         for n in range(count):
             decisions = measure.sample(wave["time"], wave[f"v(q{n})"], reads) > vdd / 2
-            low[n], high[n] = trip_bracket(levels[n], decisions)
+            low[n], high[n] = trip_bracket(np.linspace(low[n], high[n], SAMPLER_LEVELS), decisions)
+            if number + 1 < SAMPLER_PASSES:
+                used = spice.need(results, [f"low{number + 1}_{n}", f"high{number + 1}_{n}"], "sampler")
+                for found, deck, side in zip((low[n], high[n]), used, ("low", "high")):
+                    agreed(found, deck, 1e-6, f"{side} end of sampler {n}'s pass {number + 1}")
     return dict(zip(codes, (low + high) / 2))
+
+
+def refine_steps(number, count, afe_cm, points, reads, vdd):
+    """control lines that narrow each sampler's bracket to the two levels around its turn, from the last
+    pass's decisions, and set the input levels of pass number"""
+    steps = []
+    for n in range(count):
+        steps += [f"meas tran q{n}_{m} find v(q{n}) at={at:.6e}" for m, at in enumerate(reads)]
+        zeros = " + ".join(f"(q{n}_{m} lt {vdd / 2:.6g})" for m in range(len(reads)))
+        steps += [f"let spacing = ($high{n} - $low{n}) / {SAMPLER_LEVELS - 1}",
+                  f"let low = $low{n} + ({zeros} - 1) * spacing",
+                  "let high = low + spacing",
+                  f"set low{n} = \"$&low\"", f"set high{n} = \"$&high\"",
+                  f'echo "@ low{number}_{n} $&low"', f'echo "@ high{number}_{n} $&high"',
+                  f"let spacing = (high - low) / {SAMPLER_LEVELS - 1}",
+                  f"let level_p = vector({2 * len(points)})", f"let level_n = vector({2 * len(points)})"]
+        for index, (at, m) in enumerate(points):
+            steps += [f"let level_p[{2 * index}] = {at:.6e}", f"let level_n[{2 * index}] = {at:.6e}",
+                      f"let level_p[{2 * index + 1}] = {afe_cm!r} + (low + {m} * spacing) / 2",
+                      f"let level_n[{2 * index + 1}] = {afe_cm!r} - (low + {m} * spacing) / 2"]
+        steps += [f"alter @vinp{n}[pwl] = level_p", f"alter @vinn{n}[pwl] = level_n"]
+    return steps
 
 
 def trim_table(trips):
@@ -605,11 +720,18 @@ def history_table(measured, linear, bits, first):
 
 # the parameter set
 
-def front_end(env, dc):
-    """every per-code figure of the front end, with the dc figures that go with them"""
-    idac = int(round(dc["idac_balance"]))
-    responses = ac_responses(env, idac)
-    noise = code_noise(output_noise(env, idac, noise_codes()))
+def front_end(env):
+    """the dc figures and every per-code figure of the front end, from one deck"""
+    vdd = env["vdd"]
+    codes = [(bw, vga) for bw in BW_CODES for vga in VGA_CODES]
+    steps = dc_steps(vdd) + balance_steps(vdd) + small_signal_steps(codes, noise_codes(), vdd)
+    results = spice.run(env, "front_end", spice.deck_text(env, "sinduo front end, dc and small signal by code",
+                                                          front_end_circuit(env, DC_CODES), "\n".join(steps)))
+    dc = dc_figures(results, "front_end")
+    idac = balanced_idac(spice.need(results, ["idac_used"], "front_end")[0], dc["idac_balance"])
+    responses = ac_responses(env, results, codes, "front_end")
+    noise = code_noise(output_noise(results, noise_codes(), "front_end"))
+
     afe = {"pulse": {}, "ohms_dc": {}, "bandwidth_hz": {}, "noise_v_rms": {}, "offset_by_code_v": {}}
     net = I_MEAN - (dc["idac_lsb_a"] * idac - dc["idac_fixed_a"])
     for (bw, vga), (f, h, _) in sorted(responses.items()):
@@ -626,19 +748,16 @@ def front_end(env, dc):
         afe["offset_by_code_v"][key(bw, vga)] = offset * afe["ohms_dc"][key(bw, vga)] / afe["ohms_dc"][key(*nominal)]
     afe.update({name: dc[name] for name in ["swing_v", "idac_lsb_a", "idac_fixed_a", "mute_v"]})
     afe["offset_v"] = afe["offset_by_code_v"][key(*NOMINAL_CODE)]
-    return afe
+    return dc, afe
 
 
-def parameter_set(env, generator, dc=None, clock=None):
+def parameter_set(env, generator, clock=None):
     """the model parameter set at the corner, history left out"""
-    dc = dc or dc_transfers(env)
-    afe = front_end(env, dc)
+    dc, afe = front_end(env)
     trips = sampler_trips(env, dc["afe_cm_v"], dc["th_cm_v"])
-    codes = {"idac": int(round(dc["idac_balance"])), "bw": 3, "vga": 1}
     if clock is None:
-        path = clock_path(env, codes)
-        sampler_delay = aperture(env, dc["afe_cm_v"], float(np.mean(path)))
-        clock = {"path_s": path, "aperture_s": sampler_delay}
+        path = clock_path(env, dc)
+        clock = {"path_s": path, "aperture_s": aperture(env, dc["afe_cm_v"], float(np.mean(path)))}
     delays = [p + clock["aperture_s"] for p in clock["path_s"]]
     return assemble(env, generator, afe, dc, trips, delays), dc, clock
 

@@ -77,7 +77,7 @@ def corner_set(env, generator):
     """
     dc = characterise.dc_transfers(env)
     trips = characterise.sampler_trips(env, dc["afe_cm_v"], dc["th_cm_v"])
-    path = characterise.clock_path(env, {"idac": int(round(dc["idac_balance"])), "bw": 3, "vga": 1})
+    path = characterise.clock_path(env, dc)
     sampler_delay = characterise.aperture(env, dc["afe_cm_v"], float(np.mean(path)))
     delays = [value + sampler_delay for value in path]
     afe = {table: {} for table in ["pulse", "ohms_dc", "bandwidth_hz", "noise_v_rms", "offset_by_code_v"]}

@@ -150,9 +150,10 @@ def ac_conditions(env, idac, plan, dc, name="ramp_ac", noise_codes=None, offset_
     times the net current of the condition's idac line. offset_vga limits the operating
     points to that gain code, and the others scale its offset by their transimpedance,
     because the offset comes from the TIA and s2d ahead of the VGA. noise_codes limits
-    .noise in the same way (characterise.code_noise). The noise runs in a deck of its own
-    without KLU, because KLU breaks .noise. Every plot is destroyed once read to bound the
-    deck's memory, which reached 4 GB at ff with 32 codes.
+    .noise in the same way (characterise.code_noise). The noise of every condition runs
+    after all the ac sweeps, with KLU turned off, because KLU does not support .noise. Every
+    plot is destroyed once read to bound the deck's memory, which reached 4 GB at ff with
+    32 codes.
     """
     first_codes = plan[0][2][0]
     nodes = characterise.static_codes({"idac": idac})
@@ -162,7 +163,7 @@ def ac_conditions(env, idac, plan, dc, name="ramp_ac", noise_codes=None, offset_
     nodes["ck100"] = "0"
     circuit = [characterise.far_end(env, f"dc {I_MEAN:.6e} ac 1"), sources, spice.afe_instance(nodes)]
     small_signal = ["set wr_singlescale", "set wr_vecnames"]
-    noise = []
+    noise = ["option sparse"]
     for temp, vdd, codes in plan:
         small_signal += condition_steps(temp, vdd, {})
         noise += condition_steps(temp, vdd, {})
@@ -181,10 +182,9 @@ def ac_conditions(env, idac, plan, dc, name="ramp_ac", noise_codes=None, offset_
                     f"noise v(afe_p,afe_n) iph dec {characterise.NOISE_POINTS} {characterise.NOISE_START:.3e} "
                     f"{characterise.NOISE_STOP:.3e}",
                     "setplot", f'echo "@ noise_{label} $&onoise_total"', "destroy all"]
-    responses = spice.run(env, name, spice.deck_text(env, "sinduo ramp conditions, ac", "\n".join(circuit + [
-        ".option klu"]), "\n".join(small_signal)))
-    noises = spice.run(env, f"{name}_noise", spice.deck_text(env, "sinduo ramp conditions, noise",
-                                                             "\n".join(circuit), "\n".join(noise)))
+    text = spice.deck_text(env, "sinduo ramp conditions, ac and noise", "\n".join(circuit + [".option klu"]),
+                           "\n".join(small_signal + noise))
+    results = spice.run(env, name, text)
 
     found = {}
     for temp, vdd, codes in plan:
@@ -194,7 +194,7 @@ def ac_conditions(env, idac, plan, dc, name="ramp_ac", noise_codes=None, offset_
         offsets, noises_found = {}, {}
         for bw, vga in codes:
             label = f"{tag(temp, vdd)}_{bw}_{vga}"
-            spice.need(responses, [f"ac_{label}"], name)
+            spice.need(results, [f"ac_{label}"], name)
             wave = measure.read_wrdata(os.path.join(env["dir"], f"{name}_{label}.txt"))
             f, h = wave["frequency"], wave["re_h"] + 1j * wave["im_h"]
             t, v = characterise.pulse_from_ac(f, h)
@@ -203,10 +203,10 @@ def ac_conditions(env, idac, plan, dc, name="ramp_ac", noise_codes=None, offset_
             tables["ohms_dc"][key(bw, vga)] = characterise.dc_gain(f, h)
             tables["bandwidth_hz"][key(bw, vga)] = characterise.ac_bandwidth(f, h)
             if offset_vga is None or vga == offset_vga:
-                out = spice.need(responses, [f"out_{label}"], name)[0]
+                out = spice.need(results, [f"out_{label}"], name)[0]
                 offsets[(bw, vga)] = out - characterise.dc_gain(f, h) * net
             if noise_codes is None or (bw, vga) in noise_codes:
-                rms = spice.need(noises, [f"noise_{label}"], f"{name}_noise")[0]
+                rms = spice.need(results, [f"noise_{label}"], name)[0]
                 if not rms > 0:
                     raise MeasureError(f"output noise {rms} at {label}")
                 noises_found[(bw, vga)] = rms

@@ -154,6 +154,140 @@ def test_subckt_ports_follow_continuations(tmp_path):
         spice.subckt_ports("block", str(tmp_path / "none.spice"))
 
 
+LANE = """\
+.subckt rx_lane pd ck out
++ vdd vss
+* front end
+xafe pd mid_p mid_n
++ vdd vss afe
+xbuf ck mid_p mid_n q vdd vss buf ; wire estimate
+cw_out out vss 5f
+.ends rx_lane
+"""
+
+
+def test_lane_without_front_end(tmp_path):
+    path = tmp_path / "lane.spice"
+    path.write_text(LANE)
+    ports, text = characterise.lane_without_front_end(str(path))
+
+    # pd only fed the front end, and its outputs become ports after the lane's own
+    assert ports == ["ck", "out", "vdd", "vss", "mid_p", "mid_n"]
+    assert text.splitlines()[0] == ".subckt rx_clocks ck out vdd vss mid_p mid_n"
+    assert "xafe" not in text and "afe\n" not in text
+    assert "xbuf ck mid_p mid_n q vdd vss buf ; wire estimate" in text
+    assert text.endswith(".ends rx_clocks")
+
+
+def test_lane_without_front_end_of_the_lane():
+    ports, _ = characterise.lane_without_front_end()
+    assert {"ck0", "ck90", "ck180", "ck270", "rst", "trim_m_4", "afe_p", "th_mn"} <= set(ports)
+    assert not {"pd", "iref", "idac0", "bw0", "thh0", "mute"} & set(ports)
+
+
+@pytest.mark.parametrize("damage", [lambda text: text.replace("xafe", "xfront"),
+                                    lambda text: text.replace("xbuf", "xafe"),
+                                    lambda text: text.replace("rx_lane", "rx_other")])
+def test_lane_without_front_end_needs_one_front_end(tmp_path, damage):
+    path = tmp_path / "lane.spice"
+    path.write_text(damage(LANE))
+    with pytest.raises(MeasureError):
+        characterise.lane_without_front_end(str(path))
+    with pytest.raises(MeasureError):
+        characterise.lane_without_front_end(str(tmp_path / "none.spice"))
+
+
+def test_front_end_levels_split_the_offsets():
+    dc = {"afe_cm_v": 0.9, "th_cm_v": 0.8, "high": (0.002, 0.002), "low": (-0.004, -0.002), "monitor": (0.0, 0.002)}
+    levels = characterise.front_end_levels(dc)
+    assert levels["afe_p"] == levels["afe_n"] == 0.9
+    assert levels["th_hp"] - levels["th_hn"] == pytest.approx(0.002)
+    assert levels["th_lp"] - levels["th_ln"] == pytest.approx(-0.004)
+    assert (levels["th_lp"] + levels["th_ln"]) / 2 == pytest.approx(0.8)
+    assert len(levels) == 8
+
+
+def test_agreed_values():
+    assert characterise.agreed(1.5e-10, 1.5e-10 + 2e-14, 1e-13, "path") == 1.5e-10
+    for used in [1.5e-10 + 2e-13, 1.5e-10 - 2e-13, float("nan")]:
+        with pytest.raises(MeasureError):
+            characterise.agreed(1.5e-10, used, 1e-13, "path")
+
+
+def test_balanced_idac():
+    assert characterise.balanced_idac(58.0, 57.6) == 58
+    assert characterise.balanced_idac(57.0, 57.4) == 57
+    for used, balance in [(57.0, 57.6), (58.0, 57.4), (57.5, 57.5), (float("nan"), 57.0)]:
+        with pytest.raises(MeasureError):
+            characterise.balanced_idac(used, balance)
+
+
+def test_noise_runs_after_every_ac_sweep_without_klu():
+    steps = characterise.small_signal_steps([(0, 1), (3, 2)], [(3, 1)], 1.8)
+    switch = steps.index("option sparse")
+    assert all(not step.startswith("noise ") for step in steps[:switch])
+    assert all(not step.startswith("ac ") for step in steps[switch:])
+    assert sum(step.startswith("noise ") for step in steps) == 1
+    assert sum(step.startswith("ac ") for step in steps) == 2
+    # an operating point only at the nominal gain
+    assert sum(step == "op" for step in steps) == 1
+
+
+def test_refine_steps_echo_each_bracket():
+    points = [(0.0, 0), (1e-9, 0), (1.02e-9, 1)]
+    steps = "\n".join(characterise.refine_steps(1, 2, 0.9, points, [1e-9, 2e-9], 1.8))
+    for n in range(2):
+        assert f'echo "@ low1_{n} $&low"' in steps and f'echo "@ high1_{n} $&high"' in steps
+        assert f"alter @vinp{n}[pwl] = level_p" in steps and f"alter @vinn{n}[pwl] = level_n" in steps
+    assert "let level_p[5] = 0.9 + (low + 1 * spacing) / 2" in steps
+    assert "let level_n[5] = 0.9 - (low + 1 * spacing) / 2" in steps
+
+
+def captured_decks(monkeypatch):
+    """deck texts that the model hands to ngspice, the first stopping the bench"""
+    import spice
+    decks = []
+
+    def run(env, name, text):
+        decks.append((name, text))
+        raise MeasureError("stopped after the deck text")
+    monkeypatch.setattr(spice, "run", run)
+    return decks
+
+
+ENV = {"header": "h.spice", "netlist": "n.spice", "dir": ".", "vdd": 1.8, "corner": "tt", "temp": 27.0,
+       "temp_override": False}
+
+
+def test_front_end_in_one_deck(monkeypatch):
+    decks = captured_decks(monkeypatch)
+    with pytest.raises(MeasureError):
+        characterise.front_end(ENV)
+    (name, text), = decks
+    lines = text.splitlines()
+    ops = [n for n, line in enumerate(lines) if line == "op"]
+    sweeps = [n for n, line in enumerate(lines) if line.startswith("ac lin")]
+    noises = [n for n, line in enumerate(lines) if line.startswith("noise ")]
+    balance = lines.index('echo "@ idac_used $&idac"')
+    assert ".option klu" in lines
+    assert len(sweeps) == 32 and len(noises) == len(characterise.noise_codes())
+    # dc sweep, then the idac balance, then ac under KLU, then noise without it
+    assert ops[0] < balance < sweeps[0] and sweeps[-1] < lines.index("option sparse") < noises[0]
+
+
+def test_sampler_passes_in_one_deck(monkeypatch):
+    decks = captured_decks(monkeypatch)
+    with pytest.raises(MeasureError):
+        characterise.sampler_trips(ENV, 0.93, 0.85)
+    (name, text), = decks
+    lines = text.splitlines()
+    runs = [n for n, line in enumerate(lines) if line.startswith("tran ")]
+    assert len(runs) == characterise.SAMPLER_PASSES
+    # the second pass's inputs are set from the first pass's decisions
+    first = lines.index("meas tran q0_0 find v(q0) at=1.417500e-09")
+    assert runs[0] < first < lines.index("alter @vinp4[pwl] = level_p") < runs[1]
+
+
 def test_condition_sets_temperature_and_supply():
     import spice
     env = {"header": "h.spice", "netlist": "n.spice", "dir": ".", "vdd": 1.8, "corner": "tt", "temp": 27.0,

@@ -307,6 +307,31 @@ def test_sampling_instant_stray_decision_fails():
         ramp.sampling_instant(t, outputs, edges, offsets, 1.8)
 
 
+def test_ac_and_noise_of_every_condition_in_one_deck(monkeypatch):
+    import spice
+    decks = []
+
+    def run(env, name, text):
+        decks.append(text)
+        raise MeasureError("stopped after the deck text")
+    monkeypatch.setattr(spice, "run", run)
+    env = {"header": "h.spice", "netlist": "n.spice", "dir": ".", "vdd": 1.8, "corner": "tt", "temp": 27.0,
+           "temp_override": False}
+    plan = [(-40.0, 1.8, [(3, 1), (4, 1)]), (125.0, 1.71, [(3, 1), (4, 1)])]
+
+    with pytest.raises(MeasureError):
+        ramp.ac_conditions(env, 60, plan, {}, noise_codes=[(3, 1)])
+
+    lines = decks[0].splitlines()
+    assert len(decks) == 1
+    sweeps = [n for n, line in enumerate(lines) if line.startswith("ac lin")]
+    noises = [n for n, line in enumerate(lines) if line.startswith("noise ")]
+    assert len(sweeps) == 4 and len(noises) == 2
+    assert sweeps[-1] < lines.index("option sparse") < noises[0]
+    # each noise runs at its own condition again
+    assert lines.index("option temp=125", noises[0]) < noises[1]
+
+
 # training results
 
 def training_result(**changes):
