@@ -27,21 +27,27 @@ def draw(run, out):
     corner = str(run["corner"])
     figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.2))
 
-    left.semilogy(run["bathtub_offset_s"] * 1e12, run["bathtub_ber"])
-    left.axhline(1e-12, color="0.6", lw=0.6, ls="--")
+    left.semilogy(run["bathtub_offset_s"] * 1e12, run["bathtub_ber"], label="peak-distortion estimate")
+    left.axhline(1e-12, color="0.6", lw=0.6, ls="--", label="BER 1e-12")
     left.set_ylim(1e-40, 1)
     left.set_xlabel("shift of every sampling instant (ps)")
     left.set_ylabel("estimated BER")
     left.set_title(f"{corner}, {float(run['oma_a']) * 1e6:.0f} uApp (model)")
     left.grid(True, which="major", lw=0.3)
+    left.legend(fontsize=7, loc="lower center")
 
-    right.plot(run["scan_oma_a"] * 1e6, run["scan_q"])
-    right.axhline(Q_TARGET, color="0.6", lw=0.6, ls="--")
-    right.axvline(float(run["sensitivity_a"]) * 1e6, color="0.6", lw=0.6)
+    sensitivity = float(run["sensitivity_a"]) * 1e6
+    right.plot(run["scan_oma_a"] * 1e6, run["scan_q"], label="Q of the weakest edge")
+    right.axhline(Q_TARGET, color="0.6", lw=0.6, ls="--", label=f"Q {Q_TARGET} (BER 1e-12)")
+    right.axvline(sensitivity, color="0.6", lw=0.6, label=f"peak distortion {sensitivity:.1f} uApp")
+    if "stateye_sensitivity_a" in run:
+        statistical = float(run["stateye_sensitivity_a"]) * 1e6
+        right.axvline(statistical, color="tab:orange", lw=0.6, ls=":", label=f"statistical eye {statistical:.1f} uApp")
     right.set_xlabel("OMA (uApp)")
     right.set_ylabel("Q of the weakest edge")
-    right.set_title("1e-12 at %.1f uApp" % (float(run["sensitivity_a"]) * 1e6))
+    right.set_title("sensitivity at 1e-12")
     right.grid(True, lw=0.3)
+    right.legend(fontsize=7, loc="upper left")
 
     figure.text(0.5, 0.01, "noise from .noise plus 1 mV rms assumed at the sampler, 2 ps rms random jitter",
                 ha="center", fontsize=7)

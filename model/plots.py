@@ -15,6 +15,12 @@ import characterise  # noqa: E402
 import measure  # noqa: E402
 
 
+def netlist(params):
+    """the netlist named in the parameter set's generator line"""
+    generator = params.get("generator", "")
+    return generator.split(", ", 4)[-1] if generator.count(", ") >= 4 else "netlist not recorded"
+
+
 def frontend(run, folder, out):
     with open(os.path.join(folder, "params.json")) as handle:
         params = json.load(handle)
@@ -33,12 +39,14 @@ def frontend(run, folder, out):
     for code in range(8):
         wave = measure.read_wrdata(os.path.join(folder, f"ac_{code}_{vga}.txt"))
         f, gain = wave["frequency"], np.hypot(wave["re_h"], wave["im_h"])
-        right.semilogx(f[1:] / 1e9, gain[1:] / 1e3, lw=0.8, label=f"bw {code}")
+        right.semilogx(f[1:] / 1e9, 20 * np.log10(gain[1:]), lw=0.8, label=f"bw {code}")
     right.axvline(0.8, color="0.6", lw=0.6, ls="--")
-    right.set_xlim(0.1, 10)
+    right.set_ylim(20, 100)
+    right.text(0.85, 25, "0.8 GHz target", fontsize=7, color="0.4")
+    right.set_xlim(0.01, 10)
     right.set_xlabel("frequency (GHz)")
-    right.set_ylabel("transimpedance (kOhm, differential)")
-    right.set_title(f"photodiode to sampler input, vga {vga}")
+    right.set_ylabel("differential transimpedance (dBOhm)", fontsize=9)
+    right.set_title(f"{params['corner']}, vga {vga}, {netlist(params)}", fontsize=9)
     right.legend(fontsize=6, ncol=2)
     right.grid(True, which="both", lw=0.3)
     figure.tight_layout()
