@@ -85,7 +85,7 @@ Ground pin left open
    The first lane deck connected the lane's ``vss`` pin to a net of that name instead of ground, so the whole lane floated and no operating point or transient converged. ``vss`` is tied to ground.
 
 Operating point of the whole lane
-   An operating point of the clocked lane, with its latches and dynamic TSPC nodes, did not converge reliably. Clocked lane runs power up from zero with ``uic`` and a 0.5 ns supply ramp. The front end alone, with its samplers resting in precharge, still converges from an operating point, so characterisation decks use it.
+   An operating point of the clocked lane, with its latches and dynamic TSPC nodes, did not converge reliably. The first clocked lane runs powered up from zero with ``uic`` and a 0.5 ns supply ramp. Lane runs now start from an operating point taken with the divider held in reset and a dc supply, which converged in every corner of the CI runs. The front end alone, with its samplers resting in precharge, still converges from an operating point, so characterisation decks use it.
 
 Lane simulation time
    The first lane with real dummy demux slices and dividers on phases 1 to 3, and a 2 ps maximum step, ran at about 30 CPU seconds a nanosecond. The dummies are now replicas of the clock gates of a demux slice and the divider (``clkload``), the maximum step is 20 ps and the solver is KLU with device bypass. A lane run still costs well over the 3 to 4 CPU minutes a corner that it was planned for.
@@ -189,3 +189,7 @@ Buffers of timing-driven placement
 
 Slow corner with abc's speed script
    Without timing-driven placement, the netlist of abc's speed script ended 0.31 ns short at the slow corner after every repair, and the flow took 44.6 CPU minutes on 2 cores. The area script maps most logic to two-input gates and inverters: 14 % less cell area, +0.15 ns at the slow corner and 31 CPU minutes for the same flow. It gives more cells (8,269 against 7,620 on the same logic), which is one reason the count stays above the 6,000 aimed at.
+
+Deck set-up under the sign-off's start-up file
+   The deck counts were cut on an estimate of 72 CPU s to set up a front-end deck and 167 CPU s for the whole lane, which holds for ngspice started without the sign-off's start-up file. Under it (``ngbehavior=hsa``) the same decks set up in 5 to 8 and 11 to 15 CPU s. Folding the front end's dc, ac and noise into one deck, both sampler passes into one and the clock path into a lane without its front end cut the trim bench at tt only from 12.5 to 11.9 CPU minutes and the params bench from 4.0 to 3.7, because the analyses cost the time: 31 dc operating points took 44 s, the 32 ac sweeps 80 s and the 6 noise runs 25 s of the front-end deck. An aperture run folded into the clock-path deck took 59 CPU s against 27 s for the two decks apart, so it keeps its own deck. In the lane bench the transient takes about 550 to 650 of some 900 to 1,000 CPU s at tt.
+
