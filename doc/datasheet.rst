@@ -663,6 +663,42 @@ The whole transistor lane was run at the ends of these ranges on commit d45759b,
 
 At 80 µApp the transistor eye stays open, but the TIA compresses the top level, and the model's linear front end misses the lane by 44 to 66 mV rms, so the thresholds that training placed on the model do not fit the transistor levels. The lane is therefore specified from 10 to 60 µApp OMA. Whether the logic, training on the transistor lane itself, would find working codes at 80 µApp was not run, because no bench closes the logic's loop around the transistors.
 
+The lane bench also runs at another OMA when ``SINDUO_LANE_OMA_UAPP`` is set, with the parameter set still characterised at 40 µApp. The logic trains on the model at that OMA, and the model eye takes level corrections by bit history fitted from a front-end transient at the same OMA. Runs at tt on commit cf0e372, outside CI (extracted TIA, other blocks schematic, 128 bits each):
+
+.. list-table:: Lane against the model over OMA at tt
+   :header-rows: 1
+
+   * - OMA (µApp)
+     - Codes: idac, bw, vga, thh, thl
+     - Bit errors
+     - Lane eye (mV)
+     - Model eye (mV)
+     - Difference (%)
+     - Model eye without the history corrections (mV)
+   * - 20
+     - 34, 4, 3, 43, 38
+     - 0
+     - 122.4
+     - 123.5
+     - 0.9
+     - 120.2
+   * - 60
+     - 86, 4, 1, 49, 50
+     - 0
+     - 86.9
+     - 81.5
+     - 6.2
+     - 120.1
+   * - 80
+     - 112, 4, 0, 40, 42
+     - 17
+     - 52.2
+     - 48.1
+     - 7.8
+     - 100.9
+
+The model follows the lane within 20 % at 20 and 60 µApp only with corrections fitted at the same OMA; the parameter set that training and the link use has none, and its linear front end reads 38 % high at 60 µApp. At 80 µApp the lane's top level spans 74.6 to 90.0 mV about the low threshold, and the link budget predicts no errors (1e-40 on the parameter set, 1.7e-4 with the corrections fitted at 80 µApp) against 17 in 128.
+
 Logic bench
 ^^^^^^^^^^^
 
