@@ -697,7 +697,7 @@ The lane bench also runs at another OMA when ``SINDUO_LANE_OMA_UAPP`` is set, wi
      - 7.8
      - 100.9
 
-The model follows the lane within 20 % at 20 and 60 µApp only with corrections fitted at the same OMA; the parameter set that training and the link use has none, and its linear front end reads 38 % high at 60 µApp. At 80 µApp the lane's top level spans 74.6 to 90.0 mV about the low threshold, and the link budget predicts no errors (1e-40 on the parameter set, 1.7e-4 with the corrections fitted at 80 µApp) against 17 in 128.
+The model follows the lane within 20 % at 20 and 60 µApp only with corrections fitted at the same OMA; the parameter set that training and the link use has none, and its linear front end reads 38 % high at 60 µApp. At 80 µApp the samples of the compressed outer level next to the low threshold spread over 74.6 to 90.0 mV, across the threshold's nominal 83.5 mV (from the DAC line, without the sampler offsets and trims), and the link budget predicts no errors (1e-40 on the parameter set, 1.7e-4 with the corrections fitted at 80 µApp) against 17 in 128.
 
 Logic bench
 ^^^^^^^^^^^
