@@ -502,7 +502,7 @@ The model's eye is within 11 % of the lane's at every corner. The model leaves o
 
 With the extracted TIA the logic trains one code higher at ss and one code lower at tt and ff at 27 °C, and the AFE bandwidth after training stays inside 0.68 to 0.92 GHz, where the schematic passed 0.92 GHz at tt and ff at 27 °C. The eye falls by 26 mV at ss and by 13 mV at tt and is unchanged at ff. These runs do not separate the share of the trained code from that of the wiring. The schematic runs were made before the bandwidth step's top-code repair, which changes no choice where the fraction falls with the code. At ss and −40 °C the extracted TIA peaks by 1.44 dB at code 7, and before that repair the logic kept bw 7 there (1.09 GHz).
 
-.. list-table:: Link model, from the ``link`` bench (model, from block runs at the corner with the extracted TIA)
+.. list-table:: Link model, from the ``link`` bench (model, from block runs at the corner with the extracted TIA, clean-clone rehearsal of commit ac8e15f)
    :header-rows: 1
 
    * - Figure
@@ -512,8 +512,8 @@ With the extracted TIA the logic trains one code higher at ss and one code lower
      - Limit
    * - BER estimate at 40 µApp
      - < 1e-40
-     - 2.0e-28
-     - 4.9e-38
+     - 1.9e-28
+     - 4.5e-38
      - ≤ 1e-12 at ss
    * - Q of the weakest eye edge, its margin (mV)
      - 15.0, 60.9
@@ -532,13 +532,13 @@ With the extracted TIA the logic trains one code higher at ss and one code lower
      - ≤ 30 (stretch)
    * - ramp errors in 2,097,152 bits
      - 0
-     - 409,912
+     - 439,449
      - 0
      - 0
    * - idac over the ramp
-     - 49 to 68
-     - 44
-     - 67 to 96
+     - 50 to 68
+     - 43 to 44
+     - 67 to 97
      -
    * - dc drift of the front end at the trained code over the ramp (mV)
      - −138

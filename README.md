@@ -20,20 +20,20 @@ sinduo is the receive slice of a short-reach IMDD optical link in SKY130 at 1.8 
 
 ## Results
 
-Figures of one clean-clone rehearsal of `.ci/run` (which runs `signoff run` on `signoff/sinduo.toml` and `signoff/tia.toml`) on commit 597569c, at 40 µApp OMA and 10 dB extinction ratio. The TIA is drawn, and every lane, trim and link bench simulates its extraction (capacitance only). Every other block is a schematic with estimated wire loads, so signoff's own tables label these rows as schematic. The lane carries 128 bits of precoded PRBS7 through pad, front end, samplers, XOR and demux on the codes that the logic found by training on the model at the same corner, so it proves no low error rate. The link figures are estimates of the model, built from block simulations at the corner.
+Figures of one clean-clone rehearsal of `.ci/run` (which runs `signoff run` on `signoff/sinduo.toml` and `signoff/tia.toml`) on commit ac8e15f, at 40 µApp OMA and 10 dB extinction ratio. The TIA is drawn, and every lane, trim and link bench simulates its extraction (capacitance only). Every other block is a schematic with estimated wire loads, so signoff's own tables label these rows as schematic. The lane carries 128 bits of precoded PRBS7 through pad, front end, samplers, XOR and demux on the codes that the logic found by training on the model at the same corner, so it proves no low error rate. The link figures are estimates of the model, built from block simulations at the corner.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
 | bit errors in 128 bits | 0 | 0 | 0 | 0 | lane, extracted TIA |
-| smaller duobinary eye at the sampler input (mV) | 121.4 | 87.5 | 80.2 | ≥ 60 at ss | lane, extracted TIA |
-| duobinary eye width (UI) | 0.86 | 0.70 | 0.85 | ≥ 0.35 at ss | lane, extracted TIA |
+| smaller duobinary eye at the sampler input (mV) | 120.5 | 89.7 | 80.3 | ≥ 60 at ss | lane, extracted TIA |
+| duobinary eye width (UI) | 0.86 | 0.71 | 0.84 | ≥ 0.35 at ss | lane, extracted TIA |
 | energy per bit, clock buffers included (pJ) | 4.51 | 3.91 | 5.99 | ≤ 14 at tt | lane, extracted TIA |
-| model eye against the lane eye (%) | 4.1 | 5.7 | 9.5 | ≤ 20 | lane, model and extracted TIA |
+| model eye against the lane eye (%) | 3.3 | 8.0 | 9.6 | ≤ 20 | lane, model and extracted TIA |
 | codes found by the logic: idac, bw, vga, thh, thl | 60, 4, 2, 52, 51 | 58, 6, 1, 37, 37 | 67, 4, 2, 49, 49 | | logic on the model |
 | AFE bandwidth after training at −40, 27, 125 °C (GHz) | 0.76, 0.76, 0.81 | 0.74, 0.81, 0.83 | 0.73, 0.80, 0.75 | 0.68 to 0.92 | trim, extracted TIA |
-| BER estimate at 40 µApp | < 1e-40 | 2.0e-28 | 4.9e-38 | ≤ 1e-12 at ss | link, model |
+| BER estimate at 40 µApp | < 1e-40 | 1.9e-28 | 4.5e-38 | ≤ 1e-12 at ss | link, model |
 | sensitivity at 1e-12 (µApp OMA) | 17.4 | 24.9 | 19.2 | ≤ 30 (stretch) | link, model |
-| errors through the −40 to 125 °C ramp, in 2,097,152 bits | 0 | 408,190 | 0 | 0 | link, model |
+| errors through the −40 to 125 °C ramp, in 2,097,152 bits | 0 | 439,449 | 0 | 0 | link, model |
 | sampler offset after trim, worst of 30 samples (mV) | 1.45 | | | ≤ 12 | sampler, schematic |
 | threshold DAC common mode error (mV) | 12.6 | 17.5 | 6.5 | ≤ 30 | tdac, schematic |
 | threshold glitch of a skewed code step (LSB) | 0.05 | 0.10 | 0.09 | ≤ 0.25 | tdac_step, schematic |
