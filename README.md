@@ -65,7 +65,7 @@ In that rehearsal `signoff/sinduo.toml` ended SIGNOFF OPEN, with 22 of its 23 ro
 
 The whole run is over the 100 CPU minutes that would let it finish within the hour on a 2-core machine, and the flow is over the 20 CPU minutes aimed at. Both stand in `signoff/pending`.
 
-The plots below come from the same rehearsal. The front-end response is the pulse from the AC sweep and the AC transimpedance at every bandwidth code (tt, extracted TIA), the eye is the lane's differential sampler input around each channel's sampling instant (tt, extracted TIA), the training trace is the logic's codes against time during the tt lane's training (logic on the model), and the margin plot is the model's bathtub and Q against OMA at ss. They are drawn by `model/plots.py`, `model/plot_training.py` and `model/plot_margin.py`, and the layouts, from `build/tia/tia.gds` and the routed logic of the same run, by `layout/plot.py`.
+The plots below come from the rehearsal of ac8e15f, except the logic layout, which is from that of 597569c (the same logic and flow). The front-end response is the pulse from the AC sweep and the AC transimpedance in dBΩ at every bandwidth code (tt, extracted TIA; the sweep's points start at 100 MHz), the eye is the lane's differential sampler input around each channel's sampling instant with the data thresholds at the trained codes (tt, extracted TIA), the training trace is the logic's codes against time during the tt lane's training (logic on the model), and the margin plot is the model's bathtub and Q against OMA at ss. They are drawn by `model/plots.py`, `model/plot_training.py` and `model/plot_margin.py`, and the layouts, from `build/tia/tia.gds` and the routed logic, by `layout/plot.py`.
 
 ![Front end response](doc/frontend_response.png)
 
