@@ -47,7 +47,7 @@ Figures of one clean-clone rehearsal of `.ci/run` (which runs `signoff run` on `
 
 The TIA's own configuration (DRC, LVS and its peaking row) is judged in the same run. The TIA occupies 97.5 µm by 42.7 µm (4,185 µm²). The BER estimate assumes the .noise figure at the corner plus 1 mV rms of sampler noise and 2 ps rms of random jitter, and is printed at a floor of 1e-40. The ramp fails at ss, where the logic trains at −40 °C on bw 2 and nothing revisits that code as the front end slows by half toward 125 °C. That row stays in `signoff/pending` with its three attempts, and so do the misses found outside CI: the crossed corners, and the lane at 80 µApp, where the codes trained on the model gave bit errors at tt and ff. The lane is specified from 10 to 60 µApp OMA, and the datasheet lists which ends of that range the transistor lane was run at.
 
-The training logic has 799 flops and three integrated clock gates. After lock the sequencer and every register that only training writes are stopped, the tracker's judgement runs only at the ends of its periods and through its judging steps, and the meter's totals only within a window. The tracker judges serially with one subtract-and-compare unit. The logic goes through the stock OpenROAD flow on the sky130hd cells (`flow/flow.tcl`) with 8,182 standard cells and 60,541 µm² of cell area in a 150,309 µm² core, meets setup and hold at the slow (ss, 1.60 V, 100 °C) and fast (ff, 1.95 V, −40 °C) Liberty with a 5 % derate and 0.28 ns of setup slack at the slow corner, and has no routing or antenna violation. At ss, 1.60 V and −40 °C, which the flow does not repair, setup misses by 0.74 ns. Its power comes from the switching activity of the routed netlist with its parasitics, replaying in Verilator the inputs of a training run of the RTL around the typical model at 40 µApp: 7.19 mW from reset release to lock (175,164 `ck100` cycles) and 2.67 mW in the 5,120 cycles after lock, 0.83 pJ per bit, against 11.5 mW by vectorless propagation at 10 % input activity. Lane and logic together take 5.35 pJ per bit after lock at tt. The routed cell count misses the 6,000 aimed at, the cold slow slack is negative, and the flow took 24.7 CPU minutes against the 20 aimed at when run alone on 2 cores with the same settings (38.3 on the rehearsal's 8 threads); all three stand in `signoff/pending`.
+The training logic has 799 flops and three integrated clock gates. After lock the sequencer and every register that only training writes are stopped, the tracker's judgement runs only at the ends of its periods and through its judging steps, and the meter's totals only within a window. The tracker judges serially with one subtract-and-compare unit. The logic goes through the stock OpenROAD flow on the sky130hd cells (`flow/flow.tcl`) with 8,182 standard cells and 60,541 µm² of cell area in a 150,309 µm² core, meets setup and hold at the slow (ss, 1.60 V, 100 °C) and fast (ff, 1.95 V, −40 °C) Liberty with a 5 % derate and 0.28 ns of setup slack at the slow corner, and has no routing or antenna violation. At ss, 1.60 V and −40 °C, which the flow does not repair, setup misses by 0.74 ns. Its power comes from the switching activity of the routed netlist with its parasitics, replaying in Verilator the inputs of a training run of the RTL around the typical model at 40 µApp: 7.19 mW from reset release to lock (175,164 `ck100` cycles) and 2.67 mW in the 5,120 cycles after lock, 0.83 pJ per bit, against 11.5 mW by vectorless propagation at 10 % input activity. Lane and logic together take 5.35 pJ per bit after lock at tt. The routed cell count misses the 6,000 aimed at, the cold slow slack is negative, and the flow took 24.7 CPU minutes against the 20 aimed at when run alone on 2 cores with the same settings (38.3 and 42.4 on 8 threads in the rehearsals of 597569c and ac8e15f); all three stand in `signoff/pending`.
 
 In that rehearsal `signoff/sinduo.toml` ended SIGNOFF OPEN, with 22 of its 23 rows met and the ss ramp on the pending list, and its three faults were caught. `signoff/tia.toml` ended SIGNOFF PASS with its fault caught, and `.ci/run` exited 0. The rehearsal took 39 minutes (2,328 s) on 8 cores, the first few shared with the end of an earlier rehearsal, and 212 CPU minutes by `time` over the whole of `.ci/run`. The routed logic's figures were the same as in the rehearsal of 597569c. Its CPU time by bench is below. Every process's CPU time and working folder was sampled once a second and booked to the bench of that folder, which misses processes shorter than a second. The flow runs in the flow scripts' own folder, so its figure is the CPU time of the OpenROAD and Yosys processes that the flow bench prints, plus its power replay.
 
@@ -63,7 +63,7 @@ In that rehearsal `signoff/sinduo.toml` ended SIGNOFF OPEN, with 22 of its 23 ro
 | unit tests, set-up, TIA layout and its configuration | once | 2.5 |
 | faults | pad_diode_area (7.0), prbs_checker_wrong_tap (4.2), tdac_latch_clock_swapped (2.4) | 13.6 |
 
-The decks of the front end, the samplers and the clock path were folded before this run, which cut the trim bench at tt from 12.5 to 11.9 CPU minutes when run alone, because under the sign-off's simulator settings a deck sets up in seconds and the analyses take the time (see the design failure notes). Between rehearsals the same benches vary by up to a tenth in CPU time with the load on the machine.
+The decks of the front end, the samplers and the clock path were folded before this run, which cut the trim bench at tt from 12.5 to 11.9 CPU minutes when run alone, because under the sign-off's simulator settings a deck sets up in seconds and the analyses take the time (see the design failure notes). Between the two rehearsals the same benches differed by 4 to 14 % in CPU time with the load on the machine.
 
 The whole run is over the 100 CPU minutes that would let it finish within the hour on a 2-core machine, and the flow is over the 20 CPU minutes aimed at. Both stand in `signoff/pending`.
 
