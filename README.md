@@ -63,7 +63,7 @@ In that rehearsal `signoff/sinduo.toml` ended SIGNOFF OPEN, with 22 of its 23 ro
 | unit tests, set-up, TIA layout and its configuration | once | 2.5 |
 | faults | pad_diode_area (7.0), prbs_checker_wrong_tap (4.2), tdac_latch_clock_swapped (2.4) | 13.6 |
 
-The decks of the front end, the samplers and the clock path were folded before this run, which cut the trim bench at tt from 12.5 to 11.9 CPU minutes when run alone, because under the sign-off's simulator settings a deck sets up in seconds and the analyses take the time (see the design failure notes). Between the two rehearsals the same benches differed by 4 to 14 % in CPU time with the load on the machine.
+The decks of the front end, the samplers and the clock path were folded before this run, which cut the trim bench at tt from 12.5 to 11.9 CPU minutes when run alone, because under the sign-off's simulator settings a deck sets up in seconds and the analyses take the time (see the design failure notes). Between the two rehearsals the same benches differed by 4 to 28 % in CPU time with the load on the machine.
 
 The whole run is over the 100 CPU minutes that would let it finish within the hour on a 2-core machine, and the flow is over the 20 CPU minutes aimed at. Both stand in `signoff/pending`.
 
