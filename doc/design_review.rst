@@ -208,7 +208,7 @@ A reading of the built training logic, its bench and its flow, with a per-module
      - The logic was timed at 100 °C and never at slow and cold, where the supply is low and temperature inversion slows the cells.
      - low
      - Setup slack is also reported at ``ss_n40C_1v60``, and the datasheet says how 125 °C is covered.
-     - The ``flow`` bench, which prints −2.00 ns at ``ss_n40C_1v60``, listed in ``signoff/pending``.
+     - The ``flow`` bench, which prints −0.74 ns at ``ss_n40C_1v60``, listed in ``signoff/pending``.
 
 Risks without a failing case
 ----------------------------
