@@ -108,10 +108,8 @@ def light_levels(oma):
     return zero, EXTINCTION * zero
 
 
-def photocurrent(bits, start, zero=None, one=None):
-    """bits as light, with linear edges centred on the bit boundaries, at the lane's OMA unless levels are given"""
-    if zero is None or one is None:
-        zero, one = light_levels(lane_oma())
+def photocurrent(bits, start, zero=I_ZERO, one=I_ONE):
+    """bits as light, with linear edges centred on the bit boundaries"""
     levels = np.where(np.asarray(bits) > 0, one, zero)
     points = [(0.0, zero)]
     previous = zero
@@ -685,7 +683,7 @@ def trim_table(trips):
 
 # front end transient
 
-def prbs_transient(env, codes, bits=None, name="frontend_prbs", zero=None, one=None):
+def prbs_transient(env, codes, bits=None, name="frontend_prbs", zero=I_ZERO, one=I_ONE):
     """front end response to precoded PRBS7, samplers resting; returns time, differential output and the bits"""
     if bits is None:
         bits = prbs.precode(prbs.prbs7(FIT_BITS))

@@ -96,7 +96,7 @@ def place_clocks(tau, delays):
     return [float((DATA_START + k * UI + tau - common - characterise.CLOCK_EDGE / 2) % PERIOD) for k in range(4)]
 
 
-def lane_run(env, codes, delays, bits):
+def lane_run(env, codes, delays, bits, oma=characterise.OMA):
     vdd = env["vdd"]
     nodes = characterise.static_codes(codes)
     nodes.update({"rst": "rst"})
@@ -108,7 +108,7 @@ def lane_run(env, codes, delays, bits):
                f"wrdata lane.txt {probes}\n"
                'echo "@ ran 1"')
     body = "\n".join([
-        characterise.far_end(env, characterise.photocurrent(bits, DATA_START)),
+        characterise.far_end(env, characterise.photocurrent(bits, DATA_START, *characterise.light_levels(oma))),
         characterise.clock_sources(delays, vdd),
         f"vrst rst_source 0 pwl(0 {vdd:.6g} {RESET_END:.4e} {vdd:.6g} {RESET_END + 50e-12:.4e} 0)",
         "rrst rst_source rst 100",
@@ -241,7 +241,7 @@ def lane_command(env):
     sent = prbs.prbs7(int((COLLECT_START + WORDS * 4 * PERIOD + 2e-9 - DATA_START) / UI) + 8)
     precoded = prbs.precode(sent)
     levels = prbs.duobinary(precoded)
-    wave, stop = lane_run(env, codes, sources, precoded)
+    wave, stop = lane_run(env, codes, sources, precoded, oma)
     t = wave["time"]
     received = received_words(wave, vdd, COLLECT_START)
     errors, bits, _ = measure.compare_bits(data, received)

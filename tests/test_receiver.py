@@ -38,15 +38,14 @@ def test_photocurrent_levels_and_edges():
     assert t[2] - t[1] == pytest.approx(100e-12 / 0.8)
 
 
-def test_photocurrent_follows_the_lane_oma(monkeypatch):
+def test_photocurrent_at_given_levels(monkeypatch):
+    # the lane passes its own levels, so the variable moves nothing here
     monkeypatch.setenv(characterise.LANE_OMA_VARIABLE, "20")
     _, i = pwl_points(characterise.photocurrent([0, 1, 1, 0], 1e-9))
+    assert (i.min(), i.max()) == pytest.approx((characterise.I_ZERO, characterise.I_ONE))
+    _, i = pwl_points(characterise.photocurrent([0, 1, 1, 0], 1e-9, *characterise.light_levels(20e-6)))
     assert i.max() - i.min() == pytest.approx(20e-6)
     assert i.max() / i.min() == pytest.approx(10)
-
-    # levels given by the caller win over the variable
-    _, i = pwl_points(characterise.photocurrent([0, 1, 1, 0], 1e-9, 1e-6, 81e-6))
-    assert (i.min(), i.max()) == pytest.approx((1e-6, 81e-6))
 
 
 # far end's OMA
