@@ -2,12 +2,15 @@ import math
 
 import numpy as np
 
+from characterise import I_MEAN
+from characterise import OMA as TRAINED_OMA
 from link import cursors
 from measure import MeasureError
 
 # noise and timing that the estimate assumes rather than measures
 SAMPLER_NOISE_V = 1e-3         # assumed input-referred StrongARM noise, rms
 JITTER_S = 2e-12               # random jitter of every sampling instant, rms
+APERTURE_S = 20e-12            # sampler aperture, over which the sample averages the input
 BER_FLOOR = 1e-40              # smallest rate printed, so that the figure is never 0
 BER_TARGET = 1e-12
 
@@ -15,6 +18,7 @@ BER_TARGET = 1e-12
 OUTER = ((0, 0), (1, 1))
 MIDDLE = ((0, 1), (1, 0))
 SHARE = {(0, 0): 0.25, (1, 1): 0.25, (0, 1): 0.25, (1, 0): 0.25}
+HISTORIES = [f"{a}{b}{c}" for a in "01" for b in "01" for c in "01"]
 
 
 def code_key(codes):
@@ -29,6 +33,15 @@ def afe_figure(params, table, codes):
     return value
 
 
+def code_of(codes, name):
+    try:
+        return int(codes[name])
+    except (KeyError, TypeError, ValueError):
+        raise MeasureError(f"the trained codes hold no {name}")
+
+
+# front end at the trained codes
+
 def pulse_wave(params, codes):
     pulse = afe_figure(params, "pulse", codes)
     try:
@@ -40,58 +53,166 @@ def pulse_wave(params, codes):
     return t0 + dt * np.arange(len(values)), values
 
 
-def class_bounds(ks, h, oma, history=None):
-    """lowest and highest sample of each class, worst-case ISI from every other cursor
+def aperture_pulse(t, pulse, aperture=APERTURE_S):
+    """the pulse averaged over the aperture centred on each instant"""
+    area = np.concatenate([[0.0], np.cumsum((pulse[1:] + pulse[:-1]) / 2 * np.diff(t))])
+    late = np.interp(t + aperture / 2, t, area)
+    early = np.interp(t - aperture / 2, t, area)
+    return (late - early) / aperture
 
-    The sample is oma * sum h[k] (b[n-k] - 1/2), so the middle classes sit about zero
-    as the dc step leaves them. history adds a level shift by (b[n], b[n-1], b[n-2]).
+
+def monotone_cubic(x, y, at):
+    """value and slope of the shape-preserving (Fritsch-Carlson) cubic through the points, linear beyond"""
+    h, secant = np.diff(x), np.diff(y) / np.diff(x)
+    slope = np.concatenate([[secant[0]], np.zeros(len(x) - 2), [secant[-1]]])
+    same = secant[:-1] * secant[1:] > 0
+    left, right = 2 * h[1:] + h[:-1], h[1:] + 2 * h[:-1]
+    inner = np.zeros(len(x) - 2)
+    inner[same] = (left[same] + right[same]) / (left[same] / secant[:-1][same] + right[same] / secant[1:][same])
+    slope[1:-1] = inner
+    at = np.asarray(at, dtype=float)
+    k = np.clip(np.searchsorted(x, at) - 1, 0, len(x) - 2)
+    s = np.clip((at - x[k]) / h[k], 0.0, 1.0)
+    value = ((2 * s ** 3 - 3 * s ** 2 + 1) * y[k] + (s ** 3 - 2 * s ** 2 + s) * h[k] * slope[k]
+             + (-2 * s ** 3 + 3 * s ** 2) * y[k + 1] + (s ** 3 - s ** 2) * h[k] * slope[k + 1])
+    gradient = ((6 * s ** 2 - 6 * s) * y[k] / h[k] + (3 * s ** 2 - 4 * s + 1) * slope[k]
+                + (-6 * s ** 2 + 6 * s) * y[k + 1] / h[k] + (3 * s ** 2 - 2 * s) * slope[k + 1])
+    beyond = (at - x[k]) - s * h[k]
+    return value + gradient * beyond, gradient
+
+
+class LevelLaw:
+    """sample against linear sample at one code, from the front end's dc transfer there
+
+    The dc transfer, output against net input current about the idac balance, is taken
+    as a static law behind the linear response. At tt (bw 4, vga 2) it put the two
+    outer levels of the light side within 3 and 8 mV of those of a 136-bit transient of
+    the front end, and the dark side's 17 mV further in than the transient, while the
+    middle levels' split after a rise or a fall (about 12 mV) is not a static effect and
+    comes only from a level table.
     """
-    main = {k: float(h[ks == k][0]) if np.any(ks == k) else 0.0 for k in (0, 1)}
-    isi = oma / 2 * float(np.sum(np.abs(h[(ks != 0) & (ks != 1)])))
-    bounds = {}
-    for pair in OUTER + MIDDLE:
-        centre = oma * (main[0] * (pair[0] - 0.5) + main[1] * (pair[1] - 0.5))
-        shifts = [0.0]
-        if history:
-            shifts = [history[f"{pair[0]}{pair[1]}{older}"] for older in (0, 1)]
-        bounds[pair] = (centre - isi + min(shifts), centre + isi + max(shifts))
-    return bounds
+
+    def __init__(self, transfer):
+        try:
+            net = np.asarray(transfer["net_a"], dtype=float)
+            out = np.asarray(transfer["v"], dtype=float)
+        except (KeyError, TypeError, ValueError):
+            raise MeasureError("the front end's dc transfer is garbled")
+        if net.ndim != 1 or net.shape != out.shape or len(net) < 5 or not np.all(np.isfinite(net + out)):
+            raise MeasureError("the front end's dc transfer needs five finite points or more")
+        if np.any(np.diff(net) <= 0) or not net[0] < 0 < net[-1]:
+            raise MeasureError("the dc transfer's currents must rise through the balance")
+        steps = np.diff(out)
+        if not (np.all(steps > 0) or np.all(steps < 0)):
+            raise MeasureError("the front end's dc transfer is not monotonic")
+        self.net, self.out = net, out
+        self.zero, self.gain = (float(value) for value in monotone_cubic(net, out, 0.0))
+
+    def __call__(self, linear):
+        value, _ = monotone_cubic(self.net, self.out, np.asarray(linear, dtype=float) / self.gain)
+        return value - self.zero
+
+    def inverse(self, sample):
+        linear = self.gain * np.linspace(self.net[0], self.net[-1], 4001)
+        order = np.argsort(linear)
+        return np.interp(sample, self(linear[order]), linear[order])
 
 
-def compressed(bounds, swing):
+def level_law(params, codes):
+    return LevelLaw(afe_figure(params, "transfer", codes))
+
+
+def soft_limit(v, swing):
     if swing is None or not math.isfinite(swing):
-        return bounds
-    return {pair: (swing * math.tanh(low / swing), swing * math.tanh(high / swing))
-            for pair, (low, high) in bounds.items()}
+        return v
+    return swing * np.tanh(np.asarray(v) / swing)
+
+
+def history_linear(h3, oma, history):
+    """linear sample of a three-bit history from the main cursors and the second post-cursor"""
+    return oma * sum(value * (int(bit) - 0.5) for value, bit in zip(h3, history))
+
+
+def level_shifts(params, codes, h3, law):
+    """shift of each history ahead of the level law, at the trained OMA
+
+    The table holds what the behavioural lane adds ahead of its soft limit at the trained
+    OMA. The part that the level law does not give is taken to scale with the OMA.
+    """
+    stored = params["afe"].get("history")
+    if not stored or (stored.get("bw"), stored.get("vga")) != (codes["bw"], codes["vga"]):
+        return {name: 0.0 for name in HISTORIES}
+    try:
+        table = {name: float(stored["v"][name]) for name in HISTORIES}
+    except (KeyError, TypeError, ValueError):
+        raise MeasureError("the level table lacks a three-bit history")
+    if not all(math.isfinite(value) for value in table.values()):
+        raise MeasureError("the level table holds a value that is not finite")
+    swing = params["afe"].get("swing_v")
+    shifts = {}
+    for name, value in table.items():
+        linear = history_linear(h3, TRAINED_OMA, name)
+        shifts[name] = float(law.inverse(soft_limit(linear + value, swing))) - linear
+    return shifts
+
+
+def level_table(params, codes, instant):
+    """table that gives the behavioural lane the levels of the law at the trained OMA"""
+    t, pulse = pulse_wave(params, codes)
+    law = level_law(params, codes)
+    _, h3 = cursors(t, pulse, float(params["ui_s"]), instant, (0, 2))
+    swing = params["afe"].get("swing_v")
+    table = {}
+    for name in HISTORIES:
+        linear = history_linear(h3, TRAINED_OMA, name)
+        level = float(law(linear))
+        if swing is not None and math.isfinite(swing):
+            level = swing * math.atanh(max(min(level / swing, 0.999), -0.999))
+        table[name] = level - linear
+    return {"bw": codes["bw"], "vga": codes["vga"], "v": table}
+
+
+# budget terms, one equation each
+
+def main_cursors(ks, h):
+    return tuple(float(h[ks == k][0]) if np.any(ks == k) else 0.0 for k in (0, 1, 2))
+
+
+def isi(ks, h, oma):
+    """worst-case spread from every cursor but the main pair and the second post-cursor"""
+    return oma / 2 * float(np.sum(np.abs(h[(ks < 0) | (ks > 2)])))
+
+
+def history_centre(h3, oma, shifts, name):
+    """linear sample of a history with its level shift, which scales with the OMA"""
+    return history_linear(h3, oma, name) + shifts[name] * oma / TRAINED_OMA
+
+
+def class_levels(ks, h, oma, law, shifts):
+    """lowest and highest sample of each class: linear centre, worst ISI, level shift, then the law"""
+    h3 = main_cursors(ks, h)
+    spread = isi(ks, h, oma)
+    levels = {}
+    for pair in OUTER + MIDDLE:
+        low, high = [], []
+        for older in (0, 1):
+            centre = history_centre(h3, oma, shifts, f"{pair[0]}{pair[1]}{older}")
+            low.append(float(law(centre - spread)))
+            high.append(float(law(centre + spread)))
+        levels[pair] = (min(low), max(high))
+    return levels
+
+
+def slope_spread(ks, slopes, oma):
+    return oma / 2 * float(np.sum(np.abs(slopes[(ks != 0) & (ks != 1)])))
 
 
 def worst_slope(ks, slopes, oma, pair):
-    main = {k: float(slopes[ks == k][0]) if np.any(ks == k) else 0.0 for k in (0, 1)}
-    centre = oma * (main[0] * (pair[0] - 0.5) + main[1] * (pair[1] - 0.5))
-    spread = oma / 2 * float(np.sum(np.abs(slopes[(ks != 0) & (ks != 1)])))
-    return abs(centre) + spread
+    main = main_cursors(ks, slopes)
+    return abs(oma * (main[0] * (pair[0] - 0.5) + main[1] * (pair[1] - 0.5))) + slope_spread(ks, slopes, oma)
 
 
-def eye_edges(bounds):
-    """class and bound of both edges of each eye, with the sign that makes an open eye positive"""
-    top, bottom = sorted(OUTER, key=lambda pair: sum(bounds[pair]), reverse=True)
-    middle_high = max(MIDDLE, key=lambda pair: bounds[pair][1])
-    middle_low = min(MIDDLE, key=lambda pair: bounds[pair][0])
-    return {
-        "upper": {"sign": 1, "outer": (top, bounds[top][0]), "middle": (middle_high, bounds[middle_high][1])},
-        "lower": {"sign": -1, "outer": (bottom, bounds[bottom][1]), "middle": (middle_low, bounds[middle_low][0])},
-    }
-
-
-def shared_threshold(eyes):
-    """centre of the opening common to every channel, since the threshold DACs serve all four"""
-    sign = eyes[0]["sign"]
-    outer = min(sign * eye["outer"][1] for eye in eyes)
-    middle = max(sign * eye["middle"][1] for eye in eyes)
-    return sign * (outer + middle) / 2
-
-
-def edge_noise(afe_noise, slope):
+def sigma(afe_noise, slope):
     return math.sqrt(afe_noise ** 2 + SAMPLER_NOISE_V ** 2 + (JITTER_S * slope) ** 2)
 
 
@@ -99,22 +220,72 @@ def tail(q):
     return 0.5 * math.erfc(q / math.sqrt(2))
 
 
-def eye_budget(eye, threshold, ks, slopes, oma, afe_noise, penalty):
-    """margin, noise and Q of both edges of one eye, and the share of errors they give"""
-    sign = eye["sign"]
-    result = {"threshold_v": threshold, "opening_v": sign * (eye["outer"][1] - eye["middle"][1]), "ber": 0.0}
-    for edge in ("outer", "middle"):
-        pair, level = eye[edge]
-        distance = sign * (level - threshold) if edge == "outer" else sign * (threshold - level)
-        margin = distance - penalty
-        sigma = edge_noise(afe_noise, worst_slope(ks, slopes, oma, pair))
-        q = margin / sigma
-        share = SHARE[pair] if edge == "outer" else sum(SHARE[other] for other in MIDDLE)
-        result[f"{edge}_margin_v"] = margin
-        result[f"{edge}_sigma_v"] = sigma
-        result[f"{edge}_q"] = q
-        result["ber"] += share * tail(q)
-    return result
+def eye_edges(levels):
+    """class and level of both edges of each eye, with the sign that makes an open eye positive"""
+    top, bottom = sorted(OUTER, key=lambda pair: sum(levels[pair]), reverse=True)
+    middle_high = max(MIDDLE, key=lambda pair: levels[pair][1])
+    middle_low = min(MIDDLE, key=lambda pair: levels[pair][0])
+    return {
+        "upper": {"sign": 1, "outer": (top, levels[top][0]), "middle": (middle_high, levels[middle_high][1])},
+        "lower": {"sign": -1, "outer": (bottom, levels[bottom][1]), "middle": (middle_low, levels[middle_low][0])},
+    }
+
+
+def shared_edges(eyes):
+    """edges of the opening common to every channel, since the threshold DACs serve all four"""
+    sign = eyes[0]["sign"]
+    return (sign * min(sign * eye["outer"][1] for eye in eyes),
+            sign * max(sign * eye["middle"][1] for eye in eyes))
+
+
+def class_weighted_ber(tails):
+    """errors a bit: each outer class errs on one side, each middle class on both"""
+    return sum(SHARE[pair] * rate for pair, rate in tails)
+
+
+# thresholds
+
+def dac_level(params, dac, code):
+    try:
+        transfer = params["thresholds"][dac]
+        offset, lsb = float(transfer["offset_v"]), float(transfer["lsb_v"])
+    except (KeyError, TypeError, ValueError):
+        raise MeasureError(f"the parameter set has no {dac} threshold DAC transfer")
+    if not (math.isfinite(offset) and math.isfinite(lsb) and lsb != 0):
+        raise MeasureError(f"the {dac} threshold DAC transfer is not usable")
+    return offset + lsb * code, offset, lsb
+
+
+def middle_dc(params, codes, h):
+    """sampler input with the light at its mean at the trained idac, as the behavioural lane puts it"""
+    afe = params["afe"]
+    try:
+        offset = float(afe["offset_by_code_v"][code_key(codes)])
+        ohms = float(afe["ohms_dc"][code_key(codes)])
+        sink = float(afe["idac_lsb_a"]) * code_of(codes, "idac") - float(afe["idac_fixed_a"])
+    except (KeyError, TypeError, ValueError):
+        raise MeasureError(f"the parameter set lacks the dc figures at bw,vga {code_key(codes)}")
+    return offset + float(np.sum(h)) * I_MEAN - ohms * sink
+
+
+def trained_thresholds(params, codes, dc):
+    """thresholds of thh and thl through the DAC transfers, from the middle level's dc"""
+    return {"upper": dac_level(params, "high", code_of(codes, "thh"))[0] - dc,
+            "lower": dac_level(params, "low", code_of(codes, "thl"))[0] - dc}
+
+
+def scaled_threshold(params, dac, trained, at_trained, here, dc):
+    """the trained threshold at the same fraction of the common eye, on the DAC's grid
+
+    The logic trains at each amplitude, so away from the trained OMA the threshold keeps
+    its place within the eye rather than its voltage.
+    """
+    (outer, middle), (outer_here, middle_here) = at_trained, here
+    if outer == middle:
+        return trained
+    wanted = middle_here + (trained - middle) / (outer - middle) * (outer_here - middle_here)
+    _, offset, lsb = dac_level(params, dac, 0)
+    return offset + lsb * round((wanted + dc - offset) / lsb) - dc
 
 
 def residual_offset(params):
@@ -128,16 +299,6 @@ def residual_offset(params):
     return float(np.max(np.diff(shifts))) / 2
 
 
-def threshold_quantisation(params):
-    try:
-        lsbs = [abs(float(params["thresholds"][name]["lsb_v"])) for name in ("high", "low")]
-    except (KeyError, TypeError, ValueError):
-        raise MeasureError("the parameter set has no threshold DAC steps")
-    if not all(math.isfinite(lsb) and lsb > 0 for lsb in lsbs):
-        raise MeasureError(f"threshold DAC steps {lsbs} are not positive")
-    return max(lsbs) / 2
-
-
 def checked_instants(instants):
     try:
         instants = [float(value) for value in instants]
@@ -148,47 +309,88 @@ def checked_instants(instants):
     return instants
 
 
-def estimate(params, codes, instants, oma):
-    """peak-distortion budget of every channel and eye at one OMA, instants from the start of a bit"""
+# the link budget
+
+def channels_at(params, codes, instants, oma):
+    """cursors, slopes, level shifts and class levels of each channel, and the thresholds at this OMA"""
     ui = float(params["ui_s"])
-    t, pulse = pulse_wave(params, codes)
+    t, raw = pulse_wave(params, codes)
+    pulse = aperture_pulse(t, raw)
     slope = np.gradient(pulse, t)
+    law = level_law(params, codes)
     afe_noise = float(afe_figure(params, "noise_v_rms", codes))
     if not math.isfinite(afe_noise) or afe_noise < 0:
         raise MeasureError(f"afe noise {afe_noise} is not a positive figure")
-    history = None
-    stored = params["afe"].get("history")
-    if stored and (stored.get("bw"), stored.get("vga")) == (codes["bw"], codes["vga"]):
-        history = stored["v"]
-    swing = params["afe"].get("swing_v")
-    penalty = residual_offset(params) + threshold_quantisation(params)
 
-    found = []
+    channels = []
     for instant in checked_instants(instants):
         ks, h = cursors(t, pulse, ui, instant)
         _, slopes = cursors(t, slope, ui, instant)
-        bounds = compressed(class_bounds(ks, h, oma, history), swing)
-        found.append((instant, ks, slopes, eye_edges(bounds)))
-    thresholds = {name: shared_threshold([edges[name] for *_, edges in found]) for name in ("upper", "lower")}
+        _, h_raw = cursors(t, raw, ui, instant, (0, 2))
+        shifts = level_shifts(params, codes, h_raw, law)
+        channels.append({"instant_s": instant, "ks": ks, "h": h, "slopes": slopes, "shifts": shifts,
+                         "levels": class_levels(ks, h, oma, law, shifts),
+                         "trained_levels": class_levels(ks, h, TRAINED_OMA, law, shifts)})
 
-    channels = []
-    for instant, ks, slopes, edges in found:
-        eyes = {name: eye_budget(edges[name], thresholds[name], ks, slopes, oma, afe_noise, penalty)
-                for name in ("upper", "lower")}
-        channels.append({"instant_s": instant, "eyes": eyes, "ber": sum(eye["ber"] for eye in eyes.values())})
+    _, h_all = cursors(t, raw, ui, channels[0]["instant_s"])
+    dc = middle_dc(params, codes, h_all)
+    trained = trained_thresholds(params, codes, dc)
+    thresholds = {}
+    for name, dac in (("upper", "high"), ("lower", "low")):
+        here = shared_edges([eye_edges(channel["levels"])[name] for channel in channels])
+        before = shared_edges([eye_edges(channel["trained_levels"])[name] for channel in channels])
+        thresholds[name] = trained[name] if oma == TRAINED_OMA else scaled_threshold(
+            params, dac, trained[name], before, here, dc)
+    return channels, thresholds, law, afe_noise
 
-    worst = max(range(len(channels)), key=lambda n: channels[n]["ber"])
-    edges = [(n, name, edge) for n, channel in enumerate(channels) for name in ("upper", "lower")
+
+def eye_budget(eye, threshold, ks, slopes, oma, afe_noise, penalty):
+    """margin, sigma and Q of both edges of one eye, and the tail of each class there"""
+    sign = eye["sign"]
+    result = {"threshold_v": threshold, "opening_v": sign * (eye["outer"][1] - eye["middle"][1]), "tails": []}
+    for edge in ("outer", "middle"):
+        pair, level = eye[edge]
+        distance = sign * (level - threshold) if edge == "outer" else sign * (threshold - level)
+        margin = distance - penalty
+        noise = sigma(afe_noise, worst_slope(ks, slopes, oma, pair))
+        q = margin / noise
+        result[f"{edge}_margin_v"] = margin
+        result[f"{edge}_sigma_v"] = noise
+        result[f"{edge}_q"] = q
+        classes = [pair] if edge == "outer" else list(MIDDLE)
+        result["tails"] += [(other, tail(q)) for other in classes]
+    result["ber"] = class_weighted_ber(result["tails"])
+    return result
+
+
+def estimate(params, codes, instants, oma):
+    """peak-distortion budget of every channel and eye at one OMA, at the trained codes
+
+    instants run from the start of a bit; codes hold bw, vga, idac, thh and thl.
+    """
+    channels, thresholds, _, afe_noise = channels_at(params, codes, instants, oma)
+    penalty = residual_offset(params)
+
+    found = []
+    for channel in channels:
+        edges = eye_edges(channel["levels"])
+        eyes = {name: eye_budget(edges[name], thresholds[name], channel["ks"], channel["slopes"], oma,
+                                 afe_noise, penalty) for name in ("upper", "lower")}
+        found.append({"instant_s": channel["instant_s"], "eyes": eyes,
+                      "ber": sum(eye["ber"] for eye in eyes.values())})
+
+    worst = max(range(len(found)), key=lambda n: found[n]["ber"])
+    edges = [(n, name, edge) for n, channel in enumerate(found) for name in ("upper", "lower")
              for edge in ("outer", "middle")]
-    weakest = min(edges, key=lambda item: channels[item[0]]["eyes"][item[1]][f"{item[2]}_q"])
+    weakest = min(edges, key=lambda item: found[item[0]]["eyes"][item[1]][f"{item[2]}_q"])
     return {
-        "channels": channels,
+        "channels": found,
         "worst_channel": worst,
-        "ber": max(channels[worst]["ber"], BER_FLOOR),
-        "floored": channels[worst]["ber"] < BER_FLOOR,
+        "ber": max(found[worst]["ber"], BER_FLOOR),
+        "floored": found[worst]["ber"] < BER_FLOOR,
         "weakest_edge": weakest,
-        "q": channels[weakest[0]]["eyes"][weakest[1]][f"{weakest[2]}_q"],
-        "margin_v": min(eye[f"{edge}_margin_v"] for channel in channels for eye in channel["eyes"].values()
+        "q": found[weakest[0]]["eyes"][weakest[1]][f"{weakest[2]}_q"],
+        "margin_v": min(eye[f"{edge}_margin_v"] for channel in found for eye in channel["eyes"].values()
                         for edge in ("outer", "middle")),
         "thresholds_v": thresholds,
         "penalty_v": penalty,
@@ -196,23 +398,24 @@ def estimate(params, codes, instants, oma):
     }
 
 
-def sensitivity(params, codes, instants, oma, target=BER_TARGET, low=1e-6, largest=1e-3, steps=50):
-    """smallest OMA at which the estimate reaches the target, bisected in log OMA
+def sensitivity(params, codes, instants, oma, target=BER_TARGET, low=1e-6, largest=1e-3, steps=50, rate=None):
+    """smallest OMA at which the rate reaches the target, bisected in log OMA
 
     The search starts at the operating OMA and climbs only if it must, because the
     soft limit closes the eye again at high light.
     """
+    rate = rate or (lambda at: estimate(params, codes, instants, at)["ber"])
     high = oma
-    while estimate(params, codes, instants, high)["ber"] > target:
+    while rate(high) > target:
         high *= 1.25
         if high > largest:
             raise MeasureError(f"the estimate stays above {target:g} from {oma * 1e6:.1f} "
                                f"to {largest * 1e6:.0f} uApp")
-    if estimate(params, codes, instants, low)["ber"] <= target:
+    if rate(low) <= target:
         raise MeasureError(f"the estimate is already below {target:g} at {low * 1e6:.1f} uApp")
     for _ in range(steps):
         middle = math.sqrt(low * high)
-        if estimate(params, codes, instants, middle)["ber"] > target:
+        if rate(middle) > target:
             low = middle
         else:
             high = middle

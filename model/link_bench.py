@@ -12,6 +12,7 @@ import budget  # noqa: E402
 import characterise  # noqa: E402
 import ramp  # noqa: E402
 import spice  # noqa: E402
+import stateye  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 OMA = characterise.OMA
@@ -97,10 +98,17 @@ def link_bench(env):
 
     # every condition, then training at the corner's own, which may end with a cause
     measured = ramp.measure_conditions(env, corner_set(env, generator))
-    params = measured["corner"]
+    train_corner = trainer(os.path.join(workdir, "train_corner"), "centre")
+    reference = measured["reference"]
+
+    def transfer(codes):
+        plan = [(*reference, [(codes["bw"], codes["vga"])])]
+        found = ramp.dc_transfers(env, measured["dc"], codes["idac"], plan, name="corner_transfer")
+        return found[reference][f"{codes['bw']},{codes['vga']}"]
+    params, centred = ramp.train_on_levels(measured["corner"], train_corner(measured["corner"], 0, None),
+                                           lambda levelled: train_corner(levelled, 0, None), transfer)
     with open(os.path.join(workdir, "params.json"), "w") as handle:
         json.dump(params, handle)
-    centred = trainer(os.path.join(workdir, "train_corner"), "centre")(params, 0, None)
     if not centred["locked"]:
         # the lane carries no data, so the rate is that of a coin and the other figures mean nothing
         print(f"link: training at the corner ended with a cause: {centred['cause_text']}", file=sys.stderr)
@@ -108,36 +116,48 @@ def link_bench(env):
         return [("ber_estimate", 0.5), ("trained", 0), ("cpu_minutes", cpu / 60)]
     codes, instants = centred["codes"], centred["instants_s"]
 
-    # peak-distortion budget
+    # peak-distortion budget and statistical eye on the same front end
     estimate = budget.estimate(params, codes, instants, OMA)
     sensitivity = budget.sensitivity(params, codes, instants, OMA)
+    statistical = stateye.estimate(params, codes, instants, OMA)
+    statistical_sensitivity = stateye.sensitivity(params, codes, instants, OMA)
     channel, eye, edge = estimate["weakest_edge"]
     weakest = estimate["channels"][channel]["eyes"][eye]
     scan = margin_scan(params, codes, instants)
     np.savez(os.path.join(workdir, "margin.npz"), corner=env["corner"], oma_a=OMA, instants_s=instants,
              bathtub_offset_s=scan["offset_s"], bathtub_ber=scan["ber"], scan_oma_a=scan["oma_a"],
-             scan_q=scan["q"], ber=estimate["ber"], sensitivity_a=sensitivity)
+             scan_q=scan["q"], ber=estimate["ber"], sensitivity_a=sensitivity,
+             stateye_ber=statistical["ber"], stateye_sensitivity_a=statistical_sensitivity)
     if estimate["floored"]:
         print(f"link: the estimate lies below {budget.BER_FLOOR:g} and is printed at that floor", file=sys.stderr)
     figures = [
         ("ber_estimate", estimate["ber"]),
         ("trained", 1),
         ("sensitivity_uapp", sensitivity * 1e6),
+        ("sensitivity_stateye_uapp", statistical_sensitivity * 1e6),
+        ("ber_stateye", statistical["ber"]),
         ("q_worst", estimate["q"]),
         ("margin_mv", weakest[f"{edge}_margin_v"] * 1e3),
         ("eye_opening_mv", min(e["opening_v"] for c in estimate["channels"] for e in c["eyes"].values()) * 1e3),
         ("afe_noise_mv", estimate["afe_noise_v"] * 1e3),
         ("sampler_noise_assumed_mv", budget.SAMPLER_NOISE_V * 1e3),
         ("jitter_assumed_ps", budget.JITTER_S * 1e12),
-        ("offset_and_step_mv", estimate["penalty_v"] * 1e3),
+        ("aperture_assumed_ps", budget.APERTURE_S * 1e12),
+        ("offset_mv", estimate["penalty_v"] * 1e3),
+        ("upper_threshold_mv", estimate["thresholds_v"]["upper"] * 1e3),
+        ("lower_threshold_mv", estimate["thresholds_v"]["lower"] * 1e3),
         ("ber_floor", budget.BER_FLOOR),
         ("ber_floored", int(estimate["floored"])),
         ("bw_code", codes["bw"]),
         ("vga_code", codes["vga"]),
+        ("thh_code", codes["thh"]),
+        ("thl_code", codes["thl"]),
     ]
 
     # ramp on tracking alone, trained at -40 C; at ff the corner's training is that training
     same = measured["first"] == measured["reference"]
+    if same:
+        measured = dict(measured, training=params)
     result = ramp.run(env, measured, trainer(os.path.join(workdir, "train_ramp"), "frozen"),
                       trained=centred if same else None)
     if not result["locked"]:

@@ -4,6 +4,7 @@ import os
 
 import numpy as np
 
+import budget
 import characterise
 import measure
 import spice
@@ -85,6 +86,12 @@ def balanced_output(net_below, below, net_above, above):
     return below + (above - below) * (0 - net_below) / (net_above - net_below)
 
 
+def front_end_alone(nodes):
+    """the front end without the resting samplers, which load it only through their gates"""
+    return spice.instance("xafe", "rx_afe", spice.AFE_PORTS,
+                          {port: net for port, net in nodes.items() if port in spice.AFE_PORTS})
+
+
 def dc_conditions(env, params, plan, bw=3, vga=1, step=8, name="ramp_dc"):
     """idac line, offset, common modes and threshold DAC lines at each condition, in one deck
 
@@ -103,7 +110,9 @@ def dc_conditions(env, params, plan, bw=3, vga=1, step=8, name="ramp_dc"):
              "iiref_probe 0 iref_probe dc 10u",
              "xidac_probe probe idac0 idac1 idac2 idac3 idac4 idac5 idac6 vbn_probe vbp_probe supply 0 idac",
              "vprobe probe 0 dc 0.9"]
-    body = "\n".join([characterise.far_end(env, f"dc {I_MEAN:.6e}"), sources, spice.afe_instance(nodes)] + probe)
+    # without the samplers the swept dc outputs at tt moved by 1 mV at most, and the deck set up in a third
+    # of the time
+    body = "\n".join([characterise.far_end(env, f"dc {I_MEAN:.6e}"), sources, front_end_alone(nodes)] + probe)
     report = ("let afe = v(afe_p) - v(afe_n)\nlet afe_cm = (v(afe_p) + v(afe_n)) / 2\n"
               "let th_h = v(th_hp) - v(th_hn)\nlet th_l = v(th_lp) - v(th_ln)\n"
               "let th_m = v(th_mp) - v(th_mn)\nlet th_cm = (v(th_hp) + v(th_hn)) / 2\n"
@@ -140,6 +149,56 @@ def dc_conditions(env, params, plan, bw=3, vga=1, step=8, name="ramp_dc"):
                                  "lsb_v": (values[f"{letter}64"] - values[f"{letter}0"]) / 64}
                            for dac, letter in [("high", "h"), ("low", "l"), ("monitor", "m")]},
         }
+    return found
+
+
+# photocurrent steps of the dc transfer about the idac's sink
+TRANSFER_STEP = 10e-6
+TRANSFER_POINTS = 9
+
+
+def transfer_steps():
+    return TRANSFER_STEP * (np.arange(TRANSFER_POINTS) - (TRANSFER_POINTS - 1) / 2)
+
+
+def dc_transfers(env, dc, idac, plan, name="ramp_transfer"):
+    """dc transfer of the front end at each (temp, vdd, codes) of the plan, in one deck
+
+    The photocurrent is swept about the sink of the condition's idac line, so the net
+    input current runs from -40 to 40 uA through the balance. A swept point under the
+    sign-off's simulator settings cost about 1.5 CPU s, so only trained codes are swept.
+    """
+    first_codes = plan[0][2][0]
+    nodes = characterise.static_codes({"idac": idac})
+    driven, sources = characterise.driven_codes(["bw", "vga"], {"bw": first_codes[0], "vga": first_codes[1]},
+                                                env["vdd"])
+    nodes.update(driven)
+    nodes["ck100"] = "0"
+    body = "\n".join([characterise.far_end(env, f"dc {I_MEAN:.6e}"), sources, front_end_alone(nodes)])
+    steps = []
+    for temp, vdd, codes in plan:
+        line = dc[(temp, vdd)]
+        sink = line["idac_lsb_a"] * idac - line["idac_fixed_a"]
+        currents = sink + transfer_steps()
+        steps += condition_steps(temp, vdd, {})
+        for bw, vga in codes:
+            label = f"{tag(temp, vdd)}_{bw}_{vga}"
+            steps += [characterise.alter_code("bw", bw, vdd), characterise.alter_code("vga", vga, vdd),
+                      f"dc iph {currents[0]:.6e} {currents[-1] + TRANSFER_STEP / 2:.6e} {TRANSFER_STEP:.6e}",
+                      "let swept = v(afe_p) - v(afe_n)"]
+            for point in range(TRANSFER_POINTS):
+                steps += [f"let point = swept[{point}]", f'echo "@ transfer_{label}_{point} $&point"']
+            steps.append("destroy all")
+    results = spice.run(env, name, spice.deck_text(env, "sinduo front end, dc transfer", body, "\n".join(steps)))
+
+    found = {}
+    for temp, vdd, codes in plan:
+        tables = found.setdefault((temp, vdd), {})
+        for bw, vga in codes:
+            label = f"{tag(temp, vdd)}_{bw}_{vga}"
+            swept = spice.need(results, [f"transfer_{label}_{point}" for point in range(TRANSFER_POINTS)], name)
+            tables[key(bw, vga)] = {"net_a": [float(value) for value in transfer_steps()],
+                                    "v": [float(value) for value in swept]}
     return found
 
 
@@ -389,6 +448,8 @@ def condition_set(base, temp, vdd, dc, ac, drift):
     bench, while the trip points are set by the trim search at training and move little.
     Codes not measured at the condition keep the base set's figures, because the
     behavioural lane wants every code, and after training only the trained code is used.
+    The level table stays as the base set holds it, so a caller that trained on a table
+    puts in the table of the condition.
     """
     params = copy.deepcopy(base)
     params["generator"] = f"{base.get('generator', '')}; {temp:g} C, {vdd:g} V from the ramp decks"
@@ -398,7 +459,6 @@ def condition_set(base, temp, vdd, dc, ac, drift):
     for name in ["offset_v", "idac_lsb_a", "idac_fixed_a"]:
         params["afe"][name] = dc[name]
     params["thresholds"] = copy.deepcopy(dc["thresholds"])
-    params["afe"].pop("history", None)
     params["clock"]["delay_s"] = [value + drift for value in base["clock"]["delay_s"]]
     params["clock"]["phase_s"] = [value + drift for value in base["clock"]["phase_s"]]
     return params
@@ -494,34 +554,77 @@ def measure_conditions(env, base):
     }
 
 
+def with_levels(params, codes, instant, transfer=None):
+    """the set with the level table of the law at the trained codes, and the code's dc transfer if given"""
+    levelled = copy.deepcopy(params)
+    if transfer is not None:
+        levelled["afe"].setdefault("transfer", {})[key(codes["bw"], codes["vga"])] = copy.deepcopy(transfer)
+    levelled["afe"]["history"] = budget.level_table(levelled, codes, instant)
+    return levelled
+
+
+def train_on_levels(params, trained, train, transfer, rounds=3):
+    """training repeated on the level table of the codes it reached, until it keeps those codes
+
+    The behavioural lane holds a level table for one code, so the first training runs
+    without one and each further run on the table of the codes that the last one chose.
+    transfer(codes) gives the dc transfer at the codes.
+    """
+    for _ in range(rounds):
+        if not trained["locked"]:
+            return params, trained
+        codes = trained["codes"]
+        levelled = with_levels(params, codes, float(np.mean(trained["instants_s"])), transfer(codes))
+        again = train(levelled)
+        if not again["locked"] or (again["codes"]["bw"], again["codes"]["vga"]) == (codes["bw"], codes["vga"]):
+            return levelled, again
+        trained = again
+    raise MeasureError(f"training on the level table moved between codes {rounds} times")
+
+
 def run(env, measured, trainer, trained=None):
-    """training at -40 C, then the ramp on tracking alone
+    """training at -40 C on the level-dependent front end, then the ramp on tracking alone
 
     measured is what measure_conditions returns. trainer(params, track_words, schedule)
     trains on params, tracks for track_words words with the schedule's knots in force, and
     returns what train.train returns. A training that ends with a cause is returned as it
-    is. Training runs twice with the same seed, first to find the codes and the lock word
-    that the ramp's knots need, then with the ramp, because the knots are counted from the
-    start of the run. trained, a training already run on the same set, stands in for the
-    first.
+    is. Training runs on the set without a level table and again on the table of the codes
+    found, then once more with the ramp, because the knots are counted from the start of
+    the run. The dc transfer of the trained codes is swept at every condition in one deck.
+    trained, a training already run on measured["training"] with its table, stands in for
+    the first two.
     """
     corner = env["corner"]
     plan, first, dc, decisions = measured["plan"], measured["first"], measured["dc"], measured["decisions"]
     training = measured["training"]
 
+    swept = {}
+
+    def transfers(codes):
+        code = (codes["bw"], codes["vga"])
+        if code not in swept:
+            swept[code] = dc_transfers(env, dc, codes["idac"], [(*condition, [code]) for condition in plan])
+        return swept[code]
+
     # training alone, which may end with a cause
     if trained is None:
-        trained = trainer(training, 0, None)
+        training, trained = train_on_levels(training, trainer(training, 0, None),
+                                            lambda params: trainer(params, 0, None),
+                                            lambda codes: transfers(codes)[first][key(codes["bw"], codes["vga"])])
     if not trained["locked"]:
         return trained
     codes = (trained["codes"]["bw"], trained["codes"]["vga"])
     idac = trained["codes"]["idac"]
+    instant = float(np.mean(trained["instants_s"]))
 
-    # the trained codes at every condition
+    # the trained codes at every condition, each with its own dc transfer and level table
     found = ac_conditions(env, idac, [(temp, vdd, [codes]) for temp, vdd in plan], dc)
-    sets = {condition: condition_set(training, *condition, dc[condition], found[condition],
-                                     decisions[condition] - decisions[first])
-            for condition in plan}
+    swept_here = transfers(trained["codes"])
+    sets = {}
+    for condition in plan:
+        drift = decisions[condition] - decisions[first]
+        params = condition_set(training, *condition, dc[condition], found[condition], drift)
+        sets[condition] = with_levels(params, trained["codes"], instant + drift, swept_here[condition][key(*codes)])
 
     # training sees its own set up to the lock, the ramp's sets from there
     lock = trained["lock_cycle"]
@@ -536,4 +639,5 @@ def run(env, measured, trainer, trained=None):
                   - dc_output(sets[first], codes, idac, by_code) for condition in plan}
         for by_code in (True, False)}
     result["trained_idac"] = idac
+    result["training"] = training
     return result

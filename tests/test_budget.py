@@ -14,11 +14,10 @@ from measure import MeasureError
 UI = 312.5e-12
 TAU = 400e-12
 DT = 1e-12
-OMA = 40e-6
-CODES = {"bw": 3, "vga": 1}
+OMA = budget.TRAINED_OMA
 
-# half a 3 mV trim step and half a 2 mV threshold step
-PENALTY = 1.5e-3 + 1e-3
+# half a 3 mV trim step
+PENALTY = 1.5e-3
 
 
 def plateau_pulse(cursors, slopes=None, start=-2, stop=12):
@@ -31,18 +30,38 @@ def plateau_pulse(cursors, slopes=None, start=-2, stop=12):
     return float(t[0]), values
 
 
-def parameter_set(cursors, slopes=None, noise=0.0, history=None):
+def linear_transfer(ohms=1000.0):
+    net = np.linspace(-100e-6, 100e-6, 9)
+    return {"net_a": net.tolist(), "v": (ohms * net).tolist()}
+
+
+def tanh_transfer(swing, ohms=1000.0):
+    net = np.linspace(-100e-6, 100e-6, 81)
+    return {"net_a": net.tolist(), "v": (swing * np.tanh(ohms * net / swing)).tolist()}
+
+
+def parameter_set(cursors, slopes=None, noise=0.0, history=None, transfer=None, lsb=2e-3):
+    """one code, 3,1, whose middle level sits at 0 V with the light at its mean"""
     t0, values = plateau_pulse(cursors, slopes)
+    total = float(sum(cursors.values()))
     afe = {"pulse": {"3,1": {"t0_s": t0, "dt_s": DT, "v_per_a": values.tolist()}},
-           "noise_v_rms": {"3,1": noise}}
+           "noise_v_rms": {"3,1": noise}, "transfer": {"3,1": transfer or linear_transfer()},
+           "offset_by_code_v": {"3,1": 0.0}, "ohms_dc": {"3,1": total},
+           "idac_lsb_a": 1e-6, "idac_fixed_a": -budget.I_MEAN}
     if history:
         afe["history"] = {"bw": 3, "vga": 1, "v": history}
     return {
         "ui_s": UI,
         "afe": afe,
-        "thresholds": {"high": {"offset_v": 0.0, "lsb_v": 2e-3}, "low": {"offset_v": 0.0, "lsb_v": -2e-3}},
+        "thresholds": {"high": {"offset_v": 0.0, "lsb_v": lsb}, "low": {"offset_v": 0.0, "lsb_v": -lsb}},
         "samplers": {"trim_v": [3e-3 * m for m in range(16)] + [-3e-3 * m for m in range(16)]},
     }
+
+
+def codes(thh=10, thl=10, lsb=2e-3):
+    # 20 mV either way on 2 mV steps
+    scale = round(2e-3 / lsb)
+    return {"bw": 3, "vga": 1, "idac": 0, "thh": thh * scale, "thl": thl * scale}
 
 
 def instants(phases=(0.0, 0.0, 0.0, 0.0)):
@@ -50,6 +69,7 @@ def instants(phases=(0.0, 0.0, 0.0, 0.0)):
 
 
 DUOBINARY = {0: 1000.0, 1: 1000.0}
+CODES = codes()
 
 
 def flat_history(**shifts):
@@ -57,6 +77,10 @@ def flat_history(**shifts):
     for name, value in shifts.items():
         table[name[1:]] = value
     return table
+
+
+def upper(result, channel=0):
+    return result["channels"][channel]["eyes"]["upper"]
 
 
 # levels, margins and Q
@@ -74,7 +98,7 @@ def test_clean_duobinary_q():
 def test_inverting_front_end_alike():
     inverted = {k: -v for k, v in DUOBINARY.items()}
     plain = budget.estimate(parameter_set(DUOBINARY), CODES, instants(), OMA)
-    flipped = budget.estimate(parameter_set(inverted), CODES, instants(), OMA)
+    flipped = budget.estimate(parameter_set(inverted, transfer=linear_transfer(-1000.0)), CODES, instants(), OMA)
 
     assert flipped["q"] == pytest.approx(plain["q"])
     assert flipped["thresholds_v"]["upper"] == pytest.approx(0.02)
@@ -89,11 +113,32 @@ def test_isi_closes_each_edge():
 
 def test_unequal_main_cursors_split_middle():
     result = budget.estimate(parameter_set({0: 1200.0, 1: 800.0}), CODES, instants(), OMA)
-    upper = result["channels"][0]["eyes"]["upper"]
 
-    # middle levels at +-8 mV, outer at +-40 mV, so each eye opens 32 mV
-    assert upper["opening_v"] == pytest.approx(0.032)
-    assert upper["threshold_v"] == pytest.approx(0.024)
+    # middle levels at +-8 mV, outer at +-40 mV, thresholds at +-20 mV
+    assert upper(result)["opening_v"] == pytest.approx(0.032)
+    assert upper(result)["outer_margin_v"] == pytest.approx(0.02 - PENALTY)
+    assert upper(result)["middle_margin_v"] == pytest.approx(0.012 - PENALTY)
+
+
+@pytest.mark.parametrize("thh, outer, middle", [(12, 0.016, 0.024), (8, 0.024, 0.016)])
+def test_margins_at_the_trained_threshold(thh, outer, middle):
+    result = budget.estimate(parameter_set(DUOBINARY), codes(thh=thh), instants(), OMA)
+
+    assert upper(result)["outer_margin_v"] == pytest.approx(outer - PENALTY)
+    assert upper(result)["middle_margin_v"] == pytest.approx(middle - PENALTY)
+    assert result["weakest_edge"][1:] == ("upper", "outer" if outer < middle else "middle")
+
+
+def test_threshold_through_the_dac_transfer():
+    params = parameter_set(DUOBINARY)
+    params["thresholds"]["high"]["offset_v"] = 3e-3
+    # the middle level's dc moves with the code's offset, which the threshold is taken from
+    params["afe"]["offset_by_code_v"]["3,1"] = 1e-3
+
+    result = budget.estimate(params, CODES, instants(), OMA)
+
+    assert result["thresholds_v"]["upper"] == pytest.approx(0.022)
+    assert upper(result)["outer_margin_v"] == pytest.approx(0.018 - PENALTY)
 
 
 def test_noise_adds_in_quadrature():
@@ -106,26 +151,18 @@ def test_jitter_through_slope():
     # main-cursor slope that turns 2 ps into 1 mV for the outer classes
     slope = 1e-3 / (budget.JITTER_S * OMA / 2 * 2)
     result = budget.estimate(parameter_set(DUOBINARY, slopes={0: slope, 1: slope}), CODES, instants(), OMA)
-    upper = result["channels"][0]["eyes"]["upper"]
 
-    assert upper["outer_sigma_v"] == pytest.approx(math.sqrt(2) * 1e-3)
-    assert upper["middle_sigma_v"] == pytest.approx(1e-3)
+    assert upper(result)["outer_sigma_v"] == pytest.approx(math.sqrt(2) * 1e-3)
+    assert upper(result)["middle_sigma_v"] == pytest.approx(1e-3)
 
 
-def test_shared_threshold_between_channels():
-    # channel 1 samples 100 ps late, where both main cursors are 10 % smaller
-    params = parameter_set(DUOBINARY)
-    t0, values = plateau_pulse(DUOBINARY)
-    t = t0 + DT * np.arange(len(values))
-    offset = (t - TAU) - np.round((t - TAU) / UI) * UI
-    values = np.where((offset > 50e-12) & (offset < 150e-12), 0.9 * values, values)
-    params["afe"]["pulse"]["3,1"]["v_per_a"] = values.tolist()
-    result = budget.estimate(params, CODES, instants((0.0, 100e-12, 0.0, 0.0)), OMA)
+def test_jitter_through_the_slope_spread():
+    # a slope on the second post-cursor alone moves every class by 2 ps times oma / 2 times it
+    slope = 1e-3 / (budget.JITTER_S * OMA / 2)
+    result = budget.estimate(parameter_set(DUOBINARY, slopes={2: slope}), CODES, instants(), OMA)
 
-    # outer level of channel 1 at 36 mV, so the shared threshold sits at 18 mV
-    assert result["thresholds_v"]["upper"] == pytest.approx(0.018)
-    assert result["worst_channel"] == 1
-    assert result["q"] == pytest.approx((0.018 - PENALTY) / 1e-3)
+    assert upper(result)["outer_sigma_v"] == pytest.approx(math.sqrt(2) * 1e-3)
+    assert upper(result)["middle_sigma_v"] == pytest.approx(math.sqrt(2) * 1e-3)
 
 
 @pytest.mark.parametrize("phases, worst", [((0.0, 0.0, 0.0, 100e-12), 3), ((100e-12, 0.0, 0.0, 0.0), 0)])
@@ -141,6 +178,95 @@ def test_worst_channel_either_order(phases, worst):
 
     assert result["worst_channel"] == worst
     assert result["weakest_edge"][0] == worst
+
+
+# aperture
+
+def test_aperture_averages_the_pulse():
+    t = np.arange(0, 200e-12, DT)
+    pulse = np.where((t >= 95e-12) & (t < 105e-12), 1.0, 0.0)
+
+    averaged = budget.aperture_pulse(t, pulse)
+
+    # a 10 ps rectangle seen through 20 ps: half its height at the centre, 20 ps wide at the base
+    assert averaged[np.argmin(np.abs(t - 100e-12))] == pytest.approx(0.5, abs=0.01)
+    assert averaged[np.argmin(np.abs(t - 80e-12))] == pytest.approx(0.0, abs=1e-9)
+    assert np.trapezoid(averaged, t) == pytest.approx(np.trapezoid(pulse, t), rel=1e-6)
+
+
+def test_aperture_in_the_estimate():
+    # a 10 ps spike of 1000 V/A on the main cursor adds 500 V/A through the aperture, 10 mV at the top
+    params = parameter_set(DUOBINARY)
+    t0, values = plateau_pulse(DUOBINARY)
+    t = t0 + DT * np.arange(len(values))
+    values = values + np.where(np.abs(t - TAU) < 5e-12, 1000.0, 0.0)
+    params["afe"]["pulse"]["3,1"]["v_per_a"] = values.tolist()
+
+    channels, *_ = budget.channels_at(params, CODES, instants(), OMA)
+
+    assert channels[0]["levels"][(1, 1)] == pytest.approx((0.05, 0.05), abs=1.5e-3)
+    assert channels[0]["levels"][(1, 0)] == pytest.approx((0.01, 0.01), abs=1.5e-3)
+
+
+# level law and level table
+
+def test_compression_law_on_the_outer_level():
+    result = budget.estimate(parameter_set(DUOBINARY, transfer=tanh_transfer(0.05)), CODES, instants(), OMA)
+
+    # the outer level at 40 mV of linear output comes out at 0.05 tanh(0.8)
+    assert upper(result)["outer_margin_v"] == pytest.approx(0.05 * math.tanh(0.8) - 0.02 - PENALTY, abs=2e-5)
+
+
+def test_compression_law_follows_the_oma():
+    params = parameter_set(DUOBINARY, transfer=tanh_transfer(0.05), lsb=1e-5)
+    result = budget.estimate(params, codes(lsb=1e-5), instants(), OMA / 2)
+
+    # at 20 uApp the outer level is 0.05 tanh(0.4), and the threshold keeps its place in the eye
+    outer = 0.05 * math.tanh(0.4)
+    threshold = outer * 0.02 / (0.05 * math.tanh(0.8))
+    assert result["thresholds_v"]["upper"] == pytest.approx(threshold, abs=1e-5)
+    assert upper(result)["outer_margin_v"] == pytest.approx(outer - threshold - PENALTY, abs=2e-5)
+
+
+def test_level_table_shift_known():
+    params = parameter_set(DUOBINARY, history=flat_history(h110=-5e-3, h111=-5e-3))
+    result = budget.estimate(params, CODES, instants(), OMA)
+
+    assert upper(result)["outer_margin_v"] == pytest.approx(0.015 - PENALTY)
+
+
+def test_level_table_scales_with_the_oma():
+    params = parameter_set(DUOBINARY, history=flat_history(h110=-5e-3, h111=-5e-3), lsb=1e-5)
+    result = budget.estimate(params, codes(lsb=1e-5), instants(), OMA / 2)
+
+    # 20 mV less half the 5 mV shift, and the threshold at 20/35 of that eye
+    outer = 0.02 - 0.0025
+    threshold = outer * 0.02 / 0.035
+    assert result["thresholds_v"]["upper"] == pytest.approx(threshold, abs=1e-5)
+    assert upper(result)["outer_margin_v"] == pytest.approx(outer - threshold - PENALTY, abs=1e-5)
+
+
+def test_level_table_read_through_the_soft_limit():
+    # the table of the law, as the behavioural lane takes it, adds nothing to the law
+    params = parameter_set(DUOBINARY, transfer=tanh_transfer(0.05))
+    params["afe"]["swing_v"] = 0.3
+    plain = budget.estimate(params, CODES, instants(), OMA)
+    params["afe"]["history"] = budget.level_table(params, CODES, TAU)
+
+    levelled = budget.estimate(params, CODES, instants(), OMA)
+
+    assert upper(levelled)["outer_margin_v"] == pytest.approx(upper(plain)["outer_margin_v"], abs=1e-6)
+    assert budget.soft_limit(0.04 + params["afe"]["history"]["v"]["111"], 0.3) == pytest.approx(
+        0.05 * math.tanh(0.8), abs=5e-5)
+
+
+def test_level_table_of_another_code_ignored():
+    params = parameter_set(DUOBINARY, history=flat_history(h111=-5e-3, h110=-5e-3))
+    params["afe"]["history"]["bw"] = 2
+
+    result = budget.estimate(params, CODES, instants(), OMA)
+
+    assert upper(result)["outer_margin_v"] == pytest.approx(0.02 - PENALTY)
 
 
 @pytest.mark.parametrize("shift, eye", [({"h110": -5e-3, "h111": -5e-3}, "upper"),
@@ -161,11 +287,11 @@ def test_tail_known_values():
 
 def test_rate_counts_both_eyes_and_tails():
     # Q of 3 on every edge: a quarter outer and a half middle in each eye
-    params = parameter_set({0: 1000.0, 1: 1000.0})
-    oma = 2 * (3e-3 + PENALTY) / 1000.0
-    result = budget.estimate(params, CODES, instants(), oma)
+    params = parameter_set(DUOBINARY, lsb=1e-5)
+    oma = 2 * 2 * (3e-3 + PENALTY) / 2000.0
+    result = budget.estimate(params, codes(lsb=1e-5), instants(), oma)
 
-    assert result["ber"] == pytest.approx(1.5 * budget.tail(3.0))
+    assert result["ber"] == pytest.approx(1.5 * budget.tail(3.0), rel=1e-3)
 
 
 def test_rate_floored():
@@ -180,11 +306,11 @@ def test_sensitivity_known_answer():
     for _ in range(100):
         q = (low + high) / 2
         low, high = (q, high) if 1.5 * budget.tail(q) > 1e-12 else (low, q)
-    expected = 2 * (high * 1e-3 + PENALTY) / 1000.0
+    expected = 2 * 2 * (high * 1e-3 + PENALTY) / 2000.0
 
-    found = budget.sensitivity(parameter_set(DUOBINARY), CODES, instants(), OMA)
+    found = budget.sensitivity(parameter_set(DUOBINARY, lsb=1e-6), codes(lsb=1e-6), instants(), OMA)
 
-    assert found == pytest.approx(expected, rel=1e-3)
+    assert found == pytest.approx(expected, rel=2e-3)
 
 
 def test_sensitivity_above_operating_point():
@@ -205,7 +331,7 @@ def test_missing_noise_fails():
 
 def test_missing_code_fails():
     with pytest.raises(MeasureError):
-        budget.estimate(parameter_set(DUOBINARY), {"bw": 2, "vga": 1}, instants(), OMA)
+        budget.estimate(parameter_set(DUOBINARY), {**CODES, "bw": 2}, instants(), OMA)
 
 
 def test_garbled_pulse_fails():
@@ -219,12 +345,27 @@ def test_garbled_pulse_fails():
     lambda p: p["samplers"]["trim_v"].pop(),
     lambda p: p["thresholds"].pop("low"),
     lambda p: p["thresholds"]["high"].update(lsb_v=0.0),
+    lambda p: p["afe"].pop("transfer"),
+    lambda p: p["afe"]["transfer"]["3,1"]["v"].pop(),
+    lambda p: p["afe"]["transfer"]["3,1"]["v"].__setitem__(3, 1.0),
+    lambda p: p["afe"]["transfer"]["3,1"].update(net_a=[value + 1e-3 for value in p["afe"]["transfer"]["3,1"]["net_a"]]),
+    lambda p: p["afe"].pop("idac_lsb_a"),
+    lambda p: p["afe"].update(history={"bw": 3, "vga": 1, "v": {"111": 0.0}}),
+    lambda p: p["afe"].update(history={"bw": 3, "vga": 1, "v": {**flat_history(), "010": float("nan")}}),
 ])
 def test_incomplete_set_fails(change):
     params = copy.deepcopy(parameter_set(DUOBINARY))
     change(params)
     with pytest.raises(MeasureError):
         budget.estimate(params, CODES, instants(), OMA)
+
+
+@pytest.mark.parametrize("name", ["thh", "thl", "idac"])
+def test_missing_trained_code_fails(name):
+    found = dict(CODES)
+    del found[name]
+    with pytest.raises(MeasureError):
+        budget.estimate(parameter_set(DUOBINARY), found, instants(), OMA)
 
 
 def test_instant_outside_pulse_fails():
@@ -244,14 +385,3 @@ def test_bathtub_shifts_every_instant():
 
     assert rates[0] == budget.BER_FLOOR
     assert rates[1] > 0.1
-
-
-@pytest.mark.parametrize("swing, expected", [(None, 0.04), (float("inf"), 0.04), (0.04, 0.04 * math.tanh(1.0))])
-def test_soft_limit_on_outer_level(swing, expected):
-    params = parameter_set(DUOBINARY)
-    if swing is not None:
-        params["afe"]["swing_v"] = swing
-    result = budget.estimate(params, CODES, instants(), OMA)
-
-    # the upper threshold sits halfway between the limited outer level and the middle level at 0
-    assert result["thresholds_v"]["upper"] == pytest.approx(expected / 2)

@@ -155,7 +155,8 @@ def test_condition_set_replaces_measured_figures():
     base["afe"]["offset_by_code_v"] = {"3,1": 0.027, "2,1": 0.027}
     dc = {"offset_v": 0.007, "idac_lsb_a": 0.49e-6, "idac_fixed_a": 4.1e-6,
           "thresholds": {"high": {"offset_v": 0.001, "lsb_v": 0.002}}}
-    ac = {"ohms_dc": {"3,1": 900.0}, "offset_by_code_v": {"3,1": -0.011}}
+    ac = {"ohms_dc": {"3,1": 900.0}, "offset_by_code_v": {"3,1": -0.011},
+          "transfer": {"3,1": {"net_a": [-1e-6, 0.0, 1e-6], "v": [-1e-3, 0.0, 1e-3]}}}
 
     params = ramp.condition_set(base, -40.0, 1.71, dc, ac, drift=-30e-12)
 
@@ -164,7 +165,8 @@ def test_condition_set_replaces_measured_figures():
     assert params["afe"]["offset_by_code_v"] == {"3,1": -0.011, "2,1": 0.027}
     assert params["afe"]["offset_v"] == 0.007
     assert (params["afe"]["idac_lsb_a"], params["afe"]["idac_fixed_a"]) == (0.49e-6, 4.1e-6)
-    assert "history" not in params["afe"]
+    assert params["afe"]["history"] == {"bw": 3, "vga": 1, "v": {}}
+    assert params["afe"]["transfer"] == ac["transfer"]
     assert params["clock"]["delay_s"] == pytest.approx([170e-12, 171e-12])
     assert params["clock"]["phase_s"] == pytest.approx([-30e-12, -29e-12])
     assert (params["temp_c"], params["vdd"]) == (-40.0, 1.71)
@@ -343,9 +345,17 @@ def test_training_without_instants_fails():
 
 # the ramp around stand-in decks and training
 
+def compressing(swing, count=41):
+    net = np.linspace(-100e-6, 100e-6, count)
+    return {"3,1": {"net_a": net.tolist(), "v": (swing * np.tanh(1000.0 * net / swing)).tolist()}}
+
+
 def full_set(temp, vdd, gain=1000.0):
     params = small_set(temp, vdd, gain)
-    params["afe"].update({"offset_by_code_v": {"3,1": 0.002}, "idac_lsb_a": 0.5e-6, "idac_fixed_a": 4e-6})
+    params["ui_s"] = 312.5e-12
+    params["afe"]["pulse"]["3,1"] = {"t0_s": -1e-9, "dt_s": 1e-11, "v_per_a": [gain] * 400}
+    params["afe"].update({"offset_by_code_v": {"3,1": 0.002}, "idac_lsb_a": 0.5e-6, "idac_fixed_a": 4e-6,
+                          "transfer": compressing(0.5)})
     return params
 
 
@@ -364,28 +374,39 @@ def stand_in(monkeypatch, corner="tt"):
                               "offset_by_code_v": {f"{bw},{vga}": -0.01 * n for bw, vga in codes}}
                 for n, (temp, vdd, codes) in enumerate(plan)}
     monkeypatch.setattr(ramp, "ac_conditions", decks)
+
+    def sweeps(env, dc, idac, plan, name="ramp_transfer"):
+        # the soft limit of the front end narrows a condition at a time
+        sweeps.calls.append([codes for *_, codes in plan])
+        return {(temp, vdd): {f"{bw},{vga}": compressing(0.1 / (n + 1))["3,1"] for bw, vga in codes}
+                for n, (temp, vdd, codes) in enumerate(plan)}
+    sweeps.calls = []
+    monkeypatch.setattr(ramp, "dc_transfers", sweeps)
+    measured["sweeps"] = sweeps.calls
     return measured
 
 
-def trainer_of(lock_cycles):
+def trainer_of(lock_cycles, bw=None):
     calls = []
 
     def train(params, words, knots):
-        calls.append((words, knots))
+        calls.append((words, knots, params))
         lock = lock_cycles[len(calls) - 1]
+        code = 3 if bw is None else bw[len(calls) - 1]
         return {"locked": lock is not None, "lock_cycle": lock, "cause_text": "dc: stuck high",
-                "codes": {"bw": 3, "vga": 1, "idac": 57}, "errors": 0, "bits": 32 * words}
+                "codes": {"bw": code, "vga": 1, "idac": 57}, "errors": 0, "bits": 32 * words,
+                "instants_s": [0.0] * 4}
     return train, calls
 
 
 def test_ramp_runs_on_knots_from_the_lock(monkeypatch):
     measured = stand_in(monkeypatch)
-    train, calls = trainer_of([5000, 5000])
+    train, calls = trainer_of([5000, 5000, 5000])
 
     result = ramp.run({"corner": "tt"}, measured, train)
 
-    assert [words for words, _ in calls] == [0, ramp.RAMP_WORDS]
-    knots = calls[1][1]
+    assert [words for words, *_ in calls] == [0, 0, ramp.RAMP_WORDS]
+    knots = calls[2][1]
     assert [word for word, _ in knots][:3] == [0, 4999, 5000]
     assert knots[-1][0] == 5000 + ramp.RAMP_WORDS
     # 0.01 V of offset a condition, at the last one less the first
@@ -405,7 +426,7 @@ def test_ramp_stops_at_a_training_cause(monkeypatch):
 def test_ramp_reuses_a_training_given(monkeypatch):
     measured = stand_in(monkeypatch)
     train, calls = trainer_of([7000])
-    given = {"locked": True, "lock_cycle": 7000, "codes": {"bw": 3, "vga": 1, "idac": 57}}
+    given = {"locked": True, "lock_cycle": 7000, "codes": {"bw": 3, "vga": 1, "idac": 57}, "instants_s": [0.0] * 4}
 
     ramp.run({"corner": "tt"}, measured, train, trained=given)
 
@@ -414,7 +435,183 @@ def test_ramp_reuses_a_training_given(monkeypatch):
 
 def test_ramp_locking_elsewhere_fails(monkeypatch):
     measured = stand_in(monkeypatch)
-    train, _ = trainer_of([5000, 5100])
+    train, _ = trainer_of([5000, 5000, 5100])
 
     with pytest.raises(MeasureError):
         ramp.run({"corner": "tt"}, measured, train)
+
+
+# level tables and clock drift along the ramp
+
+def test_ramp_trains_again_on_the_level_table(monkeypatch):
+    measured = stand_in(monkeypatch)
+    train, calls = trainer_of([5000, 5000, 5000])
+
+    ramp.run({"corner": "tt"}, measured, train)
+
+    assert "history" not in calls[0][2]["afe"]
+    table = calls[1][2]["afe"]["history"]
+    assert (table["bw"], table["vga"]) == (3, 1)
+    # three flat cursors put the outer level at 60 mV, through a 0.1 V tanh at the training condition
+    assert table["v"]["111"] == pytest.approx(0.1 * np.tanh(0.6) - 0.06, abs=5e-4)
+    assert calls[2][2] is calls[1][2]
+    assert measured["sweeps"] == [[[(3, 1)]] * 5]
+
+
+def test_each_condition_gets_its_own_level_table(monkeypatch):
+    measured = stand_in(monkeypatch)
+    train, calls = trainer_of([5000, 5000, 5000])
+
+    ramp.run({"corner": "tt"}, measured, train)
+
+    knots = calls[2][1]
+    first, last = knots[2][1], knots[-1][1]
+    # the first condition's law has a 0.1 V swing, the last one's 0.02 V
+    assert first["afe"]["history"]["v"]["111"] == pytest.approx(0.1 * np.tanh(0.6) - 0.06, abs=5e-4)
+    assert last["afe"]["history"]["v"]["111"] == pytest.approx(0.02 * np.tanh(3.0) - 0.06, abs=5e-4)
+
+
+def test_training_that_keeps_moving_between_codes_fails(monkeypatch):
+    measured = stand_in(monkeypatch)
+    train, _ = trainer_of([5000] * 5, bw=[3, 2, 3, 2, 3])
+
+    with pytest.raises(MeasureError):
+        ramp.run({"corner": "tt"}, measured, train)
+
+
+def test_training_settles_on_the_codes_of_its_table(monkeypatch):
+    measured = stand_in(monkeypatch)
+    train, calls = trainer_of([5000] * 4, bw=[3, 2, 2, 2])
+    for name in ("training", "corner"):
+        afe = measured[name]["afe"]
+        for table in ("pulse", "ohms_dc", "offset_by_code_v", "transfer"):
+            afe[table]["2,1"] = afe[table]["3,1"]
+
+    result = ramp.run({"corner": "tt"}, measured, train)
+
+    assert calls[2][2]["afe"]["history"]["bw"] == 2
+    assert result["codes"]["bw"] == 2
+    assert measured["sweeps"] == [[[(3, 1)]] * 5, [[(2, 1)]] * 5]
+
+
+def test_clock_drift_along_the_ramp(monkeypatch):
+    measured = stand_in(monkeypatch)
+    measured["decisions"] = {condition: value for condition, value in
+                             zip(measured["plan"], [30e-12, 25e-12, 10e-12, 40e-12, 20e-12])}
+    train, calls = trainer_of([5000, 5000, 5000])
+
+    result = ramp.run({"corner": "tt"}, measured, train)
+
+    # a later decision at a condition delays the edges there by the same amount
+    base = measured["training"]["clock"]["delay_s"][0]
+    knots = calls[2][1]
+    assert knots[2][1]["clock"]["delay_s"][0] == pytest.approx(base)
+    assert (knots[-1][1]["temp_c"], knots[-1][1]["vdd"]) == (125.0, 1.71)
+    assert knots[-1][1]["clock"]["delay_s"][0] == pytest.approx(base - 10e-12)
+    assert result["drift_s"][(125.0, 1.80)] == pytest.approx(-20e-12)
+    assert result["drift_s"][(27.0, 1.71)] == pytest.approx(10e-12)
+
+
+@pytest.mark.parametrize("first, reference", [(10e-12, 25e-12), (25e-12, 10e-12)])
+def test_training_set_drifts_from_the_corner(monkeypatch, first, reference):
+    plan = ramp.conditions("tt")
+    decided = {condition: 0.0 for condition in plan}
+    decided[plan[0]], decided[(27.0, 1.80)] = first, reference
+    line = {"offset_v": 0.0, "idac_lsb_a": 0.5e-6, "idac_fixed_a": 4e-6, "thresholds": {}, "afe_cm_v": 0.9,
+            "th_cm_v": 0.9, "transfer": compressing(0.5)}
+    monkeypatch.setattr(ramp, "dc_conditions", lambda env, base, plan: {condition: dict(line) for condition in plan})
+    monkeypatch.setattr(ramp, "pin_delays", lambda env, dc, plan: {condition: 100e-12 for condition in plan})
+    monkeypatch.setattr(ramp, "decision_delays", lambda env, dc, pins, plan, aperture: decided)
+    monkeypatch.setattr(ramp, "every_code_tables", lambda env, idac, plan, dc: {condition: {} for condition in plan})
+    base = full_set(27.0, 1.8)
+
+    measured = ramp.measure_conditions({"corner": "tt", "temp": 27.0, "vdd": 1.8}, base)
+
+    # the training condition's edges sit as much earlier as its decision comes earlier
+    assert measured["training"]["clock"]["delay_s"][0] == pytest.approx(200e-12 + first - reference)
+    assert measured["corner"]["clock"]["delay_s"][0] == pytest.approx(200e-12)
+
+
+# dc transfers of every code
+
+ENV = {"vdd": 1.8, "temp": 27.0, "dir": ".", "header": "header.spice", "netlist": "cells.spice"}
+
+def fake_sweeps(plan, skip=None):
+    results = {}
+    for temp, vdd, codes in plan:
+        for bw, vga in codes:
+            for point in range(ramp.TRANSFER_POINTS):
+                results[f"transfer_{ramp.tag(temp, vdd)}_{bw}_{vga}_{point}"] = -1e3 * (bw + 1) * point * 1e-6 + vga
+    if skip:
+        del results[skip]
+    return results
+
+
+def test_dc_transfer_about_the_idac_sink(monkeypatch):
+    plan = [(condition[0], condition[1], [(5, 2)]) for condition in ramp.conditions("tt")]
+    dc = {(temp, vdd): {"idac_lsb_a": 0.5e-6, "idac_fixed_a": 4e-6 + 1e-6 * n}
+          for n, (temp, vdd, _) in enumerate(plan)}
+    decks = []
+
+    def run(env, name, text):
+        decks.append(text)
+        return fake_sweeps(plan)
+    monkeypatch.setattr(ramp.spice, "run", run)
+
+    found = ramp.dc_transfers(ENV, dc, 60, plan)
+
+    table = found[plan[1][:2]]["5,2"]
+    assert table["net_a"] == pytest.approx((10e-6 * np.arange(-4, 5)).tolist())
+    assert table["v"] == pytest.approx([-6e-3 * point + 2 for point in range(9)])
+    # 30 uA less the condition's 5 uA of fixed current, swept 40 uA either way
+    sweeps = [line.split() for line in decks[0].splitlines() if line.startswith("dc iph")]
+    assert len(sweeps) == len(plan)
+    assert float(sweeps[1][2]) == pytest.approx(25e-6 - 40e-6)
+    assert float(sweeps[1][4]) == pytest.approx(10e-6)
+    assert "xload" not in decks[0]
+
+
+def test_dc_transfer_with_a_missing_point_fails(monkeypatch):
+    plan = [(condition[0], condition[1], [(7, 3)]) for condition in ramp.conditions("tt")]
+    dc = {(temp, vdd): {"idac_lsb_a": 0.5e-6, "idac_fixed_a": 4e-6} for temp, vdd, _ in plan}
+    missing = f"transfer_{ramp.tag(*plan[2][:2])}_7_3_8"
+    monkeypatch.setattr(ramp.spice, "run", lambda env, name, text: fake_sweeps(plan, skip=missing))
+
+    with pytest.raises(MeasureError):
+        ramp.dc_transfers(ENV, dc, 60, plan)
+
+
+# the noise band of the link's decks
+
+def noise_bands(monkeypatch):
+    decks = []
+
+    def run(env, name, text):
+        decks.append(text)
+        return {}
+    monkeypatch.setattr(ramp.spice, "run", run)
+    plan = [(27.0, 1.8, [(3, 1)])]
+    dc = {(27.0, 1.8): {"idac_lsb_a": 0.5e-6, "idac_fixed_a": 4e-6}}
+    with pytest.raises(MeasureError):
+        ramp.ac_conditions(ENV, 50, plan, dc)
+    bands = []
+    for text in decks:
+        for line in text.splitlines():
+            words = line.split()
+            if words and words[0] == "noise":
+                bands.append((float(words[-2]), float(words[-1])))
+    return bands
+
+
+def one_pole_power(start, stop, corner):
+    return corner * (np.arctan(stop / corner) - np.arctan(start / corner))
+
+
+def test_noise_band_holds_a_front_end_s_noise(monkeypatch):
+    bands = noise_bands(monkeypatch)
+
+    # a one-pole front end at 0.5 GHz keeps 97 % of its rms noise inside the band
+    assert bands
+    for start, stop in bands:
+        kept = one_pole_power(start, stop, 0.5e9) / one_pole_power(0.0, np.inf, 0.5e9)
+        assert np.sqrt(kept) > 0.97
