@@ -107,6 +107,13 @@ def link_bench(env):
         return found[reference][f"{codes['bw']},{codes['vga']}"]
     params, centred = ramp.train_on_levels(measured["corner"], train_corner(measured["corner"], 0, None),
                                            lambda levelled: train_corner(levelled, 0, None), transfer)
+    table = params["afe"].get("history", {})
+    if centred["locked"] and (table.get("bw"), table.get("vga")) != (centred["codes"]["bw"], centred["codes"]["vga"]):
+        print(f"link: training on the level table of bw,vga {table.get('bw')},{table.get('vga')} moved to "
+              f"{centred['codes']['bw']},{centred['codes']['vga']}, whose table serves the budget only",
+              file=sys.stderr)
+        params = ramp.with_levels(params, centred["codes"], float(np.mean(centred["instants_s"])),
+                                  transfer(centred["codes"]))
     with open(os.path.join(workdir, "params.json"), "w") as handle:
         json.dump(params, handle)
     if not centred["locked"]:

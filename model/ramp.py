@@ -563,23 +563,27 @@ def with_levels(params, codes, instant, transfer=None):
     return levelled
 
 
-def train_on_levels(params, trained, train, transfer, rounds=3):
+def train_on_levels(params, trained, train, transfer, rounds=2):
     """training repeated on the level table of the codes it reached, until it keeps those codes
 
     The behavioural lane holds a level table for one code, so the first training runs
     without one and each further run on the table of the codes that the last one chose.
-    transfer(codes) gives the dc transfer at the codes.
+    transfer(codes) gives the dc transfer at the codes. Where the codes still move after
+    the given rounds, the last training stands with the set it ran on, and the caller
+    puts in the table of its codes from then on.
     """
+    levelled = params
     for _ in range(rounds):
         if not trained["locked"]:
-            return params, trained
+            break
         codes = trained["codes"]
         levelled = with_levels(params, codes, float(np.mean(trained["instants_s"])), transfer(codes))
         again = train(levelled)
-        if not again["locked"] or (again["codes"]["bw"], again["codes"]["vga"]) == (codes["bw"], codes["vga"]):
-            return levelled, again
+        moved = again["locked"] and (again["codes"]["bw"], again["codes"]["vga"]) != (codes["bw"], codes["vga"])
         trained = again
-    raise MeasureError(f"training on the level table moved between codes {rounds} times")
+        if not moved:
+            break
+    return levelled, trained
 
 
 def run(env, measured, trainer, trained=None):

@@ -471,12 +471,21 @@ def test_each_condition_gets_its_own_level_table(monkeypatch):
     assert last["afe"]["history"]["v"]["111"] == pytest.approx(0.02 * np.tanh(3.0) - 0.06, abs=5e-4)
 
 
-def test_training_that_keeps_moving_between_codes_fails(monkeypatch):
+def test_training_that_keeps_moving_between_codes_stands(monkeypatch):
     measured = stand_in(monkeypatch)
-    train, _ = trainer_of([5000] * 5, bw=[3, 2, 3, 2, 3])
+    for name in ("training", "corner"):
+        afe = measured[name]["afe"]
+        for table in ("pulse", "ohms_dc", "offset_by_code_v", "transfer"):
+            afe[table]["2,1"] = afe[table]["3,1"]
+    train, calls = trainer_of([5000] * 4, bw=[3, 2, 3, 3])
 
-    with pytest.raises(MeasureError):
-        ramp.run({"corner": "tt"}, measured, train)
+    result = ramp.run({"corner": "tt"}, measured, train)
+
+    # the ramp reruns the last training's set, whose table is of bw 2, and carries bw 3's table from the lock
+    assert [words for words, *_ in calls] == [0, 0, 0, ramp.RAMP_WORDS]
+    assert calls[3][2]["afe"]["history"]["bw"] == 2
+    assert all(params["afe"]["history"]["bw"] == 3 for _, params in calls[3][1][2:])
+    assert result["codes"]["bw"] == 3
 
 
 def test_training_settles_on_the_codes_of_its_table(monkeypatch):
