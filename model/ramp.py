@@ -161,6 +161,17 @@ def transfer_steps():
     return TRANSFER_STEP * (np.arange(TRANSFER_POINTS) - (TRANSFER_POINTS - 1) / 2)
 
 
+def front_end_codes(env, idac, plan):
+    """code nodes of a front-end deck, driven from the first codes of the plan, and their sources"""
+    first_codes = plan[0][2][0]
+    nodes = characterise.static_codes({"idac": idac})
+    driven, sources = characterise.driven_codes(["bw", "vga"], {"bw": first_codes[0], "vga": first_codes[1]},
+                                                env["vdd"])
+    nodes.update(driven)
+    nodes["ck100"] = "0"
+    return nodes, sources
+
+
 def dc_transfers(env, dc, idac, plan, name="ramp_transfer"):
     """dc transfer of the front end at each (temp, vdd, codes) of the plan, in one deck
 
@@ -168,12 +179,7 @@ def dc_transfers(env, dc, idac, plan, name="ramp_transfer"):
     input current runs from -40 to 40 uA through the balance. A swept point under the
     sign-off's simulator settings cost about 1.5 CPU s, so only trained codes are swept.
     """
-    first_codes = plan[0][2][0]
-    nodes = characterise.static_codes({"idac": idac})
-    driven, sources = characterise.driven_codes(["bw", "vga"], {"bw": first_codes[0], "vga": first_codes[1]},
-                                                env["vdd"])
-    nodes.update(driven)
-    nodes["ck100"] = "0"
+    nodes, sources = front_end_codes(env, idac, plan)
     body = "\n".join([characterise.far_end(env, f"dc {I_MEAN:.6e}"), sources, front_end_alone(nodes)])
     steps = []
     for temp, vdd, codes in plan:
@@ -214,12 +220,7 @@ def ac_conditions(env, idac, plan, dc, name="ramp_ac", noise_codes=None, offset_
     plot is destroyed once read to bound the deck's memory, which reached 4 GB at ff with
     32 codes.
     """
-    first_codes = plan[0][2][0]
-    nodes = characterise.static_codes({"idac": idac})
-    driven, sources = characterise.driven_codes(["bw", "vga"], {"bw": first_codes[0], "vga": first_codes[1]},
-                                                env["vdd"])
-    nodes.update(driven)
-    nodes["ck100"] = "0"
+    nodes, sources = front_end_codes(env, idac, plan)
     circuit = [characterise.far_end(env, f"dc {I_MEAN:.6e} ac 1"), sources, spice.afe_instance(nodes)]
     small_signal = ["set wr_singlescale", "set wr_vecnames"]
     noise = ["option sparse"]
