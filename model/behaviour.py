@@ -59,6 +59,8 @@ def check_parameters(params):
         _finite(_need(afe, [name]), f"afe.{name}")
     if not afe["swing_v"] > 0 or not afe["idac_lsb_a"] > 0:
         raise ParameterError("afe.swing_v and afe.idac_lsb_a must be positive")
+    for code, transfer in (afe.get("transfer") or {}).items():
+        check_transfer(code, transfer)
     for bw in range(8):
         for vga in range(4):
             key = f"{bw},{vga}"
@@ -92,6 +94,25 @@ def check_parameters(params):
             _finite(value, f"clock.{name}")
     _finite(_need(params, ["clock", "jitter_s_rms"]), "clock.jitter_s_rms")
     return params
+
+
+def check_transfer(code, transfer):
+    """a dc transfer: net input currents rising through zero and an output that moves one way"""
+    try:
+        bw, vga = (int(part) for part in code.split(","))
+        net = np.asarray(transfer["net_a"], dtype=float)
+        out = np.asarray(transfer["v"], dtype=float)
+    except (AttributeError, KeyError, TypeError, ValueError):
+        raise ParameterError(f"dc transfer {code!r} is garbled") from None
+    if not (0 <= bw < 8 and 0 <= vga < 4):
+        raise ParameterError(f"dc transfer at {code} names no code")
+    if net.ndim != 1 or net.shape != out.shape or len(net) < 5 or not np.all(np.isfinite(net + out)):
+        raise ParameterError(f"dc transfer at {code} needs five finite points or more")
+    if np.any(np.diff(net) <= 0) or not net[0] < 0 < net[-1]:
+        raise ParameterError(f"dc transfer at {code} must rise in current through the balance")
+    steps = np.diff(out)
+    if not (np.all(steps > 0) or np.all(steps < 0)):
+        raise ParameterError(f"dc transfer at {code} is not monotonic")
 
 
 def load_parameters(path):
@@ -358,6 +379,67 @@ def soft_limit(v, swing):
     return swing * np.tanh(v / swing)
 
 
+def monotone_cubic(x, y, at):
+    """value and slope of the shape-preserving (Fritsch-Carlson) cubic through the points, linear beyond"""
+    h, secant = np.diff(x), np.diff(y) / np.diff(x)
+    slope = np.concatenate([[secant[0]], np.zeros(len(x) - 2), [secant[-1]]])
+    same = secant[:-1] * secant[1:] > 0
+    left, right = 2 * h[1:] + h[:-1], h[1:] + 2 * h[:-1]
+    inner = np.zeros(len(x) - 2)
+    inner[same] = (left[same] + right[same]) / (left[same] / secant[:-1][same] + right[same] / secant[1:][same])
+    slope[1:-1] = inner
+    at = np.asarray(at, dtype=float)
+    k = np.clip(np.searchsorted(x, at) - 1, 0, len(x) - 2)
+    s = np.clip((at - x[k]) / h[k], 0.0, 1.0)
+    value = ((2 * s ** 3 - 3 * s ** 2 + 1) * y[k] + (s ** 3 - 2 * s ** 2 + s) * h[k] * slope[k]
+             + (-2 * s ** 3 + 3 * s ** 2) * y[k + 1] + (s ** 3 - s ** 2) * h[k] * slope[k + 1])
+    gradient = ((6 * s ** 2 - 6 * s) * y[k] / h[k] + (3 * s ** 2 - 4 * s + 1) * slope[k]
+                + (-6 * s ** 2 + 6 * s) * y[k + 1] / h[k] + (3 * s ** 2 - 2 * s) * slope[k + 1])
+    beyond = (at - x[k]) - s * h[k]
+    return value + gradient * beyond, gradient
+
+
+def serving_transfer(transfers, bw, vga):
+    """the measured transfer that serves a code: its own, else the nearest gain code's, then the nearest bw"""
+    def distance(code):
+        other_bw, other_vga = (int(part) for part in code.split(","))
+        return abs(other_vga - vga), abs(other_bw - bw), code
+    return min(transfers, key=distance)
+
+
+def transfer_law(params, bw, vga):
+    """linear output and sampler input of the front end at a code, from the measured dc transfers
+
+    The front end limits ahead of the VGA, so one transfer serves every bw code of its gain
+    code, and another gain code's law is the same curve scaled by the ratio of the two
+    gains' transimpedance at the transfer's bw. At ff this put the outer levels of bw 3 to 7
+    within 5 mV and of vga 0 and 1 within 2 mV of their own transfers, and of vga 3 within
+    13 mV at 270 mV. None where no transfer is measured.
+    """
+    afe = params["afe"]
+    transfers = afe.get("transfer")
+    if not transfers:
+        return None
+    source = serving_transfer(transfers, bw, vga)
+    source_bw = source.split(",")[0]
+    scale = afe["ohms_dc"][f"{source_bw},{vga}"] / afe["ohms_dc"][source]
+    offsets = afe.get("offset_by_code_v", {})
+    offset = offsets[source] if source in offsets else afe["offset_v"]
+    net = np.asarray(transfers[source]["net_a"], dtype=float)
+    out = np.asarray(transfers[source]["v"], dtype=float)
+    linear = offset + afe["ohms_dc"][source] * net
+    order = np.argsort(linear)
+    return scale * linear[order], scale * out[order]
+
+
+def front_end_output(params, codes, linear):
+    """sampler input from the linear output, through the measured dc transfer or else the soft limit"""
+    law = transfer_law(params, codes["bw"], codes["vga"])
+    if law is None:
+        return soft_limit(np.asarray(linear, dtype=float), params["afe"]["swing_v"])
+    return monotone_cubic(*law, linear)[0]
+
+
 def threshold_level(params, dac, code):
     transfer = params["thresholds"][dac]
     return transfer["offset_v"] + transfer["lsb_v"] * code
@@ -526,7 +608,7 @@ def sample_voltages(params, light, codes, stream, first_bit, count, instants, ji
         lit = current[at] != 0
         linear += np.where(lit, history_correction(params, codes, precoded[at], precoded[at - 1],
                                                    precoded[at - 2]), 0.0)
-    return soft_limit(linear, params["afe"]["swing_v"])
+    return front_end_output(params, codes, linear)
 
 
 # parameter schedule

@@ -2,6 +2,7 @@ import math
 
 import numpy as np
 
+import behaviour
 from characterise import I_MEAN
 from characterise import OMA as TRAINED_OMA
 from link import cursors
@@ -61,71 +62,27 @@ def aperture_pulse(t, pulse, aperture=APERTURE_S):
     return (late - early) / aperture
 
 
-def monotone_cubic(x, y, at):
-    """value and slope of the shape-preserving (Fritsch-Carlson) cubic through the points, linear beyond"""
-    h, secant = np.diff(x), np.diff(y) / np.diff(x)
-    slope = np.concatenate([[secant[0]], np.zeros(len(x) - 2), [secant[-1]]])
-    same = secant[:-1] * secant[1:] > 0
-    left, right = 2 * h[1:] + h[:-1], h[1:] + 2 * h[:-1]
-    inner = np.zeros(len(x) - 2)
-    inner[same] = (left[same] + right[same]) / (left[same] / secant[:-1][same] + right[same] / secant[1:][same])
-    slope[1:-1] = inner
-    at = np.asarray(at, dtype=float)
-    k = np.clip(np.searchsorted(x, at) - 1, 0, len(x) - 2)
-    s = np.clip((at - x[k]) / h[k], 0.0, 1.0)
-    value = ((2 * s ** 3 - 3 * s ** 2 + 1) * y[k] + (s ** 3 - 2 * s ** 2 + s) * h[k] * slope[k]
-             + (-2 * s ** 3 + 3 * s ** 2) * y[k + 1] + (s ** 3 - s ** 2) * h[k] * slope[k + 1])
-    gradient = ((6 * s ** 2 - 6 * s) * y[k] / h[k] + (3 * s ** 2 - 4 * s + 1) * slope[k]
-                + (-6 * s ** 2 + 6 * s) * y[k + 1] / h[k] + (3 * s ** 2 - 2 * s) * slope[k + 1])
-    beyond = (at - x[k]) - s * h[k]
-    return value + gradient * beyond, gradient
+def level_law(params, codes, dc):
+    """sample about the middle level against linear sample about it, and the middle level itself
 
-
-class LevelLaw:
-    """sample against linear sample at one code, from the front end's dc transfer there
-
-    The dc transfer, output against net input current about the idac balance, is taken
-    as a static law behind the linear response. At tt (bw 4, vga 2) it put the two
-    outer levels of the light side within 3 and 8 mV of those of a 136-bit transient of
-    the front end, and the dark side's 17 mV further in than the transient, while the
-    middle levels' split after a rise or a fall (about 12 mV) is not a static effect and
-    comes only from a level table.
+    dc is the linear middle level. The front end's static law (its measured dc transfer,
+    else the soft limit) maps the linear output to the sampler input, so the levels compress
+    with the OMA as the transfer does and the middle level moves where the law bends.
     """
+    afe = params["afe"]
+    for code, transfer in (afe.get("transfer") or {}).items():
+        behaviour.check_transfer(code, transfer)
+    swing = afe.get("swing_v")
+    if not afe.get("transfer") and not (isinstance(swing, (int, float)) and swing > 0):
+        raise MeasureError("the parameter set holds neither a dc transfer nor a soft limit")
+    try:
+        middle = float(behaviour.front_end_output(params, codes, dc))
+    except KeyError as error:
+        raise MeasureError(f"the front end's law needs {error} in the parameter set")
 
-    def __init__(self, transfer):
-        try:
-            net = np.asarray(transfer["net_a"], dtype=float)
-            out = np.asarray(transfer["v"], dtype=float)
-        except (KeyError, TypeError, ValueError):
-            raise MeasureError("the front end's dc transfer is garbled")
-        if net.ndim != 1 or net.shape != out.shape or len(net) < 5 or not np.all(np.isfinite(net + out)):
-            raise MeasureError("the front end's dc transfer needs five finite points or more")
-        if np.any(np.diff(net) <= 0) or not net[0] < 0 < net[-1]:
-            raise MeasureError("the dc transfer's currents must rise through the balance")
-        steps = np.diff(out)
-        if not (np.all(steps > 0) or np.all(steps < 0)):
-            raise MeasureError("the front end's dc transfer is not monotonic")
-        self.net, self.out = net, out
-        self.zero, self.gain = (float(value) for value in monotone_cubic(net, out, 0.0))
-
-    def __call__(self, linear):
-        value, _ = monotone_cubic(self.net, self.out, np.asarray(linear, dtype=float) / self.gain)
-        return value - self.zero
-
-    def inverse(self, sample):
-        linear = self.gain * np.linspace(self.net[0], self.net[-1], 4001)
-        order = np.argsort(linear)
-        return np.interp(sample, self(linear[order]), linear[order])
-
-
-def level_law(params, codes):
-    return LevelLaw(afe_figure(params, "transfer", codes))
-
-
-def soft_limit(v, swing):
-    if swing is None or not math.isfinite(swing):
-        return v
-    return swing * np.tanh(np.asarray(v) / swing)
+    def law(linear):
+        return behaviour.front_end_output(params, codes, dc + np.asarray(linear, dtype=float)) - middle
+    return law, middle
 
 
 def history_linear(h3, oma, history):
@@ -133,11 +90,11 @@ def history_linear(h3, oma, history):
     return oma * sum(value * (int(bit) - 0.5) for value, bit in zip(h3, history))
 
 
-def level_shifts(params, codes, h3, law):
-    """shift of each history ahead of the level law, at the trained OMA
+def level_shifts(params, codes):
+    """shift of each history ahead of the law at the trained OMA, from a level table at these codes
 
-    The table holds what the behavioural lane adds ahead of its soft limit at the trained
-    OMA. The part that the level law does not give is taken to scale with the OMA.
+    The table holds what a transient of the front end shows beyond the linear response
+    and the law, such as the middle levels' split after a rise or a fall.
     """
     stored = params["afe"].get("history")
     if not stored or (stored.get("bw"), stored.get("vga")) != (codes["bw"], codes["vga"]):
@@ -148,28 +105,7 @@ def level_shifts(params, codes, h3, law):
         raise MeasureError("the level table lacks a three-bit history")
     if not all(math.isfinite(value) for value in table.values()):
         raise MeasureError("the level table holds a value that is not finite")
-    swing = params["afe"].get("swing_v")
-    shifts = {}
-    for name, value in table.items():
-        linear = history_linear(h3, TRAINED_OMA, name)
-        shifts[name] = float(law.inverse(soft_limit(linear + value, swing))) - linear
-    return shifts
-
-
-def level_table(params, codes, instant):
-    """table that gives the behavioural lane the levels of the law at the trained OMA"""
-    t, pulse = pulse_wave(params, codes)
-    law = level_law(params, codes)
-    _, h3 = cursors(t, pulse, float(params["ui_s"]), instant, (0, 2))
-    swing = params["afe"].get("swing_v")
-    table = {}
-    for name in HISTORIES:
-        linear = history_linear(h3, TRAINED_OMA, name)
-        level = float(law(linear))
-        if swing is not None and math.isfinite(swing):
-            level = swing * math.atanh(max(min(level / swing, 0.999), -0.999))
-        table[name] = level - linear
-    return {"bw": codes["bw"], "vga": codes["vga"], "v": table}
+    return table
 
 
 # budget terms, one equation each
@@ -268,13 +204,13 @@ def middle_dc(params, codes, h):
     return offset + float(np.sum(h)) * I_MEAN - ohms * sink
 
 
-def trained_thresholds(params, codes, dc):
-    """thresholds of thh and thl through the DAC transfers, from the middle level's dc"""
-    return {"upper": dac_level(params, "high", code_of(codes, "thh"))[0] - dc,
-            "lower": dac_level(params, "low", code_of(codes, "thl"))[0] - dc}
+def trained_thresholds(params, codes, middle):
+    """thresholds of thh and thl through the DAC transfers, about the middle level"""
+    return {"upper": dac_level(params, "high", code_of(codes, "thh"))[0] - middle,
+            "lower": dac_level(params, "low", code_of(codes, "thl"))[0] - middle}
 
 
-def scaled_threshold(params, dac, trained, at_trained, here, dc):
+def scaled_threshold(params, dac, trained, at_trained, here, middle):
     """the trained threshold at the same fraction of the common eye, on the DAC's grid
 
     The logic trains at each amplitude, so away from the trained OMA the threshold keeps
@@ -285,7 +221,7 @@ def scaled_threshold(params, dac, trained, at_trained, here, dc):
         return trained
     wanted = middle_here + (trained - middle) / (outer - middle) * (outer_here - middle_here)
     _, offset, lsb = dac_level(params, dac, 0)
-    return offset + lsb * round((wanted + dc - offset) / lsb) - dc
+    return offset + lsb * round((wanted + middle - offset) / lsb) - middle
 
 
 def residual_offset(params):
@@ -317,30 +253,29 @@ def channels_at(params, codes, instants, oma):
     t, raw = pulse_wave(params, codes)
     pulse = aperture_pulse(t, raw)
     slope = np.gradient(pulse, t)
-    law = level_law(params, codes)
     afe_noise = float(afe_figure(params, "noise_v_rms", codes))
     if not math.isfinite(afe_noise) or afe_noise < 0:
         raise MeasureError(f"afe noise {afe_noise} is not a positive figure")
+    instants = checked_instants(instants)
 
+    _, h_all = cursors(t, raw, ui, instants[0])
+    law, middle = level_law(params, codes, middle_dc(params, codes, h_all))
+    shifts = level_shifts(params, codes)
     channels = []
-    for instant in checked_instants(instants):
+    for instant in instants:
         ks, h = cursors(t, pulse, ui, instant)
         _, slopes = cursors(t, slope, ui, instant)
-        _, h_raw = cursors(t, raw, ui, instant, (0, 2))
-        shifts = level_shifts(params, codes, h_raw, law)
         channels.append({"instant_s": instant, "ks": ks, "h": h, "slopes": slopes, "shifts": shifts,
                          "levels": class_levels(ks, h, oma, law, shifts),
                          "trained_levels": class_levels(ks, h, TRAINED_OMA, law, shifts)})
 
-    _, h_all = cursors(t, raw, ui, channels[0]["instant_s"])
-    dc = middle_dc(params, codes, h_all)
-    trained = trained_thresholds(params, codes, dc)
+    trained = trained_thresholds(params, codes, middle)
     thresholds = {}
     for name, dac in (("upper", "high"), ("lower", "low")):
         here = shared_edges([eye_edges(channel["levels"])[name] for channel in channels])
         before = shared_edges([eye_edges(channel["trained_levels"])[name] for channel in channels])
         thresholds[name] = trained[name] if oma == TRAINED_OMA else scaled_threshold(
-            params, dac, trained[name], before, here, dc)
+            params, dac, trained[name], before, here, middle)
     return channels, thresholds, law, afe_noise
 
 

@@ -98,22 +98,16 @@ def link_bench(env):
 
     # every condition, then training at the corner's own, which may end with a cause
     measured = ramp.measure_conditions(env, corner_set(env, generator))
-    train_corner = trainer(os.path.join(workdir, "train_corner"), "centre")
-    reference = measured["reference"]
+    centred = trainer(os.path.join(workdir, "train_corner"), "centre")(measured["corner"], 0, None)
 
-    def transfer(codes):
-        plan = [(*reference, [(codes["bw"], codes["vga"])])]
-        found = ramp.dc_transfers(env, measured["dc"], codes["idac"], plan, name="corner_transfer")
-        return found[reference][f"{codes['bw']},{codes['vga']}"]
-    params, centred = ramp.train_on_levels(measured["corner"], train_corner(measured["corner"], 0, None),
-                                           lambda levelled: train_corner(levelled, 0, None), transfer)
-    table = params["afe"].get("history", {})
-    if centred["locked"] and (table.get("bw"), table.get("vga")) != (centred["codes"]["bw"], centred["codes"]["vga"]):
-        print(f"link: training on the level table of bw,vga {table.get('bw')},{table.get('vga')} moved to "
-              f"{centred['codes']['bw']},{centred['codes']['vga']}, whose table serves the budget only",
-              file=sys.stderr)
-        params = ramp.with_levels(params, centred["codes"], float(np.mean(centred["instants_s"])),
-                                  transfer(centred["codes"]))
+    # the budget reads the trained codes' own dc transfer where they are not the nominal ones
+    params = measured["corner"]
+    trained_code = (centred["codes"]["bw"], centred["codes"]["vga"]) if centred["locked"] else None
+    if trained_code is not None and trained_code != characterise.NOMINAL_CODE:
+        reference = measured["reference"]
+        found = ramp.dc_transfers(env, measured["dc"], centred["codes"]["idac"], [(*reference, [trained_code])],
+                                  name="corner_transfer")
+        params = ramp.with_transfer(params, centred["codes"], found[reference][characterise.key(*trained_code)])
     with open(os.path.join(workdir, "params.json"), "w") as handle:
         json.dump(params, handle)
     if not centred["locked"]:
@@ -163,8 +157,6 @@ def link_bench(env):
 
     # ramp on tracking alone, trained at -40 C; at ff the corner's training is that training
     same = measured["first"] == measured["reference"]
-    if same:
-        measured = dict(measured, training=params)
     result = ramp.run(env, measured, trainer(os.path.join(workdir, "train_ramp"), "frozen"),
                       trained=centred if same else None)
     if not result["locked"]:

@@ -4,7 +4,6 @@ import os
 
 import numpy as np
 
-import budget
 import characterise
 import measure
 import spice
@@ -152,9 +151,10 @@ def dc_conditions(env, params, plan, bw=3, vga=1, step=8, name="ramp_dc"):
     return found
 
 
-# photocurrent steps of the dc transfer about the idac's sink
-TRANSFER_STEP = 10e-6
-TRANSFER_POINTS = 9
+# photocurrent steps of the dc transfer about the idac's sink; at 10 uA the cubic through the
+# points missed the steep middle of the ff transfer by 9 % in slope
+TRANSFER_STEP = 4e-6
+TRANSFER_POINTS = 21
 
 
 def transfer_steps():
@@ -176,8 +176,9 @@ def dc_transfers(env, dc, idac, plan, name="ramp_transfer"):
     """dc transfer of the front end at each (temp, vdd, codes) of the plan, in one deck
 
     The photocurrent is swept about the sink of the condition's idac line, so the net
-    input current runs from -40 to 40 uA through the balance. A swept point under the
-    sign-off's simulator settings cost about 1.5 CPU s, so only trained codes are swept.
+    input current runs from -40 to 40 uA through the balance. A swept point costs about
+    half a CPU s, and a change of code several, so only the nominal and trained codes are
+    swept.
     """
     nodes, sources = front_end_codes(env, idac, plan)
     body = "\n".join([characterise.far_end(env, f"dc {I_MEAN:.6e}"), sources, front_end_alone(nodes)])
@@ -449,8 +450,8 @@ def condition_set(base, temp, vdd, dc, ac, drift):
     bench, while the trip points are set by the trim search at training and move little.
     Codes not measured at the condition keep the base set's figures, because the
     behavioural lane wants every code, and after training only the trained code is used.
-    The level table stays as the base set holds it, so a caller that trained on a table
-    puts in the table of the condition.
+    The dc transfers stay as the base set holds them, so a caller puts in those of the
+    condition.
     """
     params = copy.deepcopy(base)
     params["generator"] = f"{base.get('generator', '')}; {temp:g} C, {vdd:g} V from the ramp decks"
@@ -531,6 +532,8 @@ def measure_conditions(env, base):
     base holds the corner's own figures that no condition measures again. Every code is
     measured at the training condition and at the corner's own, where the corner's
     training runs, and both sets are returned with the conditions' dc lines and delays.
+    Each set holds the dc transfer at the nominal codes, so that training meets the front
+    end's compression at every code it tries.
     """
     corner = env["corner"]
     start, _ = ramp_supplies(corner)
@@ -547,89 +550,63 @@ def measure_conditions(env, base):
     aperture = float(np.mean(base["clock"]["delay_s"])) - pins[reference]
     decisions = decision_delays(env, dc, pins, plan, aperture)
 
-    codes = every_code_tables(env, int(round(balance_idac(base))), sorted({first, reference}), dc)
+    balance = int(round(balance_idac(base)))
+    trained_at = sorted({first, reference})
+    codes = every_code_tables(env, balance, trained_at, dc)
+    nominal = characterise.NOMINAL_CODE
+    swept = dc_transfers(env, dc, balance, [(*condition, [nominal]) for condition in trained_at],
+                         name="nominal_transfer")
+    nominal_codes = {"bw": nominal[0], "vga": nominal[1]}
+
+    def trained_set(condition, drift):
+        params = condition_set(base, *condition, dc[condition], codes[condition], drift)
+        return with_transfer(params, nominal_codes, swept[condition][key(*nominal)])
     return {
         "plan": plan, "first": first, "reference": reference, "dc": dc, "decisions": decisions,
-        "training": condition_set(base, *first, dc[first], codes[first], decisions[first] - decisions[reference]),
-        "corner": condition_set(base, *reference, dc[reference], codes[reference], 0.0),
+        "training": trained_set(first, decisions[first] - decisions[reference]),
+        "corner": trained_set(reference, 0.0),
     }
 
 
-def with_levels(params, codes, instant, transfer=None):
-    """the set with the level table of the law at the trained codes, and the code's dc transfer if given"""
-    levelled = copy.deepcopy(params)
-    if transfer is not None:
-        levelled["afe"].setdefault("transfer", {})[key(codes["bw"], codes["vga"])] = copy.deepcopy(transfer)
-    levelled["afe"]["history"] = budget.level_table(levelled, codes, instant)
-    return levelled
-
-
-def train_on_levels(params, trained, train, transfer, rounds=2):
-    """training repeated on the level table of the codes it reached, until it keeps those codes
-
-    The behavioural lane holds a level table for one code, so the first training runs
-    without one and each further run on the table of the codes that the last one chose.
-    transfer(codes) gives the dc transfer at the codes. Where the codes still move after
-    the given rounds, the last training stands with the set it ran on, and the caller
-    puts in the table of its codes from then on.
-    """
-    levelled = params
-    for _ in range(rounds):
-        if not trained["locked"]:
-            break
-        codes = trained["codes"]
-        levelled = with_levels(params, codes, float(np.mean(trained["instants_s"])), transfer(codes))
-        again = train(levelled)
-        moved = again["locked"] and (again["codes"]["bw"], again["codes"]["vga"]) != (codes["bw"], codes["vga"])
-        trained = again
-        if not moved:
-            break
-    return levelled, trained
+def with_transfer(params, codes, transfer):
+    """the set with the dc transfer of a code, which sets the front end's law at every code it serves"""
+    changed = copy.deepcopy(params)
+    changed["afe"].setdefault("transfer", {})[key(codes["bw"], codes["vga"])] = copy.deepcopy(transfer)
+    return changed
 
 
 def run(env, measured, trainer, trained=None):
-    """training at -40 C on the level-dependent front end, then the ramp on tracking alone
+    """training at -40 C, then the ramp on tracking alone, both on the front end's measured law
 
     measured is what measure_conditions returns. trainer(params, track_words, schedule)
     trains on params, tracks for track_words words with the schedule's knots in force, and
     returns what train.train returns. A training that ends with a cause is returned as it
-    is. Training runs on the set without a level table and again on the table of the codes
-    found, then once more with the ramp, because the knots are counted from the start of
-    the run. The dc transfer of the trained codes is swept at every condition in one deck.
-    trained, a training already run on measured["training"] with its table, stands in for
-    the first two.
+    is. Training runs once alone and once more with the ramp, because the knots are counted
+    from the start of the run. trained, a training already run on measured["training"],
+    stands in for the first. The dc transfer of the trained codes is swept at every
+    condition in one deck and serves the ramp's sets in place of the nominal codes' one.
     """
     corner = env["corner"]
     plan, first, dc, decisions = measured["plan"], measured["first"], measured["dc"], measured["decisions"]
     training = measured["training"]
 
-    swept = {}
-
-    def transfers(codes):
-        code = (codes["bw"], codes["vga"])
-        if code not in swept:
-            swept[code] = dc_transfers(env, dc, codes["idac"], [(*condition, [code]) for condition in plan])
-        return swept[code]
-
     # training alone, which may end with a cause
     if trained is None:
-        training, trained = train_on_levels(training, trainer(training, 0, None),
-                                            lambda params: trainer(params, 0, None),
-                                            lambda codes: transfers(codes)[first][key(codes["bw"], codes["vga"])])
+        trained = trainer(training, 0, None)
     if not trained["locked"]:
         return trained
     codes = (trained["codes"]["bw"], trained["codes"]["vga"])
     idac = trained["codes"]["idac"]
-    instant = float(np.mean(trained["instants_s"]))
 
-    # the trained codes at every condition, each with its own dc transfer and level table
+    # the trained codes at every condition, each with its own dc transfer
     found = ac_conditions(env, idac, [(temp, vdd, [codes]) for temp, vdd in plan], dc)
-    swept_here = transfers(trained["codes"])
+    swept = dc_transfers(env, dc, idac, [(*condition, [codes]) for condition in plan])
     sets = {}
     for condition in plan:
         drift = decisions[condition] - decisions[first]
         params = condition_set(training, *condition, dc[condition], found[condition], drift)
-        sets[condition] = with_levels(params, trained["codes"], instant + drift, swept_here[condition][key(*codes)])
+        params["afe"]["transfer"] = {key(*codes): swept[condition][key(*codes)]}
+        sets[condition] = params
 
     # training sees its own set up to the lock, the ramp's sets from there
     lock = trained["lock_cycle"]

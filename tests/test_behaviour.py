@@ -166,6 +166,44 @@ def test_inverting_front_end_swaps_the_outer_levels():
     assert v[level == 2].max() < v[level == 0].min() < 0
 
 
+def tanh_transfer(ohms, swing, count=81):
+    net = np.linspace(-100e-6, 100e-6, count)
+    return {"net_a": net.tolist(), "v": (swing * np.tanh(ohms * net / swing)).tolist()}
+
+
+def test_measured_transfer_takes_the_place_of_the_soft_limit():
+    # a 0.05 V limit against the set's own 1 V soft limit
+    params = duobinary_set()
+    params["afe"]["transfer"] = {"3,1": tanh_transfer(4000.0, 0.05)}
+    light = behaviour.Light(40e-6)
+    stream = behaviour.Stream(behaviour.Prbs7())
+    index = np.arange(400, 400 + 508)
+    v = behaviour.sample_voltages(params, light, codes(idac=8, bw=3, vga=1), stream, 400, 508, [UI / 2] * 4,
+                                  np.zeros(508))
+    level = stream.precoded(index) + stream.precoded(index - 1)
+    for n, current in zip((0, 1, 2), (2 * light.zero, light.zero + light.one, 2 * light.one)):
+        assert v[level == n] == pytest.approx(0.05 * np.tanh(2000 * current / 0.05), abs=2e-5)
+
+
+def test_transfer_serves_the_other_codes_of_its_gain():
+    params = duobinary_set()
+    params["afe"]["transfer"] = {"3,1": tanh_transfer(4000.0, 0.05)}
+    for code in ["3,2", "6,2"]:
+        params["afe"]["ohms_dc"][code] = 8000.0
+
+    # another bw of the same gain reads the same curve, another gain the curve scaled by 2
+    same = behaviour.front_end_output(params, codes(bw=6, vga=1), 0.04)
+    scaled = behaviour.front_end_output(params, codes(bw=6, vga=2), 0.08)
+    assert same == pytest.approx(0.05 * np.tanh(0.8), abs=2e-5)
+    assert scaled == pytest.approx(0.1 * np.tanh(0.8), abs=4e-5)
+
+
+@pytest.mark.parametrize("measured, served", [(["3,2", "6,1"], "3,2"), (["6,1", "3,2"], "3,2"),
+                                              (["2,2", "5,2"], "5,2"), (["5,2", "2,2"], "5,2")])
+def test_same_gain_then_nearest_bandwidth_serves(measured, served):
+    assert behaviour.serving_transfer(measured, 6, 2) == served
+
+
 def test_idac_moves_the_output_by_its_current():
     params = duobinary_set()
     light = behaviour.Light(0.0)
@@ -290,7 +328,8 @@ def test_parameter_file_round_trip(tmp_path):
     assert behaviour.load_parameters(path)["ui_s"] == UI
 
 
-@pytest.mark.parametrize("damage", ["missing pulse", "short trims", "nan offset", "no format", "text noise"])
+@pytest.mark.parametrize("damage", ["missing pulse", "short trims", "nan offset", "no format", "text noise",
+                                    "folded transfer", "short transfer", "transfer off the balance"])
 def test_garbled_parameter_set_fails(tmp_path, damage):
     params = parameter_set([1.0] * 8)
     if damage == "missing pulse":
@@ -301,6 +340,14 @@ def test_garbled_parameter_set_fails(tmp_path, damage):
         params["afe"]["offset_v"] = math.nan
     elif damage == "no format":
         del params["format"]
+    elif damage == "folded transfer":
+        params["afe"]["transfer"] = {"3,1": tanh_transfer(2000.0, 0.05)}
+        params["afe"]["transfer"]["3,1"]["v"][40] = 1.0
+    elif damage == "short transfer":
+        params["afe"]["transfer"] = {"3,1": tanh_transfer(2000.0, 0.05, count=4)}
+    elif damage == "transfer off the balance":
+        params["afe"]["transfer"] = {"3,1": tanh_transfer(2000.0, 0.05)}
+        params["afe"]["transfer"]["3,1"]["net_a"] = [value + 2e-4 for value in params["afe"]["transfer"]["3,1"]["net_a"]]
     else:
         params["afe"]["noise_v_rms"]["0,0"] = "low"
     path = tmp_path / "set.json"

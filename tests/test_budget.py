@@ -30,12 +30,12 @@ def plateau_pulse(cursors, slopes=None, start=-2, stop=12):
     return float(t[0]), values
 
 
-def linear_transfer(ohms=1000.0):
+def linear_transfer(ohms=2000.0, offset=0.0):
     net = np.linspace(-100e-6, 100e-6, 9)
-    return {"net_a": net.tolist(), "v": (ohms * net).tolist()}
+    return {"net_a": net.tolist(), "v": (offset + ohms * net).tolist()}
 
 
-def tanh_transfer(swing, ohms=1000.0):
+def tanh_transfer(swing, ohms=2000.0):
     net = np.linspace(-100e-6, 100e-6, 81)
     return {"net_a": net.tolist(), "v": (swing * np.tanh(ohms * net / swing)).tolist()}
 
@@ -45,7 +45,7 @@ def parameter_set(cursors, slopes=None, noise=0.0, history=None, transfer=None, 
     t0, values = plateau_pulse(cursors, slopes)
     total = float(sum(cursors.values()))
     afe = {"pulse": {"3,1": {"t0_s": t0, "dt_s": DT, "v_per_a": values.tolist()}},
-           "noise_v_rms": {"3,1": noise}, "transfer": {"3,1": transfer or linear_transfer()},
+           "noise_v_rms": {"3,1": noise}, "transfer": {"3,1": transfer or linear_transfer(total)},
            "offset_by_code_v": {"3,1": 0.0}, "ohms_dc": {"3,1": total},
            "idac_lsb_a": 1e-6, "idac_fixed_a": -budget.I_MEAN}
     if history:
@@ -98,7 +98,7 @@ def test_clean_duobinary_q():
 def test_inverting_front_end_alike():
     inverted = {k: -v for k, v in DUOBINARY.items()}
     plain = budget.estimate(parameter_set(DUOBINARY), CODES, instants(), OMA)
-    flipped = budget.estimate(parameter_set(inverted, transfer=linear_transfer(-1000.0)), CODES, instants(), OMA)
+    flipped = budget.estimate(parameter_set(inverted), CODES, instants(), OMA)
 
     assert flipped["q"] == pytest.approx(plain["q"])
     assert flipped["thresholds_v"]["upper"] == pytest.approx(0.02)
@@ -134,6 +134,7 @@ def test_threshold_through_the_dac_transfer():
     params["thresholds"]["high"]["offset_v"] = 3e-3
     # the middle level's dc moves with the code's offset, which the threshold is taken from
     params["afe"]["offset_by_code_v"]["3,1"] = 1e-3
+    params["afe"]["transfer"]["3,1"] = linear_transfer(offset=1e-3)
 
     result = budget.estimate(params, CODES, instants(), OMA)
 
@@ -228,6 +229,44 @@ def test_compression_law_follows_the_oma():
     assert upper(result)["outer_margin_v"] == pytest.approx(outer - threshold - PENALTY, abs=2e-5)
 
 
+def centred_transfer(swing, centre, ohms=2000.0):
+    """a soft limit whose middle lies at the net current centre rather than at the balance"""
+    net = np.linspace(-100e-6, 100e-6, 81)
+    return {"net_a": net.tolist(), "v": (swing * np.tanh(ohms * (net - centre) / swing)).tolist()}
+
+
+def test_levels_about_the_operating_point():
+    # idac 10 puts the mean light at -10 uA, the middle of the law, so the levels are those of a plain tanh
+    params = parameter_set(DUOBINARY, transfer=centred_transfer(0.05, -10e-6))
+    params["afe"]["offset_by_code_v"]["3,1"] = 0.05 * math.tanh(0.4)
+    result = budget.estimate(params, dict(CODES, idac=10), instants(), OMA)
+
+    assert result["thresholds_v"]["upper"] == pytest.approx(0.02, abs=1e-6)
+    assert upper(result)["outer_margin_v"] == pytest.approx(0.05 * math.tanh(0.8) - 0.02 - PENALTY, abs=2e-5)
+
+
+def test_levels_where_the_law_bends():
+    # idac 0 leaves the mean light 10 uA from the middle of the law, so the upper outer level compresses more
+    params = parameter_set(DUOBINARY, transfer=centred_transfer(0.05, -10e-6))
+    params["afe"]["offset_by_code_v"]["3,1"] = 0.05 * math.tanh(0.4)
+    result = budget.estimate(params, CODES, instants(), OMA)
+
+    middle = 0.05 * math.tanh(0.4)
+    outer = 0.05 * (math.tanh(1.2) - math.tanh(0.4))
+    assert result["thresholds_v"]["upper"] == pytest.approx(0.02 - middle, abs=1e-6)
+    assert upper(result)["outer_margin_v"] == pytest.approx(outer - (0.02 - middle) - PENALTY, abs=2e-5)
+
+
+def test_soft_limit_without_a_transfer():
+    params = parameter_set(DUOBINARY)
+    del params["afe"]["transfer"]
+    params["afe"]["swing_v"] = 0.05
+
+    result = budget.estimate(params, CODES, instants(), OMA)
+
+    assert upper(result)["outer_margin_v"] == pytest.approx(0.05 * math.tanh(0.8) - 0.02 - PENALTY, abs=2e-5)
+
+
 def test_level_table_shift_known():
     params = parameter_set(DUOBINARY, history=flat_history(h110=-5e-3, h111=-5e-3))
     result = budget.estimate(params, CODES, instants(), OMA)
@@ -244,20 +283,6 @@ def test_level_table_scales_with_the_oma():
     threshold = outer * 0.02 / 0.035
     assert result["thresholds_v"]["upper"] == pytest.approx(threshold, abs=1e-5)
     assert upper(result)["outer_margin_v"] == pytest.approx(outer - threshold - PENALTY, abs=1e-5)
-
-
-def test_level_table_read_through_the_soft_limit():
-    # the table of the law, as the behavioural lane takes it, adds nothing to the law
-    params = parameter_set(DUOBINARY, transfer=tanh_transfer(0.05))
-    params["afe"]["swing_v"] = 0.3
-    plain = budget.estimate(params, CODES, instants(), OMA)
-    params["afe"]["history"] = budget.level_table(params, CODES, TAU)
-
-    levelled = budget.estimate(params, CODES, instants(), OMA)
-
-    assert upper(levelled)["outer_margin_v"] == pytest.approx(upper(plain)["outer_margin_v"], abs=1e-6)
-    assert budget.soft_limit(0.04 + params["afe"]["history"]["v"]["111"], 0.3) == pytest.approx(
-        0.05 * math.tanh(0.8), abs=5e-5)
 
 
 def test_level_table_of_another_code_ignored():

@@ -426,12 +426,12 @@ def trainer_of(lock_cycles, bw=None):
 
 def test_ramp_runs_on_knots_from_the_lock(monkeypatch):
     measured = stand_in(monkeypatch)
-    train, calls = trainer_of([5000, 5000, 5000])
+    train, calls = trainer_of([5000, 5000])
 
     result = ramp.run({"corner": "tt"}, measured, train)
 
-    assert [words for words, *_ in calls] == [0, 0, ramp.RAMP_WORDS]
-    knots = calls[2][1]
+    assert [words for words, *_ in calls] == [0, ramp.RAMP_WORDS]
+    knots = calls[1][1]
     assert [word for word, _ in knots][:3] == [0, 4999, 5000]
     assert knots[-1][0] == 5000 + ramp.RAMP_WORDS
     # 0.01 V of offset a condition, at the last one less the first
@@ -460,85 +460,73 @@ def test_ramp_reuses_a_training_given(monkeypatch):
 
 def test_ramp_locking_elsewhere_fails(monkeypatch):
     measured = stand_in(monkeypatch)
-    train, _ = trainer_of([5000, 5000, 5100])
+    train, _ = trainer_of([5000, 5100])
 
     with pytest.raises(MeasureError):
         ramp.run({"corner": "tt"}, measured, train)
 
 
-# level tables and clock drift along the ramp
+# dc transfers and clock drift along the ramp
 
-def test_ramp_trains_again_on_the_level_table(monkeypatch):
+def test_ramp_trains_once_on_the_nominal_transfer(monkeypatch):
     measured = stand_in(monkeypatch)
-    train, calls = trainer_of([5000, 5000, 5000])
+    train, calls = trainer_of([5000, 5000])
 
     ramp.run({"corner": "tt"}, measured, train)
 
+    assert calls[0][2] is measured["training"] and calls[1][2] is measured["training"]
     assert "history" not in calls[0][2]["afe"]
-    table = calls[1][2]["afe"]["history"]
-    assert (table["bw"], table["vga"]) == (3, 1)
-    # three flat cursors put the outer level at 60 mV, through a 0.1 V tanh at the training condition
-    assert table["v"]["111"] == pytest.approx(0.1 * np.tanh(0.6) - 0.06, abs=5e-4)
-    assert calls[2][2] is calls[1][2]
     assert measured["sweeps"] == [[[(3, 1)]] * 5]
 
 
-def test_each_condition_gets_its_own_level_table(monkeypatch):
+def test_each_condition_gets_its_own_transfer(monkeypatch):
     measured = stand_in(monkeypatch)
-    train, calls = trainer_of([5000, 5000, 5000])
+    train, calls = trainer_of([5000, 5000])
 
     ramp.run({"corner": "tt"}, measured, train)
 
-    knots = calls[2][1]
-    first, last = knots[2][1], knots[-1][1]
     # the first condition's law has a 0.1 V swing, the last one's 0.02 V
-    assert first["afe"]["history"]["v"]["111"] == pytest.approx(0.1 * np.tanh(0.6) - 0.06, abs=5e-4)
-    assert last["afe"]["history"]["v"]["111"] == pytest.approx(0.02 * np.tanh(3.0) - 0.06, abs=5e-4)
+    knots = calls[1][1]
+    first, last = knots[2][1], knots[-1][1]
+    assert first["afe"]["transfer"] == {"3,1": compressing(0.1)["3,1"]}
+    assert last["afe"]["transfer"]["3,1"]["v"] == pytest.approx(compressing(0.02)["3,1"]["v"])
+    assert list(last["afe"]["transfer"]) == ["3,1"]
 
 
-def test_training_that_keeps_moving_between_codes_stands(monkeypatch):
+def test_ramp_sweeps_the_trained_codes(monkeypatch):
     measured = stand_in(monkeypatch)
     for name in ("training", "corner"):
         afe = measured[name]["afe"]
-        for table in ("pulse", "ohms_dc", "offset_by_code_v", "transfer"):
-            afe[table]["2,1"] = afe[table]["3,1"]
-    train, calls = trainer_of([5000] * 4, bw=[3, 2, 3, 3])
+        for table in ("pulse", "ohms_dc", "offset_by_code_v"):
+            afe[table]["5,2"] = afe[table]["3,1"]
+    train, calls = trainer_of([5000, 5000], bw=[5, 5])
+    train_at = train
 
-    result = ramp.run({"corner": "tt"}, measured, train)
+    def train(params, words, knots):
+        result = train_at(params, words, knots)
+        result["codes"]["vga"] = 2
+        return result
 
-    # the ramp reruns the last training's set, whose table is of bw 2, and carries bw 3's table from the lock
-    assert [words for words, *_ in calls] == [0, 0, 0, ramp.RAMP_WORDS]
-    assert calls[3][2]["afe"]["history"]["bw"] == 2
-    assert all(params["afe"]["history"]["bw"] == 3 for _, params in calls[3][1][2:])
-    assert result["codes"]["bw"] == 3
+    ramp.run({"corner": "tt"}, measured, train)
 
-
-def test_training_settles_on_the_codes_of_its_table(monkeypatch):
-    measured = stand_in(monkeypatch)
-    train, calls = trainer_of([5000] * 4, bw=[3, 2, 2, 2])
-    for name in ("training", "corner"):
-        afe = measured[name]["afe"]
-        for table in ("pulse", "ohms_dc", "offset_by_code_v", "transfer"):
-            afe[table]["2,1"] = afe[table]["3,1"]
-
-    result = ramp.run({"corner": "tt"}, measured, train)
-
-    assert calls[2][2]["afe"]["history"]["bw"] == 2
-    assert result["codes"]["bw"] == 2
-    assert measured["sweeps"] == [[[(3, 1)]] * 5, [[(2, 1)]] * 5]
+    knots = calls[1][1]
+    assert measured["sweeps"] == [[[(5, 2)]] * 5]
+    assert list(knots[2][1]["afe"]["transfer"]) == ["5,2"]
+    # training keeps the nominal codes' transfer up to the lock
+    assert list(knots[1][1]["afe"]["transfer"]) == ["3,1"]
 
 
 def test_clock_drift_along_the_ramp(monkeypatch):
     measured = stand_in(monkeypatch)
     measured["decisions"] = {condition: value for condition, value in
                              zip(measured["plan"], [30e-12, 25e-12, 10e-12, 40e-12, 20e-12])}
-    train, calls = trainer_of([5000, 5000, 5000])
+    train, calls = trainer_of([5000, 5000])
 
     result = ramp.run({"corner": "tt"}, measured, train)
 
     # a later decision at a condition delays the edges there by the same amount
     base = measured["training"]["clock"]["delay_s"][0]
-    knots = calls[2][1]
+    knots = calls[1][1]
     assert knots[2][1]["clock"]["delay_s"][0] == pytest.approx(base)
     assert (knots[-1][1]["temp_c"], knots[-1][1]["vdd"]) == (125.0, 1.71)
     assert knots[-1][1]["clock"]["delay_s"][0] == pytest.approx(base - 10e-12)
@@ -557,6 +545,8 @@ def test_training_set_drifts_from_the_corner(monkeypatch, first, reference):
     monkeypatch.setattr(ramp, "pin_delays", lambda env, dc, plan: {condition: 100e-12 for condition in plan})
     monkeypatch.setattr(ramp, "decision_delays", lambda env, dc, pins, plan, aperture: decided)
     monkeypatch.setattr(ramp, "every_code_tables", lambda env, idac, plan, dc: {condition: {} for condition in plan})
+    monkeypatch.setattr(ramp, "dc_transfers", lambda env, dc, idac, plan, name: {
+        (temp, vdd): {"3,1": compressing(0.2 if temp < 0 else 0.4)["3,1"]} for temp, vdd, _ in plan})
     base = full_set(27.0, 1.8)
 
     measured = ramp.measure_conditions({"corner": "tt", "temp": 27.0, "vdd": 1.8}, base)
@@ -564,6 +554,9 @@ def test_training_set_drifts_from_the_corner(monkeypatch, first, reference):
     # the training condition's edges sit as much earlier as its decision comes earlier
     assert measured["training"]["clock"]["delay_s"][0] == pytest.approx(200e-12 + first - reference)
     assert measured["corner"]["clock"]["delay_s"][0] == pytest.approx(200e-12)
+    # each set holds the nominal codes' transfer at its own condition
+    assert measured["training"]["afe"]["transfer"] == {"3,1": compressing(0.2)["3,1"]}
+    assert measured["corner"]["afe"]["transfer"] == {"3,1": compressing(0.4)["3,1"]}
 
 
 # dc transfers of every code
@@ -595,13 +588,13 @@ def test_dc_transfer_about_the_idac_sink(monkeypatch):
     found = ramp.dc_transfers(ENV, dc, 60, plan)
 
     table = found[plan[1][:2]]["5,2"]
-    assert table["net_a"] == pytest.approx((10e-6 * np.arange(-4, 5)).tolist())
-    assert table["v"] == pytest.approx([-6e-3 * point + 2 for point in range(9)])
+    assert table["net_a"] == pytest.approx((4e-6 * np.arange(-10, 11)).tolist())
+    assert table["v"] == pytest.approx([-6e-3 * point + 2 for point in range(21)])
     # 30 uA less the condition's 5 uA of fixed current, swept 40 uA either way
     sweeps = [line.split() for line in decks[0].splitlines() if line.startswith("dc iph")]
     assert len(sweeps) == len(plan)
     assert float(sweeps[1][2]) == pytest.approx(25e-6 - 40e-6)
-    assert float(sweeps[1][4]) == pytest.approx(10e-6)
+    assert float(sweeps[1][4]) == pytest.approx(4e-6)
     assert "xload" not in decks[0]
 
 
