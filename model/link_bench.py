@@ -100,14 +100,13 @@ def link_bench(env):
     measured = ramp.measure_conditions(env, corner_set(env, generator))
     centred = trainer(os.path.join(workdir, "train_corner"), "centre")(measured["corner"], 0, None)
 
-    # the budget reads the trained codes' own dc transfer where they are not the nominal ones
+    # the budget reads the front end's law at the trained codes, as the lane carries data on the transistors
     params = measured["corner"]
-    trained_code = (centred["codes"]["bw"], centred["codes"]["vga"]) if centred["locked"] else None
-    if trained_code is not None and trained_code != characterise.NOMINAL_CODE:
-        reference = measured["reference"]
-        found = ramp.dc_transfers(env, measured["dc"], centred["codes"]["idac"], [(*reference, [trained_code])],
+    if centred["locked"]:
+        code, reference = (centred["codes"]["bw"], centred["codes"]["vga"]), measured["reference"]
+        found = ramp.dc_transfers(env, measured["dc"], centred["codes"]["idac"], [(*reference, [code])],
                                   name="corner_transfer")
-        params = ramp.with_transfer(params, centred["codes"], found[reference][characterise.key(*trained_code)])
+        params = ramp.with_transfer(params, centred["codes"], found[reference][characterise.key(*code)])
     with open(os.path.join(workdir, "params.json"), "w") as handle:
         json.dump(params, handle)
     if not centred["locked"]:

@@ -177,8 +177,7 @@ def dc_transfers(env, dc, idac, plan, name="ramp_transfer"):
 
     The photocurrent is swept about the sink of the condition's idac line, so the net
     input current runs from -40 to 40 uA through the balance. A swept point costs about
-    half a CPU s, and a change of code several, so only the nominal and trained codes are
-    swept.
+    half a CPU s, and a change of code several, so only the trained codes are swept.
     """
     nodes, sources = front_end_codes(env, idac, plan)
     body = "\n".join([characterise.far_end(env, f"dc {I_MEAN:.6e}"), sources, front_end_alone(nodes)])
@@ -532,8 +531,6 @@ def measure_conditions(env, base):
     base holds the corner's own figures that no condition measures again. Every code is
     measured at the training condition and at the corner's own, where the corner's
     training runs, and both sets are returned with the conditions' dc lines and delays.
-    Each set holds the dc transfer at the nominal codes, so that training meets the front
-    end's compression at every code it tries.
     """
     corner = env["corner"]
     start, _ = ramp_supplies(corner)
@@ -550,21 +547,11 @@ def measure_conditions(env, base):
     aperture = float(np.mean(base["clock"]["delay_s"])) - pins[reference]
     decisions = decision_delays(env, dc, pins, plan, aperture)
 
-    balance = int(round(balance_idac(base)))
-    trained_at = sorted({first, reference})
-    codes = every_code_tables(env, balance, trained_at, dc)
-    nominal = characterise.NOMINAL_CODE
-    swept = dc_transfers(env, dc, balance, [(*condition, [nominal]) for condition in trained_at],
-                         name="nominal_transfer")
-    nominal_codes = {"bw": nominal[0], "vga": nominal[1]}
-
-    def trained_set(condition, drift):
-        params = condition_set(base, *condition, dc[condition], codes[condition], drift)
-        return with_transfer(params, nominal_codes, swept[condition][key(*nominal)])
+    codes = every_code_tables(env, int(round(balance_idac(base))), sorted({first, reference}), dc)
     return {
         "plan": plan, "first": first, "reference": reference, "dc": dc, "decisions": decisions,
-        "training": trained_set(first, decisions[first] - decisions[reference]),
-        "corner": trained_set(reference, 0.0),
+        "training": condition_set(base, *first, dc[first], codes[first], decisions[first] - decisions[reference]),
+        "corner": condition_set(base, *reference, dc[reference], codes[reference], 0.0),
     }
 
 
@@ -576,15 +563,16 @@ def with_transfer(params, codes, transfer):
 
 
 def run(env, measured, trainer, trained=None):
-    """training at -40 C, then the ramp on tracking alone, both on the front end's measured law
+    """training at -40 C on the linear model, then the ramp on tracking alone on the front end's law
 
     measured is what measure_conditions returns. trainer(params, track_words, schedule)
     trains on params, tracks for track_words words with the schedule's knots in force, and
     returns what train.train returns. A training that ends with a cause is returned as it
     is. Training runs once alone and once more with the ramp, because the knots are counted
     from the start of the run. trained, a training already run on measured["training"],
-    stands in for the first. The dc transfer of the trained codes is swept at every
-    condition in one deck and serves the ramp's sets in place of the nominal codes' one.
+    stands in for the first. From the lock on, every condition's set holds the dc transfer
+    of the trained codes at that condition, swept for all of them in one deck, so the
+    tracker meets the levels of the front end's law as the lane meets the transistors'.
     """
     corner = env["corner"]
     plan, first, dc, decisions = measured["plan"], measured["first"], measured["dc"], measured["decisions"]

@@ -379,8 +379,7 @@ def full_set(temp, vdd, gain=1000.0):
     params = small_set(temp, vdd, gain)
     params["ui_s"] = 312.5e-12
     params["afe"]["pulse"]["3,1"] = {"t0_s": -1e-9, "dt_s": 1e-11, "v_per_a": [gain] * 400}
-    params["afe"].update({"offset_by_code_v": {"3,1": 0.002}, "idac_lsb_a": 0.5e-6, "idac_fixed_a": 4e-6,
-                          "transfer": compressing(0.5)})
+    params["afe"].update({"offset_by_code_v": {"3,1": 0.002}, "idac_lsb_a": 0.5e-6, "idac_fixed_a": 4e-6})
     return params
 
 
@@ -468,14 +467,15 @@ def test_ramp_locking_elsewhere_fails(monkeypatch):
 
 # dc transfers and clock drift along the ramp
 
-def test_ramp_trains_once_on_the_nominal_transfer(monkeypatch):
+def test_ramp_trains_on_the_model_and_runs_on_the_law(monkeypatch):
     measured = stand_in(monkeypatch)
     train, calls = trainer_of([5000, 5000])
 
     ramp.run({"corner": "tt"}, measured, train)
 
+    knots = calls[1][1]
     assert calls[0][2] is measured["training"] and calls[1][2] is measured["training"]
-    assert "history" not in calls[0][2]["afe"]
+    assert "transfer" not in knots[1][1]["afe"] and "transfer" in knots[2][1]["afe"]
     assert measured["sweeps"] == [[[(3, 1)]] * 5]
 
 
@@ -509,11 +509,8 @@ def test_ramp_sweeps_the_trained_codes(monkeypatch):
 
     ramp.run({"corner": "tt"}, measured, train)
 
-    knots = calls[1][1]
     assert measured["sweeps"] == [[[(5, 2)]] * 5]
-    assert list(knots[2][1]["afe"]["transfer"]) == ["5,2"]
-    # training keeps the nominal codes' transfer up to the lock
-    assert list(knots[1][1]["afe"]["transfer"]) == ["3,1"]
+    assert all(list(params["afe"]["transfer"]) == ["5,2"] for _, params in calls[1][1][2:])
 
 
 def test_clock_drift_along_the_ramp(monkeypatch):
@@ -545,8 +542,6 @@ def test_training_set_drifts_from_the_corner(monkeypatch, first, reference):
     monkeypatch.setattr(ramp, "pin_delays", lambda env, dc, plan: {condition: 100e-12 for condition in plan})
     monkeypatch.setattr(ramp, "decision_delays", lambda env, dc, pins, plan, aperture: decided)
     monkeypatch.setattr(ramp, "every_code_tables", lambda env, idac, plan, dc: {condition: {} for condition in plan})
-    monkeypatch.setattr(ramp, "dc_transfers", lambda env, dc, idac, plan, name: {
-        (temp, vdd): {"3,1": compressing(0.2 if temp < 0 else 0.4)["3,1"]} for temp, vdd, _ in plan})
     base = full_set(27.0, 1.8)
 
     measured = ramp.measure_conditions({"corner": "tt", "temp": 27.0, "vdd": 1.8}, base)
@@ -554,9 +549,6 @@ def test_training_set_drifts_from_the_corner(monkeypatch, first, reference):
     # the training condition's edges sit as much earlier as its decision comes earlier
     assert measured["training"]["clock"]["delay_s"][0] == pytest.approx(200e-12 + first - reference)
     assert measured["corner"]["clock"]["delay_s"][0] == pytest.approx(200e-12)
-    # each set holds the nominal codes' transfer at its own condition
-    assert measured["training"]["afe"]["transfer"] == {"3,1": compressing(0.2)["3,1"]}
-    assert measured["corner"]["afe"]["transfer"] == {"3,1": compressing(0.4)["3,1"]}
 
 
 # dc transfers of every code
