@@ -210,11 +210,17 @@ def trained_thresholds(params, codes, middle):
             "lower": dac_level(params, "low", code_of(codes, "thl"))[0] - middle}
 
 
+def training_set(params):
+    """the set that training ran on: the linear model with its soft limit, without the measured law"""
+    afe = {name: value for name, value in params["afe"].items() if name != "transfer"}
+    return dict(params, afe=afe)
+
+
 def scaled_threshold(params, dac, trained, at_trained, here, middle):
     """the trained threshold at the same fraction of the common eye, on the DAC's grid
 
-    The logic trains at each amplitude, so away from the trained OMA the threshold keeps
-    its place within the eye rather than its voltage.
+    The logic trains at each amplitude on the linear model, so away from the trained OMA
+    the threshold keeps its place within that model's eye rather than its voltage.
     """
     (outer, middle), (outer_here, middle_here) = at_trained, here
     if outer == middle:
@@ -259,7 +265,9 @@ def channels_at(params, codes, instants, oma):
     instants = checked_instants(instants)
 
     _, h_all = cursors(t, raw, ui, instants[0])
-    law, middle = level_law(params, codes, middle_dc(params, codes, h_all))
+    dc = middle_dc(params, codes, h_all)
+    law, middle = level_law(params, codes, dc)
+    trained_on, _ = level_law(training_set(params), codes, dc)
     shifts = level_shifts(params, codes)
     channels = []
     for instant in instants:
@@ -267,12 +275,13 @@ def channels_at(params, codes, instants, oma):
         _, slopes = cursors(t, slope, ui, instant)
         channels.append({"instant_s": instant, "ks": ks, "h": h, "slopes": slopes, "shifts": shifts,
                          "levels": class_levels(ks, h, oma, law, shifts),
-                         "trained_levels": class_levels(ks, h, TRAINED_OMA, law, shifts)})
+                         "training_levels": class_levels(ks, h, oma, trained_on, shifts),
+                         "trained_levels": class_levels(ks, h, TRAINED_OMA, trained_on, shifts)})
 
     trained = trained_thresholds(params, codes, middle)
     thresholds = {}
     for name, dac in (("upper", "high"), ("lower", "low")):
-        here = shared_edges([eye_edges(channel["levels"])[name] for channel in channels])
+        here = shared_edges([eye_edges(channel["training_levels"])[name] for channel in channels])
         before = shared_edges([eye_edges(channel["trained_levels"])[name] for channel in channels])
         thresholds[name] = trained[name] if oma == TRAINED_OMA else scaled_threshold(
             params, dac, trained[name], before, here, middle)

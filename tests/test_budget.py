@@ -47,7 +47,7 @@ def parameter_set(cursors, slopes=None, noise=0.0, history=None, transfer=None, 
     afe = {"pulse": {"3,1": {"t0_s": t0, "dt_s": DT, "v_per_a": values.tolist()}},
            "noise_v_rms": {"3,1": noise}, "transfer": {"3,1": transfer or linear_transfer(total)},
            "offset_by_code_v": {"3,1": 0.0}, "ohms_dc": {"3,1": total},
-           "idac_lsb_a": 1e-6, "idac_fixed_a": -budget.I_MEAN}
+           "idac_lsb_a": 1e-6, "idac_fixed_a": -budget.I_MEAN, "swing_v": 1e3}
     if history:
         afe["history"] = {"bw": 3, "vga": 1, "v": history}
     return {
@@ -222,9 +222,10 @@ def test_compression_law_follows_the_oma():
     params = parameter_set(DUOBINARY, transfer=tanh_transfer(0.05), lsb=1e-5)
     result = budget.estimate(params, codes(lsb=1e-5), instants(), OMA / 2)
 
-    # at 20 uApp the outer level is 0.05 tanh(0.4), and the threshold keeps its place in the eye
+    # at 20 uApp the outer level is 0.05 tanh(0.4), and the threshold keeps its place in the eye of the
+    # linear model that training runs on, so it halves
     outer = 0.05 * math.tanh(0.4)
-    threshold = outer * 0.02 / (0.05 * math.tanh(0.8))
+    threshold = 0.01
     assert result["thresholds_v"]["upper"] == pytest.approx(threshold, abs=1e-5)
     assert upper(result)["outer_margin_v"] == pytest.approx(outer - threshold - PENALTY, abs=2e-5)
 
@@ -370,7 +371,8 @@ def test_garbled_pulse_fails():
     lambda p: p["samplers"]["trim_v"].pop(),
     lambda p: p["thresholds"].pop("low"),
     lambda p: p["thresholds"]["high"].update(lsb_v=0.0),
-    lambda p: p["afe"].pop("transfer"),
+    lambda p: (p["afe"].pop("transfer"), p["afe"].pop("swing_v")),
+    lambda p: p["afe"].update(swing_v=0.0),
     lambda p: p["afe"]["transfer"]["3,1"]["v"].pop(),
     lambda p: p["afe"]["transfer"]["3,1"]["v"].__setitem__(3, 1.0),
     lambda p: p["afe"]["transfer"]["3,1"].update(net_a=[value + 1e-3 for value in p["afe"]["transfer"]["3,1"]["net_a"]]),

@@ -51,7 +51,7 @@ def test_sensitivity_near_the_peak_distortion_figure():
 
 def test_missing_level_law_fails():
     params = parameter_set(ISI)
-    del params["afe"]["transfer"]
+    del params["afe"]["transfer"], params["afe"]["swing_v"]
     with pytest.raises(MeasureError):
         stateye.estimate(params, codes(), instants(), OMA)
 
