@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import json
 import os
+import re
 import resource
 import sys
 
@@ -17,11 +18,18 @@ from characterise import DATA_START, PERIOD, UI, key  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 BIT_RATE = 1 / UI
-RESET_END = 2e-9
-# ck100 is high through reset, so the threshold DACs hold their power-up state until its first
-# low phase about 5 ns after reset and then settle for about 5 ns; words are taken after that
-COLLECT_START = 19e-9
+# reset ends one clk0 period after 2 ns, which keeps its distance to the clock edges and makes the
+# first word after COLLECT_START begin on the first bit of data. The threshold DAC latches start
+# at their codes, so that word is already decided against the trained thresholds.
+RESET_END = 2e-9 + PERIOD
+COLLECT_START = 10e-9
 WORDS = 8
+# the eye waits until the dark input before the data has left the front end's memory, because
+# taking it from the end of reset lowered it by 13 mV at tt
+EYE_START = DATA_START + 10e-9
+EYE_BITS = 128
+# threshold DAC instances in rx_afe, with the code and the sign each takes
+THRESHOLD_DACS = [("xth", "thh", 0), ("xtl", "thl", 1), ("xtm", "thm", None)]
 TRIM_NAMES = [f"trim_{name}" for name in characterise.SAMPLERS]
 
 
@@ -96,11 +104,53 @@ def place_clocks(tau, delays):
     return [float((DATA_START + k * UI + tau - common - characterise.CLOCK_EDGE / 2) % PERIOD) for k in range(4)]
 
 
+def latch_states(code, sign):
+    """input level (0 or 1) that each retiming latch of a threshold DAC holds for a 7-bit magnitude
+
+    The latches take inverted bits, so a latch holds 1 for an element that is switched off. The
+    top three bits select thermometer elements t1 to t7.
+    """
+    if not 0 <= code < 128 or sign not in (0, 1):
+        raise MeasureError(f"threshold code {code} with sign {sign!r} is not a 7-bit magnitude and a sign")
+    states = {f"xlb{i}": 1 - ((code >> i) & 1) for i in range(4)}
+    states.update({f"xlt{k}": int(code >> 4 < k) for k in range(1, 8)})
+    states["xlsign"] = 1 - sign
+    return states
+
+
+def threshold_latches(codes, vdd):
+    """.ic line that starts every threshold DAC latch at its code
+
+    While ck100 is high through reset the latches hold whatever the operating point gave them, so
+    they are set here rather than left until the first low phase of ck100.
+    """
+    settings = []
+    for dac, name, sign in THRESHOLD_DACS:
+        code = codes.get(name, 0)
+        if sign is None:
+            code, sign = code & 0x7f, code >> 7
+        for latch, state in latch_states(code, sign).items():
+            node = f"xlane.xafe.{dac}.{latch}"
+            settings += [f"v({node}.q)={state * vdd:.6g}", f"v({node}.x)={(1 - state) * vdd:.6g}"]
+    return ".ic " + "\n+ ".join(" ".join(settings[start:start + 4]) for start in range(0, len(settings), 4))
+
+
+def ignored_settings(path):
+    """nodes of an .ic line that ngspice found no node for, from its log"""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    return re.findall(r"IC on non-existent node - (\S+), ignored", text)
+
+
 def lane_run(env, codes, delays, bits):
     vdd = env["vdd"]
     nodes = characterise.static_codes(codes)
     nodes.update({"rst": "rst"})
-    stop = COLLECT_START + WORDS * 4 * PERIOD + 1e-9
+    # the first strobe comes about half a word after COLLECT_START
+    stop = max(COLLECT_START + (WORDS - 0.5) * 4 * PERIOD + 1.5e-9, EYE_START + (EYE_BITS + 1) * UI)
     probes = " ".join([f"v(d{i})" for i in range(16)] + ["v(ck200)", "v(xlane.afe_p)", "v(xlane.afe_n)"]
                       + [f"v(xlane.clk{k})" for k in range(4)] + ["i(vsupply)"])
     control = ("set wr_singlescale\nset wr_vecnames\n"
@@ -112,11 +162,14 @@ def lane_run(env, codes, delays, bits):
         characterise.clock_sources(delays, vdd),
         f"vrst rst_source 0 pwl(0 {vdd:.6g} {RESET_END:.4e} {vdd:.6g} {RESET_END + 50e-12:.4e} 0)",
         "rrst rst_source rst 100",
-        characterise.output_loads(), spice.lane_instance(nodes), characterise.ROBUST,
+        characterise.output_loads(), spice.lane_instance(nodes), threshold_latches(codes, vdd), characterise.ROBUST,
         # only the probes are kept, because a lane run saving every node took 3 GB
         f".save {probes}"])
     results = spice.run(env, "lane", spice.deck_text(env, "sinduo lane, precoded prbs7", body, control))
     spice.need(results, ["ran"], "lane")
+    ignored = ignored_settings(os.path.join(env["dir"], "lane.log"))
+    if ignored:
+        raise MeasureError(f"the lane run left out the initial state of {', '.join(ignored)}")
     wave = measure.read_wrdata(os.path.join(env["dir"], "lane.txt"))
     if wave["time"][-1] < stop * 0.999:
         raise MeasureError(f"the lane waveform ends at {wave['time'][-1] * 1e9:.2f} ns, before {stop * 1e9:.2f} ns")
@@ -246,7 +299,7 @@ def lane_command(env):
     # eye at each channel's own instant
     polarity = 1.0 if params["afe"]["ohms_dc"][key(bw, vga)] >= 0 else -1.0
     v = polarity * (wave["v(xlane.afe_p)"] - wave["v(xlane.afe_n)"])
-    window = (COLLECT_START - 8e-9, stop - UI)
+    window = (EYE_START, stop - UI)
     instants, indices, offsets = channel_instants(wave, vdd, clock["aperture_s"], tau, window)
     eye = measure.duobinary_eye(t, v, instants, [levels[index] for index in indices], UI)
     energy = measure.energy_pj_per_bit(t, supply_current(wave), vdd, BIT_RATE, window[0], window[1])

@@ -68,6 +68,52 @@ def test_received_words_too_few_strobes(monkeypatch):
         receiver.received_words(words_waveform([[0] * 16] * 3), 1.8, 4.5e-9)
 
 
+# threshold DAC latches at the start of a lane run
+
+def test_latch_states_known_codes():
+    assert set(receiver.latch_states(0, 0).values()) == {1}
+    assert set(receiver.latch_states(127, 1).values()) == {0}
+    states = receiver.latch_states(0b1010011, 0)
+    assert [states[f"xlb{i}"] for i in range(4)] == [0, 0, 1, 1]
+    assert [states[f"xlt{k}"] for k in range(1, 8)] == [0, 0, 0, 0, 0, 1, 1]
+    assert states["xlsign"] == 1
+
+
+@pytest.mark.parametrize("code, sign", [(128, 0), (-1, 0), (5, 2), (5, None)])
+def test_latch_states_refuse_a_bad_code(code, sign):
+    with pytest.raises(MeasureError):
+        receiver.latch_states(code, sign)
+
+
+def ic_settings(line):
+    assert line.startswith(".ic ")
+    pairs = line[4:].replace("\n+", " ").split()
+    return {pair.split("=")[0]: float(pair.split("=")[1]) for pair in pairs}
+
+
+def test_threshold_latches_signs_and_codes():
+    settings = ic_settings(receiver.threshold_latches({"thh": 1, "thl": 2, "thm": 0x80 | 5}, 1.8))
+    assert len(settings) == 3 * 12 * 2
+    assert settings["v(xlane.xafe.xth.xlsign.q)"] == 1.8
+    assert settings["v(xlane.xafe.xtl.xlsign.q)"] == 0
+    assert settings["v(xlane.xafe.xtm.xlsign.q)"] == 0
+    assert settings["v(xlane.xafe.xth.xlb0.q)"] == 0 and settings["v(xlane.xafe.xth.xlb0.x)"] == 1.8
+    assert settings["v(xlane.xafe.xtl.xlb0.q)"] == 1.8 and settings["v(xlane.xafe.xtl.xlb1.q)"] == 0
+    assert [settings[f"v(xlane.xafe.xtm.xlb{i}.q)"] for i in range(3)] == [0, 1.8, 0]
+    assert settings["v(xlane.xafe.xtm.xlt1.q)"] == 1.8
+
+
+def test_ignored_settings_from_the_log(tmp_path):
+    log = tmp_path / "lane.log"
+    log.write_text("Warning : IC on non-existent node - xlane.xafe.xth.xlb0.q, ignored\n"
+                   "   Please check line .ic v(xlane.xafe.xth.xlb0.q)=0\n")
+    assert receiver.ignored_settings(log) == ["xlane.xafe.xth.xlb0.q"]
+    log.write_text("Initial Transient Solution\n")
+    assert receiver.ignored_settings(log) == []
+    with pytest.raises(MeasureError):
+        receiver.ignored_settings(tmp_path / "absent.log")
+
+
 # sampler aperture
 
 def test_step_instant_known_answer():
