@@ -118,31 +118,75 @@ def latch_states(code, sign):
     return states
 
 
-def threshold_latches(codes, vdd):
-    """.ic line that starts every threshold DAC latch at its code
-
-    While ck100 is high through reset the latches hold whatever the operating point gave them, so
-    they are set here rather than left until the first low phase of ck100.
-    """
-    settings = []
+def latch_levels(codes, vdd):
+    """voltage that every node of the threshold DAC latches starts at, for the given codes"""
+    levels = {}
     for dac, name, sign in THRESHOLD_DACS:
         code = codes.get(name, 0)
         if sign is None:
             code, sign = code & 0x7f, code >> 7
         for latch, state in latch_states(code, sign).items():
             node = f"xlane.xafe.{dac}.{latch}"
-            settings += [f"v({node}.q)={state * vdd:.6g}", f"v({node}.x)={(1 - state) * vdd:.6g}"]
-    return ".ic " + "\n+ ".join(" ".join(settings[start:start + 4]) for start in range(0, len(settings), 4))
+            levels[f"{node}.q"] = state * vdd
+            levels[f"{node}.x"] = (1 - state) * vdd
+    return levels
+
+
+def threshold_latches(codes, vdd):
+    """.nodeset line that starts every threshold DAC latch at its code
+
+    While ck100 is high through reset the latches hold whatever the operating point gave them, so
+    the operating point is steered to the codes here. A nodeset is used rather than an .ic, because
+    an .ic holds the nodes through the whole solution. At ff dynamic gmin stepping then failed and
+    the fallback ended on a point with the bias off and the logic at mid-rail, from which the front
+    end had not recovered 20 ns later.
+    """
+    settings = [f"v({node})={level:.6g}" for node, level in latch_levels(codes, vdd).items()]
+    return ".nodeset " + "\n+ ".join(" ".join(settings[start:start + 4]) for start in range(0, len(settings), 4))
 
 
 def ignored_settings(path):
-    """nodes of an .ic line that ngspice found no node for, from its log"""
+    """nodes of an .ic or .nodeset line that ngspice found no node for, from its log"""
     try:
         with open(path) as handle:
             text = handle.read()
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error}") from error
-    return re.findall(r"IC on non-existent node - (\S+), ignored", text)
+    return re.findall(r"(?:IC|Nodeset) on non-existent node - (\S+), ignored", text)
+
+
+def initial_solution(path):
+    """node voltages of the initial transient solution in an ngspice log"""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    try:
+        start = lines.index("Initial Transient Solution")
+    except ValueError:
+        raise MeasureError(f"{path} holds no initial transient solution") from None
+    header = next((n for n in range(start, len(lines)) if lines[n].split() == ["Node", "Voltage"]), None)
+    if header is None or not lines[header + 1:header + 2] or not lines[header + 1].startswith("----"):
+        raise MeasureError(f"the initial transient solution in {path} has no table of node voltages")
+    voltages = {}
+    for line in lines[header + 2:]:
+        if not line.strip():
+            break
+        try:
+            name, value = line.split()
+            voltages[name] = float(value)
+        except ValueError:
+            raise MeasureError(f"unreadable line in the initial solution of {path}: {line.strip()}") from None
+    if not voltages:
+        raise MeasureError(f"the initial transient solution in {path} is empty")
+    return voltages
+
+
+def misplaced_latches(levels, voltages, vdd):
+    """latch nodes that the operating point left missing or more than a tenth of vdd from their level"""
+    return [node for node, level in levels.items()
+            if node not in voltages or abs(voltages[node] - level) > 0.1 * vdd]
 
 
 def lane_run(env, codes, delays, bits, oma=characterise.OMA):
@@ -167,9 +211,13 @@ def lane_run(env, codes, delays, bits, oma=characterise.OMA):
         f".save {probes}"])
     results = spice.run(env, "lane", spice.deck_text(env, "sinduo lane, precoded prbs7", body, control))
     spice.need(results, ["ran"], "lane")
-    ignored = ignored_settings(os.path.join(env["dir"], "lane.log"))
+    log = os.path.join(env["dir"], "lane.log")
+    ignored = ignored_settings(log)
     if ignored:
         raise MeasureError(f"the lane run left out the initial state of {', '.join(ignored)}")
+    misplaced = misplaced_latches(latch_levels(codes, vdd), initial_solution(log), vdd)
+    if misplaced:
+        raise MeasureError(f"the lane run started {', '.join(misplaced)} away from the threshold codes")
     wave = measure.read_wrdata(os.path.join(env["dir"], "lane.txt"))
     if wave["time"][-1] < stop * 0.999:
         raise MeasureError(f"the lane waveform ends at {wave['time'][-1] * 1e9:.2f} ns, before {stop * 1e9:.2f} ns")

@@ -13,6 +13,7 @@ import receiver  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 UI = characterise.UI
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 def pwl_points(text):
@@ -122,14 +123,14 @@ def test_latch_states_refuse_a_bad_code(code, sign):
         receiver.latch_states(code, sign)
 
 
-def ic_settings(line):
-    assert line.startswith(".ic ")
-    pairs = line[4:].replace("\n+", " ").split()
+def nodeset_settings(line):
+    assert line.startswith(".nodeset ")
+    pairs = line[len(".nodeset "):].replace("\n+", " ").split()
     return {pair.split("=")[0]: float(pair.split("=")[1]) for pair in pairs}
 
 
 def test_threshold_latches_signs_and_codes():
-    settings = ic_settings(receiver.threshold_latches({"thh": 1, "thl": 2, "thm": 0x80 | 5}, 1.8))
+    settings = nodeset_settings(receiver.threshold_latches({"thh": 1, "thl": 2, "thm": 0x80 | 5}, 1.8))
     assert len(settings) == 3 * 12 * 2
     assert settings["v(xlane.xafe.xth.xlsign.q)"] == 1.8
     assert settings["v(xlane.xafe.xtl.xlsign.q)"] == 0
@@ -149,6 +150,59 @@ def test_ignored_settings_from_the_log(tmp_path):
     assert receiver.ignored_settings(log) == []
     with pytest.raises(MeasureError):
         receiver.ignored_settings(tmp_path / "absent.log")
+
+
+def test_ignored_nodesets_from_the_log(tmp_path):
+    log = tmp_path / "lane.log"
+    log.write_text("Warning : Nodeset on non-existent node - xlane.xafe.xtl.xlt7.x, ignored\n"
+                   "   Please check line .nodeset v(xlane.xafe.xtl.xlt7.x)=1.8\n")
+    assert receiver.ignored_settings(log) == ["xlane.xafe.xtl.xlt7.x"]
+
+
+def test_initial_solution_known_table():
+    voltages = receiver.initial_solution(CASES / "lane_initial_solution.log")
+    assert voltages == {
+        "iref": 0.730687, "ck100": 3.24486e-08,
+        "xlane.xafe.xth.xlb0.x": 1.89, "xlane.xafe.xth.xlb0.q": 9.90481e-08,
+        "xlane.xafe.xth.xlb1.x": 1.16729e-08, "xlane.xafe.xth.xlb1.q": 1.89,
+        "vsupply#branch": -0.00801346,
+    }
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("Initial Transient Solution", "Initial Solution"),
+    lambda text: text.replace("Node                                   Voltage", "Node"),
+    lambda text: text.replace("0.730687", "0.73x"),
+    lambda text: text.replace("ck100                              3.24486e-08", "ck100 3.2e-08 V"),
+    lambda text: text.replace("----                                   -------\n", "----  -------\n\n"),
+    lambda text: text.split("Initial Transient Solution")[0],
+])
+def test_initial_solution_refuses_a_garbled_log(tmp_path, change):
+    log = tmp_path / "lane.log"
+    log.write_text(change((CASES / "lane_initial_solution.log").read_text()))
+    with pytest.raises(MeasureError):
+        receiver.initial_solution(log)
+    with pytest.raises(MeasureError):
+        receiver.initial_solution(tmp_path / "absent.log")
+
+
+def test_misplaced_latches_from_the_log():
+    voltages = receiver.initial_solution(CASES / "lane_initial_solution.log")
+    nodes = [f"xlane.xafe.xth.xlb{i}.{end}" for i in range(2) for end in "qx"]
+
+    # bit 0 set and bit 1 clear is what the table holds, the other way round flips both latches
+    held = receiver.latch_levels({"thh": 0b01}, 1.89)
+    assert receiver.misplaced_latches({node: held[node] for node in nodes}, voltages, 1.89) == []
+    swapped = receiver.latch_levels({"thh": 0b10}, 1.89)
+    assert receiver.misplaced_latches({node: swapped[node] for node in nodes}, voltages, 1.89) == nodes
+    assert receiver.misplaced_latches({"xlane.xafe.xth.xlb2.q": 0.0}, voltages, 1.89) == ["xlane.xafe.xth.xlb2.q"]
+
+
+@pytest.mark.parametrize("offset, misplaced", [(0.07, False), (0.13, True), (0.5, True)])
+def test_misplaced_latches_tolerance(offset, misplaced):
+    for level, voltage in [(0.0, offset * 1.8), (1.8, 1.8 - offset * 1.8)]:
+        found = receiver.misplaced_latches({"node.q": level}, {"node.q": voltage}, 1.8)
+        assert found == (["node.q"] if misplaced else [])
 
 
 # sampler aperture
