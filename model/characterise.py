@@ -34,6 +34,9 @@ NOMINAL_CODE = (3, 1)
 # small-signal sweep on a linear grid, so that the pulse comes from one inverse FFT
 AC_POINTS = 101
 AC_STOP = 10e9
+# logarithmic sweep for the response plot
+AC_LOG_POINTS = 20
+AC_LOG_START = 10e6
 NOISE_POINTS = 5
 NOISE_START = 1e7
 NOISE_STOP = 1e10
@@ -328,7 +331,10 @@ def small_signal_steps(codes, noise, vdd):
             steps += ["op", "let dc_out = v(afe_p) - v(afe_n)", f'echo "@ dc_{bw}_{vga} $&dc_out"']
         steps += [f"ac lin {AC_POINTS} 1e3 {AC_STOP:.4e}",
                   "let re_h = real(v(afe_p) - v(afe_n))", "let im_h = imag(v(afe_p) - v(afe_n))",
-                  f"wrdata ac_{bw}_{vga}.txt re_h im_h", f'echo "@ ac_{bw}_{vga} 1"', "destroy all"]
+                  f"wrdata ac_{bw}_{vga}.txt re_h im_h", f'echo "@ ac_{bw}_{vga} 1"', "destroy all",
+                  f"ac dec {AC_LOG_POINTS} {AC_LOG_START:.4e} {AC_STOP:.4e}",
+                  "let re_h = real(v(afe_p) - v(afe_n))", "let im_h = imag(v(afe_p) - v(afe_n))",
+                  f"wrdata ac_log_{bw}_{vga}.txt re_h im_h", f'echo "@ ac_log_{bw}_{vga} 1"', "destroy all"]
     steps.append("option sparse")
     for bw, vga in noise:
         steps += [alter_code("bw", bw, vdd), alter_code("vga", vga, vdd),
@@ -339,13 +345,26 @@ def small_signal_steps(codes, noise, vdd):
 
 def ac_responses(env, results, codes, deck):
     """complex response, photocurrent to the loaded sampler input, and the dc output at the nominal gain"""
-    spice.need(results, [f"ac_{bw}_{vga}" for bw, vga in codes], deck)
+    spice.need(results, [f"{sweep}_{bw}_{vga}" for bw, vga in codes for sweep in ("ac", "ac_log")], deck)
     responses = {}
     for bw, vga in codes:
         wave = measure.read_wrdata(os.path.join(env["dir"], f"ac_{bw}_{vga}.txt"))
         dc_out = spice.need(results, [f"dc_{bw}_{vga}"], deck)[0] if vga == NOMINAL_CODE[1] else None
         responses[(bw, vga)] = (wave["frequency"], wave["re_h"] + 1j * wave["im_h"], dc_out)
     return responses
+
+
+def log_response(folder, bw, vga):
+    """frequency and complex response of the logarithmic sweep at one code"""
+    path = os.path.join(folder, f"ac_log_{bw}_{vga}.txt")
+    wave = measure.read_wrdata(path)
+    missing = {"frequency", "re_h", "im_h"} - set(wave)
+    if missing:
+        raise MeasureError(f"{path} has no " + ", ".join(sorted(missing)))
+    f = wave["frequency"]
+    if np.any(np.diff(f) <= 0) or not f[0] <= 1.001 * AC_LOG_START or not f[-1] >= 0.999 * AC_STOP:
+        raise MeasureError(f"{path} does not sweep upwards from {AC_LOG_START / 1e6:g} MHz to {AC_STOP / 1e9:g} GHz")
+    return f, wave["re_h"] + 1j * wave["im_h"]
 
 
 def output_noise(results, codes, deck):

@@ -12,7 +12,6 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import characterise  # noqa: E402
-import measure  # noqa: E402
 
 
 def netlist(params):
@@ -36,10 +35,9 @@ def frontend(run, folder, out):
     left.set_ylabel("differential output (mV)")
     left.set_title(f"pulse response from the ac sweep, 40 uApp, bw {bw}")
 
-    for code in range(8):
-        wave = measure.read_wrdata(os.path.join(folder, f"ac_{code}_{vga}.txt"))
-        f, gain = wave["frequency"], np.hypot(wave["re_h"], wave["im_h"])
-        right.semilogx(f[1:] / 1e9, 20 * np.log10(gain[1:]), lw=0.8, label=f"bw {code}")
+    for code in characterise.BW_CODES:
+        f, h = characterise.log_response(folder, code, vga)
+        right.semilogx(f / 1e9, 20 * np.log10(np.abs(h)), lw=0.8, label=f"bw {code}")
     right.axvline(0.8, color="0.6", lw=0.6, ls="--")
     right.set_ylim(20, 100)
     right.text(0.85, 25, "0.8 GHz target", fontsize=7, color="0.4")

@@ -60,6 +60,63 @@ def test_pulse_from_ac_needs_a_uniform_grid_from_dc(f):
         characterise.pulse_from_ac(f, first_order(f))
 
 
+# logarithmic sweep for the response plot
+
+def write_sweep(path, f, h, names=("frequency", "re_h", "im_h")):
+    rows = [" ".join(names)] + [f"{x:.9e} {y.real:.9e} {y.imag:.9e}" for x, y in zip(f, h)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def log_grid(start=10e6, stop=10e9):
+    return np.geomspace(start, stop, 61)
+
+
+def test_log_response_of_first_order(tmp_path):
+    f = log_grid()
+    write_sweep(tmp_path / "ac_log_4_2.txt", f, first_order(f))
+    write_sweep(tmp_path / "ac_log_2_4.txt", f, first_order(f, ohms=-3000.0))
+    found, h = characterise.log_response(str(tmp_path), 4, 2)
+    assert found[0] == pytest.approx(10e6) and found[-1] == pytest.approx(10e9)
+
+    # at 1 GHz the pole gives -2927 + 3659j ohms
+    at = np.argmin(np.abs(found - 1e9))
+    assert h[at].real == pytest.approx(-7500.0 / 2.5625, rel=1e-6)
+    assert h[at].imag == pytest.approx(7500.0 * 1.25 / 2.5625, rel=1e-6)
+    assert 20 * np.log10(abs(h[0])) == pytest.approx(20 * np.log10(7500.0), abs=0.01)
+    assert characterise.ac_bandwidth(found, h) == pytest.approx(0.8e9, rel=0.02)
+
+
+@pytest.mark.parametrize("damage", ["missing", "column", "late start", "low stop", "out of order", "garbled"])
+def test_log_response_needs_the_whole_sweep(tmp_path, damage):
+    f = log_grid()
+    path = tmp_path / "ac_log_3_1.txt"
+    if damage == "column":
+        write_sweep(path, f, first_order(f), names=("frequency", "re_h", "im_x"))
+    elif damage == "late start":
+        linear = characterise.AC_STOP / (characterise.AC_POINTS - 1) * np.arange(1, characterise.AC_POINTS)
+        write_sweep(path, linear, first_order(linear))
+    elif damage == "low stop":
+        write_sweep(path, log_grid(stop=5e9), first_order(log_grid(stop=5e9)))
+    elif damage == "out of order":
+        f[[30, 31]] = f[[31, 30]]
+        write_sweep(path, f, first_order(f))
+    elif damage == "garbled":
+        write_sweep(path, f, first_order(f))
+        path.write_text(path.read_text().replace("e+07", "e+0x", 1))
+    with pytest.raises(MeasureError):
+        characterise.log_response(str(tmp_path), 3, 1)
+
+
+def test_ac_responses_need_both_sweeps(tmp_path):
+    f = grid()
+    write_sweep(tmp_path / "ac_3_0.txt", f, first_order(f))
+    env = {"dir": str(tmp_path)}
+    responses = characterise.ac_responses(env, {"ac_3_0": 1.0, "ac_log_3_0": 1.0}, [(3, 0)], "front_end")
+    assert responses[(3, 0)][0][1] == pytest.approx(1e8, rel=1e-3)
+    with pytest.raises(MeasureError):
+        characterise.ac_responses(env, {"ac_3_0": 1.0}, [(3, 0)], "front_end")
+
+
 def test_bandwidth_of_first_order():
     f = grid()
     assert characterise.ac_bandwidth(f, first_order(f)) == pytest.approx(0.8e9, rel=0.02)
@@ -228,9 +285,21 @@ def test_noise_runs_after_every_ac_sweep_without_klu():
     assert all(not step.startswith("noise ") for step in steps[:switch])
     assert all(not step.startswith("ac ") for step in steps[switch:])
     assert sum(step.startswith("noise ") for step in steps) == 1
-    assert sum(step.startswith("ac ") for step in steps) == 2
+    assert steps.count("ac lin 101 1e3 1.0000e+10") == 2
+    assert steps.count("ac dec 20 1.0000e+07 1.0000e+10") == 2
+    assert sum(step.startswith("ac ") for step in steps) == 4
     # an operating point only at the nominal gain
     assert sum(step == "op" for step in steps) == 1
+
+
+def test_log_sweep_follows_the_linear_one_into_its_own_file():
+    steps = characterise.small_signal_steps([(0, 1), (3, 2)], [], 1.8)
+    for bw, vga in [(0, 1), (3, 2)]:
+        linear = steps.index(f"wrdata ac_{bw}_{vga}.txt re_h im_h")
+        logarithmic = steps.index(f"wrdata ac_log_{bw}_{vga}.txt re_h im_h")
+        assert steps[logarithmic - 3].startswith("ac dec ") and steps[linear - 3].startswith("ac lin ")
+        assert linear < logarithmic
+        assert steps[logarithmic + 1] == f'echo "@ ac_log_{bw}_{vga} 1"'
 
 
 def test_refine_steps_echo_each_bracket():
@@ -267,10 +336,12 @@ def test_front_end_in_one_deck(monkeypatch):
     lines = text.splitlines()
     ops = [n for n, line in enumerate(lines) if line == "op"]
     sweeps = [n for n, line in enumerate(lines) if line.startswith("ac lin")]
+    logarithmic = [n for n, line in enumerate(lines) if line.startswith("ac dec")]
     noises = [n for n, line in enumerate(lines) if line.startswith("noise ")]
     balance = lines.index('echo "@ idac_used $&idac"')
     assert ".option klu" in lines
     assert len(sweeps) == 32 and len(noises) == len(characterise.noise_codes())
+    assert len(logarithmic) == 32 and logarithmic[-1] < lines.index("option sparse")
     # dc sweep, then the idac balance, then ac under KLU, then noise without it
     assert ops[0] < balance < sweeps[0] and sweeps[-1] < lines.index("option sparse") < noises[0]
 
