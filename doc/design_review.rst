@@ -165,10 +165,10 @@ The TIA layout and its place in the lane were reviewed after the first clean-clo
      - Kept. It costs area only, and the TIA is 4,185 µm² of a lane whose other blocks are not drawn.
      - DRC and LVS of ``signoff/tia.toml``.
 
-Findings on the built logic
----------------------------
+Findings on the built logic and link model
+------------------------------------------
 
-A reading of the built training logic, its bench and its flow, with a per-module synthesis and a gate-level run after lock, found the faults below. They carry the numbers of the review of the whole built receiver. Its findings 16 to 23 on the front end and 30 to 33 on the link model are not repaired yet and are not listed here.
+A reading of the built training logic, its bench and its flow, with a per-module synthesis and a gate-level run after lock, found faults 24 to 29 below, and a reading of the link model with runs of the budget and the project's tt decks found 30 to 33. They carry the numbers of the review of the whole built receiver. Its findings 16 to 23 on the front end are not repaired yet and are not listed here.
 
 .. list-table::
    :header-rows: 1
@@ -209,6 +209,26 @@ A reading of the built training logic, its bench and its flow, with a per-module
      - low
      - Setup slack is also reported at ``ss_n40C_1v60``, and the datasheet says how 125 °C is covered.
      - The ``flow`` bench, which prints −0.74 ns at ``ss_n40C_1v60``, listed in ``signoff/pending``.
+   * - 30
+     - The link's BER, sensitivity and ramp ran on a linear front end. The link built no level table and the ramp's conditions dropped any, so the tt model eye was 130.5 mV against the lane's 120.6, and one soft limit fitted at bw 3 and vga 3 compressed a 196 mV outer level by 1.4 %.
+     - high
+     - The link sweeps the front end's dc transfer at the trained codes and takes it as the static law from linear output to sampler input, about the operating point of the trained idac. Its levels follow the OMA because the law is in volts. The ramp's sets carry the transfer of each condition from the lock on. A statistical eye on the same pulse, law and noise gives a second sensitivity.
+     - ``link`` at every corner (both sensitivities printed), the unit tests of the budget, the statistical eye, the behavioural front end and the ramp, and lane runs at 20 and 60 µApp at tt outside CI against the model.
+   * - 31
+     - The budget's thresholds were the ideal shared centre, not the trained codes, and the plan's 20 ps sampler aperture was not in the model.
+     - medium
+     - Margins at the trained ``thh`` and ``thl`` through the measured DAC transfer, with the pulse averaged over the 20 ps aperture. Away from 40 µApp a threshold keeps its place in the eye of the linear model that training runs on.
+     - ``link`` at every corner, and the unit tests ``test_aperture_in_the_estimate``, ``test_threshold_through_the_dac_transfer``, ``test_margins_at_the_trained_threshold`` and ``test_compression_law_follows_the_oma``.
+   * - 32
+     - Doubling the history shift or the slope spread, swapping the sign of the ramp's clock drift, or starting the .noise band at 1 GHz left every model unit test passing.
+     - medium
+     - A known-answer test for each, and for the OMA scaling of the levels.
+     - The unit tests ``test_level_table_shift_known``, ``test_jitter_through_the_slope_spread``, ``test_clock_drift_along_the_ramp``, ``test_noise_band_holds_a_front_end_s_noise`` and ``test_level_table_scales_with_the_oma``, each run against its mutation on a copy outside CI, where each failed.
+   * - 33
+     - The datasheet's input range was the trainable range, not the error-rate range.
+     - medium
+     - The datasheet gives the model's sensitivity at 1e-12 and the highest OMA at which the lane ran without error at each corner, with the dynamic range, beside the trainable range.
+     - ``link`` at every corner and the lane runs at 60 µApp outside CI.
 
 Risks without a failing case
 ----------------------------

@@ -412,9 +412,10 @@ def transfer_law(params, bw, vga):
 
     The front end limits ahead of the VGA, so one transfer serves every bw code of its gain
     code, and another gain code's law is the same curve scaled by the ratio of the two
-    gains' transimpedance at the transfer's bw. At ff this put the outer levels of bw 3 to 7
-    within 5 mV and of vga 0 and 1 within 2 mV of their own transfers, and of vga 3 within
-    13 mV at 270 mV. None where no transfer is measured.
+    gains' transimpedance at the transfer's bw. At ff, scaled from bw 3 and vga 2, it came
+    within 5 mV of the own transfers of bw 0, 4 and 7 and within 1.5 mV of vga 0 and 1 over
+    30 uA either way, and within 12 mV of vga 3, whose outer levels reach 240 mV. None where
+    no transfer is measured.
     """
     afe = params["afe"]
     transfers = afe.get("transfer")

@@ -319,10 +319,11 @@ def balanced_idac(used, balance):
     return int(used)
 
 
-def small_signal_steps(codes, noise, vdd):
+def small_signal_steps(codes, noise, vdd, logged=()):
     """ac at every code with the operating point at the nominal gain, then .noise at the codes in noise
 
-    .noise runs last under the default solver, because KLU does not support it.
+    The codes in logged get a second, logarithmic sweep for the response plot. .noise runs
+    last under the default solver, because KLU does not support it.
     """
     steps = ["set wr_singlescale", "set wr_vecnames"]
     for bw, vga in codes:
@@ -331,10 +332,11 @@ def small_signal_steps(codes, noise, vdd):
             steps += ["op", "let dc_out = v(afe_p) - v(afe_n)", f'echo "@ dc_{bw}_{vga} $&dc_out"']
         steps += [f"ac lin {AC_POINTS} 1e3 {AC_STOP:.4e}",
                   "let re_h = real(v(afe_p) - v(afe_n))", "let im_h = imag(v(afe_p) - v(afe_n))",
-                  f"wrdata ac_{bw}_{vga}.txt re_h im_h", f'echo "@ ac_{bw}_{vga} 1"', "destroy all",
-                  f"ac dec {AC_LOG_POINTS} {AC_LOG_START:.4e} {AC_STOP:.4e}",
-                  "let re_h = real(v(afe_p) - v(afe_n))", "let im_h = imag(v(afe_p) - v(afe_n))",
-                  f"wrdata ac_log_{bw}_{vga}.txt re_h im_h", f'echo "@ ac_log_{bw}_{vga} 1"', "destroy all"]
+                  f"wrdata ac_{bw}_{vga}.txt re_h im_h", f'echo "@ ac_{bw}_{vga} 1"', "destroy all"]
+        if (bw, vga) in logged:
+            steps += [f"ac dec {AC_LOG_POINTS} {AC_LOG_START:.4e} {AC_STOP:.4e}",
+                      "let re_h = real(v(afe_p) - v(afe_n))", "let im_h = imag(v(afe_p) - v(afe_n))",
+                      f"wrdata ac_log_{bw}_{vga}.txt re_h im_h", f'echo "@ ac_log_{bw}_{vga} 1"', "destroy all"]
     steps.append("option sparse")
     for bw, vga in noise:
         steps += [alter_code("bw", bw, vdd), alter_code("vga", vga, vdd),
@@ -343,9 +345,10 @@ def small_signal_steps(codes, noise, vdd):
     return steps
 
 
-def ac_responses(env, results, codes, deck):
+def ac_responses(env, results, codes, deck, logged=()):
     """complex response, photocurrent to the loaded sampler input, and the dc output at the nominal gain"""
-    spice.need(results, [f"{sweep}_{bw}_{vga}" for bw, vga in codes for sweep in ("ac", "ac_log")], deck)
+    spice.need(results, [f"ac_{bw}_{vga}" for bw, vga in codes] + [f"ac_log_{bw}_{vga}" for bw, vga in logged],
+               deck)
     responses = {}
     for bw, vga in codes:
         wave = measure.read_wrdata(os.path.join(env["dir"], f"ac_{bw}_{vga}.txt"))
@@ -763,16 +766,21 @@ def history_table(measured, linear, bits, first):
 
 # the parameter set
 
-def front_end(env):
+def plotted_codes():
+    """codes whose response the front-end plot draws from 10 MHz: every bw at the nominal gain"""
+    return [(bw, NOMINAL_CODE[1]) for bw in BW_CODES]
+
+
+def front_end(env, logged=()):
     """the dc figures and every per-code figure of the front end, from one deck"""
     vdd = env["vdd"]
     codes = [(bw, vga) for bw in BW_CODES for vga in VGA_CODES]
-    steps = dc_steps(vdd) + balance_steps(vdd) + small_signal_steps(codes, noise_codes(), vdd)
+    steps = dc_steps(vdd) + balance_steps(vdd) + small_signal_steps(codes, noise_codes(), vdd, logged)
     results = spice.run(env, "front_end", spice.deck_text(env, "sinduo front end, dc and small signal by code",
                                                           front_end_circuit(env, DC_CODES), "\n".join(steps)))
     dc = dc_figures(results, "front_end")
     idac = balanced_idac(spice.need(results, ["idac_used"], "front_end")[0], dc["idac_balance"])
-    responses = ac_responses(env, results, codes, "front_end")
+    responses = ac_responses(env, results, codes, "front_end", logged)
     noise = code_noise(output_noise(results, noise_codes(), "front_end"))
 
     afe = {"pulse": {}, "ohms_dc": {}, "bandwidth_hz": {}, "noise_v_rms": {}, "offset_by_code_v": {}}
@@ -794,9 +802,9 @@ def front_end(env):
     return dc, afe
 
 
-def parameter_set(env, generator, clock=None):
+def parameter_set(env, generator, clock=None, logged=()):
     """the model parameter set at the corner, history left out"""
-    dc, afe = front_end(env)
+    dc, afe = front_end(env, logged)
     trips = sampler_trips(env, dc["afe_cm_v"], dc["th_cm_v"])
     if clock is None:
         path = clock_path(env, dc)

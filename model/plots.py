@@ -35,8 +35,8 @@ def frontend(run, folder, out):
     left.set_ylabel("differential output (mV)")
     left.set_title(f"pulse response from the ac sweep, 40 uApp, bw {bw}")
 
-    for code in characterise.BW_CODES:
-        f, h = characterise.log_response(folder, code, vga)
+    for code, gain in characterise.plotted_codes():
+        f, h = characterise.log_response(folder, code, gain)
         right.semilogx(f / 1e9, 20 * np.log10(np.abs(h)), lw=0.8, label=f"bw {code}")
     right.axvline(0.8, color="0.6", lw=0.6, ls="--")
     right.set_ylim(20, 100)
@@ -44,7 +44,7 @@ def frontend(run, folder, out):
     right.set_xlim(0.01, 10)
     right.set_xlabel("frequency (GHz)")
     right.set_ylabel("differential transimpedance (dBOhm)", fontsize=9)
-    right.set_title(f"{params['corner']}, vga {vga}, {netlist(params)}", fontsize=9)
+    right.set_title(f"{params['corner']}, vga {characterise.NOMINAL_CODE[1]}, {netlist(params)}", fontsize=9)
     right.legend(fontsize=6, ncol=2)
     right.grid(True, which="both", lw=0.3)
     figure.tight_layout()

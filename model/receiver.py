@@ -322,7 +322,7 @@ def lane_history(params, codes, wave, bits, instants, indices, oma=characterise.
 def lane_command(env):
     vdd = env["vdd"]
     oma = characterise.lane_oma()
-    params, dc, clock = characterise.parameter_set(env, generator(env, "lane"))
+    params, dc, clock = characterise.parameter_set(env, generator(env, "lane"), logged=characterise.plotted_codes())
     write_params(env, params, "params_trained_on.json")
 
     # training on the model

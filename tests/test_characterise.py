@@ -111,10 +111,11 @@ def test_ac_responses_need_both_sweeps(tmp_path):
     f = grid()
     write_sweep(tmp_path / "ac_3_0.txt", f, first_order(f))
     env = {"dir": str(tmp_path)}
-    responses = characterise.ac_responses(env, {"ac_3_0": 1.0, "ac_log_3_0": 1.0}, [(3, 0)], "front_end")
+    responses = characterise.ac_responses(env, {"ac_3_0": 1.0, "ac_log_3_0": 1.0}, [(3, 0)], "front_end", [(3, 0)])
     assert responses[(3, 0)][0][1] == pytest.approx(1e8, rel=1e-3)
+    assert characterise.ac_responses(env, {"ac_3_0": 1.0}, [(3, 0)], "front_end")
     with pytest.raises(MeasureError):
-        characterise.ac_responses(env, {"ac_3_0": 1.0}, [(3, 0)], "front_end")
+        characterise.ac_responses(env, {"ac_3_0": 1.0}, [(3, 0)], "front_end", [(3, 0)])
 
 
 def test_bandwidth_of_first_order():
@@ -280,7 +281,7 @@ def test_balanced_idac():
 
 
 def test_noise_runs_after_every_ac_sweep_without_klu():
-    steps = characterise.small_signal_steps([(0, 1), (3, 2)], [(3, 1)], 1.8)
+    steps = characterise.small_signal_steps([(0, 1), (3, 2)], [(3, 1)], 1.8, [(0, 1), (3, 2)])
     switch = steps.index("option sparse")
     assert all(not step.startswith("noise ") for step in steps[:switch])
     assert all(not step.startswith("ac ") for step in steps[switch:])
@@ -293,13 +294,21 @@ def test_noise_runs_after_every_ac_sweep_without_klu():
 
 
 def test_log_sweep_follows_the_linear_one_into_its_own_file():
-    steps = characterise.small_signal_steps([(0, 1), (3, 2)], [], 1.8)
+    steps = characterise.small_signal_steps([(0, 1), (3, 2)], [], 1.8, [(0, 1), (3, 2)])
     for bw, vga in [(0, 1), (3, 2)]:
         linear = steps.index(f"wrdata ac_{bw}_{vga}.txt re_h im_h")
         logarithmic = steps.index(f"wrdata ac_log_{bw}_{vga}.txt re_h im_h")
         assert steps[logarithmic - 3].startswith("ac dec ") and steps[linear - 3].startswith("ac lin ")
         assert linear < logarithmic
         assert steps[logarithmic + 1] == f'echo "@ ac_log_{bw}_{vga} 1"'
+
+
+def test_log_sweep_only_at_the_plotted_codes():
+    steps = characterise.small_signal_steps([(0, 1), (3, 2)], [], 1.8, [(3, 2)])
+
+    assert steps.count("ac dec 20 1.0000e+07 1.0000e+10") == 1
+    assert "wrdata ac_log_3_2.txt re_h im_h" in steps and "wrdata ac_log_0_1.txt re_h im_h" not in steps
+    assert characterise.plotted_codes() == [(bw, 1) for bw in range(8)]
 
 
 def test_refine_steps_echo_each_bracket():
@@ -331,7 +340,7 @@ ENV = {"header": "h.spice", "netlist": "n.spice", "dir": ".", "vdd": 1.8, "corne
 def test_front_end_in_one_deck(monkeypatch):
     decks = captured_decks(monkeypatch)
     with pytest.raises(MeasureError):
-        characterise.front_end(ENV)
+        characterise.front_end(ENV, characterise.plotted_codes())
     (name, text), = decks
     lines = text.splitlines()
     ops = [n for n, line in enumerate(lines) if line == "op"]
@@ -341,7 +350,7 @@ def test_front_end_in_one_deck(monkeypatch):
     balance = lines.index('echo "@ idac_used $&idac"')
     assert ".option klu" in lines
     assert len(sweeps) == 32 and len(noises) == len(characterise.noise_codes())
-    assert len(logarithmic) == 32 and logarithmic[-1] < lines.index("option sparse")
+    assert len(logarithmic) == 8 and logarithmic[-1] < lines.index("option sparse")
     # dc sweep, then the idac balance, then ac under KLU, then noise without it
     assert ops[0] < balance < sweeps[0] and sweeps[-1] < lines.index("option sparse") < noises[0]
 
