@@ -20,7 +20,7 @@ Operating conditions
    * - Input
      - photodiode anode through a bond wire, 120 fF junction, 250 pH
    * - Input amplitude
-     - 10 to 60 µApp OMA at 10 dB extinction ratio
+     - from the sensitivity (18.7, 26.8 and 20.0 µApp OMA at tt, ss and ff) to 60 µApp OMA, at 10 dB extinction ratio (see Input range)
    * - Reference current
      - 10 µA into ``iref``
    * - Clocks
@@ -421,7 +421,7 @@ Results
 
 Every figure below comes from one clean-clone run of ``.ci/run`` (``signoff run`` on ``signoff/sinduo.toml`` and ``signoff/tia.toml``) of commit 80a2e5a, except where a table names another run. The TIA is drawn, and every lane, trim and link bench simulates its extraction (capacitance only). Every other block is a schematic with estimated wire loads. The lane carries 128 bits of precoded PRBS7 at 40 µApp OMA through the whole transistor lane on the codes that the logic found on the model at the same corner, and compares them with those sent. A run this short proves no low error rate, and ngspice's devices are silent in a transient.
 
-.. list-table:: Lane, from the ``lane`` bench (extracted TIA, other blocks schematic)
+.. list-table:: Lane, from the ``lane`` bench (extracted TIA, other blocks schematic, clean-clone rehearsal of commit 64b1790)
    :header-rows: 1
 
    * - Figure
@@ -435,28 +435,28 @@ Every figure below comes from one clean-clone run of ``.ci/run`` (``signoff run`
      - 0
      - 0
    * - smaller duobinary eye at the sampler input (mV)
-     - 120.6
-     - 87.1
+     - 121.3
+     - 85.7
      - 80.5
      - ≥ 60 at ss
    * - duobinary eye width (UI)
-     - 0.87
+     - 0.86
      - 0.70
      - 0.85
      - ≥ 0.35 at ss
    * - energy per bit, clock buffers included (pJ)
      - 4.51
-     - 3.91
+     - 3.90
      - 5.99
      - ≤ 14 at tt
    * - model eye (mV) and its difference from the lane eye (%)
-     - 116.2, 3.6
-     - 82.5, 5.3
-     - 72.2, 10.3
+     - 116.4, 4.0
+     - 82.5, 3.7
+     - 72.6, 9.8
      - ≤ 20 %
    * - codes found by the logic: idac, bw, vga, thh, thl
-     - 60, 4, 2, 51, 52
-     - 58, 6, 1, 37, 38
+     - 60, 4, 2, 52, 51
+     - 58, 6, 1, 37, 37
      - 67, 4, 2, 49, 49
      -
    * - AFE bandwidth at the trained codes (GHz)
@@ -465,12 +465,12 @@ Every figure below comes from one clean-clone run of ``.ci/run`` (``signoff run`
      - 0.73
      -
    * - bench edge to sampler decision (ps), spread of the four phases (ps)
-     - 233, 0.6
+     - 233, 0.9
      - 302, 1.4
      - 180, 1.8
      -
 
-The model's eye is within 11 % of the lane's at every corner. The model leaves out the clocked samplers' own effect on the middle level (see the design failure notes).
+The model's eye is within 10 % of the lane's at every corner. The lane's threshold DAC latches start at their codes, steered by a nodeset and checked in the initial solution, so its words are collected from 10 ns and the transient ends at 51.3 ns. The model leaves out the clocked samplers' own effect on the middle level (see the design failure notes).
 
 .. list-table:: Lane and trim before and after extraction. Schematic: ``signoff sim --schematic`` runs of commit a1e5d51, outside CI. Extracted: the first CI run with the extraction, commit 9d2e406.
    :header-rows: 1
@@ -502,7 +502,7 @@ The model's eye is within 11 % of the lane's at every corner. The model leaves o
 
 With the extracted TIA the logic trains one code higher at ss and one code lower at tt and ff at 27 °C, and the AFE bandwidth after training stays inside 0.68 to 0.92 GHz, where the schematic passed 0.92 GHz at tt and ff at 27 °C. The eye falls by 26 mV at ss and by 13 mV at tt and is unchanged at ff. These runs do not separate the share of the trained code from that of the wiring. The schematic runs were made before the bandwidth step's top-code repair, which changes no choice where the fraction falls with the code. At ss and −40 °C the extracted TIA peaks by 1.44 dB at code 7, and before that repair the logic kept bw 7 there (1.09 GHz).
 
-.. list-table:: Link model, from the ``link`` bench (model, from block runs at the corner with the extracted TIA, clean-clone rehearsal of commit ac8e15f)
+.. list-table:: Link model, from the ``link`` bench (model, from block runs at the corner with the extracted TIA, clean-clone rehearsal of commit 64b1790)
    :header-rows: 1
 
    * - Figure
@@ -510,35 +510,55 @@ With the extracted TIA the logic trains one code higher at ss and one code lower
      - ss
      - ff
      - Limit
-   * - BER estimate at 40 µApp
-     - < 1e-40
-     - 1.9e-28
-     - 4.5e-38
+   * - BER estimate at 40 µApp, peak distortion
+     - 5.3e-26
+     - 1.2e-22
+     - 1.0e-26
      - ≤ 1e-12 at ss
+   * - BER at 40 µApp, statistical eye
+     - 1.1e-28
+     - 4.6e-25
+     - 1.5e-28
+     -
+   * - sensitivity at 1e-12 (µApp OMA), peak distortion
+     - 18.7
+     - 26.8
+     - 20.0
+     - ≤ 30 (stretch)
+   * - sensitivity at 1e-12 (µApp OMA), statistical eye
+     - 17.0
+     - 23.4
+     - 18.3
+     -
+   * - smaller eye opening at the sampler input (mV), against the lane's
+     - 103.4, 121.3
+     - 78.4, 85.7
+     - 76.5, 80.5
+     -
+   * - trained thh and thl about the middle level (mV)
+     - 104.3, −107.4
+     - 88.9, −91.2
+     - 79.3, −82.4
+     -
    * - Q of the weakest eye edge, its margin (mV)
-     - 15.0, 60.9
-     - 11.0, 41.8
-     - 12.8, 42.2
+     - 10.3, 36.6
+     - 9.6, 32.9
+     - 10.5, 29.3
      -
    * - AFE noise at the sampler (mV rms)
      - 3.4
      - 3.2
      - 2.6
      -
-   * - sensitivity at 1e-12 (µApp OMA)
-     - 17.4
-     - 24.9
-     - 19.2
-     - ≤ 30 (stretch)
    * - ramp errors in 2,097,152 bits
      - 0
-     - 439,449
+     - 452,706
      - 0
      - 0
    * - idac over the ramp
-     - 50 to 68
-     - 43 to 44
-     - 67 to 97
+     - 50 to 67
+     - 41 to 44
+     - 67 to 92
      -
    * - dc drift of the front end at the trained code over the ramp (mV)
      - −138
@@ -546,7 +566,9 @@ With the extracted TIA the logic trains one code higher at ss and one code lower
      - −115
      -
 
-The BER estimate is a peak-distortion analysis at each channel's sampling instant, with the input-referred noise of a .noise run at the corner, 1 mV rms of sampler noise and 2 ps rms of random jitter (both assumed), half a trim step of residual offset and half an LSB of threshold quantisation. Estimates below 1e-40 are printed as 1e-40. The ramp trains at −40 °C and runs 2^16 words from −40 to 125 °C with a supply step of 0.09 V at mid-ramp (1.80 to 1.71 V at tt, 1.71 to 1.80 V at ss, 1.89 to 1.80 V at ff), with the bench clock edges held where training left them and block figures measured at −40, 27 and 125 °C at the first supply and at 27 and 125 °C at the second (the supply steps above 27 °C, so the cold end is never reached at the second supply), blended linearly along the ramp. That is 165 °C in 655 µs, far faster than any real ramp, so the run exercises the tracker's step rate rather than a real rate of drift. At ss the ramp fails: trained at −40 °C, where bw 0 to 7 lie between 0.74 and 1.08 GHz at vga 1, the logic keeps bw 2, which falls to 0.45 GHz at 125 °C and closes the eye. That row stays open.
+The link trains the logic on the model at the corner, as the lane bench does, and then judges the trained codes on the front end's own law. That law is the front end's dc transfer at the trained codes, swept over ±40 µA of net input current in 4 µA steps about the idac's sink, and it maps the linear sample (pulse response, cursors and bit history) to the sampler input about the middle level that the trained idac sets. Its levels follow the OMA because the law is in volts. The BER estimate is a peak-distortion analysis at each channel's sampling instant, with the pulse averaged over a 20 ps aperture, the input-referred noise of a .noise run at the corner, 1 mV rms of sampler noise and 2 ps rms of random jitter (both assumed), half a trim step of residual offset, and the thresholds at the trained ``thh`` and ``thl`` through the measured DAC transfer. Away from 40 µApp a threshold keeps its place in the eye of the model that training runs on, because the logic trains at each amplitude. The statistical eye takes the same pulse, law, noise and thresholds and sums the distribution of the ISI instead of its worst case. Estimates below 1e-40 are printed as 1e-40. The eye opening is 5 to 15 % under the lane's. The static law leaves out the middle level's split after a rise or a fall, which only a transient of the front end shows.
+
+The ramp trains at −40 °C and runs 2^16 words from −40 to 125 °C with a supply step of 0.09 V at mid-ramp (1.80 to 1.71 V at tt, 1.71 to 1.80 V at ss, 1.89 to 1.80 V at ff), with the bench clock edges held where training left them and block figures measured at −40, 27 and 125 °C at the first supply and at 27 and 125 °C at the second (the supply steps above 27 °C, so the cold end is never reached at the second supply), blended linearly along the ramp. From the lock on, each condition's front end carries its own dc transfer at the trained codes. That is 165 °C in 655 µs, far faster than any real ramp, so the run exercises the tracker's step rate rather than a real rate of drift. At ss the ramp fails: trained at −40 °C, where bw 0 to 7 lie between 0.74 and 1.08 GHz at vga 1, the logic keeps bw 2, which falls to 0.45 GHz at 125 °C and closes the eye. That row stays open.
 
 .. list-table:: AFE bandwidth after training, from the ``trim`` bench (extracted TIA)
    :header-rows: 1
@@ -598,7 +620,38 @@ The limit is 0.68 to 0.92 GHz.
      - 0.299 ns, 0.127 ns, 0, 5 %
      - ≥ 0, ≥ 0, 0, ≥ 5 %
 
-The CI run of commit 80a2e5a ended SIGNOFF OPEN for ``signoff/sinduo.toml`` (21 of 22 rows met, the ss ramp open) and SIGNOFF PASS for ``signoff/tia.toml``. The figures of the lean logic with its three clock gates, from the clean-clone rehearsal of commit 597569c, are given under Logic implementation and in the README, with that run's CPU time by bench (191 CPU minutes, 47 minutes on 8 cores shared with four other simulation runs). That rehearsal ended SIGNOFF OPEN for ``signoff/sinduo.toml`` (22 of 23 rows met, the ss ramp open) and SIGNOFF PASS for ``signoff/tia.toml``, and its lane, trim and link figures equal those of the rehearsal of commit 62a2ff2, the first with the lean logic. In that earlier rehearsal the lane eye moved by at most 0.8 mV and the model's agreement by at most 0.8 points from those above, the trained AFE bandwidth at ss and −40 °C fell from 0.81 to 0.74 GHz, every other trained bandwidth was unchanged, and the ss ramp gave 408,190 errors.
+The CI run of commit 80a2e5a ended SIGNOFF OPEN for ``signoff/sinduo.toml`` (21 of 22 rows met, the ss ramp open) and SIGNOFF PASS for ``signoff/tia.toml``. The figures of the lean logic with its three clock gates, from the clean-clone rehearsal of commit 597569c, are given under Logic implementation and in the README, with that run's CPU time by bench (191 CPU minutes, 47 minutes on 8 cores shared with four other simulation runs). That rehearsal ended SIGNOFF OPEN for ``signoff/sinduo.toml`` (22 of 23 rows met, the ss ramp open) and SIGNOFF PASS for ``signoff/tia.toml``, and its lane, trim and link figures equal those of the rehearsal of commit 62a2ff2, the first with the lean logic. In that earlier rehearsal the lane eye moved by at most 0.8 mV and the model's agreement by at most 0.8 points from those above, the trained AFE bandwidth at ss and −40 °C fell from 0.81 to 0.74 GHz, every other trained bandwidth was unchanged, and the ss ramp gave 408,190 errors. The clean-clone rehearsal of commit 64b1790, whose lane and link tables are above, ended SIGNOFF OPEN for ``signoff/sinduo.toml`` (22 of 23 rows met, the ss ramp open, at 452,706 errors on the front end's dc transfer) and SIGNOFF PASS for ``signoff/tia.toml``, with the routed logic and the trim bench's bandwidths as in the rehearsal of 597569c.
+
+Input range
+^^^^^^^^^^^
+
+The input range runs from the sensitivity, the OMA at which the link model's BER estimate reaches 1e-12, to the overload, the highest OMA at which the transistor lane carried its 128 bits without error. The sensitivity assumes the AFE noise of the corner's .noise run, 1 mV rms of sampler noise, 2 ps rms of random jitter, a 20 ps aperture and half a trim step of residual offset, on the front end's dc transfer at the trained codes (clean-clone rehearsal of commit 64b1790). The overload comes from lane runs outside CI on commits d45759b and cf0e372 (listed below), in which 80 µApp gave bit errors at tt and ff and could not be trained at ss. The dynamic range is in optical dB, 10 log10 of the ratio of the two OMAs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sensitivity at 1e-12, peak distortion and statistical eye (µApp OMA)
+     - Overload (µApp OMA)
+     - Dynamic range (dB), from the peak-distortion sensitivity
+     - Trainable range (µApp OMA)
+   * - tt
+     - 18.7, 17.0
+     - 60
+     - 5.1
+     - 10 to 80
+   * - ss
+     - 26.8, 23.4
+     - 60
+     - 3.5
+     - 10 to 60
+   * - ff
+     - 20.0, 18.3
+     - 60
+     - 4.8
+     - 10 to 80
+
+The link budget, taken outside CI on the parameter sets and trained codes of that rehearsal's link runs, with the thresholds moved to their place in the model's eye, gives a BER of 8e-3 at tt and 9e-3 at ff at 80 µApp, where the lane gave errors, and 1.8e-16 at tt and 3.2e-16 at ff at 60 µApp, where it gave none. Training at 10 and 15 µApp succeeds, below the sensitivity, so a trained lane is no sign that the signal is above it.
 
 Trainable input range
 ^^^^^^^^^^^^^^^^^^^^^
@@ -661,7 +714,7 @@ The whole transistor lane was run at the ends of these ranges on commit d45759b,
      - 48.4
      - 65.7
 
-At 80 µApp the transistor eye stays open, but the TIA compresses the top level, and the model's linear front end misses the lane by 44 to 66 mV rms, so the thresholds that training placed on the model do not fit the transistor levels. The lane is therefore specified from 10 to 60 µApp OMA. Whether the logic, training on the transistor lane itself, would find working codes at 80 µApp was not run, because no bench closes the logic's loop around the transistors.
+At 80 µApp the transistor eye stays open, but the TIA compresses the top level, and the model's linear front end misses the lane by 44 to 66 mV rms, so the thresholds that training placed on the model do not fit the transistor levels. The lane is therefore specified up to 60 µApp OMA. Whether the logic, training on the transistor lane itself, would find working codes at 80 µApp was not run, because no bench closes the logic's loop around the transistors.
 
 The lane bench also runs at another OMA when ``SINDUO_LANE_OMA_UAPP`` is set, with the parameter set still characterised at 40 µApp. The logic trains on the model at that OMA, and the model eye takes level corrections by bit history fitted from a front-end transient at the same OMA. Runs at tt on commit cf0e372, outside CI (extracted TIA, other blocks schematic, 128 bits each):
 
@@ -697,7 +750,7 @@ The lane bench also runs at another OMA when ``SINDUO_LANE_OMA_UAPP`` is set, wi
      - 7.8
      - 100.9
 
-The model follows the lane within 20 % at 20 and 60 µApp only with corrections fitted at the same OMA; the parameter set that training and the link use has none, and its linear front end reads 38 % high at 60 µApp. At 80 µApp the samples of the compressed outer level next to the low threshold spread over 74.6 to 90.0 mV, across the threshold's nominal 83.5 mV (from the DAC line, without the sampler offsets and trims), and the link budget predicts no errors (1e-40 on the parameter set, 1.7e-4 with the corrections fitted at 80 µApp) against 17 in 128.
+The model follows the lane within 20 % at 20 and 60 µApp only with corrections fitted at the same OMA; the parameter set that training uses has none, and its linear front end reads 38 % high at 60 µApp. The link judges the trained codes on the front end's dc transfer instead. At 80 µApp the samples of the compressed outer level next to the low threshold spread over 74.6 to 90.0 mV, across the threshold's nominal 83.5 mV (from the DAC line, without the sampler offsets and trims), The link budget on the linear front end predicted no errors there (1e-40). On the front end's dc transfer, taken outside CI on the tt parameter set and codes of the link run in the rehearsal of commit 64b1790, it gives 8e-3 at 80 µApp (about one error in 128 bits against the lane's 17), and 2.2e-13 at 20 µApp and 1.8e-16 at 60 µApp, where the lane gave none.
 
 Logic bench
 ^^^^^^^^^^^

@@ -49,9 +49,9 @@ def draw(run, out):
     right.grid(True, lw=0.3)
     right.legend(fontsize=7, loc="upper left")
 
-    figure.text(0.5, 0.01, "noise from .noise plus 1 mV rms assumed at the sampler, 2 ps rms random jitter",
-                ha="center", fontsize=7)
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.text(0.5, 0.01, "levels through the front end's dc transfer at the trained codes\nnoise from .noise plus "
+                "1 mV rms assumed at the sampler, 2 ps rms random jitter, 20 ps aperture", ha="center", fontsize=7)
+    figure.tight_layout(rect=(0, 0.08, 1, 1))
     path = os.path.join(out, f"margin_{corner}.png")
     figure.savefig(path, dpi=90)
     return path
