@@ -222,10 +222,10 @@ def scaled_threshold(params, dac, trained, at_trained, here, middle):
     The logic trains at each amplitude on the linear model, so away from the trained OMA
     the threshold keeps its place within that model's eye rather than its voltage.
     """
-    (outer, middle), (outer_here, middle_here) = at_trained, here
-    if outer == middle:
+    (outer_then, inner_then), (outer_here, inner_here) = at_trained, here
+    if outer_then == inner_then:
         return trained
-    wanted = middle_here + (trained - middle) / (outer - middle) * (outer_here - middle_here)
+    wanted = inner_here + (trained - inner_then) / (outer_then - inner_then) * (outer_here - inner_here)
     _, offset, lsb = dac_level(params, dac, 0)
     return offset + lsb * round((wanted + middle - offset) / lsb) - middle
 

@@ -230,6 +230,17 @@ def test_compression_law_follows_the_oma():
     assert upper(result)["outer_margin_v"] == pytest.approx(outer - threshold - PENALTY, abs=2e-5)
 
 
+def test_scaled_threshold_on_the_dac_grid_about_the_middle_level():
+    # middle level at 0.7 mV: thh 10 sits 19.3 mV above it, at 20 uApp the wanted 9.65 mV lies at 10.35 mV
+    # on the DAC, whose nearest 2 mV step leaves 9.3 mV
+    params = parameter_set(DUOBINARY, transfer=linear_transfer(offset=0.7e-3))
+    params["afe"]["offset_by_code_v"]["3,1"] = 0.7e-3
+
+    result = budget.estimate(params, CODES, instants(), OMA / 2)
+
+    assert result["thresholds_v"]["upper"] == pytest.approx(9.3e-3, abs=1e-6)
+
+
 def centred_transfer(swing, centre, ohms=2000.0):
     """a soft limit whose middle lies at the net current centre rather than at the balance"""
     net = np.linspace(-100e-6, 100e-6, 81)
