@@ -20,7 +20,7 @@ Operating conditions
    * - Input
      - photodiode anode through a bond wire, 120 fF junction, 250 pH
    * - Input amplitude
-     - from the sensitivity (18.7, 26.8 and 20.0 µApp OMA at tt, ss and ff) to 60 µApp OMA, at 10 dB extinction ratio (see Input range)
+     - from the sensitivity (18.8, 27.2 and 20.0 µApp OMA at tt, ss and ff) to 60 µApp OMA, at 10 dB extinction ratio (see Input range)
    * - Reference current
      - 10 µA into ``iref``
    * - Clocks
@@ -421,7 +421,7 @@ Results
 
 Every figure below comes from one clean-clone run of ``.ci/run`` (``signoff run`` on ``signoff/sinduo.toml`` and ``signoff/tia.toml``) of commit 80a2e5a, except where a table names another run. The TIA is drawn, and every lane, trim and link bench simulates its extraction (capacitance only). Every other block is a schematic with estimated wire loads. The lane carries 128 bits of precoded PRBS7 at 40 µApp OMA through the whole transistor lane on the codes that the logic found on the model at the same corner, and compares them with those sent. A run this short proves no low error rate, and ngspice's devices are silent in a transient.
 
-.. list-table:: Lane, from the ``lane`` bench (extracted TIA, other blocks schematic, clean-clone rehearsal of commit 64b1790)
+.. list-table:: Lane, from the ``lane`` bench (extracted TIA, other blocks schematic, clean-clone rehearsal of commit d25063c)
    :header-rows: 1
 
    * - Figure
@@ -502,7 +502,7 @@ The model's eye is within 10 % of the lane's at every corner. The lane's thresho
 
 With the extracted TIA the logic trains one code higher at ss and one code lower at tt and ff at 27 °C, and the AFE bandwidth after training stays inside 0.68 to 0.92 GHz, where the schematic passed 0.92 GHz at tt and ff at 27 °C. The eye falls by 26 mV at ss and by 13 mV at tt and is unchanged at ff. These runs do not separate the share of the trained code from that of the wiring. The schematic runs were made before the bandwidth step's top-code repair, which changes no choice where the fraction falls with the code. At ss and −40 °C the extracted TIA peaks by 1.44 dB at code 7, and before that repair the logic kept bw 7 there (1.09 GHz).
 
-.. list-table:: Link model, from the ``link`` bench (model, from block runs at the corner with the extracted TIA, clean-clone rehearsal of commit 64b1790)
+.. list-table:: Link model, from the ``link`` bench (model, from block runs at the corner with the extracted TIA, clean-clone rehearsal of commit d25063c)
    :header-rows: 1
 
    * - Figure
@@ -521,13 +521,13 @@ With the extracted TIA the logic trains one code higher at ss and one code lower
      - 1.5e-28
      -
    * - sensitivity at 1e-12 (µApp OMA), peak distortion
-     - 18.7
-     - 26.8
+     - 18.8
+     - 27.2
      - 20.0
      - ≤ 30 (stretch)
    * - sensitivity at 1e-12 (µApp OMA), statistical eye
      - 17.0
-     - 23.4
+     - 23.9
      - 18.3
      -
    * - smaller eye opening at the sampler input (mV), against the lane's
@@ -620,12 +620,12 @@ The limit is 0.68 to 0.92 GHz.
      - 0.299 ns, 0.127 ns, 0, 5 %
      - ≥ 0, ≥ 0, 0, ≥ 5 %
 
-The CI run of commit 80a2e5a ended SIGNOFF OPEN for ``signoff/sinduo.toml`` (21 of 22 rows met, the ss ramp open) and SIGNOFF PASS for ``signoff/tia.toml``. The figures of the lean logic with its three clock gates, from the clean-clone rehearsal of commit 597569c, are given under Logic implementation and in the README, with that run's CPU time by bench (191 CPU minutes, 47 minutes on 8 cores shared with four other simulation runs). That rehearsal ended SIGNOFF OPEN for ``signoff/sinduo.toml`` (22 of 23 rows met, the ss ramp open) and SIGNOFF PASS for ``signoff/tia.toml``, and its lane, trim and link figures equal those of the rehearsal of commit 62a2ff2, the first with the lean logic. In that earlier rehearsal the lane eye moved by at most 0.8 mV and the model's agreement by at most 0.8 points from those above, the trained AFE bandwidth at ss and −40 °C fell from 0.81 to 0.74 GHz, every other trained bandwidth was unchanged, and the ss ramp gave 408,190 errors. The clean-clone rehearsal of commit 64b1790, whose lane and link tables are above, ended SIGNOFF OPEN for ``signoff/sinduo.toml`` (22 of 23 rows met, the ss ramp open, at 452,706 errors on the front end's dc transfer) and SIGNOFF PASS for ``signoff/tia.toml``, with the routed logic and the trim bench's bandwidths as in the rehearsal of 597569c.
+The CI run of commit 80a2e5a ended SIGNOFF OPEN for ``signoff/sinduo.toml`` (21 of 22 rows met, the ss ramp open) and SIGNOFF PASS for ``signoff/tia.toml``. The figures of the lean logic with its three clock gates, from the clean-clone rehearsal of commit 597569c, are given under Logic implementation and in the README, with that run's CPU time by bench (191 CPU minutes, 47 minutes on 8 cores shared with four other simulation runs). That rehearsal ended SIGNOFF OPEN for ``signoff/sinduo.toml`` (22 of 23 rows met, the ss ramp open) and SIGNOFF PASS for ``signoff/tia.toml``, and its lane, trim and link figures equal those of the rehearsal of commit 62a2ff2, the first with the lean logic. In that earlier rehearsal the lane eye moved by at most 0.8 mV and the model's agreement by at most 0.8 points from those above, the trained AFE bandwidth at ss and −40 °C fell from 0.81 to 0.74 GHz, every other trained bandwidth was unchanged, and the ss ramp gave 408,190 errors. The clean-clone rehearsal of commit d25063c, whose lane and link tables are above, ended SIGNOFF OPEN for ``signoff/sinduo.toml`` (22 of 23 rows met, the ss ramp open, at 452,706 errors on the front end's dc transfer) and SIGNOFF PASS for ``signoff/tia.toml``, with the routed logic and the trim bench's bandwidths as in the rehearsal of 597569c.
 
 Input range
 ^^^^^^^^^^^
 
-The input range runs from the sensitivity, the OMA at which the link model's BER estimate reaches 1e-12, to the overload, the highest OMA at which the transistor lane carried its 128 bits without error. The sensitivity assumes the AFE noise of the corner's .noise run, 1 mV rms of sampler noise, 2 ps rms of random jitter, a 20 ps aperture and half a trim step of residual offset, on the front end's dc transfer at the trained codes (clean-clone rehearsal of commit 64b1790). The overload comes from lane runs outside CI on commits d45759b and cf0e372 (listed below), in which 80 µApp gave bit errors at tt and ff and could not be trained at ss. The dynamic range is in optical dB, 10 log10 of the ratio of the two OMAs.
+The input range runs from the sensitivity, the OMA at which the link model's BER estimate reaches 1e-12, to the overload, the highest OMA at which the transistor lane carried its 128 bits without error. The sensitivity assumes the AFE noise of the corner's .noise run, 1 mV rms of sampler noise, 2 ps rms of random jitter, a 20 ps aperture and half a trim step of residual offset, on the front end's dc transfer at the trained codes (clean-clone rehearsal of commit d25063c). The overload comes from lane runs outside CI on commits d45759b and cf0e372 (listed below), in which 80 µApp gave bit errors at tt and ff and could not be trained at ss. The dynamic range is in optical dB, 10 log10 of the ratio of the two OMAs.
 
 .. list-table::
    :header-rows: 1
@@ -636,14 +636,14 @@ The input range runs from the sensitivity, the OMA at which the link model's BER
      - Dynamic range (dB), from the peak-distortion sensitivity
      - Trainable range (µApp OMA)
    * - tt
-     - 18.7, 17.0
+     - 18.8, 17.0
      - 60
      - 5.1
      - 10 to 80
    * - ss
-     - 26.8, 23.4
+     - 27.2, 23.9
      - 60
-     - 3.5
+     - 3.4
      - 10 to 60
    * - ff
      - 20.0, 18.3
@@ -651,7 +651,7 @@ The input range runs from the sensitivity, the OMA at which the link model's BER
      - 4.8
      - 10 to 80
 
-The link budget, taken outside CI on the parameter sets and trained codes of that rehearsal's link runs, with the thresholds moved to their place in the model's eye, gives a BER of 8e-3 at tt and 9e-3 at ff at 80 µApp, where the lane gave errors, and 1.8e-16 at tt and 3.2e-16 at ff at 60 µApp, where it gave none. Training at 10 and 15 µApp succeeds, below the sensitivity, so a trained lane is no sign that the signal is above it.
+The link budget, taken outside CI on the parameter sets and trained codes of that rehearsal's link runs, with the thresholds moved to their place in the model's eye, gives a BER of 9e-3 at tt and 6e-3 at ff at 80 µApp, where the lane gave errors, and 2.7e-16 at tt and 1.0e-16 at ff at 60 µApp, where it gave none. Training at 10 and 15 µApp succeeds, below the sensitivity, so a trained lane is no sign that the signal is above it.
 
 Trainable input range
 ^^^^^^^^^^^^^^^^^^^^^
@@ -750,7 +750,7 @@ The lane bench also runs at another OMA when ``SINDUO_LANE_OMA_UAPP`` is set, wi
      - 7.8
      - 100.9
 
-The model follows the lane within 20 % at 20 and 60 µApp only with corrections fitted at the same OMA; the parameter set that training uses has none, and its linear front end reads 38 % high at 60 µApp. The link judges the trained codes on the front end's dc transfer instead. At 80 µApp the samples of the compressed outer level next to the low threshold spread over 74.6 to 90.0 mV, across the threshold's nominal 83.5 mV (from the DAC line, without the sampler offsets and trims), The link budget on the linear front end predicted no errors there (1e-40). On the front end's dc transfer, taken outside CI on the tt parameter set and codes of the link run in the rehearsal of commit 64b1790, it gives 8e-3 at 80 µApp (about one error in 128 bits against the lane's 17), and 2.2e-13 at 20 µApp and 1.8e-16 at 60 µApp, where the lane gave none.
+The model follows the lane within 20 % at 20 and 60 µApp only with corrections fitted at the same OMA; the parameter set that training uses has none, and its linear front end reads 38 % high at 60 µApp. The link judges the trained codes on the front end's dc transfer instead. At 80 µApp the samples of the compressed outer level next to the low threshold spread over 74.6 to 90.0 mV, across the threshold's nominal 83.5 mV (from the DAC line, without the sampler offsets and trims), The link budget on the linear front end predicted no errors there (1e-40). On the front end's dc transfer, taken outside CI on the tt parameter set and codes of the link run in the rehearsal of commit d25063c, it gives 9e-3 at 80 µApp (about one error in 128 bits against the lane's 17), and 3.2e-13 at 20 µApp and 2.7e-16 at 60 µApp, where the lane gave none.
 
 Logic bench
 ^^^^^^^^^^^

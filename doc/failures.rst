@@ -119,13 +119,13 @@ Link figures on the linear front end
    The level corrections served only the lane's model agreement. The link bench built no level table and the ramp's conditions dropped any, so BER, sensitivity and the ramp ran on the linear pulse with one soft limit fitted at bw 3 and vga 3, which compressed a 196 mV outer level by 1.4 % at tt where 20 to 35 mV was measured, and took margins at the ideal shared centre rather than the trained codes. The link now sweeps the front end's dc transfer at the trained codes and takes it as the static law from linear output to sampler input. Margins are taken at the trained ``thh`` and ``thl`` through the DAC transfer, with the pulse averaged over the 20 ps aperture. The law leaves out the split of the middle level after a rise or a fall (about 12 mV at tt), which only a transient supplies.
 
 Level law about the balance
-   The first law was read about zero net input current and its output there subtracted, while the trained idac leaves the mean light where the output is near zero. At ff that point lies 1.3 µA from the balance, in the steep middle of the transfer, so the upper and lower eyes came out 75 and 58 mV where the law read about the operating point gives 70 mV for both. The law is now read about the linear middle level at the trained idac. The first sweep also stepped 10 µA, and the cubic through its points put the law's small-signal gain 9 % under the ac figure at ff (9,137 against 10,024 Ω). The sweep now steps 4 µA, and the law maps the linear output through the ac dc gain.
+   The first law was read about zero net input current and its output there subtracted, while the trained idac leaves the mean light where the output is near zero. At ff that point lies 1.3 µA from the balance, in the steep middle of the transfer, so the upper and lower eyes at bw 3 came out 75 and 58 mV, where the law as it now stands gives 66 and 62 mV on the same sweep. The law is now read about the linear middle level at the trained idac. The first sweep also stepped 10 µA, and the cubic through its points put the law's small-signal gain 9 % under the ac figure at ff (9,137 against 10,024 Ω). The sweep now steps 4 µA, and the law maps the linear output through the ac dc gain.
 
 Level table of one code misled training
-   The behavioural lane's level table holds one code. Training on the table of the codes it had reached moved the bandwidth step at ff from bw 4 to bw 3, because only the compressed code showed a smaller second post-cursor fraction than its neighbours. The link then judged an eye of 58.5 mV against the lane's 80.3 mV, a sensitivity of 38.3 µApp, and 34,267 ramp errors at ff. The measured transfer now serves every code, one transfer scaled by the ratio of the VGA gains, because the front end limits ahead of the VGA. In a sweep of seven codes at ff and −40 °C (10 µA steps, outside CI), the law scaled from bw 3 and vga 2 came within 5 mV of the own sweeps of bw 0, 4 and 7 over ±30 µA, within 1.5 mV of vga 0 and 1, and within 12 mV of vga 3, whose outer levels reach 240 mV.
+   The behavioural lane's level table holds one code. Training on the table of the codes it had reached moved the bandwidth step at ff from bw 4 to bw 3, because only the compressed code showed a smaller second post-cursor fraction than its neighbours. In the clean-clone rehearsal of that change (merge commit b6bec27) the link then judged an eye of 58.5 mV against the lane's 80.3 mV, a sensitivity of 38.3 µApp, and 34,267 ramp errors at ff. The measured transfer now serves every code, one transfer scaled by the ratio of the VGA gains, because the front end limits ahead of the VGA. In a sweep of seven codes at ff and −40 °C (10 µA steps, outside CI), the law scaled from bw 3 and vga 2 came within 5 mV of the own sweeps of bw 0, 4 and 7 over ±30 µA, within 1.5 mV of vga 0 and 1, and within 12 mV of vga 3, whose outer levels reach 240 mV.
 
 Bandwidth step on a compressed top level
-   Trained on the law at every code, the bandwidth step chose bw 3 at tt and bw 2 at ff, where the linear model and the lane's training choose bw 4. The step reads the split of the top level by the previous bit, and the law compresses that split with the level, so at ff the fractions of bw 0 to 5 read 0.168 to 0.055 and the target 0.137 fell on bw 2. On those codes the link gave a BER of 1.4e-5 at 40 µApp at ff and one ramp error at tt. The lane bench trains the logic on the linear model and no bench trains it on the transistors, so the link now trains on the linear model as the lane does, and the law serves the budget and the ramp from the lock. Whether the logic would choose the lower codes on the transistor front end was not run. Not repaired. If it does, the bandwidth step needs a level that does not compress, such as the middle level, or a lower gain code while it measures.
+   Trained on the law at every code (link runs of commit 3b24710 at tt and ff, outside CI), the bandwidth step chose bw 3 at tt and bw 2 at ff, where the linear model and the lane's training choose bw 4. The step reads the split of the top level by the previous bit, and the law compresses that split with the level, so at ff the fractions of bw 0 to 5 read 0.168 to 0.055 and the target 0.137 fell on bw 2. On those codes the budget gave a BER of 1.4e-5 at 40 µApp at ff, where the link stopped because the estimate stayed above 1e-12 up to 1 mApp, and the tt ramp gave one error. The lane bench trains the logic on the linear model and no bench trains it on the transistors, so the link now trains on the linear model as the lane does, and the law serves the budget and the ramp from the lock. Whether the logic would choose the lower codes on the transistor front end was not run. Not repaired. If it does, the bandwidth step needs a level that does not compress, such as the middle level, or a lower gain code while it measures.
 
 Training logic
 --------------
