@@ -750,7 +750,7 @@ The lane bench also runs at another OMA when ``SINDUO_LANE_OMA_UAPP`` is set, wi
      - 7.8
      - 100.9
 
-The model follows the lane within 20 % at 20 and 60 µApp only with corrections fitted at the same OMA; the parameter set that training uses has none, and its linear front end reads 38 % high at 60 µApp. The link judges the trained codes on the front end's dc transfer instead. At 80 µApp the samples of the compressed outer level next to the low threshold spread over 74.6 to 90.0 mV, across the threshold's nominal 83.5 mV (from the DAC line, without the sampler offsets and trims), The link budget on the linear front end predicted no errors there (1e-40). On the front end's dc transfer, taken outside CI on the tt parameter set and codes of the link run in the rehearsal of commit d25063c, it gives 9e-3 at 80 µApp (about one error in 128 bits against the lane's 17), and 3.2e-13 at 20 µApp and 2.7e-16 at 60 µApp, where the lane gave none.
+The model follows the lane within 20 % at 20 and 60 µApp only with corrections fitted at the same OMA; the parameter set that training uses has none, and its linear front end reads 38 % high at 60 µApp. The link judges the trained codes on the front end's dc transfer instead. At 80 µApp the samples of the compressed outer level next to the low threshold spread over 74.6 to 90.0 mV, across the threshold's nominal 83.5 mV (from the DAC line, without the sampler offsets and trims). The link budget on the linear front end predicted no errors there (1e-40). On the front end's dc transfer, taken outside CI on the tt parameter set and codes of the link run in the rehearsal of commit d25063c, it gives 9e-3 at 80 µApp (about one error in 128 bits against the lane's 17), and 3.2e-13 at 20 µApp and 2.7e-16 at 60 µApp, where the lane gave none.
 
 Logic bench
 ^^^^^^^^^^^
