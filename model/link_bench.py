@@ -100,13 +100,19 @@ def link_bench(env):
     measured = ramp.measure_conditions(env, corner_set(env, generator))
     centred = trainer(os.path.join(workdir, "train_corner"), "centre")(measured["corner"], 0, None)
 
-    # the budget reads the front end's law at the trained codes, as the lane carries data on the transistors
+    # the budget reads the front end's law at the trained codes, as the lane carries data on the transistors.
+    # Where the corner is the ramp's training condition (ff), its training is the ramp's, so one deck sweeps
+    # the codes at every condition of the ramp.
     params = measured["corner"]
+    same = measured["first"] == measured["reference"]
+    swept = None
     if centred["locked"]:
         code, reference = (centred["codes"]["bw"], centred["codes"]["vga"]), measured["reference"]
-        found = ramp.dc_transfers(env, measured["dc"], centred["codes"]["idac"], [(*reference, [code])],
-                                  name="corner_transfer")
-        params = ramp.with_transfer(params, centred["codes"], found[reference][characterise.key(*code)])
+        plan = measured["plan"] if same else [reference]
+        swept = ramp.dc_transfers(env, measured["dc"], centred["codes"]["idac"],
+                                  [(*condition, [code]) for condition in plan],
+                                  name="ramp_transfer" if same else "corner_transfer")
+        params = ramp.with_transfer(params, centred["codes"], swept[reference][characterise.key(*code)])
     with open(os.path.join(workdir, "params.json"), "w") as handle:
         json.dump(params, handle)
     if not centred["locked"]:
@@ -155,9 +161,8 @@ def link_bench(env):
     ]
 
     # ramp on tracking alone, trained at -40 C; at ff the corner's training is that training
-    same = measured["first"] == measured["reference"]
     result = ramp.run(env, measured, trainer(os.path.join(workdir, "train_ramp"), "frozen"),
-                      trained=centred if same else None)
+                      trained=centred if same else None, swept=swept if same else None)
     if not result["locked"]:
         print(f"link: training at {ramp.TRAIN_TEMP:g} C ended with a cause: {result['cause_text']}", file=sys.stderr)
         cpu = time.process_time() + sum(os.times()[2:4]) - started

@@ -562,7 +562,7 @@ def with_transfer(params, codes, transfer):
     return changed
 
 
-def run(env, measured, trainer, trained=None):
+def run(env, measured, trainer, trained=None, swept=None):
     """training at -40 C on the linear model, then the ramp on tracking alone on the front end's law
 
     measured is what measure_conditions returns. trainer(params, track_words, schedule)
@@ -573,6 +573,8 @@ def run(env, measured, trainer, trained=None):
     stands in for the first. From the lock on, every condition's set holds the dc transfer
     of the trained codes at that condition, swept for all of them in one deck, so the
     tracker meets the levels of the front end's law as the lane meets the transistors'.
+    swept, what dc_transfers returned for those codes at every condition, stands in for
+    that deck.
     """
     corner = env["corner"]
     plan, first, dc, decisions = measured["plan"], measured["first"], measured["dc"], measured["decisions"]
@@ -588,7 +590,10 @@ def run(env, measured, trainer, trained=None):
 
     # the trained codes at every condition, each with its own dc transfer
     found = ac_conditions(env, idac, [(temp, vdd, [codes]) for temp, vdd in plan], dc)
-    swept = dc_transfers(env, dc, idac, [(*condition, [codes]) for condition in plan])
+    if swept is None:
+        swept = dc_transfers(env, dc, idac, [(*condition, [codes]) for condition in plan])
+    if any(key(*codes) not in swept.get(condition, {}) for condition in plan):
+        raise MeasureError(f"no dc transfer at bw,vga {key(*codes)} for every condition of the ramp")
     sets = {}
     for condition in plan:
         drift = decisions[condition] - decisions[first]
@@ -609,5 +614,4 @@ def run(env, measured, trainer, trained=None):
                   - dc_output(sets[first], codes, idac, by_code) for condition in plan}
         for by_code in (True, False)}
     result["trained_idac"] = idac
-    result["training"] = training
     return result

@@ -457,6 +457,28 @@ def test_ramp_reuses_a_training_given(monkeypatch):
     assert len(calls) == 1 and calls[0][0] == ramp.RAMP_WORDS
 
 
+def test_ramp_takes_the_transfers_given(monkeypatch):
+    measured = stand_in(monkeypatch)
+    train, calls = trainer_of([5000, 5000])
+    given = {condition: {"3,1": compressing(0.3)["3,1"]} for condition in measured["plan"]}
+
+    ramp.run({"corner": "tt"}, measured, train, swept=given)
+
+    assert measured["sweeps"] == []
+    for _, params in calls[1][1][2:]:
+        assert list(params["afe"]["transfer"]) == ["3,1"]
+        assert params["afe"]["transfer"]["3,1"]["v"] == pytest.approx(compressing(0.3)["3,1"]["v"])
+
+
+def test_ramp_without_a_transfer_at_every_condition_fails(monkeypatch):
+    measured = stand_in(monkeypatch)
+    train, _ = trainer_of([5000, 5000])
+    given = {condition: {"3,1": compressing(0.3)["3,1"]} for condition in measured["plan"][:-1]}
+
+    with pytest.raises(MeasureError):
+        ramp.run({"corner": "tt"}, measured, train, swept=given)
+
+
 def test_ramp_locking_elsewhere_fails(monkeypatch):
     measured = stand_in(monkeypatch)
     train, _ = trainer_of([5000, 5100])
