@@ -49,23 +49,23 @@ Figures of one clean-clone rehearsal of `.ci/run` (which runs `signoff run` on `
 
 The TIA's own configuration (DRC, LVS and its peaking row) is judged in the same run. The TIA occupies 97.5 µm by 42.7 µm (4,185 µm²). The link trains the logic on the model, as the lane bench does, and judges the trained codes on the front end's own law, its dc transfer at those codes about the middle level that the trained idac sets, at the trained thresholds. The BER estimate assumes the .noise figure at the corner plus 1 mV rms of sampler noise, 2 ps rms of random jitter and a 20 ps aperture, and is printed at a floor of 1e-40. A statistical eye on the same pulse, law and noise gives the second sensitivity. The ramp fails at ss, where the logic trains at −40 °C on bw 2 and nothing revisits that code as the front end slows by half toward 125 °C. That row stays in `signoff/pending` with its three attempts, and so do the misses found outside CI: the crossed corners, and the lane at 80 µApp, where the codes trained on the model gave bit errors at tt and ff. The input range runs from the sensitivity to 60 µApp OMA, the highest OMA at which the transistor lane ran without error at tt, ss and ff (runs outside CI, listed in the datasheet with the dynamic range of 3.4 to 5.1 dB).
 
-The training logic has 799 flops and three integrated clock gates. After lock the sequencer and every register that only training writes are stopped, the tracker's judgement runs only at the ends of its periods and through its judging steps, and the meter's totals only within a window. The tracker judges serially with one subtract-and-compare unit. The logic goes through the stock OpenROAD flow on the sky130hd cells (`flow/flow.tcl`) with 8,182 standard cells and 60,541 µm² of cell area in a 150,309 µm² core, meets setup and hold at the slow (ss, 1.60 V, 100 °C) and fast (ff, 1.95 V, −40 °C) Liberty with a 5 % derate and 0.28 ns of setup slack at the slow corner, and has no routing or antenna violation. At ss, 1.60 V and −40 °C, which the flow does not repair, setup misses by 0.74 ns. Its power comes from the switching activity of the routed netlist with its parasitics, replaying in Verilator the inputs of a training run of the RTL around the typical model at 40 µApp: 7.19 mW from reset release to lock (175,164 `ck100` cycles) and 2.67 mW in the 5,120 cycles after lock, 0.83 pJ per bit, against 11.5 mW by vectorless propagation at 10 % input activity. Lane and logic together take 5.35 pJ per bit after lock at tt. The routed cell count misses the 6,000 aimed at, the cold slow slack is negative, and the flow took 24.7 CPU minutes against the 20 aimed at when run alone on 2 cores with the same settings (36.3 to 42.4 on 8 threads in the rehearsals of 597569c, ac8e15f and d25063c); all three stand in `signoff/pending`.
+The training logic has 799 flops and three integrated clock gates. After lock the sequencer and every register that only training writes are stopped, the tracker's judgement runs only at the ends of its periods and through its judging steps, and the meter's totals only within a window. The tracker judges serially with one subtract-and-compare unit. The logic goes through the stock OpenROAD flow on the sky130hd cells (`flow/flow.tcl`) with 8,182 standard cells and 60,541 µm² of cell area in a 150,309 µm² core, meets setup and hold at the slow (ss, 1.60 V, 100 °C) and fast (ff, 1.95 V, −40 °C) Liberty with a 5 % derate and 0.28 ns of setup slack at the slow corner, and has no routing or antenna violation. At ss, 1.60 V and −40 °C, which the flow does not repair, setup misses by 0.74 ns. Its power comes from the switching activity of the routed netlist with its parasitics, replaying in Verilator the inputs of a training run of the RTL around the typical model at 40 µApp: 7.19 mW from reset release to lock (175,164 `ck100` cycles) and 2.67 mW in the 5,120 cycles after lock, 0.83 pJ per bit, against 11.5 mW by vectorless propagation at 10 % input activity. Lane and logic together take 5.35 pJ per bit after lock at tt. The routed cell count misses the 6,000 aimed at, the cold slow slack is negative, and the flow took 24.7 CPU minutes against the 20 aimed at when run alone on 2 cores with the same settings (36.3 to 42.4 on 8 threads in the rehearsals of 597569c, ac8e15f and d25063c and the fresh-clone run of 2c87c28); all three stand in `signoff/pending`.
 
-In that rehearsal `signoff/sinduo.toml` ended SIGNOFF OPEN, with 22 of its 23 rows met and the ss ramp on the pending list, and its three faults were caught. `signoff/tia.toml` ended SIGNOFF PASS with its fault caught, and `.ci/run` exited 0. The rehearsal took 33 minutes (1,995 s) on 8 cores and 173 CPU minutes by `time` over the whole of `.ci/run` (201 in the rehearsal of 64b1790, the same benches but for one repair to the link budget). The routed logic's figures were the same as in the rehearsal of 597569c. Its CPU time by bench is below. Every process's CPU time and working folder was sampled once a second and booked to the bench of that folder, which misses processes shorter than a second. The flow runs in the flow scripts' own folder, so its figure is the CPU time of the OpenROAD and Yosys processes that the flow bench prints, plus its power replay.
+In that rehearsal `signoff/sinduo.toml` ended SIGNOFF OPEN, with 22 of its 23 rows met and the ss ramp on the pending list, and its three faults were caught. `signoff/tia.toml` ended SIGNOFF PASS with its fault caught, and `.ci/run` exited 0. The rehearsal took 33 minutes (1,995 s) on 8 cores and 173 CPU minutes by `time` over the whole of `.ci/run` (201 in the rehearsal of 64b1790, the same benches but for one repair to the link budget). A later run of `.ci/run` on a fresh clone of commit 2c87c28 with an empty HOME, in which the ff link takes its corner transfer from the ramp's deck, gave the same figures in every table here, exited 0 in 35 minutes (2,085 s) and took 186 CPU minutes. Its CPU time by bench is below. The routed logic's figures were the same as in the rehearsal of 597569c. Every process's CPU time and working folder was sampled once a second and booked to the bench of that folder, which misses processes shorter than a second. The flow runs in the flow scripts' own folder, so its figure is the CPU time of the OpenROAD and Yosys processes that the flow bench prints, plus its power replay.
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| lane | tt, ss, ff | 42.6 |
-| flow | once | 41.3 (flow 36.3 on eight threads, power replay 5.0) |
-| link | tt, ss, ff | 30.6 |
-| trim | 3 corners × 3 temperatures | 29.2 |
-| logic | once, 18 cases | 6.4 |
-| tdac, tdac_step | tt, ss, ff | 3.9 |
-| sampler | 30 mismatch samples | 1.7 |
-| unit tests, set-up, the flow bench's own processes, TIA layout and its configuration | once | 4.5 |
-| faults | pad_diode_area (6.1), prbs_checker_wrong_tap (4.4), tdac_latch_clock_swapped (2.2) | 12.7 |
+| lane | tt, ss, ff | 45.5 |
+| flow | once | 41.9 (flow 37.2 on eight threads, power replay 4.7) |
+| link | tt, ss, ff | 31.2 |
+| trim | 3 corners × 3 temperatures | 30.4 |
+| logic | once, 18 cases | 7.3 |
+| tdac, tdac_step | tt, ss, ff | 4.4 |
+| sampler | 30 mismatch samples | 2.8 |
+| unit tests, set-up, the flow bench's own processes, TIA layout and its configuration | once | 5.0 |
+| faults | pad_diode_area (8.4), prbs_checker_wrong_tap (5.5), tdac_latch_clock_swapped (3.1) | 17.0 |
 
-The decks of the front end, the samplers and the clock path are folded, which cut the trim bench at tt from 12.5 to 11.9 CPU minutes when run alone, because under the sign-off's simulator settings a deck sets up in seconds and the analyses take the time (see the design failure notes). The lane's transient ends at 51.3 ns instead of 60 ns, and at tt it took 492 CPU s against 681 in the rehearsal of fa56dab. The link's dc transfers of the trained codes, 21 points at the corner and at each of the ramp's five conditions, took 5.1 CPU minutes over the three corners. Between rehearsals the same benches differ by 4 to 28 % in CPU time with the load on the machine.
+The decks of the front end, the samplers and the clock path are folded, which cut the trim bench at tt from 12.5 to 11.9 CPU minutes when run alone, because under the sign-off's simulator settings a deck sets up in seconds and the analyses take the time (see the design failure notes). The lane's transient ends at 51.3 ns instead of 60 ns, and at tt it took 492 CPU s in the rehearsal of d25063c against 681 in that of fa56dab. The link's dc transfers of the trained codes, 21 points at the corner and at each of the ramp's five conditions (one deck at ff, where the corner is the ramp's training condition), took 3.9 CPU minutes over the three corners. Between runs the same benches differ by up to 40 % in CPU time with the load on the machine.
 
 The whole run is over the 100 CPU minutes that would let it finish within the hour on a 2-core machine, and the flow is over the 20 CPU minutes aimed at. Both stand in `signoff/pending`.
 
