@@ -124,6 +124,9 @@ Level law about the balance
 Level table of one code misled training
    The behavioural lane's level table holds one code. Training on the table of the codes it had reached moved the bandwidth step at ff from bw 4 to bw 3, because only the compressed code showed a smaller second post-cursor fraction than its neighbours. In the clean-clone rehearsal of that change (merge commit b6bec27) the link then judged an eye of 58.5 mV against the lane's 80.3 mV, a sensitivity of 38.3 µApp, and 34,267 ramp errors at ff. The measured transfer now serves every code, one transfer scaled by the ratio of the VGA gains, because the front end limits ahead of the VGA. In a sweep of seven codes at ff and −40 °C (10 µA steps, outside CI), the law scaled from bw 3 and vga 2 came within 5 mV of the own sweeps of bw 0, 4 and 7 over ±30 µA, within 1.5 mV of vga 0 and 1, and within 12 mV of vga 3, whose outer levels reach 240 mV.
 
+Moved threshold off its DAC step
+   Away from 40 µApp the budget moves each threshold to its place in the model's eye and rounds it to the DAC's grid. A name for the eye's inner edge there shadowed the middle level, so the rounding was taken about the wrong level and could land one step (1.7 mV) off. It is rounded about the middle level again, and a unit test with the middle level 0.7 mV off zero on a 2 mV grid fails on the old rounding. The sensitivity moved from 26.8 to 27.2 µApp at ss and by less than 0.1 µApp at tt and ff (rehearsals of 64b1790 and d25063c).
+
 Bandwidth step on a compressed top level
    Trained on the law at every code (link runs of commit 3b24710 at tt and ff, outside CI), the bandwidth step chose bw 3 at tt and bw 2 at ff, where the linear model and the lane's training choose bw 4. The step reads the split of the top level by the previous bit, and the law compresses that split with the level, so at ff the fractions of bw 0 to 5 read 0.168 to 0.055 and the target 0.137 fell on bw 2. On those codes the budget gave a BER of 1.4e-5 at 40 µApp at ff, where the link stopped because the estimate stayed above 1e-12 up to 1 mApp, and the tt ramp gave one error. The lane bench trains the logic on the linear model and no bench trains it on the transistors, so the link now trains on the linear model as the lane does, and the law serves the budget and the ramp from the lock. Whether the logic would choose the lower codes on the transistor front end was not run. Not repaired. If it does, the bandwidth step needs a level that does not compress, such as the middle level, or a lower gain code while it measures.
 
