@@ -61,6 +61,7 @@ def check_parameters(params):
         raise ParameterError("afe.swing_v and afe.idac_lsb_a must be positive")
     for code, transfer in (afe.get("transfer") or {}).items():
         check_transfer(code, transfer)
+    check_level_table(afe)
     for bw in range(8):
         for vga in range(4):
             key = f"{bw},{vga}"
@@ -113,6 +114,17 @@ def check_transfer(code, transfer):
     steps = np.diff(out)
     if not (np.all(steps > 0) or np.all(steps < 0)):
         raise ParameterError(f"dc transfer at {code} is not monotonic")
+
+
+def check_level_table(afe):
+    """a level table and a dc transfer never come together
+
+    The table is fitted against the linear response, so it already holds the front end's
+    compression, and the transfer would apply that compression a second time.
+    """
+    if afe.get("history") and afe.get("transfer"):
+        raise ParameterError("the parameter set holds both a level table and a dc transfer, "
+                             "which would count the front end's compression twice")
 
 
 def load_parameters(path):

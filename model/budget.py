@@ -3,7 +3,7 @@ import math
 import numpy as np
 
 import behaviour
-from characterise import I_MEAN
+from characterise import EXTINCTION
 from characterise import OMA as TRAINED_OMA
 from link import cursors
 from measure import MeasureError
@@ -14,6 +14,13 @@ JITTER_S = 2e-12               # random jitter of every sampling instant, rms
 APERTURE_S = 20e-12            # sampler aperture, over which the sample averages the input
 BER_FLOOR = 1e-40              # smallest rate printed, so that the figure is never 0
 BER_TARGET = 1e-12
+IDAC_CODES = 1 << dict(behaviour.CODE_FIELDS)["idac"]
+
+# sensitivity scan: 1 % steps, then the last failing step in tenths, twice
+SCAN_LOW = 5e-6
+SCAN_STEP = 0.01
+SCAN_POINTS = 10
+SCAN_REFINEMENTS = 2
 
 # duobinary classes by the precoded pair (b[n], b[n-1]), with their share of samples
 OUTER = ((0, 0), (1, 1))
@@ -70,6 +77,7 @@ def level_law(params, codes, dc):
     with the OMA as the transfer does and the middle level moves where the law bends.
     """
     afe = params["afe"]
+    behaviour.check_level_table(afe)
     for code, transfer in (afe.get("transfer") or {}).items():
         behaviour.check_transfer(code, transfer)
     swing = afe.get("swing_v")
@@ -192,16 +200,39 @@ def dac_level(params, dac, code):
     return offset + lsb * code, offset, lsb
 
 
-def middle_dc(params, codes, h):
-    """sampler input with the light at its mean at the trained idac, as the behavioural lane puts it"""
+def mean_light(oma, extinction=EXTINCTION):
+    """mean photocurrent at an OMA and an extinction ratio (a power ratio, not dB)"""
+    return oma / 2 * (extinction + 1) / (extinction - 1)
+
+
+def middle_dc(params, codes, idac, oma, h):
+    """sampler input with the light at its mean at this OMA and the sink of idac, as the behavioural lane puts it"""
     afe = params["afe"]
     try:
         offset = float(afe["offset_by_code_v"][code_key(codes)])
         ohms = float(afe["ohms_dc"][code_key(codes)])
-        sink = float(afe["idac_lsb_a"]) * code_of(codes, "idac") - float(afe["idac_fixed_a"])
+        sink = float(afe["idac_lsb_a"]) * idac - float(afe["idac_fixed_a"])
     except (KeyError, TypeError, ValueError):
         raise MeasureError(f"the parameter set lacks the dc figures at bw,vga {code_key(codes)}")
-    return offset + float(np.sum(h)) * I_MEAN - ohms * sink
+    return offset + float(np.sum(h)) * mean_light(oma) - ohms * sink
+
+
+def following_idac(params, idac, trained_oma, oma):
+    """the idac trained at trained_oma, moved by the change of mean light to oma and kept on its grid
+
+    The dc step trains idac at every amplitude, so away from the trained OMA the net
+    input current stays where training left it, within a code.
+    """
+    if oma == trained_oma:
+        return idac
+    try:
+        lsb = float(params["afe"]["idac_lsb_a"])
+    except (KeyError, TypeError, ValueError):
+        raise MeasureError("the parameter set has no idac step")
+    if not (math.isfinite(lsb) and lsb > 0):
+        raise MeasureError(f"idac step {lsb} is not a positive figure")
+    moved = idac + (mean_light(oma) - mean_light(trained_oma)) / lsb
+    return int(min(max(round(moved), 0), IDAC_CODES - 1))
 
 
 def trained_thresholds(params, codes, middle):
@@ -253,8 +284,12 @@ def checked_instants(instants):
 
 # the link budget
 
-def channels_at(params, codes, instants, oma):
-    """cursors, slopes, level shifts and class levels of each channel, and the thresholds at this OMA"""
+def channels_at(params, codes, instants, oma, trained_oma=TRAINED_OMA):
+    """cursors, slopes, level shifts and class levels of each channel, and the thresholds at this OMA
+
+    codes are those that training found at trained_oma. At any other OMA the idac follows
+    the mean light and the thresholds keep their place in the eye.
+    """
     ui = float(params["ui_s"])
     t, raw = pulse_wave(params, codes)
     pulse = aperture_pulse(t, raw)
@@ -264,10 +299,16 @@ def channels_at(params, codes, instants, oma):
         raise MeasureError(f"afe noise {afe_noise} is not a positive figure")
     instants = checked_instants(instants)
 
+    # operating points here and where training ran
     _, h_all = cursors(t, raw, ui, instants[0])
-    dc = middle_dc(params, codes, h_all)
+    trained_idac = code_of(codes, "idac")
+    dc = middle_dc(params, codes, following_idac(params, trained_idac, trained_oma, oma), oma, h_all)
+    dc_trained = middle_dc(params, codes, trained_idac, trained_oma, h_all)
     law, middle = level_law(params, codes, dc)
-    trained_on, _ = level_law(training_set(params), codes, dc)
+    _, middle_trained = level_law(params, codes, dc_trained)
+    training_law, _ = level_law(training_set(params), codes, dc)
+    trained_law, _ = level_law(training_set(params), codes, dc_trained)
+
     shifts = level_shifts(params, codes)
     channels = []
     for instant in instants:
@@ -275,15 +316,15 @@ def channels_at(params, codes, instants, oma):
         _, slopes = cursors(t, slope, ui, instant)
         channels.append({"instant_s": instant, "ks": ks, "h": h, "slopes": slopes, "shifts": shifts,
                          "levels": class_levels(ks, h, oma, law, shifts),
-                         "training_levels": class_levels(ks, h, oma, trained_on, shifts),
-                         "trained_levels": class_levels(ks, h, TRAINED_OMA, trained_on, shifts)})
+                         "training_levels": class_levels(ks, h, oma, training_law, shifts),
+                         "trained_levels": class_levels(ks, h, trained_oma, trained_law, shifts)})
 
-    trained = trained_thresholds(params, codes, middle)
+    trained = trained_thresholds(params, codes, middle_trained)
     thresholds = {}
     for name, dac in (("upper", "high"), ("lower", "low")):
         here = shared_edges([eye_edges(channel["training_levels"])[name] for channel in channels])
         before = shared_edges([eye_edges(channel["trained_levels"])[name] for channel in channels])
-        thresholds[name] = trained[name] if oma == TRAINED_OMA else scaled_threshold(
+        thresholds[name] = trained[name] if oma == trained_oma else scaled_threshold(
             params, dac, trained[name], before, here, middle)
     return channels, thresholds, law, afe_noise
 
@@ -307,12 +348,14 @@ def eye_budget(eye, threshold, ks, slopes, oma, afe_noise, penalty):
     return result
 
 
-def estimate(params, codes, instants, oma):
+def estimate(params, codes, instants, oma, trained_oma=TRAINED_OMA):
     """peak-distortion budget of every channel and eye at one OMA, at the trained codes
 
-    instants run from the start of a bit; codes hold bw, vga, idac, thh and thl.
+    instants run from the start of a bit; codes hold bw, vga, idac, thh and thl as training
+    found them at trained_oma. Codes found at the OMA itself (a lane's own) are taken as
+    they are when trained_oma is that OMA.
     """
-    channels, thresholds, _, afe_noise = channels_at(params, codes, instants, oma)
+    channels, thresholds, _, afe_noise = channels_at(params, codes, instants, oma, trained_oma)
     penalty = residual_offset(params)
 
     found = []
@@ -342,28 +385,48 @@ def estimate(params, codes, instants, oma):
     }
 
 
-def sensitivity(params, codes, instants, oma, target=BER_TARGET, low=1e-6, largest=1e-3, steps=50, rate=None):
-    """smallest OMA at which the rate reaches the target, bisected in log OMA
+def last_failing(scan, rate, target):
+    """index of the highest point of the scan that misses the target, None if every point meets it
 
-    The search starts at the operating OMA and climbs only if it must, because the
-    soft limit closes the eye again at high light.
+    The scan runs down from its top and stops at the first point that fails.
+    """
+    for n in range(len(scan) - 1, -1, -1):
+        if rate(float(scan[n])) > target:
+            return n
+    return None
+
+
+def sensitivity(params, codes, instants, oma, target=BER_TARGET, low=SCAN_LOW, largest=1e-3, step=SCAN_STEP,
+                points=SCAN_POINTS, refinements=SCAN_REFINEMENTS, rate=None):
+    """lowest OMA above which every point of a scan up to the operating OMA meets the target
+
+    Away from the trained OMA the thresholds and idac move on their DAC grids, so the rate
+    is a sawtooth in OMA that can cross the target several times. The scan therefore takes
+    every point from the top down in fixed steps, and then the step between the highest
+    failing point and the passing run above it in finer steps. The top is the operating
+    OMA. It climbs in the same steps only while it misses the target, because the soft
+    limit and the idac's range close the eye again at high light.
     """
     rate = rate or (lambda at: estimate(params, codes, instants, at)["ber"])
     high = oma
     while rate(high) > target:
-        high *= 1.25
+        high *= 1 + step
         if high > largest:
             raise MeasureError(f"the estimate stays above {target:g} from {oma * 1e6:.1f} "
                                f"to {largest * 1e6:.0f} uApp")
-    if rate(low) <= target:
+    if not low < high:
+        raise MeasureError(f"the scan would start at {low * 1e6:.1f} uApp, above its top")
+
+    count = math.ceil(math.log(high / low) / math.log(1 + step))
+    scan = high / (1 + step) ** np.arange(count, -1, -1)
+    scan[0] = low
+    failing = last_failing(scan, rate, target)
+    if failing is None:
         raise MeasureError(f"the estimate is already below {target:g} at {low * 1e6:.1f} uApp")
-    for _ in range(steps):
-        middle = math.sqrt(low * high)
-        if rate(middle) > target:
-            low = middle
-        else:
-            high = middle
-    return high
+    for _ in range(refinements):
+        scan = np.geomspace(scan[failing], scan[failing + 1], points + 1)
+        failing = last_failing(scan[:-1], rate, target)
+    return float(scan[failing + 1])
 
 
 def bathtub(params, codes, instants, oma, offsets):

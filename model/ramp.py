@@ -450,9 +450,11 @@ def condition_set(base, temp, vdd, dc, ac, drift):
     Codes not measured at the condition keep the base set's figures, because the
     behavioural lane wants every code, and after training only the trained code is used.
     The dc transfers stay as the base set holds them, so a caller puts in those of the
-    condition.
+    condition. The level table is dropped, because the ramp's sets carry a dc transfer
+    and the table was fitted against the linear response at the corner's own condition.
     """
     params = copy.deepcopy(base)
+    params["afe"].pop("history", None)
     params["generator"] = f"{base.get('generator', '')}; {temp:g} C, {vdd:g} V from the ramp decks"
     params["temp_c"], params["vdd"] = temp, vdd
     for table, values in ac.items():
@@ -556,8 +558,12 @@ def measure_conditions(env, base):
 
 
 def with_transfer(params, codes, transfer):
-    """the set with the dc transfer of a code, which sets the front end's law at every code it serves"""
+    """the set with the dc transfer of a code, which sets the front end's law at every code it serves
+
+    Any level table is dropped, as it already holds the compression that the transfer applies.
+    """
     changed = copy.deepcopy(params)
+    changed["afe"].pop("history", None)
     changed["afe"].setdefault("transfer", {})[key(codes["bw"], codes["vga"])] = copy.deepcopy(transfer)
     return changed
 

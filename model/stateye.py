@@ -45,9 +45,9 @@ def crossing(samples, weights, threshold, side, noise, penalty):
     return float(np.sum(weights * 0.5 * np.vectorize(math.erfc)(q / math.sqrt(2))))
 
 
-def estimate(params, codes, instants, oma):
+def estimate(params, codes, instants, oma, trained_oma=budget.TRAINED_OMA):
     """statistical eye of every channel at one OMA: the rate of each class from its ISI distribution"""
-    channels, thresholds, law, afe_noise = budget.channels_at(params, codes, instants, oma)
+    channels, thresholds, law, afe_noise = budget.channels_at(params, codes, instants, oma, trained_oma)
     penalty = budget.residual_offset(params)
 
     found = []

@@ -329,7 +329,8 @@ def test_parameter_file_round_trip(tmp_path):
 
 
 @pytest.mark.parametrize("damage", ["missing pulse", "short trims", "nan offset", "no format", "text noise",
-                                    "folded transfer", "short transfer", "transfer off the balance"])
+                                    "folded transfer", "short transfer", "transfer off the balance",
+                                    "level table beside a transfer"])
 def test_garbled_parameter_set_fails(tmp_path, damage):
     params = parameter_set([1.0] * 8)
     if damage == "missing pulse":
@@ -348,6 +349,10 @@ def test_garbled_parameter_set_fails(tmp_path, damage):
     elif damage == "transfer off the balance":
         params["afe"]["transfer"] = {"3,1": tanh_transfer(2000.0, 0.05)}
         params["afe"]["transfer"]["3,1"]["net_a"] = [value + 2e-4 for value in params["afe"]["transfer"]["3,1"]["net_a"]]
+    elif damage == "level table beside a transfer":
+        params["afe"]["transfer"] = {"3,1": tanh_transfer(2000.0, 0.05)}
+        params["afe"]["history"] = {"bw": 3, "vga": 1, "v": {f"{a}{b}{c}": 0.0 for a in "01" for b in "01"
+                                                             for c in "01"}}
     else:
         params["afe"]["noise_v_rms"]["0,0"] = "low"
     path = tmp_path / "set.json"

@@ -19,6 +19,10 @@ OMA = budget.TRAINED_OMA
 # half a 3 mV trim step
 PENALTY = 1.5e-3
 
+# idac 60 sinks the mean light at 40 uApp, so the code follows the light in whole steps
+TRAINED_IDAC = 60
+IDAC_LSB = budget.mean_light(OMA) / TRAINED_IDAC
+
 
 def plateau_pulse(cursors, slopes=None, start=-2, stop=12):
     """flat within each UI around tau + k*ui at h[k], with an optional slope through the instant"""
@@ -41,15 +45,19 @@ def tanh_transfer(swing, ohms=2000.0):
 
 
 def parameter_set(cursors, slopes=None, noise=0.0, history=None, transfer=None, lsb=2e-3):
-    """one code, 3,1, whose middle level sits at 0 V with the light at its mean"""
+    """one code, 3,1, whose middle level sits at 0 V with the light at its mean
+
+    A set with a level table has no dc transfer, and its soft limit is wide enough to be linear.
+    """
     t0, values = plateau_pulse(cursors, slopes)
     total = float(sum(cursors.values()))
     afe = {"pulse": {"3,1": {"t0_s": t0, "dt_s": DT, "v_per_a": values.tolist()}},
-           "noise_v_rms": {"3,1": noise}, "transfer": {"3,1": transfer or linear_transfer(total)},
-           "offset_by_code_v": {"3,1": 0.0}, "ohms_dc": {"3,1": total},
-           "idac_lsb_a": 1e-6, "idac_fixed_a": -budget.I_MEAN, "swing_v": 1e3}
+           "noise_v_rms": {"3,1": noise}, "offset_by_code_v": {"3,1": 0.0}, "ohms_dc": {"3,1": total},
+           "idac_lsb_a": IDAC_LSB, "idac_fixed_a": 0.0, "swing_v": 1e3}
     if history:
         afe["history"] = {"bw": 3, "vga": 1, "v": history}
+    else:
+        afe["transfer"] = {"3,1": transfer or linear_transfer(total)}
     return {
         "ui_s": UI,
         "afe": afe,
@@ -58,10 +66,10 @@ def parameter_set(cursors, slopes=None, noise=0.0, history=None, transfer=None, 
     }
 
 
-def codes(thh=10, thl=10, lsb=2e-3):
+def codes(thh=10, thl=10, lsb=2e-3, idac=TRAINED_IDAC):
     # 20 mV either way on 2 mV steps
     scale = round(2e-3 / lsb)
-    return {"bw": 3, "vga": 1, "idac": 0, "thh": thh * scale, "thl": thl * scale}
+    return {"bw": 3, "vga": 1, "idac": idac, "thh": thh * scale, "thl": thl * scale}
 
 
 def instants(phases=(0.0, 0.0, 0.0, 0.0)):
@@ -247,24 +255,29 @@ def centred_transfer(swing, centre, ohms=2000.0):
     return {"net_a": net.tolist(), "v": (swing * np.tanh(ohms * (net - centre) / swing)).tolist()}
 
 
+# 25 idac steps put the law's middle 10.2 uA from the balance, 0.41 of the way to its 50 mV swing
+BENT = -25 * IDAC_LSB
+BEND = 2000.0 * 25 * IDAC_LSB / 0.05
+
+
 def test_levels_about_the_operating_point():
-    # idac 10 puts the mean light at -10 uA, the middle of the law, so the levels are those of a plain tanh
-    params = parameter_set(DUOBINARY, transfer=centred_transfer(0.05, -10e-6))
-    params["afe"]["offset_by_code_v"]["3,1"] = 0.05 * math.tanh(0.4)
-    result = budget.estimate(params, dict(CODES, idac=10), instants(), OMA)
+    # idac 85 puts the net input current at the middle of the law, so the levels are those of a plain tanh
+    params = parameter_set(DUOBINARY, transfer=centred_transfer(0.05, BENT))
+    params["afe"]["offset_by_code_v"]["3,1"] = 0.05 * math.tanh(BEND)
+    result = budget.estimate(params, codes(idac=85), instants(), OMA)
 
     assert result["thresholds_v"]["upper"] == pytest.approx(0.02, abs=1e-6)
     assert upper(result)["outer_margin_v"] == pytest.approx(0.05 * math.tanh(0.8) - 0.02 - PENALTY, abs=2e-5)
 
 
 def test_levels_where_the_law_bends():
-    # idac 0 leaves the mean light 10 uA from the middle of the law, so the upper outer level compresses more
-    params = parameter_set(DUOBINARY, transfer=centred_transfer(0.05, -10e-6))
-    params["afe"]["offset_by_code_v"]["3,1"] = 0.05 * math.tanh(0.4)
+    # idac 60 leaves the net current 25 steps from the middle of the law, so the upper outer level compresses more
+    params = parameter_set(DUOBINARY, transfer=centred_transfer(0.05, BENT))
+    params["afe"]["offset_by_code_v"]["3,1"] = 0.05 * math.tanh(BEND)
     result = budget.estimate(params, CODES, instants(), OMA)
 
-    middle = 0.05 * math.tanh(0.4)
-    outer = 0.05 * (math.tanh(1.2) - math.tanh(0.4))
+    middle = 0.05 * math.tanh(BEND)
+    outer = 0.05 * (math.tanh(BEND + 0.8) - math.tanh(BEND))
     assert result["thresholds_v"]["upper"] == pytest.approx(0.02 - middle, abs=1e-6)
     assert upper(result)["outer_margin_v"] == pytest.approx(outer - (0.02 - middle) - PENALTY, abs=2e-5)
 
@@ -304,6 +317,18 @@ def test_level_table_of_another_code_ignored():
     result = budget.estimate(params, CODES, instants(), OMA)
 
     assert upper(result)["outer_margin_v"] == pytest.approx(0.02 - PENALTY)
+
+
+def test_level_table_beside_a_transfer_refused():
+    # a 30 mV tanh turns the 40 mV linear outer level into 26.1 mV; a table fitted against the linear
+    # response holds the missing 13.9 mV, and ahead of the transfer as well it would give 21.0 mV
+    params = parameter_set(DUOBINARY, transfer=tanh_transfer(0.03))
+    channels, *_ = budget.channels_at(params, CODES, instants(), OMA)
+    assert channels[0]["levels"][(1, 1)] == pytest.approx((0.03 * math.tanh(4 / 3),) * 2, abs=2e-5)
+
+    params["afe"]["history"] = {"bw": 3, "vga": 1, "v": flat_history(h110=-13.9e-3, h111=-13.9e-3)}
+    with pytest.raises(MeasureError, match="twice"):
+        budget.estimate(params, CODES, instants(), OMA)
 
 
 @pytest.mark.parametrize("shift, eye", [({"h110": -5e-3, "h111": -5e-3}, "upper"),
@@ -355,6 +380,66 @@ def test_sensitivity_above_operating_point():
     found = budget.sensitivity(parameter_set(DUOBINARY), CODES, instants(), 10e-6)
 
     assert 10e-6 < found < 40e-6
+
+
+def sawtooth(at):
+    """a rate that misses 1e-12 below 16 uApp, and from 16 to 18 uApp in the middle of each 1 uApp tooth"""
+    x = at * 1e6
+    if x < 16.0:
+        return 1e-9
+    if x < 18.0:
+        return 3e-12 if 0.2 <= x % 1.0 < 0.5 else 5e-13
+    return 1e-14
+
+
+def test_sensitivity_of_a_sawtooth_rate():
+    # the last tooth misses the target up to 17.5 uApp, and a bisection from 1 uApp stops at 16.5
+    found = budget.sensitivity(None, CODES, instants(), OMA, rate=sawtooth)
+
+    assert found == pytest.approx(17.5e-6, rel=1e-3)
+
+
+def test_sensitivity_of_a_rate_that_never_passes_fails():
+    with pytest.raises(MeasureError):
+        budget.sensitivity(None, CODES, instants(), OMA, rate=lambda at: 1e-9)
+
+
+def test_mean_light_follows_the_oma():
+    # at 80 uApp and 10 dB the mean is 48.9 uA, twice that of 40 uApp, which idac 60 sinks
+    params = parameter_set(DUOBINARY)
+    h = np.array([1000.0, 1000.0])
+
+    assert budget.mean_light(80e-6) == pytest.approx(48.89e-6, rel=1e-3)
+    assert budget.middle_dc(params, CODES, TRAINED_IDAC, OMA, h) == pytest.approx(0.0, abs=1e-9)
+    assert budget.middle_dc(params, CODES, TRAINED_IDAC, 80e-6, h) == pytest.approx(2000 * 24.44e-6, rel=1e-3)
+    assert budget.middle_dc(params, CODES, 2 * TRAINED_IDAC, 80e-6, h) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("oma, idac", [(OMA, 60), (OMA / 4, 15), (2 * OMA, 120), (5 * OMA, 127), (0.0, 0)])
+def test_idac_follows_the_light(oma, idac):
+    assert budget.following_idac(parameter_set(DUOBINARY), TRAINED_IDAC, OMA, oma) == idac
+
+
+def test_codes_found_at_another_oma():
+    # codes trained at 80 uApp are taken as they are: idac 120 centres the middle level, thh and thl at 40 mV
+    params = parameter_set(DUOBINARY)
+    own = codes(thh=20, thl=20, idac=120)
+    result = budget.estimate(params, own, instants(), 2 * OMA, trained_oma=2 * OMA)
+
+    assert result["thresholds_v"]["upper"] == pytest.approx(0.04)
+    assert result["thresholds_v"]["lower"] == pytest.approx(-0.04)
+    assert result["q"] == pytest.approx((0.04 - PENALTY) / 1e-3)
+
+    # the codes of 40 uApp moved to 80 uApp give the same eye
+    moved = budget.estimate(params, CODES, instants(), 2 * OMA)
+    assert moved["thresholds_v"] == pytest.approx(result["thresholds_v"])
+
+    # idac 60 at 80 uApp leaves 24.4 uA of the mean light unsunk, so the middle level rises by 48.9 mV and
+    # both thresholds fall by that much against it
+    stale = budget.estimate(params, dict(own, idac=60), instants(), 2 * OMA, trained_oma=2 * OMA)
+    assert stale["thresholds_v"]["upper"] == pytest.approx(0.04 - 0.04889, abs=1e-5)
+    assert stale["thresholds_v"]["lower"] == pytest.approx(-0.04 - 0.04889, abs=1e-5)
+    assert stale["ber"] > 0.1
 
 
 # missing or garbled input

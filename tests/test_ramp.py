@@ -165,7 +165,7 @@ def test_condition_set_replaces_measured_figures():
     assert params["afe"]["offset_by_code_v"] == {"3,1": -0.011, "2,1": 0.027}
     assert params["afe"]["offset_v"] == 0.007
     assert (params["afe"]["idac_lsb_a"], params["afe"]["idac_fixed_a"]) == (0.49e-6, 4.1e-6)
-    assert params["afe"]["history"] == {"bw": 3, "vga": 1, "v": {}}
+    assert "history" not in params["afe"] and "history" in base["afe"]
     assert params["afe"]["transfer"] == ac["transfer"]
     assert params["clock"]["delay_s"] == pytest.approx([170e-12, 171e-12])
     assert params["clock"]["phase_s"] == pytest.approx([-30e-12, -29e-12])
@@ -184,6 +184,17 @@ def test_condition_set_fills_an_empty_base():
     assert params["afe"]["offset_by_code_v"] == {"3,1": -0.011}
     assert params["afe"]["swing_v"] == 0.3
     assert "ohms_dc" not in base["afe"]
+
+
+def test_transfer_takes_the_place_of_a_level_table():
+    base = small_set(27.0, 1.8)
+    base["afe"]["history"] = {"bw": 3, "vga": 1, "v": {}}
+    transfer = {"net_a": [-1e-6, 0.0, 1e-6], "v": [-1e-3, 0.0, 1e-3]}
+
+    params = ramp.with_transfer(base, {"bw": 3, "vga": 1}, transfer)
+
+    assert params["afe"]["transfer"] == {"3,1": transfer}
+    assert "history" not in params["afe"] and "history" in base["afe"]
 
 
 def test_code_offsets_scale_with_transimpedance():
