@@ -174,6 +174,18 @@ def test_jitter_through_the_slope_spread():
     assert upper(result)["middle_sigma_v"] == pytest.approx(math.sqrt(2) * 1e-3)
 
 
+def test_slope_spread_adds_to_the_main_cursor_slope():
+    # 2 ps turn the main-cursor slope into 1 mV on the outer classes and the second post-cursor's into
+    # 1 mV more on every class, so the outer edge sees 2 mV and the middle edge 1 mV
+    main = 1e-3 / (budget.JITTER_S * OMA)
+    second = 1e-3 / (budget.JITTER_S * OMA / 2)
+    params = parameter_set(DUOBINARY, slopes={0: main, 1: main, 2: second})
+    result = budget.estimate(params, CODES, instants(), OMA)
+
+    assert upper(result)["outer_sigma_v"] == pytest.approx(math.sqrt(5) * 1e-3)
+    assert upper(result)["middle_sigma_v"] == pytest.approx(math.sqrt(2) * 1e-3)
+
+
 @pytest.mark.parametrize("phases, worst", [((0.0, 0.0, 0.0, 100e-12), 3), ((100e-12, 0.0, 0.0, 0.0), 0)])
 def test_worst_channel_either_order(phases, worst):
     # 100 ps late, the instant still sits on the plateaus, so only the ISI cursor differs

@@ -293,6 +293,15 @@ def test_noise_runs_after_every_ac_sweep_without_klu():
     assert sum(step == "op" for step in steps) == 1
 
 
+def test_noise_band_and_vector_exact():
+    # output noise at the sampler input from 10 MHz to 10 GHz, five points a decade
+    steps = characterise.small_signal_steps([(3, 1)], [(3, 1)], 1.8)
+    noise = steps.index("noise v(afe_p,afe_n) iph dec 5 1.000e+07 1.000e+10")
+
+    assert steps[noise + 1:noise + 3] == ["setplot", 'echo "@ noise_3_1 $&onoise_total"']
+    assert characterise.output_noise({"noise_3_1": 2e-3}, [(3, 1)], "front_end") == {(3, 1): 2e-3}
+
+
 def test_log_sweep_follows_the_linear_one_into_its_own_file():
     steps = characterise.small_signal_steps([(0, 1), (3, 2)], [], 1.8, [(0, 1), (3, 2)])
     for bw, vga in [(0, 1), (3, 2)]:

@@ -655,6 +655,22 @@ def noise_bands(monkeypatch):
     return bands
 
 
+def test_noise_band_and_vector_exact(monkeypatch):
+    decks = []
+
+    def run(env, name, text):
+        decks.append(text)
+        return {}
+    monkeypatch.setattr(ramp.spice, "run", run)
+    dc = {(-40.0, 1.8): {"idac_lsb_a": 0.5e-6, "idac_fixed_a": 4e-6}}
+    with pytest.raises(MeasureError):
+        ramp.ac_conditions(ENV, 50, [(-40.0, 1.8, [(3, 1)])], dc)
+
+    lines = decks[0].splitlines()
+    noise = lines.index("noise v(afe_p,afe_n) iph dec 5 1.000e+07 1.000e+10")
+    assert lines[noise + 1:noise + 3] == ["setplot", 'echo "@ noise_m40_180_3_1 $&onoise_total"']
+
+
 def one_pole_power(start, stop, corner):
     return corner * (np.arctan(stop / corner) - np.arctan(start / corner))
 

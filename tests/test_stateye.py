@@ -1,5 +1,7 @@
+import math
 import sys
 from pathlib import Path
+from statistics import NormalDist
 
 import pytest
 
@@ -8,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 import budget
 import stateye
 from measure import MeasureError
-from test_budget import DUOBINARY, OMA, codes, instants, parameter_set
+from test_budget import DUOBINARY, OMA, PENALTY, codes, instants, parameter_set
 
 FINE = 1e-5
 ISI = {**DUOBINARY, 3: 100.0}
@@ -38,6 +40,32 @@ def test_rate_of_each_class_known():
     assert worst["ber"] == pytest.approx(1.5 * near, rel=1e-3)
     rates = dict(result["channels"][0]["tails"])
     assert rates[(1, 0)] == pytest.approx(2 * rates[(1, 1)], rel=1e-3)
+
+
+def test_both_values_of_the_older_bit_weigh_alike():
+    # a 100 V/A second post-cursor splits each class by 2 mV either way, and with 4 mV rms in all the top
+    # class lies 16.5 or 20.5 mV inside the upper threshold, the bottom class 14.5 or 18.5 mV inside the
+    # lower one at -22 mV, and the middle classes 16.5 or 20.5 mV and 18.5 or 22.5 mV inside them
+    noise = 1e-3 * math.sqrt(15)
+    params = parameter_set({**DUOBINARY, 2: 100.0}, noise=noise)
+    result = stateye.estimate(params, codes(thl=11), instants(), OMA)
+
+    rates = dict(result["channels"][0]["tails"])
+    tails = {margin: budget.tail(margin / 4) for margin in (14.5, 16.5, 18.5, 20.5, 22.5)}
+    assert rates[(1, 1)] == pytest.approx((tails[16.5] + tails[20.5]) / 2, rel=1e-3)
+    assert rates[(0, 0)] == pytest.approx((tails[14.5] + tails[18.5]) / 2, rel=1e-3)
+    assert rates[(1, 0)] == pytest.approx(sum(tails[m] for m in (16.5, 18.5, 20.5, 22.5)) / 2, rel=1e-3)
+    assert result["ber"] == pytest.approx((rates[(1, 1)] + rates[(0, 0)] + 2 * rates[(1, 0)]) / 4, rel=1e-6)
+
+
+def test_sensitivity_known_answer():
+    # without ISI each edge has Q = (oma 500 V/A - penalty) / 1 mV, and the rate is 1.5 tail(Q)
+    q = -NormalDist().inv_cdf(1e-12 / 1.5)
+    expected = (q * 1e-3 + PENALTY) / 500.0
+
+    found = stateye.sensitivity(parameter_set(DUOBINARY, lsb=1e-6), codes(lsb=1e-6), instants(), OMA)
+
+    assert found == pytest.approx(expected, rel=1e-3)
 
 
 def test_sensitivity_near_the_peak_distortion_figure():
