@@ -168,7 +168,7 @@ The TIA layout and its place in the lane were reviewed after the first clean-clo
 Findings on the built logic and link model
 ------------------------------------------
 
-A reading of the built training logic, its bench and its flow, with a per-module synthesis and a gate-level run after lock, found faults 24 to 29 below, and a reading of the link model with runs of the budget and the project's tt decks found 30 to 33. They carry the numbers of the review of the whole built receiver. Its findings 16 to 23 on the front end are not repaired yet and are not listed here.
+A reading of the built training logic, its bench and its flow, with a per-module synthesis and a gate-level run after lock, found faults 24 to 29 below, and a reading of the link model with runs of the budget and the project's tt decks found 30 to 33. A second reading of the link model found 40 to 43. They carry the numbers of the review of the whole built receiver. Its findings 16 to 23 on the front end are not repaired yet and are not listed here.
 
 .. list-table::
    :header-rows: 1
@@ -183,7 +183,7 @@ A reading of the built training logic, its bench and its flow, with a per-module
      - The logic had 1,545 flops and 12,139 routed cells, flop clock pins took 6.7 of 7.25 mW after lock, and the routed logic drew more energy per bit than the lane. Its flow took 93 of the CI run's 238 CPU-minutes.
      - high
      - Counts sized to their windows, one offset search that visits the nine samplers in turn, a serial tracker judgement, the training-only registers behind a ``dlclkp`` clock gate after lock, and power from switching activity.
-     - The ``flow`` bench's ``logic_power_mw`` and ``logic_energy_pj``, held to 1.5 pJ/bit by a project row that is still missed (1.59) and stands in ``signoff/pending``, the flow's CPU time, and the CPU table in the README.
+     - The ``flow`` bench's ``logic_power_mw`` and ``logic_energy_pj``, held to 1.5 pJ/bit by a project row, met at 0.83 pJ/bit, the flow's CPU time, and the CPU table in the README.
    * - 25
      - A restart while locked switched the shared meter to the sequencer without ending the tracker's window. A window ending 9 or 10 cycles later fed the offset step data taken with light on and the VGA unmuted.
      - medium
@@ -229,6 +229,26 @@ A reading of the built training logic, its bench and its flow, with a per-module
      - medium
      - The datasheet gives the model's sensitivity at 1e-12 and the highest OMA at which the lane ran without error at each corner, with the dynamic range, beside the trainable range.
      - ``link`` at every corner and the lane runs at 60 µApp outside CI.
+   * - 40
+     - Away from 40 µApp every threshold rounds to the DAC grid, so the estimate rises by about 2.5 times within one step and crosses 1e-12 more than once. The bisection stopped at the first crossing it met. At tt it gave 17.16 µApp, while 17.60 and 17.95 µApp still missed the target, and every point met it only from 17.96 µApp, 4.6 % higher.
+     - medium
+     - The sensitivity of the budget and of the statistical eye is the lowest OMA above which every point of a scan meets 1e-12. The scan runs down from 40 µApp in 1 % steps, and the last failing step is refined twice in tenths.
+     - The unit test ``test_sensitivity_of_a_sawtooth_rate``, whose rate is a sawtooth in OMA with a known answer of 17.5 µApp (the bisection gave 16.5), and ``link`` at every corner.
+   * - 41
+     - The budget took the mean light of 40 µApp at every OMA, with the trained idac. On the lane's own codes at 80 µApp (idac 112, bw 4, vga 0) the middle level came out about 103 mV off and the estimate read 0.75, against 1e-40 with the mean light of 80 µApp. The datasheet's comparison at 80 µApp judged the codes trained at 40 µApp (vga 2, idac 60), not the lane's.
+     - medium
+     - The mean light follows the OMA at the 10 dB extinction ratio, and ``middle_dc`` takes idac as an argument. Away from the OMA at which the codes were trained, idac follows the mean light on its grid and the thresholds keep their place in the eye. The budget and the statistical eye take the OMA at which the codes were found, so the lane's own idac, bw, vga and thresholds are judged as they are.
+     - The unit tests ``test_mean_light_follows_the_oma``, ``test_idac_follows_the_light`` and ``test_codes_found_at_another_oma``. The comparison of model and lane at 20, 60 and 80 µApp on the lane's own codes has not been run again yet, so the datasheet's figures still come from the codes trained at 40 µApp.
+   * - 42
+     - The level table is fitted against the linear response, so used with the front end's dc transfer it counts the compression twice. A 30 mV tanh swing turns a 40 mV linear outer level into 26.1 mV, and into 21.0 mV with the table added. ``ramp.condition_set`` kept the table of its base set.
+     - low
+     - A parameter set that holds both a level table and a dc transfer is refused. The ramp's condition sets and the link's set with its transfer drop the table.
+     - The unit tests ``test_level_table_beside_a_transfer_refused``, the garbled-set case with a level table beside a transfer, ``test_condition_set_replaces_measured_figures`` and ``test_transfer_takes_the_place_of_a_level_table``.
+   * - 43
+     - Five mutations left every model unit test passing: the slope spread subtracted in ``worst_slope``, the .noise band starting at 20 MHz, the input noise echoed for the output noise, the statistical eye aiming at 1e-11, and the older bit weighted 3:1. The agreement of the two sensitivities within 15 % has no known answer.
+     - medium
+     - A known-answer test for each: a pulse with both a main-cursor and a second post-cursor slope, the exact band and vector name in both decks that run .noise, a statistical-eye sensitivity in closed form, and a pulse with a second post-cursor.
+     - The unit tests ``test_slope_spread_adds_to_the_main_cursor_slope``, ``test_noise_band_and_vector_exact`` of the front-end and ramp decks, and ``test_sensitivity_known_answer`` and ``test_both_values_of_the_older_bit_weigh_alike`` of the statistical eye, each run against its mutation on a copy outside CI, where each failed.
 
 Risks without a failing case
 ----------------------------
