@@ -165,7 +165,7 @@ def test_condition_set_replaces_measured_figures():
     assert params["afe"]["offset_by_code_v"] == {"3,1": -0.011, "2,1": 0.027}
     assert params["afe"]["offset_v"] == 0.007
     assert (params["afe"]["idac_lsb_a"], params["afe"]["idac_fixed_a"]) == (0.49e-6, 4.1e-6)
-    assert params["afe"]["history"] == {"bw": 3, "vga": 1, "v": {}}
+    assert "history" not in params["afe"] and "history" in base["afe"]
     assert params["afe"]["transfer"] == ac["transfer"]
     assert params["clock"]["delay_s"] == pytest.approx([170e-12, 171e-12])
     assert params["clock"]["phase_s"] == pytest.approx([-30e-12, -29e-12])
@@ -184,6 +184,17 @@ def test_condition_set_fills_an_empty_base():
     assert params["afe"]["offset_by_code_v"] == {"3,1": -0.011}
     assert params["afe"]["swing_v"] == 0.3
     assert "ohms_dc" not in base["afe"]
+
+
+def test_transfer_takes_the_place_of_a_level_table():
+    base = small_set(27.0, 1.8)
+    base["afe"]["history"] = {"bw": 3, "vga": 1, "v": {}}
+    transfer = {"net_a": [-1e-6, 0.0, 1e-6], "v": [-1e-3, 0.0, 1e-3]}
+
+    params = ramp.with_transfer(base, {"bw": 3, "vga": 1}, transfer)
+
+    assert params["afe"]["transfer"] == {"3,1": transfer}
+    assert "history" not in params["afe"] and "history" in base["afe"]
 
 
 def test_code_offsets_scale_with_transimpedance():
@@ -642,6 +653,22 @@ def noise_bands(monkeypatch):
             if words and words[0] == "noise":
                 bands.append((float(words[-2]), float(words[-1])))
     return bands
+
+
+def test_noise_band_and_vector_exact(monkeypatch):
+    decks = []
+
+    def run(env, name, text):
+        decks.append(text)
+        return {}
+    monkeypatch.setattr(ramp.spice, "run", run)
+    dc = {(-40.0, 1.8): {"idac_lsb_a": 0.5e-6, "idac_fixed_a": 4e-6}}
+    with pytest.raises(MeasureError):
+        ramp.ac_conditions(ENV, 50, [(-40.0, 1.8, [(3, 1)])], dc)
+
+    lines = decks[0].splitlines()
+    noise = lines.index("noise v(afe_p,afe_n) iph dec 5 1.000e+07 1.000e+10")
+    assert lines[noise + 1:noise + 3] == ["setplot", 'echo "@ noise_m40_180_3_1 $&onoise_total"']
 
 
 def one_pole_power(start, stop, corner):
