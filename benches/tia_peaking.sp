@@ -56,6 +56,14 @@ foreach bit2 0 1
 end
 
 echo "tia_peak_db = $worst"
+
+* input-referred noise current at bw 3, 1 MHz to 2 GHz
+alter vb0 dc = $vsup
+alter vb1 dc = $vsup
+alter vb2 dc = 0
+noise v(out) iph dec 20 1meg 2g
+let noise_na = inoise_total * 1e9
+echo "tia_noise_na = $&noise_na"
 .endc
 
 .end
