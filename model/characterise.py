@@ -78,6 +78,23 @@ FAST = ".option klu method=gear bypass=1"
 ROBUST = ".option klu bypass=1 itl4=40"
 
 
+# the TIA's gain loop holds vcn at 0.69 to 0.98 V over the corners from -40 to 125 C. Under KLU, after
+# a large step of temperature or supply, ngspice can land on solutions of the loop that no circuit
+# reaches from power-up (vcn near 0 or 0.5 V, string nodes far outside the rails), so every operating
+# point that a figure rests on is refused outside this range
+GAIN_LOOP_NODE = "xafe.xtia.vcn"
+GAIN_LOOP_RANGE_V = (0.6, 1.3)
+
+
+def check_gain_loop(vcn, where):
+    """the TIA's gain loop control of an operating point, refused outside its working range"""
+    low, high = GAIN_LOOP_RANGE_V
+    if not (isinstance(vcn, (int, float, np.floating)) and np.isfinite(vcn) and low <= vcn <= high):
+        raise MeasureError(f"the TIA's gain loop sits at vcn = {vcn} V in {where}, outside {low:g} to {high:g} V, "
+                           "a state that the circuit does not reach from power-up")
+    return float(vcn)
+
+
 def far_end(env, source):
     return FAR_END.format(source=source, vdd=f"{env['vdd']:.6g}")
 
@@ -232,7 +249,8 @@ IDAC_CODES = list(range(0, 128, 12)) + [127]
 
 def dc_steps(vdd):
     """idac and threshold DAC transfers, offset, common modes, soft limit and mute, all at DC_CODES"""
-    steps = ["op", DC_REPORT, 'echo "@ afe_cm $&afe_cm"', 'echo "@ th_cm $&th_cm"']
+    steps = ["op", DC_REPORT, 'echo "@ afe_cm $&afe_cm"', 'echo "@ th_cm $&th_cm"',
+             f'echo "@ tia_vcn $&v({GAIN_LOOP_NODE})"']
     for code in THRESHOLD_CODES:
         steps += [alter_code("thh", code, vdd), alter_code("thl", code, vdd), alter_code("thm", code, vdd),
                   "op", DC_REPORT,
@@ -259,6 +277,7 @@ def dc_figures(results, deck):
     """the figures of dc_steps from the values that the deck echoed"""
     get = lambda names: spice.need(results, names, deck)  # noqa: E731
     afe_cm, th_cm, mute_v = get(["afe_cm", "th_cm", "mute"])
+    check_gain_loop(get(["tia_vcn"])[0], deck)
     high = get([f"th_h{code}" for code in THRESHOLD_CODES])
     low = get([f"th_l{code}" for code in THRESHOLD_CODES])
     monitor = get([f"th_m{code}" for code in THRESHOLD_CODES])

@@ -232,7 +232,8 @@ def ac_conditions(env, idac, plan, dc, name="ramp_ac", noise_codes=None, offset_
             code_steps = [characterise.alter_code("bw", bw, vdd), characterise.alter_code("vga", vga, vdd)]
             small_signal += code_steps
             if offset_vga is None or vga == offset_vga:
-                small_signal += ["op", "let out = v(afe_p) - v(afe_n)", f'echo "@ out_{label} $&out"']
+                small_signal += ["op", "let out = v(afe_p) - v(afe_n)", f'echo "@ out_{label} $&out"',
+                                 f'echo "@ vcn_{label} $&v({characterise.GAIN_LOOP_NODE})"']
             small_signal += [
                 f"ac lin {characterise.AC_POINTS} 1e3 {characterise.AC_STOP:.4e}",
                 "let re_h = real(v(afe_p) - v(afe_n))", "let im_h = imag(v(afe_p) - v(afe_n))",
@@ -264,6 +265,7 @@ def ac_conditions(env, idac, plan, dc, name="ramp_ac", noise_codes=None, offset_
             tables["bandwidth_hz"][key(bw, vga)] = characterise.ac_bandwidth(f, h)
             if offset_vga is None or vga == offset_vga:
                 out = spice.need(results, [f"out_{label}"], name)[0]
+                characterise.check_gain_loop(spice.need(results, [f"vcn_{label}"], name)[0], f"{name} at {label}")
                 offsets[(bw, vga)] = out - characterise.dc_gain(f, h) * net
             if noise_codes is None or (bw, vga) in noise_codes:
                 rms = spice.need(results, [f"noise_{label}"], name)[0]

@@ -215,9 +215,11 @@ def lane_run(env, codes, delays, bits, oma=characterise.OMA):
     ignored = ignored_settings(log)
     if ignored:
         raise MeasureError(f"the lane run left out the initial state of {', '.join(ignored)}")
-    misplaced = misplaced_latches(latch_levels(codes, vdd), initial_solution(log), vdd)
+    start = initial_solution(log)
+    misplaced = misplaced_latches(latch_levels(codes, vdd), start, vdd)
     if misplaced:
         raise MeasureError(f"the lane run started {', '.join(misplaced)} away from the threshold codes")
+    characterise.check_gain_loop(start.get(f"xlane.{characterise.GAIN_LOOP_NODE}"), "the lane's initial solution")
     wave = measure.read_wrdata(os.path.join(env["dir"], "lane.txt"))
     if wave["time"][-1] < stop * 0.999:
         raise MeasureError(f"the lane waveform ends at {wave['time'][-1] * 1e9:.2f} ns, before {stop * 1e9:.2f} ns")

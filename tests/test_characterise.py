@@ -424,3 +424,22 @@ def test_code_noise_scales_by_gain():
     assert noise[(7, 3)] == pytest.approx(1.7e-3 * 4.0 / 1.3)
     assert noise[(0, 0)] == pytest.approx(1e-3 * 0.8 / 1.3)
     assert len(characterise.noise_codes()) == 11
+
+
+# the TIA's gain loop
+
+def test_gain_loop_in_its_working_range_passes():
+    assert characterise.check_gain_loop(0.85, "deck") == 0.85
+    assert characterise.check_gain_loop(np.float64(0.69), "deck") == 0.69
+
+
+@pytest.mark.parametrize("vcn", [1.05e-6, 0.49, 1.4, float("nan"), None, "0.85"])
+def test_gain_loop_states_that_power_up_never_reaches_fail(vcn):
+    with pytest.raises(MeasureError):
+        characterise.check_gain_loop(vcn, "deck")
+
+
+def test_first_operating_point_reports_the_gain_loop():
+    steps = characterise.dc_steps(1.8)
+    assert steps[0] == "op"
+    assert 'echo "@ tia_vcn $&v(xafe.xtia.vcn)"' in steps[:6]

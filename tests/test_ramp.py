@@ -343,6 +343,10 @@ def test_ac_and_noise_of_every_condition_in_one_deck(monkeypatch):
     assert sweeps[-1] < lines.index("option sparse") < noises[0]
     # each noise runs at its own condition again
     assert lines.index("option temp=125", noises[0]) < noises[1]
+    # every operating point reports the TIA's gain loop
+    points = [n for n, line in enumerate(lines) if line == "op"]
+    assert len(points) == 4
+    assert all(lines[n + 3].startswith('echo "@ vcn_') and "v(xafe.xtia.vcn)" in lines[n + 3] for n in points)
 
 
 # training results
