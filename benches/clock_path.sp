@@ -30,7 +30,7 @@ xlane
 + d9 d10 d11 d12 d13 d14 d15 mon0 mon1 mon2 mon3 ck200
 + ck100 supply 0
 + rx_lane
-.option klu method=gear bypass=1
+.option klu method=gear bypass=1 gminsteps=0
 
 .control
 set num_threads=1

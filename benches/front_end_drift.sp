@@ -35,6 +35,8 @@ vb1 b1 0 {vdd}
 vb2 b2 0 0
 
 
+.option gminsteps=0
+
 .control
 set num_threads=1
 

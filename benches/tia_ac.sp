@@ -31,6 +31,8 @@ vb0 b0 0 0
 vb1 b1 0 0
 vb2 b2 0 0
 
+.option gminsteps=0
+
 .control
 set num_threads=1
 

@@ -1,6 +1,6 @@
 tia gain loop, loop gain and start-up from zero supply
 
-.option klu
+.option klu gminsteps=0
 
 * loop broken at the amplifier output for the loop gain
 vsup vdd 0 {vdd}

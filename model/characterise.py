@@ -72,10 +72,13 @@ vsupply supply 0 {vdd}
 vhigh high 0 {vdd}
 """
 
-FAST = ".option klu method=gear bypass=1"
+# an operating point that the direct solve misses is found by stepping the supplies up from zero, as
+# at power-up, because gmin stepping can end on states of the TIA's gain loop that power-up never reaches
+SOLVE = ".option klu gminsteps=0"
+FAST = ".option klu method=gear bypass=1 gminsteps=0"
 # the whole lane runs with trapezoidal integration and more iterations a step, because
 # at ss the input pad's ESD diodes stalled gear integration
-ROBUST = ".option klu bypass=1 itl4=40"
+ROBUST = ".option klu bypass=1 itl4=40 gminsteps=0"
 
 
 # the TIA's gain loop holds vcn at 0.69 to 0.98 V over the corners from -40 to 125 C. Under KLU, after
@@ -232,7 +235,7 @@ def front_end_circuit(env, codes):
              "xidac_probe probe idac0 idac1 idac2 idac3 idac4 idac5 idac6 vbn_probe vbp_probe supply 0 idac",
              "vprobe probe 0 dc 0.9"]
     return "\n".join([far_end(env, f"dc {I_MEAN:.6e} ac 1"), sources, spice.afe_instance(nodes)] + probe
-                     + [".option klu"])
+                     + [SOLVE])
 
 
 DC_REPORT = ("let afe = v(afe_p) - v(afe_n)\n"

@@ -357,7 +357,7 @@ def test_front_end_in_one_deck(monkeypatch):
     logarithmic = [n for n, line in enumerate(lines) if line.startswith("ac dec")]
     noises = [n for n, line in enumerate(lines) if line.startswith("noise ")]
     balance = lines.index('echo "@ idac_used $&idac"')
-    assert ".option klu" in lines
+    assert ".option klu gminsteps=0" in lines
     assert len(sweeps) == 32 and len(noises) == len(characterise.noise_codes())
     assert len(logarithmic) == 8 and logarithmic[-1] < lines.index("option sparse")
     # dc sweep, then the idac balance, then ac under KLU, then noise without it
