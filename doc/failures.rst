@@ -30,6 +30,24 @@ Mid-rail feedback switches
 s2d true path through a pass gate
    A 1/2 µm pass gate for the true output held that path to 1.2 GHz. A 900 Ω poly resistor matched to the inverting half replaces it.
 
+TIA gain loop tuned on single wide devices
+   The first reference string mixed ``res_xhigh_po`` outer legs with ``res_high_po`` inner legs, so that the held replica gain fell about 4 % from −40 to 125 °C. That tempco came from a scratch TIA written with one wide device per load, which lost bandwidth hot at a constant gain. On the TIA written as its drawn fingers the needed gain is flat within 1 %, and the mixed string left the TIA 12 % slow at 125 °C at tt (bw 3). Every leg of the string is now ``res_xhigh_po`` of one width, and the TIA's fixed-code drift is 2 to 6 % at the five corners.
+
+Replica on the narrowest bin
+   A replica with 0.42 µm loads, to save current, held its own gain while the TIA's stage gain moved with the narrow-width effect, and at ss and −40 °C the loop ran into its top at 1.6 V with the TIA 11 % slow. The replica is now a quarter of stage 3 finger for finger.
+
+Gain loop error amplifier saturated
+   A difference-of-differences pair compared the replica outputs with the string ends directly. Each pair saw about 110 mV in weak inversion and split 10 to 1, and at ss and −40 °C the pmos mirror sat at 0.43 V, so the replica gain missed its target by up to 0.27. The replica outputs and string ends are now averaged pairwise by 100 kΩ resistors into a small error voltage, which a two-stage amplifier with a balanced first stage and Miller compensation takes to within 1 % of the target.
+
+Spurious operating points of the gain loop
+   ngspice found solutions of the TIA's gain loop that power-up never reaches: ``vcn`` near 0 or 0.49 V with the reference string's nodes hundreds of volts outside the rails, where the kit's poly resistor models turn negative. Gmin stepping ended there after a failed direct solve, once at tt and 125 °C in the trim bench's first operating point (0.86 GHz on bw 0 instead of about 0.8 GHz on bw 4), and KLU after a step of temperature in one deck. Every deck that holds the TIA now steps the supplies up from zero when the direct solve fails (``gminsteps=0``), and the model's decks refuse an operating point whose ``vcn`` lies outside 0.6 to 1.3 V.
+
+Bank sized with a fixed idac
+   The feedback bank was first sized on a scratch front-end deck with idac at code 57 at every corner, which put slow-cold at 0.71 GHz on code 0. With idac balanced as training balances it, the trim bench gave 0.95 GHz there at −40 °C. The code 0 resistor and the unit were lengthened on the trim bench's own figures.
+
+Temperature loop of the drift deck
+   A ``foreach temp`` loop around ``option temp=$temp`` made ngspice report a string given for a real option at every step, which voids the run under sign-off. The loop variable is now ``celsius``.
+
 TIA layout
 ----------
 
