@@ -168,7 +168,7 @@ The TIA layout and its place in the lane were reviewed after the first clean-clo
 Findings on the built logic and link model
 ------------------------------------------
 
-A reading of the built training logic, its bench and its flow, with a per-module synthesis and a gate-level run after lock, found faults 24 to 29 below, and a reading of the link model with runs of the budget and the project's tt decks found 30 to 33. A second reading of the link model found 40 to 43. They carry the numbers of the review of the whole built receiver. Its findings 16 to 23 on the front end are not repaired yet and are not listed here.
+A reading of the built training logic, its bench and its flow, with a per-module synthesis and a gate-level run after lock, found faults 24 to 29 below, and a reading of the link model with runs of the budget and the project's tt decks found 30 to 33. A second reading of the link model found 40 to 43. They carry the numbers of the review of the whole built receiver. Its findings on the front end follow in the next section.
 
 .. list-table::
    :header-rows: 1
@@ -250,7 +250,42 @@ A reading of the built training logic, its bench and its flow, with a per-module
      - A known-answer test for each: a pulse with both a main-cursor and a second post-cursor slope, the exact band and vector name in both decks that run .noise, a statistical-eye sensitivity in closed form, and a pulse with a second post-cursor.
      - The unit tests ``test_slope_spread_adds_to_the_main_cursor_slope``, ``test_noise_band_and_vector_exact`` of the front-end and ramp decks, and ``test_sensitivity_known_answer`` and ``test_both_values_of_the_older_bit_weigh_alike`` of the statistical eye, each run against its mutation on a copy outside CI, where each failed.
 
+Findings on the front end over process, supply and temperature
+--------------------------------------------------------------
+
+The review of the whole built receiver and a later reading of the plan for its repair found that the front end set its gain and bandwidth by nothing but its devices. Findings 16, 22, 37 and 38 are repaired in the TIA, which now holds its stage gain with a replica loop (``spice/tia_bias.spice``). Findings 17 to 21, on the s2d, the VGA, the threshold DACs and the samplers, are not repaired yet and stand in ``signoff/pending``. Finding 23 is met by the lock's five corners, at which the block and trim rows now run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 16
+     - At ss, bw 2 and vga 1 the front end fell from 0.80 GHz at 1.71 V and −40 °C to 0.465 GHz at 1.80 V and 125 °C, because each TIA stage's gain is a ratio of transconductances less the output conductance, which fell from 5.55 to 3.66 over the corners. The ss ramp closed its eye.
+     - high
+     - Each diode load is split into a fixed half and a half starved through series devices on ``vcn`` and ``vcp``. A loop drives a quarter-size replica of stage 3 either side of its trip point and sets ``vcn`` so that its gain equals the ratio of an ``res_xhigh_po`` string. The TIA's bandwidth at bw 3 now moves by 2.3 to 5.8 % over −40 to 125 °C and the supply step at the five corners, against 12.9 to 18.4 % before (``front_end_drift``, schematic against the previous extracted TIA).
+     - ``tia_drift`` at five corners, ``ramp`` at tt, ss and ff; the front end's own drift (``afe_drift``) waits on the s2d and VGA and stands in ``signoff/pending``.
+   * - 22
+     - With res and cap high at ff the bank's top code reached 0.67 to 0.70 GHz against the 0.68 GHz floor.
+     - low
+     - The bank was resized on the trim bench at the five corners: code 0 and the unit resistor are longer, and fast-hot with high resistors now trains on code 7 at 0.82 to 0.84 GHz at −40, 27 and 125 °C (schematic).
+     - ``afe_bandwidth`` at five corners and three temperatures.
+   * - 37
+     - One added top unit brings fast-hot to about 0.68 GHz at best, because a unit adds about 7.5 % of conductance and the bandwidth goes as conductance to about the 1.7th power there.
+     - medium
+     - With the gain held, the TIA at fast-hot is no longer the slowest case, and the bank's span was set from trim runs at slow-cold and fast-hot: slow-cold trains on code 0 at 0.86 GHz at −40 °C, fast-hot on code 7. The top code's eye is judged in the same trim runs' training, and the lane at the crossed corners is not run in CI.
+     - ``afe_bandwidth`` at five corners and three temperatures; ``tia_peaking`` at five corners for the top code's peaking.
+   * - 38
+     - A regulated supply or a ring-oscillator supply loop has no range at ss and 1.71 V: holding the cold ring rate hot needs about 2.2 V, and 0.18 V of supply moves a stage's gain by only 1 %.
+     - medium
+     - No supply method is used. The loop acts on the load conductance, which it moves from 0.69 to 0.98 V of ``vcn`` over the five corners and −40 to 125 °C, and it settles within 9.1 µs of a supply ramp from zero with at least 85° of phase margin.
+     - ``tia_loop`` at five corners (``tia_loop_margin``, ``tia_loop_settle``, ``tia_loop_start``), ``tia_drift``.
+
 Risks without a failing case
 ----------------------------
 
-The reviewers also named three risks that depend on sizes. The TIA's peaking at every code is held to 1 dB at tt, ss and ff on its extracted layout by the ``tia_peaking`` row of ``signoff/tia.toml``. Glitches at a major carry of a threshold code are held by ``tdac_glitch`` (finding 8), and the 4.8 pF MIM decoupling of each threshold output holds the samplers' kickback. DC current of the VGA gm stage in its feedback resistors is avoided by return sources matched to the gm stage, and ``tdac`` holds the common-mode difference to the specification's limit.
+The reviewers also named three risks that depend on sizes. The TIA's peaking at every code is held to 1 dB at the five corners on its extracted layout by the ``tia_peaking`` row of ``signoff/tia.toml``. Glitches at a major carry of a threshold code are held by ``tdac_glitch`` (finding 8), and the 4.8 pF MIM decoupling of each threshold output holds the samplers' kickback. DC current of the VGA gm stage in its feedback resistors is avoided by return sources matched to the gm stage, and ``tdac`` holds the common-mode difference to the specification's limit.
