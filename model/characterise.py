@@ -72,21 +72,27 @@ vsupply supply 0 {vdd}
 vhigh high 0 {vdd}
 """
 
-# an operating point that the direct solve misses is found by stepping the supplies up from zero, as
-# at power-up, because gmin stepping can end on states of the TIA's gain loop that power-up never reaches
-SOLVE = ".option klu gminsteps=0"
-FAST = ".option klu method=gear bypass=1 gminsteps=0"
+FAST = ".option klu method=gear bypass=1"
 # the whole lane runs with trapezoidal integration and more iterations a step, because
 # at ss the input pad's ESD diodes stalled gear integration
-ROBUST = ".option klu bypass=1 itl4=40 gminsteps=0"
+ROBUST = ".option klu bypass=1 itl4=40"
 
 
-# the TIA's gain loop holds vcn at 0.69 to 0.98 V over the corners from -40 to 125 C. Under KLU, after
-# a large step of temperature or supply, ngspice can land on solutions of the loop that no circuit
-# reaches from power-up (vcn near 0 or 0.5 V, string nodes far outside the rails), so every operating
-# point that a figure rests on is refused outside this range
+# the TIA's gain loop holds vcn at 0.69 to 0.98 V over the corners from -40 to 125 C. Where the direct
+# solve of an operating point fails, gmin stepping can end on solutions of the loop that power-up never
+# reaches (vcn near 0 or 0.5 V, string nodes far outside the rails), so an operating point outside this
+# range is solved again by stepping the supplies up from zero, and a figure never rests on one
 GAIN_LOOP_NODE = "xafe.xtia.vcn"
 GAIN_LOOP_RANGE_V = (0.6, 1.3)
+
+
+def gain_loop_guard(name, node=GAIN_LOOP_NODE):
+    """control lines after an operating point: outside the loop's range it is solved again with source
+    stepping, which every later analysis of the deck keeps, and vcn is echoed under name"""
+    low, high = GAIN_LOOP_RANGE_V
+    return [f"let loop_off = (v({node}) lt {low:g}) + (v({node}) gt {high:g})",
+            "if loop_off > 0", "option gminsteps=0", "op", "end",
+            f'echo "@ {name} $&v({node})"']
 
 
 def check_gain_loop(vcn, where):
@@ -235,7 +241,7 @@ def front_end_circuit(env, codes):
              "xidac_probe probe idac0 idac1 idac2 idac3 idac4 idac5 idac6 vbn_probe vbp_probe supply 0 idac",
              "vprobe probe 0 dc 0.9"]
     return "\n".join([far_end(env, f"dc {I_MEAN:.6e} ac 1"), sources, spice.afe_instance(nodes)] + probe
-                     + [SOLVE])
+                     + [".option klu"])
 
 
 DC_REPORT = ("let afe = v(afe_p) - v(afe_n)\n"
@@ -252,8 +258,7 @@ IDAC_CODES = list(range(0, 128, 12)) + [127]
 
 def dc_steps(vdd):
     """idac and threshold DAC transfers, offset, common modes, soft limit and mute, all at DC_CODES"""
-    steps = ["op", DC_REPORT, 'echo "@ afe_cm $&afe_cm"', 'echo "@ th_cm $&th_cm"',
-             f'echo "@ tia_vcn $&v({GAIN_LOOP_NODE})"']
+    steps = ["op"] + gain_loop_guard("tia_vcn") + [DC_REPORT, 'echo "@ afe_cm $&afe_cm"', 'echo "@ th_cm $&th_cm"']
     for code in THRESHOLD_CODES:
         steps += [alter_code("thh", code, vdd), alter_code("thl", code, vdd), alter_code("thm", code, vdd),
                   "op", DC_REPORT,
@@ -735,12 +740,12 @@ def prbs_transient(env, codes, bits=None, name="frontend_prbs", zero=I_ZERO, one
     body = "\n".join([far_end(env, photocurrent(bits, DATA_START, zero, one)), spice.afe_instance(nodes), FAST,
                       ".save v(afe_p) v(afe_n)"])
     stop = DATA_START + (len(bits) + 1) * UI
-    control = ("set wr_singlescale\nset wr_vecnames\n"
-               f"tran 2p {stop:.4e} 0 {TRAN_STEP:.0e}\n"
-               f"wrdata {name}.txt v(afe_p) v(afe_n)\n"
-               'echo "@ ran 1"')
+    control = "\n".join(["op"] + gain_loop_guard("tia_vcn") + [
+        "set wr_singlescale", "set wr_vecnames", f"tran 2p {stop:.4e} 0 {TRAN_STEP:.0e}",
+        f"wrdata {name}.txt v(afe_p) v(afe_n)", 'echo "@ ran 1"'])
     results = spice.run(env, name, spice.deck_text(env, "sinduo front end, precoded prbs7", body, control))
     spice.need(results, ["ran"], name)
+    check_gain_loop(spice.need(results, ["tia_vcn"], name)[0], name)
     wave = measure.read_wrdata(os.path.join(env["dir"], f"{name}.txt"))
     return wave["time"], wave["v(afe_p)"] - wave["v(afe_n)"], np.asarray(bits)
 

@@ -120,7 +120,8 @@ def dc_conditions(env, params, plan, bw=3, vga=1, step=8, name="ramp_dc"):
     for temp, vdd in plan:
         label = tag(temp, vdd)
         codes = {"idac": below, "thh": 0, "thl": 0, "thm": 0}
-        steps += condition_steps(temp, vdd, codes) + ["op", report, "alter vprobe dc=$&pd_v", "op", report]
+        steps += condition_steps(temp, vdd, codes) + ["op"] + characterise.gain_loop_guard(f"vcn_{label}")
+        steps += [report, "alter vprobe dc=$&pd_v", "op", report]
         steps += [f'echo "@ below_{label} $&afe"', f'echo "@ sinkbelow_{label} $&sink"',
                   f'echo "@ cm_{label} $&afe_cm"', f'echo "@ thcm_{label} $&th_cm"',
                   f'echo "@ h0_{label} $&th_h"', f'echo "@ l0_{label} $&th_l"', f'echo "@ m0_{label} $&th_m"']
@@ -134,6 +135,7 @@ def dc_conditions(env, params, plan, bw=3, vga=1, step=8, name="ramp_dc"):
     fields = ["below", "above", "sinkbelow", "sinkabove", "cm", "thcm", "h0", "h64", "l0", "l64", "m0", "m64"]
     for temp, vdd in plan:
         label = tag(temp, vdd)
+        characterise.check_gain_loop(spice.need(results, [f"vcn_{label}"], name)[0], f"{name} at {label}")
         values = dict(zip(fields, spice.need(results, [f"{field}_{label}" for field in fields], name)))
         lsb = (values["sinkabove"] - values["sinkbelow"]) / step
         if not lsb > 0:
@@ -186,7 +188,7 @@ def dc_transfers(env, dc, idac, plan, name="ramp_transfer"):
         line = dc[(temp, vdd)]
         sink = line["idac_lsb_a"] * idac - line["idac_fixed_a"]
         currents = sink + transfer_steps()
-        steps += condition_steps(temp, vdd, {})
+        steps += condition_steps(temp, vdd, {}) + ["op"] + characterise.gain_loop_guard(f"vcn_{tag(temp, vdd)}")
         for bw, vga in codes:
             label = f"{tag(temp, vdd)}_{bw}_{vga}"
             steps += [characterise.alter_code("bw", bw, vdd), characterise.alter_code("vga", vga, vdd),
@@ -199,6 +201,8 @@ def dc_transfers(env, dc, idac, plan, name="ramp_transfer"):
 
     found = {}
     for temp, vdd, codes in plan:
+        label = f"vcn_{tag(temp, vdd)}"
+        characterise.check_gain_loop(spice.need(results, [label], name)[0], f"{name} at {label}")
         tables = found.setdefault((temp, vdd), {})
         for bw, vga in codes:
             label = f"{tag(temp, vdd)}_{bw}_{vga}"
@@ -225,15 +229,14 @@ def ac_conditions(env, idac, plan, dc, name="ramp_ac", noise_codes=None, offset_
     small_signal = ["set wr_singlescale", "set wr_vecnames"]
     noise = ["option sparse"]
     for temp, vdd, codes in plan:
-        small_signal += condition_steps(temp, vdd, {})
-        noise += condition_steps(temp, vdd, {})
+        small_signal += condition_steps(temp, vdd, {}) + ["op"] + characterise.gain_loop_guard(f"vcn_{tag(temp, vdd)}")
+        noise += condition_steps(temp, vdd, {}) + ["op"] + characterise.gain_loop_guard(f"vcnnoise_{tag(temp, vdd)}")
         for bw, vga in codes:
             label = f"{tag(temp, vdd)}_{bw}_{vga}"
             code_steps = [characterise.alter_code("bw", bw, vdd), characterise.alter_code("vga", vga, vdd)]
             small_signal += code_steps
             if offset_vga is None or vga == offset_vga:
-                small_signal += ["op", "let out = v(afe_p) - v(afe_n)", f'echo "@ out_{label} $&out"',
-                                 f'echo "@ vcn_{label} $&v({characterise.GAIN_LOOP_NODE})"']
+                small_signal += ["op", "let out = v(afe_p) - v(afe_n)", f'echo "@ out_{label} $&out"']
             small_signal += [
                 f"ac lin {characterise.AC_POINTS} 1e3 {characterise.AC_STOP:.4e}",
                 "let re_h = real(v(afe_p) - v(afe_n))", "let im_h = imag(v(afe_p) - v(afe_n))",
@@ -243,12 +246,15 @@ def ac_conditions(env, idac, plan, dc, name="ramp_ac", noise_codes=None, offset_
                     f"noise v(afe_p,afe_n) iph dec {characterise.NOISE_POINTS} {characterise.NOISE_START:.3e} "
                     f"{characterise.NOISE_STOP:.3e}",
                     "setplot", f'echo "@ noise_{label} $&onoise_total"', "destroy all"]
-    text = spice.deck_text(env, "sinduo ramp conditions, ac and noise", "\n".join(circuit + [characterise.SOLVE]),
+    text = spice.deck_text(env, "sinduo ramp conditions, ac and noise", "\n".join(circuit + [".option klu"]),
                            "\n".join(small_signal + noise))
     results = spice.run(env, name, text)
 
     found = {}
     for temp, vdd, codes in plan:
+        for prefix in ["vcn", "vcnnoise"]:
+            label = f"{prefix}_{tag(temp, vdd)}"
+            characterise.check_gain_loop(spice.need(results, [label], name)[0], f"{name} at {label}")
         tables = {"pulse": {}, "ohms_dc": {}, "bandwidth_hz": {}, "noise_v_rms": {}, "offset_by_code_v": {}}
         line = dc[(temp, vdd)]
         net = I_MEAN - (line["idac_lsb_a"] * idac - line["idac_fixed_a"])
@@ -265,7 +271,6 @@ def ac_conditions(env, idac, plan, dc, name="ramp_ac", noise_codes=None, offset_
             tables["bandwidth_hz"][key(bw, vga)] = characterise.ac_bandwidth(f, h)
             if offset_vga is None or vga == offset_vga:
                 out = spice.need(results, [f"out_{label}"], name)[0]
-                characterise.check_gain_loop(spice.need(results, [f"vcn_{label}"], name)[0], f"{name} at {label}")
                 offsets[(bw, vga)] = out - characterise.dc_gain(f, h) * net
             if noise_codes is None or (bw, vga) in noise_codes:
                 rms = spice.need(results, [f"noise_{label}"], name)[0]

@@ -197,10 +197,10 @@ def lane_run(env, codes, delays, bits, oma=characterise.OMA):
     stop = max(COLLECT_START + (WORDS - 0.5) * 4 * PERIOD + 1.5e-9, EYE_START + (EYE_BITS + 1) * UI)
     probes = " ".join([f"v(d{i})" for i in range(16)] + ["v(ck200)", "v(xlane.afe_p)", "v(xlane.afe_n)"]
                       + [f"v(xlane.clk{k})" for k in range(4)] + ["i(vsupply)"])
-    control = ("set wr_singlescale\nset wr_vecnames\n"
-               f"tran 2p {stop:.4e} 0 {characterise.MAX_STEP:.0e}\n"
-               f"wrdata lane.txt {probes}\n"
-               'echo "@ ran 1"')
+    loop = f"xlane.{characterise.GAIN_LOOP_NODE}"
+    control = "\n".join(["op"] + characterise.gain_loop_guard("tia_vcn", loop) + [
+        "set wr_singlescale", "set wr_vecnames", f"tran 2p {stop:.4e} 0 {characterise.MAX_STEP:.0e}",
+        f"wrdata lane.txt {probes}", 'echo "@ ran 1"'])
     body = "\n".join([
         characterise.far_end(env, characterise.photocurrent(bits, DATA_START, *characterise.light_levels(oma))),
         characterise.clock_sources(delays, vdd),
@@ -211,6 +211,7 @@ def lane_run(env, codes, delays, bits, oma=characterise.OMA):
         f".save {probes}"])
     results = spice.run(env, "lane", spice.deck_text(env, "sinduo lane, precoded prbs7", body, control))
     spice.need(results, ["ran"], "lane")
+    characterise.check_gain_loop(spice.need(results, ["tia_vcn"], "lane")[0], "the lane's operating point")
     log = os.path.join(env["dir"], "lane.log")
     ignored = ignored_settings(log)
     if ignored:
@@ -219,7 +220,7 @@ def lane_run(env, codes, delays, bits, oma=characterise.OMA):
     misplaced = misplaced_latches(latch_levels(codes, vdd), start, vdd)
     if misplaced:
         raise MeasureError(f"the lane run started {', '.join(misplaced)} away from the threshold codes")
-    characterise.check_gain_loop(start.get(f"xlane.{characterise.GAIN_LOOP_NODE}"), "the lane's initial solution")
+    characterise.check_gain_loop(start.get(loop), "the lane's initial solution")
     wave = measure.read_wrdata(os.path.join(env["dir"], "lane.txt"))
     if wave["time"][-1] < stop * 0.999:
         raise MeasureError(f"the lane waveform ends at {wave['time'][-1] * 1e9:.2f} ns, before {stop * 1e9:.2f} ns")

@@ -357,7 +357,7 @@ def test_front_end_in_one_deck(monkeypatch):
     logarithmic = [n for n, line in enumerate(lines) if line.startswith("ac dec")]
     noises = [n for n, line in enumerate(lines) if line.startswith("noise ")]
     balance = lines.index('echo "@ idac_used $&idac"')
-    assert ".option klu gminsteps=0" in lines
+    assert ".option klu" in lines
     assert len(sweeps) == 32 and len(noises) == len(characterise.noise_codes())
     assert len(logarithmic) == 8 and logarithmic[-1] < lines.index("option sparse")
     # dc sweep, then the idac balance, then ac under KLU, then noise without it
@@ -439,7 +439,14 @@ def test_gain_loop_states_that_power_up_never_reaches_fail(vcn):
         characterise.check_gain_loop(vcn, "deck")
 
 
+def test_gain_loop_guard_solves_again_with_source_stepping():
+    lines = characterise.gain_loop_guard("vcn_here", "xlane.xafe.xtia.vcn")
+    assert lines[0] == "let loop_off = (v(xlane.xafe.xtia.vcn) lt 0.6) + (v(xlane.xafe.xtia.vcn) gt 1.3)"
+    assert lines[1:5] == ["if loop_off > 0", "option gminsteps=0", "op", "end"]
+    assert lines[-1] == 'echo "@ vcn_here $&v(xlane.xafe.xtia.vcn)"'
+
+
 def test_first_operating_point_reports_the_gain_loop():
     steps = characterise.dc_steps(1.8)
     assert steps[0] == "op"
-    assert 'echo "@ tia_vcn $&v(xafe.xtia.vcn)"' in steps[:6]
+    assert steps[1:7] == characterise.gain_loop_guard("tia_vcn")

@@ -343,10 +343,13 @@ def test_ac_and_noise_of_every_condition_in_one_deck(monkeypatch):
     assert sweeps[-1] < lines.index("option sparse") < noises[0]
     # each noise runs at its own condition again
     assert lines.index("option temp=125", noises[0]) < noises[1]
-    # every operating point reports the TIA's gain loop
-    points = [n for n, line in enumerate(lines) if line == "op"]
-    assert len(points) == 4
-    assert all(lines[n + 3].startswith('echo "@ vcn_') and "v(xafe.xtia.vcn)" in lines[n + 3] for n in points)
+    # each condition's first operating point is guarded, before its sweeps and before its noise
+    for prefix, before in [("vcn", sweeps), ("vcnnoise", noises)]:
+        for temp, vdd, _ in plan:
+            guard = ramp.characterise.gain_loop_guard(f"{prefix}_{ramp.tag(temp, vdd)}")
+            start = lines.index(guard[0], lines.index(f"option temp={temp:g}", 0 if prefix == "vcn" else sweeps[-1]))
+            assert lines[start - 1] == "op" and lines[start:start + len(guard)] == guard
+        assert start < before[-1]
 
 
 # training results
@@ -592,9 +595,10 @@ def test_training_set_drifts_from_the_corner(monkeypatch, first, reference):
 
 ENV = {"vdd": 1.8, "temp": 27.0, "dir": ".", "header": "header.spice", "netlist": "cells.spice"}
 
-def fake_sweeps(plan, skip=None):
+def fake_sweeps(plan, skip=None, vcn=0.85):
     results = {}
     for temp, vdd, codes in plan:
+        results[f"vcn_{ramp.tag(temp, vdd)}"] = vcn
         for bw, vga in codes:
             for point in range(ramp.TRANSFER_POINTS):
                 results[f"transfer_{ramp.tag(temp, vdd)}_{bw}_{vga}_{point}"] = -1e3 * (bw + 1) * point * 1e-6 + vga
@@ -687,3 +691,13 @@ def test_noise_band_holds_a_front_end_s_noise(monkeypatch):
     for start, stop in bands:
         kept = one_pole_power(start, stop, 0.5e9) / one_pole_power(0.0, np.inf, 0.5e9)
         assert np.sqrt(kept) > 0.97
+
+
+@pytest.mark.parametrize("vcn", [0.49, 1.05e-6])
+def test_dc_transfer_on_a_gain_loop_that_power_up_never_reaches_fails(monkeypatch, vcn):
+    plan = [(condition[0], condition[1], [(5, 2)]) for condition in ramp.conditions("tt")]
+    dc = {(temp, vdd): {"idac_lsb_a": 0.5e-6, "idac_fixed_a": 4e-6} for temp, vdd, _ in plan}
+    monkeypatch.setattr(ramp.spice, "run", lambda env, name, text: fake_sweeps(plan, vcn=vcn))
+
+    with pytest.raises(MeasureError):
+        ramp.dc_transfers(ENV, dc, 60, plan)
