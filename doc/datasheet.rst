@@ -98,7 +98,9 @@ Blocks
    * - idac
      - binary nmos sink behind a cascode, 0.5 µA step, and a fixed 4 µA pmos source
    * - tia
-     - three lvt inverter stages with diode-inverter loads (gain about 5.7) and a res_high_po feedback bank of equal conductance steps
+     - three lvt inverter stages, each loaded by a diode-connected inverter split into a fixed half and a half starved through series devices on ``vcn`` and ``vcp``, and a res_high_po feedback bank of equal conductance steps
+   * - tia_bias
+     - the TIA's gain loop: replicas of a quarter of stage 3 driven either side of their trip point, a reference string of res_xhigh_po, and a two-stage amplifier that sets ``vcn`` so that the replica gain equals the string's ratio
    * - s2d
      - inverter loaded by a matched diode-connected inverter for the inverted side, and a matched resistor for the true side
    * - vga
