@@ -31,12 +31,13 @@ gds: build/tia/tia.gds
 layout: gds
 	signoff extract signoff/tia.toml
 
-build/tia/tia.gds: layout/tia.tcl spice/tia.spice
+# one run writes tia_bias.gds and the tia around it
+build/tia/tia.gds: layout/tia.tcl spice/tia.spice spice/tia_bias.spice
 	@command -v magic >/dev/null || { echo "layout: magic is not installed"; exit 1; }
 	rm -rf build/tia && mkdir -p build/tia
 	cd build/tia && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/tia.tcl </dev/null >magic.log 2>&1
 	@! grep -E "^Error|rror parsing" build/tia/magic.log || { echo "layout: magic failed, see build/tia/magic.log"; rm -f $@; exit 1; }
-	@test -s $@ || { echo "layout: magic wrote no $@"; exit 1; }
+	@for gds in $@ build/tia/tia_bias.gds; do test -s $$gds || { echo "layout: magic wrote no $$gds"; rm -f $@; exit 1; }; done
 
 signoff: setup gds
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
