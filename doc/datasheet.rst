@@ -121,29 +121,41 @@ Blocks
 TIA layout
 ----------
 
-The TIA is the one block drawn so far. ``layout/tia.tcl`` places the kit's Magic device generators and draws the wires, pins and taps, reading every size and net from ``spice/tia.spice``, and ``make layout`` writes ``build/tia/tia.gds`` and the extracted netlist. The block is 97.5 µm by 42.7 µm (4,185 µm²). From the bottom it holds the vdd rail over its n-well taps, the vss rail over its substrate taps, one row of devices, a routing channel of metal 3 tracks, and the feedback bank. The row runs from the code inverters through the three stages to the feedback switches. The input pin and the input ends of the bank are at the left, the output pin at the right, towards the s2d. The bank is seven units of the code step (``res_high_po`` 0.35 by 54.23 µm) in a row between two dummies tied to vss, with the code 0 resistor below it. The units' input heads join on one metal 2 line at the left, and their far heads drop in groups of one, two and four to the switches.
+The TIA is the one block drawn so far. ``layout/tia.tcl`` places the kit's Magic device generators and draws the wires, pins and taps, reading every size and net from ``spice/tia.spice`` and ``spice/tia_bias.spice``. One run of ``make gds`` writes the gain loop as a cell of its own, ``build/tia/tia_bias.gds``, and the TIA around it, ``build/tia/tia.gds``, and ``make layout`` adds their extracted netlists. The TIA with its loop is 137.3 µm by 73.6 µm (10,140 µm²), of which tia_bias takes 129.5 µm by 37.1 µm.
 
-The kit gives no electromigration rule, so the layout takes 0.65 mA/µm on metal 1 and 2 and 1.5 mA/µm on metal 3, the estimates published for this metal stack. At ff the TIA draws 2.56 mA. From an operating point of the extracted TIA at ff, run once outside CI, no source or drain column carries more than 0.61 mA/µm of its strap's width. Via currents were not checked against any rule. Each rail is 4.5 µm of metal 1. Every source and drain column of the amplifier has vias along its whole length and a metal 2 strap as wide as its finger pitch allows (0.34 µm for the nfets and 0.5 µm for the pfets), and the finger counts keep each column within its strap. The out and n2 tracks are 0.8 and 0.6 µm wide where they carry their stage's current. Both rails lie under the row, so no strap from a device to its track crosses a rail.
+Both cells have the same floorplan. From the bottom it holds the vdd rail over its n-well taps, the vss rail over its substrate taps, one row of devices hanging from a common top line, a routing channel of metal 3 tracks, and the resistors. Both rails lie under the row, so no strap from a device to its track crosses a rail. tia_bias is placed upside down under the TIA, so the two cells share the vdd rail and its well strip, and a metal 2 strap at the left edge joins the two vss rails. The vc and vcn pins of tia_bias join on the metal 2 line that carries vcn up to the TIA's track, and vcp has a line of its own beside it.
 
-``signoff/tia.toml`` holds the block alone at tt, ss and ff. It requires zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match against ``spice/tia.spice``, and the capacitance-only extraction (305 fF of wiring, 80 fF of it between the rails), on which the ``tia_peaking`` row holds the closed-loop peaking at every bandwidth code to 1 dB. Its bench loads the TIA as in the lane: the photodiode and bond wire, 155 fF for the pad and idac at code 57, and 15 fF for the s2d input. The 155 fF is the typical figure. An ac run of the pad, bias and idac at code 57, driven at the TIA's input operating point and made once outside CI, gives 155, 164 and 145 fF at tt, ss and ff between 1 and 2 GHz, and ``tia_peaking`` with those loads at ss and ff (``signoff sim`` on commit a336401) gives 0.67 and 0.00 dB. Every bench of ``signoff/sinduo.toml`` that holds the TIA simulates this extraction.
+The TIA's row runs from the three stages through the feedback switches to the code inverters. Each stage begins with its main inverter, then its fixed loads, then its starved loads, each beside its series device, whose node joins the load on metal 1 under the row and takes no track. The input pin is at the left and the output and code pins at the right, towards the s2d. out shares the lowest track with in, which ends at the first stage, so nothing runs beside out one level up, and the f lines and code lines run only at the right end. The bank is seven units of the code step (``res_high_po`` 0.35 by 62.3 µm) between two dummies tied to vss, above the second and third stages, with the code 0 resistor below it. The units' input heads join on metal 2 and reach the input through a metal 1 line to the left edge, and their far heads drop in groups of one, two and four through a gap in the row next to the switches.
 
-.. list-table:: TIA −3 dB bandwidth (GHz) at codes 0, 3, 5 and 7, and the worst peaking (dB), from ``signoff sim`` runs of ``tia_peaking`` on commit a1e5d51
+The row of tia_bias holds the vcp generator, the three replicas, each drawn as the TIA's stage 3, and the amplifier. The two 20 µm by 20 µm MIM capacitors lie over the amplifier and the trip point replica. The reference string and the averaging resistors form one chain nearest the channel, with the string's outer legs and the bias resistor in two rows above it.
+
+The kit gives no electromigration rule, so the layout takes 0.65 mA/µm on metal 1 and 2 and 1.5 mA/µm on metal 3, the estimates published for this metal stack. At ffhot the TIA and its loop draw 3.67 mA, 0.9 mA of it in tia_bias, so each rail of the TIA is 5.7 µm of metal 1 and the vss rail of tia_bias is 1.5 µm. Every source and drain column of the amplifier and the replicas has vias along its whole length and a metal 2 strap as wide as its finger pitch allows (0.34 µm for the nfets and 0.5 µm for the pfets). From the schematic's operating point at ffhot, the drain columns of ``xmn1`` and of one replica's nfet carry 0.68 and 0.67 mA/µm, over the estimate, because their finger counts are those of the schematic. The out track is 0.8 µm wide between ``xmn3`` and ``xmp3``, where it carries the output stage's current. Via currents were not checked against any rule.
+
+``signoff/tia.toml`` holds the TIA and tia_bias at tt, ss, ff, sscold and ffhot. It requires zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match of each cell against its schematic, and the capacitance-only extraction (736 fF of wiring in the TIA, 435 fF of it in tia_bias), on which the ``tia_peaking`` row holds the closed-loop peaking at every bandwidth code to 1 dB. Its bench loads the TIA as in the lane: the photodiode and bond wire, 155 fF for the pad and idac at code 57, and 15 fF for the s2d input. The 155 fF is the typical figure. An ac run of the pad, bias and idac at code 57, driven at the TIA's input operating point and made once outside CI, gives 155, 164 and 145 fF at tt, ss and ff between 1 and 2 GHz. Every bench of ``signoff/sinduo.toml`` that holds the TIA simulates this extraction.
+
+.. list-table:: TIA −3 dB bandwidth (GHz) at codes 0, 3, 5 and 7, and the worst peaking (dB), from ``signoff sim`` runs of ``tia_peaking`` on commit afd80f6
    :header-rows: 1
 
    * - Corner
      - schematic
      - extracted
    * - tt
-     - 0.35, 0.60, 0.80, 1.02; 0.00
-     - 0.29, 0.57, 0.81, 1.00; 0.09
+     - 0.40, 0.72, 0.96, 1.18; 0.02
+     - 0.35, 0.71, 0.95, 1.11; 0.60
    * - ss
-     - 0.33, 0.57, 0.75, 0.92; 0.01
-     - 0.27, 0.56, 0.74, 0.85; 0.77
+     - 0.35, 0.63, 0.82, 0.98; 0.37
+     - 0.31, 0.63, 0.79, 0.89; 1.29
    * - ff
-     - 0.37, 0.61, 0.81, 1.03; 0.00
-     - 0.30, 0.55, 0.80, 1.06; 0.00
+     - 0.44, 0.76, 1.02, 1.30; 0.00
+     - 0.38, 0.73, 1.03, 1.28; 0.06
+   * - sscold
+     - 0.62, 1.02, 1.22, 1.38; 1.57
+     - 0.57, 0.95, 1.10, 1.19; 3.13
+   * - ffhot
+     - 0.27, 0.46, 0.62, 0.79; 0.00
+     - 0.23, 0.43, 0.62, 0.81; 0.00
 
-The extraction lowers the low codes most, by 15 to 18 %, because with a switch off its f line couples to out and forms a second feedback path with the bank's units. At ss it lowers code 7 by 8 % and raises its peaking, from the wiring on n1, n2 and out.
+The extraction lowers code 0 by 11 to 15 %, because with a switch off its f line couples to out and forms a second feedback path with the bank's units. The peaking row is missed at ss, by code 7, and at sscold, where the schematic already peaks by 1.57 dB. At ss the wiring adds 0.9 dB to the schematic's 0.37 dB, about as much as the earlier TIA's layout added to a schematic with none, and most of it lies in the stripes and straps of the stage devices themselves (19, 25 and 34 fF on n1, n2 and out).
 
 Training logic
 --------------

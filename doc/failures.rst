@@ -48,6 +48,15 @@ Straps too narrow for the bias
 Column vias and the finger pitch
    Magic's rules flagged 216 column vias (``via.5a``) where the via ran past the end of the narrower column metal, and 55 strap spacings (``met2.2``) on a single-finger device, whose columns are 0.44 µm apart rather than 0.48 µm. Each column via now has its own metal 1 over its full length, and a strap is never wider than the device's own column pitch less the metal 2 spacing.
 
+Implants left out of the second stream
+   When the gain loop was first drawn as its own cell, the script wrote ``tia_bias.gds`` and then the TIA, and LVS of the TIA found eleven ``res_generic_po`` and no ``res_xhigh_po``. Magic leaves the poly resistor implants (79/20 and 86/20) out of every cell that it has already written to one stream. After each stream the script now reads the device cells back from disk, and both streams carry the implants.
+
+Loop resistors dropped through rising straps
+   In the first tia_bias the taps of the averaging chain dropped into the channel straight above the row, and the drop to p met a replica's strap rising to o1, which shorted p to o1. The chain is now placed before the row, and the row keeps out of every drop.
+
+Peaking of the split loads after extraction
+   The first drawing of the split loads and their gain loop peaked by 1.84 dB at ss and 1.01 dB at tt (``tia_peaking``, extracted), against 0.37 and 0.02 dB for the schematic. It put 58 fF of wiring on out, 37 fF on n2, 28 fF on n1 and 17 to 22 fF on each f line. The series nodes of the starved loads ran to a track of their own beside the amplifier nodes, out lay between two static code lines, and the f lines ran about 50 µm from the bank's drops to the switches. The series nodes now join under the row, out shares the lowest track with in, which ends before out begins, the bank's far heads drop next to the switches, and the code inverters sit at the right end, so that the code lines no longer run along n1, n2 and out. Each stage begins with its main inverter, the gate contacts lie above the fingers wherever they fit, and the devices hang from a common top line, which shortens every strap to the channel. out, n2 and n1 now carry 34, 25 and 19 fF, and the peaking is 1.29 dB at ss and 0.60 dB at tt. Halving the wiring of any one of n1, n2 and out on the extraction lowers the ss peaking by only 0.2 to 0.3 dB, and most of that wiring lies in the stripes and straps of the stage devices, so the ss row stays missed with this schematic.
+
 Samplers
 --------
 

@@ -96,7 +96,7 @@ Two commands set up and check the whole design. They need ngspice, Icarus Verilo
 | `make setup` | makes `build/venv` with the packages of `requirements.txt` (cocotb among them) |
 | `make test` | runs the unit tests, draws the TIA, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
-`make lane` runs the typical-corner lane alone: block measurements, the link model, training by the logic in Icarus around the model, and the whole transistor lane on the codes that the logic found. With `SINDUO_LANE_OMA_UAPP` set (for example `SINDUO_LANE_OMA_UAPP=60 make lane`) the far end sends that OMA in µApp, and training, the level corrections and the model eye follow it, while the parameter set stays characterised at 40 µApp. `make gds` draws the TIA with Magic into `build/tia/tia.gds`, and `make layout` also writes its extracted netlist to `build/extracted/tia.spice`. `make logic` runs the logic bench alone and `make flow` takes the logic through the OpenROAD flow (`flow/flow.tcl`). `make benches` runs the block testbenches at tt (of these, rows use only `tdac` and `tdac_step`), and `make cases` regenerates the typical parameter set in `tests/cases/typical.json` from the `params` bench at tt. `make plots` redraws the front-end and eye plots in `doc/` from the last `make lane` run, the TIA layout plot from its GDS and the logic layout plot from the last `make flow` run, and `model/plot_training.py` and `model/plot_margin.py` draw the training trace and the margin plot from a training result and a link run.
+`make lane` runs the typical-corner lane alone: block measurements, the link model, training by the logic in Icarus around the model, and the whole transistor lane on the codes that the logic found. With `SINDUO_LANE_OMA_UAPP` set (for example `SINDUO_LANE_OMA_UAPP=60 make lane`) the far end sends that OMA in µApp, and training, the level corrections and the model eye follow it, while the parameter set stays characterised at 40 µApp. `make gds` draws the TIA with Magic into `build/tia/tia.gds`, its gain loop inside it and also alone in `build/tia/tia_bias.gds`, and `make layout` also writes their extracted netlists to `build/extracted/`. `make logic` runs the logic bench alone and `make flow` takes the logic through the OpenROAD flow (`flow/flow.tcl`). `make benches` runs the block testbenches at tt (of these, rows use only `tdac` and `tdac_step`), and `make cases` regenerates the typical parameter set in `tests/cases/typical.json` from the `params` bench at tt. `make plots` redraws the front-end and eye plots in `doc/` from the last `make lane` run, the TIA layout plot from its GDS and the logic layout plot from the last `make flow` run, and `model/plot_training.py` and `model/plot_margin.py` draw the training trace and the margin plot from a training result and a link run.
 
 The tools are ngspice 45, Icarus Verilog 13, Verilator 5.046, Magic 8.3, OpenROAD and Yosys as installed with OpenROAD-flow-scripts, Python 3 with the packages in `requirements.txt`, KLayout's Python module for the layout plot, and the SKY130 PDK. `.ci/run` installs make, Icarus, Tcl and the Python venv module where they are missing and calls `make test`.
 
