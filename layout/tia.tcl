@@ -610,7 +610,7 @@ set cap_top [lindex [dict get $load_cap mimcap] 3]
 # channel tracks from the bottom, nets apart along x sharing a level, and
 # the three pins' tracks at the top
 set track_width [dict create]
-set levels {{o1 vm x o2} {in1 y} {p q} {nb in2} {t1} {vc} {vcn} {vcp}}
+set levels {{o1 vm x o2} {in1 y} {p q} {nb t1} {in2} {vc} {vcn} {vcp}}
 set channel_top [channel $levels [expr {max($row_top + 1.0, $cap_top + 1.4)}]]
 wire_row
 
