@@ -69,7 +69,7 @@ range: setup
 	    done; \
 	done
 
-BENCHES := tia_ac afe_ac tdac tdac_step sampler_dc demux clock_path
+BENCHES := tia_ac afe_ac tdac tdac_step sampler_dc demux clock_path front_end_drift
 
 benches: setup
 	@for bench in $(BENCHES); do signoff sim signoff/sinduo.toml $$bench --corner tt || exit 1; done

@@ -738,7 +738,7 @@ def prbs_transient(env, codes, bits=None, name="frontend_prbs", zero=I_ZERO, one
         bits = prbs.precode(prbs.prbs7(FIT_BITS))
     nodes = static_codes(codes)
     body = "\n".join([far_end(env, photocurrent(bits, DATA_START, zero, one)), spice.afe_instance(nodes), FAST,
-                      ".save v(afe_p) v(afe_n)"])
+                      f".save v(afe_p) v(afe_n) v({GAIN_LOOP_NODE})"])
     stop = DATA_START + (len(bits) + 1) * UI
     control = "\n".join(["op"] + gain_loop_guard("tia_vcn") + [
         "set wr_singlescale", "set wr_vecnames", f"tran 2p {stop:.4e} 0 {TRAN_STEP:.0e}",

@@ -208,7 +208,7 @@ def lane_run(env, codes, delays, bits, oma=characterise.OMA):
         "rrst rst_source rst 100",
         characterise.output_loads(), spice.lane_instance(nodes), threshold_latches(codes, vdd), characterise.ROBUST,
         # only the probes are kept, because a lane run saving every node took 3 GB
-        f".save {probes}"])
+        f".save {probes} v(xlane.{characterise.GAIN_LOOP_NODE})"])
     results = spice.run(env, "lane", spice.deck_text(env, "sinduo lane, precoded prbs7", body, control))
     spice.need(results, ["ran"], "lane")
     characterise.check_gain_loop(spice.need(results, ["tia_vcn"], "lane")[0], "the lane's operating point")
