@@ -247,7 +247,7 @@ The logic (``rtl/sinduo_logic.sv``) takes ``d``, ``mon``, ``ck200``, ``ck100`` a
      - ro
      - [7:0] second post-cursor fraction measured at bw 0 to 7, unsigned Q0.8, 0xff where none was measured in this training. [8] valid, set where a fraction was measured. [9] full scale, set where the top level's median reached the monitor's full scale at that code. Only a valid code is ever chosen
 
-The reset value of ``bw_target`` lies between the fractions that the typical parameter set gives at bw 4 and bw 5 at vga 1 (0.160 at 0.73 GHz and 0.094 at 0.86 GHz), about 0.78 GHz by interpolation.
+The reset value of ``bw_target`` lies between the fractions that the typical parameter set gives at bw 4 and bw 5 at vga 1 (0.155 at 0.755 GHz and 0.086 at 0.872 GHz), about 0.79 GHz by interpolation.
 
 Training sequence
 ^^^^^^^^^^^^^^^^^
