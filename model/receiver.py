@@ -189,26 +189,85 @@ def misplaced_latches(levels, voltages, vdd):
             if node not in voltages or abs(voltages[node] - level) > 0.1 * vdd]
 
 
-def lane_run(env, codes, delays, bits, oma=characterise.OMA):
+LANE_PROBES = " ".join([f"v(d{i})" for i in range(16)] + ["v(ck200)", "v(xlane.afe_p)", "v(xlane.afe_n)"]
+                       + [f"v(xlane.clk{k})" for k in range(4)] + ["i(vsupply)"])
+LANE_LOOP = f"xlane.{characterise.GAIN_LOOP_NODE}"
+
+
+def lane_body(env, codes, delays, bits, oma, start, saved=True):
+    """the lane deck's circuit, with the lines that steer its operating point"""
     vdd = env["vdd"]
     nodes = characterise.static_codes(codes)
     nodes.update({"rst": "rst"})
-    # the first strobe comes about half a word after COLLECT_START
-    stop = max(COLLECT_START + (WORDS - 0.5) * 4 * PERIOD + 1.5e-9, EYE_START + (EYE_BITS + 1) * UI)
-    probes = " ".join([f"v(d{i})" for i in range(16)] + ["v(ck200)", "v(xlane.afe_p)", "v(xlane.afe_n)"]
-                      + [f"v(xlane.clk{k})" for k in range(4)] + ["i(vsupply)"])
-    loop = f"xlane.{characterise.GAIN_LOOP_NODE}"
-    control = "\n".join(["op"] + characterise.gain_loop_guard("tia_vcn", loop) + [
-        "set wr_singlescale", "set wr_vecnames", f"tran 2p {stop:.4e} 0 {characterise.MAX_STEP:.0e}",
-        f"wrdata lane.txt {probes}", 'echo "@ ran 1"'])
-    body = "\n".join([
+    lines = [
         characterise.far_end(env, characterise.photocurrent(bits, DATA_START, *characterise.light_levels(oma))),
         characterise.clock_sources(delays, vdd),
         f"vrst rst_source 0 pwl(0 {vdd:.6g} {RESET_END:.4e} {vdd:.6g} {RESET_END + 50e-12:.4e} 0)",
         "rrst rst_source rst 100",
-        characterise.output_loads(), spice.lane_instance(nodes), threshold_latches(codes, vdd), characterise.ROBUST,
+        characterise.output_loads(), spice.lane_instance(nodes), threshold_latches(codes, vdd)] + start
+    if saved:
         # only the probes are kept, because a lane run saving every node took 3 GB
-        f".save {probes} v(xlane.{characterise.GAIN_LOOP_NODE})"])
+        lines.append(f".save {LANE_PROBES} v({LANE_LOOP})")
+    return "\n".join(lines)
+
+
+def start_trials(vcn):
+    """steering lines of each try at the lane's operating point: the deck as it is, then with the gain
+    loop's control set where the first try found it, then with more iterations of the direct solve too"""
+    trials = [[characterise.ROBUST]]
+    if vcn is not None:
+        trials.append([characterise.ROBUST, f".nodeset v({LANE_LOOP})={vcn:.6g}"])
+        trials.append([characterise.ROBUST + " itl1=500", f".nodeset v({LANE_LOOP})={vcn:.6g}"])
+    return trials
+
+
+def lane_start(env, codes, delays, bits, oma):
+    """steering lines under which the lane's operating point holds every threshold DAC latch at its code
+
+    Since the TIA holds its gain with a loop, the lane's operating point often needs dynamic gmin
+    stepping, which does not keep to the nodeset, and whether the latches end at their codes depends
+    on its path. Operating points alone are tried first, at about 20 CPU s each, and the transient
+    takes the first steering that holds every latch and the loop.
+    """
+    vdd = env["vdd"]
+    levels = latch_levels(codes, vdd)
+    names = sorted(levels)
+    control = "\n".join(["op", f'echo "@ tia_vcn $&v({LANE_LOOP})"']
+                         + [f'echo "@ latch{n} $&v({node})"' for n, node in enumerate(names)])
+    first_vcn, misses = None, []
+    for n in range(3):
+        trials = start_trials(first_vcn)
+        if n >= len(trials):
+            break
+        start = trials[n]
+        name = f"lane_start{n}"
+        results = spice.run(env, name, spice.deck_text(env, "sinduo lane, operating point",
+                                                         lane_body(env, codes, delays, bits, oma, start, False), control))
+        vcn = spice.need(results, ["tia_vcn"], name)[0]
+        voltages = dict(zip(names, spice.need(results, [f"latch{k}" for k in range(len(names))], name)))
+        if n == 0:
+            first_vcn = vcn if (characterise.GAIN_LOOP_RANGE_V[0] <= vcn <= characterise.GAIN_LOOP_RANGE_V[1]) else None
+        misplaced = misplaced_latches(levels, voltages, vdd)
+        try:
+            characterise.check_gain_loop(vcn, name)
+        except MeasureError as error:
+            misses.append(str(error))
+            continue
+        if not misplaced:
+            return start
+        misses.append(f"{name} left {len(misplaced)} latch nodes away from their codes")
+    raise MeasureError("no operating point of the lane held its threshold latches and gain loop: " + "; ".join(misses))
+
+
+def lane_run(env, codes, delays, bits, oma=characterise.OMA):
+    vdd = env["vdd"]
+    # the first strobe comes about half a word after COLLECT_START
+    stop = max(COLLECT_START + (WORDS - 0.5) * 4 * PERIOD + 1.5e-9, EYE_START + (EYE_BITS + 1) * UI)
+    start = lane_start(env, codes, delays, bits, oma)
+    control = "\n".join(["op"] + characterise.gain_loop_guard("tia_vcn", LANE_LOOP) + [
+        "set wr_singlescale", "set wr_vecnames", f"tran 2p {stop:.4e} 0 {characterise.MAX_STEP:.0e}",
+        f"wrdata lane.txt {LANE_PROBES}", 'echo "@ ran 1"'])
+    body = lane_body(env, codes, delays, bits, oma, start)
     results = spice.run(env, "lane", spice.deck_text(env, "sinduo lane, precoded prbs7", body, control))
     spice.need(results, ["ran"], "lane")
     characterise.check_gain_loop(spice.need(results, ["tia_vcn"], "lane")[0], "the lane's operating point")
@@ -216,11 +275,11 @@ def lane_run(env, codes, delays, bits, oma=characterise.OMA):
     ignored = ignored_settings(log)
     if ignored:
         raise MeasureError(f"the lane run left out the initial state of {', '.join(ignored)}")
-    start = initial_solution(log)
-    misplaced = misplaced_latches(latch_levels(codes, vdd), start, vdd)
+    initial = initial_solution(log)
+    misplaced = misplaced_latches(latch_levels(codes, vdd), initial, vdd)
     if misplaced:
         raise MeasureError(f"the lane run started {', '.join(misplaced)} away from the threshold codes")
-    characterise.check_gain_loop(start.get(loop), "the lane's initial solution")
+    characterise.check_gain_loop(initial.get(LANE_LOOP), "the lane's initial solution")
     wave = measure.read_wrdata(os.path.join(env["dir"], "lane.txt"))
     if wave["time"][-1] < stop * 0.999:
         raise MeasureError(f"the lane waveform ends at {wave['time'][-1] * 1e9:.2f} ns, before {stop * 1e9:.2f} ns")

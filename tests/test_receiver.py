@@ -373,3 +373,56 @@ def test_generator_missing_netlist(tmp_path):
     env = {"netlist": str(tmp_path / "absent.spice"), "corner": "tt", "temp": 27.0, "vdd": 1.8}
     with pytest.raises(OSError):
         receiver.generator(env, "params")
+
+
+# the lane's operating point
+
+START_ENV = {"header": "h.spice", "netlist": "n.spice", "dir": ".", "vdd": 1.8, "corner": "tt", "temp": 27.0,
+             "temp_override": False}
+START_CODES = {"idac": 60, "bw": 3, "vga": 1, "mute": 0, "thh": 46, "thl": 44, "thm": 46}
+
+
+def start_results(vcn, wrong=()):
+    """echoes of an operating point of the lane, with the latch nodes in wrong flipped"""
+    levels = receiver.latch_levels(START_CODES, 1.8)
+    results = {"tia_vcn": vcn}
+    for n, node in enumerate(sorted(levels)):
+        results[f"latch{n}"] = 1.8 - levels[node] if node in wrong else levels[node]
+    return results
+
+
+def run_start(monkeypatch, answers):
+    import spice
+    decks = []
+
+    def run(env, name, text):
+        decks.append((name, text))
+        return answers[len(decks) - 1]
+    monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(receiver.characterise, "photocurrent", lambda *args, **kwargs: "dc 0")
+    monkeypatch.setattr(receiver.characterise, "clock_sources", lambda *args, **kwargs: "")
+    return receiver.lane_start(START_ENV, START_CODES, [0.0] * 4, [0, 1], 40e-6), decks
+
+
+def test_lane_start_takes_the_deck_as_it_is_when_the_latches_hold(monkeypatch):
+    start, decks = run_start(monkeypatch, [start_results(0.904)])
+    assert start == [receiver.characterise.ROBUST]
+    assert len(decks) == 1 and ".save" not in decks[0][1]
+
+
+def test_lane_start_sets_the_loop_where_the_first_try_found_it(monkeypatch):
+    node = "xlane.xafe.xth.xlb2.q"
+    start, decks = run_start(monkeypatch, [start_results(0.904, wrong=[node]), start_results(0.904)])
+    assert start == [receiver.characterise.ROBUST, ".nodeset v(xlane.xafe.xtia.vcn)=0.904"]
+    assert len(decks) == 2 and ".nodeset v(xlane.xafe.xtia.vcn)=0.904" in decks[1][1]
+
+
+def test_lane_start_with_no_good_try_fails(monkeypatch):
+    node = "xlane.xafe.xth.xlb2.q"
+    with pytest.raises(MeasureError):
+        run_start(monkeypatch, [start_results(0.904, wrong=[node])] * 3)
+
+
+def test_lane_start_refuses_a_spurious_loop(monkeypatch):
+    with pytest.raises(MeasureError):
+        run_start(monkeypatch, [start_results(0.49)] * 3)
