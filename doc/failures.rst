@@ -45,6 +45,9 @@ Spurious operating points of the gain loop
 Bank sized with a fixed idac
    The feedback bank was first sized on a scratch front-end deck with idac at code 57 at every corner, which put slow-cold at 0.71 GHz on code 0. With idac balanced as training balances it, the trim bench gave 0.95 GHz there at −40 °C. The code 0 resistor and the unit were lengthened on the trim bench's own figures.
 
+Threshold latches after gmin stepping
+   With the gain loop in the TIA, the lane's operating point at tt needed dynamic gmin stepping, which does not keep to a nodeset, and it left 36 nodes of the threshold DAC latches away from their codes, so the bench stopped. A nodeset of the loop's control at the value the solver itself found (0.904 V) held them, one at 0.85 V did not. The lane bench now runs operating points alone before the transient, first with the deck as it is, then with the loop's control set where the first try found it, then with more iterations of the direct solve, and the transient takes the first that holds every latch and the loop.
+
 Temperature loop of the drift deck
    A ``foreach temp`` loop around ``option temp=$temp`` made ngspice report a string given for a real option at every step, which voids the run under sign-off. The loop variable is now ``celsius``.
 
