@@ -45,6 +45,9 @@ Spurious operating points of the gain loop
 Bank sized with a fixed idac
    The feedback bank was first sized on a scratch front-end deck with idac at code 57 at every corner, which put slow-cold at 0.71 GHz on code 0. With idac balanced as training balances it, the trim bench gave 0.95 GHz there at −40 °C. The code 0 resistor and the unit were lengthened on the trim bench's own figures.
 
+Lower target gain against the gain step
+   Lowering the gain loop's target from 1.875 to 1.77, with the bank rescaled to the same bandwidths, cut the extracted TIA's peaking at slow-cold from 1.90 to 1.26 dB and its transimpedance by about 15 %. With less gain ahead of it the logic's gain step then chose vga 2 at ff and 27 °C, where the VGA peaks, and the bandwidth step kept bw 3 at 0.65 GHz, below the 0.68 GHz floor (trim bench). The target is back at 1.875, and the peaking at slow-cold stays in ``signoff/pending``.
+
 Threshold latches after gmin stepping
    With the gain loop in the TIA, the lane's operating point at tt needed dynamic gmin stepping, which does not keep to a nodeset, and it left 36 nodes of the threshold DAC latches away from their codes, so the bench stopped. A nodeset of the loop's control at the value the solver itself found (0.904 V) held them, one at 0.85 V did not. The lane bench now runs operating points alone before the transient, first with the deck as it is, then with the loop's control set where the first try found it, then with more iterations of the direct solve, and the transient takes the first that holds every latch and the loop.
 
