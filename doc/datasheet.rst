@@ -703,45 +703,11 @@ Training succeeds over the OMA range below, at 10 dB extinction ratio, from ``ma
 
 With the schematic TIA (range recorded in commit 4794ff4), training at ss stopped at 10 µApp with PRBS errors (0x86), and the other ends were as above.
 
-The whole transistor lane was run at the ends of these ranges on commit d45759b, each from a copy of the project with the far end's OMA changed and ``signoff sim`` of the ``lane`` bench at the corner, outside CI. Each run trains the logic on the model at that OMA and carries 128 bits through the extracted TIA and the schematic blocks.
+The whole transistor lane was last run at the ends of the trainable range at every corner with the TIA before its gain loop (commit d45759b). With the present TIA it was run at tt only, at the OMAs below.
 
-.. list-table:: Lane at the ends of the range (extracted TIA, other blocks schematic, 128 bits each)
-   :header-rows: 1
+The lane bench also runs at another OMA when ``SINDUO_LANE_OMA_UAPP`` is set, with the parameter set still characterised at 40 µApp. The logic trains on the model at that OMA, and the model eye takes level corrections by bit history fitted from a front-end transient at the same OMA, at the codes that the logic found for the lane. Runs at tt on commit 23b67b2, outside CI (extracted TIA with its gain loop, other blocks schematic, 128 bits each):
 
-   * - Corner and OMA
-     - Bit errors
-     - Eye (mV)
-     - Linear front-end fit (mV rms)
-   * - ss, 10 µApp
-     - 0
-     - 61.4
-     - 6.2
-   * - ss, 60 µApp
-     - 0
-     - 78.3
-     - 21.5
-   * - tt, 60 µApp
-     - 0
-     - 87.3
-     - 34.9
-   * - tt, 80 µApp
-     - 10
-     - 53.4
-     - 43.9
-   * - ff, 60 µApp
-     - 0
-     - 54.0
-     - 37.0
-   * - ff, 80 µApp
-     - 33
-     - 48.4
-     - 65.7
-
-At 80 µApp the transistor eye stays open, but the TIA compresses the top level, and the model's linear front end misses the lane by 44 to 66 mV rms, so the thresholds that training placed on the model do not fit the transistor levels. The lane is therefore specified up to 60 µApp OMA. Whether the logic, training on the transistor lane itself, would find working codes at 80 µApp was not run, because no bench closes the logic's loop around the transistors.
-
-The lane bench also runs at another OMA when ``SINDUO_LANE_OMA_UAPP`` is set, with the parameter set still characterised at 40 µApp. The logic trains on the model at that OMA, and the model eye takes level corrections by bit history fitted from a front-end transient at the same OMA. Runs at tt on commit cf0e372, outside CI (extracted TIA, other blocks schematic, 128 bits each):
-
-.. list-table:: Lane against the model over OMA at tt
+.. list-table:: Lane against the model over OMA at tt, on the lane's own codes
    :header-rows: 1
 
    * - OMA (µApp)
@@ -750,30 +716,37 @@ The lane bench also runs at another OMA when ``SINDUO_LANE_OMA_UAPP`` is set, wi
      - Lane eye (mV)
      - Model eye (mV)
      - Difference (%)
-     - Model eye without the history corrections (mV)
+     - Linear model eye (mV)
    * - 20
-     - 34, 4, 3, 43, 38
+     - 34, 4, 2, 33, 38
      - 0
-     - 122.4
-     - 123.5
-     - 0.9
-     - 120.2
+     - 90.0
+     - 90.3
+     - 0.3
+     - 95.1
+   * - 40
+     - 61, 4, 1, 46, 44
+     - 0
+     - 85.4
+     - 87.8
+     - 2.8
+     - 116.9
    * - 60
-     - 86, 4, 1, 49, 50
-     - 0
-     - 86.9
-     - 81.5
-     - 6.2
-     - 120.1
+     - 87, 4, 0, 42, 43
+     - 21
+     - 52.8
+     - 55.9
+     - 5.8
+     - 110.5
    * - 80
-     - 112, 4, 0, 40, 42
-     - 17
-     - 52.2
-     - 48.1
-     - 7.8
-     - 100.9
+     - training stopped with cause 0x45 (gain, too strong)
+     -
+     -
+     -
+     -
+     -
 
-The model follows the lane within 20 % at 20 and 60 µApp only with corrections fitted at the same OMA; the parameter set that training uses has none, and its linear front end reads 38 % high at 60 µApp. The link judges the trained codes on the front end's dc transfer instead. At 80 µApp the samples of the compressed outer level next to the low threshold spread over 74.6 to 90.0 mV, across the threshold's nominal 83.5 mV (from the DAC line, without the sampler offsets and trims). The link budget on the linear front end predicted no errors there (1e-40). On the front end's dc transfer, taken outside CI on the tt parameter set and codes of the link run in the rehearsal of commit d25063c, it gives 9e-3 at 80 µApp (about one error in 128 bits against the lane's 17), and 3.2e-13 at 20 µApp and 2.7e-16 at 60 µApp, where the lane gave none.
+The TIA now holds its stage gain at about 1.875 with a bank shifted to more feedback resistance, so at the trained code it gives about 30 % more transimpedance than before and compresses the top level from a lower OMA. At 60 µApp the eye stays open but the thresholds that training placed on the linear model do not fit the compressed levels, and at 80 µApp no VGA code keeps the outer levels inside the samplers' range, so training stops with its cause. The model follows the lane within 6 % on the lane's own codes at every OMA run. The link budget's BER on these codes, with a dc transfer swept at them, was not run.
 
 Logic bench
 ^^^^^^^^^^^
@@ -819,18 +792,17 @@ The loss of signal is detected after a whole period without a middle sample, so 
 Crossed corners
 ^^^^^^^^^^^^^^^
 
-Each block's shortest bench was run once outside CI at slow and cold (ss, 1.71 V, −40 °C), fast and hot at low supply (ff, 1.71 V, 125 °C) and with passives against transistors (ss with res and cap low, ff with res and cap high, at 27 °C). The demux and the clock path work at every crossing. The TIA's rows come from ``tia_peaking`` on its extraction at commit a1e5d51 (the ss crossings at 1.71 V), the others from the schematic blocks of the previous release. The misses below are listed in ``signoff/pending``.
+The lock holds two corners inside the specified range besides tt, ss and ff: sscold (ss, 1.71 V, −40 °C, res and cap low) and ffhot (ff, 1.89 V, 125 °C, res and cap high). ``afe_bandwidth`` at three temperatures, ``tdac_common_mode``, ``tdac_glitch``, ``tia_drift``, ``afe_drift``, the TIA's own rows and the sampler's mismatch run (at tt and sscold) run at them in CI, while the lane and link rows stay at tt, ss and ff. Other crossings were run once outside CI on each block's shortest bench, with the schematic blocks of the previous release. The misses below are listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
 
-   * - Crossing
+   * - Corner or crossing
      - Miss
-   * - ff, res and cap high
-     - the AFE at the TIA's widest code reached 0.67 GHz with the schematic TIA, below the 0.68 GHz floor of the bandwidth row, and the extracted TIA alone reaches 0.69 GHz there
-   * - ss, 1.71 V, −40 °C
-     - the s2d and VGA starve (21 µA and 0.17 mA), the VGA gain falls by 5 to 9 dB and its bandwidth to 1.1 to 1.4 GHz, the extracted TIA peaks by 1.44 dB at code 7, the sampler trim spans ±23 mV, and the threshold DAC settles slowly with 3.6 LSB of INL
-   * - ss, res and cap low
-     - the extracted TIA peaks by 2.45 dB at code 7 and 1.66 dB at code 6, the sampler trim spans ±30 mV, and the threshold step glitch is 0.28 LSB
+   * - sscold
+     - the extracted TIA peaks by 1.90 dB at code 7 and 1.18 dB at code 6 against 1 dB, the s2d and VGA starve (21 µA and 0.17 mA), the VGA gain falls by 5 to 9 dB and its bandwidth to 1.1 to 1.4 GHz, the sampler trim spans ±23 mV, and the threshold DAC settles slowly with 3.6 LSB of INL
+   * - ss, res and cap low, 27 °C
+     - the sampler trim spans ±30 mV, and the threshold step glitch is 0.28 LSB
    * - ff, 1.71 V, 125 °C
      - the threshold step glitch is 0.50 LSB
+
