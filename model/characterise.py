@@ -86,6 +86,29 @@ GAIN_LOOP_NODE = "xafe.xtia.vcn"
 GAIN_LOOP_RANGE_V = (0.6, 1.3)
 
 
+# operating point of the gain loop's nodes, close at every corner; without it the direct solve too
+# ended on states with the reference string hundreds of volts outside the rails
+GAIN_LOOP_START_V = {"vm": 0.85, "in1": 0.88, "in2": 0.82, "tp": 0.9, "bt": 0.8, "o1": 0.8, "o2": 0.9,
+                     "p": 0.85, "q": 0.85, "nb": 0.8}
+
+
+def extracted_cells(netlist):
+    """cells that the netlist takes from a layout; a netlist that cannot be read stops the bench"""
+    try:
+        return spice.extracted_cells(netlist)
+    except OSError as error:
+        raise MeasureError(f"cannot read the netlist {netlist}: {error}") from error
+
+
+def gain_loop_nodeset(tia, netlist):
+    """.nodeset line that starts the TIA's gain loop near its operating point, for the TIA instance tia,
+    whose loop nodes the extraction names xbias_NET and the schematic xbias.NET"""
+    joint = "_" if "tia" in extracted_cells(netlist) else "."
+    settings = [f"v({tia}.vcn)=0.85", f"v({tia}.vcp)=0.9"]
+    settings += [f"v({tia}.xbias{joint}{net})={level:g}" for net, level in GAIN_LOOP_START_V.items()]
+    return ".nodeset " + " ".join(settings)
+
+
 def gain_loop_guard(name, node=GAIN_LOOP_NODE):
     """control lines after an operating point: outside the loop's range it is solved again with source
     stepping, which every later analysis of the deck keeps, and vcn is echoed under name"""
@@ -241,7 +264,7 @@ def front_end_circuit(env, codes):
              "xidac_probe probe idac0 idac1 idac2 idac3 idac4 idac5 idac6 vbn_probe vbp_probe supply 0 idac",
              "vprobe probe 0 dc 0.9"]
     return "\n".join([far_end(env, f"dc {I_MEAN:.6e} ac 1"), sources, spice.afe_instance(nodes)] + probe
-                     + [".option klu"])
+                     + [gain_loop_nodeset("xafe.xtia", env["netlist"]), ".option klu"])
 
 
 DC_REPORT = ("let afe = v(afe_p) - v(afe_n)\n"
@@ -738,7 +761,7 @@ def prbs_transient(env, codes, bits=None, name="frontend_prbs", zero=I_ZERO, one
         bits = prbs.precode(prbs.prbs7(FIT_BITS))
     nodes = static_codes(codes)
     body = "\n".join([far_end(env, photocurrent(bits, DATA_START, zero, one)), spice.afe_instance(nodes), FAST,
-                      f".save v(afe_p) v(afe_n) v({GAIN_LOOP_NODE})"])
+                      gain_loop_nodeset("xafe.xtia", env["netlist"]), f".save v(afe_p) v(afe_n) v({GAIN_LOOP_NODE})"])
     stop = DATA_START + (len(bits) + 1) * UI
     control = "\n".join(["op"] + gain_loop_guard("tia_vcn") + [
         "set wr_singlescale", "set wr_vecnames", f"tran 2p {stop:.4e} 0 {TRAN_STEP:.0e}",

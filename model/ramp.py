@@ -111,7 +111,8 @@ def dc_conditions(env, params, plan, bw=3, vga=1, step=8, name="ramp_dc"):
              "vprobe probe 0 dc 0.9"]
     # without the samplers the swept dc outputs at tt moved by 1 mV at most, and the deck set up in a third
     # of the time
-    body = "\n".join([characterise.far_end(env, f"dc {I_MEAN:.6e}"), sources, front_end_alone(nodes)] + probe)
+    body = "\n".join([characterise.far_end(env, f"dc {I_MEAN:.6e}"), sources, front_end_alone(nodes)] + probe
+                     + [characterise.gain_loop_nodeset("xafe.xtia", env["netlist"])])
     report = ("let afe = v(afe_p) - v(afe_n)\nlet afe_cm = (v(afe_p) + v(afe_n)) / 2\n"
               "let th_h = v(th_hp) - v(th_hn)\nlet th_l = v(th_lp) - v(th_ln)\n"
               "let th_m = v(th_mp) - v(th_mn)\nlet th_cm = (v(th_hp) + v(th_hn)) / 2\n"
@@ -182,7 +183,8 @@ def dc_transfers(env, dc, idac, plan, name="ramp_transfer"):
     half a CPU s, and a change of code several, so only the trained codes are swept.
     """
     nodes, sources = front_end_codes(env, idac, plan)
-    body = "\n".join([characterise.far_end(env, f"dc {I_MEAN:.6e}"), sources, front_end_alone(nodes)])
+    body = "\n".join([characterise.far_end(env, f"dc {I_MEAN:.6e}"), sources, front_end_alone(nodes),
+                      characterise.gain_loop_nodeset("xafe.xtia", env["netlist"])])
     steps = []
     for temp, vdd, codes in plan:
         line = dc[(temp, vdd)]
@@ -246,7 +248,7 @@ def ac_conditions(env, idac, plan, dc, name="ramp_ac", noise_codes=None, offset_
                     f"noise v(afe_p,afe_n) iph dec {characterise.NOISE_POINTS} {characterise.NOISE_START:.3e} "
                     f"{characterise.NOISE_STOP:.3e}",
                     "setplot", f'echo "@ noise_{label} $&onoise_total"', "destroy all"]
-    text = spice.deck_text(env, "sinduo ramp conditions, ac and noise", "\n".join(circuit + [".option klu"]),
+    text = spice.deck_text(env, "sinduo ramp conditions, ac and noise", "\n".join(circuit + [characterise.gain_loop_nodeset("xafe.xtia", env["netlist"]), ".option klu"]),
                            "\n".join(small_signal + noise))
     results = spice.run(env, name, text)
 

@@ -204,55 +204,48 @@ def lane_body(env, codes, delays, bits, oma, start, saved=True):
         characterise.clock_sources(delays, vdd),
         f"vrst rst_source 0 pwl(0 {vdd:.6g} {RESET_END:.4e} {vdd:.6g} {RESET_END + 50e-12:.4e} 0)",
         "rrst rst_source rst 100",
-        characterise.output_loads(), spice.lane_instance(nodes), threshold_latches(codes, vdd)] + start
+        characterise.output_loads(), spice.lane_instance(nodes), threshold_latches(codes, vdd),
+        characterise.gain_loop_nodeset("xlane.xafe.xtia", env["netlist"])] + start
     if saved:
         # only the probes are kept, because a lane run saving every node took 3 GB
         lines.append(f".save {LANE_PROBES} v({LANE_LOOP})")
     return "\n".join(lines)
 
 
-def start_trials(vcn):
-    """steering lines of each try at the lane's operating point: the deck as it is, then with the gain
-    loop's control set where the first try found it, then with more iterations of the direct solve too"""
-    trials = [[characterise.ROBUST]]
-    if vcn is not None:
-        trials.append([characterise.ROBUST, f".nodeset v({LANE_LOOP})={vcn:.6g}"])
-        trials.append([characterise.ROBUST + " itl1=500", f".nodeset v({LANE_LOOP})={vcn:.6g}"])
-    return trials
+def start_trials():
+    """steering lines of each try at the lane's operating point: the deck as it is, then with more
+    iterations of the direct solve"""
+    return [[characterise.ROBUST], [characterise.ROBUST + " itl1=500"]]
 
 
 def lane_start(env, codes, delays, bits, oma):
     """steering lines under which the lane's operating point holds every threshold DAC latch at its code
+    and the TIA's gain loop in its working range
 
-    Since the TIA holds its gain with a loop, the lane's operating point often needs dynamic gmin
-    stepping, which does not keep to the nodeset, and whether the latches end at their codes depends
-    on its path. Operating points alone are tried first, at about 20 CPU s each, and the transient
-    takes the first steering that holds every latch and the loop.
+    Since the TIA holds its gain with a loop, the lane's operating point can need dynamic gmin stepping,
+    which does not keep to the nodeset, so whether the latches end at their codes depends on its path.
+    Operating points alone are tried first, at about 20 CPU s each, and the transient takes the first
+    steering that holds every latch and the loop.
     """
     vdd = env["vdd"]
     levels = latch_levels(codes, vdd)
     names = sorted(levels)
     control = "\n".join(["op", f'echo "@ tia_vcn $&v({LANE_LOOP})"']
                          + [f'echo "@ latch{n} $&v({node})"' for n, node in enumerate(names)])
-    first_vcn, misses = None, []
-    for n in range(3):
-        trials = start_trials(first_vcn)
-        if n >= len(trials):
-            break
-        start = trials[n]
+    misses = []
+    for n, start in enumerate(start_trials()):
         name = f"lane_start{n}"
-        results = spice.run(env, name, spice.deck_text(env, "sinduo lane, operating point",
-                                                         lane_body(env, codes, delays, bits, oma, start, False), control))
+        text = spice.deck_text(env, "sinduo lane, operating point",
+                               lane_body(env, codes, delays, bits, oma, start, False), control)
+        results = spice.run(env, name, text)
         vcn = spice.need(results, ["tia_vcn"], name)[0]
         voltages = dict(zip(names, spice.need(results, [f"latch{k}" for k in range(len(names))], name)))
-        if n == 0:
-            first_vcn = vcn if (characterise.GAIN_LOOP_RANGE_V[0] <= vcn <= characterise.GAIN_LOOP_RANGE_V[1]) else None
-        misplaced = misplaced_latches(levels, voltages, vdd)
         try:
             characterise.check_gain_loop(vcn, name)
         except MeasureError as error:
             misses.append(str(error))
             continue
+        misplaced = misplaced_latches(levels, voltages, vdd)
         if not misplaced:
             return start
         misses.append(f"{name} left {len(misplaced)} latch nodes away from their codes")

@@ -450,3 +450,16 @@ def test_first_operating_point_reports_the_gain_loop():
     steps = characterise.dc_steps(1.8)
     assert steps[0] == "op"
     assert steps[1:7] == characterise.gain_loop_guard("tia_vcn")
+
+
+@pytest.mark.real_netlist
+def test_gain_loop_nodeset_follows_the_netlist(tmp_path):
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text("* tia, extracted by Magic\n.subckt tia in out\n.ends\n")
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(".subckt tia in out\n.ends\n")
+    assert "v(xafe.xtia.xbias_tp)=0.9" in characterise.gain_loop_nodeset("xafe.xtia", str(extracted))
+    assert "v(xafe.xtia.xbias.tp)=0.9" in characterise.gain_loop_nodeset("xafe.xtia", str(schematic))
+    assert characterise.gain_loop_nodeset("xafe.xtia", str(schematic)).startswith(".nodeset v(xafe.xtia.vcn)=0.85 ")
+    with pytest.raises(MeasureError):
+        characterise.gain_loop_nodeset("xafe.xtia", str(tmp_path / "absent.spice"))

@@ -380,6 +380,7 @@ def test_generator_missing_netlist(tmp_path):
 START_ENV = {"header": "h.spice", "netlist": "n.spice", "dir": ".", "vdd": 1.8, "corner": "tt", "temp": 27.0,
              "temp_override": False}
 START_CODES = {"idac": 60, "bw": 3, "vga": 1, "mute": 0, "thh": 46, "thl": 44, "thm": 46}
+FLIPPED = ["xlane.xafe.xth.xlb2.q"]
 
 
 def start_results(vcn, wrong=()):
@@ -404,25 +405,24 @@ def run_start(monkeypatch, answers):
     return receiver.lane_start(START_ENV, START_CODES, [0.0] * 4, [0, 1], 40e-6), decks
 
 
-def test_lane_start_takes_the_deck_as_it_is_when_the_latches_hold(monkeypatch):
+def test_lane_start_takes_the_deck_as_it_is_when_latches_and_loop_hold(monkeypatch):
     start, decks = run_start(monkeypatch, [start_results(0.904)])
     assert start == [receiver.characterise.ROBUST]
     assert len(decks) == 1 and ".save" not in decks[0][1]
+    assert ".nodeset v(xlane.xafe.xtia.vcn)=0.85 " in decks[0][1]
 
 
-def test_lane_start_sets_the_loop_where_the_first_try_found_it(monkeypatch):
-    node = "xlane.xafe.xth.xlb2.q"
-    start, decks = run_start(monkeypatch, [start_results(0.904, wrong=[node]), start_results(0.904)])
-    assert start == [receiver.characterise.ROBUST, ".nodeset v(xlane.xafe.xtia.vcn)=0.904"]
-    assert len(decks) == 2 and ".nodeset v(xlane.xafe.xtia.vcn)=0.904" in decks[1][1]
+def test_lane_start_solves_longer_when_the_latches_move(monkeypatch):
+    start, decks = run_start(monkeypatch, [start_results(0.904, FLIPPED), start_results(0.904)])
+    assert start == [receiver.characterise.ROBUST + " itl1=500"]
+    assert len(decks) == 2 and "itl1=500" in decks[1][1]
 
 
 def test_lane_start_with_no_good_try_fails(monkeypatch):
-    node = "xlane.xafe.xth.xlb2.q"
     with pytest.raises(MeasureError):
-        run_start(monkeypatch, [start_results(0.904, wrong=[node])] * 3)
+        run_start(monkeypatch, [start_results(0.904, FLIPPED)] * 2)
 
 
 def test_lane_start_refuses_a_spurious_loop(monkeypatch):
     with pytest.raises(MeasureError):
-        run_start(monkeypatch, [start_results(0.49)] * 3)
+        run_start(monkeypatch, [start_results(0.49), start_results(1.795)])
