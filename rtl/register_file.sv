@@ -1,7 +1,7 @@
 `timescale 1ns/1ps
 
 module register_file #(
-  parameter logic [7:0] BW_TARGET = 8'd35
+  parameter logic [7:0] BW_TARGET = 8'd32
 ) (
   input  logic        clk,
   input  logic        rst_n,

@@ -2,7 +2,7 @@
 
 module sinduo_logic #(
   // h2 fraction between bw 4 and bw 5 of the typical model at vga 1, about 0.78 GHz
-  parameter logic [7:0]  BW_TARGET   = 8'd35,
+  parameter logic [7:0]  BW_TARGET   = 8'd32,
   parameter int unsigned SETTLE      = 8,
   parameter int unsigned LEVEL_LIMIT = 110
 ) (

@@ -42,14 +42,14 @@ xbias vcn vcn vcp vdd vss tia_bias
 
 * feedback bank
 * every code branch is a copy of one resistor and switch unit, so the steps are equal in conductance
-xrf in out vss sky130_fd_pr__res_high_po w=0.35 l=11.3   ; code 0 value, keeps slow-cold with low resistors under 0.92 GHz at -40 C, minimum width for low capacitance
-xrb0 in f0 vss sky130_fd_pr__res_high_po w=0.35 l=71   ; unit step less the switch resistance, puts fast-hot with high resistors at 0.82 GHz on code 7
+xrf in out vss sky130_fd_pr__res_high_po w=0.35 l=9.66   ; code 0 value, keeps slow-cold with low resistors under 0.92 GHz at -40 C, minimum width for low capacitance
+xrb0 in f0 vss sky130_fd_pr__res_high_po w=0.35 l=60.7   ; unit step less the switch resistance, brings fast-hot with high resistors into the window on codes 6 and 7
 xsn0 out b0 f0 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; switch at the low impedance end, lvt for mid-rail
 xsp0 out b0n f0 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; pairs with the nfet switch
-xrb1 in f1 vss sky130_fd_pr__res_high_po w=0.35 l=71 m=2   ; two units
+xrb1 in f1 vss sky130_fd_pr__res_high_po w=0.35 l=60.7 m=2   ; two units
 xsn1 out b1 f1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; two units
 xsp1 out b1n f1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; two units
-xrb2 in f2 vss sky130_fd_pr__res_high_po w=0.35 l=71 m=4   ; four units
+xrb2 in f2 vss sky130_fd_pr__res_high_po w=0.35 l=60.7 m=4   ; four units
 xsn2 out b2 f2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; four units
 xsp2 out b2n f2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; four units
 

@@ -10,10 +10,10 @@ xr2 in2 o2 vcn vcp vdd vss tia_replica
 * reference string about the trip point
 * the legs that set the ratio are xhigh_po of one width, so it holds over temperature and resistor corner
 xrt vdd tp vss sky130_fd_pr__res_xhigh_po w=0.35 l=38   ; about 3 uA of string current
-xro1 tp in1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=2.23   ; sets the target gain near 1.875 at tt
+xro1 tp in1 vss sky130_fd_pr__res_xhigh_po w=0.69 l=1.95   ; sets the target gain near 1.77 at tt, which peaks less at slow-cold and compresses the top level less
 xri1 in1 vm vss sky130_fd_pr__res_xhigh_po w=0.69 l=2.6   ; about 27 mV of drive either side of the trip point
 xri2 vm in2 vss sky130_fd_pr__res_xhigh_po w=0.69 l=2.6   ; as xri1
-xro2 in2 bt vss sky130_fd_pr__res_xhigh_po w=0.69 l=2.23   ; as xro1
+xro2 in2 bt vss sky130_fd_pr__res_xhigh_po w=0.69 l=1.95   ; as xro1
 xrb bt vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=38   ; as xrt
 
 * error nodes
