@@ -125,7 +125,7 @@ TIA gain loop
 
 Each TIA stage is an lvt inverter loaded by a diode-connected inverter, so its gain is the ratio of the two inverters' transconductances less the output conductance. Left to its devices that ratio falls hot and at low supply, and the front end lost 42 % of its bandwidth at ss from −40 to 125 °C. Each load is therefore split into a fixed half, 0.65 of the width of the single diode it replaces, and a starved half of the same width, whose sources return through series devices twice as wide on ``vcn`` (nfet) and ``vcp`` (pfet). A higher ``vcn`` adds load and lowers the gain.
 
-``tia_bias`` sets ``vcn``. Three replicas of a quarter of stage 3, finger for finger, share ``vcn`` and ``vcp``. One has its input tied to its output and gives the trip point ``vm``. A string of ``res_xhigh_po`` from vdd to vss, centred on ``vm`` and carrying about 3 µA, drives the other two 27 mV above and below it, and its outer legs stand at the target output difference, so the target gain is the string's resistor ratio, about 1.875 at tt. The legs that set the ratio are one material and one width, so the ratio holds over temperature and resistor corner. Each replica output is averaged with the far string end through two 100 kΩ resistors, and the two averages differ by half the drive times the gain error. A two-stage amplifier takes that difference to ``vc``, which the TIA joins to ``vcn``: an lvt nmos pair on a mirror of lvt pmos, whose output stage runs at twice the mirror's current density so that the first stage balances with no systematic offset, with 0.8 pF of Miller capacitance and 0.8 pF of MIM from ``vc`` to vss. ``vcp`` comes from a narrow copy of the series pair, an nfet on ``vcn`` into a pfet diode.
+``tia_bias`` sets ``vcn``. Three replicas of a quarter of stage 3, finger for finger, share ``vcn`` and ``vcp``. One has its input tied to its output and gives the trip point ``vm``. A string of ``res_xhigh_po`` from vdd to vss, centred on ``vm`` and carrying about 3 µA, drives the other two 27 mV above and below it, and its outer legs stand at the target output difference, so the target gain is the string's resistor ratio, about 1.77 at tt. The legs that set the ratio are one material and one width, so the ratio holds over temperature and resistor corner. Each replica output is averaged with the far string end through two 100 kΩ resistors, and the two averages differ by half the drive times the gain error. A two-stage amplifier takes that difference to ``vc``, which the TIA joins to ``vcn``: an lvt nmos pair on a mirror of lvt pmos, whose output stage runs at twice the mirror's current density so that the first stage balances with no systematic offset, with 0.8 pF of Miller capacitance and 0.8 pF of MIM from ``vc`` to vss. ``vcp`` comes from a narrow copy of the series pair, an nfet on ``vcn`` into a pfet diode.
 
 The loop adds no port. It settles from a supply ramp well inside the 20 µs that the host must hold ``rst_n`` low after the supply is within its range, and the offset step, which runs first after reset with the VGA muted, needs no front end at all. Its operating point, margin and start-up at every corner come from the ``tia_loop`` bench below, which breaks the loop at the amplifier output for the loop gain and ramps a second copy's supply from zero in 1 µs.
 
@@ -247,7 +247,7 @@ The logic (``rtl/sinduo_logic.sv``) takes ``d``, ``mon``, ``ck200``, ``ck100`` a
      - ro
      - [7:0] second post-cursor fraction measured at bw 0 to 7, unsigned Q0.8, 0xff where none was measured in this training. [8] valid, set where a fraction was measured. [9] full scale, set where the top level's median reached the monitor's full scale at that code. Only a valid code is ever chosen
 
-The reset value of ``bw_target`` lies between the fractions that the typical parameter set gives at bw 4 and bw 5 at vga 1 (0.155 at 0.755 GHz and 0.086 at 0.872 GHz), about 0.79 GHz by interpolation.
+The reset value of ``bw_target``, 32 (0.125), lies between the fractions that the typical parameter set gives at bw 4 and bw 5 at vga 1 (0.155 at 0.755 GHz and 0.086 at 0.872 GHz), about 0.81 GHz by interpolation. It was 35 (about 0.79 GHz), which at ff and −40 °C kept bw 3 at 0.66 GHz, below the bandwidth window, with the TIA's gain held by its loop. The typical set comes from the ``params`` bench at tt on commit da475ba, whose TIA held its gain at 1.875 with a bank of 11.3 and 71 µm.
 
 Training sequence
 ^^^^^^^^^^^^^^^^^

@@ -45,8 +45,8 @@ Spurious operating points of the gain loop
 Bank sized with a fixed idac
    The feedback bank was first sized on a scratch front-end deck with idac at code 57 at every corner, which put slow-cold at 0.71 GHz on code 0. With idac balanced as training balances it, the trim bench gave 0.95 GHz there at −40 °C. The code 0 resistor and the unit were lengthened on the trim bench's own figures.
 
-Lower target gain against the gain step
-   Lowering the gain loop's target from 1.875 to 1.77, with the bank rescaled to the same bandwidths, cut the extracted TIA's peaking at slow-cold from 1.90 to 1.26 dB and its transimpedance by about 15 %. With less gain ahead of it the logic's gain step then chose vga 2 at ff and 27 °C, where the VGA peaks, and the bandwidth step kept bw 3 at 0.65 GHz, below the 0.68 GHz floor (trim bench). The target is back at 1.875, and the peaking at slow-cold stays in ``signoff/pending``.
+Lower target gain against the bandwidth target
+   With the gain loop's target at 1.875, the extracted TIA peaked by 1.90 dB at slow-cold, and at the trained code it gave about 30 % more transimpedance than the TIA before the loop, so at ss and 125 °C the gain step fell to vga 0 and the lane's eye to 53 mV, below its 60 mV row (clean-clone CI run of commit 08dcd2d). The target is now 1.77, with the bank rescaled to the same bandwidths (code 0 of 9.66 µm, units of 60.7 µm), which cut the peaking at slow-cold to 1.26 dB and the transimpedance by about 15 %, and gave an eye of 83 mV at ss. With less gain ahead of it, the logic at ff and 27 °C chose vga 2, where the VGA peaks, and the bandwidth step kept bw 3 at 0.65 GHz, below the 0.68 GHz floor, as it had at ff and −40 °C with the higher target (0.66 GHz). The measured fractions there lie at 39 to 43 on bw 3 and 24 to 27 on bw 4 against the target's 35, so ``bw_target`` now resets to 32, the typical set's fraction near 0.8 GHz.
 
 Threshold latches after gmin stepping
    With the gain loop in the TIA, the lane's operating point at tt needed dynamic gmin stepping, which does not keep to a nodeset, and it left 36 nodes of the threshold DAC latches away from their codes, so the bench stopped. A nodeset of the loop's control at the value the solver itself found (0.904 V) held them, one at 0.85 V did not. The lane bench now runs operating points alone before the transient, first with the deck as it is, then with the loop's control set where the first try found it, then with more iterations of the direct solve, and the transient takes the first that holds every latch and the loop.
