@@ -213,7 +213,7 @@ The logic (``rtl/sinduo_logic.sv``) takes ``d``, ``mon``, ``ck200``, ``ck100`` a
    * - 0x02
      - bw_target
      - rw
-     - second post-cursor fraction that the bandwidth step aims at, unsigned Q0.8, reset value 35 (0.137)
+     - second post-cursor fraction that the bandwidth step aims at, unsigned Q0.8, reset value 32 (0.125)
    * - 0x03
      - front
      - ro
