@@ -194,8 +194,9 @@ LANE_PROBES = " ".join([f"v(d{i})" for i in range(16)] + ["v(ck200)", "v(xlane.a
 LANE_LOOP = f"xlane.{characterise.GAIN_LOOP_NODE}"
 
 
-def lane_body(env, codes, delays, bits, oma, start, saved=True):
-    """the lane deck's circuit, with the lines that steer its operating point"""
+def lane_body(env, codes, delays, bits, oma, start, saved=True, loop=None):
+    """the lane deck's circuit, with the lines that steer its operating point; loop replaces the
+    nodeset of the gain loop's nodes"""
     vdd = env["vdd"]
     nodes = characterise.static_codes(codes)
     nodes.update({"rst": "rst"})
@@ -205,38 +206,48 @@ def lane_body(env, codes, delays, bits, oma, start, saved=True):
         f"vrst rst_source 0 pwl(0 {vdd:.6g} {RESET_END:.4e} {vdd:.6g} {RESET_END + 50e-12:.4e} 0)",
         "rrst rst_source rst 100",
         characterise.output_loads(), spice.lane_instance(nodes), threshold_latches(codes, vdd),
-        characterise.gain_loop_nodeset("xlane.xafe.xtia", env["netlist"])] + start
+        loop or characterise.gain_loop_nodeset("xlane.xafe.xtia", env["netlist"])] + start
     if saved:
         # only the probes are kept, because a lane run saving every node took 3 GB
         lines.append(f".save {LANE_PROBES} v({LANE_LOOP})")
     return "\n".join(lines)
 
 
-def start_trials():
-    """steering lines of each try at the lane's operating point: the deck as it is, then with more
-    iterations of the direct solve"""
-    return [[characterise.ROBUST], [characterise.ROBUST + " itl1=500"]]
+def start_trials(vcn):
+    """steering of each try at the lane's operating point, as options and the gain loop's nodeset: the
+    deck as it is, then with the loop's control alone set where the first try found it, then with more
+    iterations of the direct solve too"""
+    trials = [([characterise.ROBUST], None)]
+    if vcn is not None:
+        alone = f".nodeset v({LANE_LOOP})={vcn:.6g}"
+        trials += [([characterise.ROBUST], alone), ([characterise.ROBUST + " itl1=500"], alone)]
+    return trials
 
 
 def lane_start(env, codes, delays, bits, oma):
-    """steering lines under which the lane's operating point holds every threshold DAC latch at its code
-    and the TIA's gain loop in its working range
+    """steering under which the lane's operating point holds every threshold DAC latch at its code and
+    the TIA's gain loop in its working range, as options and the gain loop's nodeset
 
     Since the TIA holds its gain with a loop, the lane's operating point can need dynamic gmin stepping,
     which does not keep to the nodeset, so whether the latches end at their codes depends on its path.
-    Operating points alone are tried first, at about 20 CPU s each, and the transient takes the first
-    steering that holds every latch and the loop.
+    At tt a nodeset of the loop's control alone, at the value that the solver itself found, held them
+    where the nodeset of every loop node did not. Operating points alone are tried first, at about 20
+    CPU s each, and the transient takes the first steering that holds every latch and the loop.
     """
     vdd = env["vdd"]
     levels = latch_levels(codes, vdd)
     names = sorted(levels)
     control = "\n".join(["op", f'echo "@ tia_vcn $&v({LANE_LOOP})"']
                          + [f'echo "@ latch{n} $&v({node})"' for n, node in enumerate(names)])
-    misses = []
-    for n, start in enumerate(start_trials()):
+    misses, first = [], None
+    for n in range(3):
+        trials = start_trials(first)
+        if n >= len(trials):
+            break
+        start, loop = trials[n]
         name = f"lane_start{n}"
         text = spice.deck_text(env, "sinduo lane, operating point",
-                               lane_body(env, codes, delays, bits, oma, start, False), control)
+                               lane_body(env, codes, delays, bits, oma, start, False, loop), control)
         results = spice.run(env, name, text)
         vcn = spice.need(results, ["tia_vcn"], name)[0]
         voltages = dict(zip(names, spice.need(results, [f"latch{k}" for k in range(len(names))], name)))
@@ -245,9 +256,11 @@ def lane_start(env, codes, delays, bits, oma):
         except MeasureError as error:
             misses.append(str(error))
             continue
+        if n == 0:
+            first = vcn
         misplaced = misplaced_latches(levels, voltages, vdd)
         if not misplaced:
-            return start
+            return start, loop
         misses.append(f"{name} left {len(misplaced)} latch nodes away from their codes")
     raise MeasureError("no operating point of the lane held its threshold latches and gain loop: " + "; ".join(misses))
 
@@ -256,11 +269,11 @@ def lane_run(env, codes, delays, bits, oma=characterise.OMA):
     vdd = env["vdd"]
     # the first strobe comes about half a word after COLLECT_START
     stop = max(COLLECT_START + (WORDS - 0.5) * 4 * PERIOD + 1.5e-9, EYE_START + (EYE_BITS + 1) * UI)
-    start = lane_start(env, codes, delays, bits, oma)
+    start, loop = lane_start(env, codes, delays, bits, oma)
     control = "\n".join(["op"] + characterise.gain_loop_guard("tia_vcn", LANE_LOOP) + [
         "set wr_singlescale", "set wr_vecnames", f"tran 2p {stop:.4e} 0 {characterise.MAX_STEP:.0e}",
         f"wrdata lane.txt {LANE_PROBES}", 'echo "@ ran 1"'])
-    body = lane_body(env, codes, delays, bits, oma, start)
+    body = lane_body(env, codes, delays, bits, oma, start, loop=loop)
     results = spice.run(env, "lane", spice.deck_text(env, "sinduo lane, precoded prbs7", body, control))
     spice.need(results, ["ran"], "lane")
     characterise.check_gain_loop(spice.need(results, ["tia_vcn"], "lane")[0], "the lane's operating point")

@@ -406,23 +406,29 @@ def run_start(monkeypatch, answers):
 
 
 def test_lane_start_takes_the_deck_as_it_is_when_latches_and_loop_hold(monkeypatch):
-    start, decks = run_start(monkeypatch, [start_results(0.904)])
-    assert start == [receiver.characterise.ROBUST]
+    (start, loop), decks = run_start(monkeypatch, [start_results(0.904)])
+    assert start == [receiver.characterise.ROBUST] and loop is None
     assert len(decks) == 1 and ".save" not in decks[0][1]
     assert ".nodeset v(xlane.xafe.xtia.vcn)=0.85 " in decks[0][1]
 
 
-def test_lane_start_solves_longer_when_the_latches_move(monkeypatch):
-    start, decks = run_start(monkeypatch, [start_results(0.904, FLIPPED), start_results(0.904)])
-    assert start == [receiver.characterise.ROBUST + " itl1=500"]
-    assert len(decks) == 2 and "itl1=500" in decks[1][1]
+def test_lane_start_sets_the_loop_alone_where_the_first_try_found_it(monkeypatch):
+    (start, loop), decks = run_start(monkeypatch, [start_results(0.904, FLIPPED), start_results(0.904)])
+    assert start == [receiver.characterise.ROBUST] and loop == ".nodeset v(xlane.xafe.xtia.vcn)=0.904"
+    assert len(decks) == 2 and ".nodeset v(xlane.xafe.xtia.vcn)=0.904\n" in decks[1][1]
+    assert "xbias" not in decks[1][1]
+
+
+def test_lane_start_solves_longer_at_the_last_try(monkeypatch):
+    (start, loop), decks = run_start(monkeypatch, [start_results(0.904, FLIPPED)] * 2 + [start_results(0.904)])
+    assert start == [receiver.characterise.ROBUST + " itl1=500"] and len(decks) == 3
 
 
 def test_lane_start_with_no_good_try_fails(monkeypatch):
     with pytest.raises(MeasureError):
-        run_start(monkeypatch, [start_results(0.904, FLIPPED)] * 2)
+        run_start(monkeypatch, [start_results(0.904, FLIPPED)] * 3)
 
 
 def test_lane_start_refuses_a_spurious_loop(monkeypatch):
     with pytest.raises(MeasureError):
-        run_start(monkeypatch, [start_results(0.49), start_results(1.795)])
+        run_start(monkeypatch, [start_results(0.49)])
