@@ -267,22 +267,22 @@ The review of the whole built receiver and a later reading of the plan for its r
    * - 16
      - At ss, bw 2 and vga 1 the front end fell from 0.80 GHz at 1.71 V and −40 °C to 0.465 GHz at 1.80 V and 125 °C, because each TIA stage's gain is a ratio of transconductances less the output conductance, which fell from 5.55 to 3.66 over the corners. The ss ramp closed its eye.
      - high
-     - Each diode load is split into a fixed half and a half starved through series devices on ``vcn`` and ``vcp``. A loop drives a quarter-size replica of stage 3 either side of its trip point and sets ``vcn`` so that its gain equals the ratio of an ``res_xhigh_po`` string. The TIA's bandwidth at bw 3 now moves by 2.3 to 5.8 % over −40 to 125 °C and the supply step at the five corners, against 12.9 to 18.4 % before (``front_end_drift``, schematic against the previous extracted TIA).
+     - Each diode load is split into a fixed half and a half starved through series devices on ``vcn`` and ``vcp``. A loop drives a quarter-size replica of stage 3 either side of its trip point and sets ``vcn`` so that its gain equals the ratio of an ``res_xhigh_po`` string. The TIA's bandwidth at bw 3 now moves by 2.8 to 6.9 % over −40 to 125 °C and the supply step at the five corners, against 12.9 to 18.4 % before (``front_end_drift`` on the extracted TIA, clean-clone rehearsal of commit 5f9dd1d against commit 019f4ec).
      - ``tia_drift`` at five corners, ``ramp`` at tt, ss and ff; the front end's own drift (``afe_drift``) waits on the s2d and VGA and stands in ``signoff/pending``.
    * - 22
      - With res and cap high at ff the bank's top code reached 0.67 to 0.70 GHz against the 0.68 GHz floor.
      - low
-     - The bank was resized on the trim bench at the five corners: code 0 and the unit resistor are longer, and fast-hot with high resistors now trains on code 7 at 0.82 to 0.84 GHz at −40, 27 and 125 °C (schematic).
+     - The bank was resized on the trim bench at the five corners, and fast-hot with high resistors now trains on codes 6 and 7 at 0.73 to 0.82 GHz at −40, 27 and 125 °C (extracted TIA, rehearsal of commit 5f9dd1d).
      - ``afe_bandwidth`` at five corners and three temperatures.
    * - 37
      - One added top unit brings fast-hot to about 0.68 GHz at best, because a unit adds about 7.5 % of conductance and the bandwidth goes as conductance to about the 1.7th power there.
      - medium
-     - With the gain held, the TIA at fast-hot is no longer the slowest case, and the bank's span was set from trim runs at slow-cold and fast-hot: slow-cold trains on code 0 at 0.86 GHz at −40 °C, fast-hot on code 7. The top code's eye is judged in the same trim runs' training, and the lane at the crossed corners is not run in CI.
+     - The bank's span was set from trim runs at slow-cold and fast-hot: slow-cold trains on code 0 at 0.78 GHz at −40 °C and fast-hot on code 7 at −40 °C and code 6 hot (extracted TIA, rehearsal of commit 5f9dd1d). The lane at the crossed corners, and so the eye at the top code there, was not run.
      - ``afe_bandwidth`` at five corners and three temperatures; ``tia_peaking`` at five corners for the top code's peaking.
    * - 38
      - A regulated supply or a ring-oscillator supply loop has no range at ss and 1.71 V: holding the cold ring rate hot needs about 2.2 V, and 0.18 V of supply moves a stage's gain by only 1 %.
      - medium
-     - No supply method is used. The loop acts on the load conductance, which it moves from 0.69 to 0.98 V of ``vcn`` over the five corners and −40 to 125 °C, and it settles within 9.1 µs of a supply ramp from zero with at least 85° of phase margin.
+     - No supply method is used. The loop acts on the load conductance through ``vcn``, which stays within 0.73 to 1.12 V over the five corners and −40 to 125 °C (schematic), and it settles within 15.3 µs of a supply ramp from zero with at least 87° of phase margin (extracted).
      - ``tia_loop`` at five corners (``tia_loop_margin``, ``tia_loop_settle``, ``tia_loop_start``), ``tia_drift``.
 
 Risks without a failing case

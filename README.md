@@ -20,56 +20,58 @@ sinduo is the receive slice of a short-reach IMDD optical link in SKY130 at 1.8 
 
 ## Results
 
-Figures of one clean-clone rehearsal of `.ci/run` (which runs `signoff run` on `signoff/sinduo.toml` and `signoff/tia.toml`) on commit d25063c, at 40 µApp OMA and 10 dB extinction ratio. The TIA is drawn, and every lane, trim and link bench simulates its extraction (capacitance only). Every other block is a schematic with estimated wire loads, so signoff's own tables label these rows as schematic. The lane carries 128 bits of precoded PRBS7 through pad, front end, samplers, XOR and demux on the codes that the logic found by training on the model at the same corner, so it proves no low error rate. The link figures are estimates of the model, built from block simulations at the corner.
+Figures of the clean-clone rehearsal of `.ci/run` (which runs `signoff run` on `signoff/sinduo.toml` and `signoff/tia.toml`) on commit 5f9dd1d, at 40 µApp OMA and 10 dB extinction ratio. The TIA and its gain loop are drawn, and every lane, trim, link and drift bench simulates their extraction (capacitance only). Every other block is a schematic with estimated wire loads, so signoff's own tables label these rows as schematic. The lane carries 128 bits of precoded PRBS7 through pad, front end, samplers, XOR and demux on the codes that the logic found by training on the model at the same corner, so it proves no low error rate. The link figures are estimates of the model, built from block simulations at the corner.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
 | bit errors in 128 bits | 0 | 0 | 0 | 0 | lane, extracted TIA |
-| smaller duobinary eye at the sampler input (mV) | 121.3 | 85.7 | 80.5 | ≥ 60 at ss | lane, extracted TIA |
-| duobinary eye width (UI) | 0.86 | 0.70 | 0.85 | ≥ 0.35 at ss | lane, extracted TIA |
-| energy per bit, clock buffers included (pJ) | 4.51 | 3.90 | 5.99 | ≤ 14 at tt | lane, extracted TIA |
-| model eye against the lane eye (%) | 4.0 | 3.7 | 9.8 | ≤ 20 | lane, model and extracted TIA |
-| codes found by the logic: idac, bw, vga, thh, thl | 60, 4, 2, 52, 51 | 58, 6, 1, 37, 37 | 67, 4, 2, 49, 49 | | logic on the model |
-| AFE bandwidth after training at −40, 27, 125 °C (GHz) | 0.76, 0.76, 0.81 | 0.74, 0.81, 0.83 | 0.73, 0.80, 0.75 | 0.68 to 0.92 | trim, extracted TIA |
-| BER estimate at 40 µApp | 5.3e-26 | 1.2e-22 | 1.0e-26 | ≤ 1e-12 at ss | link, model |
-| sensitivity at 1e-12 (µApp OMA), peak distortion | 18.8 | 27.2 | 20.0 | ≤ 30 (stretch) | link, model |
-| sensitivity at 1e-12 (µApp OMA), statistical eye | 17.0 | 23.9 | 18.3 | | link, model |
-| model eye opening at the trained thresholds (mV) | 103.4 | 78.4 | 76.5 | | link, model |
-| errors through the −40 to 125 °C ramp, in 2,097,152 bits | 0 | 452,706 | 0 | 0 | link, model |
-| sampler offset after trim, worst of 30 samples (mV) | 1.45 | | | ≤ 12 | sampler, schematic |
-| threshold DAC common mode error (mV) | 12.6 | 17.5 | 6.5 | ≤ 30 | tdac, schematic |
-| threshold glitch of a skewed code step (LSB) | 0.05 | 0.10 | 0.09 | ≤ 0.25 | tdac_step, schematic |
+| smaller duobinary eye at the sampler input (mV) | 77.8 | 82.8 | 93.4 | ≥ 60 at ss | lane, extracted TIA |
+| duobinary eye width (UI) | 0.90 | 0.66 | 0.86 | ≥ 0.35 at ss | lane, extracted TIA |
+| energy per bit, clock buffers included (pJ) | 4.85 | 4.14 | 6.54 | ≤ 14 at tt | lane, extracted TIA |
+| model eye against the lane eye (%) | 3.4 | 1.8 | 9.1 | ≤ 20 | lane, model and extracted TIA |
+| codes found by the logic: idac, bw, vga, thh, thl | 61, 5, 1, 36, 35 | 59, 7, 1, 40, 41 | 68, 4, 2, 60, 55 | | logic on the model |
+| BER estimate at 40 µApp | 1.1e-19 | 6.7e-17 | 3.7e-26 | ≤ 1e-12 at ss | link, model |
+| sensitivity at 1e-12 (µApp OMA), peak distortion | 18.7 | 29.3 | 16.5 | ≤ 30 (stretch) | link, model |
+| sensitivity at 1e-12 (µApp OMA), statistical eye | 17.2 | 25.9 | 15.2 | | link, model |
+| errors through the −40 to 125 °C ramp, in 2,097,152 bits | 0 | 439,224 | 0 | 0 | link, model |
 | logic bench: failed checks, cases, unknown bits after reset | 0, 18, 0 | | | 0, ≥ 4, 0 | logic, Icarus |
-| routed logic: setup slack at the slow and fast Liberty (ns) | 0.278, 1.842 | | | ≥ 0 | flow, routed layout |
-| routed logic: hold slack at the slow and fast Liberty (ns) | 0.397, 0.105 | | | ≥ 0 | flow, routed layout |
-| routed logic: setup slack at ss, 1.60 V, −40 °C (ns) | −0.74 | | | | flow, routed layout |
+| routed logic: setup and hold slack at the slow and fast Liberty (ns) | 0.158, 1.816 setup; 0.291, 0.103 hold | | | ≥ 0 | flow, routed layout |
 | routed logic: routing and antenna violations, derate (%) | 0, 5 | | | 0, ≥ 5 | flow, routed layout |
-| logic power after lock and in training (mW) | 2.67, 7.19 | | | | flow, routed layout, switching activity |
 | logic energy per bit after lock (pJ) | 0.83 | | | ≤ 1.5 (project row) | flow, routed layout, switching activity |
 
-The TIA's own configuration (DRC, LVS and its peaking row) is judged in the same run. The TIA occupies 97.5 µm by 42.7 µm (4,185 µm²). The link trains the logic on the model, as the lane bench does, and judges the trained codes on the front end's own law, its dc transfer at those codes about the middle level that the trained idac sets, at the trained thresholds. The BER estimate assumes the .noise figure at the corner plus 1 mV rms of sampler noise, 2 ps rms of random jitter and a 20 ps aperture, and is printed at a floor of 1e-40. A statistical eye on the same pulse, law and noise gives the second sensitivity. The ramp fails at ss, where the logic trains at −40 °C on bw 2 and nothing revisits that code as the front end slows by half toward 125 °C. That row stays in `signoff/pending` with its three attempts, and so do the misses found outside CI: the crossed corners, and the lane at 80 µApp, where the codes trained on the model gave bit errors at tt and ff. The input range runs from the sensitivity to 60 µApp OMA, the highest OMA at which the transistor lane ran without error at tt, ss and ff (runs outside CI, listed in the datasheet with the dynamic range of 3.4 to 5.1 dB).
+| Figure at five corners | tt | ss | ff | sscold | ffhot | Limit | Source |
+|---|---|---|---|---|---|---|---|
+| AFE bandwidth after training at −40, 27, 125 °C (GHz) | 0.75, 0.84, 0.80 | 0.79, 0.76, 0.84 | 0.78, 0.80, 0.80 | 0.78, 0.82, 0.87 | 0.82, 0.73, 0.73 | 0.68 to 0.92 | trim, extracted TIA |
+| TIA bandwidth drift at bw 3 over temperature and the supply step (%) | 4.5 | 6.9 | 5.1 | 4.0 | 2.8 | ≤ 10 (project row) | front_end_drift, extracted TIA |
+| front-end bandwidth drift at bw 3 and vga 1, the same (%) | 19.7 | 19.8 | 13.1 | 13.1 | 9.7 | ≤ 10 (project row, open) | front_end_drift, extracted TIA |
+| TIA peaking at the worst code (dB) | 0.06 | 0.53 | 0.00 | 0.53COLD | 0.00HOT | ≤ 1 (project row, open at sscold) | tia_peaking, extracted TIA |
+| gain loop phase margin (°), settling from a supply ramp (µs) | 88.9, 7.0 | 91.1, 15.3 | 87.3, 4.0 | 91.1, 15.3COLD | 87.3, 4.0HOT | ≥ 60, ≤ 20 | tia_loop, extracted tia_bias |
+| threshold DAC common mode error (mV) | 12.6 | 17.5 | 6.5 | 10.6 | 1.8 | ≤ 30 | tdac, schematic |
+| threshold glitch of a skewed code step (LSB) | 0.05 | 0.10 | 0.09 | 0.08 | 0.14 | ≤ 0.25 | tdac_step, schematic |
+| sampler offset after trim, worst of 30 samples (mV) | 1.45 | | | 0.95 | | ≤ 12 | sampler, schematic |
 
-The training logic has 799 flops and three integrated clock gates. After lock the sequencer and every register that only training writes are stopped, the tracker's judgement runs only at the ends of its periods and through its judging steps, and the meter's totals only within a window. The tracker judges serially with one subtract-and-compare unit. The logic goes through the stock OpenROAD flow on the sky130hd cells (`flow/flow.tcl`) with 8,182 standard cells and 60,541 µm² of cell area in a 150,309 µm² core, meets setup and hold at the slow (ss, 1.60 V, 100 °C) and fast (ff, 1.95 V, −40 °C) Liberty with a 5 % derate and 0.28 ns of setup slack at the slow corner, and has no routing or antenna violation. At ss, 1.60 V and −40 °C, which the flow does not repair, setup misses by 0.74 ns. Its power comes from the switching activity of the routed netlist with its parasitics, replaying in Verilator the inputs of a training run of the RTL around the typical model at 40 µApp: 7.19 mW from reset release to lock (175,164 `ck100` cycles) and 2.67 mW in the 5,120 cycles after lock, 0.83 pJ per bit, against 11.5 mW by vectorless propagation at 10 % input activity. Lane and logic together take 5.35 pJ per bit after lock at tt. The routed cell count misses the 6,000 aimed at, the cold slow slack is negative, and the flow took 24.7 CPU minutes against the 20 aimed at when run alone on 2 cores with the same settings (36.3 to 42.4 on 8 threads in the rehearsals of 597569c, ac8e15f and d25063c and the fresh-clone run of 2c87c28); all three stand in `signoff/pending`.
+A replica loop now holds each TIA stage's gain at about 1.77, and the TIA's bandwidth at one code moves by at most 6.9 % over −40 to 125 °C and the supply step at every corner, against 12.9 to 18.4 % before. The feedback bank spans the five corners: slow-cold trains on code 0 at −40 °C and fast-hot on code 7. The TIA with its loop takes 10,140 µm². The front end as a whole still drifts by up to 20 % at one code, because the s2d and VGA follow their devices, so the ss ramp still fails (439,224 errors); both stand in `signoff/pending`. So does the extracted TIA's peaking at slow-cold (0.53COLD dB at code 7, with four recorded attempts), the lane above 40 µApp (21 bit errors at 60 µApp at tt and no training at 80, outside CI), and the crossed corners outside the lock. The model's own findings on sensitivity, mean light, level table and known answers are repaired with their tests.
 
-In that rehearsal `signoff/sinduo.toml` ended SIGNOFF OPEN, with 22 of its 23 rows met and the ss ramp on the pending list, and its three faults were caught. `signoff/tia.toml` ended SIGNOFF PASS with its fault caught, and `.ci/run` exited 0. The rehearsal took 33 minutes (1,995 s) on 8 cores and 173 CPU minutes by `time` over the whole of `.ci/run` (201 in the rehearsal of 64b1790, the same benches but for one repair to the link budget). A later run of `.ci/run` on a fresh clone of commit 2c87c28 with an empty HOME, in which the ff link takes its corner transfer from the ramp's deck, gave the same figures in every table here, exited 0 in 35 minutes (2,085 s) and took 186 CPU minutes. Its CPU time by bench is below. The routed logic's figures were the same as in the rehearsal of 597569c. Every process's CPU time and working folder was sampled once a second and booked to the bench of that folder, which misses processes shorter than a second. The flow runs in the flow scripts' own folder, so its figure is the CPU time of the OpenROAD and Yosys processes that the flow bench prints, plus its power replay.
+In the rehearsal of 5f9dd1d `signoff/sinduo.toml` ended SIGNOFF OPEN, with every row met but the ss ramp and the front end's drift, both on the pending list, and its three faults caught. `signoff/tia.toml` ended SIGNOFF OPEN, with the peaking at sscold on the pending list and its layout fault caught, and `.ci/run` exited 0. The rehearsal ran on a clean clone with an empty HOME and a copy of the shared documents beside it, and took 24 minutes (1,459 s) on 8 cores and 138 CPU minutes by `time` over the whole of `.ci/run`. Its CPU time by bench is below. Every process's CPU time and working folder was sampled once a second and booked to the bench of that folder, which misses processes shorter than a second. The flow runs in the flow scripts' own folder, so its figure is the CPU time of the OpenROAD and Yosys processes that the flow bench prints, plus its power replay. The routed logic has 8,179 cells, meets setup and hold at the slow and fast Liberty with a 5 % derate (0.158 ns of setup slack at the slow corner), misses setup at ss, 1.60 V and −40 °C by 0.67 ns, and takes 2.66 mW after lock (0.83 pJ per bit) and 7.12 mW in training. With the two added corners the trim bench runs 15 conditions against 9 and took 34.6 CPU minutes against 30.4 in the fresh-clone run of 2c87c28, the flow 28.6 against 41.9, and the whole run 138 against 186 CPU minutes there; runs on this machine differ by up to 40 % with its load.
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| lane | tt, ss, ff | 45.5 |
-| flow | once | 41.9 (flow 37.2 on eight threads, power replay 4.7) |
-| link | tt, ss, ff | 31.2 |
-| trim | 3 corners × 3 temperatures | 30.4 |
-| logic | once, 18 cases | 7.3 |
-| tdac, tdac_step | tt, ss, ff | 4.4 |
-| sampler | 30 mismatch samples | 2.8 |
-| unit tests, set-up, the flow bench's own processes, TIA layout and its configuration | once | 5.0 |
-| faults | pad_diode_area (8.4), prbs_checker_wrong_tap (5.5), tdac_latch_clock_swapped (3.1) | 17.0 |
-
-The decks of the front end, the samplers and the clock path are folded, which cut the trim bench at tt from 12.5 to 11.9 CPU minutes when run alone, because under the sign-off's simulator settings a deck sets up in seconds and the analyses take the time (see the design failure notes). The lane's transient ends at 51.3 ns instead of 60 ns, and at tt it took 492 CPU s in the rehearsal of d25063c against 681 in that of fa56dab. The link's dc transfers of the trained codes, 21 points at the corner and at each of the ramp's five conditions (one deck at ff, where the corner is the ramp's training condition), took 3.9 CPU minutes over the three corners. Between runs the same benches differ by up to 40 % in CPU time with the load on the machine.
+| trim | 5 corners × 3 temperatures | 34.6 |
+| lane | tt, ss, ff | 29.3 |
+| flow | once | 28.6 (flow 26.0 on eight threads, power replay 2.6) |
+| link | tt, ss, ff | 25.7 |
+| faults | pad_diode_area (4.5), prbs_checker_wrong_tap (1.8), tdac_latch_clock_swapped (1.2) | 7.5 |
+| logic | once, 18 cases | 3.4 |
+| tdac, tdac_step | five corners | 2.6 |
+| sampler | 30 mismatch samples at tt and sscold | 2.2 |
+| front_end_drift | five corners | 0.5 |
+| unit tests, set-up, TIA layout and its configuration | once | 1.9 |
 
 The whole run is over the 100 CPU minutes that would let it finish within the hour on a 2-core machine, and the flow is over the 20 CPU minutes aimed at. Both stand in `signoff/pending`.
 
-The plots below come from the rehearsal of d25063c, except the logic layout, which is from that of 597569c (the same logic and flow). The front-end response is the pulse from the AC sweep at the trained codes and the AC transimpedance in dBΩ from 10 MHz at every bandwidth code at vga 1 (tt, extracted TIA), the eye is the lane's differential sampler input around each channel's sampling instant with the data thresholds at the trained codes (tt, extracted TIA), the training trace is the logic's codes against time during the tt lane's training (logic on the model), and the margin plot is the model's bathtub and Q against OMA at ss. They are drawn by `model/plots.py`, `model/plot_training.py` and `model/plot_margin.py`, and the layouts, from `build/tia/tia.gds` and the routed logic, by `layout/plot.py`.
+The plots below come from the rehearsal of 5f9dd1d, except the logic layout, which is from the rehearsal of 597569c (the same logic and flow). The front-end drift plot draws the TIA's and the front end's bandwidth at one code against temperature at the five corners, before the gain loop (commit 019f4ec with the drift bench added) and with it, the front-end response is the pulse from the AC sweep at the trained codes and the AC transimpedance in dBΩ from 10 MHz at every bandwidth code at vga 1 (tt, extracted TIA), the eye is the lane's differential sampler input around each channel's sampling instant with the data thresholds at the trained codes (tt, extracted TIA), the training trace is the logic's codes against time during the tt lane's training (logic on the model), and the margin plot is the model's bathtub and Q against OMA at ss. They are drawn by `model/plot_drift.py`, `model/plots.py`, `model/plot_training.py` and `model/plot_margin.py`, and the layouts, from `build/tia/tia.gds` and the routed logic, by `layout/plot.py`.
+
+![Front end drift](doc/front_end_drift.png)
 
 ![Front end response](doc/frontend_response.png)
 
