@@ -20,7 +20,7 @@ Operating conditions
    * - Input
      - photodiode anode through a bond wire, 120 fF junction, 250 pH
    * - Input amplitude
-     - from the sensitivity (18.8, 27.2 and 20.0 µApp OMA at tt, ss and ff) to 60 µApp OMA, at 10 dB extinction ratio (see Input range)
+     - from the sensitivity (18.7, 29.3 and 16.5 µApp OMA at tt, ss and ff) to 40 µApp OMA, at 10 dB extinction ratio (see Input range)
    * - Reference current
      - 10 µA into ``iref``
    * - Clocks

@@ -162,7 +162,7 @@ The TIA layout and its place in the lane were reviewed after the first clean-clo
      - ``tia_ac`` in ``signoff/sinduo.toml`` and ``tia_peaking`` in ``signoff/tia.toml``, in every CI run.
    * - The device row leaves a gap of about 5 µm under the bank's right end, and the block is 97.5 µm wide against a 58 µm bank.
      - low
-     - Kept. It costs area only, and the TIA is 4,185 µm² of a lane whose other blocks are not drawn.
+     - Kept in the first drawing, because it cost area only (4,185 µm²). The TIA has since been drawn again with its gain loop (10,140 µm²).
      - DRC and LVS of ``signoff/tia.toml``.
 
 Findings on the built logic and link model
