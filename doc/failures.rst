@@ -40,7 +40,7 @@ Gain loop error amplifier saturated
    A difference-of-differences pair compared the replica outputs with the string ends directly. Each pair saw about 110 mV in weak inversion and split 10 to 1, and at ss and −40 °C the pmos mirror sat at 0.43 V, so the replica gain missed its target by up to 0.27. The replica outputs and string ends are now averaged pairwise by 100 kΩ resistors into a small error voltage, which a two-stage amplifier with a balanced first stage and Miller compensation takes to within 1 % of the target.
 
 Spurious operating points of the gain loop
-   ngspice found solutions of the TIA's gain loop that power-up never reaches, with the reference string's nodes up to hundreds of volts outside the rails, where the kit's poly resistor models turn negative: ``vcn`` near 0, 0.49, 1.00 or 1.80 V. Gmin stepping ended there after a failed direct solve (the trim bench at tt and 125 °C trained bw 0 at 0.86 GHz), KLU did after a step of temperature, and in a clean-clone CI run the direct solve itself did at tt and −40 °C, while a front-end transient at ff on such a point made the model 162 % off the lane. Source stepping at every operating point cost twice the CPU time of the trim bench's front-end deck and still ended on one. Every front-end, ramp and lane deck now starts the loop's nodes near their operating point with a nodeset, under the extraction's or the schematic's names, checks ``vcn`` after its first operating point at each condition and solves again by source stepping outside 0.6 to 1.3 V, and the model refuses any figure whose operating point lies outside that range. The small benches that hold the TIA step the supplies whenever the direct solve fails.
+   ngspice found solutions of the TIA's gain loop that power-up never reaches, with the reference string's nodes up to hundreds of volts outside the rails, where the kit's poly resistor models turn negative: ``vcn`` near 0, 0.49, 1.00 or 1.80 V. Gmin stepping ended there after a failed direct solve (the trim bench at tt and 125 °C trained bw 0 at 0.86 GHz), KLU did after a step of temperature, and in a clean-clone CI run the direct solve itself did at tt and −40 °C, while a front-end transient at ff on such a point made the model 162 % off the lane, and the link bench's estimate stayed above 1e-12 at every OMA it scanned. Source stepping at every operating point cost twice the CPU time of the trim bench's front-end deck and still ended on one. Every front-end, ramp and lane deck now starts the loop's nodes near their operating point with a nodeset, under the extraction's or the schematic's names, checks ``vcn`` after its first operating point at each condition and solves again by source stepping outside 0.6 to 1.3 V, and the model refuses any figure whose operating point lies outside that range. The small benches that hold the TIA step the supplies whenever the direct solve fails.
 
 Bank sized with a fixed idac
    The feedback bank was first sized on a scratch front-end deck with idac at code 57 at every corner, which put slow-cold at 0.71 GHz on code 0. With idac balanced as training balances it, the trim bench gave 0.95 GHz there at −40 °C. The code 0 resistor and the unit were lengthened on the trim bench's own figures.

@@ -78,7 +78,7 @@ FAST = ".option klu method=gear bypass=1"
 ROBUST = ".option klu bypass=1 itl4=40"
 
 
-# the TIA's gain loop holds vcn at 0.69 to 0.98 V over the corners from -40 to 125 C. Where the direct
+# the TIA's gain loop holds vcn at 0.73 to 1.12 V over the corners from -40 to 125 C. Where the direct
 # solve of an operating point fails, gmin stepping can end on solutions of the loop that power-up never
 # reaches (vcn near 0 or 0.5 V, string nodes far outside the rails), so an operating point outside this
 # range is solved again by stepping the supplies up from zero, and a figure never rests on one

@@ -248,7 +248,8 @@ def ac_conditions(env, idac, plan, dc, name="ramp_ac", noise_codes=None, offset_
                     f"noise v(afe_p,afe_n) iph dec {characterise.NOISE_POINTS} {characterise.NOISE_START:.3e} "
                     f"{characterise.NOISE_STOP:.3e}",
                     "setplot", f'echo "@ noise_{label} $&onoise_total"', "destroy all"]
-    text = spice.deck_text(env, "sinduo ramp conditions, ac and noise", "\n".join(circuit + [characterise.gain_loop_nodeset("xafe.xtia", env["netlist"]), ".option klu"]),
+    circuit += [characterise.gain_loop_nodeset("xafe.xtia", env["netlist"]), ".option klu"]
+    text = spice.deck_text(env, "sinduo ramp conditions, ac and noise", "\n".join(circuit),
                            "\n".join(small_signal + noise))
     results = spice.run(env, name, text)
 

@@ -239,11 +239,8 @@ def lane_start(env, codes, delays, bits, oma):
     names = sorted(levels)
     control = "\n".join(["op", f'echo "@ tia_vcn $&v({LANE_LOOP})"']
                          + [f'echo "@ latch{n} $&v({node})"' for n, node in enumerate(names)])
-    misses, first = [], None
-    for n in range(3):
-        trials = start_trials(first)
-        if n >= len(trials):
-            break
+    misses, trials, n = [], start_trials(None), 0
+    while n < len(trials):
         start, loop = trials[n]
         name = f"lane_start{n}"
         text = spice.deck_text(env, "sinduo lane, operating point",
@@ -251,17 +248,18 @@ def lane_start(env, codes, delays, bits, oma):
         results = spice.run(env, name, text)
         vcn = spice.need(results, ["tia_vcn"], name)[0]
         voltages = dict(zip(names, spice.need(results, [f"latch{k}" for k in range(len(names))], name)))
+        n += 1
         try:
             characterise.check_gain_loop(vcn, name)
         except MeasureError as error:
             misses.append(str(error))
             continue
-        if n == 0:
-            first = vcn
         misplaced = misplaced_latches(levels, voltages, vdd)
         if not misplaced:
             return start, loop
         misses.append(f"{name} left {len(misplaced)} latch nodes away from their codes")
+        if n == 1:
+            trials = start_trials(vcn)
     raise MeasureError("no operating point of the lane held its threshold latches and gain loop: " + "; ".join(misses))
 
 
@@ -270,13 +268,12 @@ def lane_run(env, codes, delays, bits, oma=characterise.OMA):
     # the first strobe comes about half a word after COLLECT_START
     stop = max(COLLECT_START + (WORDS - 0.5) * 4 * PERIOD + 1.5e-9, EYE_START + (EYE_BITS + 1) * UI)
     start, loop = lane_start(env, codes, delays, bits, oma)
-    control = "\n".join(["op"] + characterise.gain_loop_guard("tia_vcn", LANE_LOOP) + [
-        "set wr_singlescale", "set wr_vecnames", f"tran 2p {stop:.4e} 0 {characterise.MAX_STEP:.0e}",
-        f"wrdata lane.txt {LANE_PROBES}", 'echo "@ ran 1"'])
+    control = "\n".join(["set wr_singlescale", "set wr_vecnames",
+                         f"tran 2p {stop:.4e} 0 {characterise.MAX_STEP:.0e}",
+                         f"wrdata lane.txt {LANE_PROBES}", 'echo "@ ran 1"'])
     body = lane_body(env, codes, delays, bits, oma, start, loop=loop)
     results = spice.run(env, "lane", spice.deck_text(env, "sinduo lane, precoded prbs7", body, control))
     spice.need(results, ["ran"], "lane")
-    characterise.check_gain_loop(spice.need(results, ["tia_vcn"], "lane")[0], "the lane's operating point")
     log = os.path.join(env["dir"], "lane.log")
     ignored = ignored_settings(log)
     if ignored:
