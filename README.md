@@ -52,20 +52,20 @@ Figures of the clean-clone rehearsal of `.ci/run` (which runs `signoff run` on `
 
 A replica loop now holds each TIA stage's gain at about 1.77, and the TIA's bandwidth at one code moves by at most 6.9 % over −40 to 125 °C and the supply step at every corner, against 12.9 to 18.4 % before. The feedback bank spans the five corners: slow-cold trains on code 0 at −40 °C and fast-hot on code 7. The TIA with its loop takes 10,140 µm². The front end as a whole still drifts by up to 20 % at one code, because the s2d and VGA follow their devices, so the ss ramp still fails (439,224 errors); both stand in `signoff/pending`. So does the extracted TIA's peaking at slow-cold (0.53COLD dB at code 7, with four recorded attempts), the lane above 40 µApp (21 bit errors at 60 µApp at tt and no training at 80, outside CI), and the crossed corners outside the lock. The model's own findings on sensitivity, mean light, level table and known answers are repaired with their tests.
 
-In the rehearsal of 5f9dd1d `signoff/sinduo.toml` ended SIGNOFF OPEN, with every row met but the ss ramp and the front end's drift, both on the pending list, and its three faults caught. `signoff/tia.toml` ended SIGNOFF OPEN, with the peaking at sscold on the pending list and its layout fault caught, and `.ci/run` exited 0. The rehearsal ran on a clean clone with an empty HOME and a copy of the shared documents beside it, and took 24 minutes (1,459 s) on 8 cores and 138 CPU minutes by `time` over the whole of `.ci/run`. Its CPU time by bench is below. Every process's CPU time and working folder was sampled once a second and booked to the bench of that folder, which misses processes shorter than a second. The flow runs in the flow scripts' own folder, so its figure is the CPU time of the OpenROAD and Yosys processes that the flow bench prints, plus its power replay. The routed logic has 8,179 cells, meets setup and hold at the slow and fast Liberty with a 5 % derate (0.158 ns of setup slack at the slow corner), misses setup at ss, 1.60 V and −40 °C by 0.67 ns, and takes 2.66 mW after lock (0.83 pJ per bit) and 7.12 mW in training. With the two added corners the trim bench runs 15 conditions against 9 and took 34.6 CPU minutes against 30.4 in the fresh-clone run of 2c87c28, the flow 28.6 against 41.9, and the whole run 138 against 186 CPU minutes there; runs on this machine differ by up to 40 % with its load.
+In the rehearsal of 5f9dd1d `signoff/sinduo.toml` ended SIGNOFF OPEN, with every row met but the ss ramp and the front end's drift, both on the pending list, and its three faults caught. `signoff/tia.toml` ended SIGNOFF OPEN, with the peaking at sscold on the pending list and its layout fault caught, and `.ci/run` exited 0. The rehearsal ran on a clean clone with an empty HOME and a copy of the shared documents beside it, and took 24 minutes (1,459 s) on 8 cores and 138 CPU minutes by `time` over the whole of `.ci/run`. A run of `.ci/run` on a fresh clone of commit c0301f4 with an empty HOME and nothing beside it (so the lock check is not applicable there), whose lane transient no longer solves an operating point of its own before the one it takes, gave the same figures, exited 0 after printing `signoff/pending`, and took 22 minutes (1,302 s) and 127 CPU minutes. Its CPU time by bench is below. Every process's CPU time and working folder was sampled once a second and booked to the bench of that folder, which misses processes shorter than a second. The flow runs in the flow scripts' own folder, so its figure is the CPU time of the OpenROAD and Yosys processes that the flow bench prints, plus its power replay. The routed logic has 8,179 cells, meets setup and hold at the slow and fast Liberty with a 5 % derate (0.158 ns of setup slack at the slow corner), misses setup at ss, 1.60 V and −40 °C by 0.67 ns, and takes 2.66 mW after lock (0.83 pJ per bit) and 7.12 mW in training. With the two added corners the trim bench runs 15 conditions against 9 and took 34.6 CPU minutes against 30.4 in the fresh-clone run of 2c87c28, the flow 28.6 against 41.9, and the whole run 138 against 186 CPU minutes there; runs on this machine differ by up to 40 % with its load.
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| trim | 5 corners × 3 temperatures | 34.6 |
-| lane | tt, ss, ff | 29.3 |
-| flow | once | 28.6 (flow 26.0 on eight threads, power replay 2.6) |
-| link | tt, ss, ff | 25.7 |
-| faults | pad_diode_area (4.5), prbs_checker_wrong_tap (1.8), tdac_latch_clock_swapped (1.2) | 7.5 |
-| logic | once, 18 cases | 3.4 |
-| tdac, tdac_step | five corners | 2.6 |
-| sampler | 30 mismatch samples at tt and sscold | 2.2 |
-| front_end_drift | five corners | 0.5 |
-| unit tests, set-up, TIA layout and its configuration | once | 1.9 |
+| trim | 5 corners × 3 temperatures | 33.4 |
+| lane | tt, ss, ff | 26.4 |
+| flow | once | 27.8 (flow 25.4 on eight threads, power replay 2.4) |
+| link | tt, ss, ff | 20.9 |
+| faults | pad_diode_area (4.4), prbs_checker_wrong_tap (1.9), tdac_latch_clock_swapped (1.2) | 7.5 |
+| logic | once, 18 cases | 2.8 |
+| tdac, tdac_step | five corners | 2.0 |
+| sampler | 30 mismatch samples at tt and sscold | 1.9 |
+| front_end_drift | five corners | 0.4 |
+| unit tests, set-up, TIA layout and its configuration | once | 1.5 |
 
 The whole run is over the 100 CPU minutes that would let it finish within the hour on a 2-core machine, and the flow is over the 20 CPU minutes aimed at. Both stand in `signoff/pending`.
 
