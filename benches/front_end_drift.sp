@@ -11,20 +11,21 @@ cpd1 pd1 0 120f
 lbond1 pd1 in1 250p
 cin1 in1 0 155f
 xtia1 in1 out1 b0 b1 b2 vdd_tia 0 tia
-cs2d1 out1 0 15f
+cs2d1 out1 0 65f   ; s2d and vga input, ac at 0.5 to 1.5 GHz at tt
 
-* whole front end from the photocurrent to the loaded vga output, 24.4 uA average current
+* whole front end from the photocurrent to the loaded vga output, 24.4 uA average current,
+* which follows the idac's sink at each condition as the dc loop holds it in operation
 iph2 0 pd2 dc 24.4u ac 1
 cpd2 pd2 0 120f
 lbond2 pd2 in2 250p
-xbias iref vbn vbp vdd 0 bias
+xbias iref vbp_vga vbp_idac vbn_tdac vbp_tdac vdd 0 bias
 xpad in2 vdd 0 pad
-xidac in2 vdd 0 0 vdd vdd vdd 0 vbn vbp vdd 0 idac
+xidac sink vdd 0 0 vdd vdd vdd 0 vbp_idac vdd 0 idac
+vsink in2 sink 0
 xtia2 in2 out2 b0 b1 b2 vdd 0 tia
-xs2d out2 s2d_p s2d_n vdd 0 s2d
-xvga s2d_p s2d_n afe_p afe_n vdd 0 0 vbn vbp vdd 0 vga
+xs2d out2 s2d_n vdd 0 s2d
+xvga out2 s2d_n afe_p afe_n vdd 0 0 vbp_vga vdd 0 vga
 cw_tia out2 0 4f           ; wire estimate
-cw_s2dp s2d_p 0 4f         ; wire estimate
 cw_s2dn s2d_n 0 4f         ; wire estimate
 cw_afep afe_p 0 65f        ; wire estimate and nine sampler inputs
 cw_afen afe_n 0 65f        ; wire estimate and nine sampler inputs
@@ -62,6 +63,9 @@ foreach celsius 27 -40 125
     alter vafe dc = $supply
     alter vb0 dc = $supply
     alter vb1 dc = $supply
+    op
+    let balance = i(vsink)
+    alter iph2 dc = $&balance
     op
     set vcn = "$&v(xtia1.vcn)"
     ac dec 40 1e6 2e10

@@ -3,17 +3,14 @@ sinduo tdac: threshold dac transfer and common mode against the vga output
 vsup vdd 0 {vdd}
 vgnd vss 0 0
 
-* bias stand-in
-ibn vdd vbn 10u
-xbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-ibp vbp vss 10u
-xbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+iiref 0 iref dc 10u
+xbias iref vbp_vga vbp_idac vbn vbp vdd vss bias
 
 * front end from the tia output stand-in
 vin src 0 {vdd/2}
 rtia src in 1k
-xs2d in s2d_p s2d_n vdd vss s2d
-xvga s2d_p s2d_n afe_p afe_n g0 g1 vss vbn vbp vdd vss vga
+xs2d in s2d_n vdd vss s2d
+xvga in s2d_n afe_p afe_n g0 g1 vss vbp_vga vdd vss vga
 vg0 g0 0 0
 vg1 g1 0 0
 cw_afep afe_p vss 20f       ; wire estimate
@@ -47,7 +44,7 @@ set vhigh = $&v(vdd)
 let vnull = (v(in) + v(s2d_n)) / 2
 alter vin dc = $&vnull
 op
-let vnull = v(in) + (v(s2d_n) - v(s2d_p)) / 2
+let vnull = v(in) + (v(s2d_n) - v(in)) / 2
 alter vin dc = $&vnull
 set cm_error = 0
 set vga_low = 10

@@ -2,7 +2,7 @@ sinduo threshold DAC, 32 to 31 steps with the code bits 1 ns apart in either ord
 
 vsupply supply 0 {vdd}
 iiref 0 iref dc 10u
-xbias iref vbn vbp supply 0 bias
+xbias iref vbp_vga vbp_idac vbn vbp supply 0 bias
 
 * ck100 through 100 ohm, rising at 5 ns and every 10 ns after
 vck ck_source 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)

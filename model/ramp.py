@@ -105,9 +105,9 @@ def dc_conditions(env, params, plan, bw=3, vga=1, step=8, name="ramp_dc"):
     nodes.update(driven)
     # ck100 held low leaves the threshold DACs' retiming latches transparent, so alter reaches them
     nodes["ck100"] = "0"
-    probe = ["xbias_probe iref_probe vbn_probe vbp_probe supply 0 bias",
+    probe = ["xbias_probe iref_probe vga_probe idac_probe tdacn_probe tdacp_probe supply 0 bias",
              "iiref_probe 0 iref_probe dc 10u",
-             "xidac_probe probe idac0 idac1 idac2 idac3 idac4 idac5 idac6 vbn_probe vbp_probe supply 0 idac",
+             "xidac_probe probe idac0 idac1 idac2 idac3 idac4 idac5 idac6 idac_probe supply 0 idac",
              "vprobe probe 0 dc 0.9"]
     # without the samplers the swept dc outputs at tt moved by 1 mV at most, and the deck set up in a third
     # of the time

@@ -1,4 +1,4 @@
-.subckt idac out d0 d1 d2 d3 d4 d5 d6 vbn vbp vdd vss
+.subckt idac out d0 d1 d2 d3 d4 d5 d6 vbp vdd vss
 
 * local references
 xmpr nref vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; 10 uA, same size as the bias diode

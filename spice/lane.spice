@@ -5,24 +5,23 @@
 
 * input node and bias
 xpad pd vdd vss pad
-xbias iref vbn vbp vdd vss bias
-xidac pd idac0 idac1 idac2 idac3 idac4 idac5 idac6 vbn vbp vdd vss idac
+xbias iref vbp_vga vbp_idac vbn_tdac vbp_tdac vdd vss bias
+xidac pd idac0 idac1 idac2 idac3 idac4 idac5 idac6 vbp_idac vdd vss idac
 
 * front end
 xtia pd tia_out bw0 bw1 bw2 vdd vss tia
-xs2d tia_out s2d_p s2d_n vdd vss s2d
-xvga s2d_p s2d_n afe_p afe_n vga0 vga1 mute vbn vbp vdd vss vga
+xs2d tia_out s2d_n vdd vss s2d
+xvga tia_out s2d_n afe_p afe_n vga0 vga1 mute vbp_vga vdd vss vga
 cw_tia tia_out vss 4f          ; wire estimate
-cw_s2dp s2d_p vss 4f           ; wire estimate
 cw_s2dn s2d_n vss 4f           ; wire estimate
 cw_afep afe_p vss 20f          ; wire estimate, runs past nine samplers
 cw_afen afe_n vss 20f          ; wire estimate, runs past nine samplers
 
 * thresholds
 * the low DAC runs with its sign set, so the low samplers slice at minus thl
-xth th_hp th_hn thh0 thh1 thh2 thh3 thh4 thh5 thh6 vss ck100 vbn vbp vdd vss tdac
-xtl th_lp th_ln thl0 thl1 thl2 thl3 thl4 thl5 thl6 vdd ck100 vbn vbp vdd vss tdac
-xtm th_mp th_mn thm0 thm1 thm2 thm3 thm4 thm5 thm6 thm7 ck100 vbn vbp vdd vss tdac
+xth th_hp th_hn thh0 thh1 thh2 thh3 thh4 thh5 thh6 vss ck100 vbn_tdac vbp_tdac vdd vss tdac
+xtl th_lp th_ln thl0 thl1 thl2 thl3 thl4 thl5 thl6 vdd ck100 vbn_tdac vbp_tdac vdd vss tdac
+xtm th_mp th_mn thm0 thm1 thm2 thm3 thm4 thm5 thm6 thm7 ck100 vbn_tdac vbp_tdac vdd vss tdac
 cw_thhp th_hp vss 10f          ; wire estimate, four samplers
 cw_thhn th_hn vss 10f          ; wire estimate, four samplers
 cw_thlp th_lp vss 10f          ; wire estimate, four samplers

@@ -171,14 +171,14 @@ xnspn in sign_off psum vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 p
 xnspp ip sign_on psum vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58   ; carries 51 uA, keeps the source out of triode at ss
 
 * replica tia p
-xnampp outp ip vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; quarter of the vga amplifier, same unit
-xpampp outp ip vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; quarter of the vga amplifier, same unit
+xnampp outp ip vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; quarter of the vga amplifier, same unit
+xpampp outp ip vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; quarter of the vga amplifier, same unit
 xrfp outp ip vss sky130_fd_pr__res_high_po w=2.85 l=25.93   ; sets 2 mV per code with the unit current
 xcp outp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=6   ; holds the threshold against kickback, and slows the loop so switch charge stays under a quarter lsb
 
 * replica tia n
-xnampn outn in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; quarter of the vga amplifier, same unit
-xpampn outn in vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; quarter of the vga amplifier, same unit
+xnampn outn in vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; quarter of the vga amplifier, same unit
+xpampn outn in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; quarter of the vga amplifier, same unit
 xrfn outn in vss sky130_fd_pr__res_high_po w=2.85 l=25.93   ; sets 2 mV per code with the unit current
 xcn outn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=6   ; holds the threshold against kickback, and slows the loop so switch charge stays under a quarter lsb
 .ends tdac
