@@ -57,7 +57,8 @@ APERTURE_GUESS = 40e-12
 SWING_FIT = 0.5
 SAMPLER_LEVELS = 10
 SAMPLER_RANGE = (-0.016, 0.056)
-SAMPLER_PASSES = 2
+SAMPLER_PASSES = 3
+SAMPLER_MARGIN = 0.25
 TRIM_BITS = (1, 2, 4, 8)
 
 # the supply net is not named vdd, because ngspice reads a node named like the
@@ -650,6 +651,12 @@ def trip_bracket(levels, decisions):
     return float(levels[turns[0]]), float(levels[turns[0] + 1])
 
 
+def widened(low, high, margin=SAMPLER_MARGIN):
+    """a bracket grown by margin times its width on each side"""
+    width = high - low
+    return low - margin * width, high + margin * width
+
+
 def agreed(found, used, tolerance, what):
     """a figure that the deck computed for itself, checked against the one found from its waveforms"""
     if not abs(found - used) <= tolerance:
@@ -660,9 +667,11 @@ def agreed(found, used, tolerance, what):
 def sampler_trips(env, afe_cm, th_cm, magnitudes=TRIM_BITS):
     """trip point of one sampler at trim code 0 and at each positive magnitude, differential volts
 
-    Each pass holds one input level a clock period and narrows every sampler's bracket
-    ninefold, so two passes reach 0.8 mV. Every pass runs in one deck, which reads the
-    decisions of a pass and sets the levels of the next itself.
+    Each pass holds one input level a clock period and narrows every sampler's bracket to the
+    two levels around its turn, widened by a quarter of their spacing on each side, because a
+    sampler that turns right at a level can decide it the other way in the next pass. Three
+    passes reach 0.3 mV. Every pass runs in one deck, which reads the decisions of a pass and
+    sets the levels of the next itself.
     """
     vdd = env["vdd"]
     codes = [0] + list(magnitudes)
@@ -710,6 +719,7 @@ def sampler_trips(env, afe_cm, th_cm, magnitudes=TRIM_BITS):
             decisions = measure.sample(wave["time"], wave[f"v(q{n})"], reads) > vdd / 2
             low[n], high[n] = trip_bracket(np.linspace(low[n], high[n], SAMPLER_LEVELS), decisions)
             if number + 1 < SAMPLER_PASSES:
+                low[n], high[n] = widened(low[n], high[n])
                 used = spice.need(results, [f"low{number + 1}_{n}", f"high{number + 1}_{n}"], "sampler")
                 for found, deck, side in zip((low[n], high[n]), used, ("low", "high")):
                     agreed(found, deck, 1e-6, f"{side} end of sampler {n}'s pass {number + 1}")
@@ -724,8 +734,8 @@ def refine_steps(number, count, afe_cm, points, reads, vdd):
         steps += [f"meas tran q{n}_{m} find v(q{n}) at={at:.6e}" for m, at in enumerate(reads)]
         zeros = " + ".join(f"(q{n}_{m} lt {vdd / 2:.6g})" for m in range(len(reads)))
         steps += [f"let spacing = ($high{n} - $low{n}) / {SAMPLER_LEVELS - 1}",
-                  f"let low = $low{n} + ({zeros} - 1) * spacing",
-                  "let high = low + spacing",
+                  f"let low = $low{n} + ({zeros} - 1 - {SAMPLER_MARGIN!r}) * spacing",
+                  f"let high = low + {1 + 2 * SAMPLER_MARGIN!r} * spacing",
                   f"set low{n} = \"$&low\"", f"set high{n} = \"$&high\"",
                   f'echo "@ low{number}_{n} $&low"', f'echo "@ high{number}_{n} $&high"',
                   f"let spacing = (high - low) / {SAMPLER_LEVELS - 1}",

@@ -96,9 +96,9 @@ xlsign signb ck100 ckb sign_on sign_off vdd vss tdac_latch
 
 * unit bias
 xnref pbias vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; 10 uA from vbn
-xpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 m=25 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; 10 uA over 25 units sets the lsb
+xpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 m=50 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; 10 uA over 50 units sets the lsb, half the replica current of 25
 xpref nbias vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; 10 uA from vbp
-xndiode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=25 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; 10 uA over 25 units sets the lsb
+xndiode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=50 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; 10 uA over 50 units sets the lsb, half the replica current of 25
 
 * steered sinks, four binary and seven of 16 units
 * every element always sinks its current, from onsum when on and from offsum when off, so its drain
@@ -173,12 +173,12 @@ xnspp ip sign_on psum vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd
 * replica tia p
 xnampp outp ip vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; quarter of the vga amplifier, same unit
 xpampp outp ip vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; quarter of the vga amplifier, same unit
-xrfp outp ip vss sky130_fd_pr__res_high_po w=2.85 l=25.93   ; sets 2 mV per code with the unit current
+xrfp outp ip vss sky130_fd_pr__res_high_po w=2.85 l=51.86   ; sets 2 mV per code with the unit current
 xcp outp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=6   ; holds the threshold against kickback, and slows the loop so switch charge stays under a quarter lsb
 
 * replica tia n
 xnampn outn in vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; quarter of the vga amplifier, same unit
 xpampn outn in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; quarter of the vga amplifier, same unit
-xrfn outn in vss sky130_fd_pr__res_high_po w=2.85 l=25.93   ; sets 2 mV per code with the unit current
+xrfn outn in vss sky130_fd_pr__res_high_po w=2.85 l=51.86   ; sets 2 mV per code with the unit current
 xcn outn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=6   ; holds the threshold against kickback, and slows the loop so switch charge stays under a quarter lsb
 .ends tdac

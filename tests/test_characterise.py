@@ -161,6 +161,14 @@ def test_trip_bracket():
             characterise.trip_bracket(levels, decisions)
 
 
+def test_refined_bracket_widened_by_a_quarter_each_side():
+    assert characterise.widened(0.0, 0.008) == pytest.approx((-0.002, 0.010))
+    assert characterise.widened(-0.016, -0.008) == pytest.approx((-0.018, -0.006))
+    steps = characterise.refine_steps(1, 1, 0.85, [(0.0, 0)], [1e-9], 1.8)
+    assert "let low = $low0 + ((q0_0 lt 0.9) - 1 - 0.25) * spacing" in steps
+    assert "let high = low + 1.5 * spacing" in steps
+
+
 def test_trim_table_signs_and_sums():
     trips = {0: 0.001, 1: 0.004, 2: 0.007, 4: 0.012, 8: 0.022}
     table = characterise.trim_table(trips)
