@@ -52,7 +52,7 @@ Ports
      - TIA feedback code, higher code for lower feedback resistance and higher bandwidth
    * - ``vga[1:0]``
      - in
-     - VGA gain, −6, −2, +2 and +6 dB
+     - VGA gain, about −7, −2.5, +1.5 and +5.5 dB at tt; with the s2d about 5.5 dB more
    * - ``mute``
      - in
      - forces the VGA differential output to zero
@@ -94,7 +94,7 @@ Blocks
    * - pad
      - bond pad with the kit's ESD diode variants to both rails (no internal node), 150 fF with its metal estimate
    * - bias
-     - nmos and pmos reference diodes from ``iref``
+     - reference diode on ``iref`` with its own decoupled legs for the idac and the threshold DACs, and a constant-gm reference for the VGA
    * - idac
      - binary nmos sink behind a cascode, 0.5 µA step, and a fixed 4 µA pmos source
    * - tia
@@ -102,11 +102,11 @@ Blocks
    * - tia_bias
      - the TIA's gain loop: replicas of a quarter of stage 3 driven either side of their trip point, a reference string of res_xhigh_po, and a two-stage amplifier that sets ``vcn`` so that the replica gain equals the string's ratio
    * - s2d
-     - inverter loaded by a matched diode-connected inverter for the inverted side, and a matched resistor for the true side
+     - lvt inverter on the TIA's unit and p/n ratio, loaded by an equal diode-connected inverter, for the inverted side. The true side is the TIA output itself
    * - vga
-     - nmos gm pair with replica-matched return sources into two inverter TIAs with one-hot switched feedback
+     - lvt pmos pair on a mirrored constant-gm tail, nmos return sinks set by a quarter replica, and two lvt inverter TIAs with one-hot switched res_high_po feedback
    * - tdac
-     - quarter-size replica of a VGA TIA pair. The code is decoded to a thermometer of seven 16-unit elements and four binary LSBs, held in latches that are transparent while ``ck100`` is low, and steered between the two TIA inputs. Each output is decoupled by 4.8 pF of MIM
+     - quarter-size replica of a VGA TIA pair on the same lvt devices. The code is decoded to a thermometer of seven 16-unit elements and four binary LSBs, held in latches that are transparent while ``ck100`` is low, and steered between the two TIA inputs. Each output is decoupled by 4.8 pF of MIM
    * - sampler
      - StrongARM with a differential-difference lvt input, gate-driven capacitor trim on the integrating nodes, buffered NAND SR latch
    * - xor

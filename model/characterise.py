@@ -57,7 +57,7 @@ APERTURE_GUESS = 40e-12
 SWING_FIT = 0.5
 SAMPLER_LEVELS = 10
 SAMPLER_RANGE = (-0.016, 0.056)
-SAMPLER_PASSES = 3
+SAMPLER_PASSES = 2
 SAMPLER_MARGIN = 0.25
 TRIM_BITS = (1, 2, 4, 8)
 
@@ -669,9 +669,10 @@ def sampler_trips(env, afe_cm, th_cm, magnitudes=TRIM_BITS):
 
     Each pass holds one input level a clock period and narrows every sampler's bracket to the
     two levels around its turn, widened by a quarter of their spacing on each side, because a
-    sampler that turns right at a level can decide it the other way in the next pass. Three
-    passes reach 0.3 mV. Every pass runs in one deck, which reads the decisions of a pass and
-    sets the levels of the next itself.
+    sampler that turns right at a level can decide it the other way in the next pass. Two
+    passes reach 1.3 mV, about what the sampler's memory of the previous level allows. Every
+    pass runs in one deck, which reads the decisions of a pass and sets the levels of the next
+    itself.
     """
     vdd = env["vdd"]
     codes = [0] + list(magnitudes)
