@@ -54,6 +54,24 @@ Threshold latches after gmin stepping
 Temperature loop of the drift deck
    A ``foreach temp`` loop around ``option temp=$temp`` made ngspice report a string given for a real option at every step, which voids the run under sign-off. The loop variable is now ``celsius``.
 
+VGA pair too wide for the s2d
+   A first lvt pmos pair of 40 µm a side, chosen for headroom at slow-cold, loaded the s2d output with about 60 fF, and the s2d and VGA reached only 0.83 GHz at tt. The pair is now 24 µm a side, its true input is the TIA output itself, and the s2d drives only the inverted input.
+
+Constant-gm reference at the wrong current
+   The first reference resistor of 2.6 kΩ set 81 µA a leg instead of about 10 µA, and the tail mirrored from it drew over 1 mA. The resistor is now 14 kΩ of res_high_po, 11 µA a leg at tt.
+
+Feedback capacitor against the upper codes
+   Without a capacitor across the VGA feedback the two upper codes peaked by 2.5 to 5 dB. A capacitor damps them, but with the code 3 resistance of about 3 kΩ it also sets a feedback pole near 1.5 GHz. Moving it to the first or second tap or changing its size traded one against the other, and the VGA's bandwidth and peaking rows stay in ``signoff/pending``.
+
+Drift bench with a fixed photocurrent
+   ``front_end_drift`` held the photocurrent at 24.4 µA while the idac's sink at code 57 moved with temperature, so the TIA ran 8 to 27 mV off its trip point and the front end moved by 12.1 % at ss. In operation the dc loop keeps the photocurrent and the sink within half a step, so the bench now sets the photocurrent to the sink at each condition, and the front end moves by 7.8 % at ss.
+
+Threshold DAC replica on lvt devices
+   With the replica on the VGA's lvt devices at quarter scale and the former unit current, the replica had to take up to 51 µA and compressed at slow-cold (0.77 mV a step, 8.1 LSB of INL). The DAC now runs at half the unit current into twice the feedback resistance (0.31 LSB at slow-cold). The faster lvt replica shows a larger glitch on a code step (0.23 to 0.49 LSB at the five corners), from the first step's settling at tt and slow-cold and a switching glitch at ff. More or less output MIM moved the glitch between corners without meeting the row at all five, and ``tdac_glitch`` stands in ``signoff/pending``.
+
+Sampler trip at a bracket edge
+   At ss and 27 °C a sampler decided the level that ended the first pass's bracket the other way in the second pass, and the trim measurement stopped. The first pass had reached that level from a lower one and the second from the top of the first pass, and at ss and 125 °C the StrongARM keeps a trace of its previous decision. Widening each refined bracket by a quarter step avoided the stop, but its coarser trim table moved the trained thresholds at ss by two codes and the BER estimate at 40 µApp from 2.8e-17 to 2.5e-12, and a third, finer pass met non-monotonic decisions at −40 °C. Each level is now held two clock periods and read at the second, so every decision follows one at the same level, with the former two passes of 0.8 mV.
+
 TIA layout
 ----------
 

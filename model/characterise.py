@@ -58,7 +58,7 @@ SWING_FIT = 0.5
 SAMPLER_LEVELS = 10
 SAMPLER_RANGE = (-0.016, 0.056)
 SAMPLER_PASSES = 2
-SAMPLER_MARGIN = 0.25
+SAMPLER_HOLD = 2
 TRIM_BITS = (1, 2, 4, 8)
 
 # the supply net is not named vdd, because ngspice reads a node named like the
@@ -651,12 +651,6 @@ def trip_bracket(levels, decisions):
     return float(levels[turns[0]]), float(levels[turns[0] + 1])
 
 
-def widened(low, high, margin=SAMPLER_MARGIN):
-    """a bracket grown by margin times its width on each side"""
-    width = high - low
-    return low - margin * width, high + margin * width
-
-
 def agreed(found, used, tolerance, what):
     """a figure that the deck computed for itself, checked against the one found from its waveforms"""
     if not abs(found - used) <= tolerance:
@@ -667,24 +661,25 @@ def agreed(found, used, tolerance, what):
 def sampler_trips(env, afe_cm, th_cm, magnitudes=TRIM_BITS):
     """trip point of one sampler at trim code 0 and at each positive magnitude, differential volts
 
-    Each pass holds one input level a clock period and narrows every sampler's bracket to the
-    two levels around its turn, widened by a quarter of their spacing on each side, because a
-    sampler that turns right at a level can decide it the other way in the next pass. Two
-    passes reach 1.3 mV, about what the sampler's memory of the previous level allows. Every
-    pass runs in one deck, which reads the decisions of a pass and sets the levels of the next
-    itself.
+    Each pass holds one input level two clock periods and reads the second decision, so every
+    decision follows one at the same level. The StrongARM keeps a trace of its previous decision
+    at ss and 125 C, and a level read once could be decided one way after a low level and the
+    other way after a high one. Each pass narrows every sampler's bracket ninefold, so two
+    passes reach 0.8 mV. Every pass runs in one deck, which reads the decisions of a pass and
+    sets the levels of the next itself.
     """
     vdd = env["vdd"]
     codes = [0] + list(magnitudes)
     count = len(codes)
     first_edge = 0.5e-9
-    stop = first_edge + (SAMPLER_LEVELS - 0.5) * PERIOD + PERIOD / 4
-    # level m is held over rising edge m and changes while the clock is low
-    changes = [first_edge + (m - 0.5) * PERIOD + PERIOD / 4 for m in range(1, SAMPLER_LEVELS)]
+    stop = first_edge + (SAMPLER_HOLD * SAMPLER_LEVELS - 0.5) * PERIOD + PERIOD / 4
+    # level m is held over rising edges HOLD * m to HOLD * m + HOLD - 1 and changes while the clock is low
+    changes = [first_edge + (SAMPLER_HOLD * m - 0.5) * PERIOD + PERIOD / 4 for m in range(1, SAMPLER_LEVELS)]
     points = [(0.0, 0)] + [(change + side, m - 1 + (side > 0))
                            for m, change in enumerate(changes, start=1) for side in (-10e-12, 10e-12)]
-    # decision of edge m read just before the next input change
-    reads = [first_edge + (m + 0.5) * PERIOD + PERIOD / 4 - 20e-12 for m in range(SAMPLER_LEVELS)]
+    # decision of a level's last edge read just before the next input change
+    reads = [first_edge + (SAMPLER_HOLD * m + SAMPLER_HOLD - 0.5) * PERIOD + PERIOD / 4 - 20e-12
+             for m in range(SAMPLER_LEVELS)]
 
     lines = [f"vsupply supply 0 {vdd:.6g}", f"vth_p thp 0 dc {th_cm:.6f}", f"vth_n thn 0 dc {th_cm:.6f}",
              f"vck ck_source 0 pulse(0 {vdd:.6g} {first_edge - CLOCK_EDGE / 2:.4e} {CLOCK_EDGE:.3e} "
@@ -720,7 +715,6 @@ def sampler_trips(env, afe_cm, th_cm, magnitudes=TRIM_BITS):
             decisions = measure.sample(wave["time"], wave[f"v(q{n})"], reads) > vdd / 2
             low[n], high[n] = trip_bracket(np.linspace(low[n], high[n], SAMPLER_LEVELS), decisions)
             if number + 1 < SAMPLER_PASSES:
-                low[n], high[n] = widened(low[n], high[n])
                 used = spice.need(results, [f"low{number + 1}_{n}", f"high{number + 1}_{n}"], "sampler")
                 for found, deck, side in zip((low[n], high[n]), used, ("low", "high")):
                     agreed(found, deck, 1e-6, f"{side} end of sampler {n}'s pass {number + 1}")
@@ -735,8 +729,8 @@ def refine_steps(number, count, afe_cm, points, reads, vdd):
         steps += [f"meas tran q{n}_{m} find v(q{n}) at={at:.6e}" for m, at in enumerate(reads)]
         zeros = " + ".join(f"(q{n}_{m} lt {vdd / 2:.6g})" for m in range(len(reads)))
         steps += [f"let spacing = ($high{n} - $low{n}) / {SAMPLER_LEVELS - 1}",
-                  f"let low = $low{n} + ({zeros} - 1 - {SAMPLER_MARGIN!r}) * spacing",
-                  f"let high = low + {1 + 2 * SAMPLER_MARGIN!r} * spacing",
+                  f"let low = $low{n} + ({zeros} - 1) * spacing",
+                  "let high = low + spacing",
                   f"set low{n} = \"$&low\"", f"set high{n} = \"$&high\"",
                   f'echo "@ low{number}_{n} $&low"', f'echo "@ high{number}_{n} $&high"',
                   f"let spacing = (high - low) / {SAMPLER_LEVELS - 1}",
