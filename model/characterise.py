@@ -662,8 +662,8 @@ def sampler_trips(env, afe_cm, th_cm, magnitudes=TRIM_BITS):
     """trip point of one sampler at trim code 0 and at each positive magnitude, differential volts
 
     Each pass holds one input level two clock periods and reads the second decision, so every
-    decision follows one at the same level. The StrongARM keeps a trace of its previous decision
-    at ss and 125 C, and a level read once could be decided one way after a low level and the
+    decision follows one at the same level. At the ss corner the StrongARM keeps a trace of its
+    previous decision, and a level read once could be decided one way after a low level and the
     other way after a high one. Each pass narrows every sampler's bracket ninefold, so two
     passes reach 0.8 mV. Every pass runs in one deck, which reads the decisions of a pass and
     sets the levels of the next itself.
