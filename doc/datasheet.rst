@@ -248,6 +248,17 @@ The kit gives no electromigration rule, so the layout takes 0.65 mA/µm on metal
 
 The extraction lowers code 0 by about a tenth, because with a switch off its f line couples to out and forms a second feedback path with the bank's units. The peaking row is missed at sscold, where the wiring of the stage devices' own columns and straps adds about 1 dB to the schematic's peaking at the top codes.
 
+Front end bias, s2d and VGA
+---------------------------
+
+The s2d is one lvt inverter on the TIA's unit and p/n ratio, loaded by an equal diode-connected inverter, so its gain is −1 and its trip point follows the TIA's over process and temperature. It makes the inverted input of the VGA. The true input is the TIA output itself, so the TIA drives the s2d's gates and one side of the VGA pair, about 65 fF between 0.5 and 1.5 GHz at tt (54 to 76 fF over the corners). The TIA benches load the TIA with that figure.
+
+The VGA's gm stage is an lvt pmos pair, eight units of 3 by 0.35 µm a side, because at the TIA's trip point (0.85 V at sscold) an nmos pair would leave about 0.1 V for its tail. Its tail is sixteen lvt pmos units of 8 by 0.5 µm on ``vbp_vga``, and the mute turns their gates to vdd rather than opening a switch in series. A quarter replica of the pair and tail, driven by the same inputs, sets the nmos return sinks through a long diode, so that the pair's dc current does not flow in the feedback resistors. Each side then feeds an lvt inverter TIA (eight TIA units) whose res_high_po feedback is selected one-hot by ``vga``, four taps 4 dB apart, with 12 fF of MIM across the feedback that damps the two upper codes.
+
+``vbp_vga`` comes from a constant-gm reference in the bias block. Its 1x unit is one pair unit, its 4x side returns through 14 kΩ of res_high_po, and an nmos mirror forces equal currents, so the unit's gm is about 1.5/R, 11 µA a leg at tt. A weak pull-up and two nmos start the reference from zero. The pair units run at the unit's current density, so the pair's gm follows 1/R and the gain is a ratio of two res_high_po resistors to first order. The idac and the three threshold DACs take their own legs of the 10 µA ``iref`` (``vbp_idac``, and ``vbn_tdac`` with ``vbp_tdac``), and each bias line has 0.8 pF of MIM.
+
+The threshold DACs' replica TIAs take two of the VGA TIA's units, a quarter, so their output common mode follows the VGA's. The DAC runs at 0.2 µA a unit step into about 6 kΩ of feedback on each side (res_high_po, 2.85 by 51.86 µm), half the unit current and twice the resistance of the standard-Vt design that it replaces, so that the quarter-size replica stays linear at sscold.
+
 Training logic
 --------------
 

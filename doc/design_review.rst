@@ -253,7 +253,7 @@ A reading of the built training logic, its bench and its flow, with a per-module
 Findings on the front end over process, supply and temperature
 --------------------------------------------------------------
 
-The review of the whole built receiver and a later reading of the plan for its repair found that the front end set its gain and bandwidth by nothing but its devices. Findings 16, 22, 37 and 38 are repaired in the TIA, which now holds its stage gain with a replica loop (``spice/tia_bias.spice``). Findings 17 to 21, on the s2d, the VGA, the threshold DACs and the samplers, are not repaired yet and stand in ``signoff/pending``. Finding 23 is met by the lock's five corners, at which the block and trim rows now run.
+The review of the whole built receiver and a later reading of the plan for its repair found that the front end set its gain and bandwidth by nothing but its devices. Findings 16, 22, 37 and 38 are repaired in the TIA, which now holds its stage gain with a replica loop (``spice/tia_bias.spice``). Findings 17 to 19, 34 and 35 are repaired in the s2d, the VGA, the bias and the threshold DACs. Findings 20 and 21, on the sampler trim range and the threshold DACs' speed, are not repaired yet and stand in ``signoff/pending``. Finding 23 is met by the lock's five corners, at which the block and trim rows now run.
 
 .. list-table::
    :header-rows: 1
@@ -268,7 +268,7 @@ The review of the whole built receiver and a later reading of the plan for its r
      - At ss, bw 2 and vga 1 the front end fell from 0.80 GHz at 1.71 V and −40 °C to 0.465 GHz at 1.80 V and 125 °C, because each TIA stage's gain is a ratio of transconductances less the output conductance, which fell from 5.55 to 3.66 over the corners. The ss ramp closed its eye.
      - high
      - Each diode load is split into a fixed half and a half starved through series devices on ``vcn`` and ``vcp``. A loop drives a quarter-size replica of stage 3 either side of its trip point and sets ``vcn`` so that its gain equals the ratio of an ``res_xhigh_po`` string. The TIA's bandwidth at bw 3 now moves by 2.8 to 6.9 % over −40 to 125 °C and the supply step at the five corners, against 12.9 to 18.4 % before (``front_end_drift`` on the extracted TIA, clean-clone rehearsal of commit 5f9dd1d against commit 019f4ec).
-     - ``tia_drift`` at five corners, ``ramp`` at tt, ss and ff; the front end's own drift (``afe_drift``) waits on the s2d and VGA and stands in ``signoff/pending``.
+     - ``tia_drift`` at five corners, ``ramp`` at tt, ss and ff; and the front end's own drift (``afe_drift``), which with the s2d and VGA on defined bias moves by 2.7 to 7.8 % at the five corners.
    * - 22
      - With res and cap high at ff the bank's top code reached 0.67 to 0.70 GHz against the 0.68 GHz floor.
      - low
@@ -284,8 +284,33 @@ The review of the whole built receiver and a later reading of the plan for its r
      - medium
      - No supply method is used. The loop acts on the load conductance through ``vcn``, which stays within 0.73 to 1.12 V over the five corners and −40 to 125 °C (schematic), and it settles within 15.3 µs of a supply ramp from zero with at least 87° of phase margin (extracted).
      - ``tia_loop`` at five corners (``tia_loop_margin``, ``tia_loop_settle``, ``tia_loop_start``), ``tia_drift``.
+   * - 17
+     - The VGA tail sat in triode at every corner (18 to 171 mV across it), so the pair had no common-mode rejection and its gain followed the input common mode.
+     - high
+     - The gm stage is an lvt pmos pair (24 µm a side) on a tail of lvt pmos units mirrored from a constant-gm reference whose unit is one pair unit, so the pair's gm follows 1/R of a res_high_po resistor and the gain is a ratio of resistors. Quarter replicas of the pair and tail set the nmos return sinks. The tail stands 86 mV above its saturation voltage at sscold and at least 129 mV elsewhere, with 56 to 70 dB of common-mode rejection (``afe_ac``, schematic). The gain still moves by up to 1.4 dB at ss and 1.8 dB at sscold from its tt value, the bandwidth of the two upper codes is 1.3 to 1.9 GHz and their peaking up to 1.7 dB, so those three rows stand in ``signoff/pending``.
+     - ``afe_ac`` at five corners and three temperatures (``vga_tail_headroom``, ``vga_gain_error``, ``vga_bandwidth``, ``vga_peaking``, common-mode rejection printed).
+   * - 18
+     - The VGA tail and the idac shared vbn and vbp, and the TIA's transimpedance rose 0.83 dB from 1 kHz to 30 MHz at ss, 1.71 V and −40 °C.
+     - medium
+     - The bias block gives the idac, the threshold DACs and the VGA legs of their own, each on 0.8 pF of MIM. The front end with the real bias and idac is flat within 0.11 dB from 1 kHz to 100 MHz at every corner and temperature (``afe_lf``, schematic blocks and extracted TIA).
+     - ``afe_flatness`` at five corners and −40, 27 and 125 °C.
+   * - 19
+     - The TIA (lvt) and the s2d (standard Vt) tripped at different levels, so the dc at the VGA input spanned +84 to −132 mV.
+     - medium
+     - The s2d is an lvt inverter on the TIA's unit and p/n ratio with an equal diode load, and the VGA's true input is the TIA output. With the photocurrent at the idac's sink the dc at the VGA input lies between −16 and −23 mV at every corner and temperature (``afe_lf``).
+     - ``vga_input_dc`` at five corners and −40, 27 and 125 °C.
+   * - 34
+     - Moving the VGA to lvt devices would break the threshold DACs' replica tracking by up to 85 mV of trip point.
+     - high
+     - The threshold DACs' replica TIAs take the VGA TIAs' lvt devices and p/n ratio at quarter scale (two units against eight). To keep the replica linear at sscold the DAC runs at half its former unit current into twice the feedback resistance. The common-mode error is 4.0 to 24.5 mV over the five corners (``tdac``, schematic), and the INL at sscold 0.31 LSB. The code-step glitch rose to 0.23 to 0.49 LSB, and ``tdac_glitch`` stands in ``signoff/pending``.
+     - ``tdac_common_mode`` and ``tdac_glitch`` at five corners.
+   * - 35
+     - An nmos VGA pair has at most 0.12 V for its tail once the s2d matches the TIA's trip point.
+     - high
+     - The pair is lvt pmos with nmos return sinks, and the mute turns the tail gates to vdd rather than opening a series switch, which keeps about 20 mV more for the tail.
+     - ``vga_tail_headroom`` at five corners.
 
 Risks without a failing case
 ----------------------------
 
-The reviewers also named three risks that depend on sizes. The TIA's peaking at every code is held to 1 dB at the five corners on its extracted layout by the ``tia_peaking`` row of ``signoff/tia.toml``. Glitches at a major carry of a threshold code are held by ``tdac_glitch`` (finding 8), and the 4.8 pF MIM decoupling of each threshold output holds the samplers' kickback. DC current of the VGA gm stage in its feedback resistors is avoided by return sources matched to the gm stage, and ``tdac`` holds the common-mode difference to the specification's limit.
+The reviewers also named three risks that depend on sizes. The TIA's peaking at every code is held to 1 dB at the five corners on its extracted layout by the ``tia_peaking`` row of ``signoff/tia.toml``. Glitches at a major carry of a threshold code are held by ``tdac_glitch`` (finding 8), and the 4.8 pF MIM decoupling of each threshold output holds the samplers' kickback. DC current of the VGA gm stage in its feedback resistors is avoided by return sinks set by a quarter replica of the pair and tail, and ``tdac`` holds the common-mode difference to the specification's limit.

@@ -69,8 +69,8 @@ Drift bench with a fixed photocurrent
 Threshold DAC replica on lvt devices
    With the replica on the VGA's lvt devices at quarter scale and the former unit current, the replica had to take up to 51 µA and compressed at slow-cold (0.77 mV a step, 8.1 LSB of INL). The DAC now runs at half the unit current into twice the feedback resistance (0.31 LSB at slow-cold). The faster lvt replica shows a larger glitch on a code step (0.23 to 0.49 LSB at the five corners), from the first step's settling at tt and slow-cold and a switching glitch at ff. More or less output MIM moved the glitch between corners without meeting the row at all five, and ``tdac_glitch`` stands in ``signoff/pending``.
 
-Sampler trip at a bracket edge
-   At ss and 27 °C a sampler decided the level that ended the first pass's bracket the other way in the second pass, and the trim measurement stopped. The first pass had reached that level from a lower one and the second from the top of the first pass, and at the ss corner the StrongARM keeps a trace of its previous decision. Widening each refined bracket by a quarter step avoided the stop, but its coarser trim table moved the trained thresholds at ss by two codes and the BER estimate at 40 µApp from 2.8e-17 to 2.5e-12, and a third, finer pass met non-monotonic decisions at −40 °C. Each level is now held two clock periods and read at the second, so every decision follows one at the same level, with the former two passes of 0.8 mV.
+Sampler trip at zero
+   At ss and 27 °C the trim measurement stopped because a sampler decided 0 V one way in the first pass and the other way in the second. With the threshold DACs now on the VGA's devices their common mode lies within a few millivolts of the VGA's, so the schematic sampler at trim code 0, which is symmetric, trips at exactly 0 V, and the 8 mV grid held that level. Widening each refined bracket by a quarter step avoided the stop but its coarser trim table moved the trained thresholds at ss by two codes and the BER estimate at 40 µApp from 2.8e-17 to 2.5e-12. Holding each level two periods, and warming each pass up for two edges, did not change the decision. The grid now starts 0.4 mV off its former place, so neither pass holds 0 V.
 
 TIA layout
 ----------

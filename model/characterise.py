@@ -56,9 +56,9 @@ APERTURE_SPACING = 8e-12
 APERTURE_GUESS = 40e-12
 SWING_FIT = 0.5
 SAMPLER_LEVELS = 10
-SAMPLER_RANGE = (-0.016, 0.056)
+# the grid never holds 0 V, where a symmetric sampler at trim code 0 trips exactly and decides either way
+SAMPLER_RANGE = (-0.0156, 0.0564)
 SAMPLER_PASSES = 2
-SAMPLER_HOLD = 2
 TRIM_BITS = (1, 2, 4, 8)
 
 # the supply net is not named vdd, because ngspice reads a node named like the
@@ -661,25 +661,21 @@ def agreed(found, used, tolerance, what):
 def sampler_trips(env, afe_cm, th_cm, magnitudes=TRIM_BITS):
     """trip point of one sampler at trim code 0 and at each positive magnitude, differential volts
 
-    Each pass holds one input level two clock periods and reads the second decision, so every
-    decision follows one at the same level. At the ss corner the StrongARM keeps a trace of its
-    previous decision, and a level read once could be decided one way after a low level and the
-    other way after a high one. Each pass narrows every sampler's bracket ninefold, so two
-    passes reach 0.8 mV. Every pass runs in one deck, which reads the decisions of a pass and
-    sets the levels of the next itself.
+    Each pass holds one input level a clock period and narrows every sampler's bracket
+    ninefold, so two passes reach 0.8 mV. Every pass runs in one deck, which reads the
+    decisions of a pass and sets the levels of the next itself.
     """
     vdd = env["vdd"]
     codes = [0] + list(magnitudes)
     count = len(codes)
     first_edge = 0.5e-9
-    stop = first_edge + (SAMPLER_HOLD * SAMPLER_LEVELS - 0.5) * PERIOD + PERIOD / 4
-    # level m is held over rising edges HOLD * m to HOLD * m + HOLD - 1 and changes while the clock is low
-    changes = [first_edge + (SAMPLER_HOLD * m - 0.5) * PERIOD + PERIOD / 4 for m in range(1, SAMPLER_LEVELS)]
+    stop = first_edge + (SAMPLER_LEVELS - 0.5) * PERIOD + PERIOD / 4
+    # level m is held over rising edge m and changes while the clock is low
+    changes = [first_edge + (m - 0.5) * PERIOD + PERIOD / 4 for m in range(1, SAMPLER_LEVELS)]
     points = [(0.0, 0)] + [(change + side, m - 1 + (side > 0))
                            for m, change in enumerate(changes, start=1) for side in (-10e-12, 10e-12)]
-    # decision of a level's last edge read just before the next input change
-    reads = [first_edge + (SAMPLER_HOLD * m + SAMPLER_HOLD - 0.5) * PERIOD + PERIOD / 4 - 20e-12
-             for m in range(SAMPLER_LEVELS)]
+    # decision of edge m read just before the next input change
+    reads = [first_edge + (m + 0.5) * PERIOD + PERIOD / 4 - 20e-12 for m in range(SAMPLER_LEVELS)]
 
     lines = [f"vsupply supply 0 {vdd:.6g}", f"vth_p thp 0 dc {th_cm:.6f}", f"vth_n thn 0 dc {th_cm:.6f}",
              f"vck ck_source 0 pulse(0 {vdd:.6g} {first_edge - CLOCK_EDGE / 2:.4e} {CLOCK_EDGE:.3e} "

@@ -161,18 +161,11 @@ def test_trip_bracket():
             characterise.trip_bracket(levels, decisions)
 
 
-def test_sampler_levels_held_two_periods_and_read_at_the_second(monkeypatch):
-    decks = captured_decks(monkeypatch)
-    with pytest.raises(MeasureError):
-        characterise.sampler_trips(ENV, 0.93, 0.85)
-    (name, text), = decks
-    lines = text.splitlines()
-    # edges at 0.5 ns and every 1.25 ns: level 0 takes the edges at 0.5 and 1.75 ns, changes at 2.6875 ns,
-    # and its decision is read at the second edge, 20 ps before the change
-    assert "meas tran q0_0 find v(q0) at=2.667500e-09" in lines
-    assert "meas tran q0_1 find v(q0) at=5.167500e-09" in lines
-    times = [line.split()[1] for line in lines if line.startswith("+ ")]
-    assert "2.677500e-09" in times and "2.697500e-09" in times and "1.427500e-09" not in times
+def test_trip_grids_never_hold_zero():
+    coarse = np.linspace(*characterise.SAMPLER_RANGE, characterise.SAMPLER_LEVELS)
+    assert coarse[0] < 0 < coarse[-1]
+    grids = [coarse] + [np.linspace(low, high, characterise.SAMPLER_LEVELS) for low, high in zip(coarse, coarse[1:])]
+    assert min(np.min(np.abs(grid)) for grid in grids) > 1e-4
 
 
 def test_trim_table_signs_and_sums():
@@ -387,7 +380,7 @@ def test_sampler_passes_in_one_deck(monkeypatch):
     runs = [n for n, line in enumerate(lines) if line.startswith("tran ")]
     assert len(runs) == characterise.SAMPLER_PASSES
     # the second pass's inputs are set from the first pass's decisions
-    first = lines.index("meas tran q0_0 find v(q0) at=2.667500e-09")
+    first = lines.index("meas tran q0_0 find v(q0) at=1.417500e-09")
     assert runs[0] < first < lines.index("alter @vinp4[pwl] = level_p") < runs[1]
 
 
