@@ -85,8 +85,8 @@ foreach celsius -40 27 125
     let bw_ghz = bw / 1e9
     let peaking = peak - gain
     let cmrr = gain - common
-    * nominal gains of the codes at tt and 27 C: -0.57, 4.04, 8.06 and 11.83 dB
-    let nominal = -0.57 + 4.61 * ($code ge 1) + 4.02 * ($code ge 2) + 3.77 * ($code ge 3)
+    * nominal gains of the codes at tt and 27 C: -0.55, 4.05, 8.08 and 11.84 dB
+    let nominal = -0.55 + 4.60 * ($code ge 1) + 4.03 * ($code ge 2) + 3.76 * ($code ge 3)
     let error = abs(gain - nominal)
     echo "afe_gain_db_{$code}_$tag = $&gain"
     echo "afe_bw_ghz_{$code}_$tag = $&bw_ghz"
