@@ -763,7 +763,8 @@ def prbs_transient(env, codes, bits=None, name="frontend_prbs", zero=I_ZERO, one
     nodes = static_codes(codes)
     body = "\n".join([far_end(env, photocurrent(bits, DATA_START, zero, one)), spice.afe_instance(nodes), FAST,
                       gain_loop_nodeset("xafe.xtia", env["netlist"]), f".save v(afe_p) v(afe_n) v({GAIN_LOOP_NODE})"])
-    stop = DATA_START + (len(bits) + 1) * UI
+    # the last bit is sampled about two UI after it starts at ss, so the run goes on four UI past it
+    stop = DATA_START + (len(bits) + 4) * UI
     control = "\n".join(["op"] + gain_loop_guard("tia_vcn") + [
         "set wr_singlescale", "set wr_vecnames", f"tran 2p {stop:.4e} 0 {TRAN_STEP:.0e}",
         f"wrdata {name}.txt v(afe_p) v(afe_n)", 'echo "@ ran 1"'])

@@ -470,3 +470,15 @@ def test_gain_loop_nodeset_follows_the_netlist(tmp_path):
     assert characterise.gain_loop_nodeset("xafe.xtia", str(schematic)).startswith(".nodeset v(xafe.xtia.vcn)=0.85 ")
     with pytest.raises(MeasureError):
         characterise.gain_loop_nodeset("xafe.xtia", str(tmp_path / "absent.spice"))
+
+
+def test_prbs_transient_runs_past_the_last_sample(monkeypatch):
+    decks = captured_decks(monkeypatch)
+    bits = [0, 1] * 8
+    with pytest.raises(MeasureError):
+        characterise.prbs_transient(dict(ENV, netlist="n.spice"), {"bw": 3, "vga": 1, "idac": 60}, bits=bits)
+    (name, text), = decks
+    stop = float(next(line for line in text.splitlines() if line.startswith("tran ")).split()[2])
+    # a bit sampled 2.1 UI after it starts, as at ss, lies inside the run, and the run is not doubled
+    last_sample = characterise.DATA_START + (len(bits) - 1 + 2.1) * UI
+    assert last_sample < stop < characterise.DATA_START + 2 * len(bits) * UI
