@@ -85,8 +85,8 @@ foreach celsius -40 27 125
     let bw_ghz = bw / 1e9
     let peaking = peak - gain
     let cmrr = gain - common
-    * nominal gains of the codes at tt and 27 C: -0.55, 4.05, 8.08 and 11.84 dB
-    let nominal = -0.55 + 4.60 * ($code ge 1) + 4.03 * ($code ge 2) + 3.76 * ($code ge 3)
+    * nominal gains of the codes at tt and 27 C: 0.82, 5.33, 9.34 and 13.12 dB
+    let nominal = 0.82 + 4.51 * ($code ge 1) + 4.01 * ($code ge 2) + 3.78 * ($code ge 3)
     let error = abs(gain - nominal)
     echo "afe_gain_db_{$code}_$tag = $&gain"
     echo "afe_bw_ghz_{$code}_$tag = $&bw_ghz"

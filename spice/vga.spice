@@ -39,8 +39,7 @@ xpairn an inn src src sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 m=8 ad=0.87 as=0.87
 
 * return sinks, set by a quarter replica of the stage
 xrtail rsrc vbt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; quarter of the tail
-xrepp rd inp rsrc rsrc sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 m=2 ad=0.87 as=0.87 pd=6.58 ps=6.58   ; quarter of the pair, sees the same common mode
-xrepn rd inn rsrc rsrc sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 m=2 ad=0.87 as=0.87 pd=6.58 ps=6.58   ; quarter of the pair
+xrep rd inn rsrc rsrc sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 m=4 ad=0.87 as=0.87 pd=6.58 ps=6.58   ; quarter of the pair, on inn alone, which keeps 10 fF off the tia output
 xrd rd rd vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; long, so the sinks add little noise
 xsinkp ap rd vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; twice the diode, half the tail
 xsinkn an rd vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; twice the diode, half the tail
@@ -49,10 +48,10 @@ xsinkn an rd vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 ad=0.58 as=0.58 pd=4.58
 xnampp outp ap vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; tia unit and p/n ratio, drives nine samplers above 2.5 GHz at codes 0 and 1
 xpampp outp ap vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; tia unit and p/n ratio
 xcfp ap outp sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5   ; damps the peaking of the two upper codes
-xrfp0 ap tp0 vss sky130_fd_pr__res_high_po w=2.85 l=6.33   ; code 0, 4 dB under code 1
-xrfp1 tp0 tp1 vss sky130_fd_pr__res_high_po w=2.85 l=3.7   ; code 1 adds 4 dB
-xrfp2 tp1 tp2 vss sky130_fd_pr__res_high_po w=2.85 l=5.9   ; code 2 adds 4 dB
-xrfp3 tp2 tp3 vss sky130_fd_pr__res_high_po w=2.85 l=9.3   ; code 3 adds 4 dB
+xrfp0 ap tp0 vss sky130_fd_pr__res_high_po w=2.85 l=7.533   ; code 0, 4 dB under code 1
+xrfp1 tp0 tp1 vss sky130_fd_pr__res_high_po w=2.85 l=4.403   ; code 1 adds 4 dB
+xrfp2 tp1 tp2 vss sky130_fd_pr__res_high_po w=2.85 l=7.021   ; code 2 adds 4 dB
+xrfp3 tp2 tp3 vss sky130_fd_pr__res_high_po w=2.85 l=11.067   ; code 3 adds 4 dB
 xnsp0 tp0 sel0 outp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; lvt, gate overdrive at the 0.85 V output
 xnsp1 tp1 sel1 outp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; as code 0
 xnsp2 tp2 sel2 outp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; as code 0
@@ -62,10 +61,10 @@ xnsp3 tp3 sel3 outp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 m=2 ad=2.32 as=2.
 xnampn outn an vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; tia unit and p/n ratio, drives nine samplers above 2.5 GHz at codes 0 and 1
 xpampn outn an vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; tia unit and p/n ratio
 xcfn an outn sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5   ; damps the peaking of the two upper codes
-xrfn0 an tn0 vss sky130_fd_pr__res_high_po w=2.85 l=6.33   ; code 0, 4 dB under code 1
-xrfn1 tn0 tn1 vss sky130_fd_pr__res_high_po w=2.85 l=3.7   ; code 1 adds 4 dB
-xrfn2 tn1 tn2 vss sky130_fd_pr__res_high_po w=2.85 l=5.9   ; code 2 adds 4 dB
-xrfn3 tn2 tn3 vss sky130_fd_pr__res_high_po w=2.85 l=9.3   ; code 3 adds 4 dB
+xrfn0 an tn0 vss sky130_fd_pr__res_high_po w=2.85 l=7.533   ; code 0, 4 dB under code 1
+xrfn1 tn0 tn1 vss sky130_fd_pr__res_high_po w=2.85 l=4.403   ; code 1 adds 4 dB
+xrfn2 tn1 tn2 vss sky130_fd_pr__res_high_po w=2.85 l=7.021   ; code 2 adds 4 dB
+xrfn3 tn2 tn3 vss sky130_fd_pr__res_high_po w=2.85 l=11.067   ; code 3 adds 4 dB
 xnsn0 tn0 sel0 outn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; lvt, gate overdrive at the 0.85 V output
 xnsn1 tn1 sel1 outn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; as code 0
 xnsn2 tn2 sel2 outn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; as code 0
