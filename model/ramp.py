@@ -14,7 +14,9 @@ TEMPERATURES = (-40.0, 27.0, 125.0)
 TRAIN_TEMP = TEMPERATURES[0]
 
 # supply before and after the step at mid-ramp
-SUPPLIES = {"tt": (1.80, 1.71), "ss": (1.71, 1.80), "ff": (1.89, 1.80)}
+# the crossed corners step as the corner of their process does
+SUPPLIES = {"tt": (1.80, 1.71), "ss": (1.71, 1.80), "ff": (1.89, 1.80), "sscold": (1.71, 1.80),
+            "ffhot": (1.89, 1.80)}
 
 # 2^16 words at 100 MHz put 165 C into 655 us, far faster than any real ramp, so the run
 # exercises the tracker's step rate rather than a rate of drift that the part will meet

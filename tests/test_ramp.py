@@ -701,3 +701,10 @@ def test_dc_transfer_on_a_gain_loop_that_power_up_never_reaches_fails(monkeypatc
 
     with pytest.raises(MeasureError):
         ramp.dc_transfers(ENV, dc, 60, plan)
+
+
+def test_crossed_corners_step_from_their_own_supply():
+    assert ramp.ramp_supplies("sscold") == (1.71, 1.80)
+    assert ramp.ramp_supplies("ffhot") == (1.89, 1.80)
+    with pytest.raises(MeasureError):
+        ramp.ramp_supplies("nocorner")
