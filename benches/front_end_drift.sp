@@ -11,7 +11,7 @@ cpd1 pd1 0 120f
 lbond1 pd1 in1 250p
 cin1 in1 0 155f
 xtia1 in1 out1 b0 b1 b2 vdd_tia 0 tia
-cs2d1 out1 0 57f   ; s2d and vga input, ac at 0.5 to 1.5 GHz at tt
+cs2d1 out1 0 62f   ; s2d and vga input, ac at 0.5 to 1.5 GHz at tt
 
 * whole front end from the photocurrent to the loaded vga output, 24.4 uA average current,
 * which follows the idac's sink at each condition as the dc loop holds it in operation

@@ -15,7 +15,7 @@ xbias iref vbp_vga vbp_idac vbn_tdac vbp_tdac vdd 0 bias
 xpad in vdd 0 pad
 xidac in c0 c1 c2 c3 c4 c5 c6 vbp_idac vdd 0 idac
 xtia in out b0 b1 b2 vdd_tia 0 tia
-cs2d out 0 57f   ; s2d and vga input, ac at 0.5 to 1.5 GHz at tt
+cs2d out 0 62f   ; s2d and vga input, ac at 0.5 to 1.5 GHz at tt
 
 * idac code 57 sinks 28.5 uA against its 4 uA source
 vc0 c0 0 {vdd}

@@ -11,7 +11,7 @@ cin in 0 155f
 
 * the tia into the s2d and vga inputs
 xtia in out b0 b1 b2 vdd 0 tia
-cs2d out 0 57f   ; s2d and vga input, ac at 0.5 to 1.5 GHz at tt
+cs2d out 0 62f   ; s2d and vga input, ac at 0.5 to 1.5 GHz at tt
 
 * bandwidth code, set in the loop
 vb0 b0 0 0

@@ -251,7 +251,7 @@ The extraction lowers code 0 by about a tenth, because with a switch off its f l
 Front end bias, s2d and VGA
 ---------------------------
 
-The s2d is one lvt inverter on the TIA's unit and p/n ratio, loaded by an equal diode-connected inverter, so its gain is −1 and its trip point follows the TIA's over process and temperature. It makes the inverted input of the VGA. The true input is the TIA output itself, so the TIA drives the s2d's gates and one side of the VGA pair, about 57 fF between 0.5 and 1.5 GHz at tt (46 to 63 fF over the corners). The TIA benches load the TIA with that figure.
+The s2d is one lvt inverter on the TIA's unit and p/n ratio, loaded by an equal diode-connected inverter, so its gain is −1 and its trip point follows the TIA's over process and temperature. It makes the inverted input of the VGA. The true input is the TIA output itself, so the TIA drives the s2d's gates and one side of the VGA pair, about 62 fF between 0.5 and 1.5 GHz at tt (50 to 68 fF over the corners). The TIA benches load the TIA with that figure.
 
 The VGA's gm stage is an lvt pmos pair, eight units of 3 by 0.35 µm a side, because at the TIA's trip point (0.85 V at sscold) an nmos pair would leave about 0.1 V for its tail. Its tail is sixteen lvt pmos units of 8 by 0.5 µm on ``vbp_vga``, and the mute turns their gates to vdd rather than opening a switch in series. A quarter replica of the pair and tail, driven by the same inputs, sets the nmos return sinks through a long diode, so that the pair's dc current does not flow in the feedback resistors. Each side then feeds an lvt inverter TIA (eight TIA units) whose res_high_po feedback is selected one-hot by ``vga``, four taps 4 dB apart, with 12 fF of MIM across the feedback that damps the two upper codes.
 

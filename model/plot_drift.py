@@ -50,7 +50,7 @@ def draw(before, after, out, vdds):
         for n, corner in enumerate(CORNERS):
             colour = f"C{n}"
             axis.plot(TEMPERATURES, corner_curve(after[corner], block, vdds[corner]), color=colour, marker="o",
-                      label=f"{corner}, held")
+                      label=f"{corner}, now")
             axis.plot(TEMPERATURES, corner_curve(before[corner], block, vdds[corner]), color=colour, ls="--",
                       marker="x", label=f"{corner}, before")
         axis.set_title(title, fontsize=9)

@@ -37,12 +37,13 @@ xtail src vbt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 m=16 ad=2.32 as=2.32
 xpairp ap inp src src sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 m=8 ad=0.87 as=0.87 pd=6.58 ps=6.58   ; eight gm units, bulk on the source; wider costs the tia output load
 xpairn an inn src src sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 m=8 ad=0.87 as=0.87 pd=6.58 ps=6.58   ; eight gm units, bulk on the source
 
-* return sinks, set by a quarter replica of the stage
-xrtail rsrc vbt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; quarter of the tail
-xrep rd inn rsrc rsrc sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 m=4 ad=0.87 as=0.87 pd=6.58 ps=6.58   ; quarter of the pair, on inn alone, which keeps 10 fF off the tia output
-xrd rd rd vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; wide enough that the replica's drain sits near the pair's at ffhot
-xsinkp ap rd vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; twice the diode, half the tail
-xsinkn an rd vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; twice the diode, half the tail
+* return sinks, set by an eighth replica of the stage
+xrtail rsrc vbt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; an eighth of the tail
+xrepp rd inp rsrc rsrc sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58   ; one unit on each input, with xrepn an eighth of the pair, so it sees the common mode and not the signal
+xrepn rd inn rsrc rsrc sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58   ; one unit
+xrd rd rd vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; wide enough that the replica's drain sits near the pair's at ffhot
+xsinkp ap rd vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; four times the diode, half the tail
+xsinkn an rd vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; four times the diode, half the tail
 
 * tia p
 xnampp outp ap vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; tia unit and p/n ratio, drives nine samplers above 2.5 GHz at codes 0 and 1
