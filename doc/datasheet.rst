@@ -52,7 +52,7 @@ Ports
      - TIA feedback code, higher code for lower feedback resistance and higher bandwidth
    * - ``vga[1:0]``
      - in
-     - VGA gain, about −7, −2.5, +1.5 and +5.5 dB at tt; with the s2d about 5.5 dB more
+     - VGA gain, about −4.5, 0, +4 and +7.5 dB at tt; the s2d adds about 5.5 dB
    * - ``mute``
      - in
      - forces the VGA differential output to zero
@@ -222,7 +222,7 @@ The row of tia_bias holds the vcp generator, the three replicas, each drawn as t
 
 The kit gives no electromigration rule, so the layout takes 0.65 mA/µm on metal 1 and 2 and 1.5 mA/µm on metal 3, the estimates published for this metal stack. At ffhot the TIA and its loop draw 3.67 mA, 0.9 mA of it in tia_bias, so each rail of the TIA is 5.7 µm of metal 1 and the vss rail of tia_bias is 1.5 µm. Every source and drain column of the amplifier and the replicas has vias along its whole length and a metal 2 strap as wide as its finger pitch allows (0.34 µm for the nfets and 0.5 µm for the pfets). From the schematic's operating point at ffhot, the drain columns of ``xmn1`` and of one replica's nfet carry 0.68 and 0.67 mA/µm, over the estimate, because their finger counts are those of the schematic. The out track is 0.8 µm wide between ``xmn3`` and ``xmp3``, where it carries the output stage's current. Via currents were not checked against any rule.
 
-``signoff/tia.toml`` holds the TIA and tia_bias at tt, ss, ff, sscold and ffhot. It requires zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match of each cell against its schematic, and the capacitance-only extraction (734 fF of wiring in the TIA, 421 fF of it in tia_bias), on which the ``tia_peaking`` row holds the closed-loop peaking at every bandwidth code to 1 dB. Its bench loads the TIA as in the lane: the photodiode and bond wire, 155 fF for the pad and idac at code 57, and 15 fF for the s2d input. The 155 fF is the typical figure. An ac run of the pad, bias and idac at code 57, driven at the TIA's input operating point and made once outside CI, gives 155, 164 and 145 fF at tt, ss and ff between 1 and 2 GHz. Every bench of ``signoff/sinduo.toml`` that holds the TIA simulates this extraction.
+``signoff/tia.toml`` holds the TIA and tia_bias at tt, ss, ff, sscold and ffhot. It requires zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match of each cell against its schematic, and the capacitance-only extraction (734 fF of wiring in the TIA, 421 fF of it in tia_bias), on which the ``tia_peaking`` row holds the closed-loop peaking at every bandwidth code to 1 dB. Its bench loads the TIA as in the lane: the photodiode and bond wire, 155 fF for the pad and idac at code 57, and 62 fF for the s2d and VGA inputs (see Front end bias, s2d and VGA). The 155 fF is the typical figure. An ac run of the pad, bias and idac at code 57, driven at the TIA's input operating point and made once outside CI, gives 155, 164 and 145 fF at tt, ss and ff between 1 and 2 GHz. Every bench of ``signoff/sinduo.toml`` that holds the TIA simulates this extraction.
 
 .. list-table:: TIA −3 dB bandwidth (GHz) at codes 0, 3, 5 and 7, and the worst peaking (dB), from ``tia_peaking``: schematic by ``signoff sim --schematic`` on commit 5f9dd1d, extracted from its rehearsal
    :header-rows: 1
@@ -627,7 +627,7 @@ The model's eye is within 10 % of the lane's at every corner. The lane's thresho
 
 The link trains the logic on the model at the corner, as the lane bench does, and then judges the trained codes on the front end's own law. That law is the front end's dc transfer at the trained codes, swept over ±40 µA of net input current in 4 µA steps about the idac's sink, and it maps the linear sample (pulse response, cursors and bit history) to the sampler input about the middle level that the trained idac sets. Its levels follow the OMA because the law is in volts. The BER estimate is a peak-distortion analysis at each channel's sampling instant, with the pulse averaged over a 20 ps aperture, the input-referred noise of a .noise run at the corner, 1 mV rms of sampler noise and 2 ps rms of random jitter (both assumed), half a trim step of residual offset, and the thresholds at the trained ``thh`` and ``thl`` through the measured DAC transfer. Away from 40 µApp a threshold keeps its place in the eye of the model that training runs on, because the logic trains at each amplitude. The statistical eye takes the same pulse, law, noise and thresholds and sums the distribution of the ISI instead of its worst case. Estimates below 1e-40 are printed as 1e-40. The eye opening lies 5 to 13 % under the lane's at ss and ff. The static law leaves out the middle level's split after a rise or a fall, which only a transient of the front end shows.
 
-The ramp trains at −40 °C and runs 2^16 words from −40 to 125 °C with a supply step of 0.09 V at mid-ramp (1.80 to 1.71 V at tt, 1.71 to 1.80 V at ss, 1.89 to 1.80 V at ff), with the bench clock edges held where training left them and block figures measured at −40, 27 and 125 °C at the first supply and at 27 and 125 °C at the second (the supply steps above 27 °C, so the cold end is never reached at the second supply), blended linearly along the ramp. From the lock on, each condition's front end carries its own dc transfer at the trained codes. That is 165 °C in 655 µs, far faster than any real ramp, so the run exercises the tracker's step rate rather than a real rate of drift. At ss the ramp fails with 439,224 errors. The TIA alone now moves by 2.8 to 6.9 % at one code over −40 to 125 °C and the supply step, but the s2d and VGA still follow their devices, so the front end at ss moves by about 20 % (``afe_drift``), and the code trained at −40 °C is too slow hot. That row stays open.
+The ramp trains at −40 °C and runs 2^16 words from −40 to 125 °C with a supply step of 0.09 V at mid-ramp (1.80 to 1.71 V at tt, 1.71 to 1.80 V at ss, 1.89 to 1.80 V at ff), with the bench clock edges held where training left them and block figures measured at −40, 27 and 125 °C at the first supply and at 27 and 125 °C at the second (the supply steps above 27 °C, so the cold end is never reached at the second supply), blended linearly along the ramp. From the lock on, each condition's front end carries its own dc transfer at the trained codes. That is 165 °C in 655 µs, far faster than any real ramp, so the run exercises the tracker's step rate rather than a real rate of drift. With the s2d and VGA on defined bias the front end at one code moves by at most AFEDRIFTMAX % over −40 to 125 °C and the supply step (``afe_drift``), and the ramp runs without error at tt, ss and ff. It failed at ss with 439,224 errors while the s2d and VGA followed their devices.
 
 .. list-table:: AFE bandwidth after training, from the ``trim`` bench (extracted TIA, rehearsal of commit 5f9dd1d), in GHz with the bw and vga codes
    :header-rows: 1

@@ -192,6 +192,7 @@ def misplaced_latches(levels, voltages, vdd):
 LANE_PROBES = " ".join([f"v(d{i})" for i in range(16)] + ["v(ck200)", "v(xlane.afe_p)", "v(xlane.afe_n)"]
                        + [f"v(xlane.clk{k})" for k in range(4)] + ["i(vsupply)"])
 LANE_LOOP = f"xlane.{characterise.GAIN_LOOP_NODE}"
+NO_BYPASS = characterise.ROBUST.replace("bypass=1", "bypass=0")
 
 
 def lane_body(env, codes, delays, bits, oma, start, saved=True, loop=None):
@@ -216,11 +217,12 @@ def lane_body(env, codes, delays, bits, oma, start, saved=True, loop=None):
 def start_trials(vcn):
     """steering of each try at the lane's operating point, as options and the gain loop's nodeset: the
     deck as it is, then with the loop's control alone set where the first try found it, then with more
-    iterations of the direct solve too"""
+    iterations of the direct solve too, and last the deck as it is without device bypass"""
     trials = [([characterise.ROBUST], None)]
     if vcn is not None:
         alone = f".nodeset v({LANE_LOOP})={vcn:.6g}"
-        trials += [([characterise.ROBUST], alone), ([characterise.ROBUST + " itl1=500"], alone)]
+        trials += [([characterise.ROBUST], alone), ([characterise.ROBUST + " itl1=500"], alone),
+                   ([NO_BYPASS], None)]
     return trials
 
 
@@ -231,8 +233,11 @@ def lane_start(env, codes, delays, bits, oma):
     Since the TIA holds its gain with a loop, the lane's operating point can need dynamic gmin stepping,
     which does not keep to the nodeset, so whether the latches end at their codes depends on its path.
     At tt a nodeset of the loop's control alone, at the value that the solver itself found, held them
-    where the nodeset of every loop node did not. Operating points alone are tried first, at about 20
-    CPU s each, and the transient takes the first steering that holds every latch and the loop.
+    where the nodeset of every loop node did not. At ss with the VGA on its constant-gm bias every try
+    with device bypass failed dynamic gmin stepping, and true gmin stepping left the divider and every
+    latch at mid-rail, while the same deck without bypass completed dynamic gmin stepping with every
+    latch at its code. Operating points alone are tried first, at about 20 CPU s each, and the
+    transient takes the first steering that holds every latch and the loop.
     """
     vdd = env["vdd"]
     levels = latch_levels(codes, vdd)

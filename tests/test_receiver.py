@@ -424,9 +424,15 @@ def test_lane_start_solves_longer_at_the_last_try(monkeypatch):
     assert start == [receiver.characterise.ROBUST + " itl1=500"] and len(decks) == 3
 
 
+def test_lane_start_turns_device_bypass_off_at_the_last_try(monkeypatch):
+    (start, loop), decks = run_start(monkeypatch, [start_results(0.904, FLIPPED)] * 3 + [start_results(0.904)])
+    assert start == [".option klu bypass=0 itl4=40"] and loop is None and len(decks) == 4
+    assert ".option klu bypass=0 itl4=40\n" in decks[3][1] and ".nodeset v(xlane.xafe.xtia.vcn)=0.85 " in decks[3][1]
+
+
 def test_lane_start_with_no_good_try_fails(monkeypatch):
     with pytest.raises(MeasureError):
-        run_start(monkeypatch, [start_results(0.904, FLIPPED)] * 3)
+        run_start(monkeypatch, [start_results(0.904, FLIPPED)] * 4)
 
 
 def test_lane_start_refuses_a_spurious_loop(monkeypatch):
