@@ -169,41 +169,35 @@ The loop adds no port. It settles from a supply ramp well inside the 20 µs that
      - 87.5
      - 7.7
 
-.. list-table:: Largest change of the bandwidth at bw 3 (and vga 1 for the front end) over −40 to 125 °C and the supply step, against 27 °C at the corner's supply, from ``front_end_drift`` (extracted TIA; before the loop on commit 019f4ec with this bench added, after it in the rehearsal of commit 5f9dd1d)
+.. list-table:: Largest change of the bandwidth at bw 3 (and vga 1 for the front end) over −40 to 125 °C and the supply step, against 27 °C at the corner's supply, with the photocurrent at the idac's sink at each condition, from ``front_end_drift`` on the extracted TIA: the former standard-Vt s2d and VGA on commit a4b30e1 with this bench, and the present front end in the clean-clone rehearsal of commit b903df7
    :header-rows: 1
 
    * - Corner
-     - TIA before (%)
-     - TIA held (%)
-     - front end before (%)
+     - TIA (%)
+     - front end, former s2d and VGA (%)
      - front end now (%)
    * - tt
-     - 15.9
-     - 4.5
-     - 34.9
-     - 19.7
+     - 4.3
+     - 27.3
+     - 4.6
    * - ss
-     - 18.4
-     - 6.9
-     - 29.0
-     - 19.8
+     - 6.1
+     - 21.3
+     - 8.1
    * - ff
-     - 16.1
-     - 5.1
-     - 11.4
-     - 13.1
+     - 5.0
+     - 14.1
+     - 3.5
    * - sscold
-     - 12.9
-     - 4.0
-     - 19.7
-     - 13.1
+     - 3.4
+     - 13.5
+     - 5.0
    * - ffhot
-     - 15.3
+     - 3.7
+     - 11.1
      - 2.8
-     - 12.1
-     - 9.7
 
-The TIA's own drift meets its 10 % row at every corner. The front end's does not, because the s2d and VGA still follow their devices, and ``afe_drift`` stands in ``signoff/pending``. The plot below draws the same runs, drawn by ``model/plot_drift.py``.
+Both rows meet 10 % at every corner. The TIA alone moved by 12.9 to 18.4 % before its gain loop (commit 019f4ec). The plot below draws the same runs, drawn by ``model/plot_drift.py``.
 
 .. image:: front_end_drift.png
 
@@ -224,29 +218,29 @@ The kit gives no electromigration rule, so the layout takes 0.65 mA/µm on metal
 
 ``signoff/tia.toml`` holds the TIA and tia_bias at tt, ss, ff, sscold and ffhot. It requires zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match of each cell against its schematic, and the capacitance-only extraction (734 fF of wiring in the TIA, 421 fF of it in tia_bias), on which the ``tia_peaking`` row holds the closed-loop peaking at every bandwidth code to 1 dB. Its bench loads the TIA as in the lane: the photodiode and bond wire, 155 fF for the pad and idac at code 57, and 62 fF for the s2d and VGA inputs (see Front end bias, s2d and VGA). The 155 fF is the typical figure. An ac run of the pad, bias and idac at code 57, driven at the TIA's input operating point and made once outside CI, gives 155, 164 and 145 fF at tt, ss and ff between 1 and 2 GHz. Every bench of ``signoff/sinduo.toml`` that holds the TIA simulates this extraction.
 
-.. list-table:: TIA −3 dB bandwidth (GHz) at codes 0, 3, 5 and 7, and the worst peaking (dB), from ``tia_peaking``: schematic by ``signoff sim --schematic`` on commit 5f9dd1d, extracted from its rehearsal
+.. list-table:: TIA −3 dB bandwidth (GHz) at codes 0, 3, 5 and 7, and the worst peaking (dB), from ``tia_peaking`` into the 62 fF of the s2d and VGA inputs: schematic by ``signoff sim --schematic`` on commit b903df7, extracted from its clean-clone rehearsal
    :header-rows: 1
 
    * - Corner
      - schematic
      - extracted
    * - tt
-     - 0.34, 0.58, 0.78, 1.00; 0.00
-     - 0.29, 0.56, 0.79, 0.98; 0.06
+     - 0.35, 0.61, 0.82, 1.02; 0.00
+     - 0.30, 0.59, 0.81, 0.98; 0.25
    * - ss
-     - 0.30, 0.53, 0.71, 0.87; 0.02
-     - 0.26, 0.52, 0.70, 0.82; 0.53
+     - 0.31, 0.56, 0.73, 0.87; 0.21
+     - 0.27, 0.54, 0.70, 0.80; 0.88
    * - ff
-     - 0.38, 0.63, 0.85, 1.08; 0.00
-     - 0.32, 0.59, 0.84, 1.11; 0.00
+     - 0.39, 0.66, 0.89, 1.13; 0.00
+     - 0.33, 0.62, 0.88, 1.12; 0.00
    * - sscold
-     - 0.46, 0.78, 0.99, 1.17; 0.28
-     - 0.26, 0.52, 0.70, 0.82; 0.53COLD
+     - 0.48, 0.81, 1.00, 1.15; 0.71
+     - 0.43, 0.77, 0.93, 1.03; 1.76
    * - ffhot
-     - 0.26, 0.44, 0.58, 0.75; 0.00
-     - 0.32, 0.59, 0.84, 1.11; 0.00HOT
+     - 0.27, 0.46, 0.61, 0.78; 0.00
+     - 0.23, 0.42, 0.61, 0.79; 0.00
 
-The extraction lowers code 0 by about a tenth, because with a switch off its f line couples to out and forms a second feedback path with the bank's units. The peaking row is missed at sscold, where the wiring of the stage devices' own columns and straps adds about 1 dB to the schematic's peaking at the top codes.
+The extraction lowers code 0 by about a tenth, because with a switch off its f line couples to out and forms a second feedback path with the bank's units. The peaking row is missed at sscold, where the wiring of the stage devices' own columns and straps adds about 1 dB to the schematic's peaking at the top codes. Into the former s2d input of 15 fF the extracted TIA peaked by 1.26 dB there (rehearsal of commit 5f9dd1d); the VGA's pmos pair now hangs on the TIA output.
 
 Front end bias, s2d and VGA
 ---------------------------
@@ -258,6 +252,82 @@ The VGA's gm stage is an lvt pmos pair, eight units of 3 by 0.35 µm a side, bec
 ``vbp_vga`` comes from a constant-gm reference in the bias block. Its 1x unit is one pair unit, its 4x side returns through 14 kΩ of res_high_po, and an nmos mirror forces equal currents, so the unit's gm is about 1.5/R, 11 µA a leg at tt. A weak pull-up and two nmos start the reference from zero. The pair units run at the unit's current density, so the pair's gm follows 1/R and the gain is a ratio of two res_high_po resistors to first order. The idac and the three threshold DACs take their own legs of the 10 µA ``iref`` (``vbp_idac``, and ``vbn_tdac`` with ``vbp_tdac``), and each bias line has 0.8 pF of MIM.
 
 The threshold DACs' replica TIAs take two of the VGA TIA's units, a quarter, so their output common mode follows the VGA's. The DAC runs at 0.2 µA a unit step into about 6 kΩ of feedback on each side (res_high_po, 2.85 by 51.86 µm), half the unit current and twice the resistance of the standard-Vt design that it replaces, so that the quarter-size replica stays linear at sscold.
+
+.. list-table:: s2d and VGA into nine sampler loads from a 500 Ω source (``afe_ac``), and the front end with the real bias and idac (``afe_lf``, bw 7 and vga 1), schematic blocks and extracted TIA, clean-clone rehearsal of commit b903df7; gains at 27 °C, the rest the worst of −40, 27 and 125 °C
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - sscold
+     - ffhot
+     - Row
+   * - gain at vga 0 to 3 (dB)
+     - 0.8, 5.3, 9.4, 13.1
+     - 1.3, 5.4, 9.2, 12.9
+     - 0.6, 5.2, 9.2, 13.0
+     - 0.7, 4.8, 8.5, 12.1
+     - 1.7, 6.2, 10.2, 13.9
+     -
+   * - largest gain change from tt at 27 °C (dB)
+     - 0.38
+     - 1.28
+     - 1.00
+     - 1.69
+     - 0.98
+     - ≤ 1 (open)
+   * - −3 dB bandwidth at vga 0 to 3 (GHz)
+     - 2.33, 2.05, 1.76, 1.46
+     - 1.89, 1.64, 1.40, 1.16
+     - 2.71, 2.43, 2.12, 1.77
+     - 2.11, 1.92, 1.68, 1.43
+     - 2.38, 2.02, 1.69, 1.37
+     - ≥ 2.5 (open)
+   * - peaking at vga 0 to 3 (dB)
+     - 0.03, 0.42, 0.94, 1.33
+     - 0.29, 0.72, 1.18, 1.52
+     - 0.00, 0.14, 0.60, 0.97
+     - 0.14, 0.65, 1.32, 1.96
+     - 0.00, 0.14, 0.33, 0.42
+     - ≤ 1 (open)
+   * - tail Vds above its saturation voltage (mV)
+     - 239
+     - 135
+     - 278
+     - 92
+     - 371
+     - ≥ 50
+   * - common-mode rejection (dB)
+     - 74.6
+     - 72.3
+     - 73.4
+     - 71.6
+     - 73.7
+     -
+   * - s2d and VGA current at 27 °C (mA)
+     - 1.52
+     - 0.83
+     - 2.45
+     - 0.89
+     - 2.36
+     -
+   * - largest dc at the VGA input (mV)
+     - 3.4
+     - 4.7
+     - 7.5
+     - 4.6
+     - 7.4
+     - ≤ 30
+   * - transimpedance change from 1 kHz to 100 MHz (dB)
+     - 0.06
+     - 0.10
+     - 0.04
+     - 0.11
+     - 0.02
+     - ≤ 0.2
+
+The gain follows the pair's gm times the feedback resistance, which the constant-gm reference holds to a resistor ratio within about 7 %. The rest of the change at ss and sscold comes from the output TIAs' loop gain and the feedback switches, so ``vga_gain_error`` stays open there. The two upper codes stay under 2.5 GHz, because the output TIAs' lvt pfets (L = 0.35 µm) load the feedback node and the capacitor that damps their peaking sets a feedback pole near 1.5 GHz at the top code's 3 kΩ. Codes 0 and 1, on which training settled at every corner at 40 µApp, reach 1.64 to 2.71 GHz with at most 0.72 dB of peaking. The threshold DACs follow the VGA's output common mode within 3.7 mV at every corner (``tdac``), and their glitch on a code step is listed with the threshold DAC rows.
 
 Training logic
 --------------

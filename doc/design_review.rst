@@ -268,7 +268,7 @@ The review of the whole built receiver and a later reading of the plan for its r
      - At ss, bw 2 and vga 1 the front end fell from 0.80 GHz at 1.71 V and −40 °C to 0.465 GHz at 1.80 V and 125 °C, because each TIA stage's gain is a ratio of transconductances less the output conductance, which fell from 5.55 to 3.66 over the corners. The ss ramp closed its eye.
      - high
      - Each diode load is split into a fixed half and a half starved through series devices on ``vcn`` and ``vcp``. A loop drives a quarter-size replica of stage 3 either side of its trip point and sets ``vcn`` so that its gain equals the ratio of an ``res_xhigh_po`` string. The TIA's bandwidth at bw 3 now moves by 2.8 to 6.9 % over −40 to 125 °C and the supply step at the five corners, against 12.9 to 18.4 % before (``front_end_drift`` on the extracted TIA, clean-clone rehearsal of commit 5f9dd1d against commit 019f4ec).
-     - ``tia_drift`` at five corners, ``ramp`` at tt, ss and ff; and the front end's own drift (``afe_drift``), which with the s2d and VGA on defined bias moves by 2.7 to 7.8 % at the five corners.
+     - ``tia_drift`` at five corners, ``ramp`` at tt, ss and ff; and the front end's own drift (``afe_drift``), which with the s2d and VGA on defined bias moves by 2.8 to 8.1 % at the five corners.
    * - 22
      - With res and cap high at ff the bank's top code reached 0.67 to 0.70 GHz against the 0.68 GHz floor.
      - low
@@ -287,22 +287,22 @@ The review of the whole built receiver and a later reading of the plan for its r
    * - 17
      - The VGA tail sat in triode at every corner (18 to 171 mV across it), so the pair had no common-mode rejection and its gain followed the input common mode.
      - high
-     - The gm stage is an lvt pmos pair (24 µm a side) on a tail of lvt pmos units mirrored from a constant-gm reference whose unit is one pair unit, so the pair's gm follows 1/R of a res_high_po resistor and the gain is a ratio of resistors. Quarter replicas of the pair and tail set the nmos return sinks. The tail stands 86 mV above its saturation voltage at sscold and at least 129 mV elsewhere, with 56 to 70 dB of common-mode rejection (``afe_ac``, schematic). The gain still moves by up to 1.4 dB at ss and 1.8 dB at sscold from its tt value, the bandwidth of the two upper codes is 1.3 to 1.9 GHz and their peaking up to 1.7 dB, so those three rows stand in ``signoff/pending``.
+     - The gm stage is an lvt pmos pair (24 µm a side) on a tail of lvt pmos units mirrored from a constant-gm reference whose unit is one pair unit, so the pair's gm follows 1/R of a res_high_po resistor and the gain is a ratio of resistors. An eighth replica of the pair and tail, one unit on each input, sets the nmos return sinks, so the output common mode moves by at most 3.7 mV over the gain codes. The tail stands 92 mV above its saturation voltage at sscold and at least 135 mV elsewhere, with 72 to 75 dB of common-mode rejection (``afe_ac``, schematic, clean-clone rehearsal of commit b903df7). The gain still moves by up to 1.3 dB at ss and 1.7 dB at sscold from its tt value, the top code reaches only 1.16 to 1.77 GHz and peaks by up to 2.0 dB, so those three rows stand in ``signoff/pending``.
      - ``afe_ac`` at five corners and three temperatures (``vga_tail_headroom``, ``vga_gain_error``, ``vga_bandwidth``, ``vga_peaking``, common-mode rejection printed).
    * - 18
      - The VGA tail and the idac shared vbn and vbp, and the TIA's transimpedance rose 0.83 dB from 1 kHz to 30 MHz at ss, 1.71 V and −40 °C.
      - medium
-     - The bias block gives the idac, the threshold DACs and the VGA legs of their own, each on 0.8 pF of MIM. The front end with the real bias and idac is flat within 0.11 dB from 1 kHz to 100 MHz at every corner and temperature (``afe_lf``, schematic blocks and extracted TIA).
+     - The bias block gives the idac, the threshold DACs and the VGA legs of their own, each on 0.8 pF of MIM. The front end with the real bias and idac, at bw 7 where its own roll-off takes least at 100 MHz, is flat within 0.11 dB from 1 kHz to 100 MHz at every corner and temperature (``afe_lf``, schematic blocks and extracted TIA).
      - ``afe_flatness`` at five corners and −40, 27 and 125 °C.
    * - 19
      - The TIA (lvt) and the s2d (standard Vt) tripped at different levels, so the dc at the VGA input spanned +84 to −132 mV.
      - medium
-     - The s2d is an lvt inverter on the TIA's unit and p/n ratio with an equal diode load, and the VGA's true input is the TIA output. With the photocurrent at the idac's sink the dc at the VGA input lies between −16 and −23 mV at every corner and temperature (``afe_lf``).
+     - The s2d is an lvt inverter on the TIA's unit with an equal diode load, and the VGA's true input is the TIA output. Its pfets are 0.9 of the TIA's ratio, because the TIA's output rests about 10 mV under a plain inverter's trip point (the dc at the VGA input was −16 to −23 mV at the TIA's own ratio). With the photocurrent at the idac's sink the dc at the VGA input now lies within 7.5 mV at every corner and temperature (``afe_lf``).
      - ``vga_input_dc`` at five corners and −40, 27 and 125 °C.
    * - 34
      - Moving the VGA to lvt devices would break the threshold DACs' replica tracking by up to 85 mV of trip point.
      - high
-     - The threshold DACs' replica TIAs take the VGA TIAs' lvt devices and p/n ratio at quarter scale (two units against eight). To keep the replica linear at sscold the DAC runs at half its former unit current into twice the feedback resistance. The common-mode error is 4.0 to 24.5 mV over the five corners (``tdac``, schematic), and the INL at sscold 0.31 LSB. The code-step glitch rose to 0.23 to 0.49 LSB, and ``tdac_glitch`` stands in ``signoff/pending``.
+     - The threshold DACs' replica TIAs take the VGA TIAs' lvt devices and p/n ratio at quarter scale (two units against eight). To keep the replica linear at sscold the DAC runs at half its former unit current into twice the feedback resistance. The common-mode error is 1.4 to 3.7 mV over the five corners (``tdac``, schematic), and the INL at sscold 0.31 LSB. The code-step glitch rose to 0.23 to 0.49 LSB, and ``tdac_glitch`` stands in ``signoff/pending``, with the planted fault that it judges.
      - ``tdac_common_mode`` and ``tdac_glitch`` at five corners.
    * - 35
      - An nmos VGA pair has at most 0.12 V for its tail once the s2d matches the TIA's trip point.

@@ -152,6 +152,9 @@ Pad diodes on an internal node
 Runs killed for memory in CI
    In the first clean-clone CI run, the ngspice runs of the lane at ss and of the trim bench at ss and −40 °C were killed by the kernel for lack of memory. Each deck of 32 AC sweeps kept every node's vector of every sweep (3.6 to 4.2 GB), and each lane transient kept every node (about 3 GB), with up to eight runs and the fault reruns sharing 24 GB. The AC deck now frees each code's plot once written, and the lane and front-end transients save only the vectors that they write. The next CI run peaked at about 14 GB and no run was killed.
 
+Lane operating point with device bypass
+   With the VGA on its constant-gm bias the lane at ss failed every try at its operating point: dynamic gmin stepping failed with device bypass on, and true gmin stepping ended with ``ck100``, ``ck200`` and all 72 latch nodes near mid-rail and the bias reference far from its point. The same deck without device bypass completed dynamic gmin stepping with every latch at its code. The lane bench now tries that last, and the transient then runs without bypass too.
+
 Threshold latches held by an initial condition
    To end the lane transient sooner, the 36 retiming latches of the threshold DACs were started at their codes with an ``.ic`` line, so the words could be collected from 10 ns instead of waiting for the first low phase of ``ck100``. At tt and ss the figures stayed within 1 to 4 %, but in a clean-clone CI run the ff lane gave 55 errors in 128 bits and an eye of −158 mV. An ``.ic`` holds its nodes through the whole operating point, and at ff dynamic gmin stepping failed and its fallback ended on a point with the bias reference at 10 mV and the logic at mid-rail, from which the front end had not recovered 20 ns later. The latches are now steered by a ``.nodeset``, which the solver releases once it has converged, and the bench reads the initial transient solution from the log and stops if any latch node lies more than a tenth of the supply from its code. At ff the lane then gave no error and an eye of 80.5 mV.
 

@@ -20,20 +20,20 @@ sinduo is the receive slice of a short-reach IMDD optical link in SKY130 at 1.8 
 
 ## Results
 
-Figures of the clean-clone rehearsal of `.ci/run` (which runs `signoff run` on `signoff/sinduo.toml` and `signoff/tia.toml`) on commit 5f9dd1d, at 40 µApp OMA and 10 dB extinction ratio. The TIA and its gain loop are drawn, and every lane, trim, link and drift bench simulates their extraction (capacitance only). Every other block is a schematic with estimated wire loads, so signoff's own tables label these rows as schematic. The lane carries 128 bits of precoded PRBS7 through pad, front end, samplers, XOR and demux on the codes that the logic found by training on the model at the same corner, so it proves no low error rate. The link figures are estimates of the model, built from block simulations at the corner.
+Figures of the clean-clone run of `.ci/run` (which runs `signoff run` on `signoff/sinduo.toml` and `signoff/tia.toml`) on commit FINALC, at 40 µApp OMA and 10 dB extinction ratio. The TIA and its gain loop are drawn, and every lane, trim, link and drift bench simulates their extraction (capacitance only). Every other block is a schematic with estimated wire loads, so signoff's own tables label these rows as schematic. The lane carries 128 bits of precoded PRBS7 through pad, front end, samplers, XOR and demux on the codes that the logic found by training on the model at the same corner, so it proves no low error rate. The link figures are estimates of the model, built from block simulations at the corner.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
-| bit errors in 128 bits | 0 | 0 | 0 | 0 | lane, extracted TIA |
-| smaller duobinary eye at the sampler input (mV) | 77.8 | 82.8 | 93.4 | ≥ 60 at ss | lane, extracted TIA |
-| duobinary eye width (UI) | 0.90 | 0.66 | 0.86 | ≥ 0.35 at ss | lane, extracted TIA |
-| energy per bit, clock buffers included (pJ) | 4.85 | 4.14 | 6.54 | ≤ 14 at tt | lane, extracted TIA |
-| model eye against the lane eye (%) | 3.4 | 1.8 | 9.1 | ≤ 20 | lane, model and extracted TIA |
-| codes found by the logic: idac, bw, vga, thh, thl | 61, 5, 1, 36, 35 | 59, 7, 1, 40, 41 | 68, 4, 2, 60, 55 | | logic on the model |
-| BER estimate at 40 µApp | 1.1e-19 | 6.7e-17 | 3.7e-26 | ≤ 1e-12 at ss | link, model |
-| sensitivity at 1e-12 (µApp OMA), peak distortion | 18.7 | 29.3 | 16.5 | ≤ 30 (stretch) | link, model |
-| sensitivity at 1e-12 (µApp OMA), statistical eye | 17.2 | 25.9 | 15.2 | | link, model |
-| errors through the −40 to 125 °C ramp, in 2,097,152 bits | 0 | 439,224 | 0 | 0 | link, model |
+| bit errors in 128 bits | 0 | LSS_ERR | 0 | 0 | lane, extracted TIA |
+| smaller duobinary eye at the sampler input (mV) | 126.9 | LSS_EYE | 108.2 | ≥ 60 at ss | lane, extracted TIA |
+| duobinary eye width (UI) | 0.88 | LSS_WIDTH | 0.88 | ≥ 0.35 at ss | lane, extracted TIA |
+| energy per bit, clock buffers included (pJ) | 4.62 | LSS_ENERGY | 6.33 | ≤ 14 at tt | lane, extracted TIA |
+| model eye against the lane eye (%) | 1.2 | LSS_MODEL | 1.2 | ≤ 20 | lane, model and extracted TIA |
+| codes found by the logic: idac, bw, vga, thh, thl | 61, 4, 1, 45, 49 | LSS_CODES | 64, 4, 1, 50, 48 | | logic on the model |
+| BER estimate at 40 µApp | 1e-40 (floor) | 1.8e-15 | 1e-40 (floor) | ≤ 1e-12 at ss | link, model |
+| sensitivity at 1e-12 (µApp OMA), peak distortion | 14.7 | 35.9 | 16.3 | ≤ 30 (stretch, missed at ss) | link, model |
+| sensitivity at 1e-12 (µApp OMA), statistical eye | 13.0 | 30.0 | 15.1 | | link, model |
+| errors through the −40 to 125 °C ramp, in 2,097,152 bits | 0 | 0 | 0 | 0 | link, model |
 | logic bench: failed checks, cases, unknown bits after reset | 0, 18, 0 | | | 0, ≥ 4, 0 | logic, Icarus |
 | routed logic: setup and hold slack at the slow and fast Liberty (ns) | 0.158, 1.816 setup; 0.291, 0.103 hold | | | ≥ 0 | flow, routed layout |
 | routed logic: routing and antenna violations, derate (%) | 0, 5 | | | 0, ≥ 5 | flow, routed layout |
@@ -41,35 +41,29 @@ Figures of the clean-clone rehearsal of `.ci/run` (which runs `signoff run` on `
 
 | Figure at five corners | tt | ss | ff | sscold | ffhot | Limit | Source |
 |---|---|---|---|---|---|---|---|
-| AFE bandwidth after training at −40, 27, 125 °C (GHz) | 0.75, 0.84, 0.80 | 0.79, 0.76, 0.84 | 0.78, 0.80, 0.80 | 0.78, 0.82, 0.87 | 0.82, 0.73, 0.73 | 0.68 to 0.92 | trim, extracted TIA |
-| TIA bandwidth drift at bw 3 over temperature and the supply step (%) | 4.5 | 6.9 | 5.1 | 4.0 | 2.8 | ≤ 10 (project row) | front_end_drift, extracted TIA |
-| front-end bandwidth drift at bw 3 and vga 1, the same (%) | 19.7 | 19.8 | 13.1 | 13.1 | 9.7 | ≤ 10 (project row, open) | front_end_drift, extracted TIA |
-| TIA peaking at the worst code (dB) | 0.06 | 0.53 | 0.00 | 0.53COLD | 0.00HOT | ≤ 1 (project row, open at sscold) | tia_peaking, extracted TIA |
-| gain loop phase margin (°), settling from a supply ramp (µs) | 88.9, 7.0 | 91.1, 15.3 | 87.3, 4.0 | 91.1, 15.3COLD | 87.3, 4.0HOT | ≥ 60, ≤ 20 | tia_loop, extracted tia_bias |
-| threshold DAC common mode error (mV) | 12.6 | 17.5 | 6.5 | 10.6 | 1.8 | ≤ 30 | tdac, schematic |
-| threshold glitch of a skewed code step (LSB) | 0.05 | 0.10 | 0.09 | 0.08 | 0.14 | ≤ 0.25 | tdac_step, schematic |
+| AFE bandwidth after training at −40, 27, 125 °C (GHz) | 0.71, 0.72, 0.80 | 0.80, 0.80, 0.81 | 0.80, 0.82, 0.81 | 0.78, 0.85, 0.82 | 0.84, 0.84, 0.81 | 0.68 to 0.92 | trim, extracted TIA |
+| TIA bandwidth drift at bw 3 over temperature and the supply step (%) | 4.3 | 6.1 | 5.0 | 3.4 | 3.7 | ≤ 10 (project row) | front_end_drift, extracted TIA |
+| front-end bandwidth drift at bw 3 and vga 1, the same (%) | 4.6 | 8.1 | 3.5 | 5.0 | 2.8 | ≤ 10 (project row) | front_end_drift, extracted TIA |
+| s2d and VGA gain change from tt over codes and −40 to 125 °C (dB) | 0.38 | 1.28 | 1.00 | 1.69 | 0.98 | ≤ 1 (project row, open at ss and sscold) | afe_ac, schematic |
+| s2d and VGA bandwidth at the worst code and temperature (GHz) | 1.46 | 1.16 | 1.77 | 1.43 | 1.37 | ≥ 2.5 (project row, open) | afe_ac, schematic |
+| s2d and VGA peaking at the worst code and temperature (dB) | 1.33 | 1.52 | 0.97 | 1.96 | 0.42 | ≤ 1 (project row, open at tt, ss and sscold) | afe_ac, schematic |
+| VGA tail above its saturation voltage (mV) | 239 | 135 | 278 | 92 | 371 | ≥ 50 (project row) | afe_ac, schematic |
+| dc at the VGA input, and flatness from 1 kHz to 100 MHz (mV, dB) | 3.4, 0.06 | 4.7, 0.10 | 7.5, 0.04 | 4.6, 0.11 | 7.4, 0.02 | ≤ 30, ≤ 0.2 (project rows) | afe_lf, extracted TIA |
+| TIA peaking at the worst code (dB) | 0.25 | 0.88 | 0.00 | 1.76 | 0.00 | ≤ 1 (project row, open at sscold) | tia_peaking, extracted TIA |
+| gain loop phase margin (°), settling from a supply ramp (µs) | 88.9, 7.0 | 91.1, 15.3 | 87.3, 4.0 | 92.2, 8.9 | 87.5, 7.7 | ≥ 60, ≤ 20 | tia_loop, extracted tia_bias |
+| threshold DAC common mode error (mV) | 1.9 | 2.9 | 2.1 | 1.4 | 3.7 | ≤ 30 | tdac, schematic |
+| threshold glitch of a skewed code step (LSB) | 0.38 | 0.23 | 0.27 | 0.49 | 0.30 | ≤ 0.25 (project row, open) | tdac_step, schematic |
 | sampler offset after trim, worst of 30 samples (mV) | 1.45 | | | 0.95 | | ≤ 12 | sampler, schematic |
 
-A replica loop now holds each TIA stage's gain at about 1.77, and the TIA's bandwidth at one code moves by at most 6.9 % over −40 to 125 °C and the supply step at every corner, against 12.9 to 18.4 % before. The feedback bank spans the five corners: slow-cold trains on code 0 at −40 °C and fast-hot on code 7. The TIA with its loop takes 10,140 µm². The front end as a whole still drifts by up to 20 % at one code, because the s2d and VGA follow their devices, so the ss ramp still fails (439,224 errors); both stand in `signoff/pending`. So does the extracted TIA's peaking at slow-cold (0.53COLD dB at code 7, with four recorded attempts), the lane above 40 µApp (21 bit errors at 60 µApp at tt and no training at 80, outside CI), and the crossed corners outside the lock. The model's own findings on sensitivity, mean light, level table and known answers are repaired with their tests.
+The s2d and VGA now sit on the TIA's lvt devices with defined bias: the VGA's gm stage is an lvt pmos pair on a tail mirrored from a constant-gm reference, the idac, the threshold DACs and the VGA each take a decoupled bias leg of their own, and the threshold DACs' replicas follow the VGA onto lvt devices. The front end at one code now moves by at most 8.1 % over −40 to 125 °C and the supply step at every corner, against 11.1 to 27.3 % with the former standard-Vt s2d and VGA on the same bench, and the ramp runs without error at tt, ss and ff (439,224 errors at ss before). The lane takes 4.62 pJ per bit at tt. Open and in `signoff/pending` are the VGA's gain hold at ss and sscold, its bandwidth and peaking at the upper codes, the threshold DACs' code-step glitch with their lvt replicas (and so the planted fault that the glitch row judges), the extracted TIA's peaking at sscold (1.76 dB, up from 1.26 dB, because the VGA's pair now hangs on the TIA output), and the sensitivity at ss, a stretch row, at 35.9 µApp against 29.3 before.
 
-In the rehearsal of 5f9dd1d `signoff/sinduo.toml` ended SIGNOFF OPEN, with every row met but the ss ramp and the front end's drift, both on the pending list, and its three faults caught. `signoff/tia.toml` ended SIGNOFF OPEN, with the peaking at sscold on the pending list and its layout fault caught, and `.ci/run` exited 0. The rehearsal ran on a clean clone with an empty HOME and a copy of the shared documents beside it, and took 24 minutes (1,459 s) on 8 cores and 138 CPU minutes by `time` over the whole of `.ci/run`. A run of `.ci/run` on a fresh clone of commit c0301f4 with an empty HOME and nothing beside it (so the lock check is not applicable there), whose lane transient no longer solves an operating point of its own before the one it takes, gave the same figures, exited 0 after printing `signoff/pending`, and took 22 minutes (1,302 s) and 127 CPU minutes. Its CPU time by bench is below. Every process's CPU time and working folder was sampled once a second and booked to the bench of that folder, which misses processes shorter than a second. The flow runs in the flow scripts' own folder, so its figure is the CPU time of the OpenROAD and Yosys processes that the flow bench prints, plus its power replay. The routed logic has 8,179 cells, meets setup and hold at the slow and fast Liberty with a 5 % derate (0.158 ns of setup slack at the slow corner), misses setup at ss, 1.60 V and −40 °C by 0.67 ns, and takes 2.66 mW after lock (0.83 pJ per bit) and 7.12 mW in training. With the two added corners the trim bench runs 15 conditions against 9 and took 34.6 CPU minutes against 30.4 in the fresh-clone run of 2c87c28, the flow 28.6 against 41.9, and the whole run 138 against 186 CPU minutes there; runs on this machine differ by up to 40 % with its load.
+In the run of FINALC `signoff/sinduo.toml` ended FINALVERDICT. `signoff/tia.toml` ended SIGNOFF OPEN, with the peaking at sscold on the pending list and its layout fault caught, and `.ci/run` exited 0. The run used a fresh clone with an empty HOME, and took FINALMIN minutes (FINALSEC s) on 8 cores and FINALCPU CPU minutes by `time` over the whole of `.ci/run`. Its CPU time by bench is below. Every process's CPU time and working folder was sampled once a second and booked to the bench of that folder, which misses processes shorter than a second. The flow runs in the flow scripts' own folder, so its figure is the CPU time of the OpenROAD and Yosys processes that the flow bench prints, plus its power replay. The routed logic has 8,179 cells, meets setup and hold at the slow and fast Liberty with a 5 % derate (0.158 ns of setup slack at the slow corner), misses setup at ss, 1.60 V and −40 °C by 0.67 ns, and takes 2.66 mW after lock (0.83 pJ per bit).
 
-| Bench | Runs | CPU minutes |
-|---|---|---|
-| trim | 5 corners × 3 temperatures | 33.4 |
-| lane | tt, ss, ff | 26.4 |
-| flow | once | 27.8 (flow 25.4 on eight threads, power replay 2.4) |
-| link | tt, ss, ff | 20.9 |
-| faults | pad_diode_area (4.4), prbs_checker_wrong_tap (1.9), tdac_latch_clock_swapped (1.2) | 7.5 |
-| logic | once, 18 cases | 2.8 |
-| tdac, tdac_step | five corners | 2.0 |
-| sampler | 30 mismatch samples at tt and sscold | 1.9 |
-| front_end_drift | five corners | 0.4 |
-| unit tests, set-up, TIA layout and its configuration | once | 1.5 |
+CPUTABLE
 
 The whole run is over the 100 CPU minutes that would let it finish within the hour on a 2-core machine, and the flow is over the 20 CPU minutes aimed at. Both stand in `signoff/pending`.
 
-The plots below come from the rehearsal of 5f9dd1d, except the logic layout, which is from the rehearsal of 597569c (the same logic and flow). The front-end drift plot draws the TIA's and the front end's bandwidth at one code against temperature at the five corners, before the gain loop (commit 019f4ec with the drift bench added) and with it, the front-end response is the pulse from the AC sweep at the trained codes and the AC transimpedance in dBΩ from 10 MHz at every bandwidth code at vga 1 (tt, extracted TIA), the eye is the lane's differential sampler input around each channel's sampling instant with the data thresholds at the trained codes (tt, extracted TIA), the training trace is the logic's codes against time during the tt lane's training (logic on the model), and the margin plot is the model's bathtub and Q against OMA at ss. They are drawn by `model/plot_drift.py`, `model/plots.py`, `model/plot_training.py` and `model/plot_margin.py`, and the layouts, from `build/tia/tia.gds` and the routed logic, by `layout/plot.py`.
+The plots below come from the run of FINALC, except the logic layout, which is from the rehearsal of 597569c (the same logic and flow) and the TIA layout, which is unchanged. The front-end drift plot draws the TIA's and the front end's bandwidth at one code against temperature at the five corners, with the former standard-Vt s2d and VGA (commit a4b30e1 on the same bench) and now, the front-end response is the pulse from the AC sweep at the trained codes and the AC transimpedance in dBΩ from 10 MHz at every bandwidth code at vga 1 (tt, extracted TIA), the eye is the lane's differential sampler input around each channel's sampling instant with the data thresholds at the trained codes (tt, extracted TIA), the training trace is the logic's codes against time during the tt lane's training (logic on the model), and the margin plot is the model's bathtub and Q against OMA at ss. They are drawn by `model/plot_drift.py`, `model/plots.py`, `model/plot_training.py` and `model/plot_margin.py`, and the layouts, from `build/tia/tia.gds` and the routed logic, by `layout/plot.py`.
 
 ![Front end drift](doc/front_end_drift.png)
 
