@@ -20,7 +20,7 @@ Operating conditions
    * - Input
      - photodiode anode through a bond wire, 120 fF junction, 250 pH
    * - Input amplitude
-     - from the sensitivity (18.7, 29.3 and 16.5 µApp OMA at tt, ss and ff) to 40 µApp OMA, at 10 dB extinction ratio (see Input range)
+     - from the sensitivity (14.7, 35.9 and 16.3 µApp OMA at tt, ss and ff) to 40 µApp OMA, at 10 dB extinction ratio (see Input range)
    * - Reference current
      - 10 µA into ``iref``
    * - Clocks
@@ -129,7 +129,7 @@ Each TIA stage is an lvt inverter loaded by a diode-connected inverter, so its g
 
 The loop adds no port. It settles from a supply ramp well inside the 20 µs that the host must hold ``rst_n`` low after the supply is within its range, and the offset step, which runs first after reset with the VGA muted, needs no front end at all. Its operating point, margin and start-up at every corner come from the ``tia_loop`` bench below, which breaks the loop at the amplifier output for the loop gain and ramps a second copy's supply from zero in 1 µs.
 
-.. list-table:: Gain loop by corner, from ``tia_loop`` on the extracted tia_bias (rehearsal of commit 5f9dd1d)
+.. list-table:: Gain loop by corner, from ``tia_loop`` on the extracted tia_bias (clean-clone run of commit ef6fe4e)
    :header-rows: 1
 
    * - Corner
@@ -169,7 +169,7 @@ The loop adds no port. It settles from a supply ramp well inside the 20 µs that
      - 87.5
      - 7.7
 
-.. list-table:: Largest change of the bandwidth at bw 3 (and vga 1 for the front end) over −40 to 125 °C and the supply step, against 27 °C at the corner's supply, with the photocurrent at the idac's sink at each condition, from ``front_end_drift`` on the extracted TIA: the former standard-Vt s2d and VGA on commit a4b30e1 with this bench, and the present front end in the clean-clone rehearsal of commit b903df7
+.. list-table:: Largest change of the bandwidth at bw 3 (and vga 1 for the front end) over −40 to 125 °C and the supply step, against 27 °C at the corner's supply, with the photocurrent at the idac's sink at each condition, from ``front_end_drift`` on the extracted TIA: the former standard-Vt s2d and VGA on commit a4b30e1 with this bench, and the present front end in the clean-clone run of commit ef6fe4e
    :header-rows: 1
 
    * - Corner
@@ -218,7 +218,7 @@ The kit gives no electromigration rule, so the layout takes 0.65 mA/µm on metal
 
 ``signoff/tia.toml`` holds the TIA and tia_bias at tt, ss, ff, sscold and ffhot. It requires zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match of each cell against its schematic, and the capacitance-only extraction (734 fF of wiring in the TIA, 421 fF of it in tia_bias), on which the ``tia_peaking`` row holds the closed-loop peaking at every bandwidth code to 1 dB. Its bench loads the TIA as in the lane: the photodiode and bond wire, 155 fF for the pad and idac at code 57, and 62 fF for the s2d and VGA inputs (see Front end bias, s2d and VGA). The 155 fF is the typical figure. An ac run of the pad, bias and idac at code 57, driven at the TIA's input operating point and made once outside CI, gives 155, 164 and 145 fF at tt, ss and ff between 1 and 2 GHz. Every bench of ``signoff/sinduo.toml`` that holds the TIA simulates this extraction.
 
-.. list-table:: TIA −3 dB bandwidth (GHz) at codes 0, 3, 5 and 7, and the worst peaking (dB), from ``tia_peaking`` into the 62 fF of the s2d and VGA inputs: schematic by ``signoff sim --schematic`` on commit b903df7, extracted from its clean-clone rehearsal
+.. list-table:: TIA −3 dB bandwidth (GHz) at codes 0, 3, 5 and 7, and the worst peaking (dB), from ``tia_peaking`` into the 62 fF of the s2d and VGA inputs: schematic by ``signoff sim --schematic`` on commit b903df7 (the same TIA and load), extracted from the clean-clone run of commit ef6fe4e
    :header-rows: 1
 
    * - Corner
@@ -247,13 +247,13 @@ Front end bias, s2d and VGA
 
 The s2d is one lvt inverter on the TIA's unit and p/n ratio, loaded by an equal diode-connected inverter, so its gain is −1 and its trip point follows the TIA's over process and temperature. It makes the inverted input of the VGA. The true input is the TIA output itself, so the TIA drives the s2d's gates and one side of the VGA pair, about 62 fF between 0.5 and 1.5 GHz at tt (50 to 68 fF over the corners). The TIA benches load the TIA with that figure.
 
-The VGA's gm stage is an lvt pmos pair, eight units of 3 by 0.35 µm a side, because at the TIA's trip point (0.85 V at sscold) an nmos pair would leave about 0.1 V for its tail. Its tail is sixteen lvt pmos units of 8 by 0.5 µm on ``vbp_vga``, and the mute turns their gates to vdd rather than opening a switch in series. A quarter replica of the pair and tail, driven by the same inputs, sets the nmos return sinks through a long diode, so that the pair's dc current does not flow in the feedback resistors. Each side then feeds an lvt inverter TIA (eight TIA units) whose res_high_po feedback is selected one-hot by ``vga``, four taps 4 dB apart, with 12 fF of MIM across the feedback that damps the two upper codes.
+The VGA's gm stage is an lvt pmos pair, eight units of 3 by 0.35 µm a side, because at the TIA's trip point (0.85 V at sscold) an nmos pair would leave about 0.1 V for its tail. Its tail is sixteen lvt pmos units of 8 by 0.5 µm on ``vbp_vga``, and the mute turns their gates to vdd rather than opening a switch in series. An eighth replica of the pair and tail, one unit on each input, sets the nmos return sinks through a diode wide enough that the replica's drain sits near the pair's, so that the pair's dc current does not flow in the feedback resistors and the output common mode moves by at most 3.7 mV over the codes. Each side then feeds an lvt inverter TIA (eight TIA units) whose res_high_po feedback is selected one-hot by ``vga``, four taps 4 dB apart, with 12 fF of MIM across the feedback that damps the two upper codes.
 
 ``vbp_vga`` comes from a constant-gm reference in the bias block. Its 1x unit is one pair unit, its 4x side returns through 14 kΩ of res_high_po, and an nmos mirror forces equal currents, so the unit's gm is about 1.5/R, 11 µA a leg at tt. A weak pull-up and two nmos start the reference from zero. The pair units run at the unit's current density, so the pair's gm follows 1/R and the gain is a ratio of two res_high_po resistors to first order. The idac and the three threshold DACs take their own legs of the 10 µA ``iref`` (``vbp_idac``, and ``vbn_tdac`` with ``vbp_tdac``), and each bias line has 0.8 pF of MIM.
 
 The threshold DACs' replica TIAs take two of the VGA TIA's units, a quarter, so their output common mode follows the VGA's. The DAC runs at 0.2 µA a unit step into about 6 kΩ of feedback on each side (res_high_po, 2.85 by 51.86 µm), half the unit current and twice the resistance of the standard-Vt design that it replaces, so that the quarter-size replica stays linear at sscold.
 
-.. list-table:: s2d and VGA into nine sampler loads from a 500 Ω source (``afe_ac``), and the front end with the real bias and idac (``afe_lf``, bw 7 and vga 1), schematic blocks and extracted TIA, clean-clone rehearsal of commit b903df7; gains at 27 °C, the rest the worst of −40, 27 and 125 °C
+.. list-table:: s2d and VGA into nine sampler loads from a 500 Ω source (``afe_ac``), and the front end with the real bias and idac (``afe_lf``, bw 7 and vga 1), schematic blocks and extracted TIA, clean-clone run of commit ef6fe4e; gains at 27 °C, the rest the worst of −40, 27 and 125 °C
    :header-rows: 1
 
    * - Figure
@@ -327,7 +327,7 @@ The threshold DACs' replica TIAs take two of the VGA TIA's units, a quarter, so 
      - 0.02
      - ≤ 0.2
 
-The gain follows the pair's gm times the feedback resistance, which the constant-gm reference holds to a resistor ratio within about 7 %. The rest of the change at ss and sscold comes from the output TIAs' loop gain and the feedback switches, so ``vga_gain_error`` stays open there. The two upper codes stay under 2.5 GHz, because the output TIAs' lvt pfets (L = 0.35 µm) load the feedback node and the capacitor that damps their peaking sets a feedback pole near 1.5 GHz at the top code's 3 kΩ. Codes 0 and 1, on which training settled at every corner at 40 µApp, reach 1.64 to 2.71 GHz with at most 0.72 dB of peaking. The threshold DACs follow the VGA's output common mode within 3.7 mV at every corner (``tdac``), and their glitch on a code step is listed with the threshold DAC rows.
+The gain follows the pair's gm times the feedback resistance, which the constant-gm reference holds to a resistor ratio within about 7 %. The rest of the change at ss and sscold comes from the output TIAs' loop gain and the feedback switches, so ``vga_gain_error`` stays open there. The two upper codes stay under 2.5 GHz, because the output TIAs' lvt pfets (L = 0.35 µm) load the feedback node and the capacitor that damps their peaking sets a feedback pole near 1.5 GHz at the top code's 3 kΩ. Codes 0 and 1, on which training settled at every corner at 40 µApp, reach 1.64 to 2.71 GHz with at most 0.72 dB of peaking. The threshold DACs follow the VGA's output common mode within 3.7 mV at every corner (``tdac``), and their glitch on a code step is listed with the block benches. The TIA's input-referred noise current at bw 3 into the heavier load is 497, 765, 348, 539 and 548 nA rms at tt, ss, ff, sscold and ffhot, within 3 % of the 494, 759, 345, 535 and 544 nA rms that it had into the former s2d (``tia_peaking``), and the lane takes 4.62 pJ per bit at tt against 4.85 before.
 
 Training logic
 --------------
@@ -603,9 +603,9 @@ sinduo ports the receiver of "A 16-Gb/s −11.6-dBm OMA Sensitivity 0.7-pJ/bit O
 Results
 -------
 
-Every figure below comes from the clean-clone rehearsal of ``.ci/run`` (``signoff run`` on ``signoff/sinduo.toml`` and ``signoff/tia.toml``) of commit 5f9dd1d, except where a table names another run. The rehearsal of af82802, which differs only in how the lane bench steers its operating point, gave the same figures but for the tt lane. The TIA and its gain loop are drawn, and every lane, trim, link and drift bench simulates their extraction (capacitance only). Every other block is a schematic with estimated wire loads. The lane carries 128 bits of precoded PRBS7 at 40 µApp OMA through the whole transistor lane on the codes that the logic found on the model at the same corner, and compares them with those sent. A run this short proves no low error rate, and ngspice's devices are silent in a transient.
+Every figure below comes from the clean-clone run of ``.ci/run`` (``signoff run`` on ``signoff/sinduo.toml`` and ``signoff/tia.toml``) of commit ef6fe4e, except where a table names another run. The TIA and its gain loop are drawn, and every lane, trim, link and drift bench simulates their extraction (capacitance only). Every other block is a schematic with estimated wire loads. The lane carries 128 bits of precoded PRBS7 at 40 µApp OMA through the whole transistor lane on the codes that the logic found on the model at the same corner, and compares them with those sent. A run this short proves no low error rate, and ngspice's devices are silent in a transient.
 
-.. list-table:: Lane, from the ``lane`` bench (extracted TIA, other blocks schematic, clean-clone rehearsal of commit 5f9dd1d)
+.. list-table:: Lane, from the ``lane`` bench (extracted TIA, other blocks schematic, clean-clone run of commit ef6fe4e)
    :header-rows: 1
 
    * - Figure
@@ -619,39 +619,39 @@ Every figure below comes from the clean-clone rehearsal of ``.ci/run`` (``signof
      - 0
      - 0
    * - smaller duobinary eye at the sampler input (mV)
-     - 77.8
-     - 82.8
-     - 93.4
+     - 126.9
+     - 78.6
+     - 108.2
      - ≥ 60 at ss
    * - duobinary eye width (UI)
-     - 0.90
+     - 0.88
      - 0.66
-     - 0.86
+     - 0.88
      - ≥ 0.35 at ss
    * - energy per bit, clock buffers included (pJ)
-     - 4.85
-     - 4.14
-     - 6.54
+     - 4.62
+     - 3.66
+     - 6.33
      - ≤ 14 at tt
    * - model eye (mV) and its difference from the lane eye (%)
-     - 80.5, 3.4
-     - 81.3, 1.8
-     - 84.9, 9.1
+     - 128.4, 1.2
+     - 81.7, 3.9
+     - 109.5, 1.2
      - ≤ 20 %
    * - codes found by the logic: idac, bw, vga, thh, thl
-     - 61, 5, 1, 36, 35
-     - 59, 7, 1, 40, 41
-     - 68, 4, 2, 60, 55
-     -
+     - 61, 4, 1, 45, 49
+     - 60, 7, 1, 43, 43
+     - 64, 4, 1, 50, 48
+     - 
    * - AFE bandwidth at the trained codes (GHz)
-     - 0.84
-     - 0.84
-     - 0.78
-     -
+     - 0.72
+     - 0.81
+     - 0.80
+     - 
 
-The model's eye is within 10 % of the lane's at every corner. The lane's threshold DAC latches start at their codes, steered by a nodeset and checked in the initial solution, so its words are collected from 10 ns and the transient ends at 51.3 ns. Before the transient the bench tries operating points alone until one holds every latch and the gain loop (see the design failure notes). At ss the logic trains on bw 7, the top code, with no code above it. The comparison of the schematic and the extracted TIA in the lane was made with the TIA before its gain loop (commits a1e5d51 and 9d2e406) and is not repeated here.
+The model's eye is within 4 % of the lane's at every corner. The lane's threshold DAC latches start at their codes, steered by a nodeset and checked in the initial solution, so its words are collected from 10 ns and the transient ends at 51.3 ns. Before the transient the bench tries operating points alone until one holds every latch and the gain loop (see the design failure notes); at ss only the last try, without device bypass, held them, so the ss transient runs without bypass. At ss the logic trains on bw 7, the top code, with no code above it. The comparison of the schematic and the extracted TIA in the lane was made with the TIA before its gain loop (commits a1e5d51 and 9d2e406) and is not repeated here.
 
-.. list-table:: Link model, from the ``link`` bench (model, from block runs at the corner with the extracted TIA, rehearsal of commit 5f9dd1d)
+.. list-table:: Link model, from the ``link`` bench (model, from block runs at the corner with the extracted TIA, clean-clone run of commit ef6fe4e)
    :header-rows: 1
 
    * - Figure
@@ -660,46 +660,46 @@ The model's eye is within 10 % of the lane's at every corner. The lane's thresho
      - ff
      - Limit
    * - BER estimate at 40 µApp, peak distortion
-     - 1.1e-19
-     - 6.7e-17
-     - 3.7e-26
+     - 1e-40 (floor)
+     - 1.8e-15
+     - 1e-40 (floor)
      - ≤ 1e-12 at ss
    * - sensitivity at 1e-12 (µApp OMA), peak distortion
-     - 18.7
-     - 29.3
-     - 16.5
+     - 14.7
+     - 35.9
+     - 16.3
      - ≤ 30 (stretch)
    * - sensitivity at 1e-12 (µApp OMA), statistical eye
-     - 17.2
-     - 25.9
-     - 15.2
-     -
+     - 13.0
+     - 30.0
+     - 15.1
+     - 
    * - smaller eye opening at the sampler input (mV)
-     - 71.8
-     - 79.1
-     - 87.6
-     -
+     - 118.7
+     - 76.6
+     - 102.5
+     - 
    * - trained bw, vga, thh, thl
-     - 5, 1, 36, 36
-     - 7, 1, 40, 41
-     - 4, 2, 56, 56
-     -
+     - 5, 1, 44, 47
+     - 7, 1, 43, 43
+     - 4, 1, 49, 48
+     - 
    * - AFE noise at the sampler (mV rms)
-     - 2.3
-     - 3.3
-     - 2.9
-     -
+     - 2.5
+     - 3.0
+     - 2.2
+     - 
    * - ramp errors in 2,097,152 bits
      - 0
-     - 439,224
      - 0
      - 0
+     - 0
 
-The link trains the logic on the model at the corner, as the lane bench does, and then judges the trained codes on the front end's own law. That law is the front end's dc transfer at the trained codes, swept over ±40 µA of net input current in 4 µA steps about the idac's sink, and it maps the linear sample (pulse response, cursors and bit history) to the sampler input about the middle level that the trained idac sets. Its levels follow the OMA because the law is in volts. The BER estimate is a peak-distortion analysis at each channel's sampling instant, with the pulse averaged over a 20 ps aperture, the input-referred noise of a .noise run at the corner, 1 mV rms of sampler noise and 2 ps rms of random jitter (both assumed), half a trim step of residual offset, and the thresholds at the trained ``thh`` and ``thl`` through the measured DAC transfer. Away from 40 µApp a threshold keeps its place in the eye of the model that training runs on, because the logic trains at each amplitude. The statistical eye takes the same pulse, law, noise and thresholds and sums the distribution of the ISI instead of its worst case. Estimates below 1e-40 are printed as 1e-40. The eye opening lies 5 to 13 % under the lane's at ss and ff. The static law leaves out the middle level's split after a rise or a fall, which only a transient of the front end shows.
+The link trains the logic on the model at the corner, as the lane bench does, and then judges the trained codes on the front end's own law. That law is the front end's dc transfer at the trained codes, swept over ±40 µA of net input current in 4 µA steps about the idac's sink, and it maps the linear sample (pulse response, cursors and bit history) to the sampler input about the middle level that the trained idac sets. Its levels follow the OMA because the law is in volts. The BER estimate is a peak-distortion analysis at each channel's sampling instant, with the pulse averaged over a 20 ps aperture, the input-referred noise of a .noise run at the corner, 1 mV rms of sampler noise and 2 ps rms of random jitter (both assumed), half a trim step of residual offset, and the thresholds at the trained ``thh`` and ``thl`` through the measured DAC transfer. Away from 40 µApp a threshold keeps its place in the eye of the model that training runs on, because the logic trains at each amplitude. The statistical eye takes the same pulse, law, noise and thresholds and sums the distribution of the ISI instead of its worst case. Estimates below 1e-40 are printed as 1e-40. The eye opening lies 6.5, 2.5 and 5.3 % under the lane's at tt, ss and ff. The static law leaves out the middle level's split after a rise or a fall, which only a transient of the front end shows. At ss the sensitivity misses its stretch row (35.9 µApp, 29.3 with the former standard-Vt s2d and VGA): training places the upper threshold about three codes under the centre of the upper eye on the model itself, so the middle edge limits, and the eye at ss is smaller than with the former VGA, whose standard-Vt devices gave about 1.3 dB more gain there. It stands in ``signoff/pending``.
 
-The ramp trains at −40 °C and runs 2^16 words from −40 to 125 °C with a supply step of 0.09 V at mid-ramp (1.80 to 1.71 V at tt, 1.71 to 1.80 V at ss, 1.89 to 1.80 V at ff), with the bench clock edges held where training left them and block figures measured at −40, 27 and 125 °C at the first supply and at 27 and 125 °C at the second (the supply steps above 27 °C, so the cold end is never reached at the second supply), blended linearly along the ramp. From the lock on, each condition's front end carries its own dc transfer at the trained codes. That is 165 °C in 655 µs, far faster than any real ramp, so the run exercises the tracker's step rate rather than a real rate of drift. With the s2d and VGA on defined bias the front end at one code moves by at most AFEDRIFTMAX % over −40 to 125 °C and the supply step (``afe_drift``), and the ramp runs without error at tt, ss and ff. It failed at ss with 439,224 errors while the s2d and VGA followed their devices.
+The ramp trains at −40 °C and runs 2^16 words from −40 to 125 °C with a supply step of 0.09 V at mid-ramp (1.80 to 1.71 V at tt, 1.71 to 1.80 V at ss, 1.89 to 1.80 V at ff), with the bench clock edges held where training left them and block figures measured at −40, 27 and 125 °C at the first supply and at 27 and 125 °C at the second (the supply steps above 27 °C, so the cold end is never reached at the second supply), blended linearly along the ramp. From the lock on, each condition's front end carries its own dc transfer at the trained codes. That is 165 °C in 655 µs, far faster than any real ramp, so the run exercises the tracker's step rate rather than a real rate of drift. With the s2d and VGA on defined bias the front end at one code moves by at most 8.1 % over −40 to 125 °C and the supply step (``afe_drift``), and the ramp runs without error at tt, ss and ff. It failed at ss with 439,224 errors while the s2d and VGA followed their devices.
 
-.. list-table:: AFE bandwidth after training, from the ``trim`` bench (extracted TIA, rehearsal of commit 5f9dd1d), in GHz with the bw and vga codes
+.. list-table:: AFE bandwidth after training, from the ``trim`` bench (extracted TIA, clean-clone run of commit ef6fe4e), in GHz with the bw and vga codes
    :header-rows: 1
 
    * - Corner
@@ -707,39 +707,39 @@ The ramp trains at −40 °C and runs 2^16 words from −40 to 125 °C with a su
      - 27 °C
      - 125 °C
    * - tt
-     - 0.75 (4, 1)
-     - 0.84 (5, 1)
-     - 0.80 (5, 2)
+     - 0.71 (4, 1)
+     - 0.72 (4, 1)
+     - 0.80 (5, 1)
    * - ss
-     - 0.79 (2, 2)
-     - 0.76 (4, 1)
-     - 0.84 (7, 1)
+     - 0.80 (6, 1)
+     - 0.80 (6, 1)
+     - 0.81 (7, 1)
    * - ff
-     - 0.78 (4, 2)
-     - 0.80 (4, 2)
-     - 0.80 (4, 2)
+     - 0.80 (4, 1)
+     - 0.82 (4, 1)
+     - 0.81 (4, 1)
    * - sscold
-     - 0.78 (0, 1)
-     - 0.82 (2, 1)
-     - 0.87 (4, 1)
+     - 0.78 (3, 1)
+     - 0.85 (4, 0)
+     - 0.82 (4, 0)
    * - ffhot
-     - 0.82 (7, 1)
-     - 0.73 (6, 2)
-     - 0.73 (6, 2)
+     - 0.84 (7, 1)
+     - 0.84 (7, 1)
+     - 0.81 (7, 1)
 
-The limit is 0.68 to 0.92 GHz. Slow-cold trains on the bank's lowest code at −40 °C and fast-hot on its highest, so the bank spans the five corners with no code to spare at either end.
+The limit is 0.68 to 0.92 GHz. Fast-hot trains on the bank's highest code, with no code to spare, and slow-cold now trains on codes 3 and 4 where it took code 0 at −40 °C with the former s2d and VGA. At tt the logic settles on bw 4 at 0.71 and 0.72 GHz at −40 and 27 °C, because its bandwidth target (``bw_target``, reset value 32) was set from the post-cursor fractions of the former front end; it has not been set again for this one.
 
-.. list-table:: Block benches in ``signoff run`` at tt, ss, ff, sscold and ffhot (clean-clone rehearsal of commit 5f9dd1d)
+.. list-table:: Block benches in ``signoff run`` at tt, ss, ff, sscold and ffhot (clean-clone run of commit ef6fe4e)
    :header-rows: 1
 
    * - Bench and figure
      - Result
      - Limit
-   * - ``tia_peaking``: peaking at the worst bandwidth code (extracted)
-     - 0.06, 0.53, 0.00, 1.26, 0.00 dB
-     - ≤ 1 dB
+   * - ``tia_peaking``: peaking at the worst bandwidth code, into 62 fF of s2d and VGA input (extracted)
+     - 0.25, 0.88, 0.00, 1.76, 0.00 dB
+     - ≤ 1 dB (open at sscold)
    * - ``tia_peaking``: input-referred noise current at bw 3, 1 MHz to 2 GHz (extracted)
-     - 494, 759, 345, 535, 544 nA rms
+     - 497, 765, 348, 539, 548 nA rms
      - within 10 % of 503, 766, 355, 527, 568 before the gain loop
    * - ``tia_loop``: phase margin of the gain loop (extracted)
      - 88.9, 91.1, 87.3, 92.2, 87.5°
@@ -748,11 +748,20 @@ The limit is 0.68 to 0.92 GHz. Slow-cold trains on the bank's lowest code at −
      - 7.0, 15.3, 4.0, 8.9, 7.7 µs, at most 0.38 mV
      - ≤ 20 µs, ≤ 2 mV
    * - ``front_end_drift``: TIA at bw 3 over −40 to 125 °C and the supply step (extracted)
-     - 4.5, 6.9, 5.1, 4.0, 2.8 %
+     - 4.3, 6.1, 5.0, 3.4, 3.7 %
      - ≤ 10 %
    * - ``front_end_drift``: front end at bw 3 and vga 1, the same (extracted TIA)
-     - 19.7, 19.8, 13.1, 13.1, 9.7 %
-     - ≤ 10 % (open)
+     - 4.6, 8.1, 3.5, 5.0, 2.8 %
+     - ≤ 10 %
+   * - ``afe_ac``: s2d and VGA gain change from tt, bandwidth and peaking at the worst code and temperature (schematic)
+     - 0.38, 1.28, 1.00, 1.69, 0.98 dB; 1.46, 1.16, 1.77, 1.43, 1.37 GHz; 1.33, 1.52, 0.97, 1.96, 0.42 dB
+     - ≤ 1 dB, ≥ 2.5 GHz, ≤ 1 dB (open)
+   * - ``afe_ac``: VGA tail above its saturation voltage (schematic)
+     - 239, 135, 278, 92, 371 mV
+     - ≥ 50 mV
+   * - ``afe_lf``: dc at the VGA input, and flatness from 1 kHz to 100 MHz (extracted TIA)
+     - 3.4, 4.7, 7.5, 4.6, 7.4 mV; 0.06, 0.10, 0.04, 0.11, 0.02 dB
+     - ≤ 30 mV, ≤ 0.2 dB
    * - ``sampler``: offset after trim, worst of 30 mismatch samples at tt and sscold (schematic)
      - 1.45, 0.95 mV
      - ≤ 12 mV
@@ -760,11 +769,14 @@ The limit is 0.68 to 0.92 GHz. Slow-cold trains on the bank's lowest code at −
      - 12.94, 12.61 mV
      - reported
    * - ``tdac``: common mode against the AFE output (schematic)
-     - 12.6, 17.5, 6.5, 10.6, 1.8 mV
+     - 1.9, 2.9, 2.1, 1.4, 3.7 mV
      - ≤ 30 mV
+   * - ``tdac``: step and INL (schematic)
+     - 1.98, 2.33, 1.68, 1.38, 2.53 mV; 0.06, 0.16, 0.03, 0.31, 0.16 LSB
+     - reported
    * - ``tdac_step``: glitch of a 32 to 31 step with the bits skewed by 1 ns (schematic)
-     - 0.05, 0.10, 0.09, 0.08, 0.14 LSB
-     - ≤ 0.25 LSB
+     - 0.38, 0.23, 0.27, 0.49, 0.30 LSB
+     - ≤ 0.25 LSB (open)
    * - ``logic``: failed checks, cases, unknown output bits after reset
      - 0, 18, 0
      - 0, ≥ 4, 0
@@ -772,12 +784,12 @@ The limit is 0.68 to 0.92 GHz. Slow-cold trains on the bank's lowest code at −
      - 0.158 ns, 0.103 ns, 0, 5 %
      - ≥ 0, ≥ 0, 0, ≥ 5 %
 
-The rehearsal of commit 5f9dd1d ended SIGNOFF OPEN for ``signoff/sinduo.toml``, with every row met but the ss ramp and the front end's drift, both on the pending list, and its three faults caught, and SIGNOFF OPEN for ``signoff/tia.toml``, with the peaking at sscold on the pending list and its layout fault caught; ``.ci/run`` exited 0. The rehearsal of af82802 gave the same figures in every table here but the tt lane, whose operating point did not then hold its latches, so the bench stopped. The earlier rehearsals before the gain loop are described in the design failure notes.
+The run of commit ef6fe4e ended SIGNOFF OPEN for ``signoff/sinduo.toml``, with every row met but the VGA's gain hold at ss and sscold, its bandwidth and peaking at the upper codes and the threshold DACs' code-step glitch, all on the pending list, and two of its three faults caught (the third, judged by the glitch row, is on the pending list because that row fails without it), and SIGNOFF OPEN for ``signoff/tia.toml``, with the peaking at sscold on the pending list and its layout fault caught; ``.ci/run`` exited 0. The rehearsal of commit b903df7, which differs in the lane's operating point tries and the pending list, gave the same figures but for the ss lane, whose operating point did not then hold its latches, so the bench stopped.
 
 Input range
 ^^^^^^^^^^^
 
-The input range runs from the sensitivity, the lowest OMA above which the link model's BER estimate meets 1e-12 at every point of a scan, to the overload, the highest OMA at which the transistor lane carried its 128 bits without error. The sensitivity assumes the AFE noise of the corner's .noise run, 1 mV rms of sampler noise, 2 ps rms of random jitter, a 20 ps aperture and half a trim step of residual offset, on the front end's dc transfer at the trained codes (clean-clone rehearsal of commit 5f9dd1d). With the gain loop the lane has run at 40 µApp at every corner and above it only at tt (listed below), so the overload is given as 40 µApp. The dynamic range is in optical dB, 10 log10 of the ratio of the two OMAs.
+The input range runs from the sensitivity, the lowest OMA above which the link model's BER estimate meets 1e-12 at every point of a scan, to the overload, the highest OMA at which the transistor lane carried its 128 bits without error. The sensitivity assumes the AFE noise of the corner's .noise run, 1 mV rms of sampler noise, 2 ps rms of random jitter, a 20 ps aperture and half a trim step of residual offset, on the front end's dc transfer at the trained codes (clean-clone run of commit ef6fe4e). With the gain loop the lane has run at 40 µApp at every corner and above it only at tt (listed below), so the overload is given as 40 µApp. The dynamic range is in optical dB, 10 log10 of the ratio of the two OMAs.
 
 .. list-table::
    :header-rows: 1
@@ -787,19 +799,19 @@ The input range runs from the sensitivity, the lowest OMA above which the link m
      - Overload (µApp OMA)
      - Dynamic range (dB), from the peak-distortion sensitivity
    * - tt
-     - 18.7, 17.2
+     - 14.7, 13.0
      - 40
-     - 3.3
+     - 8.7
    * - ss
-     - 29.3, 25.9
+     - 35.9, 30.0
      - 40
-     - 1.3
+     - 0.9
    * - ff
-     - 16.5, 15.2
+     - 16.3, 15.1
      - 40
-     - 3.9
+     - 7.8
 
-Before the gain loop the lane ran without error up to 60 µApp at every corner. The TIA's bank now gives more transimpedance at the trained code, so the top level compresses from a lower OMA, and the thresholds that training places on the linear model fit the compressed levels less well.
+Before the gain loop the lane ran without error up to 60 µApp at every corner. The TIA's bank now gives more transimpedance at the trained code, so the top level compresses from a lower OMA, and the thresholds that training places on the linear model fit the compressed levels less well. The lane above 40 µApp has not been run again with the s2d and VGA on defined bias. At ss the peak-distortion sensitivity is 35.9 µApp, so the range there is 0.9 dB, and the stretch row of 30 µApp stands in ``signoff/pending``.
 
 Trainable input range
 ^^^^^^^^^^^^^^^^^^^^^
@@ -917,7 +929,42 @@ The loss of signal is detected after a whole period without a middle sample, so 
 Crossed corners
 ^^^^^^^^^^^^^^^
 
-The lock holds two corners inside the specified range besides tt, ss and ff: sscold (ss, 1.71 V, −40 °C, res and cap low) and ffhot (ff, 1.89 V, 125 °C, res and cap high). ``afe_bandwidth`` at three temperatures, ``tdac_common_mode``, ``tdac_glitch``, ``tia_drift``, ``afe_drift``, the TIA's own rows and the sampler's mismatch run (at tt and sscold) run at them in CI, while the lane and link rows stay at tt, ss and ff. Other crossings were run once outside CI on each block's shortest bench, with the schematic blocks of the previous release. The misses below are listed in ``signoff/pending``.
+The lock holds two corners inside the specified range besides tt, ss and ff: sscold (ss, 1.71 V, −40 °C, res and cap low) and ffhot (ff, 1.89 V, 125 °C, res and cap high). ``afe_bandwidth`` at three temperatures, ``tdac_common_mode``, ``tdac_glitch``, ``tia_drift``, ``afe_drift``, the s2d and VGA rows, the TIA's own rows and the sampler's mismatch run (at tt and sscold) run at them in CI, while the lane and link rows stay at tt, ss and ff.
+
+The lane and the link model were run once outside CI at the two crossed corners, on commit 59ccf65 (the design of the run above), with the ramp stepping the supply as the corner of its process does (1.71 to 1.80 V at sscold, 1.89 to 1.80 V at ffhot).
+
+.. list-table:: Lane and link at the crossed corners (extracted TIA, other blocks schematic, outside CI)
+   :header-rows: 1
+
+   * - Figure
+     - sscold
+     - ffhot
+   * - bit errors in 128 bits
+     - 0
+     - 0
+   * - smaller duobinary eye at the sampler input (mV), eye width (UI)
+     - 64.3, 0.70
+     - 127.8, 0.87
+   * - energy per bit (pJ)
+     - 2.83
+     - 6.93
+   * - model eye against the lane eye (%)
+     - 45.0
+     - 0.6
+   * - codes found by the logic: idac, bw, vga, thh, thl
+     - 66, 3, 1, 56, 58
+     - 58, 7, 1, 37, 38
+   * - AFE bandwidth at the trained codes (GHz)
+     - 0.78
+     - 0.81
+   * - BER estimate at 40 µApp, sensitivity (µApp OMA)
+     - 1e-40 (floor), 15.7
+     - 1e-40 (floor), 18.8
+   * - ramp errors in 2,097,152 bits
+     - 0
+     - 8
+
+At sscold the model's eye lies 45 % above the lane's: the front end there departs from the linear model by 20 mV rms over the PRBS transient, against 4 to 13 mV at the other corners, and the lane's eye is still 64 mV. At ffhot the ramp, trained at −40 °C on the top bandwidth code, gives 8 errors. Other crossings were run once outside CI on each block's shortest bench. The misses below are listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -925,9 +972,9 @@ The lock holds two corners inside the specified range besides tt, ss and ff: ssc
    * - Corner or crossing
      - Miss
    * - sscold
-     - the extracted TIA peaks by 1.90 dB at code 7 and 1.18 dB at code 6 against 1 dB, the s2d and VGA starve (21 µA and 0.17 mA), the VGA gain falls by 5 to 9 dB and its bandwidth to 1.1 to 1.4 GHz, the sampler trim spans ±23 mV, and the threshold DAC settles slowly with 3.6 LSB of INL
+     - the extracted TIA peaks by 1.76 dB at code 7 against 1 dB, the s2d and VGA gain lies up to 1.7 dB under its tt value with 2.0 dB of peaking at the top code, the sampler trim spans ±23 mV, and the threshold DAC's first large step has not settled 20 ns later
    * - ss, res and cap low, 27 °C
-     - the sampler trim spans ±30 mV, and the threshold step glitch is 0.28 LSB
+     - the sampler trim spans ±30 mV (the former threshold DAC glitched by 0.28 LSB there; not run with the lvt replicas)
    * - ff, 1.71 V, 125 °C
-     - the threshold step glitch is 0.50 LSB
+     - the former threshold DAC glitched by 0.50 LSB; not run with the lvt replicas
 

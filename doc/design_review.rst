@@ -287,7 +287,7 @@ The review of the whole built receiver and a later reading of the plan for its r
    * - 17
      - The VGA tail sat in triode at every corner (18 to 171 mV across it), so the pair had no common-mode rejection and its gain followed the input common mode.
      - high
-     - The gm stage is an lvt pmos pair (24 µm a side) on a tail of lvt pmos units mirrored from a constant-gm reference whose unit is one pair unit, so the pair's gm follows 1/R of a res_high_po resistor and the gain is a ratio of resistors. An eighth replica of the pair and tail, one unit on each input, sets the nmos return sinks, so the output common mode moves by at most 3.7 mV over the gain codes. The tail stands 92 mV above its saturation voltage at sscold and at least 135 mV elsewhere, with 72 to 75 dB of common-mode rejection (``afe_ac``, schematic, clean-clone rehearsal of commit b903df7). The gain still moves by up to 1.3 dB at ss and 1.7 dB at sscold from its tt value, the top code reaches only 1.16 to 1.77 GHz and peaks by up to 2.0 dB, so those three rows stand in ``signoff/pending``.
+     - The gm stage is an lvt pmos pair (24 µm a side) on a tail of lvt pmos units mirrored from a constant-gm reference whose unit is one pair unit, so the pair's gm follows 1/R of a res_high_po resistor and the gain is a ratio of resistors. An eighth replica of the pair and tail, one unit on each input, sets the nmos return sinks, so the output common mode moves by at most 3.7 mV over the gain codes. The tail stands 92 mV above its saturation voltage at sscold and at least 135 mV elsewhere, with 72 to 75 dB of common-mode rejection (``afe_ac``, schematic, clean-clone run of commit ef6fe4e). The gain still moves by up to 1.3 dB at ss and 1.7 dB at sscold from its tt value, the top code reaches only 1.16 to 1.77 GHz and peaks by up to 2.0 dB, so those three rows stand in ``signoff/pending``.
      - ``afe_ac`` at five corners and three temperatures (``vga_tail_headroom``, ``vga_gain_error``, ``vga_bandwidth``, ``vga_peaking``, common-mode rejection printed).
    * - 18
      - The VGA tail and the idac shared vbn and vbp, and the TIA's transimpedance rose 0.83 dB from 1 kHz to 30 MHz at ss, 1.71 V and −40 °C.

@@ -20,16 +20,16 @@ sinduo is the receive slice of a short-reach IMDD optical link in SKY130 at 1.8 
 
 ## Results
 
-Figures of the clean-clone run of `.ci/run` (which runs `signoff run` on `signoff/sinduo.toml` and `signoff/tia.toml`) on commit FINALC, at 40 µApp OMA and 10 dB extinction ratio. The TIA and its gain loop are drawn, and every lane, trim, link and drift bench simulates their extraction (capacitance only). Every other block is a schematic with estimated wire loads, so signoff's own tables label these rows as schematic. The lane carries 128 bits of precoded PRBS7 through pad, front end, samplers, XOR and demux on the codes that the logic found by training on the model at the same corner, so it proves no low error rate. The link figures are estimates of the model, built from block simulations at the corner.
+Figures of the clean-clone run of `.ci/run` (which runs `signoff run` on `signoff/sinduo.toml` and `signoff/tia.toml`) on commit ef6fe4e, at 40 µApp OMA and 10 dB extinction ratio. The TIA and its gain loop are drawn, and every lane, trim, link and drift bench simulates their extraction (capacitance only). Every other block is a schematic with estimated wire loads, so signoff's own tables label these rows as schematic. The lane carries 128 bits of precoded PRBS7 through pad, front end, samplers, XOR and demux on the codes that the logic found by training on the model at the same corner, so it proves no low error rate. The link figures are estimates of the model, built from block simulations at the corner.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
-| bit errors in 128 bits | 0 | LSS_ERR | 0 | 0 | lane, extracted TIA |
-| smaller duobinary eye at the sampler input (mV) | 126.9 | LSS_EYE | 108.2 | ≥ 60 at ss | lane, extracted TIA |
-| duobinary eye width (UI) | 0.88 | LSS_WIDTH | 0.88 | ≥ 0.35 at ss | lane, extracted TIA |
-| energy per bit, clock buffers included (pJ) | 4.62 | LSS_ENERGY | 6.33 | ≤ 14 at tt | lane, extracted TIA |
-| model eye against the lane eye (%) | 1.2 | LSS_MODEL | 1.2 | ≤ 20 | lane, model and extracted TIA |
-| codes found by the logic: idac, bw, vga, thh, thl | 61, 4, 1, 45, 49 | LSS_CODES | 64, 4, 1, 50, 48 | | logic on the model |
+| bit errors in 128 bits | 0 | 0 | 0 | 0 | lane, extracted TIA |
+| smaller duobinary eye at the sampler input (mV) | 126.9 | 78.6 | 108.2 | ≥ 60 at ss | lane, extracted TIA |
+| duobinary eye width (UI) | 0.88 | 0.66 | 0.88 | ≥ 0.35 at ss | lane, extracted TIA |
+| energy per bit, clock buffers included (pJ) | 4.62 | 3.66 | 6.33 | ≤ 14 at tt | lane, extracted TIA |
+| model eye against the lane eye (%) | 1.2 | 3.9 | 1.2 | ≤ 20 | lane, model and extracted TIA |
+| codes found by the logic: idac, bw, vga, thh, thl | 61, 4, 1, 45, 49 | 60, 7, 1, 43, 43 | 64, 4, 1, 50, 48 | | logic on the model |
 | BER estimate at 40 µApp | 1e-40 (floor) | 1.8e-15 | 1e-40 (floor) | ≤ 1e-12 at ss | link, model |
 | sensitivity at 1e-12 (µApp OMA), peak distortion | 14.7 | 35.9 | 16.3 | ≤ 30 (stretch, missed at ss) | link, model |
 | sensitivity at 1e-12 (µApp OMA), statistical eye | 13.0 | 30.0 | 15.1 | | link, model |
@@ -57,13 +57,24 @@ Figures of the clean-clone run of `.ci/run` (which runs `signoff run` on `signof
 
 The s2d and VGA now sit on the TIA's lvt devices with defined bias: the VGA's gm stage is an lvt pmos pair on a tail mirrored from a constant-gm reference, the idac, the threshold DACs and the VGA each take a decoupled bias leg of their own, and the threshold DACs' replicas follow the VGA onto lvt devices. The front end at one code now moves by at most 8.1 % over −40 to 125 °C and the supply step at every corner, against 11.1 to 27.3 % with the former standard-Vt s2d and VGA on the same bench, and the ramp runs without error at tt, ss and ff (439,224 errors at ss before). The lane takes 4.62 pJ per bit at tt. Open and in `signoff/pending` are the VGA's gain hold at ss and sscold, its bandwidth and peaking at the upper codes, the threshold DACs' code-step glitch with their lvt replicas (and so the planted fault that the glitch row judges), the extracted TIA's peaking at sscold (1.76 dB, up from 1.26 dB, because the VGA's pair now hangs on the TIA output), and the sensitivity at ss, a stretch row, at 35.9 µApp against 29.3 before.
 
-In the run of FINALC `signoff/sinduo.toml` ended FINALVERDICT. `signoff/tia.toml` ended SIGNOFF OPEN, with the peaking at sscold on the pending list and its layout fault caught, and `.ci/run` exited 0. The run used a fresh clone with an empty HOME, and took FINALMIN minutes (FINALSEC s) on 8 cores and FINALCPU CPU minutes by `time` over the whole of `.ci/run`. Its CPU time by bench is below. Every process's CPU time and working folder was sampled once a second and booked to the bench of that folder, which misses processes shorter than a second. The flow runs in the flow scripts' own folder, so its figure is the CPU time of the OpenROAD and Yosys processes that the flow bench prints, plus its power replay. The routed logic has 8,179 cells, meets setup and hold at the slow and fast Liberty with a 5 % derate (0.158 ns of setup slack at the slow corner), misses setup at ss, 1.60 V and −40 °C by 0.67 ns, and takes 2.66 mW after lock (0.83 pJ per bit).
+In the run of ef6fe4e `signoff/sinduo.toml` ended SIGNOFF OPEN, with every row met but the VGA's gain hold at ss and sscold, its bandwidth and peaking at the upper codes and the threshold DACs' code-step glitch, all on the pending list, and two of its three faults caught; the third, judged by the glitch row, is on the pending list because that row fails without it. `signoff/tia.toml` ended SIGNOFF OPEN, with the peaking at sscold on the pending list and its layout fault caught, and `.ci/run` exited 0. The run used a fresh clone with an empty HOME and nothing beside it, so the lock check was not applicable there (the rehearsal of b903df7, with the shared documents beside its clone, passed it), and took 24 minutes (1,461 s) on 8 cores and 134 CPU minutes by `time` over the whole of `.ci/run`. Its CPU time by bench is below. Every process's CPU time and working folder was sampled once a second and booked to the bench of that folder, which misses processes shorter than a second. The flow runs in the flow scripts' own folder, so its figure is the CPU time of the OpenROAD and Yosys processes that the flow bench prints, plus its power replay. The routed logic has 8,179 cells, meets setup and hold at the slow and fast Liberty with a 5 % derate (0.158 ns of setup slack at the slow corner), misses setup at ss, 1.60 V and −40 °C by 0.67 ns, and takes 2.66 mW after lock (0.83 pJ per bit).
 
-CPUTABLE
+| Bench | Runs | CPU minutes |
+|---|---|---|
+| trim | 5 corners × 3 temperatures | 36.5 |
+| lane | tt, ss, ff | 29.8 |
+| flow | once | 27.7 (flow 25.4 on eight threads, power replay 2.3) |
+| link | tt, ss, ff | 21.9 |
+| faults | pad_diode_area (4.3), prbs_checker_wrong_tap (1.5), tdac_latch_clock_swapped (1.0) | 6.8 |
+| logic | once, 18 cases | 2.9 |
+| tdac, tdac_step | five corners | 2.2 |
+| sampler | 30 mismatch samples at tt and sscold | 2.0 |
+| front_end_drift, afe_lf, afe_ac | five corners | 0.6 |
+| unit tests, set-up, TIA layout and its configuration | once | 1.8 |
 
 The whole run is over the 100 CPU minutes that would let it finish within the hour on a 2-core machine, and the flow is over the 20 CPU minutes aimed at. Both stand in `signoff/pending`.
 
-The plots below come from the run of FINALC, except the logic layout, which is from the rehearsal of 597569c (the same logic and flow) and the TIA layout, which is unchanged. The front-end drift plot draws the TIA's and the front end's bandwidth at one code against temperature at the five corners, with the former standard-Vt s2d and VGA (commit a4b30e1 on the same bench) and now, the front-end response is the pulse from the AC sweep at the trained codes and the AC transimpedance in dBΩ from 10 MHz at every bandwidth code at vga 1 (tt, extracted TIA), the eye is the lane's differential sampler input around each channel's sampling instant with the data thresholds at the trained codes (tt, extracted TIA), the training trace is the logic's codes against time during the tt lane's training (logic on the model), and the margin plot is the model's bathtub and Q against OMA at ss. They are drawn by `model/plot_drift.py`, `model/plots.py`, `model/plot_training.py` and `model/plot_margin.py`, and the layouts, from `build/tia/tia.gds` and the routed logic, by `layout/plot.py`.
+The plots below come from the run of ef6fe4e, except the logic layout, which is from the rehearsal of 597569c (the same logic and flow) and the TIA layout, which is unchanged. The front-end drift plot draws the TIA's and the front end's bandwidth at one code against temperature at the five corners, with the former standard-Vt s2d and VGA (commit a4b30e1 on the same bench) and now, the front-end response is the pulse from the AC sweep at the trained codes and the AC transimpedance in dBΩ from 10 MHz at every bandwidth code at vga 1 (tt, extracted TIA), the eye is the lane's differential sampler input around each channel's sampling instant with the data thresholds at the trained codes (tt, extracted TIA), the training trace is the logic's codes against time during the tt lane's training (logic on the model), and the margin plot is the model's bathtub and Q against OMA at ss. They are drawn by `model/plot_drift.py`, `model/plots.py`, `model/plot_training.py` and `model/plot_margin.py`, and the layouts, from `build/tia/tia.gds` and the routed logic, by `layout/plot.py`.
 
 ![Front end drift](doc/front_end_drift.png)
 
