@@ -96,9 +96,9 @@ xlsign signb ck100 ckb sign_on sign_off vdd vss tdac_latch
 
 * unit bias
 xnref pbias vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; 10 uA from vbn
-xpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 m=50 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; 10 uA over 50 units sets the lsb, half the replica current of 25
+xpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 m=50 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; 10 uA over 50 units sets the lsb, so the quarter replica stays linear at sscold
 xpref nbias vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; 10 uA from vbp
-xndiode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=50 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; 10 uA over 50 units sets the lsb, half the replica current of 25
+xndiode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=50 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; 10 uA over 50 units sets the lsb, so the quarter replica stays linear at sscold
 
 * steered sinks, four binary and seven of 16 units
 * every element always sinks its current, from onsum when on and from offsum when off, so its drain

@@ -46,7 +46,7 @@ xsinkp ap rd vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=8 ad=0.58 as=0.58 pd=4.58
 xsinkn an rd vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; four times the diode, half the tail
 
 * tia p
-xnampp outp ap vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; tia unit and p/n ratio, drives nine samplers above 2.5 GHz at codes 0 and 1
+xnampp outp ap vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; tia unit and p/n ratio, eight units for nine sampler loads
 xpampp outp ap vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; tia unit and p/n ratio
 xcfp ap outp sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5   ; damps the peaking of the two upper codes
 xrfp0 ap tp0 vss sky130_fd_pr__res_high_po w=2.85 l=7.533   ; code 0, 4 dB under code 1
@@ -59,7 +59,7 @@ xnsp2 tp2 sel2 outp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 m=2 ad=2.32 as=2.
 xnsp3 tp3 sel3 outp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; as code 0
 
 * tia n
-xnampn outn an vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; tia unit and p/n ratio, drives nine samplers above 2.5 GHz at codes 0 and 1
+xnampn outn an vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; tia unit and p/n ratio, eight units for nine sampler loads
 xpampn outn an vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; tia unit and p/n ratio
 xcfn an outn sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5   ; damps the peaking of the two upper codes
 xrfn0 an tn0 vss sky130_fd_pr__res_high_po w=2.85 l=7.533   ; code 0, 4 dB under code 1
