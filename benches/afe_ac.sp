@@ -48,12 +48,12 @@ foreach celsius -40 27 125
   alter vg0 dc = 0
   alter vg1 dc = 0
 
-  * the dc step sets the input where outp equals outn, so null it the same way
+  * the dc step sets the input where outp equals outn, so null it the same way, in two passes
   op
   let vnull = (v(in) + v(s2d_n)) / 2
   alter vin dc = $&vnull
   op
-  let vnull = v(in) + (v(s2d_n) - v(in)) / 2
+  let vnull = (v(in) + v(s2d_n)) / 2
   alter vin dc = $&vnull
   op
   let vga_cm = (v(afe_p) + v(afe_n)) / 2

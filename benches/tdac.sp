@@ -44,7 +44,7 @@ set vhigh = $&v(vdd)
 let vnull = (v(in) + v(s2d_n)) / 2
 alter vin dc = $&vnull
 op
-let vnull = v(in) + (v(s2d_n) - v(in)) / 2
+let vnull = (v(in) + v(s2d_n)) / 2
 alter vin dc = $&vnull
 set cm_error = 0
 set vga_low = 10

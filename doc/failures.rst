@@ -63,6 +63,15 @@ Constant-gm reference at the wrong current
 Feedback capacitor against the upper codes
    Without a capacitor across the VGA feedback the two upper codes peaked by 2.5 to 5 dB. A capacitor damps them, but with the code 3 resistance of about 3 kΩ it also sets a feedback pole near 1.5 GHz. Moving it to the first or second tap or changing its size traded one against the other, and the VGA's bandwidth and peaking rows stay in ``signoff/pending``.
 
+s2d at the TIA's exact ratio
+   With its pfets at the TIA's p/n ratio the s2d tripped about 10 mV above the TIA's resting output, because the TIA's split loads move its output off a plain inverter's trip point, and the dc at the VGA input was −16 to −23 mV at every corner. Pfets at 0.9 of the ratio bring it within 7.5 mV.
+
+Return sinks starved at fast-hot
+   With the sinks and their diode at L = 2 the diode needed 1.15 V of gate voltage at ffhot, so the replica pair's drain sat 0.3 V above the signal pair's and the replica carried 3 % less. The 6.6 µA difference in each feedback resistor moved the VGA's output common mode by 20 mV over the codes and the threshold DACs' common-mode error to 29 mV against 30. Sinks and diode at L = 1 and three times wider keep the replica's drain near the pair's, and the error is at most 3.7 mV.
+
+Replica on one input
+   Driving the whole replica from the inverted input took 10 fF off the TIA output, but the replica then followed the signal, its tail current moved with it, and the common-mode rejection fell from about 75 to 25 to 30 dB. The replica is now one unit on each input, an eighth of the pair, which keeps 72 to 75 dB with 5 fF less on the TIA output than a quarter replica.
+
 Drift bench with a fixed photocurrent
    ``front_end_drift`` held the photocurrent at 24.4 µA while the idac's sink at code 57 moved with temperature, so the TIA ran 8 to 27 mV off its trip point and the front end moved by 12.1 % at ss. In operation the dc loop keeps the photocurrent and the sink within half a step, so the bench now sets the photocurrent to the sink at each condition, and the front end moves by 7.8 % at ss.
 
@@ -151,6 +160,9 @@ Pad diodes on an internal node
 
 Runs killed for memory in CI
    In the first clean-clone CI run, the ngspice runs of the lane at ss and of the trim bench at ss and −40 °C were killed by the kernel for lack of memory. Each deck of 32 AC sweeps kept every node's vector of every sweep (3.6 to 4.2 GB), and each lane transient kept every node (about 3 GB), with up to eight runs and the fault reruns sharing 24 GB. The AC deck now frees each code's plot once written, and the lane and front-end transients save only the vectors that they write. The next CI run peaked at about 14 GB and no run was killed.
+
+Front-end transient shorter than the sampling delay
+   The front-end PRBS transient stopped one UI after its last bit, and at ss with the present VGA each bit is sampled a little over two UI after it starts, so the lane bench stopped with its last sampling instant 10 ps past the waveform. The run now goes on four UI past the last bit.
 
 Lane operating point with device bypass
    With the VGA on its constant-gm bias the lane at ss failed every try at its operating point: dynamic gmin stepping failed with device bypass on, and true gmin stepping ended with ``ck100``, ``ck200`` and all 72 latch nodes near mid-rail and the bias reference far from its point. The same deck without device bypass completed dynamic gmin stepping with every latch at its code. The lane bench now tries that last, and the transient then runs without bypass too.

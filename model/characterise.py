@@ -253,6 +253,13 @@ def tanh_swing(current, output, ohms, fit_range):
     return float(candidates[best])
 
 
+# a second idac on its own bias, held at the TIA input by vprobe, whose current is the sink
+IDAC_PROBE = ["xbias_probe iref_probe vga_probe idac_probe tdacn_probe tdacp_probe supply 0 bias",
+              "iiref_probe 0 iref_probe dc 10u",
+              "xidac_probe probe idac0 idac1 idac2 idac3 idac4 idac5 idac6 idac_probe supply 0 idac",
+              "vprobe probe 0 dc 0.9"]
+
+
 def front_end_circuit(env, codes):
     """the front end with every code pin on a source, and a second idac on its own bias whose output is
     held at the TIA input, which measures the sink current"""
@@ -260,11 +267,7 @@ def front_end_circuit(env, codes):
     nodes = static_codes({})
     driven, sources = driven_codes(["idac", "bw", "vga", "thh", "thl", "thm", "mute"], codes, vdd)
     nodes.update(driven)
-    probe = ["xbias_probe iref_probe vga_probe idac_probe tdacn_probe tdacp_probe supply 0 bias",
-             "iiref_probe 0 iref_probe dc 10u",
-             "xidac_probe probe idac0 idac1 idac2 idac3 idac4 idac5 idac6 idac_probe supply 0 idac",
-             "vprobe probe 0 dc 0.9"]
-    return "\n".join([far_end(env, f"dc {I_MEAN:.6e} ac 1"), sources, spice.afe_instance(nodes)] + probe
+    return "\n".join([far_end(env, f"dc {I_MEAN:.6e} ac 1"), sources, spice.afe_instance(nodes)] + IDAC_PROBE
                      + [gain_loop_nodeset("xafe.xtia", env["netlist"]), ".option klu"])
 
 

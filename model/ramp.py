@@ -107,13 +107,10 @@ def dc_conditions(env, params, plan, bw=3, vga=1, step=8, name="ramp_dc"):
     nodes.update(driven)
     # ck100 held low leaves the threshold DACs' retiming latches transparent, so alter reaches them
     nodes["ck100"] = "0"
-    probe = ["xbias_probe iref_probe vga_probe idac_probe tdacn_probe tdacp_probe supply 0 bias",
-             "iiref_probe 0 iref_probe dc 10u",
-             "xidac_probe probe idac0 idac1 idac2 idac3 idac4 idac5 idac6 idac_probe supply 0 idac",
-             "vprobe probe 0 dc 0.9"]
     # without the samplers the swept dc outputs at tt moved by 1 mV at most, and the deck set up in a third
     # of the time
-    body = "\n".join([characterise.far_end(env, f"dc {I_MEAN:.6e}"), sources, front_end_alone(nodes)] + probe
+    body = "\n".join([characterise.far_end(env, f"dc {I_MEAN:.6e}"), sources, front_end_alone(nodes)]
+                     + characterise.IDAC_PROBE
                      + [characterise.gain_loop_nodeset("xafe.xtia", env["netlist"])])
     report = ("let afe = v(afe_p) - v(afe_n)\nlet afe_cm = (v(afe_p) + v(afe_n)) / 2\n"
               "let th_h = v(th_hp) - v(th_hn)\nlet th_l = v(th_lp) - v(th_ln)\n"
