@@ -964,7 +964,7 @@ The lane and the link model were run once outside CI at the two crossed corners,
      - 0
      - 8
 
-At sscold the model's eye lies 45 % above the lane's: the front end there departs from the linear model by 20 mV rms over the PRBS transient, against 4 to 13 mV at the other corners, and the lane's eye is still 64 mV. At ffhot the ramp, trained at −40 °C on the top bandwidth code, gives 8 errors. Other crossings were run once outside CI on each block's shortest bench. The misses below are listed in ``signoff/pending``.
+At sscold the model's eye lies 45 % above the lane's: the front end there departs from the linear model by 20 mV rms over the PRBS transient, against 4 to 13 mV at the other corners, and the lane's eye is still 64 mV. At ffhot the ramp, trained at −40 °C on the top bandwidth code, gives 8 errors. Both stand in ``signoff/pending``. Other crossings were run once outside CI on each block's shortest bench. The misses below are listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
