@@ -57,7 +57,7 @@ Figures of the clean-clone run of `.ci/run` (which runs `signoff run` on `signof
 
 The s2d and VGA now sit on the TIA's lvt devices with defined bias: the VGA's gm stage is an lvt pmos pair on a tail mirrored from a constant-gm reference, the idac, the threshold DACs and the VGA each take a decoupled bias leg of their own, and the threshold DACs' replicas follow the VGA onto lvt devices. The front end at one code now moves by at most 8.1 % over −40 to 125 °C and the supply step at every corner, against 11.1 to 27.3 % with the former standard-Vt s2d and VGA on the same bench, and the ramp runs without error at tt, ss and ff (439,224 errors at ss before). The lane takes 4.62 pJ per bit at tt. Open and in `signoff/pending` are the VGA's gain hold at ss and sscold, its bandwidth and peaking at the upper codes, the threshold DACs' code-step glitch with their lvt replicas (and so the planted fault that the glitch row judges), the extracted TIA's peaking at sscold (1.76 dB, up from 1.26 dB, because the VGA's pair now hangs on the TIA output), and the sensitivity at ss, a stretch row, at 35.9 µApp against 29.3 before.
 
-In the run of ef6fe4e `signoff/sinduo.toml` ended SIGNOFF OPEN, with every row met but the VGA's gain hold at ss and sscold, its bandwidth and peaking at the upper codes and the threshold DACs' code-step glitch, all on the pending list, and two of its three faults caught; the third, judged by the glitch row, is on the pending list because that row fails without it. `signoff/tia.toml` ended SIGNOFF OPEN, with the peaking at sscold on the pending list and its layout fault caught, and `.ci/run` exited 0. The run used a fresh clone with an empty HOME and nothing beside it, so the lock check was not applicable there (the rehearsal of b903df7, with the shared documents beside its clone, passed it), and took 24 minutes (1,461 s) on 8 cores and 134 CPU minutes by `time` over the whole of `.ci/run`. The same command on commit 65b7d09, which changes only documents, comments in two SPICE files and the pending list, gave the same figures, exited 0 after printing `signoff/pending`, and took 23 minutes (1,408 s) and 132 CPU minutes. Its CPU time by bench is below. Every process's CPU time and working folder was sampled once a second and booked to the bench of that folder, which misses processes shorter than a second. The flow runs in the flow scripts' own folder, so its figure is the CPU time of the OpenROAD and Yosys processes that the flow bench prints, plus its power replay. The routed logic has 8,179 cells, meets setup and hold at the slow and fast Liberty with a 5 % derate (0.158 ns of setup slack at the slow corner), misses setup at ss, 1.60 V and −40 °C by 0.67 ns, and takes 2.66 mW after lock (0.83 pJ per bit).
+In the run of ef6fe4e `signoff/sinduo.toml` ended SIGNOFF OPEN, with every row met but the VGA's gain hold at ss and sscold, its bandwidth and peaking at the upper codes and the threshold DACs' code-step glitch, all on the pending list, and two of its three faults caught; the third, judged by the glitch row, is on the pending list because that row fails without it. `signoff/tia.toml` ended SIGNOFF OPEN, with the peaking at sscold on the pending list and its layout fault caught, and `.ci/run` exited 0. The run used a fresh clone with an empty HOME and nothing beside it, so the lock check was not applicable there (the rehearsal of b903df7, with the shared documents beside its clone, passed it), and took 24 minutes (1,461 s) on 8 cores and 134 CPU minutes by `time` over the whole of `.ci/run`. The same command on commit 587b7c4, which after ef6fe4e changes only documents, comments in two SPICE files, the pending list, and the idac probe lines and a null step written once (with the same figures), gave the same figures, exited 0 after printing `signoff/pending`, and took 23 minutes (1,398 s) and 132 CPU minutes. Its CPU time by bench is below. Every process's CPU time and working folder was sampled once a second and booked to the bench of that folder, which misses processes shorter than a second. The flow runs in the flow scripts' own folder, so its figure is the CPU time of the OpenROAD and Yosys processes that the flow bench prints, plus its power replay. The routed logic has 8,179 cells, meets setup and hold at the slow and fast Liberty with a 5 % derate (0.158 ns of setup slack at the slow corner), misses setup at ss, 1.60 V and −40 °C by 0.67 ns, and takes 2.66 mW after lock (0.83 pJ per bit).
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
