@@ -811,23 +811,27 @@ module training_sequencer #(
       fail_reason = (step_q == StPrbs && errors_seen_q) ? ReasonErrors : ReasonTimeout;
     end
 
+    // the training clock stops after a failure, and a start left high would hold the
+    // meter reloading and its count clock running, so the start is dropped here
     if (fail) begin
-      step_d  = StFailed;
-      cause_d = {step_q, fail_reason};
-      phase_d = PhHold;
+      step_d        = StFailed;
+      cause_d       = {step_q, fail_reason};
+      phase_d       = PhHold;
+      meter_start_d = 1'b0;
     end
 
     // restart
     if (train) begin
-      step_d     = StOffset;
-      cause_d    = '0;
-      sampler_d  = '0;
-      idac_d     = '0;
-      bw_d       = 3'd3;
-      vga_d      = 2'd1;
-      h2_valid_d = '0;
-      h2_full_d  = '0;
-      phase_d    = PhOffsetStart;
+      step_d        = StOffset;
+      cause_d       = '0;
+      sampler_d     = '0;
+      idac_d        = '0;
+      bw_d          = 3'd3;
+      vga_d         = 2'd1;
+      h2_valid_d    = '0;
+      h2_full_d     = '0;
+      phase_d       = PhOffsetStart;
+      meter_start_d = 1'b0;
     end
 
     timer_restart = (step_d != step_q) || retry || train;
@@ -1063,5 +1067,32 @@ module training_sequencer #(
       trim_l[k] = trim_q[k + 4];
     end
   end
+
+`ifndef SYNTHESIS
+  // handshake check
+  // a measurement may end only on the done of the window that its own start began, which
+  // the meter gives the window's length after it takes the start. a done from a window
+  // that the tracker started, or from one cut short, stops the simulation. $finish is used
+  // rather than $fatal, whose exit status cocotb's runner reports as a run that never started
+  bit          window_started_q;
+  int unsigned window_age_q, window_length_q;
+
+  always_ff @(posedge clk) begin
+    if (meter_start) begin
+      window_started_q <= 1'b1;
+      window_age_q     <= 0;
+      window_length_q  <= int'(meter_window);
+    end else begin
+      window_age_q <= window_age_q + 1;
+    end
+
+    if (phase_q == PhMeasure && phase_d != PhMeasure && !train && !fail
+        && !(meter_done && window_started_q && window_age_q == window_length_q)) begin
+      $error("%m: a measurement ended %0d cycles into the %0d-cycle window that it started",
+             window_age_q, window_length_q);
+      $finish;
+    end
+  end
+`endif
 
 endmodule
