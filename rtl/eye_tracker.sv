@@ -12,6 +12,7 @@ module eye_tracker #(
   input  logic        clk,
   input  logic        rst_n,
   input  logic        run,
+  input  logic        start_load,
   input  logic        track_en,
 
   input  logic [6:0]  start_thh,
@@ -243,9 +244,11 @@ module eye_tracker #(
 
   // the judgement, the edges and the codes change only at the ends of a period, at the
   // meter's launch and result, and through the judging steps, about 20 cycles of each
-  // 256, so their clock runs only then; the period counter and traffic flags stay on clk
-  assign judge_enable = !run || period_start || period_end || meter_launch || meter_start_q
-                        || meter_done || (step_q != Idle);
+  // 256, so their clock runs only then; the period counter and traffic flags stay on clk.
+  // before the tracker runs its clock follows start_load, so it stops on a failed lane
+  assign judge_enable = run ? (period_start || period_end || meter_launch || meter_start_q || meter_done
+                               || (step_q != Idle))
+                            : start_load;
 
   clock_gate u_judge_gate (
     .clk,

@@ -4,6 +4,7 @@ module register_file #(
   parameter logic [7:0] BW_TARGET = 8'd32
 ) (
   input  logic        clk,
+  input  logic        ck_train,
   input  logic        rst_n,
 
   input  logic [5:0]  reg_addr,
@@ -14,6 +15,7 @@ module register_file #(
   output logic        train,
   output logic        track_en,
   output logic [7:0]  bw_target,
+  output logic        bw_target_write,
 
   input  logic [3:0]  state,
   input  logic [7:0]  cause,
@@ -60,18 +62,26 @@ module register_file #(
   // writable fields, train clears itself after one cycle
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      train_q     <= 1'b0;
-      track_en_q  <= 1'b1;
-      bw_target_q <= BW_TARGET;
+      train_q    <= 1'b0;
+      track_en_q <= 1'b1;
     end else begin
       train_q <= 1'b0;
       if (reg_we && reg_addr == AddrCtrl) begin
         train_q    <= reg_wdata[0];
         track_en_q <= reg_wdata[1];
       end
-      if (reg_we && reg_addr == AddrBwTarget) begin
-        bw_target_q <= reg_wdata[7:0];
-      end
+    end
+  end
+
+  // only training reads the target, so it sits on the training clock, which the top
+  // level runs for the cycle of a write
+  assign bw_target_write = reg_we && reg_addr == AddrBwTarget;
+
+  always_ff @(posedge ck_train or negedge rst_n) begin
+    if (!rst_n) begin
+      bw_target_q <= BW_TARGET;
+    end else if (bw_target_write) begin
+      bw_target_q <= reg_wdata[7:0];
     end
   end
 

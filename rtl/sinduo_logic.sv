@@ -48,6 +48,7 @@ module sinduo_logic #(
 
   logic        train, track_en;
   logic [7:0]  bw_target;
+  logic        bw_target_write;
 
   logic        ck_train, training_enable, sequencer_busy;
   logic [3:0]  state;
@@ -143,8 +144,8 @@ module sinduo_logic #(
   );
 
   // the sequencer clock stops once training has ended, and runs again for the
-  // cycle of a restart request
-  assign training_enable = sequencer_busy || train;
+  // cycle of a restart request or of a write to the bandwidth target
+  assign training_enable = sequencer_busy || train || bw_target_write;
 
   clock_gate u_training_gate (
     .clk    (ck100),
@@ -203,6 +204,7 @@ module sinduo_logic #(
     .clk             (ck100),
     .rst_n           (rst100_n),
     .run             (locked),
+    .start_load      (training_enable),
     .track_en,
     .start_thh       (sequencer_thh),
     .start_thl       (sequencer_thl),
@@ -286,6 +288,7 @@ module sinduo_logic #(
     .BW_TARGET (BW_TARGET)
   ) u_registers (
     .clk          (ck100),
+    .ck_train,
     .rst_n        (rst100_n),
     .reg_addr,
     .reg_wdata,
@@ -294,6 +297,7 @@ module sinduo_logic #(
     .train,
     .track_en,
     .bw_target,
+    .bw_target_write,
     .state,
     .cause,
     .locked,
