@@ -36,6 +36,13 @@ CASES = [
     "restart_while_locked",
     "longest_settle_locks",
 ]
+# the sequencer and meter on zero input, with no lane
+SEQUENCER_CASES = [
+    "restart_at_every_window_phase",
+    "timeout_stops_meter_and_clocks",
+    "bw_target_written_while_training_stopped",
+]
+CASES += SEQUENCER_CASES
 RESET_CASE = "reset_with_clocks_stopped"
 BUILDS = {"longest_settle_locks": {"SETTLE": 31}}
 PARALLEL = 2
@@ -67,11 +74,20 @@ def run_case(name, work, params):
     outcome = {"case": name}
     try:
         build_dir = build_directory(work, name)
-        results = train.run_tests(runner, build_dir, work / name, "test_logic", name,
+        module = "test_sequencer" if name in SEQUENCER_CASES else "test_logic"
+        results = train.run_tests(runner, build_dir, work / name, module, name,
                                   {"SINDUO_PARAMS": str(params)})
         if name not in results:
             raise train.TrainError(f"the simulator did not report {name}")
         outcome["passed"], outcome["message"] = results[name]
+        # a check in the logic ends the simulation, and cocotb then reports only the early end
+        log = work / name / "sim.log"
+        if not outcome["passed"] and log.exists():
+            checks = [line for line in log.read_text(errors="replace").splitlines() if line.startswith("ERROR:")]
+            if checks and "ended prematurely" in str(outcome["message"]):
+                outcome["message"] = checks[0]
+            elif checks:
+                outcome["message"] = f"{checks[0]}; {outcome['message']}"
     except train.TrainError as error:
         outcome["error"] = str(error)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

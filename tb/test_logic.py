@@ -592,9 +592,10 @@ async def restart_while_locked(dut):
     params = parameters()
     settle = int(dut.SETTLE.value)
     expected = behaviour.cancelling_trims(params, TRIM_MARGIN_V)
-    # the sequencer starts its first window SETTLE + 3 cycles after the state leaves lock, and a
-    # tracker window that ends in the two cycles before that start can be taken for its own
-    phases = [settle + 1, settle + 2, RESTART_FAR]
+    # the sequencer's first start comes SETTLE + 2 cycles after the state leaves lock. the sequencer
+    # refuses a tracker done on the cycle of that start, the meter drops one due a cycle later, and
+    # the phases run two cycles to either side of those
+    phases = list(range(settle, settle + 5)) + [RESTART_FAR]
     loop = closed_loop.ClosedLoop(dut, lane(params), stop="failure", max_words=RELOCK_WORDS)
     cocotb.start_soon(loop.serve())
     await loop.reset()
