@@ -1077,7 +1077,7 @@ module training_sequencer #(
   bit          window_started_q;
   int unsigned window_age_q, window_length_q;
 
-  always_ff @(posedge clk) begin
+  always @(posedge clk) begin
     if (meter_start) begin
       window_started_q <= 1'b1;
       window_age_q     <= 0;
