@@ -92,6 +92,8 @@ module training_sequencer #(
   localparam int          MinPlateau    = 4;
   localparam logic signed [8:0] LevelLimit = 9'(LEVEL_LIMIT);
   localparam logic [10:0] MinH2Count    = 11'd16;
+  localparam logic [10:0] HalfH2        = 11'(4 * WindowH2);
+  localparam logic [6:0]  OuterReach    = 7'd16;
   localparam logic [6:0]  TrimTop       = 7'd30;
   localparam logic [3:0]  LastSampler   = 4'd8;
   localparam int          PrbsWords     = 1 << 16;
@@ -99,7 +101,8 @@ module training_sequencer #(
   // measurements of each search and sweep
   localparam int TrimSearch     = 1 + $clog2(31);
   localparam int DcSearch       = 2 + $clog2(128);
-  localparam int MedianSearch   = $clog2(128);
+  localparam int MiddleSearch   = $clog2(128);
+  localparam int OuterSearch    = $clog2(32);
   localparam int CentrePoints   = 128;
   localparam int GainPoints     = 64;
   localparam int ThresholdSpan  = 65 + 2 * 128;
@@ -109,7 +112,7 @@ module training_sequencer #(
   localparam int Visit        = SETTLE + 4;
   localparam int DcCycles     = DcSearch * (WindowDc + Visit) + 2;
   localparam int CentreCycles = CentrePoints * (WindowSweep + Visit) + 2;
-  localparam int H2Cycles     = (1 + 2 * MedianSearch) * (WindowH2 + Visit) + 16;
+  localparam int H2Cycles     = (2 + 2 * OuterSearch + MiddleSearch) * (WindowH2 + Visit + 1) + 16;
   localparam int OffsetCycles = 9 * (TrimSearch * (WindowOffset + Visit) + 2);
   localparam int GainCycles   = 4 * (GainPoints * (WindowSweep + Visit) + 2);
   localparam int BwCycles     = 8 * (DcCycles + CentreCycles + H2Cycles) + 8;
@@ -151,7 +154,11 @@ module training_sequencer #(
     PhSweepEval,
     PhSweepDone,
     PhH2Start,
+    PhH2Count,
     PhH2Eval,
+    PhH2Decide,
+    PhH2Middle,
+    PhH2MiddleDecide,
     PhH2Wait,
     PhBwNext,
     PhThrEval,
@@ -178,7 +185,7 @@ module training_sequencer #(
   logic signed [7:0] thm_d, thm_q;
   logic [8:0][4:0] trim_d, trim_q;
 
-  // offset, idac and median searches
+  // offset, idac and crossing searches
   logic [3:0]  sampler_d, sampler_q;
   logic [6:0]  search_low_d, search_low_q, search_high_d, search_high_q;
   logic        side_d, side_q;
@@ -192,11 +199,12 @@ module training_sequencer #(
   logic signed [7:0] top_d, top_q, bottom_d, bottom_q;
 
   // second post-cursor. the dc search keeps the ones at its two ends in the
-  // references, which it never needs at the same time
+  // references, which it never needs at the same time, and the bandwidth step
+  // keeps its outer counts and then its crossing codes there
   logic [10:0] reference_a_q, reference_b_q;
-  logic        load_references, load_end_low, load_end_high;
+  logic        load_references, load_end_low, load_end_high, load_counts, keep_first, keep_second;
   logic        split_d, split_q;
-  logic [6:0]  median_d, median_q;
+  logic [6:0]  dc_code_d, dc_code_q;
   logic [7:0][7:0] h2_d, h2_q;
   logic [7:0]  h2_valid_d, h2_valid_q, h2_full_d, h2_full_q;
   logic [2:0]  best_code_d, best_code_q;
@@ -218,7 +226,8 @@ module training_sequencer #(
   // comb helpers
   logic        measure;
   phase_e      measure_return;
-  logic        median_start, median_step;
+  logic        middle_start, search_step, outer_start;
+  phase_e      search_return;
   logic        fail;
   logic [3:0]  fail_reason;
   logic        dc_finished, dc_failed;
@@ -227,14 +236,16 @@ module training_sequencer #(
   logic        dc_above, dc_low_nearer;
   logic        trim_below_half, trim_high_end, trim_low_end;
   logic        sweep_upper, sweep_lower, sweep_top, sweep_bottom, sweep_empty;
-  logic        h2_sparse, median_below;
+  logic        h2_sparse, outer_above, middle_above, search_above;
   logic [4:0]  trim_middle, trim_level;
   logic signed [7:0] upper_centre, lower_centre;
   logic        plateaus_ok, levels_found, levels_ok;
   logic signed [8:0] thm_next;
   logic [7:0]  sweep_count;
-  logic [10:0] median_count, median_reference;
-  logic signed [8:0] median_difference;
+  logic [10:0] outer_count, outer_reference;
+  logic [6:0]  flip, crossing, outer_low, outer_high, search_middle;
+  logic signed [8:0] crossing_gap;
+  logic [8:0]  level_spacing;
   logic [6:0]  base_high, first_high;
   logic [7:0]  base_sum;
   logic        shift_end;
@@ -290,9 +301,21 @@ module training_sequencer #(
     sweep_empty  = sweep_count == '0;
 
     h2_sparse        = ones_a < MinH2Count || ones_b < MinH2Count;
-    median_count     = split_q ? ones_b : ones_a;
-    median_reference = split_q ? reference_b_q : reference_a_q;
-    median_below     = {median_count, 1'b0} <= {1'b0, median_reference};
+    outer_count     = split_q ? ones_b : ones_a;
+    outer_reference = split_q ? reference_b_q : reference_a_q;
+    outer_above      = outer_count > outer_reference;
+    middle_above     = ones_a > HalfH2;
+  end
+
+  // idac codes of the bandwidth step are taken mirrored where a lower idac raises the
+  // levels, so that a lower code always lowers them. the outer search stays within
+  // OuterReach of the dc code, where the decoded bits still hold
+  always_comb begin
+    flip         = side_q ? '0 : '1;
+    crossing     = idac_q ^ flip;
+    outer_low    = (dc_code_q >= OuterReach) ? dc_code_q - OuterReach : '0;
+    outer_high   = (dc_code_q <= 7'd127 - OuterReach) ? dc_code_q + OuterReach - 7'd1 : 7'd127;
+    search_above = (phase_q == PhH2Middle) ? middle_above : outer_above;
   end
 
   // level views
@@ -347,7 +370,7 @@ module training_sequencer #(
     top_d           = top_q;
     bottom_d        = bottom_q;
     split_d         = split_q;
-    median_d        = median_q;
+    dc_code_d        = dc_code_q;
     h2_d            = h2_q;
     h2_valid_d      = h2_valid_q;
     h2_full_d       = h2_full_q;
@@ -366,8 +389,10 @@ module training_sequencer #(
     prbs_clear        = 1'b0;
     measure           = 1'b0;
     measure_return    = PhIdle;
-    median_start      = 1'b0;
-    median_step       = 1'b0;
+    middle_start      = 1'b0;
+    search_step       = 1'b0;
+    outer_start       = 1'b0;
+    search_return     = PhH2Eval;
     fail              = 1'b0;
     retry             = 1'b0;
     fail_reason       = '0;
@@ -379,10 +404,13 @@ module training_sequencer #(
     trim_middle       = '0;
     trim_level        = '0;
     thm_next          = '0;
-    load_references    = 1'b0;
-    load_end_low  = 1'b0;
-    load_end_high = 1'b0;
-    median_difference = '0;
+    load_references   = 1'b0;
+    load_end_low      = 1'b0;
+    load_end_high     = 1'b0;
+    load_counts       = 1'b0;
+    keep_first        = 1'b0;
+    keep_second       = 1'b0;
+    crossing_gap = '0;
     swept             = '0;
     centre_code       = '0;
     quotient_distance = '0;
@@ -626,42 +654,75 @@ module training_sequencer #(
         endcase
       end
 
-      // second post-cursor: median of the top level after each previous bit
+      // second post-cursor in idac codes: the bottom level after each previous
+      // bit and then the middle level are moved onto the bottom's monitor code
       PhH2Start: begin
         load_references = 1'b1;
         if (h2_sparse) begin
           phase_d = PhBwNext;
+        end else if (bottom_q <= -8'sd127) begin
+          h2_full_d[bw_q] = 1'b1;
+          phase_d         = PhBwNext;
         end else begin
-          split_d      = 1'b0;
-          median_start = 1'b1;
+          dc_code_d       = crossing;
+          thm_d          = -8'sd127;
+          measure        = 1'b1;
+          measure_return = PhH2Count;
         end
       end
 
-      PhH2Eval: begin
-        if (median_below) begin
-          search_high_d = thm_q[6:0];
+      PhH2Count: begin
+        load_counts = 1'b1;
+        thm_d       = bottom_q;
+        split_d     = 1'b0;
+        outer_start = 1'b1;
+      end
+
+      PhH2Eval, PhH2Middle: begin
+        if (search_above) begin
+          search_high_d = crossing;
         end else begin
-          search_low_d = thm_q[6:0] + 7'd1;
+          search_low_d = crossing + 7'd1;
         end
-        if (search_low_d == search_high_d) begin
-          // an upper median at full scale is clipped by the monitor range, so the
-          // code is flagged rather than given too small a fraction
-          if (!split_q && search_low_d == 7'd127) begin
-            h2_full_d[bw_q] = 1'b1;
-            phase_d         = PhBwNext;
-          end else if (!split_q) begin
-            median_d     = search_low_d;
-            split_d      = 1'b1;
-            median_start = 1'b1;
-          end else begin
-            median_difference = 9'(median_q) - 9'(search_low_d);
-            if (median_difference < 0) median_difference = '0;
-            divider_start     = 1'b1;
-            divider_numerator = median_difference[6:0];
-            phase_d           = PhH2Wait;
-          end
+        if (phase_q == PhH2Middle) begin
+          phase_d = PhH2MiddleDecide;
         end else begin
-          median_step = 1'b1;
+          phase_d = PhH2Decide;
+        end
+      end
+
+      // a crossing at either end of the reach was not bracketed, so the code is flagged
+      PhH2Decide: begin
+        if (search_low_q != search_high_q) begin
+          search_step   = 1'b1;
+          search_return = PhH2Eval;
+        end else if (search_low_q == outer_low || search_low_q == outer_high) begin
+          h2_full_d[bw_q] = 1'b1;
+          phase_d         = PhBwNext;
+        end else if (!split_q) begin
+          keep_first  = 1'b1;
+          split_d     = 1'b1;
+          outer_start = 1'b1;
+        end else begin
+          keep_second   = 1'b1;
+          middle_start  = 1'b1;
+          search_return = PhH2Middle;
+        end
+      end
+
+      PhH2MiddleDecide: begin
+        if (search_low_q != search_high_q) begin
+          search_step   = 1'b1;
+          search_return = PhH2Middle;
+        end else if (search_low_q == '0) begin
+          h2_full_d[bw_q] = 1'b1;
+          phase_d         = PhBwNext;
+        end else begin
+          crossing_gap = 9'(reference_a_q[6:0]) - 9'(reference_b_q[6:0]);
+          if (crossing_gap < 0) crossing_gap = '0;
+          divider_start     = 1'b1;
+          divider_numerator = crossing_gap[6:0];
+          phase_d           = PhH2Wait;
         end
       end
 
@@ -774,15 +835,23 @@ module training_sequencer #(
       default: ;
     endcase
 
-    // median search from zero to full scale, one measurement at the middle of the range each step
-    if (median_start) begin
-      search_low_d  = '0;
-      search_high_d = 7'd127;
+    // bisection for the lowest idac code that puts the level above the monitor, the
+    // outer level near the dc code and the middle level anywhere below it
+    if (outer_start) begin
+      search_low_d  = outer_low;
+      search_high_d = outer_high;
     end
-    if (median_start || median_step) begin
-      thm_d          = 8'((8'(search_low_d) + 8'(search_high_d)) >> 1);
+    if (middle_start) begin
+      search_low_d  = '0;
+      search_high_d = dc_code_q;
+    end
+    if (outer_start || middle_start || search_step) begin
+      search_middle  = 7'((8'(search_low_d) + 8'(search_high_d)) >> 1);
+      idac_d         = search_middle ^ flip;
       measure        = 1'b1;
-      measure_return = PhH2Eval;
+      measure_return = search_return;
+    end else begin
+      search_middle  = '0;
     end
 
     // outcome of an idac search, depending on the calling step
@@ -844,11 +913,12 @@ module training_sequencer #(
         meter_data   = (sampler_q != LastSampler);
       end
       PhSweepEval: meter_window = 8'(WindowSweep);
-      PhH2Start, PhH2Eval: begin
+      PhH2Start, PhH2Count, PhH2Eval: begin
         meter_window  = 8'(WindowH2);
         meter_class_a = ClassOuterP0;
         meter_class_b = ClassOuterP1;
       end
+      PhH2Middle: meter_window = 8'(WindowH2);
       PhThrEval: meter_window = 8'(WindowThreshold);
       default:   meter_window = 8'(WindowDc);
     endcase
@@ -939,7 +1009,7 @@ module training_sequencer #(
       top_q           <= '0;
       bottom_q        <= '0;
       split_q         <= 1'b0;
-      median_q        <= '0;
+      dc_code_q        <= '0;
       h2_q            <= '0;
       h2_valid_q      <= '0;
       h2_full_q       <= '0;
@@ -983,7 +1053,7 @@ module training_sequencer #(
       top_q           <= top_d;
       bottom_q        <= bottom_d;
       split_q         <= split_d;
-      median_q        <= median_d;
+      dc_code_q        <= dc_code_d;
       h2_q            <= h2_d;
       h2_valid_q      <= h2_valid_d;
       h2_full_q       <= h2_full_d;
@@ -1023,14 +1093,25 @@ module training_sequencer #(
     end else if (load_references) begin
       reference_a_q <= ones_a;
       reference_b_q <= ones_b;
+    end else if (load_counts) begin
+      // half of the top count and the whole class, the count at which half of the
+      // bottom level lies above the monitor
+      reference_a_q <= 11'((12'(reference_a_q) + 12'(ones_a)) >> 1);
+      reference_b_q <= 11'((12'(reference_b_q) + 12'(ones_b)) >> 1);
+    end else if (keep_first) begin
+      reference_a_q <= 11'(search_low_q);
+    end else if (keep_second) begin
+      reference_b_q <= 11'(search_low_q);
     end else begin
       if (load_end_low) reference_a_q <= ones_a;
       if (load_end_high) reference_b_q <= ones_a;
     end
   end
 
-  // level spacing, half the distance of top and bottom, steady through the division
-  assign divider_denominator = 7'((9'(top_q) - 9'(bottom_q)) >>> 1);
+  // level spacing, from the middle crossing to the mean of the two bottom crossings,
+  // rounded and steady through the division
+  assign level_spacing       = 9'(reference_a_q[6:0]) + 9'(reference_b_q[6:0]) - {1'b0, search_low_q, 1'b0} + 9'd1;
+  assign divider_denominator = level_spacing[8] ? '0 : 7'(level_spacing >> 1);
 
   // outputs
   assign busy          = (step_q != StLocked) && (step_q != StFailed);
