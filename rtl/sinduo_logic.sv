@@ -1,8 +1,8 @@
 `timescale 1ns/1ps
 
 module sinduo_logic #(
-  // h2 fraction between bw 4 and bw 5 of the typical model at vga 1, about 0.78 GHz
-  parameter logic [7:0]  BW_TARGET   = 8'd32,
+  // h2 fraction of the typical model at bw 4 and vga 1, its trained codes nearest 0.8 GHz (0.155)
+  parameter logic [7:0]  BW_TARGET   = 8'd40,
   parameter int unsigned SETTLE      = 8,
   parameter int unsigned LEVEL_LIMIT = 110
 ) (
