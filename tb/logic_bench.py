@@ -32,6 +32,7 @@ CASES = [
     "light_lost_and_restored",
     "bandwidth_code_nearest_target",
     "second_postcursor_matches_model",
+    "bandwidth_code_on_compressing_front_end",
     "reset_with_clocks_stopped",
     "restart_while_locked",
     "longest_settle_locks",

@@ -1,3 +1,4 @@
+import copy
 import json
 import os
 import sys
@@ -30,6 +31,9 @@ LOSS_WORDS = 1 << 10
 FRACTION_TOLERANCE = 0.04
 FRACTION_RELATIVE = 0.1
 BANDWIDTH_TARGET_HZ = 0.8e9
+BANDWIDTH_LOW_HZ = 0.68e9
+BANDWIDTH_HIGH_HZ = 0.92e9
+LEAST_COMPRESSION = 0.05
 STRONG_OMA = 80e-6
 STRONG_GAIN = 1.6
 START_BW = 3
@@ -428,6 +432,57 @@ async def bandwidth_code_nearest_target(dut):
     findings.conclude()
 
 
+def model_fractions(params, vga):
+    """the linear second post-cursor fraction of every bw code at channel 0's sampling instant"""
+    return [behaviour.second_postcursor_fraction(params, bw, vga, behaviour.eye_centre(params, bw, vga)
+                                                 + params["clock"]["phase_s"][0]) for bw in range(8)]
+
+
+def chosen_code(fractions, target):
+    """the step's rule: nearest the target, lower code on a tie, from the codes up to the first one below it"""
+    best = None
+    for bw, fraction in enumerate(fractions):
+        if fraction is None:
+            continue
+        if best is None or abs(fraction - target) < abs(fractions[best] - target):
+            best = bw
+        if fraction < target:
+            break
+    return best
+
+
+def bandwidth_step_vga(loop, result):
+    """vga code that the bandwidth step ran at, the last one before the state passed it"""
+    ended = min([cycle for cycle, state in result["states"] if state > closed_loop.BANDWIDTH],
+                default=result["cycles"])
+    return behaviour.unpack_codes([vector for cycle, vector in loop.trace if cycle < ended][-1])["vga"]
+
+
+def fraction_registers(findings, result):
+    """fraction and flags of registers 0x18 to 0x1f"""
+    fractions = []
+    for bw in range(8):
+        value = result["registers"][f"0x{0x18 + bw:02x}"]
+        if value is None:
+            findings.expect(False, f"register 0x{0x18 + bw:02x} is unknown")
+            fractions.append((None, "unknown"))
+            continue
+        valid, full = bool(value & FRACTION_VALID), bool(value & FRACTION_FULL_SCALE)
+        flag = "valid" if valid else "full scale" if full else "none"
+        fractions.append(((value & 0xff) / 256 if valid else None, flag))
+    return fractions
+
+
+def middle_gain(params, light, bw, vga, idac):
+    """level spacing of the linear output times the transfer's small-signal gain at the middle level"""
+    linear = copy.deepcopy(params)
+    linear["afe"].pop("transfer", None)
+    straight = medians(linear, light, bw, vga, idac)
+    law = behaviour.transfer_law(params, bw, vga)
+    gain = 1.0 if law is None else float(behaviour.monotone_cubic(*law, [straight["middle"]])[1][0])
+    return abs(gain) * (straight["top"] - straight["bottom"]) / 2
+
+
 @cocotb.test()
 async def second_postcursor_matches_model(dut):
     """h2 fraction and its flags at every bandwidth code (registers 0x18 to 0x1f) against the model's own"""
@@ -437,47 +492,91 @@ async def second_postcursor_matches_model(dut):
     findings.expect(result["state"] in (closed_loop.THRESHOLD, closed_loop.PRBS, closed_loop.LOCKED),
                     f"training stopped in {result['state_name']} ({result['cause_text']})")
 
-    # the fractions were measured at the vga code that the bandwidth step ran at
-    ended = min([cycle for cycle, state in result["states"] if state > closed_loop.BANDWIDTH],
-                default=result["cycles"])
-    vga = behaviour.unpack_codes([vector for cycle, vector in loop.trace if cycle < ended][-1])["vga"]
-    full_scale = behaviour.threshold_level(params, "monitor", MONITOR_FULL_SCALE)
-    measured, model, tops, flags = [], [], [], []
+    # the step decodes the bottom level's previous bit while idac moves each half of that level onto
+    # the monitor code of its middle, which moves the middle level by about the second post-cursor. a
+    # fraction is held to the model only where the eye is wider than that, and the monitor code must lie
+    # inside the monitor's range
+    vga = bandwidth_step_vga(loop, result)
+    light = loop.lane.light
+    full_scale = behaviour.threshold_level(params, "monitor", -MONITOR_FULL_SCALE)
+    model = model_fractions(params, vga)
+    registers = fraction_registers(findings, result)
+    eyes, bottoms, splits = [], [], []
     for bw in range(8):
-        instant = behaviour.eye_centre(params, bw, vga) + params["clock"]["phase_s"][0]
-        expected = behaviour.second_postcursor_fraction(params, bw, vga, instant)
-        idac = dc_idac(params, loop.lane.light, bw, vga)
-        top = max(medians(params, loop.lane.light, bw, vga, idac, previous=previous)["top"]
-                  for previous in (0, 1)) if idac is not None else None
-        model.append(expected)
-        tops.append(top)
-        value = result["registers"][f"0x{0x18 + bw:02x}"]
-        if value is None:
-            measured.append(None)
-            flags.append("unknown")
-            findings.expect(False, f"register 0x{0x18 + bw:02x} is unknown")
-            continue
-        fraction = (value & 0xff) / 256
-        valid, full = bool(value & FRACTION_VALID), bool(value & FRACTION_FULL_SCALE)
-        measured.append(fraction if valid else None)
-        flags.append("valid" if valid else "full scale" if full else "none")
-        if valid:
-            limit = FRACTION_TOLERANCE + FRACTION_RELATIVE * abs(expected)
-            findings.expect(abs(fraction - expected) <= limit,
-                            f"bw {bw}: measured {fraction:.3f}, model {expected:.3f}")
-            continue
-        passes = top is not None and top > full_scale
-        top_text = "no dc crossing" if top is None else f"top level {1e3 * top:.0f} mV"
-        findings.expect(full and passes, f"bw {bw}: no valid fraction (0x{value:04x}, full scale flag {int(full)}), "
-                                         f"model {top_text} against a full scale of {1e3 * full_scale:.0f} mV")
+        instants = instants_at(params, bw, vga)
+        idac = dc_idac(params, light, bw, vga)
+        codes = {"bw": bw, "vga": vga, "mute": 0, "idac": idac or 0}
+        eyes.append(min(behaviour.eye_openings(params, light, codes, instants)) if idac is not None else None)
+        bottoms.append(medians(params, light, bw, vga, idac)["bottom"] if idac is not None else None)
+        splits.append(abs(model[bw]) * middle_gain(params, light, bw, vga, idac) if idac is not None else None)
+        fraction, flag = registers[bw]
+        is_open = eyes[bw] is not None and eyes[bw] > splits[bw]
+        if fraction is not None and is_open:
+            limit = FRACTION_TOLERANCE + FRACTION_RELATIVE * abs(model[bw])
+            findings.expect(abs(fraction - model[bw]) <= limit,
+                            f"bw {bw}: measured {fraction:.3f}, model {model[bw]:.3f}")
+        elif fraction is None:
+            beyond = bottoms[bw] is not None and bottoms[bw] < full_scale
+            findings.expect(flag == "full scale" and (beyond or not is_open),
+                            f"bw {bw}: no valid fraction ({flag}), model eye "
+                            + ("none" if eyes[bw] is None else f"{1e3 * eyes[bw]:.0f} mV") + ", bottom level "
+                            + ("none" if bottoms[bw] is None else f"{1e3 * bottoms[bw]:.0f} mV")
+                            + f" against a full scale of {1e3 * full_scale:.0f} mV")
 
     record("second_postcursor_matches_model",
-           f"at vga {vga}, measured " + " ".join(flag if value is None else f"{value:.3f}"
-                                                 for flag, value in zip(flags, measured))
-           + ", model " + " ".join(f"{value:.3f}" for value in model) + ", model top level "
-           + " ".join("none" if top is None else f"{1e3 * top:.0f}" for top in tops)
-           + f" mV against {1e3 * full_scale:.0f} mV", vga=vga, measured=measured, flags=flags, model=model,
-           top_v=tops, full_scale_v=full_scale)
+           f"at vga {vga}, measured " + " ".join(flag if fraction is None else f"{fraction:.3f}"
+                                                 for fraction, flag in registers)
+           + ", model " + " ".join(f"{value:.3f}" for value in model) + ", model eye and second post-cursor at the middle level "
+           + " ".join("none" if eye is None else f"{1e3 * eye:.0f}/{1e3 * split:.0f}"
+                      for eye, split in zip(eyes, splits)) + " mV",
+           vga=vga, measured=[fraction for fraction, _ in registers], flags=[flag for _, flag in registers],
+           model=model, eye_v=eyes, postcursor_v=splits, bottom_v=bottoms, full_scale_v=full_scale)
+    findings.conclude()
+
+
+@cocotb.test()
+async def bandwidth_code_on_compressing_front_end(dut):
+    """the typical set with its dc transfer keeps the bw code of the same set without it"""
+    params = parameters()
+    findings = Findings()
+    if not params["afe"].get("transfer"):
+        findings.expect(False, "the parameter set holds no dc transfer, so its front end does not compress")
+        findings.conclude()
+    linear = copy.deepcopy(params)
+    del linear["afe"]["transfer"]
+
+    loop, result, _ = await closed_loop.run(dut, lane(params), stop="bandwidth")
+    findings.expect(result["state"] in (closed_loop.THRESHOLD, closed_loop.PRBS, closed_loop.LOCKED),
+                    f"training stopped in {result['state_name']} ({result['cause_text']})")
+    vga = bandwidth_step_vga(loop, result)
+    target = (result["registers"]["0x02"] or 0) / 256
+    registers = fraction_registers(findings, result)
+    model = model_fractions(linear, vga)
+    expected = chosen_code(model, target)
+    kept = result["codes"]["bw"]
+    bandwidth = params["afe"]["bandwidth_hz"][f"{kept},{vga}"]
+
+    # the outer levels' spacing on the transfer against its small-signal gain at the middle level
+    instants = instants_at(params, kept, vga)
+    idac = dc_idac(linear, loop.lane.light, kept, vga) or 0
+    straight = medians(linear, loop.lane.light, kept, vga, idac)
+    law = behaviour.transfer_law(params, kept, vga)
+    levels, slopes = behaviour.monotone_cubic(*law, [straight["bottom"], straight["middle"], straight["top"]])
+    ratio = float((levels[2] - levels[0]) / (slopes[1] * (straight["top"] - straight["bottom"])))
+
+    record("bandwidth_code_on_compressing_front_end",
+           f"kept bw {kept} at vga {vga} ({bandwidth / 1e9:.3f} GHz), the linear model's code is {expected}, "
+           f"outer levels at {ratio:.2f} of the linear ones, measured "
+           + " ".join(flag if fraction is None else f"{fraction:.3f}" for fraction, flag in registers)
+           + ", linear model " + " ".join(f"{value:.3f}" for value in model),
+           bw=kept, vga=vga, expected=expected, bandwidth_hz=bandwidth, target=target, level_ratio=ratio,
+           measured=[fraction for fraction, _ in registers], model=model, state=result["state"],
+           instants_s=list(instants))
+    findings.expect(ratio < 1 - LEAST_COMPRESSION, f"the transfer keeps the outer levels at {ratio:.3f} of the "
+                                                   f"linear ones, which is no compression to test")
+    findings.expect(kept == expected or (abs(kept - expected) == 1 and BANDWIDTH_LOW_HZ <= bandwidth
+                                         <= BANDWIDTH_HIGH_HZ),
+                    f"kept bw {kept} ({bandwidth / 1e9:.3f} GHz), the linear model's code is {expected}")
     findings.conclude()
 
 
