@@ -29,6 +29,7 @@ CAPTURE = 256
 BLOCK_FILE = "lane_block.hex"
 HEX = np.frombuffer(b"0123456789abcdef", dtype=np.uint8)
 LONGEST_TRAINING = 1 << 20
+LIGHT_STEP_DB = 0.05
 
 
 class LoopError(Exception):
@@ -37,7 +38,8 @@ class LoopError(Exception):
 
 def status_fields(value):
     return {"state": value & 0xf, "cause": (value >> 4) & 0xff, "locked": bool(value >> 12 & 1),
-            "word_valid": bool(value >> 13 & 1), "signal_lost": bool(value >> 14 & 1)}
+            "word_valid": bool(value >> 13 & 1), "signal_lost": bool(value >> 14 & 1),
+            "tracking_lost": bool(value >> 15 & 1)}
 
 
 def describe_cause(cause):
@@ -88,6 +90,9 @@ class ClosedLoop:
         self.refills = 0
         self.valid_seen = 0
         self.block_file = None
+        self.light_steps = []
+        self.first_light = lane.light
+        self.block_end = 0
 
     # stimulus
 
@@ -164,7 +169,8 @@ class ClosedLoop:
         if not self.register_busy:
             self.check_status(cycle, first, codes)
 
-        entries = self.lane.block(codes, first, self.length)
+        entries = self.lane_block(codes, first, self.length)
+        self.block_end = first + self.length
         digits = (entries[:, None] >> np.array([16, 12, 8, 4, 0])) & 0xf
         text = np.concatenate((HEX[digits], np.full((len(entries), 1), ord("\n"), dtype=np.uint8)), axis=1)
         if self.block_file is None:
@@ -176,6 +182,26 @@ class ClosedLoop:
         dut.block_codes.value = vector
         dut.length.value = self.length
         dut.loaded.value = 1 - int(dut.loaded.value)
+
+    def lane_block(self, codes, first, length):
+        """the lane's block, split where the light level steps inside it"""
+        # a block is cut short whenever a code changes, so the light is looked up from the whole
+        # schedule at every block rather than consumed as blocks are made
+        end = first + length
+        self.lane.light = self.first_light
+        for step, light in self.light_steps:
+            if step > first:
+                break
+            self.lane.light = light
+        parts = []
+        start = first
+        for step, light in self.light_steps:
+            if first < step < end:
+                parts.append(self.lane.block(codes, start, step - start))
+                start = step
+                self.lane.light = light
+        parts.append(self.lane.block(codes, start, end - start))
+        return np.concatenate(parts)
 
     def check_status(self, cycle, first, codes):
         value = self.dut.reg_rdata.value
@@ -215,6 +241,27 @@ class ClosedLoop:
             bit = first * behaviour.CYCLE_BITS + 32 * event.get("words_after_lock", 0)
             pattern = behaviour.pattern_from_spec(event["pattern"]) if "pattern" in event else None
             self.lane.stream.change(bit, pattern=pattern, light=event.get("light"), flip=event.get("flip", False))
+            if "oma" in event:
+                self.change_light(first + behaviour.WORD_CYCLES * event.get("words_after_lock", 0), event)
+
+    def light_after(self, words, oma):
+        """a step of the light at least words from now, past every block already computed; returns its word"""
+        cycle = max(int(self.dut.fetched.value) + behaviour.WORD_CYCLES * words, self.block_end)
+        self.change_light(cycle, {"oma": oma})
+        return cycle // behaviour.WORD_CYCLES
+
+    def change_light(self, cycle, event):
+        """a step of the OMA, or a ramp to it in steps of LIGHT_STEP_DB, at the same extinction ratio"""
+        if event["oma"] <= 0:
+            raise LoopError("a light level needs a positive OMA; a dark input is light off")
+        origin = self.light_steps[-1][1] if self.light_steps else self.first_light
+        ramp = behaviour.WORD_CYCLES * int(event.get("ramp_words", 0))
+        steps = max(1, int(np.ceil(abs(10 * np.log10(event["oma"] / origin.oma)) / LIGHT_STEP_DB))) if ramp else 1
+        for number in range(1, steps + 1):
+            oma = origin.oma * (event["oma"] / origin.oma) ** (number / steps)
+            at = cycle + (ramp * number) // steps if ramp else cycle
+            self.light_steps.append((at, behaviour.Light(oma, origin.extinction_db, origin.dark_a)))
+        self.light_steps.sort(key=lambda step: step[0])
 
     async def capture(self):
         while True:
