@@ -7,7 +7,8 @@ module eye_tracker #(
   // idac holds while the middle ones stay close 1/8 of half
   parameter int unsigned DC_TOLERANCE_SHIFT = 2,
   parameter int unsigned DC_SPREAD_SHIFT    = 5,
-  parameter int unsigned DC_FOLLOW          = 4
+  parameter int unsigned DC_FOLLOW          = 4,
+  parameter int unsigned REACQUIRE_STEP     = 8
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -40,7 +41,8 @@ module eye_tracker #(
   output logic [6:0]  thh,
   output logic [6:0]  thl,
   output logic [7:0]  thm,
-  output logic        signal_lost
+  output logic        signal_lost,
+  output logic        tracking_lost
 );
 
   localparam logic [2:0] ClassMiddle = 3'd1;
@@ -48,6 +50,7 @@ module eye_tracker #(
   localparam logic [8:0] Window      = 9'd127;
   localparam logic signed [12:0] Tolerance = 13'(TOLERANCE);
   localparam logic signed [12:0] Follow    = 13'(DC_FOLLOW);
+  localparam logic signed [12:0] Reacquire = 13'(REACQUIRE_STEP);
 
   typedef enum logic [4:0] {
     Idle,
@@ -70,7 +73,8 @@ module eye_tracker #(
     BelowMargin,
     EyeGap,
     OuterGap,
-    Span,
+    SpanStart,
+    SpanLow,
     Followed,
     Apply
   } step_t;
@@ -78,7 +82,6 @@ module eye_tracker #(
   logic [7:0]         period_q;
   logic               period_start, period_end, meter_launch;
   logic               ones_seen_q, errors_seen_q;
-  logic [3:0]         slot_d, slot_q;
   // edges: 0 middle upper, 1 top lower, 2 middle lower, 3 bottom upper
   logic [3:0][7:0]    edge_d, edge_q;
   logic [3:0]         side_d, side_q;
@@ -89,8 +92,17 @@ module eye_tracker #(
   logic               lost_d, lost_q;
   logic [6:0]         idac_d, idac_q;
   logic signed [7:0]  reference_d, reference_q;
-  logic signed [8:0]  spacing_d, spacing_q;
   logic [1:0]         dc_last_d, dc_last_q;
+
+  // schedule of twelve periods, kept as the bits that the judgement reads
+  logic [1:0]         slot_edge_d, slot_edge_q;
+  logic               slot_outer_d, slot_outer_q, slot_plateau_d, slot_plateau_q, slot_dc_d, slot_dc_q;
+  logic [1:0]         next_edge;
+  logic               next_outer, next_plateau, next_dc;
+
+  // edges whose last inner probe found most of their level on the eye side
+  logic [3:0]         missed_d, missed_q;
+  logic               tracking_lost_d, tracking_lost_q;
 
   // counts kept for a later period, each in the one class that it is judged in
   logic [9:0]         before_ones_d, before_ones_q, before_count_d, before_count_q;
@@ -103,9 +115,9 @@ module eye_tracker #(
   logic [9:0]         level_q;
   logic               agree_q, above_q, below_q, spread_q, allowed_q, confirmed_q;
 
-  logic               slot_plateau, slot_dc, slot_outer, judge_dc;
+  logic               slot_plateau, slot_dc, slot_outer, judge_dc, threshold_period;
   logic [1:0]         slot_edge;
-  logic               hold, upper_fresh, lower_fresh;
+  logic               hold, upper_fresh, lower_fresh, jump, upward_outside;
   logic               outer, centre_up, rising, moving, populated, counted, dc_step, dc_down;
   logic [9:0]         capture_ones, capture_count;
   logic signed [12:0] ones_before, count_before, ones_measure, count_measure;
@@ -122,29 +134,36 @@ module eye_tracker #(
     return 13'(signed'(code));
   endfunction
 
-  // schedule of twelve periods: each edge probe sits between two plateaus of its
-  // own eye, and a dc window follows the last plateau of each eye. slot_edge is
-  // the edge probed in a probe slot and judged in the plateau after it, and
-  // slot_outer is the class in which the counts of the slot are kept
+  // each edge probe sits between two plateaus of its own eye, and a dc window follows
+  // the last plateau of each eye. slot_edge is the edge probed in a probe slot and judged
+  // in the plateau after it, and slot_outer the class in which the slot's counts are kept
+  //
+  //   slot     0  1  2  3  4  5  6  7  8  9  10 11
+  //   edge     0  0  0  1  1  1  2  2  2  3  3  3
+  //   outer    0  0  1  1  0  0  0  0  1  1  0  0
+  //   plateau  1  0  1  0  1  0  1  0  1  0  1  0
+  //   dc       1  0  0  0  0  1  1  0  0  0  0  1
+  assign slot_edge        = slot_edge_q;
+  assign slot_outer       = slot_outer_q;
+  assign slot_plateau     = slot_plateau_q;
+  assign slot_dc          = slot_dc_q && !slot_plateau_q;
+  assign judge_dc         = slot_dc_q && slot_plateau_q;
+  assign threshold_period = (slot_edge_q == 2'd1 && slot_outer_q && !slot_plateau_q)
+                            || (slot_edge_q == 2'd2 && !slot_outer_q && !slot_plateau_q)
+                            || (slot_edge_q == 2'd3 && slot_dc_q && !slot_plateau_q);
+
   always_comb begin
-    slot_plateau = 1'b0;
-    slot_dc      = 1'b0;
-    slot_outer   = 1'b0;
-    judge_dc     = 1'b0;
-    slot_edge    = 2'd0;
-    unique case (slot_q)
-      4'd0:    begin slot_plateau = 1'b1; judge_dc = 1'b1; end
-      4'd1:    slot_edge = 2'd0;
-      4'd2:    begin slot_plateau = 1'b1; slot_edge = 2'd0; slot_outer = 1'b1; end
-      4'd3:    begin slot_edge = 2'd1; slot_outer = 1'b1; end
-      4'd4:    begin slot_plateau = 1'b1; slot_edge = 2'd1; end
-      4'd5:    slot_dc = 1'b1;
-      4'd6:    begin slot_plateau = 1'b1; judge_dc = 1'b1; end
-      4'd7:    slot_edge = 2'd2;
-      4'd8:    begin slot_plateau = 1'b1; slot_edge = 2'd2; slot_outer = 1'b1; end
-      4'd9:    begin slot_edge = 2'd3; slot_outer = 1'b1; end
-      4'd10:   begin slot_plateau = 1'b1; slot_edge = 2'd3; end
-      default: slot_dc = 1'b1;
+    next_edge    = slot_edge_q;
+    next_outer   = 1'b0;
+    next_plateau = 1'b1;
+    next_dc      = 1'b0;
+    unique case ({slot_edge_q[0], slot_outer_q, slot_plateau_q, slot_dc_q})
+      4'b0011: next_plateau = 1'b0;
+      4'b0000: next_outer = 1'b1;
+      4'b0110: begin next_edge[0] = 1'b1; next_outer = 1'b1; next_plateau = 1'b0; end
+      4'b1100: ;
+      4'b1010: begin next_plateau = 1'b0; next_dc = 1'b1; end
+      default: begin next_edge = {!slot_edge_q[1], 1'b0}; next_dc = 1'b1; end
     endcase
   end
 
@@ -180,11 +199,17 @@ module eye_tracker #(
     endcase
   end
 
+  // an edge whose inner probe found less than half of its level outside, with the level
+  // present on both plateaus, has been overtaken by it, so it jumps to catch up
+  assign jump = !outer && missed_q[slot_edge];
+
+  assign upward_outside = slot_edge[0] ^ slot_edge[1];
+
   // least gap before the move: a moved edge leaves one code of eye, stays on
   // its side of the other eye and inside the code range
   always_comb begin
     if (step_q == EyeGap) begin
-      gap = outer ? 13'sd1 : 13'sd3;
+      gap = outer ? 13'sd1 : jump ? Reacquire + 13'sd2 : 13'sd3;
     end else if (!slot_edge[0]) begin
       gap = outer ? 13'sd2 : 13'sd0;
     end else begin
@@ -202,11 +227,22 @@ module eye_tracker #(
       MeasureAgree:    begin minuend = count_measure; subtrahend = count_before; end
       // own level: middle or outer count, outer ones above the monitor on the
       // top edge and outer samples below it on the bottom edge
-      LevelBefore, LevelAfter, LevelMeasure: begin
+      LevelBefore, LevelAfter: begin
         minuend    = (slot_edge == 2'd1) ? source_ones : source_count;
         subtrahend = (slot_edge == 2'd3) ? source_ones : '0;
       end
-      LeastAfter, LeastMeasure: begin minuend = total; subtrahend = level; end
+      // a dc window's middle count, or the samples of a probe's level on the outer side of
+      // the probe, above it for edges 1 and 2 and below it for edges 0 and 3
+      LevelMeasure: begin
+        minuend    = (judge_dc || !upward_outside) ? source_count : source_ones;
+        subtrahend = (judge_dc || upward_outside) ? '0 : source_ones;
+      end
+      LeastAfter:      begin minuend = total;         subtrahend = level; end
+      // the dc window's count takes part in its level, a probe's own level is judged apart
+      LeastMeasure: begin
+        minuend    = total;
+        subtrahend = judge_dc ? level : level >>> 1;
+      end
       DeviationAfter:  begin minuend = ones_after;    subtrahend = ones_measure; end
       DeviationTwice, DcDeviation: begin minuend = ones_measure; subtrahend = total; end
       DeviationBefore: begin minuend = total;         subtrahend = ones_before; end
@@ -226,12 +262,18 @@ module eye_tracker #(
           default: begin minuend = edge_code(edge_q[0]); subtrahend = edge_code(edge_q[2]); end
         endcase
       end
-      Span:            begin minuend = 13'(thh_q);    subtrahend = 13'(thl_q); end
-      Followed:        begin minuend = total;         subtrahend = 13'(spacing_q); end
+      // span of the thresholds less their span at lock, thh - (thl - (start_thl - start_thh)).
+      // start_thh and start_thl hold while tracking runs, because the sequencer's clock stops at lock
+      SpanStart:       begin minuend = 13'(start_thl); subtrahend = 13'(start_thh); end
+      SpanLow:         begin minuend = 13'(thl_q);     subtrahend = total; end
+      Followed:        begin minuend = 13'(thh_q);     subtrahend = total; end
       // step of the judged edge
       Apply: begin
         minuend    = edge_code(edge_q[slot_edge]);
-        subtrahend = rising ? -13'sd1 : 13'sd1;
+        subtrahend = jump ? Reacquire : 13'sd1;
+        if (rising) begin
+          subtrahend = -subtrahend;
+        end
       end
       default: ;
     endcase
@@ -274,8 +316,9 @@ module eye_tracker #(
         OnesAgree, CountsAgree, MeasureAgree: agree_q <= agree_q && close;
         LevelBefore: level_q <= 10'(difference);
         LevelAfter, LevelMeasure, DeviationAfter, DeviationTwice, DeviationBefore,
-        Zeros, DcDeviation, Span: total_q <= 12'(difference);
-        LeastAfter, LeastMeasure: if (negative) level_q <= 10'(total_q);
+        Zeros, DcDeviation, SpanStart, SpanLow: total_q <= 12'(difference);
+        LeastAfter: if (negative) level_q <= 10'(total_q);
+        LeastMeasure: if (negative && judge_dc) level_q <= 10'(total_q);
         SpreadOnes, SpreadZeros: spread_q <= spread_q && !negative;
         AboveMargin: above_q <= negative;
         BelowMargin: below_q <= negative;
@@ -304,10 +347,11 @@ module eye_tracker #(
       SpreadZeros:     step_d = DcDeviation;
       DcDeviation:     step_d = AboveMargin;
       AboveMargin:     step_d = BelowMargin;
-      BelowMargin:     if (judge_dc) step_d = Span; else step_d = EyeGap;
+      BelowMargin:     if (judge_dc) step_d = SpanStart; else step_d = EyeGap;
       EyeGap:          step_d = OuterGap;
       OuterGap:        step_d = Apply;
-      Span:            step_d = Followed;
+      SpanStart:       step_d = SpanLow;
+      SpanLow:         step_d = Followed;
       Followed:        step_d = Apply;
       default:         step_d = Idle;
     endcase
@@ -335,7 +379,6 @@ module eye_tracker #(
   assign dc_down   = above_q == idac_raises;
 
   always_comb begin
-    slot_d          = slot_q;
     edge_d          = edge_q;
     side_d          = side_q;
     fresh_d         = fresh_q;
@@ -346,7 +389,12 @@ module eye_tracker #(
     lost_d          = lost_q;
     idac_d          = idac_q;
     reference_d     = reference_q;
-    spacing_d       = spacing_q;
+    slot_edge_d     = slot_edge_q;
+    slot_outer_d    = slot_outer_q;
+    slot_plateau_d  = slot_plateau_q;
+    slot_dc_d       = slot_dc_q;
+    missed_d        = missed_q;
+    tracking_lost_d = tracking_lost_q;
     dc_last_d       = dc_last_q;
     before_ones_d   = before_ones_q;
     before_count_d  = before_count_q;
@@ -368,7 +416,7 @@ module eye_tracker #(
       if (slot_dc) begin
         thm_d = reference_q;
       end else if (slot_plateau) begin
-        thm_d = (slot_q >= 4'd6) ? -8'(thl_q) : 8'(thh_q);
+        thm_d = slot_edge[1] ? -8'(thl_q) : 8'(thh_q);
       end else begin
         probe_code = 9'(signed'(edge_q[slot_edge]));
         probe_step = (slot_edge == 2'd0 || slot_edge == 2'd3) ? 9'sd1 : -9'sd1;
@@ -381,6 +429,15 @@ module eye_tracker #(
 
     if (meter_launch) begin
       meter_start_d = 1'b1;
+    end
+
+    // a probe that misses its level at two visits in a row of the same edge flags a loss
+    // of tracking, which holds until training restarts
+    if (step_q == LeastMeasure && !judge_dc && measure_valid_q && before_valid_q && !hold && counted) begin
+      missed_d[slot_edge] = negative && !outer;
+      if (negative && !outer && missed_q[slot_edge]) begin
+        tracking_lost_d = 1'b1;
+      end
     end
 
     if (step_q == Apply) begin
@@ -428,7 +485,10 @@ module eye_tracker #(
 
     // end of period: loss of signal, schedule and threshold steps
     if (period_end) begin
-      slot_d = (slot_q == 4'd11) ? 4'd0 : slot_q + 4'd1;
+      slot_edge_d    = next_edge;
+      slot_outer_d   = next_outer;
+      slot_plateau_d = next_plateau;
+      slot_dc_d      = next_dc;
       if (!ones_seen_q) begin
         lost_d          = 1'b1;
         before_valid_d  = 1'b0;
@@ -440,7 +500,7 @@ module eye_tracker #(
       end
       // a threshold moves every fourth period, and only while both edges of its
       // eye were last measured on enough samples of their own levels
-      if (slot_q[1:0] == 2'd3 && !hold && upper_fresh) begin
+      if (threshold_period && !hold && upper_fresh) begin
         if (thh_twice < upper_sum - 9'sd1 && thh_level + 9'sd1 < 9'(signed'(edge_q[1]))
             && thh_q != 7'd127) begin
           thh_d = thh_q + 7'd1;
@@ -449,7 +509,7 @@ module eye_tracker #(
           thh_d = thh_q - 7'd1;
         end
       end
-      if (slot_q[1:0] == 2'd3 && !hold && lower_fresh) begin
+      if (threshold_period && !hold && lower_fresh) begin
         if (low_twice < lower_sum - 9'sd1 && low_level + 9'sd1 < 9'(signed'(edge_q[2]))
             && thl_q != 7'd0) begin
           thl_d = thl_q - 7'd1;
@@ -462,7 +522,6 @@ module eye_tracker #(
 
     // tracking starts from the trained codes and the plateau ends of the last sweep
     if (!run) begin
-      slot_d          = '0;
       meter_start_d   = 1'b0;
       before_valid_d  = 1'b0;
       measure_valid_d = 1'b0;
@@ -474,7 +533,12 @@ module eye_tracker #(
       thm_d           = 8'(start_thh);
       idac_d          = start_idac;
       reference_d     = 8'((9'(signed'(upper_first)) + 9'(signed'(lower_last))) >>> 1);
-      spacing_d       = signed'(9'(start_thh)) - signed'(9'(start_thl));
+      slot_edge_d     = '0;
+      slot_outer_d    = 1'b0;
+      slot_plateau_d  = 1'b1;
+      slot_dc_d       = 1'b1;
+      missed_d        = '0;
+      tracking_lost_d = 1'b0;
       dc_last_d       = '0;
       edge_d[0]       = upper_first;
       edge_d[1]       = upper_last;
@@ -506,7 +570,10 @@ module eye_tracker #(
 
   always_ff @(posedge ck_judge or negedge rst_n) begin
     if (!rst_n) begin
-      slot_q          <= '0;
+      slot_edge_q     <= '0;
+      slot_outer_q    <= 1'b0;
+      slot_plateau_q  <= 1'b1;
+      slot_dc_q       <= 1'b1;
       edge_q          <= '0;
       side_q          <= '0;
       fresh_q         <= '0;
@@ -517,7 +584,8 @@ module eye_tracker #(
       lost_q          <= 1'b0;
       idac_q          <= '0;
       reference_q     <= '0;
-      spacing_q       <= '0;
+      missed_q        <= '0;
+      tracking_lost_q <= 1'b0;
       dc_last_q       <= '0;
       before_ones_q   <= '0;
       before_count_q  <= '0;
@@ -527,7 +595,10 @@ module eye_tracker #(
       measure_valid_q <= 1'b0;
       step_q          <= Idle;
     end else begin
-      slot_q          <= slot_d;
+      slot_edge_q     <= slot_edge_d;
+      slot_outer_q    <= slot_outer_d;
+      slot_plateau_q  <= slot_plateau_d;
+      slot_dc_q       <= slot_dc_d;
       edge_q          <= edge_d;
       side_q          <= side_d;
       fresh_q         <= fresh_d;
@@ -538,7 +609,8 @@ module eye_tracker #(
       lost_q          <= lost_d;
       idac_q          <= idac_d;
       reference_q     <= reference_d;
-      spacing_q       <= spacing_d;
+      missed_q        <= missed_d;
+      tracking_lost_q <= tracking_lost_d;
       dc_last_q       <= dc_last_d;
       before_ones_q   <= before_ones_d;
       before_count_q  <= before_count_d;
@@ -559,5 +631,6 @@ module eye_tracker #(
   assign thl           = thl_q;
   assign thm           = thm_q[7] ? {1'b1, 7'(-thm_q)} : {1'b0, thm_q[6:0]};
   assign signal_lost   = lost_q;
+  assign tracking_lost = tracking_lost_q;
 
 endmodule

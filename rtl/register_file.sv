@@ -20,6 +20,7 @@ module register_file #(
   input  logic        locked,
   input  logic        word_valid,
   input  logic        signal_lost,
+  input  logic        tracking_lost,
   input  logic [6:0]  idac,
   input  logic [2:0]  bw,
   input  logic [1:0]  vga,
@@ -83,7 +84,7 @@ module register_file #(
     rdata_d = '0;
     unique case (reg_addr)
       AddrCtrl:     rdata_d = {14'd0, track_en_q, 1'b0};
-      AddrStatus:   rdata_d = {1'b0, signal_lost, word_valid, locked, cause, state};
+      AddrStatus:   rdata_d = {tracking_lost, signal_lost, word_valid, locked, cause, state};
       AddrBwTarget: rdata_d = {8'd0, bw_target_q};
       AddrFront:    rdata_d = {3'd0, mute, vga, bw, idac};
       AddrThresh:   rdata_d = {1'b0, thl, 1'b0, thh};

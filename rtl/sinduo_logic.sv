@@ -53,7 +53,7 @@ module sinduo_logic #(
   logic [3:0]  state;
   logic [7:0]  sequencer_cause, cause;
   logic [15:0] steps;
-  logic        locked, signal_lost;
+  logic        locked, signal_lost, tracking_lost;
   logic [6:0]  sequencer_idac, tracker_idac;
   logic        idac_raises;
   logic [6:0]  sequencer_thh, sequencer_thl, tracker_thh, tracker_thl;
@@ -227,7 +227,8 @@ module sinduo_logic #(
     .thh             (tracker_thh),
     .thl             (tracker_thl),
     .thm             (tracker_thm),
-    .signal_lost
+    .signal_lost,
+    .tracking_lost
   );
 
   // shared lane codes
@@ -299,6 +300,7 @@ module sinduo_logic #(
     .locked,
     .word_valid,
     .signal_lost,
+    .tracking_lost,
     .idac,
     .bw,
     .vga,
