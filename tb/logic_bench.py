@@ -35,6 +35,8 @@ CASES = [
     "reset_with_clocks_stopped",
     "restart_while_locked",
     "longest_settle_locks",
+    "light_ramped_down_after_lock",
+    "light_stepped_down_and_up",
 ]
 RESET_CASE = "reset_with_clocks_stopped"
 BUILDS = {"longest_settle_locks": {"SETTLE": 31}}

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 import cocotb
-from cocotb.triggers import First, FallingEdge, RisingEdge, Timer
+from cocotb.triggers import ClockCycles, First, FallingEdge, RisingEdge, Timer
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
@@ -53,6 +53,13 @@ RELOCK_WORDS = 1 << 21
 RESET_CLOCK_LEVELS = "11"
 TRAIN_KEEP_TRACKING = 0x3
 LONGEST_SETTLE = 31
+DIMMED_OMA = OMA / 2
+ROUND = 12 * PERIOD
+RAMP_WORDS = 3 << 14
+CENTRE_SHARE = 0.5
+FLAG_ROUNDS = 5
+FLAG_WAIT_ROUNDS = 8
+RELOCK_TRACK_WORDS = 1 << 13
 
 
 def parameters():
@@ -180,6 +187,33 @@ def expect_inside_eye(findings, loop, result):
     findings.expect(margin > Q_BER * sigma,
                     f"a data threshold is {1e3 * margin:.1f} mV inside its eye, less than {Q_BER} sigma "
                     f"({1e3 * Q_BER * sigma:.1f} mV) of the noise (thh {codes['thh']}, thl {codes['thl']})")
+
+
+def centre_shares(params, light, codes, instants):
+    """each data threshold's smaller margin inside its eye against the margin it would have at the eye centre"""
+    margins = behaviour.threshold_margins(params, light, codes, instants)
+    openings = []
+    for level in behaviour.eye_levels(params, light, codes, instants):
+        openings += [level["top"][0] - level["middle"][1], level["middle"][0] - level["bottom"][1]]
+    return [margin / (opening / 2) for margin, opening in zip(margins, openings)]
+
+
+def expect_near_centre(findings, params, light, codes, instants, when):
+    shares = centre_shares(params, light, codes, instants)
+    findings.expect(min(shares) >= CENTRE_SHARE,
+                    f"{when}: a data threshold keeps only {min(shares):.2f} of the margin it would have at its eye "
+                    f"centre, less than {CENTRE_SHARE} (thh {codes['thh']}, thl {codes['thl']})")
+    return min(shares)
+
+
+def codes_at(loop, cycle):
+    return behaviour.unpack_codes([vector for at, vector in loop.trace if at <= cycle][-1])
+
+
+def errors_between(errors, first, last):
+    """bit errors and valid words captured from cycle first up to last"""
+    inside = errors["valid"] & (errors["cycle"] >= first) & (errors["cycle"] < last)
+    return int(errors["errors"][inside].sum()), int(inside.sum())
 
 
 def expect_steady_thresholds(findings, loop, result, words):
@@ -652,4 +686,135 @@ async def longest_settle_locks(dut):
     findings = Findings()
     findings.expect(settle == LONGEST_SETTLE, f"the logic was built with SETTLE {settle}, not {LONGEST_SETTLE}")
     expect_lock(findings, result)
+    findings.conclude()
+
+
+@cocotb.test()
+async def light_ramped_down_after_lock(dut):
+    """the light falls by 3 dB over 48k words after lock, faster than an edge moves by one code a round"""
+    params = parameters()
+    name = "light_ramped_down_after_lock"
+    words = SETTLE_WORDS + RAMP_WORDS + RELOCK_TRACK_WORDS
+    loop, result, errors = await track_after(
+        dut, name, words=words,
+        events=[{"words_after_lock": SETTLE_WORDS, "oma": DIMMED_OMA, "ramp_words": RAMP_WORDS}])
+    findings = Findings()
+    expect_lock(findings, result)
+
+    # the top level falls further than an edge can follow at one code a round
+    at_lock = codes_at(loop, loop.lock_cycle)
+    tops = [in_codes(params, medians(params, behaviour.Light(oma), at_lock["bw"], at_lock["vga"], idac)["top"]
+                     - monitor_trip(params, 0))
+            for oma, idac in ((OMA, at_lock["idac"]), (DIMMED_OMA, dc_idac(params, behaviour.Light(DIMMED_OMA),
+                                                                              at_lock["bw"], at_lock["vga"])))]
+    rounds = RAMP_WORDS / ROUND
+    findings.expect(tops[0] - tops[1] > rounds, f"the model's top level falls {tops[0] - tops[1]:.0f} codes "
+                                                    f"over the ramp's {rounds:.0f} rounds, which an edge can follow")
+
+    expect_error_free(findings, errors, words=words - LOCK_MARGIN_WORDS)
+    findings.expect(result["word_valid"] is True, "word_valid is low at the end")
+    status = closed_loop.status_fields(result["registers"]["0x01"] or 0)
+    findings.expect(not status["tracking_lost"], "tracking was flagged as lost")
+    share = expect_near_centre(findings, params, loop.lane.light, result["codes"], result["instants_s"],
+                               f"{RELOCK_TRACK_WORDS} words after the ramp")
+    record(name, f"top level {tops[0]:.0f} to {tops[1]:.0f} codes in {rounds:.0f} rounds, {result['errors']} errors "
+           f"in {result['bits']} bits, thh {at_lock['thh']} to {result['codes']['thh']}, thl {at_lock['thl']} to "
+           f"{result['codes']['thl']}, {share:.2f} of the centred margin left, tracking lost flag "
+           f"{int(status['tracking_lost'])}", errors=result["errors"], bits=result["bits"], share=share,
+           codes=result["codes"], tracking_lost=status["tracking_lost"])
+    findings.conclude()
+
+
+async def tracking_lost_after(dut, loop, step_word, rounds):
+    """ck100 cycle at which status bit 15 is first read set, watched for rounds from step_word, None if never"""
+    while int(dut.ck100_cycles.value) < step_word + rounds * ROUND:
+        await ClockCycles(dut.ck100, PERIOD)
+        if loop.register_busy or not dut.reg_rdata.value.is_resolvable:
+            continue
+        if closed_loop.status_fields(dut.reg_rdata.value.to_unsigned())["tracking_lost"]:
+            return int(dut.ck100_cycles.value)
+    return None
+
+
+@cocotb.test()
+async def light_stepped_down_and_up(dut):
+    """the light falls by 3 dB in one step after lock and rises by 3 dB after the next lock, beyond tracking"""
+    params = parameters()
+    name = "light_stepped_down_and_up"
+    loop = closed_loop.ClosedLoop(dut, lane(params), track_words=RELOCK_WORDS, max_words=RELOCK_WORDS,
+                                  events=[{"words_after_lock": SETTLE_WORDS, "oma": DIMMED_OMA}])
+    cocotb.start_soon(loop.serve())
+    cocotb.start_soon(loop.capture())
+    await loop.reset()
+    findings = Findings()
+    steps = []
+
+    # the first step is placed from the lock that the loop reads at its next block
+    locked_at = await wait_for_lock(dut, loop)
+    while locked_at is not None and loop.lock_cycle is None:
+        await ClockCycles(dut.ck100, PERIOD)
+    step_word = loop.lock_cycle + SETTLE_WORDS if locked_at is not None else None
+    for oma, after in ((DIMMED_OMA, OMA), (OMA, None)):
+        if locked_at is None:
+            findings.expect(False, f"training before the step to {1e6 * oma:.0f} uApp ended in "
+                                   f"{closed_loop.STATES.get(loop.status['state'])}")
+            break
+        flagged = await tracking_lost_after(dut, loop, step_word, FLAG_WAIT_ROUNDS)
+        steps.append({"oma": oma, "locked": locked_at, "step": step_word, "flagged": flagged})
+        if flagged is None:
+            findings.expect(False, f"no loss of tracking flagged within {FLAG_WAIT_ROUNDS} rounds of the step to "
+                                   f"{1e6 * oma:.0f} uApp")
+            break
+        findings.expect(flagged - step_word <= FLAG_ROUNDS * ROUND,
+                        f"loss of tracking flagged {flagged - step_word} words after the step to {1e6 * oma:.0f} "
+                        f"uApp, later than {FLAG_ROUNDS} rounds")
+
+        await loop.write_register(0x00, TRAIN_KEEP_TRACKING)
+        locked_at = await wait_for_lock(dut, loop)
+        if locked_at is None:
+            findings.expect(False, f"training after the step to {1e6 * oma:.0f} uApp ended in "
+                                   f"{closed_loop.STATES.get(loop.status['state'])} "
+                                   f"({closed_loop.describe_cause(loop.status['cause'])})")
+            break
+        steps[-1]["relocked"] = locked_at
+        await ClockCycles(dut.ck100, PERIOD)
+        findings.expect(not closed_loop.status_fields(dut.reg_rdata.value.to_unsigned())["tracking_lost"],
+                        f"the loss of tracking flag stayed set after the restart at {1e6 * oma:.0f} uApp")
+        if after is not None:
+            step_word = loop.light_after(SETTLE_WORDS, after)
+    if locked_at is not None and len(steps) == 2 and "relocked" in steps[-1]:
+        await ClockCycles(dut.ck100, RELOCK_TRACK_WORDS)
+        steps[-1]["end"] = int(dut.ck100_cycles.value)
+
+    result, errors = await loop.finish()
+    findings.expect(result["unknown_outputs"] == 0, f"{result['unknown_outputs']} unknown output bits")
+    if errors is None:
+        findings.expect(False, "no words were captured after lock")
+    else:
+        # from each lock to the next step of the light, every valid word is right
+        windows = [(steps[0]["locked"], steps[0]["step"])] if steps else []
+        windows += [(first["relocked"], second["step"]) for first, second in zip(steps, steps[1:])
+                    if "relocked" in first]
+        if steps and "end" in steps[-1]:
+            windows.append((steps[-1]["relocked"], steps[-1]["end"]))
+        for first, last in windows:
+            wrong, valid = errors_between(errors, first, last)
+            findings.expect(wrong == 0 and valid > 0,
+                            f"{wrong} bit errors in {valid} valid words from the lock at {first} to {last}")
+        for step in steps:
+            step["errors_after_step"] = errors_between(errors, step["step"], step.get("relocked", step["step"]))[0]
+
+    # the thresholds of each lock sit near the centre of the eye at its light
+    for step, light in zip(steps, (DIMMED_OMA, OMA)):
+        if "relocked" in step:
+            last = step.get("end") or steps[steps.index(step) + 1]["step"]
+            codes = codes_at(loop, last)
+            step["share"] = expect_near_centre(findings, params, behaviour.Light(light), codes,
+                                               loop.lane.instants(codes), f"locked again at {1e6 * light:.0f} uApp")
+
+    record(name, "; ".join(f"step to {1e6 * step['oma']:.0f} uApp flagged "
+                           + (f"{step['flagged'] - step['step']} words after it" if step["flagged"] else "never")
+                           + f", {step.get('errors_after_step', 0)} errors until locked again"
+                           + (f", {step['share']:.2f} of the centred margin" if "share" in step else "")
+                           for step in steps), steps=steps, unknown_outputs=result["unknown_outputs"])
     findings.conclude()
