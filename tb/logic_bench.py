@@ -36,6 +36,8 @@ CASES = [
     "reset_with_clocks_stopped",
     "restart_while_locked",
     "longest_settle_locks",
+    "light_ramped_down_after_lock",
+    "light_stepped_down_and_up",
 ]
 # the sequencer and meter on zero input, with no lane
 SEQUENCER_CASES = [
