@@ -1,7 +1,7 @@
 `timescale 1ns/1ps
 
 module register_file #(
-  parameter logic [7:0] BW_TARGET = 8'd40
+  parameter logic [7:0] BW_TARGET = 8'd30
 ) (
   input  logic        clk,
   input  logic        ck_train,

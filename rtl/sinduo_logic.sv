@@ -1,8 +1,8 @@
 `timescale 1ns/1ps
 
 module sinduo_logic #(
-  // h2 fraction of the typical model at bw 4 and vga 1, its trained codes nearest 0.8 GHz (0.155)
-  parameter logic [7:0]  BW_TARGET   = 8'd40,
+  // h2 fraction of the typical model at 0.8 GHz and vga 1, between bw 4 and bw 5 (0.117)
+  parameter logic [7:0]  BW_TARGET   = 8'd30,
   parameter int unsigned SETTLE      = 8,
   parameter int unsigned LEVEL_LIMIT = 110
 ) (
