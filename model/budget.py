@@ -241,22 +241,15 @@ def trained_thresholds(params, codes, middle):
             "lower": dac_level(params, "low", code_of(codes, "thl"))[0] - middle}
 
 
-def training_set(params):
-    """the set that training ran on: the linear model with its soft limit, without the measured law"""
-    afe = {name: value for name, value in params["afe"].items() if name != "transfer"}
-    return dict(params, afe=afe)
+def followed_threshold(params, dac, trained, at_trained, here, middle):
+    """the trained threshold moved with the centre of the common eye, on the DAC's grid
 
-
-def scaled_threshold(params, dac, trained, at_trained, here, middle):
-    """the trained threshold at the same fraction of the common eye, on the DAC's grid
-
-    The logic trains at each amplitude on the linear model, so away from the trained OMA
-    the threshold keeps its place within that model's eye rather than its voltage.
+    at_trained and here are the eye's outer and inner edges on the front end's law at the
+    trained OMA and at this one. The logic trains at each amplitude, so away from the trained
+    OMA the threshold keeps the offset from the eye's centre that training left.
     """
     (outer_then, inner_then), (outer_here, inner_here) = at_trained, here
-    if outer_then == inner_then:
-        return trained
-    wanted = inner_here + (trained - inner_then) / (outer_then - inner_then) * (outer_here - inner_here)
+    wanted = (outer_here + inner_here) / 2 + trained - (outer_then + inner_then) / 2
     _, offset, lsb = dac_level(params, dac, 0)
     return offset + lsb * round((wanted + middle - offset) / lsb) - middle
 
@@ -287,8 +280,8 @@ def checked_instants(instants):
 def channels_at(params, codes, instants, oma, trained_oma=TRAINED_OMA):
     """cursors, slopes, level shifts and class levels of each channel, and the thresholds at this OMA
 
-    codes are those that training found at trained_oma. At any other OMA the idac follows
-    the mean light and the thresholds keep their place in the eye.
+    codes are those that training found at trained_oma on the front end's law. At any other
+    OMA the idac follows the mean light and the thresholds follow the eye on the same law.
     """
     ui = float(params["ui_s"])
     t, raw = pulse_wave(params, codes)
@@ -305,9 +298,7 @@ def channels_at(params, codes, instants, oma, trained_oma=TRAINED_OMA):
     dc = middle_dc(params, codes, following_idac(params, trained_idac, trained_oma, oma), oma, h_all)
     dc_trained = middle_dc(params, codes, trained_idac, trained_oma, h_all)
     law, middle = level_law(params, codes, dc)
-    _, middle_trained = level_law(params, codes, dc_trained)
-    training_law, _ = level_law(training_set(params), codes, dc)
-    trained_law, _ = level_law(training_set(params), codes, dc_trained)
+    trained_law, middle_trained = level_law(params, codes, dc_trained)
 
     shifts = level_shifts(params, codes)
     channels = []
@@ -316,15 +307,14 @@ def channels_at(params, codes, instants, oma, trained_oma=TRAINED_OMA):
         _, slopes = cursors(t, slope, ui, instant)
         channels.append({"instant_s": instant, "ks": ks, "h": h, "slopes": slopes, "shifts": shifts,
                          "levels": class_levels(ks, h, oma, law, shifts),
-                         "training_levels": class_levels(ks, h, oma, training_law, shifts),
                          "trained_levels": class_levels(ks, h, trained_oma, trained_law, shifts)})
 
     trained = trained_thresholds(params, codes, middle_trained)
     thresholds = {}
     for name, dac in (("upper", "high"), ("lower", "low")):
-        here = shared_edges([eye_edges(channel["training_levels"])[name] for channel in channels])
+        here = shared_edges([eye_edges(channel["levels"])[name] for channel in channels])
         before = shared_edges([eye_edges(channel["trained_levels"])[name] for channel in channels])
-        thresholds[name] = trained[name] if oma == trained_oma else scaled_threshold(
+        thresholds[name] = trained[name] if oma == trained_oma else followed_threshold(
             params, dac, trained[name], before, here, middle)
     return channels, thresholds, law, afe_noise
 

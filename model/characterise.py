@@ -349,6 +349,43 @@ def dc_transfers(env):
     return dc_figures(spice.run(env, "dc_transfers", text), "dc_transfers")
 
 
+# photocurrent steps of the dc transfer about its centre; at 10 uA the cubic through the
+# points missed the steep middle of the ff transfer by 9 % in slope
+TRANSFER_STEP = 4e-6
+TRANSFER_POINTS = 21
+# one transfer serves every bw code of its gain (behaviour.transfer_law), so the gain codes that
+# training visits are swept at bw 3 alone
+TRANSFER_CODES = [(3, vga) for vga in reversed(VGA_CODES)]
+
+
+def transfer_steps():
+    return TRANSFER_STEP * (np.arange(TRANSFER_POINTS) - (TRANSFER_POINTS - 1) / 2)
+
+
+def transfer_sweep(label, bw, vga, centre, vdd):
+    """control lines of a dc transfer at one code, the photocurrent swept about centre"""
+    currents = centre + transfer_steps()
+    steps = [alter_code("bw", bw, vdd), alter_code("vga", vga, vdd),
+             f"dc iph {currents[0]:.6e} {currents[-1] + TRANSFER_STEP / 2:.6e} {TRANSFER_STEP:.6e}",
+             "let swept = v(afe_p) - v(afe_n)"]
+    for point in range(TRANSFER_POINTS):
+        steps += [f"let point = swept[{point}]", f'echo "@ transfer_{label}_{point} $&point"']
+    return steps + ["destroy all"]
+
+
+def swept_transfer(results, label, code, net, deck):
+    """the dc transfer at code (bw, vga) that transfer_sweep echoed under label, with net the net input
+    current at its centre"""
+    import behaviour
+    values = spice.need(results, [f"transfer_{label}_{point}" for point in range(TRANSFER_POINTS)], deck)
+    transfer = {"net_a": [float(net + step) for step in transfer_steps()], "v": [float(value) for value in values]}
+    try:
+        behaviour.check_transfer(key(*code), transfer)
+    except MeasureError as error:
+        raise MeasureError(f"{deck}: {error}") from None
+    return transfer
+
+
 # small signal
 
 def balance_steps(vdd):
@@ -830,7 +867,10 @@ def front_end(env, logged=()):
     """the dc figures and every per-code figure of the front end, from one deck"""
     vdd = env["vdd"]
     codes = [(bw, vga) for bw in BW_CODES for vga in VGA_CODES]
-    steps = dc_steps(vdd) + balance_steps(vdd) + small_signal_steps(codes, noise_codes(), vdd, logged)
+    steps = dc_steps(vdd) + balance_steps(vdd)
+    for bw, vga in TRANSFER_CODES:
+        steps += transfer_sweep(f"{bw}_{vga}", bw, vga, I_MEAN, vdd)
+    steps += small_signal_steps(codes, noise_codes(), vdd, logged)
     results = spice.run(env, "front_end", spice.deck_text(env, "sinduo front end, dc and small signal by code",
                                                           front_end_circuit(env, DC_CODES), "\n".join(steps)))
     dc = dc_figures(results, "front_end")
@@ -854,6 +894,8 @@ def front_end(env, logged=()):
         afe["offset_by_code_v"][key(bw, vga)] = offset * afe["ohms_dc"][key(bw, vga)] / afe["ohms_dc"][key(*nominal)]
     afe.update({name: dc[name] for name in ["swing_v", "idac_lsb_a", "idac_fixed_a", "mute_v"]})
     afe["offset_v"] = afe["offset_by_code_v"][key(*NOMINAL_CODE)]
+    afe["transfer"] = {key(*code): swept_transfer(results, f"{code[0]}_{code[1]}", code, net, "front_end")
+                       for code in TRANSFER_CODES}
     return dc, afe
 
 

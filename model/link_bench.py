@@ -96,11 +96,11 @@ def link_bench(env):
     workdir = env["dir"]
     generator = f"link bench, {env['corner']} corner, {env['temp']:g} C, {env['vdd']:g} V (schematic)"
 
-    # every condition, then training at the corner's own, which may end with a cause
+    # every condition, then training at the corner's own on its dc transfers, which may end with a cause
     measured = ramp.measure_conditions(env, corner_set(env, generator))
     centred = trainer(os.path.join(workdir, "train_corner"), "centre")(measured["corner"], 0, None)
 
-    # the budget reads the front end's law at the trained codes, as the lane carries data on the transistors.
+    # the budget reads the front end's law swept at the trained codes themselves rather than scaled from bw 3.
     # Where the corner is the ramp's training condition (ff), its training is the ramp's, so one deck sweeps
     # the codes at every condition of the ramp.
     params = measured["corner"]

@@ -153,14 +153,7 @@ def dc_conditions(env, params, plan, bw=3, vga=1, step=8, name="ramp_dc"):
     return found
 
 
-# photocurrent steps of the dc transfer about the idac's sink; at 10 uA the cubic through the
-# points missed the steep middle of the ff transfer by 9 % in slope
-TRANSFER_STEP = 4e-6
-TRANSFER_POINTS = 21
-
-
-def transfer_steps():
-    return TRANSFER_STEP * (np.arange(TRANSFER_POINTS) - (TRANSFER_POINTS - 1) / 2)
+TRANSFER_POINTS = characterise.TRANSFER_POINTS
 
 
 def front_end_codes(env, idac, plan):
@@ -186,35 +179,33 @@ def dc_transfers(env, dc, idac, plan, name="ramp_transfer"):
                       characterise.gain_loop_nodeset("xafe.xtia", env["netlist"])])
     steps = []
     for temp, vdd, codes in plan:
-        line = dc[(temp, vdd)]
-        sink = line["idac_lsb_a"] * idac - line["idac_fixed_a"]
-        currents = sink + transfer_steps()
         steps += condition_steps(temp, vdd, {}) + ["op"] + characterise.gain_loop_guard(f"vcn_{tag(temp, vdd)}")
         for bw, vga in codes:
-            label = f"{tag(temp, vdd)}_{bw}_{vga}"
-            steps += [characterise.alter_code("bw", bw, vdd), characterise.alter_code("vga", vga, vdd),
-                      f"dc iph {currents[0]:.6e} {currents[-1] + TRANSFER_STEP / 2:.6e} {TRANSFER_STEP:.6e}",
-                      "let swept = v(afe_p) - v(afe_n)"]
-            for point in range(TRANSFER_POINTS):
-                steps += [f"let point = swept[{point}]", f'echo "@ transfer_{label}_{point} $&point"']
-            steps.append("destroy all")
+            steps += characterise.transfer_sweep(f"{tag(temp, vdd)}_{bw}_{vga}", bw, vga,
+                                                 idac_sink(dc[(temp, vdd)], idac), vdd)
     results = spice.run(env, name, spice.deck_text(env, "sinduo front end, dc transfer", body, "\n".join(steps)))
 
     found = {}
     for temp, vdd, codes in plan:
         label = f"vcn_{tag(temp, vdd)}"
         characterise.check_gain_loop(spice.need(results, [label], name)[0], f"{name} at {label}")
-        tables = found.setdefault((temp, vdd), {})
-        for bw, vga in codes:
-            label = f"{tag(temp, vdd)}_{bw}_{vga}"
-            swept = spice.need(results, [f"transfer_{label}_{point}" for point in range(TRANSFER_POINTS)], name)
-            tables[key(bw, vga)] = {"net_a": [float(value) for value in transfer_steps()],
-                                    "v": [float(value) for value in swept]}
+        found[(temp, vdd)] = swept_transfers(results, tag(temp, vdd), codes, name)
     return found
 
 
-def ac_conditions(env, idac, plan, dc, name="ramp_ac", noise_codes=None, offset_vga=None):
-    """pulse, dc transimpedance, bandwidth, offset and output noise for each (temp, vdd, codes) of the plan
+def idac_sink(line, idac):
+    return line["idac_lsb_a"] * idac - line["idac_fixed_a"]
+
+
+def swept_transfers(results, condition, codes, deck):
+    """the dc transfers of one condition, each swept about the idac's sink"""
+    return {key(bw, vga): characterise.swept_transfer(results, f"{condition}_{bw}_{vga}", (bw, vga), 0.0, deck)
+            for bw, vga in codes}
+
+
+def ac_conditions(env, idac, plan, dc, name="ramp_ac", noise_codes=None, offset_vga=None, transfer_codes=()):
+    """pulse, dc transimpedance, bandwidth, offset and output noise for each (temp, vdd, codes) of the plan,
+    and the dc transfer at each of transfer_codes
 
     The offset of each code comes from its operating point, less the dc transimpedance
     times the net current of the condition's idac line. offset_vga limits the operating
@@ -231,6 +222,9 @@ def ac_conditions(env, idac, plan, dc, name="ramp_ac", noise_codes=None, offset_
     noise = ["option sparse"]
     for temp, vdd, codes in plan:
         small_signal += condition_steps(temp, vdd, {}) + ["op"] + characterise.gain_loop_guard(f"vcn_{tag(temp, vdd)}")
+        for bw, vga in transfer_codes:
+            small_signal += characterise.transfer_sweep(f"{tag(temp, vdd)}_{bw}_{vga}", bw, vga,
+                                                        idac_sink(dc[(temp, vdd)], idac), vdd)
         noise += condition_steps(temp, vdd, {}) + ["op"] + characterise.gain_loop_guard(f"vcnnoise_{tag(temp, vdd)}")
         for bw, vga in codes:
             label = f"{tag(temp, vdd)}_{bw}_{vga}"
@@ -280,6 +274,8 @@ def ac_conditions(env, idac, plan, dc, name="ramp_ac", noise_codes=None, offset_
                     raise MeasureError(f"output noise {rms} at {label}")
                 noises_found[(bw, vga)] = rms
         tables["offset_by_code_v"] = code_offsets(offsets, tables["ohms_dc"], codes, offset_vga)
+        if transfer_codes:
+            tables["transfer"] = swept_transfers(results, tag(temp, vdd), transfer_codes, name)
         if noise_codes is None:
             tables["noise_v_rms"] = {key(*code): value for code, value in noises_found.items()}
         else:
@@ -302,14 +298,15 @@ def code_offsets(measured, ohms, codes, nominal_vga=None):
 
 
 def every_code_tables(env, idac, plan, dc):
-    """every code at each condition of the plan, in one deck
+    """every code at each condition of the plan, and the dc transfers that training runs on, in one deck
 
     Operating points run at the nominal gain only and .noise at every bw code of the
     nominal gain and every gain of the nominal bw, as in the corner's characterisation.
     """
     every_code = [(bw, vga) for bw in characterise.BW_CODES for vga in characterise.VGA_CODES]
     return ac_conditions(env, idac, [(*condition, every_code) for condition in plan], dc, name="ramp_codes",
-                         noise_codes=characterise.noise_codes(), offset_vga=characterise.NOMINAL_CODE[1])
+                         noise_codes=characterise.noise_codes(), offset_vga=characterise.NOMINAL_CODE[1],
+                         transfer_codes=characterise.TRANSFER_CODES)
 
 
 def channel_clock(env, dc, extra):
@@ -458,8 +455,7 @@ def condition_set(base, temp, vdd, dc, ac, drift):
     bench, while the trip points are set by the trim search at training and move little.
     Codes not measured at the condition keep the base set's figures, because the
     behavioural lane wants every code, and after training only the trained code is used.
-    The dc transfers stay as the base set holds them, so a caller puts in those of the
-    condition. The level table is dropped, because the ramp's sets carry a dc transfer
+    A dc transfer in ac takes the place of the base set's at its code. The level table is dropped, because the ramp's sets carry a dc transfer
     and the table was fitted against the linear response at the corner's own condition.
     """
     params = copy.deepcopy(base)
@@ -541,7 +537,8 @@ def measure_conditions(env, base):
 
     base holds the corner's own figures that no condition measures again. Every code is
     measured at the training condition and at the corner's own, where the corner's
-    training runs, and both sets are returned with the conditions' dc lines and delays.
+    training runs, with the dc transfers that training runs on, and both sets are
+    returned with the conditions' dc lines and delays.
     """
     corner = env["corner"]
     start, _ = ramp_supplies(corner)
@@ -578,7 +575,7 @@ def with_transfer(params, codes, transfer):
 
 
 def run(env, measured, trainer, trained=None, swept=None):
-    """training at -40 C on the linear model, then the ramp on tracking alone on the front end's law
+    """training at -40 C on the front end's law there, then the ramp on tracking alone
 
     measured is what measure_conditions returns. trainer(params, track_words, schedule)
     trains on params, tracks for track_words words with the schedule's knots in force, and

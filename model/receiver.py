@@ -389,6 +389,21 @@ def lane_history(params, codes, wave, bits, instants, indices, oma=characterise.
     return table, float(np.sqrt(np.mean((measured - linear) ** 2))), float(np.sqrt(np.mean(np.square(left))))
 
 
+def with_level_table(params, history):
+    """the set with a level table at the trained codes in place of its dc transfers, which the table
+    already holds"""
+    afe = {name: value for name, value in params["afe"].items() if name != "transfer"}
+    return dict(params, afe=dict(afe, history=history))
+
+
+def budget_at_lane(params, codes, offsets, oma):
+    """the link budget at the lane's own codes, instants and OMA, on the front end's law"""
+    import budget
+    estimate = budget.estimate(params, codes, offsets, oma, trained_oma=oma)
+    opening = min(eye["opening_v"] for channel in estimate["channels"] for eye in channel["eyes"].values())
+    return estimate["ber"], estimate["q"], opening
+
+
 def lane_command(env):
     vdd = env["vdd"]
     oma = characterise.lane_oma()
@@ -400,10 +415,10 @@ def lane_command(env):
     bw, vga, idac = codes["bw"], codes["vga"], codes["idac"]
     tau = codes["instant_s"]
 
-    # level corrections by bit history at the trained code
+    # level corrections by bit history at the trained code, for the model against the lane
     history, fit = frontend_history(env, params, codes, tau, oma)
-    params["afe"]["history"] = history
-    write_params(env, params)
+    levelled = with_level_table(params, history)
+    write_params(env, levelled)
 
     # whole lane at the trained codes, edges placed by the clock path and aperture
     delays = [path + clock["aperture_s"] for path in clock["path_s"]]
@@ -424,10 +439,13 @@ def lane_command(env):
     instants, indices, offsets = channel_instants(wave, vdd, clock["aperture_s"], tau, window)
     eye = measure.duobinary_eye(t, v, instants, [levels[index] for index in indices], UI)
     energy = measure.energy_pj_per_bit(t, supply_current(wave), vdd, BIT_RATE, window[0], window[1])
-    model = model_eye_height(params, codes, offsets, oma)
-    linear_model = model_eye_height(dict(params, afe=dict(params["afe"], history=None)), codes, offsets, oma)
+    model = model_eye_height(levelled, codes, offsets, oma)
+    linear_model = model_eye_height(dict(levelled, afe=dict(levelled["afe"], history=None)), codes, offsets, oma)
+    law_model = model_eye_height(params, codes, offsets, oma)
     model_error = 100.0 if eye["height"] <= 0 else 100 * abs(model - eye["height"]) / eye["height"]
-    lane_table, lane_linear_rms, lane_history_rms = lane_history(params, codes, wave, precoded, instants, indices, oma)
+    budget_ber, budget_q, budget_opening = budget_at_lane(params, codes, offsets, oma)
+    lane_table, lane_linear_rms, lane_history_rms = lane_history(levelled, codes, wave, precoded, instants, indices,
+                                                                 oma)
     with open(os.path.join(env["dir"], "history.json"), "w") as handle:
         json.dump({"frontend": history["v"], "lane": lane_table, "instant_s": tau}, handle, indent=1)
 
@@ -438,6 +456,8 @@ def lane_command(env):
         ("errors", errors), ("bits", bits), ("eye_height_mv", 1e3 * eye["height"]),
         ("eye_width_ui", eye["width_ui"]), ("energy_pj_per_bit", energy), ("model_error_pct", model_error),
         ("model_eye_height_mv", 1e3 * model), ("linear_model_eye_height_mv", 1e3 * linear_model),
+        ("law_model_eye_height_mv", 1e3 * law_model), ("budget_ber", budget_ber), ("budget_q", budget_q),
+        ("budget_eye_opening_mv", 1e3 * budget_opening),
         ("frontend_linear_rms_mv", 1e3 * fit["linear_rms_v"]),
         ("frontend_history_rms_mv", 1e3 * fit["history_rms_v"]),
         ("pulse_check_mv", 1e3 * fit["pulse_check_v"]),

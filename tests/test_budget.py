@@ -238,27 +238,53 @@ def test_compression_law_on_the_outer_level():
     assert upper(result)["outer_margin_v"] == pytest.approx(0.05 * math.tanh(0.8) - 0.02 - PENALTY, abs=2e-5)
 
 
-def test_compression_law_follows_the_oma():
+@pytest.mark.parametrize("trained", [0.020, 0.013])
+def test_compression_law_follows_the_oma(trained):
     params = parameter_set(DUOBINARY, transfer=tanh_transfer(0.05), lsb=1e-5)
-    result = budget.estimate(params, codes(lsb=1e-5), instants(), OMA / 2)
+    found = dict(codes(lsb=1e-5), thh=round(trained / 1e-5))
+    result = budget.estimate(params, found, instants(), OMA / 2)
 
-    # at 20 uApp the outer level is 0.05 tanh(0.4), and the threshold keeps its place in the eye of the
-    # linear model that training runs on, so it halves
+    # the upper eye runs from 0 to 0.05 tanh(0.8) at 40 uApp and to 0.05 tanh(0.4) at 20 uApp, and the
+    # threshold keeps its offset from the eye's centre on that law, 3.4 mV above it or 3.6 mV below
     outer = 0.05 * math.tanh(0.4)
-    threshold = 0.01
+    threshold = outer / 2 + trained - 0.05 * math.tanh(0.8) / 2
     assert result["thresholds_v"]["upper"] == pytest.approx(threshold, abs=1e-5)
     assert upper(result)["outer_margin_v"] == pytest.approx(outer - threshold - PENALTY, abs=2e-5)
 
 
-def test_scaled_threshold_on_the_dac_grid_about_the_middle_level():
-    # middle level at 0.7 mV: thh 10 sits 19.3 mV above it, at 20 uApp the wanted 9.65 mV lies at 10.35 mV
-    # on the DAC, whose nearest 2 mV step leaves 9.3 mV
+def test_followed_threshold_on_the_dac_grid_about_the_middle_level():
+    # middle level at 0.7 mV: thh 10 sits 19.3 mV above it, 0.7 mV under the centre of the 40 mV eye. At 25 uApp
+    # idac 38 sinks half a step more than the mean light, which puts the middle level at 0.29 mV, and the eye's
+    # centre lies 12.5 mV above it, so the wanted 11.8 mV lies at 12.09 mV on the DAC, whose nearest 2 mV step
+    # leaves 11.71 mV
     params = parameter_set(DUOBINARY, transfer=linear_transfer(offset=0.7e-3))
     params["afe"]["offset_by_code_v"]["3,1"] = 0.7e-3
 
-    result = budget.estimate(params, CODES, instants(), OMA / 2)
+    result = budget.estimate(params, CODES, instants(), 25e-6)
 
-    assert result["thresholds_v"]["upper"] == pytest.approx(9.3e-3, abs=1e-6)
+    middle = 0.7e-3 - 2000.0 * IDAC_LSB / 2
+    assert result["thresholds_v"]["upper"] == pytest.approx(12e-3 - middle, abs=1e-6)
+
+
+@pytest.mark.parametrize("dac, trained, before, here, expected", [
+    ("high", 0.012, (0.04, 0.0), (0.02, -0.004), 0.0),
+    ("high", 0.028, (0.04, 0.0), (0.02, -0.004), 0.016),
+    ("low", -0.025, (-0.04, 0.0), (-0.02, 0.002), -0.014),
+    ("low", -0.015, (-0.04, 0.0), (-0.02, 0.002), -0.004),
+])
+def test_followed_threshold_keeps_its_offset_from_the_centre(dac, trained, before, here, expected):
+    params = parameter_set(DUOBINARY, lsb=1e-5)
+
+    found = budget.followed_threshold(params, dac, trained, before, here, 0.0)
+
+    assert found == pytest.approx(expected, abs=1e-9)
+
+
+def test_followed_threshold_without_a_dac_transfer_fails():
+    params = parameter_set(DUOBINARY)
+    params["thresholds"]["low"]["lsb_v"] = float("nan")
+    with pytest.raises(MeasureError):
+        budget.followed_threshold(params, "low", -0.02, (-0.04, 0.0), (-0.02, 0.0), 0.0)
 
 
 def centred_transfer(swing, centre, ohms=2000.0):
@@ -315,9 +341,9 @@ def test_level_table_scales_with_the_oma():
     params = parameter_set(DUOBINARY, history=flat_history(h110=-5e-3, h111=-5e-3), lsb=1e-5)
     result = budget.estimate(params, codes(lsb=1e-5), instants(), OMA / 2)
 
-    # 20 mV less half the 5 mV shift, and the threshold at 20/35 of that eye
+    # 20 mV less half the 5 mV shift, and the threshold 2.5 mV above that eye's centre, as at 40 uApp
     outer = 0.02 - 0.0025
-    threshold = outer * 0.02 / 0.035
+    threshold = outer / 2 + 0.0025
     assert result["thresholds_v"]["upper"] == pytest.approx(threshold, abs=1e-5)
     assert upper(result)["outer_margin_v"] == pytest.approx(outer - threshold - PENALTY, abs=1e-5)
 
@@ -480,7 +506,6 @@ def test_garbled_pulse_fails():
     lambda p: p["thresholds"].pop("low"),
     lambda p: p["thresholds"]["high"].update(lsb_v=0.0),
     lambda p: (p["afe"].pop("transfer"), p["afe"].pop("swing_v")),
-    lambda p: p["afe"].update(swing_v=0.0),
     lambda p: p["afe"]["transfer"]["3,1"]["v"].pop(),
     lambda p: p["afe"]["transfer"]["3,1"]["v"].__setitem__(3, 1.0),
     lambda p: p["afe"]["transfer"]["3,1"].update(net_a=[value + 1e-3 for value in p["afe"]["transfer"]["3,1"]["net_a"]]),

@@ -367,8 +367,73 @@ def test_front_end_in_one_deck(monkeypatch):
     assert ".option klu" in lines
     assert len(sweeps) == 32 and len(noises) == len(characterise.noise_codes())
     assert len(logarithmic) == 8 and logarithmic[-1] < lines.index("option sparse")
-    # dc sweep, then the idac balance, then ac under KLU, then noise without it
-    assert ops[0] < balance < sweeps[0] and sweeps[-1] < lines.index("option sparse") < noises[0]
+    # dc sweep, then the idac balance, then the transfers, then ac under KLU, then noise without it
+    transfers = [n for n, line in enumerate(lines) if line.startswith("dc iph")]
+    assert ops[0] < balance < transfers[0] and transfers[-1] < sweeps[0]
+    assert sweeps[-1] < lines.index("option sparse") < noises[0]
+    assert len(transfers) == 4
+    assert ["alter vc_vga0 dc=1.8", "alter vc_vga1 dc=0"] == lines[transfers[2] - 2:transfers[2]]
+
+
+def test_transfer_sweep_about_its_centre():
+    lines = "\n".join(characterise.transfer_sweep("3_1", 3, 1, 27e-6, 1.8)).splitlines()
+    sweep = next(line for line in lines if line.startswith("dc iph")).split()
+
+    # 40 uA either way in 4 uA steps, the stop half a step past the last point
+    assert [float(value) for value in sweep[2:]] == pytest.approx([-13e-6, 69e-6, 4e-6])
+    assert 'echo "@ transfer_3_1_20 $&point"' in lines and "let point = swept[20]" in lines
+    assert not any("transfer_3_1_21" in line for line in lines)
+
+
+def transfer_results(label="3_1", slope=-500.0):
+    return {f"transfer_{label}_{point}": slope * 4e-6 * (point - 10) + 0.01 for point in range(21)}
+
+
+def test_swept_transfer_known_answer():
+    transfer = characterise.swept_transfer(transfer_results(), "3_1", (3, 1), 0.3e-6, "front_end")
+
+    assert transfer["net_a"] == pytest.approx((0.3e-6 + 4e-6 * np.arange(-10, 11)).tolist())
+    assert transfer["v"][0] == pytest.approx(0.03) and transfer["v"][-1] == pytest.approx(-0.01)
+
+
+@pytest.mark.parametrize("damage", ["missing point", "folded", "flat", "off the balance"])
+def test_swept_transfer_garbled_fails(damage):
+    results, net = transfer_results(), 0.3e-6
+    if damage == "missing point":
+        del results["transfer_3_1_13"]
+    elif damage == "folded":
+        results["transfer_3_1_13"] = 1.0
+    elif damage == "flat":
+        results = transfer_results(slope=0.0)
+    else:
+        net = 50e-6
+    with pytest.raises(MeasureError):
+        characterise.swept_transfer(results, "3_1", (3, 1), net, "front_end")
+
+
+def test_front_end_transfers_about_the_balanced_idac(monkeypatch):
+    import spice
+    results = {}
+    for bw, vga in characterise.TRANSFER_CODES:
+        results.update(transfer_results(f"{bw}_{vga}", slope=-1000.0 * (vga + 1)))
+    monkeypatch.setattr(spice, "run", lambda env, name, text: dict(results, idac_used=60.0))
+    dc = {"idac_lsb_a": 0.4e-6, "idac_fixed_a": 2e-6, "idac_balance": 60.2, "swing_v": 0.5, "mute_v": 0.0}
+    monkeypatch.setattr(characterise, "dc_figures", lambda results, deck: dc)
+    response = (np.array([1e3, 1e9]), np.array([-5000.0 + 0j, -3000.0 + 0j]), 0.01)
+    monkeypatch.setattr(characterise, "ac_responses", lambda env, results, codes, deck, logged: {
+        code: response for code in codes})
+    monkeypatch.setattr(characterise, "pulse_from_ac", lambda f, h: (np.arange(8.0), np.zeros(8)))
+    monkeypatch.setattr(characterise, "ac_bandwidth", lambda f, h: 0.8e9)
+    monkeypatch.setattr(characterise, "output_noise", lambda results, codes, deck: {code: 1e-3 for code in codes})
+
+    _, afe = characterise.front_end(ENV)
+
+    # idac 60 sinks 22 uA, so the mean light of 24.4 uA leaves 2.4 uA at the centre of every sweep
+    net = characterise.I_MEAN - 22e-6
+    assert sorted(afe["transfer"]) == ["3,0", "3,1", "3,2", "3,3"]
+    assert afe["transfer"]["3,2"]["net_a"][10] == pytest.approx(net)
+    assert afe["transfer"]["3,2"]["net_a"][11] - afe["transfer"]["3,2"]["net_a"][10] == pytest.approx(4e-6)
+    assert afe["transfer"]["3,2"]["v"][11] - afe["transfer"]["3,2"]["v"][10] == pytest.approx(-12e-3)
 
 
 def test_sampler_passes_in_one_deck(monkeypatch):

@@ -591,6 +591,74 @@ def test_training_set_drifts_from_the_corner(monkeypatch, first, reference):
     assert measured["corner"]["clock"]["delay_s"][0] == pytest.approx(200e-12)
 
 
+def test_training_and_corner_sets_hold_their_own_transfers(monkeypatch):
+    plan = ramp.conditions("tt")
+    line = {"offset_v": 0.0, "idac_lsb_a": 0.5e-6, "idac_fixed_a": 4e-6, "thresholds": {}, "afe_cm_v": 0.9,
+            "th_cm_v": 0.9}
+    monkeypatch.setattr(ramp, "dc_conditions", lambda env, base, plan: {condition: dict(line) for condition in plan})
+    monkeypatch.setattr(ramp, "pin_delays", lambda env, dc, plan: {condition: 100e-12 for condition in plan})
+    monkeypatch.setattr(ramp, "decision_delays", lambda env, dc, pins, plan, aperture: {c: 0.0 for c in plan})
+    swings = {plan[0]: 0.1, (27.0, 1.80): 0.3}
+    monkeypatch.setattr(ramp, "every_code_tables", lambda env, idac, plan, dc: {
+        condition: {"transfer": compressing(swings[condition])} for condition in plan})
+
+    measured = ramp.measure_conditions({"corner": "tt", "temp": 27.0, "vdd": 1.8}, full_set(27.0, 1.8))
+
+    # training at -40 C runs on the narrower law of that condition, the corner's on its own
+    assert measured["training"]["afe"]["transfer"] == compressing(0.1)
+    assert measured["corner"]["afe"]["transfer"] == compressing(0.3)
+
+
+def test_every_code_tables_sweep_the_training_transfers(monkeypatch):
+    calls = []
+    monkeypatch.setattr(ramp, "ac_conditions", lambda *args, **options: calls.append(options) or {})
+
+    ramp.every_code_tables(ENV, 60, [(27.0, 1.8)], {})
+
+    assert calls[0]["transfer_codes"] == [(3, 3), (3, 2), (3, 1), (3, 0)]
+
+
+def test_ac_deck_sweeps_each_transfer_about_the_condition_s_sink(monkeypatch):
+    decks = []
+
+    def run(env, name, text):
+        decks.append(text)
+        return {}
+    monkeypatch.setattr(ramp.spice, "run", run)
+    plan = [(-40.0, 1.8, [(3, 1), (4, 1)]), (27.0, 1.8, [(3, 1), (4, 1)])]
+    dc = {(-40.0, 1.8): {"idac_lsb_a": 0.5e-6, "idac_fixed_a": 4e-6},
+          (27.0, 1.8): {"idac_lsb_a": 0.5e-6, "idac_fixed_a": 6e-6}}
+    with pytest.raises(MeasureError):
+        ramp.ac_conditions(ENV, 60, plan, dc, transfer_codes=[(3, 2), (3, 0)])
+
+    lines = decks[0].splitlines()
+    sweeps = [n for n, line in enumerate(lines) if line.startswith("dc iph")]
+    conditions = [n for n, line in enumerate(lines) if line.startswith("option temp=")]
+    assert len(sweeps) == 4
+    # 26 and 24 uA of sink, swept 40 uA either way in 4 uA steps, each ahead of its condition's ac sweeps
+    assert [float(lines[n].split()[2]) for n in sweeps] == pytest.approx([-14e-6, -14e-6, -16e-6, -16e-6])
+    assert [float(lines[n].split()[4]) for n in sweeps] == pytest.approx([4e-6] * 4)
+    assert "alter vc_vga1 dc=1.8" in lines[sweeps[0] - 3:sweeps[0]]
+    first_ac = [n for n, line in enumerate(lines) if line.startswith("ac lin")]
+    assert conditions[0] < sweeps[0] < sweeps[1] < first_ac[0] < conditions[1] < sweeps[2]
+
+
+def test_swept_transfers_about_the_sink():
+    plan = [(27.0, 1.8, [(3, 2)])]
+    found = ramp.swept_transfers(fake_sweeps(plan), ramp.tag(27.0, 1.8), [(3, 2)], "ramp_codes")
+
+    assert found["3,2"]["net_a"] == pytest.approx((4e-6 * np.arange(-10, 11)).tolist())
+    assert found["3,2"]["v"] == pytest.approx([-4e-3 * point + 2 for point in range(21)])
+
+
+def test_swept_transfer_that_folds_fails():
+    plan = [(27.0, 1.8, [(3, 2)])]
+    results = fake_sweeps(plan)
+    results[f"transfer_{ramp.tag(27.0, 1.8)}_3_2_7"] = 5.0
+    with pytest.raises(MeasureError, match="monotonic"):
+        ramp.swept_transfers(results, ramp.tag(27.0, 1.8), [(3, 2)], "ramp_codes")
+
+
 # dc transfers of every code
 
 ENV = {"vdd": 1.8, "temp": 27.0, "dir": ".", "header": "header.spice", "netlist": "cells.spice"}
