@@ -1,3 +1,4 @@
+import math
 import subprocess
 import sys
 from pathlib import Path
@@ -438,3 +439,30 @@ def test_lane_start_with_no_good_try_fails(monkeypatch):
 def test_lane_start_refuses_a_spurious_loop(monkeypatch):
     with pytest.raises(MeasureError):
         run_start(monkeypatch, [start_results(0.49)])
+
+
+def test_level_table_takes_the_place_of_the_transfers():
+    from test_budget import DUOBINARY, parameter_set, tanh_transfer
+    params = parameter_set(DUOBINARY, transfer=tanh_transfer(0.05))
+    history = {"bw": 3, "vga": 1, "v": {f"{a}{b}{c}": 0.0 for a in "01" for b in "01" for c in "01"}}
+
+    levelled = receiver.with_level_table(params, history)
+
+    assert "transfer" not in levelled["afe"] and levelled["afe"]["history"] == history
+    assert "history" not in params["afe"] and "3,1" in params["afe"]["transfer"]
+
+
+@pytest.mark.parametrize("oma", [40e-6, 20e-6])
+def test_budget_at_the_lane_s_own_codes(oma):
+    from test_budget import DUOBINARY, PENALTY, TRAINED_IDAC, codes, instants, parameter_set
+    # codes found at the lane's own OMA: idac sinks its mean light, thh and thl in the middle of each eye,
+    # which is 1000 V/A times the OMA high
+    lsb = 1e-5
+    half = round(500 * oma / lsb)
+    found = dict(codes(lsb=lsb, idac=round(TRAINED_IDAC * oma / 40e-6)), thh=half, thl=half)
+
+    ber, q, opening = receiver.budget_at_lane(parameter_set(DUOBINARY, lsb=lsb), found, instants(), oma)
+
+    assert opening == pytest.approx(2000 * oma / 2, rel=1e-6)
+    assert q == pytest.approx((500 * oma - PENALTY) / 1e-3, rel=1e-3)
+    assert ber == pytest.approx(max(1.5 * math.erfc(q / math.sqrt(2)) / 2, 1e-40), rel=1e-3)
