@@ -139,10 +139,16 @@ def load_parameters(path):
 
 
 def with_offset(params, volts):
+    """the set with every linear output moved by volts, ahead of the front end's law"""
     shifted = copy.deepcopy(params)
-    shifted["afe"]["offset_v"] += volts
-    for code in shifted["afe"].get("offset_by_code_v", {}):
-        shifted["afe"]["offset_by_code_v"][code] += volts
+    afe = shifted["afe"]
+    transfers = afe.get("transfer") or {}
+    for code, transfer in transfers.items():
+        # the law's input axis is offset plus transimpedance times net current, so the net current moves back
+        transfer["net_a"] = [net - volts / afe["ohms_dc"][code] for net in transfer["net_a"]]
+    afe["offset_v"] += volts
+    for code in afe.get("offset_by_code_v", {}):
+        afe["offset_by_code_v"][code] += volts
     return shifted
 
 
@@ -426,8 +432,10 @@ def transfer_law(params, bw, vga):
     code, and another gain code's law is the same curve scaled by the ratio of the two
     gains' transimpedance at the transfer's bw. At ff, scaled from bw 3 and vga 2, it came
     within 5 mV of the own transfers of bw 0, 4 and 7 and within 1.5 mV of vga 0 and 1 over
-    30 uA either way, and within 12 mV of vga 3, whose outer levels reach 240 mV. None where
-    no transfer is measured.
+    30 uA either way, and within 12 mV of vga 3, whose outer levels reach 240 mV. At tt with
+    the VGA on its constant-gm bias the same scaling from bw 3 and vga 1 missed vga 0 by
+    5.5 mV but vga 2 and 3 by 98 and 363 mV, so the parameter set carries a transfer at
+    every gain code. None where no transfer is measured.
     """
     afe = params["afe"]
     transfers = afe.get("transfer")
@@ -833,7 +841,11 @@ def code_nearest_bandwidth(params, vga, frequency):
 
 
 def scaled_code(params, bw, factor):
-    """the same parameter set with one bandwidth code's gain scaled at every VGA code"""
+    """the same parameter set with one bandwidth code's gain scaled at every VGA code
+
+    A transfer measured at that code keeps its law in volts, so the stronger linear output
+    meets the same compression.
+    """
     scaled = copy.deepcopy(params)
     afe = scaled["afe"]
     for vga in range(4):
@@ -841,4 +853,7 @@ def scaled_code(params, bw, factor):
         afe["pulse"][key]["v_per_a"] = [factor * value for value in afe["pulse"][key]["v_per_a"]]
         afe["ohms_dc"][key] *= factor
         afe["noise_v_rms"][key] *= factor
+        transfer = (afe.get("transfer") or {}).get(key)
+        if transfer:
+            transfer["net_a"] = [net / factor for net in transfer["net_a"]]
     return scaled

@@ -198,6 +198,35 @@ def test_transfer_serves_the_other_codes_of_its_gain():
     assert scaled == pytest.approx(0.1 * np.tanh(0.8), abs=4e-5)
 
 
+@pytest.mark.parametrize("volts", [0.01, -0.004])
+def test_offset_ahead_of_the_transfer(volts):
+    params = duobinary_set()
+    params["afe"]["transfer"] = {"3,1": tanh_transfer(4000.0, 0.05)}
+    params["afe"]["offset_by_code_v"] = {"3,1": 0.002}
+    shifted = behaviour.with_offset(params, volts)
+
+    # the law stays where it was in volts, so a linear output moved by the offset meets it further along
+    for linear in (-0.03, 0.0, 0.02):
+        assert behaviour.front_end_output(shifted, codes(bw=3, vga=1), linear + volts) == pytest.approx(
+            0.05 * np.tanh((linear + volts - 0.002) / 0.05), abs=2e-5)
+    assert params["afe"]["transfer"]["3,1"]["net_a"][40] == 0.0
+
+
+def test_scaled_code_meets_the_same_law():
+    params = duobinary_set()
+    params["afe"]["transfer"] = {"3,1": tanh_transfer(4000.0, 0.05)}
+    params["afe"]["ohms_dc"]["5,1"] = 2000.0
+    scaled = behaviour.scaled_code(params, 3, 1.5)
+
+    # bw 3 now gives 1.5 times the linear output, which the unchanged law compresses; bw 5 reads the same law
+    linear = 1.5 * 0.04
+    assert behaviour.front_end_output(scaled, codes(bw=3, vga=1), linear) == pytest.approx(0.05 * np.tanh(1.2),
+                                                                                           abs=4e-5)
+    assert behaviour.front_end_output(scaled, codes(bw=5, vga=1), 0.04) == pytest.approx(0.05 * np.tanh(0.8),
+                                                                                          abs=2e-5)
+    assert params["afe"]["transfer"]["3,1"]["net_a"][60] == pytest.approx(50e-6)
+
+
 @pytest.mark.parametrize("measured, served", [(["3,2", "6,1"], "3,2"), (["6,1", "3,2"], "3,2"),
                                               (["2,2", "5,2"], "5,2"), (["5,2", "2,2"], "5,2")])
 def test_same_gain_then_nearest_bandwidth_serves(measured, served):
