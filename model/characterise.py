@@ -267,7 +267,8 @@ def front_end_circuit(env, codes):
     nodes = static_codes({})
     driven, sources = driven_codes(["idac", "bw", "vga", "thh", "thl", "thm", "mute"], codes, vdd)
     nodes.update(driven)
-    return "\n".join([far_end(env, f"dc {I_MEAN:.6e} ac 1"), sources, spice.afe_instance(nodes)] + IDAC_PROBE
+    return "\n".join([far_end(env, stepped_source(f"dc {I_MEAN:.6e} ac 1")), sources, spice.afe_instance(nodes)]
+                     + IDAC_PROBE
                      + [gain_loop_nodeset("xafe.xtia", env["netlist"]), ".option klu"])
 
 
@@ -353,6 +354,9 @@ def dc_transfers(env):
 # points missed the steep middle of the ff transfer by 9 % in slope
 TRANSFER_STEP = 4e-6
 TRANSFER_POINTS = 21
+TRANSFER_HOLD = 8e-9
+TRANSFER_EDGE = 1e-9
+TRANSFER_SETTLE_V = 4e-3
 # one transfer serves every bw code of its gain (behaviour.transfer_law), so the gain codes that
 # training visits are swept at bw 3 alone
 TRANSFER_CODES = [(3, vga) for vga in reversed(VGA_CODES)]
@@ -362,22 +366,45 @@ def transfer_steps():
     return TRANSFER_STEP * (np.arange(TRANSFER_POINTS) - (TRANSFER_POINTS - 1) / 2)
 
 
+def stepped_source(source):
+    """a photocurrent source that a transfer sweep can step in a transient, idle at the mean light"""
+    return f"{source} pwl(0 {I_MEAN:.6e} 1 {I_MEAN:.6e})"
+
+
 def transfer_sweep(label, bw, vga, centre, vdd):
-    """control lines of a dc transfer at one code, the photocurrent swept about centre"""
+    """control lines of a dc transfer at one code: the photocurrent steps about centre, and each step
+    is read at the end of its hold and half a hold earlier
+
+    Under the sign-off's start-up file a dc sweep solved every point from scratch, at about
+    1.4 CPU s a point in the front-end deck, so the steps run as one staircase transient
+    instead, about 5 CPU s a code. At tt it came within 1.4 mV of the dc sweep.
+    """
     currents = centre + transfer_steps()
+    period = TRANSFER_HOLD + TRANSFER_EDGE
+    points = [(k * period + offset, current) for k, current in enumerate(currents) for offset in (0, TRANSFER_HOLD)]
+    stop = points[-1][0]
     steps = [alter_code("bw", bw, vdd), alter_code("vga", vga, vdd),
-             f"dc iph {currents[0]:.6e} {currents[-1] + TRANSFER_STEP / 2:.6e} {TRANSFER_STEP:.6e}",
-             "let swept = v(afe_p) - v(afe_n)"]
+             "alter @iph[pwl] = [ " + " ".join(f"{t:.4e} {current:.6e}" for t, current in points) + " ]",
+             f"tran 0.1n {stop:.4e} 0 2n", "let swept = v(afe_p) - v(afe_n)"]
     for point in range(TRANSFER_POINTS):
-        steps += [f"let point = swept[{point}]", f'echo "@ transfer_{label}_{point} $&point"']
+        end = point * period + TRANSFER_HOLD
+        steps += [f"meas tran end{point} find swept at={end - 0.05e-9:.4e}",
+                  f"meas tran mid{point} find swept at={end - TRANSFER_HOLD / 2:.4e}",
+                  f'echo "@ transfer_{label}_{point} $&end{point}"', f'echo "@ settle_{label}_{point} $&mid{point}"']
     return steps + ["destroy all"]
 
 
 def swept_transfer(results, label, code, net, deck):
     """the dc transfer at code (bw, vga) that transfer_sweep echoed under label, with net the net input
-    current at its centre"""
+    current at its centre; a step still moving over the second half of its hold stops the bench"""
     import behaviour
-    values = spice.need(results, [f"transfer_{label}_{point}" for point in range(TRANSFER_POINTS)], deck)
+    names = range(TRANSFER_POINTS)
+    values = np.array(spice.need(results, [f"transfer_{label}_{point}" for point in names], deck))
+    earlier = np.array(spice.need(results, [f"settle_{label}_{point}" for point in names], deck))
+    moving = np.max(np.abs(values - earlier))
+    if not moving <= TRANSFER_SETTLE_V:
+        raise MeasureError(f"{deck}: the dc transfer at bw,vga {key(*code)} moved {1e3 * moving:.1f} mV over the "
+                           f"second half of a step, more than {1e3 * TRANSFER_SETTLE_V:g} mV")
     transfer = {"net_a": [float(net + step) for step in transfer_steps()], "v": [float(value) for value in values]}
     try:
         behaviour.check_transfer(key(*code), transfer)

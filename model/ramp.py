@@ -170,13 +170,12 @@ def front_end_codes(env, idac, plan):
 def dc_transfers(env, dc, idac, plan, name="ramp_transfer"):
     """dc transfer of the front end at each (temp, vdd, codes) of the plan, in one deck
 
-    The photocurrent is swept about the sink of the condition's idac line, so the net
-    input current runs from -40 to 40 uA through the balance. A swept point costs about
-    half a CPU s, and a change of code several, so only the trained codes are swept.
+    The photocurrent is stepped about the sink of the condition's idac line, so the net
+    input current runs from -40 to 40 uA through the balance.
     """
     nodes, sources = front_end_codes(env, idac, plan)
-    body = "\n".join([characterise.far_end(env, f"dc {I_MEAN:.6e}"), sources, front_end_alone(nodes),
-                      characterise.gain_loop_nodeset("xafe.xtia", env["netlist"])])
+    body = "\n".join([characterise.far_end(env, characterise.stepped_source(f"dc {I_MEAN:.6e}")), sources,
+                      front_end_alone(nodes), characterise.gain_loop_nodeset("xafe.xtia", env["netlist"])])
     steps = []
     for temp, vdd, codes in plan:
         steps += condition_steps(temp, vdd, {}) + ["op"] + characterise.gain_loop_guard(f"vcn_{tag(temp, vdd)}")
@@ -217,7 +216,8 @@ def ac_conditions(env, idac, plan, dc, name="ramp_ac", noise_codes=None, offset_
     32 codes.
     """
     nodes, sources = front_end_codes(env, idac, plan)
-    circuit = [characterise.far_end(env, f"dc {I_MEAN:.6e} ac 1"), sources, spice.afe_instance(nodes)]
+    circuit = [characterise.far_end(env, characterise.stepped_source(f"dc {I_MEAN:.6e} ac 1")), sources,
+               spice.afe_instance(nodes)]
     small_signal = ["set wr_singlescale", "set wr_vecnames"]
     noise = ["option sparse"]
     for temp, vdd, codes in plan:

@@ -368,43 +368,67 @@ def test_front_end_in_one_deck(monkeypatch):
     assert len(sweeps) == 32 and len(noises) == len(characterise.noise_codes())
     assert len(logarithmic) == 8 and logarithmic[-1] < lines.index("option sparse")
     # dc sweep, then the idac balance, then the transfers, then ac under KLU, then noise without it
-    transfers = [n for n, line in enumerate(lines) if line.startswith("dc iph")]
+    transfers = [n for n, line in enumerate(lines) if line.startswith("alter @iph[pwl]")]
     assert ops[0] < balance < transfers[0] and transfers[-1] < sweeps[0]
     assert sweeps[-1] < lines.index("option sparse") < noises[0]
     assert len(transfers) == 4
     assert ["alter vc_vga0 dc=1.8", "alter vc_vga1 dc=0"] == lines[transfers[2] - 2:transfers[2]]
+    assert lines[transfers[2] + 1].startswith("tran ")
+    assert "iph 0 pd_anode dc 2.444444e-05 ac 1 pwl(0 2.444444e-05 1 2.444444e-05)" in lines
+
+
+def sweep_steps(lines):
+    """(time, current) corners of the staircase that a transfer sweep writes"""
+    line = next(line for line in lines if line.startswith("alter @iph[pwl]"))
+    values = [float(value) for value in line.split("= [")[1].split("]")[0].split()]
+    return list(zip(values[0::2], values[1::2]))
 
 
 def test_transfer_sweep_about_its_centre():
     lines = "\n".join(characterise.transfer_sweep("3_1", 3, 1, 27e-6, 1.8)).splitlines()
-    sweep = next(line for line in lines if line.startswith("dc iph")).split()
+    corners = sweep_steps(lines)
 
-    # 40 uA either way in 4 uA steps, the stop half a step past the last point
-    assert [float(value) for value in sweep[2:]] == pytest.approx([-13e-6, 69e-6, 4e-6])
-    assert 'echo "@ transfer_3_1_20 $&point"' in lines and "let point = swept[20]" in lines
+    # 40 uA either way in 4 uA steps, each held 8 ns and reached in 1 ns
+    assert len(corners) == 42
+    assert [current for _, current in corners[::2]] == pytest.approx((27e-6 + 4e-6 * np.arange(-10, 11)).tolist())
+    assert corners[1][0] - corners[0][0] == pytest.approx(8e-9) and corners[2][0] - corners[1][0] == pytest.approx(1e-9)
+    # step 3 is read 50 ps before its hold ends and 4 ns earlier
+    assert "meas tran end3 find swept at=3.4950e-08" in lines and "meas tran mid3 find swept at=3.1000e-08" in lines
+    assert float(next(line for line in lines if line.startswith("tran ")).split()[2]) >= corners[-1][0]
+    assert 'echo "@ transfer_3_1_20 $&end20"' in lines and 'echo "@ settle_3_1_20 $&mid20"' in lines
     assert not any("transfer_3_1_21" in line for line in lines)
 
 
-def transfer_results(label="3_1", slope=-500.0):
-    return {f"transfer_{label}_{point}": slope * 4e-6 * (point - 10) + 0.01 for point in range(21)}
+def transfer_results(label="3_1", slope=-500.0, moving=0.0):
+    results = {}
+    for point in range(21):
+        value = slope * 4e-6 * (point - 10) + 0.01
+        results[f"transfer_{label}_{point}"] = value
+        results[f"settle_{label}_{point}"] = value - moving
+    return results
 
 
 def test_swept_transfer_known_answer():
-    transfer = characterise.swept_transfer(transfer_results(), "3_1", (3, 1), 0.3e-6, "front_end")
+    transfer = characterise.swept_transfer(transfer_results(moving=3.9e-3), "3_1", (3, 1), 0.3e-6, "front_end")
 
     assert transfer["net_a"] == pytest.approx((0.3e-6 + 4e-6 * np.arange(-10, 11)).tolist())
     assert transfer["v"][0] == pytest.approx(0.03) and transfer["v"][-1] == pytest.approx(-0.01)
 
 
-@pytest.mark.parametrize("damage", ["missing point", "folded", "flat", "off the balance"])
+@pytest.mark.parametrize("damage", ["missing point", "missing settling", "folded", "flat", "off the balance",
+                                    "still moving"])
 def test_swept_transfer_garbled_fails(damage):
     results, net = transfer_results(), 0.3e-6
     if damage == "missing point":
         del results["transfer_3_1_13"]
+    elif damage == "missing settling":
+        del results["settle_3_1_0"]
     elif damage == "folded":
-        results["transfer_3_1_13"] = 1.0
+        results["transfer_3_1_13"] = results["settle_3_1_13"] = 1.0
     elif damage == "flat":
         results = transfer_results(slope=0.0)
+    elif damage == "still moving":
+        results = transfer_results(moving=-4.1e-3)
     else:
         net = 50e-6
     with pytest.raises(MeasureError):

@@ -632,12 +632,14 @@ def test_ac_deck_sweeps_each_transfer_about_the_condition_s_sink(monkeypatch):
         ramp.ac_conditions(ENV, 60, plan, dc, transfer_codes=[(3, 2), (3, 0)])
 
     lines = decks[0].splitlines()
-    sweeps = [n for n, line in enumerate(lines) if line.startswith("dc iph")]
+    sweeps = [n for n, line in enumerate(lines) if line.startswith("alter @iph[pwl]")]
     conditions = [n for n, line in enumerate(lines) if line.startswith("option temp=")]
     assert len(sweeps) == 4
-    # 26 and 24 uA of sink, swept 40 uA either way in 4 uA steps, each ahead of its condition's ac sweeps
-    assert [float(lines[n].split()[2]) for n in sweeps] == pytest.approx([-14e-6, -14e-6, -16e-6, -16e-6])
-    assert [float(lines[n].split()[4]) for n in sweeps] == pytest.approx([4e-6] * 4)
+    # 26 and 24 uA of sink, stepped 40 uA either way in 4 uA steps, each ahead of its condition's ac sweeps
+    firsts = [float(lines[n].split()[5]) for n in sweeps]
+    seconds = [float(lines[n].split()[9]) for n in sweeps]
+    assert firsts == pytest.approx([-14e-6, -14e-6, -16e-6, -16e-6])
+    assert [b - a for a, b in zip(firsts, seconds)] == pytest.approx([4e-6] * 4)
     assert "alter vc_vga1 dc=1.8" in lines[sweeps[0] - 3:sweeps[0]]
     first_ac = [n for n, line in enumerate(lines) if line.startswith("ac lin")]
     assert conditions[0] < sweeps[0] < sweeps[1] < first_ac[0] < conditions[1] < sweeps[2]
@@ -654,7 +656,7 @@ def test_swept_transfers_about_the_sink():
 def test_swept_transfer_that_folds_fails():
     plan = [(27.0, 1.8, [(3, 2)])]
     results = fake_sweeps(plan)
-    results[f"transfer_{ramp.tag(27.0, 1.8)}_3_2_7"] = 5.0
+    results[f"transfer_{ramp.tag(27.0, 1.8)}_3_2_7"] = results[f"settle_{ramp.tag(27.0, 1.8)}_3_2_7"] = 5.0
     with pytest.raises(MeasureError, match="monotonic"):
         ramp.swept_transfers(results, ramp.tag(27.0, 1.8), [(3, 2)], "ramp_codes")
 
@@ -669,7 +671,9 @@ def fake_sweeps(plan, skip=None, vcn=0.85):
         results[f"vcn_{ramp.tag(temp, vdd)}"] = vcn
         for bw, vga in codes:
             for point in range(ramp.TRANSFER_POINTS):
-                results[f"transfer_{ramp.tag(temp, vdd)}_{bw}_{vga}_{point}"] = -1e3 * (bw + 1) * point * 1e-6 + vga
+                value = -1e3 * (bw + 1) * point * 1e-6 + vga
+                results[f"transfer_{ramp.tag(temp, vdd)}_{bw}_{vga}_{point}"] = value
+                results[f"settle_{ramp.tag(temp, vdd)}_{bw}_{vga}_{point}"] = value
     if skip:
         del results[skip]
     return results
@@ -691,11 +695,11 @@ def test_dc_transfer_about_the_idac_sink(monkeypatch):
     table = found[plan[1][:2]]["5,2"]
     assert table["net_a"] == pytest.approx((4e-6 * np.arange(-10, 11)).tolist())
     assert table["v"] == pytest.approx([-6e-3 * point + 2 for point in range(21)])
-    # 30 uA less the condition's 5 uA of fixed current, swept 40 uA either way
-    sweeps = [line.split() for line in decks[0].splitlines() if line.startswith("dc iph")]
+    # 30 uA less the condition's 5 uA of fixed current, stepped 40 uA either way
+    sweeps = [line.split() for line in decks[0].splitlines() if line.startswith("alter @iph[pwl]")]
     assert len(sweeps) == len(plan)
-    assert float(sweeps[1][2]) == pytest.approx(25e-6 - 40e-6)
-    assert float(sweeps[1][4]) == pytest.approx(4e-6)
+    assert float(sweeps[1][5]) == pytest.approx(25e-6 - 40e-6)
+    assert float(sweeps[1][9]) - float(sweeps[1][5]) == pytest.approx(4e-6)
     assert "xload" not in decks[0]
 
 
