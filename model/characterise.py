@@ -267,7 +267,8 @@ def front_end_circuit(env, codes):
     nodes = static_codes({})
     driven, sources = driven_codes(["idac", "bw", "vga", "thh", "thl", "thm", "mute"], codes, vdd)
     nodes.update(driven)
-    return "\n".join([far_end(env, f"dc {I_MEAN:.6e} ac 1"), sources, spice.afe_instance(nodes)] + IDAC_PROBE
+    return "\n".join([far_end(env, stepped_source(f"dc {I_MEAN:.6e} ac 1")), sources, spice.afe_instance(nodes)]
+                     + IDAC_PROBE
                      + [gain_loop_nodeset("xafe.xtia", env["netlist"]), ".option klu"])
 
 
@@ -347,6 +348,69 @@ def dc_transfers(env):
     circuit = front_end_circuit(env, DC_CODES)
     text = spice.deck_text(env, "sinduo dc transfers", circuit, "\n".join(dc_steps(env["vdd"])))
     return dc_figures(spice.run(env, "dc_transfers", text), "dc_transfers")
+
+
+# photocurrent steps of the dc transfer about its centre; at 10 uA the cubic through the
+# points missed the steep middle of the ff transfer by 9 % in slope
+TRANSFER_STEP = 4e-6
+TRANSFER_POINTS = 21
+TRANSFER_HOLD = 8e-9
+TRANSFER_EDGE = 1e-9
+TRANSFER_SETTLE_V = 4e-3
+# one transfer serves every bw code of its gain (behaviour.transfer_law), so the gain codes that
+# training visits are swept at bw 3 alone
+TRANSFER_CODES = [(3, vga) for vga in reversed(VGA_CODES)]
+
+
+def transfer_steps():
+    return TRANSFER_STEP * (np.arange(TRANSFER_POINTS) - (TRANSFER_POINTS - 1) / 2)
+
+
+def stepped_source(source):
+    """a photocurrent source that a transfer sweep can step in a transient, idle at the mean light"""
+    return f"{source} pwl(0 {I_MEAN:.6e} 1 {I_MEAN:.6e})"
+
+
+def transfer_sweep(label, bw, vga, centre, vdd):
+    """control lines of a dc transfer at one code: the photocurrent steps about centre, and each step
+    is read at the end of its hold and half a hold earlier
+
+    Under the sign-off's start-up file a dc sweep solved every point from scratch, at about
+    1.4 CPU s a point in the front-end deck, so the steps run as one staircase transient
+    instead, about 5 CPU s a code. At tt it came within 1.4 mV of the dc sweep.
+    """
+    currents = centre + transfer_steps()
+    period = TRANSFER_HOLD + TRANSFER_EDGE
+    points = [(k * period + offset, current) for k, current in enumerate(currents) for offset in (0, TRANSFER_HOLD)]
+    stop = points[-1][0]
+    steps = [alter_code("bw", bw, vdd), alter_code("vga", vga, vdd),
+             "alter @iph[pwl] = [ " + " ".join(f"{t:.4e} {current:.6e}" for t, current in points) + " ]",
+             f"tran 0.1n {stop:.4e} 0 2n", "let swept = v(afe_p) - v(afe_n)"]
+    for point in range(TRANSFER_POINTS):
+        end = point * period + TRANSFER_HOLD
+        steps += [f"meas tran end{point} find swept at={end - 0.05e-9:.4e}",
+                  f"meas tran mid{point} find swept at={end - TRANSFER_HOLD / 2:.4e}",
+                  f'echo "@ transfer_{label}_{point} $&end{point}"', f'echo "@ settle_{label}_{point} $&mid{point}"']
+    return steps + ["destroy all"]
+
+
+def swept_transfer(results, label, code, net, deck):
+    """the dc transfer at code (bw, vga) that transfer_sweep echoed under label, with net the net input
+    current at its centre; a step still moving over the second half of its hold stops the bench"""
+    import behaviour
+    names = range(TRANSFER_POINTS)
+    values = np.array(spice.need(results, [f"transfer_{label}_{point}" for point in names], deck))
+    earlier = np.array(spice.need(results, [f"settle_{label}_{point}" for point in names], deck))
+    moving = np.max(np.abs(values - earlier))
+    if not moving <= TRANSFER_SETTLE_V:
+        raise MeasureError(f"{deck}: the dc transfer at bw,vga {key(*code)} moved {1e3 * moving:.1f} mV over the "
+                           f"second half of a step, more than {1e3 * TRANSFER_SETTLE_V:g} mV")
+    transfer = {"net_a": [float(net + step) for step in transfer_steps()], "v": [float(value) for value in values]}
+    try:
+        behaviour.check_transfer(key(*code), transfer)
+    except MeasureError as error:
+        raise MeasureError(f"{deck}: {error}") from None
+    return transfer
 
 
 # small signal
@@ -830,7 +894,10 @@ def front_end(env, logged=()):
     """the dc figures and every per-code figure of the front end, from one deck"""
     vdd = env["vdd"]
     codes = [(bw, vga) for bw in BW_CODES for vga in VGA_CODES]
-    steps = dc_steps(vdd) + balance_steps(vdd) + small_signal_steps(codes, noise_codes(), vdd, logged)
+    steps = dc_steps(vdd) + balance_steps(vdd)
+    for bw, vga in TRANSFER_CODES:
+        steps += transfer_sweep(f"{bw}_{vga}", bw, vga, I_MEAN, vdd)
+    steps += small_signal_steps(codes, noise_codes(), vdd, logged)
     results = spice.run(env, "front_end", spice.deck_text(env, "sinduo front end, dc and small signal by code",
                                                           front_end_circuit(env, DC_CODES), "\n".join(steps)))
     dc = dc_figures(results, "front_end")
@@ -854,6 +921,8 @@ def front_end(env, logged=()):
         afe["offset_by_code_v"][key(bw, vga)] = offset * afe["ohms_dc"][key(bw, vga)] / afe["ohms_dc"][key(*nominal)]
     afe.update({name: dc[name] for name in ["swing_v", "idac_lsb_a", "idac_fixed_a", "mute_v"]})
     afe["offset_v"] = afe["offset_by_code_v"][key(*NOMINAL_CODE)]
+    afe["transfer"] = {key(*code): swept_transfer(results, f"{code[0]}_{code[1]}", code, net, "front_end")
+                       for code in TRANSFER_CODES}
     return dc, afe
 
 

@@ -367,8 +367,97 @@ def test_front_end_in_one_deck(monkeypatch):
     assert ".option klu" in lines
     assert len(sweeps) == 32 and len(noises) == len(characterise.noise_codes())
     assert len(logarithmic) == 8 and logarithmic[-1] < lines.index("option sparse")
-    # dc sweep, then the idac balance, then ac under KLU, then noise without it
-    assert ops[0] < balance < sweeps[0] and sweeps[-1] < lines.index("option sparse") < noises[0]
+    # dc sweep, then the idac balance, then the transfers, then ac under KLU, then noise without it
+    transfers = [n for n, line in enumerate(lines) if line.startswith("alter @iph[pwl]")]
+    assert ops[0] < balance < transfers[0] and transfers[-1] < sweeps[0]
+    assert sweeps[-1] < lines.index("option sparse") < noises[0]
+    assert len(transfers) == 4
+    assert ["alter vc_vga0 dc=1.8", "alter vc_vga1 dc=0"] == lines[transfers[2] - 2:transfers[2]]
+    assert lines[transfers[2] + 1].startswith("tran ")
+    assert "iph 0 pd_anode dc 2.444444e-05 ac 1 pwl(0 2.444444e-05 1 2.444444e-05)" in lines
+
+
+def sweep_steps(lines):
+    """(time, current) corners of the staircase that a transfer sweep writes"""
+    line = next(line for line in lines if line.startswith("alter @iph[pwl]"))
+    values = [float(value) for value in line.split("= [")[1].split("]")[0].split()]
+    return list(zip(values[0::2], values[1::2]))
+
+
+def test_transfer_sweep_about_its_centre():
+    lines = "\n".join(characterise.transfer_sweep("3_1", 3, 1, 27e-6, 1.8)).splitlines()
+    corners = sweep_steps(lines)
+
+    # 40 uA either way in 4 uA steps, each held 8 ns and reached in 1 ns
+    assert len(corners) == 42
+    assert [current for _, current in corners[::2]] == pytest.approx((27e-6 + 4e-6 * np.arange(-10, 11)).tolist())
+    assert corners[1][0] - corners[0][0] == pytest.approx(8e-9) and corners[2][0] - corners[1][0] == pytest.approx(1e-9)
+    # step 3 is read 50 ps before its hold ends and 4 ns earlier
+    assert "meas tran end3 find swept at=3.4950e-08" in lines and "meas tran mid3 find swept at=3.1000e-08" in lines
+    assert float(next(line for line in lines if line.startswith("tran ")).split()[2]) >= corners[-1][0]
+    assert 'echo "@ transfer_3_1_20 $&end20"' in lines and 'echo "@ settle_3_1_20 $&mid20"' in lines
+    assert not any("transfer_3_1_21" in line for line in lines)
+
+
+def transfer_results(label="3_1", slope=-500.0, moving=0.0):
+    results = {}
+    for point in range(21):
+        value = slope * 4e-6 * (point - 10) + 0.01
+        results[f"transfer_{label}_{point}"] = value
+        results[f"settle_{label}_{point}"] = value - moving
+    return results
+
+
+def test_swept_transfer_known_answer():
+    transfer = characterise.swept_transfer(transfer_results(moving=3.9e-3), "3_1", (3, 1), 0.3e-6, "front_end")
+
+    assert transfer["net_a"] == pytest.approx((0.3e-6 + 4e-6 * np.arange(-10, 11)).tolist())
+    assert transfer["v"][0] == pytest.approx(0.03) and transfer["v"][-1] == pytest.approx(-0.01)
+
+
+@pytest.mark.parametrize("damage", ["missing point", "missing settling", "folded", "flat", "off the balance",
+                                    "still moving"])
+def test_swept_transfer_garbled_fails(damage):
+    results, net = transfer_results(), 0.3e-6
+    if damage == "missing point":
+        del results["transfer_3_1_13"]
+    elif damage == "missing settling":
+        del results["settle_3_1_0"]
+    elif damage == "folded":
+        results["transfer_3_1_13"] = results["settle_3_1_13"] = 1.0
+    elif damage == "flat":
+        results = transfer_results(slope=0.0)
+    elif damage == "still moving":
+        results = transfer_results(moving=-4.1e-3)
+    else:
+        net = 50e-6
+    with pytest.raises(MeasureError):
+        characterise.swept_transfer(results, "3_1", (3, 1), net, "front_end")
+
+
+def test_front_end_transfers_about_the_balanced_idac(monkeypatch):
+    import spice
+    results = {}
+    for bw, vga in characterise.TRANSFER_CODES:
+        results.update(transfer_results(f"{bw}_{vga}", slope=-1000.0 * (vga + 1)))
+    monkeypatch.setattr(spice, "run", lambda env, name, text: dict(results, idac_used=60.0))
+    dc = {"idac_lsb_a": 0.4e-6, "idac_fixed_a": 2e-6, "idac_balance": 60.2, "swing_v": 0.5, "mute_v": 0.0}
+    monkeypatch.setattr(characterise, "dc_figures", lambda results, deck: dc)
+    response = (np.array([1e3, 1e9]), np.array([-5000.0 + 0j, -3000.0 + 0j]), 0.01)
+    monkeypatch.setattr(characterise, "ac_responses", lambda env, results, codes, deck, logged: {
+        code: response for code in codes})
+    monkeypatch.setattr(characterise, "pulse_from_ac", lambda f, h: (np.arange(8.0), np.zeros(8)))
+    monkeypatch.setattr(characterise, "ac_bandwidth", lambda f, h: 0.8e9)
+    monkeypatch.setattr(characterise, "output_noise", lambda results, codes, deck: {code: 1e-3 for code in codes})
+
+    _, afe = characterise.front_end(ENV)
+
+    # idac 60 sinks 22 uA, so the mean light of 24.4 uA leaves 2.4 uA at the centre of every sweep
+    net = characterise.I_MEAN - 22e-6
+    assert sorted(afe["transfer"]) == ["3,0", "3,1", "3,2", "3,3"]
+    assert afe["transfer"]["3,2"]["net_a"][10] == pytest.approx(net)
+    assert afe["transfer"]["3,2"]["net_a"][11] - afe["transfer"]["3,2"]["net_a"][10] == pytest.approx(4e-6)
+    assert afe["transfer"]["3,2"]["v"][11] - afe["transfer"]["3,2"]["v"][10] == pytest.approx(-12e-3)
 
 
 def test_sampler_passes_in_one_deck(monkeypatch):

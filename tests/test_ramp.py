@@ -591,6 +591,76 @@ def test_training_set_drifts_from_the_corner(monkeypatch, first, reference):
     assert measured["corner"]["clock"]["delay_s"][0] == pytest.approx(200e-12)
 
 
+def test_training_and_corner_sets_hold_their_own_transfers(monkeypatch):
+    plan = ramp.conditions("tt")
+    line = {"offset_v": 0.0, "idac_lsb_a": 0.5e-6, "idac_fixed_a": 4e-6, "thresholds": {}, "afe_cm_v": 0.9,
+            "th_cm_v": 0.9}
+    monkeypatch.setattr(ramp, "dc_conditions", lambda env, base, plan: {condition: dict(line) for condition in plan})
+    monkeypatch.setattr(ramp, "pin_delays", lambda env, dc, plan: {condition: 100e-12 for condition in plan})
+    monkeypatch.setattr(ramp, "decision_delays", lambda env, dc, pins, plan, aperture: {c: 0.0 for c in plan})
+    swings = {plan[0]: 0.1, (27.0, 1.80): 0.3}
+    monkeypatch.setattr(ramp, "every_code_tables", lambda env, idac, plan, dc: {
+        condition: {"transfer": compressing(swings[condition])} for condition in plan})
+
+    measured = ramp.measure_conditions({"corner": "tt", "temp": 27.0, "vdd": 1.8}, full_set(27.0, 1.8))
+
+    # training at -40 C runs on the narrower law of that condition, the corner's on its own
+    assert measured["training"]["afe"]["transfer"] == compressing(0.1)
+    assert measured["corner"]["afe"]["transfer"] == compressing(0.3)
+
+
+def test_every_code_tables_sweep_the_training_transfers(monkeypatch):
+    calls = []
+    monkeypatch.setattr(ramp, "ac_conditions", lambda *args, **options: calls.append(options) or {})
+
+    ramp.every_code_tables(ENV, 60, [(27.0, 1.8)], {})
+
+    assert calls[0]["transfer_codes"] == [(3, 3), (3, 2), (3, 1), (3, 0)]
+
+
+def test_ac_deck_sweeps_each_transfer_about_the_condition_s_sink(monkeypatch):
+    decks = []
+
+    def run(env, name, text):
+        decks.append(text)
+        return {}
+    monkeypatch.setattr(ramp.spice, "run", run)
+    plan = [(-40.0, 1.8, [(3, 1), (4, 1)]), (27.0, 1.8, [(3, 1), (4, 1)])]
+    dc = {(-40.0, 1.8): {"idac_lsb_a": 0.5e-6, "idac_fixed_a": 4e-6},
+          (27.0, 1.8): {"idac_lsb_a": 0.5e-6, "idac_fixed_a": 6e-6}}
+    with pytest.raises(MeasureError):
+        ramp.ac_conditions(ENV, 60, plan, dc, transfer_codes=[(3, 2), (3, 0)])
+
+    lines = decks[0].splitlines()
+    sweeps = [n for n, line in enumerate(lines) if line.startswith("alter @iph[pwl]")]
+    conditions = [n for n, line in enumerate(lines) if line.startswith("option temp=")]
+    assert len(sweeps) == 4
+    # 26 and 24 uA of sink, stepped 40 uA either way in 4 uA steps, each ahead of its condition's ac sweeps
+    firsts = [float(lines[n].split()[5]) for n in sweeps]
+    seconds = [float(lines[n].split()[9]) for n in sweeps]
+    assert firsts == pytest.approx([-14e-6, -14e-6, -16e-6, -16e-6])
+    assert [b - a for a, b in zip(firsts, seconds)] == pytest.approx([4e-6] * 4)
+    assert "alter vc_vga1 dc=1.8" in lines[sweeps[0] - 3:sweeps[0]]
+    first_ac = [n for n, line in enumerate(lines) if line.startswith("ac lin")]
+    assert conditions[0] < sweeps[0] < sweeps[1] < first_ac[0] < conditions[1] < sweeps[2]
+
+
+def test_swept_transfers_about_the_sink():
+    plan = [(27.0, 1.8, [(3, 2)])]
+    found = ramp.swept_transfers(fake_sweeps(plan), ramp.tag(27.0, 1.8), [(3, 2)], "ramp_codes")
+
+    assert found["3,2"]["net_a"] == pytest.approx((4e-6 * np.arange(-10, 11)).tolist())
+    assert found["3,2"]["v"] == pytest.approx([-4e-3 * point + 2 for point in range(21)])
+
+
+def test_swept_transfer_that_folds_fails():
+    plan = [(27.0, 1.8, [(3, 2)])]
+    results = fake_sweeps(plan)
+    results[f"transfer_{ramp.tag(27.0, 1.8)}_3_2_7"] = results[f"settle_{ramp.tag(27.0, 1.8)}_3_2_7"] = 5.0
+    with pytest.raises(MeasureError, match="monotonic"):
+        ramp.swept_transfers(results, ramp.tag(27.0, 1.8), [(3, 2)], "ramp_codes")
+
+
 # dc transfers of every code
 
 ENV = {"vdd": 1.8, "temp": 27.0, "dir": ".", "header": "header.spice", "netlist": "cells.spice"}
@@ -601,7 +671,9 @@ def fake_sweeps(plan, skip=None, vcn=0.85):
         results[f"vcn_{ramp.tag(temp, vdd)}"] = vcn
         for bw, vga in codes:
             for point in range(ramp.TRANSFER_POINTS):
-                results[f"transfer_{ramp.tag(temp, vdd)}_{bw}_{vga}_{point}"] = -1e3 * (bw + 1) * point * 1e-6 + vga
+                value = -1e3 * (bw + 1) * point * 1e-6 + vga
+                results[f"transfer_{ramp.tag(temp, vdd)}_{bw}_{vga}_{point}"] = value
+                results[f"settle_{ramp.tag(temp, vdd)}_{bw}_{vga}_{point}"] = value
     if skip:
         del results[skip]
     return results
@@ -623,11 +695,11 @@ def test_dc_transfer_about_the_idac_sink(monkeypatch):
     table = found[plan[1][:2]]["5,2"]
     assert table["net_a"] == pytest.approx((4e-6 * np.arange(-10, 11)).tolist())
     assert table["v"] == pytest.approx([-6e-3 * point + 2 for point in range(21)])
-    # 30 uA less the condition's 5 uA of fixed current, swept 40 uA either way
-    sweeps = [line.split() for line in decks[0].splitlines() if line.startswith("dc iph")]
+    # 30 uA less the condition's 5 uA of fixed current, stepped 40 uA either way
+    sweeps = [line.split() for line in decks[0].splitlines() if line.startswith("alter @iph[pwl]")]
     assert len(sweeps) == len(plan)
-    assert float(sweeps[1][2]) == pytest.approx(25e-6 - 40e-6)
-    assert float(sweeps[1][4]) == pytest.approx(4e-6)
+    assert float(sweeps[1][5]) == pytest.approx(25e-6 - 40e-6)
+    assert float(sweeps[1][9]) - float(sweeps[1][5]) == pytest.approx(4e-6)
     assert "xload" not in decks[0]
 
 
