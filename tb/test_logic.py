@@ -34,6 +34,9 @@ BANDWIDTH_TARGET_HZ = 0.8e9
 BANDWIDTH_LOW_HZ = 0.68e9
 BANDWIDTH_HIGH_HZ = 0.92e9
 LEAST_COMPRESSION = 0.05
+# the typical transfer holds the outer levels at 0.96 of the linear ones at 40 uApp and 0.82 at 80 uApp,
+# where a step that reads the top level's split kept bw 2 against the linear model's bw 5
+COMPRESSING_OMA = 80e-6
 STRONG_OMA = 80e-6
 STRONG_GAIN = 1.6
 START_BW = 3
@@ -88,6 +91,16 @@ def monitor_trip(params, code):
     trim = behaviour.cancelling_trims(params)["m"][0]
     level = behaviour.threshold_level(params, "monitor", code)
     return behaviour.trip_point(params, "m", level, behaviour.trim_code(trim))
+
+
+def gain_behind_limit(params, bw, factor):
+    """the set with one bandwidth code's gain raised after the front end's limit, so its law scales whole"""
+    stronger = behaviour.scaled_code(params, bw, factor)
+    for code, transfer in (stronger["afe"].get("transfer") or {}).items():
+        if code.split(",")[0] == str(bw):
+            transfer["net_a"] = [factor * net for net in transfer["net_a"]]
+            transfer["v"] = [factor * value for value in transfer["v"]]
+    return stronger
 
 
 def dc_idac(params, light, bw, vga):
@@ -323,9 +336,9 @@ async def overload_fails(dut):
 @cocotb.test()
 async def too_strong_signal_fails(dut):
     """outer levels beyond the gain step's limit at every vga code, with the mean current inside the idac range"""
-    # the typical front end at its lowest gain keeps the outer levels inside the limit up to the end of the
-    # idac range, so this case raises the gain of bw 3, where the gain step runs
-    params = behaviour.scaled_code(parameters(), START_BW, STRONG_GAIN)
+    # the typical front end saturates inside the limit at its lowest gain, so this case raises the gain of
+    # bw 3, where the gain step runs, behind the front end's limit
+    params = gain_behind_limit(parameters(), START_BW, STRONG_GAIN)
     light = behaviour.Light(STRONG_OMA)
     zero = monitor_trip(params, 0)
     idac = dc_idac(params, light, START_BW, START_VGA)
@@ -570,7 +583,7 @@ async def second_postcursor_matches_model(dut):
 
 @cocotb.test()
 async def bandwidth_code_on_compressing_front_end(dut):
-    """the typical set with its dc transfer keeps the bw code of the same set without it"""
+    """the typical set with its dc transfer at 80 uApp keeps the bw code of the same set without it"""
     params = parameters()
     findings = Findings()
     if not params["afe"].get("transfer"):
@@ -579,7 +592,7 @@ async def bandwidth_code_on_compressing_front_end(dut):
     linear = copy.deepcopy(params)
     del linear["afe"]["transfer"]
 
-    loop, result, _ = await closed_loop.run(dut, lane(params), stop="bandwidth")
+    loop, result, _ = await closed_loop.run(dut, lane(params, oma=COMPRESSING_OMA), stop="bandwidth")
     findings.expect(result["state"] in (closed_loop.THRESHOLD, closed_loop.PRBS, closed_loop.LOCKED),
                     f"training stopped in {result['state_name']} ({result['cause_text']})")
     vga = bandwidth_step_vga(loop, result)
