@@ -194,7 +194,7 @@ Moved threshold off its DAC step
    Away from 40 µApp the budget moves each threshold to its place in the model's eye and rounds it to the DAC's grid. A name for the eye's inner edge there shadowed the middle level, so the rounding was taken about the wrong level and could land one step (1.7 mV) off. It is rounded about the middle level again, and a unit test with the middle level 0.7 mV off zero on a 2 mV grid fails on the old rounding. The sensitivity moved from 26.8 to 27.2 µApp at ss and by less than 0.1 µApp at tt and ff (rehearsals of 64b1790 and d25063c).
 
 Bandwidth step on a compressed top level
-   Trained on the law at every code (link runs of commit 3b24710 at tt and ff, outside CI), the bandwidth step chose bw 3 at tt and bw 2 at ff, where the linear model and the lane's training choose bw 4. The step reads the split of the top level by the previous bit, and the law compresses that split with the level, so at ff the fractions of bw 0 to 5 read 0.168 to 0.055 and the target 0.137 fell on bw 2. On those codes the budget gave a BER of 1.4e-5 at 40 µApp at ff, where the link stopped because the estimate stayed above 1e-12 up to 1 mApp, and the tt ramp gave one error. The lane bench trains the logic on the linear model and no bench trains it on the transistors, so the link now trains on the linear model as the lane does, and the law serves the budget and the ramp from the lock. Whether the logic would choose the lower codes on the transistor front end was not run. Not repaired. If it does, the bandwidth step needs a level that does not compress, such as the middle level, or a lower gain code while it measures.
+   Trained on the law at every code (link runs of commit 3b24710 at tt and ff, outside CI), the bandwidth step chose bw 3 at tt and bw 2 at ff, where the linear model and the lane's training choose bw 4. The step reads the split of the top level by the previous bit, and the law compresses that split with the level, so at ff the fractions of bw 0 to 5 read 0.168 to 0.055 and the target 0.137 fell on bw 2. On those codes the budget gave a BER of 1.4e-5 at 40 µApp at ff, where the link stopped because the estimate stayed above 1e-12 up to 1 mApp, and the tt ramp gave one error. The lane bench trains the logic on the linear model and no bench trains it on the transistors, so the link now trains on the linear model as the lane does, and the law serves the budget and the ramp from the lock. Whether the logic would choose the lower codes on the transistor front end was not run. The bandwidth step now measures the second post-cursor in idac codes with the monitor as a null detector at one output level, so the transfer's compression cancels, and every bench trains on the front end's dc transfers. On the typical set with its transfer at 80 µApp, where the outer levels sit at 0.82 of the linear ones, the former step kept bw 2 (0.45 GHz) and the present one bw 5, the linear model's code (logic case ``bandwidth_code_on_compressing_front_end``).
 
 Training logic
 --------------
@@ -206,7 +206,7 @@ Post-cursor registers stuck at full scale
    The fraction divider did not hold its denominator through its eight cycles, so every ``h2_fraction`` register read 255 and the bandwidth step kept bw 0 on every parameter set. The denominator is now registered at the start of the division. The logic bench case ``second_postcursor_matches_model`` now finds every code within 0.02 of the model.
 
 Bandwidth target set by hand
-   The reset value of ``bw_target`` was first an estimate for a second-order 0.8 GHz response (48, 0.19), which on the typical parameter set kept bw 3 at 0.713 GHz. It is now the fraction that the typical set itself gives at bw 4 and vga 1, the codes nearest 0.8 GHz (35, 0.137).
+   The reset value of ``bw_target`` was first an estimate for a second-order 0.8 GHz response (48, 0.19), which on the typical parameter set kept bw 3 at 0.713 GHz. It was then the fraction that the typical set itself gives at bw 4 and vga 1, the codes nearest 0.8 GHz (35, 0.137). A fraction taken at a code rather than at 0.8 GHz keeps that code wherever the fractions move a little, and at ff and −40 °C it kept bw 3 at 0.66 GHz. The reset value is now the typical set's fraction at 0.8 GHz, interpolated at vga 1 between bw 4 (0.724 GHz, 0.162) and bw 5 (0.839 GHz, 0.094), which is 30 (0.117) on the set remade on its dc transfers.
 
 Post-cursor read short at the slow codes
    With the typical parameter set remade on the extracted TIA, the logic bench read 0.328 at bw 0 against the model's 0.476 (``second_postcursor_matches_model``). The bandwidth step measures every code at the vga code that the gain step set, and at bw 0 and vga 2 the top level's upper median lies near 143 monitor codes, beyond the full scale of 127, so the median search stopped at 127. The search now takes its reference at threshold 0, which counts every top-level sample, and searches from 0. A code whose upper median reaches full scale reads 0xff and is left out of the choice. On the remade set bw 0 and 1 read full scale and the other codes are within 0.012 of the model. The reset value of ``bw_target`` stays 35, which on the remade set lies between bw 4 (0.73 GHz at vga 1, 0.160) and bw 5 (0.86 GHz, 0.094).
@@ -228,6 +228,33 @@ Top code chosen at ss and −40 °C
 
 Thresholds held through reset
    ``ck100`` is high while the divider is in reset, so the retimed threshold DACs hold their power-up state (about +31 mV) until the first low phase of ``ck100`` and settle by about 12 ns. With words collected from 13 ns the first word at tt had 4 errors in 16 bits. The lane bench now collects from 19 ns. In the product the logic trains for hundreds of microseconds after reset, so the DACs are settled long before any decision is used.
+
+Middle level split by rise and fall
+   The middle level's quartiles were first planned to carry the second post-cursor, because the middle level does not compress. On the typical set the two main cursors at the sampling instant differ by 16 monitor codes at bw 4 (91.6 against 75.9), more than the second post-cursor (13), so the middle level's spread read 13.8 codes at bw 4 and 15.1 at bw 5, which does not even fall with the code. With decoded bits alone the two splits cannot be told apart. The step measures in idac codes instead (a study on the typical set outside CI).
+
+Decoding while idac moves the levels
+   The bandwidth step moves the bottom level's halves onto one monitor code with idac, and the middle level moves by about the second post-cursor meanwhile. Where the eye is smaller than that, decoded bits go wrong during the search: bw 0 read 0.344 against the linear model's 0.479 on the typical set (a closed noiseless eye of −8 mV), and bw 1 read 0.480 against 0.367 on a compressing stand-in with a 31 mV eye. Both codes lie far above the target and are passed over, so the choice is unchanged in every run, but nothing in the logic keeps a closed-eye code from reading below the target. Not repaired. ``second_postcursor_matches_model`` holds the fraction only where the model's eye exceeds the second post-cursor at the middle level.
+
+Too strong a signal on a saturating front end
+   With the typical set remade on its dc transfers, the case ``too_strong_signal_fails`` locked instead of stopping in the gain step, because it raised the gain of bw 3 ahead of the front end's law, and the transfer holds the outer levels at 90 monitor codes at vga 0 however much the linear output grows. On a saturating front end too strong a light cannot fail the gain step, and the dc step's idac range sets the overload. The case now raises the gain behind the law, which gives 145 to 948 monitor codes at vga 0 to 3, and the logic stops with cause 0x45.
+
+Meter start held after a time-out
+   The settling state set the meter's start, and a time-out in that cycle kept it. Once failed, the training clock stopped with the start high, the meter reloaded its window on every cycle and its count clock never stopped, and the tracker's judgement clock, enabled while the tracker did not run, ran on every cycle of the failed lane. A failure and a restart now clear the start, and the judgement clock follows the training clock's enable until the tracker runs (logic case ``timeout_stops_meter_and_clocks`` on a copy with the former logic).
+
+Judgement clock pulsed after a failure
+   The first form of the judgement clock's enable left the meter's done outside the tracker's run qualifier, so the window in flight at a failure gave one more judgement edge on a failed lane, for time-outs 12 to 142 cycles after a restart (first run of ``timeout_stops_meter_and_clocks``). The enable now selects the tracker's own terms while it runs and the training enable alone before.
+
+A stopping check read as a crash
+   With ``$fatal`` in the sequencer's handshake check, vvp ended with status 1 and cocotb reported the case as not run, so a planted fault could not count as caught. The check now reports with ``$error`` and ends the run with ``$finish``, and the logic bench prints the check's message as the case's failure.
+
+Outer edge frozen after the light falls
+   An edge counted only when its probe window also held 64 samples of its level. With the light falling by 3 dB over 49,152 words, the level passed the inner probe and the edge never moved again, and at 20 µApp ``thh`` and ``thl`` were left at 44 and 41, outside the eye, with 146,438 errors in 58,368 words (``light_ramped_down_after_lock`` on the former logic). Now only the two plateaus decide whether a level is present. A probe that finds less than half of its level on the outer side moves its edge 8 codes, and two such visits in a row set status bit 15. The same case gives no error.
+
+A light step moves the dc more than the eye
+   At 10 dB extinction ratio, 3 dB less light at a fixed idac moves every level up by 56 monitor codes at tt, so the bottom level is decoded as middle and about 98,000 bits in 4,096 words are wrong. Neither the edges nor the dc loop can follow, because every middle sample then lies on one side of the loop's reference and its spread rule holds it, as for a repeated word. Only the flag and a restart recover. With the re-acquire rule on the outer edges alone the 3 dB step up was never flagged, because the top level's tail is then decoded as middle, so the rule covers the middle edges as well.
+
+Light steps applied early in the closed loop
+   The closed-loop bench first consumed light steps as it computed its blocks of words. A block is cut short whenever a code changes, so the next block started with the new light already set, up to 2,048 words early, which put errors ahead of the step. The light of each block is now looked up from the whole schedule.
 
 Logic implementation
 --------------------
