@@ -21,10 +21,12 @@ export ABC_CLOCK_PERIOD_IN_PS = 5000
 
 # corners
 # the nearest views at or beyond the lane's ss (1.71 V, 125 C) and ff (1.89 V, -40 C) points; no ss view is hotter than 100 C
+# the cells slow down as they cool at 1.60 V, so ss at -40 C is repaired as a third corner
 LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
-export CORNERS = slow fast
+export CORNERS = slow fast ss_n40c
 export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export SS_N40C_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 
 # floorplan and placement
 # sizing alone cannot mend the unbuffered reset net at floorplan, where repair ran for minutes to no gain

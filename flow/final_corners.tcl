@@ -12,3 +12,14 @@ foreach corner $::env(CORNERS) {
     }
   }
 }
+
+# worst setup endpoints of each corner
+set path_report $::env(REPORTS_DIR)/6_finish_paths.rpt
+close [open $path_report w]
+foreach corner $::env(CORNERS) {
+  set handle [open $path_report a]
+  puts $handle "\n$corner, setup, worst 20 endpoints of each group"
+  close $handle
+  report_checks -path_delay max -scenes $corner -group_path_count 20 -endpoint_path_count 1 -format summary \
+      -digits 4 >> $path_report
+}

@@ -56,12 +56,3 @@ if {[catch {exec openroad -no_init -threads $cores -exit $script > $power 2>@ st
     exit 1
 }
 
-# setup at the cold slow corner
-set env(RESULTS_DIR) $results
-set env(REPORTS_DIR) $reports
-set env(COLD_LIB_FILE) [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__ss_n40C_1v60.lib]
-set log [file join $work logs $platform $design base 6_cold_corner.log]
-if {[catch {exec openroad -no_init -threads $cores -exit [file join $project flow cold_corner.tcl] > $log 2>@ stderr} message]} {
-    puts stderr "flow: cold corner timing failed: $message"
-    exit 1
-}

@@ -13,8 +13,9 @@ sys.path.insert(0, str(ROOT / "model"))
 
 PLATFORM = "sky130hd"
 DESIGN = "sinduo_logic"
-CORNERS = ("slow", "fast")
-COLD_CORNER = "ss_n40c"
+CORNERS = ("slow", "fast", "ss_n40c")
+# the locked setup and hold rows name the slow and fast corners
+LOCKED_CORNERS = ("slow", "fast")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 # power from the switching of the routed netlist
@@ -98,16 +99,9 @@ def worst_slack(text, check):
     return min(corner_slacks(text, check).values())
 
 
-def flow_setup_slack(slacks):
-    """worst setup slack at the corners that the flow repairs; the cold corner is printed on its own"""
-    return min(slacks[corner] for corner in CORNERS)
-
-
-def setup_slacks(corner_text, cold_text):
-    """setup slack at the flow's corners and at the cold corner, which lies inside the operating range"""
-    slacks = corner_slacks(corner_text, "setup")
-    slacks.update(corner_slacks(cold_text, "setup", (COLD_CORNER,)))
-    return slacks
+def locked_slack(slacks):
+    """worst slack at the corners that the locked rows name; ss_n40c has a row of its own"""
+    return min(slacks[corner] for corner in LOCKED_CORNERS)
 
 
 def drc_markers(text):
@@ -514,7 +508,7 @@ def main():
         results = work / "results" / PLATFORM / DESIGN / "base"
 
         corners = read(reports / "6_finish_corners.rpt")
-        setup = setup_slacks(corners, read(reports / "6_finish_ss_n40c.rpt"))
+        setup = corner_slacks(corners, "setup")
         hold = corner_slacks(corners, "hold")
         violations = drc_markers(read(reports / "5_route_drc.rpt")) + antenna_violations(read(logs / "5_2_route.log"))
         derate = derate_pct(read(results / "6_final.sdc"))
@@ -535,12 +529,12 @@ def main():
           f"({lock // EDGES_PER_CYCLE} ck100 cycles), and the after-lock window is the {AFTER_LOCK_CYCLES} "
           f"ck100 cycles from lock. Power is at the tt Liberty (1.80 V, 25 C) with the routed parasitics.")
     figures = [
-        ("setup_slack_ns", f"{flow_setup_slack(setup):.4f}"),
-        ("hold_slack_ns", f"{min(hold.values()):.4f}"),
+        ("setup_slack_ns", f"{locked_slack(setup):.4f}"),
+        ("hold_slack_ns", f"{locked_slack(hold):.4f}"),
         ("violations", f"{violations}"),
         ("derate_pct", f"{round(derate, 6):g}"),
     ]
-    figures += [(f"setup_slack_{corner}_ns", f"{setup[corner]:.4f}") for corner in (*CORNERS, COLD_CORNER)]
+    figures += [(f"setup_slack_{corner}_ns", f"{setup[corner]:.4f}") for corner in CORNERS]
     figures += [(f"hold_slack_{corner}_ns", f"{hold[corner]:.4f}") for corner in CORNERS]
     figures += [
         ("cells", f"{cells}"),

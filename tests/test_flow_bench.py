@@ -19,8 +19,8 @@ def case(name):
 
 def test_setup_worse_at_slow_hold_worse_at_fast():
     text = case("corners_slow_setup_fast_hold.rpt")
-    assert flow_bench.corner_slacks(text, "setup") == {"slow": 0.412, "fast": 1.3}
-    assert flow_bench.corner_slacks(text, "hold") == {"slow": 0.15, "fast": 0.09}
+    assert flow_bench.corner_slacks(text, "setup") == {"slow": 0.412, "fast": 1.3, "ss_n40c": 0.635}
+    assert flow_bench.corner_slacks(text, "hold") == {"slow": 0.15, "fast": 0.09, "ss_n40c": 0.21}
     assert flow_bench.worst_slack(text, "setup") == pytest.approx(0.412)
     assert flow_bench.worst_slack(text, "hold") == pytest.approx(0.09)
 
@@ -130,44 +130,47 @@ def test_garbled_power_raises():
         flow_bench.total_power_mw(case("power_garbled.rpt"))
 
 
-# setup at the cold corner
+# the ss_n40c corner
 
 def test_cold_corner_worst():
-    slacks = flow_bench.setup_slacks(case("corners_slow_setup_fast_hold.rpt"), case("corners_cold_worst.rpt"))
-    assert slacks == {"slow": 0.412, "fast": 1.3, "ss_n40c": 0.286}
-    assert min(slacks.values()) == pytest.approx(0.286)
+    text = case("corners_cold_worst.rpt")
+    setup = flow_bench.corner_slacks(text, "setup")
+    assert setup == {"slow": 0.412, "fast": 1.3, "ss_n40c": 0.286}
+    assert flow_bench.worst_slack(text, "setup") == pytest.approx(0.286)
+    assert flow_bench.corner_slacks(text, "hold")["ss_n40c"] == pytest.approx(0.041)
 
 
 def test_slow_corner_worst_beside_cold():
-    slacks = flow_bench.setup_slacks(case("corners_slow_setup_fast_hold.rpt"), case("corners_cold_best.rpt"))
+    slacks = flow_bench.corner_slacks(case("corners_cold_best.rpt"), "setup")
     assert min(slacks, key=slacks.get) == "slow"
     assert min(slacks.values()) == pytest.approx(0.412)
 
 
 def test_fast_corner_worst_beside_cold():
-    slacks = flow_bench.setup_slacks(case("corners_fast_setup_slow_hold.rpt"), case("corners_cold_best.rpt"))
+    slacks = flow_bench.corner_slacks(case("corners_fast_setup_slow_hold.rpt"), "setup")
     assert min(slacks, key=slacks.get) == "fast"
     assert min(slacks.values()) == pytest.approx(0.325)
 
 
-def test_flow_slack_leaves_out_a_worse_cold_corner():
-    slacks = flow_bench.setup_slacks(case("corners_slow_setup_fast_hold.rpt"), case("corners_cold_worst.rpt"))
-    assert flow_bench.flow_setup_slack(slacks) == pytest.approx(0.412)
+def test_locked_slack_leaves_out_a_worse_cold_corner():
+    text = case("corners_cold_worst.rpt")
+    assert flow_bench.locked_slack(flow_bench.corner_slacks(text, "setup")) == pytest.approx(0.412)
+    assert flow_bench.locked_slack(flow_bench.corner_slacks(text, "hold")) == pytest.approx(0.09)
 
 
-def test_flow_slack_picks_the_worse_flow_corner():
-    assert flow_bench.flow_setup_slack({"slow": -0.2, "fast": 0.3, "ss_n40c": 0.5}) == pytest.approx(-0.2)
-    assert flow_bench.flow_setup_slack({"slow": 0.3, "fast": -0.2, "ss_n40c": 0.5}) == pytest.approx(-0.2)
+def test_locked_slack_picks_the_worse_of_slow_and_fast():
+    assert flow_bench.locked_slack({"slow": -0.2, "fast": 0.3, "ss_n40c": 0.5}) == pytest.approx(-0.2)
+    assert flow_bench.locked_slack({"slow": 0.3, "fast": -0.2, "ss_n40c": 0.5}) == pytest.approx(-0.2)
 
 
 def test_missing_cold_corner_raises():
     with pytest.raises(ReportError, match="ss_n40c report_checks -path_delay max"):
-        flow_bench.setup_slacks(case("corners_slow_setup_fast_hold.rpt"), case("corners_slow_setup_fast_hold.rpt"))
+        flow_bench.corner_slacks(case("corners_missing_cold.rpt"), "setup")
 
 
 def test_garbled_cold_corner_raises():
     with pytest.raises(ReportError, match="0.63.50"):
-        flow_bench.setup_slacks(case("corners_slow_setup_fast_hold.rpt"), case("corners_cold_garbled.rpt"))
+        flow_bench.corner_slacks(case("corners_cold_garbled.rpt"), "setup")
 
 
 # power from switching activity
