@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import json
 import os
 import re
 import resource
@@ -7,6 +8,9 @@ import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+import cocotb
+from cocotb.triggers import ClockCycles
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
@@ -31,6 +35,15 @@ SCOPE = "netlist_replay/logic_under_test"
 KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
 TYPICAL_LIBERTY = (Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib"
                    / "sky130_fd_sc_hd__tt_025C_1v80.lib")
+# a training that fails on a dark input with 10 mV of offset toward the dark side, as the logic bench's
+# dark_input_fails, and its power over a window that starts a little after the failure
+DARK_OFFSET_V = 0.010
+FAILED_SETTLE_CYCLES = 64
+FAILED_CYCLES = 2048
+LONGEST_TRAINING = 1 << 20
+STATUS_ADDRESS = "01"
+FAILED_STATE = "f"
+
 # the replay's own models of these primitives replace the kit's
 SEQUENTIAL_PRIMITIVES = ("DFF_NSR", "DFF_P", "DFF_PR", "DFF_PS", "DLATCH_LP", "DLATCH_P", "DLATCH_PR")
 
@@ -266,6 +279,20 @@ def lock_line(outputs):
     raise ReportError("the logic never locked in the recording")
 
 
+def failure_line(stimulus, outputs):
+    """index of the first line whose status read shows the failed state
+
+    Read data follows the address by a ck100 edge, so a line counts once the status address has been held
+    for a whole ck100 cycle.
+    """
+    held = 0
+    for index, (inputs, fields) in enumerate(zip(stimulus, outputs)):
+        held = held + 1 if inputs.split()[2] == STATUS_ADDRESS else 0
+        if held > EDGES_PER_CYCLE and fields[1][-1] == FAILED_STATE:
+            return index
+    raise ReportError("the logic never failed in the recording")
+
+
 def first_mismatch(recorded, replayed):
     """index of the first line where a known recorded output differs from the replay, or None"""
     for index, (expected, actual) in enumerate(zip(recorded, replayed)):
@@ -394,6 +421,58 @@ def record_training(work):
         return parse_recording(handle)
 
 
+def record_failed_training(work):
+    """train the RTL on a dark input and keep its inputs and outputs until a window after it has failed"""
+    import behaviour
+    import train
+    path = work / "record_failed.txt"
+    folder = work / "failed"
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        params = behaviour.load_parameters(PARAMS)
+        dark = behaviour.with_offset(params, DARK_OFFSET_V * behaviour.dark_side(params))
+        behaviour.check_parameters(dark)
+        (folder / "params.json").write_text(json.dumps(dark, default=lambda value: value.tolist()))
+        job = {"params": str(folder / "params.json"), "light": {"oma": 0.0}, "source": {"pattern": "prbs7"},
+               "seed": 1, "max_words": LONGEST_TRAINING, "hold_cycles": FAILED_SETTLE_CYCLES + FAILED_CYCLES,
+               "result": str(folder / "result.json")}
+        (folder / "job.json").write_text(json.dumps(job, indent=1))
+        runner = train.build(folder / "build")
+        outcome = train.run_tests(runner, folder / "build", folder, "flow_bench", "failed_training_job",
+                                  {"SINDUO_JOB": str(folder / "job.json")}, seed=1, plusargs=[f"+record={path}"])
+    except (train.TrainError, behaviour.ParameterError) as error:
+        raise ReportError(f"dark training in Icarus failed: {error}") from None
+    passed, message = outcome.get("failed_training_job", (False, "the test did not run"))
+    if not passed:
+        raise ReportError(f"dark training in Icarus failed: {message} (see {folder / 'sim.log'})")
+    result = json.loads((folder / "result.json").read_text())
+    if result["state_name"] != "failed":
+        raise ReportError(f"dark training ended in state {result['state_name']} ({result['cause_text']})")
+    if not path.is_file():
+        raise ReportError(f"dark training wrote no recording {path}")
+    with open(path) as handle:
+        stimulus, outputs = parse_recording(handle)
+    return stimulus, outputs, result
+
+
+@cocotb.test()
+async def failed_training_job(dut):
+    """a training described by the job file in SINDUO_JOB, run on for hold_cycles after it has failed"""
+    import closed_loop
+    with open(os.environ["SINDUO_JOB"]) as handle:
+        job = json.load(handle)
+    loop = closed_loop.ClosedLoop(dut, closed_loop.lane_from_job(job), max_words=job["max_words"])
+    cocotb.start_soon(loop.serve())
+    await loop.reset()
+    await loop.done.wait()
+
+    # the failure is seen at a block refill, at or after the cycle in which it happened
+    await ClockCycles(dut.ck100, job["hold_cycles"])
+    result, _ = await loop.finish()
+    with open(job["result"], "w") as handle:
+        json.dump(result, handle)
+
+
 def build_replay(work, netlist, cores):
     if not KIT_VERILOG.is_dir():
         raise ReportError(f"no cell models in {KIT_VERILOG}")
@@ -415,15 +494,15 @@ def build_replay(work, netlist, cores):
     return binary
 
 
-def replay(binary, work, name, stop):
-    """replay the first stop lines of the stimulus; returns the SAIF text dumped from the start"""
+def replay(binary, work, stimulus, name, stop):
+    """replay the first stop lines of a stimulus file; returns the SAIF text dumped from the start"""
     activity = work / f"{name}.saif"
     response = work / f"{name}.response"
     log = work / f"{name}.log"
     for stale in (activity, response):
         if stale.exists():
             stale.unlink()
-    command = [str(binary), f"+stimulus={work / 'stimulus.txt'}", f"+response={response}", f"+activity={activity}",
+    command = [str(binary), f"+stimulus={stimulus}", f"+response={response}", f"+activity={activity}",
                f"+stop={stop}", "+verilator+rand+reset+2", "+verilator+seed+1"]
     with open(log, "w") as handle:
         completed = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, cwd=work)
@@ -457,24 +536,7 @@ def window_power(work, results, name, saif):
     return total_power_mw(text)
 
 
-def switching_power(work, results, cores):
-    """power after lock and during training from a replay of the recorded training on the routed netlist"""
-    work = work.resolve()
-    work.mkdir(parents=True, exist_ok=True)
-    stimulus, recorded = record_training(work)
-    lock = lock_line(recorded)
-    end = lock + EDGES_PER_CYCLE * AFTER_LOCK_CYCLES
-    if end > len(stimulus):
-        raise ReportError(f"recording ends {end - len(stimulus)} lines short of {AFTER_LOCK_CYCLES} cycles after lock")
-    (work / "stimulus.txt").write_text("\n".join(stimulus) + "\n")
-
-    binary = build_replay(work, results / "6_final.v", cores)
-    start = time.time()
-    with ThreadPoolExecutor(3) as pool:
-        runs = list(pool.map(lambda run: replay(binary, work, *run), [("release", 0), ("lock", lock), ("end", end)]))
-    replay_s = time.time() - start
-    (release, _), (locked, _), (last, response) = runs
-
+def check_replay(recorded, response, end):
     with open(response) as handle:
         replayed = parse_response(handle)
     if len(replayed) != end:
@@ -485,10 +547,48 @@ def switching_power(work, results, cores):
                            zip(OUTPUT_NAMES, recorded[mismatch], replayed[mismatch]) if want != got)
         raise ReportError(f"netlist differs from the RTL at ck200 edge {mismatch} (RTL/netlist: {fields})")
 
+
+def switching_power(work, results, binary):
+    """power after lock and during training from a replay of the recorded training on the routed netlist"""
+    stimulus, recorded = record_training(work)
+    lock = lock_line(recorded)
+    end = lock + EDGES_PER_CYCLE * AFTER_LOCK_CYCLES
+    if end > len(stimulus):
+        raise ReportError(f"recording ends {end - len(stimulus)} lines short of {AFTER_LOCK_CYCLES} cycles after lock")
+    path = work / "stimulus.txt"
+    path.write_text("\n".join(stimulus) + "\n")
+
+    start = time.time()
+    with ThreadPoolExecutor(3) as pool:
+        runs = list(pool.map(lambda run: replay(binary, work, path, *run),
+                             [("release", 0), ("lock", lock), ("end", end)]))
+    replay_s = time.time() - start
+    (release, _), (locked, _), (last, response) = runs
+    check_replay(recorded, response, end)
+
     windows = {"training": saif_window(release, locked), "locked": saif_window(locked, last)}
     with ThreadPoolExecutor(2) as pool:
         power = dict(zip(windows, pool.map(lambda name: window_power(work, results, name, windows[name]), windows)))
     return power, lock, replay_s
+
+
+def failed_power(work, results, binary):
+    """power of a failed lane from a replay of a dark training, over a window after the failure"""
+    stimulus, recorded, result = record_failed_training(work)
+    failure = failure_line(stimulus, recorded)
+    start = failure + EDGES_PER_CYCLE * FAILED_SETTLE_CYCLES
+    end = start + EDGES_PER_CYCLE * FAILED_CYCLES
+    if end > len(stimulus):
+        raise ReportError(f"dark recording ends {end - len(stimulus)} lines short of its window after the failure")
+    path = work / "stimulus_failed.txt"
+    path.write_text("\n".join(stimulus) + "\n")
+
+    with ThreadPoolExecutor(2) as pool:
+        runs = list(pool.map(lambda run: replay(binary, work, path, *run),
+                             [("failed_start", start), ("failed_end", end)]))
+    (first, _), (last, response) = runs
+    check_replay(recorded, response, end)
+    return window_power(work, results, "failed", saif_window(first, last)), failure, result
 
 
 def cpu_seconds():
@@ -516,9 +616,14 @@ def main():
         core = core_area(read(logs / "6_report.json"))
         vectorless = total_power_mw(read(reports / "6_power_typical.rpt"))
 
+        power_work = (work / "power").resolve()
+        power_work.mkdir(parents=True, exist_ok=True)
         power_start = cpu_seconds()
-        power, lock, replay_s = switching_power(work / "power", results, cores)
-        power_cpu = cpu_seconds() - power_start
+        binary = build_replay(power_work, results / "6_final.v", cores)
+        power, lock, replay_s = switching_power(power_work, results, binary)
+        failed_start = cpu_seconds()
+        failed, failure, failed_result = failed_power(power_work, results, binary)
+        power_end = cpu_seconds()
     except ReportError as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
@@ -528,6 +633,10 @@ def main():
           f"with zero-delay cell models (no glitches). Training runs from reset release to lock "
           f"({lock // EDGES_PER_CYCLE} ck100 cycles), and the after-lock window is the {AFTER_LOCK_CYCLES} "
           f"ck100 cycles from lock. Power is at the tt Liberty (1.80 V, 25 C) with the routed parasitics.")
+    print(f"failed lane: the same set with no light and {1e3 * DARK_OFFSET_V:g} mV of offset toward the dark side "
+          f"stopped with cause 0x{failed_result['cause']:02x} ({failed_result['cause_text']}) at ck100 cycle "
+          f"{failure // EDGES_PER_CYCLE}; its power is taken over the {FAILED_CYCLES} ck100 cycles that start "
+          f"{FAILED_SETTLE_CYCLES} cycles later.")
     figures = [
         ("setup_slack_ns", f"{locked_slack(setup):.4f}"),
         ("hold_slack_ns", f"{locked_slack(hold):.4f}"),
@@ -540,17 +649,22 @@ def main():
         ("cells", f"{cells}"),
         ("area_um2", f"{area:.0f}"),
         ("core_area_um2", f"{core:.0f}"),
+    ]
+    figures += [
         ("logic_power_mw", f"{power['locked']:.3f}"),
         ("logic_energy_pj", f"{energy_pj(power['locked']):.3f}"),
         ("training_power_mw", f"{power['training']:.3f}"),
+        ("failed_power_mw", f"{failed:.3f}"),
         ("vectorless_power_mw", f"{vectorless:.3f}"),
         ("power_mw", f"{vectorless:.3f}"),
         ("power_vdd_v", "1.80"),
         ("power_temp_c", "25"),
         ("power_input_activity", "0.1"),
         ("lock_cycle", f"{lock // EDGES_PER_CYCLE}"),
+        ("failed_cycle", f"{failure // EDGES_PER_CYCLE}"),
         ("replay_s", f"{replay_s:.0f}"),
-        ("power_cpu_s", f"{power_cpu:.0f}"),
+        ("power_cpu_s", f"{failed_start - power_start:.0f}"),
+        ("failed_power_cpu_s", f"{power_end - failed_start:.0f}"),
         ("wall_s", f"{wall:.0f}"),
         ("cpu_s", f"{cpu:.0f}"),
         ("flow_cpu_min", f"{cpu / 60:.1f}"),

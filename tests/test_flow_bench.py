@@ -259,6 +259,25 @@ def test_short_recording_line_raises():
         recording("record_short_line.txt")
 
 
+def test_failure_seen_in_a_status_read():
+    stimulus, outputs = recording("record_failed.txt")
+    assert flow_bench.failure_line(stimulus, outputs) == 10
+
+
+def test_stale_read_after_the_address_returns_is_not_a_failure():
+    stimulus, outputs = recording("record_failed.txt")
+    for index in (10, 11, 12):
+        outputs[index] = (outputs[index][0], "0034", *outputs[index][2:])
+    with pytest.raises(ReportError, match="never failed"):
+        flow_bench.failure_line(stimulus, outputs)
+
+
+def test_recording_without_failure_raises():
+    stimulus, outputs = recording("record.txt")
+    with pytest.raises(ReportError, match="never failed"):
+        flow_bench.failure_line(stimulus, outputs)
+
+
 def test_replay_equal_to_recording():
     _, outputs = recording("record.txt")
     assert flow_bench.first_mismatch(outputs, list(outputs)) is None
