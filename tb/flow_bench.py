@@ -44,6 +44,12 @@ LONGEST_TRAINING = 1 << 20
 STATUS_ADDRESS = "01"
 FAILED_STATE = "f"
 
+# flow steps by the prefix of their log
+STAGES = {"1": "synth", "2": "floorplan", "3": "place", "4": "cts", "5_1": "global_route", "5_2": "detailed_route",
+          "5_3": "fill", "6": "finish"}
+STEP_TIME = re.compile(rf"Elapsed time: \S+\[h:\]min:sec\. CPU time: user ({NUMBER}) sys ({NUMBER}) \(\d+%\)\. "
+                       rf"Peak memory: \d+KB\.")
+
 # the replay's own models of these primitives replace the kit's
 SEQUENTIAL_PRIMITIVES = ("DFF_NSR", "DFF_P", "DFF_PR", "DFF_PS", "DLATCH_LP", "DLATCH_P", "DLATCH_PR")
 
@@ -195,6 +201,41 @@ def logic_cells(text):
     usage = cell_usage(text)
     skipped = [usage.get(name, (0, 0.0)) for name in ("Fill cell", "Tap cell")]
     return usage["Total"][0] - sum(count for count, _ in skipped), usage["Total"][1] - sum(area for _, area in skipped)
+
+
+def cell_kinds(text):
+    """{kind: count} of the standard cells without fill and tap cells, from the last report_cell_usage"""
+    kinds = {}
+    for name, (count, _) in cell_usage(text).items():
+        if name in ("Fill cell", "Tap cell", "Total"):
+            continue
+        kinds[re.sub(r"[^a-z0-9]+", "_", re.sub(r"\s+cell$", "", name.lower())).strip("_")] = count
+    return kinds
+
+
+def step_cpu_s(text, where):
+    """user and system CPU seconds from the time line that ends the log of one flow step"""
+    times = STEP_TIME.findall(text)
+    if len(times) != 1:
+        raise ReportError(f"{where}: {len(times)} CPU time lines, where one ends a step")
+    return float(times[0][0]) + float(times[0][1])
+
+
+def stage_cpu_s(logs):
+    """{stage: CPU seconds} from {log name: text} of the flow's step logs"""
+    stages = dict.fromkeys(STAGES.values(), 0.0)
+    seen = set()
+    prefixes = sorted(STAGES, key=len, reverse=True)
+    for name, text in logs.items():
+        prefix = next((prefix for prefix in prefixes if name.startswith(prefix + "_")), None)
+        if prefix is None:
+            raise ReportError(f"flow log {name} belongs to no step")
+        stages[STAGES[prefix]] += step_cpu_s(text, name)
+        seen.add(STAGES[prefix])
+    missing = [stage for stage in stages if stage not in seen]
+    if missing:
+        raise ReportError(f"no flow log of {', '.join(missing)}")
+    return stages
 
 
 def core_area(text):
@@ -612,9 +653,12 @@ def main():
         hold = corner_slacks(corners, "hold")
         violations = drc_markers(read(reports / "5_route_drc.rpt")) + antenna_violations(read(logs / "5_2_route.log"))
         derate = derate_pct(read(results / "6_final.sdc"))
-        cells, area = logic_cells(read(logs / "6_report.log"))
+        final_log = read(logs / "6_report.log")
+        cells, area = logic_cells(final_log)
+        kinds = cell_kinds(final_log)
         core = core_area(read(logs / "6_report.json"))
         vectorless = total_power_mw(read(reports / "6_power_typical.rpt"))
+        stages = stage_cpu_s({path.name: read(path) for path in sorted(logs.glob("*.log"))})
 
         power_work = (work / "power").resolve()
         power_work.mkdir(parents=True, exist_ok=True)
@@ -650,6 +694,7 @@ def main():
         ("area_um2", f"{area:.0f}"),
         ("core_area_um2", f"{core:.0f}"),
     ]
+    figures += [(f"cells_{kind}", f"{count}") for kind, count in kinds.items()]
     figures += [
         ("logic_power_mw", f"{power['locked']:.3f}"),
         ("logic_energy_pj", f"{energy_pj(power['locked']):.3f}"),
@@ -669,6 +714,7 @@ def main():
         ("cpu_s", f"{cpu:.0f}"),
         ("flow_cpu_min", f"{cpu / 60:.1f}"),
     ]
+    figures += [(f"cpu_{stage}_min", f"{seconds / 60:.2f}") for stage, seconds in stages.items()]
     for name, value in figures:
         print(f"{name} = {value}")
     return 0

@@ -112,6 +112,18 @@ def test_garbled_cell_usage_raises():
         flow_bench.logic_cells(case("final_report_garbled.log"))
 
 
+def test_cells_by_kind():
+    kinds = flow_bench.cell_kinds(case("final_report.log"))
+    assert kinds == {"antenna": 4, "clock_buffer": 175, "timing_repair_buffer": 3300, "inverter": 320,
+                     "clock_inverter": 78, "sequential": 1138, "multi_input_combinational": 8035}
+    assert sum(kinds.values()) == flow_bench.logic_cells(case("final_report.log"))[0]
+
+
+def test_garbled_cells_by_kind_raises():
+    with pytest.raises(ReportError, match="Sequential"):
+        flow_bench.cell_kinds(case("final_report_garbled.log"))
+
+
 def test_core_area_from_metrics():
     assert flow_bench.core_area(case("final_metrics.json")) == pytest.approx(217378.5)
 
@@ -171,6 +183,55 @@ def test_missing_cold_corner_raises():
 def test_garbled_cold_corner_raises():
     with pytest.raises(ReportError, match="0.63.50"):
         flow_bench.corner_slacks(case("corners_cold_garbled.rpt"), "setup")
+
+
+# CPU time by step
+
+def test_step_cpu_is_user_and_system():
+    assert flow_bench.step_cpu_s(case("step_cts.log"), "4_1_cts.log") == pytest.approx(47.84)
+
+
+def test_step_without_time_line_raises():
+    with pytest.raises(ReportError, match="5_2_route.log: 0 CPU time lines"):
+        flow_bench.step_cpu_s(case("step_crashed.log"), "5_2_route.log")
+
+
+def step_logs():
+    text = case("step_cts.log")
+    return {name: text for name in ("1_2_yosys.log", "2_1_floorplan.log", "3_3_place_gp.log", "4_1_cts.log",
+                                    "5_1_grt.log", "5_2_route.log", "5_3_fillcell.log", "6_report.log")}
+
+
+def test_cpu_summed_by_stage():
+    logs = step_logs()
+    logs["5_2_route.log"] = case("step_cts.log").replace("user 39.08 sys 8.76", "user 600.5 sys 9.5")
+    logs["3_4_place_resized.log"] = case("step_cts.log").replace("user 39.08 sys 8.76", "user 1.5 sys 0.5")
+    stages = flow_bench.stage_cpu_s(logs)
+    assert stages["detailed_route"] == pytest.approx(610.0)
+    assert stages["global_route"] == pytest.approx(47.84)
+    assert stages["place"] == pytest.approx(49.84)
+    assert sum(stages.values()) == pytest.approx(7 * 47.84 + 610.0 + 2.0)
+
+
+def test_log_of_no_step_raises():
+    logs = step_logs()
+    logs["7_signoff.log"] = case("step_cts.log")
+    with pytest.raises(ReportError, match="7_signoff.log belongs to no step"):
+        flow_bench.stage_cpu_s(logs)
+
+
+def test_missing_stage_raises():
+    logs = step_logs()
+    del logs["5_2_route.log"]
+    with pytest.raises(ReportError, match="no flow log of detailed_route"):
+        flow_bench.stage_cpu_s(logs)
+
+
+def test_crashed_step_raises():
+    logs = step_logs()
+    logs["5_2_route.log"] = case("step_crashed.log")
+    with pytest.raises(ReportError, match="5_2_route.log"):
+        flow_bench.stage_cpu_s(logs)
 
 
 # power from switching activity
