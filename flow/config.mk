@@ -69,5 +69,8 @@ export SINDUO_SDC = $(SDC_FILE)
 export POST_FINAL_REPORT_TCL = $(CONFIG_DIR)/final_corners.tcl
 
 # detailed routing
-# one access point for each pin, as in global routing; the other arguments are the stock ones
-export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -min_access_points 1
+# one access point for each pin, as in global routing, whose access points the first pass takes
+# again rather than search them a second time (53 CPU seconds); the other arguments are the stock ones
+export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -min_access_points 1 -no_pin_access
+export SKIP_ANTENNA_REPAIR_POST_DRT = 1
+export POST_DETAIL_ROUTE_TCL = $(CONFIG_DIR)/post_detail_route.tcl
