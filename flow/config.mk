@@ -65,9 +65,6 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(CONFIG_DIR)/post_cts.tcl
 export SINDUO_SDC = $(SDC_FILE)
 
-# final slack at each corner
-export POST_FINAL_REPORT_TCL = $(CONFIG_DIR)/final_corners.tcl
-
 # detailed routing
 # one access point for each pin, as in global routing, whose access points the first pass takes
 # again rather than search them a second time (53 CPU seconds); the other arguments are the stock ones

@@ -56,3 +56,31 @@ if {[catch {exec openroad -no_init -threads $cores -exit $script > $power 2>@ st
     exit 1
 }
 
+
+# timing at each corner with its own Liberty alone, as sign-off reads a corner
+# the session of all three corners in which the flow repairs timed some ss_n40C_1v60 paths up to 0.25 ns worse
+set config [list make -s -C $env(FLOW_HOME) DESIGN_CONFIG=[file join $project flow config.mk] WORK_HOME=$work]
+if {[catch {exec {*}$config print-CORNERS} corners] || ![regexp -line {^CORNERS: (.+)$} $corners -> corners]} {
+    puts stderr "flow: cannot read the corners of the configuration: $corners"
+    exit 1
+}
+set env(RESULTS_DIR) $results
+set env(REPORTS_DIR) $reports
+foreach report {6_finish_corners.rpt 6_finish_paths.rpt} {
+    close [open [file join $reports $report] w]
+}
+foreach corner $corners {
+    set key [string toupper $corner]_LIB_FILES
+    if {[catch {exec {*}$config print-$key} libraries] || ![regexp -line "^$key: (.+)\$" $libraries -> libraries]} {
+        puts stderr "flow: no Liberty for corner $corner: $libraries"
+        exit 1
+    }
+    set env(CORNER_NAME) $corner
+    set env(CORNER_LIB_FILES) $libraries
+    set log [file join $reports 6_timing_$corner.log]
+    if {[catch {exec openroad -no_init -threads $cores -exit [file join $project flow corner_timing.tcl] > $log 2>@ stderr} \
+            message]} {
+        puts stderr "flow: timing at $corner failed: $message"
+        exit 1
+    }
+}
