@@ -21,10 +21,12 @@ export ABC_CLOCK_PERIOD_IN_PS = 5000
 
 # corners
 # the nearest views at or beyond the lane's ss (1.71 V, 125 C) and ff (1.89 V, -40 C) points; no ss view is hotter than 100 C
+# the cells slow down as they cool at 1.60 V, so ss at -40 C is repaired as a third corner
 LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
-export CORNERS = slow fast
+export CORNERS = slow fast ss_n40c
 export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export SS_N40C_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 
 # floorplan and placement
 # sizing alone cannot mend the unbuffered reset net at floorplan, where repair ran for minutes to no gain
@@ -63,9 +65,9 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(CONFIG_DIR)/post_cts.tcl
 export SINDUO_SDC = $(SDC_FILE)
 
-# final slack at each corner
-export POST_FINAL_REPORT_TCL = $(CONFIG_DIR)/final_corners.tcl
-
 # detailed routing
-# one access point for each pin, as in global routing; the other arguments are the stock ones
-export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -min_access_points 1
+# one access point for each pin, as in global routing, whose access points the first pass takes
+# again rather than search them a second time (53 CPU seconds); the other arguments are the stock ones
+export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -min_access_points 1 -no_pin_access
+export SKIP_ANTENNA_REPAIR_POST_DRT = 1
+export POST_DETAIL_ROUTE_TCL = $(CONFIG_DIR)/post_detail_route.tcl

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import json
 import os
 import re
 import resource
@@ -8,13 +9,17 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import cocotb
+from cocotb.triggers import ClockCycles
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
 PLATFORM = "sky130hd"
 DESIGN = "sinduo_logic"
-CORNERS = ("slow", "fast")
-COLD_CORNER = "ss_n40c"
+CORNERS = ("slow", "fast", "ss_n40c")
+# the locked setup and hold rows name the slow and fast corners
+LOCKED_CORNERS = ("slow", "fast")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 # power from the switching of the routed netlist
@@ -30,6 +35,21 @@ SCOPE = "netlist_replay/logic_under_test"
 KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
 TYPICAL_LIBERTY = (Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib"
                    / "sky130_fd_sc_hd__tt_025C_1v80.lib")
+# a training that fails on a dark input with 10 mV of offset toward the dark side, as the logic bench's
+# dark_input_fails, and its power over a window that starts a little after the failure
+DARK_OFFSET_V = 0.010
+FAILED_SETTLE_CYCLES = 64
+FAILED_CYCLES = 2048
+LONGEST_TRAINING = 1 << 20
+STATUS_ADDRESS = "01"
+FAILED_STATE = "f"
+
+# flow steps by the prefix of their log
+STAGES = {"1": "synth", "2": "floorplan", "3": "place", "4": "cts", "5_1": "global_route", "5_2": "detailed_route",
+          "5_3": "fill", "6": "finish"}
+STEP_TIME = re.compile(rf"Elapsed time: \S+\[h:\]min:sec\. CPU time: user ({NUMBER}) sys ({NUMBER}) \(\d+%\)\. "
+                       rf"Peak memory: \d+KB\.")
+
 # the replay's own models of these primitives replace the kit's
 SEQUENTIAL_PRIMITIVES = ("DFF_NSR", "DFF_P", "DFF_PR", "DFF_PS", "DLATCH_LP", "DLATCH_P", "DLATCH_PR")
 
@@ -98,16 +118,9 @@ def worst_slack(text, check):
     return min(corner_slacks(text, check).values())
 
 
-def flow_setup_slack(slacks):
-    """worst setup slack at the corners that the flow repairs; the cold corner is printed on its own"""
-    return min(slacks[corner] for corner in CORNERS)
-
-
-def setup_slacks(corner_text, cold_text):
-    """setup slack at the flow's corners and at the cold corner, which lies inside the operating range"""
-    slacks = corner_slacks(corner_text, "setup")
-    slacks.update(corner_slacks(cold_text, "setup", (COLD_CORNER,)))
-    return slacks
+def locked_slack(slacks):
+    """worst slack at the corners that the locked rows name; ss_n40c has a row of its own"""
+    return min(slacks[corner] for corner in LOCKED_CORNERS)
 
 
 def drc_markers(text):
@@ -190,6 +203,41 @@ def logic_cells(text):
     return usage["Total"][0] - sum(count for count, _ in skipped), usage["Total"][1] - sum(area for _, area in skipped)
 
 
+def cell_kinds(text):
+    """{kind: count} of the standard cells without fill and tap cells, from the last report_cell_usage"""
+    kinds = {}
+    for name, (count, _) in cell_usage(text).items():
+        if name in ("Fill cell", "Tap cell", "Total"):
+            continue
+        kinds[re.sub(r"[^a-z0-9]+", "_", re.sub(r"\s+cell$", "", name.lower())).strip("_")] = count
+    return kinds
+
+
+def step_cpu_s(text, where):
+    """user and system CPU seconds from the time line that ends the log of one flow step"""
+    times = STEP_TIME.findall(text)
+    if len(times) != 1:
+        raise ReportError(f"{where}: {len(times)} CPU time lines, where one ends a step")
+    return float(times[0][0]) + float(times[0][1])
+
+
+def stage_cpu_s(logs):
+    """{stage: CPU seconds} from {log name: text} of the flow's step logs"""
+    stages = dict.fromkeys(STAGES.values(), 0.0)
+    seen = set()
+    prefixes = sorted(STAGES, key=len, reverse=True)
+    for name, text in logs.items():
+        prefix = next((prefix for prefix in prefixes if name.startswith(prefix + "_")), None)
+        if prefix is None:
+            raise ReportError(f"flow log {name} belongs to no step")
+        stages[STAGES[prefix]] += step_cpu_s(text, name)
+        seen.add(STAGES[prefix])
+    missing = [stage for stage in stages if stage not in seen]
+    if missing:
+        raise ReportError(f"no flow log of {', '.join(missing)}")
+    return stages
+
+
 def core_area(text):
     """core area in um2 from the final stage's metrics"""
     match = re.search(rf'"finish__design__core__area"\s*:\s*({NUMBER})', text)
@@ -270,6 +318,20 @@ def lock_line(outputs):
         if fields[-1] == "1":
             return index
     raise ReportError("the logic never locked in the recording")
+
+
+def failure_line(stimulus, outputs):
+    """index of the first line whose status read shows the failed state
+
+    Read data follows the address by a ck100 edge, so a line counts once the status address has been held
+    for a whole ck100 cycle.
+    """
+    held = 0
+    for index, (inputs, fields) in enumerate(zip(stimulus, outputs)):
+        held = held + 1 if inputs.split()[2] == STATUS_ADDRESS else 0
+        if held > EDGES_PER_CYCLE and fields[1][-1] == FAILED_STATE:
+            return index
+    raise ReportError("the logic never failed in the recording")
 
 
 def first_mismatch(recorded, replayed):
@@ -400,6 +462,58 @@ def record_training(work):
         return parse_recording(handle)
 
 
+def record_failed_training(work):
+    """train the RTL on a dark input and keep its inputs and outputs until a window after it has failed"""
+    import behaviour
+    import train
+    path = work / "record_failed.txt"
+    folder = work / "failed"
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        params = behaviour.load_parameters(PARAMS)
+        dark = behaviour.with_offset(params, DARK_OFFSET_V * behaviour.dark_side(params))
+        behaviour.check_parameters(dark)
+        (folder / "params.json").write_text(json.dumps(dark, default=lambda value: value.tolist()))
+        job = {"params": str(folder / "params.json"), "light": {"oma": 0.0}, "source": {"pattern": "prbs7"},
+               "seed": 1, "max_words": LONGEST_TRAINING, "hold_cycles": FAILED_SETTLE_CYCLES + FAILED_CYCLES,
+               "result": str(folder / "result.json")}
+        (folder / "job.json").write_text(json.dumps(job, indent=1))
+        runner = train.build(folder / "build")
+        outcome = train.run_tests(runner, folder / "build", folder, "flow_bench", "failed_training_job",
+                                  {"SINDUO_JOB": str(folder / "job.json")}, seed=1, plusargs=[f"+record={path}"])
+    except (train.TrainError, behaviour.ParameterError) as error:
+        raise ReportError(f"dark training in Icarus failed: {error}") from None
+    passed, message = outcome.get("failed_training_job", (False, "the test did not run"))
+    if not passed:
+        raise ReportError(f"dark training in Icarus failed: {message} (see {folder / 'sim.log'})")
+    result = json.loads((folder / "result.json").read_text())
+    if result["state_name"] != "failed":
+        raise ReportError(f"dark training ended in state {result['state_name']} ({result['cause_text']})")
+    if not path.is_file():
+        raise ReportError(f"dark training wrote no recording {path}")
+    with open(path) as handle:
+        stimulus, outputs = parse_recording(handle)
+    return stimulus, outputs, result
+
+
+@cocotb.test()
+async def failed_training_job(dut):
+    """a training described by the job file in SINDUO_JOB, run on for hold_cycles after it has failed"""
+    import closed_loop
+    with open(os.environ["SINDUO_JOB"]) as handle:
+        job = json.load(handle)
+    loop = closed_loop.ClosedLoop(dut, closed_loop.lane_from_job(job), max_words=job["max_words"])
+    cocotb.start_soon(loop.serve())
+    await loop.reset()
+    await loop.done.wait()
+
+    # the failure is seen at a block refill, at or after the cycle in which it happened
+    await ClockCycles(dut.ck100, job["hold_cycles"])
+    result, _ = await loop.finish()
+    with open(job["result"], "w") as handle:
+        json.dump(result, handle)
+
+
 def build_replay(work, netlist, cores):
     if not KIT_VERILOG.is_dir():
         raise ReportError(f"no cell models in {KIT_VERILOG}")
@@ -421,15 +535,15 @@ def build_replay(work, netlist, cores):
     return binary
 
 
-def replay(binary, work, name, stop):
-    """replay the first stop lines of the stimulus; returns the SAIF text dumped from the start"""
+def replay(binary, work, stimulus, name, stop):
+    """replay the first stop lines of a stimulus file; returns the SAIF text dumped from the start"""
     activity = work / f"{name}.saif"
     response = work / f"{name}.response"
     log = work / f"{name}.log"
     for stale in (activity, response):
         if stale.exists():
             stale.unlink()
-    command = [str(binary), f"+stimulus={work / 'stimulus.txt'}", f"+response={response}", f"+activity={activity}",
+    command = [str(binary), f"+stimulus={stimulus}", f"+response={response}", f"+activity={activity}",
                f"+stop={stop}", "+verilator+rand+reset+2", "+verilator+seed+1"]
     with open(log, "w") as handle:
         completed = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, cwd=work)
@@ -463,24 +577,7 @@ def window_power(work, results, name, saif):
     return total_power_mw(text)
 
 
-def switching_power(work, results, cores):
-    """power after lock and during training from a replay of the recorded training on the routed netlist"""
-    work = work.resolve()
-    work.mkdir(parents=True, exist_ok=True)
-    stimulus, recorded = record_training(work)
-    lock = lock_line(recorded)
-    end = lock + EDGES_PER_CYCLE * AFTER_LOCK_CYCLES
-    if end > len(stimulus):
-        raise ReportError(f"recording ends {end - len(stimulus)} lines short of {AFTER_LOCK_CYCLES} cycles after lock")
-    (work / "stimulus.txt").write_text("\n".join(stimulus) + "\n")
-
-    binary = build_replay(work, results / "6_final.v", cores)
-    start = time.time()
-    with ThreadPoolExecutor(3) as pool:
-        runs = list(pool.map(lambda run: replay(binary, work, *run), [("release", 0), ("lock", lock), ("end", end)]))
-    replay_s = time.time() - start
-    (release, _), (locked, _), (last, response) = runs
-
+def check_replay(recorded, response, end):
     with open(response) as handle:
         replayed = parse_response(handle)
     if len(replayed) != end:
@@ -491,10 +588,48 @@ def switching_power(work, results, cores):
                            zip(OUTPUT_NAMES, recorded[mismatch], replayed[mismatch]) if want != got)
         raise ReportError(f"netlist differs from the RTL at ck200 edge {mismatch} (RTL/netlist: {fields})")
 
+
+def switching_power(work, results, binary):
+    """power after lock and during training from a replay of the recorded training on the routed netlist"""
+    stimulus, recorded = record_training(work)
+    lock = lock_line(recorded)
+    end = lock + EDGES_PER_CYCLE * AFTER_LOCK_CYCLES
+    if end > len(stimulus):
+        raise ReportError(f"recording ends {end - len(stimulus)} lines short of {AFTER_LOCK_CYCLES} cycles after lock")
+    path = work / "stimulus.txt"
+    path.write_text("\n".join(stimulus) + "\n")
+
+    start = time.time()
+    with ThreadPoolExecutor(3) as pool:
+        runs = list(pool.map(lambda run: replay(binary, work, path, *run),
+                             [("release", 0), ("lock", lock), ("end", end)]))
+    replay_s = time.time() - start
+    (release, _), (locked, _), (last, response) = runs
+    check_replay(recorded, response, end)
+
     windows = {"training": saif_window(release, locked), "locked": saif_window(locked, last)}
     with ThreadPoolExecutor(2) as pool:
         power = dict(zip(windows, pool.map(lambda name: window_power(work, results, name, windows[name]), windows)))
     return power, lock, replay_s
+
+
+def failed_power(work, results, binary):
+    """power of a failed lane from a replay of a dark training, over a window after the failure"""
+    stimulus, recorded, result = record_failed_training(work)
+    failure = failure_line(stimulus, recorded)
+    start = failure + EDGES_PER_CYCLE * FAILED_SETTLE_CYCLES
+    end = start + EDGES_PER_CYCLE * FAILED_CYCLES
+    if end > len(stimulus):
+        raise ReportError(f"dark recording ends {end - len(stimulus)} lines short of its window after the failure")
+    path = work / "stimulus_failed.txt"
+    path.write_text("\n".join(stimulus) + "\n")
+
+    with ThreadPoolExecutor(2) as pool:
+        runs = list(pool.map(lambda run: replay(binary, work, path, *run),
+                             [("failed_start", start), ("failed_end", end)]))
+    (first, _), (last, response) = runs
+    check_replay(recorded, response, end)
+    return window_power(work, results, "failed", saif_window(first, last)), failure, result
 
 
 def cpu_seconds():
@@ -514,17 +649,25 @@ def main():
         results = work / "results" / PLATFORM / DESIGN / "base"
 
         corners = read(reports / "6_finish_corners.rpt")
-        setup = setup_slacks(corners, read(reports / "6_finish_ss_n40c.rpt"))
+        setup = corner_slacks(corners, "setup")
         hold = corner_slacks(corners, "hold")
         violations = drc_markers(read(reports / "5_route_drc.rpt")) + antenna_violations(read(logs / "5_2_route.log"))
         derate = derate_pct(read(results / "6_final.sdc"))
-        cells, area = logic_cells(read(logs / "6_report.log"))
+        final_log = read(logs / "6_report.log")
+        cells, area = logic_cells(final_log)
+        kinds = cell_kinds(final_log)
         core = core_area(read(logs / "6_report.json"))
         vectorless = total_power_mw(read(reports / "6_power_typical.rpt"))
+        stages = stage_cpu_s({path.name: read(path) for path in sorted(logs.glob("*.log"))})
 
+        power_work = (work / "power").resolve()
+        power_work.mkdir(parents=True, exist_ok=True)
         power_start = cpu_seconds()
-        power, lock, replay_s = switching_power(work / "power", results, cores)
-        power_cpu = cpu_seconds() - power_start
+        binary = build_replay(power_work, results / "6_final.v", cores)
+        power, lock, replay_s = switching_power(power_work, results, binary)
+        failed_start = cpu_seconds()
+        failed, failure, failed_result = failed_power(power_work, results, binary)
+        power_end = cpu_seconds()
     except ReportError as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
@@ -534,33 +677,44 @@ def main():
           f"with zero-delay cell models (no glitches). Training runs from reset release to lock "
           f"({lock // EDGES_PER_CYCLE} ck100 cycles), and the after-lock window is the {AFTER_LOCK_CYCLES} "
           f"ck100 cycles from lock. Power is at the tt Liberty (1.80 V, 25 C) with the routed parasitics.")
+    print(f"failed lane: the same set with no light and {1e3 * DARK_OFFSET_V:g} mV of offset toward the dark side "
+          f"stopped with cause 0x{failed_result['cause']:02x} ({failed_result['cause_text']}) at ck100 cycle "
+          f"{failure // EDGES_PER_CYCLE}; its power is taken over the {FAILED_CYCLES} ck100 cycles that start "
+          f"{FAILED_SETTLE_CYCLES} cycles later.")
     figures = [
-        ("setup_slack_ns", f"{flow_setup_slack(setup):.4f}"),
-        ("hold_slack_ns", f"{min(hold.values()):.4f}"),
+        ("setup_slack_ns", f"{locked_slack(setup):.4f}"),
+        ("hold_slack_ns", f"{locked_slack(hold):.4f}"),
         ("violations", f"{violations}"),
         ("derate_pct", f"{round(derate, 6):g}"),
     ]
-    figures += [(f"setup_slack_{corner}_ns", f"{setup[corner]:.4f}") for corner in (*CORNERS, COLD_CORNER)]
+    figures += [(f"setup_slack_{corner}_ns", f"{setup[corner]:.4f}") for corner in CORNERS]
     figures += [(f"hold_slack_{corner}_ns", f"{hold[corner]:.4f}") for corner in CORNERS]
     figures += [
         ("cells", f"{cells}"),
         ("area_um2", f"{area:.0f}"),
         ("core_area_um2", f"{core:.0f}"),
+    ]
+    figures += [(f"cells_{kind}", f"{count}") for kind, count in kinds.items()]
+    figures += [
         ("logic_power_mw", f"{power['locked']:.3f}"),
         ("logic_energy_pj", f"{energy_pj(power['locked']):.3f}"),
         ("training_power_mw", f"{power['training']:.3f}"),
+        ("failed_power_mw", f"{failed:.3f}"),
         ("vectorless_power_mw", f"{vectorless:.3f}"),
         ("power_mw", f"{vectorless:.3f}"),
         ("power_vdd_v", "1.80"),
         ("power_temp_c", "25"),
         ("power_input_activity", "0.1"),
         ("lock_cycle", f"{lock // EDGES_PER_CYCLE}"),
+        ("failed_cycle", f"{failure // EDGES_PER_CYCLE}"),
         ("replay_s", f"{replay_s:.0f}"),
-        ("power_cpu_s", f"{power_cpu:.0f}"),
+        ("power_cpu_s", f"{failed_start - power_start:.0f}"),
+        ("failed_power_cpu_s", f"{power_end - failed_start:.0f}"),
         ("wall_s", f"{wall:.0f}"),
         ("cpu_s", f"{cpu:.0f}"),
         ("flow_cpu_min", f"{cpu / 60:.1f}"),
     ]
+    figures += [(f"cpu_{stage}_min", f"{seconds / 60:.2f}") for stage, seconds in stages.items()]
     for name, value in figures:
         print(f"{name} = {value}")
     return 0

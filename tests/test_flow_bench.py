@@ -19,8 +19,8 @@ def case(name):
 
 def test_setup_worse_at_slow_hold_worse_at_fast():
     text = case("corners_slow_setup_fast_hold.rpt")
-    assert flow_bench.corner_slacks(text, "setup") == {"slow": 0.412, "fast": 1.3}
-    assert flow_bench.corner_slacks(text, "hold") == {"slow": 0.15, "fast": 0.09}
+    assert flow_bench.corner_slacks(text, "setup") == {"slow": 0.412, "fast": 1.3, "ss_n40c": 0.635}
+    assert flow_bench.corner_slacks(text, "hold") == {"slow": 0.15, "fast": 0.09, "ss_n40c": 0.21}
     assert flow_bench.worst_slack(text, "setup") == pytest.approx(0.412)
     assert flow_bench.worst_slack(text, "hold") == pytest.approx(0.09)
 
@@ -112,6 +112,18 @@ def test_garbled_cell_usage_raises():
         flow_bench.logic_cells(case("final_report_garbled.log"))
 
 
+def test_cells_by_kind():
+    kinds = flow_bench.cell_kinds(case("final_report.log"))
+    assert kinds == {"antenna": 4, "clock_buffer": 175, "timing_repair_buffer": 3300, "inverter": 320,
+                     "clock_inverter": 78, "sequential": 1138, "multi_input_combinational": 8035}
+    assert sum(kinds.values()) == flow_bench.logic_cells(case("final_report.log"))[0]
+
+
+def test_garbled_cells_by_kind_raises():
+    with pytest.raises(ReportError, match="Sequential"):
+        flow_bench.cell_kinds(case("final_report_garbled.log"))
+
+
 def test_core_area_from_metrics():
     assert flow_bench.core_area(case("final_metrics.json")) == pytest.approx(217378.5)
 
@@ -130,44 +142,96 @@ def test_garbled_power_raises():
         flow_bench.total_power_mw(case("power_garbled.rpt"))
 
 
-# setup at the cold corner
+# the ss_n40c corner
 
 def test_cold_corner_worst():
-    slacks = flow_bench.setup_slacks(case("corners_slow_setup_fast_hold.rpt"), case("corners_cold_worst.rpt"))
-    assert slacks == {"slow": 0.412, "fast": 1.3, "ss_n40c": 0.286}
-    assert min(slacks.values()) == pytest.approx(0.286)
+    text = case("corners_cold_worst.rpt")
+    setup = flow_bench.corner_slacks(text, "setup")
+    assert setup == {"slow": 0.412, "fast": 1.3, "ss_n40c": 0.286}
+    assert flow_bench.worst_slack(text, "setup") == pytest.approx(0.286)
+    assert flow_bench.corner_slacks(text, "hold")["ss_n40c"] == pytest.approx(0.041)
 
 
 def test_slow_corner_worst_beside_cold():
-    slacks = flow_bench.setup_slacks(case("corners_slow_setup_fast_hold.rpt"), case("corners_cold_best.rpt"))
+    slacks = flow_bench.corner_slacks(case("corners_cold_best.rpt"), "setup")
     assert min(slacks, key=slacks.get) == "slow"
     assert min(slacks.values()) == pytest.approx(0.412)
 
 
 def test_fast_corner_worst_beside_cold():
-    slacks = flow_bench.setup_slacks(case("corners_fast_setup_slow_hold.rpt"), case("corners_cold_best.rpt"))
+    slacks = flow_bench.corner_slacks(case("corners_fast_setup_slow_hold.rpt"), "setup")
     assert min(slacks, key=slacks.get) == "fast"
     assert min(slacks.values()) == pytest.approx(0.325)
 
 
-def test_flow_slack_leaves_out_a_worse_cold_corner():
-    slacks = flow_bench.setup_slacks(case("corners_slow_setup_fast_hold.rpt"), case("corners_cold_worst.rpt"))
-    assert flow_bench.flow_setup_slack(slacks) == pytest.approx(0.412)
+def test_locked_slack_leaves_out_a_worse_cold_corner():
+    text = case("corners_cold_worst.rpt")
+    assert flow_bench.locked_slack(flow_bench.corner_slacks(text, "setup")) == pytest.approx(0.412)
+    assert flow_bench.locked_slack(flow_bench.corner_slacks(text, "hold")) == pytest.approx(0.09)
 
 
-def test_flow_slack_picks_the_worse_flow_corner():
-    assert flow_bench.flow_setup_slack({"slow": -0.2, "fast": 0.3, "ss_n40c": 0.5}) == pytest.approx(-0.2)
-    assert flow_bench.flow_setup_slack({"slow": 0.3, "fast": -0.2, "ss_n40c": 0.5}) == pytest.approx(-0.2)
+def test_locked_slack_picks_the_worse_of_slow_and_fast():
+    assert flow_bench.locked_slack({"slow": -0.2, "fast": 0.3, "ss_n40c": 0.5}) == pytest.approx(-0.2)
+    assert flow_bench.locked_slack({"slow": 0.3, "fast": -0.2, "ss_n40c": 0.5}) == pytest.approx(-0.2)
 
 
 def test_missing_cold_corner_raises():
     with pytest.raises(ReportError, match="ss_n40c report_checks -path_delay max"):
-        flow_bench.setup_slacks(case("corners_slow_setup_fast_hold.rpt"), case("corners_slow_setup_fast_hold.rpt"))
+        flow_bench.corner_slacks(case("corners_missing_cold.rpt"), "setup")
 
 
 def test_garbled_cold_corner_raises():
     with pytest.raises(ReportError, match="0.63.50"):
-        flow_bench.setup_slacks(case("corners_slow_setup_fast_hold.rpt"), case("corners_cold_garbled.rpt"))
+        flow_bench.corner_slacks(case("corners_cold_garbled.rpt"), "setup")
+
+
+# CPU time by step
+
+def test_step_cpu_is_user_and_system():
+    assert flow_bench.step_cpu_s(case("step_cts.log"), "4_1_cts.log") == pytest.approx(47.84)
+
+
+def test_step_without_time_line_raises():
+    with pytest.raises(ReportError, match="5_2_route.log: 0 CPU time lines"):
+        flow_bench.step_cpu_s(case("step_crashed.log"), "5_2_route.log")
+
+
+def step_logs():
+    text = case("step_cts.log")
+    return {name: text for name in ("1_2_yosys.log", "2_1_floorplan.log", "3_3_place_gp.log", "4_1_cts.log",
+                                    "5_1_grt.log", "5_2_route.log", "5_3_fillcell.log", "6_report.log")}
+
+
+def test_cpu_summed_by_stage():
+    logs = step_logs()
+    logs["5_2_route.log"] = case("step_cts.log").replace("user 39.08 sys 8.76", "user 600.5 sys 9.5")
+    logs["3_4_place_resized.log"] = case("step_cts.log").replace("user 39.08 sys 8.76", "user 1.5 sys 0.5")
+    stages = flow_bench.stage_cpu_s(logs)
+    assert stages["detailed_route"] == pytest.approx(610.0)
+    assert stages["global_route"] == pytest.approx(47.84)
+    assert stages["place"] == pytest.approx(49.84)
+    assert sum(stages.values()) == pytest.approx(7 * 47.84 + 610.0 + 2.0)
+
+
+def test_log_of_no_step_raises():
+    logs = step_logs()
+    logs["7_signoff.log"] = case("step_cts.log")
+    with pytest.raises(ReportError, match="7_signoff.log belongs to no step"):
+        flow_bench.stage_cpu_s(logs)
+
+
+def test_missing_stage_raises():
+    logs = step_logs()
+    del logs["5_2_route.log"]
+    with pytest.raises(ReportError, match="no flow log of detailed_route"):
+        flow_bench.stage_cpu_s(logs)
+
+
+def test_crashed_step_raises():
+    logs = step_logs()
+    logs["5_2_route.log"] = case("step_crashed.log")
+    with pytest.raises(ReportError, match="5_2_route.log"):
+        flow_bench.stage_cpu_s(logs)
 
 
 # power from switching activity
@@ -254,6 +318,25 @@ def test_unknown_input_in_recording_raises():
 def test_short_recording_line_raises():
     with pytest.raises(ReportError, match="line 3"):
         recording("record_short_line.txt")
+
+
+def test_failure_seen_in_a_status_read():
+    stimulus, outputs = recording("record_failed.txt")
+    assert flow_bench.failure_line(stimulus, outputs) == 10
+
+
+def test_stale_read_after_the_address_returns_is_not_a_failure():
+    stimulus, outputs = recording("record_failed.txt")
+    for index in (10, 11, 12):
+        outputs[index] = (outputs[index][0], "0034", *outputs[index][2:])
+    with pytest.raises(ReportError, match="never failed"):
+        flow_bench.failure_line(stimulus, outputs)
+
+
+def test_recording_without_failure_raises():
+    stimulus, outputs = recording("record.txt")
+    with pytest.raises(ReportError, match="never failed"):
+        flow_bench.failure_line(stimulus, outputs)
 
 
 def test_replay_equal_to_recording():
