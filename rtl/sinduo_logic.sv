@@ -79,6 +79,7 @@ module sinduo_logic #(
   logic [15:0] errors_q;
   logic [6:0]  idac_q, thh_q, thl_q;
   logic [7:0]  thm_q;
+  logic        sequencer_mute, mute_q;
   logic        locked_q;
   logic [5:0]  error_count_q;
 
@@ -179,7 +180,7 @@ module sinduo_logic #(
     .idac           (sequencer_idac),
     .bw,
     .vga,
-    .mute,
+    .mute           (sequencer_mute),
     .thh            (sequencer_thh),
     .thl            (sequencer_thl),
     .thm            (sequencer_thm),
@@ -235,18 +236,21 @@ module sinduo_logic #(
 
   // shared lane codes
   // the threshold DACs and idac take ck100 at the port, ahead of this logic's clock tree, so the
-  // codes that pass the owner mux and the thm sign conversion leave from flops
+  // codes that pass the owner mux and the thm sign conversion leave from flops. mute leaves from
+  // a ck100 flop too, because from the gated training clock it missed setup at ss_n40C_1v60
   always_ff @(posedge ck100 or negedge rst100_n) begin
     if (!rst100_n) begin
       idac_q <= '0;
       thh_q  <= '0;
       thl_q  <= '0;
       thm_q  <= '0;
+      mute_q <= 1'b1;
     end else begin
       idac_q <= locked ? tracker_idac : sequencer_idac;
       thh_q  <= locked ? tracker_thh : sequencer_thh;
       thl_q  <= locked ? tracker_thl : sequencer_thl;
       thm_q  <= locked ? tracker_thm : sequencer_thm;
+      mute_q <= sequencer_mute;
     end
   end
 
@@ -254,6 +258,7 @@ module sinduo_logic #(
   assign thh        = thh_q;
   assign thl        = thl_q;
   assign thm        = thm_q;
+  assign mute       = mute_q;
   assign word_valid = locked && !signal_lost;
   // tracking step with no eye while the signal is lost
   assign cause      = (locked && signal_lost) ? 8'h94 : sequencer_cause;
