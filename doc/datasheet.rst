@@ -370,11 +370,11 @@ The logic (``rtl/sinduo_logic.sv``) takes ``d``, ``mon``, ``ck200``, ``ck100`` a
    * - 0x01
      - status
      - ro
-     - [3:0] state, [11:4] cause, [12] locked, [13] ``word_valid``, [14] signal lost
+     - [3:0] state, [11:4] cause, [12] locked, [13] ``word_valid``, [14] signal lost, [15] tracking lost (held until training restarts)
    * - 0x02
      - bw_target
      - rw
-     - second post-cursor fraction that the bandwidth step aims at, unsigned Q0.8, reset value 32 (0.125)
+     - second post-cursor fraction that the bandwidth step aims at, unsigned Q0.8, reset value 30 (0.117). It runs on the training clock, which is enabled for the cycle of a write, so a value written while locked or failed is kept
    * - 0x03
      - front
      - ro
@@ -406,9 +406,9 @@ The logic (``rtl/sinduo_logic.sv``) takes ``d``, ``mon``, ``ck200``, ``ck100`` a
    * - 0x18 to 0x1f
      - h2_fraction
      - ro
-     - [7:0] second post-cursor fraction measured at bw 0 to 7, unsigned Q0.8, 0xff where none was measured in this training. [8] valid, set where a fraction was measured. [9] full scale, set where the top level's median reached the monitor's full scale at that code. Only a valid code is ever chosen
+     - [7:0] second post-cursor fraction measured at bw 0 to 7, unsigned Q0.8, 0xff where none was measured in this training. [8] valid, set where a fraction was measured. [9] full scale, set where the bottom level lay at or beyond the monitor's negative full scale, where a crossing of the bottom level was not found within 16 idac codes of the dc code, or where the middle level did not reach the bottom level's code within the idac range. Only a valid code is ever chosen
 
-The reset value of ``bw_target``, 32 (0.125), lies between the fractions that the typical parameter set gives at bw 4 and bw 5 at vga 1 (0.155 at 0.755 GHz and 0.086 at 0.872 GHz), about 0.81 GHz by interpolation. It was 35 (about 0.79 GHz), which at ff and −40 °C kept bw 3 at 0.66 GHz, below the bandwidth window, with the TIA's gain held by its loop. The typical set comes from the ``params`` bench at tt on commit da475ba, whose TIA held its gain at 1.875 with a bank of 11.3 and 71 µm.
+The reset value of ``bw_target``, 30 (0.117), is the fraction that the typical parameter set gives at 0.8 GHz at vga 1, interpolated between bw 4 (0.162 at 0.724 GHz) and bw 5 (0.094 at 0.839 GHz). A target taken at a code rather than at 0.8 GHz keeps that code wherever the fractions move a little, and the former value 35, the fraction at bw 4, kept bw 3 at 0.66 GHz at ff and −40 °C. The typical set comes from the ``params`` bench at tt with the extracted TIA and the front end's dc transfers (``make cases``).
 
 Training sequence
 ^^^^^^^^^^^^^^^^^
@@ -440,8 +440,8 @@ Training starts when reset is released and stops at the first failure with a cau
      - 9,472
    * - 5
      - bandwidth
-     - at every bw code, dc and centre again, then the top level's median split by the previous decoded bit. The code whose fraction is nearest ``bw_target`` is kept, from the codes up to the first one whose fraction is below the target. A front end that peaks at its top codes rings back into the second post-cursor there, which at ss and −40 °C gave bw 7 a fraction equal to the target while bw 2 to 6 read 0.
-     - 88,832
+     - at every bw code, dc and centre again, then the second post-cursor in idac codes, described below. The code whose fraction is nearest ``bw_target`` is kept, from the codes up to the first one whose fraction is below the target. A front end that peaks at its top codes rings back into the second post-cursor there, which at ss and −40 °C gave bw 7 a fraction equal to the target while bw 2 to 6 read 0.
+     - 99,584
    * - 6
      - outer check
      - dc and centre at the final codes, outer levels within 110 monitor codes. While they are not, vga steps down by one code and the check repeats, because the bandwidth step's larger feedback resistors can raise the gain past the range
@@ -459,7 +459,11 @@ Training starts when reset is released and stops at the first failure with a cau
      - ``word_valid`` high, tracking runs
      -
 
-A measurement costs its window W plus V = ``SETTLE`` + 4 cycles. The longest good run of each step is 9 (6 (128 + V) + 2) cycles for offset, 9 (127 + V) + 2 for dc, 128 (16 + V) + 2 for centre, 4 (64 (16 + V) + 2) for gain, 8 (dc + centre + 15 (254 + V) + 16) + 8 for bandwidth, dc + centre for the outer check, 321 (64 + V) + 4 for threshold and 2^16 + ``SETTLE`` + 2 for prbs. The time-out is ⌊1.25 run / 256⌋ + 2 ticks of 256 cycles (⌊2 run / 256⌋ + 2 for prbs). The step timer counts the ticks of the training cycle counter, so a time-out fires between one tick before and the end of its limit, and the table gives the end.
+A measurement costs its window W plus V = ``SETTLE`` + 4 cycles. The longest good run of each step is 9 (6 (128 + V) + 2) cycles for offset, 9 (127 + V) + 2 for dc, 128 (16 + V) + 2 for centre, 4 (64 (16 + V) + 2) for gain, 8 (dc + centre + 19 (255 + V) + 16) + 8 for bandwidth, dc + centre for the outer check, 321 (64 + V) + 4 for threshold and 2^16 + ``SETTLE`` + 2 for prbs. The time-out is ⌊1.25 run / 256⌋ + 2 ticks of 256 cycles (⌊2 run / 256⌋ + 2 for prbs). The step timer counts the ticks of the training cycle counter, so a time-out fires between one tick before and the end of its limit, and the table gives the end.
+
+The bandwidth step measures the second post-cursor in idac codes, so that the front end's compression of its outer levels cancels. The monitor is set to the bottom level's code from the sweep, and the bottom level's samples are split by the previous decoded bit into the half that follows a bottom level and the half that follows a middle one. A bisection of idac within 16 codes of the dc code finds, for each half, the code at which half of its samples lie above the monitor, and a bisection between 0 and the dc code finds the code at which the whole middle level does. Because the monitor trips at one point of a monotonic transfer, the codes differ by the photocurrent between those levels whatever the transfer's shape. The fraction is the difference of the two bottom crossings over the distance from the middle crossing to their mean, 256 h2 over the level spacing, from the fraction divider. All three searches take the first code above the monitor, so the half-code bias cancels. Resolution is one idac code, about 1/39 of the spacing at 40 µApp. The measurement relies on decoded bits while idac moves the middle level by about the second post-cursor, so a code whose eye is smaller than that (bw 0 and 1 at 40 µApp on the typical set) reads no meaningful fraction. Those codes lie far above the target and are passed over.
+
+A measurement of the sequencer ends only on the done of the window that it started. The sequencer refuses a done in the cycle of its own start, and the meter drops the done of a window that a new start cuts short, so a restart while locked never takes the tracker's counts. A failure or a restart drops the meter's start on the edge that enters the failed state, so the meter's count clock stops at the end of the window in flight. A check in simulation stops any run of the logic in which a measurement ends otherwise.
 
 The PRBS checker predicts each bit from x^7 + x^6 + 1 and also flags a run of more than seven ones or six zeros, so a constant stream never passes. A failed training leaves state 15 with ``word_valid`` low. The cause is the failing step in bits [7:4] and the reason in bits [3:0].
 
@@ -491,7 +495,9 @@ The PRBS checker predicts each bit from x^7 + x^6 + 1 and also flags a run of mo
 Tracking
 ^^^^^^^^
 
-After lock the monitor probes the four edges of the two eyes in turn, one edge each period of 2^8 words, at one code either side of the edge. Every measurement is conditioned on decoded bits only, middle-level samples (d = 1) for the edges of the middle level and outer samples (d = 0) for the outer levels, and is compared with the plateau of the same fraction measured at the eye centre in the periods before and after. An edge moves only when those windows hold at least 64 samples of the edge's own level and the two plateaus agree. A data threshold moves by at most one code every four periods, and only while both edges of its eye were last measured on enough samples. The precoded sequence is never rebuilt, so either precoder state and any single error are tracked alike. Twice a round of twelve periods a dc window counts the monitor's ones among middle samples at the middle of the middle band. When two counted windows in a row find the middle level off by more than 1/8 of the middle count on the same side, idac steps by one code, at most one code every six periods. A window counts only when it and both plateaus around it hold at least 64 middle samples that agree within 8, and it is held while almost every middle sample falls on one side (a repeated word) unless the thresholds have already moved four codes that way since lock. The loop keeps the middle level at the trip point while the front end's dc output drifts with temperature. When no middle sample arrives in any channel for a period, status bit 14 is set, ``word_valid`` falls and every code is held. Both recover without retraining when the signal returns.
+After lock the monitor probes the four edges of the two eyes in turn, one edge each period of 2^8 words, at one code either side of the edge. Every measurement is conditioned on decoded bits only, middle-level samples (d = 1) for the edges of the middle level and outer samples (d = 0) for the outer levels, and is compared with the plateau of the same fraction measured at the eye centre in the periods before and after. An edge moves only when the two plateaus around its probe hold at least 64 samples of the edge's own level and agree. A data threshold moves by at most one code every four periods, and only while both edges of its eye were last measured on enough samples. The precoded sequence is never rebuilt, so either precoder state and any single error are tracked alike. Twice a round of twelve periods a dc window counts the monitor's ones among middle samples at the middle of the middle band. When two counted windows in a row find the middle level off by more than 1/8 of the middle count on the same side, idac steps by one code, at most one code every six periods. A window counts only when it and both plateaus around it hold at least 64 middle samples that agree within 8, and it is held while almost every middle sample falls on one side (a repeated word) unless the thresholds have already moved four codes that way since lock. The loop keeps the middle level at the trip point while the front end's dc output drifts with temperature. When no middle sample arrives in any channel for a period, status bit 14 is set, ``word_valid`` falls and every code is held. Both recover without retraining when the signal returns.
+
+An edge whose inner probe finds less than half of its level's samples on the outer side of the probe, while both plateaus around the probe hold at least 64 samples of that level, has been overtaken by its level. This happens when the light or the dc moves faster than an edge follows, one code a round of 3,072 words. Such an edge moves 8 codes toward its eye centre instead of one, and only with 10 codes of eye beside it. When the inner probe of the same edge misses its level at two visits in a row, two rounds or 6,144 words, status bit 15 is set. It holds until training restarts, and tracking continues while it is set. A fall of the light by 3 dB over 49,152 words is followed without error and without the flag (logic bench, typical set). A step of 3 dB in either direction moves the dc by more than the eye at 10 dB extinction ratio, so it cannot be tracked: in the logic bench it is flagged about 1.6 to 2.1 rounds after the step, and training restarted through register 0x00 relocks.
 
 Logic implementation
 --------------------
