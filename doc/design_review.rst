@@ -188,7 +188,7 @@ A reading of the built training logic, its bench and its flow, with a per-module
      - A restart while locked switched the shared meter to the sequencer without ending the tracker's window. A window ending 9 or 10 cycles later fed the offset step data taken with light on and the VGA unmuted.
      - medium
      - A new start drops the done of the window it cuts short, and the sequencer accepts only a window started after its own request.
-     - The logic case ``restart_while_locked`` (window ends 9 and 10 cycles after the request and one far phase, trims against the model and the time of the first decision).
+     - The logic case ``restart_while_locked`` (window ends 8 to 12 cycles after the request and one far phase, trims against the model and the time of the first decision), and ``restart_at_every_window_phase`` (finding 45).
    * - 26
      - ``constant_stream_never_passes`` failed in the centre step and passed without the checker's run-length terms, every clean-failure case accepted any cause, and the second post-cursor check accepted 0xff, which the logic wrote for five reasons.
      - medium
@@ -208,7 +208,7 @@ A reading of the built training logic, its bench and its flow, with a per-module
      - The logic was timed at 100 °C and never at slow and cold, where the supply is low and temperature inversion slows the cells.
      - low
      - Setup slack is also reported at ``ss_n40C_1v60``, and the datasheet says how 125 °C is covered.
-     - The ``flow`` bench, which prints −0.74 ns at ``ss_n40C_1v60``, listed in ``signoff/pending``.
+     - The ``flow`` bench, whose setup slack at ``ss_n40C_1v60`` is held at 0 ns or more by the project row ``flow_setup_slack_ss_n40c`` (finding 44).
    * - 30
      - The link's BER, sensitivity and ramp ran on a linear front end. The link built no level table and the ramp's conditions dropped any, so the tt model eye was 130.5 mV against the lane's 120.6, and one soft limit fitted at bw 3 and vga 3 compressed a 196 mV outer level by 1.4 %.
      - high
@@ -249,6 +249,31 @@ A reading of the built training logic, its bench and its flow, with a per-module
      - medium
      - A known-answer test for each: a pulse with both a main-cursor and a second post-cursor slope, the exact band and vector name in both decks that run .noise, a statistical-eye sensitivity in closed form, and a pulse with a second post-cursor.
      - The unit tests ``test_slope_spread_adds_to_the_main_cursor_slope``, ``test_noise_band_and_vector_exact`` of the front-end and ramp decks, and ``test_sensitivity_known_answer`` and ``test_both_values_of_the_older_bit_weigh_alike`` of the statistical eye, each run against its mutation on a copy outside CI, where each failed.
+   * - 39
+     - Every bench trained the logic on a linear front end with a soft limit and judged on the transistors or on the front end's dc transfer. Trained on the transfer, the bandwidth step kept bw 3 at tt and bw 2 at ff against bw 4, because the top level's split by the previous bit compresses with the level, and the budget gave 1.4e-5 at 40 µApp at ff.
+     - high
+     - The front-end deck of every bench sweeps the dc transfer at bw 3 and every gain code about the balanced idac before training, and the lane, trim, link and ramp train on it. The bandwidth step measures the second post-cursor in idac codes with the monitor as a null detector at one output level, so the compression cancels, and ``bw_target`` is the typical set's fraction at 0.8 GHz. On the typical set with its transfer at 80 µApp, where the outer levels sit at 0.82 of the linear ones, the former step kept bw 2 (0.45 GHz) and the present one bw 5, the code of the same set without the transfer.
+     - The logic case ``bandwidth_code_on_compressing_front_end``, and ``lane``, ``trim`` and ``link`` with its ramp at every corner of their rows, each trained on the transfer.
+   * - 44
+     - The routed logic missed setup at ``ss_n40C_1v60`` by 0.74 ns, a corner that the flow timed but did not repair, and several path families lay within about 1 ns of each other there.
+     - medium
+     - The flow repairs ``ss_n40C_1v60`` as a third corner and times each corner after routing with its own Liberty alone. The sequencer decides its bandwidth-step searches a cycle after their bounds are registered, the tracker's schedule is kept as plain bits, and ``mute`` leaves from a ``ck100`` flop of the top level as the other lane codes do, because from the gated training clock it was the one path that still missed. No path is multicycled. A routed run of the merged logic met the corner by 1 ps (``flow`` bench, routed layout).
+     - The project row ``flow_setup_slack_ss_n40c`` on the ``flow`` bench.
+   * - 45
+     - With the meter changed so that a new start no longer drops the done of the window it cuts short, ``restart_while_locked`` still passed, while a restart 11 cycles before a window's end took the tracker's counts.
+     - medium
+     - A check in simulation stops every run of the logic in which a measuring state of the sequencer leaves on anything but the done of a window that it started, exactly its window's length after its own start. A bench of the logic on zero input restarts training at each of the 256 phases of the tracker period, and the closed-loop case restarts 8 to 12 cycles before a window's end.
+     - The logic cases ``restart_at_every_window_phase`` and ``restart_while_locked``, and the planted fault ``density_meter_keeps_cut_done``, which both cases catch through the logic bench's failures.
+   * - 46
+     - A time-out left the meter's start set inside the stopped training clock, so the meter reloaded and the tracker's judgement clock ran on every cycle of a failed lane. ``bw_target`` sat on the ungated clock.
+     - low
+     - A failure or a restart clears the meter's start. The judgement clock follows the training clock's enable until the tracker runs. ``bw_target`` runs on the training clock, which is enabled for the cycle of a write. A failed lane's logic now draws 2.21 mW against 3.34 mW before and 2.79 mW after lock (``flow`` bench, routed layout, replay of a dark training).
+     - The logic cases ``timeout_stops_meter_and_clocks`` (a time-out at each cycle of a measurement) and ``bw_target_written_while_training_stopped``, and the ``flow`` bench's power of a failed lane.
+   * - 47
+     - After lock at tt, with the light falling by 3 dB faster than an edge can follow, the outer edges stopped finding their levels, froze for good and left the thresholds inside a shrinking eye, with 110,684 errors in 2,097,152 bits and nothing flagged.
+     - medium
+     - Only the two plateaus around a probe decide whether a level is present. An edge whose inner probe finds less than half of its level on the outer side moves 8 codes toward its eye centre, and two such visits of the same edge in a row set status bit 15, which holds until training restarts. A step of 3 dB moves the dc by more than the eye and is flagged, then recovered by a restart.
+     - The logic cases ``light_ramped_down_after_lock`` (no error, no flag) and ``light_stepped_down_and_up`` (flagged within 5 rounds, relocked after a restart).
 
 Findings on the front end over process, supply and temperature
 --------------------------------------------------------------
