@@ -229,6 +229,11 @@ A reading of the built training logic, its bench and its flow, with a per-module
      - medium
      - The datasheet gives the model's sensitivity at 1e-12 and the highest OMA at which the lane ran without error at each corner, with the dynamic range, beside the trainable range.
      - ``link`` at every corner and the lane runs at 60 µApp outside CI.
+   * - 39
+     - Every bench trained the logic on a linear front end with a soft limit and judged on the transistors or on the front end's dc transfer. Trained on the transfer, the bandwidth step kept bw 3 at tt and bw 2 at ff against bw 4, because the top level's split by the previous bit compresses with the level, and the budget gave 1.4e-5 at 40 µApp at ff.
+     - high
+     - The front-end deck of every bench sweeps the dc transfer at bw 3 and every gain code about the balanced idac before training, and the lane, trim, link and ramp train on it. The bandwidth step measures the second post-cursor in idac codes with the monitor as a null detector at one output level, so the compression cancels, and ``bw_target`` is the typical set's fraction at 0.8 GHz. On the typical set with its transfer at 80 µApp, where the outer levels sit at 0.82 of the linear ones, the former step kept bw 2 (0.45 GHz) and the present one bw 5, the code of the same set without the transfer.
+     - The logic case ``bandwidth_code_on_compressing_front_end``, and ``lane``, ``trim`` and ``link`` with its ramp at every corner of their rows, each trained on the transfer.
    * - 40
      - Away from 40 µApp every threshold rounds to the DAC grid, so the estimate rises by about 2.5 times within one step and crosses 1e-12 more than once. The bisection stopped at the first crossing it met. At tt it gave 17.16 µApp, while 17.60 and 17.95 µApp still missed the target, and every point met it only from 17.96 µApp, 4.6 % higher.
      - medium
@@ -249,11 +254,6 @@ A reading of the built training logic, its bench and its flow, with a per-module
      - medium
      - A known-answer test for each: a pulse with both a main-cursor and a second post-cursor slope, the exact band and vector name in both decks that run .noise, a statistical-eye sensitivity in closed form, and a pulse with a second post-cursor.
      - The unit tests ``test_slope_spread_adds_to_the_main_cursor_slope``, ``test_noise_band_and_vector_exact`` of the front-end and ramp decks, and ``test_sensitivity_known_answer`` and ``test_both_values_of_the_older_bit_weigh_alike`` of the statistical eye, each run against its mutation on a copy outside CI, where each failed.
-   * - 39
-     - Every bench trained the logic on a linear front end with a soft limit and judged on the transistors or on the front end's dc transfer. Trained on the transfer, the bandwidth step kept bw 3 at tt and bw 2 at ff against bw 4, because the top level's split by the previous bit compresses with the level, and the budget gave 1.4e-5 at 40 µApp at ff.
-     - high
-     - The front-end deck of every bench sweeps the dc transfer at bw 3 and every gain code about the balanced idac before training, and the lane, trim, link and ramp train on it. The bandwidth step measures the second post-cursor in idac codes with the monitor as a null detector at one output level, so the compression cancels, and ``bw_target`` is the typical set's fraction at 0.8 GHz. On the typical set with its transfer at 80 µApp, where the outer levels sit at 0.82 of the linear ones, the former step kept bw 2 (0.45 GHz) and the present one bw 5, the code of the same set without the transfer.
-     - The logic case ``bandwidth_code_on_compressing_front_end``, and ``lane``, ``trim`` and ``link`` with its ramp at every corner of their rows, each trained on the transfer.
    * - 44
      - The routed logic missed setup at ``ss_n40C_1v60`` by 0.74 ns, a corner that the flow timed but did not repair, and several path families lay within about 1 ns of each other there.
      - medium
