@@ -168,7 +168,7 @@ The TIA layout and its place in the lane were reviewed after the first clean-clo
 Findings on the built logic and link model
 ------------------------------------------
 
-A reading of the built training logic, its bench and its flow, with a per-module synthesis and a gate-level run after lock, found faults 24 to 29 below, and a reading of the link model with runs of the budget and the project's tt decks found 30 to 33. A second reading of the link model found 40 to 43. They carry the numbers of the review of the whole built receiver. Its findings on the front end follow in the next section.
+A reading of the built training logic, its bench and its flow, with a per-module synthesis and a gate-level run after lock, found faults 24 to 29 below, and a reading of the link model with runs of the budget and the project's tt decks found 30 to 33. A second reading of the link model found 40 to 43, and a reading of the lean logic and its flow, with runs of the logic around the typical model, found 39 and 44 to 47. They carry the numbers of the review of the whole built receiver. Its findings on the front end follow in the next section.
 
 .. list-table::
    :header-rows: 1
