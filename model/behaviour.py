@@ -433,9 +433,9 @@ def transfer_law(params, bw, vga):
     gains' transimpedance at the transfer's bw. At ff, scaled from bw 3 and vga 2, it came
     within 5 mV of the own transfers of bw 0, 4 and 7 and within 1.5 mV of vga 0 and 1 over
     30 uA either way, and within 12 mV of vga 3, whose outer levels reach 240 mV. At tt with
-    the VGA on its constant-gm bias the same scaling from bw 3 and vga 1 missed vga 0 by
-    5.5 mV but vga 2 and 3 by 98 and 363 mV, so the parameter set carries a transfer at
-    every gain code. None where no transfer is measured.
+    the VGA on its constant-gm bias bw 3 still served bw 4 within 0.6 mV at vga 1, but the
+    scaling from vga 1 missed vga 0 by 5.5 mV and vga 2 and 3 by 98 and 363 mV, so the
+    parameter set carries a transfer at every gain code. None where no transfer is measured.
     """
     afe = params["afe"]
     transfers = afe.get("transfer")
