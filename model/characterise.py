@@ -354,7 +354,8 @@ def dc_transfers(env):
 # points missed the steep middle of the ff transfer by 9 % in slope
 TRANSFER_STEP = 4e-6
 TRANSFER_POINTS = 21
-TRANSFER_HOLD = 8e-9
+# at ss the step at vga 3 still moved 6 mV over the second half of an 8 ns hold, 2.1 mV over 16 ns
+TRANSFER_HOLD = 16e-9
 TRANSFER_EDGE = 1e-9
 TRANSFER_SETTLE_V = 4e-3
 # one transfer serves every bw code of its gain (behaviour.transfer_law), so the gain codes that
@@ -377,7 +378,7 @@ def transfer_sweep(label, bw, vga, centre, vdd):
 
     Under the sign-off's start-up file a dc sweep solved every point from scratch, at about
     1.4 CPU s a point in the front-end deck, so the steps run as one staircase transient
-    instead, about 5 CPU s a code. At tt it came within 1.4 mV of the dc sweep.
+    instead, about 9 CPU s a code at ss. At tt it came within 1.4 mV of the dc sweep.
     """
     currents = centre + transfer_steps()
     period = TRANSFER_HOLD + TRANSFER_EDGE

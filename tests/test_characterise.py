@@ -388,12 +388,12 @@ def test_transfer_sweep_about_its_centre():
     lines = "\n".join(characterise.transfer_sweep("3_1", 3, 1, 27e-6, 1.8)).splitlines()
     corners = sweep_steps(lines)
 
-    # 40 uA either way in 4 uA steps, each held 8 ns and reached in 1 ns
+    # 40 uA either way in 4 uA steps, each held 16 ns and reached in 1 ns
     assert len(corners) == 42
     assert [current for _, current in corners[::2]] == pytest.approx((27e-6 + 4e-6 * np.arange(-10, 11)).tolist())
-    assert corners[1][0] - corners[0][0] == pytest.approx(8e-9) and corners[2][0] - corners[1][0] == pytest.approx(1e-9)
-    # step 3 is read 50 ps before its hold ends and 4 ns earlier
-    assert "meas tran end3 find swept at=3.4950e-08" in lines and "meas tran mid3 find swept at=3.1000e-08" in lines
+    assert corners[1][0] - corners[0][0] == pytest.approx(16e-9) and corners[2][0] - corners[1][0] == pytest.approx(1e-9)
+    # step 3 is read 50 ps before its hold ends and 8 ns earlier
+    assert "meas tran end3 find swept at=6.6950e-08" in lines and "meas tran mid3 find swept at=5.9000e-08" in lines
     assert float(next(line for line in lines if line.startswith("tran ")).split()[2]) >= corners[-1][0]
     assert 'echo "@ transfer_3_1_20 $&end20"' in lines and 'echo "@ settle_3_1_20 $&mid20"' in lines
     assert not any("transfer_3_1_21" in line for line in lines)
