@@ -892,7 +892,8 @@ def plotted_codes():
 
 
 def front_end(env, logged=()):
-    """the dc figures and every per-code figure of the front end, from one deck"""
+    """the dc figures, the dc transfers that training runs on and every per-code figure of the front
+    end, from one deck"""
     vdd = env["vdd"]
     codes = [(bw, vga) for bw in BW_CODES for vga in VGA_CODES]
     steps = dc_steps(vdd) + balance_steps(vdd)

@@ -455,8 +455,9 @@ def condition_set(base, temp, vdd, dc, ac, drift):
     bench, while the trip points are set by the trim search at training and move little.
     Codes not measured at the condition keep the base set's figures, because the
     behavioural lane wants every code, and after training only the trained code is used.
-    A dc transfer in ac takes the place of the base set's at its code. The level table is dropped, because the ramp's sets carry a dc transfer
-    and the table was fitted against the linear response at the corner's own condition.
+    A dc transfer in ac takes the place of the base set's at its code. The level table is
+    dropped, because the ramp's sets carry a dc transfer and the table was fitted against
+    the linear response at the corner's own condition.
     """
     params = copy.deepcopy(base)
     params["afe"].pop("history", None)
