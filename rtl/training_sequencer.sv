@@ -2,7 +2,9 @@
 
 module training_sequencer #(
   parameter int unsigned SETTLE      = 8,
-  parameter int unsigned LEVEL_LIMIT = 110
+  // outer levels a sweep step and a margin inside the monitor's 127 codes; at 110 the gain step
+  // gave up vga 1 at ss, where the front end's transfer lifts the top level to 115 codes
+  parameter int unsigned LEVEL_LIMIT = 120
 ) (
   input  logic        clk,
   input  logic        rst_n,
