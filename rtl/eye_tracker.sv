@@ -53,7 +53,7 @@ module eye_tracker #(
   localparam logic signed [12:0] Follow    = 13'(DC_FOLLOW);
   localparam logic signed [12:0] Reacquire = 13'(REACQUIRE_STEP);
 
-  typedef enum logic [4:0] {
+  typedef enum logic [5:0] {
     Idle,
     OnesAgree,
     CountsAgree,
@@ -77,7 +77,17 @@ module eye_tracker #(
     SpanStart,
     SpanLow,
     Followed,
-    Apply
+    Apply,
+    UpperInner,
+    UpperOuter,
+    UpperTwice,
+    UpperCentre,
+    LowerNegate,
+    LowerInner,
+    LowerSum,
+    LowerCentre,
+    BottomNegate,
+    BottomOuter
   } step_t;
 
   logic [7:0]         period_q;
@@ -92,7 +102,7 @@ module eye_tracker #(
   logic               meter_start_d, meter_start_q;
   logic               lost_d, lost_q;
   logic [6:0]         idac_d, idac_q;
-  logic signed [7:0]  reference_d, reference_q;
+  logic signed [7:0]  reference;
   logic [1:0]         dc_last_d, dc_last_q;
 
   // schedule of twelve periods, kept as the bits that the judgement reads
@@ -115,6 +125,7 @@ module eye_tracker #(
   logic signed [11:0] total_q;
   logic [9:0]         level_q;
   logic               agree_q, above_q, below_q, spread_q, allowed_q, confirmed_q;
+  logic               thh_up_q, thh_down_q, thl_up_q, thl_down_q;
 
   logic               slot_plateau, slot_dc, slot_outer, judge_dc, threshold_period;
   logic [1:0]         slot_edge;
@@ -125,10 +136,8 @@ module eye_tracker #(
   logic signed [12:0] ones_after, count_after, source_ones, source_count;
   logic signed [12:0] total, level, margin, gap;
   logic signed [12:0] minuend, subtrahend, difference;
-  logic               negative, close;
+  logic               negative, close, below_one, above_one;
   logic               ck_judge, judge_enable;
-  logic signed [8:0]  upper_sum, lower_sum, thh_twice, low_twice;
-  logic signed [8:0]  thh_level, low_level;
   logic signed [8:0]  probe_code, probe_step;
 
   function automatic logic signed [12:0] edge_code(input logic [7:0] code);
@@ -268,6 +277,19 @@ module eye_tracker #(
       SpanStart:       begin minuend = 13'(start_thl); subtrahend = 13'(start_thh); end
       SpanLow:         begin minuend = 13'(thl_q);     subtrahend = total; end
       Followed:        begin minuend = 13'(thh_q);     subtrahend = total; end
+      // threshold moves, judged after the last step of each threshold period and applied
+      // at its end. thh against its edges and twice thh against their sum, and the
+      // same for the lower eye with thl negated
+      UpperInner:      begin minuend = 13'(thh_q);       subtrahend = edge_code(edge_q[1]); end
+      UpperOuter:      begin minuend = 13'(thh_q);       subtrahend = edge_code(edge_q[0]); end
+      UpperTwice:      begin minuend = 13'({thh_q, 1'b0}); subtrahend = edge_code(edge_q[0]); end
+      UpperCentre:     begin minuend = total;            subtrahend = edge_code(edge_q[1]); end
+      LowerNegate:     begin                             subtrahend = edge_code(edge_q[2]); end
+      LowerInner:      begin minuend = 13'(thl_q);       subtrahend = total; end
+      LowerSum:        begin minuend = total;            subtrahend = edge_code(edge_q[3]); end
+      LowerCentre:     begin minuend = 13'({thl_q, 1'b0}); subtrahend = total; end
+      BottomNegate:    begin                             subtrahend = edge_code(edge_q[3]); end
+      BottomOuter:     begin minuend = 13'(thl_q);       subtrahend = total; end
       // step of the judged edge
       Apply: begin
         minuend    = edge_code(edge_q[slot_edge]);
@@ -283,6 +305,8 @@ module eye_tracker #(
   assign difference = minuend - subtrahend;
   assign negative   = difference[12];
   assign close      = difference >= -Tolerance && difference <= Tolerance;
+  assign below_one  = difference < -13'sd1;
+  assign above_one  = difference > 13'sd1;
 
   // the judgement, the edges and the codes change only at the ends of a period, at the
   // meter's launch and result, and through the judging steps, about 20 cycles of each
@@ -304,6 +328,10 @@ module eye_tracker #(
     if (!rst_n) begin
       total_q     <= '0;
       level_q     <= '0;
+      thh_up_q    <= 1'b0;
+      thh_down_q  <= 1'b0;
+      thl_up_q    <= 1'b0;
+      thl_down_q  <= 1'b0;
       agree_q     <= 1'b0;
       above_q     <= 1'b0;
       below_q     <= 1'b0;
@@ -311,9 +339,13 @@ module eye_tracker #(
       allowed_q   <= 1'b0;
       confirmed_q <= 1'b0;
     end else if (meter_done) begin
-      agree_q   <= 1'b1;
-      spread_q  <= 1'b1;
-      allowed_q <= 1'b1;
+      agree_q    <= 1'b1;
+      spread_q   <= 1'b1;
+      allowed_q  <= 1'b1;
+      thh_up_q   <= 1'b0;
+      thh_down_q <= 1'b0;
+      thl_up_q   <= 1'b0;
+      thl_down_q <= 1'b0;
     end else begin
       unique case (step_q)
         OnesAgree, CountsAgree, MeasureAgree: agree_q <= agree_q && close;
@@ -327,6 +359,19 @@ module eye_tracker #(
         BelowMargin: below_q <= negative;
         EyeGap, OuterGap: allowed_q <= allowed_q && difference >= gap;
         Followed: confirmed_q <= above_q ? difference >= Follow : difference <= -Follow;
+        UpperInner: thh_up_q <= below_one;
+        UpperOuter: thh_down_q <= above_one;
+        UpperTwice, LowerNegate, LowerSum, BottomNegate: total_q <= 12'(difference);
+        UpperCentre: begin
+          thh_up_q   <= thh_up_q && below_one;
+          thh_down_q <= thh_down_q && above_one;
+        end
+        LowerInner: thl_down_q <= above_one;
+        LowerCentre: begin
+          thl_down_q <= thl_down_q && above_one;
+          thl_up_q   <= below_one;
+        end
+        BottomOuter: thl_up_q <= thl_up_q && below_one;
         default: ;
       endcase
     end
@@ -356,6 +401,16 @@ module eye_tracker #(
       SpanStart:       step_d = SpanLow;
       SpanLow:         step_d = Followed;
       Followed:        step_d = Apply;
+      Apply:           if (threshold_period) step_d = UpperInner; else step_d = Idle;
+      UpperInner:      step_d = UpperOuter;
+      UpperOuter:      step_d = UpperTwice;
+      UpperTwice:      step_d = UpperCentre;
+      UpperCentre:     step_d = LowerNegate;
+      LowerNegate:     step_d = LowerInner;
+      LowerInner:      step_d = LowerSum;
+      LowerSum:        step_d = LowerCentre;
+      LowerCentre:     step_d = BottomNegate;
+      BottomNegate:    step_d = BottomOuter;
       default:         step_d = Idle;
     endcase
 
@@ -391,7 +446,6 @@ module eye_tracker #(
     meter_start_d   = 1'b0;
     lost_d          = lost_q;
     idac_d          = idac_q;
-    reference_d     = reference_q;
     slot_edge_d     = slot_edge_q;
     slot_outer_d    = slot_outer_q;
     slot_plateau_d  = slot_plateau_q;
@@ -405,19 +459,13 @@ module eye_tracker #(
     measure_count_d = measure_count_q;
     before_valid_d  = before_valid_q;
     measure_valid_d = measure_valid_q;
-    upper_sum       = 9'(signed'(edge_q[0])) + 9'(signed'(edge_q[1]));
-    lower_sum       = 9'(signed'(edge_q[2])) + 9'(signed'(edge_q[3]));
-    thh_level       = 9'(thh_q);
-    low_level       = 9'sd0 - signed'(9'(thl_q));
-    thh_twice       = 2 * thh_level;
-    low_twice       = 2 * low_level;
     probe_code      = '0;
     probe_step      = '0;
 
     // monitor placement at the start of each period
     if (period_start) begin
       if (slot_dc) begin
-        thm_d = reference_q;
+        thm_d = reference;
       end else if (slot_plateau) begin
         thm_d = slot_edge[1] ? -8'(thl_q) : 8'(thh_q);
       end else begin
@@ -504,20 +552,16 @@ module eye_tracker #(
       // a threshold moves every fourth period, and only while both edges of its
       // eye were last measured on enough samples of their own levels
       if (threshold_period && !hold && upper_fresh) begin
-        if (thh_twice < upper_sum - 9'sd1 && thh_level + 9'sd1 < 9'(signed'(edge_q[1]))
-            && thh_q != 7'd127) begin
+        if (thh_up_q && thh_q != 7'd127) begin
           thh_d = thh_q + 7'd1;
-        end else if (thh_twice > upper_sum + 9'sd1 && thh_level - 9'sd1 > 9'(signed'(edge_q[0]))
-                     && thh_q != 7'd0) begin
+        end else if (thh_down_q && thh_q != 7'd0) begin
           thh_d = thh_q - 7'd1;
         end
       end
       if (threshold_period && !hold && lower_fresh) begin
-        if (low_twice < lower_sum - 9'sd1 && low_level + 9'sd1 < 9'(signed'(edge_q[2]))
-            && thl_q != 7'd0) begin
+        if (thl_down_q && thl_q != 7'd0) begin
           thl_d = thl_q - 7'd1;
-        end else if (low_twice > lower_sum + 9'sd1 && low_level - 9'sd1 > 9'(signed'(edge_q[3]))
-                     && thl_q != 7'd127) begin
+        end else if (thl_up_q && thl_q != 7'd127) begin
           thl_d = thl_q + 7'd1;
         end
       end
@@ -535,7 +579,6 @@ module eye_tracker #(
       thl_d           = start_thl;
       thm_d           = 8'(start_thh);
       idac_d          = start_idac;
-      reference_d     = 8'((9'(signed'(upper_first)) + 9'(signed'(lower_last))) >>> 1);
       slot_edge_d     = '0;
       slot_outer_d    = 1'b0;
       slot_plateau_d  = 1'b1;
@@ -549,6 +592,10 @@ module eye_tracker #(
       edge_d[3]       = lower_first;
     end
   end
+
+  // dc reference between the plateaus of the last sweep, which the sequencer holds while
+  // tracking runs because its clock stops at lock
+  assign reference = 8'((9'(signed'(upper_first)) + 9'(signed'(lower_last))) >>> 1);
 
   // period counter and traffic flags
   assign period_start = run && (period_q == 8'd0);
@@ -586,7 +633,6 @@ module eye_tracker #(
       meter_start_q   <= 1'b0;
       lost_q          <= 1'b0;
       idac_q          <= '0;
-      reference_q     <= '0;
       missed_q        <= '0;
       tracking_lost_q <= 1'b0;
       dc_last_q       <= '0;
@@ -611,7 +657,6 @@ module eye_tracker #(
       meter_start_q   <= meter_start_d;
       lost_q          <= lost_d;
       idac_q          <= idac_d;
-      reference_q     <= reference_d;
       missed_q        <= missed_d;
       tracking_lost_q <= tracking_lost_d;
       dc_last_q       <= dc_last_d;

@@ -81,6 +81,7 @@ module sinduo_logic #(
   logic [7:0]  thm_q;
   logic        locked_q;
   logic [5:0]  error_count_q;
+  logic [16:0] errors_sum;
 
   // reset release per clock
   reset_sync u_reset_100 (
@@ -268,6 +269,8 @@ module sinduo_logic #(
   assign trim_l3 = trim_l[3];
 
   // checker flags since lock, saturating
+  assign errors_sum = 17'(errors_q) + 17'(error_count_q);
+
   always_ff @(posedge ck100 or negedge rst100_n) begin
     if (!rst100_n) begin
       errors_q      <= '0;
@@ -279,8 +282,8 @@ module sinduo_logic #(
       // each word's count is added a cycle later, while it was received locked
       if (locked && !locked_q) begin
         errors_q <= '0;
-      end else if (locked && locked_q && errors_q != '1) begin
-        errors_q <= (17'(errors_q) + 17'(error_count_q) > 17'hffff) ? '1 : errors_q + 16'(error_count_q);
+      end else if (locked && locked_q) begin
+        errors_q <= errors_sum[16] ? '1 : errors_sum[15:0];
       end
     end
   end

@@ -191,7 +191,6 @@ module training_sequencer #(
   logic        side_d, side_q;
 
   // level sweep
-  logic        coarse_d, coarse_q;
   logic        upper_found_d, upper_found_q, lower_found_d, lower_found_q;
   logic        top_found_d, top_found_q, bottom_found_d, bottom_found_q;
   logic signed [7:0] upper_first_d, upper_first_q, upper_last_d, upper_last_q;
@@ -358,7 +357,6 @@ module training_sequencer #(
     search_low_d    = search_low_q;
     search_high_d   = search_high_q;
     side_d          = side_q;
-    coarse_d        = coarse_q;
     upper_found_d   = upper_found_q;
     lower_found_d   = lower_found_q;
     top_found_d     = top_found_q;
@@ -572,7 +570,7 @@ module training_sequencer #(
           bottom_d       = thm_q;
         end
         // the sweep ends early once every level has been passed
-        thm_next = 9'(thm_q) + (coarse_q ? 9'sd4 : 9'sd2);
+        thm_next = 9'(thm_q) + ((step_q == StGain) ? 9'sd4 : 9'sd2);
         if (thm_next > 9'sd127 || (sweep_empty && top_found_d && upper_found_d && lower_found_d)) begin
           phase_d = PhSweepDone;
         end else begin
@@ -593,7 +591,6 @@ module training_sequencer #(
               thl_d    = 7'(-lower_centre);
               step_d   = StGain;
               vga_d    = 2'd3;
-              coarse_d = 1'b1;
               phase_d  = PhSweepStart;
             end else begin
               fail        = 1'b1;
@@ -856,7 +853,6 @@ module training_sequencer #(
 
     // outcome of an idac search, depending on the calling step
     if (dc_finished) begin
-      coarse_d = 1'b0;
       phase_d  = PhSweepStart;
       if (step_q == StDc) step_d = StCentre;
     end
@@ -1001,7 +997,6 @@ module training_sequencer #(
       search_low_q    <= '0;
       search_high_q   <= '0;
       side_q          <= 1'b0;
-      coarse_q        <= 1'b0;
       upper_found_q   <= 1'b0;
       lower_found_q   <= 1'b0;
       top_found_q     <= 1'b0;
@@ -1045,7 +1040,6 @@ module training_sequencer #(
       search_low_q    <= search_low_d;
       search_high_q   <= search_high_d;
       side_q          <= side_d;
-      coarse_q        <= coarse_d;
       upper_found_q   <= upper_found_d;
       lower_found_q   <= lower_found_d;
       top_found_q     <= top_found_d;
