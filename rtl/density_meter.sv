@@ -134,7 +134,8 @@ module density_meter (
       ones_b        <= '0;
       count_b       <= '0;
       error_seen    <= 1'b0;
-    end else if (remaining_q != '0) begin
+    end else begin
+      // the gate opens only at a start or within a window, so a count needs no enable of its own
       ones_a     <= ones_a + 11'(count8(sample_a & mask_a));
       count_a    <= count_a + 11'(count8(mask_a));
       ones_b     <= ones_b + 11'(count8(mon_word & mask_b));

@@ -128,6 +128,7 @@ module eye_tracker #(
   logic               thh_up_q, thh_down_q, thl_up_q, thl_down_q;
 
   logic               slot_plateau, slot_dc, slot_outer, judge_dc, threshold_period;
+  logic               judge_dc_d, judge_dc_q;
   logic [1:0]         slot_edge;
   logic               hold, upper_fresh, lower_fresh, jump, upward_outside;
   logic               outer, centre_up, rising, moving, populated, counted, dc_step, dc_down;
@@ -136,6 +137,9 @@ module eye_tracker #(
   logic signed [12:0] ones_after, count_after, source_ones, source_count;
   logic signed [12:0] total, level, margin, gap;
   logic signed [12:0] minuend, subtrahend, difference;
+  logic [1:0]         edge_a_d, edge_a_q, edge_b_d, edge_b_q;
+  logic [7:0]         edge_read_a, edge_read_b;
+  logic signed [12:0] edge_a, edge_b;
   logic               negative, close, below_one, above_one;
   logic               ck_judge, judge_enable;
   logic signed [8:0]  probe_code, probe_step;
@@ -157,7 +161,7 @@ module eye_tracker #(
   assign slot_outer       = slot_outer_q;
   assign slot_plateau     = slot_plateau_q;
   assign slot_dc          = slot_dc_q && !slot_plateau_q;
-  assign judge_dc         = slot_dc_q && slot_plateau_q;
+  assign judge_dc         = judge_dc_q;
   assign threshold_period = (slot_edge_q == 2'd1 && slot_outer_q && !slot_plateau_q)
                             || (slot_edge_q == 2'd2 && !slot_outer_q && !slot_plateau_q)
                             || (slot_edge_q == 2'd3 && slot_dc_q && !slot_plateau_q);
@@ -261,15 +265,12 @@ module eye_tracker #(
       SpreadZeros:     begin minuend = total;         subtrahend = count_measure >> DC_SPREAD_SHIFT; end
       AboveMargin:     begin minuend = margin;        subtrahend = total; end
       BelowMargin:     begin minuend = total;         subtrahend = -margin; end
-      EyeGap: begin
-        minuend    = slot_edge[1] ? edge_code(edge_q[2]) : edge_code(edge_q[1]);
-        subtrahend = slot_edge[1] ? edge_code(edge_q[3]) : edge_code(edge_q[0]);
-      end
+      EyeGap:          begin minuend = edge_a;         subtrahend = edge_b; end
       OuterGap: begin
         unique case (slot_edge)
-          2'd1:    begin minuend = 13'sd127;            subtrahend = edge_code(edge_q[1]); end
-          2'd3:    begin minuend = edge_code(edge_q[3]); subtrahend = -13'sd127; end
-          default: begin minuend = edge_code(edge_q[0]); subtrahend = edge_code(edge_q[2]); end
+          2'd1:    begin minuend = 13'sd127; subtrahend = edge_b;     end
+          2'd3:    begin minuend = edge_a;   subtrahend = -13'sd127; end
+          default: begin minuend = edge_a;   subtrahend = edge_b;     end
         endcase
       end
       // span of the thresholds less their span at lock, thh - (thl - (start_thl - start_thh)).
@@ -280,19 +281,19 @@ module eye_tracker #(
       // threshold moves, judged after the last step of each threshold period and applied
       // at its end. thh against its edges and twice thh against their sum, and the
       // same for the lower eye with thl negated
-      UpperInner:      begin minuend = 13'(thh_q);       subtrahend = edge_code(edge_q[1]); end
-      UpperOuter:      begin minuend = 13'(thh_q);       subtrahend = edge_code(edge_q[0]); end
-      UpperTwice:      begin minuend = 13'({thh_q, 1'b0}); subtrahend = edge_code(edge_q[0]); end
-      UpperCentre:     begin minuend = total;            subtrahend = edge_code(edge_q[1]); end
-      LowerNegate:     begin                             subtrahend = edge_code(edge_q[2]); end
+      UpperInner:      begin minuend = 13'(thh_q);       subtrahend = edge_b; end
+      UpperOuter:      begin minuend = 13'(thh_q);       subtrahend = edge_b; end
+      UpperTwice:      begin minuend = 13'({thh_q, 1'b0}); subtrahend = edge_b; end
+      UpperCentre:     begin minuend = total;            subtrahend = edge_b; end
+      LowerNegate:     begin                             subtrahend = edge_b; end
       LowerInner:      begin minuend = 13'(thl_q);       subtrahend = total; end
-      LowerSum:        begin minuend = total;            subtrahend = edge_code(edge_q[3]); end
+      LowerSum:        begin minuend = total;            subtrahend = edge_b; end
       LowerCentre:     begin minuend = 13'({thl_q, 1'b0}); subtrahend = total; end
-      BottomNegate:    begin                             subtrahend = edge_code(edge_q[3]); end
+      BottomNegate:    begin                             subtrahend = edge_b; end
       BottomOuter:     begin minuend = 13'(thl_q);       subtrahend = total; end
       // step of the judged edge
       Apply: begin
-        minuend    = edge_code(edge_q[slot_edge]);
+        minuend    = edge_a;
         subtrahend = jump ? Reacquire : 13'sd1;
         if (rising) begin
           subtrahend = -subtrahend;
@@ -303,6 +304,34 @@ module eye_tracker #(
   end
 
   assign difference = minuend - subtrahend;
+
+  // edge read ports, one for each operand. their selects follow the next step and slot
+  // into flops of their own, so that no step decode lies ahead of the operand mux
+  always_comb begin
+    edge_a_d = slot_edge_d;
+    edge_b_d = slot_edge_d;
+    unique case (step_d)
+      EyeGap: begin
+        edge_a_d = slot_edge_d[1] ? 2'd2 : 2'd1;
+        edge_b_d = slot_edge_d[1] ? 2'd3 : 2'd0;
+      end
+      OuterGap: begin
+        edge_a_d = (slot_edge_d == 2'd3) ? 2'd3 : 2'd0;
+        edge_b_d = (slot_edge_d == 2'd1) ? 2'd1 : 2'd2;
+      end
+      UpperInner, UpperCentre: edge_b_d = 2'd1;
+      UpperOuter, UpperTwice:  edge_b_d = 2'd0;
+      LowerNegate:             edge_b_d = 2'd2;
+      LowerSum, BottomNegate:  edge_b_d = 2'd3;
+      default: ;
+    endcase
+  end
+
+  assign judge_dc_d  = slot_dc_d && slot_plateau_d;
+  assign edge_read_a = edge_q[edge_a_q];
+  assign edge_read_b = edge_q[edge_b_q];
+  assign edge_a      = edge_code(edge_read_a);
+  assign edge_b      = edge_code(edge_read_b);
   assign negative   = difference[12];
   assign close      = difference >= -Tolerance && difference <= Tolerance;
   assign below_one  = difference < -13'sd1;
@@ -469,7 +498,7 @@ module eye_tracker #(
       end else if (slot_plateau) begin
         thm_d = slot_edge[1] ? -8'(thl_q) : 8'(thh_q);
       end else begin
-        probe_code = 9'(signed'(edge_q[slot_edge]));
+        probe_code = 9'(signed'(edge_read_a));
         probe_step = (slot_edge == 2'd0 || slot_edge == 2'd3) ? 9'sd1 : -9'sd1;
         probe_code = side_q[slot_edge] ? probe_code - probe_step : probe_code + probe_step;
         if (probe_code > 9'sd127)  probe_code = 9'sd127;
@@ -643,6 +672,9 @@ module eye_tracker #(
       before_valid_q  <= 1'b0;
       measure_valid_q <= 1'b0;
       step_q          <= Idle;
+      edge_a_q        <= '0;
+      edge_b_q        <= '0;
+      judge_dc_q      <= 1'b1;
     end else begin
       slot_edge_q     <= slot_edge_d;
       slot_outer_q    <= slot_outer_d;
@@ -667,6 +699,9 @@ module eye_tracker #(
       before_valid_q  <= before_valid_d;
       measure_valid_q <= measure_valid_d;
       step_q          <= step_d;
+      edge_a_q        <= edge_a_d;
+      edge_b_q        <= edge_b_d;
+      judge_dc_q      <= judge_dc_d;
     end
   end
 
