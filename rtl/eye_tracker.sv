@@ -116,8 +116,8 @@ module eye_tracker #(
   logic               tracking_lost_d, tracking_lost_q;
 
   // counts kept for a later period, each in the one class that it is judged in
-  logic [9:0]         before_ones_d, before_ones_q, before_count_d, before_count_q;
-  logic [9:0]         measure_ones_d, measure_ones_q, measure_count_d, measure_count_q;
+  logic [9:0]         before_ones_q, before_count_q, measure_ones_q, measure_count_q;
+  logic               ck_before, ck_measure, keep_before, keep_measure;
   logic               before_valid_d, before_valid_q, measure_valid_d, measure_valid_q;
 
   // serial judgement
@@ -482,10 +482,6 @@ module eye_tracker #(
     missed_d        = missed_q;
     tracking_lost_d = tracking_lost_q;
     dc_last_d       = dc_last_q;
-    before_ones_d   = before_ones_q;
-    before_count_d  = before_count_q;
-    measure_ones_d  = measure_ones_q;
-    measure_count_d = measure_count_q;
     before_valid_d  = before_valid_q;
     measure_valid_d = measure_valid_q;
     probe_code      = '0;
@@ -552,13 +548,9 @@ module eye_tracker #(
           end
         end
 
-        before_ones_d   = capture_ones;
-        before_count_d  = capture_count;
         before_valid_d  = 1'b1;
         measure_valid_d = 1'b0;
       end else begin
-        measure_ones_d  = capture_ones;
-        measure_count_d = capture_count;
         measure_valid_d = before_valid_q;
       end
     end
@@ -665,10 +657,6 @@ module eye_tracker #(
       missed_q        <= '0;
       tracking_lost_q <= 1'b0;
       dc_last_q       <= '0;
-      before_ones_q   <= '0;
-      before_count_q  <= '0;
-      measure_ones_q  <= '0;
-      measure_count_q <= '0;
       before_valid_q  <= 1'b0;
       measure_valid_q <= 1'b0;
       step_q          <= Idle;
@@ -692,16 +680,48 @@ module eye_tracker #(
       missed_q        <= missed_d;
       tracking_lost_q <= tracking_lost_d;
       dc_last_q       <= dc_last_d;
-      before_ones_q   <= before_ones_d;
-      before_count_q  <= before_count_d;
-      measure_ones_q  <= measure_ones_d;
-      measure_count_q <= measure_count_d;
       before_valid_q  <= before_valid_d;
       measure_valid_q <= measure_valid_d;
       step_q          <= step_d;
       edge_a_q        <= edge_a_d;
       edge_b_q        <= edge_b_d;
       judge_dc_q      <= judge_dc_d;
+    end
+  end
+
+  // kept counts, each pair on a clock gate that opens only at its capture
+  assign keep_before  = (step_q == Apply) && slot_plateau;
+  assign keep_measure = (step_q == Apply) && !slot_plateau;
+
+  clock_gate u_before_gate (
+    .clk,
+    .enable (keep_before),
+    .gclk   (ck_before)
+  );
+
+  clock_gate u_measure_gate (
+    .clk,
+    .enable (keep_measure),
+    .gclk   (ck_measure)
+  );
+
+  always_ff @(posedge ck_before or negedge rst_n) begin
+    if (!rst_n) begin
+      before_ones_q  <= '0;
+      before_count_q <= '0;
+    end else begin
+      before_ones_q  <= capture_ones;
+      before_count_q <= capture_count;
+    end
+  end
+
+  always_ff @(posedge ck_measure or negedge rst_n) begin
+    if (!rst_n) begin
+      measure_ones_q  <= '0;
+      measure_count_q <= '0;
+    end else begin
+      measure_ones_q  <= capture_ones;
+      measure_count_q <= capture_count;
     end
   end
 

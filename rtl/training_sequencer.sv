@@ -172,6 +172,7 @@ module training_sequencer #(
   logic [7:0]  cause_d, cause_q;
   logic [TimerBits-1:0] timer_q, timer_limit;
   logic [23:0] cycles_q;
+  logic        ck_cycles, cycles_enable, ck_prbs, prbs_enable;
   logic [4:0]  settle_q;
   logic        settle_load, settle_done, timeout, training, retry, timer_restart, restart_q;
   logic        meter_start_d;
@@ -183,7 +184,9 @@ module training_sequencer #(
   logic        mute_d, mute_q;
   logic [6:0]  thh_d, thh_q, thl_d, thl_q;
   logic signed [7:0] thm_d, thm_q;
-  logic [8:0][4:0] trim_d, trim_q;
+  logic [8:0][4:0] trim_q;
+  logic [4:0]  trim_next;
+  logic        trim_write;
 
   // offset, idac and crossing searches
   logic [3:0]  sampler_d, sampler_q;
@@ -204,7 +207,8 @@ module training_sequencer #(
   logic        load_references, load_end_low, load_end_high, load_counts, keep_first, keep_second;
   logic        split_d, split_q;
   logic [6:0]  dc_code_d, dc_code_q;
-  logic [7:0][7:0] h2_d, h2_q;
+  logic [7:0][7:0] h2_q;
+  logic        h2_write;
   logic [7:0]  h2_valid_d, h2_valid_q, h2_full_d, h2_full_q;
   logic [2:0]  best_code_d, best_code_q;
   logic [7:0]  best_distance_d, best_distance_q, quotient_distance;
@@ -352,7 +356,6 @@ module training_sequencer #(
     thh_d           = thh_q;
     thl_d           = thl_q;
     thm_d           = thm_q;
-    trim_d          = trim_q;
     sampler_d       = sampler_q;
     search_low_d    = search_low_q;
     search_high_d   = search_high_q;
@@ -369,7 +372,6 @@ module training_sequencer #(
     bottom_d        = bottom_q;
     split_d         = split_q;
     dc_code_d        = dc_code_q;
-    h2_d            = h2_q;
     h2_valid_d      = h2_valid_q;
     h2_full_d       = h2_full_q;
     best_code_d     = best_code_q;
@@ -400,6 +402,9 @@ module training_sequencer #(
     divider_start     = 1'b0;
     divider_numerator = '0;
     trim_middle       = '0;
+    trim_write        = 1'b0;
+    trim_next         = '0;
+    h2_write          = 1'b0;
     trim_level        = '0;
     thm_next          = '0;
     load_references   = 1'b0;
@@ -446,7 +451,7 @@ module training_sequencer #(
         endcase
         search_low_d      = '0;
         search_high_d     = 7'(TrimTop);
-        trim_d[sampler_q] = '0;
+        trim_write        = 1'b1;
         measure           = 1'b1;
         measure_return    = PhOffsetEval;
       end
@@ -459,7 +464,8 @@ module training_sequencer #(
           search_low_d = 7'(trim_middle) + 7'd1;
         end
         trim_level        = 5'((search_low_d + search_high_d) >> 1);
-        trim_d[sampler_q] = trim_code(trim_level);
+        trim_write        = 1'b1;
+        trim_next         = trim_code(trim_level);
         measure           = 1'b1;
         if (search_low_d == search_high_d) begin
           measure_return = PhOffsetCheck;
@@ -728,7 +734,7 @@ module training_sequencer #(
       // rings back into the second post-cursor at its top codes
       PhH2Wait: begin
         if (divider_done) begin
-          h2_d[bw_q]        = divider_quotient;
+          h2_write          = 1'b1;
           h2_valid_d[bw_q]  = 1'b1;
           quotient_distance = distance_to(divider_quotient, bw_target);
           if (!faster_seen_q && (!best_valid_q || quotient_distance < best_distance_q)) begin
@@ -940,10 +946,7 @@ module training_sequencer #(
     if (!rst_n) begin
       timer_q       <= '0;
       restart_q     <= 1'b0;
-      cycles_q      <= '0;
       settle_q      <= '0;
-      good_q        <= '0;
-      errors_seen_q <= 1'b0;
     end else begin
       restart_q <= timer_restart;
       if (restart_q) begin
@@ -952,30 +955,91 @@ module training_sequencer #(
         timer_q <= timer_q - 1'b1;
       end
 
-      if (train) begin
-        cycles_q <= '0;
-      end else if (training && cycles_q != '1) begin
-        cycles_q <= cycles_q + 24'd1;
-      end
-
       if (settle_load) begin
         settle_q <= 5'(SETTLE);
       end else if (!settle_done) begin
         settle_q <= settle_q - 5'd1;
       end
+    end
+  end
 
-      if (prbs_clear) begin
-        good_q        <= '0;
-        errors_seen_q <= 1'b0;
-      end else if (prbs_active) begin
-        if (error_any) begin
-          good_q        <= '0;
-          errors_seen_q <= 1'b1;
-        end else begin
-          good_q <= good_q + 16'd1;
-        end
+  // the wide counters and the per-code arrays sit behind clock gates of their own,
+  // which take the place of a write enable on every bit
+  assign cycles_enable = train || (training && cycles_q != '1);
+  assign prbs_enable   = prbs_clear || prbs_active;
+
+  clock_gate u_cycles_gate (
+    .clk,
+    .enable (cycles_enable),
+    .gclk   (ck_cycles)
+  );
+
+  clock_gate u_prbs_gate (
+    .clk,
+    .enable (prbs_enable),
+    .gclk   (ck_prbs)
+  );
+
+  always_ff @(posedge ck_cycles or negedge rst_n) begin
+    if (!rst_n) begin
+      cycles_q <= '0;
+    end else if (train) begin
+      cycles_q <= '0;
+    end else begin
+      cycles_q <= cycles_q + 24'd1;
+    end
+  end
+
+  always_ff @(posedge ck_prbs or negedge rst_n) begin
+    if (!rst_n) begin
+      good_q        <= '0;
+      errors_seen_q <= 1'b0;
+    end else begin
+      good_q        <= (prbs_clear || error_any) ? '0 : good_q + 16'd1;
+      errors_seen_q <= !prbs_clear && (errors_seen_q || error_any);
+    end
+  end
+
+  for (genvar k = 0; k < 9; k++) begin : g_trim
+    logic       ck_trim;
+    logic [4:0] code_q;
+
+    clock_gate u_gate (
+      .clk,
+      .enable (trim_write && sampler_q == 4'(k)),
+      .gclk   (ck_trim)
+    );
+
+    always_ff @(posedge ck_trim or negedge rst_n) begin
+      if (!rst_n) begin
+        code_q <= '0;
+      end else begin
+        code_q <= trim_next;
       end
     end
+
+    assign trim_q[k] = code_q;
+  end
+
+  for (genvar k = 0; k < 8; k++) begin : g_h2
+    logic       ck_h2;
+    logic [7:0] fraction_q;
+
+    clock_gate u_gate (
+      .clk,
+      .enable (h2_write && bw_q == 3'(k)),
+      .gclk   (ck_h2)
+    );
+
+    always_ff @(posedge ck_h2 or negedge rst_n) begin
+      if (!rst_n) begin
+        fraction_q <= '0;
+      end else begin
+        fraction_q <= divider_quotient;
+      end
+    end
+
+    assign h2_q[k] = fraction_q;
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -992,7 +1056,6 @@ module training_sequencer #(
       thh_q           <= '0;
       thl_q           <= '0;
       thm_q           <= '0;
-      trim_q          <= '0;
       sampler_q       <= '0;
       search_low_q    <= '0;
       search_high_q   <= '0;
@@ -1009,7 +1072,6 @@ module training_sequencer #(
       bottom_q        <= '0;
       split_q         <= 1'b0;
       dc_code_q        <= '0;
-      h2_q            <= '0;
       h2_valid_q      <= '0;
       h2_full_q       <= '0;
       best_code_q     <= '0;
@@ -1035,7 +1097,6 @@ module training_sequencer #(
       thh_q           <= thh_d;
       thl_q           <= thl_d;
       thm_q           <= thm_d;
-      trim_q          <= trim_d;
       sampler_q       <= sampler_d;
       search_low_q    <= search_low_d;
       search_high_q   <= search_high_d;
@@ -1052,7 +1113,6 @@ module training_sequencer #(
       bottom_q        <= bottom_d;
       split_q         <= split_d;
       dc_code_q        <= dc_code_d;
-      h2_q            <= h2_d;
       h2_valid_q      <= h2_valid_d;
       h2_full_q       <= h2_full_d;
       best_code_q     <= best_code_d;
