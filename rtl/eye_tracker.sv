@@ -94,7 +94,8 @@ module eye_tracker #(
   logic               period_start, period_end, meter_launch;
   logic               ones_seen_q, errors_seen_q;
   // edges: 0 middle upper, 1 top lower, 2 middle lower, 3 bottom upper
-  logic [3:0][7:0]    edge_d, edge_q;
+  logic [3:0][7:0]    edge_q, edge_start;
+  logic               edge_move;
   logic [3:0]         side_d, side_q;
   logic [3:0]         fresh_d, fresh_q;
   logic [6:0]         thh_d, thh_q, thl_d, thl_q;
@@ -466,7 +467,7 @@ module eye_tracker #(
   assign dc_down   = above_q == idac_raises;
 
   always_comb begin
-    edge_d          = edge_q;
+    edge_move       = 1'b0;
     side_d          = side_q;
     fresh_d         = fresh_q;
     thh_d           = thh_q;
@@ -523,7 +524,7 @@ module eye_tracker #(
         if (measure_valid_q && before_valid_q && !hold && !judge_dc) begin
           if (counted) begin
             if (moving && allowed_q) begin
-              edge_d[slot_edge] = 8'(difference);
+              edge_move = 1'b1;
             end else begin
               side_d[slot_edge] = !outer;
             end
@@ -607,10 +608,6 @@ module eye_tracker #(
       missed_d        = '0;
       tracking_lost_d = 1'b0;
       dc_last_d       = '0;
-      edge_d[0]       = upper_first;
-      edge_d[1]       = upper_last;
-      edge_d[2]       = lower_last;
-      edge_d[3]       = lower_first;
     end
   end
 
@@ -645,7 +642,6 @@ module eye_tracker #(
       slot_outer_q    <= 1'b0;
       slot_plateau_q  <= 1'b1;
       slot_dc_q       <= 1'b1;
-      edge_q          <= '0;
       side_q          <= '0;
       fresh_q         <= '0;
       thh_q           <= '0;
@@ -668,7 +664,6 @@ module eye_tracker #(
       slot_outer_q    <= slot_outer_d;
       slot_plateau_q  <= slot_plateau_d;
       slot_dc_q       <= slot_dc_d;
-      edge_q          <= edge_d;
       side_q          <= side_d;
       fresh_q         <= fresh_d;
       thh_q           <= thh_d;
@@ -687,6 +682,31 @@ module eye_tracker #(
       edge_b_q        <= edge_b_d;
       judge_dc_q      <= judge_dc_d;
     end
+  end
+
+  // edges, each on a clock gate that opens when it moves and, before the tracker
+  // runs, whenever the judgement clock follows start_load
+  assign edge_start = {lower_first, lower_last, upper_last, upper_first};
+
+  for (genvar k = 0; k < 4; k++) begin : g_edge
+    logic       ck_edge;
+    logic [7:0] code_q;
+
+    clock_gate u_gate (
+      .clk,
+      .enable (run ? (edge_move && slot_edge == 2'(k)) : start_load),
+      .gclk   (ck_edge)
+    );
+
+    always_ff @(posedge ck_edge or negedge rst_n) begin
+      if (!rst_n) begin
+        code_q <= '0;
+      end else begin
+        code_q <= run ? 8'(difference) : edge_start[k];
+      end
+    end
+
+    assign edge_q[k] = code_q;
   end
 
   // kept counts, each pair on a clock gate that opens only at its capture

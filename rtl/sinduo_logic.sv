@@ -82,6 +82,7 @@ module sinduo_logic #(
   logic        locked_q;
   logic [5:0]  error_count_q;
   logic [16:0] errors_sum;
+  logic        ck_errors;
 
   // reset release per clock
   reset_sync u_reset_100 (
@@ -273,18 +274,29 @@ module sinduo_logic #(
 
   always_ff @(posedge ck100 or negedge rst100_n) begin
     if (!rst100_n) begin
-      errors_q      <= '0;
       locked_q      <= 1'b0;
       error_count_q <= '0;
     end else begin
       locked_q      <= locked;
       error_count_q <= error_count;
-      // each word's count is added a cycle later, while it was received locked
-      if (locked && !locked_q) begin
-        errors_q <= '0;
-      end else if (locked && locked_q) begin
-        errors_q <= errors_sum[16] ? '1 : errors_sum[15:0];
-      end
+    end
+  end
+
+  // the total only changes while locked, so its clock runs only then
+  clock_gate u_errors_gate (
+    .clk    (ck100),
+    .enable (locked),
+    .gclk   (ck_errors)
+  );
+
+  // each word's count is added a cycle later, while it was received locked
+  always_ff @(posedge ck_errors or negedge rst100_n) begin
+    if (!rst100_n) begin
+      errors_q <= '0;
+    end else if (!locked_q) begin
+      errors_q <= '0;
+    end else begin
+      errors_q <= errors_sum[16] ? '1 : errors_sum[15:0];
     end
   end
 

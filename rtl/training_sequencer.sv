@@ -204,6 +204,7 @@ module training_sequencer #(
   // references, which it never needs at the same time, and the bandwidth step
   // keeps its outer counts and then its crossing codes there
   logic [10:0] reference_a_q, reference_b_q;
+  logic        ck_reference_a, ck_reference_b, reference_a_load, reference_b_load;
   logic        load_references, load_end_low, load_end_high, load_counts, keep_first, keep_second;
   logic        split_d, split_q;
   logic [6:0]  dc_code_d, dc_code_q;
@@ -1143,26 +1144,47 @@ module training_sequencer #(
     endcase
   end
 
-  // references and dc end counts
-  always_ff @(posedge clk or negedge rst_n) begin
+  // references and dc end counts, each loaded in its own phases only
+  assign reference_a_load = load_references || load_counts || keep_first || load_end_low;
+  assign reference_b_load = load_references || load_counts || keep_second || load_end_high;
+
+  clock_gate u_reference_a_gate (
+    .clk,
+    .enable (reference_a_load),
+    .gclk   (ck_reference_a)
+  );
+
+  clock_gate u_reference_b_gate (
+    .clk,
+    .enable (reference_b_load),
+    .gclk   (ck_reference_b)
+  );
+
+  // the count loads are half of the top count and the whole class, the count at which
+  // half of the bottom level lies above the monitor
+  always_ff @(posedge ck_reference_a or negedge rst_n) begin
     if (!rst_n) begin
       reference_a_q <= '0;
-      reference_b_q <= '0;
-    end else if (load_references) begin
-      reference_a_q <= ones_a;
-      reference_b_q <= ones_b;
     end else if (load_counts) begin
-      // half of the top count and the whole class, the count at which half of the
-      // bottom level lies above the monitor
       reference_a_q <= 11'((12'(reference_a_q) + 12'(ones_a)) >> 1);
-      reference_b_q <= 11'((12'(reference_b_q) + 12'(ones_b)) >> 1);
     end else if (keep_first) begin
       reference_a_q <= 11'(search_low_q);
+    end else begin
+      reference_a_q <= ones_a;
+    end
+  end
+
+  always_ff @(posedge ck_reference_b or negedge rst_n) begin
+    if (!rst_n) begin
+      reference_b_q <= '0;
+    end else if (load_references) begin
+      reference_b_q <= ones_b;
+    end else if (load_counts) begin
+      reference_b_q <= 11'((12'(reference_b_q) + 12'(ones_b)) >> 1);
     end else if (keep_second) begin
       reference_b_q <= 11'(search_low_q);
     end else begin
-      if (load_end_low) reference_a_q <= ones_a;
-      if (load_end_high) reference_b_q <= ones_a;
+      reference_b_q <= ones_a;
     end
   end
 
