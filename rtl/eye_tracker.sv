@@ -752,7 +752,7 @@ module eye_tracker #(
   assign idac          = idac_q;
   assign thh           = thh_q;
   assign thl           = thl_q;
-  assign thm           = thm_q[7] ? {1'b1, 7'(-thm_q)} : {1'b0, thm_q[6:0]};
+  assign thm           = thm_q;
   assign signal_lost   = lost_q;
   assign tracking_lost = tracking_lost_q;
 

@@ -58,7 +58,7 @@ module sinduo_logic #(
   logic [6:0]  sequencer_idac, tracker_idac;
   logic        idac_raises;
   logic [6:0]  sequencer_thh, sequencer_thl, tracker_thh, tracker_thl;
-  logic [7:0]  sequencer_thm, tracker_thm;
+  logic signed [7:0] sequencer_thm, tracker_thm, thm_level;
   logic [3:0][4:0] trim_h, trim_l;
   logic [7:0]  level_top, level_bottom;
   logic [7:0][7:0] h2_fraction;
@@ -237,7 +237,10 @@ module sinduo_logic #(
 
   // shared lane codes
   // the threshold DACs and idac take ck100 at the port, ahead of this logic's clock tree, so the
-  // codes that pass the owner mux and the thm sign conversion leave from flops
+  // codes that pass the owner mux and the thm sign conversion leave from flops. both owners
+  // hold thm in two's complement, and the lane takes sign and magnitude
+  assign thm_level = locked ? tracker_thm : sequencer_thm;
+
   always_ff @(posedge ck100 or negedge rst100_n) begin
     if (!rst100_n) begin
       idac_q <= '0;
@@ -248,7 +251,7 @@ module sinduo_logic #(
       idac_q <= locked ? tracker_idac : sequencer_idac;
       thh_q  <= locked ? tracker_thh : sequencer_thh;
       thl_q  <= locked ? tracker_thl : sequencer_thl;
-      thm_q  <= locked ? tracker_thm : sequencer_thm;
+      thm_q  <= thm_level[7] ? {1'b1, 7'(-thm_level)} : {1'b0, thm_level[6:0]};
     end
   end
 

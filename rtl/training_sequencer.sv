@@ -196,9 +196,10 @@ module training_sequencer #(
   // level sweep
   logic        upper_found_d, upper_found_q, lower_found_d, lower_found_q;
   logic        top_found_d, top_found_q, bottom_found_d, bottom_found_q;
-  logic signed [7:0] upper_first_d, upper_first_q, upper_last_d, upper_last_q;
-  logic signed [7:0] lower_first_d, lower_first_q, lower_last_d, lower_last_q;
-  logic signed [7:0] top_d, top_q, bottom_d, bottom_q;
+  logic signed [7:0] upper_first_q, upper_last_q, lower_first_q, lower_last_q, top_q, bottom_q;
+  // sweep levels: upper first and last, lower first and last, top, bottom
+  logic [5:0]       level_write;
+  logic [5:0][7:0]  level_next, level_q;
 
   // second post-cursor. the dc search keeps the ones at its two ends in the
   // references, which it never needs at the same time, and the bandwidth step
@@ -213,6 +214,7 @@ module training_sequencer #(
   logic [7:0]  h2_valid_d, h2_valid_q, h2_full_d, h2_full_q;
   logic [2:0]  best_code_d, best_code_q;
   logic [7:0]  best_distance_d, best_distance_q, quotient_distance;
+  logic [8:0]  quotient_offset;
   logic        best_valid_d, best_valid_q, faster_seen_d, faster_seen_q;
   logic        divider_start, divider_done;
   logic [6:0]  divider_numerator, divider_denominator;
@@ -253,16 +255,13 @@ module training_sequencer #(
   logic [6:0]  base_high, first_high;
   logic [7:0]  base_sum;
   logic        shift_end;
-  logic [6:0]  swept, centre_code;
+  logic [6:0]  swept, centre_code, shift_high, shifted_low;
 
   // sign and magnitude of a trim held as trim + 15
   function automatic logic [4:0] trim_code(input logic [4:0] level);
     return (level >= 5'd15) ? {1'b0, 4'(level - 5'd15)} : {1'b1, 4'(5'd15 - level)};
   endfunction
 
-  function automatic logic [7:0] distance_to(input logic [7:0] fraction, input logic [7:0] target);
-    return (fraction > target) ? fraction - target : target - fraction;
-  endfunction
 
   fraction_divider u_divider (
     .clk,
@@ -341,6 +340,12 @@ module training_sequencer #(
     base_sum   = 8'(upper_centre) - 8'(lower_centre);
     first_high = (base_high >= 7'd32) ? base_high - 7'd32 : '0;
     if (base_sum > 8'd127 && 7'(base_sum - 8'd127) > first_high) first_high = 7'(base_sum - 8'd127);
+
+    // middle of the longest run, rounded down, and thl for a thh of the shift, first
+    // at its start and then at the centre that the shift found
+    centre_code = best_end_q - (best_length_q >> 1) - 7'(best_length_q[0]);
+    shift_high  = (phase_q == PhThrApply) ? centre_code : first_high;
+    shifted_low = 7'(base_sum - 8'(shift_high));
     shift_end  = (thh_q == 7'd127) || (thl_q == '0) || (8'(thh_q) == 8'(base_high) + 8'd32);
   end
 
@@ -365,12 +370,7 @@ module training_sequencer #(
     lower_found_d   = lower_found_q;
     top_found_d     = top_found_q;
     bottom_found_d  = bottom_found_q;
-    upper_first_d   = upper_first_q;
-    upper_last_d    = upper_last_q;
-    lower_first_d   = lower_first_q;
-    lower_last_d    = lower_last_q;
-    top_d           = top_q;
-    bottom_d        = bottom_q;
+    level_write     = '0;
     split_d         = split_q;
     dc_code_d        = dc_code_q;
     h2_valid_d      = h2_valid_q;
@@ -416,8 +416,8 @@ module training_sequencer #(
     keep_second       = 1'b0;
     crossing_gap = '0;
     swept             = '0;
-    centre_code       = '0;
     quotient_distance = '0;
+    quotient_offset   = '0;
 
     unique case (phase_q)
       PhIdle: begin
@@ -559,22 +559,22 @@ module training_sequencer #(
 
       PhSweepEval: begin
         if (sweep_upper) begin
-          if (!upper_found_q) upper_first_d = thm_q;
-          upper_found_d = 1'b1;
-          upper_last_d  = thm_q;
+          level_write[0] = !upper_found_q;
+          level_write[1] = 1'b1;
+          upper_found_d  = 1'b1;
         end
         if (sweep_lower) begin
-          if (!lower_found_q) lower_first_d = thm_q;
-          lower_found_d = 1'b1;
-          lower_last_d  = thm_q;
+          level_write[2] = !lower_found_q;
+          level_write[3] = 1'b1;
+          lower_found_d  = 1'b1;
         end
         if (!top_found_q && sweep_top) begin
-          top_found_d = 1'b1;
-          top_d       = thm_q;
+          level_write[4] = 1'b1;
+          top_found_d    = 1'b1;
         end
         if (!bottom_found_q && sweep_bottom) begin
+          level_write[5] = 1'b1;
           bottom_found_d = 1'b1;
-          bottom_d       = thm_q;
         end
         // the sweep ends early once every level has been passed
         thm_next = 9'(thm_q) + ((step_q == StGain) ? 9'sd4 : 9'sd2);
@@ -589,8 +589,8 @@ module training_sequencer #(
 
       PhSweepDone: begin
         // levels read at full scale where the sweep did not pass them
-        if (!top_found_q) top_d = 8'sd127;
-        if (!bottom_found_q) bottom_d = -8'sd128;
+        level_write[4] = !top_found_q;
+        level_write[5] = !bottom_found_q;
         unique case (step_q)
           StCentre: begin
             if (plateaus_ok) begin
@@ -648,7 +648,7 @@ module training_sequencer #(
               step_d         = StThreshold;
               mode_d         = 2'd0;
               thh_d          = first_high;
-              thl_d          = 7'(base_sum - 8'(first_high));
+              thl_d          = shifted_low;
               in_run_d       = 1'b0;
               run_found_d    = 1'b0;
               measure        = 1'b1;
@@ -737,13 +737,15 @@ module training_sequencer #(
         if (divider_done) begin
           h2_write          = 1'b1;
           h2_valid_d[bw_q]  = 1'b1;
-          quotient_distance = distance_to(divider_quotient, bw_target);
+          // one difference gives both the distance and the side of the target
+          quotient_offset   = 9'(divider_quotient) - 9'(bw_target);
+          quotient_distance = quotient_offset[8] ? 8'(-quotient_offset) : quotient_offset[7:0];
           if (!faster_seen_q && (!best_valid_q || quotient_distance < best_distance_q)) begin
             best_valid_d    = 1'b1;
             best_code_d     = bw_q;
             best_distance_d = quotient_distance;
           end
-          if (divider_quotient < bw_target) faster_seen_d = 1'b1;
+          if (quotient_offset[8]) faster_seen_d = 1'b1;
           phase_d = PhBwNext;
         end
       end
@@ -794,8 +796,6 @@ module training_sequencer #(
       end
 
       PhThrApply: begin
-        // middle of the run, rounded down
-        centre_code = best_end_q - (best_length_q >> 1) - 7'(best_length_q[0]);
         in_run_d    = 1'b0;
         run_found_d = 1'b0;
         if (!run_found_q) begin
@@ -805,7 +805,7 @@ module training_sequencer #(
           unique case (mode_q)
             2'd0: begin
               thh_d          = '0;
-              thl_d          = 7'(base_sum - 8'(centre_code));
+              thl_d          = shifted_low;
               mode_d         = 2'd1;
               measure        = 1'b1;
               measure_return = PhThrEval;
@@ -1065,12 +1065,6 @@ module training_sequencer #(
       lower_found_q   <= 1'b0;
       top_found_q     <= 1'b0;
       bottom_found_q  <= 1'b0;
-      upper_first_q   <= '0;
-      upper_last_q    <= '0;
-      lower_first_q   <= '0;
-      lower_last_q    <= '0;
-      top_q           <= '0;
-      bottom_q        <= '0;
       split_q         <= 1'b0;
       dc_code_q        <= '0;
       h2_valid_q      <= '0;
@@ -1106,12 +1100,6 @@ module training_sequencer #(
       lower_found_q   <= lower_found_d;
       top_found_q     <= top_found_d;
       bottom_found_q  <= bottom_found_d;
-      upper_first_q   <= upper_first_d;
-      upper_last_q    <= upper_last_d;
-      lower_first_q   <= lower_first_d;
-      lower_last_q    <= lower_last_d;
-      top_q           <= top_d;
-      bottom_q        <= bottom_d;
       split_q         <= split_d;
       dc_code_q        <= dc_code_d;
       h2_valid_q      <= h2_valid_d;
@@ -1143,6 +1131,42 @@ module training_sequencer #(
       default:     timer_limit = '1;
     endcase
   end
+
+  // sweep levels take the monitor code where the sweep passes them, and full scale
+  // at its end where it did not
+  always_comb begin
+    for (int k = 0; k < 4; k++) level_next[k] = thm_q;
+    level_next[4] = (phase_q == PhSweepDone) ? 8'sd127 : thm_q;
+    level_next[5] = (phase_q == PhSweepDone) ? -8'sd128 : thm_q;
+  end
+
+  for (genvar k = 0; k < 6; k++) begin : g_level
+    logic       ck_level;
+    logic [7:0] code_q;
+
+    clock_gate u_gate (
+      .clk,
+      .enable (level_write[k]),
+      .gclk   (ck_level)
+    );
+
+    always_ff @(posedge ck_level or negedge rst_n) begin
+      if (!rst_n) begin
+        code_q <= '0;
+      end else begin
+        code_q <= level_next[k];
+      end
+    end
+
+    assign level_q[k] = code_q;
+  end
+
+  assign upper_first_q = level_q[0];
+  assign upper_last_q  = level_q[1];
+  assign lower_first_q = level_q[2];
+  assign lower_last_q  = level_q[3];
+  assign top_q         = level_q[4];
+  assign bottom_q      = level_q[5];
 
   // references and dc end counts, each loaded in its own phases only
   assign reference_a_load = load_references || load_counts || keep_first || load_end_low;
@@ -1204,7 +1228,7 @@ module training_sequencer #(
   assign mute          = mute_q;
   assign thh           = thh_q;
   assign thl           = thl_q;
-  assign thm           = thm_q[7] ? {1'b1, 7'(-thm_q)} : {1'b0, thm_q[6:0]};
+  assign thm           = thm_q;
   assign trim_m        = trim_q[8];
   assign level_top     = top_q;
   assign level_bottom  = bottom_q;
