@@ -265,7 +265,8 @@ module eye_tracker #(
       Zeros:           begin minuend = count_measure; subtrahend = ones_measure; end
       SpreadZeros:     begin minuend = total;         subtrahend = count_measure >> DC_SPREAD_SHIFT; end
       AboveMargin:     begin minuend = margin;        subtrahend = total; end
-      BelowMargin:     begin minuend = total;         subtrahend = -margin; end
+      // total below -margin, taken as ~total - margin >= 0 to keep a negation off the operand
+      BelowMargin:     begin minuend = ~total;        subtrahend = margin; end
       EyeGap:          begin minuend = edge_a;         subtrahend = edge_b; end
       OuterGap: begin
         unique case (slot_edge)
@@ -386,7 +387,7 @@ module eye_tracker #(
         LeastMeasure: if (negative && judge_dc) level_q <= 10'(total_q);
         SpreadOnes, SpreadZeros: spread_q <= spread_q && !negative;
         AboveMargin: above_q <= negative;
-        BelowMargin: below_q <= negative;
+        BelowMargin: below_q <= !negative;
         EyeGap, OuterGap: allowed_q <= allowed_q && difference >= gap;
         Followed: confirmed_q <= above_q ? difference >= Follow : difference <= -Follow;
         UpperInner: thh_up_q <= below_one;
