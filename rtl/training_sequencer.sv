@@ -212,8 +212,9 @@ module training_sequencer #(
   logic [7:0][7:0] h2_q;
   logic        h2_write;
   logic [7:0]  h2_valid_d, h2_valid_q, h2_full_d, h2_full_q;
-  logic [2:0]  best_code_d, best_code_q;
-  logic [7:0]  best_distance_d, best_distance_q, quotient_distance;
+  logic [2:0]  best_code_q;
+  logic        best_keep, ck_best;
+  logic [7:0]  best_distance_q, quotient_distance;
   logic [8:0]  quotient_offset;
   logic        best_valid_d, best_valid_q, faster_seen_d, faster_seen_q;
   logic        divider_start, divider_done;
@@ -222,7 +223,8 @@ module training_sequencer #(
 
   // threshold sweeps over the swept code, runs kept as their last code and length
   logic [1:0]  mode_d, mode_q;
-  logic [6:0]  run_length_d, run_length_q, best_length_d, best_length_q, best_end_d, best_end_q;
+  logic [6:0]  run_length_next, run_length_q, best_length_q, best_end_q;
+  logic        run_step, run_best, ck_run, ck_run_best, ck_timer, timer_enable;
   logic        in_run_d, in_run_q, run_found_d, run_found_q;
 
   // prbs check
@@ -375,14 +377,13 @@ module training_sequencer #(
     dc_code_d        = dc_code_q;
     h2_valid_d      = h2_valid_q;
     h2_full_d       = h2_full_q;
-    best_code_d     = best_code_q;
-    best_distance_d = best_distance_q;
+    best_keep       = 1'b0;
     best_valid_d    = best_valid_q;
     faster_seen_d   = faster_seen_q;
     mode_d          = mode_q;
-    run_length_d    = run_length_q;
-    best_length_d   = best_length_q;
-    best_end_d      = best_end_q;
+    run_step        = 1'b0;
+    run_best        = 1'b0;
+    run_length_next = '0;
     in_run_d        = in_run_q;
     run_found_d     = run_found_q;
 
@@ -742,8 +743,7 @@ module training_sequencer #(
           quotient_distance = quotient_offset[8] ? 8'(-quotient_offset) : quotient_offset[7:0];
           if (!faster_seen_q && (!best_valid_q || quotient_distance < best_distance_q)) begin
             best_valid_d    = 1'b1;
-            best_code_d     = bw_q;
-            best_distance_d = quotient_distance;
+            best_keep       = 1'b1;
           end
           if (quotient_offset[8]) faster_seen_d = 1'b1;
           phase_d = PhBwNext;
@@ -769,12 +769,12 @@ module training_sequencer #(
       PhThrEval: begin
         swept     = (mode_q == 2'd2) ? thl_q : thh_q;
         if (!error_seen) begin
-          run_length_d = in_run_q ? run_length_q + 7'd1 : '0;
-          in_run_d     = 1'b1;
-          if (!run_found_q || run_length_d > best_length_q) begin
-            run_found_d   = 1'b1;
-            best_length_d = run_length_d;
-            best_end_d    = swept;
+          run_step        = 1'b1;
+          run_length_next = in_run_q ? run_length_q + 7'd1 : '0;
+          in_run_d        = 1'b1;
+          if (!run_found_q || run_length_next > best_length_q) begin
+            run_found_d = 1'b1;
+            run_best    = 1'b1;
           end
         end else begin
           in_run_d = 1'b0;
@@ -945,16 +945,10 @@ module training_sequencer #(
   // one training because the time-outs add up to far less than 2^24 cycles
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      timer_q       <= '0;
       restart_q     <= 1'b0;
       settle_q      <= '0;
     end else begin
       restart_q <= timer_restart;
-      if (restart_q) begin
-        timer_q <= timer_limit;
-      end else if (training && cycles_q[7:0] == 8'hff) begin
-        timer_q <= timer_q - 1'b1;
-      end
 
       if (settle_load) begin
         settle_q <= 5'(SETTLE);
@@ -1069,14 +1063,9 @@ module training_sequencer #(
       dc_code_q        <= '0;
       h2_valid_q      <= '0;
       h2_full_q       <= '0;
-      best_code_q     <= '0;
-      best_distance_q <= '0;
       best_valid_q    <= 1'b0;
       faster_seen_q   <= 1'b0;
       mode_q          <= '0;
-      run_length_q    <= '0;
-      best_length_q   <= '0;
-      best_end_q      <= '0;
       in_run_q        <= 1'b0;
       run_found_q     <= 1'b0;
     end else begin
@@ -1104,14 +1093,9 @@ module training_sequencer #(
       dc_code_q        <= dc_code_d;
       h2_valid_q      <= h2_valid_d;
       h2_full_q       <= h2_full_d;
-      best_code_q     <= best_code_d;
-      best_distance_q <= best_distance_d;
       best_valid_q    <= best_valid_d;
       faster_seen_q   <= faster_seen_d;
       mode_q          <= mode_d;
-      run_length_q    <= run_length_d;
-      best_length_q   <= best_length_d;
-      best_end_q      <= best_end_d;
       in_run_q        <= in_run_d;
       run_found_q     <= run_found_d;
     end
@@ -1130,6 +1114,70 @@ module training_sequencer #(
       StPrbs:      timer_limit = LimitPrbs;
       default:     timer_limit = '1;
     endcase
+  end
+
+  // step timer, loaded a cycle after its step changes and counted down each tick
+  assign timer_enable = restart_q || (training && cycles_q[7:0] == 8'hff);
+
+  clock_gate u_timer_gate (
+    .clk,
+    .enable (timer_enable),
+    .gclk   (ck_timer)
+  );
+
+  always_ff @(posedge ck_timer or negedge rst_n) begin
+    if (!rst_n) begin
+      timer_q <= '0;
+    end else begin
+      timer_q <= restart_q ? timer_limit : timer_q - 1'b1;
+    end
+  end
+
+  // nearest fraction so far, and the present and longest error-free runs of the threshold sweep
+  clock_gate u_best_gate (
+    .clk,
+    .enable (best_keep),
+    .gclk   (ck_best)
+  );
+
+  clock_gate u_run_gate (
+    .clk,
+    .enable (run_step),
+    .gclk   (ck_run)
+  );
+
+  clock_gate u_run_best_gate (
+    .clk,
+    .enable (run_best),
+    .gclk   (ck_run_best)
+  );
+
+  always_ff @(posedge ck_best or negedge rst_n) begin
+    if (!rst_n) begin
+      best_code_q     <= '0;
+      best_distance_q <= '0;
+    end else begin
+      best_code_q     <= bw_q;
+      best_distance_q <= quotient_distance;
+    end
+  end
+
+  always_ff @(posedge ck_run or negedge rst_n) begin
+    if (!rst_n) begin
+      run_length_q <= '0;
+    end else begin
+      run_length_q <= run_length_next;
+    end
+  end
+
+  always_ff @(posedge ck_run_best or negedge rst_n) begin
+    if (!rst_n) begin
+      best_length_q <= '0;
+      best_end_q    <= '0;
+    end else begin
+      best_length_q <= run_length_next;
+      best_end_q    <= swept;
+    end
   end
 
   // sweep levels take the monitor code where the sweep passes them, and full scale
