@@ -4,9 +4,7 @@ module sinduo_logic #(
   // h2 fraction of the typical model at 0.8 GHz and vga 1, between bw 4 and bw 5 (0.117)
   parameter logic [7:0]  BW_TARGET   = 8'd30,
   parameter int unsigned SETTLE      = 8,
-  // outer levels a sweep step and a margin inside the monitor's 127 codes; at 110 the gain step
-  // gave up vga 1 at ss, where the front end's transfer lifts the top level to 115 codes
-  parameter int unsigned LEVEL_LIMIT = 120
+  parameter int unsigned LEVEL_LIMIT = 110
 ) (
   input  logic        ck200,
   input  logic        ck100,

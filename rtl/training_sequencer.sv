@@ -2,9 +2,7 @@
 
 module training_sequencer #(
   parameter int unsigned SETTLE      = 8,
-  // outer levels a sweep step and a margin inside the monitor's 127 codes; at 110 the gain step
-  // gave up vga 1 at ss, where the front end's transfer lifts the top level to 115 codes
-  parameter int unsigned LEVEL_LIMIT = 120
+  parameter int unsigned LEVEL_LIMIT = 110
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -92,7 +90,7 @@ module training_sequencer #(
   localparam logic [10:0] DcSamples     = 11'(8 * WindowDc);
   localparam logic [10:0] HalfDc        = DcSamples >> 1;
   localparam int          MinPlateau    = 4;
-  localparam logic signed [8:0] LevelLimit = 9'(LEVEL_LIMIT);
+  localparam logic signed [8:0] SwingLimit = 9'(2 * LEVEL_LIMIT);
   localparam logic [10:0] MinH2Count    = 11'd16;
   localparam logic [10:0] HalfH2        = 11'(4 * WindowH2);
   localparam logic [6:0]  OuterReach    = 7'd16;
@@ -335,9 +333,11 @@ module training_sequencer #(
                 && (lower_last_q < upper_first_q)
                 && (upper_centre > 0) && (lower_centre < 0);
     levels_found = top_found_q && bottom_found_q && (top_q > bottom_q);
+    // the swing, not each level, is held to the limit: at ss the front end's transfer lifts the
+    // top level to about 116 codes at vga 1 while the bottom one sits at -81, and a limit on
+    // each level gave up vga 1 there. both levels must still be found inside the monitor's range
     levels_ok    = levels_found
-                && (9'(top_q) <= LevelLimit)
-                && (9'(bottom_q) >= -LevelLimit);
+                && (9'(top_q) - 9'(bottom_q) <= SwingLimit);
 
     // common shift of thh and thl by at most 32 codes, inside both ranges
     base_high  = 7'(upper_centre);

@@ -41,7 +41,7 @@ STRONG_OMA = 80e-6
 STRONG_GAIN = 1.6
 START_BW = 3
 START_VGA = 1
-LEVEL_LIMIT = 120
+LEVEL_LIMIT = 110
 SWEEP_STEP = 4
 PLATEAU_CODES = 8
 CAUSE_OVERLOAD = 0x22
@@ -335,26 +335,25 @@ async def overload_fails(dut):
 
 @cocotb.test()
 async def too_strong_signal_fails(dut):
-    """outer levels beyond the gain step's limit at every vga code, with the mean current inside the idac range"""
+    """outer levels' swing beyond the gain step's limit at every vga code, with the mean current inside the idac range"""
     # the typical front end saturates inside the limit at its lowest gain, so this case raises the gain of
     # bw 3, where the gain step runs, behind the front end's limit
     params = gain_behind_limit(parameters(), START_BW, STRONG_GAIN)
     light = behaviour.Light(STRONG_OMA)
-    zero = monitor_trip(params, 0)
     idac = dc_idac(params, light, START_BW, START_VGA)
     outer = []
     for vga in range(4):
         levels = medians(params, light, START_BW, vga, idac or 127)
-        outer.append(in_codes(params, max(levels["top"] - zero, zero - levels["bottom"])))
+        outer.append(in_codes(params, (levels["top"] - levels["bottom"]) / 2))
     _, result, _ = await closed_loop.run(dut, lane(params, oma=STRONG_OMA))
-    record_run("too_strong_signal_fails", result, model=f"dc crossing at idac {idac}, outer levels "
+    record_run("too_strong_signal_fails", result, model=f"dc crossing at idac {idac}, outer levels' half swing "
                + " ".join(f"{codes:.0f}" for codes in outer) + " monitor codes at vga 0 to 3")
     findings = Findings()
 
     findings.expect(idac is not None, "the model's middle level stays on one side over the whole idac range")
     findings.expect(min(outer) > LEVEL_LIMIT + SWEEP_STEP,
-                    "the model's outer levels reach only " + ", ".join(f"{codes:.0f}" for codes in outer)
-                    + f" monitor codes at vga 0 to 3, against a limit of {LEVEL_LIMIT}")
+                    "the model's outer levels swing by only " + ", ".join(f"{codes:.0f}" for codes in outer)
+                    + f" monitor codes either side at vga 0 to 3, against a limit of {LEVEL_LIMIT}")
     expect_clean_failure(findings, result, CAUSE_TOO_STRONG)
     findings.conclude()
 
