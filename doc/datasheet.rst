@@ -436,7 +436,7 @@ Training starts when reset is released and stops at the first failure with a cau
      - 4,864
    * - 4
      - gain
-     - the largest vga code whose outer levels stay within 110 monitor codes
+     - the largest vga code at which both outer levels are found inside the monitor's range and lie at most 220 monitor codes apart (110 either side of their mean). The swing rather than each level is held, because at ss the front end's transfer lifts the top level alone
      - 9,472
    * - 5
      - bandwidth
@@ -444,7 +444,7 @@ Training starts when reset is released and stops at the first failure with a cau
      - 99,584
    * - 6
      - outer check
-     - dc and centre at the final codes, outer levels within 110 monitor codes. While they are not, vga steps down by one code and the check repeats, because the bandwidth step's larger feedback resistors can raise the gain past the range
+     - dc and centre at the final codes, outer levels inside the same swing. While they are not, vga steps down by one code and the check repeats, because the bandwidth step's larger feedback resistors can raise the gain past the range
      - 6,400, restarted at each vga step
    * - 7
      - threshold
@@ -910,7 +910,7 @@ The ``logic`` bench runs the logic in Icarus, through cocotb, around the behavio
    * - ``overload_fails``
      - 200 µApp, beyond the idac range, ends with cause 0x22 (dc, stuck low)
    * - ``too_strong_signal_fails``
-     - 80 µApp on a parameter set whose gain at bw 3 is raised by 1.6, so the outer levels pass 110 monitor codes at every vga code, ends with cause 0x45 (gain, too strong). The typical set has no such amplitude inside the idac range
+     - 80 µApp on a parameter set whose gain at bw 3 is raised by 1.6, behind the front end's transfer, so the outer levels swing by more than 110 monitor codes either side at every vga code, ends with cause 0x45 (gain, too strong). On the typical set the transfer saturates inside that swing at vga 0, so too strong a light alone cannot fail the gain step
    * - ``constant_stream_never_passes``
      - the far end switches from PRBS7 to a constant level once the prbs step starts, and training ends with cause 0x86 (prbs, errors), which only the checker's run-length rule can give. A unit test runs this case alone on a copy of the logic without the run-length terms, where it must fail
    * - ``flipped_bit_after_lock``

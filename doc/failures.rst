@@ -235,6 +235,9 @@ Middle level split by rise and fall
 Decoding while idac moves the levels
    The bandwidth step moves the bottom level's halves onto one monitor code with idac, and the middle level moves by about the second post-cursor meanwhile. Where the eye is smaller than that, decoded bits go wrong during the search: bw 0 read 0.344 against the linear model's 0.479 on the typical set (a closed noiseless eye of −8 mV), and bw 1 read 0.480 against 0.367 on a compressing stand-in with a 31 mV eye. Both codes lie far above the target and are passed over, so the choice is unchanged in every run, but nothing in the logic keeps a closed-eye code from reading below the target. Not repaired. ``second_postcursor_matches_model`` holds the fraction only where the model's eye exceeds the second post-cursor at the middle level.
 
+Gain step on a lifted top level at ss
+   Trained on the transfer at ss, the gain step gave up vga 1 for vga 0, because the VGA's transfer at ss lifts one outer level: at vga 1 the top level reached about 116 monitor codes against a limit of 110 on each level while the bottom one sat at −81 (0.34 V at −20 µA against a linear 0.28 V). The lane's eye at vga 0 was 48.7 mV against the 60 mV of its row, and the link's estimate at 40 µApp 1.58e-12 against 1e-12 (lane and link at ss, outside CI, on the transfer-trained codes). A limit of 120 on each level still gave up vga 1 at 27 °C in the trim bench. The gain step now holds the swing, top minus bottom, to 220 codes, with both levels found inside the monitor's range.
+
 Too strong a signal on a saturating front end
    With the typical set remade on its dc transfers, the case ``too_strong_signal_fails`` locked instead of stopping in the gain step, because it raised the gain of bw 3 ahead of the front end's law, and the transfer holds the outer levels at 90 monitor codes at vga 0 however much the linear output grows. On a saturating front end too strong a light cannot fail the gain step, and the dc step's idac range sets the overload. The case now raises the gain behind the law, which gives 145 to 948 monitor codes at vga 0 to 3, and the logic stops with cause 0x45.
 
