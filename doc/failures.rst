@@ -196,6 +196,18 @@ Moved threshold off its DAC step
 Bandwidth step on a compressed top level
    Trained on the law at every code (link runs of commit 3b24710 at tt and ff, outside CI), the bandwidth step chose bw 3 at tt and bw 2 at ff, where the linear model and the lane's training choose bw 4. The step reads the split of the top level by the previous bit, and the law compresses that split with the level, so at ff the fractions of bw 0 to 5 read 0.168 to 0.055 and the target 0.137 fell on bw 2. On those codes the budget gave a BER of 1.4e-5 at 40 µApp at ff, where the link stopped because the estimate stayed above 1e-12 up to 1 mApp, and the tt ramp gave one error. The lane bench trains the logic on the linear model and no bench trains it on the transistors, so the link now trains on the linear model as the lane does, and the law serves the budget and the ramp from the lock. Whether the logic would choose the lower codes on the transistor front end was not run. The bandwidth step now measures the second post-cursor in idac codes with the monitor as a null detector at one output level, so the transfer's compression cancels, and every bench trains on the front end's dc transfers. On the typical set with its transfer at 80 µApp, where the outer levels sit at 0.82 of the linear ones, the former step kept bw 2 (0.45 GHz) and the present one bw 5, the linear model's code (logic case ``bandwidth_code_on_compressing_front_end``).
 
+Dc sweep solved from scratch at every point
+   Under the sign-off's start-up file (``ngbehavior=hsa``) a ``dc`` sweep of the photocurrent in the front-end deck solved every point from scratch, at about 1.4 CPU s a point, and four sweeps of 21 points took the tt deck from 122 to 246 CPU s, with 63 dynamic gmin steppings against 32. Without that start-up file the same deck swept all four in 5.6 s. The transfers are now stepped in one staircase transient, within 1.4 mV of the dc sweep at tt (``params`` bench at tt, and the deck run by hand with and without the start-up file).
+
+Transfer step not settled at ss
+   With steps held 8 ns, the vga 3 step at ss still moved 6.0 mV over the second half of its hold, and the settling check stopped the lane bench. The steps are now held 16 ns, which leaves 2.1 mV, for about 10 CPU s more a deck.
+
+One transfer for every gain code
+   Scaled from vga 1 by the ratio of transimpedances, the law missed vga 2 and 3 by 98 and 363 mV over ±30 µA at tt, because the transfers at those codes expand before they limit, so the VGA is not linear ahead of the limit as the scaling assumed. The front-end deck now sweeps a transfer at bw 3 and every gain code. Across bw codes one transfer does serve: bw 3 served bw 4 within 0.6 mV at vga 1 (``params`` bench at tt).
+
+Offset and gain undone by a transfer
+   ``with_offset`` and ``scaled_code`` moved the linear output, but the law's input axis, the offset plus the transimpedance times the net current, moved with it, so on a set with a transfer the dark case kept no offset and the strong case gained nothing. The transfer's current axis now moves instead, so the law stays where it was in volts. Found by reading before the logic bench ran on the remade set.
+
 Training logic
 --------------
 
@@ -303,6 +315,24 @@ Buffers of timing-driven placement
 
 Slow corner with abc's speed script
    Without timing-driven placement, the netlist of abc's speed script ended 0.31 ns short at the slow corner after every repair, and the flow took 44.6 CPU minutes on 2 cores. The area script maps most logic to two-input gates and inverters: 14 % less cell area, +0.15 ns at the slow corner and 31 CPU minutes for the same flow. It gives more cells (8,269 against 7,620 on the same logic), which is one reason the count stays above the 6,000 aimed at.
+
+Slow corner repaired at 100 °C only
+   The flow repaired ``ss_100C_1v60`` and ``ff_n40C_1v95``, and at 1.60 V the cells are slower at −40 °C, so setup was met at the slow corner by 0.158 ns and missed at ``ss_n40C_1v60`` by 0.668 ns. The flow now repairs ``ss_n40C_1v60`` as a third corner. The miss fell to 0.103 ns, all of it in the ``mute`` output, which left from the sequencer's set flop on the gated training clock, 3.13 ns of clock insertion and 1.69 ns from clock to output. ``mute`` now leaves from a ``ck100`` flop of the top level, as the other lane codes do (``flow`` bench, routed layout). The third corner cost 272 repair buffers, 8 % of the cell area and 0.18 mW after lock on the same logic.
+
+Corners timed together
+   The flow's session holding all three corners timed some ``ss_n40C_1v60`` paths up to 0.25 ns worse than a session with that Liberty alone: the tracker's ``allowed_q`` path read −0.146 against +0.106 ns, and ``mute`` −0.157 against −0.103. The slow corner agreed exactly and the fast one within 3 ps. Each corner is now timed after routing in a session of its own, as sign-off reads a Liberty.
+
+Repairs on two threads
+   With three corners, the repairs after the clock tree and after global routing spent 27 and 60 CPU s in the kernel and ran no faster on two threads than on one. Both now run on one thread and give the same netlist in 60 and 222 CPU s against 94 and 336. Detailed routing also searched the pin access points again after global routing had stored them (53 CPU s), and now reuses them with identical wiring.
+
+Meter count through the owner mux
+   With the flow's synthesis timed at ``ss_n40C_1v60`` before placement, the worst path (0.69 ns of slack without wires) ran from the sequencer's state through the ``locked`` decode and the class mux into the meter's mask, population count and accumulator. The meter now takes its owner's class, channel and data select at the start of a window.
+
+Write enables as a sixth of the logic
+   596 of the 779 flops had a write enable, and since the kit's flops with asynchronous reset have none, each cost about two cells. Register groups whose bits share one write condition now run on clock gates of their own, 42 gates in all, and the flow's synthesis went from 8,138 to 7,048 cells. The tracker's eight 9-bit comparisons and two adders for the threshold moves, about 455 cells, are now steps of its one subtract-and-compare unit.
+
+Packed arrays written from gated generate blocks
+   Writing slices of one packed array from ``always_ff`` blocks on different gated clocks gave Verilator's MULTIDRIVEN warning. Each generate block keeps a local register, and the array is assigned from it.
 
 Deck set-up under the sign-off's start-up file
    The deck counts were cut on an estimate of 72 CPU s to set up a front-end deck and 167 CPU s for the whole lane, which holds for ngspice started without the sign-off's start-up file. Under it (``ngbehavior=hsa``) the same decks set up in 5 to 8 and 11 to 15 CPU s. Folding the front end's dc, ac and noise into one deck, both sampler passes into one and the clock path into a lane without its front end cut the trim bench at tt only from 12.5 to 11.9 CPU minutes and the params bench from 4.0 to 3.7, because the analyses cost the time: 31 dc operating points took 44 s, the 32 ac sweeps 80 s and the 6 noise runs 25 s of the front-end deck. An aperture run folded into the clock-path deck took 59 CPU s against 27 s for the two decks apart, so it keeps its own deck. In the lane bench the transient takes about 550 to 650 of some 900 to 1,000 CPU s at tt.
