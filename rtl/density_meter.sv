@@ -31,9 +31,6 @@ module density_meter (
 
   logic        last_bit_q;
   logic        ck_count, count_enable;
-  logic        data_select_q;
-  logic [1:0]  channel_q;
-  logic [2:0]  class_a_q, class_b_q;
   logic [7:0]  remaining_q;
   logic [7:0]  decoded, previous, data_bits, sample_a;
   logic [7:0]  mask_a, mask_b;
@@ -58,15 +55,10 @@ module density_meter (
   endfunction
 
   function automatic logic [3:0] count8(input logic [7:0] bits);
-    logic [1:0] pair0, pair1, pair2, pair3;
-    logic [2:0] quad0, quad1;
-    pair0 = 2'(bits[0]) + 2'(bits[1]);
-    pair1 = 2'(bits[2]) + 2'(bits[3]);
-    pair2 = 2'(bits[4]) + 2'(bits[5]);
-    pair3 = 2'(bits[6]) + 2'(bits[7]);
-    quad0 = 3'(pair0) + 3'(pair1);
-    quad1 = 3'(pair2) + 3'(pair3);
-    return 4'(quad0) + 4'(quad1);
+    logic [7:0] pairs, quads;
+    pairs = bits - ((bits >> 1) & 8'h55);
+    quads = (pairs & 8'h33) + ((pairs >> 2) & 8'h33);
+    return 4'(quads + (quads >> 4));
   endfunction
 
   // decoded bit at each monitor instant and the bit one UI earlier
@@ -74,14 +66,14 @@ module density_meter (
   assign previous = {word[27], word[23], word[19], word[15], word[11], word[7], word[3], last_bit_q};
 
   // one data channel sits at every fourth bit of the word
-  assign shifted   = word >> channel_q;
+  assign shifted   = word >> channel;
   assign data_bits = {shifted[28], shifted[24], shifted[20], shifted[16],
                       shifted[12], shifted[8], shifted[4], shifted[0]};
 
-  assign sample_a = data_select_q ? data_bits : mon_word;
+  assign sample_a = data_select ? data_bits : mon_word;
 
-  assign mask_a = class_mask(class_a_q, decoded, previous);
-  assign mask_b = class_mask(class_b_q, decoded, previous);
+  assign mask_a = class_mask(class_a, decoded, previous);
+  assign mask_b = class_mask(class_b, decoded, previous);
 
   // window counter
   always_ff @(posedge clk or negedge rst_n) begin
@@ -103,8 +95,7 @@ module density_meter (
 
   // totals hold from the end of a window until the next start, so their clock runs
   // only from a start to the window's last word. the counts are taken in the
-  // process so that Icarus evaluates them once a cycle. the owner's selection is
-  // taken at the start, because it comes through the owner mux and holds for the window
+  // process so that Icarus evaluates them once a cycle
   assign count_enable = start || (remaining_q != '0);
 
   clock_gate u_count_gate (
@@ -115,27 +106,18 @@ module density_meter (
 
   always_ff @(posedge ck_count or negedge rst_n) begin
     if (!rst_n) begin
-      data_select_q <= 1'b0;
-      channel_q     <= '0;
-      class_a_q     <= ClassAll;
-      class_b_q     <= ClassAll;
-      ones_a        <= '0;
-      count_a       <= '0;
-      ones_b        <= '0;
-      count_b       <= '0;
-      error_seen    <= 1'b0;
+      ones_a     <= '0;
+      count_a    <= '0;
+      ones_b     <= '0;
+      count_b    <= '0;
+      error_seen <= 1'b0;
     end else if (start) begin
-      data_select_q <= data_select;
-      channel_q     <= channel;
-      class_a_q     <= class_a;
-      class_b_q     <= class_b;
-      ones_a        <= '0;
-      count_a       <= '0;
-      ones_b        <= '0;
-      count_b       <= '0;
-      error_seen    <= 1'b0;
-    end else begin
-      // the gate opens only at a start or within a window, so a count needs no enable of its own
+      ones_a     <= '0;
+      count_a    <= '0;
+      ones_b     <= '0;
+      count_b    <= '0;
+      error_seen <= 1'b0;
+    end else if (remaining_q != '0) begin
       ones_a     <= ones_a + 11'(count8(sample_a & mask_a));
       count_a    <= count_a + 11'(count8(mask_a));
       ones_b     <= ones_b + 11'(count8(mon_word & mask_b));

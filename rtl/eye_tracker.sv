@@ -53,7 +53,7 @@ module eye_tracker #(
   localparam logic signed [12:0] Follow    = 13'(DC_FOLLOW);
   localparam logic signed [12:0] Reacquire = 13'(REACQUIRE_STEP);
 
-  typedef enum logic [5:0] {
+  typedef enum logic [4:0] {
     Idle,
     OnesAgree,
     CountsAgree,
@@ -77,25 +77,14 @@ module eye_tracker #(
     SpanStart,
     SpanLow,
     Followed,
-    Apply,
-    UpperInner,
-    UpperOuter,
-    UpperTwice,
-    UpperCentre,
-    LowerNegate,
-    LowerInner,
-    LowerSum,
-    LowerCentre,
-    BottomNegate,
-    BottomOuter
+    Apply
   } step_t;
 
   logic [7:0]         period_q;
   logic               period_start, period_end, meter_launch;
   logic               ones_seen_q, errors_seen_q;
   // edges: 0 middle upper, 1 top lower, 2 middle lower, 3 bottom upper
-  logic [3:0][7:0]    edge_q, edge_start;
-  logic               edge_move;
+  logic [3:0][7:0]    edge_d, edge_q;
   logic [3:0]         side_d, side_q;
   logic [3:0]         fresh_d, fresh_q;
   logic [6:0]         thh_d, thh_q, thl_d, thl_q;
@@ -103,7 +92,7 @@ module eye_tracker #(
   logic               meter_start_d, meter_start_q;
   logic               lost_d, lost_q;
   logic [6:0]         idac_d, idac_q;
-  logic signed [7:0]  reference;
+  logic signed [7:0]  reference_d, reference_q;
   logic [1:0]         dc_last_d, dc_last_q;
 
   // schedule of twelve periods, kept as the bits that the judgement reads
@@ -117,8 +106,8 @@ module eye_tracker #(
   logic               tracking_lost_d, tracking_lost_q;
 
   // counts kept for a later period, each in the one class that it is judged in
-  logic [9:0]         before_ones_q, before_count_q, measure_ones_q, measure_count_q;
-  logic               ck_before, ck_measure, keep_before, keep_measure;
+  logic [9:0]         before_ones_d, before_ones_q, before_count_d, before_count_q;
+  logic [9:0]         measure_ones_d, measure_ones_q, measure_count_d, measure_count_q;
   logic               before_valid_d, before_valid_q, measure_valid_d, measure_valid_q;
 
   // serial judgement
@@ -126,10 +115,8 @@ module eye_tracker #(
   logic signed [11:0] total_q;
   logic [9:0]         level_q;
   logic               agree_q, above_q, below_q, spread_q, allowed_q, confirmed_q;
-  logic               thh_up_q, thh_down_q, thl_up_q, thl_down_q;
 
   logic               slot_plateau, slot_dc, slot_outer, judge_dc, threshold_period;
-  logic               judge_dc_d, judge_dc_q;
   logic [1:0]         slot_edge;
   logic               hold, upper_fresh, lower_fresh, jump, upward_outside;
   logic               outer, centre_up, rising, moving, populated, counted, dc_step, dc_down;
@@ -138,11 +125,10 @@ module eye_tracker #(
   logic signed [12:0] ones_after, count_after, source_ones, source_count;
   logic signed [12:0] total, level, margin, gap;
   logic signed [12:0] minuend, subtrahend, difference;
-  logic [1:0]         edge_a_d, edge_a_q, edge_b_d, edge_b_q;
-  logic [7:0]         edge_read_a, edge_read_b;
-  logic signed [12:0] edge_a, edge_b;
-  logic               negative, close, below_one, above_one;
+  logic               negative, close;
   logic               ck_judge, judge_enable;
+  logic signed [8:0]  upper_sum, lower_sum, thh_twice, low_twice;
+  logic signed [8:0]  thh_level, low_level;
   logic signed [8:0]  probe_code, probe_step;
 
   function automatic logic signed [12:0] edge_code(input logic [7:0] code);
@@ -162,7 +148,7 @@ module eye_tracker #(
   assign slot_outer       = slot_outer_q;
   assign slot_plateau     = slot_plateau_q;
   assign slot_dc          = slot_dc_q && !slot_plateau_q;
-  assign judge_dc         = judge_dc_q;
+  assign judge_dc         = slot_dc_q && slot_plateau_q;
   assign threshold_period = (slot_edge_q == 2'd1 && slot_outer_q && !slot_plateau_q)
                             || (slot_edge_q == 2'd2 && !slot_outer_q && !slot_plateau_q)
                             || (slot_edge_q == 2'd3 && slot_dc_q && !slot_plateau_q);
@@ -265,14 +251,16 @@ module eye_tracker #(
       Zeros:           begin minuend = count_measure; subtrahend = ones_measure; end
       SpreadZeros:     begin minuend = total;         subtrahend = count_measure >> DC_SPREAD_SHIFT; end
       AboveMargin:     begin minuend = margin;        subtrahend = total; end
-      // total below -margin, taken as ~total - margin >= 0 to keep a negation off the operand
-      BelowMargin:     begin minuend = ~total;        subtrahend = margin; end
-      EyeGap:          begin minuend = edge_a;         subtrahend = edge_b; end
+      BelowMargin:     begin minuend = total;         subtrahend = -margin; end
+      EyeGap: begin
+        minuend    = slot_edge[1] ? edge_code(edge_q[2]) : edge_code(edge_q[1]);
+        subtrahend = slot_edge[1] ? edge_code(edge_q[3]) : edge_code(edge_q[0]);
+      end
       OuterGap: begin
         unique case (slot_edge)
-          2'd1:    begin minuend = 13'sd127; subtrahend = edge_b;     end
-          2'd3:    begin minuend = edge_a;   subtrahend = -13'sd127; end
-          default: begin minuend = edge_a;   subtrahend = edge_b;     end
+          2'd1:    begin minuend = 13'sd127;            subtrahend = edge_code(edge_q[1]); end
+          2'd3:    begin minuend = edge_code(edge_q[3]); subtrahend = -13'sd127; end
+          default: begin minuend = edge_code(edge_q[0]); subtrahend = edge_code(edge_q[2]); end
         endcase
       end
       // span of the thresholds less their span at lock, thh - (thl - (start_thl - start_thh)).
@@ -280,22 +268,9 @@ module eye_tracker #(
       SpanStart:       begin minuend = 13'(start_thl); subtrahend = 13'(start_thh); end
       SpanLow:         begin minuend = 13'(thl_q);     subtrahend = total; end
       Followed:        begin minuend = 13'(thh_q);     subtrahend = total; end
-      // threshold moves, judged after the last step of each threshold period and applied
-      // at its end. thh against its edges and twice thh against their sum, and the
-      // same for the lower eye with thl negated
-      UpperInner:      begin minuend = 13'(thh_q);       subtrahend = edge_b; end
-      UpperOuter:      begin minuend = 13'(thh_q);       subtrahend = edge_b; end
-      UpperTwice:      begin minuend = 13'({thh_q, 1'b0}); subtrahend = edge_b; end
-      UpperCentre:     begin minuend = total;            subtrahend = edge_b; end
-      LowerNegate:     begin                             subtrahend = edge_b; end
-      LowerInner:      begin minuend = 13'(thl_q);       subtrahend = total; end
-      LowerSum:        begin minuend = total;            subtrahend = edge_b; end
-      LowerCentre:     begin minuend = 13'({thl_q, 1'b0}); subtrahend = total; end
-      BottomNegate:    begin                             subtrahend = edge_b; end
-      BottomOuter:     begin minuend = 13'(thl_q);       subtrahend = total; end
       // step of the judged edge
       Apply: begin
-        minuend    = edge_a;
+        minuend    = edge_code(edge_q[slot_edge]);
         subtrahend = jump ? Reacquire : 13'sd1;
         if (rising) begin
           subtrahend = -subtrahend;
@@ -306,38 +281,8 @@ module eye_tracker #(
   end
 
   assign difference = minuend - subtrahend;
-
-  // edge read ports, one for each operand. their selects follow the next step and slot
-  // into flops of their own, so that no step decode lies ahead of the operand mux
-  always_comb begin
-    edge_a_d = slot_edge_d;
-    edge_b_d = slot_edge_d;
-    unique case (step_d)
-      EyeGap: begin
-        edge_a_d = slot_edge_d[1] ? 2'd2 : 2'd1;
-        edge_b_d = slot_edge_d[1] ? 2'd3 : 2'd0;
-      end
-      OuterGap: begin
-        edge_a_d = (slot_edge_d == 2'd3) ? 2'd3 : 2'd0;
-        edge_b_d = (slot_edge_d == 2'd1) ? 2'd1 : 2'd2;
-      end
-      UpperInner, UpperCentre: edge_b_d = 2'd1;
-      UpperOuter, UpperTwice:  edge_b_d = 2'd0;
-      LowerNegate:             edge_b_d = 2'd2;
-      LowerSum, BottomNegate:  edge_b_d = 2'd3;
-      default: ;
-    endcase
-  end
-
-  assign judge_dc_d  = slot_dc_d && slot_plateau_d;
-  assign edge_read_a = edge_q[edge_a_q];
-  assign edge_read_b = edge_q[edge_b_q];
-  assign edge_a      = edge_code(edge_read_a);
-  assign edge_b      = edge_code(edge_read_b);
   assign negative   = difference[12];
   assign close      = difference >= -Tolerance && difference <= Tolerance;
-  assign below_one  = difference < -13'sd1;
-  assign above_one  = difference > 13'sd1;
 
   // the judgement, the edges and the codes change only at the ends of a period, at the
   // meter's launch and result, and through the judging steps, about 20 cycles of each
@@ -359,10 +304,6 @@ module eye_tracker #(
     if (!rst_n) begin
       total_q     <= '0;
       level_q     <= '0;
-      thh_up_q    <= 1'b0;
-      thh_down_q  <= 1'b0;
-      thl_up_q    <= 1'b0;
-      thl_down_q  <= 1'b0;
       agree_q     <= 1'b0;
       above_q     <= 1'b0;
       below_q     <= 1'b0;
@@ -370,13 +311,9 @@ module eye_tracker #(
       allowed_q   <= 1'b0;
       confirmed_q <= 1'b0;
     end else if (meter_done) begin
-      agree_q    <= 1'b1;
-      spread_q   <= 1'b1;
-      allowed_q  <= 1'b1;
-      thh_up_q   <= 1'b0;
-      thh_down_q <= 1'b0;
-      thl_up_q   <= 1'b0;
-      thl_down_q <= 1'b0;
+      agree_q   <= 1'b1;
+      spread_q  <= 1'b1;
+      allowed_q <= 1'b1;
     end else begin
       unique case (step_q)
         OnesAgree, CountsAgree, MeasureAgree: agree_q <= agree_q && close;
@@ -387,22 +324,9 @@ module eye_tracker #(
         LeastMeasure: if (negative && judge_dc) level_q <= 10'(total_q);
         SpreadOnes, SpreadZeros: spread_q <= spread_q && !negative;
         AboveMargin: above_q <= negative;
-        BelowMargin: below_q <= !negative;
+        BelowMargin: below_q <= negative;
         EyeGap, OuterGap: allowed_q <= allowed_q && difference >= gap;
         Followed: confirmed_q <= above_q ? difference >= Follow : difference <= -Follow;
-        UpperInner: thh_up_q <= below_one;
-        UpperOuter: thh_down_q <= above_one;
-        UpperTwice, LowerNegate, LowerSum, BottomNegate: total_q <= 12'(difference);
-        UpperCentre: begin
-          thh_up_q   <= thh_up_q && below_one;
-          thh_down_q <= thh_down_q && above_one;
-        end
-        LowerInner: thl_down_q <= above_one;
-        LowerCentre: begin
-          thl_down_q <= thl_down_q && above_one;
-          thl_up_q   <= below_one;
-        end
-        BottomOuter: thl_up_q <= thl_up_q && below_one;
         default: ;
       endcase
     end
@@ -432,16 +356,6 @@ module eye_tracker #(
       SpanStart:       step_d = SpanLow;
       SpanLow:         step_d = Followed;
       Followed:        step_d = Apply;
-      Apply:           if (threshold_period) step_d = UpperInner; else step_d = Idle;
-      UpperInner:      step_d = UpperOuter;
-      UpperOuter:      step_d = UpperTwice;
-      UpperTwice:      step_d = UpperCentre;
-      UpperCentre:     step_d = LowerNegate;
-      LowerNegate:     step_d = LowerInner;
-      LowerInner:      step_d = LowerSum;
-      LowerSum:        step_d = LowerCentre;
-      LowerCentre:     step_d = BottomNegate;
-      BottomNegate:    step_d = BottomOuter;
       default:         step_d = Idle;
     endcase
 
@@ -468,7 +382,7 @@ module eye_tracker #(
   assign dc_down   = above_q == idac_raises;
 
   always_comb begin
-    edge_move       = 1'b0;
+    edge_d          = edge_q;
     side_d          = side_q;
     fresh_d         = fresh_q;
     thh_d           = thh_q;
@@ -477,6 +391,7 @@ module eye_tracker #(
     meter_start_d   = 1'b0;
     lost_d          = lost_q;
     idac_d          = idac_q;
+    reference_d     = reference_q;
     slot_edge_d     = slot_edge_q;
     slot_outer_d    = slot_outer_q;
     slot_plateau_d  = slot_plateau_q;
@@ -484,19 +399,29 @@ module eye_tracker #(
     missed_d        = missed_q;
     tracking_lost_d = tracking_lost_q;
     dc_last_d       = dc_last_q;
+    before_ones_d   = before_ones_q;
+    before_count_d  = before_count_q;
+    measure_ones_d  = measure_ones_q;
+    measure_count_d = measure_count_q;
     before_valid_d  = before_valid_q;
     measure_valid_d = measure_valid_q;
+    upper_sum       = 9'(signed'(edge_q[0])) + 9'(signed'(edge_q[1]));
+    lower_sum       = 9'(signed'(edge_q[2])) + 9'(signed'(edge_q[3]));
+    thh_level       = 9'(thh_q);
+    low_level       = 9'sd0 - signed'(9'(thl_q));
+    thh_twice       = 2 * thh_level;
+    low_twice       = 2 * low_level;
     probe_code      = '0;
     probe_step      = '0;
 
     // monitor placement at the start of each period
     if (period_start) begin
       if (slot_dc) begin
-        thm_d = reference;
+        thm_d = reference_q;
       end else if (slot_plateau) begin
         thm_d = slot_edge[1] ? -8'(thl_q) : 8'(thh_q);
       end else begin
-        probe_code = 9'(signed'(edge_read_a));
+        probe_code = 9'(signed'(edge_q[slot_edge]));
         probe_step = (slot_edge == 2'd0 || slot_edge == 2'd3) ? 9'sd1 : -9'sd1;
         probe_code = side_q[slot_edge] ? probe_code - probe_step : probe_code + probe_step;
         if (probe_code > 9'sd127)  probe_code = 9'sd127;
@@ -525,7 +450,7 @@ module eye_tracker #(
         if (measure_valid_q && before_valid_q && !hold && !judge_dc) begin
           if (counted) begin
             if (moving && allowed_q) begin
-              edge_move = 1'b1;
+              edge_d[slot_edge] = 8'(difference);
             end else begin
               side_d[slot_edge] = !outer;
             end
@@ -550,9 +475,13 @@ module eye_tracker #(
           end
         end
 
+        before_ones_d   = capture_ones;
+        before_count_d  = capture_count;
         before_valid_d  = 1'b1;
         measure_valid_d = 1'b0;
       end else begin
+        measure_ones_d  = capture_ones;
+        measure_count_d = capture_count;
         measure_valid_d = before_valid_q;
       end
     end
@@ -575,16 +504,20 @@ module eye_tracker #(
       // a threshold moves every fourth period, and only while both edges of its
       // eye were last measured on enough samples of their own levels
       if (threshold_period && !hold && upper_fresh) begin
-        if (thh_up_q && thh_q != 7'd127) begin
+        if (thh_twice < upper_sum - 9'sd1 && thh_level + 9'sd1 < 9'(signed'(edge_q[1]))
+            && thh_q != 7'd127) begin
           thh_d = thh_q + 7'd1;
-        end else if (thh_down_q && thh_q != 7'd0) begin
+        end else if (thh_twice > upper_sum + 9'sd1 && thh_level - 9'sd1 > 9'(signed'(edge_q[0]))
+                     && thh_q != 7'd0) begin
           thh_d = thh_q - 7'd1;
         end
       end
       if (threshold_period && !hold && lower_fresh) begin
-        if (thl_down_q && thl_q != 7'd0) begin
+        if (low_twice < lower_sum - 9'sd1 && low_level + 9'sd1 < 9'(signed'(edge_q[2]))
+            && thl_q != 7'd0) begin
           thl_d = thl_q - 7'd1;
-        end else if (thl_up_q && thl_q != 7'd127) begin
+        end else if (low_twice > lower_sum + 9'sd1 && low_level - 9'sd1 > 9'(signed'(edge_q[3]))
+                     && thl_q != 7'd127) begin
           thl_d = thl_q + 7'd1;
         end
       end
@@ -602,6 +535,7 @@ module eye_tracker #(
       thl_d           = start_thl;
       thm_d           = 8'(start_thh);
       idac_d          = start_idac;
+      reference_d     = 8'((9'(signed'(upper_first)) + 9'(signed'(lower_last))) >>> 1);
       slot_edge_d     = '0;
       slot_outer_d    = 1'b0;
       slot_plateau_d  = 1'b1;
@@ -609,12 +543,12 @@ module eye_tracker #(
       missed_d        = '0;
       tracking_lost_d = 1'b0;
       dc_last_d       = '0;
+      edge_d[0]       = upper_first;
+      edge_d[1]       = upper_last;
+      edge_d[2]       = lower_last;
+      edge_d[3]       = lower_first;
     end
   end
-
-  // dc reference between the plateaus of the last sweep, which the sequencer holds while
-  // tracking runs because its clock stops at lock
-  assign reference = 8'((9'(signed'(upper_first)) + 9'(signed'(lower_last))) >>> 1);
 
   // period counter and traffic flags
   assign period_start = run && (period_q == 8'd0);
@@ -643,6 +577,7 @@ module eye_tracker #(
       slot_outer_q    <= 1'b0;
       slot_plateau_q  <= 1'b1;
       slot_dc_q       <= 1'b1;
+      edge_q          <= '0;
       side_q          <= '0;
       fresh_q         <= '0;
       thh_q           <= '0;
@@ -651,20 +586,23 @@ module eye_tracker #(
       meter_start_q   <= 1'b0;
       lost_q          <= 1'b0;
       idac_q          <= '0;
+      reference_q     <= '0;
       missed_q        <= '0;
       tracking_lost_q <= 1'b0;
       dc_last_q       <= '0;
+      before_ones_q   <= '0;
+      before_count_q  <= '0;
+      measure_ones_q  <= '0;
+      measure_count_q <= '0;
       before_valid_q  <= 1'b0;
       measure_valid_q <= 1'b0;
       step_q          <= Idle;
-      edge_a_q        <= '0;
-      edge_b_q        <= '0;
-      judge_dc_q      <= 1'b1;
     end else begin
       slot_edge_q     <= slot_edge_d;
       slot_outer_q    <= slot_outer_d;
       slot_plateau_q  <= slot_plateau_d;
       slot_dc_q       <= slot_dc_d;
+      edge_q          <= edge_d;
       side_q          <= side_d;
       fresh_q         <= fresh_d;
       thh_q           <= thh_d;
@@ -673,76 +611,17 @@ module eye_tracker #(
       meter_start_q   <= meter_start_d;
       lost_q          <= lost_d;
       idac_q          <= idac_d;
+      reference_q     <= reference_d;
       missed_q        <= missed_d;
       tracking_lost_q <= tracking_lost_d;
       dc_last_q       <= dc_last_d;
+      before_ones_q   <= before_ones_d;
+      before_count_q  <= before_count_d;
+      measure_ones_q  <= measure_ones_d;
+      measure_count_q <= measure_count_d;
       before_valid_q  <= before_valid_d;
       measure_valid_q <= measure_valid_d;
       step_q          <= step_d;
-      edge_a_q        <= edge_a_d;
-      edge_b_q        <= edge_b_d;
-      judge_dc_q      <= judge_dc_d;
-    end
-  end
-
-  // edges, each on a clock gate that opens when it moves and, before the tracker
-  // runs, whenever the judgement clock follows start_load
-  assign edge_start = {lower_first, lower_last, upper_last, upper_first};
-
-  for (genvar k = 0; k < 4; k++) begin : g_edge
-    logic       ck_edge;
-    logic [7:0] code_q;
-
-    clock_gate u_gate (
-      .clk,
-      .enable (run ? (edge_move && slot_edge == 2'(k)) : start_load),
-      .gclk   (ck_edge)
-    );
-
-    always_ff @(posedge ck_edge or negedge rst_n) begin
-      if (!rst_n) begin
-        code_q <= '0;
-      end else begin
-        code_q <= run ? 8'(difference) : edge_start[k];
-      end
-    end
-
-    assign edge_q[k] = code_q;
-  end
-
-  // kept counts, each pair on a clock gate that opens only at its capture
-  assign keep_before  = (step_q == Apply) && slot_plateau;
-  assign keep_measure = (step_q == Apply) && !slot_plateau;
-
-  clock_gate u_before_gate (
-    .clk,
-    .enable (keep_before),
-    .gclk   (ck_before)
-  );
-
-  clock_gate u_measure_gate (
-    .clk,
-    .enable (keep_measure),
-    .gclk   (ck_measure)
-  );
-
-  always_ff @(posedge ck_before or negedge rst_n) begin
-    if (!rst_n) begin
-      before_ones_q  <= '0;
-      before_count_q <= '0;
-    end else begin
-      before_ones_q  <= capture_ones;
-      before_count_q <= capture_count;
-    end
-  end
-
-  always_ff @(posedge ck_measure or negedge rst_n) begin
-    if (!rst_n) begin
-      measure_ones_q  <= '0;
-      measure_count_q <= '0;
-    end else begin
-      measure_ones_q  <= capture_ones;
-      measure_count_q <= capture_count;
     end
   end
 
@@ -753,7 +632,7 @@ module eye_tracker #(
   assign idac          = idac_q;
   assign thh           = thh_q;
   assign thl           = thl_q;
-  assign thm           = thm_q;
+  assign thm           = thm_q[7] ? {1'b1, 7'(-thm_q)} : {1'b0, thm_q[6:0]};
   assign signal_lost   = lost_q;
   assign tracking_lost = tracking_lost_q;
 

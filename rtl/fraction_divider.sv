@@ -14,39 +14,24 @@ module fraction_divider (
   logic [6:0] remainder_q;
   logic [3:0] count_q;
   logic [7:0] shifted;
-  logic       ck_divide, divide_enable;
 
   assign shifted = {remainder_q, 1'b0};
 
   // restoring division for floor(256 * numerator / denominator). a numerator at or
   // above the denominator starts from a remainder equal to it, which gives 255
-  assign divide_enable = start || (count_q != '0);
-
-  clock_gate u_gate (
-    .clk,
-    .enable (divide_enable),
-    .gclk   (ck_divide)
-  );
-
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      done <= 1'b0;
-    end else begin
-      done <= !start && (count_q == 4'd1);
-    end
-  end
-
-  always_ff @(posedge ck_divide or negedge rst_n) begin
     if (!rst_n) begin
       remainder_q <= '0;
       quotient    <= '0;
       count_q     <= '0;
+      done        <= 1'b0;
     end else begin
+      done <= 1'b0;
       if (start) begin
         remainder_q <= (numerator >= denominator) ? denominator : numerator;
         quotient    <= '0;
         count_q     <= 4'd8;
-      end else begin
+      end else if (count_q != '0) begin
         if (shifted >= {1'b0, denominator}) begin
           remainder_q <= 7'(shifted - {1'b0, denominator});
           quotient    <= {quotient[6:0], 1'b1};
@@ -55,6 +40,7 @@ module fraction_divider (
           quotient    <= {quotient[6:0], 1'b0};
         end
         count_q <= count_q - 4'd1;
+        done    <= (count_q == 4'd1);
       end
     end
   end

@@ -58,7 +58,7 @@ module sinduo_logic #(
   logic [6:0]  sequencer_idac, tracker_idac;
   logic        idac_raises;
   logic [6:0]  sequencer_thh, sequencer_thl, tracker_thh, tracker_thl;
-  logic signed [7:0] sequencer_thm, tracker_thm, thm_level;
+  logic [7:0]  sequencer_thm, tracker_thm;
   logic [3:0][4:0] trim_h, trim_l;
   logic [7:0]  level_top, level_bottom;
   logic [7:0][7:0] h2_fraction;
@@ -82,8 +82,6 @@ module sinduo_logic #(
   logic        sequencer_mute, mute_q;
   logic        locked_q;
   logic [5:0]  error_count_q;
-  logic [16:0] errors_sum;
-  logic        ck_errors;
 
   // reset release per clock
   reset_sync u_reset_100 (
@@ -238,11 +236,8 @@ module sinduo_logic #(
 
   // shared lane codes
   // the threshold DACs and idac take ck100 at the port, ahead of this logic's clock tree, so the
-  // codes that pass the owner mux and the thm sign conversion leave from flops. both owners
-  // hold thm in two's complement, and the lane takes sign and magnitude. mute leaves from a
-  // ck100 flop too, because from the gated training clock it missed setup at ss_n40C_1v60
-  assign thm_level = locked ? tracker_thm : sequencer_thm;
-
+  // codes that pass the owner mux and the thm sign conversion leave from flops. mute leaves from
+  // a ck100 flop too, because from the gated training clock it missed setup at ss_n40C_1v60
   always_ff @(posedge ck100 or negedge rst100_n) begin
     if (!rst100_n) begin
       idac_q <= '0;
@@ -254,7 +249,7 @@ module sinduo_logic #(
       idac_q <= locked ? tracker_idac : sequencer_idac;
       thh_q  <= locked ? tracker_thh : sequencer_thh;
       thl_q  <= locked ? tracker_thl : sequencer_thl;
-      thm_q  <= thm_level[7] ? {1'b1, 7'(-thm_level)} : {1'b0, thm_level[6:0]};
+      thm_q  <= locked ? tracker_thm : sequencer_thm;
       mute_q <= sequencer_mute;
     end
   end
@@ -278,33 +273,20 @@ module sinduo_logic #(
   assign trim_l3 = trim_l[3];
 
   // checker flags since lock, saturating
-  assign errors_sum = 17'(errors_q) + 17'(error_count_q);
-
   always_ff @(posedge ck100 or negedge rst100_n) begin
     if (!rst100_n) begin
+      errors_q      <= '0;
       locked_q      <= 1'b0;
       error_count_q <= '0;
     end else begin
       locked_q      <= locked;
       error_count_q <= error_count;
-    end
-  end
-
-  // the total only changes while locked, so its clock runs only then
-  clock_gate u_errors_gate (
-    .clk    (ck100),
-    .enable (locked),
-    .gclk   (ck_errors)
-  );
-
-  // each word's count is added a cycle later, while it was received locked
-  always_ff @(posedge ck_errors or negedge rst100_n) begin
-    if (!rst100_n) begin
-      errors_q <= '0;
-    end else if (!locked_q) begin
-      errors_q <= '0;
-    end else begin
-      errors_q <= errors_sum[16] ? '1 : errors_sum[15:0];
+      // each word's count is added a cycle later, while it was received locked
+      if (locked && !locked_q) begin
+        errors_q <= '0;
+      end else if (locked && locked_q && errors_q != '1) begin
+        errors_q <= (17'(errors_q) + 17'(error_count_q) > 17'hffff) ? '1 : errors_q + 16'(error_count_q);
+      end
     end
   end
 

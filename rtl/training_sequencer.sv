@@ -172,7 +172,6 @@ module training_sequencer #(
   logic [7:0]  cause_d, cause_q;
   logic [TimerBits-1:0] timer_q, timer_limit;
   logic [23:0] cycles_q;
-  logic        ck_cycles, cycles_enable, ck_prbs, prbs_enable;
   logic [4:0]  settle_q;
   logic        settle_load, settle_done, timeout, training, retry, timer_restart, restart_q;
   logic        meter_start_d;
@@ -184,9 +183,7 @@ module training_sequencer #(
   logic        mute_d, mute_q;
   logic [6:0]  thh_d, thh_q, thl_d, thl_q;
   logic signed [7:0] thm_d, thm_q;
-  logic [8:0][4:0] trim_q;
-  logic [4:0]  trim_next;
-  logic        trim_write;
+  logic [8:0][4:0] trim_d, trim_q;
 
   // offset, idac and crossing searches
   logic [3:0]  sampler_d, sampler_q;
@@ -194,28 +191,24 @@ module training_sequencer #(
   logic        side_d, side_q;
 
   // level sweep
+  logic        coarse_d, coarse_q;
   logic        upper_found_d, upper_found_q, lower_found_d, lower_found_q;
   logic        top_found_d, top_found_q, bottom_found_d, bottom_found_q;
-  logic signed [7:0] upper_first_q, upper_last_q, lower_first_q, lower_last_q, top_q, bottom_q;
-  // sweep levels: upper first and last, lower first and last, top, bottom
-  logic [5:0]       level_write;
-  logic [5:0][7:0]  level_next, level_q;
+  logic signed [7:0] upper_first_d, upper_first_q, upper_last_d, upper_last_q;
+  logic signed [7:0] lower_first_d, lower_first_q, lower_last_d, lower_last_q;
+  logic signed [7:0] top_d, top_q, bottom_d, bottom_q;
 
   // second post-cursor. the dc search keeps the ones at its two ends in the
   // references, which it never needs at the same time, and the bandwidth step
   // keeps its outer counts and then its crossing codes there
   logic [10:0] reference_a_q, reference_b_q;
-  logic        ck_reference_a, ck_reference_b, reference_a_load, reference_b_load;
   logic        load_references, load_end_low, load_end_high, load_counts, keep_first, keep_second;
   logic        split_d, split_q;
   logic [6:0]  dc_code_d, dc_code_q;
-  logic [7:0][7:0] h2_q;
-  logic        h2_write;
+  logic [7:0][7:0] h2_d, h2_q;
   logic [7:0]  h2_valid_d, h2_valid_q, h2_full_d, h2_full_q;
-  logic [2:0]  best_code_q;
-  logic        best_keep, ck_best;
-  logic [7:0]  best_distance_q, quotient_distance;
-  logic [8:0]  quotient_offset;
+  logic [2:0]  best_code_d, best_code_q;
+  logic [7:0]  best_distance_d, best_distance_q, quotient_distance;
   logic        best_valid_d, best_valid_q, faster_seen_d, faster_seen_q;
   logic        divider_start, divider_done;
   logic [6:0]  divider_numerator, divider_denominator;
@@ -223,8 +216,7 @@ module training_sequencer #(
 
   // threshold sweeps over the swept code, runs kept as their last code and length
   logic [1:0]  mode_d, mode_q;
-  logic [6:0]  run_length_next, run_length_q, best_length_q, best_end_q;
-  logic        run_step, run_best, ck_run, ck_run_best, ck_timer, timer_enable;
+  logic [6:0]  run_length_d, run_length_q, best_length_d, best_length_q, best_end_d, best_end_q;
   logic        in_run_d, in_run_q, run_found_d, run_found_q;
 
   // prbs check
@@ -257,13 +249,16 @@ module training_sequencer #(
   logic [6:0]  base_high, first_high;
   logic [7:0]  base_sum;
   logic        shift_end;
-  logic [6:0]  swept, centre_code, shift_high, shifted_low;
+  logic [6:0]  swept, centre_code;
 
   // sign and magnitude of a trim held as trim + 15
   function automatic logic [4:0] trim_code(input logic [4:0] level);
     return (level >= 5'd15) ? {1'b0, 4'(level - 5'd15)} : {1'b1, 4'(5'd15 - level)};
   endfunction
 
+  function automatic logic [7:0] distance_to(input logic [7:0] fraction, input logic [7:0] target);
+    return (fraction > target) ? fraction - target : target - fraction;
+  endfunction
 
   fraction_divider u_divider (
     .clk,
@@ -344,12 +339,6 @@ module training_sequencer #(
     base_sum   = 8'(upper_centre) - 8'(lower_centre);
     first_high = (base_high >= 7'd32) ? base_high - 7'd32 : '0;
     if (base_sum > 8'd127 && 7'(base_sum - 8'd127) > first_high) first_high = 7'(base_sum - 8'd127);
-
-    // middle of the longest run, rounded down, and thl for a thh of the shift, first
-    // at its start and then at the centre that the shift found
-    centre_code = best_end_q - (best_length_q >> 1) - 7'(best_length_q[0]);
-    shift_high  = (phase_q == PhThrApply) ? centre_code : first_high;
-    shifted_low = 7'(base_sum - 8'(shift_high));
     shift_end  = (thh_q == 7'd127) || (thl_q == '0) || (8'(thh_q) == 8'(base_high) + 8'd32);
   end
 
@@ -366,26 +355,35 @@ module training_sequencer #(
     thh_d           = thh_q;
     thl_d           = thl_q;
     thm_d           = thm_q;
+    trim_d          = trim_q;
     sampler_d       = sampler_q;
     search_low_d    = search_low_q;
     search_high_d   = search_high_q;
     side_d          = side_q;
+    coarse_d        = coarse_q;
     upper_found_d   = upper_found_q;
     lower_found_d   = lower_found_q;
     top_found_d     = top_found_q;
     bottom_found_d  = bottom_found_q;
-    level_write     = '0;
+    upper_first_d   = upper_first_q;
+    upper_last_d    = upper_last_q;
+    lower_first_d   = lower_first_q;
+    lower_last_d    = lower_last_q;
+    top_d           = top_q;
+    bottom_d        = bottom_q;
     split_d         = split_q;
     dc_code_d        = dc_code_q;
+    h2_d            = h2_q;
     h2_valid_d      = h2_valid_q;
     h2_full_d       = h2_full_q;
-    best_keep       = 1'b0;
+    best_code_d     = best_code_q;
+    best_distance_d = best_distance_q;
     best_valid_d    = best_valid_q;
     faster_seen_d   = faster_seen_q;
     mode_d          = mode_q;
-    run_step        = 1'b0;
-    run_best        = 1'b0;
-    run_length_next = '0;
+    run_length_d    = run_length_q;
+    best_length_d   = best_length_q;
+    best_end_d      = best_end_q;
     in_run_d        = in_run_q;
     run_found_d     = run_found_q;
 
@@ -406,9 +404,6 @@ module training_sequencer #(
     divider_start     = 1'b0;
     divider_numerator = '0;
     trim_middle       = '0;
-    trim_write        = 1'b0;
-    trim_next         = '0;
-    h2_write          = 1'b0;
     trim_level        = '0;
     thm_next          = '0;
     load_references   = 1'b0;
@@ -419,8 +414,8 @@ module training_sequencer #(
     keep_second       = 1'b0;
     crossing_gap = '0;
     swept             = '0;
+    centre_code       = '0;
     quotient_distance = '0;
-    quotient_offset   = '0;
 
     unique case (phase_q)
       PhIdle: begin
@@ -455,7 +450,7 @@ module training_sequencer #(
         endcase
         search_low_d      = '0;
         search_high_d     = 7'(TrimTop);
-        trim_write        = 1'b1;
+        trim_d[sampler_q] = '0;
         measure           = 1'b1;
         measure_return    = PhOffsetEval;
       end
@@ -468,8 +463,7 @@ module training_sequencer #(
           search_low_d = 7'(trim_middle) + 7'd1;
         end
         trim_level        = 5'((search_low_d + search_high_d) >> 1);
-        trim_write        = 1'b1;
-        trim_next         = trim_code(trim_level);
+        trim_d[sampler_q] = trim_code(trim_level);
         measure           = 1'b1;
         if (search_low_d == search_high_d) begin
           measure_return = PhOffsetCheck;
@@ -562,25 +556,25 @@ module training_sequencer #(
 
       PhSweepEval: begin
         if (sweep_upper) begin
-          level_write[0] = !upper_found_q;
-          level_write[1] = 1'b1;
-          upper_found_d  = 1'b1;
+          if (!upper_found_q) upper_first_d = thm_q;
+          upper_found_d = 1'b1;
+          upper_last_d  = thm_q;
         end
         if (sweep_lower) begin
-          level_write[2] = !lower_found_q;
-          level_write[3] = 1'b1;
-          lower_found_d  = 1'b1;
+          if (!lower_found_q) lower_first_d = thm_q;
+          lower_found_d = 1'b1;
+          lower_last_d  = thm_q;
         end
         if (!top_found_q && sweep_top) begin
-          level_write[4] = 1'b1;
-          top_found_d    = 1'b1;
+          top_found_d = 1'b1;
+          top_d       = thm_q;
         end
         if (!bottom_found_q && sweep_bottom) begin
-          level_write[5] = 1'b1;
           bottom_found_d = 1'b1;
+          bottom_d       = thm_q;
         end
         // the sweep ends early once every level has been passed
-        thm_next = 9'(thm_q) + ((step_q == StGain) ? 9'sd4 : 9'sd2);
+        thm_next = 9'(thm_q) + (coarse_q ? 9'sd4 : 9'sd2);
         if (thm_next > 9'sd127 || (sweep_empty && top_found_d && upper_found_d && lower_found_d)) begin
           phase_d = PhSweepDone;
         end else begin
@@ -592,8 +586,8 @@ module training_sequencer #(
 
       PhSweepDone: begin
         // levels read at full scale where the sweep did not pass them
-        level_write[4] = !top_found_q;
-        level_write[5] = !bottom_found_q;
+        if (!top_found_q) top_d = 8'sd127;
+        if (!bottom_found_q) bottom_d = -8'sd128;
         unique case (step_q)
           StCentre: begin
             if (plateaus_ok) begin
@@ -601,6 +595,7 @@ module training_sequencer #(
               thl_d    = 7'(-lower_centre);
               step_d   = StGain;
               vga_d    = 2'd3;
+              coarse_d = 1'b1;
               phase_d  = PhSweepStart;
             end else begin
               fail        = 1'b1;
@@ -651,7 +646,7 @@ module training_sequencer #(
               step_d         = StThreshold;
               mode_d         = 2'd0;
               thh_d          = first_high;
-              thl_d          = shifted_low;
+              thl_d          = 7'(base_sum - 8'(first_high));
               in_run_d       = 1'b0;
               run_found_d    = 1'b0;
               measure        = 1'b1;
@@ -738,16 +733,15 @@ module training_sequencer #(
       // rings back into the second post-cursor at its top codes
       PhH2Wait: begin
         if (divider_done) begin
-          h2_write          = 1'b1;
+          h2_d[bw_q]        = divider_quotient;
           h2_valid_d[bw_q]  = 1'b1;
-          // one difference gives both the distance and the side of the target
-          quotient_offset   = 9'(divider_quotient) - 9'(bw_target);
-          quotient_distance = quotient_offset[8] ? 8'(-quotient_offset) : quotient_offset[7:0];
+          quotient_distance = distance_to(divider_quotient, bw_target);
           if (!faster_seen_q && (!best_valid_q || quotient_distance < best_distance_q)) begin
             best_valid_d    = 1'b1;
-            best_keep       = 1'b1;
+            best_code_d     = bw_q;
+            best_distance_d = quotient_distance;
           end
-          if (quotient_offset[8]) faster_seen_d = 1'b1;
+          if (divider_quotient < bw_target) faster_seen_d = 1'b1;
           phase_d = PhBwNext;
         end
       end
@@ -771,12 +765,12 @@ module training_sequencer #(
       PhThrEval: begin
         swept     = (mode_q == 2'd2) ? thl_q : thh_q;
         if (!error_seen) begin
-          run_step        = 1'b1;
-          run_length_next = in_run_q ? run_length_q + 7'd1 : '0;
-          in_run_d        = 1'b1;
-          if (!run_found_q || run_length_next > best_length_q) begin
-            run_found_d = 1'b1;
-            run_best    = 1'b1;
+          run_length_d = in_run_q ? run_length_q + 7'd1 : '0;
+          in_run_d     = 1'b1;
+          if (!run_found_q || run_length_d > best_length_q) begin
+            run_found_d   = 1'b1;
+            best_length_d = run_length_d;
+            best_end_d    = swept;
           end
         end else begin
           in_run_d = 1'b0;
@@ -798,6 +792,8 @@ module training_sequencer #(
       end
 
       PhThrApply: begin
+        // middle of the run, rounded down
+        centre_code = best_end_q - (best_length_q >> 1) - 7'(best_length_q[0]);
         in_run_d    = 1'b0;
         run_found_d = 1'b0;
         if (!run_found_q) begin
@@ -807,7 +803,7 @@ module training_sequencer #(
           unique case (mode_q)
             2'd0: begin
               thh_d          = '0;
-              thl_d          = shifted_low;
+              thl_d          = 7'(base_sum - 8'(centre_code));
               mode_d         = 2'd1;
               measure        = 1'b1;
               measure_return = PhThrEval;
@@ -862,6 +858,7 @@ module training_sequencer #(
 
     // outcome of an idac search, depending on the calling step
     if (dc_finished) begin
+      coarse_d = 1'b0;
       phase_d  = PhSweepStart;
       if (step_q == StDc) step_d = StCentre;
     end
@@ -947,96 +944,44 @@ module training_sequencer #(
   // one training because the time-outs add up to far less than 2^24 cycles
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
+      timer_q       <= '0;
       restart_q     <= 1'b0;
+      cycles_q      <= '0;
       settle_q      <= '0;
+      good_q        <= '0;
+      errors_seen_q <= 1'b0;
     end else begin
       restart_q <= timer_restart;
+      if (restart_q) begin
+        timer_q <= timer_limit;
+      end else if (training && cycles_q[7:0] == 8'hff) begin
+        timer_q <= timer_q - 1'b1;
+      end
+
+      if (train) begin
+        cycles_q <= '0;
+      end else if (training && cycles_q != '1) begin
+        cycles_q <= cycles_q + 24'd1;
+      end
 
       if (settle_load) begin
         settle_q <= 5'(SETTLE);
       end else if (!settle_done) begin
         settle_q <= settle_q - 5'd1;
       end
-    end
-  end
 
-  // the wide counters and the per-code arrays sit behind clock gates of their own,
-  // which take the place of a write enable on every bit
-  assign cycles_enable = train || (training && cycles_q != '1);
-  assign prbs_enable   = prbs_clear || prbs_active;
-
-  clock_gate u_cycles_gate (
-    .clk,
-    .enable (cycles_enable),
-    .gclk   (ck_cycles)
-  );
-
-  clock_gate u_prbs_gate (
-    .clk,
-    .enable (prbs_enable),
-    .gclk   (ck_prbs)
-  );
-
-  always_ff @(posedge ck_cycles or negedge rst_n) begin
-    if (!rst_n) begin
-      cycles_q <= '0;
-    end else if (train) begin
-      cycles_q <= '0;
-    end else begin
-      cycles_q <= cycles_q + 24'd1;
-    end
-  end
-
-  always_ff @(posedge ck_prbs or negedge rst_n) begin
-    if (!rst_n) begin
-      good_q        <= '0;
-      errors_seen_q <= 1'b0;
-    end else begin
-      good_q        <= (prbs_clear || error_any) ? '0 : good_q + 16'd1;
-      errors_seen_q <= !prbs_clear && (errors_seen_q || error_any);
-    end
-  end
-
-  for (genvar k = 0; k < 9; k++) begin : g_trim
-    logic       ck_trim;
-    logic [4:0] code_q;
-
-    clock_gate u_gate (
-      .clk,
-      .enable (trim_write && sampler_q == 4'(k)),
-      .gclk   (ck_trim)
-    );
-
-    always_ff @(posedge ck_trim or negedge rst_n) begin
-      if (!rst_n) begin
-        code_q <= '0;
-      end else begin
-        code_q <= trim_next;
+      if (prbs_clear) begin
+        good_q        <= '0;
+        errors_seen_q <= 1'b0;
+      end else if (prbs_active) begin
+        if (error_any) begin
+          good_q        <= '0;
+          errors_seen_q <= 1'b1;
+        end else begin
+          good_q <= good_q + 16'd1;
+        end
       end
     end
-
-    assign trim_q[k] = code_q;
-  end
-
-  for (genvar k = 0; k < 8; k++) begin : g_h2
-    logic       ck_h2;
-    logic [7:0] fraction_q;
-
-    clock_gate u_gate (
-      .clk,
-      .enable (h2_write && bw_q == 3'(k)),
-      .gclk   (ck_h2)
-    );
-
-    always_ff @(posedge ck_h2 or negedge rst_n) begin
-      if (!rst_n) begin
-        fraction_q <= '0;
-      end else begin
-        fraction_q <= divider_quotient;
-      end
-    end
-
-    assign h2_q[k] = fraction_q;
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -1053,21 +998,35 @@ module training_sequencer #(
       thh_q           <= '0;
       thl_q           <= '0;
       thm_q           <= '0;
+      trim_q          <= '0;
       sampler_q       <= '0;
       search_low_q    <= '0;
       search_high_q   <= '0;
       side_q          <= 1'b0;
+      coarse_q        <= 1'b0;
       upper_found_q   <= 1'b0;
       lower_found_q   <= 1'b0;
       top_found_q     <= 1'b0;
       bottom_found_q  <= 1'b0;
+      upper_first_q   <= '0;
+      upper_last_q    <= '0;
+      lower_first_q   <= '0;
+      lower_last_q    <= '0;
+      top_q           <= '0;
+      bottom_q        <= '0;
       split_q         <= 1'b0;
       dc_code_q        <= '0;
+      h2_q            <= '0;
       h2_valid_q      <= '0;
       h2_full_q       <= '0;
+      best_code_q     <= '0;
+      best_distance_q <= '0;
       best_valid_q    <= 1'b0;
       faster_seen_q   <= 1'b0;
       mode_q          <= '0;
+      run_length_q    <= '0;
+      best_length_q   <= '0;
+      best_end_q      <= '0;
       in_run_q        <= 1'b0;
       run_found_q     <= 1'b0;
     end else begin
@@ -1083,21 +1042,35 @@ module training_sequencer #(
       thh_q           <= thh_d;
       thl_q           <= thl_d;
       thm_q           <= thm_d;
+      trim_q          <= trim_d;
       sampler_q       <= sampler_d;
       search_low_q    <= search_low_d;
       search_high_q   <= search_high_d;
       side_q          <= side_d;
+      coarse_q        <= coarse_d;
       upper_found_q   <= upper_found_d;
       lower_found_q   <= lower_found_d;
       top_found_q     <= top_found_d;
       bottom_found_q  <= bottom_found_d;
+      upper_first_q   <= upper_first_d;
+      upper_last_q    <= upper_last_d;
+      lower_first_q   <= lower_first_d;
+      lower_last_q    <= lower_last_d;
+      top_q           <= top_d;
+      bottom_q        <= bottom_d;
       split_q         <= split_d;
       dc_code_q        <= dc_code_d;
+      h2_q            <= h2_d;
       h2_valid_q      <= h2_valid_d;
       h2_full_q       <= h2_full_d;
+      best_code_q     <= best_code_d;
+      best_distance_q <= best_distance_d;
       best_valid_q    <= best_valid_d;
       faster_seen_q   <= faster_seen_d;
       mode_q          <= mode_d;
+      run_length_q    <= run_length_d;
+      best_length_q   <= best_length_d;
+      best_end_q      <= best_end_d;
       in_run_q        <= in_run_d;
       run_found_q     <= run_found_d;
     end
@@ -1118,147 +1091,26 @@ module training_sequencer #(
     endcase
   end
 
-  // step timer, loaded a cycle after its step changes and counted down each tick
-  assign timer_enable = restart_q || (training && cycles_q[7:0] == 8'hff);
-
-  clock_gate u_timer_gate (
-    .clk,
-    .enable (timer_enable),
-    .gclk   (ck_timer)
-  );
-
-  always_ff @(posedge ck_timer or negedge rst_n) begin
-    if (!rst_n) begin
-      timer_q <= '0;
-    end else begin
-      timer_q <= restart_q ? timer_limit : timer_q - 1'b1;
-    end
-  end
-
-  // nearest fraction so far, and the present and longest error-free runs of the threshold sweep
-  clock_gate u_best_gate (
-    .clk,
-    .enable (best_keep),
-    .gclk   (ck_best)
-  );
-
-  clock_gate u_run_gate (
-    .clk,
-    .enable (run_step),
-    .gclk   (ck_run)
-  );
-
-  clock_gate u_run_best_gate (
-    .clk,
-    .enable (run_best),
-    .gclk   (ck_run_best)
-  );
-
-  always_ff @(posedge ck_best or negedge rst_n) begin
-    if (!rst_n) begin
-      best_code_q     <= '0;
-      best_distance_q <= '0;
-    end else begin
-      best_code_q     <= bw_q;
-      best_distance_q <= quotient_distance;
-    end
-  end
-
-  always_ff @(posedge ck_run or negedge rst_n) begin
-    if (!rst_n) begin
-      run_length_q <= '0;
-    end else begin
-      run_length_q <= run_length_next;
-    end
-  end
-
-  always_ff @(posedge ck_run_best or negedge rst_n) begin
-    if (!rst_n) begin
-      best_length_q <= '0;
-      best_end_q    <= '0;
-    end else begin
-      best_length_q <= run_length_next;
-      best_end_q    <= swept;
-    end
-  end
-
-  // sweep levels take the monitor code where the sweep passes them, and full scale
-  // at its end where it did not
-  always_comb begin
-    for (int k = 0; k < 4; k++) level_next[k] = thm_q;
-    level_next[4] = (phase_q == PhSweepDone) ? 8'sd127 : thm_q;
-    level_next[5] = (phase_q == PhSweepDone) ? -8'sd128 : thm_q;
-  end
-
-  for (genvar k = 0; k < 6; k++) begin : g_level
-    logic       ck_level;
-    logic [7:0] code_q;
-
-    clock_gate u_gate (
-      .clk,
-      .enable (level_write[k]),
-      .gclk   (ck_level)
-    );
-
-    always_ff @(posedge ck_level or negedge rst_n) begin
-      if (!rst_n) begin
-        code_q <= '0;
-      end else begin
-        code_q <= level_next[k];
-      end
-    end
-
-    assign level_q[k] = code_q;
-  end
-
-  assign upper_first_q = level_q[0];
-  assign upper_last_q  = level_q[1];
-  assign lower_first_q = level_q[2];
-  assign lower_last_q  = level_q[3];
-  assign top_q         = level_q[4];
-  assign bottom_q      = level_q[5];
-
-  // references and dc end counts, each loaded in its own phases only
-  assign reference_a_load = load_references || load_counts || keep_first || load_end_low;
-  assign reference_b_load = load_references || load_counts || keep_second || load_end_high;
-
-  clock_gate u_reference_a_gate (
-    .clk,
-    .enable (reference_a_load),
-    .gclk   (ck_reference_a)
-  );
-
-  clock_gate u_reference_b_gate (
-    .clk,
-    .enable (reference_b_load),
-    .gclk   (ck_reference_b)
-  );
-
-  // the count loads are half of the top count and the whole class, the count at which
-  // half of the bottom level lies above the monitor
-  always_ff @(posedge ck_reference_a or negedge rst_n) begin
+  // references and dc end counts
+  always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       reference_a_q <= '0;
-    end else if (load_counts) begin
-      reference_a_q <= 11'((12'(reference_a_q) + 12'(ones_a)) >> 1);
-    end else if (keep_first) begin
-      reference_a_q <= 11'(search_low_q);
-    end else begin
-      reference_a_q <= ones_a;
-    end
-  end
-
-  always_ff @(posedge ck_reference_b or negedge rst_n) begin
-    if (!rst_n) begin
       reference_b_q <= '0;
     end else if (load_references) begin
+      reference_a_q <= ones_a;
       reference_b_q <= ones_b;
     end else if (load_counts) begin
+      // half of the top count and the whole class, the count at which half of the
+      // bottom level lies above the monitor
+      reference_a_q <= 11'((12'(reference_a_q) + 12'(ones_a)) >> 1);
       reference_b_q <= 11'((12'(reference_b_q) + 12'(ones_b)) >> 1);
+    end else if (keep_first) begin
+      reference_a_q <= 11'(search_low_q);
     end else if (keep_second) begin
       reference_b_q <= 11'(search_low_q);
     end else begin
-      reference_b_q <= ones_a;
+      if (load_end_low) reference_a_q <= ones_a;
+      if (load_end_high) reference_b_q <= ones_a;
     end
   end
 
@@ -1278,7 +1130,7 @@ module training_sequencer #(
   assign mute          = mute_q;
   assign thh           = thh_q;
   assign thl           = thl_q;
-  assign thm           = thm_q;
+  assign thm           = thm_q[7] ? {1'b1, 7'(-thm_q)} : {1'b0, thm_q[6:0]};
   assign trim_m        = trim_q[8];
   assign level_top     = top_q;
   assign level_bottom  = bottom_q;
