@@ -80,6 +80,8 @@ module sinduo_logic #(
   logic [6:0]  idac_q, thh_q, thl_q;
   logic [7:0]  thm_q;
   logic        sequencer_mute, mute_q;
+  logic [2:0]  sequencer_bw, bw_q;
+  logic [1:0]  sequencer_vga, vga_q;
   logic        locked_q;
   logic [5:0]  error_count_q;
 
@@ -178,8 +180,8 @@ module sinduo_logic #(
     .cause          (sequencer_cause),
     .steps,
     .idac           (sequencer_idac),
-    .bw,
-    .vga,
+    .bw             (sequencer_bw),
+    .vga            (sequencer_vga),
     .mute           (sequencer_mute),
     .thh            (sequencer_thh),
     .thl            (sequencer_thl),
@@ -236,20 +238,25 @@ module sinduo_logic #(
 
   // shared lane codes
   // the threshold DACs and idac take ck100 at the port, ahead of this logic's clock tree, so the
-  // codes that pass the owner mux and the thm sign conversion leave from flops. mute leaves from
-  // a ck100 flop too, because from the gated training clock it missed setup at ss_n40C_1v60
+  // codes that pass the owner mux and the thm sign conversion leave from flops. bw, vga and mute
+  // leave from ck100 flops too, because from the gated training clock mute missed setup at
+  // ss_n40C_1v60 and bw kept 1 ps
   always_ff @(posedge ck100 or negedge rst100_n) begin
     if (!rst100_n) begin
       idac_q <= '0;
       thh_q  <= '0;
       thl_q  <= '0;
       thm_q  <= '0;
+      bw_q   <= 3'd3;
+      vga_q  <= 2'd1;
       mute_q <= 1'b1;
     end else begin
       idac_q <= locked ? tracker_idac : sequencer_idac;
       thh_q  <= locked ? tracker_thh : sequencer_thh;
       thl_q  <= locked ? tracker_thl : sequencer_thl;
       thm_q  <= locked ? tracker_thm : sequencer_thm;
+      bw_q   <= sequencer_bw;
+      vga_q  <= sequencer_vga;
       mute_q <= sequencer_mute;
     end
   end
@@ -258,6 +265,8 @@ module sinduo_logic #(
   assign thh        = thh_q;
   assign thl        = thl_q;
   assign thm        = thm_q;
+  assign bw         = bw_q;
+  assign vga        = vga_q;
   assign mute       = mute_q;
   assign word_valid = locked && !signal_lost;
   // tracking step with no eye while the signal is lost
