@@ -325,14 +325,8 @@ Corners timed together
 Repairs on two threads
    With three corners, the repairs after the clock tree and after global routing spent 27 and 60 CPU s in the kernel and ran no faster on two threads than on one. Both now run on one thread and give the same netlist in 60 and 222 CPU s against 94 and 336. Detailed routing also searched the pin access points again after global routing had stored them (53 CPU s), and now reuses them with identical wiring.
 
-Meter count through the owner mux
-   With the flow's synthesis timed at ``ss_n40C_1v60`` before placement, the worst path (0.69 ns of slack without wires) ran from the sequencer's state through the ``locked`` decode and the class mux into the meter's mask, population count and accumulator. The meter now takes its owner's class, channel and data select at the start of a window.
-
-Write enables as a sixth of the logic
-   596 of the 779 flops had a write enable, and since the kit's flops with asynchronous reset have none, each cost about two cells. Register groups whose bits share one write condition now run on clock gates of their own, 42 gates in all, and the flow's synthesis went from 8,138 to 7,048 cells. The tracker's eight 9-bit comparisons and two adders for the threshold moves, about 455 cells, are now steps of its one subtract-and-compare unit.
-
-Packed arrays written from gated generate blocks
-   Writing slices of one packed array from ``always_ff`` blocks on different gated clocks gave Verilator's MULTIDRIVEN warning. Each generate block keeps a local register, and the array is assigned from it.
+Clock gates in place of write enables
+   596 of the 779 flops had a write enable, and since the kit's flops with asynchronous reset have none, each cost about two cells. A version of the logic that ran every register group sharing one write condition on a clock gate of its own (42 gates, two levels deep behind the training clock's gate), judged the tracker's threshold moves through its one subtract-and-compare unit and had the meter take its owner's selection at the start of a window went from 8,138 to 7,048 cells in the flow's synthesis, with every logic case passing. Routed, it kept 8,171 cells, because the clock tree grew to 218 buffers and timing repair added 782, and the deeper tree delayed the output flops' clock so far that every lane code missed its output budget: −0.29 ns at the slow corner and −0.98 ns at ``ss_n40C_1v60``, with 3.22 mW after lock against 2.79 mW (``flow`` bench, routed layout). It was not kept.
 
 Deck set-up under the sign-off's start-up file
    The deck counts were cut on an estimate of 72 CPU s to set up a front-end deck and 167 CPU s for the whole lane, which holds for ngspice started without the sign-off's start-up file. Under it (``ngbehavior=hsa``) the same decks set up in 5 to 8 and 11 to 15 CPU s. Folding the front end's dc, ac and noise into one deck, both sampler passes into one and the clock path into a lane without its front end cut the trim bench at tt only from 12.5 to 11.9 CPU minutes and the params bench from 4.0 to 3.7, because the analyses cost the time: 31 dc operating points took 44 s, the 32 ac sweeps 80 s and the 6 noise runs 25 s of the front-end deck. An aperture run folded into the clock-path deck took 59 CPU s against 27 s for the two decks apart, so it keeps its own deck. In the lane bench the transient takes about 550 to 650 of some 900 to 1,000 CPU s at tt.
