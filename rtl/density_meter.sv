@@ -31,6 +31,9 @@ module density_meter (
 
   logic        last_bit_q;
   logic        ck_count, count_enable;
+  logic        data_select_q;
+  logic [1:0]  channel_q;
+  logic [2:0]  class_a_q, class_b_q;
   logic [7:0]  remaining_q;
   logic [7:0]  decoded, previous, data_bits, sample_a;
   logic [7:0]  mask_a, mask_b;
@@ -66,14 +69,14 @@ module density_meter (
   assign previous = {word[27], word[23], word[19], word[15], word[11], word[7], word[3], last_bit_q};
 
   // one data channel sits at every fourth bit of the word
-  assign shifted   = word >> channel;
+  assign shifted   = word >> channel_q;
   assign data_bits = {shifted[28], shifted[24], shifted[20], shifted[16],
                       shifted[12], shifted[8], shifted[4], shifted[0]};
 
-  assign sample_a = data_select ? data_bits : mon_word;
+  assign sample_a = data_select_q ? data_bits : mon_word;
 
-  assign mask_a = class_mask(class_a, decoded, previous);
-  assign mask_b = class_mask(class_b, decoded, previous);
+  assign mask_a = class_mask(class_a_q, decoded, previous);
+  assign mask_b = class_mask(class_b_q, decoded, previous);
 
   // window counter
   always_ff @(posedge clk or negedge rst_n) begin
@@ -95,7 +98,8 @@ module density_meter (
 
   // totals hold from the end of a window until the next start, so their clock runs
   // only from a start to the window's last word. the counts are taken in the
-  // process so that Icarus evaluates them once a cycle
+  // process so that Icarus evaluates them once a cycle. the owner's selection is taken
+  // at the start, because it comes through the owner mux and holds for the window
   assign count_enable = start || (remaining_q != '0);
 
   clock_gate u_count_gate (
@@ -106,17 +110,25 @@ module density_meter (
 
   always_ff @(posedge ck_count or negedge rst_n) begin
     if (!rst_n) begin
-      ones_a     <= '0;
-      count_a    <= '0;
-      ones_b     <= '0;
-      count_b    <= '0;
-      error_seen <= 1'b0;
+      data_select_q <= 1'b0;
+      channel_q     <= '0;
+      class_a_q     <= ClassAll;
+      class_b_q     <= ClassAll;
+      ones_a        <= '0;
+      count_a       <= '0;
+      ones_b        <= '0;
+      count_b       <= '0;
+      error_seen    <= 1'b0;
     end else if (start) begin
-      ones_a     <= '0;
-      count_a    <= '0;
-      ones_b     <= '0;
-      count_b    <= '0;
-      error_seen <= 1'b0;
+      data_select_q <= data_select;
+      channel_q     <= channel;
+      class_a_q     <= class_a;
+      class_b_q     <= class_b;
+      ones_a        <= '0;
+      count_a       <= '0;
+      ones_b        <= '0;
+      count_b       <= '0;
+      error_seen    <= 1'b0;
     end else if (remaining_q != '0) begin
       ones_a     <= ones_a + 11'(count8(sample_a & mask_a));
       count_a    <= count_a + 11'(count8(mask_a));
