@@ -257,7 +257,7 @@ A reading of the built training logic, its bench and its flow, with a per-module
    * - 44
      - The routed logic missed setup at ``ss_n40C_1v60`` by 0.74 ns, a corner that the flow timed but did not repair, and several path families lay within about 1 ns of each other there.
      - medium
-     - The flow repairs ``ss_n40C_1v60`` as a third corner and times each corner after routing with its own Liberty alone. The sequencer decides its bandwidth-step searches a cycle after their bounds are registered, the tracker's schedule is kept as plain bits, and ``mute`` leaves from a ``ck100`` flop of the top level as the other lane codes do, because from the gated training clock it was the one path that still missed. No path is multicycled. A routed run of the merged logic met the corner by 1 ps (``flow`` bench, routed layout).
+     - The flow repairs ``ss_n40C_1v60`` as a third corner and times each corner after routing with its own Liberty alone. The sequencer decides its bandwidth-step searches a cycle after their bounds are registered, the tracker's schedule is kept as plain bits, ``mute``, ``bw`` and ``vga`` leave from ``ck100`` flops of the top level as the other lane codes do, because from the gated training clock ``mute`` was the one path that still missed, and the meter takes its owner's selection at the start of a window. No path is multicycled.
      - The project row ``flow_setup_slack_ss_n40c`` on the ``flow`` bench.
    * - 45
      - With the meter changed so that a new start no longer drops the done of the window it cuts short, ``restart_while_locked`` still passed, while a restart 11 cycles before a window's end took the tracker's counts.

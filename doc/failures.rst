@@ -317,7 +317,10 @@ Slow corner with abc's speed script
    Without timing-driven placement, the netlist of abc's speed script ended 0.31 ns short at the slow corner after every repair, and the flow took 44.6 CPU minutes on 2 cores. The area script maps most logic to two-input gates and inverters: 14 % less cell area, +0.15 ns at the slow corner and 31 CPU minutes for the same flow. It gives more cells (8,269 against 7,620 on the same logic), which is one reason the count stays above the 6,000 aimed at.
 
 Slow corner repaired at 100 °C only
-   The flow repaired ``ss_100C_1v60`` and ``ff_n40C_1v95``, and at 1.60 V the cells are slower at −40 °C, so setup was met at the slow corner by 0.158 ns and missed at ``ss_n40C_1v60`` by 0.668 ns. The flow now repairs ``ss_n40C_1v60`` as a third corner. The miss fell to 0.103 ns, all of it in the ``mute`` output, which left from the sequencer's set flop on the gated training clock, 3.13 ns of clock insertion and 1.69 ns from clock to output. ``mute`` now leaves from a ``ck100`` flop of the top level, as the other lane codes do (``flow`` bench, routed layout). The third corner cost 272 repair buffers, 8 % of the cell area and 0.18 mW after lock on the same logic.
+   The flow repaired ``ss_100C_1v60`` and ``ff_n40C_1v95``, and at 1.60 V the cells are slower at −40 °C, so setup was met at the slow corner by 0.158 ns and missed at ``ss_n40C_1v60`` by 0.668 ns. The flow now repairs ``ss_n40C_1v60`` as a third corner. The miss fell to 0.103 ns, all of it in the ``mute`` output, which left from the sequencer's set flop on the gated training clock, 3.13 ns of clock insertion and 1.69 ns from clock to output. ``mute`` now leaves from a ``ck100`` flop of the top level, as the other lane codes do, and so do ``bw`` and ``vga``, which the next run met by 1 ps (``flow`` bench, routed layout). The third corner cost 272 repair buffers, 8 % of the cell area and 0.18 mW after lock on the same logic.
+
+Meter count through the owner mux
+   With the lane codes moved to the top level's flops, the worst path at ``ss_n40C_1v60`` (−0.17 ns, routed) ran from the sequencer's sampler index through the owner mux, the meter's class mask, its population count and its accumulator. The meter now takes its owner's class, channel and data select at the start of a window, which the owner holds for the window anyway.
 
 Corners timed together
    The flow's session holding all three corners timed some ``ss_n40C_1v60`` paths up to 0.25 ns worse than a session with that Liberty alone: the tracker's ``allowed_q`` path read −0.146 against +0.106 ns, and ``mute`` −0.157 against −0.103. The slow corner agreed exactly and the fast one within 3 ps. Each corner is now timed after routing in a session of its own, as sign-off reads a Liberty.
