@@ -40,6 +40,8 @@ module sinduo_logic #(
 );
 
   localparam logic [3:0] StLocked = 4'd9;
+  localparam logic [2:0] BwReset  = 3'd3;
+  localparam logic [1:0] VgaReset = 2'd1;
 
   logic        rst100_n, rst200_n;
   logic [7:0]  mon_word;
@@ -79,9 +81,10 @@ module sinduo_logic #(
   logic [15:0] errors_q;
   logic [6:0]  idac_q, thh_q, thl_q;
   logic [7:0]  thm_q;
-  logic        sequencer_mute, mute_q;
-  logic [2:0]  sequencer_bw, bw_q;
-  logic [1:0]  sequencer_vga, vga_q;
+  logic        sequencer_mute;
+  logic [2:0]  sequencer_bw, bw_flip_q;
+  logic [1:0]  sequencer_vga, vga_flip_q;
+  logic        unmute_q;
   logic        locked_q;
   logic [5:0]  error_count_q;
 
@@ -240,24 +243,25 @@ module sinduo_logic #(
   // the threshold DACs and idac take ck100 at the port, ahead of this logic's clock tree, so the
   // codes that pass the owner mux and the thm sign conversion leave from flops. bw, vga and mute
   // leave from ck100 flops too, because from the gated training clock mute missed setup at
-  // ss_n40C_1v60 and bw kept 1 ps
+  // ss_n40C_1v60. their bits that reset high are held inverted in flops that reset low, because
+  // the kit's set flops are slower from clock to output and still missed there
   always_ff @(posedge ck100 or negedge rst100_n) begin
     if (!rst100_n) begin
       idac_q <= '0;
       thh_q  <= '0;
       thl_q  <= '0;
       thm_q  <= '0;
-      bw_q   <= 3'd3;
-      vga_q  <= 2'd1;
-      mute_q <= 1'b1;
+      bw_flip_q  <= '0;
+      vga_flip_q <= '0;
+      unmute_q   <= 1'b0;
     end else begin
       idac_q <= locked ? tracker_idac : sequencer_idac;
       thh_q  <= locked ? tracker_thh : sequencer_thh;
       thl_q  <= locked ? tracker_thl : sequencer_thl;
       thm_q  <= locked ? tracker_thm : sequencer_thm;
-      bw_q   <= sequencer_bw;
-      vga_q  <= sequencer_vga;
-      mute_q <= sequencer_mute;
+      bw_flip_q  <= sequencer_bw ^ BwReset;
+      vga_flip_q <= sequencer_vga ^ VgaReset;
+      unmute_q   <= !sequencer_mute;
     end
   end
 
@@ -265,9 +269,9 @@ module sinduo_logic #(
   assign thh        = thh_q;
   assign thl        = thl_q;
   assign thm        = thm_q;
-  assign bw         = bw_q;
-  assign vga        = vga_q;
-  assign mute       = mute_q;
+  assign bw         = bw_flip_q ^ BwReset;
+  assign vga        = vga_flip_q ^ VgaReset;
+  assign mute       = !unmute_q;
   assign word_valid = locked && !signal_lost;
   // tracking step with no eye while the signal is lost
   assign cause      = (locked && signal_lost) ? 8'h94 : sequencer_cause;
