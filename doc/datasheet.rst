@@ -896,7 +896,7 @@ At that target the bank gave about 30 % more transimpedance at the trained code 
 Logic bench
 ^^^^^^^^^^^
 
-The ``logic`` bench runs the logic in Icarus, through cocotb, around the behavioural lane built from the typical parameter set in ``tests/cases/typical.json``. That set is made by the ``params`` bench at tt with the extracted TIA (``make cases``) and is kept as a fixed input. Every case checks itself.
+The ``logic`` bench runs the logic in Icarus, through cocotb, around the behavioural lane built from the typical parameter set in ``tests/cases/typical.json``. That set is made by the ``params`` bench at tt with the extracted TIA (``make cases``) and carries the front end's dc transfer at every gain code, so the lane compresses as the transistors do. It is kept as a fixed input. Every case checks itself. A check in the logic stops any run in which a measurement of the sequencer ends other than on the done of the window that it started, and the case then fails with the check's message.
 
 .. list-table::
    :header-rows: 1
@@ -924,13 +924,25 @@ The ``logic`` bench runs the logic in Icarus, through cocotb, around the behavio
    * - ``bandwidth_code_nearest_target``
      - on a parameter set whose widest-eye code differs from its 0.8 GHz code, the logic keeps the code nearest ``bw_target``
    * - ``second_postcursor_matches_model``
-     - registers 0x18 to 0x1f at every bw code: a valid fraction against the model's own within 0.04 and 10 %, and a code without one only where it reads full scale and the model's top level passes the monitor's full scale (255 mV, the threshold DAC at code 127)
+     - registers 0x18 to 0x1f at every bw code: a valid fraction against the model's own within 0.04 and 10 % where the model's eye exceeds the second post-cursor at the middle level, and a code without one only where it reads full scale and either its bottom level lies beyond the monitor's full scale or its eye is too small
+   * - ``bandwidth_code_on_compressing_front_end``
+     - at 80 µApp on the typical set with its dc transfer, where the outer levels sit at 0.82 of the linear ones, the kept bw equals the code that the same set without the transfer gives by the step's rule, or lies one code from it with the AFE between 0.68 and 0.92 GHz. A step that read the top level's split kept bw 2 (0.45 GHz) there against the linear model's bw 5
    * - ``reset_with_clocks_stopped``
      - ``rst_n`` asserted between clock edges, ``ck200`` and ``ck100`` held high through reset as the lane's divider holds them, no unknown output bit at any output change from reset to 1000 cycles after release
    * - ``restart_while_locked``
-     - training restarted through register 0x00 while locked, with the tracker's window ending 9 and 10 cycles after the request and 64 cycles before it. The first offset decision must come from a window started after the request, and the nine trims must equal the model's cancelling trims
+     - training restarted through register 0x00 while locked, with the tracker's window ending 8 to 12 cycles after the request and 64 cycles before it. The first offset decision must come from a window started after the request, and the nine trims must equal the model's cancelling trims
    * - ``longest_settle_locks``
      - a second build with ``SETTLE`` 31 trains to lock on the typical set
+   * - ``light_ramped_down_after_lock``
+     - 3 dB less light over 49,152 words from 1,024 words after lock, faster than an edge follows: no error, ``word_valid`` high and status bit 15 clear, and 8,192 words after the ramp each threshold keeps at least half of its centred margin
+   * - ``light_stepped_down_and_up``
+     - 3 dB less light in one step after lock and 3 dB more after the next lock: each step flagged by status bit 15 within 5 rounds, and a restart through register 0x00 relocks with the flag clear, no error from each lock to the next step and thresholds keeping at least half of their centred margin at 20 and at 40 µApp
+   * - ``restart_at_every_window_phase``
+     - the logic on zero input, locked by setting the sequencer's state, restarted at each of the 256 phases of the tracker period: the first offset decision comes exactly 131 cycles after the sequencer's own start
+   * - ``timeout_stops_meter_and_clocks``
+     - a time-out forced at each of the 140 cycles of an offset measurement ends with cause 0x11, and two cycles later the meter's start and the training and judgement enables are low, no training or judgement clock edge follows in 256 cycles, and the meter's count clock has stopped
+   * - ``bw_target_written_while_training_stopped``
+     - register 0x02 written while failed and while locked reads back and reaches the sequencer, with the training clock stopped again and the state unchanged
 
 The loss of signal is detected after a whole period without a middle sample, so up to 512 words of wrong data can be flagged valid after the light is lost.
 
