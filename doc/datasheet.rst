@@ -502,7 +502,7 @@ An edge whose inner probe finds less than half of its level's samples on the out
 Logic implementation
 --------------------
 
-The logic has 799 flops and three integrated clock gates (``sky130_fd_sc_hd__dlclkp_1``, instantiated from ``rtl/clock_gate.sv``). The sequencer, the fraction divider and every register that only training writes run on ``ck100`` through the first, enabled while the state is neither locked nor failed and while the restart pulse is high. The tracker's judgement, edges and codes run through the second, enabled while the tracker is not running, at the start and end of each period, at the meter's launch and result and through the judging steps, at most about 20 cycles of each 256 after lock; its period counter and traffic flags stay on ``ck100``. The meter's totals run through the third, from a window's start to its last word. After lock the checker, the word stage, the register port, the meter's window counter and the tracker's period counter are clocked on every cycle. The tracker judges each plateau serially in 16 cycles with one subtract-and-compare unit, and every count is sized to its window (11 bits for 254 words of 8 monitor samples, 10 bits in the tracker). The meter counts one data channel or the monitor in a window and holds its totals from the end of a window until the next start. The lane codes that pass the owner mux (``idac``, ``thh``, ``thl``, ``thm``) and ``bw``, ``vga`` and ``mute`` leave from ``ck100`` flops of the top level, a cycle after the owner's register, so no lane code leaves from a gated clock. The meter takes its owner's class, channel and data select at the start of each window.
+The logic has three integrated clock gates (``sky130_fd_sc_hd__dlclkp_1``, instantiated from ``rtl/clock_gate.sv``). The sequencer, the fraction divider, the bandwidth target (register 0x02) and every register that only training writes run on ``ck100`` through the first. It is enabled while the state is neither locked nor failed, for the cycle of a restart request, and for the cycle of a write to register 0x02, so a target written while locked or failed is kept. The tracker's judgement, edges and codes run through the second. Before the tracker runs, this gate follows the first gate's enable, so the tracker loads the sequencer's codes while training and stops with training on a failed lane. After lock it is enabled at the start and end of each period, at the meter's launch and result and through the judging steps, at most about 20 cycles of each 256; its period counter and traffic flags stay on ``ck100``. The meter's totals run through the third, from a window's start to its last word. After lock the checker, the word stage, the register port, the meter's window counter and the tracker's period counter are clocked on every cycle. The tracker judges each plateau serially in 16 cycles with one subtract-and-compare unit, and every count is sized to its window (11 bits for 254 words of 8 monitor samples, 10 bits in the tracker). The tracker's schedule (the edge, its class and the plateau or dc slot) is kept as plain bits. The meter counts one data channel or the monitor in a window, takes its owner's class, channel and data select at the start of the window, and holds its totals from the end of a window until the next start. The lane codes that pass the owner mux (``idac``, ``thh``, ``thl``, ``thm``) and ``bw``, ``vga`` and ``mute`` leave from ``ck100`` flops of the top level, a cycle after the owner's register, so no lane code leaves from a gated clock. Their bits that reset high are held inverted in flops that reset low, because the kit's set flops are slower from clock to output.
 
 .. list-table:: Flops and cells by module (Yosys with the tt Liberty, before placement)
    :header-rows: 1
