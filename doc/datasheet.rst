@@ -532,7 +532,7 @@ The logic has three integrated clock gates (``sky130_fd_sc_hd__dlclkp_1``, insta
      - 799
      - 5,795
 
-The logic is placed and routed on the sky130hd standard cells by the stock OpenROAD-flow-scripts, driven by ``flow/flow.tcl`` with ``flow/config.mk`` and the constraints in ``flow/sinduo_logic.sdc``. Yosys reads ``rtl/`` through its slang front end. The flow runs on every core that the process may use. It repairs and times two corners, slow (``ss_100C_1v60``) and fast (``ff_n40C_1v95``), and the ``flow`` bench also times setup on the routed netlist at ``ss_n40C_1v60``, slow at low supply and −40 °C, which the flow does not repair. Every cell and net delay carries a 5 % derate, early and late. Global and detailed routing take one access point for each pin, and nets within 50 % of their antenna ratio get diodes on the global routes. Yosys maps with abc's area script, placement is not timing-driven, and the clock tree is built of ``clkbuf_4`` and ``clkbuf_8`` (see the design failure notes, Lean logic). No sky130hd Liberty of the slow process is hotter than 100 °C, but at these supplies the cells slow down as they cool. In a routed trial of commit 82ab82d the worst register path arrived 14 % earlier at 100 °C than at −40 °C in the slow views at 1.60 V (11.9 against 13.8 ns), and 0.7 % earlier at 100 °C than at 25 °C at the typical corner. The slow views also lie 110 mV below the lane's 1.71 V minimum, and each 10 mV is worth about 2 % of that path's delay (17.3 ns at 1.40 V). The lane's hottest corner (ss, 1.71 V, 125 °C) is therefore taken as covered by the 100 °C, 1.60 V view, a reading of the trend that no Liberty at 125 °C confirms.
+The logic is placed and routed on the sky130hd standard cells by the stock OpenROAD-flow-scripts, driven by ``flow/flow.tcl`` with ``flow/config.mk`` and the constraints in ``flow/sinduo_logic.sdc``. Yosys reads ``rtl/`` through its slang front end. The flow runs on every core that the process may use. It repairs three corners: slow (``ss_100C_1v60``), fast (``ff_n40C_1v95``) and ``ss_n40C_1v60``, slow at low supply and −40 °C, where the cells are slower than at 100 °C. After routing each corner is timed in a session with only its own Liberty loaded, as sign-off reads a Liberty, because the session of all three timed some paths at ``ss_n40C_1v60`` up to 0.25 ns worse. Every cell and net delay carries a 5 % derate, early and late. The timing repairs after the clock tree and after global routing run on one thread and the other steps on every core. Global routing takes one access point for each pin, the first detailed-routing pass reuses them, and nets within 50 % of their antenna ratio get diodes on the global routes. Any antenna left after routing is repaired by a loop that searches the access points again. Yosys maps with abc's area script, placement is not timing-driven, and the clock tree is built of ``clkbuf_4`` and ``clkbuf_8`` (see the design failure notes, Lean logic). No sky130hd Liberty of the slow process is hotter than 100 °C, but at these supplies the cells slow down as they cool. In a routed trial of commit 82ab82d the worst register path arrived 14 % earlier at 100 °C than at −40 °C in the slow views at 1.60 V (11.9 against 13.8 ns), and 0.7 % earlier at 100 °C than at 25 °C at the typical corner. The slow views also lie 110 mV below the lane's 1.71 V minimum, and each 10 mV is worth about 2 % of that path's delay (17.3 ns at 1.40 V). The lane's hottest corner (ss, 1.71 V, 125 °C) is therefore taken as covered by the 100 °C, 1.60 V view, a reading of the trend that no Liberty at 125 °C confirms.
 
 .. list-table:: Interface constraints
    :header-rows: 1
