@@ -504,33 +504,27 @@ Logic implementation
 
 The logic has three integrated clock gates (``sky130_fd_sc_hd__dlclkp_1``, instantiated from ``rtl/clock_gate.sv``). The sequencer, the fraction divider, the bandwidth target (register 0x02) and every register that only training writes run on ``ck100`` through the first. It is enabled while the state is neither locked nor failed, for the cycle of a restart request, and for the cycle of a write to register 0x02, so a target written while locked or failed is kept. The tracker's judgement, edges and codes run through the second. Before the tracker runs, this gate follows the first gate's enable, so the tracker loads the sequencer's codes while training and stops with training on a failed lane. After lock it is enabled at the start and end of each period, at the meter's launch and result and through the judging steps, at most about 20 cycles of each 256; its period counter and traffic flags stay on ``ck100``. The meter's totals run through the third, from a window's start to its last word. After lock the checker, the word stage, the register port, the meter's window counter and the tracker's period counter are clocked on every cycle. The tracker judges each plateau serially in 16 cycles with one subtract-and-compare unit, and every count is sized to its window (11 bits for 254 words of 8 monitor samples, 10 bits in the tracker). The tracker's schedule (the edge, its class and the plateau or dc slot) is kept as plain bits. The meter counts one data channel or the monitor in a window, takes its owner's class, channel and data select at the start of the window, and holds its totals from the end of a window until the next start. The lane codes that pass the owner mux (``idac``, ``thh``, ``thl``, ``thm``) and ``bw``, ``vga`` and ``mute`` leave from ``ck100`` flops of the top level, a cycle after the owner's register, so no lane code leaves from a gated clock. Their bits that reset high are held inverted in flops that reset low, because the kit's set flops are slower from clock to output.
 
-.. list-table:: Flops and cells by module (Yosys with the tt Liberty, before placement)
+.. list-table:: Routed cells by kind, from the ``flow`` bench (fresh-clone run of commit 1138729, routed layout)
    :header-rows: 1
 
-   * - Module
-     - Flops
+   * - Kind
      - Cells
-   * - ``training_sequencer`` with ``fraction_divider``
-     - 400
-     - 2,737
-   * - ``eye_tracker`` with its clock gate
-     - 195
-     - 1,783
-   * - ``density_meter`` with its clock gate
-     - 55
-     - 495
-   * - ``word_stage``
-     - 60
-     - 60
-   * - ``register_file``
-     - 26
-     - 221
-   * - ``prbs_checker``, ``reset_sync``, the training clock gate and the top level
-     - 63
-     - 499
-   * - total
-     - 799
-     - 5,795
+   * - flops
+     - 792
+   * - integrated clock gates
+     - 3
+   * - combinational cells of two or more inputs
+     - 5,958
+   * - inverters
+     - 1,206
+   * - timing-repair buffers and inverters
+     - 661
+   * - clock-tree buffers and inverters
+     - 242
+   * - antenna diodes
+     - 174
+   * - total, without fill and taps
+     - 9,036
 
 The logic is placed and routed on the sky130hd standard cells by the stock OpenROAD-flow-scripts, driven by ``flow/flow.tcl`` with ``flow/config.mk`` and the constraints in ``flow/sinduo_logic.sdc``. Yosys reads ``rtl/`` through its slang front end. The flow runs on every core that the process may use. It repairs three corners: slow (``ss_100C_1v60``), fast (``ff_n40C_1v95``) and ``ss_n40C_1v60``, slow at low supply and −40 °C, where the cells are slower than at 100 °C. After routing each corner is timed in a session with only its own Liberty loaded, as sign-off reads a Liberty, because the session of all three timed some paths at ``ss_n40C_1v60`` up to 0.25 ns worse. Every cell and net delay carries a 5 % derate, early and late. The timing repairs after the clock tree and after global routing run on one thread and the other steps on every core. Global routing takes one access point for each pin, the first detailed-routing pass reuses them, and nets within 50 % of their antenna ratio get diodes on the global routes. Any antenna left after routing is repaired by a loop that searches the access points again. Yosys maps with abc's area script, placement is not timing-driven, and the clock tree is built of ``clkbuf_4`` and ``clkbuf_8`` (see the design failure notes, Lean logic). No sky130hd Liberty of the slow process is hotter than 100 °C, but at these supplies the cells slow down as they cool. In a routed trial of commit 82ab82d the worst register path arrived 14 % earlier at 100 °C than at −40 °C in the slow views at 1.60 V (11.9 against 13.8 ns), and 0.7 % earlier at 100 °C than at 25 °C at the typical corner. The slow views also lie 110 mV below the lane's 1.71 V minimum, and each 10 mV is worth about 2 % of that path's delay (17.3 ns at 1.40 V). The lane's hottest corner (ss, 1.71 V, 125 °C) is therefore taken as covered by the 100 °C, 1.60 V view, a reading of the trend that no Liberty at 125 °C confirms.
 
@@ -562,21 +556,21 @@ The logic is placed and routed on the sky130hd standard cells by the stock OpenR
      - ``buf_4``, 10 fF
      - the ``demux`` bench's estimate of a logic pin
 
-.. list-table:: Routed logic, from the ``flow`` bench (clean-clone rehearsal of commit 597569c, routed layout)
+.. list-table:: Routed logic, from the ``flow`` bench (fresh-clone run of commit 1138729, routed layout)
    :header-rows: 1
 
    * - Figure
      - Result
      - Limit
    * - setup slack, slow and fast (ns)
-     - 0.278, 1.842
+     - 0.705, 1.790
      - ≥ 0
    * - hold slack, slow and fast (ns)
-     - 0.397, 0.105
+     - 0.247, 0.114
      - ≥ 0
-   * - setup slack at ``ss_n40C_1v60`` (ns)
-     - −0.74
-     - not repaired by the flow, listed in ``signoff/pending``
+   * - setup and hold slack at ``ss_n40C_1v60`` (ns)
+     - 0.141, 0.165
+     - setup ≥ 0, a project row
    * - routing DRC markers and antenna violations
      - 0
      - 0
@@ -584,22 +578,22 @@ The logic is placed and routed on the sky130hd standard cells by the stock OpenR
      - 5
      - ≥ 5
    * - standard cells without fill and taps, their area (µm²)
-     - 8,182, 60,541
+     - 9,036, 68,492
      - 6,000 cells aimed at, listed in ``signoff/pending``
    * - core area (µm²)
-     - 150,309
+     - 156,932
      -
-   * - power after lock, in training, and vectorless at 10 % input activity (mW)
-     - 2.67, 7.19, 11.48
+   * - power after lock, in training, in a failed lane, and vectorless at 10 % input activity (mW)
+     - 2.87, 7.49, 2.36, 15.0
      -
    * - energy per bit after lock (pJ)
-     - 0.83
+     - 0.90
      - ≤ 1.5, a project row
    * - flow CPU time (minutes)
-     - 38.3 on 8 threads in the rehearsal, 24.7 alone on 2 cores
+     - 28.2 on 8 threads in the fresh-clone run, 13.1 alone on 2 cores
      - 20 aimed at, listed in ``signoff/pending``
 
-Power comes from OpenSTA on the routed netlist with its extracted parasitics at the tt Liberty (1.80 V, 25 °C), with the switching activity of a replay. The ``flow`` bench trains the RTL in Icarus around the behavioural lane built from ``tests/cases/typical.json`` at 40 µApp with precoded PRBS7 (seed 1), records every input of the logic at each ``ck200`` edge, and replays the recording on the routed netlist in Verilator with the kit's zero-delay models of the logic cells and the bench's own models of the flops and latches, so glitches are not counted. The replay must give the same outputs as the RTL at every edge, or the bench fails. The training window runs from reset release to lock (175,164 ``ck100`` cycles) and the locked window is the 5,120 cycles after lock. After lock the clock buffers draw 0.87 mW, the word stage's 60 flops 0.53 mW and the named cells of the tracker, meter and register port 0.35 mW. The remaining 0.91 mW is in the checker, the top-level flops and the combinational cells, which the flattened netlist does not name by module. Lane and logic together take 5.35 pJ per bit after lock at tt. The worst path at ``ss_n40C_1v60`` runs from the tracker's slot through its operand mux and subtract-and-compare unit to the gap flag.
+Power comes from OpenSTA on the routed netlist with its extracted parasitics at the tt Liberty (1.80 V, 25 °C), with the switching activity of a replay. The ``flow`` bench trains the RTL in Icarus around the behavioural lane built from ``tests/cases/typical.json`` at 40 µApp with precoded PRBS7 (seed 1), records every input of the logic at each ``ck200`` edge, and replays the recording on the routed netlist in Verilator with the kit's zero-delay models of the logic cells and the bench's own models of the flops and latches, so glitches are not counted. The replay must give the same outputs as the RTL at every edge, or the bench fails. The training window runs from reset release to lock (186,441 ``ck100`` cycles) and the locked window is the 5,120 cycles after lock. A second replay trains the same set with no light and 10 mV of offset toward the dark side, as the logic bench's ``dark_input_fails``. It stops with cause 0x34 at cycle 12,410, and power is taken over the 2,048 cycles that start 64 cycles later, for about 10 CPU s: 2.36 mW, under the 2.87 mW after lock, because the failed lane's training, judgement and meter clocks are stopped (3.34 mW on the former logic, whose meter start stayed set). The power split by group after lock was not measured again. Lane and logic together take 5.52 pJ per bit after lock at tt. The worst path at ``ss_n40C_1v60`` runs from a trim flop to its output pin.
 
 Changes from the published design
 ---------------------------------
@@ -609,9 +603,9 @@ sinduo ports the receiver of "A 16-Gb/s −11.6-dBm OMA Sensitivity 0.7-pJ/bit O
 Results
 -------
 
-Every figure below comes from the clean-clone run of ``.ci/run`` (``signoff run`` on ``signoff/sinduo.toml`` and ``signoff/tia.toml``) of commit ef6fe4e, except where a table names another run. The TIA and its gain loop are drawn, and every lane, trim, link and drift bench simulates their extraction (capacitance only). Every other block is a schematic with estimated wire loads. The lane carries 128 bits of precoded PRBS7 at 40 µApp OMA through the whole transistor lane on the codes that the logic found on the model at the same corner, and compares them with those sent. A run this short proves no low error rate, and ngspice's devices are silent in a transient.
+Every figure below comes from the fresh-clone run of ``.ci/run`` (``signoff run`` on ``signoff/sinduo.toml`` and ``signoff/tia.toml``) of commit 1138729, except where a table names another run. The TIA and its gain loop are drawn, and every lane, trim, link and drift bench simulates their extraction (capacitance only). Every other block is a schematic with estimated wire loads. The lane carries 128 bits of precoded PRBS7 at 40 µApp OMA through the whole transistor lane on the codes that the logic found on the model with the corner's dc transfer, and compares them with those sent. A run this short proves no low error rate, and ngspice's devices are silent in a transient.
 
-.. list-table:: Lane, from the ``lane`` bench (extracted TIA, other blocks schematic, clean-clone run of commit ef6fe4e)
+.. list-table:: Lane, from the ``lane`` bench (extracted TIA, other blocks schematic, fresh-clone run of commit 1138729)
    :header-rows: 1
 
    * - Figure
@@ -625,9 +619,9 @@ Every figure below comes from the clean-clone run of ``.ci/run`` (``signoff run`
      - 0
      - 0
    * - smaller duobinary eye at the sampler input (mV)
-     - 126.9
-     - 78.6
-     - 108.2
+     - 128.7
+     - 76.4
+     - 108.9
      - ≥ 60 at ss
    * - duobinary eye width (UI)
      - 0.88
@@ -640,24 +634,24 @@ Every figure below comes from the clean-clone run of ``.ci/run`` (``signoff run`
      - 6.33
      - ≤ 14 at tt
    * - model eye (mV) and its difference from the lane eye (%)
-     - 128.4, 1.2
-     - 81.7, 3.9
-     - 109.5, 1.2
+     - 131.5, 2.2
+     - 81.8, 7.1
+     - 109.3, 0.4
      - ≤ 20 %
    * - codes found by the logic: idac, bw, vga, thh, thl
-     - 61, 4, 1, 45, 49
-     - 60, 7, 1, 43, 43
-     - 64, 4, 1, 50, 48
+     - 61, 5, 1, 44, 45
+     - 60, 7, 1, 47, 42
+     - 64, 4, 1, 47, 46
      - 
    * - AFE bandwidth at the trained codes (GHz)
-     - 0.72
+     - 0.84
      - 0.81
      - 0.80
      - 
 
-The model's eye is within 4 % of the lane's at every corner. The lane's threshold DAC latches start at their codes, steered by a nodeset and checked in the initial solution, so its words are collected from 10 ns and the transient ends at 51.3 ns. Before the transient the bench tries operating points alone until one holds every latch and the gain loop (see the design failure notes); at ss only the last try, without device bypass, held them, so the ss transient runs without bypass. At ss the logic trains on bw 7, the top code, with no code above it. The comparison of the schematic and the extracted TIA in the lane was made with the TIA before its gain loop (commits a1e5d51 and 9d2e406) and is not repeated here.
+The model's eye is within 8 % of the lane's at every corner. The lane's threshold DAC latches start at their codes, steered by a nodeset and checked in the initial solution, so its words are collected from 10 ns and the transient ends at 51.3 ns. Before the transient the bench tries operating points alone until one holds every latch and the gain loop (see the design failure notes); at ss only the last try, without device bypass, held them, so the ss transient runs without bypass. At ss the logic trains on bw 7, the top code, with no code above it. The comparison of the schematic and the extracted TIA in the lane was made with the TIA before its gain loop (commits a1e5d51 and 9d2e406) and is not repeated here.
 
-.. list-table:: Link model, from the ``link`` bench (model, from block runs at the corner with the extracted TIA, clean-clone run of commit ef6fe4e)
+.. list-table:: Link model, from the ``link`` bench (model, from block runs at the corner with the extracted TIA, fresh-clone run of commit 1138729)
    :header-rows: 1
 
    * - Figure
@@ -667,28 +661,28 @@ The model's eye is within 4 % of the lane's at every corner. The lane's threshol
      - Limit
    * - BER estimate at 40 µApp, peak distortion
      - 1e-40 (floor)
-     - 1.8e-15
+     - 7.7e-21
      - 1e-40 (floor)
      - ≤ 1e-12 at ss
    * - sensitivity at 1e-12 (µApp OMA), peak distortion
-     - 14.7
-     - 35.9
-     - 16.3
+     - 16.4
+     - 29.5
+     - 19.4
      - ≤ 30 (stretch)
    * - sensitivity at 1e-12 (µApp OMA), statistical eye
-     - 13.0
-     - 30.0
-     - 15.1
+     - 15.6
+     - 26.4
+     - 18.2
      - 
    * - smaller eye opening at the sampler input (mV)
      - 118.7
-     - 76.6
+     - 76.5
      - 102.5
      - 
    * - trained bw, vga, thh, thl
-     - 5, 1, 44, 47
-     - 7, 1, 43, 43
-     - 4, 1, 49, 48
+     - 5, 1, 44, 44
+     - 7, 1, 47, 42
+     - 4, 1, 48, 46
      - 
    * - AFE noise at the sampler (mV rms)
      - 2.5
@@ -696,18 +690,18 @@ The model's eye is within 4 % of the lane's at every corner. The lane's threshol
      - 2.2
      - 
    * - ramp errors in 2,097,152 bits
-     - 0
+     - 2
      - 0
      - 0
      - 0
 
 Every bench that trains the logic (lane, trim, link and ramp) trains it on the front end's dc transfer at the corner, as the silicon front end compresses. In the deck that measures the front end, after the idac balance step, the photocurrent is stepped about the balanced idac's sink at bw 3 and every gain code, 21 steps of 4 µA, each held 16 ns and read at the end of its hold. A step that still moves by more than 4 mV over the second half of its hold stops the bench. The transfer of a gain code serves all of its bw codes (bw 3 served bw 4 within 0.6 mV at vga 1 at tt), while one gain code's transfer scaled to another missed vga 2 and 3 by 98 and 363 mV, so each gain code has its own. The link trains at the corner on that condition's transfers and the ramp at −40 °C on the transfers of that condition. The lane compares its eye with a model that carries a level table at the trained codes in place of the transfer.
 
-The link then judges the trained codes on the front end's own law. That law is the front end's dc transfer at the trained codes, swept over ±40 µA of net input current in 4 µA steps about the idac's sink, and it maps the linear sample (pulse response, cursors and bit history) to the sampler input about the middle level that the trained idac sets. Its levels follow the OMA because the law is in volts. The BER estimate is a peak-distortion analysis at each channel's sampling instant, with the pulse averaged over a 20 ps aperture, the input-referred noise of a .noise run at the corner, 1 mV rms of sampler noise and 2 ps rms of random jitter (both assumed), half a trim step of residual offset, and the thresholds at the trained ``thh`` and ``thl`` through the measured DAC transfer. Away from 40 µApp each threshold keeps the offset from the centre of its eye that training left, with both centres taken on the law, on the DAC's grid. The statistical eye takes the same pulse, law, noise and thresholds and sums the distribution of the ISI instead of its worst case. Estimates below 1e-40 are printed as 1e-40. The eye opening lies 6.5, 2.5 and 5.3 % under the lane's at tt, ss and ff. The static law leaves out the middle level's split after a rise or a fall, which only a transient of the front end shows. At ss the sensitivity misses its stretch row (35.9 µApp, 29.3 with the former standard-Vt s2d and VGA): training places the upper threshold about three codes under the centre of the upper eye on the model itself, so the middle edge limits, and the eye at ss is smaller than with the former VGA, whose standard-Vt devices gave about 1.3 dB more gain there. It stands in ``signoff/pending``.
+The link then judges the trained codes on the front end's own law. That law is the front end's dc transfer at the trained codes, swept over ±40 µA of net input current in 4 µA steps about the idac's sink, and it maps the linear sample (pulse response, cursors and bit history) to the sampler input about the middle level that the trained idac sets. Its levels follow the OMA because the law is in volts. The BER estimate is a peak-distortion analysis at each channel's sampling instant, with the pulse averaged over a 20 ps aperture, the input-referred noise of a .noise run at the corner, 1 mV rms of sampler noise and 2 ps rms of random jitter (both assumed), half a trim step of residual offset, and the thresholds at the trained ``thh`` and ``thl`` through the measured DAC transfer. Away from 40 µApp each threshold keeps the offset from the centre of its eye that training left, with both centres taken on the law, on the DAC's grid. The statistical eye takes the same pulse, law, noise and thresholds and sums the distribution of the ISI instead of its worst case. Estimates below 1e-40 are printed as 1e-40. The eye opening lies 7.8 % under the lane's at tt, 0.1 % over it at ss and 5.8 % under it at ff. The static law leaves out the middle level's split after a rise or a fall, which only a transient of the front end shows. At ss the sensitivity meets its stretch row at 29.5 µApp. Trained on the linear model it was 35.9 µApp, and on the transfer with the gain step's former limit on each outer level, which gave up vga 1 at ss, 40.2 µApp (link at ss, outside CI).
 
-The ramp trains at −40 °C and runs 2^16 words from −40 to 125 °C with a supply step of 0.09 V at mid-ramp (1.80 to 1.71 V at tt, 1.71 to 1.80 V at ss, 1.89 to 1.80 V at ff), with the bench clock edges held where training left them and block figures measured at −40, 27 and 125 °C at the first supply and at 27 and 125 °C at the second (the supply steps above 27 °C, so the cold end is never reached at the second supply), blended linearly along the ramp. From the lock on, each condition's front end carries its own dc transfer at the trained codes. That is 165 °C in 655 µs, far faster than any real ramp, so the run exercises the tracker's step rate rather than a real rate of drift. With the s2d and VGA on defined bias the front end at one code moves by at most 8.1 % over −40 to 125 °C and the supply step (``afe_drift``), and the ramp runs without error at tt, ss and ff. It failed at ss with 439,224 errors while the s2d and VGA followed their devices.
+The ramp trains at −40 °C and runs 2^16 words from −40 to 125 °C with a supply step of 0.09 V at mid-ramp (1.80 to 1.71 V at tt, 1.71 to 1.80 V at ss, 1.89 to 1.80 V at ff), with the bench clock edges held where training left them and block figures measured at −40, 27 and 125 °C at the first supply and at 27 and 125 °C at the second (the supply steps above 27 °C, so the cold end is never reached at the second supply), blended linearly along the ramp. From the lock on, each condition's front end carries its own dc transfer at the trained codes. That is 165 °C in 655 µs, far faster than any real ramp, so the run exercises the tracker's step rate rather than a real rate of drift. With the s2d and VGA on defined bias the front end at one code moves by at most 8.1 % over −40 to 125 °C and the supply step (``afe_drift``), and the ramp runs without error at ss and ff. It failed at ss with 439,224 errors while the s2d and VGA followed their devices. At tt, trained on the transfer at −40 °C (bw 5, vga 1, ``thh`` 39, ``thl`` 36), it gives 2 errors in the last 1,400 words of the ramp, at 125 °C and 1.71 V with the clock edges held where training left them, and 1 to 4 errors with other seeds of the same training job, all in its last 3,400 words. That row stands in ``signoff/pending``.
 
-.. list-table:: AFE bandwidth after training, from the ``trim`` bench (extracted TIA, clean-clone run of commit ef6fe4e), in GHz with the bw and vga codes
+.. list-table:: AFE bandwidth after training, from the ``trim`` bench (extracted TIA, fresh-clone run of commit 1138729), in GHz with the bw and vga codes
    :header-rows: 1
 
    * - Corner
@@ -715,8 +709,8 @@ The ramp trains at −40 °C and runs 2^16 words from −40 to 125 °C with a su
      - 27 °C
      - 125 °C
    * - tt
-     - 0.71 (4, 1)
-     - 0.72 (4, 1)
+     - 0.84 (5, 1)
+     - 0.84 (5, 1)
      - 0.80 (5, 1)
    * - ss
      - 0.80 (6, 1)
@@ -727,7 +721,7 @@ The ramp trains at −40 °C and runs 2^16 words from −40 to 125 °C with a su
      - 0.82 (4, 1)
      - 0.81 (4, 1)
    * - sscold
-     - 0.78 (3, 1)
+     - 0.84 (4, 0)
      - 0.85 (4, 0)
      - 0.82 (4, 0)
    * - ffhot
@@ -735,9 +729,9 @@ The ramp trains at −40 °C and runs 2^16 words from −40 to 125 °C with a su
      - 0.84 (7, 1)
      - 0.81 (7, 1)
 
-The limit is 0.68 to 0.92 GHz. Fast-hot trains on the bank's highest code, with no code to spare, and slow-cold now trains on codes 3 and 4 where it took code 0 at −40 °C with the former s2d and VGA. At tt the logic settles on bw 4 at 0.71 and 0.72 GHz at −40 and 27 °C, because its bandwidth target (``bw_target``, reset value 32) was set from the post-cursor fractions of the former front end; it has not been set again for this one.
+The limit is 0.68 to 0.92 GHz. Fast-hot trains on the bank's highest code, with no code to spare, and slow-cold trains on code 4 at vga 0 at every temperature. At tt the logic settles on bw 5 (0.84 GHz), the code nearest 0.8 GHz, with ``bw_target`` set from the typical set's fractions on this front end.
 
-.. list-table:: Block benches in ``signoff run`` at tt, ss, ff, sscold and ffhot (clean-clone run of commit ef6fe4e)
+.. list-table:: Block benches in ``signoff run`` at tt, ss, ff, sscold and ffhot (fresh-clone run of commit 1138729)
    :header-rows: 1
 
    * - Bench and figure
@@ -786,18 +780,21 @@ The limit is 0.68 to 0.92 GHz. Fast-hot trains on the bank's highest code, with 
      - 0.38, 0.23, 0.27, 0.49, 0.30 LSB
      - ≤ 0.25 LSB (open)
    * - ``logic``: failed checks, cases, unknown output bits after reset
-     - 0, 18, 0
+     - 0, 24, 0
      - 0, ≥ 4, 0
    * - ``flow``: worst setup and hold slack at the slow and fast corners, violations, derate (routed layout)
-     - 0.158 ns, 0.103 ns, 0, 5 %
+     - 0.705 ns, 0.114 ns, 0, 5 %
      - ≥ 0, ≥ 0, 0, ≥ 5 %
+   * - ``flow``: setup slack at ``ss_n40C_1v60`` (routed layout)
+     - 0.141 ns
+     - ≥ 0 (project row)
 
-The run of commit ef6fe4e ended SIGNOFF OPEN for ``signoff/sinduo.toml``, with every row met but the VGA's gain hold at ss and sscold, its bandwidth and peaking at the upper codes and the threshold DACs' code-step glitch, all on the pending list, and two of its three faults caught (the third, judged by the glitch row, is on the pending list because that row fails without it), and SIGNOFF OPEN for ``signoff/tia.toml``, with the peaking at sscold on the pending list and its layout fault caught; ``.ci/run`` exited 0. The rehearsal of commit b903df7, which differs in the lane's operating point tries and the pending list, gave the same figures but for the ss lane, whose operating point did not then hold its latches, so the bench stopped.
+The run of commit 1138729 ended SIGNOFF FAIL for ``signoff/sinduo.toml``, because the ramp at tt was not yet on the pending list. Every other row was met but the VGA's gain hold at ss and sscold, its bandwidth and peaking at the upper codes and the threshold DACs' code-step glitch, all on the pending list, and three of its four faults were caught (the fourth, judged by the glitch row, is on the pending list because that row fails without it). ``signoff/tia.toml`` ended SIGNOFF OPEN, with the peaking at sscold on the pending list and its layout fault caught.
 
 Input range
 ^^^^^^^^^^^
 
-The input range runs from the sensitivity, the lowest OMA above which the link model's BER estimate meets 1e-12 at every point of a scan, to the overload, the highest OMA at which the transistor lane carried its 128 bits without error. The sensitivity assumes the AFE noise of the corner's .noise run, 1 mV rms of sampler noise, 2 ps rms of random jitter, a 20 ps aperture and half a trim step of residual offset, on the front end's dc transfer at the trained codes (clean-clone run of commit ef6fe4e). With the gain loop the lane has run at 40 µApp at every corner and above it only at tt (listed below), so the overload is given as 40 µApp. The dynamic range is in optical dB, 10 log10 of the ratio of the two OMAs.
+The input range runs from the sensitivity, the lowest OMA above which the link model's BER estimate meets 1e-12 at every point of a scan, to the overload, the highest OMA at which the transistor lane carried its 128 bits without error. The sensitivity assumes the AFE noise of the corner's .noise run, 1 mV rms of sampler noise, 2 ps rms of random jitter, a 20 ps aperture and half a trim step of residual offset, on the front end's dc transfer at the trained codes (fresh-clone run of commit 1138729). The overload comes from the lane at 80 µApp at tt and ff, on codes trained on the transfer at that OMA (commit 119be53, outside CI). At ss the lane has not been run above 40 µApp, so the overload is given as 40 µApp there. The dynamic range is in optical dB, 10 log10 of the ratio of the two OMAs.
 
 .. list-table::
    :header-rows: 1
@@ -807,19 +804,44 @@ The input range runs from the sensitivity, the lowest OMA above which the link m
      - Overload (µApp OMA)
      - Dynamic range (dB), from the peak-distortion sensitivity
    * - tt
-     - 14.7, 13.0
-     - 40
-     - 8.7
+     - 16.4, 15.6
+     - 80
+     - 6.9
    * - ss
-     - 35.9, 30.0
-     - 40
-     - 0.9
+     - 29.5, 26.4
+     - 40 (80 not run)
+     - 1.3
    * - ff
-     - 16.3, 15.1
-     - 40
-     - 7.8
+     - 19.4, 18.2
+     - 80
+     - 6.2
 
-Before the gain loop the lane ran without error up to 60 µApp at every corner. The TIA's bank now gives more transimpedance at the trained code, so the top level compresses from a lower OMA, and the thresholds that training places on the linear model fit the compressed levels less well. The lane above 40 µApp has not been run again with the s2d and VGA on defined bias. At ss the peak-distortion sensitivity is 35.9 µApp, so the range there is 0.9 dB, and the stretch row of 30 µApp stands in ``signoff/pending``.
+.. list-table:: Lane at 80 µApp, trained on the transfer at that OMA (extracted TIA, commit 119be53, outside CI)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ff
+   * - bit errors in 128 bits
+     - 0
+     - 0
+   * - smaller duobinary eye at the sampler input (mV)
+     - 123.0
+     - 107.5
+   * - model eye (mV) and its difference from the lane eye (%)
+     - 129.0, 4.9
+     - 108.3, 0.7
+   * - link budget at the lane's codes and instants: eye opening on the law (mV), BER
+     - 114.9, 1e-40 (floor)
+     - 99.0, 1e-40 (floor)
+   * - codes found by the logic: idac, bw, vga, thh
+     - 114, 5, 0, 49
+     - 117, 4, 0, 50
+   * - AFE bandwidth at the trained codes (GHz)
+     - 0.81
+     - 0.77
+
+Trained on the linear model the lane at tt gave 23 errors in 128 bits at 80 µApp (commit 5f9dd1d), because the thresholds placed on the linear model did not fit the compressed levels. The dynamic range table of the fresh-clone run of ef6fe4e gave its figures as 20 log10 of the OMA ratio, twice the optical figure that its text defined.
 
 Trainable input range
 ^^^^^^^^^^^^^^^^^^^^^
@@ -951,7 +973,7 @@ Crossed corners
 
 The lock holds two corners inside the specified range besides tt, ss and ff: sscold (ss, 1.71 V, −40 °C, res and cap low) and ffhot (ff, 1.89 V, 125 °C, res and cap high). ``afe_bandwidth`` at three temperatures, ``tdac_common_mode``, ``tdac_glitch``, ``tia_drift``, ``afe_drift``, the s2d and VGA rows, the TIA's own rows and the sampler's mismatch run (at tt and sscold) run at them in CI, while the lane and link rows stay at tt, ss and ff.
 
-The lane and the link model were run once outside CI at the two crossed corners, on commit 59ccf65 (the design of the run above), with the ramp stepping the supply as the corner of its process does (1.71 to 1.80 V at sscold, 1.89 to 1.80 V at ffhot).
+The lane and the link model were run once outside CI at the two crossed corners, on commit 59ccf65 (the analog design of the run above, with the logic trained on the linear model; not run again with training on the transfer), with the ramp stepping the supply as the corner of its process does (1.71 to 1.80 V at sscold, 1.89 to 1.80 V at ffhot).
 
 .. list-table:: Lane and link at the crossed corners (extracted TIA, other blocks schematic, outside CI)
    :header-rows: 1

@@ -233,7 +233,7 @@ A reading of the built training logic, its bench and its flow, with a per-module
      - Every bench trained the logic on a linear front end with a soft limit and judged on the transistors or on the front end's dc transfer. Trained on the transfer, the bandwidth step kept bw 3 at tt and bw 2 at ff against bw 4, because the top level's split by the previous bit compresses with the level, and the budget gave 1.4e-5 at 40 µApp at ff.
      - high
      - The front-end deck of every bench sweeps the dc transfer at bw 3 and every gain code about the balanced idac before training, and the lane, trim, link and ramp train on it. The bandwidth step measures the second post-cursor in idac codes with the monitor as a null detector at one output level, so the compression cancels, and ``bw_target`` is the typical set's fraction at 0.8 GHz. On the typical set with its transfer at 80 µApp, where the outer levels sit at 0.82 of the linear ones, the former step kept bw 2 (0.45 GHz) and the present one bw 5, the code of the same set without the transfer.
-     - The logic case ``bandwidth_code_on_compressing_front_end``, and ``lane``, ``trim`` and ``link`` with its ramp at every corner of their rows, each trained on the transfer.
+     - The logic case ``bandwidth_code_on_compressing_front_end``, and ``lane``, ``trim`` and ``link`` with its ramp at every corner of their rows, each trained on the transfer. The ramp at tt gives 2 errors at its hot end and stands in ``signoff/pending``.
    * - 40
      - Away from 40 µApp every threshold rounds to the DAC grid, so the estimate rises by about 2.5 times within one step and crosses 1e-12 more than once. The bisection stopped at the first crossing it met. At tt it gave 17.16 µApp, while 17.60 and 17.95 µApp still missed the target, and every point met it only from 17.96 µApp, 4.6 % higher.
      - medium
@@ -257,7 +257,7 @@ A reading of the built training logic, its bench and its flow, with a per-module
    * - 44
      - The routed logic missed setup at ``ss_n40C_1v60`` by 0.74 ns, a corner that the flow timed but did not repair, and several path families lay within about 1 ns of each other there.
      - medium
-     - The flow repairs ``ss_n40C_1v60`` as a third corner and times each corner after routing with its own Liberty alone. The sequencer decides its bandwidth-step searches a cycle after their bounds are registered, the tracker's schedule is kept as plain bits, ``mute``, ``bw`` and ``vga`` leave from ``ck100`` flops of the top level as the other lane codes do, because from the gated training clock ``mute`` was the one path that still missed, and the meter takes its owner's selection at the start of a window. No path is multicycled.
+     - The flow repairs ``ss_n40C_1v60`` as a third corner and times each corner after routing with its own Liberty alone. The sequencer decides its bandwidth-step searches a cycle after their bounds are registered, the tracker's schedule is kept as plain bits, ``mute``, ``bw`` and ``vga`` leave from ``ck100`` flops of the top level as the other lane codes do, because from the gated training clock ``mute`` was the one path that still missed, and the meter takes its owner's selection at the start of a window. Their bits that reset high are held inverted in flops that reset low, because the kit's set flops missed the output budget. No path is multicycled. The routed logic meets ``ss_n40C_1v60`` by 0.141 ns (fresh-clone run of commit 1138729).
      - The project row ``flow_setup_slack_ss_n40c`` on the ``flow`` bench.
    * - 45
      - With the meter changed so that a new start no longer drops the done of the window it cuts short, ``restart_while_locked`` still passed, while a restart 11 cycles before a window's end took the tracker's counts.
@@ -267,7 +267,7 @@ A reading of the built training logic, its bench and its flow, with a per-module
    * - 46
      - A time-out left the meter's start set inside the stopped training clock, so the meter reloaded and the tracker's judgement clock ran on every cycle of a failed lane. ``bw_target`` sat on the ungated clock.
      - low
-     - A failure or a restart clears the meter's start. The judgement clock follows the training clock's enable until the tracker runs. ``bw_target`` runs on the training clock, which is enabled for the cycle of a write. A failed lane's logic now draws 2.21 mW against 3.34 mW before and 2.79 mW after lock (``flow`` bench, routed layout, replay of a dark training).
+     - A failure or a restart clears the meter's start. The judgement clock follows the training clock's enable until the tracker runs. ``bw_target`` runs on the training clock, which is enabled for the cycle of a write. A failed lane's logic now draws 2.36 mW against 3.34 mW before and 2.87 mW after lock (``flow`` bench, routed layout, replay of a dark training, fresh-clone run of commit 1138729).
      - The logic cases ``timeout_stops_meter_and_clocks`` (a time-out at each cycle of a measurement) and ``bw_target_written_while_training_stopped``, and the ``flow`` bench's power of a failed lane.
    * - 47
      - After lock at tt, with the light falling by 3 dB faster than an edge can follow, the outer edges stopped finding their levels, froze for good and left the thresholds inside a shrinking eye, with 110,684 errors in 2,097,152 bits and nothing flagged.

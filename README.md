@@ -20,28 +20,29 @@ sinduo is the receive slice of a short-reach IMDD optical link in SKY130 at 1.8 
 
 ## Results
 
-Figures of the clean-clone run of `.ci/run` (which runs `signoff run` on `signoff/sinduo.toml` and `signoff/tia.toml`) on commit ef6fe4e, at 40 µApp OMA and 10 dB extinction ratio. The TIA and its gain loop are drawn, and every lane, trim, link and drift bench simulates their extraction (capacitance only). Every other block is a schematic with estimated wire loads, so signoff's own tables label these rows as schematic. The lane carries 128 bits of precoded PRBS7 through pad, front end, samplers, XOR and demux on the codes that the logic found by training on the model at the same corner, so it proves no low error rate. The link figures are estimates of the model, built from block simulations at the corner.
+Figures of the fresh-clone run of `.ci/run` (which runs `signoff run` on `signoff/sinduo.toml` and `signoff/tia.toml`) on commit 1138729, at 40 µApp OMA and 10 dB extinction ratio. The TIA and its gain loop are drawn, and every lane, trim, link and drift bench simulates their extraction (capacitance only). Every other block is a schematic with estimated wire loads, so signoff's own tables label these rows as schematic. Every bench that trains the logic trains it in Icarus on the front end's dc transfer at the corner, stepped in the bench's own front-end deck at every gain code, so the codes are found on a front end that compresses as the transistors do. The lane carries 128 bits of precoded PRBS7 through pad, front end, samplers, XOR and demux on those codes, so it proves no low error rate. The link figures are estimates of the model, built from block simulations at the corner.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
 | bit errors in 128 bits | 0 | 0 | 0 | 0 | lane, extracted TIA |
-| smaller duobinary eye at the sampler input (mV) | 126.9 | 78.6 | 108.2 | ≥ 60 at ss | lane, extracted TIA |
+| smaller duobinary eye at the sampler input (mV) | 128.7 | 76.4 | 108.9 | ≥ 60 at ss | lane, extracted TIA |
 | duobinary eye width (UI) | 0.88 | 0.66 | 0.88 | ≥ 0.35 at ss | lane, extracted TIA |
 | energy per bit, clock buffers included (pJ) | 4.62 | 3.66 | 6.33 | ≤ 14 at tt | lane, extracted TIA |
-| model eye against the lane eye (%) | 1.2 | 3.9 | 1.2 | ≤ 20 | lane, model and extracted TIA |
-| codes found by the logic: idac, bw, vga, thh, thl | 61, 4, 1, 45, 49 | 60, 7, 1, 43, 43 | 64, 4, 1, 50, 48 | | logic on the model |
-| BER estimate at 40 µApp | 1e-40 (floor) | 1.8e-15 | 1e-40 (floor) | ≤ 1e-12 at ss | link, model |
-| sensitivity at 1e-12 (µApp OMA), peak distortion | 14.7 | 35.9 | 16.3 | ≤ 30 (stretch, missed at ss) | link, model |
-| sensitivity at 1e-12 (µApp OMA), statistical eye | 13.0 | 30.0 | 15.1 | | link, model |
-| errors through the −40 to 125 °C ramp, in 2,097,152 bits | 0 | 0 | 0 | 0 | link, model |
-| logic bench: failed checks, cases, unknown bits after reset | 0, 18, 0 | | | 0, ≥ 4, 0 | logic, Icarus |
-| routed logic: setup and hold slack at the slow and fast Liberty (ns) | 0.158, 1.816 setup; 0.291, 0.103 hold | | | ≥ 0 | flow, routed layout |
+| model eye against the lane eye (%) | 2.2 | 7.1 | 0.4 | ≤ 20 | lane, model and extracted TIA |
+| codes found by the logic: idac, bw, vga, thh, thl | 61, 5, 1, 44, 45 | 60, 7, 1, 47, 42 | 64, 4, 1, 47, 46 | | logic on the model with the corner's transfer |
+| BER estimate at 40 µApp | 1e-40 (floor) | 7.7e-21 | 1e-40 (floor) | ≤ 1e-12 at ss | link, model |
+| sensitivity at 1e-12 (µApp OMA), peak distortion | 16.4 | 29.5 | 19.4 | ≤ 30 (stretch) | link, model |
+| sensitivity at 1e-12 (µApp OMA), statistical eye | 15.6 | 26.4 | 18.2 | | link, model |
+| errors through the −40 to 125 °C ramp, in 2,097,152 bits | 2 | 0 | 0 | 0 (open at tt) | link, model |
+| logic bench: failed checks, cases, unknown bits after reset | 0, 24, 0 | | | 0, ≥ 4, 0 | logic, Icarus |
+| routed logic: setup and hold slack at the slow and fast Liberty (ns) | 0.705, 1.790 setup; 0.247, 0.114 hold | | | ≥ 0 | flow, routed layout |
+| routed logic: setup and hold slack at `ss_n40C_1v60` (ns) | 0.141 setup, 0.165 hold | | | ≥ 0 setup (project row) | flow, routed layout |
 | routed logic: routing and antenna violations, derate (%) | 0, 5 | | | 0, ≥ 5 | flow, routed layout |
-| logic energy per bit after lock (pJ) | 0.83 | | | ≤ 1.5 (project row) | flow, routed layout, switching activity |
+| logic energy per bit after lock (pJ) | 0.90 | | | ≤ 1.5 (project row) | flow, routed layout, switching activity |
 
 | Figure at five corners | tt | ss | ff | sscold | ffhot | Limit | Source |
 |---|---|---|---|---|---|---|---|
-| AFE bandwidth after training at −40, 27, 125 °C (GHz) | 0.71, 0.72, 0.80 | 0.80, 0.80, 0.81 | 0.80, 0.82, 0.81 | 0.78, 0.85, 0.82 | 0.84, 0.84, 0.81 | 0.68 to 0.92 | trim, extracted TIA |
+| AFE bandwidth after training at −40, 27, 125 °C (GHz) | 0.84, 0.84, 0.80 | 0.80, 0.80, 0.81 | 0.80, 0.82, 0.81 | 0.84, 0.85, 0.82 | 0.84, 0.84, 0.81 | 0.68 to 0.92 | trim, extracted TIA |
 | TIA bandwidth drift at bw 3 over temperature and the supply step (%) | 4.3 | 6.1 | 5.0 | 3.4 | 3.7 | ≤ 10 (project row) | front_end_drift, extracted TIA |
 | front-end bandwidth drift at bw 3 and vga 1, the same (%) | 4.6 | 8.1 | 3.5 | 5.0 | 2.8 | ≤ 10 (project row) | front_end_drift, extracted TIA |
 | s2d and VGA gain change from tt over codes and −40 to 125 °C (dB) | 0.38 | 1.28 | 1.00 | 1.69 | 0.98 | ≤ 1 (project row, open at ss and sscold) | afe_ac, schematic |
@@ -55,26 +56,25 @@ Figures of the clean-clone run of `.ci/run` (which runs `signoff run` on `signof
 | threshold glitch of a skewed code step (LSB) | 0.38 | 0.23 | 0.27 | 0.49 | 0.30 | ≤ 0.25 (project row, open) | tdac_step, schematic |
 | sampler offset after trim, worst of 30 samples (mV) | 1.45 | | | 0.95 | | ≤ 12 | sampler, schematic |
 
-The s2d and VGA now sit on the TIA's lvt devices with defined bias: the VGA's gm stage is an lvt pmos pair on a tail mirrored from a constant-gm reference, the idac, the threshold DACs and the VGA each take a decoupled bias leg of their own, and the threshold DACs' replicas follow the VGA onto lvt devices. The front end at one code now moves by at most 8.1 % over −40 to 125 °C and the supply step at every corner, against 11.1 to 27.3 % with the former standard-Vt s2d and VGA on the same bench, and the ramp runs without error at tt, ss and ff (439,224 errors at ss before). The lane takes 4.62 pJ per bit at tt. Open and in `signoff/pending` are the VGA's gain hold at ss and sscold, its bandwidth and peaking at the upper codes, the threshold DACs' code-step glitch with their lvt replicas (and so the planted fault that the glitch row judges), the extracted TIA's peaking at sscold (1.76 dB, up from 1.26 dB, because the VGA's pair now hangs on the TIA output), and the sensitivity at ss, a stretch row, at 35.9 µApp against 29.3 before.
+Training now sees the compressing front end. The bandwidth step measures the second post-cursor in idac codes, with the monitor as a null detector at one output level, so the front end's compression cancels, and on the typical set with its transfer at 80 µApp it keeps the code of the linear model where a step that read the top level's split fell three codes short. The gain step holds the outer levels' swing rather than each level, because at ss the transfer lifts the top level alone, and so keeps vga 1 there. The flow repairs `ss_n40C_1v60` as a third corner and meets it, the lane codes leave from `ck100` flops of the top level, a failed lane's logic no longer clocks its meter and tracker (2.36 mW against 2.87 mW after lock), and the tracker re-acquires an edge that its level has overtaken and flags a loss of tracking in status bit 15. Outside CI, on codes trained on the transfer (commit 119be53), the lane at 80 µApp carried its 128 bits without error at tt (eye 123.0 mV, 4.9 % from the model) and at ff (107.5 mV, 0.7 %). Open and in `signoff/pending` are the ramp at tt (2 errors at the hot end), the VGA's gain hold at ss and sscold, its bandwidth and peaking at the upper codes, the threshold DACs' code-step glitch (and so the planted fault that the glitch row judges), the extracted TIA's peaking at sscold, the routed cell count and the CPU time of the flow and of the whole run.
 
-In the run of ef6fe4e `signoff/sinduo.toml` ended SIGNOFF OPEN, with every row met but the VGA's gain hold at ss and sscold, its bandwidth and peaking at the upper codes and the threshold DACs' code-step glitch, all on the pending list, and two of its three faults caught; the third, judged by the glitch row, is on the pending list because that row fails without it. `signoff/tia.toml` ended SIGNOFF OPEN, with the peaking at sscold on the pending list and its layout fault caught, and `.ci/run` exited 0. The run used a fresh clone with an empty HOME and nothing beside it, so the lock check was not applicable there (the rehearsal of b903df7, with the shared documents beside its clone, passed it), and took 24 minutes (1,461 s) on 8 cores and 134 CPU minutes by `time` over the whole of `.ci/run`. The same command on commit 587b7c4, which after ef6fe4e changes only documents, comments in two SPICE files, the pending list, and the idac probe lines and a null step written once (with the same figures), gave the same figures, exited 0 after printing `signoff/pending`, and took 23 minutes (1,398 s) and 132 CPU minutes. Its CPU time by bench is below. Every process's CPU time and working folder was sampled once a second and booked to the bench of that folder, which misses processes shorter than a second. The flow runs in the flow scripts' own folder, so its figure is the CPU time of the OpenROAD and Yosys processes that the flow bench prints, plus its power replay. The routed logic has 8,179 cells, meets setup and hold at the slow and fast Liberty with a 5 % derate (0.158 ns of setup slack at the slow corner), misses setup at ss, 1.60 V and −40 °C by 0.67 ns, and takes 2.66 mW after lock (0.83 pJ per bit).
+In the run of 1138729 `signoff/sinduo.toml` ended SIGNOFF FAIL, because the ramp at tt was not yet on the pending list, with every other failing row and the fault that the glitch row judges on it; `signoff/tia.toml` ended SIGNOFF OPEN, with the peaking at sscold on the pending list and its layout fault caught. The run used a fresh clone with an empty HOME and nothing beside it, so the lock check was not applicable there, and took 29 minutes (1,715 s) on 8 cores and 160 CPU minutes by `time` over the whole of `.ci/run`. Its CPU time by bench is below. Every process's CPU time and working folder was sampled once a second and booked to the bench of that folder, which misses processes shorter than a second. The flow runs in the flow scripts' own folder, so its figure is the CPU time of the OpenROAD and Yosys processes that the flow bench prints, plus its power replays. The routed logic has 9,036 cells and takes 2.87 mW after lock (0.90 pJ per bit).
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| trim | 5 corners × 3 temperatures | 36.5 |
-| lane | tt, ss, ff | 29.8 |
-| flow | once | 27.7 (flow 25.4 on eight threads, power replay 2.3) |
-| link | tt, ss, ff | 21.9 |
-| faults | pad_diode_area (4.3), prbs_checker_wrong_tap (1.5), tdac_latch_clock_swapped (1.0) | 6.8 |
-| logic | once, 18 cases | 2.9 |
-| tdac, tdac_step | five corners | 2.2 |
+| trim | 5 corners × 3 temperatures | 44.2 |
+| lane | tt, ss, ff | 30.1 |
+| flow | once | 30.5 (flow 28.2 on eight threads, power replays 2.3) |
+| link | tt, ss, ff | 25.0 |
+| faults | the logic bench again for density_meter_keeps_cut_done and prbs_checker_wrong_tap, pad_diode_area, tdac_latch_clock_swapped | 14.5 |
+| logic | once, 24 cases | 5.5 |
+| tdac, tdac_step | five corners | 2.1 |
 | sampler | 30 mismatch samples at tt and sscold | 2.0 |
-| front_end_drift, afe_lf, afe_ac | five corners | 0.6 |
-| unit tests, set-up, TIA layout and its configuration | once | 1.8 |
+| front_end_drift, afe_lf, afe_ac, unit tests, set-up, TIA layout and its configuration | once or five corners | 2.6 |
 
-The whole run is over the 100 CPU minutes that would let it finish within the hour on a 2-core machine, and the flow is over the 20 CPU minutes aimed at. Both stand in `signoff/pending`.
+The whole run is over the 100 CPU minutes that would let it finish within the hour on a 2-core machine, and the flow is over the 20 CPU minutes aimed at on eight threads (13.1 alone on 2 cores). Both stand in `signoff/pending`.
 
-The plots below come from the run of ef6fe4e, except the logic layout, which is from the rehearsal of 597569c (the same logic and flow) and the TIA layout, which is unchanged. The front-end drift plot draws the TIA's and the front end's bandwidth at one code against temperature at the five corners, with the former standard-Vt s2d and VGA (commit a4b30e1 on the same bench) and now, the front-end response is the pulse from the AC sweep at the trained codes and the AC transimpedance in dBΩ from 10 MHz at every bandwidth code at vga 1 (tt, extracted TIA), the eye is the lane's differential sampler input around each channel's sampling instant with the data thresholds at the trained codes (tt, extracted TIA), the training trace is the logic's codes against time during the tt lane's training (logic on the model), and the margin plot is the model's bathtub and Q against OMA at ss. They are drawn by `model/plot_drift.py`, `model/plots.py`, `model/plot_training.py` and `model/plot_margin.py`, and the layouts, from `build/tia/tia.gds` and the routed logic, by `layout/plot.py`.
+The plots below come from the run of 1138729, except the front-end drift plot, which is from the run of ef6fe4e (the same bench and blocks), and the TIA layout, which is unchanged. The front-end drift plot draws the TIA's and the front end's bandwidth at one code against temperature at the five corners, with the former standard-Vt s2d and VGA (commit a4b30e1 on the same bench) and now, the front-end response is the pulse from the AC sweep at the trained codes and the AC transimpedance in dBΩ from 10 MHz at every bandwidth code at vga 1 (tt, extracted TIA), the eye is the lane's differential sampler input around each channel's sampling instant with the data thresholds at the trained codes (tt, extracted TIA), the training trace is the logic's codes against time during the tt lane's training (logic on the model with the tt transfer), and the margin plot is the model's bathtub and Q against OMA at ss. They are drawn by `model/plot_drift.py`, `model/plots.py`, `model/plot_training.py` and `model/plot_margin.py`, and the layouts, from `build/tia/tia.gds` and the routed logic, by `layout/plot.py`.
 
 ![Front end drift](doc/front_end_drift.png)
 
