@@ -209,7 +209,7 @@ Offset and gain undone by a transfer
    ``with_offset`` and ``scaled_code`` moved the linear output, but the law's input axis, the offset plus the transimpedance times the net current, moved with it, so on a set with a transfer the dark case kept no offset and the strong case gained nothing. The transfer's current axis now moves instead, so the law stays where it was in volts. Found by reading before the logic bench ran on the remade set.
 
 Ramp errors at the hot end with held clock edges
-   Trained on the transfer at −40 °C, the tt ramp gave 2 errors in 2,097,152 bits (fresh-clone run of 1138729), and the same training job run again in Icarus gave 1 to 4 with other seeds, every one in the last 3,400 words of the ramp, at 125 °C and 1.71 V. With the sampling instants following the eye centre instead of held where training left them, the job gave none, so the clock path's drift of about 38 ps against the held edges closes the upper eye's lower edge there faster than the tracker's edges follow. Neither the meter's nor the tracker's change of this release causes it: each run with its former logic gave the same errors. Not repaired.
+   Trained on the transfer at −40 °C, the tt ramp gave 2 errors in 2,097,152 bits (fresh-clone run of 1138729), and the same training job run again in Icarus gave 1 to 4 with other seeds, every one in the last 3,400 words of the ramp, at 125 °C and 1.71 V. With the sampling instants following the eye centre instead of held where training left them, the job gave none, so the clock path's drift of about 38 ps against the held edges closes the upper eye's lower edge there faster than the tracker's edges follow. Neither the meter's nor the tracker's change of this release causes it: with either one's former logic the job gave as many errors. Not repaired.
 
 Training logic
 --------------
