@@ -789,7 +789,7 @@ The limit is 0.68 to 0.92 GHz. Fast-hot trains on the bank's highest code, with 
      - 0.141 ns
      - ≥ 0 (project row)
 
-The run of commit 1138729 ended SIGNOFF FAIL for ``signoff/sinduo.toml``, because the ramp at tt was not yet on the pending list. Every other row was met but the VGA's gain hold at ss and sscold, its bandwidth and peaking at the upper codes and the threshold DACs' code-step glitch, all on the pending list, and three of its four faults were caught (the fourth, judged by the glitch row, is on the pending list because that row fails without it). ``signoff/tia.toml`` ended SIGNOFF OPEN, with the peaking at sscold on the pending list and its layout fault caught.
+The run of commit 1138729 ended SIGNOFF FAIL for ``signoff/sinduo.toml``, because the ramp at tt was not yet on the pending list. Every other row was met but the VGA's gain hold at ss and sscold, its bandwidth and peaking at the upper codes and the threshold DACs' code-step glitch, all on the pending list, and three of its four faults were caught (the fourth, judged by the glitch row, is on the pending list because that row fails without it). ``signoff/tia.toml`` ended SIGNOFF OPEN, with the peaking at sscold on the pending list and its layout fault caught. The same command on commit c109420, whose pending list holds the ramp at tt, gave the same figures but for the flow's CPU (25.2 minutes against 28.2), ended SIGNOFF OPEN for both configurations, and ``.ci/run`` exited 0.
 
 Input range
 ^^^^^^^^^^^
