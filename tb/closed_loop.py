@@ -60,6 +60,35 @@ def read_unsigned(handle, name):
     return value.to_unsigned()
 
 
+class Findings:
+    """misses of a case, gathered so that one run reports all of them"""
+
+    def __init__(self):
+        self.misses = []
+
+    def expect(self, condition, message):
+        if not condition:
+            self.misses.append(message)
+
+    def conclude(self):
+        if self.misses:
+            shown = self.misses[:8]
+            more = len(self.misses) - len(shown)
+            raise AssertionError("; ".join(shown) + (f"; and {more} more" if more else ""))
+
+
+async def write_register(dut, address, value):
+    """one write through the register port, between falling edges of ck100"""
+    await FallingEdge(dut.ck100)
+    dut.reg_addr.value = address
+    dut.reg_wdata.value = value
+    dut.reg_we.value = 1
+    await FallingEdge(dut.ck100)
+    dut.reg_we.value = 0
+    dut.reg_addr.value = STATUS
+    await Timer(1, "ns")
+
+
 class ClosedLoop:
     """the logic under test with the behavioural lane in its loop"""
 
@@ -108,16 +137,8 @@ class ClosedLoop:
         await Timer(1, "ns")
 
     async def write_register(self, address, value):
-        dut = self.dut
         self.register_busy = True
-        await FallingEdge(dut.ck100)
-        dut.reg_addr.value = address
-        dut.reg_wdata.value = value
-        dut.reg_we.value = 1
-        await FallingEdge(dut.ck100)
-        dut.reg_we.value = 0
-        dut.reg_addr.value = STATUS
-        await Timer(1, "ns")
+        await write_register(self.dut, address, value)
         self.register_busy = False
 
     async def read_registers(self):

@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT / "tb"))
 
 import behaviour  # noqa: E402
 import closed_loop  # noqa: E402
+from closed_loop import Findings  # noqa: E402
 
 OMA = 40e-6
 TRACK_WORDS = 1 << 14
@@ -147,19 +148,6 @@ def record_run(name, result, loop=None, model=""):
     record(name, summary, state=result["state"], cause=result["cause"], cycles=result["cycles"],
            bits=result["bits"], errors=result["errors"], codes=result["codes"],
            unknown_outputs=result["unknown_outputs"])
-
-
-class Findings:
-    def __init__(self):
-        self.misses = []
-
-    def expect(self, condition, message):
-        if not condition:
-            self.misses.append(message)
-
-    def conclude(self):
-        if self.misses:
-            raise AssertionError("; ".join(self.misses))
 
 
 def expect_lock(findings, result):

@@ -1,7 +1,15 @@
 import json
+import sys
+from pathlib import Path
 
 import cocotb
 from cocotb.triggers import ClockCycles, First, FallingEdge, RisingEdge, Timer
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "tb"))
+
+from closed_loop import Findings, write_register  # noqa: E402
 
 PERIOD = 256
 TRACKER_WINDOW = 127
@@ -31,21 +39,6 @@ def record(name, summary, **figures):
         json.dump({"summary": summary, **figures}, handle)
 
 
-class Findings:
-    def __init__(self):
-        self.misses = []
-
-    def expect(self, condition, message):
-        if not condition:
-            self.misses.append(message)
-
-    def conclude(self):
-        if self.misses:
-            shown = self.misses[:8]
-            more = len(self.misses) - len(shown)
-            raise AssertionError("; ".join(shown) + (f"; and {more} more" if more else ""))
-
-
 def level(handle):
     value = handle.value
     return int(value) if value.is_resolvable else None
@@ -62,17 +55,6 @@ async def reset(dut):
     await Timer(21300, "ps")
     dut.clocks_on.value = 1
     dut.rst_n.value = 1
-    await Timer(1, "ns")
-
-
-async def write_register(dut, address, value):
-    await FallingEdge(dut.ck100)
-    dut.reg_addr.value = address
-    dut.reg_wdata.value = value
-    dut.reg_we.value = 1
-    await FallingEdge(dut.ck100)
-    dut.reg_we.value = 0
-    dut.reg_addr.value = STATUS
     await Timer(1, "ns")
 
 
