@@ -320,7 +320,7 @@ Slow corner with abc's speed script
    Without timing-driven placement, the netlist of abc's speed script ended 0.31 ns short at the slow corner after every repair, and the flow took 44.6 CPU minutes on 2 cores. The area script maps most logic to two-input gates and inverters: 14 % less cell area, +0.15 ns at the slow corner and 31 CPU minutes for the same flow. It gives more cells (8,269 against 7,620 on the same logic), which is one reason the count stays above the 6,000 aimed at.
 
 Slow corner repaired at 100 °C only
-   The flow repaired ``ss_100C_1v60`` and ``ff_n40C_1v95``, and at 1.60 V the cells are slower at −40 °C, so setup was met at the slow corner by 0.158 ns and missed at ``ss_n40C_1v60`` by 0.668 ns. The flow now repairs ``ss_n40C_1v60`` as a third corner. The miss fell to 0.103 ns, all of it in the ``mute`` output, which left from the sequencer's set flop on the gated training clock, 3.13 ns of clock insertion and 1.69 ns from clock to output. ``mute`` now leaves from a ``ck100`` flop of the top level, as the other lane codes do, and so do ``bw`` and ``vga``, which the next run met by 1 ps (``flow`` bench, routed layout). The third corner cost 272 repair buffers, 8 % of the cell area and 0.18 mW after lock on the same logic.
+   The flow repaired ``ss_100C_1v60`` and ``ff_n40C_1v95``, and at 1.60 V the cells are slower at −40 °C, so setup was met at the slow corner by 0.158 ns and missed at ``ss_n40C_1v60`` by 0.668 ns. The flow now repairs ``ss_n40C_1v60`` as a third corner. The miss fell to 0.103 ns, all of it in the ``mute`` output, which left from the sequencer's set flop on the gated training clock, 3.13 ns of clock insertion and 1.69 ns from clock to output. ``mute`` now leaves from a ``ck100`` flop of the top level, as the other lane codes do, and so do ``bw`` and ``vga``, which the next run met by 1 ps (``flow`` bench, routed layout). From the top level's flops, the bits that reset high then missed by up to 0.13 ns, because the kit's set flops are slower from clock to output; they are now held inverted in flops that reset low, and the corner is met by 0.141 ns. The third corner cost 272 repair buffers, 8 % of the cell area and 0.18 mW after lock on the same logic.
 
 Meter count through the owner mux
    With the lane codes moved to the top level's flops, the worst path at ``ss_n40C_1v60`` (−0.17 ns, routed) ran from the sequencer's sampler index through the owner mux, the meter's class mask, its population count and its accumulator. The meter now takes its owner's class, channel and data select at the start of a window, which the owner holds for the window anyway.
