@@ -24,7 +24,7 @@ Operating conditions
    * - Reference current
      - 10 µA into ``iref``
    * - Clocks
-     - four 800 MHz phases, ck0 to ck270, from a 100 Ω source
+     - four 800 MHz phases, ck0 to ck270, from a 100 Ω source. Nothing on the chip aligns them to the data: the host's clock recovery places the rising edges so that each channel's sampler decides at the centre of the duobinary eye, half a UI after the NRZ eye centre, and training assumes that this instant follows the eye centre of each bw and vga code that it visits. Edges at the NRZ eye centre sample a closed eye
 
 Ports
 -----
@@ -43,7 +43,7 @@ Ports
      - 10 µA reference from the host
    * - ``ck0``, ``ck90``, ``ck180``, ``ck270``
      - in
-     - 800 MHz quarter-rate clocks
+     - 800 MHz quarter-rate clocks, rising edges placed by the host at the centre of the duobinary eye (see Clocks under Operating conditions)
    * - ``idac[6:0]``
      - in
      - input current sink, 0.5 µA a step, against a fixed 4 µA source
@@ -623,7 +623,7 @@ Every figure below comes from the fresh-clone run of ``.ci/run`` (``signoff run`
      - 76.4
      - 108.9
      - ≥ 60 at ss
-   * - duobinary eye width (UI)
+   * - duobinary eye width: span of sampling offsets with both eyes open at some level (UI)
      - 0.88
      - 0.66
      - 0.88
@@ -649,7 +649,7 @@ Every figure below comes from the fresh-clone run of ``.ci/run`` (``signoff run`
      - 0.80
      - 
 
-The model's eye is within 8 % of the lane's at every corner. The lane's threshold DAC latches start at their codes, steered by a nodeset and checked in the initial solution, so its words are collected from 10 ns and the transient ends at 51.3 ns. Before the transient the bench tries operating points alone until one holds every latch and the gain loop (see the design failure notes); at ss only the last try, without device bypass, held them, so the ss transient runs without bypass. At ss the logic trains on bw 7, the top code, with no code above it. The comparison of the schematic and the extracted TIA in the lane was made with the TIA before its gain loop (commits a1e5d51 and 9d2e406) and is not repeated here.
+The model's eye is within 8 % of the lane's at every corner. The eye width is the span of sampling offsets about each channel's instant over which both eyes of that channel are open at some level, the smallest of the four channels (``duobinary_eye`` in ``model/measure.py``). It is not the horizontal opening at one slicing level, the field's usual eye width, which is narrower and which the lane bench does not measure. It therefore gives no clock-phase tolerance, and neither the 0.35 UI row nor its 0.45 UI stretch row is claimed at the slicing level. The lane's threshold DAC latches start at their codes, steered by a nodeset and checked in the initial solution, so its words are collected from 10 ns and the transient ends at 51.3 ns. Before the transient the bench tries operating points alone until one holds every latch and the gain loop (see the design failure notes); at ss only the last try, without device bypass, held them, so the ss transient runs without bypass. At ss the logic trains on bw 7, the top code, with no code above it. The comparison of the schematic and the extracted TIA in the lane was made with the TIA before its gain loop (commits a1e5d51 and 9d2e406) and is not repeated here.
 
 .. list-table:: Link model, from the ``link`` bench (model, from block runs at the corner with the extracted TIA, fresh-clone run of commit 1138729)
    :header-rows: 1
@@ -984,7 +984,7 @@ The lane and the link model were run once outside CI at the two crossed corners,
    * - bit errors in 128 bits
      - 0
      - 0
-   * - smaller duobinary eye at the sampler input (mV), eye width (UI)
+   * - smaller duobinary eye at the sampler input (mV), eye width as the span of sampling offsets with both eyes open at some level (UI)
      - 64.3, 0.70
      - 127.8, 0.87
    * - energy per bit (pJ)

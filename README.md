@@ -26,7 +26,7 @@ Figures of the fresh-clone run of `.ci/run` (which runs `signoff run` on `signof
 |---|---|---|---|---|---|
 | bit errors in 128 bits | 0 | 0 | 0 | 0 | lane, extracted TIA |
 | smaller duobinary eye at the sampler input (mV) | 128.7 | 76.4 | 108.9 | ≥ 60 at ss | lane, extracted TIA |
-| duobinary eye width (UI) | 0.88 | 0.66 | 0.88 | ≥ 0.35 at ss | lane, extracted TIA |
+| duobinary eye width: span of sampling offsets with both eyes open at some level (UI) | 0.88 | 0.66 | 0.88 | ≥ 0.35 at ss | lane, extracted TIA |
 | energy per bit, clock buffers included (pJ) | 4.62 | 3.66 | 6.33 | ≤ 14 at tt | lane, extracted TIA |
 | model eye against the lane eye (%) | 2.2 | 7.1 | 0.4 | ≤ 20 | lane, model and extracted TIA |
 | codes found by the logic: idac, bw, vga, thh, thl | 61, 5, 1, 44, 45 | 60, 7, 1, 47, 42 | 64, 4, 1, 47, 46 | | logic on the model with the corner's transfer |
@@ -39,6 +39,8 @@ Figures of the fresh-clone run of `.ci/run` (which runs `signoff run` on `signof
 | routed logic: setup and hold slack at `ss_n40C_1v60` (ns) | 0.141 setup, 0.165 hold | | | ≥ 0 setup (project row) | flow, routed layout |
 | routed logic: routing and antenna violations, derate (%) | 0, 5 | | | 0, ≥ 5 | flow, routed layout |
 | logic energy per bit after lock (pJ) | 0.90 | | | ≤ 1.5 (project row) | flow, routed layout, switching activity |
+
+The eye width in the first table is the span of sampling offsets about each channel's instant over which both eyes of that channel are open at some level, the smallest of the four channels. It is not the horizontal opening at one slicing level, which is narrower and which the lane bench does not measure, so it gives no clock-phase tolerance, and neither the 0.35 UI row nor its 0.45 UI stretch row is claimed at the slicing level.
 
 | Figure at five corners | tt | ss | ff | sscold | ffhot | Limit | Source |
 |---|---|---|---|---|---|---|---|
