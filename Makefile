@@ -55,6 +55,8 @@ flow: setup
 cases: setup
 	signoff sim signoff/sinduo.toml params --corner tt --out build/cases
 	cp build/cases/spec/params/tt/params.json tests/cases/typical.json
+	signoff sim signoff/sinduo.toml params --corner ss --at temp=-40 --out build/cases_slow_cold
+	cp build/cases_slow_cold/spec/params/ss_temp_-40.0/params.json tests/cases/slow_cold.json
 
 # training on the model over input amplitude, from the parameter set of each corner
 RANGE_OMA := 10 15 20 30 40 60 80 100

@@ -38,6 +38,7 @@ CASES = [
     "longest_settle_locks",
     "light_ramped_down_after_lock",
     "light_stepped_down_and_up",
+    "sampler_offsets_at_plan_reach_slow_cold",
 ]
 # the sequencer and meter on zero input, with no lane
 SEQUENCER_CASES = [

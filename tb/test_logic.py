@@ -68,6 +68,10 @@ CENTRE_SHARE = 0.5
 FLAG_ROUNDS = 5
 FLAG_WAIT_ROUNDS = 8
 RELOCK_TRACK_WORDS = 1 << 13
+SLOW_COLD = ROOT / "tests" / "cases" / "slow_cold.json"
+# an ordinary die at 1.8 sigma of the raw offset, and the trim's planned reach at 3.5 sigma
+PLAN_OFFSETS_V = {"l0": 22.5e-3, "h1": 45e-3, "l2": 45e-3}
+DACS = {"h": "high", "l": "low", "m": "monitor"}
 
 
 def parameters():
@@ -917,4 +921,60 @@ async def light_stepped_down_and_up(dut):
                            + f", {step.get('errors_after_step', 0)} errors until locked again"
                            + (f", {step['share']:.2f} of the centred margin" if "share" in step else "")
                            for step in steps), steps=steps, unknown_outputs=result["unknown_outputs"])
+    findings.conclude()
+
+
+def trim_step(code):
+    return -(code & 15) if code & 16 else code
+
+
+def offsets_against_dac(params, magnitudes):
+    """the set with raw offsets added on the side to which each sampler's DAC output at code 0 already moves it"""
+    shifted = copy.deepcopy(params)
+    added = {}
+    for sampler, volts in magnitudes.items():
+        side = np.sign(behaviour.threshold_level(params, DACS[sampler[0]], 0) - params["afe"]["mute_v"])
+        added[sampler] = float(side * volts)
+        shifted["samplers"]["offset_v"][sampler] += added[sampler]
+    return shifted, added
+
+
+def trim_reach(params, sampler):
+    """trip points at trim steps -15 and +15 against the muted input, with every threshold code at 0"""
+    level = behaviour.threshold_level(params, DACS[sampler[0]], 0)
+    return [behaviour.trip_point(params, sampler, level, behaviour.trim_code(step)) - params["afe"]["mute_v"]
+            for step in (-15, 15)]
+
+
+@cocotb.test()
+async def sampler_offsets_at_plan_reach_slow_cold(dut):
+    """the ss, 1.71 V, -40 C set with raw offsets of 22.5 mV on l0 and 45 mV on h1 and l2 trains and locks"""
+    name = "sampler_offsets_at_plan_reach_slow_cold"
+    params, added = offsets_against_dac(behaviour.load_parameters(SLOW_COLD), PLAN_OFFSETS_V)
+    expected = behaviour.cancelling_trims(params, TRIM_MARGIN_V)
+    reach = {sampler: trim_reach(params, sampler) for sampler in behaviour.SAMPLERS}
+    _, result, _ = await closed_loop.run(dut, lane(params))
+    trims = {sampler: trim_step(result["codes"][f"trim_{sampler}"]) for sampler in behaviour.SAMPLERS}
+
+    if result["state"] == closed_loop.LOCKED:
+        summary = f"locked at word {result['lock_cycle']}"
+    else:
+        summary = f"{result['state_name']} ({result['cause_text']}, 0x{result['cause']:02x}) at word {result['cycles']}"
+    summary += (", offsets " + " ".join(f"{sampler} {1e3 * volts:+.1f}" for sampler, volts in added.items())
+                + " mV, trims " + " ".join(f"{sampler} {trims[sampler]:+d}" for sampler in behaviour.SAMPLERS)
+                + ", model " + " ".join(f"{steps[0]:+d}" for steps in expected.values()))
+    record(name, summary, state=result["state"], cause=result["cause"], cycles=result["cycles"], trims=trims,
+           model={sampler: list(steps) for sampler, steps in expected.items()}, offsets_v=added, reach_v=reach,
+           unknown_outputs=result["unknown_outputs"])
+    findings = Findings()
+
+    # a sampler whose trip points at both ends of the trim lie on one side of the input cannot be cancelled
+    for sampler, (lowest, highest) in reach.items():
+        findings.expect(lowest < -TRIM_MARGIN_V and highest > TRIM_MARGIN_V,
+                        f"the trim moves the trip point of {sampler} only from {1e3 * lowest:+.1f} to "
+                        f"{1e3 * highest:+.1f} mV about the muted input")
+    expect_lock(findings, result)
+    wrong = {sampler: step for sampler, step in trims.items() if step not in expected[sampler]}
+    findings.expect(not wrong, "trims " + ", ".join(f"{sampler} {step:+d} (model {expected[sampler][0]:+d})"
+                                                    for sampler, step in wrong.items()))
     findings.conclude()
