@@ -255,14 +255,18 @@ def followed_threshold(params, dac, trained, at_trained, here, middle):
 
 
 def residual_offset(params):
-    """half a trim step, the largest step of the trim table"""
+    """one trim step, the largest step of the trim table
+
+    The offset step keeps the lowest trim level at or below half ones, so a trip point
+    can lie up to one whole step past the input.
+    """
     try:
         shifts = np.sort(np.asarray(params["samplers"]["trim_v"], dtype=float))
     except (KeyError, TypeError, ValueError):
         raise MeasureError("the parameter set has no usable sampler trim table")
     if len(shifts) != 32 or not np.all(np.isfinite(shifts)):
         raise MeasureError("the sampler trim table must hold 32 finite trip-point shifts")
-    return float(np.max(np.diff(shifts))) / 2
+    return float(np.max(np.diff(shifts)))
 
 
 def checked_instants(instants):

@@ -16,8 +16,8 @@ TAU = 400e-12
 DT = 1e-12
 OMA = budget.TRAINED_OMA
 
-# half a 3 mV trim step
-PENALTY = 1.5e-3
+# one 3 mV trim step
+PENALTY = 3e-3
 
 # idac 60 sinks the mean light at 40 uApp, so the code follows the light in whole steps
 TRAINED_IDAC = 60

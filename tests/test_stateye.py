@@ -30,11 +30,11 @@ def test_isi_distribution_without_isi():
 
 
 def test_rate_of_each_class_known():
-    # at 10 uApp the top level is 10 +- 0.5 mV, the middle 0 +- 0.5 mV, thresholds +-5 mV
+    # at 10 uApp the top level is 10 +- 0.5 mV, the middle 0 +- 0.5 mV, thresholds +-5 mV, less a 3 mV trim step
     result = stateye.estimate(parameter_set(ISI, lsb=FINE), codes(lsb=FINE), instants(), OMA / 4)
     worst = budget.estimate(parameter_set(ISI, lsb=FINE), codes(lsb=FINE), instants(), OMA / 4)
 
-    near, far = budget.tail(3.0), budget.tail(4.0)
+    near, far = budget.tail(1.5), budget.tail(2.5)
     assert result["thresholds_v"]["upper"] == pytest.approx(5e-3, abs=1e-6)
     assert result["ber"] == pytest.approx(0.75 * (near + far), rel=1e-3)
     assert worst["ber"] == pytest.approx(1.5 * near, rel=1e-3)
@@ -44,17 +44,17 @@ def test_rate_of_each_class_known():
 
 def test_both_values_of_the_older_bit_weigh_alike():
     # a 100 V/A second post-cursor splits each class by 2 mV either way, and with 4 mV rms in all the top
-    # class lies 16.5 or 20.5 mV inside the upper threshold, the bottom class 14.5 or 18.5 mV inside the
-    # lower one at -22 mV, and the middle classes 16.5 or 20.5 mV and 18.5 or 22.5 mV inside them
+    # class lies 15 or 19 mV inside the upper threshold after the 3 mV trim step, the bottom class 13 or
+    # 17 mV inside the lower one at -22 mV, and the middle classes 15 or 19 mV and 17 or 21 mV inside them
     noise = 1e-3 * math.sqrt(15)
     params = parameter_set({**DUOBINARY, 2: 100.0}, noise=noise)
     result = stateye.estimate(params, codes(thl=11), instants(), OMA)
 
     rates = dict(result["channels"][0]["tails"])
-    tails = {margin: budget.tail(margin / 4) for margin in (14.5, 16.5, 18.5, 20.5, 22.5)}
-    assert rates[(1, 1)] == pytest.approx((tails[16.5] + tails[20.5]) / 2, rel=1e-3)
-    assert rates[(0, 0)] == pytest.approx((tails[14.5] + tails[18.5]) / 2, rel=1e-3)
-    assert rates[(1, 0)] == pytest.approx(sum(tails[m] for m in (16.5, 18.5, 20.5, 22.5)) / 2, rel=1e-3)
+    tails = {margin: budget.tail(margin / 4) for margin in (13, 15, 17, 19, 21)}
+    assert rates[(1, 1)] == pytest.approx((tails[15] + tails[19]) / 2, rel=1e-3)
+    assert rates[(0, 0)] == pytest.approx((tails[13] + tails[17]) / 2, rel=1e-3)
+    assert rates[(1, 0)] == pytest.approx(sum(tails[m] for m in (15, 17, 19, 21)) / 2, rel=1e-3)
     assert result["ber"] == pytest.approx((rates[(1, 1)] + rates[(0, 0)] + 2 * rates[(1, 0)]) / 4, rel=1e-6)
 
 
