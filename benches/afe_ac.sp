@@ -6,7 +6,7 @@ vs2d vdd_s2d 0 {vdd}
 vvga vdd_vga 0 {vdd}
 iiref 0 iref dc 10u
 
-xbias iref vbp_vga vbp_idac vbn_tdac vbp_tdac vdd vss bias
+xbias iref vbp_vga vbp_idac vbp_tdac vdd vss bias
 
 * tia output stand-in, about the tia's output impedance at 1 to 2 GHz
 vin src 0 dc {vdd/2} ac 1

@@ -7,7 +7,7 @@ iref vdd iref 10u
 iph 0 pd dc 24.4u ac 1
 cpd pd 0 120f
 lbond pd in 250p
-xbias iref vbp_vga vbp_idac vbn_tdac vbp_tdac vdd 0 bias
+xbias iref vbp_vga vbp_idac vbp_tdac vdd 0 bias
 xpad in vdd 0 pad
 xidac sink vdd 0 0 vdd vdd vdd 0 vbp_idac vdd 0 idac
 vsink in sink 0

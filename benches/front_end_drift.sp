@@ -18,7 +18,7 @@ cs2d1 out1 0 62f   ; s2d and vga input, ac at 0.5 to 1.5 GHz at tt
 iph2 0 pd2 dc 24.4u ac 1
 cpd2 pd2 0 120f
 lbond2 pd2 in2 250p
-xbias iref vbp_vga vbp_idac vbn_tdac vbp_tdac vdd 0 bias
+xbias iref vbp_vga vbp_idac vbp_tdac vdd 0 bias
 xpad in2 vdd 0 pad
 xidac sink vdd 0 0 vdd vdd vdd 0 vbp_idac vdd 0 idac
 vsink in2 sink 0

@@ -6,12 +6,12 @@ vgnd vss 0 0
 vsupply supply 0 {vdd}
 
 iiref 0 iref dc 10u
-xbias iref vbp_vga vbp_idac vbn_tdac vbp_tdac supply vss bias
+xbias iref vbp_vga vbp_idac vbp_tdac supply vss bias
 
 * high DAC with its sign low, low DAC with its sign set, as in the lane
 * ck100 held low leaves the retiming latches transparent, so the operating point sees code 0
-xth th_hp th_hn vss vss vss vss vss vss vss vss vss vbn_tdac vbp_tdac supply vss tdac
-xtl th_lp th_ln vss vss vss vss vss vss vss supply vss vbn_tdac vbp_tdac supply vss tdac
+xth th_hp th_hn vss vss vss vss vss vss vss vss vss vbp_tdac supply vss tdac
+xtl th_lp th_ln vss vss vss vss vss vss vss supply vss vbp_tdac supply vss tdac
 cw_thhp th_hp vss 10f   ; wire estimate, four samplers
 cw_thhn th_hn vss 10f   ; wire estimate, four samplers
 cw_thlp th_lp vss 10f   ; wire estimate, four samplers

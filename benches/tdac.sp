@@ -4,7 +4,7 @@ vsup vdd 0 {vdd}
 vgnd vss 0 0
 
 iiref 0 iref dc 10u
-xbias iref vbp_vga vbp_idac vbn vbp vdd vss bias
+xbias iref vbp_vga vbp_idac vbp vdd vss bias
 
 * front end from the tia output stand-in
 vin src 0 {vdd/2}
@@ -20,9 +20,9 @@ csamp_n afe_n vss 45f       ; nine sampler inputs, estimate
 
 * high, low and monitor dacs on one code bus
 * ck100 held low leaves the retiming latches transparent, so each operating point sees the code
-xth th_hp th_hn d0 d1 d2 d3 d4 d5 d6 vss vss vbn vbp vdd vss tdac
-xtl th_lp th_ln d0 d1 d2 d3 d4 d5 d6 vdd vss vbn vbp vdd vss tdac
-xtm th_mp th_mn d0 d1 d2 d3 d4 d5 d6 vss vss vbn vbp vdd vss tdac
+xth th_hp th_hn d0 d1 d2 d3 d4 d5 d6 vss vss vbp vdd vss tdac
+xtl th_lp th_ln d0 d1 d2 d3 d4 d5 d6 vdd vss vbp vdd vss tdac
+xtm th_mp th_mn d0 d1 d2 d3 d4 d5 d6 vss vss vbp vdd vss tdac
 cw_thhp th_hp vss 10f       ; wire estimate
 cw_thhn th_hn vss 10f       ; wire estimate
 cw_thlp th_lp vss 10f       ; wire estimate

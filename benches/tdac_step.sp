@@ -2,7 +2,7 @@ sinduo threshold DAC, 32 to 31 steps with the code bits 1 ns apart in either ord
 
 vsupply supply 0 {vdd}
 iiref 0 iref dc 10u
-xbias iref vbp_vga vbp_idac vbn vbp supply 0 bias
+xbias iref vbp_vga vbp_idac vbp supply 0 bias
 
 * ck100 through 100 ohm, rising at 5 ns and every 10 ns after
 vck ck_source 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
@@ -19,7 +19,7 @@ r1 low_source d1 1k
 r2 low_source d2 1k
 r3 low_source d3 1k
 r4 low_source d4 1k
-xdac thp thn d0 d1 d2 d3 d4 d5 0 0 ck100 vbn vbp supply 0 tdac
+xdac thp thn d0 d1 d2 d3 d4 d5 0 0 ck100 vbp supply 0 tdac
 
 * the four high samplers resting in precharge, inputs at the front end common mode
 vcm cm 0 dc 0.86

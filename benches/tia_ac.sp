@@ -11,7 +11,7 @@ cpd pd 0 120f
 lbond pd in 250p
 
 * cells
-xbias iref vbp_vga vbp_idac vbn_tdac vbp_tdac vdd 0 bias
+xbias iref vbp_vga vbp_idac vbp_tdac vdd 0 bias
 xpad in vdd 0 pad
 xidac in c0 c1 c2 c3 c4 c5 c6 vbp_idac vdd 0 idac
 xtia in out b0 b1 b2 vdd_tia 0 tia

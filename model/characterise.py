@@ -254,7 +254,7 @@ def tanh_swing(current, output, ohms, fit_range):
 
 
 # a second idac on its own bias, held at the TIA input by vprobe, whose current is the sink
-IDAC_PROBE = ["xbias_probe iref_probe vga_probe idac_probe tdacn_probe tdacp_probe supply 0 bias",
+IDAC_PROBE = ["xbias_probe iref_probe vga_probe idac_probe tdac_probe supply 0 bias",
               "iiref_probe 0 iref_probe dc 10u",
               "xidac_probe probe idac0 idac1 idac2 idac3 idac4 idac5 idac6 idac_probe supply 0 idac",
               "vprobe probe 0 dc 0.9"]

@@ -1,4 +1,4 @@
-.subckt bias iref vbp_vga vbp_idac vbn_tdac vbp_tdac vdd vss
+.subckt bias iref vbp_vga vbp_idac vbp_tdac vdd vss
 
 * reference diode on the external current
 xrg iref vbn vss sky130_fd_pr__res_high_po w=0.35 l=8.5   ; joins gate to drain, about 9 kOhm and no dc current
@@ -12,10 +12,7 @@ xci vbp_idac vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20   ; keeps signal off the i
 * threshold DAC leg
 xmnt vbp_tdac vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; copies iref
 xmpt vbp_tdac vbp_tdac vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; 10 uA diode
-xmpt2 vbn_tdac vbp_tdac vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; copies it into the nmos diode
-xmnt2 vbn_tdac vbn_tdac vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; 10 uA diode
 xcpt vbp_tdac vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20   ; holds the line against the three DACs' steps
-xcnt vbn_tdac vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20   ; holds the line against the three DACs' steps
 
 * constant-gm reference for the vga
 * xp1 is one vga pair unit, so the pair's gm follows 1/rs and the vga gain is a ratio of high_po resistors

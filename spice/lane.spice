@@ -5,7 +5,7 @@
 
 * input node and bias
 xpad pd vdd vss pad
-xbias iref vbp_vga vbp_idac vbn_tdac vbp_tdac vdd vss bias
+xbias iref vbp_vga vbp_idac vbp_tdac vdd vss bias
 xidac pd idac0 idac1 idac2 idac3 idac4 idac5 idac6 vbp_idac vdd vss idac
 
 * front end
@@ -19,9 +19,9 @@ cw_afen afe_n vss 20f          ; wire estimate, runs past nine samplers
 
 * thresholds
 * the low DAC runs with its sign set, so the low samplers slice at minus thl
-xth th_hp th_hn thh0 thh1 thh2 thh3 thh4 thh5 thh6 vss ck100 vbn_tdac vbp_tdac vdd vss tdac
-xtl th_lp th_ln thl0 thl1 thl2 thl3 thl4 thl5 thl6 vdd ck100 vbn_tdac vbp_tdac vdd vss tdac
-xtm th_mp th_mn thm0 thm1 thm2 thm3 thm4 thm5 thm6 thm7 ck100 vbn_tdac vbp_tdac vdd vss tdac
+xth th_hp th_hn thh0 thh1 thh2 thh3 thh4 thh5 thh6 vss ck100 vbp_tdac vdd vss tdac
+xtl th_lp th_ln thl0 thl1 thl2 thl3 thl4 thl5 thl6 vdd ck100 vbp_tdac vdd vss tdac
+xtm th_mp th_mn thm0 thm1 thm2 thm3 thm4 thm5 thm6 thm7 ck100 vbp_tdac vdd vss tdac
 cw_thhp th_hp vss 10f          ; wire estimate, four samplers
 cw_thhn th_hn vss 10f          ; wire estimate, four samplers
 cw_thlp th_lp vss 10f          ; wire estimate, four samplers

@@ -24,7 +24,7 @@ xn7 off vdd q vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1
 xp7 off vss q vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; pass gate, delay of the on inverter
 .ends tdac_latch
 
-.subckt tdac outp outn d0 d1 d2 d3 d4 d5 d6 sign ck100 vbn vbp vdd vss
+.subckt tdac outp outn d0 d1 d2 d3 d4 d5 d6 sign ck100 vbp vdd vss
 
 * local clock
 * the latch pmos and the hold nmos take ck100 itself, so the input nmos close one inverter after the
@@ -95,10 +95,16 @@ xlt7 t7 ck100 ckb on_t7 off_t7 vdd vss tdac_latch
 xlsign signb ck100 ckb sign_on sign_off vdd vss tdac_latch
 
 * unit bias
-xnref pbias vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; 10 uA from vbn
-xpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 m=50 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; 10 uA over 50 units sets the lsb, so the quarter replica stays linear at sscold
+* The kit scales a device's mismatch by mult and its current by m, so parallel devices carry both.
+* The pmos diode copies the sinks' own gate line, so at code 0 the source and the sinks differ only by
+* the matching of their units. xnref sees that line through a low-pass filter, because a code step
+* kicks nbias and a source that followed the kick late would turn it into a differential glitch.
 xpref nbias vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; 10 uA from vbp
-xndiode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=50 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; 10 uA over 50 units sets the lsb, so the quarter replica stays linear at sscold
+xndiode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=50 mult=50 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; 10 uA over 50 units sets the lsb, so the quarter replica stays linear at sscold
+xrnref nbias nref vss sky130_fd_pr__res_high_po w=0.35 l=100   ; about 100 kOhm, near 0.1 us with xcnref and the gates
+xcnref nref vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20   ; holds nref through the kick of a step
+xnref pbias nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=50 mult=50 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; 50 sink units, a copy of the nmos diode
+xpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 m=50 mult=50 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; 50 units, so the source units carry the sink unit current
 
 * steered sinks, four binary and seven of 16 units
 * every element always sinks its current, from onsum when on and from offsum when off, so its drain
@@ -108,59 +114,59 @@ xnon_b0 onsum on_b0 nu_b0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as
 xnoff_b0 offsum off_b0 nu_b0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   ; switch, drop under 100 mV at ss
 xndon_b0 onsum off_b0 onsum vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; dummy, half the switch
 xndoff_b0 offsum on_b0 offsum vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; dummy, half the switch
-xnu_b1 nu_b1 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; 2 units at the diode density
+xnu_b1 nu_b1 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; 2 units at the diode density
 xnon_b1 onsum on_b1 nu_b1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   ; switch, drop under 100 mV at ss
 xnoff_b1 offsum off_b1 nu_b1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   ; switch, drop under 100 mV at ss
 xndon_b1 onsum off_b1 onsum vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; dummy, half the switch
 xndoff_b1 offsum on_b1 offsum vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; dummy, half the switch
-xnu_b2 nu_b2 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; 4 units at the diode density
+xnu_b2 nu_b2 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; 4 units at the diode density
 xnon_b2 onsum on_b2 nu_b2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   ; switch, drop under 100 mV at ss
 xnoff_b2 offsum off_b2 nu_b2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   ; switch, drop under 100 mV at ss
 xndon_b2 onsum off_b2 onsum vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; dummy, half the switch
 xndoff_b2 offsum on_b2 offsum vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; dummy, half the switch
-xnu_b3 nu_b3 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; 8 units at the diode density
+xnu_b3 nu_b3 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; 8 units at the diode density
 xnon_b3 onsum on_b3 nu_b3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   ; switch, drop under 100 mV at ss
 xnoff_b3 offsum off_b3 nu_b3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   ; switch, drop under 100 mV at ss
 xndon_b3 onsum off_b3 onsum vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; dummy, half the switch
 xndoff_b3 offsum on_b3 offsum vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; dummy, half the switch
-xnu_t1 nu_t1 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; 16 units at the diode density
+xnu_t1 nu_t1 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; 16 units at the diode density
 xnon_t1 onsum on_t1 nu_t1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   ; switch, drop under 100 mV at ss
 xnoff_t1 offsum off_t1 nu_t1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   ; switch, drop under 100 mV at ss
 xndon_t1 onsum off_t1 onsum vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; dummy, half the switch
 xndoff_t1 offsum on_t1 offsum vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; dummy, half the switch
-xnu_t2 nu_t2 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; 16 units at the diode density
+xnu_t2 nu_t2 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; 16 units at the diode density
 xnon_t2 onsum on_t2 nu_t2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   ; switch, drop under 100 mV at ss
 xnoff_t2 offsum off_t2 nu_t2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   ; switch, drop under 100 mV at ss
 xndon_t2 onsum off_t2 onsum vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; dummy, half the switch
 xndoff_t2 offsum on_t2 offsum vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; dummy, half the switch
-xnu_t3 nu_t3 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; 16 units at the diode density
+xnu_t3 nu_t3 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; 16 units at the diode density
 xnon_t3 onsum on_t3 nu_t3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   ; switch, drop under 100 mV at ss
 xnoff_t3 offsum off_t3 nu_t3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   ; switch, drop under 100 mV at ss
 xndon_t3 onsum off_t3 onsum vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; dummy, half the switch
 xndoff_t3 offsum on_t3 offsum vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; dummy, half the switch
-xnu_t4 nu_t4 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; 16 units at the diode density
+xnu_t4 nu_t4 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; 16 units at the diode density
 xnon_t4 onsum on_t4 nu_t4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   ; switch, drop under 100 mV at ss
 xnoff_t4 offsum off_t4 nu_t4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   ; switch, drop under 100 mV at ss
 xndon_t4 onsum off_t4 onsum vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; dummy, half the switch
 xndoff_t4 offsum on_t4 offsum vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; dummy, half the switch
-xnu_t5 nu_t5 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; 16 units at the diode density
+xnu_t5 nu_t5 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; 16 units at the diode density
 xnon_t5 onsum on_t5 nu_t5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   ; switch, drop under 100 mV at ss
 xnoff_t5 offsum off_t5 nu_t5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   ; switch, drop under 100 mV at ss
 xndon_t5 onsum off_t5 onsum vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; dummy, half the switch
 xndoff_t5 offsum on_t5 offsum vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; dummy, half the switch
-xnu_t6 nu_t6 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; 16 units at the diode density
+xnu_t6 nu_t6 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; 16 units at the diode density
 xnon_t6 onsum on_t6 nu_t6 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   ; switch, drop under 100 mV at ss
 xnoff_t6 offsum off_t6 nu_t6 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   ; switch, drop under 100 mV at ss
 xndon_t6 onsum off_t6 onsum vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; dummy, half the switch
 xndoff_t6 offsum on_t6 offsum vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; dummy, half the switch
-xnu_t7 nu_t7 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; 16 units at the diode density
+xnu_t7 nu_t7 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; 16 units at the diode density
 xnon_t7 onsum on_t7 nu_t7 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   ; switch, drop under 100 mV at ss
 xnoff_t7 offsum off_t7 nu_t7 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   ; switch, drop under 100 mV at ss
 xndon_t7 onsum off_t7 onsum vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; dummy, half the switch
 xndoff_t7 offsum on_t7 offsum vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; dummy, half the switch
 
 * source returning the off current
-xpfull psum pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 m=127 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; 127 units at the diode density
+xpfull psum pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 m=127 mult=127 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; 127 units at the diode density
 
 * sign steering
 xnsop ip sign_off onsum vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; carries up to 51 uA, under 100 mV at ss
@@ -171,14 +177,14 @@ xnspn in sign_off psum vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 p
 xnspp ip sign_on psum vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58   ; carries 51 uA, keeps the source out of triode at ss
 
 * replica tia p
-xnampp outp ip vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; quarter of the vga amplifier, same unit
-xpampp outp ip vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; quarter of the vga amplifier, same unit
+xnampp outp ip vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; quarter of the vga amplifier, same unit
+xpampp outp ip vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; quarter of the vga amplifier, same unit
 xrfp outp ip vss sky130_fd_pr__res_high_po w=2.85 l=51.86   ; sets 2 mV per code with the unit current
-xcp outp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=6   ; holds the threshold against kickback, and slows the loop so switch charge stays under a quarter lsb
+xcp outp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=6 mult=6   ; holds the threshold against kickback, and slows the loop so switch charge stays under a quarter lsb
 
 * replica tia n
-xnampn outn in vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; quarter of the vga amplifier, same unit
-xpampn outn in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; quarter of the vga amplifier, same unit
+xnampn outn in vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; quarter of the vga amplifier, same unit
+xpampn outn in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; quarter of the vga amplifier, same unit
 xrfn outn in vss sky130_fd_pr__res_high_po w=2.85 l=51.86   ; sets 2 mV per code with the unit current
-xcn outn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=6   ; holds the threshold against kickback, and slows the loop so switch charge stays under a quarter lsb
+xcn outn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=6 mult=6   ; holds the threshold against kickback, and slows the loop so switch charge stays under a quarter lsb
 .ends tdac
