@@ -60,9 +60,9 @@ foreach trim 0 1 2
   let sgn = $trim gt 1
   alterparam tmag = $&mag
   alterparam tsgn = $&sgn
-  set low = -0.06
-  set high = 0.06
-  repeat 12
+  set low = -0.15
+  set high = 0.15
+  repeat 13
     let mid = ($low + $high)/2
     alterparam vid = $&mid
     reset
