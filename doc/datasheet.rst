@@ -106,9 +106,9 @@ Blocks
    * - vga
      - lvt pmos pair on a mirrored constant-gm tail, nmos return sinks set by a quarter replica, and two lvt inverter TIAs with one-hot switched res_high_po feedback
    * - tdac
-     - quarter-size replica of a VGA TIA pair on the same lvt devices. The code is decoded to a thermometer of seven 16-unit elements and four binary LSBs, held in latches that are transparent while ``ck100`` is low, and steered between the two TIA inputs. Each output is decoupled by 4.8 pF of MIM
+     - quarter-size replica of a VGA TIA pair on the same lvt devices. The code is decoded to a thermometer of seven 16-unit elements and four binary LSBs, held in latches that are transparent while ``ck100`` is low, and steered between the two TIA inputs. The returning source copies the sinks' own gate line. Each output is decoupled by 4.8 pF of MIM
    * - sampler
-     - StrongARM with a differential-difference lvt input, gate-driven capacitor trim on the integrating nodes, buffered NAND SR latch
+     - StrongARM with a differential-difference lvt input, a trim bank of pmos accumulation capacitors on the integrating nodes with their wells switched by the decode, buffered NAND SR latch
    * - xor
      - DCVS XOR of the high and low decisions
    * - clkbuf
@@ -249,9 +249,49 @@ The s2d is one lvt inverter on the TIA's unit and p/n ratio, loaded by an equal 
 
 The VGA's gm stage is an lvt pmos pair, eight units of 3 by 0.35 µm a side, because at the TIA's trip point (0.85 V at sscold) an nmos pair would leave about 0.1 V for its tail. Its tail is sixteen lvt pmos units of 8 by 0.5 µm on ``vbp_vga``, and the mute turns their gates to vdd rather than opening a switch in series. An eighth replica of the pair and tail, one unit on each input, sets the nmos return sinks through a diode wide enough that the replica's drain sits near the pair's, so that the pair's dc current does not flow in the feedback resistors and the output common mode moves by at most 3.7 mV over the codes. Each side then feeds an lvt inverter TIA (eight TIA units) whose res_high_po feedback is selected one-hot by ``vga``, four taps 4 dB apart, with 12 fF of MIM across the feedback that damps the two upper codes.
 
-``vbp_vga`` comes from a constant-gm reference in the bias block. Its 1x unit is one pair unit, its 4x side returns through 14 kΩ of res_high_po, and an nmos mirror forces equal currents, so the unit's gm is about 1.5/R, 11 µA a leg at tt. A weak pull-up and two nmos start the reference from zero. The pair units run at the unit's current density, so the pair's gm follows 1/R and the gain is a ratio of two res_high_po resistors to first order. The idac and the three threshold DACs take their own legs of the 10 µA ``iref`` (``vbp_idac``, and ``vbn_tdac`` with ``vbp_tdac``), and each bias line has 0.8 pF of MIM.
+``vbp_vga`` comes from a constant-gm reference in the bias block. Its 1x unit is one pair unit, its 4x side returns through 14 kΩ of res_high_po, and an nmos mirror forces equal currents, so the unit's gm is about 1.5/R, 11 µA a leg at tt. A weak pull-up and two nmos start the reference from zero. The pair units run at the unit's current density, so the pair's gm follows 1/R and the gain is a ratio of two res_high_po resistors to first order. The idac and the three threshold DACs take their own legs of the 10 µA ``iref`` (``vbp_idac`` and ``vbp_tdac``), and each bias line has 0.8 pF of MIM.
 
 The threshold DACs' replica TIAs take two of the VGA TIA's units, a quarter, so their output common mode follows the VGA's. The DAC runs at 0.2 µA a unit step into about 6 kΩ of feedback on each side (res_high_po, 2.85 by 51.86 µm), half the unit current and twice the resistance of the standard-Vt design that it replaces, so that the quarter-size replica stays linear at sscold.
+
+In each threshold DAC ``vbp_tdac`` sets the nmos diode of the sinks, and 50 sink units on that diode's gate line, behind 100 kΩ and 0.8 pF, feed the pmos diode of the 127-unit source that returns the off current. At code 0 the source and the sinks therefore differ only by the matching of the DAC's own units and not by that of a second bias chain. Without mismatch the code-0 output is 0.1, 2.9, −1.1, −2.8 and 6.3 mV at tt, ss, ff, sscold and ffhot (``tdac``, schematic, commit 49d4a5b, outside CI), where a separate bias chain for the source left about −5 mV. Over 30 mismatch samples its sigma is 9.6 mV for the high DAC and 7.0 mV for the low one at tt, most of it the replica amplifiers' own offsets (``sampler`` bench, schematic). The DACs' parallel devices carry the kit's ``mult`` beside ``m``, so that a mismatch run draws the mismatch of every unit.
+
+Each sampler's trim is a bank of pmos accumulation capacitors on the two integrating nodes, with the gates on the node, source and drain on vss and the wells on select lines. A selected unit, its well at vss, loads the node most near vdd, early in the integration, so its step depends less on the threshold voltage than that of an inverting MOS capacitor. A deselected unit, its well at vdd, adds about 0.2 fF. Bits 1 to 3 move half their weight from the far node to the near one, so the total load stays the same and the bits add, and the wider precharge devices (W = 1) restore the nodes under the full bank. The trim covers 3.5 sigma of raw offset (about ±45 mV) with the threshold DACs' code-0 output at every corner, and no step exceeds 7.4 mV, so the offset step leaves at most one step of residual. The bits add within 0.33 mV at every condition of the table, which comes from ``sampler_dc`` with a scan of the 31 codes added, each with an ideal clock edge through 100 Ω at a common mode of vdd/2. The ``params`` bench, whose samplers take the clock buffer's edges at the front end's common mode, gives steps that alternate between 6.7 and 4.0 mV at ss and −40 °C and a reach of ±81.3 mV there, and the model trains on that table. Against the former bank the sampler is up to 15 ps slower from clock to output and 8 ps wider in aperture at ss, and draws 5 to 7 % more current, 84 to 107 µA over the corners.
+
+.. list-table:: Trim reach at code ±15 and the largest and smallest step over the 31 signed codes (scan of every code, schematic, outside CI)
+   :header-rows: 1
+
+   * - Condition
+     - Reach (mV)
+     - Largest step (mV)
+     - Smallest step (mV)
+   * - tt
+     - ±88.8
+     - 6.35
+     - 5.40
+   * - tt, −40 °C
+     - ±85.8
+     - 6.16
+     - 5.26
+   * - ss
+     - ±79.2
+     - 5.72
+     - 4.85
+   * - tt, 125 °C
+     - ±87.7
+     - 6.33
+     - 5.31
+   * - ss, 1.71 V, −40 °C (sscold alike, as the sampler has no resistor or capacitor of the kit)
+     - ±71.8
+     - 5.29
+     - 4.41
+   * - ff
+     - ±103.2
+     - 7.37
+     - 6.27
+   * - ffhot
+     - ±95.5
+     - 6.90
+     - 5.75
 
 .. list-table:: s2d and VGA into nine sampler loads from a 500 Ω source (``afe_ac``), and the front end with the real bias and idac (``afe_lf``, bw 7 and vga 1), schematic blocks and extracted TIA, clean-clone run of commit ef6fe4e; gains at 27 °C, the rest the worst of −40, 27 and 125 °C
    :header-rows: 1
@@ -424,7 +464,7 @@ Training starts when reset is released and stops at the first failure with a cau
      - Time-out
    * - 1
      - offset
-     - VGA muted, thresholds at 0. The high samplers are trimmed with ``thl`` at full scale, then the low samplers with ``thh`` at full scale, then the monitor, each searching its signed trim for 50 % ones in six windows of 128 words. The nine samplers are searched one at a time (h0 to h3, l0 to l3, monitor), and the step fails at the first sampler stuck at ±15.
+     - VGA muted, thresholds at code 0. The high samplers are trimmed with ``thl`` at full scale, then the low samplers with ``thh`` at full scale, then the monitor, each bisecting its signed trim for the lowest level at or below 50 % ones in six windows of 128 words, so each is trimmed onto its own DAC's code-0 output. The nine samplers are searched one at a time (h0 to h3, l0 to l3, monitor), and the step fails at the first sampler stuck at ±15.
      - 9,984
    * - 2
      - dc
@@ -697,7 +737,7 @@ The model's eye is within 8 % of the lane's at every corner. The eye width is th
 
 Every bench that trains the logic (lane, trim, link and ramp) trains it on the front end's dc transfer at the corner, as the silicon front end compresses. In the deck that measures the front end, after the idac balance step, the photocurrent is stepped about the balanced idac's sink at bw 3 and every gain code, 21 steps of 4 µA, each held 16 ns and read at the end of its hold. A step that still moves by more than 4 mV over the second half of its hold stops the bench. The transfer of a gain code serves all of its bw codes (bw 3 served bw 4 within 0.6 mV at vga 1 at tt), while one gain code's transfer scaled to another missed vga 2 and 3 by 98 and 363 mV, so each gain code has its own. The link trains at the corner on that condition's transfers and the ramp at −40 °C on the transfers of that condition. The lane compares its eye with a model that carries a level table at the trained codes in place of the transfer.
 
-The link then judges the trained codes on the front end's own law. That law is the front end's dc transfer at the trained codes, swept over ±40 µA of net input current in 4 µA steps about the idac's sink, and it maps the linear sample (pulse response, cursors and bit history) to the sampler input about the middle level that the trained idac sets. Its levels follow the OMA because the law is in volts. The BER estimate is a peak-distortion analysis at each channel's sampling instant, with the pulse averaged over a 20 ps aperture, the input-referred noise of a .noise run at the corner, 1 mV rms of sampler noise and 2 ps rms of random jitter (both assumed), half a trim step of residual offset, and the thresholds at the trained ``thh`` and ``thl`` through the measured DAC transfer. Away from 40 µApp each threshold keeps the offset from the centre of its eye that training left, with both centres taken on the law, on the DAC's grid. The statistical eye takes the same pulse, law, noise and thresholds and sums the distribution of the ISI instead of its worst case. Estimates below 1e-40 are printed as 1e-40. The eye opening lies 7.8 % under the lane's at tt, 0.1 % over it at ss and 5.8 % under it at ff. The static law leaves out the middle level's split after a rise or a fall, which only a transient of the front end shows. At ss the sensitivity meets its stretch row at 29.5 µApp. Trained on the linear model it was 35.9 µApp, and on the transfer with the gain step's former limit on each outer level, which gave up vga 1 at ss, 40.2 µApp (link at ss, outside CI).
+The link then judges the trained codes on the front end's own law. That law is the front end's dc transfer at the trained codes, swept over ±40 µA of net input current in 4 µA steps about the idac's sink, and it maps the linear sample (pulse response, cursors and bit history) to the sampler input about the middle level that the trained idac sets. Its levels follow the OMA because the law is in volts. The BER estimate is a peak-distortion analysis at each channel's sampling instant, with the pulse averaged over a 20 ps aperture, the input-referred noise of a .noise run at the corner, 1 mV rms of sampler noise and 2 ps rms of random jitter (both assumed), one trim step (the largest of the corner's trim table, because the offset step keeps the first level past the trip point) of residual offset, and the thresholds at the trained ``thh`` and ``thl`` through the measured DAC transfer. Away from 40 µApp each threshold keeps the offset from the centre of its eye that training left, with both centres taken on the law, on the DAC's grid. The statistical eye takes the same pulse, law, noise and thresholds and sums the distribution of the ISI instead of its worst case. Estimates below 1e-40 are printed as 1e-40. The eye opening lies 7.8 % under the lane's at tt, 0.1 % over it at ss and 5.8 % under it at ff. The static law leaves out the middle level's split after a rise or a fall, which only a transient of the front end shows. At ss the sensitivity meets its stretch row at 29.5 µApp. Trained on the linear model it was 35.9 µApp, and on the transfer with the gain step's former limit on each outer level, which gave up vga 1 at ss, 40.2 µApp (link at ss, outside CI).
 
 The ramp trains at −40 °C and runs 2^16 words from −40 to 125 °C with a supply step of 0.09 V at mid-ramp (1.80 to 1.71 V at tt, 1.71 to 1.80 V at ss, 1.89 to 1.80 V at ff), with the bench clock edges held where training left them and block figures measured at −40, 27 and 125 °C at the first supply and at 27 and 125 °C at the second (the supply steps above 27 °C, so the cold end is never reached at the second supply), blended linearly along the ramp. From the lock on, each condition's front end carries its own dc transfer at the trained codes. That is 165 °C in 655 µs, far faster than any real ramp, so the run exercises the tracker's step rate rather than a real rate of drift. With the s2d and VGA on defined bias the front end at one code moves by at most 8.1 % over −40 to 125 °C and the supply step (``afe_drift``), and the ramp runs without error at ss and ff. It failed at ss with 439,224 errors while the s2d and VGA followed their devices. At tt, trained on the transfer at −40 °C (bw 5, vga 1, ``thh`` 39, ``thl`` 36), it gives 2 errors in the last 1,400 words of the ramp, at 125 °C and 1.71 V with the clock edges held where training left them, and 1 to 4 errors with other seeds of the same training job, all in its last 3,400 words. With the sampling instants following the eye centre instead of held, the same job gives no error, so the clock path's drift against the held edges at the hot end closes the upper eye's lower edge faster than the edges follow. That row stands in ``signoff/pending``.
 
@@ -764,20 +804,23 @@ The limit is 0.68 to 0.92 GHz. Fast-hot trains on the bank's highest code, with 
    * - ``afe_lf``: dc at the VGA input, and flatness from 1 kHz to 100 MHz (extracted TIA)
      - 3.4, 4.7, 7.5, 4.6, 7.4 mV; 0.06, 0.10, 0.04, 0.11, 0.02 dB
      - ≤ 30 mV, ≤ 0.2 dB
-   * - ``sampler``: offset after trim, worst of 30 mismatch samples at tt and sscold (schematic)
-     - 1.45, 0.95 mV
+   * - ``sampler``: offset after the training's trim search against the threshold DACs at code 0, worst of 30 mismatch samples, each placed as a high and as a low sampler, at tt, sscold and ss at −40 °C (schematic, signoff sim of the present design, outside CI)
+     - 5.85, 4.85, 4.45 mV
      - ≤ 12 mV
-   * - ``sampler``: offset sigma before trim at tt and sscold (schematic)
-     - 12.94, 12.61 mV
+   * - ``sampler``: offset sigma before trim at tt, sscold and ss at −40 °C (the same runs)
+     - 12.56, 12.32, 12.32 mV
      - reported
-   * - ``tdac``: common mode against the AFE output (schematic)
-     - 1.9, 2.9, 2.1, 1.4, 3.7 mV
+   * - ``sampler``: searches of those samples that end at ±15 short of half ones, at tt and ss at −40 °C (the same runs)
+     - 0, 0
+     - 0 (project rows)
+   * - ``tdac``: common mode against the AFE output (schematic, commit 49d4a5b, outside CI)
+     - 3.1, 6.4, 2.1, 1.1, 9.0 mV
      - ≤ 30 mV
-   * - ``tdac``: step and INL (schematic)
-     - 1.98, 2.33, 1.68, 1.38, 2.53 mV; 0.06, 0.16, 0.03, 0.31, 0.16 LSB
+   * - ``tdac``: step and INL (schematic, commit 49d4a5b, outside CI)
+     - 1.98, 2.33, 1.68, 1.38, 2.53 mV; 0.06, 0.16, 0.03, 0.32, 0.17 LSB
      - reported
-   * - ``tdac_step``: glitch of a 32 to 31 step with the bits skewed by 1 ns (schematic)
-     - 0.38, 0.23, 0.27, 0.49, 0.30 LSB
+   * - ``tdac_step``: glitch of a 32 to 31 step with the bits skewed by 1 ns (schematic, commit 49d4a5b, outside CI)
+     - 0.38, 0.23, 0.28, 0.47, 0.30 LSB
      - ≤ 0.25 LSB (open)
    * - ``logic``: failed checks, cases, unknown output bits after reset
      - 0, 24, 0
@@ -794,7 +837,7 @@ The run of commit 1138729 ended SIGNOFF FAIL for ``signoff/sinduo.toml``, becaus
 Input range
 ^^^^^^^^^^^
 
-The input range runs from the sensitivity, the lowest OMA above which the link model's BER estimate meets 1e-12 at every point of a scan, to the overload, the highest OMA at which the transistor lane carried its 128 bits without error. The sensitivity assumes the AFE noise of the corner's .noise run, 1 mV rms of sampler noise, 2 ps rms of random jitter, a 20 ps aperture and half a trim step of residual offset, on the front end's dc transfer at the trained codes (fresh-clone run of commit 1138729). The overload comes from the lane at 80 µApp at tt and ff, on codes trained on the transfer at that OMA (commit 119be53, outside CI). At ss the lane has not been run above 40 µApp, so the overload is given as 40 µApp there. The dynamic range is in optical dB, 10 log10 of the ratio of the two OMAs.
+The input range runs from the sensitivity, the lowest OMA above which the link model's BER estimate meets 1e-12 at every point of a scan, to the overload, the highest OMA at which the transistor lane carried its 128 bits without error. The sensitivity assumes the AFE noise of the corner's .noise run, 1 mV rms of sampler noise, 2 ps rms of random jitter, a 20 ps aperture and one trim step of residual offset, on the front end's dc transfer at the trained codes (fresh-clone run of commit 1138729). The overload comes from the lane at 80 µApp at tt and ff, on codes trained on the transfer at that OMA (commit 119be53, outside CI). At ss the lane has not been run above 40 µApp, so the overload is given as 40 µApp there. The dynamic range is in optical dB, 10 log10 of the ratio of the two OMAs.
 
 .. list-table::
    :header-rows: 1
@@ -1014,9 +1057,9 @@ At sscold the model's eye lies 45 % above the lane's: the front end there depart
    * - Corner or crossing
      - Miss
    * - sscold
-     - the extracted TIA peaks by 1.76 dB at code 7 against 1 dB, the s2d and VGA gain lies up to 1.7 dB under its tt value with 2.0 dB of peaking at the top code, the sampler trim spans ±23 mV, and the threshold DAC's first large step has not settled 20 ns later
+     - the extracted TIA peaks by 1.76 dB at code 7 against 1 dB, the s2d and VGA gain lies up to 1.7 dB under its tt value with 2.0 dB of peaking at the top code, and the threshold DAC's first large step has not settled 20 ns later
    * - ss, res and cap low, 27 °C
-     - the sampler trim spans ±30 mV (the former threshold DAC glitched by 0.28 LSB there; not run with the lvt replicas)
+     - the former threshold DAC glitched by 0.28 LSB; not run with the lvt replicas
    * - ff, 1.71 V, 125 °C
      - the former threshold DAC glitched by 0.50 LSB; not run with the lvt replicas
 

@@ -278,7 +278,7 @@ A reading of the built training logic, its bench and its flow, with a per-module
 Findings on the front end over process, supply and temperature
 --------------------------------------------------------------
 
-The review of the whole built receiver and a later reading of the plan for its repair found that the front end set its gain and bandwidth by nothing but its devices. Findings 16, 22, 37 and 38 are repaired in the TIA, which now holds its stage gain with a replica loop (``spice/tia_bias.spice``). Findings 17 to 19, 34 and 35 are repaired in the s2d, the VGA, the bias and the threshold DACs. Findings 20 and 21, on the sampler trim range and the threshold DACs' speed, are not repaired yet and stand in ``signoff/pending``. Finding 23 is met by the lock's five corners, at which the block and trim rows now run.
+The review of the whole built receiver and a later reading of the plan for its repair found that the front end set its gain and bandwidth by nothing but its devices. Findings 16, 22, 37 and 38 are repaired in the TIA, which now holds its stage gain with a replica loop (``spice/tia_bias.spice``). Findings 17 to 19, 34 and 35 are repaired in the s2d, the VGA, the bias and the threshold DACs. Finding 20 is repaired in the sampler's trim and the threshold DACs' bias. Finding 21, on the threshold DACs' speed, is not repaired yet and stands in ``signoff/pending``. Finding 23 is met by the lock's five corners, at which the block and trim rows now run.
 
 .. list-table::
    :header-rows: 1
@@ -324,6 +324,11 @@ The review of the whole built receiver and a later reading of the plan for its r
      - medium
      - The s2d is an lvt inverter on the TIA's unit with an equal diode load, and the VGA's true input is the TIA output. Its pfets are 0.9 of the TIA's ratio, because the TIA's output rests about 10 mV under a plain inverter's trip point (the dc at the VGA input was −16 to −23 mV at the TIA's own ratio). With the photocurrent at the idac's sink the dc at the VGA input now lies within 7.5 mV at every corner and temperature (``afe_lf``).
      - ``vga_input_dc`` at five corners and −40, 27 and 125 °C.
+   * - 20
+     - The trim reached ±23 mV at ss, 1.71 V and −40 °C, so training stopped for ordinary sampler offsets.
+     - medium
+     - Pmos accumulation capacitors with switched wells reach ±72 mV there, and each threshold DAC's source copies its sinks' bias.
+     - ``sampler_trim_end`` rows, logic case ``sampler_offsets_at_plan_reach_slow_cold``.
    * - 34
      - Moving the VGA to lvt devices would break the threshold DACs' replica tracking by up to 85 mV of trip point.
      - high

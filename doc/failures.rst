@@ -7,7 +7,7 @@ Front end
 ---------
 
 Kit device multipliers ignored
-   The idac's binary branches and the TIA's feedback units came out equal. The kit's MOS and resistor subcircuits use ``mult`` only in their mismatch expressions, so it does not scale current or conductance. Every parallel device now uses ``m``.
+   The idac's binary branches and the TIA's feedback units came out equal. The kit's MOS and resistor subcircuits use ``mult`` only in their mismatch expressions, so it does not scale current or conductance. Every parallel device now uses ``m``. A device with ``m`` alone takes the mismatch of one unit in a mismatch run, so the threshold DACs' 127-unit source drew the mismatch of a single 1 by 1 µm device and their code-0 output spread by 21 to 32 mV sigma. The threshold DAC's parallel devices carry ``mult`` beside ``m``. The other blocks with parallel devices run in no mismatch run.
 
 TIA collapse at the slow supply and cold end
    With standard-threshold devices the TIA drew 0.08 mA and peaked by 8.5 dB at ss, 1.71 V and −40 °C, because a standard pfet is nearly off at mid-rail there and the feedback switches lost their conductance. The amplifier and its switches now use lvt devices.
@@ -112,7 +112,7 @@ Samplers
 --------
 
 Trim range swinging with corner
-   The first trim bank used MOS-gate capacitors with a bottom plate that floated when deselected. At 125 °C the floating plate was pulled below ground and clamped, so a deselected capacitor acted as a selected one, and the range moved from ±12 mV at ss to over ±60 mV at ff. Gate-driven capacitors on the integrating nodes give about ±40 mV at every corner.
+   The first trim bank used MOS-gate capacitors with a bottom plate that floated when deselected. At 125 °C the floating plate was pulled below ground and clamped, so a deselected capacitor acted as a selected one, and the range moved from ±12 mV at ss to over ±60 mV at ff. Gate-driven capacitors on the integrating nodes then gave ±39 to ±43 mV at tt, ss and ff, but only ±23 mV at −40 °C with slow devices (see Offset step stopped at slow and cold).
 
 Wider trim capacitors gave less shift
    At L = 0.15 a W = 2.5 device shifted the trip point less than W = 0.84. The steps are set by length at W = 0.42 instead.
@@ -121,7 +121,10 @@ Sampler hysteresis
    The NAND SR latch sat directly on the StrongARM outputs, and its gate load depended on the stored state, which gave ±1 to ±10 mV of hysteresis. Inverter buffers between the StrongARM and the latch cut it below 0.02 mV.
 
 Incomplete precharge
-   After the input pair was widened to W = 4, W = 0.42 precharge devices left the integrating nodes short of vdd and gave 0.8 mV of anti-hysteresis. W = 0.7 precharge devices remove it.
+   After the input pair was widened to W = 4, W = 0.42 precharge devices left the integrating nodes short of vdd and gave 0.8 mV of anti-hysteresis. W = 0.7 precharge devices removed it. Under the full accumulation-capacitor trim bank they left the node 80 mV short of vdd at ss and −40 °C and 2 mV of memory, so they are now W = 1, which leaves 0.17 mV.
+
+Offset step stopped at slow and cold
+   Gate-driven MOS capacitors on the integrating nodes only inverted once a node fell a threshold below vdd, so the trim reached ±37.5 mV at tt but only ±23 mV at ss, 1.71 V and −40 °C. The offset step trims each sampler onto its threshold DAC's code-0 output, about −4.7 mV for the high DAC and +4.7 mV for the low one there, so a low sampler of +22.5 mV raw offset (1.8 sigma) or a sampler of 45 mV against its DAC stopped training with cause 0x12 or 0x13 (logic case ``sampler_offsets_at_plan_reach_slow_cold`` on the slow-cold parameter set). The sampler mismatch run had trimmed against a zero threshold, and every bench that trains the logic had samplers without offset, so none showed it. The sampler bench now runs the logic's own search against the DACs' code-0 output with the DACs' own mismatch, which first gave 10 of 30 samples stuck at tt and 16 at ss and −40 °C. The trim is now a bank of pmos accumulation capacitors whose wells are switched by the decode, which load the node from the start of the integration and reach ±72 mV at ss and −40 °C, and the DAC's returning source copies the sinks' own gate line.
 
 Clocking and demux
 ------------------
@@ -133,7 +136,7 @@ Threshold DACs
 --------------
 
 Threshold glitch at a major carry
-   The first threshold DAC switched binary-weighted sinks and sources straight from the code bits. In a 32 to 31 step with bit 5 arriving 1 ns before bits 0 to 4, the threshold fell from 64 mV to 1 mV before it settled at 63 mV (tt). When the low bits then switched on, the drains of their sources, which had collapsed to the rails while off, were recharged from the TIA inputs and drove the threshold to 210 mV. ``tdac_step`` gives 95 LSB for that circuit, and 30 LSB for the dip alone. The codes are now held in latches inside the DAC while ck100 is high and released together on its falling edge, and the three upper bits drive a thermometer of seven 16-unit sinks, so one step switches at most five elements. Every sink is steered between the two TIA inputs and never turns off, so its drain does not swing, and a 127-unit pmos source returns the off current. Half-width dummies cancel the charge of the switch gates, a pass gate aligns the two switch drives of an element, and the output capacitors were raised from 0.8 pF to 4.8 pF. The glitch is now 0.05, 0.10 and 0.09 LSB at tt, ss and ff. The returned current differs from that of the sinks by about 2 %, which leaves an offset of −2.0 to −3.5 mV at code 0, with opposite signs for the two signs of the monitor code.
+   The first threshold DAC switched binary-weighted sinks and sources straight from the code bits. In a 32 to 31 step with bit 5 arriving 1 ns before bits 0 to 4, the threshold fell from 64 mV to 1 mV before it settled at 63 mV (tt). When the low bits then switched on, the drains of their sources, which had collapsed to the rails while off, were recharged from the TIA inputs and drove the threshold to 210 mV. ``tdac_step`` gives 95 LSB for that circuit, and 30 LSB for the dip alone. The codes are now held in latches inside the DAC while ck100 is high and released together on its falling edge, and the three upper bits drive a thermometer of seven 16-unit sinks, so one step switches at most five elements. Every sink is steered between the two TIA inputs and never turns off, so its drain does not swing, and a 127-unit pmos source returns the off current. Half-width dummies cancel the charge of the switch gates, a pass gate aligns the two switch drives of an element, and the output capacitors were raised from 0.8 pF to 4.8 pF. The glitch is now 0.05, 0.10 and 0.09 LSB at tt, ss and ff. The returned current then came from a bias chain of its own and differed from that of the sinks by about 2 %, which left an offset of up to −5 mV at code 0, with opposite signs for the two signs of the code. The pmos diode that sets the source now takes its current from 50 sink units on the sinks' own gate line.
 
 Lane
 ----

@@ -54,9 +54,10 @@ The eye width in the first table is the span of sampling offsets about each chan
 | dc at the VGA input, and flatness from 1 kHz to 100 MHz (mV, dB) | 3.4, 0.06 | 4.7, 0.10 | 7.5, 0.04 | 4.6, 0.11 | 7.4, 0.02 | ≤ 30, ≤ 0.2 (project rows) | afe_lf, extracted TIA |
 | TIA peaking at the worst code (dB) | 0.25 | 0.88 | 0.00 | 1.76 | 0.00 | ≤ 1 (project row, open at sscold) | tia_peaking, extracted TIA |
 | gain loop phase margin (°), settling from a supply ramp (µs) | 88.9, 7.0 | 91.1, 15.3 | 87.3, 4.0 | 92.2, 8.9 | 87.5, 7.7 | ≥ 60, ≤ 20 | tia_loop, extracted tia_bias |
-| threshold DAC common mode error (mV) | 1.9 | 2.9 | 2.1 | 1.4 | 3.7 | ≤ 30 | tdac, schematic |
-| threshold glitch of a skewed code step (LSB) | 0.38 | 0.23 | 0.27 | 0.49 | 0.30 | ≤ 0.25 (project row, open) | tdac_step, schematic |
-| sampler offset after trim, worst of 30 samples (mV) | 1.45 | | | 0.95 | | ≤ 12 | sampler, schematic |
+| threshold DAC common mode error (mV) | 3.1 | 6.4 | 2.1 | 1.1 | 9.0 | ≤ 30 | tdac, schematic, commit 49d4a5b outside CI |
+| threshold glitch of a skewed code step (LSB) | 0.38 | 0.23 | 0.28 | 0.47 | 0.30 | ≤ 0.25 (project row, open) | tdac_step, schematic, commit 49d4a5b outside CI |
+| sampler offset after the training's trim search against the threshold DACs at code 0, worst of 30 samples (mV) | 5.85 | 4.45 at −40 °C | | 4.85 | | ≤ 12 | sampler, schematic, outside CI |
+| sampler trim searches that end at ±15 short of half ones, of 30 samples | 0 | 0 at −40 °C | | | | 0 (project rows) | sampler, schematic, outside CI |
 
 Training now sees the compressing front end. The bandwidth step measures the second post-cursor in idac codes, with the monitor as a null detector at one output level, so the front end's compression cancels, and on the typical set with its transfer at 80 µApp it keeps the code of the linear model where a step that read the top level's split fell three codes short. The gain step holds the outer levels' swing rather than each level, because at ss the transfer lifts the top level alone, and so keeps vga 1 there. The flow repairs `ss_n40C_1v60` as a third corner and meets it, the lane codes leave from `ck100` flops of the top level, a failed lane's logic no longer clocks its meter and tracker (2.36 mW against 2.87 mW after lock), and the tracker re-acquires an edge that its level has overtaken and flags a loss of tracking in status bit 15. Outside CI, on codes trained on the transfer (commit 119be53), the lane at 80 µApp carried its 128 bits without error at tt (eye 123.0 mV, 4.9 % from the model) and at ff (107.5 mV, 0.7 %). Open and in `signoff/pending` are the ramp at tt (2 errors at the hot end), the VGA's gain hold at ss and sscold, its bandwidth and peaking at the upper codes, the threshold DACs' code-step glitch (and so the planted fault that the glitch row judges), the extracted TIA's peaking at sscold, the routed cell count and the CPU time of the flow and of the whole run.
 
@@ -105,7 +106,7 @@ Two commands set up and check the whole design. They need ngspice, Icarus Verilo
 | `make setup` | makes `build/venv` with the packages of `requirements.txt` (cocotb among them) |
 | `make test` | runs the unit tests, draws the TIA, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
-`make lane` runs the typical-corner lane alone: block measurements, the link model, training by the logic in Icarus around the model, and the whole transistor lane on the codes that the logic found. With `SINDUO_LANE_OMA_UAPP` set (for example `SINDUO_LANE_OMA_UAPP=60 make lane`) the far end sends that OMA in µApp, and training, the level corrections and the model eye follow it, while the parameter set stays characterised at 40 µApp. `make gds` draws the TIA with Magic into `build/tia/tia.gds`, its gain loop inside it and also alone in `build/tia/tia_bias.gds`, and `make layout` also writes their extracted netlists to `build/extracted/`. `make logic` runs the logic bench alone and `make flow` takes the logic through the OpenROAD flow (`flow/flow.tcl`). `make benches` runs the block testbenches at tt (of these, rows use only `tdac` and `tdac_step`), and `make cases` regenerates the typical parameter set in `tests/cases/typical.json` from the `params` bench at tt. `make plots` redraws the front-end and eye plots in `doc/` from the last `make lane` run, the TIA layout plot from its GDS and the logic layout plot from the last `make flow` run, and `model/plot_training.py` and `model/plot_margin.py` draw the training trace and the margin plot from a training result and a link run.
+`make lane` runs the typical-corner lane alone: block measurements, the link model, training by the logic in Icarus around the model, and the whole transistor lane on the codes that the logic found. With `SINDUO_LANE_OMA_UAPP` set (for example `SINDUO_LANE_OMA_UAPP=60 make lane`) the far end sends that OMA in µApp, and training, the level corrections and the model eye follow it, while the parameter set stays characterised at 40 µApp. `make gds` draws the TIA with Magic into `build/tia/tia.gds`, its gain loop inside it and also alone in `build/tia/tia_bias.gds`, and `make layout` also writes their extracted netlists to `build/extracted/`. `make logic` runs the logic bench alone and `make flow` takes the logic through the OpenROAD flow (`flow/flow.tcl`). `make benches` runs the block testbenches at tt (of these, rows use only `tdac` and `tdac_step`), and `make cases` regenerates the parameter sets in `tests/cases/` from the `params` bench, `typical.json` at tt and `slow_cold.json` at ss, 1.71 V and −40 °C. `make plots` redraws the front-end and eye plots in `doc/` from the last `make lane` run, the TIA layout plot from its GDS and the logic layout plot from the last `make flow` run, and `model/plot_training.py` and `model/plot_margin.py` draw the training trace and the margin plot from a training result and a link run.
 
 The tools are ngspice 45, Icarus Verilog 13, Verilator 5.046, Magic 8.3, OpenROAD and Yosys as installed with OpenROAD-flow-scripts, Python 3 with the packages in `requirements.txt`, KLayout's Python module for the layout plot, and the SKY130 PDK. `.ci/run` installs make, Icarus, Tcl and the Python venv module where they are missing and calls `make test`.
 
