@@ -255,7 +255,7 @@ The threshold DACs' replica TIAs take two of the VGA TIA's units, a quarter, so 
 
 In each threshold DAC ``vbp_tdac`` sets the nmos diode of the sinks, and 50 sink units on that diode's gate line, behind 100 kΩ and 0.8 pF, feed the pmos diode of the 127-unit source that returns the off current. At code 0 the source and the sinks therefore differ only by the matching of the DAC's own units and not by that of a second bias chain. Without mismatch the code-0 output is 0.1, 2.9, −1.1, −2.8 and 6.3 mV at tt, ss, ff, sscold and ffhot (``tdac``, schematic, commit 49d4a5b, outside CI), where a separate bias chain for the source left about −5 mV. Over 30 mismatch samples its sigma is 9.6 mV for the high DAC and 7.0 mV for the low one at tt, most of it the replica amplifiers' own offsets (``sampler`` bench, schematic). The DACs' parallel devices carry the kit's ``mult`` beside ``m``, so that a mismatch run draws the mismatch of every unit.
 
-Each sampler's trim is a bank of pmos accumulation capacitors on the two integrating nodes, with the gates on the node, source and drain on vss and the wells on select lines. A selected unit, its well at vss, loads the node most near vdd, early in the integration, so its step depends less on the threshold voltage than that of an inverting MOS capacitor. A deselected unit, its well at vdd, adds about 0.2 fF. Bits 1 to 3 move half their weight from the far node to the near one, so the total load stays the same and the bits add, and the wider precharge devices (W = 1) restore the nodes under the full bank. The trim covers 3.5 sigma of raw offset (about ±45 mV) with the threshold DACs' code-0 output at every corner, and no step exceeds 7.4 mV, so the offset step leaves at most one step of residual. The bits add within 0.33 mV at every condition of the table, which comes from ``sampler_dc`` with a scan of the 31 codes added, each with an ideal clock edge through 100 Ω at a common mode of vdd/2. The ``params`` bench, whose samplers take the clock buffer's edges at the front end's common mode, gives steps that alternate between 6.7 and 4.0 mV at ss and −40 °C and a reach of ±81.3 mV there, and the model trains on that table. Against the former bank the sampler is up to 15 ps slower from clock to output and 8 ps wider in aperture at ss, and draws 5 to 7 % more current, 84 to 107 µA over the corners.
+Each sampler's trim is a bank of pmos accumulation capacitors on the two integrating nodes, with the gates on the node, source and drain on vss and the wells on select lines. A selected unit, its well at vss, loads the node most near vdd, early in the integration, so its step depends less on the threshold voltage than that of an inverting MOS capacitor. A deselected unit, its well at vdd, adds about 0.2 fF. Bits 1 to 3 move half their weight from the far node to the near one, so the total load stays the same and the bits add, and the wider precharge devices (W = 1) restore the nodes under the full bank. The trim covers 3.5 sigma of raw offset (about ±45 mV) with the threshold DACs' code-0 output at every corner, and no step exceeds 7.4 mV, so the offset step leaves at most one step of residual. The bits add within 0.33 mV at every condition of the table, which comes from ``sampler_dc`` with a scan of the 31 codes added, each with an ideal clock edge through 100 Ω at a common mode of vdd/2. The ``params`` bench, whose samplers take the clock buffer's edges at the front end's common mode, measures the trip point at code 0 and at each magnitude bit on a grid of 0.64 mV, and the model trains on the table that the bits make. Against the former bank the sampler is up to 15 ps slower from clock to output and 8 ps wider in aperture at ss, and draws 5 to 7 % more current, 84 to 107 µA over the corners.
 
 .. list-table:: Trim reach at code ±15 and the largest and smallest step over the 31 signed codes (scan of every code, schematic, outside CI)
    :header-rows: 1
@@ -737,7 +737,7 @@ The model's eye is within 8 % of the lane's at every corner. The eye width is th
 
 Every bench that trains the logic (lane, trim, link and ramp) trains it on the front end's dc transfer at the corner, as the silicon front end compresses. In the deck that measures the front end, after the idac balance step, the photocurrent is stepped about the balanced idac's sink at bw 3 and every gain code, 21 steps of 4 µA, each held 16 ns and read at the end of its hold. A step that still moves by more than 4 mV over the second half of its hold stops the bench. The transfer of a gain code serves all of its bw codes (bw 3 served bw 4 within 0.6 mV at vga 1 at tt), while one gain code's transfer scaled to another missed vga 2 and 3 by 98 and 363 mV, so each gain code has its own. The link trains at the corner on that condition's transfers and the ramp at −40 °C on the transfers of that condition. The lane compares its eye with a model that carries a level table at the trained codes in place of the transfer.
 
-The link then judges the trained codes on the front end's own law. That law is the front end's dc transfer at the trained codes, swept over ±40 µA of net input current in 4 µA steps about the idac's sink, and it maps the linear sample (pulse response, cursors and bit history) to the sampler input about the middle level that the trained idac sets. Its levels follow the OMA because the law is in volts. The BER estimate is a peak-distortion analysis at each channel's sampling instant, with the pulse averaged over a 20 ps aperture, the input-referred noise of a .noise run at the corner, 1 mV rms of sampler noise and 2 ps rms of random jitter (both assumed), one trim step (the largest of the corner's trim table, because the offset step keeps the first level past the trip point) of residual offset, and the thresholds at the trained ``thh`` and ``thl`` through the measured DAC transfer. Away from 40 µApp each threshold keeps the offset from the centre of its eye that training left, with both centres taken on the law, on the DAC's grid. The statistical eye takes the same pulse, law, noise and thresholds and sums the distribution of the ISI instead of its worst case. Estimates below 1e-40 are printed as 1e-40. The eye opening lies 7.8 % under the lane's at tt, 0.1 % over it at ss and 5.8 % under it at ff. The static law leaves out the middle level's split after a rise or a fall, which only a transient of the front end shows. In that run the sensitivity at ss was 29.5 µApp, with half the former bank's 2.7 mV trim step as residual offset. With the present trim bank and a whole step (6.7 mV at ss on the params bench's table) it is 38.0 µApp and the BER estimate at 40 µApp is 3.2e-14 (link at ss, commit b677937, outside CI), so the 30 µApp stretch row is missed at ss and stands in ``signoff/pending``. Trained on the linear model it was 35.9 µApp, and on the transfer with the gain step's former limit on each outer level, which gave up vga 1 at ss, 40.2 µApp (link at ss, outside CI).
+The link then judges the trained codes on the front end's own law. That law is the front end's dc transfer at the trained codes, swept over ±40 µA of net input current in 4 µA steps about the idac's sink, and it maps the linear sample (pulse response, cursors and bit history) to the sampler input about the middle level that the trained idac sets. Its levels follow the OMA because the law is in volts. The BER estimate is a peak-distortion analysis at each channel's sampling instant, with the pulse averaged over a 20 ps aperture, the input-referred noise of a .noise run at the corner, 1 mV rms of sampler noise and 2 ps rms of random jitter (both assumed), one trim step (the largest of the corner's trim table, because the offset step keeps the first level past the trip point) of residual offset, and the thresholds at the trained ``thh`` and ``thl`` through the measured DAC transfer. Away from 40 µApp each threshold keeps the offset from the centre of its eye that training left, with both centres taken on the law, on the DAC's grid. The statistical eye takes the same pulse, law, noise and thresholds and sums the distribution of the ISI instead of its worst case. Estimates below 1e-40 are printed as 1e-40. The eye opening lies 7.8 % under the lane's at tt, 0.1 % over it at ss and 5.8 % under it at ff. The static law leaves out the middle level's split after a rise or a fall, which only a transient of the front end shows. In that run the sensitivity at ss was 29.5 µApp, with half the former bank's 2.7 mV trim step as residual offset. With the present trim bank and a whole step of residual offset it was 38.0 µApp, with a BER estimate at 40 µApp of 3.2e-14, when the params bench read the trips on a grid of 1.3 mV and so took the largest step as 6.7 mV (link at ss, commit b677937, outside CI). The 30 µApp stretch row is missed at ss and stands in ``signoff/pending``. Trained on the linear model it was 35.9 µApp, and on the transfer with the gain step's former limit on each outer level, which gave up vga 1 at ss, 40.2 µApp (link at ss, outside CI).
 
 The ramp trains at −40 °C and runs 2^16 words from −40 to 125 °C with a supply step of 0.09 V at mid-ramp (1.80 to 1.71 V at tt, 1.71 to 1.80 V at ss, 1.89 to 1.80 V at ff), with the bench clock edges held where training left them and block figures measured at −40, 27 and 125 °C at the first supply and at 27 and 125 °C at the second (the supply steps above 27 °C, so the cold end is never reached at the second supply), blended linearly along the ramp. From the lock on, each condition's front end carries its own dc transfer at the trained codes. That is 165 °C in 655 µs, far faster than any real ramp, so the run exercises the tracker's step rate rather than a real rate of drift. With the s2d and VGA on defined bias the front end at one code moves by at most 8.1 % over −40 to 125 °C and the supply step (``afe_drift``), and the ramp runs without error at ss and ff. It failed at ss with 439,224 errors while the s2d and VGA followed their devices. At tt, trained on the transfer at −40 °C (bw 5, vga 1, ``thh`` 39, ``thl`` 36), it gives 2 errors in the last 1,400 words of the ramp, at 125 °C and 1.71 V with the clock edges held where training left them, and 1 to 4 errors with other seeds of the same training job, all in its last 3,400 words. With the sampling instants following the eye centre instead of held, the same job gives no error, so the clock path's drift against the held edges at the hot end closes the upper eye's lower edge faster than the edges follow. That row stands in ``signoff/pending``.
 

@@ -55,7 +55,7 @@ APERTURE_STEPS = 13
 APERTURE_SPACING = 8e-12
 APERTURE_GUESS = 40e-12
 SWING_FIT = 0.5
-SAMPLER_LEVELS = 10
+SAMPLER_LEVELS = 14
 # the grid never holds 0 V, where a symmetric sampler at trim code 0 trips exactly and decides either way
 SAMPLER_RANGE = (-0.0156, 0.0924)
 SAMPLER_PASSES = 2
