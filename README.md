@@ -59,7 +59,7 @@ The eye width in the first table is the span of sampling offsets about each chan
 | sampler offset after the training's trim search against the threshold DACs at code 0, worst of 30 samples (mV) | 5.85 | 4.45 at −40 °C | | 4.85 | | ≤ 12 | sampler, schematic, outside CI |
 | sampler trim searches that end at ±15 short of half ones, of 30 samples | 0 | 0 at −40 °C | | | | 0 (project rows) | sampler, schematic, outside CI |
 
-Training now sees the compressing front end. The bandwidth step measures the second post-cursor in idac codes, with the monitor as a null detector at one output level, so the front end's compression cancels, and on the typical set with its transfer at 80 µApp it keeps the code of the linear model where a step that read the top level's split fell three codes short. The gain step holds the outer levels' swing rather than each level, because at ss the transfer lifts the top level alone, and so keeps vga 1 there. The flow repairs `ss_n40C_1v60` as a third corner and meets it, the lane codes leave from `ck100` flops of the top level, a failed lane's logic no longer clocks its meter and tracker (2.36 mW against 2.87 mW after lock), and the tracker re-acquires an edge that its level has overtaken and flags a loss of tracking in status bit 15. Outside CI, on codes trained on the transfer (commit 119be53), the lane at 80 µApp carried its 128 bits without error at tt (eye 123.0 mV, 4.9 % from the model) and at ff (107.5 mV, 0.7 %). Open and in `signoff/pending` are the ramp at tt (2 errors at the hot end), the VGA's gain hold at ss and sscold, its bandwidth and peaking at the upper codes, the threshold DACs' code-step glitch (and so the planted fault that the glitch row judges), the extracted TIA's peaking at sscold, the routed cell count and the CPU time of the flow and of the whole run.
+Training now sees the compressing front end. The bandwidth step measures the second post-cursor in idac codes, with the monitor as a null detector at one output level, so the front end's compression cancels, and on the typical set with its transfer at 80 µApp it keeps the code of the linear model where a step that read the top level's split fell three codes short. The gain step holds the outer levels' swing rather than each level, because at ss the transfer lifts the top level alone, and so keeps vga 1 there. The flow repairs `ss_n40C_1v60` as a third corner and meets it, the lane codes leave from `ck100` flops of the top level, a failed lane's logic no longer clocks its meter and tracker (2.36 mW against 2.87 mW after lock), and the tracker re-acquires an edge that its level has overtaken and flags a loss of tracking in status bit 15. Outside CI, on codes trained on the transfer (commit 119be53), the lane at 80 µApp carried its 128 bits without error at tt (eye 123.0 mV, 4.9 % from the model) and at ff (107.5 mV, 0.7 %). The sampler trim reaches ±72 mV at ss, 1.71 V and −40 °C and more elsewhere, and each threshold DAC's returning source copies its sinks' own bias, so the offset step trims every sampler of the mismatch runs onto its DAC's code-0 output. Open and in `signoff/pending` are the ramp at tt (2 errors at the hot end), the link's sensitivity at ss against its 30 µApp stretch row, the VGA's gain hold at ss and sscold, its bandwidth and peaking at the upper codes, the threshold DACs' code-step glitch (and so the planted fault that the glitch row judges), the extracted TIA's peaking at sscold, the routed cell count and the CPU time of the flow and of the whole run.
 
 In the run of 1138729 `signoff/sinduo.toml` ended SIGNOFF FAIL, because the ramp at tt was not yet on the pending list, with every other failing row and the fault that the glitch row judges on it; `signoff/tia.toml` ended SIGNOFF OPEN, with the peaking at sscold on the pending list and its layout fault caught. The run used a fresh clone with an empty HOME and nothing beside it, so the lock check was not applicable there, and took 29 minutes (1,715 s) on 8 cores and 160 CPU minutes by `time` over the whole of `.ci/run`. The same command on commit c109420, which after 1138729 changes only the pending list (the ramp at tt added, the flow's CPU listed again, the ss stretch row removed), gave the same figures but for the flow's CPU (25.2 minutes), ended SIGNOFF OPEN for both configurations, exited 0 after printing `signoff/pending`, and took 27 minutes (1,628 s) and 156 CPU minutes. Its CPU time by bench is below. Every process's CPU time and working folder was sampled once a second and booked to the bench of that folder, which misses processes shorter than a second. The flow runs in the flow scripts' own folder, so its figure is the CPU time of the OpenROAD and Yosys processes that the flow bench prints, plus its power replays. The routed logic has 9,036 cells and takes 2.87 mW after lock (0.90 pJ per bit).
 
