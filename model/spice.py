@@ -26,6 +26,9 @@ LANE_PORTS = subckt_ports("rx_lane")
 AFE_PORTS = subckt_ports("rx_afe")
 
 RESULT = re.compile(r"^@ (\w+) (\S+)\s*$")
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such command|"
+                     r"transient op|undefined parameter", re.I)
 
 
 def environment():
@@ -125,16 +128,17 @@ def deck_text(env, title, body, control):
     ])
 
 
-def run(env, name, text):
-    """runs one deck in the bench folder and returns the '@ name value' results it echoed"""
-    deck = os.path.join(env["dir"], name + ".sp")
-    log = os.path.join(env["dir"], name + ".log")
+def execute(folder, name, text):
+    """writes one deck into the bench folder, runs ngspice on it and returns what it printed;
+    an exit code, an error line or an aborted analysis raises"""
+    deck = os.path.join(folder, name + ".sp")
+    log = os.path.join(folder, name + ".log")
     with open(deck, "w") as handle:
         handle.write(text)
     started = time.time()
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     try:
-        done = subprocess.run(["ngspice", "-b", deck], cwd=env["dir"], capture_output=True, text=True)
+        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
     except FileNotFoundError:
         raise MeasureError("ngspice is not installed")
     output = done.stdout + done.stderr
@@ -145,9 +149,14 @@ def run(env, name, text):
     if done.returncode != 0:
         raise MeasureError(f"ngspice failed on {name} (exit {done.returncode}), see {log}")
     for line in output.splitlines():
-        lowered = line.lower()
-        if "timestep too small" in lowered or "simulation(s) aborted" in lowered or lowered.startswith("error"):
+        if FAILURE.search(line):
             raise MeasureError(f"ngspice aborted {name}: {line.strip()}, see {log}")
+    return output
+
+
+def run(env, name, text):
+    """runs one deck in the bench folder and returns the '@ name value' results it echoed"""
+    output = execute(env["dir"], name, text)
     results = {}
     for line in output.splitlines():
         match = RESULT.match(line.strip())
@@ -157,6 +166,11 @@ def run(env, name, text):
             except ValueError:
                 raise MeasureError(f"{name} printed a garbled value: {line.strip()}")
     return results
+
+
+def figures(output):
+    """the 'name = value' figures that a bench deck printed, as text"""
+    return {match[1]: match[2] for match in map(FIGURE.match, output.splitlines()) if match}
 
 
 def need(results, names, deck):

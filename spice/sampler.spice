@@ -143,17 +143,17 @@ xaddn3n addn3 seln3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0
 * 8 mV more than full magnitude at tt.
 xcapp0 vss xp vss addp0 sky130_fd_pr__pfet_01v8 w=0.42 l=0.16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; one unit, longer than the rest so its step matches a moved unit's
 xcapp1 vss xp vss addp1 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; minimum unit, about 5 mV at ss and -40 C and 7 mV at ff
-xcapp2 vss xp vss addp2 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; two units
-xcapp3 vss xp vss addp3 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; four units
+xcapp2 vss xp vss addp2 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; two units
+xcapp3 vss xp vss addp3 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; four units
 xcutp1 vss xp vss seln1 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; held at code 0, released by ts=1 and t1
-xcutp2 vss xp vss seln2 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; as xcutp1, two units
-xcutp3 vss xp vss seln3 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; as xcutp1, four units
+xcutp2 vss xp vss seln2 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; as xcutp1, two units
+xcutp3 vss xp vss seln3 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; as xcutp1, four units
 xcapn0 vss xn vss addn0 sky130_fd_pr__pfet_01v8 w=0.42 l=0.16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; as xcapp0
 xcapn1 vss xn vss addn1 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; as xcapp1
-xcapn2 vss xn vss addn2 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; as xcapp2
-xcapn3 vss xn vss addn3 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; as xcapp3
+xcapn2 vss xn vss addn2 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; as xcapp2
+xcapn3 vss xn vss addn3 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; as xcapp3
 xcutn1 vss xn vss selp1 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; held at code 0, released by ts=0 and t1
-xcutn2 vss xn vss selp2 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; as xcutn1, two units
-xcutn3 vss xn vss selp3 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; as xcutn1, four units
+xcutn2 vss xn vss selp2 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; as xcutn1, two units
+xcutn3 vss xn vss selp3 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; as xcutn1, four units
 
 .ends sampler
