@@ -20,7 +20,7 @@ Operating conditions
    * - Input
      - photodiode anode through a bond wire, 120 fF junction, 250 pH
    * - Input amplitude
-     - from the sensitivity (14.7, 35.9 and 16.3 µApp OMA at tt, ss and ff) to 40 µApp OMA, at 10 dB extinction ratio (see Input range)
+     - from the sensitivity (17.8, 35.4 and 22.7 µApp OMA at tt, ss and ff) to 40 µApp OMA, at 10 dB extinction ratio (see Input range)
    * - Reference current
      - 10 µA into ``iref``
    * - Clocks
@@ -643,9 +643,9 @@ sinduo ports the receiver of "A 16-Gb/s −11.6-dBm OMA Sensitivity 0.7-pJ/bit O
 Results
 -------
 
-Every figure below comes from the fresh-clone run of ``.ci/run`` (``signoff run`` on ``signoff/sinduo.toml`` and ``signoff/tia.toml``) of commit 1138729, except where a table names another run. The TIA and its gain loop are drawn, and every lane, trim, link and drift bench simulates their extraction (capacitance only). Every other block is a schematic with estimated wire loads. The lane carries 128 bits of precoded PRBS7 at 40 µApp OMA through the whole transistor lane on the codes that the logic found on the model with the corner's dc transfer, and compares them with those sent. A run this short proves no low error rate, and ngspice's devices are silent in a transient.
+Every figure below comes from the fresh-clone run of ``.ci/run`` (``signoff run`` on ``signoff/sinduo.toml`` and ``signoff/tia.toml``) of commit 43bbe65, except where a table names another run. In that run the link bench at tt did not finish within its time-out, so the link's tt figures come from ``signoff sim`` of that bench at tt alone on the same commit. The TIA and its gain loop are drawn, and every lane, trim, link and drift bench simulates their extraction (capacitance only). Every other block is a schematic with estimated wire loads. The lane carries 128 bits of precoded PRBS7 at 40 µApp OMA through the whole transistor lane on the codes that the logic found on the model with the corner's dc transfer, and compares them with those sent. A run this short proves no low error rate, and ngspice's devices are silent in a transient.
 
-.. list-table:: Lane, from the ``lane`` bench (extracted TIA, other blocks schematic, fresh-clone run of commit 1138729)
+.. list-table:: Lane, from the ``lane`` bench (extracted TIA, other blocks schematic, fresh-clone run of commit 43bbe65)
    :header-rows: 1
 
    * - Figure
@@ -659,29 +659,29 @@ Every figure below comes from the fresh-clone run of ``.ci/run`` (``signoff run`
      - 0
      - 0
    * - smaller duobinary eye at the sampler input (mV)
-     - 128.7
-     - 76.4
-     - 108.9
+     - 128.9
+     - 77.4
+     - 107.7
      - ≥ 60 at ss
    * - duobinary eye width: span of sampling offsets with both eyes open at some level (UI)
      - 0.88
-     - 0.66
+     - 0.64
      - 0.88
      - ≥ 0.35 at ss
    * - energy per bit, clock buffers included (pJ)
-     - 4.62
-     - 3.66
-     - 6.33
+     - 4.67
+     - 3.69
+     - 6.40
      - ≤ 14 at tt
    * - model eye (mV) and its difference from the lane eye (%)
-     - 131.5, 2.2
-     - 81.8, 7.1
-     - 109.3, 0.4
+     - 131.5, 2.0
+     - 81.8, 5.7
+     - 109.8, 1.9
      - ≤ 20 %
    * - codes found by the logic: idac, bw, vga, thh, thl
-     - 61, 5, 1, 44, 45
-     - 60, 7, 1, 47, 42
-     - 64, 4, 1, 47, 46
+     - 61, 5, 1, 44, 47
+     - 59, 7, 1, 44, 44
+     - 65, 4, 1, 48, 43
      - 
    * - AFE bandwidth at the trained codes (GHz)
      - 0.84
@@ -691,7 +691,7 @@ Every figure below comes from the fresh-clone run of ``.ci/run`` (``signoff run`
 
 The model's eye is within 8 % of the lane's at every corner. The eye width is the span of sampling offsets about each channel's instant over which both eyes of that channel are open at some level, the smallest of the four channels (``duobinary_eye`` in ``model/measure.py``). It is not the horizontal opening at one slicing level, the field's usual eye width, which is narrower and which the lane bench does not measure. It therefore gives no clock-phase tolerance, and neither the 0.35 UI row nor its 0.45 UI stretch row is claimed at the slicing level. The lane's threshold DAC latches start at their codes, steered by a nodeset and checked in the initial solution, so its words are collected from 10 ns and the transient ends at 51.3 ns. Before the transient the bench tries operating points alone until one holds every latch and the gain loop (see the design failure notes); at ss only the last try, without device bypass, held them, so the ss transient runs without bypass. At ss the logic trains on bw 7, the top code, with no code above it. The comparison of the schematic and the extracted TIA in the lane was made with the TIA before its gain loop (commits a1e5d51 and 9d2e406) and is not repeated here.
 
-.. list-table:: Link model, from the ``link`` bench (model, from block runs at the corner with the extracted TIA, fresh-clone run of commit 1138729)
+.. list-table:: Link model, from the ``link`` bench (model, from block runs at the corner with the extracted TIA, fresh-clone run of commit 43bbe65, tt alone on the same commit)
    :header-rows: 1
 
    * - Figure
@@ -701,28 +701,28 @@ The model's eye is within 8 % of the lane's at every corner. The eye width is th
      - Limit
    * - BER estimate at 40 µApp, peak distortion
      - 1e-40 (floor)
-     - 7.7e-21
+     - 1.4e-17
      - 1e-40 (floor)
      - ≤ 1e-12 at ss
    * - sensitivity at 1e-12 (µApp OMA), peak distortion
-     - 16.4
-     - 29.5
-     - 19.4
-     - ≤ 30 (stretch)
+     - 17.8
+     - 35.4
+     - 22.7
+     - ≤ 30 (stretch, missed at ss)
    * - sensitivity at 1e-12 (µApp OMA), statistical eye
-     - 15.6
-     - 26.4
-     - 18.2
+     - 16.7
+     - 32.1
+     - 21.4
      - 
    * - smaller eye opening at the sampler input (mV)
-     - 118.7
-     - 76.5
-     - 102.5
+     - 118.8
+     - 76.6
+     - 102.8
      - 
    * - trained bw, vga, thh, thl
-     - 5, 1, 44, 44
-     - 7, 1, 47, 42
-     - 4, 1, 48, 46
+     - 5, 1, 44, 45
+     - 7, 1, 45, 42
+     - 4, 1, 48, 44
      - 
    * - AFE noise at the sampler (mV rms)
      - 2.5
@@ -730,18 +730,18 @@ The model's eye is within 8 % of the lane's at every corner. The eye width is th
      - 2.2
      - 
    * - ramp errors in 2,097,152 bits
-     - 2
+     - 0
      - 0
      - 0
      - 0
 
 Every bench that trains the logic (lane, trim, link and ramp) trains it on the front end's dc transfer at the corner, as the silicon front end compresses. In the deck that measures the front end, after the idac balance step, the photocurrent is stepped about the balanced idac's sink at bw 3 and every gain code, 21 steps of 4 µA, each held 16 ns and read at the end of its hold. A step that still moves by more than 4 mV over the second half of its hold stops the bench. The transfer of a gain code serves all of its bw codes (bw 3 served bw 4 within 0.6 mV at vga 1 at tt), while one gain code's transfer scaled to another missed vga 2 and 3 by 98 and 363 mV, so each gain code has its own. The link trains at the corner on that condition's transfers and the ramp at −40 °C on the transfers of that condition. The lane compares its eye with a model that carries a level table at the trained codes in place of the transfer.
 
-The link then judges the trained codes on the front end's own law. That law is the front end's dc transfer at the trained codes, swept over ±40 µA of net input current in 4 µA steps about the idac's sink, and it maps the linear sample (pulse response, cursors and bit history) to the sampler input about the middle level that the trained idac sets. Its levels follow the OMA because the law is in volts. The BER estimate is a peak-distortion analysis at each channel's sampling instant, with the pulse averaged over a 20 ps aperture, the input-referred noise of a .noise run at the corner, 1 mV rms of sampler noise and 2 ps rms of random jitter (both assumed), one trim step (the largest of the corner's trim table, because the offset step keeps the first level past the trip point) of residual offset, and the thresholds at the trained ``thh`` and ``thl`` through the measured DAC transfer. Away from 40 µApp each threshold keeps the offset from the centre of its eye that training left, with both centres taken on the law, on the DAC's grid. The statistical eye takes the same pulse, law, noise and thresholds and sums the distribution of the ISI instead of its worst case. Estimates below 1e-40 are printed as 1e-40. The eye opening lies 7.8 % under the lane's at tt, 0.1 % over it at ss and 5.8 % under it at ff. The static law leaves out the middle level's split after a rise or a fall, which only a transient of the front end shows. In that run the sensitivity at ss was 29.5 µApp, with half the former bank's 2.7 mV trim step as residual offset. With the present trim bank and a whole step of residual offset it was 38.0 µApp, with a BER estimate at 40 µApp of 3.2e-14, when the params bench read the trips on a grid of 1.3 mV and so took the largest step as 6.7 mV (link at ss, commit b677937, outside CI). The 30 µApp stretch row is missed at ss and stands in ``signoff/pending``. Trained on the linear model it was 35.9 µApp, and on the transfer with the gain step's former limit on each outer level, which gave up vga 1 at ss, 40.2 µApp (link at ss, outside CI).
+The link then judges the trained codes on the front end's own law. That law is the front end's dc transfer at the trained codes, swept over ±40 µA of net input current in 4 µA steps about the idac's sink, and it maps the linear sample (pulse response, cursors and bit history) to the sampler input about the middle level that the trained idac sets. Its levels follow the OMA because the law is in volts. The BER estimate is a peak-distortion analysis at each channel's sampling instant, with the pulse averaged over a 20 ps aperture, the input-referred noise of a .noise run at the corner, 1 mV rms of sampler noise and 2 ps rms of random jitter (both assumed), one trim step (the largest of the corner's trim table, because the offset step keeps the first level past the trip point) of residual offset, and the thresholds at the trained ``thh`` and ``thl`` through the measured DAC transfer. Away from 40 µApp each threshold keeps the offset from the centre of its eye that training left, with both centres taken on the law, on the DAC's grid. The statistical eye takes the same pulse, law, noise and thresholds and sums the distribution of the ISI instead of its worst case. Estimates below 1e-40 are printed as 1e-40. The eye opening lies 7.8 % under the lane's at tt, 1.0 % under it at ss and 4.6 % under it at ff. The static law leaves out the middle level's split after a rise or a fall, which only a transient of the front end shows. At ss the sensitivity is 35.4 µApp, with one whole trim step of 5.75 mV as residual offset, against the 30 µApp stretch row, which is missed there and stands in ``signoff/pending``. It was 29.5 µApp (run of 1138729) with half the former bank's 2.7 mV step, a bank whose reach fell short of 3.5 sigma of raw offset at −40 °C. On the same set, the model with half the present step, as a search that kept the nearer of the two levels about the trip would leave, gives 31.8 µApp (statistical eye 28.5; model alone, outside CI), so that search would not meet the stretch row either.
 
-The ramp trains at −40 °C and runs 2^16 words from −40 to 125 °C with a supply step of 0.09 V at mid-ramp (1.80 to 1.71 V at tt, 1.71 to 1.80 V at ss, 1.89 to 1.80 V at ff), with the bench clock edges held where training left them and block figures measured at −40, 27 and 125 °C at the first supply and at 27 and 125 °C at the second (the supply steps above 27 °C, so the cold end is never reached at the second supply), blended linearly along the ramp. From the lock on, each condition's front end carries its own dc transfer at the trained codes. That is 165 °C in 655 µs, far faster than any real ramp, so the run exercises the tracker's step rate rather than a real rate of drift. With the s2d and VGA on defined bias the front end at one code moves by at most 8.1 % over −40 to 125 °C and the supply step (``afe_drift``), and the ramp runs without error at ss and ff. It failed at ss with 439,224 errors while the s2d and VGA followed their devices. At tt, trained on the transfer at −40 °C (bw 5, vga 1, ``thh`` 39, ``thl`` 36), it gives 2 errors in the last 1,400 words of the ramp, at 125 °C and 1.71 V with the clock edges held where training left them, and 1 to 4 errors with other seeds of the same training job, all in its last 3,400 words. With the sampling instants following the eye centre instead of held, the same job gives no error, so the clock path's drift against the held edges at the hot end closes the upper eye's lower edge faster than the edges follow. That row stands in ``signoff/pending``.
+The ramp trains at −40 °C and runs 2^16 words from −40 to 125 °C with a supply step of 0.09 V at mid-ramp (1.80 to 1.71 V at tt, 1.71 to 1.80 V at ss, 1.89 to 1.80 V at ff), with the bench clock edges held where training left them and block figures measured at −40, 27 and 125 °C at the first supply and at 27 and 125 °C at the second (the supply steps above 27 °C, so the cold end is never reached at the second supply), blended linearly along the ramp. From the lock on, each condition's front end carries its own dc transfer at the trained codes. That is 165 °C in 655 µs, far faster than any real ramp, so the run exercises the tracker's step rate rather than a real rate of drift. With the s2d and VGA on defined bias the front end at one code moves by at most 8.1 % over −40 to 125 °C and the supply step (``afe_drift``), and the ramp runs without error at ss and ff. It failed at ss with 439,224 errors while the s2d and VGA followed their devices. At tt, trained on the transfer at −40 °C (bw 5, vga 1, ``thh`` 42, ``thl`` 38, which the tracker carries to 51 and 40 by the end of the ramp), it gives no error (link at tt alone, on commit 43bbe65). On the design of commit 1138729 it gave 2 errors in the last 1,400 words of the ramp, at 125 °C and 1.71 V, and 1 to 4 errors with other seeds of the same training job, all in its last 3,400 words, and none with the sampling instants following the eye centre instead of held: the clock path's drift against the held edges at the hot end closed the upper eye's lower edge faster than the edges followed. The margin there is therefore small at tt, and other seeds have not been run on the present design.
 
-.. list-table:: AFE bandwidth after training, from the ``trim`` bench (extracted TIA, fresh-clone run of commit 1138729), in GHz with the bw and vga codes
+.. list-table:: AFE bandwidth after training, from the ``trim`` bench (extracted TIA, fresh-clone run of commit 43bbe65), in GHz with the bw and vga codes
    :header-rows: 1
 
    * - Corner
@@ -761,7 +761,7 @@ The ramp trains at −40 °C and runs 2^16 words from −40 to 125 °C with a su
      - 0.82 (4, 1)
      - 0.81 (4, 1)
    * - sscold
-     - 0.84 (4, 0)
+     - 0.85 (4, 0)
      - 0.85 (4, 0)
      - 0.82 (4, 0)
    * - ffhot
@@ -771,7 +771,7 @@ The ramp trains at −40 °C and runs 2^16 words from −40 to 125 °C with a su
 
 The limit is 0.68 to 0.92 GHz. Fast-hot trains on the bank's highest code, with no code to spare, and slow-cold trains on code 4 at vga 0 at every temperature. At tt the logic settles on bw 5 (0.84 GHz), the code nearest 0.8 GHz, with ``bw_target`` set from the typical set's fractions on this front end.
 
-.. list-table:: Block benches in ``signoff run`` at tt, ss, ff, sscold and ffhot (fresh-clone run of commit 1138729)
+.. list-table:: Block benches in ``signoff run`` at tt, ss, ff, sscold and ffhot (fresh-clone run of commit 43bbe65)
    :header-rows: 1
 
    * - Bench and figure
@@ -804,26 +804,26 @@ The limit is 0.68 to 0.92 GHz. Fast-hot trains on the bank's highest code, with 
    * - ``afe_lf``: dc at the VGA input, and flatness from 1 kHz to 100 MHz (extracted TIA)
      - 3.4, 4.7, 7.5, 4.6, 7.4 mV; 0.06, 0.10, 0.04, 0.11, 0.02 dB
      - ≤ 30 mV, ≤ 0.2 dB
-   * - ``sampler``: offset after the training's trim search against the threshold DACs at code 0, worst of 30 mismatch samples, each placed as a high and as a low sampler, at tt, sscold and ss at −40 °C (schematic, signoff sim of the present design, outside CI)
-     - 5.85, 4.85, 4.45 mV
+   * - ``sampler``: offset after the training's trim search against the threshold DACs at code 0, worst of 30 mismatch samples, each placed as a high and as a low sampler, at tt, sscold and ss at −40 °C (schematic)
+     - 5.85, 4.95, 4.85 mV
      - ≤ 12 mV
    * - ``sampler``: offset sigma before trim at tt, sscold and ss at −40 °C (the same runs)
-     - 12.56, 12.32, 12.32 mV
+     - 12.58, 12.34, 12.34 mV
      - reported
-   * - ``sampler``: searches of those samples that end at ±15 short of half ones, at tt and ss at −40 °C (the same runs)
-     - 0, 0
-     - 0 (project rows)
-   * - ``tdac``: common mode against the AFE output (schematic, commit 49d4a5b, outside CI)
+   * - ``sampler``: searches of those samples that end at ±15 short of half ones, at tt, sscold and ss at −40 °C (the same runs)
+     - 0, 0, 0
+     - 0 at tt and at ss, −40 °C (project rows)
+   * - ``tdac``: common mode against the AFE output (schematic)
      - 3.1, 6.4, 2.1, 1.1, 9.0 mV
      - ≤ 30 mV
-   * - ``tdac``: step and INL (schematic, commit 49d4a5b, outside CI)
+   * - ``tdac``: step and INL (schematic)
      - 1.98, 2.33, 1.68, 1.38, 2.53 mV; 0.06, 0.16, 0.03, 0.32, 0.17 LSB
      - reported
-   * - ``tdac_step``: glitch of a 32 to 31 step with the bits skewed by 1 ns (schematic, commit 49d4a5b, outside CI)
+   * - ``tdac_step``: glitch of a 32 to 31 step with the bits skewed by 1 ns (schematic)
      - 0.38, 0.23, 0.28, 0.47, 0.30 LSB
      - ≤ 0.25 LSB (open)
    * - ``logic``: failed checks, cases, unknown output bits after reset
-     - 0, 24, 0
+     - 0, 25, 0
      - 0, ≥ 4, 0
    * - ``flow``: worst setup and hold slack at the slow and fast corners, violations, derate (routed layout)
      - 0.705 ns, 0.114 ns, 0, 5 %
@@ -832,12 +832,12 @@ The limit is 0.68 to 0.92 GHz. Fast-hot trains on the bank's highest code, with 
      - 0.141 ns
      - ≥ 0 (project row)
 
-The run of commit 1138729 ended SIGNOFF FAIL for ``signoff/sinduo.toml``, because the ramp at tt was not yet on the pending list. Every other row was met but the VGA's gain hold at ss and sscold, its bandwidth and peaking at the upper codes and the threshold DACs' code-step glitch, all on the pending list, and three of its four faults were caught (the fourth, judged by the glitch row, is on the pending list because that row fails without it). ``signoff/tia.toml`` ended SIGNOFF OPEN, with the peaking at sscold on the pending list and its layout fault caught. The same command on commit c109420, whose pending list holds the ramp at tt, gave the same figures but for the flow's CPU (25.2 minutes against 28.2), ended SIGNOFF OPEN for both configurations, and ``.ci/run`` exited 0.
+The run of commit 43bbe65 ended SIGNOFF FAIL for ``signoff/sinduo.toml``, because the link bench at tt had not finished after its 30-minute time-out, beside seven other benches on 8 cores, so the ramp rows at tt had no value; the lane, trim and link time-outs are now 55, 30 and 50 minutes, and the link at tt alone took 20 minutes. Every other row was met but the VGA's gain hold at ss and sscold, its bandwidth and peaking at the upper codes and the threshold DACs' code-step glitch, all on the pending list, and the sensitivity's stretch row at ss, which ``signoff`` notes as missed. Three of its four faults were caught (the fourth, judged by the glitch row, is on the pending list because that row fails without it). ``signoff/tia.toml`` ended SIGNOFF OPEN, with the peaking at sscold on the pending list and its layout fault caught.
 
 Input range
 ^^^^^^^^^^^
 
-The input range runs from the sensitivity, the lowest OMA above which the link model's BER estimate meets 1e-12 at every point of a scan, to the overload, the highest OMA at which the transistor lane carried its 128 bits without error. The sensitivity assumes the AFE noise of the corner's .noise run, 1 mV rms of sampler noise, 2 ps rms of random jitter, a 20 ps aperture and one trim step of residual offset, on the front end's dc transfer at the trained codes (fresh-clone run of commit 1138729). The overload comes from the lane at 80 µApp at tt and ff, on codes trained on the transfer at that OMA (commit 119be53, outside CI). At ss the lane has not been run above 40 µApp, so the overload is given as 40 µApp there. The dynamic range is in optical dB, 10 log10 of the ratio of the two OMAs.
+The input range runs from the sensitivity, the lowest OMA above which the link model's BER estimate meets 1e-12 at every point of a scan, to the overload, the highest OMA at which the transistor lane carried its 128 bits without error. The sensitivity assumes the AFE noise of the corner's .noise run, 1 mV rms of sampler noise, 2 ps rms of random jitter, a 20 ps aperture and one trim step of residual offset, on the front end's dc transfer at the trained codes (fresh-clone run of commit 43bbe65, tt alone on the same commit). The overload comes from the lane at 80 µApp at tt and ff, on codes trained on the transfer at that OMA (commit 119be53, outside CI). At ss the lane has not been run above 40 µApp, so the overload is given as 40 µApp there. The dynamic range is in optical dB, 10 log10 of the ratio of the two OMAs.
 
 .. list-table::
    :header-rows: 1
@@ -847,17 +847,17 @@ The input range runs from the sensitivity, the lowest OMA above which the link m
      - Overload (µApp OMA)
      - Dynamic range (dB), from the peak-distortion sensitivity
    * - tt
-     - 16.4, 15.6
+     - 17.8, 16.7
      - 80
-     - 6.9
+     - 6.5
    * - ss
-     - 29.5, 26.4
+     - 35.4, 32.1
      - 40 (80 not run)
-     - 1.3
+     - 0.5
    * - ff
-     - 19.4, 18.2
+     - 22.7, 21.4
      - 80
-     - 6.2
+     - 5.5
 
 .. list-table:: Lane at 80 µApp, trained on the transfer at that OMA (extracted TIA, commit 119be53, outside CI)
    :header-rows: 1

@@ -212,7 +212,7 @@ Offset and gain undone by a transfer
    ``with_offset`` and ``scaled_code`` moved the linear output, but the law's input axis, the offset plus the transimpedance times the net current, moved with it, so on a set with a transfer the dark case kept no offset and the strong case gained nothing. The transfer's current axis now moves instead, so the law stays where it was in volts. Found by reading before the logic bench ran on the remade set.
 
 Ramp errors at the hot end with held clock edges
-   Trained on the transfer at −40 °C, the tt ramp gave 2 errors in 2,097,152 bits (fresh-clone run of 1138729), and the same training job run again in Icarus gave 1 to 4 with other seeds, every one in the last 3,400 words of the ramp, at 125 °C and 1.71 V. With the sampling instants following the eye centre instead of held where training left them, the job gave none, so the clock path's drift of about 38 ps against the held edges closes the upper eye's lower edge there faster than the tracker's edges follow. Neither the meter's nor the tracker's change of this release causes it: with either one's former logic the job gave as many errors. Not repaired.
+   Trained on the transfer at −40 °C, the tt ramp gave 2 errors in 2,097,152 bits (fresh-clone run of 1138729), and the same training job run again in Icarus gave 1 to 4 with other seeds, every one in the last 3,400 words of the ramp, at 125 °C and 1.71 V. With the sampling instants following the eye centre instead of held where training left them, the job gave none, so the clock path's drift of about 38 ps against the held edges closes the upper eye's lower edge there faster than the tracker's edges follow. Neither the meter's nor the tracker's change of this release causes it: with either one's former logic the job gave as many errors. With the present sampler and threshold DACs the tt ramp gave no error (link at tt alone, commit 43bbe65); other seeds have not been run on them, and the cause is not repaired.
 
 Training logic
 --------------
@@ -339,4 +339,7 @@ Clock gates in place of write enables
 
 Deck set-up under the sign-off's start-up file
    The deck counts were cut on an estimate of 72 CPU s to set up a front-end deck and 167 CPU s for the whole lane, which holds for ngspice started without the sign-off's start-up file. Under it (``ngbehavior=hsa``) the same decks set up in 5 to 8 and 11 to 15 CPU s. Folding the front end's dc, ac and noise into one deck, both sampler passes into one and the clock path into a lane without its front end cut the trim bench at tt only from 12.5 to 11.9 CPU minutes and the params bench from 4.0 to 3.7, because the analyses cost the time: 31 dc operating points took 44 s, the 32 ac sweeps 80 s and the 6 noise runs 25 s of the front-end deck. An aperture run folded into the clock-path deck took 59 CPU s against 27 s for the two decks apart, so it keeps its own deck. In the lane bench the transient takes about 550 to 650 of some 900 to 1,000 CPU s at tt.
+
+Link bench past its time-out beside the other benches
+   In the fresh-clone run of 43bbe65 the link bench at tt had not finished after its 30-minute time-out, with seven other benches on 8 cores, so the ramp rows at tt had no value and the run failed; the same bench alone took 20 minutes. Its decks took from about 10 % more CPU time (``ramp_codes``, 811 against 711 CPU s) to twice as much (``ramp_aperture``, 105 against 55) beside the others as alone, and the sampler's trim logic adds about a quarter to each front-end deck. The lane, trim and link time-outs are now 55, 30 and 50 minutes; the CPU time of the whole run stays open.
 
