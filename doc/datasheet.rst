@@ -737,7 +737,7 @@ The model's eye is within 8 % of the lane's at every corner. The eye width is th
 
 Every bench that trains the logic (lane, trim, link and ramp) trains it on the front end's dc transfer at the corner, as the silicon front end compresses. In the deck that measures the front end, after the idac balance step, the photocurrent is stepped about the balanced idac's sink at bw 3 and every gain code, 21 steps of 4 µA, each held 16 ns and read at the end of its hold. A step that still moves by more than 4 mV over the second half of its hold stops the bench. The transfer of a gain code serves all of its bw codes (bw 3 served bw 4 within 0.6 mV at vga 1 at tt), while one gain code's transfer scaled to another missed vga 2 and 3 by 98 and 363 mV, so each gain code has its own. The link trains at the corner on that condition's transfers and the ramp at −40 °C on the transfers of that condition. The lane compares its eye with a model that carries a level table at the trained codes in place of the transfer.
 
-The link then judges the trained codes on the front end's own law. That law is the front end's dc transfer at the trained codes, swept over ±40 µA of net input current in 4 µA steps about the idac's sink, and it maps the linear sample (pulse response, cursors and bit history) to the sampler input about the middle level that the trained idac sets. Its levels follow the OMA because the law is in volts. The BER estimate is a peak-distortion analysis at each channel's sampling instant, with the pulse averaged over a 20 ps aperture, the input-referred noise of a .noise run at the corner, 1 mV rms of sampler noise and 2 ps rms of random jitter (both assumed), one trim step (the largest of the corner's trim table, because the offset step keeps the first level past the trip point) of residual offset, and the thresholds at the trained ``thh`` and ``thl`` through the measured DAC transfer. Away from 40 µApp each threshold keeps the offset from the centre of its eye that training left, with both centres taken on the law, on the DAC's grid. The statistical eye takes the same pulse, law, noise and thresholds and sums the distribution of the ISI instead of its worst case. Estimates below 1e-40 are printed as 1e-40. The eye opening lies 7.8 % under the lane's at tt, 1.0 % under it at ss and 4.6 % under it at ff. The static law leaves out the middle level's split after a rise or a fall, which only a transient of the front end shows. At ss the sensitivity is 35.4 µApp, with one whole trim step of 5.75 mV as residual offset, against the 30 µApp stretch row, which is missed there and stands in ``signoff/pending``. It was 29.5 µApp (run of 1138729) with half the former bank's 2.7 mV step, a bank whose reach fell short of 3.5 sigma of raw offset at −40 °C. On the same set, the model with half the present step, as a search that kept the nearer of the two levels about the trip would leave, gives 31.8 µApp (statistical eye 28.5; model alone, outside CI), so that search would not meet the stretch row either.
+The link then judges the trained codes on the front end's own law. That law is the front end's dc transfer at the trained codes, swept over ±40 µA of net input current in 4 µA steps about the idac's sink, and it maps the linear sample (pulse response, cursors and bit history) to the sampler input about the middle level that the trained idac sets. Its levels follow the OMA because the law is in volts. The BER estimate is a peak-distortion analysis at each channel's sampling instant, with the pulse averaged over a 20 ps aperture, the input-referred noise of a .noise run at the corner, 1 mV rms of sampler noise and 2 ps rms of random jitter (both assumed), one trim step (the largest of the corner's trim table, because the offset step keeps the first level past the trip point) of residual offset, and the thresholds at the trained ``thh`` and ``thl`` through the measured DAC transfer. Away from 40 µApp each threshold keeps the offset from the centre of its eye that training left, with both centres taken on the law, on the DAC's grid. The statistical eye takes the same pulse, law, noise and thresholds and sums the distribution of the ISI instead of its worst case. Estimates below 1e-40 are printed as 1e-40. The eye opening lies 7.8 % under the lane's at tt, 1.0 % under it at ss and 4.6 % under it at ff. The static law leaves out the middle level's split after a rise or a fall, which only a transient of the front end shows. At ss the sensitivity is 35.4 µApp, with one whole trim step of 5.75 mV as residual offset, against the 30 µApp stretch row, which is missed there and stands in ``signoff/pending``. It was 29.5 µApp (run of 1138729) with half the former bank's 2.7 mV step, a bank whose reach fell short of 3.5 sigma of raw offset at −40 °C. On the same set the model gives 31.8 µApp with half the present step as residual and 29.7 µApp with 0.3 of it (model alone, outside CI), so the stretch row at ss needs about 1.9 mV of residual or less. A search that kept the nearer of the two levels about the trip would leave half a step, and so would not meet it either. A 1.9 mV step would give a 5-bit reach of ±28 mV, enough for 3.5 sigma of raw offset and the DACs' code-0 output at −40 °C only with a raw sigma of about 6.6 mV instead of 12.3, an input pair of about 3.5 times the area on the VGA outputs.
 
 The ramp trains at −40 °C and runs 2^16 words from −40 to 125 °C with a supply step of 0.09 V at mid-ramp (1.80 to 1.71 V at tt, 1.71 to 1.80 V at ss, 1.89 to 1.80 V at ff), with the bench clock edges held where training left them and block figures measured at −40, 27 and 125 °C at the first supply and at 27 and 125 °C at the second (the supply steps above 27 °C, so the cold end is never reached at the second supply), blended linearly along the ramp. From the lock on, each condition's front end carries its own dc transfer at the trained codes. That is 165 °C in 655 µs, far faster than any real ramp, so the run exercises the tracker's step rate rather than a real rate of drift. With the s2d and VGA on defined bias the front end at one code moves by at most 8.1 % over −40 to 125 °C and the supply step (``afe_drift``), and the ramp runs without error at ss and ff. It failed at ss with 439,224 errors while the s2d and VGA followed their devices. At tt, trained on the transfer at −40 °C (bw 5, vga 1, ``thh`` 42, ``thl`` 38, which the tracker carries to 51 and 40 by the end of the ramp), it gives no error (link at tt alone, on commit 43bbe65). On the design of commit 1138729 it gave 2 errors in the last 1,400 words of the ramp, at 125 °C and 1.71 V, and 1 to 4 errors with other seeds of the same training job, all in its last 3,400 words, and none with the sampling instants following the eye centre instead of held: the clock path's drift against the held edges at the hot end closed the upper eye's lower edge faster than the edges followed. The margin there is therefore small at tt, and other seeds have not been run on the present design.
 
@@ -832,7 +832,7 @@ The limit is 0.68 to 0.92 GHz. Fast-hot trains on the bank's highest code, with 
      - 0.141 ns
      - ≥ 0 (project row)
 
-The run of commit 43bbe65 ended SIGNOFF FAIL for ``signoff/sinduo.toml``, because the link bench at tt had not finished after its 30-minute time-out, beside seven other benches on 8 cores, so the ramp rows at tt had no value; the lane, trim and link time-outs are now 55, 30 and 50 minutes, and the link at tt alone took 20 minutes. Every other row was met but the VGA's gain hold at ss and sscold, its bandwidth and peaking at the upper codes and the threshold DACs' code-step glitch, all on the pending list, and the sensitivity's stretch row at ss, which ``signoff`` notes as missed. Three of its four faults were caught (the fourth, judged by the glitch row, is on the pending list because that row fails without it). ``signoff/tia.toml`` ended SIGNOFF OPEN, with the peaking at sscold on the pending list and its layout fault caught.
+The run of commit 43bbe65 ended SIGNOFF FAIL for ``signoff/sinduo.toml``, because the link bench at tt had not finished after its 30-minute time-out, beside seven other benches on 8 cores, so the ramp rows at tt had no value; the lane, trim and link time-outs are now 55, 30 and 50 minutes, and the link at tt alone took 20 minutes. Every other row was met but the VGA's gain hold at ss and sscold, its bandwidth and peaking at the upper codes and the threshold DACs' code-step glitch, all on the pending list, and the sensitivity's stretch row at ss, which ``signoff`` notes as missed. Three of its four faults were caught (the fourth, judged by the glitch row, is on the pending list because that row fails without it). ``signoff/tia.toml`` ended SIGNOFF OPEN, with the peaking at sscold on the pending list and its layout fault caught. The same command on commit 9504425, which changes only the time-outs and the documents, gave the same figures with the link at tt in 30 minutes, ended SIGNOFF OPEN for both configurations, and ``.ci/run`` exited 0.
 
 Input range
 ^^^^^^^^^^^

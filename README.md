@@ -61,7 +61,7 @@ The eye width in the first table is the span of sampling offsets about each chan
 
 Training now sees the compressing front end. The bandwidth step measures the second post-cursor in idac codes, with the monitor as a null detector at one output level, so the front end's compression cancels, and on the typical set with its transfer at 80 µApp it keeps the code of the linear model where a step that read the top level's split fell three codes short. The gain step holds the outer levels' swing rather than each level, because at ss the transfer lifts the top level alone, and so keeps vga 1 there. The flow repairs `ss_n40C_1v60` as a third corner and meets it, the lane codes leave from `ck100` flops of the top level, a failed lane's logic no longer clocks its meter and tracker (2.36 mW against 2.87 mW after lock), and the tracker re-acquires an edge that its level has overtaken and flags a loss of tracking in status bit 15. Outside CI, on codes trained on the transfer (commit 119be53), the lane at 80 µApp carried its 128 bits without error at tt (eye 123.0 mV, 4.9 % from the model) and at ff (107.5 mV, 0.7 %). The sampler trim reaches ±72 mV at ss, 1.71 V and −40 °C and more elsewhere, and each threshold DAC's returning source copies its sinks' own bias, so the offset step trims every sampler of the mismatch runs onto its DAC's code-0 output. The ramp at tt gave no error in this run, where it gave 2 on the design of 1138729. Open and in `signoff/pending` are the link's sensitivity at ss, 35.4 µApp against its 30 µApp stretch row, with one whole trim step of residual offset (a stretch row, so `signoff` notes the miss and the pending list holds it under a key of the project's own), the VGA's gain hold at ss and sscold, its bandwidth and peaking at the upper codes, the threshold DACs' code-step glitch (and so the planted fault that the glitch row judges), the extracted TIA's peaking at sscold, the routed cell count and the CPU time of the flow and of the whole run.
 
-In the run of 43bbe65 `signoff/sinduo.toml` ended SIGNOFF FAIL, because the link bench at tt had not finished after its 30-minute time-out (it had run 29.5 minutes, beside seven other benches on 8 cores), so the ramp rows at tt had no value. Every other failing row, and the fault that the glitch row judges, was on the pending list. After that run the time-outs of the lane, trim and link benches were raised to 55, 30 and 50 minutes; the same link bench at tt alone took 20 minutes. `signoff/tia.toml` ended SIGNOFF OPEN, with the peaking at sscold on the pending list and its layout fault caught. The run used a fresh clone with an empty HOME and nothing beside it, so the lock check was not applicable there, and took 72 minutes (4,303 s) on 8 cores and 408 CPU minutes by `time` over the whole of `.ci/run`. Its CPU time by bench is below. Every process's CPU time and working folder was sampled once a second and booked to the bench of that folder, which misses processes shorter than a second. The flow runs in the flow scripts' own folder, so its figure is the CPU time of the processes in that folder and in the flow bench's own. The routed logic has 9,036 cells and takes 2.88 mW after lock (0.90 pJ per bit).
+In the run of 43bbe65 `signoff/sinduo.toml` ended SIGNOFF FAIL, because the link bench at tt had not finished after its 30-minute time-out (it had run 29.5 minutes, beside seven other benches on 8 cores), so the ramp rows at tt had no value. Every other failing row, and the fault that the glitch row judges, was on the pending list. After that run the time-outs of the lane, trim and link benches were raised to 55, 30 and 50 minutes; the same link bench at tt alone took 20 minutes. `signoff/tia.toml` ended SIGNOFF OPEN, with the peaking at sscold on the pending list and its layout fault caught. The run used a fresh clone with an empty HOME and nothing beside it, so the lock check was not applicable there, and took 72 minutes (4,303 s) on 8 cores and 408 CPU minutes by `time` over the whole of `.ci/run`. The same command on commit 9504425, which after 43bbe65 changes only the time-outs and the documents, gave the same figures with the link at tt in 30 minutes, ended SIGNOFF OPEN for both configurations, exited 0 after printing `signoff/pending`, and took 76 minutes (4,554 s) and 435 CPU minutes (the flow bench printing 44.4 for its own processes). Its CPU time by bench is below. Every process's CPU time and working folder was sampled once a second and booked to the bench of that folder, which misses processes shorter than a second. The flow runs in the flow scripts' own folder, so its figure is the CPU time of the processes in that folder and in the flow bench's own. The routed logic has 9,036 cells and takes 2.88 mW after lock (0.90 pJ per bit).
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
